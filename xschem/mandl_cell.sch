@@ -1,0 +1,88 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=in}
+C {opin.sym} 800 0 0 0 {name=p2 lab=out}
+C {ipin.sym} -300 150 0 0 {name=p3 lab=vbn}
+C {ipin.sym} -300 -150 0 0 {name=p4 lab=vbp}
+C {iopin.sym} -300 -250 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -300 250 0 0 {name=p6 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MP1 L=0.42 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {starving, 5 um2 at 0.42 um for matching; mirrors the DAC's vbp diode} 40 -170 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 -150 0 0 {name=l1 lab=vbp}
+C {lab_pin.sym} 20 -180 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} 20 -150 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 -120 0 0 {name=l4 lab=sp1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -50 0 0 {name=MP2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {switch, small drop at the top current} 40 -70 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 -50 0 0 {name=l5 lab=in}
+C {lab_pin.sym} 20 -80 0 0 {name=l6 lab=sp1}
+C {lab_pin.sym} 20 -50 0 0 {name=l7 lab=vdd}
+C {lab_pin.sym} 20 -20 0 0 {name=l8 lab=mid}
+C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=MN2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch, small drop at the top current} 40 30 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 50 0 0 {name=l9 lab=in}
+C {lab_pin.sym} 20 20 0 0 {name=l10 lab=mid}
+C {lab_pin.sym} 20 50 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 20 80 0 0 {name=l12 lab=sn1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MN1 L=0.42 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {starving, 5 um2 at 0.42 um for matching; mirrors the DAC's vbn diode} 40 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 150 0 0 {name=l13 lab=vbn}
+C {lab_pin.sym} 20 120 0 0 {name=l14 lab=sn1}
+C {lab_pin.sym} 20 150 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 20 180 0 0 {name=l16 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -150 0 0 {name=MP3 L=0.42 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {as MP1, so rise and fall match} 440 -170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 -150 0 0 {name=l17 lab=vbp}
+C {lab_pin.sym} 420 -180 0 0 {name=l18 lab=vdd}
+C {lab_pin.sym} 420 -150 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 420 -120 0 0 {name=l20 lab=sp2}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -50 0 0 {name=MP4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {as MP2} 440 -70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 -50 0 0 {name=l21 lab=mid}
+C {lab_pin.sym} 420 -80 0 0 {name=l22 lab=sp2}
+C {lab_pin.sym} 420 -50 0 0 {name=l23 lab=vdd}
+C {lab_pin.sym} 420 -20 0 0 {name=l24 lab=out}
+C {sky130_fd_pr/nfet_01v8.sym} 400 50 0 0 {name=MN4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as MN2} 440 30 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 50 0 0 {name=l25 lab=mid}
+C {lab_pin.sym} 420 20 0 0 {name=l26 lab=out}
+C {lab_pin.sym} 420 50 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 420 80 0 0 {name=l28 lab=sn2}
+C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=MN3 L=0.42 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as MN1} 440 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 150 0 0 {name=l29 lab=vbn}
+C {lab_pin.sym} 420 120 0 0 {name=l30 lab=sn2}
+C {lab_pin.sym} 420 150 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 420 180 0 0 {name=l32 lab=vss}
+T {wire estimate, 5 um between the stages} 240 -60 0 0 0.2 0.2 {}
+C {devices/capa.sym} 250 0 0 0 {name=Cwmid m=1 value=1f}
+C {lab_pin.sym} 250 -30 0 0 {name=l33 lab=mid}
+C {lab_pin.sym} 250 30 0 0 {name=l34 lab=vss}
+T {wire estimate, 10 um to the next cell and the tap buffer} 640 -60 0 0 0.2 0.2 {}
+C {devices/capa.sym} 650 0 0 0 {name=Cwout m=1 value=2f}
+C {lab_pin.sym} 650 -30 0 0 {name=l35 lab=out}
+C {lab_pin.sym} 650 30 0 0 {name=l36 lab=vss}
+T {wire estimate, 2 um each from starving drain to switch} 140 -260 0 0 0.2 0.2 {}
+C {devices/capa.sym} 150 -200 0 0 {name=Cwsp1 m=1 value=0.4f}
+C {lab_pin.sym} 150 -230 0 0 {name=l37 lab=sp1}
+C {lab_pin.sym} 150 -170 0 0 {name=l38 lab=vss}
+C {devices/capa.sym} 150 200 0 0 {name=Cwsn1 m=1 value=0.4f}
+C {lab_pin.sym} 150 170 0 0 {name=l39 lab=sn1}
+C {lab_pin.sym} 150 230 0 0 {name=l40 lab=vss}
+C {devices/capa.sym} 550 -200 0 0 {name=Cwsp2 m=1 value=0.4f}
+C {lab_pin.sym} 550 -230 0 0 {name=l41 lab=sp2}
+C {lab_pin.sym} 550 -170 0 0 {name=l42 lab=vss}
+C {devices/capa.sym} 550 200 0 0 {name=Cwsn2 m=1 value=0.4f}
+C {lab_pin.sym} 550 170 0 0 {name=l43 lab=sn2}
+C {lab_pin.sym} 550 230 0 0 {name=l44 lab=vss}
+T {wire estimate, 10 um of each bias rail per cell} -240 300 0 0 0.2 0.2 {}
+C {devices/capa.sym} -150 350 0 0 {name=Cwvbn m=1 value=2f}
+C {lab_pin.sym} -150 320 0 0 {name=l45 lab=vbn}
+C {lab_pin.sym} -150 380 0 0 {name=l46 lab=vss}
+C {devices/capa.sym} -50 350 0 0 {name=Cwvbp m=1 value=2f}
+C {lab_pin.sym} -50 320 0 0 {name=l47 lab=vbp}
+C {lab_pin.sym} -50 380 0 0 {name=l48 lab=vss}
