@@ -7,7 +7,7 @@ BUILD := build
 CELLS := mandl_inbuf mandl_cell mandl_outbuf mandl_bias mandl_dac mandl_pd mandl_samp mandl_retime mandl_div4 mandl_clkbuf
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl check lock test crossings clean
+.PHONY: all netlists rtl check lock coldstart test crossings plots clean
 
 all: netlists rtl
 
@@ -37,6 +37,10 @@ check: all test
 lock: all
 	signoff sim signoff/mandl.toml loop --corner tt
 
+# The transistor loop from reset through the search, outside CI
+coldstart: all
+	signoff sim signoff/mandl.toml coldstart --corner tt
+
 test:
 	python3 -m pytest -q tests
 
@@ -46,6 +50,18 @@ crossings: all
 	signoff sim signoff/mandl.toml line --corner ff --at temp=105 --at vdd=1.71
 	signoff sim signoff/mandl.toml bias --corner ss --at temp=-40
 	signoff sim signoff/mandl.toml bias --corner ff --at temp=105 --at vdd=1.71
+
+# DATASHEET PLOTS
+# The lock transient is drawn from the tt run of the loop bench, so `make lock` must have run first.
+PLOT_CORNERS := tt ss ff
+LOOP_RUN := $(BUILD)/signoff/mandl.sim.loop/spec/loop/tt
+
+plots: all
+	for corner in $(PLOT_CORNERS); do \
+	  signoff sim signoff/mandl.toml line --corner $$corner --out $(BUILD)/plots/line_$$corner || exit 1; \
+	done
+	python3 doc/plots.py tuning $(foreach corner,$(PLOT_CORNERS),--line $(corner)=$(BUILD)/plots/line_$(corner)/spec/line/$(corner)/line_delays.txt) --out doc/tuning_curves.png
+	python3 doc/plots.py lock --taps $(LOOP_RUN)/loop_taps.txt --codes $(LOOP_RUN)/loop_codes.txt --log $(LOOP_RUN)/run.log --vdd 1.8 --out doc/lock_transient.png
 
 clean:
 	rm -rf $(BUILD)

@@ -10,7 +10,7 @@ Vdd vdd 0 {vdd}
 
 * DRIVERS
 * clk_logic and d come from equal pulse sources behind 1 kOhm and an
-* inverter pair, so the source lead is close to the lead at the pins.
+* inverter pair. Setup is still read from the edges at the pins.
 .subckt bench_driver in out vdd vss
 XP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XN1 mid in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5

@@ -37,6 +37,58 @@ Buffers and divider
 - **A measure cannot start at another measure's time** in ngspice, so duty and clock-to-output
   are built from raw crossing times in a parameter.
 
+Delay line and DAC
+------------------
+
+- **Fine MSB not monotonic at ss and -40 C.** The delay rose from fine 31 to fine 32 at every
+  coarse code, by 20 to 120 ps. The code switches were nfets with their gates at vdd and their
+  sources at vbn (about 0.8 to 1 V), which left almost no gate drive at the cold slow corner with
+  body effect. The switches are now pfets driven by inverters inside the DAC, sized for each
+  bit's current.
+- **Bench and post script disagreed on the lock code** when the table was not monotonic. Both
+  now replay the same binary search (coarse bits at fine 32, then fine bisected), so a
+  non-monotonic DAC shows up in band reach or fine step rather than as a crash.
+- **Fine step near 15 ps at tt in the first sizing.** The first reference diode of 14 units gave
+  0.71 uA a unit against the plan's slower line estimate. The diode is now 25 units (0.4 uA a
+  unit), centred on the measured line gain of about 160 uA.ns plus a fixed 0.6 ns.
+
+Closed loop
+-----------
+
+- **The transient ran twice.** With ``run`` in the control block, ``ngspice -b`` runs the
+  transient once for the block and once more for the ``.tran`` card, and the second set of
+  measures overwrote the first. Without ``run``, the block ran before the transient and found no
+  vectors. The block now runs the transient, writes the waveforms and quits.
+- **Measures at the last time point were out of interval.** The codes and flags are now read one
+  reference period before the end of the run.
+- **100 ns of loop took 5 minutes** with the default tolerances, 12.5 ps steps and kit buffer
+  cells between the logic and the DAC. KLU, a relative tolerance of 2e-3, a 25 ps step cap and
+  the logic's output stage as its bridge behind 1 kOhm brought a 1.7 us run to about 21 minutes
+  at tt (1.9 to 2.0 us of simulated time would still be near the 30 minute budget).
+- **Dither of 39.7 ps at tt (limit 30 ps).** Every code change made the next P8 edges land 25
+  to 30 ps early, and the line recovered over two or three reference cycles. The DAC switched its
+  unit sources off, so their drain nodes rose to vdd and dumped their charge into the diode that
+  sets vbn when they were switched on again (up to 7 mV on vbn and 9.5 mV on vbp as a cycle mean,
+  and P8 edges up to 194 ps early on a 31 to 32 carry in an open-loop run at tt). Every unit now
+  conducts all the time and is steered between vbn and a dump diode near vbn's voltage. In the
+  same open-loop run no edge then lands more than 3.4 ps outside the two settled values. The
+  dither row took three attempts, each a closed-loop run (``signoff sim signoff/mandl.toml loop``):
+
+  ========================================  =========  =========  =========
+  Attempt                                   tt (ps)    ss (ps)    ff (ps)
+  ========================================  =========  =========  =========
+  First cut                                 39.7       18.5       30.5
+  Divider behind its own clock buffer       37.1       not run    not run
+  Steered DAC, with the divider buffer      11.5       7.2        15.0
+  ========================================  =========  =========  =========
+- **Regular pfet steering switches left triode at ss.** With the source about 1 V below the
+  n-well, body effect puts the pfet threshold near 0.8 V, and an on switch sat at Vsd 0.26 V
+  against Vdsat 0.22 V. The switches are pfet_01v8_lvt at L = 0.35 um (Vsd 0.11 V or less against
+  a Vdsat of at least 0.27 V at ss).
+- **A 4-cycle pattern of 8 ps on every tap.** The divider's clock load changes with its state,
+  and it hung on the same input buffer output as the line. The divider now has a clock buffer of
+  its own.
+
 Detector and sampling flops
 ---------------------------
 

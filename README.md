@@ -29,7 +29,30 @@ wire loads). Nothing is drawn or extracted yet, so no row of the specification t
 extracted layout is signed off. The run that made each figure is named beside it; `signoff sim`
 and `signoff run` runs use `signoff/mandl.toml`.
 
-RESULTS_TABLE
+| Quantity | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Line delay at the top code | at most 2250 ps | 1448 ps | 1766 ps | 1173 ps | `line` bench |
+| Line delay at code 0 | at least 5500 ps | 7809 ps | 8883 ps | 7009 ps | `line` bench |
+| Band overlap, least of 30 | at least 110% | 121.2% | 121.2% | 121.0% | `line` bench |
+| Fine step around the 400 MHz lock code | 4 to 15 ps | 8.6 to 9.2 ps | 6.0 to 6.4 ps | 12.0 to 13.1 ps | `line` bench |
+| 400 MHz lock code (coarse/fine) | | 4/54 | 7/39 | 3/37 | `line` bench |
+| Bias start after a supply ramp | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | `bias` bench |
+| Bias start after en rises | 0.95 to 1.05 (own row) | 1.000 | 1.000 | 1.000 | `bias` bench |
+| Bias settling after en rises | at most 300 ns (own row) | 216 ns | 237 ns | 199 ns | `bias` bench |
+| Closed loop locked and held, 400 MHz | locked | yes | yes | yes | `loop` bench |
+| Lock from the preset (24 fine steps off) | | 1.04 us | 1.04 us | 1.15 us | `loop` bench |
+| Static phase error of P8, 400 MHz | at most 20 ps | 2.2 ps | 3.7 ps | 5.4 ps | `loop` bench |
+| Dither of P8, peak to peak, 400 MHz | at most 30 ps | 11.5 ps | 7.2 ps | 15.0 ps | `loop` bench |
+| Analog power, 400 MHz | at most 6 mW (tt) | 2.43 mW | 2.30 mW | 2.62 mW | `loop` bench |
+| Logic testbench | no failure | 0 failures in 43 cases, 0 unknown outputs after reset | | | `logic` bench |
+| Lock time from reset at 200 MHz | at most 10 us | pending (model) | | | |
+| Phase spacing, mismatch run | at most 25 ps | pending | | | |
+| Random jitter at P8 | at most 6 ps rms | pending | | | |
+
+The line, bias and loop figures are from `signoff sim signoff/mandl.toml BENCH --corner tt,ss,ff`
+on the schematic. The static phase error, the dither and the power are taken over the last 200
+reference cycles of a 1.7 us run (`bench/loop.sp` runs 1.8 us since). The logic testbench runs
+the RTL around a behavioural line with the plan's constants, not curves fitted to the line bench.
 
 Rows not yet built or not met stand in `signoff/pending`, which CI prints.
 
