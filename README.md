@@ -26,35 +26,45 @@ ref_in -> inbuf -+-> D0 -P0- C1 -P1- C2 ... C8 -P8- D9 (dummy load)
 
 Every figure below comes from the schematics (xschem netlists with junction areas and estimated
 wire loads). Nothing is drawn or extracted yet, so no row of the specification that asks for an
-extracted layout is signed off. The run that made each figure is named beside it; `signoff sim`
-and `signoff run` runs use `signoff/mandl.toml`.
+extracted layout is signed off. The bench that made each figure is named beside it.
 
-| Quantity | Limit | tt | ss | ff | Run |
+| Quantity | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Line delay at the top code | at most 2250 ps | 1448 ps | 1766 ps | 1173 ps | `line` bench |
-| Line delay at code 0 | at least 5500 ps | 7809 ps | 8883 ps | 7009 ps | `line` bench |
-| Band overlap, least of 30 | at least 110% | 121.2% | 121.2% | 121.0% | `line` bench |
-| Fine step around the 400 MHz lock code | 4 to 15 ps | 8.6 to 9.2 ps | 6.0 to 6.4 ps | 12.0 to 13.1 ps | `line` bench |
-| 400 MHz lock code (coarse/fine) | | 4/54 | 7/39 | 3/37 | `line` bench |
-| Bias start after a supply ramp | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | `bias` bench |
-| Bias start after en rises | 0.95 to 1.05 (own row) | 1.000 | 1.000 | 1.000 | `bias` bench |
-| Bias settling after en rises | at most 300 ns (own row) | 216 ns | 237 ns | 199 ns | `bias` bench |
-| Closed loop locked and held, 400 MHz | locked | yes | yes | yes | `loop` bench |
-| Lock from the preset (24 fine steps off) | | 1.04 us | 1.04 us | 1.15 us | `loop` bench |
-| Static phase error of P8, 400 MHz | at most 20 ps | 2.2 ps | 3.7 ps | 5.4 ps | `loop` bench |
-| Dither of P8, peak to peak, 400 MHz | at most 30 ps | 11.5 ps | 7.2 ps | 15.0 ps | `loop` bench |
-| Analog power, 400 MHz | at most 6 mW (tt) | 2.43 mW | 2.30 mW | 2.62 mW | `loop` bench |
-| Logic testbench | no failure | 0 failures in 43 cases, 0 unknown outputs after reset | | | `logic` bench |
+| Line delay at the top code | at most 2250 ps | 1448 ps | 1766 ps | 1173 ps | `line` |
+| Line delay at code 0 | at least 5500 ps | 7809 ps | 8883 ps | 7009 ps | `line` |
+| Band overlap, least of 30 | at least 110% | 121.2% | 121.2% | 121.0% | `line` |
+| Fine step around the 400 MHz lock code | 4 to 15 ps | 8.6 to 9.2 ps | 6.0 to 6.4 ps | 12.0 to 13.1 ps | `line` |
+| 400 MHz lock code (coarse/fine) | | 4/54 | 7/39 | 3/37 | `line` |
+| Bias start after a supply ramp | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | `bias` |
+| Bias start after en rises | 0.95 to 1.05 (own row) | 1.000 | 1.000 | 1.000 | `bias` |
+| Bias settling after en rises | at most 300 ns (own row) | 216 ns | 237 ns | 199 ns | `bias` |
+| Closed loop locked and held, 400 MHz | locked | yes | yes | yes | `loop` |
+| Lock from the preset (24 fine steps off) | | 1.04 us | 1.04 us | 1.15 us | `loop` |
+| Static phase error of P8, 400 MHz | at most 20 ps | 2.5 ps | 3.9 ps | 5.9 ps | `loop` |
+| Dither of P8, peak to peak, 400 MHz | at most 30 ps | 11.5 ps | 7.2 ps | 15.0 ps | `loop` |
+| Analog power, 400 MHz | at most 6 mW (tt) | 2.43 mW | 2.30 mW | 2.61 mW | `loop` |
+| Logic testbench | no failure | 0 failures in 43 cases, 0 unknown outputs after reset | | | `logic` |
 | Lock time from reset at 200 MHz | at most 10 us | pending (model) | | | |
 | Phase spacing, mismatch run | at most 25 ps | pending | | | |
 | Random jitter at P8 | at most 6 ps rms | pending | | | |
 
-The line, bias and loop figures are from `signoff sim signoff/mandl.toml BENCH --corner tt,ss,ff`
-on the schematic. The static phase error, the dither and the power are taken over the last 200
-reference cycles of a 1.7 us run (`bench/loop.sp` runs 1.8 us since). The logic testbench runs
-the RTL around a behavioural line with the plan's constants, not curves fitted to the line bench.
+Every figure in the table is from the CI run `signoff run signoff/mandl.toml` of the commit that
+added the steered DAC, on the schematic. The static phase error, the dither and the power are
+taken over the last 200 reference cycles of a 1.8 us run of the loop bench. The logic testbench
+runs the RTL around a behavioural line with the plan's constants, not curves fitted to the line
+bench. The datasheet (`doc/datasheet.rst`) describes operation, pins and registers, with the
+tuning curves and the lock transient.
 
 Rows not yet built or not met stand in `signoff/pending`, which CI prints.
+
+## Crossings
+
+The line and bias benches were run once at the slow-cold (ss, 1.71 V, -40 C) and fast-hot
+(ff, 1.71 V, 105 C) crossings with `make crossings`, with the DAC as it was before its units were
+steered. Every row held. The closest were the top-code delay at slow-cold (1894 ps against
+2250 ps), the fine step at fast-hot (13.5 ps against 15 ps) and the bias settling at slow-cold
+(297 ns against 300 ns). The other blocks and the crossing of passives against transistors have
+not been run there yet.
 
 ## Blocks
 
@@ -96,4 +106,9 @@ failed is listed in `signoff/pending`. The other tools are xschem, ngspice 45 wi
 Icarus Verilog bridge, Icarus Verilog, Python 3 with pytest, and the SKY130A kit under
 `$PDK_ROOT`. `.ci/run` installs pytest and checks for the rest.
 
-CI_TIMES
+## CI time
+
+On this machine (8 cores) `.ci/run` took 22 min 52 s of wall time from a fresh clone. The loop
+bench took 17.7 min at tt, 15.2 min at ss and 21.8 min at ff, run side by side with the other
+benches, against its 30 minute budget a corner. The line bench takes about 3 to 4 minutes a
+corner.
