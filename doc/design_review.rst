@@ -37,9 +37,9 @@ Plan review
      - Serious
      - Fast gear only after 32 equal decisions, and one clk_logic cycle from the retimed
        decision to a new code, kept equal in the model.
-     - Transistor ``loop`` bench (lock_on_transistors_typical, dither). The logic bench cases
-       entering tracking from a search tie and from a preset on a DAC boundary are part of the
-       logic bench, which is pending.
+     - Transistor ``loop`` bench (lock_on_transistors_typical, dither). Logic testbench cases
+       entering tracking from a search tie and from a preset on a DAC boundary, each with a
+       latency of one and of two cycles (``logic`` bench).
    * - R3
      - At 500 or 600 MHz every search step read OVER, coarse ended at 15 and eight OVERs
        restarted the search before the counter reached 511. At 150 MHz the same happened with
@@ -48,8 +48,9 @@ Plan review
      - The restart count ignores UNDER at coarse 0 and OVER at coarse 15, and starts at the
        first reversal after each search. Out of range is coarse and counter at one end with
        the decision outward for 16 cycles, with a new search every 1024 cycles while it holds.
-     - Logic bench cases at 150 MHz and 500 MHz and a reference that returns into range
-       (pending with the logic bench).
+     - Logic testbench cases at 150 MHz and 500 MHz, where out_of_range rises and exactly four
+       searches follow in 4096 cycles, and a reference that steps from 500 back to 400 MHz and
+       locks again (``logic`` bench).
    * - R4
      - clk_logic came from the starved P0 tap and en from a register on clk_logic, so en
        written low or a dead bias stopped the logic clock for good. At reset a starved D0
@@ -58,9 +59,10 @@ Plan review
      - div4 runs from the input buffer, en is a pin, rst_n is asynchronous, reset and the bias
        wait hold coarse 8 with the counter at 256, and the bias has a start-up circuit with
        its own row.
-     - ``bias`` bench (bias_startup at every corner, and the en step at a steady supply). The
-       logic cases for reference loss and reset in every state, and the 400 MHz cold start on
-       the slowest extracted line, belong to later parts and are pending.
+     - ``bias`` bench (bias_startup at every corner, and the en step at a steady supply). Logic
+       testbench cases for a stopped clk_logic (watchdog), reset in every state and en low then
+       high (``logic`` bench). The 400 MHz cold start on the slowest extracted line needs the
+       layout and is pending.
    * - R5
      - The phase-spacing budget summed to 27 ps against 25 ps, and 80 spacings a corner must
        all pass, so the spacing sigma must stay under 6.4 ps.
@@ -88,7 +90,10 @@ Plan review
        band near 2.7T read all zeros.
      - Minor
      - OVER also on samp1, and a restart on UNDER or OVER in 8 of the last 16 cycles.
-     - Logic bench decode sweep over D/T from 0.3 to 4.5 and duty 30% to 70% (pending).
+     - Logic testbench decode sweep over D/T from 0.3 to 4.5 and duty 30% to 70% (5066
+       points). Two points at 30% duty with D/T from 2.70 to 2.72 still decide wrongly with no
+       flag (samp1 to samp7 low, samp8 high). They border an OVER band, and a closed-loop case
+       started there restarts and locks, so the decode is kept as planned.
    * - R9
      - With Ic = 28 If and HOP = 25 If a band hop lands 24 counts off and could drop lock.
      - Minor
