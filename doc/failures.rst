@@ -55,6 +55,12 @@ Delay line and DAC
 Closed loop
 -----------
 
+The loop was first closed around a behavioural line in the logic testbench (Icarus), which
+settled the logic's search, gears and lock rules. The transistor blocks were each run on their
+own benches and then put into the ngspice loop together, not one at a time, because they were
+ready at about the same time. The entries below are what the transistor loop taught.
+
+
 - **The transient ran twice.** With ``run`` in the control block, ``ngspice -b`` runs the
   transient once for the block and once more for the ``.tran`` card, and the second set of
   measures overwrote the first. Without ``run``, the block ran before the transient and found no
