@@ -54,7 +54,8 @@ def column_of(names, signal):
     return hits[0]
 
 
-def read_edges(path, threshold):
+def wrdata_rows(path, signals):
+    """Line number, time and the named signals of each row of a wrdata file, checked as read."""
     try:
         handle = open(path)
     except OSError as error:
@@ -63,15 +64,13 @@ def read_edges(path, threshold):
     with handle:
         names = handle.readline().split()
         if not names:
-            raise MeasureError(f"{path} is empty")
+            raise MeasureError(f"{path} is empty, with no header naming time first")
         if names[0].lower() != "time":
             raise MeasureError(f"{path} has no header naming time first (wr_vecnames, wr_singlescale)")
-        columns = [column_of(names, signal) for signal in SIGNALS]
-        finders = [RisingEdges(threshold) for _ in SIGNALS]
+        columns = [column_of(names, signal) for signal in signals]
         width = len(names)
 
         previous = None
-        rows = 0
         for number, line in enumerate(handle, start=2):
             fields = line.split()
             if len(fields) != width:
@@ -88,15 +87,22 @@ def read_edges(path, threshold):
             if previous is not None and time <= previous:
                 raise MeasureError(f"time does not increase at line {number} (raise numdgt if the steps are fine)")
             previous = time
+            yield number, time, [values[column] for column in columns]
 
-            for finder, column in zip(finders, columns):
-                finder.add(time, values[column])
-            rows += 1
+
+def read_edges(path, threshold):
+    finders = [RisingEdges(threshold) for _ in SIGNALS]
+    rows = 0
+    end = None
+    for _, end, levels in wrdata_rows(path, SIGNALS):
+        for finder, level in zip(finders, levels):
+            finder.add(end, level)
+        rows += 1
 
     if rows < 2:
         raise MeasureError(f"{path} has {rows} data rows")
     edges = {signal: finder.edges for signal, finder in zip(SIGNALS, finders)}
-    return edges, previous
+    return edges, end
 
 
 # FIGURES

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import datetime
-import math
 import sys
 import tomllib
 from pathlib import Path
@@ -100,40 +99,13 @@ def range_limits(path):
 # LOOP RUN
 def read_codes(path, vdd):
     """Code word and lock flag at each change, as (time, coarse, fine, locked)."""
+    signals = CODE_BITS + (LOCK_FLAG,)
+    steps = []
+    previous = None
     try:
-        handle = open(path)
-    except OSError as error:
-        raise PlotError(f"cannot open {path}: {error.strerror}")
-
-    with handle:
-        names = handle.readline().split()
-        if not names or names[0].lower() != "time":
-            raise PlotError(f"{path} has no header naming time first")
-        try:
-            columns = [loop_figures.column_of(names, name) for name in CODE_BITS + (LOCK_FLAG,)]
-        except loop_figures.MeasureError as error:
-            raise PlotError(f"{path}: {error}")
-
-        steps = []
-        previous = None
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if len(fields) != len(names):
-                raise PlotError(f"{path} line {number} has {len(fields)} fields, the header has {len(names)}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise PlotError(f"{path} line {number} holds a field that is not a number")
-            time = values[0]
-            if not all(math.isfinite(value) for value in values):
-                raise PlotError(f"{path} line {number} holds a value that is not finite")
-            if previous is not None and time <= previous:
-                raise PlotError(f"{path}: time does not increase at line {number}")
-            previous = time
-
+        for number, previous, levels in loop_figures.wrdata_rows(path, signals):
             # A level far off both rails means a wrong column or a wrong supply.
-            levels = [values[column] for column in columns]
-            for name, value in zip(CODE_BITS + (LOCK_FLAG,), levels):
+            for name, value in zip(signals, levels):
                 if not -0.2 * vdd <= value <= 1.2 * vdd:
                     raise PlotError(f"{path} line {number}: {name} at {value:g} V is no logic level for {vdd} V")
             bits = [value > vdd / 2 for value in levels]
@@ -141,7 +113,9 @@ def read_codes(path, vdd):
             fine = sum(bit << shift for bit, shift in zip(bits[4:10], (5, 4, 3, 2, 1, 0)))
             state = (coarse, fine, bits[10])
             if not steps or steps[-1][1:] != state:
-                steps.append((time,) + state)
+                steps.append((previous,) + state)
+    except loop_figures.MeasureError as error:
+        raise PlotError(f"{path}: {error}")
 
     if previous is None or previous == steps[0][0]:
         raise PlotError(f"{path} has fewer than 2 data rows")
