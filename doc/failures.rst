@@ -105,6 +105,13 @@ Detector and sampling flops
   sentinel first that stops the run if it survives.
 - **Search state lost between runs.** Vectors made by ``let`` vanish at each ``run``, because
   every run opens a new plot. The search keeps its state in shell variables.
+- **Detector offset read at the sources.** The first pd bench reported the source skew at the
+  flip, but the two drivers load differently and gave 0.9 ps of skew at the pins at zero source
+  skew. Each search run now measures both edges at the pins and reports the skew there.
+- **Checks that passed on an unread output.** A q level that could not be read left the pd and
+  retime checks passing, and the retime bench then printed a clock-to-output of 0, or a setup of
+  -1000 ps when d had no edge at the pins. Every read now starts from a sentinel that stops the
+  run if it survives. A known-answer test on a behavioural stand-in flop found all three.
 - **Silent comparisons.** ``let x = a > b`` makes no vector in ngspice, so a capture check did
   nothing. Plain ``if`` comparisons replaced it.
 

@@ -59,9 +59,9 @@ Rows not yet built or not met stand in `signoff/pending`, which CI prints.
 
 ## Crossings
 
-The line and bias benches were run once at the slow-cold (ss, 1.71 V, -40 C) and fast-hot
-(ff, 1.71 V, 105 C) crossings with `make crossings`, with the DAC as it was before its units were
-steered. Every row held. The closest were the top-code delay at slow-cold (1894 ps against
+The line and bias benches were run once on the schematic at the slow-cold (ss, 1.71 V, -40 C)
+and fast-hot (ff, 1.71 V, 105 C) crossings, with the commands that `make crossings` holds and the
+DAC as it was before its units were steered. Every row held. The closest were the top-code delay at slow-cold (1894 ps against
 2250 ps), the fine step at fast-hot (13.5 ps against 15 ps) and the bias settling at slow-cold
 (297 ns against 300 ns). The other blocks and the crossing of passives against transistors have
 not been run there yet.
