@@ -108,7 +108,8 @@ Icarus Verilog bridge, Icarus Verilog, Python 3 with pytest, and the SKY130A kit
 
 ## CI time
 
-On this machine (8 cores) `.ci/run` took 22 min 52 s of wall time from a fresh clone. The loop
+On this machine (8 cores) `.ci/run` took 22 min 52 s of wall time from a fresh clone, and 25 min
+16 s on a later commit that changed only the waveform reader and the docs, with the same figures. The loop
 bench took 17.7 min at tt, 15.2 min at ss and 21.8 min at ff, run side by side with the other
 benches, against its 30 minute budget a corner. The line bench takes about 3 to 4 minutes a
 corner.
