@@ -1,0 +1,347 @@
+// Real-number model of the mandl analog blocks around the logic: input buffer, divider, bias, DAC, line, detector, bank and retiming.
+
+`timescale 1ns / 1fs
+
+module mandl_analog (
+    input  wire        ref_in,
+    input  wire        en,
+    input  wire [3:0]  coarse,
+    input  wire [63:1] unit,
+    output logic       clk_logic,
+    output logic       dec,
+    output logic [8:1] samp
+);
+
+    // FITTED CONSTANTS
+    // Currents are counted in fine units, so the fit holds unit_current at 1.
+    real line_fixed_ns;        // D0, the part of the P0 to P8 delay that does not scale with current
+    real line_gain;            // K in ns times units of current
+    real base_current;         // I0
+    real coarse_weight [3:0];  // w3 to w0
+    real unit_current;         // u
+    real lag_ns;               // tau of the line current after a code step
+    real pd_offset_ps;         // p8 edge less p0 edge at which the detector flips
+    real pd_window_ps;         // band around the flip where the decision is random
+    real bank_lag_ps;          // bank clock after the detector clock
+    real p0_lag_ns;            // ref_in to P0, less one cell of the line
+    real clock_lag_ns;         // ref_in to a clk_logic edge
+    real flop_ready_ns;        // p0 edge to a retime flop that can take the decision
+    real retime_ns;            // clk_logic edge to dec and samp
+    real bias_start_ns;        // en rise to the start of the bias current
+    real bias_rise_ns;         // time constant of the bias current after its start
+
+    real speed = 1.0;          // factor on line_gain
+    int  seed = 1;
+
+    logic locked_flag = 1'b0;  // the locked pin, driven by a testbench that wants the locked-error check
+    int   assertion_failures = 0;
+
+    localparam real DEAD_NS = 1.0e6;
+
+    // PARAMETER FILE
+    // Lines are "name value", with # comments. Every constant must be given exactly once.
+    localparam int CONSTANTS = 19;
+    string names [CONSTANTS];
+    real   values [CONSTANTS];
+    bit    given [CONSTANTS];
+    bit    loaded = 1'b0;
+
+    task automatic name_constants;
+        names[0] = "format";          names[1] = "line_fixed_ns";   names[2] = "line_gain";
+        names[3] = "base_current";    names[4] = "coarse_weight3";  names[5] = "coarse_weight2";
+        names[6] = "coarse_weight1";  names[7] = "coarse_weight0";  names[8] = "unit_current";
+        names[9] = "lag_ns";          names[10] = "pd_offset_ps";   names[11] = "pd_window_ps";
+        names[12] = "bank_lag_ps";    names[13] = "p0_lag_ns";      names[14] = "clock_lag_ns";
+        names[15] = "flop_ready_ns";  names[16] = "retime_ns";      names[17] = "bias_start_ns";
+        names[18] = "bias_rise_ns";
+    endtask
+
+    task load(input string path);
+        int    file, found, index;
+        string line, name;
+        real   value;
+
+        name_constants();
+        for (int i = 0; i < CONSTANTS; i++) given[i] = 1'b0;
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "mandl_analog: can't open %s", path);
+        while ($fgets(line, file)) begin
+            found = $sscanf(line, "%s %f", name, value);
+            if (found <= 0 || name.len() == 0 || name.substr(0, 0) == "#") continue;
+            if (found != 2) $fatal(1, "mandl_analog: %s: line not understood: %s", path, line);
+            index = -1;
+            for (int i = 0; i < CONSTANTS; i++)
+                if (names[i] == name) index = i;
+            if (index < 0) $fatal(1, "mandl_analog: %s: unknown constant %s", path, name);
+            if (given[index]) $fatal(1, "mandl_analog: %s gives %s twice", path, name);
+            given[index] = 1'b1;
+            values[index] = value;
+        end
+        $fclose(file);
+        for (int i = 0; i < CONSTANTS; i++)
+            if (!given[i]) $fatal(1, "mandl_analog: %s gives no %s", path, names[i]);
+        if (values[0] != 1.0) $fatal(1, "mandl_analog: %s is of format %g, not 1", path, values[0]);
+
+        line_fixed_ns = values[1];
+        line_gain = values[2];
+        base_current = values[3];
+        coarse_weight[3] = values[4];
+        coarse_weight[2] = values[5];
+        coarse_weight[1] = values[6];
+        coarse_weight[0] = values[7];
+        unit_current = values[8];
+        lag_ns = values[9];
+        pd_offset_ps = values[10];
+        pd_window_ps = values[11];
+        bank_lag_ps = values[12];
+        p0_lag_ns = values[13];
+        clock_lag_ns = values[14];
+        flop_ready_ns = values[15];
+        retime_ns = values[16];
+        bias_start_ns = values[17];
+        bias_rise_ns = values[18];
+
+        if (line_gain <= 0.0 || base_current <= 0.0 || unit_current <= 0.0 || lag_ns <= 0.0 || pd_window_ps < 0.0 ||
+            p0_lag_ns < 0.0 || clock_lag_ns < 0.0 || flop_ready_ns < 0.0 || retime_ns < 0.0 ||
+            bias_start_ns < 0.0 || bias_rise_ns <= 0.0)
+            $fatal(1, "mandl_analog: %s holds a constant out of its range", path);
+        loaded = 1'b1;
+    endtask
+
+    task automatic fail(input string what);
+        assertion_failures++;
+        $display("ASSERTION mandl_analog at %0.3f ns: %s", $realtime, what);
+    endtask
+
+    // DAC CURRENT
+    function automatic int units_on(input logic [63:1] bits);
+        units_on = 0;
+        for (int k = 1; k <= 63; k++) units_on += (bits[k] === 1'b1);
+    endfunction
+
+    function automatic real code_current(input logic [3:0] c, input logic [63:1] bits);
+        code_current = base_current + unit_current * units_on(bits);
+        for (int i = 0; i < 4; i++)
+            if (c[i] === 1'b1) code_current += coarse_weight[i];
+    endfunction
+
+    // The line current follows the code with a first-order lag, and the bias current scales it after en.
+    real target_current = 0.0;
+    real lagged_current = 0.0;
+    real lag_since = 0.0;
+    real enable_time = -1.0;
+
+    function automatic real current_now(input real now);
+        return target_current + (lagged_current - target_current) * $exp(-(now - lag_since) / lag_ns);
+    endfunction
+
+    function automatic real bias_share(input real now);
+        real running;
+        if (enable_time < 0.0) return 0.0;
+        running = now - enable_time - bias_start_ns;
+        if (running <= 0.0) return 0.0;
+        return 1.0 - $exp(-running / bias_rise_ns);
+    endfunction
+
+    function automatic real line_delay_ns(input real current);
+        if (current * 1.0e6 < line_gain) return DEAD_NS;
+        return line_fixed_ns + speed * line_gain / current;
+    endfunction
+
+    always @(coarse or unit) begin
+        lagged_current = current_now($realtime);
+        lag_since = $realtime;
+        target_current = code_current(coarse, unit);
+    end
+
+    always @(en)
+        if (en === 1'b1) enable_time = $realtime;
+        else             enable_time = -1.0;
+
+    // EDGES IN THE LINE
+    // Each reference edge enters the line with the delay of the moment it arrives, so tap k
+    // (0 to 8, P0 to P8) sees it (k + 1) eighths of that delay after p0_lag_ns, D0 being one cell.
+    localparam int HISTORY = 32;
+    real launch_time [HISTORY];
+    real launch_delay [HISTORY];
+    bit  launch_level [HISTORY];
+    int  launches = 0;
+
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    function automatic real arrival(input int index, input int tap);
+        return launch_time[index] + p0_lag_ns + (tap + 1) * launch_delay[index] / 8.0;
+    endfunction
+
+    // Level of tap k at a time, with the distance past its nearest edge and the level that edge sets
+    task automatic tap_level(input int tap, input real when, output bit level, output real nearest_ns, output bit nearest_level);
+        real latest, t;
+        int  index;
+        level = 1'b0;
+        latest = -1.0e30;
+        nearest_ns = 1.0e30;
+        nearest_level = 1'b0;
+        for (int back = 0; back < HISTORY && back < launches; back++) begin
+            index = (launches - 1 - back) % HISTORY;
+            t = arrival(index, tap);
+            if (magnitude(when - t) < magnitude(nearest_ns)) begin
+                nearest_ns = when - t;
+                nearest_level = launch_level[index];
+            end
+            if (t <= when && t > latest) begin
+                latest = t;
+                level = launch_level[index];
+            end
+        end
+    endtask
+
+    // A flop takes the level, except within half the window of an edge, where its chance of
+    // taking the level after that edge runs linearly from 0 to 1 across the window.
+    task automatic sample(input int tap, input real when, output bit level);
+        real nearest_ns, window_ns, chance;
+        bit  nearest_level;
+        tap_level(tap, when, level, nearest_ns, nearest_level);
+        window_ns = pd_window_ps * 1.0e-3;
+        if (2.0 * magnitude(nearest_ns) < window_ns) begin
+            chance = 0.5 + nearest_ns / window_ns;
+            level = ((($unsigned($random(seed)) % 1000000) + 0.5) < chance * 1.0e6) ? nearest_level : !nearest_level;
+        end
+    endtask
+
+    // REFERENCE
+    real last_rise = -1.0, last_fall = -1.0, high_ns = 0.0, period_ns = 0.0;
+
+    always @(ref_in) begin
+        if (ref_in === 1'b1 || ref_in === 1'b0) begin
+            int index;
+            index = launches % HISTORY;
+            launch_time[index] = $realtime;
+            launch_delay[index] = line_delay_ns(current_now($realtime) * bias_share($realtime));
+            launch_level[index] = ref_in;
+            launches++;
+            if (ref_in) begin
+                if (last_rise >= 0.0) period_ns = $realtime - last_rise;
+                last_rise = $realtime;
+            end else if (last_rise >= 0.0) begin
+                last_fall = $realtime;
+                high_ns = last_fall - last_rise;
+            end
+        end
+    end
+
+    // DIVIDER
+    logic [1:0] divider = 2'd0;
+
+    initial clk_logic = 1'b0;
+
+    always @(posedge ref_in) begin
+        divider <= divider + 2'd1;
+        if (divider[0]) clk_logic <= #(clock_lag_ns) ~clk_logic;
+    end
+
+    // DETECTOR, BANK AND RETIMING
+    // At a clk_logic edge each retime flop holds what its flop took at the last p0 edge early
+    // enough to be ready, so that edge is found and the samples are taken there.
+    initial begin
+        dec = 1'b0;
+        samp = '0;
+    end
+
+    function automatic real latest_p0(input real latest_time);
+        real t;
+        latest_p0 = -1.0;
+        for (int back = 0; back < HISTORY && back < launches; back++) begin
+            int index;
+            index = (launches - 1 - back) % HISTORY;
+            t = arrival(index, 0);
+            if (launch_level[index] && t <= latest_time && t > latest_p0) latest_p0 = t;
+        end
+    endfunction
+
+    always @(posedge clk_logic) begin
+        real p0_edge;
+        bit  decision;
+        bit  bank [8:1];
+        p0_edge = latest_p0($realtime - flop_ready_ns);
+        if (p0_edge >= 0.0) begin
+            sample(8, p0_edge + pd_offset_ps * 1.0e-3, decision);
+            for (int k = 1; k <= 8; k++) sample(k, p0_edge + bank_lag_ps * 1.0e-3, bank[k]);
+            dec <= #(retime_ns) decision;
+            for (int k = 1; k <= 8; k++) samp[k] <= #(retime_ns) bank[k];
+        end
+    end
+
+    // PHASE ERROR
+    // P8 from one reference edge against P0 from the next, as the loop bench measures it
+    real phase_error_ps = 0.0;
+    real fine_step_ps = 0.0;
+
+    always @(posedge ref_in) begin
+        int newest, previous;
+        real current;
+        #0;
+        newest = (launches - 1) % HISTORY;
+        previous = (launches - 3) % HISTORY;
+        if (launches >= 3 && launch_level[newest] && launch_level[previous]) begin
+            phase_error_ps = (arrival(previous, 8) - arrival(newest, 0)) * 1.0e3;
+        end
+        current = current_now($realtime) * bias_share($realtime);
+        fine_step_ps = (line_delay_ns(current) - line_delay_ns(current + unit_current)) * 1.0e3;
+    end
+
+    // ASSERTIONS
+    bit   codes_known = 1'b0;
+    logic [3:0] last_coarse;
+    int   last_units;
+
+    function automatic bit thermometer(input logic [63:1] bits);
+        thermometer = 1'b1;
+        for (int k = 2; k <= 63; k++)
+            if (bits[k] === 1'b1 && bits[k - 1] !== 1'b1) thermometer = 1'b0;
+    endfunction
+
+    always @(posedge clk_logic) begin
+        if (!loaded) fail("no constants loaded");
+        if ((^{coarse, unit, en}) === 1'bx) begin
+            fail($sformatf("unknown code or en (coarse %b, unit %b, en %b)", coarse, unit, en));
+        end else begin
+            if (!thermometer(unit)) fail("unit code is not a thermometer");
+            if (codes_known && coarse == last_coarse &&
+                ((last_units == 63 && units_on(unit) == 0) || (last_units == 0 && units_on(unit) == 63)))
+                fail("the fine counter wrapped");
+            codes_known = 1'b1;
+            last_coarse = coarse;
+            last_units = units_on(unit);
+        end
+    end
+
+    always @(samp) begin
+        bit under, over;
+        under = ~|samp;
+        over = samp[1] | |(samp[6:1] & ~samp[7:2]);
+        if (under && over) fail("UNDER and OVER together");
+    end
+
+    // A starved inverter much slower than the pulse it passes can swallow it. The check waits for the
+    // bias to settle, since the line is expected to drop pulses while the bias starts.
+    always @(posedge ref_in) begin
+        real settled_after, stage_ns;
+        settled_after = bias_start_ns + 5.0 * bias_rise_ns;
+        if (enable_time >= 0.0 && $realtime - enable_time > settled_after && high_ns > 0.0) begin
+            stage_ns = line_delay_ns(current_now($realtime) * bias_share($realtime)) / 16.0;
+            if (stage_ns > high_ns / 3.0)
+                fail($sformatf("inverter delay %0.1f ps over a third of the %0.1f ps high time", stage_ns * 1.0e3, high_ns * 1.0e3));
+        end
+    end
+
+    always @(posedge ref_in) begin
+        #0;
+        if (locked_flag === 1'b1) begin
+            if (magnitude(phase_error_ps) > 2.0 * fine_step_ps + 10.0)
+                fail($sformatf("P8 error %0.1f ps while locked, fine step %0.1f ps", phase_error_ps, fine_step_ps));
+        end
+    end
+
+endmodule
