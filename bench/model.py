@@ -1,0 +1,449 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import model_fit as fit
+
+ROOT = Path(__file__).resolve().parent.parent
+CORE = ROOT / "spice" / "mandl_core.spice"
+LINE = ROOT / "spice" / "mandl_line.spice"
+MODEL_SOURCES = ("model/mandl_model_top.sv", "model/mandl_analog.sv", "rtl/mandl_logic.sv", "rtl/mandl_ctrl.sv",
+                 "rtl/mandl_regs.sv")
+FIGURES = ("lock_time_us", "lock_time_worst_us", "relock_us", "relock_up_us", "model_assertions")
+SEED = 1
+EDGE = 60e-12  # reference and code edges
+CODE_EDGE = 80e-12
+
+# CODE SWEEP
+# Codes in order of rising delay, so that no edge overtakes the one ahead of it at a step. Codes near
+# a 400 MHz lock run at 400 MHz and slower ones at 200 MHz, as the loop would run them. Code 0 runs at
+# 100 MHz, because a 200 MHz pulse can die in a line starved that far. Every coarse bit, both fine ends
+# and the middle of the band are reached, which the fit needs. Each entry is coarse, fine, period in
+# ns and cycles.
+SWEEP = ((8, 63, 2.5, 5), (8, 32, 2.5, 5), (8, 0, 2.5, 5), (6, 32, 2.5, 5), (4, 63, 2.5, 5), (4, 32, 2.5, 5),
+         (2, 32, 5.0, 4), (0, 63, 5.0, 4), (1, 32, 5.0, 4), (0, 32, 5.0, 4), (0, 0, 10.0, 2))
+TAIL_NS = 12.0  # after the last code, for its slow edges to reach P8
+SETTLE_NS = 7.0  # a code's edges count from this long after its step, if they reach P8 before the next
+LAG_WINDOW_NS = 8.0
+
+class BenchError(Exception):
+    pass
+
+
+# SETTING
+def conditions():
+    try:
+        where = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"run under signoff, which sets SIGNOFF_DIR, _HEADER, _NETLIST and _VDD ({error})") from None
+    seed = int(os.environ.get("SIGNOFF_SEED") or SEED)
+    return where, header, netlist, vdd, seed
+
+
+def subcircuit_ports(path, name):
+    text = re.sub(r"\n\+", " ", path.read_text())
+    match = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*)$", text)
+    if not match:
+        raise BenchError(f"{path} defines no {name}")
+    return match[1].split()
+
+
+CODE_NAMES = [f"coarse{bit}" for bit in (3, 2, 1, 0)] + [f"unit{k}" for k in range(63, 0, -1)]
+
+
+def code_ports(ports):
+    if not all(port in ports for port in CODE_NAMES):
+        raise BenchError("mandl_core has no coarse3..coarse0 and unit63..unit1 ports")
+    return CODE_NAMES
+
+
+def code_levels(coarse, fine):
+    levels = {f"coarse{bit}": coarse >> bit & 1 for bit in range(4)}
+    levels |= {f"unit{k}": int(fine >= k) for k in range(1, 64)}
+    return levels
+
+
+def pwl(points):
+    def text(value):
+        return value if isinstance(value, str) else f"{value:.6g}"
+
+    return "pwl(" + " ".join(f"{text(time)} {text(value)}" for time, value in points) + ")"
+
+
+# NGSPICE
+ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b).*|timestep too small|simulation\(s\) aborted|no such vector|"
+                    r"unable to open|undefined parameter|too (few|many) parameters")
+
+
+def ngspice(where, name, deck):
+    (where / f"{name}.sp").write_text(deck)
+    log = where / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=where, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    found = ERRORS.search(text)
+    if done.returncode != 0 or found:
+        raise BenchError(f"ngspice failed in {name}: {found[0].strip() if found else f'exit code {done.returncode}'}")
+    return text
+
+
+def preamble(title, header, netlist):
+    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', f'.include "{LINE}"', f'.include "{CORE}"', ""])
+
+
+# RUNNING-CLOCK SWEEP ON THE CORE
+def sweep_plan():
+    """Segments of (start, end, coarse, fine, period) in seconds, and the reference's rising edges."""
+    segments, rises, time = [], [], 1e-9
+    for coarse, fine, period_ns, cycles in SWEEP:
+        period = period_ns * 1e-9
+        start = time
+        for _ in range(cycles):
+            rises.append(time)
+            time += period
+        segments.append((start, time, coarse, fine, period))
+    return segments, rises, time + TAIL_NS * 1e-9
+
+
+def sweep_deck(header, netlist, vdd, ports):
+    segments, rises, stop = sweep_plan()
+    lines = [preamble("mandl model bench: code sweep of the core on a running clock", header, netlist)]
+    lines += ["* SUPPLY", "vdd vdd 0 {vdd}", ""]
+
+    points = [(0, 0)]
+    for index, (start, end, _, _, period) in enumerate(segments):
+        t = start
+        last = end if index < len(segments) - 1 else stop
+        while t < last - 1e-15:
+            points += [(t, 0), (t + EDGE, vdd), (t + period / 2, vdd), (t + period / 2 + EDGE, 0)]
+            t += period
+    lines += ["* REFERENCE PIN", f"vref ref_src 0 {pwl(points)}", "rref ref_src ref_in 50", ""]
+    lines += ["* ENABLE", "ven en_src 0 {vdd}", "ren en_src en 1k", ""]
+
+    # Each code input is driven through 1 kOhm, about a standard cell's drive, and steps half a
+    # code edge before the segment's first reference edge.
+    lines += ["* CODE DRIVERS"]
+    names = code_ports(ports)
+    series = {name: [(0, code_levels(*segments[0][2:4])[name] * vdd)] for name in names}
+    for before, after in zip(segments, segments[1:]):
+        old, new = code_levels(*before[2:4]), code_levels(*after[2:4])
+        for name in names:
+            if old[name] != new[name]:
+                series[name] += [(after[0] - CODE_EDGE, old[name] * vdd), (after[0], new[name] * vdd)]
+    for name in names:
+        lines += [f"vcode_{name} level_{name} 0 {pwl(series[name])}", f"rcode_{name} level_{name} {name} 1k"]
+    lines += [""]
+
+    lines += ["* CORE AND PRODUCT LOADS",
+              "xcore " + " ".join(port if port not in ("vss",) else "0" for port in ports) + " mandl_core"]
+    lines += [f"xload{k} p{k} 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1" for k in range(1, 9)]
+    lines += ["", ".option method=trap klu reltol=2e-3", f".tran 25p {stop:.6g} 0 25p", "",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              "wrdata sweep.txt v(ref_in) v(xcore.p0) " + " ".join(f"v(p{k})" for k in range(1, 9))
+              + " v(clk_logic) v(dec) " + " ".join(f"v(samp{k})" for k in range(1, 9)),
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines), segments
+
+
+def median(values):
+    ordered = sorted(values)
+    middle = len(ordered) // 2
+    return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
+
+
+def latest_before(times, moment):
+    earlier = [time for time in times if time < moment]
+    return earlier[-1] if earlier else None
+
+
+def read_sweep(path, segments, vdd):
+    """Settled delays at each code, the fixed lags, and cell delays after each code step."""
+    taps = ["xcore.p0"] + [f"p{k}" for k in range(1, 9)]
+    flags = ["dec"] + [f"samp{k}" for k in range(1, 9)]
+    table = fit.read_wrdata(path, ["ref_in", *taps, "clk_logic", *flags])
+    time, half = table["time"], vdd / 2
+    launches = fit.crossings(time, table["ref_in"], half)
+    edges = fit.follow_edges([fit.crossings(time, table[tap], half) for tap in taps], launches)
+    stop = time[-1]
+
+    points, p0_lags, settled_cells, measured = [], [], [], {}
+    for index, (start, end, coarse, fine, _) in enumerate(segments):
+        last = end if index < len(segments) - 1 else stop
+        good = [(launch, taps_at) for launch, taps_at in zip(launches, edges)
+                if launch >= start + SETTLE_NS * 1e-9 and taps_at[-1] <= last]
+        if not good:
+            raise BenchError(f"no edge reached P8 at coarse {coarse} fine {fine} once settled")
+        delays = [taps_at[-1] - taps_at[0] for _, taps_at in good]
+        delay = sum(delays) / len(delays)
+        points.append((coarse, fine, delay * fit.NANO))
+        p0_lags += [taps_at[0] - launch - delay / 8 for launch, taps_at in good]
+        cells = [sum(taps_at[k] - taps_at[k - 1] for _, taps_at in good) / len(good) for k in range(1, 9)]
+        settled_cells.append(cells)
+        measured[index] = (start, last, cells)
+
+    # Cells that the edge crossed wholly after a step, against their settled delay at the new code
+    steps = []
+    for index in range(1, len(segments)):
+        start, last, cells = measured[index]
+        if segments[index][4] != segments[index - 1][4]:
+            continue
+        for launch, taps_at in zip(launches, edges):
+            for k in range(1, 9):
+                middle = (taps_at[k] + taps_at[k - 1]) / 2
+                if taps_at[k - 1] >= start and middle <= start + LAG_WINDOW_NS * 1e-9 and taps_at[k] <= last:
+                    steps.append((index, (middle - start) * fit.NANO, (taps_at[k] - taps_at[k - 1]) / cells[k - 1]))
+
+    clocks = fit.crossings(time, table["clk_logic"], half)
+    clock_lags = [clock - latest_before(launches, clock) for clock in clocks if latest_before(launches, clock)]
+    if len(clock_lags) < 3:
+        raise BenchError("clk_logic has fewer than three edges in the code sweep")
+    retimes = []
+    for flag in flags:
+        for change in sorted(fit.crossings(time, table[flag], half) + fit.crossings(time, table[flag], half, False)):
+            clock = latest_before(clocks, change)
+            if clock is not None and change - clock < 1e-9:
+                retimes.append(change - clock)
+    if not retimes:
+        raise BenchError("dec and samp never changed after a clk_logic edge in the code sweep")
+
+    return {"points": points, "steps": steps, "p0_lag_ns": median(p0_lags) * fit.NANO,
+            "clock_lag_ns": median(clock_lags) * fit.NANO, "retime_ns": median(retimes) * fit.NANO}
+
+
+# DETECTOR AT THE TAPS
+# Two tap buffers drive P0 and P8, each loaded as the core loads its taps: 50 fF of MIM, a clkbuf and
+# a samp. The detector's buffers, the bank clock buffer with its nine flops and the dummy on the data
+# side follow the core's reader arrangement. The first p0 edge sets the detector's prior decision,
+# the second is the detector's test, and the third is the test of samp8, which stands for the bank.
+# The rig runs once after an early and once after a late p8.
+DETECTOR_PERIOD = 2.5e-9
+DETECTOR_START = 0.5e-9
+DETECTOR_READ = 0.5e-9  # after the p0 edge, as the retime flop takes it at the earliest
+PRIORS_PS = (-30.0, 30.0)
+DETECTOR_RANGE_PS = (-10.0, 10.0)
+BANK_RANGE_PS = (0.0, 500.0)
+BISECTIONS = 6
+
+DETECTOR_RIG = """.subckt detector_rig clock_src data_src vdd vss
+rclock clock_src clock_in 1k
+xdrive0 clock_in p0 vdd vss mandl_outbuf
+rdata data_src data_in 1k
+xdrive8 data_in p8 vdd vss mandl_outbuf
+xcp0 p0 vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+xcp8 p8 vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+xbufclk p0 pd_clk vdd vss mandl_clkbuf
+xsamp0 p0 bank_clk s0 vdd vss mandl_samp
+xbufdata p8 pd_data vdd vss mandl_clkbuf
+xsamp8 p8 bank_clk s8 vdd vss mandl_samp
+xpd pd_data pd_clk pd_q vdd vss mandl_pd
+xbufbank pd_clk bank_clk vdd vss mandl_clkbuf
+xdummydata pd_data dummy_data vdd vss mandl_clkbuf
+xretdec pd_q vss dec vdd vss mandl_retime
+xret8 s8 vss samp8 vdd vss mandl_retime
+""" + "".join(f"xsamp{k} vss bank_clk s{k} vdd vss mandl_samp\n" for k in range(1, 8)) + ".ends detector_rig\n"
+
+
+def detector_deck(header, netlist, skews):
+    """skews holds, for each copy, its prior, detector and bank skews of p8 in ps."""
+    period, start = DETECTOR_PERIOD, DETECTOR_START
+    vdd = "{vdd}"
+    lines = ["mandl model bench: detector and bank decisions at a p8 skew", f'.include "{header}"', f'.include "{netlist}"',
+             "", DETECTOR_RIG, "vdd vdd 0 {vdd}"]
+    for copy, copy_skews in enumerate(skews):
+        clock, data = [(0, 0)], [(0, 0)]
+        for edge, skew_ps in enumerate(copy_skews):
+            rise = start + edge * period
+            clock += [(rise, 0), (rise + EDGE, vdd), (rise + period / 2, vdd), (rise + period / 2 + EDGE, 0)]
+            rise += skew_ps * 1e-12
+            data += [(rise, 0), (rise + EDGE, vdd), (rise + period / 2, vdd), (rise + period / 2 + EDGE, 0)]
+        lines += [f"vclock{copy} clock{copy} 0 {pwl(clock)}", f"vdata{copy} data{copy} 0 {pwl(data)}",
+                  f"xrig{copy} clock{copy} data{copy} vdd 0 detector_rig"]
+    stop = start + 2 * period + DETECTOR_READ + 0.5e-9
+    probes = " ".join(f"v(xrig{copy}.{node})" for copy in range(len(skews)) for node in ("p0", "p8", "pd_q", "s8"))
+    lines += ["", ".option method=trap", f".tran 2p {stop:.6g} 0 10p", "",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata detector.txt {probes}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def decision(time, wave, moment, vdd):
+    level = next((value for t, value in zip(time, wave) if t >= moment), None)
+    if level is None:
+        raise BenchError("the detector run ends before its read time")
+    return 1 if level > 0.9 * vdd else 0 if level < 0.1 * vdd else None
+
+
+def detector_run(where, header, netlist, vdd, skews):
+    """For each copy, the skews of p8 behind p0 at the taps in ps and the decisions (None if
+    unresolved) of the detector and of samp8, with the detector's clock-to-output in ns where it moved."""
+    ngspice(where, "detector", detector_deck(header, netlist, skews))
+    nodes = [f"xrig{copy}.{node}" for copy in range(len(skews)) for node in ("p0", "p8", "pd_q", "s8")]
+    table = fit.read_wrdata(where / "detector.txt", nodes)
+    time, half = table["time"], vdd / 2
+    results = []
+    for copy in range(len(skews)):
+        wave = {node: table[f"xrig{copy}.{node}"] for node in ("p0", "p8", "pd_q", "s8")}
+        clocks, datas = fit.crossings(time, wave["p0"], half), fit.crossings(time, wave["p8"], half)
+        if len(clocks) != 3 or len(datas) != 3:
+            raise BenchError(f"the detector run has {len(clocks)} p0 and {len(datas)} p8 edges, not 3")
+        changes = [t for t in fit.crossings(time, wave["pd_q"], half) + fit.crossings(time, wave["pd_q"], half, False)
+                   if clocks[1] < t < clocks[1] + DETECTOR_READ]
+        results.append({"detector": ((datas[1] - clocks[1]) * 1e12, decision(time, wave["pd_q"], clocks[1] + DETECTOR_READ, vdd)),
+                        "bank": ((datas[2] - clocks[2]) * 1e12, decision(time, wave["s8"], clocks[2] + DETECTOR_READ, vdd)),
+                        "clock_to_q": (changes[0] - clocks[1]) * fit.NANO if changes else None})
+    return results
+
+
+def measure_detector(where, header, netlist, vdd):
+    """Flip and window of the detector after each prior decision, and of the bank, by bisection of the p8 skew."""
+    ranges = {"detector": DETECTOR_RANGE_PS, "bank": BANK_RANGE_PS}
+    bands, clock_to_q = {name: [] for name in ranges}, []
+    for prior in PRIORS_PS:
+        brackets = {name: list(span) for name, span in ranges.items()}
+        found = {name: [] for name in ranges}
+        settled = {name: False for name in ranges}
+        for step in range(BISECTIONS + 2):
+            tried = {name: brackets[name][step] if step < 2 else sum(brackets[name]) / 2 for name in ranges}
+            result = detector_run(where, header, netlist, vdd, [(prior, tried["detector"], tried["bank"])])[0]
+            if result["clock_to_q"] is not None:
+                clock_to_q.append(result["clock_to_q"])
+            for name in ranges:
+                if settled[name]:
+                    continue
+                found[name].append(result[name])
+                taken = result[name][1]
+                if taken is None:
+                    settled[name] = True
+                elif step >= 2:
+                    brackets[name][0 if taken == 1 else 1] = tried[name]
+        for name in ranges:
+            bands[name].append(fit.detector_flip(found[name]))
+    if not clock_to_q:
+        raise BenchError("the detector output never moved within its read time")
+    figures = {}
+    for name, flips in bands.items():
+        low = min(offset - window / 2 for offset, window in flips)
+        high = max(offset + window / 2 for offset, window in flips)
+        figures[name] = ((low + high) / 2, high - low)
+    return {"pd_offset_ps": figures["detector"][0], "pd_window_ps": figures["detector"][1],
+            "bank_lag_ps": figures["bank"][0], "bank_window_ps": figures["bank"][1], "flop_ready_ns": max(clock_to_q)}
+
+
+# BIAS START AFTER EN
+# The bias feeds the DAC at the reset code, which biases the line, and a 400 MHz reference runs down
+# the line through the input buffer. The line current is read from the delay of each edge, because
+# vbn and vbp settle well after the bias current itself.
+ENABLE_AT = 20e-9
+BIAS_RUN = 350e-9  # after en
+BIAS_PERIOD = 2.5e-9
+
+
+def bias_deck(header, netlist, vdd):
+    levels = code_levels(8, 32)
+    stop = ENABLE_AT + BIAS_RUN
+    points, t = [(0, 0)], 1e-9
+    while t < stop:
+        points += [(t, 0), (t + EDGE, vdd), (t + BIAS_PERIOD / 2, vdd), (t + BIAS_PERIOD / 2 + EDGE, 0)]
+        t += BIAS_PERIOD
+    lines = ["mandl model bench: bias start after en", f'.include "{header}"', f'.include "{netlist}"', f'.include "{LINE}"', "",
+             "vdd vdd 0 {vdd}", f"ven en_src 0 pwl(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + 100e-12:.6g} {{vdd}})",
+             "ren en_src en 1k", f"vref ref_src 0 {pwl(points)}", "rref ref_src ref_in 50", "",
+             "* BIAS, DAC AT THE RESET CODE AND LINE", "xbias en iref vdd 0 mandl_bias",
+             "xdac " + " ".join(f"level_{name}" for name in CODE_NAMES) + " iref vbn vbp vdd 0 mandl_dac"]
+    lines += [f"rcode_{name} level_{name} {'vdd' if levels[name] else '0'} 1k" for name in CODE_NAMES]
+    lines += ["xinbuf ref_in line_in vdd 0 mandl_inbuf", "xline line_in p0 p1 p2 p3 p4 p5 p6 p7 p8 vbn vbp vdd 0 mandl_line"]
+    lines += [f"xload{k} p{k} 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1" for k in range(9)]
+    lines += ["", ".option method=trap klu reltol=2e-3", f".tran 25p {stop:.6g} 0 50p", "", ".control", "run",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata bias.txt v(ref_in) " + " ".join(f"v(p{k})" for k in range(9)), "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_bias(where, header, netlist, vdd, line):
+    ngspice(where, "bias", bias_deck(header, netlist, vdd))
+    taps = [f"p{k}" for k in range(9)]
+    table = fit.read_wrdata(where / "bias.txt", ["ref_in", *taps])
+    time, half = table["time"], vdd / 2
+    launches = [t for t in fit.crossings(time, table["ref_in"], half) if t > ENABLE_AT]
+    edges = fit.follow_edges([fit.crossings(time, table[tap], half) for tap in taps], launches)
+    delays = fit.clean_delays(launches, edges)
+    start, rise, settled = fit.bias_start(delays, ENABLE_AT, line["line_fixed_ns"] / fit.NANO)
+    return {"bias_start_ns": start * fit.NANO, "bias_rise_ns": rise * fit.NANO, "bias_settle_ns": settled * fit.NANO}
+
+
+# FIT AND MODEL
+def measure(where, header, netlist, vdd):
+    ports = subcircuit_ports(CORE, "mandl_core")
+    deck, segments = sweep_deck(header, netlist, vdd, ports)
+    ngspice(where, "sweep", deck)
+    sweep = read_sweep(where / "sweep.txt", segments, vdd)
+    line, rms_ns = fit.fit_line(sweep["points"])
+    worst_ns = max(abs(fit.line_delay(line, c, f) - d) for c, f, d in sweep["points"])
+
+    samples = []
+    for index, after, ratio in sweep["steps"]:
+        old, new = segments[index - 1][2:4], segments[index][2:4]
+        samples.append((after, fit.code_current(line, *old), fit.code_current(line, *new), ratio))
+    lag = fit.fit_lag(samples, line)
+
+    detector = measure_detector(where, header, netlist, vdd)
+    bias = measure_bias(where, header, netlist, vdd, line)
+    constants = {"format": 1, **line, "lag_ns": lag, "pd_offset_ps": detector["pd_offset_ps"],
+                 "pd_window_ps": detector["pd_window_ps"], "bank_lag_ps": detector["bank_lag_ps"],
+                 "flop_ready_ns": detector["flop_ready_ns"], "p0_lag_ns": sweep["p0_lag_ns"],
+                 "clock_lag_ns": sweep["clock_lag_ns"], "retime_ns": sweep["retime_ns"],
+                 "bias_start_ns": bias["bias_start_ns"], "bias_rise_ns": bias["bias_rise_ns"]}
+    figures = {"delay_fit_rms_ps": rms_ns * 1e3, "delay_fit_worst_ps": worst_ns * 1e3,
+               "bank_window_ps": detector["bank_window_ps"], "bias_settle_ns": bias["bias_settle_ns"]}
+    for coarse, fine, delay in sweep["points"]:
+        print(f"code {coarse}/{fine}: {delay * 1e3:.1f} ps on the transistors, {fit.line_delay(line, coarse, fine) * 1e3:.1f} ps fitted")
+    return constants, figures
+
+
+def run_model(where, constants_path, seed):
+    binary = where / "model.vvp"
+    sources = [str(ROOT / source) for source in MODEL_SOURCES]
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-sensitivity-entire-vector", "-s", "mandl_model_top",
+                               "-o", str(binary), *sources], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"the model does not compile: {compiled.stderr.strip()[:400]}")
+    done = subprocess.run(["vvp", "-n", str(binary), f"+constants={constants_path}", f"+seed={seed}"],
+                          capture_output=True, text=True, cwd=where)
+    (where / "model.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        raise BenchError(f"the model run failed, see {where / 'model.log'}")
+    for line in done.stdout.split("\n"):
+        if line.startswith(("lock at", "ASSERTION", "no lock")):
+            print(line)
+    return fit.model_figures(done.stdout, FIGURES)
+
+
+def main(argv):
+    mode = argv[1] if len(argv) > 1 else ""
+    if mode not in ("model", "agree", "deck"):
+        print("usage: model.py model|agree", file=sys.stderr)
+        return 2
+    try:
+        where, header, netlist, vdd, seed = conditions()
+        constants, figures = measure(where, header, netlist, vdd)
+        path = where / "model_constants.txt"
+        fit.write_constants(constants, path, [f"Fitted at {os.environ.get('SIGNOFF_CORNER', 'no corner')} by bench/model.py"])
+        figures |= run_model(where, path, seed)
+    except (BenchError, fit.FitError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    for name in fit.CONSTANT_NAMES[1:]:
+        print(f"{name} = {constants[name]:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

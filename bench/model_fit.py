@@ -1,0 +1,333 @@
+import math
+import re
+
+NANO = 1e9
+TAPS = 9  # P0 to P8
+CONSTANT_NAMES = ("format", "line_fixed_ns", "line_gain", "base_current", "coarse_weight3", "coarse_weight2",
+                  "coarse_weight1", "coarse_weight0", "unit_current", "lag_ns", "pd_offset_ps", "pd_window_ps",
+                  "bank_lag_ps", "p0_lag_ns", "clock_lag_ns", "flop_ready_ns", "retime_ns", "bias_start_ns",
+                  "bias_rise_ns")
+
+
+class FitError(Exception):
+    pass
+
+
+# WRDATA FILES
+def read_wrdata(path, signals):
+    """Time and the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().split("\n")
+    except OSError as error:
+        raise FitError(f"cannot read {path}: {error.strerror}") from None
+    names = [name.lower() for name in lines[0].split()] if lines else []
+    if not names or names[0] != "time":
+        raise FitError(f"{path} has no header that names time first")
+    columns = {}
+    for signal in signals:
+        wanted = (signal.lower(), f"v({signal.lower()})")
+        hits = [index for index, name in enumerate(names) if name in wanted]
+        if len(hits) != 1:
+            raise FitError(f"{path} has {len(hits)} columns for {signal}")
+        columns[signal] = hits[0]
+    table = {signal: [] for signal in ("time", *signals)}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise FitError(f"{path} line {number} has {len(fields)} fields, the header {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise FitError(f"{path} line {number} is not numbers") from None
+        if table["time"] and row[0] < table["time"][-1]:
+            raise FitError(f"{path} line {number} goes back in time")
+        table["time"].append(row[0])
+        for signal, column in columns.items():
+            table[signal].append(row[column])
+    if len(table["time"]) < 2:
+        raise FitError(f"{path} holds no waveform")
+    return table
+
+
+def crossings(times, values, threshold, rising=True):
+    """Times at which a waveform crosses the threshold in one direction, interpolated linearly."""
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if (before < threshold <= after) if rising else (before > threshold >= after):
+            fraction = (threshold - before) / (after - before)
+            found.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
+    return found
+
+
+# EDGES DOWN THE LINE
+def follow_edges(tap_edges, launches):
+    """For each launch time, its edge at P0 to P8: each tap's first edge after the tap before it.
+
+    tap_edges holds the edge times of P0 to P8. An edge that has not reached P8 by the end ends the list.
+    A cell delay is far under a period, so the next edge down the line is the one that belongs.
+    """
+    if len(tap_edges) != TAPS:
+        raise FitError(f"{len(tap_edges)} taps given, not {TAPS}")
+    followed = []
+    for launch in launches:
+        times, previous = [], launch
+        for edges in tap_edges:
+            later = [edge for edge in edges if edge > previous]
+            if not later:
+                return followed
+            times.append(later[0])
+            previous = later[0]
+        followed.append(times)
+    return followed
+
+
+# LINE FIT
+def code_current(constants, coarse, fine):
+    current = constants["base_current"] + constants["unit_current"] * fine
+    for bit in range(4):
+        if coarse >> bit & 1:
+            current += constants[f"coarse_weight{bit}"]
+    return current
+
+
+def line_delay(constants, coarse, fine):
+    return constants["line_fixed_ns"] + constants["line_gain"] / code_current(constants, coarse, fine)
+
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(matrix[row]) + [vector[row]] for row in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise FitError("the fit's equations are singular: the codes do not set every weight")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            for k in range(column, size + 1):
+                rows[row][k] -= factor * rows[column][k]
+    result = [0.0] * size
+    for row in reversed(range(size)):
+        result[row] = (rows[row][size] - sum(rows[row][k] * result[k] for k in range(row + 1, size))) / rows[row][row]
+    return result
+
+
+def _fit_at(points, fixed_ns):
+    """Currents and gain for a given D0. 1/(D - D0) is linear in them, and is weighted so that the
+    residual it minimises is that of the delay."""
+    size = 6
+    normal = [[0.0] * size for _ in range(size)]
+    right = [0.0] * size
+    for coarse, fine, delay in points:
+        if delay <= fixed_ns:
+            return None
+        inverse = 1.0 / (delay - fixed_ns)
+        row = [1.0] + [float(coarse >> bit & 1) for bit in range(4)] + [float(fine)]
+        weight = 1.0 / inverse ** 4
+        for i in range(size):
+            right[i] += weight * row[i] * inverse
+            for j in range(size):
+                normal[i][j] += weight * row[i] * row[j]
+    terms = solve(normal, right)
+    if terms[5] <= 0:
+        return None
+    gain = 1.0 / terms[5]
+    constants = {"line_fixed_ns": fixed_ns, "line_gain": gain, "base_current": terms[0] * gain, "unit_current": 1.0}
+    constants |= {f"coarse_weight{bit}": terms[1 + bit] * gain for bit in range(4)}
+    if constants["base_current"] <= 0:
+        return None
+    error = math.sqrt(sum((line_delay(constants, c, f) - d) ** 2 for c, f, d in points) / len(points))
+    return error, constants
+
+
+def golden(function, low, high, steps=80):
+    ratio = (math.sqrt(5) - 1) / 2
+    a, b = low, high
+    c, d = b - ratio * (b - a), a + ratio * (b - a)
+    fc, fd = function(c), function(d)
+    for _ in range(steps):
+        if fc < fd:
+            b, d, fd = d, c, fc
+            c = b - ratio * (b - a)
+            fc = function(c)
+        else:
+            a, c, fc = c, d, fd
+            d = a + ratio * (b - a)
+            fd = function(d)
+    return (a + b) / 2
+
+
+def fit_line(points):
+    """D(c, f) = D0 + K / (I0 + sum of w_i c_i + f) in ns, currents in fine units, from (coarse, fine, delay) points."""
+    codes = {(coarse, fine) for coarse, fine, _ in points}
+    if len(codes) < 8:
+        raise FitError(f"{len(codes)} codes cannot fit seven constants with a check")
+    for coarse, fine, delay in points:
+        if not (0 <= coarse <= 15 and 0 <= fine <= 63) or not 0 < delay < 1e3:
+            raise FitError(f"point coarse {coarse} fine {fine} delay {delay} is out of range")
+    shortest = min(delay for _, _, delay in points)
+
+    def error(fixed_ns):
+        fitted = _fit_at(points, fixed_ns)
+        return fitted[0] if fitted else 1e30
+
+    fixed_ns = golden(error, 0.0, 0.999 * shortest)
+    fitted = _fit_at(points, fixed_ns)
+    if fitted is None:
+        raise FitError("no delay curve of the form D0 + K/I fits the points")
+    rms_ns, constants = fitted
+    for bit in range(4):
+        if constants[f"coarse_weight{bit}"] <= 0:
+            raise FitError(f"coarse bit {bit} does not shorten the line")
+    return constants, rms_ns
+
+
+# CODE-STEP LAG
+def fit_lag(samples, constants):
+    """Lag of the line current after a code step, from cell delays sampled after steps.
+
+    Each sample is (time after the step, current before, current after, cell delay over its settled value).
+    """
+    if len(samples) < 4:
+        raise FitError(f"{len(samples)} cell delays after a code step cannot fit the lag")
+    fixed, gain = constants["line_fixed_ns"], constants["line_gain"]
+
+    def ratio(sample, lag):
+        after_step, before, after, _ = sample
+        current = after + (before - after) * math.exp(-after_step / lag)
+        return (fixed + gain / current) / (fixed + gain / after)
+
+    def error(log_lag):
+        lag = math.exp(log_lag)
+        return sum((ratio(sample, lag) - sample[3]) ** 2 for sample in samples)
+
+    lag = math.exp(golden(error, math.log(0.005), math.log(50.0)))
+    if not 0.006 < lag < 45.0:
+        raise FitError(f"the code-step lag fit ran to the end of its range ({lag:.3g} ns)")
+    return lag
+
+
+# BIAS START
+def clean_delays(launches, edges):
+    """(launch, P0 to P8 delay) of each edge that reached P8 on its own.
+
+    Where a pulse dies in the line, the edge list of its launch runs on into the next pulse, so any
+    tap edge claimed by two launches drops both.
+    """
+    claims = {}
+    for taps_at in edges:
+        for tap, moment in enumerate(taps_at):
+            claims[(tap, moment)] = claims.get((tap, moment), 0) + 1
+    return [(launch, taps_at[-1] - taps_at[0]) for launch, taps_at in zip(launches, edges)
+            if all(claims[(tap, moment)] == 1 for tap, moment in enumerate(taps_at))]
+
+
+def bias_start(delays, enable_time, fixed):
+    """Start and time constant of the line current after en, and the time to settle within 1% in delay.
+
+    The current's share of its final value is (D_final - D0) / (D - D0), which is fitted to
+    1 - exp(-(t - en - start) / rise) over the shares from 30% to 99%.
+    """
+    if len(delays) < 10:
+        raise FitError(f"only {len(delays)} edges crossed the line after en")
+    tail = [delay for _, delay in delays[-(len(delays) // 5):]]
+    final = sum(tail) / len(tail)
+    if max(tail) - min(tail) > 0.002 * final:
+        raise FitError("the line delay has not settled by the end of the bias run")
+    outside = [launch for launch, delay in delays if abs(delay - final) > 0.01 * final]
+    settled = (outside[-1] if outside else delays[0][0]) - enable_time
+    points = []
+    for launch, delay in delays:
+        if delay <= fixed:
+            raise FitError(f"a delay of {delay:g} s is under the line's fixed part")
+        share = (final - fixed) / (delay - fixed)
+        if 0.3 <= share <= 0.99:
+            points.append((launch - enable_time, math.log(1.0 - share)))
+    if len(points) < 3:
+        raise FitError(f"{len(points)} edges crossed the line while its current rose, too few to fit its rise")
+    count = len(points)
+    mean_t = sum(t for t, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((t - mean_t) ** 2 for t, _ in points)
+    slope = sum((t - mean_t) * (y - mean_y) for t, y in points) / spread if spread > 0 else 0.0
+    if slope >= 0:
+        raise FitError("the line current does not rise towards its final value after en")
+    rise = -1.0 / slope
+    start = max(0.0, mean_t + mean_y * rise)
+    return start, rise, settled
+
+
+# DETECTOR
+def detector_flip(decisions):
+    """Offset and window of a decision against skew.
+
+    decisions holds (skew in ps, decision), where the decision is 1 for p8 high at the p0 edge, 0 for low
+    and None where the output had not resolved. The detector must read 1 for early p8 and 0 for late.
+    The window covers every skew between the last clean 1 and the first clean 0.
+    """
+    ordered = sorted(decisions)
+    if len(ordered) < 3:
+        raise FitError("too few detector runs")
+    if ordered[0][1] != 1 or ordered[-1][1] != 0:
+        raise FitError("the detector does not read early p8 as high and late p8 as low at the ends of the sweep")
+    last_high = max(skew for skew, decision in ordered if decision == 1)
+    first_low = min(skew for skew, decision in ordered if decision == 0)
+    if first_low < last_high:
+        lows = [skew for skew, decision in ordered if decision == 0]
+        raise FitError(f"the detector reads low at {lows[0]:g} ps and high again at {last_high:g} ps")
+    return (last_high + first_low) / 2, first_low - last_high
+
+
+# PARAMETER FILE
+def write_constants(constants, path, comments=()):
+    missing = [name for name in CONSTANT_NAMES if name not in constants]
+    if missing:
+        raise FitError(f"no value for {', '.join(missing)}")
+    lines = [f"# {comment}" for comment in comments]
+    lines += [f"{name} {constants[name]:.9g}" for name in CONSTANT_NAMES]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def read_constants(text):
+    constants = {}
+    for number, line in enumerate(text.split("\n"), start=1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != 2 or words[0] not in CONSTANT_NAMES:
+            raise FitError(f"constants line {number} not understood: {line!r}")
+        if words[0] in constants:
+            raise FitError(f"constants give {words[0]} twice")
+        try:
+            constants[words[0]] = float(words[1])
+        except ValueError:
+            raise FitError(f"constants line {number} holds no number: {line!r}") from None
+    missing = [name for name in CONSTANT_NAMES if name not in constants]
+    if missing:
+        raise FitError(f"constants give no {', '.join(missing)}")
+    return constants
+
+
+# MODEL RUN
+FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
+
+
+def model_figures(text, wanted):
+    """The named figures of a model run, each printed once, and its assertion count."""
+    found = {}
+    for line in text.split("\n"):
+        match = FIGURE.match(line.strip())
+        if match:
+            if match[1] in found:
+                raise FitError(f"the model printed {match[1]} twice")
+            found[match[1]] = float(match[2])
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise FitError(f"the model printed no {', '.join(missing)}")
+    return {name: found[name] for name in wanted}

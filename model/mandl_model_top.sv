@@ -1,0 +1,147 @@
+// Lock and relock cases of the real logic around the real-number model of the analog blocks.
+
+`timescale 1ns / 1fs
+
+module mandl_model_top;
+
+    localparam real LIMIT_US = 20.0;  // a case that has not locked by then prints this
+    localparam real HOST_PERIOD_NS = 20.0;
+
+    // PINS
+    logic        ref_in = 1'b0;
+    logic        en = 1'b0;
+    logic        rst_n;                  // unknown until the first case asserts it, so reset is an edge
+    logic        hclk = 1'b0;
+    logic [2:0]  addr = 3'd0;
+    logic [15:0] wdata = 16'd0;
+    logic        we = 1'b0;
+    logic        clk_logic, dec;
+    logic [8:1]  samp;
+    logic [3:0]  coarse;
+    logic [63:1] unit;
+    logic        locked, lost, out_of_range;
+    logic [15:0] rdata;
+
+    mandl_logic logic_top (
+        .clk(clk_logic), .rst_n, .en, .dec, .samp, .hclk, .addr, .wdata, .we,
+        .coarse, .unit, .locked, .lost, .out_of_range, .rdata
+    );
+
+    mandl_analog analog (.ref_in, .en, .coarse, .unit, .clk_logic, .dec, .samp);
+
+    // REFERENCE AND HOST CLOCK
+    real period_ns = 5.0;
+    real duty = 0.5;
+    bit  running = 1'b0;
+
+    always begin
+        wait (running);
+        ref_in = 1'b1;
+        #(period_ns * duty);
+        ref_in = 1'b0;
+        #(period_ns * (1.0 - duty));
+    end
+
+    always #(HOST_PERIOD_NS / 2.0) hclk = ~hclk;
+
+    // The locked-error check follows the locked pin, except from a frequency step until the
+    // loop has dropped lock, since no loop can know of the step sooner.
+    bit stepping = 1'b0;
+
+    always @(locked or stepping) analog.locked_flag = locked && !stepping;
+
+    // CASES
+    task automatic power_up(input real frequency_mhz);
+        en = 1'b0;
+        rst_n = 1'b0;
+        running = 1'b0;
+        period_ns = 1.0e3 / frequency_mhz;
+        #(100.0);
+        running = 1'b1;
+        #(10.0 * period_ns);
+    endtask
+
+    // Reset and en are released together, so the figure includes the bias start and the bias wait.
+    task automatic lock_from_reset(input real frequency_mhz, output real lock_us);
+        real start;
+        int  limit;
+        power_up(frequency_mhz);
+        @(negedge ref_in);
+        rst_n = 1'b1;
+        en = 1'b1;
+        start = $realtime;
+        limit = $rtoi($ceil(LIMIT_US * 1.0e3 / period_ns));
+        lock_us = LIMIT_US;
+        repeat (limit) begin
+            @(posedge ref_in);
+            if (locked === 1'b1) begin
+                lock_us = ($realtime - start) * 1.0e-3;
+                break;
+            end
+        end
+    endtask
+
+    // The step lands at a reference edge. Relock is the first rise of locked after it has fallen.
+    task automatic relock(input real from_mhz, input real to_mhz, output real relock_us);
+        real start, before_us;
+        int  limit;
+        bit  fallen;
+        lock_from_reset(from_mhz, before_us);
+        relock_us = LIMIT_US;
+        if (before_us >= LIMIT_US) begin
+            $display("no lock at %0.0f MHz before the step", from_mhz);
+            return;
+        end
+        repeat (64) @(posedge ref_in);
+        stepping = 1'b1;
+        @(negedge ref_in);
+        period_ns = 1.0e3 / to_mhz;
+        start = $realtime;
+        fallen = 1'b0;
+        limit = $rtoi($ceil(LIMIT_US * 1.0e3 / period_ns));
+        repeat (limit) begin
+            @(posedge ref_in);
+            if (locked !== 1'b1 && !fallen) begin
+                fallen = 1'b1;
+                stepping = 1'b0;
+            end
+            if (fallen && locked === 1'b1) begin
+                relock_us = ($realtime - start) * 1.0e-3;
+                break;
+            end
+        end
+        stepping = 1'b0;
+    endtask
+
+    // RUN
+    string constants;
+    real   lock_us, worst_us, relock_down_us, relock_up_us;
+    real   sweep_mhz;
+
+    initial begin
+        if (!$value$plusargs("constants=%s", constants)) $fatal(1, "give +constants=FILE");
+        void'($value$plusargs("seed=%d", analog.seed));
+        analog.load(constants);
+
+        lock_from_reset(200.0, lock_us);
+        $display("lock_time_us = %0.3f", lock_us);
+
+        worst_us = 0.0;
+        for (int step = 0; step <= 10; step++) begin
+            sweep_mhz = 200.0 + 20.0 * step;
+            lock_from_reset(sweep_mhz, lock_us);
+            $display("lock at %0.0f MHz after %0.3f us", sweep_mhz, lock_us);
+            if (lock_us > worst_us) worst_us = lock_us;
+        end
+        $display("lock_time_worst_us = %0.3f", worst_us);
+
+        relock(400.0, 200.0, relock_down_us);
+        $display("relock_us = %0.3f", relock_down_us);
+        relock(200.0, 400.0, relock_up_us);
+        $display("relock_up_us = %0.3f", relock_up_us);
+
+        $display("model_assertions = %0d", analog.assertion_failures);
+        $finish;
+    end
+
+endmodule
