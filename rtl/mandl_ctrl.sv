@@ -15,6 +15,7 @@ module mandl_ctrl #(
     input  logic [8:0] preset_count,
     output logic [3:0] coarse,
     output logic [5:0] fine,
+    output logic [63:1] unit,         // thermometer of the top six counter bits
     output logic       locked,
     output logic       lost,
     output logic       out_of_range,
@@ -106,6 +107,11 @@ module mandl_ctrl #(
     assign state_code = state;
 
     assign fine = count[8:3];
+
+    // Unit k is on when the fine code is at least k.
+    function automatic logic [63:1] thermometer(input logic [8:0] value);
+        for (int k = 1; k <= 63; k++) thermometer[k] = (value[8:3] >= 6'(k));
+    endfunction
 
     function automatic int ones(input logic [WINDOW-1:0] bits);
         ones = 0;
@@ -364,6 +370,8 @@ module mandl_ctrl #(
         else          lost <= lost_next;
 
     // STATE REGISTERS
+    // The thermometer code is registered here from the next counter value, so the
+    // fine units change on the same clk edge as coarse.
     // Hold freezes the loop where it is, and a restart that arrives meanwhile is dropped.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -373,6 +381,7 @@ module mandl_ctrl #(
             votes <= 3'd0;
             coarse <= COARSE_START;
             count <= COUNT_START;
+            unit <= thermometer(COUNT_START);
             history_valid <= 1'b0;
             last_long <= 1'b0;
             run_length <= 6'd0;
@@ -392,6 +401,7 @@ module mandl_ctrl #(
             votes <= votes_next;
             coarse <= coarse_next;
             count <= count_next;
+            unit <= thermometer(count_next);
             history_valid <= history_valid_next;
             last_long <= last_long_next;
             run_length <= run_length_next;

@@ -30,6 +30,7 @@ module mandl_ctrl_tb;
     logic [8:0] preset_count = 9'd0;
     logic [3:0] coarse;
     logic [5:0] fine;
+    logic [63:1] unit;
     logic       locked, lost, out_of_range;
 
     logic        hclk = 1'b0;
@@ -165,6 +166,13 @@ module mandl_ctrl_tb;
                 check(0, "coarse moved by more than one band");
             end
         end
+        // unit must decode the counter that is already in place
+        #0.01;
+        for (int k = 1; k <= 63; k++)
+            if (dut.reset_n && unit[k] !== (int'(fine) >= k)) begin
+                check(0, $sformatf("unit %0d is %b at fine %0d", k, unit[k], fine));
+                break;
+            end
         last_coarse = dut.coarse;
         last_count = dut.count;
         last_state = dut.state;
