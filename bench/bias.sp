@@ -14,8 +14,8 @@ viref_a loada nda 0
 viref_b loadb ndb 0
 viref_c loadc ndc 0
 
-* Every copy drives its own DAC at coarse 8 and fine 32, with the code inputs
-* tied to that copy's supply or to ground.
+* Every copy drives its own DAC at coarse 8 and fine 32 (units 32 to 1 on), with
+* the code inputs tied to that copy's supply or to ground.
 
 * COPY A, OPERATING POINT
 * The operating point is the current this copy carries at a steady supply after
@@ -23,21 +23,33 @@ viref_c loadc ndc 0
 * start_ratio and en_start_ratio are the final currents of copies b and c over it.
 renable_a vdda ena 200
 xbias_a ena nda pina 0 mandl_bias
-xdac_a vdda 0 0 0 vdda 0 0 0 0 0 loada vbna vbpa vdda 0 mandl_dac
+xdac_a vdda 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
++ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
++ loada vbna vbpa vdda 0 mandl_dac
 .nodeset v(xbias_a.sense)=0.5 v(xbias_a.gate)=1.1 v(xbias_a.vbp)=1.1 v(xbias_a.tap)=0.6
 
 * COPY B, SUPPLY RAMP FROM 0 V
 * en is tied to the ramped supply, so it rises with it.
 renable_b vddb enb 200
 xbias_b enb ndb vddb 0 mandl_bias
-xdac_b vddb 0 0 0 vddb 0 0 0 0 0 loadb vbnb vbpb vddb 0 mandl_dac
+xdac_b vddb 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vddb vddb vddb vddb vddb vddb vddb vddb vddb vddb vddb vddb vddb vddb vddb vddb
++ vddb vddb vddb vddb vddb vddb vddb vddb vddb vddb vddb vddb vddb vddb vddb vddb
++ loadb vbnb vbpb vddb 0 mandl_dac
 
 * COPY C, EN EDGE AT A STEADY SUPPLY
 * en is held low for 2 us so every internal node has discharged.
 ven enc_drive 0 pulse(0 {vdd} {t_edge} 100p 100p 1 2)
 renable_c enc_drive enc 200
 xbias_c enc ndc pinc 0 mandl_bias
-xdac_c vddc 0 0 0 vddc 0 0 0 0 0 loadc vbnc vbpc vddc 0 mandl_dac
+xdac_c vddc 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc
++ vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc
++ loadc vbnc vbpc vddc 0 mandl_dac
 
 * Gear, because trap leaves a step-to-step ringing after the en edge that
 * reads as a slow settle.

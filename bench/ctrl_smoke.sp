@@ -38,10 +38,16 @@ abridge [clk_a rst_a en_a dec_a low_a high_a] [clk rst_n en dec low high] to_log
 
 * CONTROLLER
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mandl_ctrl.vvp"] delay=100p
-* Inputs in port order with each vector's MSB first (samp8 down to samp1).
+* Ports in order with each vector's MSB first (samp8 down to samp1). The thermometer
+* outputs u63 to u1 are left unbridged, as the binary fine code shows the same.
 actrl [clk rst_n en dec high high high high low low low low
 +      low low low low low low low low low low low low low low]
-+     [coarse3 coarse2 coarse1 coarse0 fine5 fine4 fine3 fine2 fine1 fine0 locked lost out_of_range] ctrl
++     [coarse3 coarse2 coarse1 coarse0
++      u63 u62 u61 u60 u59 u58 u57 u56 u55 u54 u53 u52 u51 u50 u49 u48
++      u47 u46 u45 u44 u43 u42 u41 u40 u39 u38 u37 u36 u35 u34 u33 u32
++      u31 u30 u29 u28 u27 u26 u25 u24 u23 u22 u21 u20 u19 u18 u17 u16
++      u15 u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1
++      fine5 fine4 fine3 fine2 fine1 fine0 locked lost out_of_range] ctrl
 aout [coarse3 coarse2 coarse1 coarse0 fine5 fine4 fine3 fine2 fine1 fine0 locked lost out_of_range]
 +    [c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 lock_v lost_v range_v] to_volts
 

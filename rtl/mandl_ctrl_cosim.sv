@@ -15,7 +15,10 @@ module mandl_ctrl_cosim (
     input  wire [3:0] preset_coarse,
     input  wire [8:0] preset_count,
     output wire [3:0] coarse,
-    output wire [5:0] fine,
+    output wire [63:43] unit_high,
+    output wire [42:22] unit_middle,
+    output wire [21:1] unit_low,
+    output wire [5:0] fine,  // for the bench's records
     output wire       locked,
     output wire       lost,
     output wire       out_of_range
@@ -42,6 +45,20 @@ module mandl_ctrl_cosim (
         for (int k = 0; k < 4; k++) preset_coarse_in[k] = (preset_coarse[k] === 1'b1);
         for (int k = 0; k < 9; k++) preset_count_in[k] = (preset_count[k] === 1'b1);
     end
+
+    // Thermometer of the fine code for the unit DAC. It decodes mandl_ctrl's
+    // registered fine code with no delay, so in Icarus every unit changes in the
+    // time step that coarse does.
+    // The Icarus shim of d_cosim keeps each port in one 32-bit word and hangs on
+    // a wider one, so the 63 units leave in three ports.
+    logic [63:1] unit;
+
+    always_comb
+        for (int k = 1; k <= 63; k++) unit[k] = (fine >= k);
+
+    assign unit_high = unit[63:43];
+    assign unit_middle = unit[42:22];
+    assign unit_low = unit[21:1];
 
     mandl_ctrl ctrl (
         .clk(clk_in),

@@ -1,5 +1,10 @@
 .subckt mandl_core ref_in p1 p2 p3 p4 p5 p6 p7 p8
-+ coarse3 coarse2 coarse1 coarse0 fine5 fine4 fine3 fine2 fine1 fine0
++ coarse3 coarse2 coarse1 coarse0
++ unit63 unit62 unit61 unit60 unit59 unit58 unit57 unit56 unit55 unit54 unit53 unit52 unit51
++ unit50 unit49 unit48 unit47 unit46 unit45 unit44 unit43 unit42 unit41 unit40 unit39 unit38
++ unit37 unit36 unit35 unit34 unit33 unit32 unit31 unit30 unit29 unit28 unit27 unit26 unit25
++ unit24 unit23 unit22 unit21 unit20 unit19 unit18 unit17 unit16 unit15 unit14 unit13 unit12
++ unit11 unit10 unit9 unit8 unit7 unit6 unit5 unit4 unit3 unit2 unit1
 + dec samp1 samp2 samp3 samp4 samp5 samp6 samp7 samp8 clk_logic en vdd vss
 
 * INPUT AND DIVIDER
@@ -11,7 +16,13 @@ xdiv div_clk clk_logic vdd vss mandl_div4
 
 * BIAS AND DAC
 xbias en iref vdd vss mandl_bias
-xdac coarse3 coarse2 coarse1 coarse0 fine5 fine4 fine3 fine2 fine1 fine0 iref vbn vbp vdd vss mandl_dac
+xdac coarse3 coarse2 coarse1 coarse0
++ unit63 unit62 unit61 unit60 unit59 unit58 unit57 unit56 unit55 unit54 unit53 unit52 unit51
++ unit50 unit49 unit48 unit47 unit46 unit45 unit44 unit43 unit42 unit41 unit40 unit39 unit38
++ unit37 unit36 unit35 unit34 unit33 unit32 unit31 unit30 unit29 unit28 unit27 unit26 unit25
++ unit24 unit23 unit22 unit21 unit20 unit19 unit18 unit17 unit16 unit15 unit14 unit13 unit12
++ unit11 unit10 unit9 unit8 unit7 unit6 unit5 unit4 unit3 unit2 unit1
++ iref vbn vbp vdd vss mandl_dac
 
 * DELAY LINE
 xline ref_buf p0 p1 p2 p3 p4 p5 p6 p7 p8 vbn vbp vdd vss mandl_line

@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+"""Writes xschem/mandl_dac.sch, the DAC with its 63 fine units drawn one instance each."""
+
+import argparse
+import sys
+from pathlib import Path
+
+# CURRENT RATIOS
+# Every mirror copies the reference diode, so these counts of unit devices set I0, Ic and If.
+REFERENCE_UNITS = 25  # 0.4 uA a unit at 10 uA of reference
+I0_UNITS = 60
+COARSE_LSB_UNITS = 24  # each fine half reaches about 1.2 coarse steps
+FINE_UNITS = 63
+UNIT_W = 1
+UNIT_L = 1
+
+# COARSE STEERING SWITCHES, W and fingers by bit
+COARSE_SWITCH = {
+    3: (20, 4, "lvt switch, Vsd 0.11 V at 77 uA with Vdsat 0.33 V (ss, 1.71 V), so triode, to vbn"),
+    2: (10, 2, "lvt switch, Vsd 0.10 V at 39 uA with Vdsat 0.34 V (ss, 1.71 V), to vbn"),
+    1: (5, 1, "lvt switch, Vsd 0.10 V at 20 uA with Vdsat 0.36 V (ss, 1.71 V), to vbn"),
+    0: (3, 1, "lvt switch, Vsd 0.09 V at 10 uA with Vdsat 0.36 V (ss, 1.71 V), to vbn"),
+}
+
+JUNCTIONS = (
+    "ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
+    "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
+    "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0"
+)
+
+
+class Sheet:
+    def __init__(self):
+        self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        self.labels = 0
+        self.pins = 0
+
+    def text(self, words, x, y, size=0.2):
+        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
+
+    def label(self, x, y, net):
+        self.labels += 1
+        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{self.labels} lab={net}}}")
+
+    def pin(self, kind, net):
+        self.pins += 1
+        self.lines.append(f"C {{{kind}.sym}} -1000 {30 * self.pins} 0 0 {{name=p{self.pins} lab={net}}}")
+
+    def mos(self, model, name, x, y, w, l, drain, gate, source, body, reason, nf=1, mult=1):
+        self.lines.append(
+            f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L={l} W={w} nf={nf} mult={mult} "
+            f"{JUNCTIONS} model={model} spiceprefix=X}}"
+        )
+        if reason:
+            self.text(reason, x + 40, y - 20)
+        # Pins of the kit symbols: gate on the left, body on the right, and the drain above for
+        # an nfet but below for a pfet.
+        top, bottom = (drain, source) if model.startswith("nfet") else (source, drain)
+        self.label(x - 20, y, gate)
+        self.label(x + 20, y - 30, top)
+        self.label(x + 20, y, body)
+        self.label(x + 20, y + 30, bottom)
+
+    def capacitor(self, name, x, y, value, net):
+        self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
+        self.label(x, y - 30, net)
+        self.label(x, y + 30, "vss")
+
+
+def draw():
+    sheet = Sheet()
+    sheet.text("Written by xschem/mandl_dac.py: edit the script and run it, not this file", -1000, -600, 0.4)
+
+    # PORTS
+    for bit in (3, 2, 1, 0):
+        sheet.pin("ipin", f"coarse{bit}")
+    for unit in range(FINE_UNITS, 0, -1):
+        sheet.pin("ipin", f"unit{unit}")
+    sheet.pin("iopin", "iref")
+    sheet.pin("opin", "vbn")
+    sheet.pin("opin", "vbp")
+    sheet.pin("iopin", "vdd")
+    sheet.pin("iopin", "vss")
+
+    # REFERENCE AND I0
+    sheet.text("REFERENCE AND I0", -400, -500, 0.4)
+    sheet.mos("pfet_01v8", "MREF", -400, -300, UNIT_W, UNIT_L, "iref", "iref", "vdd", "vdd",
+              f"input diode, {REFERENCE_UNITS} units, so one unit carries 0.4 uA at I_REF = 10 uA",
+              mult=REFERENCE_UNITS)
+    sheet.mos("pfet_01v8", "MI0", -400, -100, UNIT_W, UNIT_L, "vbn", "iref", "vdd", "vdd",
+              "I0, always on, sets the code 0 delay", mult=I0_UNITS)
+
+    # COARSE BAND
+    sheet.text("COARSE BAND", 400, -500, 0.4)
+    for column, bit in enumerate((3, 2, 1, 0)):
+        x = 400 + 500 * column
+        units = COARSE_LSB_UNITS << bit
+        width, fingers, reason = COARSE_SWITCH[bit]
+        node = f"nc{bit}"
+        steps = 1 << bit
+        sheet.mos("pfet_01v8", f"MC{bit}", x, -300, UNIT_W, UNIT_L, node, "iref", "vdd", "vdd",
+                  f"{steps} coarse step{'s' if steps > 1 else ''}, never switched off", mult=units)
+        sheet.mos("pfet_01v8_lvt", f"MSC{bit}", x, -150, width, 0.35, "vbn", f"coarse{bit}_n", node, "vdd",
+                  reason, nf=fingers)
+        sheet.mos("pfet_01v8_lvt", f"MDC{bit}", x + 200, -150, width, 0.35, "dump", f"coarse{bit}", node, "vdd",
+                  "dump switch, same as the vbn switch, so the source drain stays put either way", nf=fingers)
+        sheet.mos("pfet_01v8", f"MIPC{bit}", x, 0, 0.84, 0.15, f"coarse{bit}_n", f"coarse{bit}", "vdd", "vdd",
+                  "inverse for the vbn switch, minimum size")
+        sheet.mos("nfet_01v8", f"MINC{bit}", x, 100, 0.42, 0.15, f"coarse{bit}_n", f"coarse{bit}", "vss", "vss",
+                  "inverter pull-down, minimum size")
+
+    # FINE UNITS
+    # Eight units to a row. Each unit is its own instance, because the kit draws mismatch once for
+    # each instance.
+    sheet.text("FINE UNITS", -400, 300, 0.4)
+    sheet.text("Unit k is on for fine codes of k and above. Every unit conducts all the time, "
+               "into vbn when on and into the dump diode when off, so its drain never moves far.",
+               -400, 350)
+    for unit in range(1, FINE_UNITS + 1):
+        row, column = divmod(unit - 1, 8)
+        x = -400 + 600 * column
+        y = 500 + 300 * row
+        node = f"nu{unit}"
+        first = unit == 1
+        sheet.mos("pfet_01v8", f"MU{unit}", x, y, UNIT_W, UNIT_L, node, "iref", "vdd", "vdd",
+                  "fine unit, sets the fine step, 1 um2 for 8% mismatch" if first else None)
+        sheet.mos("nfet_01v8_lvt", f"MSU{unit}", x, y + 120, 0.42, 0.15, node, f"unit{unit}", "vbn", "vss",
+                  "lvt switch to vbn, on with the code high, so the unit needs no inverter; "
+                  "Vgs 0.8 V or more over vbn at ss" if first else None)
+        sheet.mos("pfet_01v8_lvt", f"MDU{unit}", x + 200, y + 120, 1, 0.35, "dump", f"unit{unit}", node, "vdd",
+                  "dump switch, on with the code low, 1 um keeps the gate charge small" if first else None)
+
+    # DIODES
+    sheet.text("DIODES", 4500, -500, 0.4)
+    sheet.mos("nfet_01v8", "MDN", 4500, -300, 12, 0.42, "vbn", "vbn", "vss", "vss",
+              "vbn diode, twice a starving nfet, so it runs at twice the cell current", nf=2, mult=2)
+    sheet.mos("nfet_01v8", "MMN", 4500, -150, 12, 0.42, "vbp", "vbn", "vss", "vss",
+              "copies the diode current into the vbp diode", nf=2, mult=2)
+    sheet.mos("pfet_01v8", "MDP", 4500, 0, 12, 0.42, "vbp", "vbp", "vdd", "vdd",
+              "vbp diode, twice a starving pfet", nf=2, mult=2)
+    sheet.mos("nfet_01v8", "MDD", 4500, 150, 15, 0.42, "dump", "dump", "vss", "vss",
+              "dump diode, 30 um against 24 um at vbn, so it sits within 2 mV of vbn at the tt lock code "
+              "(272 units dumped, 211 to vbn)", nf=2, mult=2)
+
+    # WIRE LOADS
+    sheet.text("WIRE LOADS", 5500, -500, 0.4)
+    sheet.text("iref, vbn and dump run 20 um from the bias and diodes and along the eight rows of the unit "
+               "array (about 200 um); 2 um at each switch pair", 5500, -450)
+    for index, (name, net, value) in enumerate((("Cwiref", "iref", "30f"), ("Cwvbn", "vbn", "30f"),
+                                                ("Cwvbp", "vbp", "4f"), ("Cwdump", "dump", "30f"))):
+        sheet.capacitor(name, 5500 + 100 * index, -300, value, net)
+    for bit in (3, 2, 1, 0):
+        sheet.capacitor(f"Cwnc{bit}", 5900 + 100 * (3 - bit), -300, "0.4f", f"nc{bit}")
+    for unit in range(1, FINE_UNITS + 1):
+        row, column = divmod(unit - 1, 8)
+        sheet.capacitor(f"Cwnu{unit}", 5500 + 100 * column, -100 + 100 * row, "0.4f", f"nu{unit}")
+
+    return "\n".join(sheet.lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(Path(__file__).with_name("mandl_dac.sch")))
+    arguments = parser.parse_args(argv)
+    Path(arguments.out).write_text(draw())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
