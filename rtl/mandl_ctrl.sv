@@ -1,39 +1,38 @@
-// Loop controller of the mandl DLL.
+// Loop controller of the mandl DLL on clk_logic.
 
 `timescale 1ns / 1ps
 
-module mandl_ctrl #(
-    parameter int HOP = 192  // 8 Ic/If with the measured Ic = 24 If; the register can change it
-) (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       en,
-    input  logic       dec,            // p8 was high at the p0 edge (line short)
-    input  logic [8:1] samp,
-    input  logic       preset_load,
-    input  logic [3:0] preset_coarse,
-    input  logic [8:0] preset_count,
-    output logic [3:0] coarse,
-    output logic [5:0] fine,
-    output logic [63:1] unit,         // thermometer of the top six counter bits
-    output logic       locked,
-    output logic       lost,
-    output logic       out_of_range,
+module mandl_ctrl (
+    input  logic        clk,
+    input  logic        reset_n,           // rst_n, released through a synchroniser on clk
+    input  logic        enable,            // en, cleared at once when en falls
+    input  logic        watchdog_n,        // low from a watchdog timeout until two clk edges after it ends
+    input  logic        dec,               // p8 was high at the p0 edge (line short)
+    input  logic [8:1]  samp,
+    output logic [3:0]  coarse,
+    output logic [63:1] unit,              // unit k on when the fine code is at least k
+    output logic [8:0]  count,
+    output logic [1:0]  state_code,
+    output logic        locked,
+    output logic        lost,
+    output logic        out_of_range,
+    output logic        under_seen,
+    output logic        over_seen,
 
-    // register block, already on clk
-    input  logic       restart,        // one-cycle pulse
-    input  logic       restart_preset, // track from restart_coarse and restart_count
-    input  logic [3:0] restart_coarse,
-    input  logic [8:0] restart_count,
-    input  logic       hold,
-    input  logic       fast_enable,
-    input  logic       hop_load,       // one-cycle pulse
-    input  logic [8:0] hop_value,
-    input  logic       lost_clear,     // one-cycle pulse
-    output logic [8:0] count,
-    output logic       under_seen,
-    output logic       over_seen,
-    output logic [1:0] state_code
+    // register block, on clk
+    input  logic        restart_request,   // held until restart_taken
+    input  logic        restart_preset,
+    input  logic [3:0]  restart_coarse,
+    input  logic [8:0]  restart_count,
+    output logic        restart_taken,
+    input  logic        timeout_request,   // held until timeout_taken
+    output logic        timeout_taken,
+    input  logic        hold,
+    input  logic        fast_enable,
+    input  logic [8:0]  hop,
+    input  logic        clear_lost,        // one-cycle pulses
+    input  logic        clear_under,
+    input  logic        clear_over
 );
 
     localparam int WAIT_CYCLES = 32;
@@ -52,11 +51,6 @@ module mandl_ctrl #(
     localparam logic [8:0] COUNT_START = 9'd256;
     localparam logic [8:0] COUNT_TOP = 9'd511;
 
-    // A hop moves the counter back by HOP and may not wrap it. The register
-    // block clamps hop_value to the same range.
-    if (HOP <= FAST_STEP || HOP >= 511 - FAST_STEP)
-        $error("HOP must lie between 9 and 502 counts");
-
     typedef enum logic [1:0] {
         WAIT,
         SEARCH,
@@ -64,17 +58,13 @@ module mandl_ctrl #(
         TRACK
     } state_t;
 
-    // RESET AND ENABLE SYNCHRONISERS
-    logic reset_meta, reset_n;
-    logic en_meta, en_sync;
+    // RESETS
+    // en low resets the loop but keeps the sticky flags. A watchdog timeout clears
+    // only the lock and its reversal count, since clk may be stopped.
+    logic loop_reset_n, lock_reset_n;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) {reset_n, reset_meta} <= 2'b00;
-        else        {reset_n, reset_meta} <= {reset_meta, 1'b1};
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) {en_sync, en_meta} <= 2'b00;
-        else        {en_sync, en_meta} <= {en_meta, en};
+    assign loop_reset_n = reset_n & enable;
+    assign lock_reset_n = loop_reset_n & watchdog_n;
 
     // DECISION
     logic under, over, long_decision;
@@ -95,20 +85,16 @@ module mandl_ctrl #(
     logic [5:0]  run_length, run_length_next;
     logic        fast, fast_next;
     logic [3:0]  reversals, reversals_next;
-    logic        locked_next, lost_next;
+    logic        locked_next;
     logic        armed, armed_next;
     logic [WINDOW-1:0] flags, flags_next;        // UNDER or OVER in the last cycles
     logic [4:0]  outward, outward_next;
     logic        out_of_range_next;
     logic        range_high, range_high_next;
     logic [9:0]  retry, retry_next;
-    logic [8:0]  hop;
 
     assign state_code = state;
 
-    assign fine = count[8:3];
-
-    // Unit k is on when the fine code is at least k.
     function automatic logic [63:1] thermometer(input logic [8:0] value);
         for (int k = 1; k <= 63; k++) thermometer[k] = (value[8:3] >= 6'(k));
     endfunction
@@ -168,12 +154,10 @@ module mandl_ctrl #(
 
     assign flags_shifted = {flags[WINDOW-2:0], flag_seen};
 
-    logic frozen;
-
-    assign frozen = hold && en_sync;
-
     // NEXT STATE
-    logic start_search, commanded;
+    // Hold freezes the loop where it is. A restart or a timeout that arrives
+    // meanwhile stays requested until hold is cleared.
+    logic start_search, long_run, wait_over, load_preset;
 
     always_comb begin
         state_next = state;
@@ -188,7 +172,6 @@ module mandl_ctrl #(
         fast_next = fast;
         reversals_next = reversals;
         locked_next = locked;
-        lost_next = lost;
         armed_next = armed;
         flags_next = flags;
         outward_next = outward;
@@ -196,22 +179,19 @@ module mandl_ctrl #(
         range_high_next = range_high;
         retry_next = retry;
         start_search = 1'b0;
-        commanded = 1'b0;
+        long_run = 1'b0;
+        wait_over = 1'b0;
+        load_preset = 1'b0;
+        restart_taken = 1'b0;
+        timeout_taken = 1'b0;
 
         case (state)
-            // The preset also passes through the settle cycles, so that no
-            // decision taken at the reset code reaches the tracking.
             WAIT: begin
                 timer_next = timer + 5'd1;
                 if (timer == 5'(WAIT_CYCLES - 1)) begin
                     timer_next = 5'd0;
-                    if (preset_load) begin
-                        coarse_next = preset_coarse;
-                        count_next = preset_count;
-                        state_next = SETTLE;
-                    end else begin
-                        state_next = SEARCH;
-                    end
+                    wait_over = 1'b1;
+                    state_next = SEARCH;
                 end
             end
 
@@ -251,10 +231,11 @@ module mandl_ctrl #(
                     run_length_next = 6'd1;
                 else if (run_length < 6'(FAST_AFTER))
                     run_length_next = run_length + 6'd1;
-                fast_next = fast_enable && !reversal && (fast || run_length_next == 6'(FAST_AFTER));
+                long_run = (run_length_next == 6'(FAST_AFTER));
+                fast_next = fast_enable && !reversal && (fast || long_run);
 
                 // lock
-                if (under || over || fast_next)
+                if (under || over || fast_next || long_run)
                     reversals_next = 4'd0;
                 else if (reversal && !fast && reversals < 4'(LOCK_REVERSALS))
                     reversals_next = reversals + 4'd1;
@@ -270,7 +251,7 @@ module mandl_ctrl #(
                     out_of_range_next = 1'b0;
                 end
 
-                if (under || over || fast_next || out_of_range_next)
+                if (under || over || fast_next || long_run || out_of_range_next)
                     locked_next = 1'b0;
                 else if (reversals_next == 4'(LOCK_REVERSALS))
                     locked_next = 1'b1;
@@ -298,83 +279,85 @@ module mandl_ctrl #(
             retry_next = 10'd0;
         end
 
-        // A restart from the register block is taken outside the bias wait.
-        commanded = restart && state != WAIT;
-        if (commanded) begin
-            if (restart_preset) begin
-                state_next = SETTLE;
-                timer_next = 5'd0;
-                coarse_next = restart_coarse;
-                count_next = restart_count;
-                locked_next = 1'b0;
-            end else begin
-                start_search = 1'b1;
+        // REQUESTS FROM THE REGISTER BLOCK
+        // A restart waits for the end of the bias wait. A timeout needs no action
+        // there, as a search follows the wait anyway.
+        if (!hold) begin
+            if (restart_request && (state != WAIT || wait_over)) begin
+                restart_taken = 1'b1;
+                if (restart_preset) load_preset = 1'b1;
+                else start_search = 1'b1;
+            end
+            if (timeout_request) begin
+                timeout_taken = 1'b1;
+                if (state != WAIT && !load_preset) start_search = 1'b1;
             end
         end
 
-        if (start_search) begin
+        if (load_preset) begin
+            state_next = SETTLE;
+            timer_next = 5'd0;
+            coarse_next = restart_coarse;
+            count_next = restart_count;
+        end
+
+        if (start_search && !load_preset) begin
             state_next = SEARCH;
             timer_next = 5'd0;
             search_bit_next = 2'd3;
             votes_next = 3'd0;
             coarse_next = COARSE_START;
             count_next = COUNT_START;
-            locked_next = 1'b0;
         end
 
-        // tracking history is cleared outside TRACK
-        if (state_next != TRACK || start_search) begin
+        // Every start from a search or a preset drops lock and its history.
+        if (state_next != TRACK || start_search || load_preset) begin
             history_valid_next = 1'b0;
             last_long_next = 1'b0;
             run_length_next = 6'd0;
             fast_next = fast_enable;
             reversals_next = 4'd0;
+            locked_next = 1'b0;
             armed_next = 1'b0;
             flags_next = '0;
             outward_next = 5'd0;
         end
-
-        // en low holds the reset code and restarts the bias wait
-        if (!en_sync) begin
-            state_next = WAIT;
-            timer_next = 5'd0;
-            search_bit_next = 2'd3;
-            votes_next = 3'd0;
-            coarse_next = COARSE_START;
-            count_next = COUNT_START;
-            locked_next = 1'b0;
-            out_of_range_next = 1'b0;
-            range_high_next = 1'b0;
-            retry_next = 10'd0;
-        end
-
-        // A disable or a commanded restart is not a loss of lock.
-        if (lost_clear)
-            lost_next = 1'b0;
-        if (locked && !locked_next && !commanded && en_sync && !frozen)
-            lost_next = 1'b1;
     end
 
-    // HOP AND FLAGS
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n)      hop <= 9'(HOP);
-        else if (hop_load) hop <= hop_value;
+    // STICKY FLAGS
+    // A commanded restart or preset is not a loss of lock. A flag set and cleared
+    // in one cycle stays set, so no event is lost to a clear.
+    logic lock_fell;
+
+    assign lock_fell = !hold && locked && !locked_next && !restart_taken;
 
     always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) {under_seen, over_seen} <= 2'b00;
-        else          {under_seen, over_seen} <= {under, over};
+        if (!reset_n) begin
+            lost <= 1'b0;
+            under_seen <= 1'b0;
+            over_seen <= 1'b0;
+        end else begin
+            lost <= lock_fell || (lost && !clear_lost);
+            under_seen <= (state == TRACK && under) || (under_seen && !clear_under);
+            over_seen <= (state == TRACK && over) || (over_seen && !clear_over);
+        end
 
-    // Lost is left out of the hold so that a clear still reaches it.
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) lost <= 1'b0;
-        else          lost <= lost_next;
+    // LOCK
+    // A timeout clears these two asynchronously, so they are registered apart.
+    always_ff @(posedge clk or negedge lock_reset_n)
+        if (!lock_reset_n) begin
+            locked <= 1'b0;
+            reversals <= 4'd0;
+        end else if (!hold) begin
+            locked <= locked_next;
+            reversals <= reversals_next;
+        end
 
     // STATE REGISTERS
     // The thermometer code is registered here from the next counter value, so the
     // fine units change on the same clk edge as coarse.
-    // Hold freezes the loop where it is, and a restart that arrives meanwhile is dropped.
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
+    always_ff @(posedge clk or negedge loop_reset_n) begin
+        if (!loop_reset_n) begin
             state <= WAIT;
             timer <= 5'd0;
             search_bit <= 2'd3;
@@ -386,15 +369,13 @@ module mandl_ctrl #(
             last_long <= 1'b0;
             run_length <= 6'd0;
             fast <= 1'b1;
-            reversals <= 4'd0;
-            locked <= 1'b0;
             armed <= 1'b0;
             flags <= '0;
             outward <= 5'd0;
             out_of_range <= 1'b0;
             range_high <= 1'b0;
             retry <= 10'd0;
-        end else if (!frozen) begin
+        end else if (!hold) begin
             state <= state_next;
             timer <= timer_next;
             search_bit <= search_bit_next;
@@ -406,8 +387,6 @@ module mandl_ctrl #(
             last_long <= last_long_next;
             run_length <= run_length_next;
             fast <= fast_next;
-            reversals <= reversals_next;
-            locked <= locked_next;
             armed <= armed_next;
             flags <= flags_next;
             outward <= outward_next;

@@ -1,4 +1,4 @@
-// Top of the mandl logic: loop controller, register block and DAC code registers.
+// Top of the mandl logic: loop controller, register block and their synchronisers.
 
 `timescale 1ns / 1ps
 
@@ -22,72 +22,114 @@ module mandl_logic #(
     output logic [15:0] rdata
 );
 
-    // LOOP TO REGISTERS
-    logic        restart, restart_preset, hold, fast_enable, hop_load, lost_clear;
-    logic [3:0]  restart_coarse;
-    logic [8:0]  restart_count, hop_value, count;
-    logic        under_seen, over_seen;
-    logic [1:0]  state_code;
-    logic        locked_status, lost_status, no_clock;
+    // SYNCHRONISERS
+    // Each one asserts at once and releases on the second edge of its clock.
+    logic reset_meta, reset_n;
+    logic host_reset_meta, host_reset_n;
+    logic enable_meta, enable, enable_clear_n;
+    logic watchdog_meta, watchdog_n, watchdog_clear;
+    logic timeout;
 
-    mandl_ctrl #(.HOP(HOP)) ctrl (
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) {reset_n, reset_meta} <= 2'b00;
+        else        {reset_n, reset_meta} <= {reset_meta, 1'b1};
+
+    always_ff @(posedge hclk or negedge rst_n)
+        if (!rst_n) {host_reset_n, host_reset_meta} <= 2'b00;
+        else        {host_reset_n, host_reset_meta} <= {host_reset_meta, 1'b1};
+
+    // en clears its synchroniser directly, so a pulse shorter than a clk cycle still
+    // restarts the bias wait.
+    assign enable_clear_n = en & rst_n;
+
+    always_ff @(posedge clk or negedge enable_clear_n)
+        if (!enable_clear_n) {enable, enable_meta} <= 2'b00;
+        else                 {enable, enable_meta} <= {enable_meta, 1'b1};
+
+    // A watchdog timeout comes from hclk while clk may be stopped, so it clears the
+    // lock here without a clk edge.
+    assign watchdog_clear = timeout | ~rst_n;
+
+    always_ff @(posedge clk or posedge watchdog_clear)
+        if (watchdog_clear) {watchdog_n, watchdog_meta} <= 2'b00;
+        else                {watchdog_n, watchdog_meta} <= {watchdog_meta, 1'b1};
+
+    // LOOP
+    logic        restart_request, restart_preset, restart_taken;
+    logic [3:0]  restart_coarse;
+    logic [8:0]  restart_count, hop, count;
+    logic        timeout_request, timeout_taken;
+    logic        hold, fast_enable;
+    logic        clear_lost, clear_under, clear_over;
+    logic [1:0]  state_code;
+    logic        loop_lost, under_seen, over_seen, watchdog_lost;
+
+    mandl_ctrl ctrl (
         .clk,
-        .rst_n,
-        .en,
+        .reset_n,
+        .enable,
+        .watchdog_n,
         .dec,
         .samp,
-        .preset_load(1'b0),
-        .preset_coarse(4'd0),
-        .preset_count(9'd0),
         .coarse,
-        .fine(),
         .unit,
+        .count,
+        .state_code,
         .locked,
-        .lost,
+        .lost(loop_lost),
         .out_of_range,
-        .restart,
+        .under_seen,
+        .over_seen,
+        .restart_request,
         .restart_preset,
         .restart_coarse,
         .restart_count,
+        .restart_taken,
+        .timeout_request,
+        .timeout_taken,
         .hold,
         .fast_enable,
-        .hop_load,
-        .hop_value,
-        .lost_clear,
-        .count,
-        .under_seen,
-        .over_seen,
-        .state_code
+        .hop,
+        .clear_lost,
+        .clear_under,
+        .clear_over
     );
 
+    // REGISTERS
     mandl_regs #(.HOP(HOP)) regs (
         .hclk,
+        .host_reset_n,
         .clk,
-        .rst_n,
+        .reset_n,
         .addr,
         .wdata,
         .we,
         .rdata,
-        .restart,
+        .restart_request,
         .restart_preset,
         .restart_coarse,
         .restart_count,
+        .restart_taken,
+        .timeout,
+        .timeout_request,
+        .timeout_taken,
         .hold,
         .fast_enable,
-        .hop_load,
-        .hop_value,
-        .lost_clear,
+        .hop,
+        .clear_lost,
+        .clear_under,
+        .clear_over,
         .coarse,
         .count,
+        .state_code,
         .locked,
-        .lost,
+        .lost(loop_lost),
         .out_of_range,
         .under_seen,
         .over_seen,
-        .state_code,
-        .locked_status,
-        .lost_status,
-        .no_clock
+        .watchdog_lost
     );
+
+    assign lost = loop_lost | watchdog_lost;
 
 endmodule

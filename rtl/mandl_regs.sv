@@ -3,42 +3,45 @@
 `timescale 1ns / 1ps
 
 module mandl_regs #(
-    parameter int HOP = 192,
+    parameter int HOP,
     parameter int WATCHDOG = 64  // hclk cycles without an answer from clk before no_clock
 ) (
     input  logic        hclk,
+    input  logic        host_reset_n,      // rst_n, released through a synchroniser on hclk
     input  logic        clk,
-    input  logic        rst_n,
+    input  logic        reset_n,           // rst_n, released through a synchroniser on clk
     input  logic [2:0]  addr,
     input  logic [15:0] wdata,
     input  logic        we,
     output logic [15:0] rdata,
 
-    // to the loop, on clk
-    output logic        restart,
+    // to the loop, on clk unless marked
+    output logic        restart_request,
     output logic        restart_preset,
     output logic [3:0]  restart_coarse,
     output logic [8:0]  restart_count,
+    input  logic        restart_taken,
+    output logic        timeout,           // on hclk, for the asynchronous lock clear
+    output logic        timeout_request,
+    input  logic        timeout_taken,
     output logic        hold,
     output logic        fast_enable,
-    output logic        hop_load,
-    output logic [8:0]  hop_value,
-    output logic        lost_clear,
+    output logic [8:0]  hop,
+    output logic        clear_lost,
+    output logic        clear_under,
+    output logic        clear_over,
 
     // from the loop, on clk
     input  logic [3:0]  coarse,
     input  logic [8:0]  count,
+    input  logic [1:0]  state_code,
     input  logic        locked,
     input  logic        lost,
     input  logic        out_of_range,
     input  logic        under_seen,
     input  logic        over_seen,
-    input  logic [1:0]  state_code,
 
-    // status on hclk
-    output logic        locked_status,
-    output logic        lost_status,
-    output logic        no_clock
+    output logic        watchdog_lost      // on hclk
 );
 
     localparam logic [2:0] CTRL = 3'd0;
@@ -52,139 +55,237 @@ module mandl_regs #(
     localparam int HOP_MAX = 502;
     localparam int WATCHDOG_MIN = 16;
 
-    // RESET SYNCHRONISERS
-    logic host_reset_meta, host_reset_n;
-    logic loop_reset_meta, loop_reset_n;
+    localparam logic [14:0] RESET_SNAPSHOT = {2'd0, 4'd8, 9'd256};  // WAIT at the reset code
 
-    always_ff @(posedge hclk or negedge rst_n)
-        if (!rst_n) {host_reset_n, host_reset_meta} <= 2'b00;
-        else        {host_reset_n, host_reset_meta} <= {host_reset_meta, 1'b1};
+    // A hop moves the counter back by HOP and may not wrap it.
+    if (HOP < HOP_MIN || HOP > HOP_MAX)
+        $error("HOP must lie between 9 and 502 counts");
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) {loop_reset_n, loop_reset_meta} <= 2'b00;
-        else        {loop_reset_n, loop_reset_meta} <= {loop_reset_meta, 1'b1};
+    // Every request below is a level or a toggle held in hclk until clk answers,
+    // with its data held beside it. A request written while one is in flight waits
+    // in a second copy, so no write is lost.
 
-    // HOST REGISTERS
-    logic        restart_toggle, hold_bit, preset_bit, fast_bit;
+    // HOST WRITES
+    logic       write_ctrl, write_restart, write_preset, write_status, write_code, write_hop, write_watchdog;
+
+    assign write_ctrl = we && addr == CTRL && !wdata[0];
+    assign write_restart = we && addr == CTRL && wdata[0];
+    assign write_preset = we && addr == PRESET;
+    assign write_status = we && addr == STATUS;
+    assign write_code = we && addr == CODE;
+    assign write_hop = we && addr == HOP_REG;
+    assign write_watchdog = we && addr == WATCHDOG_REG;
+
+    logic        hold_bit, preset_bit, fast_bit;
     logic [3:0]  preset_coarse;
     logic [8:0]  preset_count;
     logic [8:0]  hop_reg;
-    logic        hop_toggle;
     logic [15:0] watchdog_limit;
-    logic        snapshot_request;
-    logic        clear_toggle;
-    logic        clear_lost;
-
-    assign clear_lost = we && addr == STATUS && wdata[1];
 
     always_ff @(posedge hclk or negedge host_reset_n) begin
         if (!host_reset_n) begin
-            restart_toggle <= 1'b0;
             hold_bit <= 1'b0;
             preset_bit <= 1'b0;
             fast_bit <= 1'b1;
             preset_coarse <= 4'd8;
             preset_count <= 9'd256;
             hop_reg <= 9'(HOP);
-            hop_toggle <= 1'b0;
             watchdog_limit <= 16'(WATCHDOG);
-            snapshot_request <= 1'b0;
-            clear_toggle <= 1'b0;
-        end else if (we) begin
-            case (addr)
-                CTRL: begin
-                    if (wdata[0]) restart_toggle <= !restart_toggle;
-                    hold_bit <= wdata[1];
-                    preset_bit <= wdata[2];
-                    fast_bit <= wdata[3];
-                end
-                PRESET: {preset_coarse, preset_count} <= wdata[12:0];
-                STATUS: if (wdata[1]) clear_toggle <= !clear_toggle;
-                CODE: snapshot_request <= !snapshot_request;
-                HOP_REG: begin
-                    if (wdata < 16'(HOP_MIN))      hop_reg <= 9'(HOP_MIN);
-                    else if (wdata > 16'(HOP_MAX)) hop_reg <= 9'(HOP_MAX);
-                    else                           hop_reg <= wdata[8:0];
-                    hop_toggle <= !hop_toggle;
-                end
-                WATCHDOG_REG: watchdog_limit <= (wdata < 16'(WATCHDOG_MIN)) ? 16'(WATCHDOG_MIN) : wdata;
-                default: ;
-            endcase
+        end else begin
+            if (write_ctrl) {fast_bit, preset_bit, hold_bit} <= wdata[3:1];
+            if (write_preset) {preset_coarse, preset_count} <= wdata[12:0];
+            if (write_hop) begin
+                if (wdata < 16'(HOP_MIN))      hop_reg <= 9'(HOP_MIN);
+                else if (wdata > 16'(HOP_MAX)) hop_reg <= 9'(HOP_MAX);
+                else                           hop_reg <= wdata[8:0];
+            end
+            if (write_watchdog) watchdog_limit <= (wdata < 16'(WATCHDOG_MIN)) ? 16'(WATCHDOG_MIN) : wdata;
         end
     end
 
-    // HOST TO LOOP
-    // Each toggle crosses through two flops. The values that go with it were
-    // written at the same hclk edge or before, so they are stable when the
-    // loop side sees the toggle change.
-    logic [2:0] restart_sync, hop_sync, clear_sync;
+    // RESTART REQUEST
+    logic        restart_toggle, restart_waiting, restart_idle;
+    logic        waiting_preset;
+    logic [12:0] waiting_code;
+    logic [1:0]  restart_ack_sync;
+    logic        restart_ack;
+
+    assign restart_idle = restart_toggle == restart_ack_sync[1];
+
+    always_ff @(posedge hclk or negedge host_reset_n) begin
+        if (!host_reset_n) begin
+            restart_toggle <= 1'b0;
+            restart_waiting <= 1'b0;
+            waiting_preset <= 1'b0;
+            waiting_code <= {4'd8, 9'd256};
+            restart_preset <= 1'b0;
+            {restart_coarse, restart_count} <= {4'd8, 9'd256};
+        end else begin
+            if (write_restart && restart_idle && !restart_waiting) begin
+                restart_toggle <= !restart_toggle;
+                restart_preset <= preset_bit;
+                {restart_coarse, restart_count} <= {preset_coarse, preset_count};
+            end else if (restart_waiting && restart_idle) begin
+                restart_toggle <= !restart_toggle;
+                restart_preset <= waiting_preset;
+                {restart_coarse, restart_count} <= waiting_code;
+                restart_waiting <= 1'b0;
+            end
+            if (write_restart && !(restart_idle && !restart_waiting)) begin
+                restart_waiting <= 1'b1;
+                waiting_preset <= preset_bit;
+                waiting_code <= {preset_coarse, preset_count};
+            end
+        end
+    end
+
+    // HOP REQUEST
+    logic       hop_toggle, hop_waiting, hop_idle;
+    logic [8:0] hop_held;
+    logic [1:0] hop_ack_sync;
+    logic       hop_ack;
+
+    assign hop_idle = hop_toggle == hop_ack_sync[1];
+
+    always_ff @(posedge hclk or negedge host_reset_n) begin
+        if (!host_reset_n) begin
+            hop_toggle <= 1'b0;
+            hop_waiting <= 1'b0;
+            hop_held <= 9'(HOP);
+        end else begin
+            if (hop_waiting && hop_idle) begin
+                hop_toggle <= !hop_toggle;
+                hop_held <= hop_reg;
+            end
+            hop_waiting <= write_hop || (hop_waiting && !hop_idle);
+        end
+    end
+
+    // STICKY CLEAR REQUEST
+    // Bits as in STATUS: lost, under, over.
+    logic [2:0] clear_written, clear_waiting, clear_held;
+    logic       clear_toggle, clear_idle;
+    logic [1:0] clear_ack_sync;
+    logic       clear_ack;
+
+    assign clear_written = write_status ? {wdata[4], wdata[3], wdata[1]} : 3'b000;
+    assign clear_idle = clear_toggle == clear_ack_sync[1];
+
+    always_ff @(posedge hclk or negedge host_reset_n) begin
+        if (!host_reset_n) begin
+            clear_toggle <= 1'b0;
+            clear_waiting <= 3'b000;
+            clear_held <= 3'b000;
+        end else begin
+            if (clear_idle && clear_waiting != 3'b000) begin
+                clear_toggle <= !clear_toggle;
+                clear_held <= clear_waiting;
+                clear_waiting <= clear_written;
+            end else begin
+                clear_waiting <= clear_waiting | clear_written;
+            end
+        end
+    end
+
+    // LEVELS TO THE LOOP
     logic [1:0] hold_sync, fast_sync;
 
-    always_ff @(posedge clk or negedge loop_reset_n) begin
-        if (!loop_reset_n) begin
-            restart_sync <= 3'b000;
-            hop_sync <= 3'b000;
-            clear_sync <= 3'b000;
-            lost_clear <= 1'b0;
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
             hold_sync <= 2'b00;
             fast_sync <= 2'b11;
-            restart <= 1'b0;
-            restart_preset <= 1'b0;
-            restart_coarse <= 4'd8;
-            restart_count <= 9'd256;
-            hop_load <= 1'b0;
-            hop_value <= 9'(HOP);
         end else begin
-            restart_sync <= {restart_sync[1:0], restart_toggle};
-            hop_sync <= {hop_sync[1:0], hop_toggle};
-            clear_sync <= {clear_sync[1:0], clear_toggle};
-            lost_clear <= clear_sync[2] != clear_sync[1];
             hold_sync <= {hold_sync[0], hold_bit};
             fast_sync <= {fast_sync[0], fast_bit};
-            restart <= restart_sync[2] != restart_sync[1];
-            hop_load <= hop_sync[2] != hop_sync[1];
-            if (restart_sync[2] != restart_sync[1]) begin
-                restart_preset <= preset_bit;
-                restart_coarse <= preset_coarse;
-                restart_count <= preset_count;
-            end
-            if (hop_sync[2] != hop_sync[1])
-                hop_value <= hop_reg;
         end
-    end
 
     assign hold = hold_sync[1];
     assign fast_enable = fast_sync[1];
 
-    // CODE SNAPSHOT
-    logic [2:0]  snapshot_sync;
-    logic        snapshot_ack;
-    logic [12:0] snapshot;
-    logic [1:0]  ack_sync;
+    // LOOP SIDE OF THE REQUESTS
+    // The clear is answered a cycle after the flags drop, so STATUS never shows a
+    // cleared flag still set once the answer is back.
+    logic [1:0] restart_sync, hop_sync, clear_sync, timeout_sync;
+    logic       clear_taken, timeout_ack;
 
-    always_ff @(posedge clk or negedge loop_reset_n) begin
-        if (!loop_reset_n) begin
-            snapshot_sync <= 3'b000;
-            snapshot_ack <= 1'b0;
-            snapshot <= 13'd0;
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            restart_sync <= 2'b00;
+            hop_sync <= 2'b00;
+            clear_sync <= 2'b00;
+            timeout_sync <= 2'b00;
+            restart_ack <= 1'b0;
+            hop_ack <= 1'b0;
+            hop <= 9'(HOP);
+            clear_taken <= 1'b0;
+            clear_ack <= 1'b0;
+            timeout_ack <= 1'b0;
         end else begin
-            snapshot_sync <= {snapshot_sync[1:0], snapshot_request};
-            if (snapshot_sync[2] != snapshot_sync[1]) begin
-                snapshot <= {coarse, count};
-                snapshot_ack <= !snapshot_ack;
+            restart_sync <= {restart_sync[0], restart_toggle};
+            hop_sync <= {hop_sync[0], hop_toggle};
+            clear_sync <= {clear_sync[0], clear_toggle};
+            timeout_sync <= {timeout_sync[0], timeout};
+            if (restart_taken) restart_ack <= restart_sync[1];
+            if (hop_sync[1] != hop_ack) begin
+                hop <= hop_held;
+                hop_ack <= hop_sync[1];
             end
+            clear_taken <= clear_sync[1];
+            clear_ack <= clear_taken;
+            if (timeout_taken) timeout_ack <= 1'b1;
+            else if (!timeout_sync[1]) timeout_ack <= 1'b0;
         end
     end
 
+    assign restart_request = restart_sync[1] != restart_ack;
+    assign timeout_request = timeout_sync[1] && !timeout_ack;
+    assign {clear_over, clear_under, clear_lost} = (clear_sync[1] != clear_taken) ? clear_held : 3'b000;
+
+    // CODE SNAPSHOT
+    // The snapshot runs without a break, so STATUS.state stays current. The state
+    // crosses inside it, beside the code of the same clk edge.
+    logic        snapshot_toggle, snapshot_taken;
+    logic [1:0]  snapshot_sync, snapshot_ack_sync;
+    logic [14:0] snapshot, code_copy;
+    logic        code_ready, snapshot_fresh;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            snapshot_sync <= 2'b00;
+            snapshot_taken <= 1'b0;
+            snapshot <= RESET_SNAPSHOT;
+        end else begin
+            snapshot_sync <= {snapshot_sync[0], snapshot_toggle};
+            if (snapshot_sync[1] != snapshot_taken) begin
+                snapshot <= {state_code, coarse, count};
+                snapshot_taken <= snapshot_sync[1];
+            end
+        end
+
+    // CODE reads ready once a snapshot asked for after the last write to CODE is back.
     always_ff @(posedge hclk or negedge host_reset_n)
-        if (!host_reset_n) ack_sync <= 2'b00;
-        else               ack_sync <= {ack_sync[0], snapshot_ack};
+        if (!host_reset_n) begin
+            snapshot_toggle <= 1'b0;
+            snapshot_ack_sync <= 2'b00;
+            code_copy <= RESET_SNAPSHOT;
+            code_ready <= 1'b1;
+            snapshot_fresh <= 1'b1;
+        end else begin
+            snapshot_ack_sync <= {snapshot_ack_sync[0], snapshot_taken};
+            if (snapshot_toggle == snapshot_ack_sync[1]) begin
+                code_copy <= snapshot;
+                snapshot_toggle <= !snapshot_toggle;
+                if (snapshot_fresh) code_ready <= 1'b1;
+                snapshot_fresh <= 1'b1;
+            end
+            if (write_code) begin
+                code_ready <= 1'b0;
+                snapshot_fresh <= 1'b0;
+            end
+        end
 
     // LOOP TO HOST
-    // The state code crosses bit by bit and can read one step apart for an hclk cycle.
     logic [1:0] locked_sync, lost_sync, range_sync, under_sync, over_sync;
-    logic [1:0] state_meta, state_sync;
-    logic       no_clock_before, watchdog_lost;
 
     always_ff @(posedge hclk or negedge host_reset_n) begin
         if (!host_reset_n) begin
@@ -193,88 +294,88 @@ module mandl_regs #(
             range_sync <= 2'b00;
             under_sync <= 2'b00;
             over_sync <= 2'b00;
-            state_meta <= 2'b00;
-            state_sync <= 2'b00;
+            restart_ack_sync <= 2'b00;
+            hop_ack_sync <= 2'b00;
+            clear_ack_sync <= 2'b00;
         end else begin
             locked_sync <= {locked_sync[0], locked};
             lost_sync <= {lost_sync[0], lost};
             range_sync <= {range_sync[0], out_of_range};
             under_sync <= {under_sync[0], under_seen};
             over_sync <= {over_sync[0], over_seen};
-            state_meta <= state_code;
-            state_sync <= state_meta;
+            restart_ack_sync <= {restart_ack_sync[0], restart_ack};
+            hop_ack_sync <= {hop_ack_sync[0], hop_ack};
+            clear_ack_sync <= {clear_ack_sync[0], clear_ack};
         end
     end
 
     // WATCHDOG
     // A free-running toggle from clk can alias against hclk, so the heartbeat is a
     // round trip instead: hclk flips a ping, clk returns it, and each answer
-    // restarts the count.
+    // restarts the count. A timeout holds until the loop has started its search.
     logic        ping;
-    logic [1:0]  ping_sync;
-    logic [1:0]  pong_sync;
+    logic [1:0]  ping_sync, pong_sync, timeout_ack_sync;
     logic [15:0] silent_cycles;
+    logic        answered, expired;
 
-    always_ff @(posedge clk or negedge loop_reset_n)
-        if (!loop_reset_n) ping_sync <= 2'b00;
-        else               ping_sync <= {ping_sync[0], ping};
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) ping_sync <= 2'b00;
+        else          ping_sync <= {ping_sync[0], ping};
+
+    assign answered = pong_sync[1] == ping;
+    assign expired = !answered && silent_cycles >= watchdog_limit - 16'd1;
 
     always_ff @(posedge hclk or negedge host_reset_n) begin
         if (!host_reset_n) begin
             ping <= 1'b0;
             pong_sync <= 2'b00;
+            timeout_ack_sync <= 2'b00;
             silent_cycles <= 16'd0;
-            no_clock <= 1'b0;
+            timeout <= 1'b0;
+            watchdog_lost <= 1'b0;
         end else begin
             pong_sync <= {pong_sync[0], ping_sync[1]};
-            if (pong_sync[1] == ping) begin
+            timeout_ack_sync <= {timeout_ack_sync[0], timeout_ack};
+            if (answered) begin
                 ping <= !ping;
                 silent_cycles <= 16'd0;
-                no_clock <= 1'b0;
-            end else if (silent_cycles >= watchdog_limit - 16'd1) begin
-                no_clock <= 1'b1;
-            end else begin
+            end else if (!expired) begin
                 silent_cycles <= silent_cycles + 16'd1;
+            end
+
+            if (clear_written[0]) watchdog_lost <= 1'b0;
+            if (timeout && timeout_ack_sync[1]) begin
+                timeout <= 1'b0;
+            end else if (expired && !timeout && !timeout_ack_sync[1]) begin
+                timeout <= 1'b1;
+                if (locked_sync[1]) watchdog_lost <= 1'b1;
             end
         end
     end
 
-    // STATUS
-    // The loop's own lost flag is cleared through the loop. A stopped clk can
-    // not move it, so the watchdog keeps a flag of its own.
-    assign locked_status = locked_sync[1] && !no_clock;
-
-    always_ff @(posedge hclk or negedge host_reset_n) begin
-        if (!host_reset_n) begin
-            no_clock_before <= 1'b0;
-            watchdog_lost <= 1'b0;
-        end else begin
-            no_clock_before <= no_clock;
-            if (no_clock && !no_clock_before)
-                watchdog_lost <= 1'b1;
-            else if (clear_lost)
-                watchdog_lost <= 1'b0;
-        end
-    end
-
-    assign lost_status = lost_sync[1] || watchdog_lost;
-
     // READ
-    logic range_status, under_status, over_status, snapshot_ready;
+    // A sticky flag reads clear from the write that clears it on.
+    logic [2:0] clear_pending;
+    logic       locked_status, lost_status, range_status, under_status, over_status, busy;
+    logic [1:0] state_status;
 
+    assign clear_pending = clear_waiting | (clear_idle ? 3'b000 : clear_held);
+    assign locked_status = locked_sync[1] && !timeout;
+    assign lost_status = (lost_sync[1] && !clear_pending[0]) || watchdog_lost;
+    assign under_status = under_sync[1] && !clear_pending[1];
+    assign over_status = over_sync[1] && !clear_pending[2];
     assign range_status = range_sync[1];
-    assign under_status = under_sync[1];
-    assign over_status = over_sync[1];
-    assign snapshot_ready = ack_sync[1] == snapshot_request;
+    assign state_status = code_copy[14:13];
+    assign busy = restart_waiting || !restart_idle || hop_waiting || !hop_idle;
 
     always_comb begin
         rdata = 16'd0;
         case (addr)
             CTRL: rdata[3:1] = {fast_bit, preset_bit, hold_bit};
             PRESET: rdata[12:0] = {preset_coarse, preset_count};
-            STATUS: rdata[7:0] = {state_sync, no_clock, over_status, under_status, range_status,
+            STATUS: rdata[8:0] = {busy, state_status, timeout, over_status, under_status, range_status,
                                   lost_status, locked_status};
-            CODE: rdata = {snapshot_ready, 2'b00, snapshot};
+            CODE: rdata = {code_ready, code_copy};
             HOP_REG: rdata[8:0] = hop_reg;
             WATCHDOG_REG: rdata = watchdog_limit;
             default: ;
