@@ -1,0 +1,1700 @@
+// Self-checking testbench of mandl_logic around the analog model.
+
+`timescale 1ns / 1ps
+
+module mandl_logic_tb;
+
+    localparam real LOCK_LIMIT_US = 10.0;
+    localparam int  SHIPPED_HOP = 192;
+
+    // Line speed as a factor on the model's gain. FAST puts code 0 near 5.5 ns and
+    // SLOW puts the top code near 2.43 ns, so 150 MHz and 500 MHz fall outside.
+    localparam real TYPICAL = 1.0;
+    localparam real FAST = 0.7;
+    localparam real SLOW = 1.9;
+
+    localparam logic [1:0] STATE_WAIT = 2'd0;
+    localparam logic [1:0] STATE_SEARCH = 2'd1;
+    localparam logic [1:0] STATE_SETTLE = 2'd2;
+    localparam logic [1:0] STATE_TRACK = 2'd3;
+
+    // REGISTER MAP
+    localparam logic [2:0] CTRL = 3'd0;
+    localparam logic [2:0] PRESET = 3'd1;
+    localparam logic [2:0] STATUS = 3'd2;
+    localparam logic [2:0] CODE = 3'd3;
+    localparam logic [2:0] HOP_REG = 3'd4;
+    localparam logic [2:0] WATCHDOG_REG = 3'd5;
+
+    localparam logic [15:0] CTRL_RESTART = 16'h0001;
+    localparam logic [15:0] CTRL_HOLD = 16'h0002;
+    localparam logic [15:0] CTRL_PRESET = 16'h0004;
+    localparam logic [15:0] CTRL_FAST = 16'h0008;
+
+    localparam int STATUS_LOCKED = 0;
+    localparam int STATUS_LOST = 1;
+    localparam int STATUS_RANGE = 2;
+    localparam int STATUS_UNDER = 3;
+    localparam int STATUS_OVER = 4;
+    localparam int STATUS_NO_CLOCK = 5;
+    localparam int STATUS_BUSY = 8;
+
+    // PINS
+    logic        ref_in = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        en = 1'b1;
+    logic        hclk = 1'b0;
+    logic [2:0]  addr = STATUS;
+    logic [15:0] wdata = 16'd0;
+    logic        we = 1'b0;
+    logic        clk_logic, model_dec;
+    logic [8:1]  model_samp;
+    logic        dec;
+    logic [8:1]  samp;
+    logic [3:0]  coarse;
+    logic [63:1] unit;
+    logic        locked, lost, out_of_range;
+    logic [15:0] rdata;
+
+    mandl_logic #(.HOP(SHIPPED_HOP)) dut (
+        .clk(clk_logic), .rst_n, .en, .dec, .samp, .hclk, .addr, .wdata, .we,
+        .coarse, .unit, .locked, .lost, .out_of_range, .rdata
+    );
+
+    mandl_analog analog (.ref_in, .en, .coarse, .unit, .clk_logic, .dec(model_dec), .samp(model_samp));
+
+    // DETECTOR PATH
+    // A directed case drives the retimed inputs itself. The latency-two cases add
+    // one more retime stage behind the model's own.
+    bit         directed = 1'b0;
+    bit         extra_latency = 1'b0;
+    logic       directed_dec = 1'b0;
+    logic [8:1] directed_samp = '0;
+    logic       held_dec = 1'b0;
+    logic [8:1] held_samp = '0;
+
+    always @(posedge clk_logic) begin
+        held_dec <= #0.15 model_dec;
+        held_samp <= #0.15 model_samp;
+    end
+
+    assign dec = directed ? directed_dec : extra_latency ? held_dec : model_dec;
+    assign samp = directed ? directed_samp : extra_latency ? held_samp : model_samp;
+
+    // CLOCKS
+    real period_ns = 2.5;
+    real duty = 0.5;
+    bit  ref_running = 1'b0;
+    real host_period_ns = 10.3;                 // under 100 MHz and off any ratio of clk_logic
+
+    always begin
+        wait (ref_running);
+        ref_in = 1'b1;
+        #(period_ns * duty);
+        ref_in = 1'b0;
+        #(period_ns * (1.0 - duty));
+    end
+
+    always #(host_period_ns / 2.0) hclk = ~hclk;
+
+    // The model checks the phase error while this follows the locked pin. From a
+    // frequency step until lock falls no loop can know of the step, so the check
+    // is paused there.
+    bit stepping = 1'b0;
+
+    always @(locked or stepping or directed) analog.locked_flag = locked && !stepping && !directed;
+
+    // SCOREBOARD
+    int    failures = 0;
+    int    cases = 0;
+    int    reset_unknowns = 0;
+    int    case_failures;
+    int    case_assertions;
+    string case_name = "power_up";
+    int    cycle = 0;
+    int    searches = 0;
+    int    presets = 0;
+    bit    unknown_check = 1'b0;
+
+    task automatic check(input bit ok, input string what);
+        if (!ok) begin
+            failures++;
+            case_failures++;
+            $display("FAIL %s: %s (cycle %0d, %0t)", case_name, what, cycle, $time);
+        end
+    endtask
+
+    task automatic begin_case(input string name);
+        case_name = name;
+        case_failures = 0;
+        case_assertions = analog.assertion_failures;
+        cases++;
+    endtask
+
+    task automatic end_case(input string note);
+        check(analog.assertion_failures == case_assertions,
+              $sformatf("%0d assertions of the model", analog.assertion_failures - case_assertions));
+        $display("case %-28s %s  %s", case_name, case_failures == 0 ? "passed" : "FAILED", note);
+    endtask
+
+    // LINE
+    function automatic logic [63:1] thermometer(input int level);
+        for (int k = 1; k <= 63; k++) thermometer[k] = (level >= k);
+    endfunction
+
+    function automatic int units_on(input logic [63:1] bits);
+        units_on = 0;
+        for (int k = 1; k <= 63; k++) units_on += (bits[k] === 1'b1);
+    endfunction
+
+    function automatic real delay_at(input int c, input int f);
+        return analog.line_delay_ns(analog.code_current(4'(c), thermometer(f)));
+    endfunction
+
+    // Delay error against the detector's flip point, and one fine step at the code.
+    function automatic real lock_error_ns(input logic [3:0] c, input logic [63:1] bits);
+        return analog.line_delay_ns(analog.code_current(c, bits)) - period_ns - analog.pd_offset_ps * 1.0e-3;
+    endfunction
+
+    function automatic real fine_step_ns(input logic [3:0] c, input logic [63:1] bits);
+        real current;
+        current = analog.code_current(c, bits);
+        return analog.line_delay_ns(current) - analog.line_delay_ns(current + analog.unit_current);
+    endfunction
+
+    // Code as nominal fine units, a coarse step being HOP/8 of them.
+    function automatic int code_units(input logic [3:0] c, input logic [63:1] bits);
+        return (SHIPPED_HOP / 8) * c + units_on(bits);
+    endfunction
+
+    // Line speed that puts the lock at a code for a reference frequency.
+    function automatic real speed_for(input real freq_mhz, input int c, input real f);
+        real current;
+        current = analog.base_current + analog.unit_current * f;
+        for (int i = 0; i < 4; i++) if (c[i]) current += analog.coarse_weight[i];
+        return (1000.0 / freq_mhz + analog.pd_offset_ps * 1.0e-3 - analog.line_fixed_ns) * current / analog.line_gain;
+    endfunction
+
+    // MONITORS
+    // One block per clk edge: what the logic saw before the edge, and what it
+    // registered after it.
+    int expected_hop = SHIPPED_HOP;             // follows the HOP register
+    bit expected_fast = 1'b1;                   // follows CTRL.fast
+
+    bit tie_seen = 1'b0;
+    int hops_up = 0;
+    int hops_down = 0;
+    int worst_step_units = 0;
+
+    bit ref_on = 1'b0;
+    bit ref_valid, ref_last, ref_fast, ref_locked;
+    int ref_run, ref_reversals;
+
+    logic [12:0] loaded_code;                  // coarse and counter after the last preset load
+    logic [1:0]  state_before;
+    logic [3:0]  coarse_before;
+    logic [8:0]  count_before;
+    logic [63:1] unit_before;
+    bit          tracking_before, held_before, reference_step;
+    int          expected_count, expected_coarse;
+
+    always @(posedge clk_logic) begin
+        bit under, over, long_decision, reversal, fast_before, long_run;
+        int step, step_units;
+        cycle++;
+
+        state_before = dut.ctrl.state;
+        coarse_before = dut.ctrl.coarse;
+        count_before = dut.ctrl.count;
+        unit_before = unit;
+        held_before = dut.ctrl.hold;
+        tracking_before = dut.ctrl.loop_reset_n && state_before == STATE_TRACK;
+
+        if (dut.reset_n && state_before == STATE_SEARCH && dut.ctrl.search_bit == 2'd0 && dut.ctrl.timer == 5'd7)
+            if (int'(dut.ctrl.votes) + int'(dut.ctrl.long_decision) == 2) tie_seen = 1'b1;
+        if (dut.ctrl.loop_reset_n && !held_before && dut.ctrl.state_next == STATE_SEARCH &&
+            (state_before != STATE_SEARCH || dut.ctrl.start_search))
+            searches++;
+        if (dut.ctrl.loop_reset_n && !held_before && dut.ctrl.load_preset) begin
+            presets++;
+            loaded_code <= #0.05 {dut.ctrl.coarse_next, dut.ctrl.count_next};
+        end
+
+        // tracking reference, an independent model of one step
+        reference_step = 1'b0;
+        if (!tracking_before || !dut.watchdog_n || dut.ctrl.restart_taken || dut.ctrl.timeout_taken) begin
+            ref_on = 1'b0;
+        end else if (!held_before) begin
+            if (!ref_on) begin
+                ref_on = 1'b1;
+                ref_valid = 1'b0;
+                ref_fast = expected_fast;
+                ref_run = 0;
+                ref_reversals = 0;
+                ref_locked = 1'b0;
+            end
+
+            under = (samp == 8'd0);
+            over = samp[1];
+            for (int k = 1; k <= 6; k++) if (samp[k] && !samp[k + 1]) over = 1'b1;
+            long_decision = over || (!under && !dec);
+            reversal = ref_valid && (long_decision != ref_last);
+            step = (ref_fast && !reversal) ? 8 : 1;
+
+            expected_count = count_before;
+            expected_coarse = coarse_before;
+            if (long_decision) begin
+                expected_count += step;
+                if (expected_count > 511) begin
+                    if (expected_coarse < 15) begin expected_coarse++; expected_count -= expected_hop; end
+                    else expected_count = 511;
+                end
+            end else begin
+                expected_count -= step;
+                if (expected_count < 0) begin
+                    if (expected_coarse > 0) begin expected_coarse--; expected_count += expected_hop; end
+                    else expected_count = 0;
+                end
+            end
+
+            ref_run = (!ref_valid || reversal) ? 1 : (ref_run < 32 ? ref_run + 1 : 32);
+            long_run = (ref_run == 32);
+            fast_before = ref_fast;
+            ref_fast = expected_fast && !reversal && (ref_fast || long_run);
+            ref_valid = 1'b1;
+            ref_last = long_decision;
+            if (under || over || ref_fast || long_run) ref_reversals = 0;
+            else if (reversal && !fast_before && ref_reversals < 8) ref_reversals++;
+            if (under || over || ref_fast || long_run) ref_locked = 1'b0;
+            else if (ref_reversals == 8) ref_locked = 1'b1;
+            reference_step = 1'b1;
+        end
+
+        #0.05;
+
+        // unit decodes the counter of the same edge
+        if (dut.reset_n && unit !== thermometer(int'(dut.ctrl.count[8:3])))
+            check(0, $sformatf("unit %h does not decode counter %0d", unit, dut.ctrl.count));
+
+        if (tracking_before && dut.ctrl.state == STATE_TRACK) begin
+            if (held_before) begin
+                check(coarse == coarse_before && dut.ctrl.count == count_before, "code moved while held");
+            end else begin
+                // no counter wrap, and one band at a time
+                if (coarse == coarse_before) begin
+                    if (int'(dut.ctrl.count) > int'(count_before) + 8 || int'(count_before) > int'(dut.ctrl.count) + 8)
+                        check(0, $sformatf("counter jumped from %0d to %0d", count_before, dut.ctrl.count));
+                end else if (int'(coarse) == int'(coarse_before) + 1) begin
+                    hops_up++;
+                end else if (int'(coarse) + 1 == int'(coarse_before)) begin
+                    hops_down++;
+                end else begin
+                    check(0, "coarse moved by more than one band");
+                end
+
+                // With the shipped HOP a step moves the DAC current by one LSB at most.
+                step_units = code_units(coarse, unit) - code_units(coarse_before, unit_before);
+                if (step_units < 0) step_units = -step_units;
+                if (step_units > worst_step_units) worst_step_units = step_units;
+                if (expected_hop == SHIPPED_HOP && step_units > 1)
+                    check(0, $sformatf("code %0d/%0d to %0d/%0d moved the DAC current by %0d LSB", coarse_before,
+                                       units_on(unit_before), coarse, units_on(unit), step_units));
+
+                if (reference_step) begin
+                    if (dut.out_of_range) ref_locked = 1'b0;
+                    if (dut.ctrl.count != expected_count || coarse != expected_coarse || locked != ref_locked)
+                        check(0, $sformatf("tracking step gave %0d/%0d locked %b, reference %0d/%0d locked %b",
+                                           coarse, dut.ctrl.count, locked, expected_coarse, expected_count,
+                                           ref_locked));
+                end
+            end
+        end
+    end
+
+    // The codes are registered on clk and cleared by reset or en, and nothing else moves them.
+    realtime last_clk_edge = 0;
+
+    always @(posedge clk_logic) last_clk_edge = $realtime;
+
+    always @(coarse or unit)
+        if (rst_n === 1'b1 && en === 1'b1 && dut.enable === 1'b1 && $realtime - last_clk_edge > 1.0)
+            check(0, "code changed away from a clk edge");
+
+    // STATUS never shows lock while no_clock is set.
+    always @(posedge hclk) begin
+        #0.05;
+        if (addr == STATUS && rdata[STATUS_NO_CLOCK] && rdata[STATUS_LOCKED])
+            check(0, "STATUS shows locked and no_clock together");
+    end
+
+    // Icarus 13 reports $isunknown true for some known concatenations, so the reduction is used.
+    function automatic bit outputs_unknown();
+        return (^{coarse, unit, locked, lost, out_of_range, rdata}) === 1'bx;
+    endfunction
+
+    // Output bits are checked on both edges of each clock and just after every reset edge.
+    task automatic count_unknowns();
+        if (unknown_check && outputs_unknown()) begin
+            reset_unknowns++;
+            $display("FAIL %s: unknown output coarse %b unit %h locked %b lost %b range %b rdata %h at %0t",
+                     case_name, coarse, unit, locked, lost, out_of_range, rdata, $time);
+        end
+    endtask
+
+    always @(clk_logic) #0.05 count_unknowns();
+    always @(hclk) #0.05 count_unknowns();
+    always @(rst_n) #0.01 count_unknowns();
+
+    // HOST
+    // A write waits for the host side to leave reset.
+    task automatic write_reg(input logic [2:0] where, input logic [15:0] value);
+        while (dut.host_reset_n !== 1'b1) @(posedge hclk);
+        @(negedge hclk);
+        addr = where;
+        wdata = value;
+        we = 1'b1;
+        @(negedge hclk);
+        we = 1'b0;
+        addr = STATUS;
+    endtask
+
+    task automatic read_reg(input logic [2:0] where, output logic [15:0] value);
+        @(negedge hclk);
+        addr = where;
+        #1;
+        value = rdata;
+        addr = STATUS;
+    endtask
+
+    task automatic wait_not_busy(input int limit, output int waited);
+        logic [15:0] value;
+        waited = 0;
+        read_reg(STATUS, value);
+        while (value[STATUS_BUSY] && waited < limit) begin
+            read_reg(STATUS, value);
+            waited++;
+        end
+        check(!value[STATUS_BUSY], $sformatf("busy still set after %0d hclk reads", waited));
+    endtask
+
+    // Reads CODE through a snapshot taken after the request.
+    task automatic read_code(output logic [15:0] value);
+        int polls;
+        write_reg(CODE, 16'd0);
+        polls = 0;
+        read_reg(CODE, value);
+        while (!value[15] && polls < 50) begin
+            read_reg(CODE, value);
+            polls++;
+        end
+        check(value[15], "CODE never became ready");
+    endtask
+
+    // HELPERS
+    task automatic cycles(input int n);
+        repeat (n) @(posedge clk_logic);
+    endtask
+
+    task automatic set_line(input real freq_mhz, input real line_speed);
+        period_ns = 1000.0 / freq_mhz;
+        analog.speed = line_speed;
+    endtask
+
+    // Reset is asserted and released a quarter period away from the clock edges.
+    int release_cycle;
+
+    task automatic pulse_reset();
+        @(posedge clk_logic);
+        #(period_ns);
+        rst_n = 1'b0;
+        #0.5;
+        check(coarse == 4'd8 && unit == thermometer(32) && !locked && !lost && !out_of_range,
+              "reset code not applied asynchronously");
+        cycles(3);
+        #(period_ns);
+        rst_n = 1'b1;
+        release_cycle = cycle;
+        expected_fast = 1'b1;
+        expected_hop = SHIPPED_HOP;
+    endtask
+
+    // Loads a preset through the registers during the bias wait, so that tracking
+    // starts there without a search.
+    task automatic preset_reset(input int c, input int count_value);
+        pulse_reset();
+        write_reg(PRESET, 16'((c << 9) | count_value));
+        write_reg(CTRL, CTRL_FAST | CTRL_PRESET);
+        write_reg(CTRL, CTRL_RESTART);
+        check(dut.ctrl.state == STATE_WAIT, "the preset was written after the bias wait");
+    endtask
+
+    // Counts cycles until locked, and fails past the lock-time limit.
+    task automatic wait_lock(output int taken);
+        int limit;
+        limit = int'(LOCK_LIMIT_US * 1000.0 / (4.0 * period_ns));
+        taken = 0;
+        while (!locked && taken < limit) begin
+            @(posedge clk_logic);
+            taken++;
+        end
+        check(locked, $sformatf("no lock within %0d cycles", limit));
+    endtask
+
+    // Holds lock for n cycles and checks the line delay against the period.
+    task automatic hold_lock(input int n, output real worst_ps);
+        real error_ns;
+        int  drops;
+        bit  lost_before;
+        lost_before = lost;
+        worst_ps = 0.0;
+        drops = 0;
+        for (int i = 0; i < n; i++) begin
+            @(negedge clk_logic);
+            if (!locked) drops++;
+            error_ns = lock_error_ns(coarse, unit);
+            if (error_ns < 0) error_ns = -error_ns;
+            if (1000.0 * error_ns > worst_ps) worst_ps = 1000.0 * error_ns;
+            check(error_ns <= 2.0 * fine_step_ns(coarse, unit) + 0.010 || !locked, "locked with the delay off the period");
+        end
+        check(drops == 0, $sformatf("lock fell in %0d of %0d cycles", drops, n));
+        check(lost == lost_before, "lost set while holding lock");
+        check(!out_of_range, "out_of_range set at a lock");
+    endtask
+
+    // While locked the delay must sit within two fine steps and 10 ps of the period.
+    task automatic check_lock_error();
+        real error_ns;
+        if (locked) begin
+            error_ns = lock_error_ns(coarse, unit);
+            if (error_ns < 0) error_ns = -error_ns;
+            if (error_ns > 2.0 * fine_step_ns(coarse, unit) + 0.010)
+                check(0, $sformatf("locked %.1f ps off the period", 1000.0 * error_ns));
+        end
+    endtask
+
+    // A lock from reset, for cases that start from one.
+    task automatic lock_at(input real freq_mhz, input real line_speed);
+        set_line(freq_mhz, line_speed);
+        pulse_reset();
+        wait (locked);
+    endtask
+
+    // DECODE
+    // The bank and detector levels for a line delay, from the geometry of the taps.
+    localparam real META_NS = 0.005;            // a sample this close to an edge is random
+    int seed = 20240611;
+
+    function automatic real tap_phase(input real delay_ns, input int k);
+        real lag;
+        lag = k * delay_ns / 8.0 / period_ns;
+        return $ceil(lag) - lag;
+    endfunction
+
+    function automatic real edge_distance_ns(input real delay_ns, input int k);
+        real phase, distance;
+        phase = tap_phase(delay_ns, k);
+        distance = (phase < 1.0 - phase) ? phase : 1.0 - phase;
+        if (phase - duty < distance && duty - phase < distance)
+            distance = (phase > duty) ? phase - duty : duty - phase;
+        return distance * period_ns;
+    endfunction
+
+    function automatic logic tap(input real delay_ns, input int k);
+        if (edge_distance_ns(delay_ns, k) < META_NS)
+            return logic'($random(seed) & 1);
+        return tap_phase(delay_ns, k) < duty;
+    endfunction
+
+    task automatic decode_at(input real ratio, output bit on_edge, output logic decided_long,
+                             output logic flagged);
+        real delay_ns;
+        delay_ns = ratio * period_ns;
+        on_edge = 1'b0;
+        for (int k = 1; k <= 8; k++)
+            if (edge_distance_ns(delay_ns, k) < META_NS) on_edge = 1'b1;
+        directed_dec = tap(delay_ns, 8);
+        for (int k = 1; k <= 8; k++) directed_samp[k] = tap(delay_ns, k);
+        #0.01;
+        decided_long = dut.ctrl.long_decision;
+        flagged = dut.ctrl.under || dut.ctrl.over;
+    endtask
+
+    // Decision of the decode against the sign of D - T over the ratio and duty.
+    // A wrong decision with UNDER or OVER set is seen by the restart count. A
+    // wrong one without a flag must lie within 0.05 T of a flagged band, so the
+    // loop cannot rest there. Points with a tap on an edge are left out.
+    localparam real SWEEP_STEP = 0.0071;
+
+    task automatic decode_sweep();
+        int  silent, open_bands, flagged_wrong, points, skipped;
+        real ratio, probe;
+        bit  on_edge, probe_edge, bounded;
+        logic decided_long, flagged, probe_long, probe_flag;
+        begin_case("decode_sweep");
+        ref_running = 1'b0;
+        directed = 1'b1;
+        #20;
+        period_ns = 2.5;
+        silent = 0;
+        open_bands = 0;
+        flagged_wrong = 0;
+        points = 0;
+        skipped = 0;
+        for (int d = 30; d <= 70; d += 5) begin
+            duty = d / 100.0;
+            for (ratio = 0.3013; ratio <= 4.5; ratio += SWEEP_STEP) begin
+                decode_at(ratio, on_edge, decided_long, flagged);
+                if (on_edge) begin
+                    skipped++;
+                    continue;
+                end
+                points++;
+                if (decided_long === (ratio > 1.0)) continue;
+                if (flagged) begin
+                    flagged_wrong++;
+                    continue;
+                end
+                silent++;
+                bounded = 1'b0;
+                for (int j = 1; j <= 7 && !bounded; j++) begin
+                    probe = ratio + (decided_long ? -j : j) * SWEEP_STEP;
+                    decode_at(probe, probe_edge, probe_long, probe_flag);
+                    if (!probe_edge && probe_flag) bounded = 1'b1;
+                end
+                $display("  unflagged wrong decision at D/T %.3f, duty %.2f, %s", ratio, duty,
+                         bounded ? "next to a flagged band" : "with no flag near");
+                if (!bounded) open_bands++;
+            end
+        end
+
+        // the decode must also separate the eight bank patterns of a correct lock
+        duty = 0.5;
+        directed_samp = 8'b11110000;
+        directed_dec = 1'b0;
+        #0.01;
+        check(!dut.ctrl.under && !dut.ctrl.over && dut.ctrl.long_decision, "the lock pattern raised a flag");
+
+        directed = 1'b0;
+        ref_running = 1'b1;
+        check(open_bands == 0, $sformatf("%0d unflagged wrong points with no flag near", open_bands));
+        end_case($sformatf("%0d points (%0d on an edge left out), wrong: %0d flagged, %0d unflagged",
+                           points, skipped, flagged_wrong, silent));
+    endtask
+
+    // LOCK CASES
+    task automatic lock_from_reset(input string name, input real freq_mhz, input real line_speed,
+                                   input bit latency_two);
+        int  taken, first_search;
+        real worst_ps;
+        begin_case(name);
+        set_line(freq_mhz, line_speed);
+        extra_latency = latency_two;
+        pulse_reset();
+        first_search = searches;
+        wait_lock(taken);
+        check(searches - first_search == 1, $sformatf("%0d searches before lock", searches - first_search));
+        hold_lock(2000, worst_ps);
+        check(searches - first_search == 1, "search restarted while locked");
+        end_case($sformatf("lock after %0d cycles (%.2f us), code %0d/%0d, worst delay error %.1f ps",
+                           taken, taken * 4.0 * period_ns / 1000.0, coarse, units_on(unit), worst_ps));
+        extra_latency = 1'b0;
+    endtask
+
+    task automatic preset_start(input string name, input real freq_mhz, input int offset_steps,
+                                input bit on_boundary, input bit latency_two);
+        int  taken, first_search, units, c, f;
+        real worst_ps;
+        logic [3:0] lock_coarse;
+        int lock_fine;
+
+        // lock code from a search first
+        extra_latency = latency_two;
+        lock_at(freq_mhz, TYPICAL);
+        lock_coarse = coarse;
+        lock_fine = units_on(unit);
+
+        begin_case(name);
+        units = (SHIPPED_HOP / 8) * lock_coarse + lock_fine + offset_steps;
+        c = lock_coarse;
+        f = units - (SHIPPED_HOP / 8) * c;
+        if (f < 0) begin c--; f += SHIPPED_HOP / 8; end
+        if (f > 63) begin c++; f -= SHIPPED_HOP / 8; end
+        preset_reset(c, 8 * f + (on_boundary ? 0 : 4));
+        first_search = searches;
+        wait_lock(taken);
+        check(searches == first_search, "a search ran although the preset was loaded");
+        hold_lock(3000, worst_ps);
+        end_case($sformatf("from %0d/%0d to %0d/%0d, lock after %0d cycles, worst delay error %.1f ps",
+                           c, f, coarse, units_on(unit), taken, worst_ps));
+        extra_latency = 1'b0;
+    endtask
+
+    // A reference set so that the bit-0 trial sits on the period, so its
+    // decisions are random and a 2-2 tie can occur.
+    task automatic search_tie(input string name, input bit latency_two);
+        int  taken, ties, attempts;
+        real worst_ps;
+        begin_case(name);
+        analog.speed = TYPICAL;
+        period_ns = delay_at(5, 32) - analog.pd_offset_ps * 1.0e-3;
+        extra_latency = latency_two;
+        ties = 0;
+        attempts = 0;
+        while (ties == 0 && attempts < 20) begin
+            attempts++;
+            tie_seen = 1'b0;
+            pulse_reset();
+            wait (dut.ctrl.state == STATE_SETTLE);
+            if (tie_seen) begin
+                ties++;
+                check(coarse == 4'd5, $sformatf("tie on bit 0 gave coarse %0d", coarse));
+            end
+            @(posedge clk_logic);
+        end
+        check(ties > 0, "no tie in 20 searches");
+        wait_lock(taken);
+        hold_lock(3000, worst_ps);
+        end_case($sformatf("tie kept bit 0 after %0d searches, lock after %0d cycles, worst delay error %.1f ps",
+                           attempts, taken, worst_ps));
+        extra_latency = 1'b0;
+    endtask
+
+    task automatic beyond_range(input string name, input real freq_mhz, input real line_speed,
+                                input bit high_end);
+        int first_search, rise;
+        begin_case(name);
+        set_line(freq_mhz, line_speed);
+        pulse_reset();
+        first_search = searches;
+        rise = 0;
+        while (!out_of_range && rise < 400) begin
+            @(posedge clk_logic);
+            rise++;
+        end
+        check(out_of_range, "out_of_range did not rise");
+        check(searches - first_search == 1, $sformatf("%0d searches before out_of_range", searches - first_search));
+        check(high_end ? (coarse == 4'd15 && unit == thermometer(63)) : (coarse == 4'd0 && unit == thermometer(0)),
+              "out_of_range away from the end");
+        repeat (4096) begin
+            @(posedge clk_logic);
+            check(!locked, "locked out of range");
+            check(out_of_range || dut.ctrl.state != STATE_TRACK, "out_of_range fell while tracking at the end");
+        end
+        // A new search every 1024 cycles while out of range, and none in between.
+        check(searches - first_search == 5, $sformatf("%0d searches in 4096 cycles out of range", searches - first_search - 1));
+        end_case($sformatf("out_of_range after %0d cycles, %0d searches in the next 4096", rise,
+                           searches - first_search - 1));
+    endtask
+
+    task automatic back_in_range();
+        int  taken;
+        real worst_ps;
+        begin_case("back_into_range_500_to_400");
+        set_line(500.0, SLOW);
+        pulse_reset();
+        wait (out_of_range);
+        cycles(100);
+        set_line(400.0, SLOW);
+        cycles(4);
+        wait_lock(taken);
+        check(!out_of_range, "out_of_range held after the reference came back");
+        hold_lock(2000, worst_ps);
+        end_case($sformatf("lock %0d cycles after the step, code %0d/%0d", taken, coarse, units_on(unit)));
+    endtask
+
+    // Starts tracking where the line is a harmonic off the period at an uneven
+    // duty, and checks that the loop ends locked at D = T after one search at most.
+    task automatic harmonic_start(input string name, input real ratio, input real ref_duty);
+        int  taken, first_search, units, c, f;
+        real current, worst_ps;
+        begin_case(name);
+        set_line(400.0, TYPICAL);
+        duty = ref_duty;
+        current = analog.speed * analog.line_gain / (ratio * period_ns - analog.line_fixed_ns);
+        units = int'((current - analog.base_current) / analog.unit_current);
+        c = units / (SHIPPED_HOP / 8);
+        if (c > 15) c = 15;
+        f = units - (SHIPPED_HOP / 8) * c;
+        if (f > 63) f = 63;
+        preset_reset(c, 8 * f + 4);
+        first_search = searches;
+        wait_lock(taken);
+        check(searches - first_search <= 1, $sformatf("%0d searches before lock", searches - first_search));
+        hold_lock(2000, worst_ps);
+        duty = 0.5;
+        end_case($sformatf("from %0d/%0d (D/T %.2f), search count %0d, lock after %0d cycles at %0d/%0d, worst delay error %.1f ps",
+                           c, f, delay_at(c, f) / period_ns, searches - first_search, taken, coarse,
+                           units_on(unit), worst_ps));
+    endtask
+
+    // Resets at a given state and checks the bias wait and a new lock after it.
+    task automatic reset_in_state(input string name, input logic [1:0] state, input bit want_locked,
+                                  input bit want_range);
+        int taken, held;
+        begin_case(name);
+        if (want_range) set_line(150.0, FAST);
+        else set_line(300.0, TYPICAL);
+        pulse_reset();
+        if (want_range) wait (out_of_range);
+        else if (want_locked) wait (locked);
+        else wait (dut.ctrl.state == state);
+        @(posedge clk_logic);
+        #(period_ns);
+        rst_n = 1'b0;
+        #0.5;
+        check(coarse == 4'd8 && unit == thermometer(32) && !locked && !lost && !out_of_range,
+              "reset code not applied asynchronously");
+        cycles(2);
+        #(period_ns);
+        rst_n = 1'b1;
+        held = 0;
+        while (coarse == 4'd8 && unit == thermometer(32) && held < 100) begin
+            @(posedge clk_logic);
+            held++;
+        end
+        check(held == 2 + 32 + 8 + 1, $sformatf("reset code held for %0d cycles", held));
+        set_line(300.0, TYPICAL);
+        wait_lock(taken);
+        end_case($sformatf("reset code held %0d cycles, lock after %0d more", held, taken));
+    endtask
+
+    task automatic enable_toggle();
+        int taken, held;
+        real worst_ps;
+        begin_case("en_low_then_high");
+        lock_at(300.0, TYPICAL);
+        @(posedge clk_logic);
+        #(period_ns);
+        en = 1'b0;
+        #0.5;
+        check(!locked, "the locked pin stayed high after en fell");
+        check(coarse == 4'd8 && unit == thermometer(32), "en low did not apply the reset code at once");
+        cycles(3);
+        check(!lost, "en low set lost");
+        repeat (50) begin
+            @(posedge clk_logic);
+            check(coarse == 4'd8 && unit == thermometer(32) && !locked, "code moved while en was low");
+        end
+        #(period_ns);
+        en = 1'b1;
+        held = 0;
+        while (coarse == 4'd8 && unit == thermometer(32) && held < 100) begin
+            @(posedge clk_logic);
+            held++;
+        end
+        check(held == 2 + 32 + 8 + 1, $sformatf("reset code held for %0d cycles after en rose", held));
+        wait_lock(taken);
+        hold_lock(500, worst_ps);
+        end_case($sformatf("reset code held %0d cycles after en rose, lock after %0d more", held, taken));
+    endtask
+
+    // An en pulse far shorter than a clk cycle, between two edges, must restart the bias wait.
+    task automatic enable_glitch();
+        int taken, held;
+        begin_case("en_pulse_shorter_than_a_cycle");
+        lock_at(300.0, TYPICAL);
+        @(posedge clk_logic);
+        #(period_ns);
+        en = 1'b0;
+        #0.3;
+        check(!locked, "the locked pin stayed high during the en pulse");
+        en = 1'b1;
+        held = 0;
+        while (coarse == 4'd8 && unit == thermometer(32) && held < 100) begin
+            @(posedge clk_logic);
+            held++;
+        end
+        check(held == 2 + 32 + 8 + 1, $sformatf("reset code held for %0d cycles after the pulse", held));
+        check(!lost, "an en pulse set lost");
+        wait_lock(taken);
+        end_case($sformatf("bias wait restarted, reset code held %0d cycles, lock after %0d more", held, taken));
+    endtask
+
+    // A reference step from 300 to 200 MHz while locked.
+    task automatic lock_loss();
+        int taken;
+        begin_case("lost_on_step_300_to_200");
+        lock_at(300.0, TYPICAL);
+        cycles(50);
+        stepping = 1'b1;
+        set_line(200.0, TYPICAL);
+        cycles(60);
+        stepping = 1'b0;
+        check(!locked && lost, "lock did not fall, or fell without lost");
+        wait_lock(taken);
+        check(lost, "lost not set after the lock fell");
+        pulse_reset();
+        check(!lost, "reset did not clear lost");
+        end_case($sformatf("relock after %0d cycles with lost set, reset cleared it", taken));
+    endtask
+
+    // A step while locked that keeps the decision on one side. Lock must fall within
+    // a run of 32 equal decisions, with the fast gear enabled or not.
+    task automatic frequency_step(input string name, input bit fast_gear);
+        int fall, taken;
+        logic [15:0] value;
+        real worst_ps;
+        begin_case(name);
+        set_line(300.0, TYPICAL);
+        pulse_reset();
+        write_reg(CTRL, fast_gear ? CTRL_FAST : 16'd0);
+        expected_fast = fast_gear;
+        wait_lock(taken);
+        cycles(50);
+        stepping = 1'b1;
+        set_line(250.0, TYPICAL);
+        fall = 0;
+        while (locked && fall < 400) begin
+            @(posedge clk_logic);
+            fall++;
+        end
+        stepping = 1'b0;
+        check(fall <= 32 + 3, $sformatf("lock fell %0d cycles after the step", fall));
+        #1;
+        check(lost, "the lost pin did not rise with the fall of lock");
+        repeat (6) @(posedge hclk);
+        read_reg(STATUS, value);
+        check(value[STATUS_LOST] && !value[STATUS_LOCKED], $sformatf("STATUS reads %h after the fall", value));
+        wait_lock(taken);
+        hold_lock(500, worst_ps);
+        end_case($sformatf("lock fell %0d cycles after the step, relock at 250 MHz after %0d more", fall, taken));
+    endtask
+
+    // Hops while locked, driven by a slow drift of the line speed across a band end.
+    // Both codes must move on one edge by at most one LSB of current, and lock must hold.
+    task automatic hop_while_locked(input string name, input real freq_mhz, input bit upward);
+        int  c, f, taken, drops, first_up, first_down, steps;
+        real start_speed, end_speed;
+        begin_case(name);
+        f = upward ? 58 : 5;
+        c = (freq_mhz > 300.0) ? (upward ? 5 : 7) : (upward ? 0 : 1);
+        period_ns = 1000.0 / freq_mhz;
+        start_speed = speed_for(freq_mhz, c, f + 0.5);
+        analog.speed = start_speed;
+        preset_reset(c, 8 * f + 4);
+        wait_lock(taken);
+        cycles(100);
+        check(coarse == 4'(c), $sformatf("lock at coarse %0d, %0d planned", coarse, c));
+
+        // Eight LSB of drift over 2000 cycles, about a count every 30 cycles.
+        first_up = hops_up;
+        first_down = hops_down;
+        worst_step_units = 0;
+        drops = 0;
+        steps = 2000;
+        end_speed = start_speed * (1.0 + (upward ? 8.0 : -8.0) * analog.unit_current /
+                                          analog.code_current(coarse, unit));
+        for (int i = 1; i <= steps; i++) begin
+            @(posedge clk_logic);
+            analog.speed = start_speed + (end_speed - start_speed) * i / steps;
+            #0.1;
+            if (!locked) drops++;
+        end
+        check(drops == 0, $sformatf("lock fell in %0d cycles of the drift", drops));
+        check(!lost, "lost set during the drift");
+        if (upward) check(hops_up - first_up == 1 && hops_down == first_down,
+                          $sformatf("%0d hops up and %0d down", hops_up - first_up, hops_down - first_down));
+        else check(hops_down - first_down == 1 && hops_up == first_up,
+                   $sformatf("%0d hops up and %0d down", hops_up - first_up, hops_down - first_down));
+        check(worst_step_units <= 1, $sformatf("a step moved the DAC current by %0d LSB", worst_step_units));
+        end_case($sformatf("band %0d to %0d at %0.0f MHz, lock held, largest current step %0d LSB",
+                           c, coarse, freq_mhz, worst_step_units));
+        analog.speed = TYPICAL;
+    endtask
+
+    // The reference stops while locked and comes back at another frequency. The
+    // lock flag and the locked pin are checked at every hclk and clk edge.
+    bit      watch_stop = 1'b0;
+    realtime stop_time, return_time;
+    bit      clock_back = 1'b0;
+    int      stop_faults = 0;
+    int      searches_at_return;
+
+    always @(posedge hclk or posedge clk_logic) begin
+        if (watch_stop) begin
+            #0.05;
+            if (!clock_back && $realtime - stop_time > (16 + 8) * host_period_ns) begin
+                if (locked) stop_faults++;
+                if (addr == STATUS && (rdata[STATUS_LOCKED] || !rdata[STATUS_NO_CLOCK])) stop_faults++;
+            end
+            if (clock_back && locked && searches == searches_at_return) stop_faults++;
+            if (addr == STATUS && rdata[STATUS_LOCKED] && !locked) stop_faults++;
+        end
+    end
+
+    task automatic reference_stop(input string name, input real return_mhz);
+        int  taken, first_search, silent;
+        logic [15:0] value;
+        real worst_ps;
+        begin_case(name);
+        set_line(400.0, TYPICAL);
+        pulse_reset();
+        write_reg(WATCHDOG_REG, 16'd16);
+        wait_lock(taken);
+        cycles(20);
+
+        stop_faults = 0;
+        clock_back = 1'b0;
+        @(negedge ref_in);
+        ref_running = 1'b0;
+        stop_time = $realtime;
+        watch_stop = 1'b1;
+        #2000;
+        read_reg(STATUS, value);
+        check(value[STATUS_NO_CLOCK] && value[STATUS_LOST] && !value[STATUS_LOCKED],
+              $sformatf("STATUS reads %h with the reference stopped", value));
+        check(!locked && lost, "locked pin high or lost pin low with the reference stopped");
+
+        first_search = searches;
+        searches_at_return = searches;
+        period_ns = 1000.0 / return_mhz;
+        return_time = $realtime;
+        clock_back = 1'b1;
+        stepping = 1'b1;
+        ref_running = 1'b1;
+        silent = 0;
+        while (searches == first_search && silent < 20) begin
+            @(posedge clk_logic);
+            silent++;
+        end
+        stepping = 1'b0;
+        check(searches == first_search + 1, "no search after the reference came back");
+        repeat (8) @(posedge hclk);
+        read_reg(STATUS, value);
+        check(!value[STATUS_NO_CLOCK], "no_clock held after the search started");
+        wait_lock(taken);
+        hold_lock(500, worst_ps);
+        watch_stop = 1'b0;
+        check(stop_faults == 0, $sformatf("%0d edges with a wrong lock flag", stop_faults));
+        end_case($sformatf("search %0d cycles after the return, lock at %0.0f MHz after %0d more",
+                           silent, return_mhz, taken));
+    endtask
+
+    // Restart and preset while locked must drop lock at once, without lost.
+    task automatic restart_while_locked();
+        int taken, first_search, rise;
+        begin_case("restart_while_locked_400");
+        lock_at(400.0, TYPICAL);
+        cycles(20);
+        first_search = searches;
+        write_reg(CTRL, CTRL_RESTART);
+        while (searches == first_search) begin
+            @(posedge clk_logic);
+            #0.1;
+        end
+        check(!locked, "lock held past the restart");
+        rise = 0;
+        while (!locked && rise < 2000) begin
+            @(posedge clk_logic);
+            rise++;
+            #0.1;
+            if (locked) check(dut.ctrl.state == STATE_TRACK, "lock rose outside tracking");
+            check_lock_error();
+        end
+        check(locked && !lost, "no relock, or lost set by a commanded restart");
+        end_case($sformatf("lock dropped at the search, relock after %0d cycles", rise));
+    endtask
+
+    task automatic preset_while_locked();
+        int taken, first_preset, rise, f;
+        logic [3:0] lock_coarse;
+        int lock_fine;
+        begin_case("preset_while_locked_400");
+        lock_at(400.0, TYPICAL);
+        cycles(20);
+        lock_coarse = coarse;
+        lock_fine = units_on(unit);
+        f = (lock_fine >= 24) ? lock_fine - 24 : lock_fine + 24;
+        first_preset = presets;
+        write_reg(PRESET, {3'b000, lock_coarse, 9'(8 * f + 4)});
+        write_reg(CTRL, CTRL_FAST | CTRL_PRESET);
+        write_reg(CTRL, CTRL_RESTART);
+        while (presets == first_preset) begin
+            @(posedge clk_logic);
+            #0.1;
+        end
+        check(!locked, "lock held past the preset");
+        check(coarse == lock_coarse && units_on(unit) == f, $sformatf("the preset loaded %0d/%0d", coarse, units_on(unit)));
+        rise = 0;
+        while (!locked && rise < 2000) begin
+            @(posedge clk_logic);
+            rise++;
+            #0.1;
+            check_lock_error();
+        end
+        check(locked && !lost, "no relock, or lost set by a preset");
+        end_case($sformatf("24 steps off, lock dropped at the load, relock after %0d cycles", rise));
+    endtask
+
+    // DIRECTED CASES
+    localparam logic [8:1] BANK_AT_LOCK = 8'b11110000;  // samp8 down to samp1
+    localparam logic [8:1] BANK_OVER = 8'b00000001;
+    localparam logic [8:1] BANK_UNDER = 8'b00000000;
+
+    // Sets the retimed inputs for the next edge, a clk-to-q after this one.
+    task automatic next_inputs(input logic dec_value, input logic [8:1] samp_value);
+        @(posedge clk_logic);
+        #0.1;
+        directed_dec = dec_value;
+        directed_samp = samp_value;
+    endtask
+
+    task automatic edges_until_change(output int edges);
+        logic [3:0]  code_coarse;
+        logic [63:1] code_unit;
+        code_coarse = coarse;
+        code_unit = unit;
+        edges = 0;
+        while (coarse == code_coarse && unit == code_unit && edges < 2000) begin
+            @(posedge clk_logic);
+            edges++;
+        end
+    endtask
+
+    // Every trial and the settle time with one decision throughout. The reset code
+    // is held for the two synchroniser cycles, the 32-cycle wait and the first
+    // trial, and the loop sees the new code one edge later.
+    task automatic search_timing(input string name, input logic decide_long);
+        int edges;
+        logic [3:0] expected;
+        begin_case(name);
+        set_line(200.0, TYPICAL);
+        directed = 1'b1;
+        @(posedge clk_logic);
+        #0.1;
+        directed_dec = !decide_long;
+        directed_samp = BANK_AT_LOCK;
+        pulse_reset();
+        edges_until_change(edges);
+        check(edges == 2 + 32 + 8 + 1, $sformatf("reset code held for %0d edges", edges));
+        expected = decide_long ? 4'd12 : 4'd4;
+        check(coarse == expected && unit == thermometer(32), $sformatf("second trial at %0d/%0d", coarse, units_on(unit)));
+        edges_until_change(edges);
+        check(edges == 8, $sformatf("second trial took %0d edges", edges));
+        expected = decide_long ? 4'd14 : 4'd2;
+        check(coarse == expected, $sformatf("third trial at %0d", coarse));
+        edges_until_change(edges);
+        check(edges == 8, $sformatf("third trial took %0d edges", edges));
+        expected = decide_long ? 4'd15 : 4'd1;
+        check(coarse == expected, $sformatf("last trial at %0d", coarse));
+        edges_until_change(edges);
+        if (decide_long) begin
+            check(edges == 8 + 4 + 1, $sformatf("last trial and settle took %0d edges", edges));
+            check(coarse == 4'd15 && unit == thermometer(33), $sformatf("first tracking step to %0d/%0d", coarse, units_on(unit)));
+        end else begin
+            check(edges == 8, $sformatf("last trial took %0d edges", edges));
+            check(coarse == 4'd0 && unit == thermometer(32), $sformatf("search ended at %0d/%0d", coarse, units_on(unit)));
+            edges_until_change(edges);
+            check(edges == 4 + 1, $sformatf("settle took %0d edges", edges));
+            check(unit == thermometer(31), $sformatf("first tracking step to fine %0d", units_on(unit)));
+        end
+        repeat (5) begin
+            edges_until_change(edges);
+            check(edges == 1, "tracking did not start in the fast gear");
+        end
+        directed = 1'b0;
+        end_case($sformatf("trials of 8 edges, settle of 4, tracking in the fast gear at %0d/%0d", coarse, units_on(unit)));
+    endtask
+
+    // Decisions in the four wait cycles of a trial must not count, and two
+    // "long" votes of four keep the bit.
+    task automatic search_votes();
+        logic [3:0] votes_long [4];
+        begin_case("search_votes");
+        set_line(200.0, TYPICAL);
+        directed = 1'b1;
+        votes_long = '{4'b0011, 4'b0001, 4'b0111, 4'b1000};  // bits 3 to 0, vote 0 on the right
+        @(posedge clk_logic);
+        #0.1;
+        directed_dec = 1'b0;
+        directed_samp = BANK_AT_LOCK;
+        pulse_reset();
+        while (!(dut.ctrl.state == STATE_SETTLE || dut.ctrl.state == STATE_TRACK)) begin
+            @(posedge clk_logic);
+            #0.1;
+            if (dut.ctrl.state == STATE_SEARCH && dut.ctrl.timer >= 5'd4)
+                directed_dec = !votes_long[3 - dut.ctrl.search_bit][dut.ctrl.timer - 5'd4];
+            else
+                directed_dec = (dut.ctrl.state == STATE_SEARCH);
+        end
+        check(coarse == 4'b1010, $sformatf("search gave coarse %0d, 10 expected", coarse));
+        directed = 1'b0;
+        end_case($sformatf("votes 2, 1, 3 and 1 of 4 with opposite waits gave coarse %0d", coarse));
+    endtask
+
+    // The restart count needs a reversal first, and leaves out OVER at coarse 15
+    // and UNDER at coarse 0.
+    task automatic restart_rules();
+        int first_search;
+        begin_case("restart_rules");
+        set_line(200.0, TYPICAL);
+        directed = 1'b1;
+
+        // OVER throughout, no reversal
+        @(posedge clk_logic);
+        #0.1;
+        directed_dec = 1'b0;
+        directed_samp = BANK_OVER;
+        preset_reset(5, 100);
+        wait (dut.ctrl.state == STATE_TRACK);
+        first_search = searches;
+        repeat (40) next_inputs(1'b0, BANK_OVER);
+        check(searches == first_search, "restart before any reversal");
+        next_inputs(1'b1, BANK_AT_LOCK);
+        repeat (12) next_inputs(1'b0, BANK_OVER);
+        check(searches == first_search + 1, "no restart on OVER after a reversal");
+
+        // OVER every other cycle with reversals, at coarse 15 and at coarse 5
+        for (int band = 15; band >= 5; band -= 10) begin
+            preset_reset(band, 256);
+            wait (dut.ctrl.state == STATE_TRACK);
+            first_search = searches;
+            repeat (60) begin
+                next_inputs(1'b0, BANK_OVER);
+                next_inputs(1'b1, BANK_AT_LOCK);
+            end
+            if (band == 15) check(searches == first_search, "OVER at coarse 15 restarted the search");
+            else check(searches > first_search, "OVER at coarse 5 did not restart the search");
+        end
+
+        // UNDER every other cycle with reversals, at coarse 0 and at coarse 5
+        for (int band = 0; band <= 5; band += 5) begin
+            directed_dec = 1'b0;
+            directed_samp = BANK_AT_LOCK;
+            preset_reset(band, 256);
+            wait (dut.ctrl.state == STATE_TRACK);
+            first_search = searches;
+            repeat (60) begin
+                next_inputs(1'b1, BANK_UNDER);
+                next_inputs(1'b0, BANK_AT_LOCK);
+            end
+            if (band == 0) check(searches == first_search, "UNDER at coarse 0 restarted the search");
+            else check(searches > first_search, "UNDER at coarse 5 did not restart the search");
+        end
+
+        directed = 1'b0;
+        end_case("no restart before a reversal, ends left out");
+    endtask
+
+    // Single-cycle UNDER and OVER must reach STATUS through a 25 MHz host clock,
+    // stay until cleared, and clear by a write of one.
+    task automatic sticky_flags_slow_host();
+        logic [15:0] value;
+        begin_case("sticky_flags_hclk_25mhz");
+        host_period_ns = 40.0;
+        set_line(200.0, TYPICAL);
+        directed = 1'b1;
+        directed_dec = 1'b0;
+        directed_samp = BANK_AT_LOCK;
+        preset_reset(5, 256);
+        wait (dut.ctrl.state == STATE_TRACK);
+        repeat (40) begin
+            next_inputs(1'b0, BANK_AT_LOCK);
+            next_inputs(1'b1, BANK_AT_LOCK);
+        end
+        check(locked, "no lock on alternating decisions");
+        read_reg(STATUS, value);
+        check(value[4:0] == 5'b00001, $sformatf("STATUS reads %h before any flag", value));
+
+        next_inputs(1'b0, BANK_OVER);
+        next_inputs(1'b1, BANK_AT_LOCK);
+        #1;
+        check(!locked && lost, "a single OVER did not drop lock and set lost");
+        repeat (4) @(posedge hclk);
+        read_reg(STATUS, value);
+        check(value[STATUS_OVER] && value[STATUS_LOST] && !value[STATUS_UNDER], $sformatf("STATUS reads %h after one OVER", value));
+        repeat (20) next_inputs(1'b0, BANK_AT_LOCK);
+        read_reg(STATUS, value);
+        check(value[STATUS_OVER] && value[STATUS_LOST], "the sticky flags did not stay");
+
+        write_reg(STATUS, 16'h0010);
+        read_reg(STATUS, value);
+        check(!value[STATUS_OVER] && value[STATUS_LOST], $sformatf("STATUS reads %h on the write that clears over", value));
+        repeat (6) @(posedge hclk);
+        read_reg(STATUS, value);
+        check(!value[STATUS_OVER] && value[STATUS_LOST] && !dut.ctrl.over_seen, $sformatf("STATUS reads %h after the clear", value));
+
+        next_inputs(1'b1, BANK_UNDER);
+        next_inputs(1'b0, BANK_AT_LOCK);
+        repeat (4) @(posedge hclk);
+        read_reg(STATUS, value);
+        check(value[STATUS_UNDER] && !value[STATUS_OVER], $sformatf("STATUS reads %h after one UNDER", value));
+        write_reg(STATUS, 16'h000a);
+        repeat (6) @(posedge hclk);
+        read_reg(STATUS, value);
+        check(value[4:1] == 4'b0000 && !lost, $sformatf("STATUS reads %h after clearing lost and under", value));
+        directed = 1'b0;
+        host_period_ns = 10.3;
+        end_case("one-cycle UNDER and OVER held until cleared, read at 25 MHz");
+    endtask
+
+    // REGISTER CASES
+    task automatic registers_after_reset();
+        logic [15:0] value;
+        begin_case("registers_after_reset");
+        set_line(300.0, TYPICAL);
+        pulse_reset();
+        read_reg(CTRL, value);
+        check(value == CTRL_FAST, $sformatf("CTRL reads %h", value));
+        read_reg(PRESET, value);
+        check(value == {3'b000, 4'd8, 9'd256}, $sformatf("PRESET reads %h", value));
+        read_reg(HOP_REG, value);
+        check(value == 16'(SHIPPED_HOP), $sformatf("HOP reads %0d", value));
+        read_reg(WATCHDOG_REG, value);
+        check(value == 16'd64, $sformatf("WATCHDOG reads %0d", value));
+        read_reg(STATUS, value);
+        check(value == 16'd0, $sformatf("STATUS reads %h", value));
+        read_reg(CODE, value);
+        check(value == {1'b1, STATE_WAIT, 4'd8, 9'd256}, $sformatf("CODE reads %h after reset", value));
+        wait (locked);
+        repeat (4) @(posedge hclk);
+        read_reg(STATUS, value);
+        check(value[STATUS_LOCKED] && !value[STATUS_LOST] && value[7:6] == STATE_TRACK, $sformatf("STATUS at lock reads %h", value));
+        end_case("reset values, CODE at the reset code, STATUS at lock");
+    endtask
+
+    task automatic register_restart();
+        logic [15:0] value;
+        int first_search, taken, waited;
+        begin_case("register_restart");
+        lock_at(300.0, TYPICAL);
+        first_search = searches;
+
+        // a restart leaves the other CTRL bits alone
+        write_reg(CTRL, 16'd0);
+        expected_fast = 1'b0;
+        write_reg(CTRL, CTRL_RESTART);
+        read_reg(STATUS, value);
+        check(value[STATUS_BUSY], "busy not set by a restart");
+        read_reg(CTRL, value);
+        check(value == 16'd0, $sformatf("CTRL reads %h after a restart of CTRL 0", value));
+        wait_not_busy(20, waited);
+        write_reg(CTRL, CTRL_FAST);
+        expected_fast = 1'b1;
+        write_reg(CTRL, CTRL_RESTART);
+        read_reg(CTRL, value);
+        check(value == CTRL_FAST, $sformatf("CTRL reads %h after a restart of CTRL 8", value));
+        wait_not_busy(20, waited);
+        check(searches == first_search + 2, $sformatf("%0d searches for two restarts", searches - first_search));
+        wait_lock(taken);
+        read_reg(STATUS, value);
+        check(!value[STATUS_LOST] && !lost, "a commanded restart set lost");
+        end_case($sformatf("two searches, CTRL bits kept, busy clear after %0d reads, lock after %0d cycles", waited, taken));
+    endtask
+
+    // A restart written in the bias wait is taken when the wait ends, without
+    // changing its length.
+    task automatic register_restart_in_wait();
+        logic [15:0] value;
+        int first_search, held, plain;
+        begin_case("register_restart_in_wait");
+        set_line(300.0, TYPICAL);
+        pulse_reset();
+        wait (coarse != 4'd8 || unit != thermometer(32));
+        plain = cycle - release_cycle;
+        pulse_reset();
+        first_search = searches;
+        write_reg(CTRL, CTRL_RESTART);
+        read_reg(STATUS, value);
+        check(value[STATUS_BUSY] && dut.ctrl.state == STATE_WAIT, "no busy restart in the bias wait");
+        wait (coarse != 4'd8 || unit != thermometer(32));
+        held = cycle - release_cycle;
+        check(held == plain, $sformatf("reset code held for %0d cycles, %0d without the restart", held, plain));
+        check(searches == first_search + 1, $sformatf("%0d searches for a restart in the wait", searches - first_search));
+        cycles(10);
+        read_reg(STATUS, value);
+        check(!value[STATUS_BUSY], "busy held after the wait");
+        wait (locked);
+        end_case($sformatf("one search after the wait, reset code held %0d cycles as without it", held));
+    endtask
+
+    // A restart stays requested while the clock is stopped and while held.
+    task automatic register_restart_held();
+        logic [15:0] value;
+        int first_search, waited;
+        begin_case("register_restart_held_off");
+        lock_at(300.0, TYPICAL);
+
+        // no clock
+        @(negedge ref_in);
+        ref_running = 1'b0;
+        first_search = searches;
+        write_reg(CTRL, CTRL_RESTART);
+        repeat (100) @(posedge hclk);
+        read_reg(STATUS, value);
+        check(value[STATUS_BUSY], "busy fell with no clock");
+        ref_running = 1'b1;
+        wait_not_busy(40, waited);
+        check(searches == first_search + 1, $sformatf("%0d searches after the clock came back", searches - first_search));
+        wait (locked);
+
+        // hold
+        write_reg(CTRL, CTRL_FAST | CTRL_HOLD);
+        cycles(4);
+        first_search = searches;
+        write_reg(CTRL, CTRL_RESTART);
+        cycles(100);
+        read_reg(STATUS, value);
+        check(value[STATUS_BUSY] && searches == first_search, "a restart was taken while held");
+        write_reg(CTRL, CTRL_FAST);
+        wait_not_busy(40, waited);
+        check(searches == first_search + 1, "the held restart was not taken after the hold");
+        wait (locked);
+        end_case("taken when the clock came back and when hold was cleared");
+    endtask
+
+    // The preset is the one in place when restart was written, even if PRESET
+    // changes before the loop takes it.
+    task automatic register_preset_held();
+        int first_preset;
+        begin_case("register_preset_held");
+        host_period_ns = 40.0;
+        lock_at(400.0, TYPICAL);
+        write_reg(CTRL, CTRL_FAST | CTRL_HOLD);
+        write_reg(PRESET, {3'b000, 4'd6, 9'd300});
+        write_reg(CTRL, CTRL_FAST | CTRL_HOLD | CTRL_PRESET);
+        first_preset = presets;
+        write_reg(CTRL, CTRL_RESTART);
+        write_reg(PRESET, {3'b000, 4'd2, 9'd100});
+        cycles(10);
+        check(presets == first_preset, "a preset was loaded while held");
+        write_reg(CTRL, CTRL_FAST | CTRL_PRESET);
+        while (presets == first_preset) @(posedge clk_logic);
+        #0.1;
+        check(loaded_code == {4'd6, 9'd300}, $sformatf("the restart loaded %0d/%0d", loaded_code[12:9], loaded_code[8:0]));
+        wait (locked);
+        host_period_ns = 10.3;
+        end_case("the preset written before the restart was loaded, with hclk at 25 MHz");
+    endtask
+
+    task automatic register_hold();
+        logic [15:0] value;
+        logic [3:0]  held_coarse;
+        logic [8:0]  held_count;
+        int taken;
+        begin_case("register_hold");
+        lock_at(300.0, TYPICAL);
+        write_reg(CTRL, CTRL_FAST | CTRL_HOLD);
+        cycles(4);
+        held_coarse = coarse;
+        held_count = dut.ctrl.count;
+        set_line(250.0, TYPICAL);
+        stepping = 1'b1;
+        repeat (200) begin
+            @(posedge clk_logic);
+            check(coarse == held_coarse && dut.ctrl.count == held_count, "code moved while held");
+        end
+        read_code(value);
+        check(value[14:0] == {STATE_TRACK, held_coarse, held_count},
+              $sformatf("CODE reads %h, the loop holds %0d/%0d", value, held_coarse, held_count));
+
+        write_reg(CTRL, CTRL_FAST);
+        taken = 0;
+        while (locked && taken < 200) begin
+            @(posedge clk_logic);
+            taken++;
+        end
+        stepping = 1'b0;
+        check(!locked, "lock held at 250 MHz after the hold");
+        wait_lock(taken);
+        repeat (4) @(posedge hclk);
+        read_reg(STATUS, value);
+        check(value[STATUS_LOST] && lost, "lost not set after the lock fell");
+        write_reg(STATUS, 16'h0002);
+        repeat (6) @(posedge hclk);
+        read_reg(STATUS, value);
+        check(!value[STATUS_LOST] && !lost, "writing 1 did not clear STATUS.lost");
+        end_case($sformatf("code held 200 cycles, snapshot read, relock at 250 MHz after %0d cycles", taken));
+    endtask
+
+    task automatic register_fast_gear();
+        int taken, fast_cycles;
+        begin_case("register_fast_gear_off");
+        set_line(300.0, TYPICAL);
+        pulse_reset();
+        write_reg(CTRL, 16'd0);
+        expected_fast = 1'b0;
+        write_reg(CTRL, CTRL_RESTART);
+        cycles(6);
+        fast_cycles = 0;
+        taken = 0;
+        while (!locked && taken < 2000) begin
+            @(posedge clk_logic);
+            taken++;
+            if (dut.ctrl.state == STATE_TRACK && dut.ctrl.fast) fast_cycles++;
+        end
+        check(locked, "no lock without the fast gear");
+        check(fast_cycles == 0, $sformatf("fast gear used for %0d cycles with CTRL.fast clear", fast_cycles));
+        write_reg(CTRL, CTRL_FAST);
+        expected_fast = 1'b1;
+        end_case($sformatf("lock after %0d cycles at gear 1 only", taken));
+    endtask
+
+    task automatic register_hop();
+        logic [15:0] value;
+        int taken, waited;
+        begin_case("register_hop");
+        write_reg(HOP_REG, 16'd3);
+        read_reg(HOP_REG, value);
+        check(value == 16'd9, $sformatf("HOP of 3 reads %0d", value));
+        write_reg(HOP_REG, 16'd600);
+        read_reg(HOP_REG, value);
+        check(value == 16'd502, $sformatf("HOP of 600 reads %0d", value));
+
+        // two writes in a row, of which the second must reach the loop
+        set_line(300.0, TYPICAL);
+        pulse_reset();
+        write_reg(HOP_REG, 16'd150);
+        write_reg(HOP_REG, 16'd200);
+        wait_not_busy(40, waited);
+        check(dut.ctrl.hop == 9'd200, $sformatf("the loop took HOP %0d, 200 written last", dut.ctrl.hop));
+        expected_hop = 200;
+        set_line(220.0, TYPICAL);
+        wait_lock(taken);
+        write_reg(HOP_REG, 16'(SHIPPED_HOP));
+        wait_not_busy(40, waited);
+        expected_hop = SHIPPED_HOP;
+        end_case($sformatf("HOP clamped to 9 and 502, last write taken, lock with 200 counts a hop after %0d cycles", taken));
+    endtask
+
+    task automatic register_watchdog();
+        logic [15:0] value;
+        int silent;
+        begin_case("register_watchdog");
+        lock_at(300.0, TYPICAL);
+        repeat (10) @(posedge hclk);
+        check(!dut.regs.timeout, "no_clock set while clk runs");
+        @(negedge ref_in);
+        ref_running = 1'b0;
+        silent = 0;
+        while (!dut.regs.timeout && silent < 200) begin
+            @(posedge hclk);
+            silent++;
+        end
+        check(dut.regs.timeout && silent >= 60 && silent <= 72, $sformatf("no_clock after %0d hclk cycles", silent));
+        #1;
+        check(!locked && lost, "the watchdog did not clear locked and set lost");
+        read_reg(STATUS, value);
+        check(value[STATUS_NO_CLOCK] && !value[STATUS_LOCKED] && value[STATUS_LOST], $sformatf("STATUS reads %h without a clock", value));
+        ref_running = 1'b1;
+        repeat (20) @(posedge hclk);
+        check(!dut.regs.timeout, "no_clock stayed set after clk came back");
+        write_reg(STATUS, 16'h0002);
+        repeat (6) @(posedge hclk);
+        read_reg(STATUS, value);
+        check(!value[STATUS_LOST] && !lost, "STATUS.lost after clk came back and lost was cleared");
+        wait (locked);
+        end_case($sformatf("no_clock %0d hclk cycles after clk stopped", silent));
+    endtask
+
+    // A timeout before any lock is no loss of lock.
+    task automatic watchdog_before_lock();
+        logic [15:0] value;
+        int first_search;
+        begin_case("watchdog_before_lock");
+        set_line(300.0, TYPICAL);
+        pulse_reset();
+        wait (dut.ctrl.state == STATE_SEARCH);
+        @(negedge ref_in);
+        ref_running = 1'b0;
+        repeat (100) @(posedge hclk);
+        read_reg(STATUS, value);
+        check(value[STATUS_NO_CLOCK] && !value[STATUS_LOST] && !lost, $sformatf("STATUS reads %h, lost pin %b", value, lost));
+        first_search = searches;
+        ref_running = 1'b1;
+        wait (locked);
+        check(searches == first_search + 1, "no new search after the clock came back");
+        check(!lost, "lost set without a lock");
+        end_case("no_clock set, lost left clear, a new search on the return");
+    endtask
+
+    // The state is read during every transition, and each read must match a state
+    // and code that the loop held together within the last few cycles.
+    localparam int TRAIL = 64;
+    logic [14:0] trail [TRAIL];
+    int          trail_length = 0;
+
+    always @(posedge clk_logic) begin
+        #0.06;
+        for (int i = TRAIL - 1; i > 0; i--) trail[i] = trail[i - 1];
+        trail[0] = {dut.ctrl.state, dut.ctrl.coarse, dut.ctrl.count};
+        if (trail_length < TRAIL) trail_length++;
+    end
+
+    function automatic bit in_trail(input logic [14:0] value);
+        for (int i = 0; i < trail_length; i++) if (trail[i] == value) return 1'b1;
+        return (dut.ctrl.loop_reset_n == 1'b0) && value == {STATE_WAIT, 4'd8, 9'd256};
+    endfunction
+
+    function automatic bit state_in_trail(input logic [1:0] state);
+        for (int i = 0; i < trail_length; i++) if (trail[i][14:13] == state) return 1'b1;
+        return dut.ctrl.loop_reset_n == 1'b0 && state == STATE_WAIT;
+    endfunction
+
+    // STATUS.state on every hclk edge, with each change between two reads recorded
+    bit       watch_states = 1'b0;
+    bit [3:0] changes [4];
+    logic [1:0] status_state;
+    int       stale_states = 0;
+
+    always @(posedge hclk) begin
+        #0.05;
+        if (watch_states && addr == STATUS) begin
+            if (!state_in_trail(rdata[7:6])) stale_states++;
+            if (rdata[7:6] != status_state) changes[status_state][rdata[7:6]] = 1'b1;
+            status_state = rdata[7:6];
+        end
+    end
+
+    task automatic state_reads();
+        logic [15:0] value;
+        int reads, odd;
+        begin_case("state_read_in_every_transition");
+        reads = 0;
+        odd = 0;
+        stale_states = 0;
+        for (int i = 0; i < 4; i++) changes[i] = '0;
+        for (int round = 0; round < 8; round++) begin
+            set_line(200.0 + 10.0 * round, TYPICAL);
+            if (round % 2) preset_reset(4, 256);
+            else pulse_reset();
+            status_state = STATE_WAIT;
+            watch_states = 1'b1;
+            #(1.3 * round);
+            repeat (2) begin
+                while (!locked && reads < 4000) begin
+                    read_code(value);
+                    reads++;
+                    if (!in_trail(value[14:0])) begin
+                        odd++;
+                        $display("  CODE %h is no recent state and code of the loop", value);
+                    end
+                    repeat (round % 3) @(negedge hclk);
+                end
+                write_reg(CTRL, CTRL_RESTART);
+                wait (!locked);
+            end
+            watch_states = 1'b0;
+        end
+        check(odd == 0, $sformatf("%0d reads of CODE match no recent state of the loop", odd));
+        check(stale_states == 0, $sformatf("%0d reads of STATUS.state match no recent state", stale_states));
+        check(changes[STATE_WAIT][STATE_SEARCH] && changes[STATE_WAIT][STATE_SETTLE] &&
+              changes[STATE_SEARCH][STATE_SETTLE] && changes[STATE_SETTLE][STATE_TRACK] &&
+              changes[STATE_TRACK][STATE_SEARCH] && changes[STATE_TRACK][STATE_SETTLE],
+              $sformatf("state changes read (rows from WAIT): %b %b %b %b", changes[0], changes[1], changes[2], changes[3]));
+        end_case($sformatf("%0d coherent reads of CODE, every change of state read in STATUS", reads));
+    endtask
+
+    // RUN
+    string constants;
+
+    initial begin
+        if (!$value$plusargs("constants=%s", constants)) $fatal(1, "give +constants=FILE");
+        analog.load(constants);
+        analog.seed = 20240611;
+
+        // Reset without a clock must give known outputs.
+        directed = 1'b1;
+        directed_dec = 1'bx;
+        directed_samp = 'x;
+        #1 rst_n = 1'b0;
+        unknown_check = 1'b1;
+        #1;
+        begin_case("power_up_reset");
+        check(!outputs_unknown(), "unknown output in reset without a clock");
+        check(coarse == 4'd8 && unit == thermometer(32), "reset code is not coarse 8, counter 256");
+        ref_running = 1'b1;
+        cycles(4);
+        directed = 1'b0;
+        #(period_ns);
+        rst_n = 1'b1;
+        cycles(100);
+        end_case("outputs known from reset on");
+
+        decode_sweep();
+
+        search_timing("search_timing_long", 1'b1);
+        search_timing("search_timing_short", 1'b0);
+        search_votes();
+        restart_rules();
+
+        lock_from_reset("lock_200", 200.0, TYPICAL, 1'b0);
+        lock_from_reset("lock_220", 220.0, TYPICAL, 1'b0);
+        lock_from_reset("lock_300", 300.0, TYPICAL, 1'b0);
+        lock_from_reset("lock_400", 400.0, TYPICAL, 1'b0);
+        lock_from_reset("lock_200_fast_line", 200.0, FAST, 1'b0);
+        lock_from_reset("lock_400_fast_line", 400.0, FAST, 1'b0);
+        lock_from_reset("lock_200_slow_line", 200.0, SLOW, 1'b0);
+        lock_from_reset("lock_400_slow_line", 400.0, SLOW, 1'b0);
+        lock_from_reset("lock_200_latency_2", 200.0, TYPICAL, 1'b1);
+        lock_from_reset("lock_400_latency_2", 400.0, TYPICAL, 1'b1);
+
+        preset_start("preset_400_24_below", 400.0, -24, 1'b0, 1'b0);
+        preset_start("preset_400_24_above", 400.0, 24, 1'b0, 1'b0);
+        preset_start("preset_400_boundary", 400.0, -24, 1'b1, 1'b0);
+        preset_start("preset_400_boundary_lat2", 400.0, -24, 1'b1, 1'b1);
+        search_tie("search_tie", 1'b0);
+        search_tie("search_tie_latency_2", 1'b1);
+
+        harmonic_start("harmonic_2p71_duty_30", 2.71, 0.30);
+        harmonic_start("harmonic_2p65_duty_70", 2.65, 0.70);
+        harmonic_start("harmonic_2p00_duty_50", 2.00, 0.50);
+
+        beyond_range("range_150_fast_line", 150.0, FAST, 1'b0);
+        beyond_range("range_500_slow_line", 500.0, SLOW, 1'b1);
+        back_in_range();
+
+        hop_while_locked("hop_up_200", 200.0, 1'b1);
+        hop_while_locked("hop_down_200", 200.0, 1'b0);
+        hop_while_locked("hop_up_400", 400.0, 1'b1);
+        hop_while_locked("hop_down_400", 400.0, 1'b0);
+
+        frequency_step("step_300_to_250_fast_gear", 1'b1);
+        frequency_step("step_300_to_250_no_fast_gear", 1'b0);
+        lock_loss();
+
+        reference_stop("reference_stop_back_at_200", 200.0);
+        reference_stop("reference_stop_back_at_250", 250.0);
+        reference_stop("reference_stop_back_at_380", 380.0);
+        restart_while_locked();
+        preset_while_locked();
+
+        reset_in_state("reset_in_wait", STATE_WAIT, 1'b0, 1'b0);
+        reset_in_state("reset_in_search", STATE_SEARCH, 1'b0, 1'b0);
+        reset_in_state("reset_in_settle", STATE_SETTLE, 1'b0, 1'b0);
+        reset_in_state("reset_in_track_fast", STATE_TRACK, 1'b0, 1'b0);
+        reset_in_state("reset_when_locked", STATE_TRACK, 1'b1, 1'b0);
+        reset_in_state("reset_out_of_range", STATE_TRACK, 1'b0, 1'b1);
+        enable_toggle();
+        enable_glitch();
+
+        registers_after_reset();
+        register_restart();
+        register_restart_in_wait();
+        register_restart_held();
+        register_preset_held();
+        register_hold();
+        register_fast_gear();
+        register_hop();
+        register_watchdog();
+        watchdog_before_lock();
+        sticky_flags_slow_host();
+        state_reads();
+
+        $display("failures = %0d", failures);
+        $display("cases = %0d", cases);
+        $display("reset_unknowns = %0d", reset_unknowns);
+        $finish;
+    end
+
+    // Guard against a case that never returns.
+    initial begin
+        #20ms;
+        $display("FAIL %s: time-out", case_name);
+        $display("failures = %0d", failures + 1);
+        $display("cases = %0d", cases);
+        $display("reset_unknowns = %0d", reset_unknowns);
+        $fatal(1, "testbench time-out");
+    end
+
+endmodule
