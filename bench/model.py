@@ -12,7 +12,8 @@ CORE = ROOT / "spice" / "mandl_core.spice"
 LINE = ROOT / "spice" / "mandl_line.spice"
 MODEL_SOURCES = ("model/mandl_model_top.sv", "model/mandl_analog.sv", "rtl/mandl_logic.sv", "rtl/mandl_ctrl.sv",
                  "rtl/mandl_regs.sv")
-FIGURES = ("lock_time_us", "lock_time_worst_us", "relock_us", "relock_up_us", "model_assertions")
+FIGURES = ("lock_time_us", "relock_us", "relock_up_us", "model_assertions")
+SWEEP_MHZ = [200.0 + 20.0 * step for step in range(11)]
 SEED = 1
 EDGE = 60e-12  # reference and code edges
 CODE_EDGE = 80e-12
@@ -326,11 +327,7 @@ def measure_detector(where, header, netlist, vdd):
             bands[name].append(fit.detector_flip(found[name]))
     if not clock_to_q:
         raise BenchError("the detector output never moved within its read time")
-    figures = {}
-    for name, flips in bands.items():
-        low = min(offset - window / 2 for offset, window in flips)
-        high = max(offset + window / 2 for offset, window in flips)
-        figures[name] = ((low + high) / 2, high - low)
+    figures = {name: fit.combine_flips(flips) for name, flips in bands.items()}
     return {"pd_offset_ps": figures["detector"][0], "pd_window_ps": figures["detector"][1],
             "bank_lag_ps": figures["bank"][0], "bank_window_ps": figures["bank"][1], "flop_ready_ns": max(clock_to_q)}
 
@@ -421,7 +418,12 @@ def run_model(where, constants_path, seed):
     for line in done.stdout.split("\n"):
         if line.startswith(("lock at", "ASSERTION", "no lock")):
             print(line)
-    return fit.model_figures(done.stdout, FIGURES)
+    figures = fit.model_figures(done.stdout, FIGURES)
+    sweep = fit.lock_sweep(done.stdout)
+    if sorted(sweep) != SWEEP_MHZ:
+        raise BenchError(f"the model's sweep ran {sorted(sweep)} MHz, not 200 to 400 MHz in 20 MHz steps")
+    figures["lock_time_worst_us"] = max(sweep.values())
+    return figures
 
 
 def main(argv):

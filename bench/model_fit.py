@@ -283,6 +283,15 @@ def detector_flip(decisions):
     return (last_high + first_low) / 2, first_low - last_high
 
 
+def combine_flips(flips):
+    """One offset and window that cover every (offset, window) given."""
+    if not flips:
+        raise FitError("no detector flip to combine")
+    low = min(offset - window / 2 for offset, window in flips)
+    high = max(offset + window / 2 for offset, window in flips)
+    return (low + high) / 2, high - low
+
+
 # PARAMETER FILE
 def write_constants(constants, path, comments=()):
     missing = [name for name in CONSTANT_NAMES if name not in constants]
@@ -316,6 +325,7 @@ def read_constants(text):
 
 # MODEL RUN
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
+SWEEP_LINE = re.compile(r"^lock at ([0-9.]+) MHz after ([0-9.]+) us$")
 
 
 def model_figures(text, wanted):
@@ -331,3 +341,21 @@ def model_figures(text, wanted):
     if missing:
         raise FitError(f"the model printed no {', '.join(missing)}")
     return {name: found[name] for name in wanted}
+
+
+def lock_sweep(text):
+    """{frequency in MHz: lock time in us} from the model's sweep lines."""
+    found = {}
+    for line in text.split("\n"):
+        if not line.startswith("lock at "):
+            continue
+        match = SWEEP_LINE.match(line.strip())
+        if not match:
+            raise FitError(f"sweep line not understood: {line!r}")
+        frequency = float(match[1])
+        if frequency in found:
+            raise FitError(f"the model gave {frequency:g} MHz twice")
+        found[frequency] = float(match[2])
+    if not found:
+        raise FitError("the model printed no lock times of its sweep")
+    return found

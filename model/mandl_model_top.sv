@@ -115,7 +115,7 @@ module mandl_model_top;
 
     // RUN
     string constants;
-    real   lock_us, worst_us, relock_down_us, relock_up_us;
+    real   lock_us, relock_down_us, relock_up_us;
     real   sweep_mhz;
 
     initial begin
@@ -126,14 +126,11 @@ module mandl_model_top;
         lock_from_reset(200.0, lock_us);
         $display("lock_time_us = %0.3f", lock_us);
 
-        worst_us = 0.0;
         for (int step = 0; step <= 10; step++) begin
             sweep_mhz = 200.0 + 20.0 * step;
             lock_from_reset(sweep_mhz, lock_us);
             $display("lock at %0.0f MHz after %0.3f us", sweep_mhz, lock_us);
-            if (lock_us > worst_us) worst_us = lock_us;
         end
-        $display("lock_time_worst_us = %0.3f", worst_us);
 
         relock(400.0, 200.0, relock_down_us);
         $display("relock_us = %0.3f", relock_down_us);
