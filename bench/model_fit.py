@@ -359,3 +359,59 @@ def lock_sweep(text):
     if not found:
         raise FitError("the model printed no lock times of its sweep")
     return found
+
+
+# STEP RESPONSE
+STEP_LINE = re.compile(r"^cycle (\d+) error_ps (-?[0-9.]+) coarse (\d+) units (\d+) locked ([01])$")
+SETTLE_CYCLES = 16  # reference cycles of the logic's settle wait, before its first tracking step
+AVERAGE_CYCLES = 8  # two clk_logic cycles, over which a dither between two codes cancels
+
+
+def step_trace(text):
+    """P8 errors in ps, one a reference cycle, from the step model's cycle lines."""
+    errors = []
+    for line in text.split("\n"):
+        if not line.startswith("cycle "):
+            continue
+        match = STEP_LINE.match(line.strip())
+        if not match:
+            raise FitError(f"step line not understood: {line!r}")
+        if int(match[1]) != len(errors):
+            raise FitError(f"step line {match[1]} out of order")
+        errors.append(float(match[2]))
+    if not errors:
+        raise FitError("the step model printed no cycles")
+    return errors
+
+
+def p8_errors(p0_edges, p8_edges, start):
+    """Error of the P8 edge nearest each P0 edge from the first one after start, in ps."""
+    errors = []
+    for edge in (t for t in p0_edges if t >= start):
+        nearest = min(p8_edges, key=lambda t: abs(t - edge), default=None)
+        if nearest is None:
+            raise FitError("no P8 edge in the loop run")
+        errors.append((nearest - edge) * 1e12)
+    return errors
+
+
+def step_error(transistor, model):
+    """Largest gap between the model's and the transistors' settling of the P8 error, in percent of the step.
+
+    Both hold one error a reference cycle from the first edge with the preset on the DAC. The step
+    is the transistors' median error over the settle wait, less its first four edges, which can still
+    carry the code change. Errors are averaged over AVERAGE_CYCLES, and the transistor run sets the length.
+    """
+    if len(transistor) < SETTLE_CYCLES + AVERAGE_CYCLES:
+        raise FitError(f"the transistor run holds {len(transistor)} cycles after the preset, too few")
+    if len(model) < len(transistor):
+        raise FitError(f"the model ran {len(model)} cycles, the transistors {len(transistor)}")
+    settle = sorted(transistor[4:SETTLE_CYCLES])
+    step = settle[len(settle) // 2]
+    if abs(step) < 1.0:
+        raise FitError(f"an initial step of {step:.2f} ps is no step")
+    gaps = []
+    for first in range(0, len(transistor) - AVERAGE_CYCLES + 1, AVERAGE_CYCLES):
+        span = slice(first, first + AVERAGE_CYCLES)
+        gaps.append(abs(sum(model[span]) - sum(transistor[span])) / AVERAGE_CYCLES)
+    return 100.0 * max(gaps) / abs(step), step

@@ -260,3 +260,164 @@ def test_lock_sweep_refuses_garbled_or_empty_lines():
         fit.lock_sweep("lock at 200 MHz after 1 us\nlock at 200 MHz after 2 us\n")
     with pytest.raises(fit.FitError, match="no lock"):
         fit.lock_sweep("relock_us = 1\n")
+
+
+# STEP RESPONSE
+def settling(step, rate, cycles, final=2.0):
+    """A preset error that holds over the settle wait, then falls by rate a cycle to a final level."""
+    errors = []
+    for n in range(cycles):
+        value = step if n < fit.SETTLE_CYCLES else max(final, step - rate * (n - fit.SETTLE_CYCLES))
+        errors.append(value)
+    return errors
+
+
+def test_step_error_of_a_slower_model():
+    transistor = settling(200.0, 2.5, 200)
+    model = settling(200.0, 2.0, 200)
+    percent, step = fit.step_error(transistor, model)
+    assert step == 200.0
+    # The gap grows to 0.5 ps a cycle over the 78 cycles the transistors take, less the averaging.
+    gaps = [abs(sum(model[k:k + 8]) - sum(transistor[k:k + 8])) / 8 for k in range(0, 193, 8)]
+    assert percent == pytest.approx(100 * max(gaps) / 200.0)
+    assert 15.0 < percent < 25.0
+
+
+def test_step_error_is_the_same_for_a_faster_model():
+    transistor = settling(200.0, 2.5, 200)
+    slower, _ = fit.step_error(transistor, settling(200.0, 2.0, 200))
+    faster, _ = fit.step_error(settling(200.0, 2.0, 200), transistor)
+    assert slower == pytest.approx(faster, rel=0.01)
+
+
+def test_step_error_of_an_offset_and_of_a_sign():
+    transistor = settling(-150.0, -3.0, 160, final=-1.0)
+    assert fit.step_error(transistor, [value + 15.0 for value in transistor])[0] == pytest.approx(10.0)
+    assert fit.step_error(transistor, [-value for value in transistor])[0] > 150.0
+
+
+def test_step_error_cancels_a_dither_between_two_codes():
+    transistor = settling(100.0, 5.0, 96, final=0.0)
+    model = list(transistor)
+    for n in range(40, 96):
+        transistor[n] = 4.5 if n // 4 % 2 else -4.5
+        model[n] = -4.5 if n // 4 % 2 else 4.5
+    assert fit.step_error(transistor, model)[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_error_refuses_short_runs_and_no_step():
+    with pytest.raises(fit.FitError, match="too few"):
+        fit.step_error([100.0] * 20, [100.0] * 20)
+    with pytest.raises(fit.FitError, match="model ran"):
+        fit.step_error([100.0] * 40, [100.0] * 30)
+    with pytest.raises(fit.FitError, match="no step"):
+        fit.step_error([0.5] * 40, [0.5] * 40)
+
+
+def test_step_trace_and_its_faults():
+    text = "cycle 0 error_ps 20.5 coarse 4 units 30 locked 0\ncycle 1 error_ps -3.25 coarse 4 units 31 locked 1\n"
+    assert fit.step_trace(text + "model_assertions = 0\n") == [20.5, -3.25]
+    with pytest.raises(fit.FitError, match="out of order"):
+        fit.step_trace(text.replace("cycle 1", "cycle 2"))
+    with pytest.raises(fit.FitError, match="not understood"):
+        fit.step_trace(text.replace("-3.25", "late"))
+    with pytest.raises(fit.FitError, match="no cycles"):
+        fit.step_trace("model_assertions = 0\n")
+
+
+def test_p8_errors_take_the_nearest_edge_with_its_sign():
+    p0 = [0.0, 2.5e-9, 5.0e-9, 7.5e-9]
+    p8 = [2.4e-9, 5.03e-9, 7.5e-9]
+    assert fit.p8_errors(p0, p8, 2.0e-9) == pytest.approx([-100.0, 30.0, 0.0])
+    with pytest.raises(fit.FitError):
+        fit.p8_errors(p0, [], 0.0)
+
+
+# SWEEP OF THE CORE
+import model  # noqa: E402
+
+RAMP = 20e-12
+
+
+class Waves:
+    """Piecewise-linear rail-to-rail signals, written as a wrdata file."""
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        self.edges = {}
+
+    def edge(self, name, moment, level):
+        self.edges.setdefault(name, []).append((moment, level))
+
+    def value(self, name, moment):
+        level = 0.0
+        for start, new in sorted(self.edges.get(name, [])):
+            if moment <= start:
+                break
+            fraction = min(1.0, (moment - start) / RAMP)
+            level = level + (new * self.vdd - level) * fraction if fraction < 1.0 else new * self.vdd
+        return level
+
+    def write(self, path, names, stop):
+        times = {0.0, stop}
+        for name in names:
+            for start, _ in self.edges.get(name, []):
+                times |= {start, start + RAMP}
+        rows = [" time " + " ".join(f"v({name})" for name in names)]
+        for moment in sorted(t for t in times if t <= stop):
+            rows.append(f" {moment:.12e} " + " ".join(f"{self.value(name, moment):.6e}" for name in names))
+        path.write_text("\n".join(rows) + "\n")
+
+
+def synthetic_sweep(path, segments, stop, vdd=1.8, p0_lag=0.3e-9, clock_lag=0.4e-9, retime=0.1e-9):
+    waves = Waves(vdd)
+    index = 0
+    for start, end, coarse, fine, period in segments:
+        last = end if index < len(segments) - 1 else stop
+        delay = fit.line_delay(KNOWN, coarse, fine) * 1e-9
+        moment = start
+        while moment < last - 1e-15:
+            for level, at in ((1, moment), (0, moment + period / 2)):
+                waves.edge("ref_in", at, level)
+                for tap in range(9):
+                    name = "xcore.p0" if tap == 0 else f"p{tap}"
+                    waves.edge(name, at + p0_lag + (tap + 1) * delay / 8, level)
+            moment += period
+        index += 1
+    rises = sorted(t for t, level in waves.edges["ref_in"] if level == 1)
+    for count, rise in enumerate(rises[1::2]):
+        waves.edge("clk_logic", rise + clock_lag, 1 - count % 2)
+    clocks = sorted(t for t, level in waves.edges["clk_logic"] if level == 1)
+    for count, clock in enumerate(clocks):
+        waves.edge("samp1", clock + retime, count % 2)
+    names = ["ref_in", "xcore.p0"] + [f"p{k}" for k in range(1, 9)] + ["clk_logic", "dec"] + [f"samp{k}" for k in range(1, 9)]
+    waves.write(path, names, stop)
+
+
+def test_sweep_reader_finds_the_known_line(tmp_path):
+    segments, _, stop = model.sweep_plan()
+    synthetic_sweep(tmp_path / "sweep.txt", segments, stop)
+    found = model.read_sweep(tmp_path / "sweep.txt", segments, 1.8)
+    for (coarse, fine, delay) in found["points"]:
+        assert delay == pytest.approx(fit.line_delay(KNOWN, coarse, fine), abs=1e-4), (coarse, fine)
+    assert [point[:2] for point in found["points"]] == [segment[2:4] for segment in segments]
+    assert found["p0_lag_ns"] == pytest.approx(0.3, abs=1e-4)
+    assert found["clock_lag_ns"] == pytest.approx(0.4, abs=1e-4)
+    assert found["retime_ns"] == pytest.approx(0.1, abs=1e-4)
+
+
+def test_sweep_reader_fails_on_a_missing_edge(tmp_path):
+    segments, _, stop = model.sweep_plan()
+    synthetic_sweep(tmp_path / "sweep.txt", segments, stop)
+    lines = (tmp_path / "sweep.txt").read_text().split("\n")
+    header = lines[0].split()
+    column = header.index("v(p8)")
+    cut = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        if fields and float(fields[0]) > segments[-1][0]:
+            fields[column] = "0.0"
+        cut.append(" ".join(fields))
+    (tmp_path / "sweep.txt").write_text("\n".join(cut))
+    with pytest.raises(model.BenchError, match="coarse 0 fine 0"):
+        model.read_sweep(tmp_path / "sweep.txt", segments, 1.8)

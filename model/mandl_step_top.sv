@@ -1,0 +1,116 @@
+// Settling of the real logic and the model from a preset code, traced for comparison with the transistor loop.
+
+`timescale 1ns / 1fs
+
+module mandl_step_top;
+
+    localparam real HOST_PERIOD_NS = 10.0;
+    localparam int  WAIT_LIMIT = 4000;  // reference cycles for the preset to reach the DAC
+
+    localparam logic [2:0] CTRL = 3'd0;
+    localparam logic [2:0] PRESET = 3'd1;
+    localparam logic [2:0] STATUS = 3'd2;
+    localparam int BUSY = 8;  // STATUS bit
+
+    // PINS
+    logic        ref_in = 1'b0;
+    logic        en = 1'b0;
+    logic        rst_n;
+    logic        hclk = 1'b0;
+    logic [2:0]  addr = 3'd0;
+    logic [15:0] wdata = 16'd0;
+    logic        we = 1'b0;
+    logic        clk_logic, dec;
+    logic [8:1]  samp;
+    logic [3:0]  coarse;
+    logic [63:1] unit;
+    logic        locked, lost, out_of_range;
+    logic [15:0] rdata;
+
+    mandl_logic logic_top (
+        .clk(clk_logic), .rst_n, .en, .dec, .samp, .hclk, .addr, .wdata, .we,
+        .coarse, .unit, .locked, .lost, .out_of_range, .rdata
+    );
+
+    mandl_analog analog (.ref_in, .en, .coarse, .unit, .clk_logic, .dec, .samp);
+
+    always @(locked) analog.locked_flag = locked;
+
+    // REFERENCE AND HOST CLOCK
+    real period_ns = 2.5;
+    bit  running = 1'b0;
+
+    always begin
+        wait (running);
+        ref_in = 1'b1;
+        #(period_ns / 2.0);
+        ref_in = 1'b0;
+        #(period_ns / 2.0);
+    end
+
+    always #(HOST_PERIOD_NS / 2.0) hclk = ~hclk;
+
+    task automatic write_register(input logic [2:0] where, input logic [15:0] value);
+        @(negedge hclk);
+        addr = where;
+        wdata = value;
+        we = 1'b1;
+        @(negedge hclk);
+        we = 1'b0;
+        addr = STATUS;
+    endtask
+
+    // RUN
+    // The restart with preset is written during the bias wait, so the logic takes it when the wait
+    // ends, and busy falls once it has.
+    string constants;
+    int    preset_coarse, preset_count, cycles;
+    int    taken;
+
+    initial begin
+        if (!$value$plusargs("constants=%s", constants)) $fatal(1, "give +constants=FILE");
+        if (!$value$plusargs("period_ps=%f", period_ns)) $fatal(1, "give +period_ps=PS");
+        if (!$value$plusargs("preset_coarse=%d", preset_coarse)) $fatal(1, "give +preset_coarse=N");
+        if (!$value$plusargs("preset_count=%d", preset_count)) $fatal(1, "give +preset_count=N");
+        if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "give +cycles=N");
+        void'($value$plusargs("seed=%d", analog.seed));
+        period_ns = period_ns * 1.0e-3;
+        analog.load(constants);
+
+        rst_n = 1'b0;
+        running = 1'b1;
+        #(10.0 * period_ns);
+        @(negedge ref_in);
+        rst_n = 1'b1;
+        en = 1'b1;
+        repeat (4) @(posedge hclk);
+        write_register(PRESET, 16'((preset_coarse << 9) | preset_count));
+        write_register(CTRL, 16'b1100);
+        write_register(CTRL, 16'b0001);
+
+        taken = 0;
+        repeat (WAIT_LIMIT) begin
+            @(posedge hclk);
+            if (taken == 0 && rdata[BUSY] === 1'b1) taken = 1;
+            if (taken == 1 && rdata[BUSY] === 1'b0) begin
+                taken = 2;
+                break;
+            end
+        end
+        if (taken != 2) $fatal(1, "the restart with preset was never taken");
+        @(posedge ref_in);
+        if (coarse != 4'(preset_coarse) || analog.units_on(unit) != preset_count / 8)
+            $fatal(1, "the DAC holds coarse %0d and %0d units, not the preset", coarse, analog.units_on(unit));
+
+        // One line a reference cycle from the first edge with the preset on the DAC
+        for (int n = 0; n < cycles; n++) begin
+            if (n > 0) @(posedge ref_in);
+            #0.001;
+            $display("cycle %0d error_ps %0.3f coarse %0d units %0d locked %0d", n, analog.phase_error_ps, coarse,
+                     analog.units_on(unit), locked === 1'b1);
+        end
+        $display("model_assertions = %0d", analog.assertion_failures);
+        $finish;
+    end
+
+endmodule

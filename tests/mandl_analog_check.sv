@@ -1,0 +1,85 @@
+// Directed checks of the real-number model with known constants, run by tests/test_model.py.
+
+`timescale 1ns / 1fs
+
+module mandl_analog_check;
+
+    logic        ref_in = 1'b0;
+    logic        en = 1'b0;
+    logic [3:0]  coarse = 4'd0;
+    logic [63:1] unit = '0;
+    logic        clk_logic, dec;
+    logic [8:1]  samp;
+
+    mandl_analog analog (.*);
+
+    real period_ns = 2.5;
+
+    always begin
+        ref_in = 1'b1;
+        #(period_ns / 2.0);
+        ref_in = 1'b0;
+        #(period_ns / 2.0);
+    end
+
+    task automatic set_code(input int c, input int f);
+        coarse = 4'(c);
+        for (int k = 1; k <= 63; k++) unit[k] = (f >= k);
+    endtask
+
+    task automatic settle;
+        repeat (12) @(posedge clk_logic);
+        #0.5;
+    endtask
+
+    string constants, check;
+    real   delay_ns;
+    real   ratios [3] = '{0.5, 1.0, 2.0};
+
+    initial begin
+        if (!$value$plusargs("constants=%s", constants)) $fatal(1, "give +constants=FILE");
+        if (!$value$plusargs("check=%s", check)) $fatal(1, "give +check=NAME");
+        analog.load(constants);
+        set_code(4, 32);
+        en = 1'b1;
+        #300;
+
+        if (check == "delay") begin
+            // a code whose delay is known from the constants, against two periods
+            settle();
+            $display("delay_ns = %0.6f", analog.line_delay_ns(analog.current_now($realtime) * analog.bias_share($realtime)));
+            $display("error_ps = %0.3f", analog.phase_error_ps);
+            $display("dec = %0d", dec);
+            period_ns = 3.0;
+            settle();
+            $display("error_ps = %0.3f", analog.phase_error_ps);
+            $display("dec = %0d", dec);
+        end else if (check == "bank") begin
+            // delays of half, one and two periods
+            delay_ns = analog.line_delay_ns(analog.code_current(coarse, unit));
+            foreach (ratios[i]) begin
+                period_ns = delay_ns / ratios[i];
+                settle();
+                $display("samp = %b", samp);
+            end
+        end else if (check == "lag") begin
+            settle();
+            set_code(8, 32);
+            #(analog.lag_ns);
+            $display("share = %0.4f", (analog.current_now($realtime) - 24.0 * 4 - 32.0 - 50.0) / (24.0 * 4));
+        end else if (check == "starved") begin
+            set_code(0, 0);
+            settle();
+        end else if (check == "locked") begin
+            analog.locked_flag = 1'b1;
+            settle();
+        end else if (check == "unknown") begin
+            settle();
+            coarse = 4'bx;
+            settle();
+        end
+        $display("assertions = %0d", analog.assertion_failures);
+        $finish;
+    end
+
+endmodule
