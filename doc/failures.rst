@@ -128,3 +128,31 @@ Logic
 - **Restart status.** A commanded restart set STATUS.lost, and its write-one-to-clear could not
   reach the loop's own flag. lost moved into mandl_ctrl with a clear pulse, and a commanded
   restart no longer sets it.
+
+Model
+-----
+
+The model's constants are fitted at each corner by the ``model`` bench. The entries below were
+met while building that bench and the model, at tt on the schematic.
+
+- **The model searched up to coarse 15 at 200 MHz.** Its bank sampled the taps at the bank clock
+  pin's mid-rail crossing, 268 ps after p0, which is later than p1 at the reset code (D/8 of
+  255 ps), so samp1 read the edge that had just passed and OVER held. The transistor bank takes
+  its data earlier than its clock pin crosses mid-rail. The bank lag is now the p8 skew at which
+  samp8 flips, found by bisection like the detector offset (234 ps at tt).
+- **A 200 MHz clock died in the line at code 0.** On a running clock at coarse 0, fine 0 the
+  high time shrank by 0.3 to 0.5 ns a cell and the pulse was gone by P6, so the sweep had no
+  settled edge there. The sweep runs that code at 100 MHz. The line's fall is slower than its
+  rise at this current, which the line's own work on equal rise and fall addresses.
+- **A sweep point took an edge from the next code.** An edge still in the line when the code
+  stepped was counted, and code 0/32 read 5686 ps against 5155 ps. Only edges that reach P8
+  before the next step are counted now.
+- **The line current settles long after the bias current.** The bias current was within 1% at
+  100 ns after en, while vbn and vbp were still rising at 200 ns. The bias start is now read
+  from the delay of each edge down the line after en, which gives the current as the line sees
+  it (start 160 ns, time constant 19 ns, within 1% in delay at 236 ns).
+- **Delay noise from the time step.** With a 100 ps step cap the bias run read the settled
+  delay with about 10 ps of scatter, which hid the 1% settling. The cap is 50 ps.
+- **Icarus Verilog 13 limits.** ``$isunknown`` on the 68-bit code and en reported unknown for
+  known values, a ``case`` on a string stopped the run, and functions take no outputs. The model
+  tests for unknowns with a reduction XOR, matches names with ``if``, and uses tasks.
