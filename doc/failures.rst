@@ -153,6 +153,11 @@ met while building that bench and the model, at tt on the schematic.
   it (start 160 ns, time constant 19 ns, within 1% in delay at 236 ns).
 - **Delay noise from the time step.** With a 100 ps step cap the bias run read the settled
   delay with about 10 ps of scatter, which hid the 1% settling. The cap is 50 ps.
+- **The I0 fault missed its row.** Drawn as one device of W = 3 um in place of 1 um, the
+  too-wide I0 mirror raised I0 only about 1.5 times, and code 0 stayed at 5.5 ns, so 200 MHz
+  still locked. In an operating-point check at the same bias, three 1 um pfets carried 2.5 times
+  the current of one 3 um pfet, so the kit's narrow device carries more current per width. The
+  fault now draws 180 unit devices in place of 60, which puts code 0 at 2.8 ns.
 - **Icarus Verilog 13 limits.** ``$isunknown`` on the 68-bit code and en reported unknown for
   known values, a ``case`` on a string stopped the run, and functions take no outputs. The model
   tests for unknowns with a reduction XOR, matches names with ``if``, and uses tasks.
