@@ -22,7 +22,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # LOGIC FOR D_COSIM
-RTL := rtl/mandl_ctrl_cosim.sv rtl/mandl_ctrl.sv
+RTL := rtl/mandl_ctrl_cosim.sv rtl/mandl_logic.sv rtl/mandl_ctrl.sv rtl/mandl_regs.sv
 
 rtl: $(BUILD)/rtl/mandl_ctrl.vvp
 

@@ -1,4 +1,4 @@
-// Top of mandl_ctrl for ngspice d_cosim through Icarus.
+// Top of mandl_logic for ngspice d_cosim through Icarus, with a bench-side host.
 
 // The shim turns ngspice time into ticks of the precision set here. The retimed
 // inputs follow clk by a short clk-to-q, and a coarse tick could put both into
@@ -18,14 +18,11 @@ module mandl_ctrl_cosim (
     output wire [63:43] unit_high,
     output wire [42:22] unit_middle,
     output wire [21:1] unit_low,
-    output wire [5:0] fine,  // for the bench's records
+    output logic [5:0] fine,  // for the bench's records
     output wire       locked,
     output wire       lost,
     output wire       out_of_range
 );
-
-    // The register block is not part of this view, so its controls are tied to
-    // their reset values.
 
     // An input between the thresholds of an adc_bridge arrives as x, and a
     // rising clk that passes through x would clock the logic twice. Every
@@ -46,47 +43,65 @@ module mandl_ctrl_cosim (
         for (int k = 0; k < 9; k++) preset_count_in[k] = (preset_count[k] === 1'b1);
     end
 
-    // Thermometer of the fine code for the unit DAC. It decodes mandl_ctrl's
-    // registered fine code with no delay, so in Icarus every unit changes in the
-    // time step that coarse does.
+    // BENCH HOST
+    // The host runs on clk_logic as its hclk. Four cycles after reset, when the
+    // register block's own reset has released, it writes PRESET, sets
+    // CTRL.preset and then writes the restart, which the logic queues until its
+    // bias wait ends.
+    logic [2:0]  host_step;
+    logic [2:0]  addr;
+    logic [15:0] wdata;
+    logic        we;
+
+    always_ff @(posedge clk_in or negedge rst_n_in) begin
+        if (!rst_n_in) begin
+            host_step <= 3'd0;
+            addr <= 3'd0;
+            wdata <= 16'd0;
+            we <= 1'b0;
+        end else begin
+            we <= 1'b0;
+            if (preset_load_in && host_step != 3'd7) begin
+                host_step <= host_step + 3'd1;
+                we <= host_step >= 3'd4;
+                case (host_step)
+                    3'd4: begin addr <= 3'd1; wdata <= {3'd0, preset_coarse_in, preset_count_in}; end
+                    3'd5: begin addr <= 3'd0; wdata <= 16'b1100; end
+                    default: begin addr <= 3'd0; wdata <= 16'b0001; end
+                endcase
+            end
+        end
+    end
+
     // The Icarus shim of d_cosim keeps each port in one 32-bit word and hangs on
     // a wider one, so the 63 units leave in three ports.
     logic [63:1] unit;
-
-    always_comb
-        for (int k = 1; k <= 63; k++) unit[k] = (fine >= k);
 
     assign unit_high = unit[63:43];
     assign unit_middle = unit[42:22];
     assign unit_low = unit[21:1];
 
-    mandl_ctrl ctrl (
+    always_comb begin
+        fine = 6'd0;
+        for (int k = 1; k <= 63; k++) fine += 6'(unit[k]);
+    end
+
+    mandl_logic logic_top (
         .clk(clk_in),
         .rst_n(rst_n_in),
         .en(en_in),
         .dec(dec_in),
         .samp(samp_in),
-        .preset_load(preset_load_in),
-        .preset_coarse(preset_coarse_in),
-        .preset_count(preset_count_in),
+        .hclk(clk_in),
+        .addr,
+        .wdata,
+        .we,
         .coarse,
-        .fine,
+        .unit,
         .locked,
         .lost,
         .out_of_range,
-        .restart(1'b0),
-        .restart_preset(1'b0),
-        .restart_coarse(4'd0),
-        .restart_count(9'd0),
-        .hold(1'b0),
-        .fast_enable(1'b1),
-        .hop_load(1'b0),
-        .hop_value(9'd0),
-        .lost_clear(1'b0),
-        .count(),
-        .under_seen(),
-        .over_seen(),
-        .state_code()
+        .rdata()
     );
 
 endmodule
