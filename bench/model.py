@@ -225,7 +225,7 @@ def read_sweep(path, segments, vdd):
 # The rig runs once after an early and once after a late p8.
 DETECTOR_PERIOD = 2.5e-9
 DETECTOR_START = 0.5e-9
-DETECTOR_READ = 0.5e-9  # after the p0 edge, as the retime flop takes it at the earliest
+DETECTOR_READ = 1.0e-9  # after the p0 edge; the retime flop takes it more than 2 ns later at 400 MHz
 PRIORS_PS = (-30.0, 30.0)
 DETECTOR_RANGE_PS = (-10.0, 10.0)
 BANK_RANGE_PS = (0.0, 500.0)
@@ -319,6 +319,8 @@ def measure_detector(where, header, netlist, vdd):
                     continue
                 found[name].append(result[name])
                 taken = result[name][1]
+                if taken is None and step < 2:
+                    raise BenchError(f"the {name} flop had not decided {DETECTOR_READ * 1e9:g} ns after p0 at a skew of {tried[name]:g} ps")
                 if taken is None:
                     settled[name] = True
                 elif step >= 2:
