@@ -30,6 +30,7 @@ TAIL_NS = 12.0  # after the last code, for its slow edges to reach P8
 SETTLE_NS = 7.0  # a code's edges count from this long after its step, if they reach P8 before the next
 LAG_WINDOW_NS = 8.0
 
+
 class BenchError(Exception):
     pass
 
@@ -100,20 +101,17 @@ def preamble(title, header, netlist):
 
 # RUNNING-CLOCK SWEEP ON THE CORE
 def sweep_plan():
-    """Segments of (start, end, coarse, fine, period) in seconds, and the reference's rising edges."""
-    segments, rises, time = [], [], 1e-9
+    """Segments of (start, end, coarse, fine, period) in seconds, and the end of the run."""
+    segments, time = [], 1e-9
     for coarse, fine, period_ns, cycles in SWEEP:
         period = period_ns * 1e-9
-        start = time
-        for _ in range(cycles):
-            rises.append(time)
-            time += period
-        segments.append((start, time, coarse, fine, period))
-    return segments, rises, time + TAIL_NS * 1e-9
+        segments.append((time, time + cycles * period, coarse, fine, period))
+        time += cycles * period
+    return segments, time + TAIL_NS * 1e-9
 
 
 def sweep_deck(header, netlist, vdd, ports):
-    segments, rises, stop = sweep_plan()
+    segments, stop = sweep_plan()
     lines = [preamble("mandl model bench: code sweep of the core on a running clock", header, netlist)]
     lines += ["* SUPPLY", "vdd vdd 0 {vdd}", ""]
 
@@ -127,8 +125,8 @@ def sweep_deck(header, netlist, vdd, ports):
     lines += ["* REFERENCE PIN", f"vref ref_src 0 {pwl(points)}", "rref ref_src ref_in 50", ""]
     lines += ["* ENABLE", "ven en_src 0 {vdd}", "ren en_src en 1k", ""]
 
-    # Each code input is driven through 1 kOhm, about a standard cell's drive, and steps half a
-    # code edge before the segment's first reference edge.
+    # Each code input is driven through 1 kOhm, about a standard cell's drive, and reaches its new
+    # level at the segment's first reference edge.
     lines += ["* CODE DRIVERS"]
     names = code_ports(ports)
     series = {name: [(0, code_levels(*segments[0][2:4])[name] * vdd)] for name in names}
@@ -173,7 +171,7 @@ def read_sweep(path, segments, vdd):
     edges = fit.follow_edges([fit.crossings(time, table[tap], half) for tap in taps], launches)
     stop = time[-1]
 
-    points, p0_lags, settled_cells, measured = [], [], [], {}
+    points, p0_lags, measured = [], [], {}
     for index, (start, end, coarse, fine, _) in enumerate(segments):
         last = end if index < len(segments) - 1 else stop
         good = [(launch, taps_at) for launch, taps_at in zip(launches, edges)
@@ -185,7 +183,6 @@ def read_sweep(path, segments, vdd):
         points.append((coarse, fine, delay * fit.NANO))
         p0_lags += [taps_at[0] - launch - delay / 8 for launch, taps_at in good]
         cells = [sum(taps_at[k] - taps_at[k - 1] for _, taps_at in good) / len(good) for k in range(1, 9)]
-        settled_cells.append(cells)
         measured[index] = (start, last, cells)
 
     # Cells that the edge crossed wholly after a step, against their settled delay at the new code

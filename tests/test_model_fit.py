@@ -395,7 +395,7 @@ def synthetic_sweep(path, segments, stop, vdd=1.8, p0_lag=0.3e-9, clock_lag=0.4e
 
 
 def test_sweep_reader_finds_the_known_line(tmp_path):
-    segments, _, stop = model.sweep_plan()
+    segments, stop = model.sweep_plan()
     synthetic_sweep(tmp_path / "sweep.txt", segments, stop)
     found = model.read_sweep(tmp_path / "sweep.txt", segments, 1.8)
     for (coarse, fine, delay) in found["points"]:
@@ -407,7 +407,7 @@ def test_sweep_reader_finds_the_known_line(tmp_path):
 
 
 def test_sweep_reader_fails_on_a_missing_edge(tmp_path):
-    segments, _, stop = model.sweep_plan()
+    segments, stop = model.sweep_plan()
     synthetic_sweep(tmp_path / "sweep.txt", segments, stop)
     lines = (tmp_path / "sweep.txt").read_text().split("\n")
     header = lines[0].split()
