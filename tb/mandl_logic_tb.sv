@@ -120,7 +120,10 @@ module mandl_logic_tb;
         if (!ok) begin
             failures++;
             case_failures++;
-            $display("FAIL %s: %s (cycle %0d, %0t)", case_name, what, cycle, $time);
+            if (case_failures <= 20)
+                $display("FAIL %s: %s (cycle %0d, %0t)", case_name, what, cycle, $time);
+            else if (case_failures == 21)
+                $display("FAIL %s: further failures of this case are counted, not printed", case_name);
         end
     endtask
 
@@ -472,11 +475,59 @@ module mandl_logic_tb;
         end
     endtask
 
+    // Bounded waits, so that a broken loop fails its case instead of hanging the bench.
+    localparam int WAIT_LIMIT = 20000;
+
+    task automatic await_lock();
+        int taken;
+        wait_lock(taken);
+    endtask
+
+    task automatic await_unlock();
+        int edges;
+        edges = 0;
+        while (locked && edges < WAIT_LIMIT) begin
+            @(posedge clk_logic);
+            edges++;
+        end
+        check(!locked, "lock never fell");
+    endtask
+
+    task automatic await_state(input logic [1:0] state);
+        int edges;
+        edges = 0;
+        while (dut.ctrl.state != state && edges < WAIT_LIMIT) begin
+            @(posedge clk_logic);
+            edges++;
+        end
+        check(dut.ctrl.state == state, $sformatf("state %0d never reached", state));
+    endtask
+
+    task automatic await_range();
+        int edges;
+        edges = 0;
+        while (!out_of_range && edges < WAIT_LIMIT) begin
+            @(posedge clk_logic);
+            edges++;
+        end
+        check(out_of_range, "out_of_range never rose");
+    endtask
+
+    task automatic await_code_move();
+        int edges;
+        edges = 0;
+        while (coarse == 4'd8 && unit == thermometer(32) && edges < WAIT_LIMIT) begin
+            @(posedge clk_logic);
+            edges++;
+        end
+        check(edges < WAIT_LIMIT, "the reset code never moved");
+    endtask
+
     // A lock from reset, for cases that start from one.
     task automatic lock_at(input real freq_mhz, input real line_speed);
         set_line(freq_mhz, line_speed);
         pulse_reset();
-        wait (locked);
+        await_lock();
     endtask
 
     // DECODE
@@ -644,7 +695,7 @@ module mandl_logic_tb;
             attempts++;
             tie_seen = 1'b0;
             pulse_reset();
-            wait (dut.ctrl.state == STATE_SETTLE);
+            await_state(STATE_SETTLE);
             if (tie_seen) begin
                 ties++;
                 check(coarse == 4'd5, $sformatf("tie on bit 0 gave coarse %0d", coarse));
@@ -692,7 +743,7 @@ module mandl_logic_tb;
         begin_case("back_into_range_500_to_400");
         set_line(500.0, SLOW);
         pulse_reset();
-        wait (out_of_range);
+        await_range();
         cycles(100);
         set_line(400.0, SLOW);
         cycles(4);
@@ -735,9 +786,9 @@ module mandl_logic_tb;
         if (want_range) set_line(150.0, FAST);
         else set_line(300.0, TYPICAL);
         pulse_reset();
-        if (want_range) wait (out_of_range);
-        else if (want_locked) wait (locked);
-        else wait (dut.ctrl.state == state);
+        if (want_range) await_range();
+        else if (want_locked) await_lock();
+        else await_state(state);
         @(posedge clk_logic);
         #(period_ns);
         rst_n = 1'b0;
@@ -978,10 +1029,13 @@ module mandl_logic_tb;
         cycles(20);
         first_search = searches;
         write_reg(CTRL, CTRL_RESTART);
-        while (searches == first_search) begin
+        rise = 0;
+        while (searches == first_search && rise < 100) begin
             @(posedge clk_logic);
             #0.1;
+            rise++;
         end
+        check(searches == first_search + 1, "the restart started no search");
         check(!locked, "lock held past the restart");
         rise = 0;
         while (!locked && rise < 2000) begin
@@ -1009,10 +1063,13 @@ module mandl_logic_tb;
         write_reg(PRESET, {3'b000, lock_coarse, 9'(8 * f + 4)});
         write_reg(CTRL, CTRL_FAST | CTRL_PRESET);
         write_reg(CTRL, CTRL_RESTART);
-        while (presets == first_preset) begin
+        rise = 0;
+        while (presets == first_preset && rise < 100) begin
             @(posedge clk_logic);
             #0.1;
+            rise++;
         end
+        check(presets == first_preset + 1, "the restart loaded no preset");
         check(!locked, "lock held past the preset");
         check(coarse == lock_coarse && units_on(unit) == f, $sformatf("the preset loaded %0d/%0d", coarse, units_on(unit)));
         rise = 0;
@@ -1136,7 +1193,7 @@ module mandl_logic_tb;
         directed_dec = 1'b0;
         directed_samp = BANK_OVER;
         preset_reset(5, 100);
-        wait (dut.ctrl.state == STATE_TRACK);
+        await_state(STATE_TRACK);
         first_search = searches;
         repeat (40) next_inputs(1'b0, BANK_OVER);
         check(searches == first_search, "restart before any reversal");
@@ -1147,7 +1204,7 @@ module mandl_logic_tb;
         // OVER every other cycle with reversals, at coarse 15 and at coarse 5
         for (int band = 15; band >= 5; band -= 10) begin
             preset_reset(band, 256);
-            wait (dut.ctrl.state == STATE_TRACK);
+            await_state(STATE_TRACK);
             first_search = searches;
             repeat (60) begin
                 next_inputs(1'b0, BANK_OVER);
@@ -1162,7 +1219,7 @@ module mandl_logic_tb;
             directed_dec = 1'b0;
             directed_samp = BANK_AT_LOCK;
             preset_reset(band, 256);
-            wait (dut.ctrl.state == STATE_TRACK);
+            await_state(STATE_TRACK);
             first_search = searches;
             repeat (60) begin
                 next_inputs(1'b1, BANK_UNDER);
@@ -1187,7 +1244,7 @@ module mandl_logic_tb;
         directed_dec = 1'b0;
         directed_samp = BANK_AT_LOCK;
         preset_reset(5, 256);
-        wait (dut.ctrl.state == STATE_TRACK);
+        await_state(STATE_TRACK);
         repeat (40) begin
             next_inputs(1'b0, BANK_AT_LOCK);
             next_inputs(1'b1, BANK_AT_LOCK);
@@ -1246,7 +1303,7 @@ module mandl_logic_tb;
         check(value == 16'd0, $sformatf("STATUS reads %h", value));
         read_reg(CODE, value);
         check(value == {1'b1, STATE_WAIT, 4'd8, 9'd256}, $sformatf("CODE reads %h after reset", value));
-        wait (locked);
+        await_lock();
         repeat (4) @(posedge hclk);
         read_reg(STATUS, value);
         check(value[STATUS_LOCKED] && !value[STATUS_LOST] && value[7:6] == STATE_TRACK, $sformatf("STATUS at lock reads %h", value));
@@ -1290,21 +1347,21 @@ module mandl_logic_tb;
         begin_case("register_restart_in_wait");
         set_line(300.0, TYPICAL);
         pulse_reset();
-        wait (coarse != 4'd8 || unit != thermometer(32));
+        await_code_move();
         plain = cycle - release_cycle;
         pulse_reset();
         first_search = searches;
         write_reg(CTRL, CTRL_RESTART);
         read_reg(STATUS, value);
         check(value[STATUS_BUSY] && dut.ctrl.state == STATE_WAIT, "no busy restart in the bias wait");
-        wait (coarse != 4'd8 || unit != thermometer(32));
+        await_code_move();
         held = cycle - release_cycle;
         check(held == plain, $sformatf("reset code held for %0d cycles, %0d without the restart", held, plain));
         check(searches == first_search + 1, $sformatf("%0d searches for a restart in the wait", searches - first_search));
         cycles(10);
         read_reg(STATUS, value);
         check(!value[STATUS_BUSY], "busy held after the wait");
-        wait (locked);
+        await_lock();
         end_case($sformatf("one search after the wait, reset code held %0d cycles as without it", held));
     endtask
 
@@ -1326,7 +1383,7 @@ module mandl_logic_tb;
         ref_running = 1'b1;
         wait_not_busy(40, waited);
         check(searches == first_search + 1, $sformatf("%0d searches after the clock came back", searches - first_search));
-        wait (locked);
+        await_lock();
 
         // hold
         write_reg(CTRL, CTRL_FAST | CTRL_HOLD);
@@ -1339,7 +1396,7 @@ module mandl_logic_tb;
         write_reg(CTRL, CTRL_FAST);
         wait_not_busy(40, waited);
         check(searches == first_search + 1, "the held restart was not taken after the hold");
-        wait (locked);
+        await_lock();
         end_case("taken when the clock came back and when hold was cleared");
     endtask
 
@@ -1359,10 +1416,11 @@ module mandl_logic_tb;
         cycles(10);
         check(presets == first_preset, "a preset was loaded while held");
         write_reg(CTRL, CTRL_FAST | CTRL_PRESET);
-        while (presets == first_preset) @(posedge clk_logic);
+        repeat (100) if (presets == first_preset) @(posedge clk_logic);
         #0.1;
+        check(presets == first_preset + 1, "the held restart loaded no preset");
         check(loaded_code == {4'd6, 9'd300}, $sformatf("the restart loaded %0d/%0d", loaded_code[12:9], loaded_code[8:0]));
-        wait (locked);
+        await_lock();
         host_period_ns = 10.3;
         end_case("the preset written before the restart was loaded, with hclk at 25 MHz");
     endtask
@@ -1483,7 +1541,7 @@ module mandl_logic_tb;
         repeat (6) @(posedge hclk);
         read_reg(STATUS, value);
         check(!value[STATUS_LOST] && !lost, "STATUS.lost after clk came back and lost was cleared");
-        wait (locked);
+        await_lock();
         end_case($sformatf("no_clock %0d hclk cycles after clk stopped", silent));
     endtask
 
@@ -1494,7 +1552,7 @@ module mandl_logic_tb;
         begin_case("watchdog_before_lock");
         set_line(300.0, TYPICAL);
         pulse_reset();
-        wait (dut.ctrl.state == STATE_SEARCH);
+        await_state(STATE_SEARCH);
         @(negedge ref_in);
         ref_running = 1'b0;
         repeat (100) @(posedge hclk);
@@ -1502,7 +1560,7 @@ module mandl_logic_tb;
         check(value[STATUS_NO_CLOCK] && !value[STATUS_LOST] && !lost, $sformatf("STATUS reads %h, lost pin %b", value, lost));
         first_search = searches;
         ref_running = 1'b1;
-        wait (locked);
+        await_lock();
         check(searches == first_search + 1, "no new search after the clock came back");
         check(!lost, "lost set without a lock");
         end_case("no_clock set, lost left clear, a new search on the return");
@@ -1572,7 +1630,7 @@ module mandl_logic_tb;
                     repeat (round % 3) @(negedge hclk);
                 end
                 write_reg(CTRL, CTRL_RESTART);
-                wait (!locked);
+                await_unlock();
             end
             watch_states = 1'b0;
         end
