@@ -38,59 +38,248 @@ Pins
 
    * - Pin
      - Direction
+     - Clock
      - Description
    * - ref_in
      - in
+     - clock
      - Reference clock, 200 to 400 MHz, CMOS levels
    * - p1 .. p8
      - out
+     - ref_in
      - Phases, each through an inverter-pair buffer rated for 50 fF
    * - en
      - in
-     - Enables the bias and the loop; a rise restarts the bias wait
+     - asynchronous
+     - Enables the bias and the loop. A fall resets the loop at once, and the loop leaves
+       reset on the second clk_logic edge after the rise, so a pulse of any width restarts the
+       bias wait
    * - rst_n
      - in
-     - Asynchronous reset, released through a two-flop synchroniser
-   * - hclk, addr[2:0], wdata[15:0], we, rdata[15:0]
-     - in/out
-     - Register port on the host clock (at most 100 MHz)
-   * - locked, lost, out_of_range
+     - asynchronous
+     - Reset, asserted at once and released on the second edge of clk_logic and of hclk
+   * - hclk
+     - in
+     - clock
+     - Host clock of the register port, at most 100 MHz, free to run while ref_in is stopped
+   * - addr[2:0], wdata[15:0], we
+     - in
+     - hclk
+     - Register address, write data and write enable, taken on the rising edge of hclk
+   * - rdata[15:0]
      - out
-     - Status
+     - hclk
+     - Read data of the register at addr, without a wait state
+   * - locked
+     - out
+     - clk_logic
+     - Loop locked. Cleared at once by rst_n, by en low and by a watchdog timeout
+   * - lost
+     - out
+     - clk_logic, hclk
+     - Sticky loss of lock, the OR of the loop's own flag and the watchdog's
+   * - out_of_range
+     - out
+     - clk_logic
+     - The code is held at one end with the decision pushing outward
    * - vdd, vss
      - supply
+     -
      - 1.8 V analog supply and ground
+
+clk_logic is ref_in divided by four inside the IP. A pin on clk_logic must be synchronised
+before the host samples it on another clock.
 
 Registers
 ---------
 
+Registers sit on hclk and are reached through addr. Every read is free of side effects.
+Addresses 6 and 7 read 0 and ignore writes. Bits not listed read 0.
+
+**CTRL (address 0)**
+
 .. list-table::
    :header-rows: 1
 
-   * - Address
-     - Register
-     - Contents
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Description
    * - 0
-     - CTRL
-     - restart (bit 0, clears itself), hold (1), preset (2), fast gear enable (3, reset 1)
+     - restart
+     - write 1
+     - 0
+     - Restarts the loop. A write with this bit set changes no other CTRL bit. With preset
+       set, the restart loads PRESET and skips the search, otherwise it starts a search. A
+       restart in the bias wait is taken when the wait ends, and one written while hold is set
+       is taken when hold clears. Reads 0
    * - 1
-     - PRESET
-     - coarse (bits 12:9) and counter (8:0), loaded by a restart with preset set, which skips
-       the search
+     - hold
+     - read/write
+     - 0
+     - Freezes the code, the lock flag and the state where they are
    * - 2
-     - STATUS
-     - locked, lost (write 1 to clear), out_of_range, under, over, no_clock, state (7:6)
+     - preset
+     - read/write
+     - 0
+     - A restart loads PRESET instead of searching
    * - 3
-     - CODE
-     - a write asks for a snapshot of coarse and counter; bit 15 reads 1 when it is ready
-   * - 4
-     - HOP
-     - reset 192, writes clamped to 9 .. 502
-   * - 5
-     - WATCHDOG
-     - hclk cycles without a clk_logic answer before no_clock is set, reset 64, at least 16
+     - fast
+     - read/write
+     - 1
+     - Fast gear enable
 
-Restart, HOP and the lost clear cross to clk_logic as toggles through two flops.
+**PRESET (address 1)**
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Description
+   * - 8:0
+     - counter
+     - read/write
+     - 256
+     - Fine counter loaded by a restart with preset set
+   * - 12:9
+     - coarse
+     - read/write
+     - 8
+     - Coarse code loaded with it
+
+A restart takes the PRESET and CTRL.preset in place when it is written, so a later write to
+PRESET does not change a restart that is still busy.
+
+**STATUS (address 2)**
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Description
+   * - 0
+     - locked
+     - read
+     - 0
+     - The locked flag, read 0 while no_clock is set
+   * - 1
+     - lost
+     - write 1 to clear
+     - 0
+     - Lock has fallen for any cause but a restart, a preset, en or reset. A watchdog
+       timeout sets it only if the loop was locked
+   * - 2
+     - out_of_range
+     - read
+     - 0
+     - As the pin
+   * - 3
+     - under
+     - write 1 to clear
+     - 0
+     - UNDER was seen while tracking
+   * - 4
+     - over
+     - write 1 to clear
+     - 0
+     - OVER was seen while tracking
+   * - 5
+     - no_clock
+     - read
+     - 0
+     - No answer from clk_logic for WATCHDOG hclk cycles. Held until the loop has started
+       its search after clk_logic returns
+   * - 7:6
+     - state
+     - read
+     - 0
+     - Loop state from the running CODE snapshot: 0 bias wait, 1 search, 2 settle, 3 track
+   * - 8
+     - busy
+     - read
+     - 0
+     - A restart or a HOP write has not yet been taken by the loop
+
+**CODE (address 3)**
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Description
+   * - 8:0
+     - counter
+     - read
+     - 256
+     - Fine counter
+   * - 12:9
+     - coarse
+     - read
+     - 8
+     - Coarse code
+   * - 14:13
+     - state
+     - read
+     - 0
+     - Loop state, taken on the same clk_logic edge as the code
+   * - 15
+     - ready
+     - read
+     - 1
+     - A write of any value to CODE clears it, and it reads 1 again once a snapshot taken
+       after that write has arrived
+
+**HOP (address 4)**
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Description
+   * - 8:0
+     - hop
+     - read/write
+     - 192
+     - Counts the counter moves back when coarse steps. A write is clamped to 9 .. 502 and
+       sets busy until the loop has taken it
+
+**WATCHDOG (address 5)**
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Description
+   * - 15:0
+     - limit
+     - read/write
+     - 64
+     - hclk cycles without an answer from clk_logic before no_clock is set. A write below 16
+       is taken as 16
+
+Every value that crosses between hclk and clk_logic is held on its own side until the other
+side answers, so a host clock as slow as 25 MHz misses nothing. A restart or HOP write made
+while busy is set waits and follows the one in flight. The sticky flags live on clk_logic and a
+write of one to clear them reads back clear at once. CODE is refreshed without a break, and the
+loop state travels inside it, so STATUS.state and CODE always show a state and a code that the
+loop held together. A watchdog timeout clears lock at once, without a clk_logic edge, sets
+no_clock, and starts a new search when clk_logic returns.
 
 Plots
 -----
