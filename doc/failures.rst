@@ -128,3 +128,32 @@ Logic
 - **Restart status.** A commanded restart set STATUS.lost, and its write-one-to-clear could not
   reach the loop's own flag. lost moved into mandl_ctrl with a clear pulse, and a commanded
   restart no longer sets it.
+- **Lock flag left set by a stopped reference.** The watchdog ran on hclk and could only mask
+  STATUS.locked, while the flag and the pin stayed on a stopped clk_logic. After the return the
+  pin read 1 at 140 ps of error until the loop noticed. The timeout now clears lock and the
+  reversal count asynchronously, releases through a clk_logic synchroniser, and holds no_clock
+  until the loop has started its search.
+- **Lock fell only through the fast gear.** With CTRL.fast clear a step from 300 to 250 MHz kept
+  locked at 1 for 247 cycles, and writing CTRL.restart cleared the fast gear because CTRL was
+  written whole. Lock now falls on a run of 32 equal decisions whatever the gear, and a write
+  with restart set changes no other CTRL bit.
+- **Restart, preset and en did not drop lock.** A restart or a preset 24 steps off went through
+  the search or the approach with locked at 1. Every search start, preset load and restart now
+  clears lock and the reversal count on the edge that takes it, and en clears them at once.
+- **Fine units a cycle behind coarse.** A thermometer register after the counter moved coarse one
+  edge before the units at a hop, a jump of a whole band for one cycle. The units are now
+  registered beside the counter from its next value.
+- **Requests lost across the clocks.** Restart and preset were sampled into clk_logic without a
+  handshake, a restart in the bias wait was dropped, a one-cycle OVER was caught about one time in
+  four at a 25 MHz hclk, and the state crossed bit by bit. Every request is now held in hclk until
+  clk_logic answers, the sticky flags live on clk_logic, and the state crosses inside a CODE
+  snapshot that runs without a break.
+- **Short en pulses missed.** An en pulse shorter than two clk_logic cycles never reached the
+  loop. en now clears its synchroniser directly and resets the loop while it is low.
+- **X in the reset test.** The power-up case left the detector inputs unknown past the release
+  of reset, so the first search voted on X and coarse went unknown. The testbench hands the
+  inputs to the model before the release.
+- **$isunknown wrong in Icarus 13.** It returned 1 for a known concatenation of the outputs, so every
+  output check failed. The testbench reduces the bits with XOR instead.
+- **A string case statement in Icarus.** ``case`` on a string compiled but gave operand width
+  errors at run time. The parameter reader uses an if chain.
