@@ -155,5 +155,14 @@ Logic
   inputs to the model before the release.
 - **$isunknown wrong in Icarus 13.** It returned 1 for a known concatenation of the outputs, so every
   output check failed. The testbench reduces the bits with XOR instead.
-- **A string case statement in Icarus.** ``case`` on a string compiled but gave operand width
-  errors at run time. The parameter reader uses an if chain.
+- **The model's phase check fired between cases.** The testbench moved the reference while the
+  loop was still locked, so the model's locked-error assertion fired on the first edges of the
+  next case. Every change of the reference or the line speed now pauses that check until lock
+  falls, since no loop can know of a step sooner.
+- **Harmonic start at 30% duty beyond the line (listed miss).** The case harmonic_2p71_duty_30
+  presets the loop at 2.72 T with a 30% duty reference at 400 MHz. The logic locks from there
+  in 111 cycles with a worst delay error of 4.8 ps (``bash tb/run``, the model with the plan
+  constants), but the inverter delay is 0.43 ns against a high time of 0.75 ns, and
+  the model asserts that the starved line swallows the pulse. The case stays in the logic
+  testbench as a listed miss, counted apart from its failures. The decode sweep still covers
+  that band of the decode.
