@@ -132,6 +132,7 @@ module mandl_analog (
     real enable_time = -1.0;
 
     function automatic real current_now(input real now);
+        if (now - lag_since > 40.0 * lag_ns) return target_current;
         return target_current + (lagged_current - target_current) * $exp(-(now - lag_since) / lag_ns);
     endfunction
 
@@ -140,6 +141,7 @@ module mandl_analog (
         if (enable_time < 0.0) return 0.0;
         running = now - enable_time - bias_start_ns;
         if (running <= 0.0) return 0.0;
+        if (running > 40.0 * bias_rise_ns) return 1.0;
         return 1.0 - $exp(-running / bias_rise_ns);
     endfunction
 
@@ -161,7 +163,7 @@ module mandl_analog (
     // EDGES IN THE LINE
     // Each reference edge enters the line with the delay of the moment it arrives, so tap k
     // (0 to 8, P0 to P8) sees it (k + 1) eighths of that delay after p0_lag_ns, D0 being one cell.
-    localparam int HISTORY = 32;
+    localparam int HISTORY = 16;
     real launch_time [HISTORY];
     real launch_delay [HISTORY];
     bit  launch_level [HISTORY];
@@ -212,13 +214,15 @@ module mandl_analog (
 
     // REFERENCE
     real last_rise = -1.0, last_fall = -1.0, high_ns = 0.0, period_ns = 0.0;
+    real line_current = 0.0;  // at the last reference edge
 
     always @(ref_in) begin
         if (ref_in === 1'b1 || ref_in === 1'b0) begin
             int index;
             index = launches % HISTORY;
+            line_current = current_now($realtime) * bias_share($realtime);
             launch_time[index] = $realtime;
-            launch_delay[index] = line_delay_ns(current_now($realtime) * bias_share($realtime));
+            launch_delay[index] = line_delay_ns(line_current);
             launch_level[index] = ref_in;
             launches++;
             if (ref_in) begin
@@ -280,15 +284,13 @@ module mandl_analog (
 
     always @(posedge ref_in) begin
         int newest, previous;
-        real current;
         #0;
         newest = (launches - 1) % HISTORY;
         previous = (launches - 3) % HISTORY;
         if (launches >= 3 && launch_level[newest] && launch_level[previous]) begin
             phase_error_ps = (arrival(previous, 8) - arrival(newest, 0)) * 1.0e3;
         end
-        current = current_now($realtime) * bias_share($realtime);
-        fine_step_ps = (line_delay_ns(current) - line_delay_ns(current + unit_current)) * 1.0e3;
+        fine_step_ps = (line_delay_ns(line_current) - line_delay_ns(line_current + unit_current)) * 1.0e3;
     end
 
     // ASSERTIONS
@@ -328,9 +330,10 @@ module mandl_analog (
     // bias to settle, since the line is expected to drop pulses while the bias starts.
     always @(posedge ref_in) begin
         real settled_after, stage_ns;
+        #0;
         settled_after = bias_start_ns + 5.0 * bias_rise_ns;
         if (enable_time >= 0.0 && $realtime - enable_time > settled_after && high_ns > 0.0) begin
-            stage_ns = line_delay_ns(current_now($realtime) * bias_share($realtime)) / 16.0;
+            stage_ns = line_delay_ns(line_current) / 16.0;
             if (stage_ns > high_ns / 3.0)
                 fail($sformatf("inverter delay %0.1f ps over a third of the %0.1f ps high time", stage_ns * 1.0e3, high_ns * 1.0e3));
         end
