@@ -363,55 +363,78 @@ def lock_sweep(text):
 
 # STEP RESPONSE
 STEP_LINE = re.compile(r"^cycle (\d+) error_ps (-?[0-9.]+) coarse (\d+) units (\d+) locked ([01])$")
-SETTLE_CYCLES = 16  # reference cycles of the logic's settle wait, before its first tracking step
+HELD_CYCLES = 12    # reference cycles before the first tracking step that give the initial step
 AVERAGE_CYCLES = 8  # two clk_logic cycles, over which a dither between two codes cancels
 
 
 def step_trace(text):
-    """P8 errors in ps, one a reference cycle, from the step model's cycle lines."""
-    errors = []
+    """(P8 error in ps, coarse, units) for each reference cycle, from the step model's cycle lines."""
+    trace = []
     for line in text.split("\n"):
         if not line.startswith("cycle "):
             continue
         match = STEP_LINE.match(line.strip())
         if not match:
             raise FitError(f"step line not understood: {line!r}")
-        if int(match[1]) != len(errors):
+        if int(match[1]) != len(trace):
             raise FitError(f"step line {match[1]} out of order")
-        errors.append(float(match[2]))
-    if not errors:
+        trace.append((float(match[2]), int(match[3]), int(match[4])))
+    if not trace:
         raise FitError("the step model printed no cycles")
-    return errors
+    return trace
 
 
-def p8_errors(p0_edges, p8_edges, start):
-    """Error of the P8 edge nearest each P0 edge from the first one after start, in ps."""
-    errors = []
+def loop_trace(p0_edges, p8_edges, code_at, start):
+    """(P8 error in ps, coarse, units) at each P0 edge from start, the error against the nearest P8 edge.
+
+    code_at gives the DAC code at a time.
+    """
+    trace = []
     for edge in (t for t in p0_edges if t >= start):
         nearest = min(p8_edges, key=lambda t: abs(t - edge), default=None)
         if nearest is None:
             raise FitError("no P8 edge in the loop run")
-        errors.append((nearest - edge) * 1e12)
-    return errors
+        trace.append(((nearest - edge) * 1e12, *code_at(edge)))
+    return trace
 
 
-def step_error(transistor, model):
+def from_preset(trace, coarse, units):
+    """The trace from the first cycle with the preset on the DAC."""
+    start = next((index for index, (_, *code) in enumerate(trace) if code == [coarse, units]), None)
+    if start is None:
+        raise FitError(f"the preset {coarse}/{units} never reached the DAC")
+    return trace[start:]
+
+
+def after_first_step(trace):
+    """The initial step and the errors from the first tracking step on.
+
+    The trace starts with the preset held on the DAC. The step is the median error over the
+    HELD_CYCLES before the code first moves, and the errors run from the cycle where it moved.
+    """
+    moved = next((index for index, (_, coarse, units) in enumerate(trace) if (coarse, units) != trace[0][1:]), None)
+    if moved is None:
+        raise FitError("the code never moved from the preset")
+    if moved < HELD_CYCLES:
+        raise FitError(f"the preset was held for {moved} cycles, under {HELD_CYCLES}")
+    held = sorted(error for error, _, _ in trace[moved - HELD_CYCLES:moved])
+    return held[len(held) // 2], [error for error, _, _ in trace[moved:]]
+
+
+def step_error(transistor, model, step):
     """Largest gap between the model's and the transistors' settling of the P8 error, in percent of the step.
 
-    Both hold one error a reference cycle from the first edge with the preset on the DAC. The step
-    is the transistors' median error over the settle wait, less its first four edges, which can still
-    carry the code change. Errors are averaged over AVERAGE_CYCLES, and the transistor run sets the length.
+    Both hold one error a reference cycle from the first tracking step. Errors are averaged over
+    AVERAGE_CYCLES, and the transistor run sets the length.
     """
-    if len(transistor) < SETTLE_CYCLES + AVERAGE_CYCLES:
-        raise FitError(f"the transistor run holds {len(transistor)} cycles after the preset, too few")
-    if len(model) < len(transistor):
-        raise FitError(f"the model ran {len(model)} cycles, the transistors {len(transistor)}")
-    settle = sorted(transistor[4:SETTLE_CYCLES])
-    step = settle[len(settle) // 2]
     if abs(step) < 1.0:
         raise FitError(f"an initial step of {step:.2f} ps is no step")
+    if len(transistor) < 4 * AVERAGE_CYCLES:
+        raise FitError(f"the transistor run holds {len(transistor)} cycles after its first step, too few")
+    if len(model) < len(transistor):
+        raise FitError(f"the model ran {len(model)} cycles after its first step, the transistors {len(transistor)}")
     gaps = []
     for first in range(0, len(transistor) - AVERAGE_CYCLES + 1, AVERAGE_CYCLES):
         span = slice(first, first + AVERAGE_CYCLES)
         gaps.append(abs(sum(model[span]) - sum(transistor[span])) / AVERAGE_CYCLES)
-    return 100.0 * max(gaps) / abs(step), step
+    return 100.0 * max(gaps) / abs(step)

@@ -264,20 +264,15 @@ def test_lock_sweep_refuses_garbled_or_empty_lines():
 
 # STEP RESPONSE
 def settling(step, rate, cycles, final=2.0):
-    """A preset error that holds over the settle wait, then falls by rate a cycle to a final level."""
-    errors = []
-    for n in range(cycles):
-        value = step if n < fit.SETTLE_CYCLES else max(final, step - rate * (n - fit.SETTLE_CYCLES))
-        errors.append(value)
-    return errors
+    """An error that falls by rate a cycle from the step to a final level."""
+    return [max(final, step - rate * n) if rate > 0 else min(final, step - rate * n) for n in range(cycles)]
 
 
 def test_step_error_of_a_slower_model():
     transistor = settling(200.0, 2.5, 200)
     model = settling(200.0, 2.0, 200)
-    percent, step = fit.step_error(transistor, model)
-    assert step == 200.0
-    # The gap grows to 0.5 ps a cycle over the 78 cycles the transistors take, less the averaging.
+    percent = fit.step_error(transistor, model, 200.0)
+    # The gap is widest where the transistors settle, at cycle 79: 200 - 2 * 79 - 2 = 40 ps, less the averaging.
     gaps = [abs(sum(model[k:k + 8]) - sum(transistor[k:k + 8])) / 8 for k in range(0, 193, 8)]
     assert percent == pytest.approx(100 * max(gaps) / 200.0)
     assert 15.0 < percent < 25.0
@@ -285,15 +280,15 @@ def test_step_error_of_a_slower_model():
 
 def test_step_error_is_the_same_for_a_faster_model():
     transistor = settling(200.0, 2.5, 200)
-    slower, _ = fit.step_error(transistor, settling(200.0, 2.0, 200))
-    faster, _ = fit.step_error(settling(200.0, 2.0, 200), transistor)
+    slower = fit.step_error(transistor, settling(200.0, 2.0, 200), 200.0)
+    faster = fit.step_error(settling(200.0, 2.0, 200), transistor, 200.0)
     assert slower == pytest.approx(faster, rel=0.01)
 
 
 def test_step_error_of_an_offset_and_of_a_sign():
     transistor = settling(-150.0, -3.0, 160, final=-1.0)
-    assert fit.step_error(transistor, [value + 15.0 for value in transistor])[0] == pytest.approx(10.0)
-    assert fit.step_error(transistor, [-value for value in transistor])[0] > 150.0
+    assert fit.step_error(transistor, [value + 15.0 for value in transistor], -150.0) == pytest.approx(10.0)
+    assert fit.step_error(transistor, [-value for value in transistor], -150.0) > 150.0
 
 
 def test_step_error_cancels_a_dither_between_two_codes():
@@ -302,21 +297,46 @@ def test_step_error_cancels_a_dither_between_two_codes():
     for n in range(40, 96):
         transistor[n] = 4.5 if n // 4 % 2 else -4.5
         model[n] = -4.5 if n // 4 % 2 else 4.5
-    assert fit.step_error(transistor, model)[0] == pytest.approx(0.0, abs=1e-9)
+    assert fit.step_error(transistor, model, 100.0) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_step_error_refuses_short_runs_and_no_step():
     with pytest.raises(fit.FitError, match="too few"):
-        fit.step_error([100.0] * 20, [100.0] * 20)
+        fit.step_error([100.0] * 20, [100.0] * 20, 100.0)
     with pytest.raises(fit.FitError, match="model ran"):
-        fit.step_error([100.0] * 40, [100.0] * 30)
+        fit.step_error([100.0] * 40, [100.0] * 30, 100.0)
     with pytest.raises(fit.FitError, match="no step"):
-        fit.step_error([0.5] * 40, [0.5] * 40)
+        fit.step_error([0.5] * 40, [0.5] * 40, 0.5)
+
+
+def test_first_step_splits_the_held_preset_from_the_settling():
+    trace = [(210.0 + n % 3, 4, 30) for n in range(20)] + [(190.0, 4, 31), (180.0, 4, 32)]
+    step, errors = fit.after_first_step(trace)
+    assert step == 211.0
+    assert errors == [190.0, 180.0]
+    # a move of coarse counts as a step too
+    trace[20] = (190.0, 5, 30)
+    assert fit.after_first_step(trace)[1] == [190.0, 180.0]
+
+
+def test_trace_from_the_preset():
+    trace = [(500.0, 8, 32)] * 3 + [(210.0, 4, 30)] * 2 + [(190.0, 4, 31)]
+    assert fit.from_preset(trace, 4, 30) == trace[3:]
+    assert fit.from_preset(trace, 8, 32) == trace
+    with pytest.raises(fit.FitError, match="never reached"):
+        fit.from_preset(trace, 4, 29)
+
+
+def test_first_step_refuses_a_short_or_a_still_preset():
+    with pytest.raises(fit.FitError, match="held for 5"):
+        fit.after_first_step([(200.0, 4, 30)] * 5 + [(190.0, 4, 31)])
+    with pytest.raises(fit.FitError, match="never moved"):
+        fit.after_first_step([(200.0, 4, 30)] * 30)
 
 
 def test_step_trace_and_its_faults():
     text = "cycle 0 error_ps 20.5 coarse 4 units 30 locked 0\ncycle 1 error_ps -3.25 coarse 4 units 31 locked 1\n"
-    assert fit.step_trace(text + "model_assertions = 0\n") == [20.5, -3.25]
+    assert fit.step_trace(text + "model_assertions = 0\n") == [(20.5, 4, 30), (-3.25, 4, 31)]
     with pytest.raises(fit.FitError, match="out of order"):
         fit.step_trace(text.replace("cycle 1", "cycle 2"))
     with pytest.raises(fit.FitError, match="not understood"):
@@ -325,12 +345,14 @@ def test_step_trace_and_its_faults():
         fit.step_trace("model_assertions = 0\n")
 
 
-def test_p8_errors_take_the_nearest_edge_with_its_sign():
+def test_loop_trace_takes_the_nearest_p8_edge_with_its_sign():
     p0 = [0.0, 2.5e-9, 5.0e-9, 7.5e-9]
     p8 = [2.4e-9, 5.03e-9, 7.5e-9]
-    assert fit.p8_errors(p0, p8, 2.0e-9) == pytest.approx([-100.0, 30.0, 0.0])
+    trace = fit.loop_trace(p0, p8, lambda t: (4, 30 if t < 6e-9 else 31), 2.0e-9)
+    assert [error for error, _, _ in trace] == pytest.approx([-100.0, 30.0, 0.0])
+    assert [code for _, *code in trace] == [[4, 30], [4, 30], [4, 31]]
     with pytest.raises(fit.FitError):
-        fit.p8_errors(p0, [], 0.0)
+        fit.loop_trace(p0, [], lambda t: (0, 0), 0.0)
 
 
 # SWEEP OF THE CORE
