@@ -128,3 +128,33 @@ Logic
 - **Restart status.** A commanded restart set STATUS.lost, and its write-one-to-clear could not
   reach the loop's own flag. lost moved into mandl_ctrl with a clear pulse, and a commanded
   restart no longer sets it.
+
+Fine DAC
+--------
+
+- **ngspice hung at time 0 in the closed loop.** The d_cosim wrapper first sent the 63 units out
+  as one 63-bit port. The Icarus shim keeps each port in one 32-bit word and loops for ever on a
+  wider one once its top bit is set. The units now leave the wrapper in three 21-bit ports.
+- **The line bench ran past its 10 minute limit.** With 159 more devices in the DAC each
+  single-edge run took about three times as long, and the bench would have needed about
+  12 minutes at tt. Each run now stops once p8 has risen past its measure level
+  (``stop when``), which left the delays unchanged and brought the bench to 4 min 45 s at tt.
+- **vbp settled too slowly after a code step.** At the tt lock current vbp took 6.8 ns after one
+  coarse step and 8.3 ns after one fine LSB to come within 1% of its step, against 5 ns. The
+  vbp branch ran at the diode current into two starving-pfet widths. It now runs at three times
+  the diode current into six (MMN and MDP), with the cell current unchanged. One LSB then settles
+  in 4.9 ns at tt, 5.0 ns at ss and 4.7 ns at ff (``dac`` bench, schematic, lock coarse codes 5,
+  7 and 3), and in 5.0 to 5.2 ns at tt in three mismatch samples. The rest is vbn's own time
+  constant of about 0.9 ns, the vbn diode against the gates of the cells.
+- **A fine step kicked vbn by four times its own size.** Widening the unit's vbn switch from
+  0.42 to 1 um, for more current margin at ss and -40 C, made vbn jump 1.5 mV on a 0.34 mV step
+  as the switch gate rose, and the tail of that kick set the settling. The vbn switch went back to
+  0.42 um (10 mV drop at the top code at ss, 1.71 V, -40 C) and the dump switch went from 1 to
+  0.42 um, which leaves a kick of 0.64 mV at tt.
+- **A unit drawn twice as wide carried about 1.2 times the current.** The first circuit fault for
+  the DAC row drew fine unit 32 at W = 2 um instead of 1 um, and the worst DNL stayed at 0.24 LSB
+  in five mismatch samples at tt (the step of unit 32 was 248 nA in the first sample, against a
+  mean step of about 210 nA). The kit's pfet model shifts its threshold by a term in 1/W, and the
+  units run near weak inversion at 0.4 uA, so a 2 um unit does not carry twice a 1 um one. The
+  planted fault gives the unit mult=2 instead, which doubles it exactly (DNL 0.97 LSB at tt). It
+  also shows why every unit and the reference diode share one geometry.

@@ -125,19 +125,21 @@ def draw():
         sheet.mos("pfet_01v8", f"MU{unit}", x, y, UNIT_W, UNIT_L, node, "iref", "vdd", "vdd",
                   "fine unit, sets the fine step, 1 um2 for 8% mismatch" if first else None)
         sheet.mos("nfet_01v8_lvt", f"MSU{unit}", x, y + 120, 0.42, 0.15, node, f"unit{unit}", "vbn", "vss",
-                  "lvt switch to vbn, on with the code high, so the unit needs no inverter; "
-                  "Vgs 0.8 V or more over vbn at ss" if first else None)
-        sheet.mos("pfet_01v8_lvt", f"MDU{unit}", x + 200, y + 120, 1, 0.35, "dump", f"unit{unit}", node, "vdd",
-                  "dump switch, on with the code low, 1 um keeps the gate charge small" if first else None)
+                  "lvt switch to vbn, on with the code high, so the unit needs no inverter; minimum size, "
+                  "because its gate charge kicks vbn at each step, and still 10 mV drop at the top code "
+                  "at ss, 1.71 V, -40 C" if first else None)
+        sheet.mos("pfet_01v8_lvt", f"MDU{unit}", x + 200, y + 120, 0.42, 0.35, "dump", f"unit{unit}", node, "vdd",
+                  "dump switch, on with the code low, minimum size for the least charge into vbn"
+                  if first else None)
 
     # DIODES
     sheet.text("DIODES", 4500, -500, 0.4)
     sheet.mos("nfet_01v8", "MDN", 4500, -300, 12, 0.42, "vbn", "vbn", "vss", "vss",
               "vbn diode, twice a starving nfet, so it runs at twice the cell current", nf=2, mult=2)
     sheet.mos("nfet_01v8", "MMN", 4500, -150, 12, 0.42, "vbp", "vbn", "vss", "vss",
-              "copies the diode current into the vbp diode", nf=2, mult=2)
+              "copies three times the diode current into the vbp diode", nf=2, mult=6)
     sheet.mos("pfet_01v8", "MDP", 4500, 0, 12, 0.42, "vbp", "vbp", "vdd", "vdd",
-              "vbp diode, twice a starving pfet", nf=2, mult=2)
+              "vbp diode, six starving pfets at three times the current, so vbp settles within 5 ns", nf=2, mult=6)
     sheet.mos("nfet_01v8", "MDD", 4500, 150, 15, 0.42, "dump", "dump", "vss", "vss",
               "dump diode, 30 um against 24 um at vbn, so it sits within 2 mV of vbn at the tt lock code "
               "(272 units dumped, 211 to vbn)", nf=2, mult=2)
