@@ -144,8 +144,13 @@ Fine DAC
   vbp branch ran at the diode current into two starving-pfet widths. It now runs at three times
   the diode current into six (MMN and MDP), with the cell current unchanged. One LSB then settles
   in 4.9 ns at tt, 5.0 ns at ss and 4.7 ns at ff (``dac`` bench, schematic, lock coarse codes 5,
-  7 and 3), and in 5.0 to 5.2 ns at tt in three mismatch samples. The rest is vbn's own time
-  constant of about 0.9 ns, the vbn diode against the gates of the cells.
+  7 and 3), and in 5.0 to 5.2 ns at tt in three mismatch samples, so the 5 ns figure is not met
+  everywhere. What remains is vbn's own time constant of about 0.9 ns, the vbn diode against the
+  gates of the cells, which only a larger diode current at the same cell current would shorten.
+  A coarse step also kicks the coarse mirror's drain by about 95 mV, which reaches iref through the
+  mirror's gate-drain capacitance. iref then recovers over tens of nanoseconds and drags vbn
+  behind it, which made one coarse step at ss take 6.0 ns (coarse 8 to 9, one of two mismatch
+  samples).
 - **A fine step kicked vbn by four times its own size.** Widening the unit's vbn switch from
   0.42 to 1 um, for more current margin at ss and -40 C, made vbn jump 1.5 mV on a 0.34 mV step
   as the switch gate rose, and the tail of that kick set the settling. The vbn switch went back to
