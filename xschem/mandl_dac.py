@@ -139,7 +139,8 @@ def draw():
     sheet.mos("nfet_01v8", "MMN", 4500, -150, 12, 0.42, "vbp", "vbn", "vss", "vss",
               "copies three times the diode current into the vbp diode", nf=2, mult=6)
     sheet.mos("pfet_01v8", "MDP", 4500, 0, 12, 0.42, "vbp", "vbp", "vdd", "vdd",
-              "vbp diode, six starving pfets at three times the current, for a faster vbp after a code step", nf=2, mult=6)
+              "vbp diode, six starving pfets at three times the current, for a faster vbp after a code step",
+              nf=2, mult=6)
     sheet.mos("nfet_01v8", "MDD", 4500, 150, 15, 0.42, "dump", "dump", "vss", "vss",
               "dump diode, 30 um against 24 um at vbn, so it sits within 2 mV of vbn at the tt lock code "
               "(272 units dumped, 211 to vbn)", nf=2, mult=2)
