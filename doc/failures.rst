@@ -199,6 +199,7 @@ met while building that bench and the model, at tt on the schematic.
 - **Icarus Verilog 13 limits.** ``$isunknown`` on the 68-bit code and en reported unknown for
   known values, a ``case`` on a string stopped the run, and functions take no outputs. The model
   tests for unknowns with a reduction XOR, matches names with ``if``, and uses tasks.
+
 Fine DAC
 --------
 
