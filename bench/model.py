@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import bisect
 import os
 import re
 import subprocess
@@ -10,8 +11,9 @@ import model_fit as fit
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "spice" / "mandl_core.spice"
 LINE = ROOT / "spice" / "mandl_line.spice"
-MODEL_SOURCES = ("model/mandl_model_top.sv", "model/mandl_analog.sv", "rtl/mandl_logic.sv", "rtl/mandl_ctrl.sv",
-                 "rtl/mandl_regs.sv")
+LOGIC_SOURCES = ("rtl/mandl_logic.sv", "rtl/mandl_ctrl.sv", "rtl/mandl_regs.sv")
+MODEL_SOURCES = ("model/mandl_model_top.sv", "model/mandl_analog.sv", *LOGIC_SOURCES)
+STEP_SOURCES = ("model/mandl_step_top.sv", "model/mandl_analog.sv", *LOGIC_SOURCES)
 FIGURES = ("lock_time_us", "relock_us", "relock_up_us", "model_assertions")
 SWEEP_MHZ = [200.0 + 20.0 * step for step in range(11)]
 SEED = 1
@@ -403,12 +405,7 @@ def measure(where, header, netlist, vdd):
 
 
 def run_model(where, constants_path, seed):
-    binary = where / "model.vvp"
-    sources = [str(ROOT / source) for source in MODEL_SOURCES]
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-sensitivity-entire-vector", "-s", "mandl_model_top",
-                               "-o", str(binary), *sources], capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise BenchError(f"the model does not compile: {compiled.stderr.strip()[:400]}")
+    binary = compile_logic(where, "mandl_model_top", MODEL_SOURCES, "model.vvp")
     done = subprocess.run(["vvp", "-n", str(binary), f"+constants={constants_path}", f"+seed={seed}"],
                           capture_output=True, text=True, cwd=where)
     (where / "model.log").write_text(done.stdout + done.stderr)
@@ -425,9 +422,86 @@ def run_model(where, constants_path, seed):
     return figures
 
 
+# TRANSISTOR LOOP FROM A PRESET
+# The loop bench's own deck and d_cosim wrapper are run with the wrapper's preset further from
+# lock, so that the step is several times the dither.
+LOOP_DECK = ROOT / "bench" / "loop.sp"
+LOOP_SOURCES = ("bench/mandl_logic_cosim.sv", *LOGIC_SOURCES)
+PRESET_STEPS = 24
+AGREE_PERIOD_PS = 2500.0
+
+
+def compile_logic(where, top, sources, name, parameters=()):
+    binary = where / name
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-sensitivity-entire-vector", "-s", top, "-o", str(binary),
+               *(f"-P{top}.{key}={value}" for key, value in parameters), *(str(ROOT / source) for source in sources)]
+    compiled = subprocess.run(command, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"{top} does not compile: {compiled.stderr.strip()[:400]}")
+    return binary
+
+
+def loop_deck(header, netlist, logic):
+    lines = LOOP_DECK.read_text().replace("$ROOT", str(ROOT)).split("\n")[1:]
+    models = [index for index, line in enumerate(lines) if re.search(r"sim_args\s*=", line)]
+    if len(models) != 1:
+        raise BenchError(f"{LOOP_DECK} has {len(models)} d_cosim models, not one")
+    lines[models[0]] = re.sub(r'sim_args\s*=\s*\["[^"]*"\]', f'sim_args=["./{logic.name}"]', lines[models[0]])
+    return "\n".join(["mandl agree bench: the transistor loop from a preset", f'.include "{header}"',
+                      f'.include "{netlist}"', *lines])
+
+
+def loop_settling(where, header, netlist, vdd):
+    """The transistor loop's trace from the first reference edge after the logic drives the DAC."""
+    logic = compile_logic(where, "mandl_logic_cosim", LOOP_SOURCES, "agree_logic.vvp", [("PRESET_STEPS", PRESET_STEPS)])
+    log = ngspice(where, "loop", loop_deck(header, netlist, logic))
+    handed = re.findall(r"(?m)^handed_at\s*=\s*(\S+)", log)
+    try:
+        handed_at = float(handed[-1])
+    except (IndexError, ValueError):
+        raise BenchError("the loop run printed no time at which the logic took the DAC") from None
+
+    taps = fit.read_wrdata(where / "loop_taps.txt", ["p0", "p8"])
+    codes = fit.read_wrdata(where / "loop_codes.txt", ["coarse3", "coarse2", "coarse1", "coarse0", "units"])
+    half = vdd / 2
+
+    def code_at(moment):
+        index = max(0, bisect.bisect_right(codes["time"], moment) - 1)
+        coarse = sum(8 >> bit for bit in range(4) if codes[f"coarse{3 - bit}"][index] > half)
+        return coarse, round(codes["units"][index] / vdd)
+
+    p0 = fit.crossings(taps["time"], taps["p0"], half)
+    p8 = fit.crossings(taps["time"], taps["p8"], half)
+    return fit.loop_trace(p0, p8, code_at, handed_at)
+
+
+def model_settling(where, constants_path, seed, coarse, units, cycles):
+    binary = compile_logic(where, "mandl_step_top", STEP_SOURCES, "step.vvp")
+    done = subprocess.run(["vvp", "-n", str(binary), f"+constants={constants_path}", f"+seed={seed}",
+                           f"+period_ps={AGREE_PERIOD_PS}", f"+preset_coarse={coarse}", f"+preset_count={8 * units}",
+                           f"+cycles={cycles}"], capture_output=True, text=True, cwd=where)
+    (where / "step.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        raise BenchError(f"the step model run failed, see {where / 'step.log'}")
+    assertions = fit.model_figures(done.stdout, ("model_assertions",))["model_assertions"]
+    return fit.step_trace(done.stdout), assertions
+
+
+def agree(where, constants_path, header, netlist, vdd, seed):
+    transistor = loop_settling(where, header, netlist, vdd)
+    _, coarse, units = transistor[0]
+    step, transistor_errors = fit.after_first_step(transistor)
+    # The model prints from the restart write, which comes a bias wait before the preset reaches the DAC.
+    trace, assertions = model_settling(where, constants_path, seed, coarse, units, len(transistor) + 400)
+    model_step, model_errors = fit.after_first_step(fit.from_preset(trace, coarse, units))
+    print(f"preset {coarse}/{units}: a step of {step:.1f} ps on the transistors and {model_step:.1f} ps in the model")
+    return {"step_error_pct": fit.step_error(transistor_errors, model_errors, step), "step_initial_ps": step,
+            "step_cycles": len(transistor_errors), "step_model_assertions": assertions}
+
+
 def main(argv):
     mode = argv[1] if len(argv) > 1 else ""
-    if mode not in ("model", "agree", "deck"):
+    if mode not in ("model", "agree"):
         print("usage: model.py model|agree", file=sys.stderr)
         return 2
     try:
@@ -435,7 +509,10 @@ def main(argv):
         constants, figures = measure(where, header, netlist, vdd)
         path = where / "model_constants.txt"
         fit.write_constants(constants, path, [f"Fitted at {os.environ.get('SIGNOFF_CORNER', 'no corner')} by bench/model.py"])
-        figures |= run_model(where, path, seed)
+        if mode == "model":
+            figures |= run_model(where, path, seed)
+        else:
+            figures |= agree(where, path, header, netlist, vdd, seed)
     except (BenchError, fit.FitError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

@@ -443,3 +443,33 @@ def test_sweep_reader_fails_on_a_missing_edge(tmp_path):
     (tmp_path / "sweep.txt").write_text("\n".join(cut))
     with pytest.raises(model.BenchError, match="coarse 0 fine 0"):
         model.read_sweep(tmp_path / "sweep.txt", segments, 1.8)
+
+
+# LOOP DECK
+LOOP_TEXT = """mandl closed loop
+.include spice/mandl_core.spice
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mandl_logic_cosim.vvp"] delay=300p
+.end
+"""
+
+
+def test_loop_deck_runs_its_own_logic_build(tmp_path, monkeypatch):
+    deck = tmp_path / "loop.sp"
+    deck.write_text(LOOP_TEXT)
+    monkeypatch.setattr(model, "LOOP_DECK", deck)
+    text = model.loop_deck(Path("/run/header.spice"), Path("/run/cells.spice"), tmp_path / "agree_logic.vvp")
+    lines = text.split("\n")
+    assert lines[0].startswith("mandl agree bench")
+    assert lines[1:3] == ['.include "/run/header.spice"', '.include "/run/cells.spice"']
+    assert "mandl closed loop" not in text
+    assert 'sim_args=["./agree_logic.vvp"] delay=300p' in text
+    assert "$ROOT" not in text
+
+
+def test_loop_deck_needs_exactly_one_logic_model(tmp_path, monkeypatch):
+    deck = tmp_path / "loop.sp"
+    monkeypatch.setattr(model, "LOOP_DECK", deck)
+    for text in (LOOP_TEXT.replace("sim_args", "args"), LOOP_TEXT.replace(".end", LOOP_TEXT.split("\n")[2] + "\n.end")):
+        deck.write_text(text)
+        with pytest.raises(model.BenchError, match="d_cosim models"):
+            model.loop_deck(Path("h"), Path("n"), tmp_path / "x.vvp")
