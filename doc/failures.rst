@@ -178,6 +178,10 @@ met while building that bench and the model, at tt on the schematic.
   255 ps), so samp1 read the edge that had just passed and OVER held. The transistor bank takes
   its data earlier than its clock pin crosses mid-rail. The bank lag is now the p8 skew at which
   samp8 flips, found by bisection like the detector offset (234 ps at tt).
+- **Flops read before they had decided at ss.** Read 0.5 ns after p0, the detector's output was
+  still crossing (480 ps from clock to output at 10 ps of skew) and samp8 still showed its old
+  level (it moved about 630 ps after p0). Both are now read 1 ns after p0, which is still more
+  than 1 ns before the retime flop takes them at 400 MHz.
 - **A 200 MHz clock died in the line at code 0.** On a running clock at coarse 0, fine 0 the
   high time shrank by 0.3 to 0.5 ns a cell and the pulse was gone by P6, so the sweep had no
   settled edge there. The sweep runs that code at 100 MHz. The line's fall is slower than its
