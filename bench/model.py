@@ -441,8 +441,17 @@ def compile_logic(where, top, sources, name, parameters=()):
     return binary
 
 
+def inline(path):
+    """A deck's lines with the bench files that it includes written out, so that its logic model can be changed."""
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(ROOT)).split("\n"):
+        included = re.match(r"(?i)^\.include\s+['\"]?(bench/[^'\"\s]+)", line.strip())
+        lines += inline(ROOT / included[1]) if included else [line]
+    return lines
+
+
 def loop_deck(header, netlist, logic):
-    lines = LOOP_DECK.read_text().replace("$ROOT", str(ROOT)).split("\n")[1:]
+    lines = inline(LOOP_DECK)[1:]
     models = [index for index, line in enumerate(lines) if re.search(r"sim_args\s*=", line)]
     if len(models) != 1:
         raise BenchError(f"{LOOP_DECK} has {len(models)} d_cosim models, not one")

@@ -466,6 +466,19 @@ def test_loop_deck_runs_its_own_logic_build(tmp_path, monkeypatch):
     assert "$ROOT" not in text
 
 
+def test_loop_deck_finds_the_logic_model_in_an_included_bench_file(tmp_path, monkeypatch):
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "rig.spice").write_text(LOOP_TEXT.split("\n")[2] + "\n")
+    deck = tmp_path / "loop.sp"
+    deck.write_text("mandl closed loop\n.include spice/mandl_core.spice\n.include bench/rig.spice\n.end\n")
+    monkeypatch.setattr(model, "LOOP_DECK", deck)
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    text = model.loop_deck(Path("h"), Path("n"), tmp_path / "agree_logic.vvp")
+    assert 'sim_args=["./agree_logic.vvp"]' in text
+    assert ".include spice/mandl_core.spice" in text
+    assert "bench/rig.spice" not in text
+
+
 def test_loop_deck_needs_exactly_one_logic_model(tmp_path, monkeypatch):
     deck = tmp_path / "loop.sp"
     monkeypatch.setattr(model, "LOOP_DECK", deck)
