@@ -85,16 +85,24 @@ ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b).*|timestep too small|simulation
                     r"unable to open|undefined parameter|too (few|many) parameters")
 
 
-def ngspice(where, name, deck):
+def start_ngspice(where, name, deck):
     (where / f"{name}.sp").write_text(deck)
-    log = where / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=where, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+    with open(where / f"{name}.log", "w") as handle:
+        return name, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=where, stdout=handle, stderr=subprocess.STDOUT)
+
+
+def finish_ngspice(where, run):
+    name, process = run
+    code = process.wait()
+    text = (where / f"{name}.log").read_text(errors="replace")
     found = ERRORS.search(text)
-    if done.returncode != 0 or found:
-        raise BenchError(f"ngspice failed in {name}: {found[0].strip() if found else f'exit code {done.returncode}'}")
+    if code != 0 or found:
+        raise BenchError(f"ngspice failed in {name}: {found[0].strip() if found else f'exit code {code}'}")
     return text
+
+
+def ngspice(where, name, deck):
+    return finish_ngspice(where, start_ngspice(where, name, deck))
 
 
 def preamble(title, header, netlist):
@@ -460,10 +468,14 @@ def loop_deck(header, netlist, logic):
                       f'.include "{netlist}"', *lines])
 
 
-def loop_settling(where, header, netlist, vdd):
-    """The transistor loop's trace from the first reference edge after the logic drives the DAC."""
+def start_loop(where, header, netlist):
     logic = compile_logic(where, "mandl_logic_cosim", LOOP_SOURCES, "agree_logic.vvp", [("PRESET_STEPS", PRESET_STEPS)])
-    log = ngspice(where, "loop", loop_deck(header, netlist, logic))
+    return start_ngspice(where, "loop", loop_deck(header, netlist, logic))
+
+
+def loop_settling(where, run, vdd):
+    """The transistor loop's trace from the first reference edge after the logic drives the DAC."""
+    log = finish_ngspice(where, run)
     handed = re.findall(r"(?m)^handed_at\s*=\s*(\S+)", log)
     try:
         handed_at = float(handed[-1])
@@ -496,8 +508,8 @@ def model_settling(where, constants_path, seed, coarse, units, cycles):
     return fit.step_trace(done.stdout), assertions
 
 
-def agree(where, constants_path, header, netlist, vdd, seed):
-    transistor = loop_settling(where, header, netlist, vdd)
+def agree(where, constants_path, loop, vdd, seed):
+    transistor = loop_settling(where, loop, vdd)
     _, coarse, units = transistor[0]
     step, transistor_errors = fit.after_first_step(transistor)
     # The model prints from the restart write, which comes a bias wait before the preset reaches the DAC.
@@ -513,16 +525,23 @@ def main(argv):
     if mode not in ("model", "agree"):
         print("usage: model.py model|agree", file=sys.stderr)
         return 2
+    loop = None
     try:
         where, header, netlist, vdd, seed = conditions()
+        # The transistor loop needs nothing from the fit, so it runs beside the block measurements.
+        if mode == "agree":
+            loop = start_loop(where, header, netlist)
         constants, figures = measure(where, header, netlist, vdd)
         path = where / "model_constants.txt"
         fit.write_constants(constants, path, [f"Fitted at {os.environ.get('SIGNOFF_CORNER', 'no corner')} by bench/model.py"])
         if mode == "model":
             figures |= run_model(where, path, seed)
         else:
-            figures |= agree(where, path, header, netlist, vdd, seed)
+            figures |= agree(where, path, loop, vdd, seed)
     except (BenchError, fit.FitError) as error:
+        if loop is not None and loop[1].poll() is None:
+            loop[1].kill()
+            loop[1].wait()
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     for name in fit.CONSTANT_NAMES[1:]:
