@@ -58,8 +58,8 @@ C {lab_pin.sym} 380 150 0 0 {name=l29 lab=vbn}
 C {lab_pin.sym} 420 120 0 0 {name=l30 lab=sn2}
 C {lab_pin.sym} 420 150 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 420 180 0 0 {name=l32 lab=vss}
-T {wire estimate, 5 um between the stages} 240 -60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 250 0 0 0 {name=Cwmid m=1 value=1f}
+T {wire estimate, 5 um between the stages and 5 um to the dummy reader, as on out} 240 -60 0 0 0.2 0.2 {}
+C {devices/capa.sym} 250 0 0 0 {name=Cwmid m=1 value=2f}
 C {lab_pin.sym} 250 -30 0 0 {name=l33 lab=mid}
 C {lab_pin.sym} 250 30 0 0 {name=l34 lab=vss}
 T {wire estimate, 10 um to the next cell and the tap buffer} 640 -60 0 0 0.2 0.2 {}
@@ -86,3 +86,31 @@ C {lab_pin.sym} -150 380 0 0 {name=l46 lab=vss}
 C {devices/capa.sym} -50 350 0 0 {name=Cwvbp m=1 value=2f}
 C {lab_pin.sym} -50 320 0 0 {name=l47 lab=vbp}
 C {lab_pin.sym} -50 380 0 0 {name=l48 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MPD L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {dummy tap reader, a copy of the output buffer first stage, so mid carries the load that out does} 40 430 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 450 0 0 {name=l49 lab=mid}
+C {lab_pin.sym} 20 420 0 0 {name=l50 lab=vdd}
+C {lab_pin.sym} 20 450 0 0 {name=l51 lab=vdd}
+C {lab_pin.sym} 20 480 0 0 {name=l52 lab=dummy}
+C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=MND L=0.5 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as the output buffer first stage} 40 530 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 550 0 0 {name=l53 lab=mid}
+C {lab_pin.sym} 20 520 0 0 {name=l54 lab=dummy}
+C {lab_pin.sym} 20 550 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 20 580 0 0 {name=l56 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 450 0 0 {name=MPDL L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {gate of the output buffer second stage as the dummy reader load, so its Miller charge matches} 440 430 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 450 0 0 {name=l57 lab=dummy}
+C {lab_pin.sym} 420 420 0 0 {name=l58 lab=vdd}
+C {lab_pin.sym} 420 450 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 420 480 0 0 {name=l60 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 550 0 0 {name=MNDL L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as the output buffer second stage} 440 530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 550 0 0 {name=l61 lab=dummy}
+C {lab_pin.sym} 420 520 0 0 {name=l62 lab=vss}
+C {lab_pin.sym} 420 550 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 420 580 0 0 {name=l64 lab=vss}
+T {wire estimate inside the dummy reader, as in the output buffer} 640 440 0 0 0.2 0.2 {}
+C {devices/capa.sym} 650 500 0 0 {name=Cwdummy m=1 value=1f}
+C {lab_pin.sym} 650 470 0 0 {name=l65 lab=dummy}
+C {lab_pin.sym} 650 530 0 0 {name=l66 lab=vss}
