@@ -38,23 +38,27 @@ def describe(path):
 
 # LINE TABLES
 def read_line_table(path):
+    """Single-edge delays, the lock code and its delay on the running clock."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise PlotError(f"cannot read {path}: {error.strerror}")
     try:
-        delays, lock = line_figures.read_table(text)
+        table = line_figures.read_table(text)
     except line_figures.TableError as error:
         raise PlotError(f"{path}: {error}")
+    delays, lock = table.edge, table.lock
+    if lock is None:
+        raise PlotError(f"{path}: no lock code")
 
     # Every coarse code at the band fines must be there, so a cut-short run is not drawn.
     for coarse in range(COARSE_CODES):
         for fine in line_figures.BAND_FINES:
             if (coarse, fine) not in delays:
                 raise PlotError(f"{path}: no delay for coarse {coarse} fine {fine}")
-    if lock not in delays:
-        raise PlotError(f"{path}: no delay for the lock code {lock[0]}/{lock[1]}")
-    return delays, lock
+    if table.clock.get(lock, line_figures.LONG) == line_figures.LONG:
+        raise PlotError(f"{path}: no running-clock delay for the lock code {lock[0]}/{lock[1]}")
+    return delays, lock, table.clock[lock]
 
 
 def units(coarse, fine):
@@ -190,13 +194,13 @@ def draw_tuning(tables, limits, out, runs):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=SIZE)
 
-    for corner, (delays, lock) in tables.items():
+    for corner, (delays, lock, lock_delay) in tables.items():
         color, marker = CORNER_STYLES.get(corner, ("black", "x"))
         for index, points in enumerate(tuning_bands(delays).values()):
             x, y = zip(*points)
             axes.plot(x, y, color=color, marker=marker, markersize=3, linewidth=0.8,
                       label=corner if index == 0 else None)
-        axes.plot(units(*lock), delays[lock] / 1000, color=color, marker="*", markersize=11,
+        axes.plot(units(*lock), lock_delay / 1000, color=color, marker="*", markersize=11,
                   markeredgecolor="black", markeredgewidth=0.5, linestyle="none")
 
     # Line labels sit in the right margin, so they never cover a curve.
@@ -213,7 +217,7 @@ def draw_tuning(tables, limits, out, runs):
     axes.set_xlim(-8, COARSE_UNITS * (COARSE_CODES - 1) + 63 + 8)
     axes.set_xlabel("DAC code, 24 x coarse + fine (fine units)")
     axes.set_ylabel("Line delay P0 to P8 (ns)")
-    axes.set_title("Line delay against DAC code (stars: 400 MHz lock code)", fontsize=10)
+    axes.set_title("Line delay from single edges (stars: 400 MHz lock on a running clock)", fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8, loc="upper right")
     lines = [f"{SOURCE}. signoff sim signoff/mandl.toml line, one run per corner:"]

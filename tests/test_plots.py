@@ -22,23 +22,33 @@ def line_delay(coarse, fine):
     return 8000.0 / (1 + 0.1 * (24 * coarse + fine) / 24)
 
 
-def line_table(path, lock=(3, 41), drop=(), extra=""):
-    codes = {(coarse, fine) for coarse in range(16) for fine in (0, 31, 32, 63)}
-    codes |= {(lock[0], fine) for fine in range(lock[1] - 3, lock[1] + 4)}
+def line_table(path, lock=(3, 41), drop=(), extra="", clock=True):
+    codes = {(coarse, fine) for coarse in range(16) for fine in (0, 31, 32, 63)} | {lock}
     lines = [f"lock {lock[0]} {lock[1]}"]
     lines += [f"code {c} {f} {line_delay(c, f):.2f}" for c, f in sorted(codes) if (c, f) not in drop]
+    if clock:
+        lines.append(f"clock {lock[0]} {lock[1]} {line_delay(*lock) + 30:.2f}")
     path.write_text("\n".join(lines) + "\n" + extra)
     return path
 
 
 def test_line_table(tmp_path):
-    delays, lock = plots.read_line_table(line_table(tmp_path / "line_delays.txt"))
+    delays, lock, lock_delay = plots.read_line_table(line_table(tmp_path / "line_delays.txt"))
     assert lock == (3, 41)
+    assert lock_delay == pytest.approx(line_delay(3, 41) + 30, abs=0.01)
     bands = plots.tuning_bands(delays)
     assert sorted(bands) == list(range(16))
     assert bands[0][0] == (0, pytest.approx(8.0))
     assert bands[15][-1] == (15 * 24 + 63, pytest.approx(line_delay(15, 63) / 1000, abs=1e-5))
-    assert [x for x, _ in bands[3]] == [72, 72 + 31, 72 + 32] + list(range(72 + 38, 72 + 45)) + [72 + 63]
+    assert [x for x, _ in bands[3]] == [72, 72 + 31, 72 + 32, 72 + 41, 72 + 63]
+
+
+def test_line_table_without_running_clock_lock(tmp_path):
+    with pytest.raises(plots.PlotError, match="no running-clock delay for the lock code 3/41"):
+        plots.read_line_table(line_table(tmp_path / "line_delays.txt", clock=False))
+    missing = line_table(tmp_path / "lost.txt", clock=False, extra="clock 3 41 missing\n")
+    with pytest.raises(plots.PlotError, match="no running-clock delay"):
+        plots.read_line_table(missing)
 
 
 def test_units_weigh_coarse_by_24():
