@@ -2,18 +2,14 @@ mandl line and DAC, open loop, from single edges and on a running 400 MHz clock
 .include ../spice/mandl_line.spice
 
 .option method=trap klu
-.param code=0 period=80n width=40n
-.param b9={floor(code/512)} b8={floor(code/256)-2*floor(code/512)}
-.param b7={floor(code/128)-2*floor(code/256)} b6={floor(code/64)-2*floor(code/128)}
-.param fine={code-64*floor(code/64)}
 
 * SUPPLY
 vdd vdd 0 {vdd}
 
 * REFERENCE
-* A single edge is the first rise of an 80 ns period. The running clock has a 2.5 ns period and
-* its duty is set by width, which counts from the start of the rise to the start of the fall.
-vref src 0 pulse(0 {vdd} 200p 60p 60p {width} {period})
+* The control section sets the pulse: a single edge is the first rise of an 80 ns period, and the
+* running clock has a 2.5 ns period with its duty set by the width.
+vref src 0 pulse(0 {vdd} 200p 60p 60p 40n 80n)
 rref src pad 50
 xinbuf pad in vdd 0 mandl_inbuf
 xbufdiv in divclk vdd 0 mandl_clkbuf
@@ -51,15 +47,6 @@ xsamp6 p6 bank_clk s6 vdd 0 mandl_samp
 xsamp7 p7 bank_clk s7 vdd 0 mandl_samp
 xsamp8 p8 bank_clk s8 vdd 0 mandl_samp
 
-* The output latches of the flops are bistable at the operating point, so a nodeset picks one
-* state to save the solver a search on every run.
-.nodeset v(xpd.held)=0 v(xpd.heldb)=1.8
-.nodeset v(xsamp0.held)=0 v(xsamp0.heldb)=1.8 v(xsamp1.held)=0 v(xsamp1.heldb)=1.8
-.nodeset v(xsamp2.held)=0 v(xsamp2.heldb)=1.8 v(xsamp3.held)=0 v(xsamp3.heldb)=1.8
-.nodeset v(xsamp4.held)=0 v(xsamp4.heldb)=1.8 v(xsamp5.held)=0 v(xsamp5.heldb)=1.8
-.nodeset v(xsamp6.held)=0 v(xsamp6.heldb)=1.8 v(xsamp7.held)=0 v(xsamp7.heldb)=1.8
-.nodeset v(xsamp8.held)=0 v(xsamp8.heldb)=1.8
-
 * DUMMY CLOCK BUFFERS
 xdummy1 p1 dummy1 vdd 0 mandl_clkbuf
 xdummy2 p2 dummy2 vdd 0 mandl_clkbuf
@@ -70,7 +57,8 @@ xdummy6 p6 dummy6 vdd 0 mandl_clkbuf
 xdummy7 p7 dummy7 vdd 0 mandl_clkbuf
 
 * DAC AND CODE LEVELS
-* The fine code reaches the DAC as a thermometer, unit k high for fine codes of k and above.
+* The fine code reaches the DAC as a thermometer, unit k high for fine codes of k and above. The
+* control section sets every level for each run.
 xdac coarse3 coarse2 coarse1 coarse0
 + unit63 unit62 unit61 unit60 unit59 unit58 unit57 unit56 unit55 unit54 unit53 unit52 unit51
 + unit50 unit49 unit48 unit47 unit46 unit45 unit44 unit43 unit42 unit41 unit40 unit39 unit38
@@ -78,77 +66,77 @@ xdac coarse3 coarse2 coarse1 coarse0
 + unit24 unit23 unit22 unit21 unit20 unit19 unit18 unit17 unit16 unit15 unit14 unit13 unit12
 + unit11 unit10 unit9 unit8 unit7 unit6 unit5 unit4 unit3 unit2 unit1
 + iref vbn vbp vdd 0 mandl_dac
-vc3 lc3 0 {vdd*b9}
-vc2 lc2 0 {vdd*b8}
-vc1 lc1 0 {vdd*b7}
-vc0 lc0 0 {vdd*b6}
+vc3 lc3 0 0
+vc2 lc2 0 0
+vc1 lc1 0 0
+vc0 lc0 0 0
 rc3 lc3 coarse3 1k
 rc2 lc2 coarse2 1k
 rc1 lc1 coarse1 1k
 rc0 lc0 coarse0 1k
-vu1 lu1 0 {fine >= 1 ? vdd : 0}
-vu2 lu2 0 {fine >= 2 ? vdd : 0}
-vu3 lu3 0 {fine >= 3 ? vdd : 0}
-vu4 lu4 0 {fine >= 4 ? vdd : 0}
-vu5 lu5 0 {fine >= 5 ? vdd : 0}
-vu6 lu6 0 {fine >= 6 ? vdd : 0}
-vu7 lu7 0 {fine >= 7 ? vdd : 0}
-vu8 lu8 0 {fine >= 8 ? vdd : 0}
-vu9 lu9 0 {fine >= 9 ? vdd : 0}
-vu10 lu10 0 {fine >= 10 ? vdd : 0}
-vu11 lu11 0 {fine >= 11 ? vdd : 0}
-vu12 lu12 0 {fine >= 12 ? vdd : 0}
-vu13 lu13 0 {fine >= 13 ? vdd : 0}
-vu14 lu14 0 {fine >= 14 ? vdd : 0}
-vu15 lu15 0 {fine >= 15 ? vdd : 0}
-vu16 lu16 0 {fine >= 16 ? vdd : 0}
-vu17 lu17 0 {fine >= 17 ? vdd : 0}
-vu18 lu18 0 {fine >= 18 ? vdd : 0}
-vu19 lu19 0 {fine >= 19 ? vdd : 0}
-vu20 lu20 0 {fine >= 20 ? vdd : 0}
-vu21 lu21 0 {fine >= 21 ? vdd : 0}
-vu22 lu22 0 {fine >= 22 ? vdd : 0}
-vu23 lu23 0 {fine >= 23 ? vdd : 0}
-vu24 lu24 0 {fine >= 24 ? vdd : 0}
-vu25 lu25 0 {fine >= 25 ? vdd : 0}
-vu26 lu26 0 {fine >= 26 ? vdd : 0}
-vu27 lu27 0 {fine >= 27 ? vdd : 0}
-vu28 lu28 0 {fine >= 28 ? vdd : 0}
-vu29 lu29 0 {fine >= 29 ? vdd : 0}
-vu30 lu30 0 {fine >= 30 ? vdd : 0}
-vu31 lu31 0 {fine >= 31 ? vdd : 0}
-vu32 lu32 0 {fine >= 32 ? vdd : 0}
-vu33 lu33 0 {fine >= 33 ? vdd : 0}
-vu34 lu34 0 {fine >= 34 ? vdd : 0}
-vu35 lu35 0 {fine >= 35 ? vdd : 0}
-vu36 lu36 0 {fine >= 36 ? vdd : 0}
-vu37 lu37 0 {fine >= 37 ? vdd : 0}
-vu38 lu38 0 {fine >= 38 ? vdd : 0}
-vu39 lu39 0 {fine >= 39 ? vdd : 0}
-vu40 lu40 0 {fine >= 40 ? vdd : 0}
-vu41 lu41 0 {fine >= 41 ? vdd : 0}
-vu42 lu42 0 {fine >= 42 ? vdd : 0}
-vu43 lu43 0 {fine >= 43 ? vdd : 0}
-vu44 lu44 0 {fine >= 44 ? vdd : 0}
-vu45 lu45 0 {fine >= 45 ? vdd : 0}
-vu46 lu46 0 {fine >= 46 ? vdd : 0}
-vu47 lu47 0 {fine >= 47 ? vdd : 0}
-vu48 lu48 0 {fine >= 48 ? vdd : 0}
-vu49 lu49 0 {fine >= 49 ? vdd : 0}
-vu50 lu50 0 {fine >= 50 ? vdd : 0}
-vu51 lu51 0 {fine >= 51 ? vdd : 0}
-vu52 lu52 0 {fine >= 52 ? vdd : 0}
-vu53 lu53 0 {fine >= 53 ? vdd : 0}
-vu54 lu54 0 {fine >= 54 ? vdd : 0}
-vu55 lu55 0 {fine >= 55 ? vdd : 0}
-vu56 lu56 0 {fine >= 56 ? vdd : 0}
-vu57 lu57 0 {fine >= 57 ? vdd : 0}
-vu58 lu58 0 {fine >= 58 ? vdd : 0}
-vu59 lu59 0 {fine >= 59 ? vdd : 0}
-vu60 lu60 0 {fine >= 60 ? vdd : 0}
-vu61 lu61 0 {fine >= 61 ? vdd : 0}
-vu62 lu62 0 {fine >= 62 ? vdd : 0}
-vu63 lu63 0 {fine >= 63 ? vdd : 0}
+vu1 lu1 0 0
+vu2 lu2 0 0
+vu3 lu3 0 0
+vu4 lu4 0 0
+vu5 lu5 0 0
+vu6 lu6 0 0
+vu7 lu7 0 0
+vu8 lu8 0 0
+vu9 lu9 0 0
+vu10 lu10 0 0
+vu11 lu11 0 0
+vu12 lu12 0 0
+vu13 lu13 0 0
+vu14 lu14 0 0
+vu15 lu15 0 0
+vu16 lu16 0 0
+vu17 lu17 0 0
+vu18 lu18 0 0
+vu19 lu19 0 0
+vu20 lu20 0 0
+vu21 lu21 0 0
+vu22 lu22 0 0
+vu23 lu23 0 0
+vu24 lu24 0 0
+vu25 lu25 0 0
+vu26 lu26 0 0
+vu27 lu27 0 0
+vu28 lu28 0 0
+vu29 lu29 0 0
+vu30 lu30 0 0
+vu31 lu31 0 0
+vu32 lu32 0 0
+vu33 lu33 0 0
+vu34 lu34 0 0
+vu35 lu35 0 0
+vu36 lu36 0 0
+vu37 lu37 0 0
+vu38 lu38 0 0
+vu39 lu39 0 0
+vu40 lu40 0 0
+vu41 lu41 0 0
+vu42 lu42 0 0
+vu43 lu43 0 0
+vu44 lu44 0 0
+vu45 lu45 0 0
+vu46 lu46 0 0
+vu47 lu47 0 0
+vu48 lu48 0 0
+vu49 lu49 0 0
+vu50 lu50 0 0
+vu51 lu51 0 0
+vu52 lu52 0 0
+vu53 lu53 0 0
+vu54 lu54 0 0
+vu55 lu55 0 0
+vu56 lu56 0 0
+vu57 lu57 0 0
+vu58 lu58 0 0
+vu59 lu59 0 0
+vu60 lu60 0 0
+vu61 lu61 0 0
+vu62 lu62 0 0
+vu63 lu63 0 0
 ru1 lu1 unit1 1k
 ru2 lu2 unit2 1k
 ru3 lu3 unit3 1k
@@ -213,6 +201,39 @@ ru61 lu61 unit61 1k
 ru62 lu62 unit62 1k
 ru63 lu63 unit63 1k
 
+* OPERATING POINT
+* With the reference low every node of the line, the tap buffers and the readers sits at a rail.
+* The solver cannot find those levels from zero at ff and -40 C and falls back to a thousand
+* iterations of gmin stepping on every run, so nodesets give them, and one state of each flop's
+* output latch.
+.nodeset v(pad)=0 v(in)=0 v(divclk)=0 v(clk_logic)=1.8
+.nodeset v(xline.xd0.sp1)=1.8 v(xline.xd0.sn1)=0 v(xline.xd0.mid)=1.8 v(xline.xd0.dummy)=0 v(xline.xd0.sp2)=1.8 v(xline.xd0.sn2)=0 v(xline.tap0)=0
+.nodeset v(xline.xc1.sp1)=1.8 v(xline.xc1.sn1)=0 v(xline.xc1.mid)=1.8 v(xline.xc1.dummy)=0 v(xline.xc1.sp2)=1.8 v(xline.xc1.sn2)=0 v(xline.tap1)=0
+.nodeset v(xline.xc2.sp1)=1.8 v(xline.xc2.sn1)=0 v(xline.xc2.mid)=1.8 v(xline.xc2.dummy)=0 v(xline.xc2.sp2)=1.8 v(xline.xc2.sn2)=0 v(xline.tap2)=0
+.nodeset v(xline.xc3.sp1)=1.8 v(xline.xc3.sn1)=0 v(xline.xc3.mid)=1.8 v(xline.xc3.dummy)=0 v(xline.xc3.sp2)=1.8 v(xline.xc3.sn2)=0 v(xline.tap3)=0
+.nodeset v(xline.xc4.sp1)=1.8 v(xline.xc4.sn1)=0 v(xline.xc4.mid)=1.8 v(xline.xc4.dummy)=0 v(xline.xc4.sp2)=1.8 v(xline.xc4.sn2)=0 v(xline.tap4)=0
+.nodeset v(xline.xc5.sp1)=1.8 v(xline.xc5.sn1)=0 v(xline.xc5.mid)=1.8 v(xline.xc5.dummy)=0 v(xline.xc5.sp2)=1.8 v(xline.xc5.sn2)=0 v(xline.tap5)=0
+.nodeset v(xline.xc6.sp1)=1.8 v(xline.xc6.sn1)=0 v(xline.xc6.mid)=1.8 v(xline.xc6.dummy)=0 v(xline.xc6.sp2)=1.8 v(xline.xc6.sn2)=0 v(xline.tap6)=0
+.nodeset v(xline.xc7.sp1)=1.8 v(xline.xc7.sn1)=0 v(xline.xc7.mid)=1.8 v(xline.xc7.dummy)=0 v(xline.xc7.sp2)=1.8 v(xline.xc7.sn2)=0 v(xline.tap7)=0
+.nodeset v(xline.xc8.sp1)=1.8 v(xline.xc8.sn1)=0 v(xline.xc8.mid)=1.8 v(xline.xc8.dummy)=0 v(xline.xc8.sp2)=1.8 v(xline.xc8.sn2)=0 v(xline.tap8)=0
+.nodeset v(xline.xd9.sp1)=1.8 v(xline.xd9.sn1)=0 v(xline.xd9.mid)=1.8 v(xline.xd9.dummy)=0 v(xline.xd9.sp2)=1.8 v(xline.xd9.sn2)=0 v(xline.tail)=0
+.nodeset v(xline.xb0.mid)=1.8 v(p0)=0 v(s0)=0
+.nodeset v(xline.xb1.mid)=1.8 v(p1)=0 v(s1)=0 v(dummy1)=0
+.nodeset v(xline.xb2.mid)=1.8 v(p2)=0 v(s2)=0 v(dummy2)=0
+.nodeset v(xline.xb3.mid)=1.8 v(p3)=0 v(s3)=0 v(dummy3)=0
+.nodeset v(xline.xb4.mid)=1.8 v(p4)=0 v(s4)=0 v(dummy4)=0
+.nodeset v(xline.xb5.mid)=1.8 v(p5)=0 v(s5)=0 v(dummy5)=0
+.nodeset v(xline.xb6.mid)=1.8 v(p6)=0 v(s6)=0 v(dummy6)=0
+.nodeset v(xline.xb7.mid)=1.8 v(p7)=0 v(s7)=0 v(dummy7)=0
+.nodeset v(xline.xb8.mid)=1.8 v(p8)=0 v(s8)=0
+.nodeset v(pd_clk)=0 v(pd_data)=0 v(bank_clk)=0 v(dummydata)=0
+.nodeset v(xpd.held)=0 v(xpd.heldb)=1.8
+.nodeset v(xsamp0.held)=0 v(xsamp0.heldb)=1.8 v(xsamp1.held)=0 v(xsamp1.heldb)=1.8
+.nodeset v(xsamp2.held)=0 v(xsamp2.heldb)=1.8 v(xsamp3.held)=0 v(xsamp3.heldb)=1.8
+.nodeset v(xsamp4.held)=0 v(xsamp4.heldb)=1.8 v(xsamp5.held)=0 v(xsamp5.heldb)=1.8
+.nodeset v(xsamp6.held)=0 v(xsamp6.heldb)=1.8 v(xsamp7.held)=0 v(xsamp7.heldb)=1.8
+.nodeset v(xsamp8.held)=0 v(xsamp8.heldb)=1.8
+
 * BIAS
 ven en_level 0 {vdd}
 ren en_level en 1k
@@ -231,7 +252,9 @@ let clockdelay = vector(1024)*0 - 1
 let missing = 0
 let target = 2500
 let clockperiod = 2.5e-9
-let settled = 5
+let settled = 3
+let before = 2
+let after = 4
 let bandfine = vector(4)
 let bandfine[1] = 31
 let bandfine[2] = 32
@@ -259,12 +282,14 @@ let next = -1
 let stop = 0
 let bound = 0
 let seen = 0
+let supply = 0
 
 * BIAS STARTED
 op
 let iref_ua = i(viref)*1e6
 echo "bias current $&iref_ua uA"
-let stoplevel = 0.9*v(vdd)
+let supply = @vdd[dc]
+let stoplevel = 0.9*supply
 set stoplevel = "$&stoplevel"
 if iref_ua < 5
   echo "error: the bias has not started, no delay table"
@@ -393,34 +418,72 @@ while phase < 7
 
 * RUN LENGTH
 * A single edge stops once p8 has risen past 90% of the supply, and an edge that never comes
-* runs to 30 ns. The running clock runs past its fifth edge by 1.3 times the single-edge delay
-* at fine 0 of its band, the slowest code of the band.
+* runs to 30 ns. The running clock stops after its third edge (its third fall in a duty run) has
+* had 1.15 times the single-edge delay of a slower code of the band to reach p8, plus 0.3 ns.
   if next >= 0
     let coarse = floor(next/64)
+    let fine = next - 64*coarse
     let bound = 25000
-    if delay[64*coarse] > 0
-      if delay[64*coarse] < 1e8
-        let bound = delay[64*coarse]
+    let index = 0
+    while index < 4
+      if fine >= bandfine[index]
+        let slot = 64*coarse + bandfine[index]
+        let known = delay[slot]
+        if known > 0
+          if known < 1e8
+            let bound = known
+          end
+        end
       end
+      let index = index + 1
     end
-    alterparam code = $&next
+
+* CODE LEVELS
+* Sources are altered in place, because a reset reloads the kit models and costs more than most
+* runs.
+    let rest = coarse
+    let weight = 8
+    let bitindex = 3
+    while bitindex >= 0
+      let high = floor(rest/weight)
+      let rest = rest - high*weight
+      let level = high*supply
+      alter vc$&bitindex dc = $&level
+      let weight = weight/2
+      let bitindex = bitindex - 1
+    end
+    let unit = 1
+    while unit <= 63
+      let level = 0
+      if unit <= fine
+        let level = supply
+      end
+      alter vu$&unit dc = $&level
+      let unit = unit + 1
+    end
+
     if mode = 1
       let stop = 30e-9
-      alterparam period = 80e-9
-      alterparam width = 40e-9
+      let largest = 50e-12
+      alter @vref[pulse] = [ 0 $&supply 200p 60p 60p 40n 80n ]
     else
-      let stop = 0.7e-9 + (settled - 0.4)*clockperiod + 1.3e-12*bound
+      let stop = 0.5e-9 + (settled - 1)*clockperiod + 1.15e-12*bound + 0.3e-9
+      if mode = 3
+        let stop = stop + 0.6*clockperiod
+      end
+      if stop < (after - 1)*clockperiod + 0.5e-9
+        let stop = (after - 1)*clockperiod + 0.5e-9
+      end
+      let largest = 25e-12
       let pulsewidth = duty*clockperiod - 60e-12
-      alterparam period = $&clockperiod
-      alterparam width = $&pulsewidth
+      alter @vref[pulse] = [ 0 $&supply 200p 60p 60p $&pulsewidth $&clockperiod ]
     end
-    reset
     if mode = 1
       stop when v(p8) > $stoplevel
     end
-    tran 10p $&stop 0 25p
+    tran 10p $&stop 0 $&largest
     delete all
-    let half = v(vdd)[0]/2
+    let half = supply/2
 
 * EDGE COUNTS
 * Rising and falling crossings of half the supply are counted first, so that no measure can
@@ -456,8 +519,9 @@ while phase < 7
     end
 
 * RUNNING CLOCK
-* The delay is taken on the fifth edge and checked against the fourth, so that a pulse lost in
-* the line shows as a missing edge rather than as a delay one period long.
+* The delay is taken on the third edge, by which it has settled to within about a picosecond, and
+* checked against the second, so that a pulse lost in the line shows as a missing edge rather than
+* as a delay one period long.
     if mode = 2
       let seen = 0
       if counts[1] >= settled
@@ -466,8 +530,8 @@ while phase < 7
         end
       end
       if seen
-        meas tran clockbefore trig v(p0) val=$&half rise=4 targ v(p8) val=$&half rise=4
-        meas tran clocklast trig v(p0) val=$&half rise=5 targ v(p8) val=$&half rise=5
+        meas tran clockbefore trig v(p0) val=$&half rise=$&before targ v(p8) val=$&half rise=$&before
+        meas tran clocklast trig v(p0) val=$&half rise=$&settled targ v(p8) val=$&half rise=$&settled
         if abs(clocklast - clockbefore) > clockperiod/4
           let seen = 0
         end
@@ -482,10 +546,13 @@ while phase < 7
     end
 
 * DUTY
-* Every tap's fifth rise and fall are taken from the pad's fifth rise and fall.
+* Every tap's third rise and fall are taken from the pad's third rise and fall.
     if mode = 3
       let run = dutyindex - 1
       let edgesok[run] = 1
+      if counts[0] < after
+        let edgesok[run] = 0
+      end
       let index = 0
       while index < tapcount
         if counts[index] < settled
@@ -494,22 +561,19 @@ while phase < 7
         if counts[index + 10] < settled
           let edgesok[run] = 0
         end
-        if counts[0] < settled + 1
-          let edgesok[run] = 0
-        end
         let index = index + 1
       end
       if edgesok[run]
-        meas tran padrise when v(pad)=$&half rise=5
-        meas tran padfall when v(pad)=$&half fall=5
-        meas tran padnext when v(pad)=$&half rise=6
+        meas tran padrise when v(pad)=$&half rise=$&settled
+        meas tran padfall when v(pad)=$&half fall=$&settled
+        meas tran padnext when v(pad)=$&half rise=$&after
         let slot = 10*run
         let rises[slot] = (padnext - padrise)*1e12
         let falls[slot] = (padfall - padrise)*1e12
         foreach node p0 p1 p2 p3 p4 p5 p6 p7 p8
           let slot = slot + 1
-          meas tran taprise when v($node)=$&half rise=5
-          meas tran tapfall when v($node)=$&half fall=5
+          meas tran taprise when v($node)=$&half rise=$&settled
+          meas tran tapfall when v($node)=$&half fall=$&settled
           let rises[slot] = (taprise - padrise)*1e12
           let falls[slot] = (tapfall - padfall)*1e12
         end

@@ -7,7 +7,7 @@ from pathlib import Path
 
 # CURRENT RATIOS
 # Every mirror copies the reference diode, so these counts of unit devices set I0, Ic and If.
-REFERENCE_UNITS = 25  # 0.4 uA a unit at 10 uA of reference
+REFERENCE_UNITS = 18  # 0.56 uA a unit at 10 uA of reference, centred on the line gain with the dummy-loaded cell
 I0_UNITS = 60
 COARSE_LSB_UNITS = 24  # each fine half reaches about 1.2 coarse steps
 FINE_UNITS = 63
@@ -85,7 +85,7 @@ def draw():
     # REFERENCE AND I0
     sheet.text("REFERENCE AND I0", -400, -500, 0.4)
     sheet.mos("pfet_01v8", "MREF", -400, -300, UNIT_W, UNIT_L, "iref", "iref", "vdd", "vdd",
-              f"input diode, {REFERENCE_UNITS} units, so one unit carries 0.4 uA at I_REF = 10 uA",
+              f"input diode, {REFERENCE_UNITS} units, so one unit carries {10 / REFERENCE_UNITS:.2f} uA at I_REF = 10 uA",
               mult=REFERENCE_UNITS)
     sheet.mos("pfet_01v8", "MI0", -400, -100, UNIT_W, UNIT_L, "vbn", "iref", "vdd", "vdd",
               "I0, always on, sets the code 0 delay", mult=I0_UNITS)
