@@ -7,7 +7,7 @@ from pathlib import Path
 
 # CURRENT RATIOS
 # Every mirror copies the reference diode, so these counts of unit devices set I0, Ic and If.
-REFERENCE_UNITS = 18  # 0.56 uA a unit at 10 uA of reference, centred on the line gain with the dummy-loaded cell
+REFERENCE_UNITS = 17  # 0.59 uA a unit at 10 uA of reference, centred on the line gain with the dummy-loaded cell
 I0_UNITS = 60
 COARSE_LSB_UNITS = 24  # each fine half reaches about 1.2 coarse steps
 FINE_UNITS = 63
