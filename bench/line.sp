@@ -251,6 +251,7 @@ let delay = vector(1024)*0 - 1
 let clockdelay = vector(1024)*0 - 1
 let missing = 0
 let target = 2500
+let margin = 100
 let clockperiod = 2.5e-9
 let settled = 3
 let before = 2
@@ -299,7 +300,9 @@ destroy all
 
 * Phases: 1 band codes from single edges, 2 coarse search and 3 fine search on the running
 * clock, 4 the fine codes within four of the lock, 5 the three duties at the lock code, 6 a
-* single edge at the lock code.
+* single edge at the lock code. A search step whose code has a single-edge delay more than the
+* margin (100 ps) from the period is decided from that delay without a run, because the running
+* clock moves the delay by a few tens of ps. The figures script checks that premise.
 while phase < 7
 
 * NEXT CODE
@@ -321,13 +324,19 @@ while phase < 7
       while searching
         if bit >= 1
           let trial = 64*(lockcoarse + bit) + 32
-          if clockdelay[trial] < 0
+          let known = clockdelay[trial]
+          if known < 0
+            if abs(delay[trial] - target) > margin
+              let known = delay[trial]
+            end
+          end
+          if known < 0
             let next = trial
             let mode = 2
             let duty = 0.5
             let searching = 0
           else
-            if clockdelay[trial] >= target
+            if known >= target
               let lockcoarse = lockcoarse + bit
             end
             let bit = floor(bit/2)
@@ -345,7 +354,15 @@ while phase < 7
       while searching
         if hi - lo > 1
           let middle = floor((lo + hi)/2)
-          let known = clockdelay[64*lockcoarse + middle]
+          let trial = 64*lockcoarse + middle
+          let known = clockdelay[trial]
+          if known < 0
+            if delay[trial] >= 0
+              if abs(delay[trial] - target) > margin
+                let known = delay[trial]
+              end
+            end
+          end
           if known < 0
             let next = 64*lockcoarse + middle
             let mode = 2
@@ -419,7 +436,7 @@ while phase < 7
 * RUN LENGTH
 * A single edge stops once p8 has risen past 90% of the supply, and an edge that never comes
 * runs to 30 ns. The running clock stops after its third edge (its third fall in a duty run) has
-* had 1.15 times the single-edge delay of a slower code of the band to reach p8, plus 0.3 ns.
+* had 1.05 times the single-edge delay of a slower code of the band to reach p8, plus 0.5 ns.
   if next >= 0
     let coarse = floor(next/64)
     let fine = next - 64*coarse
@@ -467,7 +484,7 @@ while phase < 7
       let largest = 50e-12
       alter @vref[pulse] = [ 0 $&supply 200p 60p 60p 40n 80n ]
     else
-      let stop = 0.5e-9 + (settled - 1)*clockperiod + 1.15e-12*bound + 0.3e-9
+      let stop = 0.7e-9 + (settled - 1)*clockperiod + 1.05e-12*bound
       if mode = 3
         let stop = stop + 0.6*clockperiod
       end

@@ -5,6 +5,7 @@ import sys
 from dataclasses import dataclass, field
 
 TARGET_PS = 2500.0
+MARGIN_PS = 100.0  # a search step this far from the period is decided from its single edge
 BAND_FINES = (0, 31, 32, 63)
 DUTIES = (40, 50, 60)
 TAPS = 9
@@ -102,14 +103,19 @@ def need(delays, coarse, fine, what="single-edge delay"):
 
 
 # LOCK CODE AND FINE STEP
-def lock_code(clock):
+def lock_code(clock, edge=None):
     """The loop's search on the running clock: coarse bits kept on a long line at fine 32, then the
-    fine code bisected. A code whose edge never came counts as long."""
+    fine code bisected. A code whose edge never came counts as long, and a code with no running
+    clock run is decided from its single edge when that is more than MARGIN_PS from the period."""
+    edge = edge or {}
 
     def long(coarse, fine):
-        if (coarse, fine) not in clock:
+        if (coarse, fine) in clock:
+            return clock[(coarse, fine)] >= TARGET_PS
+        single = edge.get((coarse, fine))
+        if single is None or abs(single - TARGET_PS) <= MARGIN_PS:
             raise TableError(f"no running-clock delay for coarse {coarse} fine {fine}")
-        return clock[(coarse, fine)] >= TARGET_PS
+        return single >= TARGET_PS
 
     coarse = 0
     for bit in (8, 4, 2, 1):
@@ -123,6 +129,12 @@ def lock_code(clock):
         else:
             high = middle
     return coarse, max(low, 0)
+
+
+def clock_shifts(table):
+    """Running-clock delay less single-edge delay at every code that has both."""
+    return {code: table.clock[code] - table.edge[code] for code in table.clock
+            if code in table.edge and table.clock[code] != LONG}
 
 
 def window(lock):
@@ -181,8 +193,13 @@ def figures(text):
     table = read_table(text)
     if table.lock is None:
         raise TableError("no lock code in the table")
-    if lock_code(table.clock) != table.lock:
-        raise TableError(f"the deck's lock code {table.lock} is not the table's {lock_code(table.clock)}")
+    for code, shift in clock_shifts(table).items():
+        if abs(shift) > MARGIN_PS / 2:
+            raise TableError(f"the running clock moves the delay by {shift:.1f} ps at coarse {code[0]} fine "
+                             f"{code[1]}, too much for the search to trust single edges {MARGIN_PS:.0f} ps away")
+    replayed = lock_code(table.clock, table.edge)
+    if replayed != table.lock:
+        raise TableError(f"the deck's lock code {table.lock} is not the table's {replayed}")
     coarse, fine = table.lock
     clock_at_lock = need(table.clock, coarse, fine, "running-clock delay")
     edge_at_lock = need(table.edge, coarse, fine)

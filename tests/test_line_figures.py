@@ -15,13 +15,18 @@ SPACING = PERIOD / 8
 
 # KNOWN LINE
 # Single edges: D = 600 ps + 200000 ps.uA / I, with I = 24 + 9.6*coarse + 0.4*fine uA.
-# The running clock adds 40 ps and 0.5 ps a fine code, so its lock code sits above the single-edge one.
+# The running clock adds 15 ps and 0.25 ps a fine code, so its lock code sits above the single-edge one.
 def edge_delay(coarse, fine):
     return 600.0 + 200000.0 / (24.0 + 9.6 * coarse + 0.4 * fine)
 
 
 def clock_delay(coarse, fine):
-    return edge_delay(coarse, fine) + 40.0 + 0.5 * fine
+    return edge_delay(coarse, fine) + 15.0 + 0.25 * fine
+
+
+def near(code):
+    """The deck runs the clock at a search step unless its single edge is over 100 ps from the period."""
+    return code[1] not in line_figures.BAND_FINES or abs(edge_delay(*code) - 2500) <= 100
 
 
 def search(delay):
@@ -35,16 +40,18 @@ def search(delay):
 
 def clock_codes(lock):
     coarse, fine = lock
-    codes = {(8, 32)}
+    codes = set()
     partial = 0
     for bit in (8, 4, 2, 1):
-        codes.add((partial + bit, 32))
+        if near((partial + bit, 32)):
+            codes.add((partial + bit, 32))
         if clock_delay(partial + bit, 32) >= 2500:
             partial += bit
     low, high = -1, 64
     while high - low > 1:
         middle = (low + high) // 2
-        codes.add((coarse, middle))
+        if near((coarse, middle)):
+            codes.add((coarse, middle))
         if clock_delay(coarse, middle) >= 2500:
             low = middle
         else:
@@ -103,7 +110,7 @@ def test_known_line():
     assert (values["lock_coarse"], values["lock_fine"]) == ([lock[0]], [lock[1]])
     assert values["lock_delay_clock_ps"] == [pytest.approx(clock_delay(*lock), abs=0.01)]
     assert values["lock_delay_edge_ps"] == [pytest.approx(edge_delay(*lock), abs=0.01)]
-    assert values["clock_extra_ps"] == [pytest.approx(40 + 0.5 * lock[1], abs=0.01)]
+    assert values["clock_extra_ps"] == [pytest.approx(15 + 0.25 * lock[1], abs=0.01)]
 
 
 def test_lock_comes_from_the_running_clock():
@@ -164,10 +171,10 @@ def test_missing_single_edge_fails():
 
 def test_missing_clock_edge_counts_long_in_the_search_only():
     lock = search(clock_delay)
-    clock = {code: clock_delay(*code) for code in clock_codes(lock)}
+    clock = {(c, f): clock_delay(c, f) for c in range(16) for f in range(64)}
     assert clock[(8, 32)] < 2500 <= clock[(4, 32)]
     # a lost edge at a trial reads as a long line, as a slow code would: at 8/32 it keeps the bit
-    lost = {(c, f): clock_delay(c, f) for c in range(16) for f in range(64)}
+    lost = dict(clock)
     lost[(8, 32)] = line_figures.LONG
     assert line_figures.lock_code(lost)[0] >= 8
     lost = dict(clock)
@@ -177,6 +184,37 @@ def test_missing_clock_edge_counts_long_in_the_search_only():
     inside = (lock[0], lock[1] + 2)
     with pytest.raises(line_figures.TableError, match="no running-clock edge"):
         line_figures.figures(table(clock_override={inside: "missing"}))
+
+
+def test_far_search_steps_come_from_single_edges():
+    lock = search(clock_delay)
+    edge = {(c, f): edge_delay(c, f) for c in range(16) for f in line_figures.BAND_FINES}
+    clock = {code: clock_delay(*code) for code in clock_codes(lock)}
+    assert (8, 32) not in clock and (12, 32) not in clock
+    assert line_figures.lock_code(clock, edge) == lock
+    # without the single edges the same table cannot be replayed
+    with pytest.raises(line_figures.TableError, match="no running-clock delay for coarse 8 fine 32"):
+        line_figures.lock_code(clock)
+
+
+def test_search_step_near_the_period_needs_the_running_clock():
+    lock = search(clock_delay)
+    edge = {(c, f): edge_delay(c, f) for c in range(16) for f in line_figures.BAND_FINES}
+    clock = {code: clock_delay(*code) for code in clock_codes(lock)}
+    close = min(((c, 32) for c in range(16)), key=lambda code: abs(edge_delay(*code) - 2500))
+    assert abs(edge_delay(*close) - 2500) <= 100 and close in clock
+    del clock[close]
+    with pytest.raises(line_figures.TableError, match=f"no running-clock delay for coarse {close[0]} fine 32"):
+        line_figures.lock_code(clock, edge)
+
+
+@pytest.mark.parametrize("shift", [60.0, -60.0])
+def test_large_running_clock_shift_fails(shift):
+    lock = search(clock_delay)
+    # the lock code's single edge sits 60 ps from its running-clock delay, past half the margin
+    text = table(edge_override={lock: f"{clock_delay(*lock) - shift:.4f}"})
+    with pytest.raises(line_figures.TableError, match="running clock moves the delay"):
+        line_figures.figures(text)
 
 
 def test_missing_clock_code_fails():
