@@ -51,6 +51,37 @@ Delay line and DAC
 - **Fine step near 15 ps at tt in the first sizing.** The first reference diode of 14 units gave
   0.71 uA a unit against the plan's slower line estimate. The diode is now 25 units (0.4 uA a
   unit), centred on the measured line gain of about 160 uA.ns plus a fixed 0.6 ns.
+- **Falling edges drifted along the line.** In the first cut the high time shrank by about 30 ps
+  a cell, so the falling edges were spaced 29 to 35 ps short of T/8 (the design review's open-loop
+  runs). Each edge crosses one inverter output that rises and one that falls, and the two cost
+  the same time only when the mid node and the output carry equal loads. The output also carried
+  the tap buffer and more wire. The cell now has a dummy tap reader on its mid node, a copy of the
+  tap buffer's first stage whose output is loaded by the gates of a copy of the second stage, and
+  equal wire estimates on both nodes. A dummy first stage with only its wire on its output left
+  about 2 ps a cell of drift at ff, because its input then saw less Miller charge than the real
+  reader's.
+- **Tap buffer tripped near 0.75 V.** The first stage (P 1.5/0.3, N 1/0.3) pulled down much
+  harder than it pulled up and the outputs ran at 55% duty from a 50% reference at tt. The kit's
+  pfet at L = 0.3 um works close to its threshold at mid-rail, so widening it moves the trip
+  point only slowly while it loads the tap heavily (3/0.3 added about 0.7 ns to the line). The
+  nfet is now 0.6/0.5 at the same 0.3 um2, which puts the trip near 0.78 V and balances the
+  first stage's edges against the second stage's.
+- **Line gain up by a third.** The dummy reader raised the line gain from about 167 to 226
+  uA.ns and the fixed delay from about 0.54 to 0.64 ns at tt (fits of D = D0 + K/I over the
+  single-edge table). At the old currents the tt fine step fell from 8.6 to 5.2 ps and the
+  top-code delay rose from 1448 to 1871 ps (line bench at tt, schematic). A reference diode of 18
+  units still left the slow-cold crossing at a 4.3 ps step and 2036 ps at the top code, so the
+  diode is now 17 units and every DAC current is 1.47 times the old one, with the ratios kept (I0
+  60 units, coarse step 24 units, HOP 192).
+- **Line bench past its time limit.** With the tap readers on every tap and the 63-unit DAC the
+  deck has about 870 devices, and the first running-clock version took over 10 minutes at tt and
+  ff. A ``reset`` to apply a new code reloads the kit models (about 9 s), and at ff and -40 C every
+  operating point fell back to about a thousand iterations of gmin stepping on the long inverter
+  chains. The bench now alters the code and reference sources in place, gives the chains'
+  nodes their rail levels as nodesets (46 iterations), stops each single edge once P8 has risen,
+  and takes the running clock on its third edge.
+- **Edge counts never matched.** Crossings counted from a sign vector came out as 0.999999 and
+  4.999999, so an exact comparison saw no edge on every run. The counts are rounded first.
 
 Closed loop
 -----------

@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 20 0 0 {name=l6 lab=mid}
 C {lab_pin.sym} 20 50 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 80 0 0 {name=l8 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -50 0 0 {name=MP2 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {drives 50 fF and a reader with edges near 60 ps} 340 -70 0 0 0.2 0.2 {}
+T {drives 50 fF, a clock buffer and a sampling flop with edges near 60 ps} 340 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -50 0 0 {name=l9 lab=mid}
 C {lab_pin.sym} 320 -80 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 320 -50 0 0 {name=l11 lab=vdd}
