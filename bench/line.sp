@@ -436,7 +436,8 @@ while phase < 7
 * RUN LENGTH
 * A single edge stops once p8 has risen past 90% of the supply, and an edge that never comes
 * runs to 30 ns. The running clock stops after its third edge (its third fall in a duty run) has
-* had 1.05 times the single-edge delay of a slower code of the band to reach p8, plus 0.5 ns.
+* had 1.15 times the single-edge delay of a slower code of the band to reach p8, plus 0.8 ns,
+* which covers the input buffer and D0 ahead of p0.
   if next >= 0
     let coarse = floor(next/64)
     let fine = next - 64*coarse
@@ -484,7 +485,7 @@ while phase < 7
       let largest = 50e-12
       alter @vref[pulse] = [ 0 $&supply 200p 60p 60p 40n 80n ]
     else
-      let stop = 0.7e-9 + (settled - 1)*clockperiod + 1.05e-12*bound
+      let stop = 0.8e-9 + (settled - 1)*clockperiod + 1.15e-12*bound
       if mode = 3
         let stop = stop + 0.6*clockperiod
       end
