@@ -308,14 +308,12 @@ while phase < 7
 * NEXT CODE
   let next = -1
   if phase = 1
-    if next < 0
-      let coarse = floor(step/4)
-      let next = 64*coarse + bandfine[step - 4*coarse]
-      let mode = 1
-      let step = step + 1
-      if step = 64
-        let phase = 2
-      end
+    let coarse = floor(step/4)
+    let next = 64*coarse + bandfine[step - 4*coarse]
+    let mode = 1
+    let step = step + 1
+    if step = 64
+      let phase = 2
     end
   end
   if phase = 2

@@ -80,6 +80,10 @@ Delay line and DAC
   chains. The bench now alters the code and reference sources in place, gives the chains'
   nodes their rail levels as nodesets (46 iterations), stops each single edge once P8 has risen,
   and takes the running clock on its third edge.
+- **Running-clock runs cut short.** A tighter run length counted the line's delay from the pad
+  and left out the input buffer and D0 ahead of p0 (about 0.7 ns), so at ss every code near the
+  lock lost its third p8 edge. The search read those codes as long and the bench failed on the
+  missing window codes. The run length again allows 0.8 ns plus 1.15 times the single-edge delay.
 - **Edge counts never matched.** Crossings counted from a sign vector came out as 0.999999 and
   4.999999, so an exact comparison saw no edge on every run. The counts are rounded first.
 
