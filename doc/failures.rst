@@ -79,7 +79,10 @@ Delay line and DAC
   operating point fell back to about a thousand iterations of gmin stepping on the long inverter
   chains. The bench now alters the code and reference sources in place, gives the chains'
   nodes their rail levels as nodesets (46 iterations), stops each single edge once P8 has risen,
-  and takes the running clock on its third edge.
+  takes the running clock on its third edge, and decides a search step from its single edge
+  where that is over 100 ps from the period. It then took 6.6 min at tt, 7.2 at ss and 8.1 at ff
+  against its 10 minute limit, two runs side by side on a machine loaded to about six of its
+  eight cores.
 - **Running-clock runs cut short.** A tighter run length counted the line's delay from the pad
   and left out the input buffer and D0 ahead of p0 (about 0.7 ns), so at ss every code near the
   lock lost its third p8 edge. The search read those codes as long and the bench failed on the
