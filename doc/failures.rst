@@ -57,15 +57,14 @@ Delay line and DAC
   the same time only when the mid node and the output carry equal loads. The output also carried
   the tap buffer and more wire. The cell now has a dummy tap reader on its mid node, a copy of the
   tap buffer's first stage whose output is loaded by the gates of a copy of the second stage, and
-  equal wire estimates on both nodes. A dummy first stage with only its wire on its output left
-  about 2 ps a cell of drift at ff, because its input then saw less Miller charge than the real
-  reader's.
-- **Tap buffer tripped near 0.75 V.** The first stage (P 1.5/0.3, N 1/0.3) pulled down much
-  harder than it pulled up and the outputs ran at 55% duty from a 50% reference at tt. The kit's
-  pfet at L = 0.3 um works close to its threshold at mid-rail, so widening it moves the trip
-  point only slowly while it loads the tap heavily (3/0.3 added about 0.7 ns to the line). The
-  nfet is now 0.6/0.5 at the same 0.3 um2, which puts the trip near 0.78 V and balances the
-  first stage's edges against the second stage's.
+  equal wire estimates on both nodes. A dummy first stage with only its wire on its output still
+  left some drift at ff, because its input then saw less Miller charge than the real reader's.
+- **Tap buffer tripped well below mid-rail.** The first stage (P 1.5/0.3, N 1/0.3) pulled down
+  much harder than it pulled up, so the outputs' duty ran several percent above the reference's.
+  The kit's pfet at L = 0.3 um works close to its threshold at mid-rail, so widening it moves the
+  trip point only slowly while it loads the tap heavily. The nfet is now 0.6/0.5 at the same
+  0.3 um2, which balances the first stage's edges against the second stage's. These were
+  open-loop sizing runs that were not kept, and the tap_duty row now holds it on the line bench.
 - **Line gain up by a third.** The dummy reader raised the line gain from about 167 to 226
   uA.ns and the fixed delay from about 0.54 to 0.64 ns at tt (fits of D = D0 + K/I over the
   single-edge table). At the old currents the tt fine step fell from 8.6 to 5.2 ps and the

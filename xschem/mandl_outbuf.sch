@@ -9,7 +9,7 @@ C {opin.sym} 500 0 0 0 {name=p2 lab=out}
 C {iopin.sym} -300 -150 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -300 150 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -50 0 0 {name=MP1 L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {tap reader, 0.45 um2 at L = 0.3 for matching; the kit pfet is weak, so with MN1 the trip sits near 0.78 V} 40 -70 0 0 0.2 0.2 {}
+T {tap reader, 0.45 um2 at L = 0.3 for matching; the kit pfet is weak here, so the trip sits a little under mid-rail} 40 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -50 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 20 -80 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -50 0 0 {name=l3 lab=vdd}
