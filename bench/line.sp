@@ -435,7 +435,9 @@ while phase < 7
 * A single edge stops once p8 has risen past 90% of the supply, and an edge that never comes
 * runs to 30 ns. The running clock stops after its third edge (its third fall in a duty run) has
 * had 1.15 times the single-edge delay of a slower code of the band to reach p8, plus 0.8 ns,
-* which covers the input buffer and D0 ahead of p0.
+* which covers the input buffer and D0 ahead of p0. Single edges take steps of up to 50 ps. The
+* running clock takes 25 ps, because its spacing and duty figures moved by over a picosecond at
+* 40 ps against a 10 ps run.
   if next >= 0
     let coarse = floor(next/64)
     let fine = next - 64*coarse
