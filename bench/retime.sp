@@ -9,13 +9,21 @@ mandl_retime clock-to-output and setup testbench
 Vdd vdd 0 {vdd}
 
 * DRIVERS
-* clk_logic and d come from equal pulse sources behind 1 kOhm and an
-* inverter pair. Setup is still read from the edges at the pins.
+* clk_logic and d come from pulse sources behind 1 kOhm and an inverter pair. The d pair ends in
+* the bank flop's own output inverter, so d has the edge that the bank gives it. Setup is read from
+* the edges at the pins.
 .subckt bench_driver in out vdd vss
 XP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XN1 mid in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 XP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
 XN2 out mid vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1
+.ends
+
+.subckt bench_flop_output in out vdd vss
+XP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
+XN1 mid in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
+XP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
+XN2 out mid vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 .ends
 
 Vclk clk_source 0 pulse(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
@@ -26,7 +34,7 @@ Xclk_driver clk_in clk vdd 0 bench_driver
 * the second
 Vd d_source 0 pulse({d_from} {d_to} {start+period-lead*1p} {edge} {edge} {2*period} {4*period})
 Rd d_source d_in 1k
-Xd_driver d_in d vdd 0 bench_driver
+Xd_driver d_in d vdd 0 bench_flop_output
 
 * DEVICE UNDER TEST
 Vclk_meter clk clk_pin 0
@@ -168,6 +176,11 @@ foreach direction 1 0
   end
 end
 echo "setup_ps = $worst_setup"
+
+* SETUP MARGIN
+* clk_logic rises at least 0.5 ns after the bank data changes
+let margin = 500 - $worst_setup
+echo "setup_margin_ps = $&margin"
 .endc
 
 .end
