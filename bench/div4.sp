@@ -8,13 +8,15 @@ Vdd vdd 0 {vdd}
 
 * CHAINS
 * Each chain is a reference pin behind 50 Ohm with 100 ps edges, the input buffer loaded by D0 and
-* C1, and the divider loaded by nine retime flop clocks, the logic clock input and wire.
+* C1, the divider's own clock buffer, and the divider loaded by nine retime flop clocks, the logic
+* clock input and wire.
 .subckt bench_chain ref_in clk_logic vdd vss
 Xinbuf ref_in ref_buf vdd vss mandl_inbuf
 Cref_wire ref_buf vss 10f
 Xd0 ref_buf d0_out vdd vss vdd vss mandl_cell
 Xc1 d0_out c1_out vdd vss vdd vss mandl_cell
-Xdiv ref_buf clk_logic vdd vss mandl_div4
+Xbufdiv ref_buf div_clk vdd vss mandl_clkbuf
+Xdiv div_clk clk_logic vdd vss mandl_div4
 Cclk_logic_wire clk_logic vss 15f
 Xlogic_clock clk_logic logic_clock_out vdd vss bench_logic_clock
 Xretime1 vss clk_logic retime1 vdd vss mandl_retime
@@ -35,46 +37,69 @@ XN out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 Cout out vss 5f
 .ends
 
+* Four more dividers behind one input buffer and clock buffer, each with the clock load of a chain
+* as a capacitor. Their start states are forced below.
+.subckt bench_starts ref_in out1 out2 out3 out4 vdd vss
+Xinbuf ref_in ref_buf vdd vss mandl_inbuf
+Xbufdiv ref_buf div_clk vdd vss mandl_clkbuf
+Xdiv1 div_clk out1 vdd vss mandl_div4
+Xdiv2 div_clk out2 vdd vss mandl_div4
+Xdiv3 div_clk out3 vdd vss mandl_div4
+Xdiv4 div_clk out4 vdd vss mandl_div4
+Cout1 out1 vss 60f
+Cout2 out2 vss 60f
+Cout3 out3 vss 60f
+Cout4 out4 vss 60f
+.ends
+
 * 200 MHZ
 Vslow slow_source 0 pulse(0 {vdd} {start} 100p 100p {slow/2-100p} {slow})
 Rslow slow_source slow_in 50
 Xslow slow_in slow_out vdd 0 bench_chain
+Xslow_starts slow_in slow1 slow2 slow3 slow4 vdd 0 bench_starts
 
 * 400 MHZ
 Vmid mid_source 0 pulse(0 {vdd} {start} 100p 100p {mid/2-100p} {mid})
 Rmid mid_source mid_in 50
 Xmid mid_in mid_out vdd 0 bench_chain
+Xmid_starts mid_in mid1 mid2 mid3 mid4 vdd 0 bench_starts
 
 * 500 MHZ AT 40% DUTY
 Vfast fast_source 0 pulse(0 {vdd} {start} 100p 100p {0.4*fast-100p} {fast})
 Rfast fast_source fast_in 50
 Xfast fast_in fast_out vdd 0 bench_chain
+Xfast_starts fast_in fast1 fast2 fast3 fast4 vdd 0 bench_starts
 
 * START STATES
-* Four more dividers at 400 MHz start from forced states: two ring states with their dynamic
-* nodes set against them, one other ring state, and every node at mid-rail.
-Vstart start_source 0 pulse(0 {vdd} {start} 100p 100p {mid/2-100p} {mid})
-Rstart start_source start_in 50
-Xstart_buf start_in start_ref vdd 0 mandl_inbuf
-Xstart1 start_ref start1_out vdd 0 mandl_div4
-Xstart2 start_ref start2_out vdd 0 mandl_div4
-Xstart3 start_ref start3_out vdd 0 mandl_div4
-Xstart4 start_ref start4_out vdd 0 mandl_div4
-Cstart1 start1_out 0 60f
-Cstart2 start2_out 0 60f
-Cstart3 start3_out 0 60f
-Cstart4 start4_out 0 60f
-.ic v(xstart1.state1)=0 v(xstart1.state2)=0 v(xstart1.precharge1)=0 v(xstart1.latch1)=0
-.ic v(xstart1.precharge2)=0
-.ic v(xstart2.state1)={vdd} v(xstart2.state2)={vdd} v(xstart2.precharge1)={vdd}
-.ic v(xstart2.latch2)={vdd}
-.ic v(xstart3.state1)={vdd} v(xstart3.state2)=0
-.ic v(xstart4.state1)={half} v(xstart4.state2)={half} v(xstart4.state1_n)={half}
-.ic v(xstart4.precharge1)={half} v(xstart4.precharge2)={half}
-.ic v(xstart4.latch1)={half} v(xstart4.latch2)={half} v(start4_out)={half}
+* Two ring states with their dynamic nodes set against them, one other ring state, and every node
+* at mid-rail, at each frequency.
+.ic v(xslow_starts.xdiv1.state1)=0 v(xslow_starts.xdiv1.state2)=0 v(xslow_starts.xdiv1.precharge1)=0
+.ic v(xslow_starts.xdiv1.latch1)=0 v(xslow_starts.xdiv1.precharge2)=0
+.ic v(xslow_starts.xdiv2.state1)={vdd} v(xslow_starts.xdiv2.state2)={vdd}
+.ic v(xslow_starts.xdiv2.precharge1)={vdd} v(xslow_starts.xdiv2.latch2)={vdd}
+.ic v(xslow_starts.xdiv3.state1)={vdd} v(xslow_starts.xdiv3.state2)=0
+.ic v(xslow_starts.xdiv4.state1)={half} v(xslow_starts.xdiv4.state2)={half} v(xslow_starts.xdiv4.state1_n)={half}
+.ic v(xslow_starts.xdiv4.precharge1)={half} v(xslow_starts.xdiv4.precharge2)={half}
+.ic v(xslow_starts.xdiv4.latch1)={half} v(xslow_starts.xdiv4.latch2)={half} v(slow4)={half}
+.ic v(xmid_starts.xdiv1.state1)=0 v(xmid_starts.xdiv1.state2)=0 v(xmid_starts.xdiv1.precharge1)=0
+.ic v(xmid_starts.xdiv1.latch1)=0 v(xmid_starts.xdiv1.precharge2)=0
+.ic v(xmid_starts.xdiv2.state1)={vdd} v(xmid_starts.xdiv2.state2)={vdd}
+.ic v(xmid_starts.xdiv2.precharge1)={vdd} v(xmid_starts.xdiv2.latch2)={vdd}
+.ic v(xmid_starts.xdiv3.state1)={vdd} v(xmid_starts.xdiv3.state2)=0
+.ic v(xmid_starts.xdiv4.state1)={half} v(xmid_starts.xdiv4.state2)={half} v(xmid_starts.xdiv4.state1_n)={half}
+.ic v(xmid_starts.xdiv4.precharge1)={half} v(xmid_starts.xdiv4.precharge2)={half}
+.ic v(xmid_starts.xdiv4.latch1)={half} v(xmid_starts.xdiv4.latch2)={half} v(mid4)={half}
+.ic v(xfast_starts.xdiv1.state1)=0 v(xfast_starts.xdiv1.state2)=0 v(xfast_starts.xdiv1.precharge1)=0
+.ic v(xfast_starts.xdiv1.latch1)=0 v(xfast_starts.xdiv1.precharge2)=0
+.ic v(xfast_starts.xdiv2.state1)={vdd} v(xfast_starts.xdiv2.state2)={vdd}
+.ic v(xfast_starts.xdiv2.precharge1)={vdd} v(xfast_starts.xdiv2.latch2)={vdd}
+.ic v(xfast_starts.xdiv3.state1)={vdd} v(xfast_starts.xdiv3.state2)=0
+.ic v(xfast_starts.xdiv4.state1)={half} v(xfast_starts.xdiv4.state2)={half} v(xfast_starts.xdiv4.state1_n)={half}
+.ic v(xfast_starts.xdiv4.precharge1)={half} v(xfast_starts.xdiv4.precharge2)={half}
+.ic v(xfast_starts.xdiv4.latch1)={half} v(xfast_starts.xdiv4.latch2)={half} v(fast4)={half}
 
 .option method=trap
-.tran 5p 76n 0 20p
+.tran 5p 92n 0 20p
 
 * 400 MHZ FIGURES
 * Periods are averaged over two output cycles after 12 reference cycles.
@@ -87,27 +112,60 @@ Cstart4 start4_out 0 60f
 
 * The clock edge that launched the output is found from the strict period of the source, which
 * holds only while clk_to_out stays under one reference period.
-.meas tran t_mid_clk when v(xmid.ref_buf)={half} rise=1 from={start+11*mid}
+.meas tran t_mid_clk when v(xmid.div_clk)={half} rise=1 from={start+11*mid}
 .meas tran clk_to_out_ps param='((t_mid_first-t_mid_clk)-mid*floor((t_mid_first-t_mid_clk)/mid))*1e12'
 
-* 200 AND 500 MHZ FIGURES
-.meas tran t_slow_first when v(slow_out)={half} rise=1 from={start+6*slow}
-.meas tran t_slow_last when v(slow_out)={half} rise=2 from={start+6*slow}
-.meas tran out_period_200_ns param='(t_slow_last-t_slow_first)*1e9'
-.meas tran t_fast_first when v(fast_out)={half} rise=1 from={start+15*fast}
-.meas tran t_fast_last when v(fast_out)={half} rise=3 from={start+15*fast}
-.meas tran out_period_500_ns param='(t_fast_last-t_fast_first)/2*1e9'
-
-* START STATE FIGURES
-* A divider counts as started when two output periods after 12 reference cycles are within 1 ps of 8 reference periods.
-.meas tran t_start1_first when v(start1_out)={half} rise=1 from={start+12*mid}
-.meas tran t_start1_last when v(start1_out)={half} rise=3 from={start+12*mid}
-.meas tran t_start2_first when v(start2_out)={half} rise=1 from={start+12*mid}
-.meas tran t_start2_last when v(start2_out)={half} rise=3 from={start+12*mid}
-.meas tran t_start3_first when v(start3_out)={half} rise=1 from={start+12*mid}
-.meas tran t_start3_last when v(start3_out)={half} rise=3 from={start+12*mid}
-.meas tran t_start4_first when v(start4_out)={half} rise=1 from={start+12*mid}
-.meas tran t_start4_last when v(start4_out)={half} rise=3 from={start+12*mid}
-.meas tran started_dividers param='(abs(t_start1_last-t_start1_first-8*mid) < 1p ? 1 : 0)+(abs(t_start2_last-t_start2_first-8*mid) < 1p ? 1 : 0)+(abs(t_start3_last-t_start3_first-8*mid) < 1p ? 1 : 0)+(abs(t_start4_last-t_start4_first-8*mid) < 1p ? 1 : 0)'
+* DIVISION
+* Every divider must give two output periods in a row within a tenth of a reference period of four
+* reference periods, starting five (200 MHz) or six reference cycles in. Each period counts once.
+.meas tran slow_a when v(slow_out)={half} rise=1 from={start+5*slow}
+.meas tran slow_b when v(slow_out)={half} rise=2 from={start+5*slow}
+.meas tran slow_c when v(slow_out)={half} rise=3 from={start+5*slow}
+.meas tran slow1_a when v(slow1)={half} rise=1 from={start+5*slow}
+.meas tran slow1_b when v(slow1)={half} rise=2 from={start+5*slow}
+.meas tran slow1_c when v(slow1)={half} rise=3 from={start+5*slow}
+.meas tran slow2_a when v(slow2)={half} rise=1 from={start+5*slow}
+.meas tran slow2_b when v(slow2)={half} rise=2 from={start+5*slow}
+.meas tran slow2_c when v(slow2)={half} rise=3 from={start+5*slow}
+.meas tran slow3_a when v(slow3)={half} rise=1 from={start+5*slow}
+.meas tran slow3_b when v(slow3)={half} rise=2 from={start+5*slow}
+.meas tran slow3_c when v(slow3)={half} rise=3 from={start+5*slow}
+.meas tran slow4_a when v(slow4)={half} rise=1 from={start+5*slow}
+.meas tran slow4_b when v(slow4)={half} rise=2 from={start+5*slow}
+.meas tran slow4_c when v(slow4)={half} rise=3 from={start+5*slow}
+.meas tran mid_a when v(mid_out)={half} rise=1 from={start+6*mid}
+.meas tran mid_b when v(mid_out)={half} rise=2 from={start+6*mid}
+.meas tran mid_c when v(mid_out)={half} rise=3 from={start+6*mid}
+.meas tran mid1_a when v(mid1)={half} rise=1 from={start+6*mid}
+.meas tran mid1_b when v(mid1)={half} rise=2 from={start+6*mid}
+.meas tran mid1_c when v(mid1)={half} rise=3 from={start+6*mid}
+.meas tran mid2_a when v(mid2)={half} rise=1 from={start+6*mid}
+.meas tran mid2_b when v(mid2)={half} rise=2 from={start+6*mid}
+.meas tran mid2_c when v(mid2)={half} rise=3 from={start+6*mid}
+.meas tran mid3_a when v(mid3)={half} rise=1 from={start+6*mid}
+.meas tran mid3_b when v(mid3)={half} rise=2 from={start+6*mid}
+.meas tran mid3_c when v(mid3)={half} rise=3 from={start+6*mid}
+.meas tran mid4_a when v(mid4)={half} rise=1 from={start+6*mid}
+.meas tran mid4_b when v(mid4)={half} rise=2 from={start+6*mid}
+.meas tran mid4_c when v(mid4)={half} rise=3 from={start+6*mid}
+.meas tran fast_a when v(fast_out)={half} rise=1 from={start+6*fast}
+.meas tran fast_b when v(fast_out)={half} rise=2 from={start+6*fast}
+.meas tran fast_c when v(fast_out)={half} rise=3 from={start+6*fast}
+.meas tran fast1_a when v(fast1)={half} rise=1 from={start+6*fast}
+.meas tran fast1_b when v(fast1)={half} rise=2 from={start+6*fast}
+.meas tran fast1_c when v(fast1)={half} rise=3 from={start+6*fast}
+.meas tran fast2_a when v(fast2)={half} rise=1 from={start+6*fast}
+.meas tran fast2_b when v(fast2)={half} rise=2 from={start+6*fast}
+.meas tran fast2_c when v(fast2)={half} rise=3 from={start+6*fast}
+.meas tran fast3_a when v(fast3)={half} rise=1 from={start+6*fast}
+.meas tran fast3_b when v(fast3)={half} rise=2 from={start+6*fast}
+.meas tran fast3_c when v(fast3)={half} rise=3 from={start+6*fast}
+.meas tran fast4_a when v(fast4)={half} rise=1 from={start+6*fast}
+.meas tran fast4_b when v(fast4)={half} rise=2 from={start+6*fast}
+.meas tran fast4_c when v(fast4)={half} rise=3 from={start+6*fast}
+.meas tran misdivided_200 param='(abs(slow_b-slow_a-4*slow) > slow/10 ? 1 : 0)+(abs(slow_c-slow_b-4*slow) > slow/10 ? 1 : 0)+(abs(slow1_b-slow1_a-4*slow) > slow/10 ? 1 : 0)+(abs(slow1_c-slow1_b-4*slow) > slow/10 ? 1 : 0)+(abs(slow2_b-slow2_a-4*slow) > slow/10 ? 1 : 0)+(abs(slow2_c-slow2_b-4*slow) > slow/10 ? 1 : 0)+(abs(slow3_b-slow3_a-4*slow) > slow/10 ? 1 : 0)+(abs(slow3_c-slow3_b-4*slow) > slow/10 ? 1 : 0)+(abs(slow4_b-slow4_a-4*slow) > slow/10 ? 1 : 0)+(abs(slow4_c-slow4_b-4*slow) > slow/10 ? 1 : 0)'
+.meas tran misdivided_400 param='(abs(mid_b-mid_a-4*mid) > mid/10 ? 1 : 0)+(abs(mid_c-mid_b-4*mid) > mid/10 ? 1 : 0)+(abs(mid1_b-mid1_a-4*mid) > mid/10 ? 1 : 0)+(abs(mid1_c-mid1_b-4*mid) > mid/10 ? 1 : 0)+(abs(mid2_b-mid2_a-4*mid) > mid/10 ? 1 : 0)+(abs(mid2_c-mid2_b-4*mid) > mid/10 ? 1 : 0)+(abs(mid3_b-mid3_a-4*mid) > mid/10 ? 1 : 0)+(abs(mid3_c-mid3_b-4*mid) > mid/10 ? 1 : 0)+(abs(mid4_b-mid4_a-4*mid) > mid/10 ? 1 : 0)+(abs(mid4_c-mid4_b-4*mid) > mid/10 ? 1 : 0)'
+.meas tran misdivided_500 param='(abs(fast_b-fast_a-4*fast) > fast/10 ? 1 : 0)+(abs(fast_c-fast_b-4*fast) > fast/10 ? 1 : 0)+(abs(fast1_b-fast1_a-4*fast) > fast/10 ? 1 : 0)+(abs(fast1_c-fast1_b-4*fast) > fast/10 ? 1 : 0)+(abs(fast2_b-fast2_a-4*fast) > fast/10 ? 1 : 0)+(abs(fast2_c-fast2_b-4*fast) > fast/10 ? 1 : 0)+(abs(fast3_b-fast3_a-4*fast) > fast/10 ? 1 : 0)+(abs(fast3_c-fast3_b-4*fast) > fast/10 ? 1 : 0)+(abs(fast4_b-fast4_a-4*fast) > fast/10 ? 1 : 0)+(abs(fast4_c-fast4_b-4*fast) > fast/10 ? 1 : 0)'
+.meas tran misdivided param='misdivided_200+misdivided_400+misdivided_500'
 
 .end
