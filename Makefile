@@ -44,12 +44,14 @@ coldstart: all
 test:
 	python3 -m pytest -q tests
 
-# Slow and cold, and fast and hot at the low supply, outside CI
+# CROSSINGS
+# Each block's shortest bench at the crossing corners of bench/crossings.toml, outside CI. The
+# table of rows lands in build/crossings/spec/table.md.
+CROSSING_BENCHES := buffers pd retime div4 bias line
+CROSSING_CORNERS := ss_cold,ff_hot_low_supply,ss_passives_low,ff_passives_high
+
 crossings: all
-	signoff sim signoff/mandl.toml line --corner ss --at temp=-40
-	signoff sim signoff/mandl.toml line --corner ff --at temp=105 --at vdd=1.71
-	signoff sim signoff/mandl.toml bias --corner ss --at temp=-40
-	signoff sim signoff/mandl.toml bias --corner ff --at temp=105 --at vdd=1.71
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out $(BUILD)/crossings
 
 # DATASHEET PLOTS
 # The lock transient is drawn from the tt run of the loop bench, so `make lock` must have run first.
