@@ -36,6 +36,40 @@ Buffers and divider
   3.3 times weaker per width than its nfet. The driver is now P 12 / N 4 (80 ps at tt).
 - **A measure cannot start at another measure's time** in ngspice, so duty and clock-to-output
   are built from raw crossing times in a parameter.
+- **Bank sample point near T/8 at ss.** With the bank driver hung on the detector clock buffer, so
+  that every tap carries one clock buffer input, bank flop 8 flipped 305 ps after P0 at ss on the
+  pd bench, against T/8 = 312 ps at 400 MHz. P1 would then read high at lock and raise OVER. The
+  buffer's first stage (P 2.4 / N 0.84) drove a 16 um second stage at a fanout near 5. It is now
+  P 2 / N 2, so the middle node falls fast and the output rises early. The flip moved to 119 ps
+  (tt), 142 ps (ss) and 100 ps (ff), while the falling output edge is slower, which no reader
+  uses. With the wider first stage of the next entry it sits at 74 ps (tt), 81 ps (ss) and 59 ps
+  (ff).
+- **Detector buffer skew under mismatch (row unmet).** The first mismatch run of the detector
+  pair (ten fixed-seed samples at tt, ``pd_match`` bench) gave a skew sigma of 2.9 ps, against a
+  3 ps share at three sigma. Standalone runs of two buffers put nearly all of it in the first
+  stage, which switches on the slow tap edge. Widening that stage helped as the square root of
+  its area, and every width adds its gate to each of the nine taps. Each row below is one run of
+  ``signoff sim signoff/mandl.toml pd_match --corner tt --samples 10``, and the input
+  capacitance is estimated from the gate area:
+
+  ===================  ===========  ===========  ===================  ======================
+  First stage P / N    Input        Skew sigma   Skew, three sigma    Tap offset, three sigma
+  ===================  ===========  ===========  ===================  ======================
+  2 / 2 um             about 6 fF   2.87 ps      -9.2 to 8.0 ps       -13.9 to 13.6 ps
+  4 / 4 um             about 11 fF  1.70 ps      -5.2 to 4.9 ps       -6.8 to 6.6 ps
+  6 / 6 um             about 16 fF  1.34 ps      -4.0 to 4.0 ps       -6.3 to 5.8 ps
+  ===================  ===========  ===========  ===================  ======================
+
+  The last column is the whole detector offset at the taps (the detector was doubled between
+  the first and second rows). We kept 4 / 4. Meeting 3 ps would need a first stage near
+  12 / 12 (about 30 fF on every tap), while detector and buffers together already hold their
+  combined 9 ps at 4 / 4.
+- **Bank clock fall read across the window start.** At ss the bank clock was still falling when
+  the buffers bench started reading, so the falling edge came out at -2403 ps. Tap figures are read
+  from 0.4 ns into the cycle, where the bank clock is low at every corner.
+- **Divider check averaged two periods.** A divider alternating three and five reference periods
+  would have passed. Each output period is now held to four reference periods on its own, and the
+  forced start states run at 200 and 500 MHz as well as 400 MHz.
 
 Delay line and DAC
 ------------------
@@ -114,6 +148,23 @@ Detector and sampling flops
   run if it survives. A known-answer test on a behavioural stand-in flop found all three.
 - **Silent comparisons.** ``let x = a > b`` makes no vector in ngspice, so a capture check did
   nothing. Plain ``if`` comparisons replaced it.
+- **Detector offset under mismatch.** Ten fixed-seed mismatch samples at tt gave a detector
+  offset sigma of 3.4 ps (three sigma about 11 ps against the 6 ps share). The sense devices were
+  near minimum width, and the mismatch of the pair and the latch reaches the decision with
+  little gain. Their widths were doubled, which gave a sigma of 1.39 ps and a three-sigma band of
+  -4.5 to 3.9 ps. The detector's pins now carry about 9 fF instead of 4.5 fF.
+- **Word comparisons and counted loops in the control block.** ``if $flop = detector`` was never
+  true, so the detector search ran as a second bank search, and ``repeat $count`` is not accepted.
+  The searches loop over numbers and repeat a fixed count.
+- **Detector bench at 15 minutes a corner.** With the taps built as output buffers, kit MIM loads,
+  clock buffers and the bank, each search run took 13 s under a 2 ps step cap, and the kit MIM
+  alone doubled that. A 10 ps cap gave the same figures at tt within 0.05 ps (offset), 0.02 ps
+  (buffer skew) and 1 ps (bank sample point), and the bench takes about 2.5 minutes a corner.
+- **Time step too small at the last time point.** Runs whose stop time fell on a P8 edge failed
+  there. The runs now end before P8 falls.
+- **Delay elements in the known-answer test.** Ideal lines copying P0 and P8 to the buffer outputs
+  lost the edge breakpoints, and the stand-in flop then read a 12.3 ps offset as 41.9 ps. The test
+  uses copies of the deck's own pulse sources, shifted by the buffer delays.
 
 Logic
 -----
