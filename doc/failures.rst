@@ -179,3 +179,76 @@ Logic
 - **Restart status.** A commanded restart set STATUS.lost, and its write-one-to-clear could not
   reach the loop's own flag. lost moved into mandl_ctrl with a clear pulse, and a commanded
   restart no longer sets it.
+- **Lock flag left set by a stopped reference.** The watchdog ran on hclk and could only mask
+  STATUS.locked, while the flag and the pin stayed on a stopped clk_logic. After the return the
+  pin read 1 at 140 ps of error until the loop noticed. The timeout now clears lock and the
+  reversal count asynchronously, releases through a clk_logic synchroniser, and holds no_clock
+  until the loop has started its search.
+- **Lock fell only through the fast gear.** With CTRL.fast clear a step from 300 to 250 MHz kept
+  locked at 1 for 247 cycles, and writing CTRL.restart cleared the fast gear because CTRL was
+  written whole. Lock now falls on a run of 32 equal decisions whatever the gear, and a write
+  with restart set changes no other CTRL bit.
+- **Restart, preset and en did not drop lock.** A restart or a preset 24 steps off went through
+  the search or the approach with locked at 1. Every search start, preset load and restart now
+  clears lock and the reversal count on the edge that takes it, and en clears them at once.
+- **Fine units a cycle behind coarse.** A thermometer register after the counter moved coarse one
+  edge before the units at a hop, a jump of a whole band for one cycle. The units are now
+  registered beside the counter from its next value.
+- **Requests lost across the clocks.** Restart and preset were sampled into clk_logic without a
+  handshake, a restart in the bias wait was dropped, a one-cycle OVER was caught about one time in
+  four at a 25 MHz hclk, and the state crossed bit by bit. Every request is now held in hclk until
+  clk_logic answers, the sticky flags live on clk_logic, and the state crosses inside a CODE
+  snapshot that runs without a break.
+- **Short en pulses missed.** An en pulse shorter than two clk_logic cycles never reached the
+  loop. en now clears its synchroniser directly and resets the loop while it is low.
+- **X in the reset test.** The power-up case left the detector inputs unknown past the release
+  of reset, so the first search voted on X and coarse went unknown. The testbench hands the
+  inputs to the model before the release.
+- **$isunknown wrong in Icarus 13.** It returned 1 for a known concatenation of the outputs, so every
+  output check failed. The testbench reduces the bits with XOR instead.
+- **The model's phase check fired between cases.** The testbench moved the reference while the
+  loop was still locked, so the model's locked-error assertion fired on the first edges of the
+  next case. Every change of the reference or the line speed now pauses that check until lock
+  falls, since no loop can know of a step sooner.
+- **Harmonic start at 30% duty beyond the line (listed miss).** The case harmonic_2p71_duty_30
+  presets the loop at 2.72 T with a 30% duty reference at 400 MHz. The logic locks from there
+  in 111 cycles with a worst delay error of 4.8 ps (``bash tb/run``, the model with the plan
+  constants), but the inverter delay is 0.43 ns against a high time of 0.75 ns, and
+  the model asserts that the starved line swallows the pulse. The case stays in the logic
+  testbench as a listed miss, counted apart from its failures. The decode sweep still covers
+  that band of the decode.
+
+Fine DAC
+--------
+
+- **ngspice hung at time 0 in the closed loop.** The d_cosim wrapper first sent the 63 units out
+  as one 63-bit port. The Icarus shim keeps each port in one 32-bit word and loops for ever on a
+  wider one once its top bit is set. The units now leave the wrapper in three 21-bit ports.
+- **The line bench ran past its 10 minute limit.** With 159 more devices in the DAC each
+  single-edge run took about three times as long, and the bench would have needed about
+  12 minutes at tt. Each run now stops once p8 has risen past its measure level
+  (``stop when``), which left the delays unchanged and brought the bench to 4 min 45 s at tt.
+- **vbp settled too slowly after a code step.** At the tt lock current vbp took 6.8 ns after one
+  coarse step and 8.3 ns after one fine LSB to come within 1% of its step, against 5 ns. The
+  vbp branch ran at the diode current into two starving-pfet widths. It now runs at three times
+  the diode current into six (MMN and MDP), with the cell current unchanged. One LSB then settles
+  in 4.9 ns at tt, 5.0 ns at ss and 4.7 ns at ff (``dac`` bench, schematic, lock coarse codes 5,
+  7 and 3), and in 5.0 to 5.2 ns at tt in three mismatch samples, so the 5 ns figure is not met
+  everywhere. What remains is vbn's own time constant of about 0.9 ns, the vbn diode against the
+  gates of the cells, which only a larger diode current at the same cell current would shorten.
+  A coarse step also kicks the coarse mirror's drain by about 95 mV, which reaches iref through the
+  mirror's gate-drain capacitance. iref then recovers over tens of nanoseconds and drags vbn
+  behind it, which made one coarse step at ss take 6.0 ns (coarse 8 to 9, one of two mismatch
+  samples).
+- **A fine step kicked vbn by four times its own size.** Widening the unit's vbn switch from
+  0.42 to 1 um, for more current margin at ss and -40 C, made vbn jump 1.5 mV on a 0.34 mV step
+  as the switch gate rose, and the tail of that kick set the settling. The vbn switch went back to
+  0.42 um (10 mV drop at the top code at ss, 1.71 V, -40 C) and the dump switch went from 1 to
+  0.42 um, which leaves a kick of 0.64 mV at tt.
+- **A unit drawn twice as wide carried about 1.2 times the current.** The first circuit fault for
+  the DAC row drew fine unit 32 at W = 2 um instead of 1 um, and the worst DNL stayed at 0.24 LSB
+  in five mismatch samples at tt (the step of unit 32 was 248 nA in the first sample, against a
+  mean step of about 210 nA). The kit's pfet model shifts its threshold by a term in 1/W, and the
+  units run near weak inversion at 0.4 uA, so a 2 um unit does not carry twice a 1 um one. The
+  planted fault gives the unit mult=2 instead, which doubles it exactly (DNL 0.97 LSB at tt). It
+  also shows why every unit and the reference diode share one geometry.
