@@ -47,7 +47,7 @@ test:
 # CROSSINGS
 # Each block's shortest bench at the crossing corners of bench/crossings.toml, outside CI. The
 # table of rows lands in build/crossings/spec/table.md.
-CROSSING_BENCHES := buffers pd retime div4 bias line
+CROSSING_BENCHES := buffers pd retime div4 bias line dac
 CROSSING_CORNERS := ss_cold,ff_hot_low_supply,ss_passives_low,ff_passives_high
 
 crossings: all
