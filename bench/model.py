@@ -225,11 +225,11 @@ def read_sweep(path, segments, vdd):
 
 
 # DETECTOR AT THE TAPS
-# Two tap buffers drive P0 and P8, each loaded as the core loads its taps: 50 fF of MIM, a clkbuf and
-# a samp. The detector's buffers, the bank clock buffer with its nine flops and the dummy on the data
-# side follow the core's reader arrangement. The first p0 edge sets the detector's prior decision,
-# the second is the detector's test, and the third is the test of samp8, which stands for the bank.
-# The rig runs once after an early and once after a late p8.
+# The detector benches' own rig drives P0 and P8 through tap buffers, loads them as the core loads
+# every tap, and carries the detector, the bank clock buffer with the bank and the retime flops.
+# The first p0 edge sets the detector's prior decision, the second is the detector's test, and the
+# third is the test of bank flop 8. The rig runs once after an early and once after a late p8.
+DETECTOR_RIG = ROOT / "bench" / "detector_rig.spice"
 DETECTOR_PERIOD = 2.5e-9
 DETECTOR_START = 0.5e-9
 DETECTOR_READ = 1.0e-9  # after the p0 edge; the retime flop takes it more than 2 ns later at 400 MHz
@@ -238,46 +238,24 @@ DETECTOR_RANGE_PS = (-10.0, 10.0)
 BANK_RANGE_PS = (0.0, 500.0)
 BISECTIONS = 6
 
-DETECTOR_RIG = """.subckt detector_rig clock_src data_src vdd vss
-rclock clock_src clock_in 1k
-xdrive0 clock_in p0 vdd vss mandl_outbuf
-rdata data_src data_in 1k
-xdrive8 data_in p8 vdd vss mandl_outbuf
-xcp0 p0 vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
-xcp8 p8 vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
-xbufclk p0 pd_clk vdd vss mandl_clkbuf
-xsamp0 p0 bank_clk s0 vdd vss mandl_samp
-xbufdata p8 pd_data vdd vss mandl_clkbuf
-xsamp8 p8 bank_clk s8 vdd vss mandl_samp
-xpd pd_data pd_clk pd_q vdd vss mandl_pd
-xbufbank pd_clk bank_clk vdd vss mandl_clkbuf
-xdummydata pd_data dummy_data vdd vss mandl_clkbuf
-xretdec pd_q vss dec vdd vss mandl_retime
-xret8 s8 vss samp8 vdd vss mandl_retime
-""" + "".join(f"xsamp{k} vss bank_clk s{k} vdd vss mandl_samp\n" for k in range(1, 8)) + ".ends detector_rig\n"
-
 
 def detector_deck(header, netlist, skews):
-    """skews holds, for each copy, its prior, detector and bank skews of p8 in ps."""
+    """skews holds the prior, detector and bank skews of p8 in ps."""
     period, start = DETECTOR_PERIOD, DETECTOR_START
     vdd = "{vdd}"
-    lines = ["mandl model bench: detector and bank decisions at a p8 skew", f'.include "{header}"', f'.include "{netlist}"',
-             "", DETECTOR_RIG, "vdd vdd 0 {vdd}"]
-    for copy, copy_skews in enumerate(skews):
-        clock, data = [(0, 0)], [(0, 0)]
-        for edge, skew_ps in enumerate(copy_skews):
-            rise = start + edge * period
-            clock += [(rise, 0), (rise + EDGE, vdd), (rise + period / 2, vdd), (rise + period / 2 + EDGE, 0)]
-            rise += skew_ps * 1e-12
-            data += [(rise, 0), (rise + EDGE, vdd), (rise + period / 2, vdd), (rise + period / 2 + EDGE, 0)]
-        lines += [f"vclock{copy} clock{copy} 0 {pwl(clock)}", f"vdata{copy} data{copy} 0 {pwl(data)}",
-                  f"xrig{copy} clock{copy} data{copy} vdd 0 detector_rig"]
+    clock, data = [(0, 0)], [(0, 0)]
+    for edge, skew_ps in enumerate(skews):
+        rise = start + edge * period
+        clock += [(rise, 0), (rise + EDGE, vdd), (rise + period / 2, vdd), (rise + period / 2 + EDGE, 0)]
+        rise += skew_ps * 1e-12
+        data += [(rise, 0), (rise + EDGE, vdd), (rise + period / 2, vdd), (rise + period / 2 + EDGE, 0)]
     stop = start + 2 * period + DETECTOR_READ + 0.5e-9
-    probes = " ".join(f"v(xrig{copy}.{node})" for copy in range(len(skews)) for node in ("p0", "p8", "pd_q", "s8"))
-    lines += ["", ".option method=trap", f".tran 2p {stop:.6g} 0 10p", "",
-              ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata detector.txt {probes}", "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(["mandl model bench: detector and bank decisions at a p8 skew", f'.include "{header}"',
+                      f'.include "{netlist}"', f'.include "{DETECTOR_RIG}"', "", "vdd vdd 0 {vdd}",
+                      f"vclock clk_source 0 {pwl(clock)}", f"vdata d_source 0 {pwl(data)}", "",
+                      ".option method=trap", f".tran 2p {stop:.6g} 0 10p", "",
+                      ".control", "run", "set wr_singlescale", "set wr_vecnames",
+                      "wrdata detector.txt v(p0) v(p8) v(pd_q) v(bank_q)", "quit", ".endc", ".end", ""])
 
 
 def decision(time, wave, moment, vdd):
@@ -288,24 +266,19 @@ def decision(time, wave, moment, vdd):
 
 
 def detector_run(where, header, netlist, vdd, skews):
-    """For each copy, the skews of p8 behind p0 at the taps in ps and the decisions (None if
-    unresolved) of the detector and of samp8, with the detector's clock-to-output in ns where it moved."""
+    """Skews of p8 behind p0 at the taps in ps and the decisions (None if unresolved) of the
+    detector and of bank flop 8, with the detector's clock-to-output in ns where it moved."""
     ngspice(where, "detector", detector_deck(header, netlist, skews))
-    nodes = [f"xrig{copy}.{node}" for copy in range(len(skews)) for node in ("p0", "p8", "pd_q", "s8")]
-    table = fit.read_wrdata(where / "detector.txt", nodes)
+    table = fit.read_wrdata(where / "detector.txt", ["p0", "p8", "pd_q", "bank_q"])
     time, half = table["time"], vdd / 2
-    results = []
-    for copy in range(len(skews)):
-        wave = {node: table[f"xrig{copy}.{node}"] for node in ("p0", "p8", "pd_q", "s8")}
-        clocks, datas = fit.crossings(time, wave["p0"], half), fit.crossings(time, wave["p8"], half)
-        if len(clocks) != 3 or len(datas) != 3:
-            raise BenchError(f"the detector run has {len(clocks)} p0 and {len(datas)} p8 edges, not 3")
-        changes = [t for t in fit.crossings(time, wave["pd_q"], half) + fit.crossings(time, wave["pd_q"], half, False)
-                   if clocks[1] < t < clocks[1] + DETECTOR_READ]
-        results.append({"detector": ((datas[1] - clocks[1]) * 1e12, decision(time, wave["pd_q"], clocks[1] + DETECTOR_READ, vdd)),
-                        "bank": ((datas[2] - clocks[2]) * 1e12, decision(time, wave["s8"], clocks[2] + DETECTOR_READ, vdd)),
-                        "clock_to_q": (changes[0] - clocks[1]) * fit.NANO if changes else None})
-    return results
+    clocks, datas = fit.crossings(time, table["p0"], half), fit.crossings(time, table["p8"], half)
+    if len(clocks) != 3 or len(datas) != 3:
+        raise BenchError(f"the detector run has {len(clocks)} p0 and {len(datas)} p8 edges, not 3")
+    changes = [t for t in fit.crossings(time, table["pd_q"], half) + fit.crossings(time, table["pd_q"], half, False)
+               if clocks[1] < t < clocks[1] + DETECTOR_READ]
+    return {"detector": ((datas[1] - clocks[1]) * 1e12, decision(time, table["pd_q"], clocks[1] + DETECTOR_READ, vdd)),
+            "bank": ((datas[2] - clocks[2]) * 1e12, decision(time, table["bank_q"], clocks[2] + DETECTOR_READ, vdd)),
+            "clock_to_q": (changes[0] - clocks[1]) * fit.NANO if changes else None}
 
 
 def measure_detector(where, header, netlist, vdd):
@@ -318,7 +291,7 @@ def measure_detector(where, header, netlist, vdd):
         settled = {name: False for name in ranges}
         for step in range(BISECTIONS + 2):
             tried = {name: brackets[name][step] if step < 2 else sum(brackets[name]) / 2 for name in ranges}
-            result = detector_run(where, header, netlist, vdd, [(prior, tried["detector"], tried["bank"])])[0]
+            result = detector_run(where, header, netlist, vdd, (prior, tried["detector"], tried["bank"]))
             if result["clock_to_q"] is not None:
                 clock_to_q.append(result["clock_to_q"])
             for name in ranges:
