@@ -259,13 +259,14 @@ Model
 -----
 
 The model's constants are fitted at each corner by the ``model`` bench. The entries below were
-met while building that bench and the model, at tt on the schematic.
+met while building that bench and the model, on the schematic of the blocks at that time, at tt
+unless an entry says otherwise.
 
 - **The model searched up to coarse 15 at 200 MHz.** Its bank sampled the taps at the bank clock
   pin's mid-rail crossing, 268 ps after p0, which is later than p1 at the reset code (D/8 of
   255 ps), so samp1 read the edge that had just passed and OVER held. The transistor bank takes
   its data earlier than its clock pin crosses mid-rail. The bank lag is now the p8 skew at which
-  samp8 flips, found by bisection like the detector offset (234 ps at tt).
+  bank flop 8 flips, found by bisection like the detector offset.
 - **Flops read before they had decided at ss.** Read 0.5 ns after p0, the detector's output was
   still crossing (480 ps from clock to output at 10 ps of skew) and samp8 still showed its old
   level (it moved about 630 ps after p0). Both are now read 1 ns after p0, which is still more
