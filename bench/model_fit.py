@@ -227,18 +227,32 @@ def clean_delays(launches, edges):
             if all(claims[(tap, moment)] == 1 for tap, moment in enumerate(taps_at))]
 
 
+def settled_value(values):
+    """Where a sequence that settles exponentially is heading, from three averages across its last 40%."""
+    count = len(values)
+    span = max(1, count // 5)
+    width = max(1, span // 4)
+    first, middle, last = (sum(values[end - width:end]) / width for end in (count - 2 * span, count - span, count))
+    if abs(last - middle) <= 1e-3 * abs(last):
+        return last
+    ratio = (last - middle) / (middle - first) if middle != first else 0.0
+    if not 0.0 < ratio < 0.9:
+        raise FitError("the line delay does not settle towards a final value by the end of the bias run")
+    return last + (last - middle) * ratio / (1.0 - ratio)
+
+
 def bias_start(delays, enable_time, fixed):
     """Start and time constant of the line current after en, and the time to settle within 1% in delay.
 
     The current's share of its final value is (D_final - D0) / (D - D0), which is fitted to
-    1 - exp(-(t - en - start) / rise) over the shares from 30% to 99%.
+    1 - exp(-(t - en - start) / rise) over the shares from 30% to 99%. Where the delay is still
+    moving at the end of the run, its final value is taken from the exponential tail.
     """
     if len(delays) < 10:
         raise FitError(f"only {len(delays)} edges crossed the line after en")
-    tail = [delay for _, delay in delays[-(len(delays) // 5):]]
-    final = sum(tail) / len(tail)
-    if max(tail) - min(tail) > 0.002 * final:
-        raise FitError("the line delay has not settled by the end of the bias run")
+    final = settled_value([delay for _, delay in delays])
+    if abs(delays[-1][1] - final) > 0.02 * final:
+        raise FitError("the line delay is not within 2% of its final value by the end of the bias run")
     outside = [launch for launch, delay in delays if abs(delay - final) > 0.01 * final]
     settled = (outside[-1] if outside else delays[0][0]) - enable_time
     points = []

@@ -155,8 +155,21 @@ def test_bias_start_recovers_start_and_rise():
     assert settled == pytest.approx(expected, abs=2.6e-9)
 
 
+def test_bias_start_reads_the_final_delay_from_a_slow_tail():
+    start, rise, _ = fit.bias_start(bias_delays(150e-9, 40e-9, end=380e-9), 20e-9, 0.6e-9)
+    assert start == pytest.approx(150e-9, rel=0.01)
+    assert rise == pytest.approx(40e-9, rel=0.02)
+
+
+def test_settled_value_of_a_known_tail():
+    assert fit.settled_value([2.0 + 0.5 * 0.98 ** n for n in range(100)]) == pytest.approx(2.0, abs=1e-9)
+    assert fit.settled_value([2.0 - 0.5 * 0.98 ** n for n in range(100)]) == pytest.approx(2.0, abs=1e-9)
+    with pytest.raises(fit.FitError, match="does not settle"):
+        fit.settled_value([2.0 + 0.001 * n for n in range(100)])
+
+
 def test_bias_start_refuses_an_unsettled_or_short_run():
-    with pytest.raises(fit.FitError, match="not settled"):
+    with pytest.raises(fit.FitError, match="within 2%"):
         fit.bias_start(bias_delays(150e-9, 80e-9, end=300e-9), 20e-9, 0.6e-9)
     with pytest.raises(fit.FitError, match="edges"):
         fit.bias_start(bias_delays(150e-9, 20e-9)[:5], 20e-9, 0.6e-9)
