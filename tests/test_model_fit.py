@@ -1,0 +1,501 @@
+import math
+import random
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import model_fit as fit  # noqa: E402
+
+# KNOWN LINE
+# D = 0.6 ns + 400 ns.unit / (50 + 24 c0 + 48 c1 + 96 c2 + 192 c3 + f)
+KNOWN = {"line_fixed_ns": 0.6, "line_gain": 400.0, "base_current": 50.0, "unit_current": 1.0,
+         "coarse_weight0": 24.0, "coarse_weight1": 48.0, "coarse_weight2": 96.0, "coarse_weight3": 192.0}
+CODES = [(8, 63), (8, 32), (8, 0), (6, 32), (4, 63), (4, 32), (2, 32), (0, 63), (1, 32), (0, 32), (0, 0)]
+
+
+def known_points(constants=KNOWN):
+    return [(c, f, fit.line_delay(constants, c, f)) for c, f in CODES]
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+# WRDATA
+def test_wrdata_columns_by_name(tmp_path):
+    path = write(tmp_path / "w.txt", " time v(a) v(xcore.p0)\n 0 0.1 1.0\n 1e-9 0.2 2.0\n")
+    table = fit.read_wrdata(path, ["xcore.p0", "a"])
+    assert table["time"] == [0.0, 1e-9]
+    assert table["a"] == [0.1, 0.2]
+    assert table["xcore.p0"] == [1.0, 2.0]
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "no header"),
+    (" v(a) time\n 0 1\n 1 2\n", "no header"),
+    (" time v(b)\n 0 1\n 1 2\n", "0 columns for a"),
+    (" time v(a)\n 0 1\n 1\n", "1 fields"),
+    (" time v(a)\n 0 1\n 1 x\n", "not numbers"),
+    (" time v(a)\n 1 1\n 0 2\n", "back in time"),
+    (" time v(a)\n 0 1\n", "no waveform"),
+])
+def test_wrdata_refuses_garbled_files(tmp_path, text, words):
+    with pytest.raises(fit.FitError, match=words):
+        fit.read_wrdata(write(tmp_path / "w.txt", text), ["a"])
+
+
+def test_wrdata_missing_file(tmp_path):
+    with pytest.raises(fit.FitError, match="cannot read"):
+        fit.read_wrdata(tmp_path / "absent.txt", ["a"])
+
+
+# CROSSINGS
+def test_crossings_interpolate_and_tell_the_edges_apart():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 0.0, 1.8, 1.8, 0.0]
+    assert fit.crossings(times, values, 0.9) == [1.5]
+    assert fit.crossings(times, values, 0.9, rising=False) == [3.5]
+    assert fit.crossings(times, values, 0.45) == [1.25]
+
+
+def test_follow_edges_takes_each_taps_next_edge():
+    taps = [[1.0, 11.0], [2.0, 12.0], [3.0, 13.0], [4.0, 14.0], [5.0, 15.0], [6.0, 16.0], [7.0, 17.0], [8.0, 18.0],
+            [9.5, 19.0]]
+    assert fit.follow_edges(taps, [0.5, 10.5]) == [[1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.5],
+                                                  [11.0, 12.0, 13.0, 14.0, 15.0, 16.0, 17.0, 18.0, 19.0]]
+    # an edge still in the line at the end ends the list
+    taps[8] = [9.5]
+    assert len(fit.follow_edges(taps, [0.5, 10.5])) == 1
+    with pytest.raises(fit.FitError):
+        fit.follow_edges(taps[:8], [0.5])
+
+
+def test_clean_delays_drop_a_pulse_that_died():
+    launches = [0.0, 10.0, 20.0]
+    edges = [[1.0 + k for k in range(9)], [21.0 + k for k in range(9)], [21.0 + k for k in range(9)]]
+    assert fit.clean_delays(launches, edges) == [(0.0, 8.0)]
+    edges[1] = [11.0 + k for k in range(9)]
+    assert fit.clean_delays(launches, edges) == [(0.0, 8.0), (10.0, 8.0), (20.0, 8.0)]
+
+
+# LINE FIT
+def test_fit_recovers_a_known_line():
+    constants, rms = fit.fit_line(known_points())
+    assert rms < 1e-6
+    for name, value in KNOWN.items():
+        assert constants[name] == pytest.approx(value, rel=1e-3), name
+
+
+def test_fit_tells_each_coarse_bit_apart():
+    other = dict(KNOWN, coarse_weight1=24.0, coarse_weight0=48.0)
+    constants, _ = fit.fit_line(known_points(other))
+    assert constants["coarse_weight0"] == pytest.approx(48.0, rel=1e-3)
+    assert constants["coarse_weight1"] == pytest.approx(24.0, rel=1e-3)
+
+
+def test_fit_reports_its_residual():
+    points = known_points()
+    coarse, fine, delay = points[3]
+    points[3] = (coarse, fine, delay + 0.010)
+    _, rms = fit.fit_line(points)
+    assert 0.001 < rms < 0.005
+
+
+def test_fit_needs_enough_codes():
+    with pytest.raises(fit.FitError, match="codes"):
+        fit.fit_line(known_points()[:7])
+
+
+def test_fit_refuses_a_coarse_bit_that_lengthens_the_line():
+    with pytest.raises(fit.FitError, match="coarse bit 2"):
+        fit.fit_line(known_points(dict(KNOWN, coarse_weight2=-20.0)))
+
+
+@pytest.mark.parametrize("point", [(16, 0, 3.0), (0, 64, 3.0), (0, 0, -1.0)])
+def test_fit_refuses_points_out_of_range(point):
+    with pytest.raises(fit.FitError, match="out of range"):
+        fit.fit_line(known_points() + [point])
+
+
+def test_lag_recovers_a_known_time_constant():
+    samples = []
+    for before, after in ((300.0, 250.0), (250.0, 180.0), (120.0, 100.0)):
+        for tenth in range(1, 60):
+            t = tenth / 10
+            current = after + (before - after) * math.exp(-t / 1.7)
+            ratio = (0.6 + 400.0 / current) / (0.6 + 400.0 / after)
+            samples.append((t, before, after, ratio))
+    assert fit.fit_lag(samples, KNOWN) == pytest.approx(1.7, rel=1e-3)
+    with pytest.raises(fit.FitError):
+        fit.fit_lag(samples[:3], KNOWN)
+
+
+# BIAS START
+def bias_delays(start, rise, end=600e-9):
+    delays = []
+    for step in range(1, int(end / 2.5e-9)):
+        t = 20e-9 + step * 2.5e-9
+        share = 1.0 - math.exp(-(t - 20e-9 - start) / rise) if t - 20e-9 > start else 0.0
+        if share > 0.2:
+            delays.append((t, 0.6e-9 + 1.4e-9 / share))
+    return delays
+
+
+def test_bias_start_recovers_start_and_rise():
+    start, rise, settled = fit.bias_start(bias_delays(150e-9, 20e-9), 20e-9, 0.6e-9)
+    assert start == pytest.approx(150e-9, rel=0.01)
+    assert rise == pytest.approx(20e-9, rel=0.01)
+    # the delay is within 1% of 2 ns once the current is within 0.7/70 of its final value
+    expected = 150e-9 + 20e-9 * math.log(1.4 / (0.01 * 2.0) - 1.0)
+    assert settled == pytest.approx(expected, abs=2.6e-9)
+
+
+def test_bias_start_reads_the_final_delay_from_a_slow_tail():
+    start, rise, _ = fit.bias_start(bias_delays(150e-9, 40e-9, end=380e-9), 20e-9, 0.6e-9)
+    assert start == pytest.approx(150e-9, rel=0.01)
+    assert rise == pytest.approx(40e-9, rel=0.02)
+
+
+def test_settled_value_of_a_known_tail():
+    assert fit.settled_value([2.0 + 0.5 * 0.98 ** n for n in range(100)]) == pytest.approx(2.0, abs=1e-9)
+    assert fit.settled_value([2.0 - 0.5 * 0.98 ** n for n in range(100)]) == pytest.approx(2.0, abs=1e-9)
+    with pytest.raises(fit.FitError, match="does not settle"):
+        fit.settled_value([2.0 + 0.001 * n for n in range(100)])
+
+
+def test_bias_start_refuses_an_unsettled_or_short_run():
+    with pytest.raises(fit.FitError, match="within 2%"):
+        fit.bias_start(bias_delays(150e-9, 80e-9, end=300e-9), 20e-9, 0.6e-9)
+    with pytest.raises(fit.FitError, match="edges"):
+        fit.bias_start(bias_delays(150e-9, 20e-9)[:5], 20e-9, 0.6e-9)
+
+
+# DETECTOR
+def test_detector_flip_between_last_high_and_first_low():
+    decisions = [(-10.0, 1), (10.0, 0), (0.0, 1), (5.0, 0), (2.5, 1), (3.75, 0)]
+    assert fit.detector_flip(decisions) == pytest.approx((3.125, 1.25))
+    shuffled = list(decisions)
+    random.Random(3).shuffle(shuffled)
+    assert fit.detector_flip(shuffled) == pytest.approx((3.125, 1.25))
+
+
+def test_detector_flip_counts_an_unresolved_output_in_the_window():
+    assert fit.detector_flip([(-10.0, 1), (10.0, 0), (0.0, 1), (5.0, None)]) == pytest.approx((5.0, 10.0))
+
+
+def test_detector_flip_refuses_the_wrong_polarity_or_a_second_flip():
+    with pytest.raises(fit.FitError, match="early p8"):
+        fit.detector_flip([(-10.0, 0), (10.0, 1), (0.0, 1)])
+    with pytest.raises(fit.FitError, match="high again"):
+        fit.detector_flip([(-10.0, 1), (-5.0, 0), (5.0, 1), (10.0, 0)])
+
+
+def test_bands_cover_both_flips_in_either_order():
+    assert fit.combine_flips([(2.0, 1.0), (-1.0, 0.5)]) == pytest.approx((0.625, 3.75))
+    assert fit.combine_flips([(-1.0, 0.5), (2.0, 1.0)]) == pytest.approx((0.625, 3.75))
+
+
+# PARAMETER FILE
+def full_constants():
+    return {name: float(index) for index, name in enumerate(fit.CONSTANT_NAMES)} | {"format": 1.0}
+
+
+def test_constants_round_trip(tmp_path):
+    path = tmp_path / "c.txt"
+    fit.write_constants(full_constants(), path, ["fitted at tt"])
+    text = path.read_text()
+    assert text.startswith("# fitted at tt\n")
+    assert fit.read_constants(text) == full_constants()
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace("lag_ns 9\n", ""), "no lag_ns"),
+    (lambda text: text + "lag_ns 3\n", "twice"),
+    (lambda text: text.replace("lag_ns 9", "lag_ns nine"), "no number"),
+    (lambda text: text + "speed 2\n", "not understood"),
+])
+def test_constants_refuse_garbled_files(tmp_path, change, words):
+    path = tmp_path / "c.txt"
+    fit.write_constants(full_constants(), path)
+    with pytest.raises(fit.FitError, match=words):
+        fit.read_constants(change(path.read_text()))
+
+
+def test_constants_need_every_value(tmp_path):
+    constants = full_constants()
+    del constants["retime_ns"]
+    with pytest.raises(fit.FitError, match="retime_ns"):
+        fit.write_constants(constants, tmp_path / "c.txt")
+
+
+# MODEL OUTPUT
+MODEL_TEXT = """lock_time_us = 2.138
+lock at 200 MHz after 2.143 us
+lock at 220 MHz after 9.500 us
+lock at 240 MHz after 1.735 us
+relock_us = 1.636
+model_assertions = 0
+"""
+
+
+def test_model_figures_and_sweep():
+    assert fit.model_figures(MODEL_TEXT, ("lock_time_us", "relock_us", "model_assertions")) == {
+        "lock_time_us": 2.138, "relock_us": 1.636, "model_assertions": 0.0}
+    assert fit.lock_sweep(MODEL_TEXT) == {200.0: 2.143, 220.0: 9.5, 240.0: 1.735}
+
+
+def test_sweep_worst_in_either_order():
+    forward = "lock at 200 MHz after 2.0 us\nlock at 300 MHz after 7.0 us\n"
+    backward = "lock at 300 MHz after 7.0 us\nlock at 200 MHz after 2.0 us\n"
+    assert max(fit.lock_sweep(forward).values()) == 7.0
+    assert max(fit.lock_sweep(backward).values()) == 7.0
+
+
+@pytest.mark.parametrize("text, words", [
+    ("lock_time_us = 2.1\n", "no relock_us"),
+    ("lock_time_us = 2.1\nrelock_us = 1\nrelock_us = 2\n", "twice"),
+    ("lock_time_us = 2.1\nrelock_us = fast\n", "no relock_us"),
+])
+def test_model_figures_refuse_missing_or_doubled_figures(text, words):
+    with pytest.raises(fit.FitError, match=words):
+        fit.model_figures(text, ("lock_time_us", "relock_us"))
+
+
+def test_lock_sweep_refuses_garbled_or_empty_lines():
+    with pytest.raises(fit.FitError, match="not understood"):
+        fit.lock_sweep("lock at 200 MHz after soon\n")
+    with pytest.raises(fit.FitError, match="twice"):
+        fit.lock_sweep("lock at 200 MHz after 1 us\nlock at 200 MHz after 2 us\n")
+    with pytest.raises(fit.FitError, match="no lock"):
+        fit.lock_sweep("relock_us = 1\n")
+
+
+# STEP RESPONSE
+def settling(step, rate, cycles, final=2.0):
+    """An error that falls by rate a cycle from the step to a final level."""
+    return [max(final, step - rate * n) if rate > 0 else min(final, step - rate * n) for n in range(cycles)]
+
+
+def test_step_error_of_a_slower_model():
+    transistor = settling(200.0, 2.5, 200)
+    model = settling(200.0, 2.0, 200)
+    percent = fit.step_error(transistor, model, 200.0)
+    # The gap is widest where the transistors settle, at cycle 79: 200 - 2 * 79 - 2 = 40 ps, less the averaging.
+    gaps = [abs(sum(model[k:k + 8]) - sum(transistor[k:k + 8])) / 8 for k in range(0, 193, 8)]
+    assert percent == pytest.approx(100 * max(gaps) / 200.0)
+    assert 15.0 < percent < 25.0
+
+
+def test_step_error_is_the_same_for_a_faster_model():
+    transistor = settling(200.0, 2.5, 200)
+    slower = fit.step_error(transistor, settling(200.0, 2.0, 200), 200.0)
+    faster = fit.step_error(settling(200.0, 2.0, 200), transistor, 200.0)
+    assert slower == pytest.approx(faster, rel=0.01)
+
+
+def test_step_error_of_an_offset_and_of_a_sign():
+    transistor = settling(-150.0, -3.0, 160, final=-1.0)
+    assert fit.step_error(transistor, [value + 15.0 for value in transistor], -150.0) == pytest.approx(10.0)
+    assert fit.step_error(transistor, [-value for value in transistor], -150.0) > 150.0
+
+
+def test_step_error_cancels_a_dither_between_two_codes():
+    transistor = settling(100.0, 5.0, 96, final=0.0)
+    model = list(transistor)
+    for n in range(40, 96):
+        transistor[n] = 4.5 if n // 4 % 2 else -4.5
+        model[n] = -4.5 if n // 4 % 2 else 4.5
+    assert fit.step_error(transistor, model, 100.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_error_refuses_short_runs_and_no_step():
+    with pytest.raises(fit.FitError, match="too few"):
+        fit.step_error([100.0] * 20, [100.0] * 20, 100.0)
+    with pytest.raises(fit.FitError, match="model ran"):
+        fit.step_error([100.0] * 40, [100.0] * 30, 100.0)
+    with pytest.raises(fit.FitError, match="no step"):
+        fit.step_error([0.5] * 40, [0.5] * 40, 0.5)
+
+
+def test_first_step_splits_the_held_preset_from_the_settling():
+    trace = [(210.0 + n % 3, 4, 30) for n in range(20)] + [(190.0, 4, 31), (180.0, 4, 32)]
+    step, errors = fit.after_first_step(trace)
+    assert step == 211.0
+    assert errors == [190.0, 180.0]
+    # a move of coarse counts as a step too
+    trace[20] = (190.0, 5, 30)
+    assert fit.after_first_step(trace)[1] == [190.0, 180.0]
+
+
+def test_trace_from_the_preset():
+    trace = [(500.0, 8, 32)] * 3 + [(210.0, 4, 30)] * 2 + [(190.0, 4, 31)]
+    assert fit.from_preset(trace, 4, 30) == trace[3:]
+    assert fit.from_preset(trace, 8, 32) == trace
+    with pytest.raises(fit.FitError, match="never reached"):
+        fit.from_preset(trace, 4, 29)
+
+
+def test_first_step_refuses_a_short_or_a_still_preset():
+    with pytest.raises(fit.FitError, match="held for 5"):
+        fit.after_first_step([(200.0, 4, 30)] * 5 + [(190.0, 4, 31)])
+    with pytest.raises(fit.FitError, match="never moved"):
+        fit.after_first_step([(200.0, 4, 30)] * 30)
+
+
+def test_step_trace_and_its_faults():
+    text = "cycle 0 error_ps 20.5 coarse 4 units 30 locked 0\ncycle 1 error_ps -3.25 coarse 4 units 31 locked 1\n"
+    assert fit.step_trace(text + "model_assertions = 0\n") == [(20.5, 4, 30), (-3.25, 4, 31)]
+    with pytest.raises(fit.FitError, match="out of order"):
+        fit.step_trace(text.replace("cycle 1", "cycle 2"))
+    with pytest.raises(fit.FitError, match="not understood"):
+        fit.step_trace(text.replace("-3.25", "late"))
+    with pytest.raises(fit.FitError, match="no cycles"):
+        fit.step_trace("model_assertions = 0\n")
+
+
+def test_loop_trace_takes_the_nearest_p8_edge_with_its_sign():
+    p0 = [0.0, 2.5e-9, 5.0e-9, 7.5e-9]
+    p8 = [2.4e-9, 5.03e-9, 7.5e-9]
+    trace = fit.loop_trace(p0, p8, lambda t: (4, 30 if t < 6e-9 else 31), 2.0e-9)
+    assert [error for error, _, _ in trace] == pytest.approx([-100.0, 30.0, 0.0])
+    assert [code for _, *code in trace] == [[4, 30], [4, 30], [4, 31]]
+    with pytest.raises(fit.FitError):
+        fit.loop_trace(p0, [], lambda t: (0, 0), 0.0)
+
+
+# SWEEP OF THE CORE
+import model  # noqa: E402
+
+RAMP = 20e-12
+
+
+class Waves:
+    """Piecewise-linear rail-to-rail signals, written as a wrdata file."""
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        self.edges = {}
+
+    def edge(self, name, moment, level):
+        self.edges.setdefault(name, []).append((moment, level))
+
+    def value(self, name, moment):
+        level = 0.0
+        for start, new in sorted(self.edges.get(name, [])):
+            if moment <= start:
+                break
+            fraction = min(1.0, (moment - start) / RAMP)
+            level = level + (new * self.vdd - level) * fraction if fraction < 1.0 else new * self.vdd
+        return level
+
+    def write(self, path, names, stop):
+        times = {0.0, stop}
+        for name in names:
+            for start, _ in self.edges.get(name, []):
+                times |= {start, start + RAMP}
+        rows = [" time " + " ".join(f"v({name})" for name in names)]
+        for moment in sorted(t for t in times if t <= stop):
+            rows.append(f" {moment:.12e} " + " ".join(f"{self.value(name, moment):.6e}" for name in names))
+        path.write_text("\n".join(rows) + "\n")
+
+
+def synthetic_sweep(path, segments, stop, vdd=1.8, p0_lag=0.3e-9, clock_lag=0.4e-9, retime=0.1e-9):
+    waves = Waves(vdd)
+    index = 0
+    for start, end, coarse, fine, period in segments:
+        last = end if index < len(segments) - 1 else stop
+        delay = fit.line_delay(KNOWN, coarse, fine) * 1e-9
+        moment = start
+        while moment < last - 1e-15:
+            for level, at in ((1, moment), (0, moment + period / 2)):
+                waves.edge("ref_in", at, level)
+                for tap in range(9):
+                    name = "xcore.p0" if tap == 0 else f"p{tap}"
+                    waves.edge(name, at + p0_lag + (tap + 1) * delay / 8, level)
+            moment += period
+        index += 1
+    rises = sorted(t for t, level in waves.edges["ref_in"] if level == 1)
+    for count, rise in enumerate(rises[1::2]):
+        waves.edge("clk_logic", rise + clock_lag, 1 - count % 2)
+    clocks = sorted(t for t, level in waves.edges["clk_logic"] if level == 1)
+    for count, clock in enumerate(clocks):
+        waves.edge("samp1", clock + retime, count % 2)
+    names = ["ref_in", "xcore.p0"] + [f"p{k}" for k in range(1, 9)] + ["clk_logic", "dec"] + [f"samp{k}" for k in range(1, 9)]
+    waves.write(path, names, stop)
+
+
+def test_sweep_reader_finds_the_known_line(tmp_path):
+    segments, stop = model.sweep_plan()
+    synthetic_sweep(tmp_path / "sweep.txt", segments, stop)
+    found = model.read_sweep(tmp_path / "sweep.txt", segments, 1.8)
+    for (coarse, fine, delay) in found["points"]:
+        assert delay == pytest.approx(fit.line_delay(KNOWN, coarse, fine), abs=1e-4), (coarse, fine)
+    assert [point[:2] for point in found["points"]] == [segment[2:4] for segment in segments]
+    assert found["p0_lag_ns"] == pytest.approx(0.3, abs=1e-4)
+    assert found["clock_lag_ns"] == pytest.approx(0.4, abs=1e-4)
+    assert found["retime_ns"] == pytest.approx(0.1, abs=1e-4)
+
+
+def test_sweep_reader_fails_on_a_missing_edge(tmp_path):
+    segments, stop = model.sweep_plan()
+    synthetic_sweep(tmp_path / "sweep.txt", segments, stop)
+    lines = (tmp_path / "sweep.txt").read_text().split("\n")
+    header = lines[0].split()
+    column = header.index("v(p8)")
+    cut = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        if fields and float(fields[0]) > segments[-1][0]:
+            fields[column] = "0.0"
+        cut.append(" ".join(fields))
+    (tmp_path / "sweep.txt").write_text("\n".join(cut))
+    with pytest.raises(model.BenchError, match="coarse 0 fine 0"):
+        model.read_sweep(tmp_path / "sweep.txt", segments, 1.8)
+
+
+# LOOP DECK
+LOOP_TEXT = """mandl closed loop
+.include spice/mandl_core.spice
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mandl_logic_cosim.vvp"] delay=300p
+.end
+"""
+
+
+def test_loop_deck_runs_its_own_logic_build(tmp_path, monkeypatch):
+    deck = tmp_path / "loop.sp"
+    deck.write_text(LOOP_TEXT)
+    monkeypatch.setattr(model, "LOOP_DECK", deck)
+    text = model.loop_deck(Path("/run/header.spice"), Path("/run/cells.spice"), tmp_path / "agree_logic.vvp")
+    lines = text.split("\n")
+    assert lines[0].startswith("mandl agree bench")
+    assert lines[1:3] == ['.include "/run/header.spice"', '.include "/run/cells.spice"']
+    assert "mandl closed loop" not in text
+    assert 'sim_args=["./agree_logic.vvp"] delay=300p' in text
+    assert "$ROOT" not in text
+
+
+def test_loop_deck_finds_the_logic_model_in_an_included_bench_file(tmp_path, monkeypatch):
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "rig.spice").write_text(LOOP_TEXT.split("\n")[2] + "\n")
+    deck = tmp_path / "loop.sp"
+    deck.write_text("mandl closed loop\n.include spice/mandl_core.spice\n.include bench/rig.spice\n.end\n")
+    monkeypatch.setattr(model, "LOOP_DECK", deck)
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    text = model.loop_deck(Path("h"), Path("n"), tmp_path / "agree_logic.vvp")
+    assert 'sim_args=["./agree_logic.vvp"]' in text
+    assert ".include spice/mandl_core.spice" in text
+    assert "bench/rig.spice" not in text
+
+
+def test_loop_deck_needs_exactly_one_logic_model(tmp_path, monkeypatch):
+    deck = tmp_path / "loop.sp"
+    monkeypatch.setattr(model, "LOOP_DECK", deck)
+    for text in (LOOP_TEXT.replace("sim_args", "args"), LOOP_TEXT.replace(".end", LOOP_TEXT.split("\n")[2] + "\n.end")):
+        deck.write_text(text)
+        with pytest.raises(model.BenchError, match="d_cosim models"):
+            model.loop_deck(Path("h"), Path("n"), tmp_path / "x.vvp")
