@@ -7,7 +7,7 @@ BUILD := build
 CELLS := mandl_inbuf mandl_cell mandl_outbuf mandl_bias mandl_dac mandl_pd mandl_samp mandl_retime mandl_div4 mandl_clkbuf
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl check lock coldstart test crossings plots clean
+.PHONY: all netlists rtl check lock coldstart test crossings plots clean fault-coarse-msb
 
 all: netlists rtl
 
@@ -67,3 +67,14 @@ plots: all
 
 clean:
 	rm -rf $(BUILD)
+
+# FAULT NOT CAUGHT ON THE SCHEMATIC
+# The coarse MSB drawn with four units is aimed at range_fast_end, which it misses on the
+# schematic. It runs on a copy of the tracked sources at the slow corner, outside CI.
+FAULT_COPY := $(BUILD)/fault_coarse_msb
+
+fault-coarse-msb:
+	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)
+	git ls-files -z | xargs -0 cp --parents -t $(FAULT_COPY)
+	cd $(FAULT_COPY) && patch -p1 < tests/faults/coarse_msb_four_units.patch && $(MAKE) netlists
+	cd $(FAULT_COPY) && signoff sim signoff/mandl.toml line --corner ss -j 1 --out build/line_ss
