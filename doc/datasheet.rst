@@ -21,9 +21,12 @@ Operation
   8 counts (one DAC step) a cycle until the next reversal, and it starts in that fast gear. The
   counter's top six bits drive the fine DAC. Where the counter would pass an end, coarse moves
   one step and the counter moves back by HOP counts (192, that is 8 Ic/If).
-- locked rises after 8 reversals at one count a decision with no UNDER or OVER, and falls on
-  UNDER, OVER, the fast gear, out of range or a watchdog timeout. Any fall sets the sticky lost
-  flag.
+- locked rises after 8 reversals at one count a decision with no UNDER or OVER. It falls on
+  UNDER, OVER, a run of 32 equal decisions (whether or not the fast gear is enabled), out of
+  range or a watchdog timeout, and a fall from lock sets the sticky lost flag. Every search
+  start, preset load, restart or en low also clears locked and the reversal count at once. A
+  restart or preset written by the host does not set lost. The locked pin is low while en is
+  low.
 - UNDER (no bank sample high) and OVER (samp1 high, or a 1 followed by a 0 in the pairs samp1
   and samp2 to samp6 and samp7) override the detector wherever the line is off by a harmonic. A
   new search starts when either is seen in 8 of the last 16 cycles.
