@@ -404,12 +404,16 @@ def run_model(where, constants_path, seed):
 
 
 # TRANSISTOR LOOP FROM A PRESET
-# The loop bench's own deck and d_cosim wrapper are run with the wrapper's preset further from
-# lock, so that the step is several times the dither.
-LOOP_DECK = ROOT / "bench" / "loop.sp"
+# The whole transistor loop deck runs with its host's preset 12 fine steps below the lock code that
+# the host finds, the same step as the loop bench's settling run. The run stops a fixed count of
+# reference cycles after the start, which leaves room for the bias wait, the handover, the fast-gear
+# approach and AGREE_AFTER_REVERSAL cycles after the first reversal, with some to spare.
+LOOP_DECK = ROOT / "bench" / "loop_full.sp"
 LOOP_SOURCES = ("bench/mandl_logic_cosim.sv", *LOGIC_SOURCES)
-PRESET_STEPS = 24
+PRESET_STEPS = 12
 AGREE_PERIOD_PS = 2500.0
+AGREE_STOP_CYCLES = 300
+AGREE_AFTER_REVERSAL = 64  # cycles the comparison needs from the transistors' first reversal
 
 
 def compile_logic(where, top, sources, name, parameters=()):
@@ -431,19 +435,33 @@ def inline(path):
     return lines
 
 
-def loop_deck(header, netlist, logic):
+def set_parameters(lines, values):
+    """The deck's lines with each named .param line replaced by the value given."""
+    changed = list(lines)
+    for name, value in values.items():
+        found = [index for index, line in enumerate(changed) if re.match(rf"(?i)^\.param\s+{name}\s*=", line.strip())]
+        if len(found) != 1:
+            raise BenchError(f"{LOOP_DECK} has {len(found)} .param lines for {name}, not one")
+        changed[found[0]] = f".param {name}={value}"
+    return changed
+
+
+def loop_deck(header, netlist, logic, parameters=None):
     lines = inline(LOOP_DECK)[1:]
     models = [index for index, line in enumerate(lines) if re.search(r"sim_args\s*=", line)]
     if len(models) != 1:
         raise BenchError(f"{LOOP_DECK} has {len(models)} d_cosim models, not one")
     lines[models[0]] = re.sub(r'sim_args\s*=\s*\["[^"]*"\]', f'sim_args=["./{logic.name}"]', lines[models[0]])
+    lines = set_parameters(lines, parameters or {})
     return "\n".join(["mandl agree bench: the transistor loop from a preset", f'.include "{header}"',
                       f'.include "{netlist}"', *lines])
 
 
 def start_loop(where, header, netlist):
     logic = compile_logic(where, "mandl_logic_cosim", LOOP_SOURCES, "agree_logic.vvp", [("PRESET_STEPS", PRESET_STEPS)])
-    return start_ngspice(where, "loop", loop_deck(header, netlist, logic))
+    period = AGREE_PERIOD_PS * 1e-12
+    parameters = {"period": f"{period:.6g}", "stop": f"{AGREE_STOP_CYCLES * period:.6g}", "cycles": AGREE_AFTER_REVERSAL}
+    return start_ngspice(where, "loop", loop_deck(header, netlist, logic, parameters))
 
 
 def loop_settling(where, run, vdd):
@@ -482,15 +500,35 @@ def model_settling(where, constants_path, seed, coarse, units, cycles):
 
 
 def agree(where, constants_path, loop, vdd, seed):
+    """Both runs are aligned on their first tracking step, and compared from the transistors' first reversal."""
     transistor = loop_settling(where, loop, vdd)
     _, coarse, units = transistor[0]
-    step, transistor_errors = fit.after_first_step(transistor)
+    step, _ = fit.after_first_step(transistor)
+    moved = fit.first_move(transistor)
+    reversal = fit.first_reversal(transistor) - moved
+    if len(transistor) - moved - reversal < AGREE_AFTER_REVERSAL:
+        raise BenchError(f"the transistor run ends {len(transistor) - moved - reversal} cycles after its first "
+                         f"reversal, under {AGREE_AFTER_REVERSAL}")
+    fit.check_settled(transistor)
+
     # The model prints from the restart write, which comes a bias wait before the preset reaches the DAC.
     trace, assertions = model_settling(where, constants_path, seed, coarse, units, len(transistor) + 400)
-    model_step, model_errors = fit.after_first_step(fit.from_preset(trace, coarse, units))
+    model = fit.from_preset(trace, coarse, units)
+    model_step, _ = fit.after_first_step(model)
+    model_moved = fit.first_move(model)
+    model_reversal = fit.first_reversal(model) - model_moved
+    overshoots = fit.overshoot(transistor), fit.overshoot(model[:model_moved + len(transistor) - moved])
+    transistor, model = transistor[moved:], model[model_moved:model_moved + len(transistor) - moved]
     print(f"preset {coarse}/{units}: a step of {step:.1f} ps on the transistors and {model_step:.1f} ps in the model")
-    return {"step_error_pct": fit.step_error(transistor_errors, model_errors, step), "step_initial_ps": step,
-            "step_cycles": len(transistor_errors), "step_model_assertions": assertions}
+    print(f"first reversal {reversal} cycles after the first step, from code {fit.code_name(transistor[reversal - 1])}, "
+          f"on the transistors and {model_reversal} cycles, from {fit.code_name(model[model_reversal - 1])}, in the model")
+
+    errors = [error for error, _, _ in transistor[reversal:]]
+    model_errors = [error for error, _, _ in model[reversal:]]
+    return {"step_error_pct": fit.step_error(errors, model_errors, step), "step_initial_ps": step,
+            "step_cycles": len(errors), "reversal_cycle": reversal, "model_reversal_cycle": model_reversal,
+            "overshoot_units": overshoots[0], "model_overshoot_units": overshoots[1],
+            "step_model_assertions": assertions}
 
 
 def main(argv):

@@ -420,19 +420,72 @@ def from_preset(trace, coarse, units):
     return trace[start:]
 
 
+def first_move(trace):
+    """Index of the first cycle whose code differs from the preset's."""
+    moved = next((index for index, (_, coarse, units) in enumerate(trace) if (coarse, units) != trace[0][1:]), None)
+    if moved is None:
+        raise FitError("the code never moved from the preset")
+    return moved
+
+
 def after_first_step(trace):
     """The initial step and the errors from the first tracking step on.
 
     The trace starts with the preset held on the DAC. The step is the median error over the
     HELD_CYCLES before the code first moves, and the errors run from the cycle where it moved.
     """
-    moved = next((index for index, (_, coarse, units) in enumerate(trace) if (coarse, units) != trace[0][1:]), None)
-    if moved is None:
-        raise FitError("the code never moved from the preset")
+    moved = first_move(trace)
     if moved < HELD_CYCLES:
         raise FitError(f"the preset was held for {moved} cycles, under {HELD_CYCLES}")
     held = sorted(error for error, _, _ in trace[moved - HELD_CYCLES:moved])
     return held[len(held) // 2], [error for error, _, _ in trace[moved:]]
+
+
+# A coarse step carries UNITS_PER_COARSE fine units (Ic = 24 If, HOP = 192 counts), so a hop keeps the level.
+UNITS_PER_COARSE = 24
+SETTLED_CYCLES = 32  # at the end of a run, within two adjacent codes
+
+
+def level(entry):
+    _, coarse, units = entry
+    return coarse * UNITS_PER_COARSE + units
+
+
+def code_name(entry):
+    return f"{entry[1]}/{entry[2]}"
+
+
+def first_reversal(trace):
+    """Index of the first cycle whose code moved against the direction of the code's first move."""
+    direction = 0
+    for index in range(1, len(trace)):
+        change = level(trace[index]) - level(trace[index - 1])
+        if change == 0:
+            continue
+        if direction == 0:
+            direction = 1 if change > 0 else -1
+        elif (change > 0) != (direction > 0):
+            return index
+    raise FitError("the code never reversed")
+
+
+def check_settled(trace):
+    """Fails unless the last SETTLED_CYCLES of a trace dither between two adjacent codes at most."""
+    if len(trace) < SETTLED_CYCLES:
+        raise FitError(f"the trace holds {len(trace)} cycles, under {SETTLED_CYCLES}")
+    levels = {level(entry) for entry in trace[-SETTLED_CYCLES:]}
+    if max(levels) - min(levels) > 1:
+        raise FitError(f"the code had not settled: its last {SETTLED_CYCLES} cycles span {max(levels) - min(levels) + 1} fine codes")
+
+
+def overshoot(trace):
+    """Fine codes by which the code went past the codes that it dithers between at the end, in the
+    direction of its first move. The trace starts at the preset."""
+    check_settled(trace)
+    first = first_move(trace)
+    levels = [level(entry) for entry in trace]
+    tail = levels[-SETTLED_CYCLES:]
+    return max(levels) - max(tail) if levels[first] > levels[0] else min(tail) - min(levels)
 
 
 def step_error(transistor, model, step):

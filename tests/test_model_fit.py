@@ -347,6 +347,46 @@ def test_first_step_refuses_a_short_or_a_still_preset():
         fit.after_first_step([(200.0, 4, 30)] * 30)
 
 
+def codes(*runs):
+    """A trace of (error, coarse, units) from (coarse, units, cycles) runs, the error left at 0."""
+    return [(0.0, coarse, units) for coarse, units, cycles in runs for _ in range(cycles)]
+
+
+def test_first_reversal_after_an_upward_and_a_downward_approach():
+    up = codes((4, 30, 16), (4, 31, 4), (4, 32, 4), (4, 33, 4), (4, 32, 40))
+    assert fit.first_move(up) == 16
+    assert fit.first_reversal(up) == 28
+    down = codes((4, 33, 16), (4, 32, 4), (4, 31, 4), (4, 32, 40))
+    assert fit.first_reversal(down) == 24
+
+
+def test_a_hop_is_no_reversal():
+    # coarse 4 fine 63 and coarse 5 fine 39 carry the same current
+    trace = codes((4, 62, 16), (4, 63, 4), (5, 40, 4), (5, 41, 4), (5, 40, 40))
+    assert fit.first_reversal(trace) == 28
+
+
+def test_first_reversal_refuses_a_run_that_never_turns():
+    with pytest.raises(fit.FitError, match="never reversed"):
+        fit.first_reversal(codes((4, 30, 16), (4, 31, 4), (4, 32, 40)))
+
+
+def test_settled_dither_and_an_unsettled_tail():
+    fit.check_settled(codes((4, 40, 20), (4, 41, 8), (4, 40, 8), (4, 41, 8)))
+    with pytest.raises(fit.FitError, match="span 3 fine codes"):
+        fit.check_settled(codes((4, 42, 20), (4, 41, 8), (4, 40, 8)))
+    with pytest.raises(fit.FitError, match="under 32"):
+        fit.check_settled(codes((4, 40, 20)))
+
+
+def test_overshoot_past_the_dither_in_either_direction():
+    up = codes((4, 30, 16), (4, 31, 4), (4, 32, 4), (4, 33, 4), (4, 34, 4), (4, 33, 32), (4, 32, 16), (4, 31, 16), (4, 32, 16))
+    assert fit.overshoot(up) == 2
+    down = codes((4, 34, 16), (4, 33, 4), (4, 32, 4), (4, 31, 32), (4, 32, 16), (4, 33, 16), (4, 32, 16))
+    assert fit.overshoot(down) == 1
+    assert fit.overshoot(codes((4, 30, 16), (4, 31, 4), (4, 32, 16), (4, 31, 16), (4, 32, 16))) == 0
+
+
 def test_step_trace_and_its_faults():
     text = "cycle 0 error_ps 20.5 coarse 4 units 30 locked 0\ncycle 1 error_ps -3.25 coarse 4 units 31 locked 1\n"
     assert fit.step_trace(text + "model_assertions = 0\n") == [(20.5, 4, 30), (-3.25, 4, 31)]
@@ -490,6 +530,17 @@ def test_loop_deck_finds_the_logic_model_in_an_included_bench_file(tmp_path, mon
     assert 'sim_args=["./agree_logic.vvp"]' in text
     assert ".include spice/mandl_core.spice" in text
     assert "bench/rig.spice" not in text
+
+
+def test_loop_deck_sets_its_parameters(tmp_path, monkeypatch):
+    deck = tmp_path / "loop.sp"
+    deck.write_text(LOOP_TEXT.replace(".end", ".param period=2.5n\n.param stop=1.05u\n.param  cycles = 80\n.end"))
+    monkeypatch.setattr(model, "LOOP_DECK", deck)
+    text = model.loop_deck(Path("h"), Path("n"), tmp_path / "x.vvp", {"stop": "7.5e-07", "cycles": 64})
+    assert ".param stop=7.5e-07" in text and ".param cycles=64" in text and ".param period=2.5n" in text
+    assert "1.05u" not in text and "80" not in text
+    with pytest.raises(model.BenchError, match="0 .param lines for window"):
+        model.loop_deck(Path("h"), Path("n"), tmp_path / "x.vvp", {"window": 1})
 
 
 def test_loop_deck_needs_exactly_one_logic_model(tmp_path, monkeypatch):
