@@ -16,25 +16,38 @@ xdac coarse3 coarse2 coarse1 coarse0 fine5 fine4 fine3 fine2 fine1 fine0 iref vb
 * DELAY LINE
 xline ref_buf p0 p1 p2 p3 p4 p5 p6 p7 p8 vbn vbp vdd vss mandl_line
 
-* P0 carries the 50 fF that the product taps carry outside, so the detector sees equal loads
+* TAP READERS
+* Every tap from P0 to P8 carries one 50 fF MIM load, one clkbuf input and one samp input, so no
+* tap is heavier than another. P1 to P8 get their 50 fF outside the core, as the product loads.
 xcp0 p0 vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+xbufclk p0 pd_clk vdd vss mandl_clkbuf
+xsamp0 p0 bank_clk s0 vdd vss mandl_samp
+xbufdata p8 pd_data vdd vss mandl_clkbuf
+xsamp8 p8 bank_clk s8 vdd vss mandl_samp
+xdummy1 p1 dummy1 vdd vss mandl_clkbuf
+xsamp1 p1 bank_clk s1 vdd vss mandl_samp
+xdummy2 p2 dummy2 vdd vss mandl_clkbuf
+xsamp2 p2 bank_clk s2 vdd vss mandl_samp
+xdummy3 p3 dummy3 vdd vss mandl_clkbuf
+xsamp3 p3 bank_clk s3 vdd vss mandl_samp
+xdummy4 p4 dummy4 vdd vss mandl_clkbuf
+xsamp4 p4 bank_clk s4 vdd vss mandl_samp
+xdummy5 p5 dummy5 vdd vss mandl_clkbuf
+xsamp5 p5 bank_clk s5 vdd vss mandl_samp
+xdummy6 p6 dummy6 vdd vss mandl_clkbuf
+xsamp6 p6 bank_clk s6 vdd vss mandl_samp
+xdummy7 p7 dummy7 vdd vss mandl_clkbuf
+xsamp7 p7 bank_clk s7 vdd vss mandl_samp
 
 * DETECTOR
-xbufclk p0 pd_clk vdd vss mandl_clkbuf
-xbufdata p8 pd_data vdd vss mandl_clkbuf
+* The bank clock buffer hangs on pd_clk, and pd_data carries a dummy clkbuf input in its place, so
+* both detector inputs see the same load.
 xpd pd_data pd_clk pd_q vdd vss mandl_pd
+xbufbank pd_clk bank_clk vdd vss mandl_clkbuf
+xdummydata pd_data dummy_data vdd vss mandl_clkbuf
 xretdec pd_q clk_logic dec vdd vss mandl_retime
 
-* SAMPLING BANK
-xbufbank p0 bank_clk vdd vss mandl_clkbuf
-xsamp1 p1 bank_clk s1 vdd vss mandl_samp
-xsamp2 p2 bank_clk s2 vdd vss mandl_samp
-xsamp3 p3 bank_clk s3 vdd vss mandl_samp
-xsamp4 p4 bank_clk s4 vdd vss mandl_samp
-xsamp5 p5 bank_clk s5 vdd vss mandl_samp
-xsamp6 p6 bank_clk s6 vdd vss mandl_samp
-xsamp7 p7 bank_clk s7 vdd vss mandl_samp
-xsamp8 p8 bank_clk s8 vdd vss mandl_samp
+* SAMPLE RETIMING
 xret1 s1 clk_logic samp1 vdd vss mandl_retime
 xret2 s2 clk_logic samp2 vdd vss mandl_retime
 xret3 s3 clk_logic samp3 vdd vss mandl_retime
@@ -44,13 +57,45 @@ xret6 s6 clk_logic samp6 vdd vss mandl_retime
 xret7 s7 clk_logic samp7 vdd vss mandl_retime
 xret8 s8 clk_logic samp8 vdd vss mandl_retime
 
-* Taps P1 to P7 have one reader each, P0 and P8 two, so a dummy buffer input evens them out
-xdummy1 p1 dummy1 vdd vss mandl_clkbuf
-xdummy2 p2 dummy2 vdd vss mandl_clkbuf
-xdummy3 p3 dummy3 vdd vss mandl_clkbuf
-xdummy4 p4 dummy4 vdd vss mandl_clkbuf
-xdummy5 p5 dummy5 vdd vss mandl_clkbuf
-xdummy6 p6 dummy6 vdd vss mandl_clkbuf
-xdummy7 p7 dummy7 vdd vss mandl_clkbuf
+* DECOUPLING
+* P0 and P8, the detector and bank clock buffers and the nine bank flops draw about 0.5 pC
+* within 150 ps of every P0 edge, and each other tap buffer about 0.13 pC. About 95 pF of gate
+* capacitance holds that to a few mV behind the bond wires, and with their 4 nH it resonates near
+* 250 MHz, between the divider's 200 and 300 MHz lines and well below the reference. Fingers of
+* 10 by 4 um keep the channel's own RC near 30 ps, under an edge, which the quasi-static model
+* can't show. Each instance is about 3.2 pF.
+* Beside the tap buffers, two for each
+xdecap_tap1 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_tap2 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_tap3 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_tap4 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_tap5 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_tap6 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_tap7 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_tap8 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_tap9 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_tap10 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_tap11 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_tap12 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_tap13 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_tap14 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_tap15 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_tap16 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_tap17 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_tap18 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+* Beside the detector, the bank and the divider
+xdecap_clock1 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_clock2 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_clock3 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_clock4 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_clock5 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_clock6 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+* Beside the DAC and the bias, where vbp is taken from vdd
+xdecap_bias1 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_bias2 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_bias3 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_bias4 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_bias5 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+xdecap_bias6 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
 
 .ends mandl_core
