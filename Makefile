@@ -7,7 +7,7 @@ BUILD := build
 CELLS := mandl_inbuf mandl_cell mandl_outbuf mandl_bias mandl_dac mandl_pd mandl_samp mandl_retime mandl_div4 mandl_clkbuf
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl check lock coldstart test crossings plots clean
+.PHONY: all netlists rtl check lock loop-check coldstart test crossings plots clean
 
 all: netlists rtl
 
@@ -22,24 +22,33 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # LOGIC FOR D_COSIM
-RTL := rtl/mandl_ctrl_cosim.sv rtl/mandl_logic.sv rtl/mandl_ctrl.sv rtl/mandl_regs.sv
+# The loop benches run mandl_logic under a testbench top that holds the host.
+RTL := rtl/mandl_logic.sv rtl/mandl_ctrl.sv rtl/mandl_regs.sv
+COSIM := bench/mandl_logic_cosim.sv
 
-rtl: $(BUILD)/rtl/mandl_ctrl.vvp
+rtl: $(BUILD)/rtl/mandl_logic_cosim.vvp
 
-$(BUILD)/rtl/mandl_ctrl.vvp: $(RTL)
+$(BUILD)/rtl/mandl_logic_cosim.vvp: $(COSIM) $(RTL)
 	@mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -Wall -Wno-sensitivity-entire-vector -s mandl_ctrl_cosim -o $@ $(RTL)
+	iverilog -g2012 -Wall -Wno-sensitivity-entire-vector -s mandl_logic_cosim -o $@ $(COSIM) $(RTL)
 
 # SIGN-OFF
 check: all test
 	signoff run signoff/mandl.toml; status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 lock: all
-	signoff sim signoff/mandl.toml loop --corner tt
+	signoff sim signoff/mandl.toml loop --corner tt -j 1 --out $(BUILD)/lock
+
+# The loop bench's short window against 200 reference cycles at half the step cap, outside CI
+CHECK_CORNER := tt
+loop-check: all
+	signoff sim signoff/mandl.toml loop --corner $(CHECK_CORNER) -j 1 --out $(BUILD)/loop_check/short
+	signoff sim signoff/mandl.toml loop --corner $(CHECK_CORNER) -j 1 --out $(BUILD)/loop_check/long \
+	  --at cycles=200 --at stop=1.35u --at step=12.5p
 
 # The transistor loop from reset through the search, outside CI
 coldstart: all
-	signoff sim signoff/mandl.toml coldstart --corner tt
+	signoff sim signoff/mandl.toml coldstart --corner tt -j 1 --out $(BUILD)/coldstart
 
 test:
 	python3 -m pytest -q tests
@@ -54,7 +63,7 @@ crossings: all
 # DATASHEET PLOTS
 # The lock transient is drawn from the tt run of the loop bench, so `make lock` must have run first.
 PLOT_CORNERS := tt ss ff
-LOOP_RUN := $(BUILD)/signoff/mandl.sim.loop/spec/loop/tt
+LOOP_RUN := $(BUILD)/lock/spec/loop/tt
 
 plots: all
 	for corner in $(PLOT_CORNERS); do \

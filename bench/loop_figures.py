@@ -151,6 +151,31 @@ def loop_figures(edges, end, cycles):
     }
 
 
+# WINDOW
+def window_from_log(path):
+    """The window's length in reference cycles, as the deck's window_cycles measure printed it."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot open {path}: {error.strerror}")
+
+    values = []
+    for line in lines:
+        name, equals, value = line.partition("=")
+        if equals and name.strip() == "window_cycles":
+            values.append(value.strip())
+    if len(values) != 1:
+        raise MeasureError(f"{path} has {len(values)} window_cycles lines, 1 needed")
+    try:
+        cycles = float(values[0])
+    except ValueError:
+        raise MeasureError(f"window_cycles in {path} is not a number: {values[0]!r}")
+    if not (math.isfinite(cycles) and cycles >= 1 and cycles == int(cycles)):
+        raise MeasureError(f"window_cycles in {path} is not a positive whole count: {values[0]}")
+    return int(cycles)
+
+
 # COMMAND LINE
 def positive(text):
     value = int(text)
@@ -163,13 +188,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Phase error and dither of P8 from the loop bench's taps.")
     parser.add_argument("--file", help="wrdata file (default $SIGNOFF_DIR/loop_taps.txt)")
     parser.add_argument("--vdd", type=float, help="supply in volts (default $SIGNOFF_VDD)")
-    parser.add_argument("--cycles", type=positive, default=200, help="P8 edges measured, counted from the end")
+    parser.add_argument("--cycles", type=positive, help="P8 edges measured, counted from the end")
+    parser.add_argument("--log", help="run log with the deck's window_cycles, read when --cycles is not "
+                        "given (default $SIGNOFF_DIR/run.log)")
     arguments = parser.parse_args(argv)
 
     try:
+        folder = os.environ.get("SIGNOFF_DIR")
         path = arguments.file
         if path is None:
-            folder = os.environ.get("SIGNOFF_DIR")
             if not folder:
                 raise MeasureError("no --file given and SIGNOFF_DIR is not set")
             path = os.path.join(folder, "loop_taps.txt")
@@ -186,8 +213,17 @@ def main(argv=None):
         if not (math.isfinite(vdd) and vdd > 0):
             raise MeasureError(f"supply {vdd} V is not a positive voltage")
 
+        cycles = arguments.cycles
+        if cycles is None:
+            log = arguments.log
+            if log is None:
+                if not folder:
+                    raise MeasureError("no --cycles or --log given and SIGNOFF_DIR is not set")
+                log = os.path.join(folder, "run.log")
+            cycles = window_from_log(log)
+
         edges, end = read_edges(path, vdd / 2)
-        figures = loop_figures(edges, end, arguments.cycles)
+        figures = loop_figures(edges, end, cycles)
     except MeasureError as error:
         print(f"loop_figures: {error}", file=sys.stderr)
         return 1

@@ -1,82 +1,98 @@
 * SUPPLY
+* Each supply pin is a 2 mm bond wire of 25 um gold (about 1 nH/mm and 50 mOhm/mm) with 50 mOhm of
+* package trace. The vdd pad and its ESD diodes add about 1 pF to the substrate, which is vss, and
+* the vss pad sits on the substrate it ties. The die sits on a grounded paddle, about 5 pF of die
+* attach behind about 10 Ohm of substrate. The board side is a stiff source.
 vdd vdd 0 {vdd}
+lbondp vdd vdd_wire 2n
+rbondp vdd_wire vdd_die 0.15
+cpad vdd_die vss_die 1p
+lbondn vss_wire 0 2n
+rbondn vss_die vss_wire 0.15
+rsubstrate vss_die paddle 10
+cattach paddle 0 5p
 
 * REFERENCE PIN
 vref ref_src 0 pulse(0 {vdd} 2n 60p 60p {period/2-60p} {period})
 rref ref_src ref_in 50
 
-* ENABLE AND RESET PINS
+* ENABLE, RESET AND HOST CLOCK
 ven en_src 0 {vdd}
 ren en_src en 1k
 vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
-
-* PRESET LEVELS
-vpreset preset_load 0 {preset*vdd}
-vpc3 lpc3 0 {pc3*vdd}
-vpc2 lpc2 0 {pc2*vdd}
-vpc1 lpc1 0 {pc1*vdd}
-vpc0 lpc0 0 {pc0*vdd}
-vpn8 lpn8 0 {pn8*vdd}
-vpn7 lpn7 0 {pn7*vdd}
-vpn6 lpn6 0 {pn6*vdd}
-vpn5 lpn5 0 {pn5*vdd}
-vpn4 lpn4 0 {pn4*vdd}
-vpn3 lpn3 0 {pn3*vdd}
-vpn2 lpn2 0 {pn2*vdd}
-vpn1 lpn1 0 {pn1*vdd}
-vpn0 lpn0 0 {pn0*vdd}
+vhclk hclk 0 pulse(0 {vdd} 3.3n 100p 100p {hperiod/2-100p} {hperiod})
+vfind find_level 0 {find_preset*vdd}
 
 * CORE AND PRODUCT LOADS
-xcore ref_in p1 p2 p3 p4 p5 p6 p7 p8
-+ coarse3 coarse2 coarse1 coarse0
-+ unit63 unit62 unit61 unit60 unit59 unit58 unit57 unit56 unit55 unit54 unit53 unit52 unit51
-+ unit50 unit49 unit48 unit47 unit46 unit45 unit44 unit43 unit42 unit41 unit40 unit39 unit38
-+ unit37 unit36 unit35 unit34 unit33 unit32 unit31 unit30 unit29 unit28 unit27 unit26 unit25
-+ unit24 unit23 unit22 unit21 unit20 unit19 unit18 unit17 unit16 unit15 unit14 unit13 unit12
-+ unit11 unit10 unit9 unit8 unit7 unit6 unit5 unit4 unit3 unit2 unit1
-+ dec samp1 samp2 samp3 samp4 samp5 samp6 samp7 samp8 clk_logic en vdd 0 mandl_core
-xload1 p1 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
-xload2 p2 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
-xload3 p3 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
-xload4 p4 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
-xload5 p5 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
-xload6 p6 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
-xload7 p7 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
-xload8 p8 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+xcore ref_in p1 p2 p3 p4 p5 p6 p7 p8 coarse3 coarse2 coarse1 coarse0
++ unit63 unit62 unit61 unit60 unit59 unit58 unit57 unit56 unit55 unit54 unit53 unit52
++ unit51 unit50 unit49 unit48 unit47 unit46 unit45 unit44 unit43 unit42 unit41 unit40
++ unit39 unit38 unit37 unit36 unit35 unit34 unit33 unit32 unit31 unit30 unit29 unit28
++ unit27 unit26 unit25 unit24 unit23 unit22 unit21 unit20 unit19 unit18 unit17 unit16
++ unit15 unit14 unit13 unit12 unit11 unit10 unit9 unit8 unit7 unit6 unit5 unit4
++ unit3 unit2 unit1
++ dec samp1 samp2 samp3 samp4 samp5 samp6 samp7 samp8 clk_logic en vdd_die vss_die mandl_core
+xload1 p1 vss_die sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+xload2 p2 vss_die sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+xload3 p3 vss_die sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+xload4 p4 vss_die sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+xload5 p5 vss_die sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+xload6 p6 vss_die sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+xload7 p7 vss_die sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+xload8 p8 vss_die sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 
-* The bias starts from its working state, as the preset code starts the loop near lock.
+* The bias starts from its working state and the DAC from the reset code, as the logic holds it.
 .nodeset v(xcore.xbias.sense)=0.5 v(xcore.xbias.gate)=1.1 v(xcore.xbias.vbp)=1.1 v(xcore.xbias.tap)=0.6
 
+* LATCH AND DYNAMIC STATES
+* The DC point leaves every sense-amplifier latch balanced at mid-rail and the dynamic nodes of
+* the divider and the retime flops at their leakage level, and ff stopped on Newton failures as
+* they resolved at the first edges. Each starts from a definite state instead.
+.ic v(xcore.xpd.held)=0 v(xcore.xpd.heldb)={vdd} v(xcore.xsamp0.held)=0
++ v(xcore.xsamp0.heldb)={vdd} v(xcore.xsamp1.held)=0 v(xcore.xsamp1.heldb)={vdd}
++ v(xcore.xsamp2.held)=0 v(xcore.xsamp2.heldb)={vdd} v(xcore.xsamp3.held)=0
++ v(xcore.xsamp3.heldb)={vdd} v(xcore.xsamp4.held)=0 v(xcore.xsamp4.heldb)={vdd}
++ v(xcore.xsamp5.held)=0 v(xcore.xsamp5.heldb)={vdd} v(xcore.xsamp6.held)=0
++ v(xcore.xsamp6.heldb)={vdd} v(xcore.xsamp7.held)=0 v(xcore.xsamp7.heldb)={vdd}
++ v(xcore.xsamp8.held)=0 v(xcore.xsamp8.heldb)={vdd}
+.ic v(xcore.xretdec.qb)={vdd} v(xcore.xret1.qb)={vdd} v(xcore.xret2.qb)={vdd}
++ v(xcore.xret3.qb)={vdd} v(xcore.xret4.qb)={vdd} v(xcore.xret5.qb)={vdd}
++ v(xcore.xret6.qb)={vdd} v(xcore.xret7.qb)={vdd} v(xcore.xret8.qb)={vdd}
+.ic v(xcore.xdiv.state1)=0 v(xcore.xdiv.state2)=0
+
 * LOGIC
-abridge [clk_logic rst_src en dec samp8 samp7 samp6 samp5 samp4 samp3 samp2 samp1 preset_load
-+ lpc3 lpc2 lpc1 lpc0 lpn8 lpn7 lpn6 lpn5 lpn4 lpn3 lpn2 lpn1 lpn0]
-+ [d_clk d_rst_n d_en d_dec d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_preset
-+ d_pc3 d_pc2 d_pc1 d_pc0 d_pn8 d_pn7 d_pn6 d_pn5 d_pn4 d_pn3 d_pn2 d_pn1 d_pn0] logic_in
+* d_cosim takes each vector with its highest bit first (samp8 down to samp1, unit63 down to unit1).
+abridge [clk_logic rst_src en dec samp8 samp7 samp6 samp5 samp4 samp3 samp2 samp1 hclk find_level]
++ [d_clk d_rst_n d_en d_dec d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_hclk d_find] logic_in
 .model logic_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1p fall_delay=1p
 
-actrl [d_clk d_rst_n d_en d_dec d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_preset
-+ d_pc3 d_pc2 d_pc1 d_pc0 d_pn8 d_pn7 d_pn6 d_pn5 d_pn4 d_pn3 d_pn2 d_pn1 d_pn0]
-+ [d_c3 d_c2 d_c1 d_c0 d_u63 d_u62 d_u61 d_u60 d_u59 d_u58 d_u57 d_u56 d_u55 d_u54 d_u53 d_u52
-+ d_u51 d_u50 d_u49 d_u48 d_u47 d_u46 d_u45 d_u44 d_u43 d_u42 d_u41 d_u40 d_u39 d_u38 d_u37
-+ d_u36 d_u35 d_u34 d_u33 d_u32 d_u31 d_u30 d_u29 d_u28 d_u27 d_u26 d_u25 d_u24 d_u23 d_u22
-+ d_u21 d_u20 d_u19 d_u18 d_u17 d_u16 d_u15 d_u14 d_u13 d_u12 d_u11 d_u10 d_u9 d_u8 d_u7 d_u6
-+ d_u5 d_u4 d_u3 d_u2 d_u1
-+ d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_locked d_lost d_range] ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mandl_ctrl.vvp"] delay=300p
+actrl [d_clk d_rst_n d_en d_dec d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_hclk d_find]
++ [d_c3 d_c2 d_c1 d_c0
++ d_u63 d_u62 d_u61 d_u60 d_u59 d_u58 d_u57 d_u56 d_u55 d_u54 d_u53 d_u52
++ d_u51 d_u50 d_u49 d_u48 d_u47 d_u46 d_u45 d_u44 d_u43 d_u42 d_u41 d_u40
++ d_u39 d_u38 d_u37 d_u36 d_u35 d_u34 d_u33 d_u32 d_u31 d_u30 d_u29 d_u28
++ d_u27 d_u26 d_u25 d_u24 d_u23 d_u22 d_u21 d_u20 d_u19 d_u18 d_u17 d_u16
++ d_u15 d_u14 d_u13 d_u12 d_u11 d_u10 d_u9 d_u8 d_u7 d_u6 d_u5 d_u4
++ d_u3 d_u2 d_u1
++ d_locked d_lost d_range d_handed] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mandl_logic_cosim.vvp"] delay=300p
 
-* The binary fine code reaches fine5 to fine0 for the records only and drives nothing.
-adrive [d_c3 d_c2 d_c1 d_c0 d_u63 d_u62 d_u61 d_u60 d_u59 d_u58 d_u57 d_u56 d_u55 d_u54 d_u53
-+ d_u52 d_u51 d_u50 d_u49 d_u48 d_u47 d_u46 d_u45 d_u44 d_u43 d_u42 d_u41 d_u40 d_u39 d_u38
-+ d_u37 d_u36 d_u35 d_u34 d_u33 d_u32 d_u31 d_u30 d_u29 d_u28 d_u27 d_u26 d_u25 d_u24 d_u23
-+ d_u22 d_u21 d_u20 d_u19 d_u18 d_u17 d_u16 d_u15 d_u14 d_u13 d_u12 d_u11 d_u10 d_u9 d_u8 d_u7
-+ d_u6 d_u5 d_u4 d_u3 d_u2 d_u1
-+ d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_locked d_lost d_range]
-+ [a_c3 a_c2 a_c1 a_c0 a_u63 a_u62 a_u61 a_u60 a_u59 a_u58 a_u57 a_u56 a_u55 a_u54 a_u53 a_u52
-+ a_u51 a_u50 a_u49 a_u48 a_u47 a_u46 a_u45 a_u44 a_u43 a_u42 a_u41 a_u40 a_u39 a_u38 a_u37
-+ a_u36 a_u35 a_u34 a_u33 a_u32 a_u31 a_u30 a_u29 a_u28 a_u27 a_u26 a_u25 a_u24 a_u23 a_u22
-+ a_u21 a_u20 a_u19 a_u18 a_u17 a_u16 a_u15 a_u14 a_u13 a_u12 a_u11 a_u10 a_u9 a_u8 a_u7 a_u6
-+ a_u5 a_u4 a_u3 a_u2 a_u1
-+ fine5 fine4 fine3 fine2 fine1 fine0 locked lost out_of_range] logic_out
+adrive [d_c3 d_c2 d_c1 d_c0
++ d_u63 d_u62 d_u61 d_u60 d_u59 d_u58 d_u57 d_u56 d_u55 d_u54 d_u53 d_u52
++ d_u51 d_u50 d_u49 d_u48 d_u47 d_u46 d_u45 d_u44 d_u43 d_u42 d_u41 d_u40
++ d_u39 d_u38 d_u37 d_u36 d_u35 d_u34 d_u33 d_u32 d_u31 d_u30 d_u29 d_u28
++ d_u27 d_u26 d_u25 d_u24 d_u23 d_u22 d_u21 d_u20 d_u19 d_u18 d_u17 d_u16
++ d_u15 d_u14 d_u13 d_u12 d_u11 d_u10 d_u9 d_u8 d_u7 d_u6 d_u5 d_u4
++ d_u3 d_u2 d_u1
++ d_locked d_lost d_range d_handed]
++ [a_c3 a_c2 a_c1 a_c0
++ a_u63 a_u62 a_u61 a_u60 a_u59 a_u58 a_u57 a_u56 a_u55 a_u54 a_u53 a_u52
++ a_u51 a_u50 a_u49 a_u48 a_u47 a_u46 a_u45 a_u44 a_u43 a_u42 a_u41 a_u40
++ a_u39 a_u38 a_u37 a_u36 a_u35 a_u34 a_u33 a_u32 a_u31 a_u30 a_u29 a_u28
++ a_u27 a_u26 a_u25 a_u24 a_u23 a_u22 a_u21 a_u20 a_u19 a_u18 a_u17 a_u16
++ a_u15 a_u14 a_u13 a_u12 a_u11 a_u10 a_u9 a_u8 a_u7 a_u6 a_u5 a_u4
++ a_u3 a_u2 a_u1
++ locked lost out_of_range handed] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p
 
 * CODE DRIVERS
@@ -153,12 +169,14 @@ rdrvu1 a_u1 unit1 1k
 * RUN
 * KLU, a relative tolerance of 2e-3 and a 25 ps step cap halve the run time against the defaults.
 .option method=trap klu reltol=2e-3
-.tran 25p {stop} 0 25p
+.tran {step} {stop} 0 {step}
 
 * FIGURES
 .meas tran locked_min min v(locked) from={stop-window} to={stop}
 .meas tran locked param='locked_min > 0.5*vdd ? 1 : 0'
+.meas tran handed_at when v(handed)={0.5*vdd} rise=1
 .meas tran lock_at when v(locked)={0.5*vdd} rise=1
+.meas tran lock_after_preset_ns param='(lock_at - handed_at)*1e9'
 .meas tran ivdd avg i(vdd) from={stop-window} to={stop}
 .meas tran power_mw param='-ivdd*vdd*1e3'
 .meas tran lost_end find v(lost) at={stop-period}
@@ -167,26 +185,26 @@ rdrvu1 a_u1 unit1 1k
 .meas tran c2_end find v(coarse2) at={stop-period}
 .meas tran c1_end find v(coarse1) at={stop-period}
 .meas tran c0_end find v(coarse0) at={stop-period}
-.meas tran f5_end find v(fine5) at={stop-period}
-.meas tran f4_end find v(fine4) at={stop-period}
-.meas tran f3_end find v(fine3) at={stop-period}
-.meas tran f2_end find v(fine2) at={stop-period}
-.meas tran f1_end find v(fine1) at={stop-period}
-.meas tran f0_end find v(fine0) at={stop-period}
+.meas tran unit_sum find par('v(unit1) + v(unit2) + v(unit3) + v(unit4) + v(unit5) + v(unit6) + v(unit7) + v(unit8) + v(unit9) + v(unit10) + v(unit11) + v(unit12) + v(unit13) + v(unit14) + v(unit15) + v(unit16) + v(unit17) + v(unit18) + v(unit19) + v(unit20) + v(unit21) + v(unit22) + v(unit23) + v(unit24) + v(unit25) + v(unit26) + v(unit27) + v(unit28) + v(unit29) + v(unit30) + v(unit31) + v(unit32) + v(unit33) + v(unit34) + v(unit35) + v(unit36) + v(unit37) + v(unit38) + v(unit39) + v(unit40) + v(unit41) + v(unit42) + v(unit43) + v(unit44) + v(unit45) + v(unit46) + v(unit47) + v(unit48) + v(unit49) + v(unit50) + v(unit51) + v(unit52) + v(unit53) + v(unit54) + v(unit55) + v(unit56) + v(unit57) + v(unit58) + v(unit59) + v(unit60) + v(unit61) + v(unit62) + v(unit63)') at={stop-period}
 .meas tran coarse_end param='8*(c3_end > 0.5*vdd) + 4*(c2_end > 0.5*vdd) + 2*(c1_end > 0.5*vdd) + (c0_end > 0.5*vdd)'
-.meas tran fine_end param='32*(f5_end > 0.5*vdd) + 16*(f4_end > 0.5*vdd) + 8*(f3_end > 0.5*vdd) + 4*(f2_end > 0.5*vdd) + 2*(f1_end > 0.5*vdd) + (f0_end > 0.5*vdd)'
+.meas tran fine_end param='floor(unit_sum/vdd + 0.5)'
+.meas tran window_cycles param='cycles'
 
 .control
 * In batch mode this block runs before the .tran card, so it runs the transient itself and quits
 * before ngspice would run it a second time.
 set numdgt=12
+* ngspice cuts trtol to 1 wherever XSPICE devices sit, which halves the step on this deck. The
+* default of 7 is put back, and the step cap bounds the error (make loop-check).
+set xtrtol=7
 run
 let ref = v(ref_in)
-let p0 = v(xcore.p0)
-let p8 = v(p8)
+let p0 = v(xcore.p0) - v(vss_die)
+let p8 = v(p8) - v(vss_die)
 set wr_singlescale
 set wr_vecnames
 wrdata loop_taps.txt ref p0 p8
-wrdata loop_codes.txt v(coarse3) v(coarse2) v(coarse1) v(coarse0) v(fine5) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0) v(locked)
+let units = v(unit1) + v(unit2) + v(unit3) + v(unit4) + v(unit5) + v(unit6) + v(unit7) + v(unit8) + v(unit9) + v(unit10) + v(unit11) + v(unit12) + v(unit13) + v(unit14) + v(unit15) + v(unit16) + v(unit17) + v(unit18) + v(unit19) + v(unit20) + v(unit21) + v(unit22) + v(unit23) + v(unit24) + v(unit25) + v(unit26) + v(unit27) + v(unit28) + v(unit29) + v(unit30) + v(unit31) + v(unit32) + v(unit33) + v(unit34) + v(unit35) + v(unit36) + v(unit37) + v(unit38) + v(unit39) + v(unit40) + v(unit41) + v(unit42) + v(unit43) + v(unit44) + v(unit45) + v(unit46) + v(unit47) + v(unit48) + v(unit49) + v(unit50) + v(unit51) + v(unit52) + v(unit53) + v(unit54) + v(unit55) + v(unit56) + v(unit57) + v(unit58) + v(unit59) + v(unit60) + v(unit61) + v(unit62) + v(unit63)
+wrdata loop_codes.txt v(coarse3) v(coarse2) v(coarse1) v(coarse0) units v(locked)
 quit
 .endc

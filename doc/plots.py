@@ -13,7 +13,8 @@ import loop_figures  # noqa: E402
 
 COARSE_CODES = 16
 COARSE_UNITS = 24  # fine units in one coarse step
-CODE_BITS = ("coarse3", "coarse2", "coarse1", "coarse0", "fine5", "fine4", "fine3", "fine2", "fine1", "fine0")
+CODE_SIGNALS = ("coarse3", "coarse2", "coarse1", "coarse0", "units")  # units is the sum of the 63 unit levels
+FINE_UNITS = 63
 LOCK_FLAG = "locked"
 CORNER_STYLES = {"tt": ("tab:blue", "o"), "ss": ("tab:red", "s"), "ff": ("tab:green", "^")}
 FREQUENCIES_MHZ = (400, 200)
@@ -99,19 +100,21 @@ def range_limits(path):
 # LOOP RUN
 def read_codes(path, vdd):
     """Code word and lock flag at each change, as (time, coarse, fine, locked)."""
-    signals = CODE_BITS + (LOCK_FLAG,)
+    signals = CODE_SIGNALS + (LOCK_FLAG,)
     steps = []
     previous = None
     try:
         for number, previous, levels in loop_figures.wrdata_rows(path, signals):
-            # A level far off both rails means a wrong column or a wrong supply.
+            # A level far off both rails means a wrong column or a wrong supply. The units
+            # column sums 63 lines, each with its own overshoot.
             for name, value in zip(signals, levels):
-                if not -0.2 * vdd <= value <= 1.2 * vdd:
+                lines = FINE_UNITS if name == "units" else 1
+                if not -0.2 * lines * vdd <= value <= 1.2 * lines * vdd:
                     raise PlotError(f"{path} line {number}: {name} at {value:g} V is no logic level for {vdd} V")
-            bits = [value > vdd / 2 for value in levels]
-            coarse = sum(bit << shift for bit, shift in zip(bits[0:4], (3, 2, 1, 0)))
-            fine = sum(bit << shift for bit, shift in zip(bits[4:10], (5, 4, 3, 2, 1, 0)))
-            state = (coarse, fine, bits[10])
+            bits = [value > vdd / 2 for value in levels[0:4]]
+            coarse = sum(bit << shift for bit, shift in zip(bits, (3, 2, 1, 0)))
+            fine = min(max(round(levels[4] / vdd), 0), FINE_UNITS)
+            state = (coarse, fine, levels[5] > vdd / 2)
             if not steps or steps[-1][1:] != state:
                 steps.append((previous,) + state)
     except loop_figures.MeasureError as error:

@@ -93,16 +93,15 @@ def run(*arguments, env=None):
     return result, figures
 
 
-def measure(path, vdd=VDD, cycles=None):
-    arguments = ["--file", path, "--vdd", vdd]
-    if cycles is not None:
-        arguments += ["--cycles", cycles]
-    result, figures = run(*arguments)
+def measure(path, vdd=VDD, cycles=200):
+    result, figures = run("--file", path, "--vdd", vdd, "--cycles", cycles)
     assert result.returncode == 0, result.stderr
     return figures
 
 
 def refused(path, *arguments, reason):
+    if "--cycles" not in arguments and "--log" not in arguments:
+        arguments += ("--cycles", 200)
     result, _ = run("--file", path, "--vdd", VDD, *arguments)
     assert result.returncode != 0
     assert result.stdout == ""
@@ -161,6 +160,7 @@ def test_run_ends_between_p8_and_p0(tmp_path):
 def test_environment_and_half_supply(tmp_path):
     # A slower P8 edge moves its crossing unless the threshold is exactly half of 1.71 V.
     loop_run(tmp_path / "loop_taps.txt", vdd=1.71, p8_rise=200e-12)
+    write_log(tmp_path / "run.log", "2.000000e+02")
     result, figures = run(env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.71"})
     assert result.returncode == 0, result.stderr
     assert figures["phase_error_signed_ps"] == pytest.approx(7.0, abs=TOLERANCE)
@@ -177,6 +177,47 @@ def test_rising_crossings():
     for time, value in samples:
         finder.add(time, value)
     assert finder.edges == pytest.approx([6, 11.5], abs=1e-12)
+
+
+# WINDOW FROM THE RUN LOG
+def write_log(path, *values):
+    lines = ["Circuit: mandl closed loop", "locked              =  1.000000e+00"]
+    lines += [f"window_cycles       =  {value}" for value in values]
+    lines += ["power_mw            =  2.430000e+00"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_window_from_log(tmp_path):
+    # The last 220 edges hold 40 ps of the settling offset in their first 20.
+    path = loop_run(tmp_path / "loop_taps.txt")
+    log = write_log(tmp_path / "run.log", "2.200000e+02")
+    result, figures = run("--file", path, "--vdd", VDD, "--log", log)
+    assert result.returncode == 0, result.stderr
+    assert figures["p8_cycles"] == 220
+    assert figures["phase_error_signed_ps"] == pytest.approx(7.0 + 40.0 * 20 / 220, abs=TOLERANCE)
+    assert figures["dither_pp_ps"] == pytest.approx(50.0, abs=TOLERANCE)
+
+
+@pytest.mark.parametrize("values, reason", [
+    ((), "0 window_cycles lines"),
+    (("1.000000e+02", "1.000000e+02"), "2 window_cycles lines"),
+    (("failed",), "not a number"),
+    (("1.005000e+02",), "not a positive whole count"),
+    (("0.000000e+00",), "not a positive whole count"),
+    (("-8.000000e+01",), "not a positive whole count"),
+])
+def test_window_log_refused(tmp_path, values, reason):
+    path = loop_run(tmp_path / "loop_taps.txt")
+    log = write_log(tmp_path / "run.log", *values)
+    refused(path, "--log", log, reason=reason)
+
+
+def test_window_log_missing(tmp_path):
+    path = loop_run(tmp_path / "loop_taps.txt")
+    refused(path, "--log", tmp_path / "run.log", reason="cannot open")
+    result, _ = run("--file", path, "--vdd", VDD)
+    assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr and result.stdout == ""
 
 
 # INPUTS THAT MUST FAIL

@@ -14,7 +14,7 @@ spec.loader.exec_module(plots)
 
 VDD = 1.8
 PERIOD = 2.5e-9
-BITS = plots.CODE_BITS + ("locked",)
+SIGNALS = plots.CODE_SIGNALS + ("locked",)
 
 
 # SYNTHETIC LINE TABLE
@@ -76,14 +76,13 @@ def test_corner_paths_refused(pairs, reason):
 # SYNTHETIC CODE WORDS
 def code_levels(coarse, fine, locked):
     bits = [(coarse >> shift) & 1 for shift in (3, 2, 1, 0)]
-    bits += [(fine >> shift) & 1 for shift in (5, 4, 3, 2, 1, 0)]
-    return [VDD * bit for bit in bits + [int(locked)]]
+    return [VDD * bit for bit in bits] + [VDD * fine, VDD * int(locked)]
 
 
-def codes_file(path, words, order=BITS, prefix="v(", suffix=")"):
+def codes_file(path, words, order=SIGNALS, prefix="v(", suffix=")"):
     lines = [" ".join(["time"] + [f"{prefix}{name}{suffix}" for name in order])]
     for index, word in enumerate(words):
-        levels = dict(zip(BITS, code_levels(*word)))
+        levels = dict(zip(SIGNALS, code_levels(*word)))
         lines.append(" ".join([f"{index * 1e-9:.6e}"] + [f"{levels[name]:.6e}" for name in order]))
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -101,13 +100,13 @@ def test_codes_decoded(tmp_path):
 
 def test_codes_by_name_not_position(tmp_path):
     # Columns in reverse order must decode to the same words.
-    path = codes_file(tmp_path / "loop_codes.txt", WORDS, order=tuple(reversed(BITS)), prefix="", suffix="")
+    path = codes_file(tmp_path / "loop_codes.txt", WORDS, order=tuple(reversed(SIGNALS)), prefix="", suffix="")
     assert plots.read_codes(path, VDD) == plots.read_codes(codes_file(tmp_path / "plain.txt", WORDS), VDD)
 
 
 def test_codes_swapped_bits_caught(tmp_path):
     # A header with coarse3 and coarse0 swapped reads coarse 1 as 8, so the known answer fails.
-    order = list(BITS)
+    order = list(SIGNALS)
     order[0], order[3] = order[3], order[0]
     path = codes_file(tmp_path / "loop_codes.txt", WORDS)
     lines = path.read_text().splitlines()
@@ -120,8 +119,12 @@ def test_codes_swapped_bits_caught(tmp_path):
     (lambda lines: lines[:1] + [lines[1].replace("0.000000e+00", "zero", 1)] + lines[2:], "not a number"),
     (lambda lines: lines[:2] + [lines[2].rsplit(" ", 1)[0]] + lines[3:], "fields"),
     (lambda lines: lines[:3] + [lines[3].replace("1.800000e+00", "5.000000e+00", 1)] + lines[4:], "no logic level"),
-    (lambda lines: [lines[0].replace("v(fine0)", "v(fine6)")] + lines[1:], "no column for fine0"),
-    (lambda lines: [lines[0].replace("v(fine0)", "v(fine1)")] + lines[1:], "2 columns for fine1"),
+    (lambda lines: lines[:4] + [" ".join(lines[4].split()[:5] + ["1.500000e+02"] + lines[4].split()[6:])] + lines[5:],
+     "units at 150 V is no logic level"),
+    (lambda lines: lines[:4] + [" ".join(lines[4].split()[:5] + ["-2.400000e+01"] + lines[4].split()[6:])] + lines[5:],
+     "units at -24 V is no logic level"),
+    (lambda lines: [lines[0].replace("v(units)", "v(unit)")] + lines[1:], "no column for units"),
+    (lambda lines: [lines[0].replace("v(coarse0)", "v(coarse1)")] + lines[1:], "2 columns for coarse1"),
     (lambda lines: [lines[0].replace("time", "index")] + lines[1:], "naming time"),
     (lambda lines: lines[:3] + [lines[2]] + lines[3:], "does not increase"),
     (lambda lines: lines[:2], "fewer than 2"),
