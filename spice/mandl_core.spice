@@ -70,43 +70,65 @@ xret8 s8 clk_logic samp8 vdd vss mandl_retime
 
 * DECOUPLING
 * P0 and P8, the detector and bank clock buffers and the nine bank flops draw about 0.5 pC
-* within 150 ps of every P0 edge, and each other tap buffer about 0.13 pC. About 95 pF of gate
-* capacitance holds that to a few mV behind the bond wires, and with their 4 nH it resonates near
-* 250 MHz, between the divider's 200 and 300 MHz lines and well below the reference. Fingers of
-* 10 by 4 um keep the channel's own RC near 30 ps, under an edge, which the quasi-static model
-* can't show. Each instance is about 3.2 pF.
-* Beside the tap buffers, two for each
-xdecap_tap1 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_tap2 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_tap3 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_tap4 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_tap5 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_tap6 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_tap7 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_tap8 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_tap9 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_tap10 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_tap11 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_tap12 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_tap13 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_tap14 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_tap15 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_tap16 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_tap17 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_tap18 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-* Beside the detector, the bank and the divider
-xdecap_clock1 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_clock2 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_clock3 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_clock4 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_clock5 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_clock6 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-* Beside the DAC and the bias, where vbp is taken from vdd
-xdecap_bias1 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_bias2 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_bias3 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_bias4 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_bias5 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
-xdecap_bias6 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029
+* within 150 ps of every P0 edge, and each other tap buffer about 0.13 pC. About 95 pF holds that
+* to a few mV behind the bond wires, and with their 4 nH it resonates near 260 MHz, between the
+* divider's 200 and 300 MHz lines and well below the reference. MIM plates of 30 by 30 um (1.8 pF
+* each) sit over the line, the DAC and the logic. Gate capacitance would take a quarter of the
+* area, but with the bond wires it stopped the ff run at 4 ns on Newton failures.
+* Over the line and its tap buffers
+xdecap1 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap2 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap3 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap4 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap5 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap6 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap7 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap8 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap9 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap10 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap11 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap12 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap13 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap14 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap15 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap16 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap17 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap18 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap19 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap20 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap21 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap22 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap23 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap24 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap25 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap26 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap27 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap28 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap29 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap30 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+* Over the detector, the bank and the divider
+xdecap31 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap32 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap33 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap34 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap35 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap36 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap37 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap38 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap39 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap40 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+* Over the DAC and the bias, where vbp is taken from vdd
+xdecap41 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap42 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap43 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap44 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap45 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap46 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap47 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap48 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap49 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap50 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap51 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecap52 vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 
 .ends mandl_core
