@@ -43,8 +43,7 @@ lock: all
 CHECK_CORNER := tt
 loop-check: all
 	signoff sim signoff/mandl.toml loop --corner $(CHECK_CORNER) -j 1 --out $(BUILD)/loop_check/short
-	signoff sim signoff/mandl.toml loop --corner $(CHECK_CORNER) -j 1 --out $(BUILD)/loop_check/long \
-	  --at cycles=200 --at stop=1.35u --at step=12.5p
+	signoff sim signoff/mandl.toml loop_check --corner $(CHECK_CORNER) -j 1 --out $(BUILD)/loop_check/long
 
 # The transistor loop from reset through the search, outside CI
 coldstart: all

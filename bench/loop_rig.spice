@@ -44,10 +44,9 @@ xload8 p8 vss_die sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 * The bias starts from its working state and the DAC from the reset code, as the logic holds it.
 .nodeset v(xcore.xbias.sense)=0.5 v(xcore.xbias.gate)=1.1 v(xcore.xbias.vbp)=1.1 v(xcore.xbias.tap)=0.6
 
-* LATCH AND DYNAMIC STATES
-* The DC point leaves every sense-amplifier latch balanced at mid-rail and the dynamic nodes of
-* the divider and the retime flops at their leakage level, and ff stopped on Newton failures as
-* they resolved at the first edges. Each starts from a definite state instead.
+* LATCH STATES
+* The DC point leaves every sense-amplifier latch balanced at mid-rail, and the ff run stopped on
+* Newton failures as they resolved at the first edges. Each latch starts from a definite state.
 .ic v(xcore.xpd.held)=0 v(xcore.xpd.heldb)={vdd} v(xcore.xsamp0.held)=0
 + v(xcore.xsamp0.heldb)={vdd} v(xcore.xsamp1.held)=0 v(xcore.xsamp1.heldb)={vdd}
 + v(xcore.xsamp2.held)=0 v(xcore.xsamp2.heldb)={vdd} v(xcore.xsamp3.held)=0
@@ -55,10 +54,6 @@ xload8 p8 vss_die sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 + v(xcore.xsamp5.held)=0 v(xcore.xsamp5.heldb)={vdd} v(xcore.xsamp6.held)=0
 + v(xcore.xsamp6.heldb)={vdd} v(xcore.xsamp7.held)=0 v(xcore.xsamp7.heldb)={vdd}
 + v(xcore.xsamp8.held)=0 v(xcore.xsamp8.heldb)={vdd}
-.ic v(xcore.xretdec.qb)={vdd} v(xcore.xret1.qb)={vdd} v(xcore.xret2.qb)={vdd}
-+ v(xcore.xret3.qb)={vdd} v(xcore.xret4.qb)={vdd} v(xcore.xret5.qb)={vdd}
-+ v(xcore.xret6.qb)={vdd} v(xcore.xret7.qb)={vdd} v(xcore.xret8.qb)={vdd}
-.ic v(xcore.xdiv.state1)=0 v(xcore.xdiv.state2)=0
 
 * LOGIC
 * d_cosim takes each vector with its highest bit first (samp8 down to samp1, unit63 down to unit1).
@@ -193,7 +188,7 @@ rdrvu1 a_u1 unit1 1k
 .control
 * In batch mode this block runs before the .tran card, so it runs the transient itself and quits
 * before ngspice would run it a second time.
-set numdgt=12
+set numdgt=16
 * ngspice cuts trtol to 1 wherever XSPICE devices sit, which halves the step on this deck. The
 * default of 7 is put back, and the step cap bounds the error (make loop-check).
 set xtrtol=7

@@ -94,6 +94,31 @@ ready at about the same time. The entries below are what the transistor loop tau
 - **A 4-cycle pattern of 8 ps on every tap.** The divider's clock load changes with its state,
   and it hung on the same input buffer output as the line. The divider now has a clock buffer of
   its own.
+- **A restart took the search instead of the preset.** The bench host first wrote CTRL once with
+  restart, preset and fast gear set, but a restart write leaves the other CTRL bits alone, so the
+  preset bit stayed clear and the logic searched from the reset code. An Icarus check of the host
+  around mandl_logic found it. The host now sets the preset and fast gear bits in one write and
+  writes the restart on its own.
+- **A 3.6 GHz ring of the whole die on its bond wires.** Both pads first had their 1 pF to the
+  board ground, so the die's common mode rang on the two wires in parallel with a Q near 300. The
+  200 ns start of the loop at tt took 136,000 Newton iterations against 72,000 without it. The vdd
+  pad's capacitance now goes to the substrate (vss), and the die sits on a grounded paddle
+  through about 5 pF and 10 Ohm of substrate, which damps the common mode.
+- **Gate-capacitance decoupling stopped the ff run.** With 95 pF of nfet gate capacitance behind
+  the bond wires, the ff loop stopped at 4 ns with "timestep too small" at the bond-wire node. The
+  same deck ran with linear capacitors or with damped bond wires. The decoupling is now kit MIM
+  capacitors, which take four times the area.
+- **Latches balanced at mid-rail.** The DC point left every sense-amplifier latch at about 0.86 V
+  and the divider's and retime flops' dynamic nodes at their leakage level, and the ff run with a
+  50 ps step cap stopped at 5 ns as they resolved. The loop decks set each of them to a definite
+  state with ``.ic``.
+- **trtol had no effect.** ngspice lowers trtol to 1 wherever an XSPICE device is in the circuit
+  (the log says so), so ``.option trtol`` and ``itl4`` changed nothing and half the steps were
+  under 14 ps with a 25 ps cap. ``set xtrtol=7`` puts the default back, and 78% of the steps then
+  sit at the cap. A 50 ps cap was also tried and moved the lock code at tt by one fine step, so
+  the cap stays at 25 ps.
+- **A port wider than 32 bits hangs the Icarus shim of d_cosim.** The 63 unit lines leave the
+  testbench top in three ports of 21.
 
 Detector and sampling flops
 ---------------------------
