@@ -1,44 +1,64 @@
-mandl line and DAC, open loop, single edges
+mandl line and DAC, open loop, from single edges and on a running 400 MHz clock
 .include ../spice/mandl_line.spice
 
-.option method=trap
-.param code=0
-.param b9={floor(code/512)} b8={floor(code/256)-2*floor(code/512)}
-.param b7={floor(code/128)-2*floor(code/256)} b6={floor(code/64)-2*floor(code/128)}
-.param fine={code-64*floor(code/64)}
+.option method=trap klu
 
 * SUPPLY
 vdd vdd 0 {vdd}
 
-* REFERENCE EDGE
-vref src 0 pulse(0 {vdd} 200p 80p 80p 40n 80n)
+* REFERENCE
+* The control section sets the pulse: a single edge is the first rise of an 80 ns period, and the
+* running clock has a 2.5 ns period with its duty set by the width.
+vref src 0 pulse(0 {vdd} 200p 60p 60p 40n 80n)
 rref src pad 50
 xinbuf pad in vdd 0 mandl_inbuf
-xdiv4 in clk_logic vdd 0 mandl_div4
+xbufdiv in divclk vdd 0 mandl_clkbuf
+xdiv4 divclk clk_logic vdd 0 mandl_div4
 
-* LINE AND TAP LOADS
+* LINE
 xline in p0 p1 p2 p3 p4 p5 p6 p7 p8 vbn vbp vdd 0 mandl_line
-cl0 p0 0 50f
-cl1 p1 0 50f
-cl2 p2 0 50f
-cl3 p3 0 50f
-cl4 p4 0 50f
-cl5 p5 0 50f
-cl6 p6 0 50f
-cl7 p7 0 50f
-cl8 p8 0 50f
-xr0 p0 r0 vdd 0 mandl_outbuf
-xr1 p1 r1 vdd 0 mandl_outbuf
-xr2 p2 r2 vdd 0 mandl_outbuf
-xr3 p3 r3 vdd 0 mandl_outbuf
-xr4 p4 r4 vdd 0 mandl_outbuf
-xr5 p5 r5 vdd 0 mandl_outbuf
-xr6 p6 r6 vdd 0 mandl_outbuf
-xr7 p7 r7 vdd 0 mandl_outbuf
-xr8 p8 r8 vdd 0 mandl_outbuf
+
+* TAP LOADS
+xcp0 p0 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+xcp1 p1 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+xcp2 p2 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+xcp3 p3 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+xcp4 p4 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+xcp5 p5 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+xcp6 p6 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+xcp7 p7 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+xcp8 p8 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+
+* DETECTOR BUFFERS
+xbufclk p0 pd_clk vdd 0 mandl_clkbuf
+xbufdata p8 pd_data vdd 0 mandl_clkbuf
+xpd pd_data pd_clk pd_q vdd 0 mandl_pd
+xbufbank pd_clk bank_clk vdd 0 mandl_clkbuf
+xdummydata pd_data dummydata vdd 0 mandl_clkbuf
+
+* SAMPLING BANK
+xsamp0 p0 bank_clk s0 vdd 0 mandl_samp
+xsamp1 p1 bank_clk s1 vdd 0 mandl_samp
+xsamp2 p2 bank_clk s2 vdd 0 mandl_samp
+xsamp3 p3 bank_clk s3 vdd 0 mandl_samp
+xsamp4 p4 bank_clk s4 vdd 0 mandl_samp
+xsamp5 p5 bank_clk s5 vdd 0 mandl_samp
+xsamp6 p6 bank_clk s6 vdd 0 mandl_samp
+xsamp7 p7 bank_clk s7 vdd 0 mandl_samp
+xsamp8 p8 bank_clk s8 vdd 0 mandl_samp
+
+* DUMMY CLOCK BUFFERS
+xdummy1 p1 dummy1 vdd 0 mandl_clkbuf
+xdummy2 p2 dummy2 vdd 0 mandl_clkbuf
+xdummy3 p3 dummy3 vdd 0 mandl_clkbuf
+xdummy4 p4 dummy4 vdd 0 mandl_clkbuf
+xdummy5 p5 dummy5 vdd 0 mandl_clkbuf
+xdummy6 p6 dummy6 vdd 0 mandl_clkbuf
+xdummy7 p7 dummy7 vdd 0 mandl_clkbuf
 
 * DAC AND CODE LEVELS
-* The fine code reaches the DAC as a thermometer, unit k high for fine codes of k and above.
+* The fine code reaches the DAC as a thermometer, unit k high for fine codes of k and above. The
+* control section sets every level for each run.
 xdac coarse3 coarse2 coarse1 coarse0
 + unit63 unit62 unit61 unit60 unit59 unit58 unit57 unit56 unit55 unit54 unit53 unit52 unit51
 + unit50 unit49 unit48 unit47 unit46 unit45 unit44 unit43 unit42 unit41 unit40 unit39 unit38
@@ -46,77 +66,77 @@ xdac coarse3 coarse2 coarse1 coarse0
 + unit24 unit23 unit22 unit21 unit20 unit19 unit18 unit17 unit16 unit15 unit14 unit13 unit12
 + unit11 unit10 unit9 unit8 unit7 unit6 unit5 unit4 unit3 unit2 unit1
 + iref vbn vbp vdd 0 mandl_dac
-vc3 lc3 0 {vdd*b9}
-vc2 lc2 0 {vdd*b8}
-vc1 lc1 0 {vdd*b7}
-vc0 lc0 0 {vdd*b6}
+vc3 lc3 0 0
+vc2 lc2 0 0
+vc1 lc1 0 0
+vc0 lc0 0 0
 rc3 lc3 coarse3 1k
 rc2 lc2 coarse2 1k
 rc1 lc1 coarse1 1k
 rc0 lc0 coarse0 1k
-vu1 lu1 0 {fine >= 1 ? vdd : 0}
-vu2 lu2 0 {fine >= 2 ? vdd : 0}
-vu3 lu3 0 {fine >= 3 ? vdd : 0}
-vu4 lu4 0 {fine >= 4 ? vdd : 0}
-vu5 lu5 0 {fine >= 5 ? vdd : 0}
-vu6 lu6 0 {fine >= 6 ? vdd : 0}
-vu7 lu7 0 {fine >= 7 ? vdd : 0}
-vu8 lu8 0 {fine >= 8 ? vdd : 0}
-vu9 lu9 0 {fine >= 9 ? vdd : 0}
-vu10 lu10 0 {fine >= 10 ? vdd : 0}
-vu11 lu11 0 {fine >= 11 ? vdd : 0}
-vu12 lu12 0 {fine >= 12 ? vdd : 0}
-vu13 lu13 0 {fine >= 13 ? vdd : 0}
-vu14 lu14 0 {fine >= 14 ? vdd : 0}
-vu15 lu15 0 {fine >= 15 ? vdd : 0}
-vu16 lu16 0 {fine >= 16 ? vdd : 0}
-vu17 lu17 0 {fine >= 17 ? vdd : 0}
-vu18 lu18 0 {fine >= 18 ? vdd : 0}
-vu19 lu19 0 {fine >= 19 ? vdd : 0}
-vu20 lu20 0 {fine >= 20 ? vdd : 0}
-vu21 lu21 0 {fine >= 21 ? vdd : 0}
-vu22 lu22 0 {fine >= 22 ? vdd : 0}
-vu23 lu23 0 {fine >= 23 ? vdd : 0}
-vu24 lu24 0 {fine >= 24 ? vdd : 0}
-vu25 lu25 0 {fine >= 25 ? vdd : 0}
-vu26 lu26 0 {fine >= 26 ? vdd : 0}
-vu27 lu27 0 {fine >= 27 ? vdd : 0}
-vu28 lu28 0 {fine >= 28 ? vdd : 0}
-vu29 lu29 0 {fine >= 29 ? vdd : 0}
-vu30 lu30 0 {fine >= 30 ? vdd : 0}
-vu31 lu31 0 {fine >= 31 ? vdd : 0}
-vu32 lu32 0 {fine >= 32 ? vdd : 0}
-vu33 lu33 0 {fine >= 33 ? vdd : 0}
-vu34 lu34 0 {fine >= 34 ? vdd : 0}
-vu35 lu35 0 {fine >= 35 ? vdd : 0}
-vu36 lu36 0 {fine >= 36 ? vdd : 0}
-vu37 lu37 0 {fine >= 37 ? vdd : 0}
-vu38 lu38 0 {fine >= 38 ? vdd : 0}
-vu39 lu39 0 {fine >= 39 ? vdd : 0}
-vu40 lu40 0 {fine >= 40 ? vdd : 0}
-vu41 lu41 0 {fine >= 41 ? vdd : 0}
-vu42 lu42 0 {fine >= 42 ? vdd : 0}
-vu43 lu43 0 {fine >= 43 ? vdd : 0}
-vu44 lu44 0 {fine >= 44 ? vdd : 0}
-vu45 lu45 0 {fine >= 45 ? vdd : 0}
-vu46 lu46 0 {fine >= 46 ? vdd : 0}
-vu47 lu47 0 {fine >= 47 ? vdd : 0}
-vu48 lu48 0 {fine >= 48 ? vdd : 0}
-vu49 lu49 0 {fine >= 49 ? vdd : 0}
-vu50 lu50 0 {fine >= 50 ? vdd : 0}
-vu51 lu51 0 {fine >= 51 ? vdd : 0}
-vu52 lu52 0 {fine >= 52 ? vdd : 0}
-vu53 lu53 0 {fine >= 53 ? vdd : 0}
-vu54 lu54 0 {fine >= 54 ? vdd : 0}
-vu55 lu55 0 {fine >= 55 ? vdd : 0}
-vu56 lu56 0 {fine >= 56 ? vdd : 0}
-vu57 lu57 0 {fine >= 57 ? vdd : 0}
-vu58 lu58 0 {fine >= 58 ? vdd : 0}
-vu59 lu59 0 {fine >= 59 ? vdd : 0}
-vu60 lu60 0 {fine >= 60 ? vdd : 0}
-vu61 lu61 0 {fine >= 61 ? vdd : 0}
-vu62 lu62 0 {fine >= 62 ? vdd : 0}
-vu63 lu63 0 {fine >= 63 ? vdd : 0}
+vu1 lu1 0 0
+vu2 lu2 0 0
+vu3 lu3 0 0
+vu4 lu4 0 0
+vu5 lu5 0 0
+vu6 lu6 0 0
+vu7 lu7 0 0
+vu8 lu8 0 0
+vu9 lu9 0 0
+vu10 lu10 0 0
+vu11 lu11 0 0
+vu12 lu12 0 0
+vu13 lu13 0 0
+vu14 lu14 0 0
+vu15 lu15 0 0
+vu16 lu16 0 0
+vu17 lu17 0 0
+vu18 lu18 0 0
+vu19 lu19 0 0
+vu20 lu20 0 0
+vu21 lu21 0 0
+vu22 lu22 0 0
+vu23 lu23 0 0
+vu24 lu24 0 0
+vu25 lu25 0 0
+vu26 lu26 0 0
+vu27 lu27 0 0
+vu28 lu28 0 0
+vu29 lu29 0 0
+vu30 lu30 0 0
+vu31 lu31 0 0
+vu32 lu32 0 0
+vu33 lu33 0 0
+vu34 lu34 0 0
+vu35 lu35 0 0
+vu36 lu36 0 0
+vu37 lu37 0 0
+vu38 lu38 0 0
+vu39 lu39 0 0
+vu40 lu40 0 0
+vu41 lu41 0 0
+vu42 lu42 0 0
+vu43 lu43 0 0
+vu44 lu44 0 0
+vu45 lu45 0 0
+vu46 lu46 0 0
+vu47 lu47 0 0
+vu48 lu48 0 0
+vu49 lu49 0 0
+vu50 lu50 0 0
+vu51 lu51 0 0
+vu52 lu52 0 0
+vu53 lu53 0 0
+vu54 lu54 0 0
+vu55 lu55 0 0
+vu56 lu56 0 0
+vu57 lu57 0 0
+vu58 lu58 0 0
+vu59 lu59 0 0
+vu60 lu60 0 0
+vu61 lu61 0 0
+vu62 lu62 0 0
+vu63 lu63 0 0
 ru1 lu1 unit1 1k
 ru2 lu2 unit2 1k
 ru3 lu3 unit3 1k
@@ -181,6 +201,39 @@ ru61 lu61 unit61 1k
 ru62 lu62 unit62 1k
 ru63 lu63 unit63 1k
 
+* OPERATING POINT
+* With the reference low every node of the line, the tap buffers and the readers sits at a rail.
+* The solver cannot find those levels from zero at ff and -40 C and falls back to a thousand
+* iterations of gmin stepping on every run, so nodesets give them, and one state of each flop's
+* output latch.
+.nodeset v(pad)=0 v(in)=0 v(divclk)=0 v(clk_logic)=1.8
+.nodeset v(xline.xd0.sp1)=1.8 v(xline.xd0.sn1)=0 v(xline.xd0.mid)=1.8 v(xline.xd0.dummy)=0 v(xline.xd0.sp2)=1.8 v(xline.xd0.sn2)=0 v(xline.tap0)=0
+.nodeset v(xline.xc1.sp1)=1.8 v(xline.xc1.sn1)=0 v(xline.xc1.mid)=1.8 v(xline.xc1.dummy)=0 v(xline.xc1.sp2)=1.8 v(xline.xc1.sn2)=0 v(xline.tap1)=0
+.nodeset v(xline.xc2.sp1)=1.8 v(xline.xc2.sn1)=0 v(xline.xc2.mid)=1.8 v(xline.xc2.dummy)=0 v(xline.xc2.sp2)=1.8 v(xline.xc2.sn2)=0 v(xline.tap2)=0
+.nodeset v(xline.xc3.sp1)=1.8 v(xline.xc3.sn1)=0 v(xline.xc3.mid)=1.8 v(xline.xc3.dummy)=0 v(xline.xc3.sp2)=1.8 v(xline.xc3.sn2)=0 v(xline.tap3)=0
+.nodeset v(xline.xc4.sp1)=1.8 v(xline.xc4.sn1)=0 v(xline.xc4.mid)=1.8 v(xline.xc4.dummy)=0 v(xline.xc4.sp2)=1.8 v(xline.xc4.sn2)=0 v(xline.tap4)=0
+.nodeset v(xline.xc5.sp1)=1.8 v(xline.xc5.sn1)=0 v(xline.xc5.mid)=1.8 v(xline.xc5.dummy)=0 v(xline.xc5.sp2)=1.8 v(xline.xc5.sn2)=0 v(xline.tap5)=0
+.nodeset v(xline.xc6.sp1)=1.8 v(xline.xc6.sn1)=0 v(xline.xc6.mid)=1.8 v(xline.xc6.dummy)=0 v(xline.xc6.sp2)=1.8 v(xline.xc6.sn2)=0 v(xline.tap6)=0
+.nodeset v(xline.xc7.sp1)=1.8 v(xline.xc7.sn1)=0 v(xline.xc7.mid)=1.8 v(xline.xc7.dummy)=0 v(xline.xc7.sp2)=1.8 v(xline.xc7.sn2)=0 v(xline.tap7)=0
+.nodeset v(xline.xc8.sp1)=1.8 v(xline.xc8.sn1)=0 v(xline.xc8.mid)=1.8 v(xline.xc8.dummy)=0 v(xline.xc8.sp2)=1.8 v(xline.xc8.sn2)=0 v(xline.tap8)=0
+.nodeset v(xline.xd9.sp1)=1.8 v(xline.xd9.sn1)=0 v(xline.xd9.mid)=1.8 v(xline.xd9.dummy)=0 v(xline.xd9.sp2)=1.8 v(xline.xd9.sn2)=0 v(xline.tail)=0
+.nodeset v(xline.xb0.mid)=1.8 v(p0)=0 v(s0)=0
+.nodeset v(xline.xb1.mid)=1.8 v(p1)=0 v(s1)=0 v(dummy1)=0
+.nodeset v(xline.xb2.mid)=1.8 v(p2)=0 v(s2)=0 v(dummy2)=0
+.nodeset v(xline.xb3.mid)=1.8 v(p3)=0 v(s3)=0 v(dummy3)=0
+.nodeset v(xline.xb4.mid)=1.8 v(p4)=0 v(s4)=0 v(dummy4)=0
+.nodeset v(xline.xb5.mid)=1.8 v(p5)=0 v(s5)=0 v(dummy5)=0
+.nodeset v(xline.xb6.mid)=1.8 v(p6)=0 v(s6)=0 v(dummy6)=0
+.nodeset v(xline.xb7.mid)=1.8 v(p7)=0 v(s7)=0 v(dummy7)=0
+.nodeset v(xline.xb8.mid)=1.8 v(p8)=0 v(s8)=0
+.nodeset v(pd_clk)=0 v(pd_data)=0 v(bank_clk)=0 v(dummydata)=0
+.nodeset v(xpd.held)=0 v(xpd.heldb)=1.8
+.nodeset v(xsamp0.held)=0 v(xsamp0.heldb)=1.8 v(xsamp1.held)=0 v(xsamp1.heldb)=1.8
+.nodeset v(xsamp2.held)=0 v(xsamp2.heldb)=1.8 v(xsamp3.held)=0 v(xsamp3.heldb)=1.8
+.nodeset v(xsamp4.held)=0 v(xsamp4.heldb)=1.8 v(xsamp5.held)=0 v(xsamp5.heldb)=1.8
+.nodeset v(xsamp6.held)=0 v(xsamp6.heldb)=1.8 v(xsamp7.held)=0 v(xsamp7.heldb)=1.8
+.nodeset v(xsamp8.held)=0 v(xsamp8.heldb)=1.8
+
 * BIAS
 ven en_level 0 {vdd}
 ren en_level en 1k
@@ -191,39 +244,73 @@ viref iref iref_bias 0
 set noaskquit
 echo "incomplete run" > line_delays.txt
 
-* Delays are kept in ps by code (64*coarse + fine). Unknown is -1, a missing edge 1e9.
+* STATE
+* Delays are kept in ps by code (64*coarse + fine), from single edges and from the running clock.
+* Unknown is -1 and a missing edge 1e9, which the searches take as a long line.
 let delay = vector(1024)*0 - 1
+let clockdelay = vector(1024)*0 - 1
 let missing = 0
 let target = 2500
+let margin = 100
+let clockperiod = 2.5e-9
+let settled = 3
+let before = 2
+let after = 4
 let bandfine = vector(4)
 let bandfine[1] = 31
 let bandfine[2] = 32
 let bandfine[3] = 63
+let duties = vector(3)
+let duties[0] = 0.4
+let duties[1] = 0.5
+let duties[2] = 0.6
+let tapcount = 10
+let rises = vector(30)*0
+let falls = vector(30)*0
+let counts = vector(20)*0
+let edgesok = vector(3)*0
 let phase = 1
 let step = 0
+let bit = 8
+let lo = -1
+let hi = 64
 let lockcoarse = 0
 let lockfine = 0
-let searched = 0
+let dutyindex = 0
+let mode = 0
+let duty = 0.5
+let next = -1
+let stop = 0
+let bound = 0
+let seen = 0
+let supply = 0
 
 * BIAS STARTED
 op
 let iref_ua = i(viref)*1e6
 echo "bias current $&iref_ua uA"
-let stop_level = 0.9*v(vdd)
-set stop_level = "$&stop_level"
+let supply = @vdd[dc]
+let stoplevel = 0.9*supply
+set stoplevel = "$&stoplevel"
 if iref_ua < 5
   echo "error: the bias has not started, no delay table"
-  let phase = 5
+  let phase = 9
 end
 destroy all
 
-while phase < 4
+* Phases: 1 band codes from single edges, 2 coarse search and 3 fine search on the running
+* clock, 4 the fine codes within four of the lock, 5 the three duties at the lock code, 6 a
+* single edge at the lock code. A search step whose code has a single-edge delay more than the
+* margin (100 ps) from the period is decided from that delay without a run, because the running
+* clock moves the delay by a few tens of ps. The figures script checks that premise.
+while phase < 7
 
 * NEXT CODE
   let next = -1
   if phase = 1
     let coarse = floor(step/4)
     let next = 64*coarse + bandfine[step - 4*coarse]
+    let mode = 1
     let step = step + 1
     if step = 64
       let phase = 2
@@ -231,25 +318,53 @@ while phase < 4
   end
   if phase = 2
     if next < 0
-      if searched = 0
-        let bit = 8
-        while bit >= 1
-          if delay[64*(lockcoarse + bit) + 32] >= target
-            let lockcoarse = lockcoarse + bit
+      let searching = 1
+      while searching
+        if bit >= 1
+          let trial = 64*(lockcoarse + bit) + 32
+          let known = clockdelay[trial]
+          if known < 0
+            if abs(delay[trial] - target) > margin
+              let known = delay[trial]
+            end
           end
-          let bit = bit/2
+          if known < 0
+            let next = trial
+            let mode = 2
+            let duty = 0.5
+            let searching = 0
+          else
+            if known >= target
+              let lockcoarse = lockcoarse + bit
+            end
+            let bit = floor(bit/2)
+          end
+        else
+          let phase = 3
+          let searching = 0
         end
-        let lo = -1
-        let hi = 64
-        let searched = 1
       end
+    end
+  end
+  if phase = 3
+    if next < 0
       let searching = 1
       while searching
         if hi - lo > 1
           let middle = floor((lo + hi)/2)
-          let known = delay[64*lockcoarse + middle]
+          let trial = 64*lockcoarse + middle
+          let known = clockdelay[trial]
+          if known < 0
+            if delay[trial] >= 0
+              if abs(delay[trial] - target) > margin
+                let known = delay[trial]
+              end
+            end
+          end
           if known < 0
             let next = 64*lockcoarse + middle
+            let mode = 2
+            let duty = 0.5
             let searching = 0
           else
             if known >= target
@@ -263,15 +378,15 @@ while phase < 4
           if lockfine < 0
             let lockfine = 0
           end
-          let phase = 3
+          let phase = 4
           let searching = 0
         end
       end
     end
   end
-  if phase = 3
+  if phase = 4
     if next < 0
-      let first = lockfine - 3
+      let first = lockfine - 4
       if first > 55
         let first = 55
       end
@@ -280,50 +395,210 @@ while phase < 4
       end
       let f = first
       while f <= first + 8
-        if delay[64*lockcoarse + f] < 0
+        if clockdelay[64*lockcoarse + f] < 0
           if next < 0
             let next = 64*lockcoarse + f
+            let mode = 2
+            let duty = 0.5
           end
         end
         let f = f + 1
       end
       if next < 0
-        let phase = 4
+        let phase = 5
+      end
+    end
+  end
+  if phase = 5
+    if next < 0
+      let next = 64*lockcoarse + lockfine
+      let mode = 3
+      let duty = duties[dutyindex]
+      let dutyindex = dutyindex + 1
+      if dutyindex = 3
+        let phase = 6
+      end
+    end
+  end
+  if phase = 6
+    if next < 0
+      if delay[64*lockcoarse + lockfine] < 0
+        let next = 64*lockcoarse + lockfine
+        let mode = 1
+      else
+        let phase = 7
       end
     end
   end
 
-* SIMULATE ONE EDGE
-* The run stops once p8 has risen past its measure level, which saves two thirds of each run. An
-* edge that never comes runs to the end.
+* RUN LENGTH
+* A single edge stops once p8 has risen past 90% of the supply, and an edge that never comes
+* runs to 30 ns. The running clock stops after its third edge (its third fall in a duty run) has
+* had 1.15 times the single-edge delay of a slower code of the band to reach p8, plus 0.8 ns,
+* which covers the input buffer and D0 ahead of p0. Single edges take steps of up to 50 ps. The
+* running clock takes 25 ps, because its spacing and duty figures moved by over a picosecond at
+* 40 ps against a 10 ps run.
   if next >= 0
-    alterparam code = $&next
-    reset
-    stop when v(p8) > $stop_level
-    if next < 64
-      tran 10p 25n
-    else
-      tran 10p 12n
-    end
-    delete all
-    let half = v(vdd)[0]/2
-    let seen = 0
-    if v(p0)[0] < half
-      if v(p8)[0] < half
-        if vecmax(v(p0)) > half
-          if vecmax(v(p8)) > half
-            let seen = 1
+    let coarse = floor(next/64)
+    let fine = next - 64*coarse
+    let bound = 25000
+    let index = 0
+    while index < 4
+      if fine >= bandfine[index]
+        let slot = 64*coarse + bandfine[index]
+        let known = delay[slot]
+        if known > 0
+          if known < 1e8
+            let bound = known
           end
         end
       end
+      let index = index + 1
     end
-    if seen
-      meas tran linedelay trig v(p0) val=$&half rise=1 targ v(p8) val=$&half rise=1
-      let delay[next] = linedelay*1e12
+
+* CODE LEVELS
+* Sources are altered in place, because a reset reloads the kit models and costs more than most
+* runs.
+    let rest = coarse
+    let weight = 8
+    let bitindex = 3
+    while bitindex >= 0
+      let high = floor(rest/weight)
+      let rest = rest - high*weight
+      let level = high*supply
+      alter vc$&bitindex dc = $&level
+      let weight = weight/2
+      let bitindex = bitindex - 1
+    end
+    let unit = 1
+    while unit <= 63
+      let level = 0
+      if unit <= fine
+        let level = supply
+      end
+      alter vu$&unit dc = $&level
+      let unit = unit + 1
+    end
+
+    if mode = 1
+      let stop = 30e-9
+      let largest = 50e-12
+      alter @vref[pulse] = [ 0 $&supply 200p 60p 60p 40n 80n ]
     else
-      let delay[next] = 1e9
-      let missing = missing + 1
-      echo "no edge at code $&next"
+      let stop = 0.8e-9 + (settled - 1)*clockperiod + 1.15e-12*bound
+      if mode = 3
+        let stop = stop + 0.6*clockperiod
+      end
+      if stop < (after - 1)*clockperiod + 0.5e-9
+        let stop = (after - 1)*clockperiod + 0.5e-9
+      end
+      let largest = 25e-12
+      let pulsewidth = duty*clockperiod - 60e-12
+      alter @vref[pulse] = [ 0 $&supply 200p 60p 60p $&pulsewidth $&clockperiod ]
+    end
+    if mode = 1
+      stop when v(p8) > $stoplevel
+    end
+    tran 10p $&stop 0 $&largest
+    delete all
+    let half = supply/2
+
+* EDGE COUNTS
+* Rising and falling crossings of half the supply are counted first, so that no measure can
+* fail and leave a stale value behind.
+    let index = 0
+    foreach node pad p0 p1 p2 p3 p4 p5 p6 p7 p8
+      let level = v($node) - half
+      let polarity = level/(abs(level) + 1e-9)
+      let points = length(polarity)
+      let change = polarity[1,points-1] - polarity[0,points-2]
+      let counts[index] = floor(mean((change + abs(change))/4)*(points - 1) + 0.5)
+      let slot = index + 10
+      let counts[slot] = floor(mean((abs(change) - change)/4)*(points - 1) + 0.5)
+      let index = index + 1
+    end
+
+* SINGLE EDGE
+    if mode = 1
+      let seen = 0
+      if counts[1] = 1
+        if counts[9] = 1
+          let seen = 1
+        end
+      end
+      if seen
+        meas tran linedelay trig v(p0) val=$&half rise=1 targ v(p8) val=$&half rise=1
+        let delay[next] = linedelay*1e12
+      else
+        let delay[next] = 1e9
+        let missing = missing + 1
+        echo "no edge at code $&next"
+      end
+    end
+
+* RUNNING CLOCK
+* The delay is taken on the third edge, by which it has settled to within about a picosecond, and
+* checked against the second, so that a pulse lost in the line shows as a missing edge rather than
+* as a delay one period long.
+    if mode = 2
+      let seen = 0
+      if counts[1] >= settled
+        if counts[9] >= settled
+          let seen = 1
+        end
+      end
+      if seen
+        meas tran clockbefore trig v(p0) val=$&half rise=$&before targ v(p8) val=$&half rise=$&before
+        meas tran clocklast trig v(p0) val=$&half rise=$&settled targ v(p8) val=$&half rise=$&settled
+        if abs(clocklast - clockbefore) > clockperiod/4
+          let seen = 0
+        end
+      end
+      if seen
+        let clockdelay[next] = clocklast*1e12
+      else
+        let clockdelay[next] = 1e9
+        let missing = missing + 1
+        echo "no running-clock edge at code $&next"
+      end
+    end
+
+* DUTY
+* Every tap's third rise and fall are taken from the pad's third rise and fall.
+    if mode = 3
+      let run = dutyindex - 1
+      let edgesok[run] = 1
+      if counts[0] < after
+        let edgesok[run] = 0
+      end
+      let index = 0
+      while index < tapcount
+        if counts[index] < settled
+          let edgesok[run] = 0
+        end
+        if counts[index + 10] < settled
+          let edgesok[run] = 0
+        end
+        let index = index + 1
+      end
+      if edgesok[run]
+        meas tran padrise when v(pad)=$&half rise=$&settled
+        meas tran padfall when v(pad)=$&half fall=$&settled
+        meas tran padnext when v(pad)=$&half rise=$&after
+        let slot = 10*run
+        let rises[slot] = (padnext - padrise)*1e12
+        let falls[slot] = (padfall - padrise)*1e12
+        foreach node p0 p1 p2 p3 p4 p5 p6 p7 p8
+          let slot = slot + 1
+          meas tran taprise when v($node)=$&half rise=$&settled
+          meas tran tapfall when v($node)=$&half fall=$&settled
+          let rises[slot] = (taprise - padrise)*1e12
+          let falls[slot] = (tapfall - padfall)*1e12
+        end
+      else
+        let missing = missing + 1
+        echo "no edge in the duty run at code $&next"
+      end
     end
     destroy all
   end
@@ -331,23 +606,51 @@ while phase < 4
 end
 
 * DELAY TABLE
-if phase = 5
+if phase = 9
   quit 1
 end
 echo "lock $&lockcoarse $&lockfine" > line_delays.txt
 let k = 0
 while k < 1024
+  let coarse = floor(k/64)
+  let f = k - 64*coarse
   let known = delay[k]
   if known >= 0
-    let coarse = floor(k/64)
-    let f = k - 64*coarse
     if known > 1e8
       echo "code $&coarse $&f missing" >> line_delays.txt
     else
       echo "code $&coarse $&f $&known" >> line_delays.txt
     end
   end
+  let known = clockdelay[k]
+  if known >= 0
+    if known > 1e8
+      echo "clock $&coarse $&f missing" >> line_delays.txt
+    else
+      echo "clock $&coarse $&f $&known" >> line_delays.txt
+    end
+  end
   let k = k + 1
+end
+let run = 0
+while run < 3
+  let percent = 100*duties[run]
+  if edgesok[run]
+    let periodps = rises[10*run]
+    let highps = falls[10*run]
+    echo "duty $&percent $&periodps $&highps" >> line_delays.txt
+    let index = 1
+    while index < tapcount
+      let tap = index - 1
+      let riseps = rises[10*run + index]
+      let fallps = falls[10*run + index]
+      echo "tap $&percent $&tap $&riseps $&fallps" >> line_delays.txt
+      let index = index + 1
+    end
+  else
+    echo "duty $&percent missing" >> line_delays.txt
+  end
+  let run = run + 1
 end
 echo "missing edges: $&missing"
 .endc

@@ -36,6 +36,40 @@ Buffers and divider
   3.3 times weaker per width than its nfet. The driver is now P 12 / N 4 (80 ps at tt).
 - **A measure cannot start at another measure's time** in ngspice, so duty and clock-to-output
   are built from raw crossing times in a parameter.
+- **Bank sample point near T/8 at ss.** With the bank driver hung on the detector clock buffer, so
+  that every tap carries one clock buffer input, bank flop 8 flipped 305 ps after P0 at ss on the
+  pd bench, against T/8 = 312 ps at 400 MHz. P1 would then read high at lock and raise OVER. The
+  buffer's first stage (P 2.4 / N 0.84) drove a 16 um second stage at a fanout near 5. It is now
+  P 2 / N 2, so the middle node falls fast and the output rises early. The flip moved to 119 ps
+  (tt), 142 ps (ss) and 100 ps (ff), while the falling output edge is slower, which no reader
+  uses. With the wider first stage of the next entry it sits at 74 ps (tt), 81 ps (ss) and 59 ps
+  (ff).
+- **Detector buffer skew under mismatch (row unmet).** The first mismatch run of the detector
+  pair (ten fixed-seed samples at tt, ``pd_match`` bench) gave a skew sigma of 2.9 ps, against a
+  3 ps share at three sigma. Standalone runs of two buffers put nearly all of it in the first
+  stage, which switches on the slow tap edge. Widening that stage helped as the square root of
+  its area, and every width adds its gate to each of the nine taps. Each row below is one run of
+  ``signoff sim signoff/mandl.toml pd_match --corner tt --samples 10``, and the input
+  capacitance is estimated from the gate area:
+
+  ===================  ===========  ===========  ===================  ======================
+  First stage P / N    Input        Skew sigma   Skew, three sigma    Tap offset, three sigma
+  ===================  ===========  ===========  ===================  ======================
+  2 / 2 um             about 6 fF   2.87 ps      -9.2 to 8.0 ps       -13.9 to 13.6 ps
+  4 / 4 um             about 11 fF  1.70 ps      -5.2 to 4.9 ps       -6.8 to 6.6 ps
+  6 / 6 um             about 16 fF  1.34 ps      -4.0 to 4.0 ps       -6.3 to 5.8 ps
+  ===================  ===========  ===========  ===================  ======================
+
+  The last column is the whole detector offset at the taps (the detector was doubled between
+  the first and second rows). We kept 4 / 4. Meeting 3 ps would need a first stage near
+  12 / 12 (about 30 fF on every tap), while detector and buffers together already hold their
+  combined 9 ps at 4 / 4.
+- **Bank clock fall read across the window start.** At ss the bank clock was still falling when
+  the buffers bench started reading, so the falling edge came out at -2403 ps. Tap figures are read
+  from 0.4 ns into the cycle, where the bank clock is low at every corner.
+- **Divider check averaged two periods.** A divider alternating three and five reference periods
+  would have passed. Each output period is now held to four reference periods on its own, and the
+  forced start states run at 200 and 500 MHz as well as 400 MHz.
 
 Delay line and DAC
 ------------------
@@ -51,6 +85,43 @@ Delay line and DAC
 - **Fine step near 15 ps at tt in the first sizing.** The first reference diode of 14 units gave
   0.71 uA a unit against the plan's slower line estimate. The diode is now 25 units (0.4 uA a
   unit), centred on the measured line gain of about 160 uA.ns plus a fixed 0.6 ns.
+- **Falling edges drifted along the line.** In the first cut the high time shrank by about 30 ps
+  a cell, so the falling edges were spaced 29 to 35 ps short of T/8 (the design review's open-loop
+  runs). Each edge crosses one inverter output that rises and one that falls, and the two cost
+  the same time only when the mid node and the output carry equal loads. The output also carried
+  the tap buffer and more wire. The cell now has a dummy tap reader on its mid node, a copy of the
+  tap buffer's first stage whose output is loaded by the gates of a copy of the second stage, and
+  equal wire estimates on both nodes. A dummy first stage with only its wire on its output still
+  left some drift at ff, because its input then saw less Miller charge than the real reader's.
+- **Tap buffer tripped well below mid-rail.** The first stage (P 1.5/0.3, N 1/0.3) pulled down
+  much harder than it pulled up, so the outputs' duty ran several percent above the reference's.
+  The kit's pfet at L = 0.3 um works close to its threshold at mid-rail, so widening it moves the
+  trip point only slowly while it loads the tap heavily. The nfet is now 0.6/0.5 at the same
+  0.3 um2, which balances the first stage's edges against the second stage's. These were
+  open-loop sizing runs that were not kept, and the tap_duty row now holds it on the line bench.
+- **Line gain up by a third.** The dummy reader raised the line gain from about 167 to 226
+  uA.ns and the fixed delay from about 0.54 to 0.64 ns at tt (fits of D = D0 + K/I over the
+  single-edge table). At the old currents the tt fine step fell from 8.6 to 5.2 ps and the
+  top-code delay rose from 1448 to 1871 ps (line bench at tt, schematic). A reference diode of 18
+  units still left the slow-cold crossing at a 4.3 ps step and 2036 ps at the top code, so the
+  diode is now 17 units and every DAC current is 1.47 times the old one, with the ratios kept (I0
+  60 units, coarse step 24 units, HOP 192).
+- **Line bench past its time limit.** With the tap readers on every tap and the 63-unit DAC the
+  deck has about 870 devices, and the first running-clock version took over 10 minutes at tt and
+  ff. A ``reset`` to apply a new code reloads the kit models (about 9 s), and at ff and -40 C every
+  operating point fell back to about a thousand iterations of gmin stepping on the long inverter
+  chains. The bench now alters the code and reference sources in place, gives the chains'
+  nodes their rail levels as nodesets (46 iterations), stops each single edge once P8 has risen,
+  takes the running clock on its third edge, and decides a search step from its single edge
+  where that is over 100 ps from the period. It then took 6.6 min at tt, 7.2 at ss and 8.1 at ff
+  against its 10 minute limit, two runs side by side on a machine loaded to about six of its
+  eight cores.
+- **Running-clock runs cut short.** A tighter run length counted the line's delay from the pad
+  and left out the input buffer and D0 ahead of p0 (about 0.7 ns), so at ss every code near the
+  lock lost its third p8 edge. The search read those codes as long and the bench failed on the
+  missing window codes. The run length again allows 0.8 ns plus 1.15 times the single-edge delay.
+- **Edge counts never matched.** Crossings counted from a sign vector came out as 0.999999 and
+  4.999999, so an exact comparison saw no edge on every run. The counts are rounded first.
 
 Closed loop
 -----------
@@ -139,6 +210,23 @@ Detector and sampling flops
   run if it survives. A known-answer test on a behavioural stand-in flop found all three.
 - **Silent comparisons.** ``let x = a > b`` makes no vector in ngspice, so a capture check did
   nothing. Plain ``if`` comparisons replaced it.
+- **Detector offset under mismatch.** Ten fixed-seed mismatch samples at tt gave a detector
+  offset sigma of 3.4 ps (three sigma about 11 ps against the 6 ps share). The sense devices were
+  near minimum width, and the mismatch of the pair and the latch reaches the decision with
+  little gain. Their widths were doubled, which gave a sigma of 1.39 ps and a three-sigma band of
+  -4.5 to 3.9 ps. The detector's pins now carry about 9 fF instead of 4.5 fF.
+- **Word comparisons and counted loops in the control block.** ``if $flop = detector`` was never
+  true, so the detector search ran as a second bank search, and ``repeat $count`` is not accepted.
+  The searches loop over numbers and repeat a fixed count.
+- **Detector bench at 15 minutes a corner.** With the taps built as output buffers, kit MIM loads,
+  clock buffers and the bank, each search run took 13 s under a 2 ps step cap, and the kit MIM
+  alone doubled that. A 10 ps cap gave the same figures at tt within 0.05 ps (offset), 0.02 ps
+  (buffer skew) and 1 ps (bank sample point), and the bench takes about 2.5 minutes a corner.
+- **Time step too small at the last time point.** Runs whose stop time fell on a P8 edge failed
+  there. The runs now end before P8 falls.
+- **Delay elements in the known-answer test.** Ideal lines copying P0 and P8 to the buffer outputs
+  lost the edge breakpoints, and the stand-in flop then read a 12.3 ps offset as 41.9 ps. The test
+  uses copies of the deck's own pulse sources, shifted by the buffer delays.
 
 Logic
 -----
@@ -191,3 +279,76 @@ Logic
   the model asserts that the starved line swallows the pulse. The case stays in the logic
   testbench as a listed miss, counted apart from its failures. The decode sweep still covers
   that band of the decode.
+
+Model
+-----
+
+The model's constants are fitted at each corner by the ``model`` bench. The entries below were
+met while building that bench and the model, on the schematic of the blocks at that time, at tt
+unless an entry says otherwise.
+
+- **The model searched up to coarse 15 at 200 MHz.** Its bank sampled the taps at the bank clock
+  pin's mid-rail crossing, 268 ps after p0, which is later than p1 at the reset code (D/8 of
+  255 ps), so samp1 read the edge that had just passed and OVER held. The transistor bank takes
+  its data earlier than its clock pin crosses mid-rail. The bank lag is now the p8 skew at which
+  bank flop 8 flips, found by bisection like the detector offset.
+- **Flops read before they had decided at ss.** Read 0.5 ns after p0, the detector's output was
+  still crossing (480 ps from clock to output at 10 ps of skew) and samp8 still showed its old
+  level (it moved about 630 ps after p0). Both are now read 1 ns after p0, which is still more
+  than 1 ns before the retime flop takes them at 400 MHz.
+- **A 200 MHz clock died in the line at code 0.** On a running clock at coarse 0, fine 0 the
+  high time shrank by 0.3 to 0.5 ns a cell and the pulse was gone by P6, so the sweep had no
+  settled edge there. The sweep runs that code at 100 MHz. The line's fall is slower than its
+  rise at this current, which the line's own work on equal rise and fall addresses.
+- **A sweep point took an edge from the next code.** An edge still in the line when the code
+  stepped was counted, and code 0/32 read 5686 ps against 5155 ps. Only edges that reach P8
+  before the next step are counted now.
+- **The line current settles long after the bias current.** The bias current was within 1% at
+  100 ns after en, while vbn and vbp were still rising at 200 ns. The bias start is now read
+  from the delay of each edge down the line after en, which gives the current as the line sees
+  it (start 160 ns, time constant 19 ns, within 1% in delay at 236 ns).
+- **Delay noise from the time step.** With a 100 ps step cap the bias run read the settled
+  delay with about 10 ps of scatter, which hid the 1% settling. The cap is 50 ps.
+- **The I0 fault missed its row.** Drawn as one device of W = 3 um in place of 1 um, the
+  too-wide I0 mirror raised I0 only about 1.5 times, and code 0 stayed at 5.5 ns, so 200 MHz
+  still locked. In an operating-point check at the same bias, three 1 um pfets carried 2.5 times
+  the current of one 3 um pfet, so the kit's narrow device carries more current per width. The
+  fault now draws 180 unit devices in place of 60, which puts code 0 at 2.8 ns.
+- **Icarus Verilog 13 limits.** ``$isunknown`` on the 68-bit code and en reported unknown for
+  known values, a ``case`` on a string stopped the run, and functions take no outputs. The model
+  tests for unknowns with a reduction XOR, matches names with ``if``, and uses tasks.
+
+Fine DAC
+--------
+
+- **ngspice hung at time 0 in the closed loop.** The d_cosim wrapper first sent the 63 units out
+  as one 63-bit port. The Icarus shim keeps each port in one 32-bit word and loops for ever on a
+  wider one once its top bit is set. The units now leave the wrapper in three 21-bit ports.
+- **The line bench ran past its 10 minute limit.** With 159 more devices in the DAC each
+  single-edge run took about three times as long, and the bench would have needed about
+  12 minutes at tt. Each run now stops once p8 has risen past its measure level
+  (``stop when``), which left the delays unchanged and brought the bench to 4 min 45 s at tt.
+- **vbp settled too slowly after a code step.** At the tt lock current vbp took 6.8 ns after one
+  coarse step and 8.3 ns after one fine LSB to come within 1% of its step, against 5 ns. The
+  vbp branch ran at the diode current into two starving-pfet widths. It now runs at three times
+  the diode current into six (MMN and MDP), with the cell current unchanged. One LSB then settles
+  in 4.9 ns at tt, 5.0 ns at ss and 4.7 ns at ff (``dac`` bench, schematic, lock coarse codes 5,
+  7 and 3), and in 5.0 to 5.2 ns at tt in three mismatch samples, so the 5 ns figure is not met
+  everywhere. What remains is vbn's own time constant of about 0.9 ns, the vbn diode against the
+  gates of the cells, which only a larger diode current at the same cell current would shorten.
+  A coarse step also kicks the coarse mirror's drain by about 95 mV, which reaches iref through the
+  mirror's gate-drain capacitance. iref then recovers over tens of nanoseconds and drags vbn
+  behind it, which made one coarse step at ss take 6.0 ns (coarse 8 to 9, one of two mismatch
+  samples).
+- **A fine step kicked vbn by four times its own size.** Widening the unit's vbn switch from
+  0.42 to 1 um, for more current margin at ss and -40 C, made vbn jump 1.5 mV on a 0.34 mV step
+  as the switch gate rose, and the tail of that kick set the settling. The vbn switch went back to
+  0.42 um (10 mV drop at the top code at ss, 1.71 V, -40 C) and the dump switch went from 1 to
+  0.42 um, which leaves a kick of 0.64 mV at tt.
+- **A unit drawn twice as wide carried about 1.2 times the current.** The first circuit fault for
+  the DAC row drew fine unit 32 at W = 2 um instead of 1 um, and the worst DNL stayed at 0.24 LSB
+  in five mismatch samples at tt (the step of unit 32 was 248 nA in the first sample, against a
+  mean step of about 210 nA). The kit's pfet model shifts its threshold by a term in 1/W, and the
+  units run near weak inversion at 0.4 uA, so a 2 um unit does not carry twice a 1 um one. The
+  planted fault gives the unit mult=2 instead, which doubles it exactly (DNL 0.97 LSB at tt). It
+  also shows why every unit and the reference diode share one geometry.
