@@ -7,7 +7,7 @@ BUILD := build
 CELLS := mandl_inbuf mandl_cell mandl_outbuf mandl_bias mandl_dac mandl_pd mandl_samp mandl_retime mandl_div4 mandl_clkbuf
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl check lock loop-check coldstart test crossings plots clean
+.PHONY: all netlists rtl check lock loop-full loop-check coldstart test crossings plots clean
 
 all: netlists rtl
 
@@ -39,11 +39,16 @@ check: all test
 lock: all
 	signoff sim signoff/mandl.toml loop --corner tt -j 1 --out $(BUILD)/lock
 
-# The loop bench's short window against 200 reference cycles at half the step cap, outside CI
-CHECK_CORNER := tt
+# WHOLE TRANSISTOR LOOP
+# mandl_logic by d_cosim from a preset found in the run, at every corner, outside CI. loop-check
+# runs the same start for 200 reference cycles at half the step cap, to compare with the tt run.
+LOOP_CORNERS := tt,ss,ff
+
+loop-full: all
+	signoff sim signoff/mandl.toml loop_full --corner $(LOOP_CORNERS) -j 3 --out $(BUILD)/loop_full
+
 loop-check: all
-	signoff sim signoff/mandl.toml loop --corner $(CHECK_CORNER) -j 1 --out $(BUILD)/loop_check/short
-	signoff sim signoff/mandl.toml loop_check --corner $(CHECK_CORNER) -j 1 --out $(BUILD)/loop_check/long
+	signoff sim signoff/mandl.toml loop_check --corner tt -j 1 --out $(BUILD)/loop_check
 
 # The transistor loop from reset through the search, outside CI
 coldstart: all
@@ -62,9 +67,9 @@ crossings: all
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out $(BUILD)/crossings
 
 # DATASHEET PLOTS
-# The lock transient is drawn from the tt run of the loop bench, so `make lock` must have run first.
+# The lock transient is drawn from the tt run of the whole loop, so `make loop-full` must have run first.
 PLOT_CORNERS := tt ss ff
-LOOP_RUN := $(BUILD)/lock/spec/loop/tt
+LOOP_RUN := $(BUILD)/loop_full/spec/loop_full/tt
 
 plots: all
 	for corner in $(PLOT_CORNERS); do \

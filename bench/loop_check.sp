@@ -4,8 +4,8 @@ mandl closed loop on transistors at 400 MHz, 200 reference cycles at half the st
 .include spice/mandl_core.spice
 .include bench/loop_rig.spice
 
-* The loop bench with its window stretched to 200 cycles from the same start, and the step cap
-* halved, to check the shorter window and the 25 ps cap that CI runs.
+* The whole loop with its window stretched to 200 cycles from the same start, and the step cap
+* halved, to check the 80-cycle window and the 25 ps cap of bench/loop_full.sp.
 .param period=2.5n
 .param hperiod=10n
 .param stop=1.35u
