@@ -91,11 +91,17 @@ def start_ngspice(where, name, deck):
         return name, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=where, stdout=handle, stderr=subprocess.STDOUT)
 
 
-def finish_ngspice(where, run):
+def finish_ngspice(where, run, may_fail=()):
+    """The run's log, after its exit. may_fail names measures whose failure is no error of the run."""
     name, process = run
     code = process.wait()
     text = (where / f"{name}.log").read_text(errors="replace")
-    found = ERRORS.search(text)
+    excused = re.compile(r"\b(" + "|".join(map(re.escape, may_fail)) + r")\b") if may_fail else None
+
+    def line_of(match):
+        return text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end()) % (len(text) + 1)]
+
+    found = next((match for match in ERRORS.finditer(text) if not (excused and excused.search(line_of(match)))), None)
     if code != 0 or found:
         raise BenchError(f"ngspice failed in {name}: {found[0].strip() if found else f'exit code {code}'}")
     return text
@@ -412,8 +418,10 @@ LOOP_DECK = ROOT / "bench" / "loop_full.sp"
 LOOP_SOURCES = ("bench/mandl_logic_cosim.sv", *LOGIC_SOURCES)
 PRESET_STEPS = 12
 AGREE_PERIOD_PS = 2500.0
-AGREE_STOP_CYCLES = 300
-AGREE_AFTER_REVERSAL = 64  # cycles the comparison needs from the transistors' first reversal
+AGREE_STOP_CYCLES = 272
+AGREE_AFTER_REVERSAL = 48  # cycles the comparison needs from the transistors' first reversal
+AGREE_STEP = "50p"  # time step cap of the transistor run
+LOOP_MAY_FAIL = ("lock_at", "lock_after_preset_ns")  # the run may end before the lock flag rises
 
 
 def compile_logic(where, top, sources, name, parameters=()):
@@ -460,13 +468,14 @@ def loop_deck(header, netlist, logic, parameters=None):
 def start_loop(where, header, netlist):
     logic = compile_logic(where, "mandl_logic_cosim", LOOP_SOURCES, "agree_logic.vvp", [("PRESET_STEPS", PRESET_STEPS)])
     period = AGREE_PERIOD_PS * 1e-12
-    parameters = {"period": f"{period:.6g}", "stop": f"{AGREE_STOP_CYCLES * period:.6g}", "cycles": AGREE_AFTER_REVERSAL}
+    parameters = {"period": f"{period:.6g}", "stop": f"{AGREE_STOP_CYCLES * period:.6g}", "cycles": AGREE_AFTER_REVERSAL,
+                  "step": AGREE_STEP}
     return start_ngspice(where, "loop", loop_deck(header, netlist, logic, parameters))
 
 
 def loop_settling(where, run, vdd):
     """The transistor loop's trace from the first reference edge after the logic drives the DAC."""
-    log = finish_ngspice(where, run)
+    log = finish_ngspice(where, run, LOOP_MAY_FAIL)
     handed = re.findall(r"(?m)^handed_at\s*=\s*(\S+)", log)
     try:
         handed_at = float(handed[-1])

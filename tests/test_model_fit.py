@@ -550,3 +550,40 @@ def test_loop_deck_needs_exactly_one_logic_model(tmp_path, monkeypatch):
         deck.write_text(text)
         with pytest.raises(model.BenchError, match="d_cosim models"):
             model.loop_deck(Path("h"), Path("n"), tmp_path / "x.vvp")
+
+
+# NGSPICE LOGS
+class Finished:
+    def __init__(self, code=0):
+        self.code = code
+
+    def wait(self):
+        return self.code
+
+
+LOCK_MISSED = """handed_at           =   3.47813e-07
+Error: measure  lock_at  when(WHEN) : out of interval
+ .meas tran lock_at when v(locked)=    9.000000000000000e-01     rise=1 failed!
+Netlist line no. 180:
+Undefined parameter [lock_at]
+Netlist line no. 180:
+ Expression err: lock_at-handed_at)*1e9}
+"""
+
+
+def test_a_measure_that_may_fail_is_no_error_of_the_run(tmp_path):
+    (tmp_path / "loop.log").write_text(LOCK_MISSED)
+    assert "handed_at" in model.finish_ngspice(tmp_path, ("loop", Finished()), ("lock_at", "lock_after_preset_ns"))
+    with pytest.raises(model.BenchError, match="measure  lock_at"):
+        model.finish_ngspice(tmp_path, ("loop", Finished()))
+
+
+def test_other_errors_still_fail_a_run_with_measures_that_may_fail(tmp_path):
+    for text in (LOCK_MISSED + "Error: measure  handed_at  when(WHEN) : out of interval\n",
+                 LOCK_MISSED + "doAnalyses: TRAN:  Timestep too small\n", LOCK_MISSED.replace("lock_at", "lock_atx")):
+        (tmp_path / "loop.log").write_text(text)
+        with pytest.raises(model.BenchError, match="ngspice failed in loop"):
+            model.finish_ngspice(tmp_path, ("loop", Finished()), ("lock_at",))
+    (tmp_path / "loop.log").write_text("handed_at = 1e-7\n")
+    with pytest.raises(model.BenchError, match="exit code 1"):
+        model.finish_ngspice(tmp_path, ("loop", Finished(1)), ("lock_at",))
