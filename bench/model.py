@@ -496,21 +496,23 @@ def loop_settling(where, run, vdd):
     return fit.loop_trace(p0, p8, code_at, handed_at)
 
 
-def model_settling(where, constants_path, seed, coarse, units, cycles):
+def model_settling(where, constants_path, seed, coarse, units, cycles, name="step"):
     binary = compile_logic(where, "mandl_step_top", STEP_SOURCES, "step.vvp")
     done = subprocess.run(["vvp", "-n", str(binary), f"+constants={constants_path}", f"+seed={seed}",
                            f"+period_ps={AGREE_PERIOD_PS}", f"+preset_coarse={coarse}", f"+preset_count={8 * units}",
                            f"+cycles={cycles}"], capture_output=True, text=True, cwd=where)
-    (where / "step.log").write_text(done.stdout + done.stderr)
+    (where / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
-        raise BenchError(f"the step model run failed, see {where / 'step.log'}")
+        raise BenchError(f"the step model run failed, see {where / f'{name}.log'}")
     assertions = fit.model_figures(done.stdout, ("model_assertions",))["model_assertions"]
     return fit.step_trace(done.stdout), assertions
 
 
-def agree(where, constants_path, loop, vdd, seed):
-    """Both runs are aligned on their first tracking step, and compared from the transistors' first reversal."""
-    transistor = loop_settling(where, loop, vdd)
+def compare(transistor, trace):
+    """Both runs are aligned on their first tracking step, and compared from the transistors' first reversal.
+
+    transistor starts with the preset held on the DAC, and trace is the model's run that holds it somewhere.
+    """
     _, coarse, units = transistor[0]
     step, _ = fit.after_first_step(transistor)
     moved = fit.first_move(transistor)
@@ -520,14 +522,13 @@ def agree(where, constants_path, loop, vdd, seed):
                          f"reversal, under {AGREE_AFTER_REVERSAL}")
     fit.check_settled(transistor)
 
-    # The model prints from the restart write, which comes a bias wait before the preset reaches the DAC.
-    trace, assertions = model_settling(where, constants_path, seed, coarse, units, len(transistor) + 400)
     model = fit.from_preset(trace, coarse, units)
     model_step, _ = fit.after_first_step(model)
     model_moved = fit.first_move(model)
     model_reversal = fit.first_reversal(model) - model_moved
-    overshoots = fit.overshoot(transistor), fit.overshoot(model[:model_moved + len(transistor) - moved])
-    transistor, model = transistor[moved:], model[model_moved:model_moved + len(transistor) - moved]
+    model = model[:model_moved + len(transistor) - moved]
+    overshoots = fit.overshoot(transistor), fit.overshoot(model)
+    transistor, model = transistor[moved:], model[model_moved:]
     print(f"preset {coarse}/{units}: a step of {step:.1f} ps on the transistors and {model_step:.1f} ps in the model")
     print(f"first reversal {reversal} cycles after the first step, from code {fit.code_name(transistor[reversal - 1])}, "
           f"on the transistors and {model_reversal} cycles, from {fit.code_name(model[model_reversal - 1])}, in the model")
@@ -536,8 +537,28 @@ def agree(where, constants_path, loop, vdd, seed):
     model_errors = [error for error, _, _ in model[reversal:]]
     return {"step_error_pct": fit.step_error(errors, model_errors, step), "step_initial_ps": step,
             "step_cycles": len(errors), "reversal_cycle": reversal, "model_reversal_cycle": model_reversal,
-            "overshoot_units": overshoots[0], "model_overshoot_units": overshoots[1],
-            "step_model_assertions": assertions}
+            "overshoot_units": overshoots[0], "model_overshoot_units": overshoots[1]}
+
+
+def agree(where, constants_path, loop, vdd, seed):
+    transistor = loop_settling(where, loop, vdd)
+    _, coarse, units = transistor[0]
+
+    # The model prints from the restart write, which comes a bias wait before the preset reaches the DAC.
+    trace, assertions = model_settling(where, constants_path, seed, coarse, units, len(transistor) + 400)
+    figures = compare(transistor, trace) | {"step_model_assertions": assertions}
+
+    # The same comparison against the model with its lag doubled shows what the comparison resolves.
+    constants = fit.read_constants(constants_path.read_text())
+    constants["lag_ns"] *= 2
+    doubled = where / "model_constants_lag_doubled.txt"
+    fit.write_constants(constants, doubled, ["The fitted constants with lag_ns doubled"])
+    trace, _ = model_settling(where, doubled, seed, coarse, units, len(transistor) + 400, "step_lag_doubled")
+    print("with the model's lag doubled:")
+    slower = compare(transistor, trace)
+    figures |= {"lag_doubled_step_error_pct": slower["step_error_pct"],
+                "lag_doubled_overshoot_units": slower["model_overshoot_units"]}
+    return figures
 
 
 def main(argv):
