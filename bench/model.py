@@ -420,7 +420,6 @@ PRESET_STEPS = 12
 AGREE_PERIOD_PS = 2500.0
 AGREE_STOP_CYCLES = 272
 AGREE_AFTER_REVERSAL = 48  # cycles the comparison needs from the transistors' first reversal
-AGREE_STEP = "50p"  # time step cap of the transistor run
 LOOP_MAY_FAIL = ("lock_at", "lock_after_preset_ns")  # the run may end before the lock flag rises
 
 
@@ -468,8 +467,7 @@ def loop_deck(header, netlist, logic, parameters=None):
 def start_loop(where, header, netlist):
     logic = compile_logic(where, "mandl_logic_cosim", LOOP_SOURCES, "agree_logic.vvp", [("PRESET_STEPS", PRESET_STEPS)])
     period = AGREE_PERIOD_PS * 1e-12
-    parameters = {"period": f"{period:.6g}", "stop": f"{AGREE_STOP_CYCLES * period:.6g}", "cycles": AGREE_AFTER_REVERSAL,
-                  "step": AGREE_STEP}
+    parameters = {"period": f"{period:.6g}", "stop": f"{AGREE_STOP_CYCLES * period:.6g}", "cycles": AGREE_AFTER_REVERSAL}
     return start_ngspice(where, "loop", loop_deck(header, netlist, logic, parameters))
 
 
