@@ -525,7 +525,7 @@ def compare(transistor, trace):
     model_moved = fit.first_move(model)
     model_reversal = fit.first_reversal(model) - model_moved
     model = model[:model_moved + len(transistor) - moved]
-    overshoots = fit.overshoot(transistor), fit.overshoot(model)
+    reaches = fit.reach(transistor), fit.reach(model)
     transistor, model = transistor[moved:], model[model_moved:]
     print(f"preset {coarse}/{units}: a step of {step:.1f} ps on the transistors and {model_step:.1f} ps in the model")
     print(f"first reversal {reversal} cycles after the first step, from code {fit.code_name(transistor[reversal - 1])}, "
@@ -535,7 +535,7 @@ def compare(transistor, trace):
     model_errors = [error for error, _, _ in model[reversal:]]
     return {"step_error_pct": fit.step_error(errors, model_errors, step), "step_initial_ps": step,
             "step_cycles": len(errors), "reversal_cycle": reversal, "model_reversal_cycle": model_reversal,
-            "overshoot_units": overshoots[0], "model_overshoot_units": overshoots[1]}
+            "reach_units": reaches[0], "model_reach_units": reaches[1], "reach_gap_units": abs(reaches[1] - reaches[0])}
 
 
 def agree(where, constants_path, loop, vdd, seed):
@@ -555,7 +555,7 @@ def agree(where, constants_path, loop, vdd, seed):
     print("with the model's lag doubled:")
     slower = compare(transistor, trace)
     figures |= {"lag_doubled_step_error_pct": slower["step_error_pct"],
-                "lag_doubled_overshoot_units": slower["model_overshoot_units"]}
+                "lag_doubled_reach_units": slower["model_reach_units"], "lag_doubled_reach_gap_units": slower["reach_gap_units"]}
     return figures
 
 

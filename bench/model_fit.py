@@ -478,14 +478,10 @@ def check_settled(trace):
         raise FitError(f"the code had not settled: its last {SETTLED_CYCLES} cycles span {max(levels) - min(levels) + 1} fine codes")
 
 
-def overshoot(trace):
-    """Fine codes by which the code went past the codes that it dithers between at the end, in the
-    direction of its first move. The trace starts at the preset."""
-    check_settled(trace)
-    first = first_move(trace)
-    levels = [level(entry) for entry in trace]
-    tail = levels[-SETTLED_CYCLES:]
-    return max(levels) - max(tail) if levels[first] > levels[0] else min(tail) - min(levels)
+def reach(trace):
+    """Fine codes from the preset to the code that the first reversal turns back from. The trace
+    starts at the preset, and an overshoot past lock shows as a longer reach."""
+    return abs(level(trace[first_reversal(trace) - 1]) - level(trace[0]))
 
 
 def step_error(transistor, model, step):

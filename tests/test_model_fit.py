@@ -379,12 +379,14 @@ def test_settled_dither_and_an_unsettled_tail():
         fit.check_settled(codes((4, 40, 20)))
 
 
-def test_overshoot_past_the_dither_in_either_direction():
-    up = codes((4, 30, 16), (4, 31, 4), (4, 32, 4), (4, 33, 4), (4, 34, 4), (4, 33, 32), (4, 32, 16), (4, 31, 16), (4, 32, 16))
-    assert fit.overshoot(up) == 2
-    down = codes((4, 34, 16), (4, 33, 4), (4, 32, 4), (4, 31, 32), (4, 32, 16), (4, 33, 16), (4, 32, 16))
-    assert fit.overshoot(down) == 1
-    assert fit.overshoot(codes((4, 30, 16), (4, 31, 4), (4, 32, 16), (4, 31, 16), (4, 32, 16))) == 0
+def test_reach_to_the_first_reversal_in_either_direction():
+    up = codes((4, 30, 16), (4, 31, 4), (4, 32, 4), (4, 33, 4), (4, 34, 4), (4, 33, 32), (4, 32, 16))
+    assert fit.reach(up) == 4
+    down = codes((4, 34, 16), (4, 33, 4), (4, 32, 4), (4, 31, 4), (4, 32, 16), (4, 31, 16))
+    assert fit.reach(down) == 3
+    # across a hop, 5/40 is 4/64
+    hop = codes((4, 62, 16), (4, 63, 4), (5, 40, 4), (5, 41, 4), (5, 40, 40))
+    assert fit.reach(hop) == 3
 
 
 def test_step_trace_and_its_faults():
