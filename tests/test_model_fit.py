@@ -589,3 +589,42 @@ def test_other_errors_still_fail_a_run_with_measures_that_may_fail(tmp_path):
     (tmp_path / "loop.log").write_text("handed_at = 1e-7\n")
     with pytest.raises(model.BenchError, match="exit code 1"):
         model.finish_ngspice(tmp_path, ("loop", Finished(1)), ("lock_at",))
+
+
+# AGREE COMPARISON
+def approach(peak, offset=0.0, dithers=2):
+    """A run from preset 4/42 with 100 ps of error, 8 ps a code, up to fine code peak in the fast
+    gear, then back to 55 and a dither between 54 and 55, each entry (error, coarse, units)."""
+    runs = [(42, 16)] + [(code, 4) for code in range(43, peak + 1)]
+    runs += [(code, 32) for code in range(peak - 1, 54, -1)] + [(54, 12), (55, 12)] * dithers
+    return [(100.0 - 8.0 * (code - 42) + offset, 4, code) for code, cycles in runs for _ in range(cycles)]
+
+
+def test_compare_of_a_model_that_matches():
+    model_run = [(0.0, 8, 32)] * 10 + approach(56, dithers=6)
+    figures = model.compare(approach(56), model_run)
+    assert figures["step_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["step_initial_ps"] == pytest.approx(100.0)
+    assert (figures["reversal_cycle"], figures["model_reversal_cycle"]) == (56, 56)
+    assert (figures["reach_units"], figures["model_reach_units"], figures["reach_gap_units"]) == (14, 14, 0)
+
+
+def test_compare_of_an_offset_and_of_a_longer_reach_in_either_order():
+    assert model.compare(approach(56), approach(56, 10.0, 6))["step_error_pct"] == pytest.approx(10.0)
+    longer = model.compare(approach(56), approach(57, dithers=6))
+    shorter = model.compare(approach(57), approach(56, dithers=6))
+    assert (longer["reach_units"], longer["model_reach_units"], longer["reach_gap_units"]) == (14, 15, 1)
+    assert (shorter["reach_units"], shorter["model_reach_units"], shorter["reach_gap_units"]) == (15, 14, 1)
+    # the first block after the reversal holds 57 and 56 against 55, a code and a half of 8 ps on a 100 ps step
+    assert longer["step_error_pct"] == pytest.approx(12.0)
+    assert shorter["step_error_pct"] == pytest.approx(12.0)
+
+
+def test_compare_refuses_a_short_or_unsettled_transistor_run():
+    with pytest.raises(model.BenchError, match="after its first reversal"):
+        model.compare(approach(56)[:16 + 56 + 40], approach(56, dithers=6))
+    unsettled = approach(56)[:16 + 56 + 32] + [(0.0, 4, 58)] * 20
+    with pytest.raises(fit.FitError, match="not settled"):
+        model.compare(unsettled, approach(56, dithers=6))
+    with pytest.raises(fit.FitError, match="never reached the DAC"):
+        model.compare(approach(56), [(0.0, 8, 32)] * 200)
