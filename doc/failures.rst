@@ -318,6 +318,26 @@ unless an entry says otherwise.
   known values, a ``case`` on a string stopped the run, and functions take no outputs. The model
   tests for unknowns with a reduction XOR, matches names with ``if``, and uses tasks.
 
+The entries below were met on the ``agree`` bench once it ran the whole transistor loop deck
+(``bench/loop_full.sp``) with the preset 12 fine steps below the lock code found in the run.
+
+- **The agree run stopped on the lock flag's measure.** Stopped at 750 ns, before the lock flag
+  rose, the deck's ``lock_at`` measure failed ("out of interval") and ``lock_after_preset_ns``
+  then had no ``lock_at``. The script read both as a failed ngspice run. It now excuses exactly
+  those two measures in the agree run, as the loop bench does, and still fails on any other error.
+- **A 50 ps step cap moved the transistor lock by a code.** The run's step sat at the deck's 25 ps
+  cap almost throughout (35283 points in 750 ns at tt). With the cap at 50 ps the tt bench took
+  15.3 min for 680 ns, against 22.4 min for 750 ns at 25 ps on the same loaded machine, but the
+  open-loop search found fine code 55 in place of 54, the P8 error at the same code read about
+  7 ps higher, and its scatter from one cycle to the next grew from about 2 ps to about 7 ps. The
+  agree run keeps the deck's 25 ps cap.
+- **A doubled lag passed the step comparison.** With ``lag_ns`` doubled the model ran one fine
+  code further before its first reversal (15 codes from the preset in place of 14) and reversed
+  4 cycles later, yet ``step_error_pct`` read 12.8% at tt, under its 20% limit, because one code
+  is about 8% of a 12-step response. The bench now prints the reach of each run (the codes from
+  the preset to the first reversal) and the same comparison against the model with its lag
+  doubled, and the reach tells the doubled lag apart where the step error can't.
+
 Fine DAC
 --------
 
