@@ -332,11 +332,14 @@ The entries below were met on the ``agree`` bench once it ran the whole transist
   7 ps higher, and its scatter from one cycle to the next grew from about 2 ps to about 7 ps. The
   agree run keeps the deck's 25 ps cap.
 - **A doubled lag passed the step comparison.** With ``lag_ns`` doubled the model ran one fine
-  code further before its first reversal (15 codes from the preset in place of 14) and reversed
-  4 cycles later, yet ``step_error_pct`` read 12.8% at tt, under its 20% limit, because one code
-  is about 8% of a 12-step response. The bench now prints the reach of each run (the codes from
-  the preset to the first reversal) and the same comparison against the model with its lag
-  doubled, and the reach tells the doubled lag apart where the step error can't.
+  code further before its first reversal at tt (15 codes from the preset in place of 14) and
+  reversed 4 cycles later, yet ``step_error_pct`` read 12.8%, under its 20% limit, because one
+  code is about 8% of a 12-step response. At ss the doubled lag read 8.5% against 7.9% for the
+  fitted model, and both model runs reached 15 codes against the transistors' 14: the fitted
+  model's line is about 3 ps longer than the transistors' at fine 44, within the fit's 3.9 ps
+  rms, so its crossing moves by a code. The bench prints the reach of each run (the codes from
+  the preset to the first reversal) and both figures of the model with its lag doubled, and no
+  row reads them. The comparison does not yet tell a doubled lag apart, which stays listed.
 
 Fine DAC
 --------
