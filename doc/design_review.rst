@@ -149,3 +149,365 @@ Second review
      - ``bias`` bench rows bias_enable_restart and bias_enable_settle at every corner (the
        settling is 207 to 249 ns at the three corners, inside the 320 ns wait at 400 MHz). The
        model's use of the settling time is pending with the model.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first closed loop was read as netlists, decks, logic and documents, and parts of it were run
+again (a fresh-clone CI run, the logic testbench with extra directed cases, a Yosys read of the
+RTL, and open-loop runs of mandl_core at tt and at ff -40 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The fine DAC was binary-weighted (one mirror a bit). The 31 to 32 carry swaps 63 units,
+       a step with a sigma of 0.64 LSB, and the loop lives on that carry because the search
+       decides at fine 32.
+     - Serious
+     - 63 unit sources, each its own device and steering pair, driven by a thermometer code
+       registered with the counter and coarse.
+     - ``dac`` bench row fine_dac_dnl (worst DNL over 63 codes at the 400 MHz lock coarse
+       code, five fixed-seed mismatch samples at tt, ss and ff) and the fault
+       fine_unit_double, which must fail it. Logic testbench hop cases for the same-edge code
+       change.
+   * - F2
+     - Rise and fall did not match along the line: at tt, 50% duty, the high time fell by 30 ps
+       a cell and P8 left at 45.8% duty, past the spacing limit for a strobe that uses both
+       edges. Every bench read rising edges only.
+     - Serious
+     - Equal loads on both inverters of a cell, rise equal to fall at the 400 MHz lock current
+       at every corner, and a tap buffer that trips near mid-rail.
+     - ``line`` bench rows falling_spacing (at most 12 ps) and tap_duty (at most 3%) at 40,
+       50 and 60% reference duty, at tt, ss and ff.
+   * - F3
+     - A stopped reference left the lock flag set, and after a restart at 380 MHz STATUS.locked
+       read 1 for 31 cycles at 140 ps of error.
+     - Serious
+     - A watchdog timeout clears lock and the reversal count, sets lost only when locked was
+       set, and starts a search when clk_logic returns.
+     - Logic testbench cases that stop the reference and restart it at 200, 250 and 380 MHz,
+       with the locked pin checked on every hclk and clk_logic edge (``logic`` bench).
+   * - F4
+     - Lock fell only through the fast gear, which a whole-register write of CTRL turned off. A
+       step from 300 to 250 MHz then kept locked high for 247 cycles at 669 ps of error.
+     - Serious
+     - Lock falls and lost rises on 32 equal decisions whatever the fast-gear enable, and
+       restart is a write-one bit that leaves the other CTRL bits alone.
+     - Logic testbench cases with a frequency step while locked, with and without the fast
+       gear (``logic`` bench).
+   * - F5
+     - The loop bench took 24.3, 20.9 and 28.9 minutes at tt, ss and ff against a 30 minute
+       limit, before the unit DAC and the extracted line.
+     - Serious
+     - The whole transistor loop was cut to 1.05 us with a preset found in the run, and still
+       took 18 min at tt alone and 45 min at ff on a loaded machine. The loop rows therefore
+       take the two-run form of the specification at every corner (see the review of the two-
+       run loop rows below), and the whole loop is a make target.
+     - Loop bench times from the fresh-clone CI run in the README. ``make loop-full`` and
+       ``make loop-check`` outside CI.
+   * - F6
+     - Six configured benches gated nothing (coldstart, ctrl_smoke, buffers, div4, pd, retime).
+     - Serious
+     - pd, buffers, retime and div4 have project rows. ctrl_smoke was taken out, because the
+       agree bench runs the same logic through d_cosim in CI, and coldstart is a make target.
+     - Rows detector_offset, detector_buffer_skew, bank_sample_point, bank_clock_edge,
+       retime_setup_margin and divider_start, and the mismatch rows of ``pd_match``.
+   * - F7
+     - The preset was picked by supply, so a fast-hot crossing at 1.71 V loaded the ss preset,
+       and every preset goes stale after extraction.
+     - Minor
+     - The bench-side host finds the lock code in the run by an open-loop search with the
+       real detector, and presets the logic from it through the register port.
+     - The loop bench's transistor cycles and the agree bench at every corner, and the loop
+       bench at the fast-hot crossing (``make crossings``).
+   * - F8
+     - The lock point came from single edges, while on a running 400 MHz clock the line is 35
+       to 43 ps longer (about 4 LSB).
+     - Minor
+     - The line bench finds the lock code on a running clock with the core's readers.
+     - ``line`` bench (fine_step at the running-clock lock code) and the model fit from the
+       core's running-clock sweep (``model`` bench).
+   * - F9
+     - P0 carried two clock buffer inputs, about 3 to 4 fF more than P8 (2 to 3 ps of
+       systematic phase error).
+     - Minor
+     - Every tap carries the same readers: 50 fF, one clock buffer input and one bank flop
+       input.
+     - phase_error row of the ``loop`` bench, and the readers in ``spice/mandl_core.spice``.
+   * - F10
+     - Ideal 50 fF tap loads in two benches, and an ideal supply with no bond wire or
+       decoupling in every bench.
+     - Minor
+     - Kit MIM loads, a stated bond-wire model in the loop bench and decoupling inside
+       mandl_core.
+     - The ``loop`` and ``agree`` benches, which include the supply network.
+   * - F11
+     - Register block gaps: restart and preset sampled without a handshake, lost set by the
+       watchdog with nothing locked, CODE reading 0x8000 after reset, the state crossing in
+       binary, under and over not sticky, a short en pulse missed, and two HOP defaults.
+     - Minor
+     - Requests held until acknowledged, lost only from lock, snapshot reset to the reset
+       code, state with the snapshot, sticky under and over, en clearing its synchroniser
+       asynchronously, and one top with one HOP.
+     - Logic testbench register cases, with hclk at 25 MHz (``logic`` bench).
+   * - F12
+     - Stale or unreproducible figures: crossing figures from before the steered DAC, figures
+       with no deck or patch in the repository, and a lock counted from reset.
+     - Minor
+     - Every quoted figure is rerun from a committed deck or patch, or dropped.
+     - The README's figures, each naming its run. The coarse-MSB figure comes from ``make
+       fault-coarse-msb`` with its committed patch.
+
+Review of the revised plan
+--------------------------
+
+The plan revised after the first loop was read again by a fresh reviewer with only the
+specification and the plan, who worked its changes through by arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A thermometer decode registered after the counter lags coarse by a cycle. At a
+       200 MHz lock a downward hop loses one coarse step for 20 ns without its 27 units, so D
+       reaches about 1.3 T, OVER rises and lock falls.
+     - Serious
+     - unit[63:1] is registered in the same stage as the counter and coarse, from their next
+       values, so both codes change on one clk_logic edge.
+     - Logic testbench cases hop_up and hop_down at 200 and 400 MHz with the shipped HOP,
+       which check coarse and unit on one edge and locked held (``logic`` bench).
+   * - G2
+     - A watchdog timeout on hclk can't clear a flag held on a stopped clk_logic, so the locked
+       pin stayed 1 through the stop and for 21 to 32 ns after the clock returned.
+     - Serious
+     - The timeout clears lock and the reversal count asynchronously, released through a
+       clk_logic synchroniser, and no_clock holds until the new search is acknowledged.
+     - Logic testbench cases reference_stop_back_at_200, 250 and 380, with the locked pin
+       checked on every hclk and clk_logic edge (``logic`` bench).
+   * - G3
+     - A restart or a preset while locked left locked at 1 through the search or at up to
+       240 ps of error.
+     - Serious
+     - Every search start, preset load, restart or en low clears lock and the reversal count
+       at once.
+     - Logic testbench cases restart_while_locked and preset_while_locked around the model,
+       with its locked-error assertion (``logic`` bench).
+   * - G4
+     - Holding every step of the lock band to 15 ps would fail at ff, where fine 0 of the band
+       gives about 20 ps.
+     - Serious
+     - fine_step stays at the running-clock lock code, four codes either side, and the rest of
+       the band is held by the fine DAC's DNL.
+     - fine_step row (``line`` bench) and fine_dac_dnl row (``dac`` bench) at every corner.
+   * - G5
+     - The 20 minute loop run had nothing behind it. The unit DAC adds about 13% of work a step,
+       so ff would come to about 33 minutes, and the agree bench runs the same loop again.
+     - Serious
+     - The unit-DAC loop was timed (18 min at tt for 1.05 us, 45 min at ff on a loaded
+       machine), and the loop rows moved to the two-run form of the specification, reviewed
+       below.
+     - Bench times from the fresh-clone CI run in the README.
+   * - G6
+     - Sticky bits set from one-cycle pulses through synchronisers were missed by a slow hclk,
+       about three times in four at 25 MHz.
+     - Minor
+     - Sticky in clk_logic, crossed as levels, cleared by a held write-one request.
+     - Logic testbench case with hclk at 25 MHz (``logic`` bench).
+   * - G7
+     - The state can't cross in Gray code, because the state graph has odd cycles.
+     - Minor
+     - The state crosses with the CODE snapshot.
+     - Logic testbench read of the state during every transition (``logic`` bench).
+   * - G8
+     - Band overlap had almost no margin in the plan's numbers (about 108 to 110%).
+     - Minor
+     - Held on the built design, whose coarse step is 24 fine units.
+     - band_overlap row (``line`` bench), 116.7 to 121.8% at tt, ss and ff on the schematic.
+
+Review of the two-run loop rows
+-------------------------------
+
+Moving the loop rows to the two-run form of the specification changed the plan, so the
+specification and the changed plan went to one more fresh reviewer before it was built. The
+changed plan had the settling run from the model, and ten transistor cycles at the lock code L
+and one code below it, with the phase error read there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The specification allows the two runs only where the whole loop takes over 30 minutes a
+       corner, and the whole loop took 18 minutes at tt.
+     - Serious
+     - No change. The 18 minutes were at tt on a quiet machine. The older 1.8 us loop did not
+       finish in 30 minutes at tt in the fresh-clone CI run beside the other benches, the
+       1.05 us loop took 45 minutes at ff on a loaded machine, and the extracted line will be
+       slower again. The whole loop stays a make target with its results recorded.
+     - ``make loop-full`` and the CI bench times in the README.
+   * - T2
+     - The settling run is the whole model, while the specification names a behavioural
+       oscillator and dividers only, so locked rests on a fitted detector offset and window.
+     - Serious
+     - No change. A behavioural line inside an ngspice run would put an ideal delay between
+       the IP's transistor blocks, which the project does not allow. The model's detector,
+       bank and retime constants are fitted at each corner from transistor rigs of those
+       blocks, and the transistor cycles show the real detector's decisions around lock.
+     - ``loop`` bench, both runs at every corner.
+   * - T3
+     - The lowest code whose raw decision is short sits near the 3T harmonic, not at T, and a
+       fine L of 0 makes L-1 wrap.
+     - Serious
+     - The host searches as the logic does (coarse bits from 8 down with the fine code at
+       mid-range, then the fine code), on the decision after the UNDER/OVER override, read from
+       the third reference cycle after each trial, and L must lie within 1 to 62.
+     - ``loop`` bench, which fails when L is out of range or P8-P0 at L-1 and L does not
+       bracket T.
+   * - T4
+     - The sign check passes by construction, since L is defined where the decision turns, and
+       a sign slip in the counter, retime or decode would pass with the host setting the codes.
+     - Serious
+     - The check now also asks that the measured P8-P0 at L-1 and at L bracket T. mandl_logic
+       is left out of the transistor cycles, because it needs its 320 ns bias wait first, which
+       is what made the whole loop too long. The logic's sign on transistors is shown by the
+       agree bench, whose whole transistor loop with mandl_logic settles from its step only
+       with the right sign.
+     - ``agree`` bench at every corner, and the loop script's tests, in which a swapped L-1/L
+       or an inverted decision gives locked = 0. Copies of the circuit with dec inverted or the
+       detector inputs swapped were not run.
+   * - T5
+     - Dither taken from the model misses the disturbed edge at a code change and the DAC's
+       switching kick, and two steps of 14 ps already take 28 of the 30 ps.
+     - Serious
+     - The dither figure is the span of transistor P8 errors over the codes that the settling
+       run visits in its last 200 cycles, with the switching edges in both directions (the
+       host holds L-1, L, L+1, L and L-1).
+     - dither row, on the ``loop`` bench's transistor cycles.
+   * - T6
+     - The phase-error bound runs from half a step to a whole step plus offset, while the
+       budget counts half a step, and cycles inside the vbn settling pull the means inward.
+     - Serious
+     - Only the last two cycles of each four-cycle hold enter the means. The budget is left at
+       half a step, since the figure is the whole-step bound and is held to the full 20 ps.
+       Detector and buffer mismatch are held by their own rows.
+     - phase_error row (``loop`` bench), and detector_tap_offset_mismatch and its neighbours
+       (``pd_match`` bench).
+   * - T7
+     - The agree bench runs the whole transistor loop, which is the run that was too long.
+     - Serious
+     - The agree run starts 12 fine steps off and stops a fixed number of reference cycles
+       after the first reversal, before the lock flag rises. It carries no loop row, because
+       the lock flag needs eight reversals after settling, the longest part of the whole loop.
+     - The agree bench times in the README.
+   * - T8
+     - The agree step was shorter than the settling step, and in the fast gear the shared
+       logic sets the response, so agreement within 20% is nearly automatic.
+     - Minor
+     - Both start 12 fine steps below lock, and the comparison starts at the first reversal.
+       The comparison is run again against the model with its lag doubled, and printed.
+     - ``agree`` bench.
+   * - T9
+     - The decision latency is not measured, and settling plus line use 7.5 ns of the 10 ns
+       logic cycle.
+     - Minor
+     - The agree bench prints the overshoot of both runs.
+     - ``agree`` bench.
+   * - T10
+     - Bias start-up is not shown against the wait, which is a count of clk_logic cycles.
+     - Minor
+     - Already built: the bias bench steps en at a steady supply with the DAC at the reset
+       code.
+     - bias_enable_settle row at every corner, 191 to 292 ns at the four crossings.
+   * - T11
+     - The power average is skewed by settling and a code switch, and leaves out the logic.
+     - Minor
+     - Power is averaged over the settled cycles. The logic's power comes from the flow's
+       report, which is not built yet.
+     - power row (``loop`` bench); the flow rows are pending.
+   * - T12
+     - Loose ends: "until settled" undefined, phase error and dither due after extraction, and
+       the CI budget read as core-minutes.
+     - Minor
+     - Settled means locked and 200 reference cycles after. The loop bench reruns with the
+       extracted line when it is drawn. The 120 minute CI limit is wall time.
+     - The layout part, pending.
+
+Review of the amended lock rule
+-------------------------------
+
+The first build of the two-run loop bench read locked = 0 at tt although the whole transistor
+loop locks there. At a fixed code P8-P0 alternates with the reference cycle's parity, by 1.1 ps
+peak to peak at tt and about 2 ps at ss and ff, because the divider's supply current alternates.
+Code 4/55 sat at -0.28 ps, inside that swing around the detector's threshold of -0.16 ps, so the
+search took L = 4/56 and two settled decisions at L-1 read short. The rule was amended (holds at
+L-2 to L+1 and back, the decisions at L-1 and L left free, the outer codes held to the right
+sign) and given to one more fresh reviewer with the specification, the amended plan and the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The logic reads one parity of the reference cycle through its retime flop, while the
+       search reads the third cycle at the detector. With a 6 ps threshold and 15 ps steps the
+       logic can dither one code lower than the pair that the bound takes, at 21 ps.
+     - Serious
+     - Each parity's decisions are judged on their own. The phase-error bound takes every code
+       of the pair at which either parity turns, so a code at the threshold widens it to three
+       codes. Reading the retimed outputs was not built. The retime flops' margin is held by
+       their own row and the whole transistor loop runs through them.
+     - Loop script tests with the turn in either parity. retime_setup_margin row. The whole
+       loop (``make loop-full``).
+   * - U2
+     - A detector that holds its last decision within a few ps passes once the decisions at L-1
+       and L are free, while its loop dithers over four codes.
+     - Serious
+     - In each parity the decisions must turn from long to short exactly once from L-2 to L+1,
+       and a code held twice must read the same both times.
+     - Loop script tests with a detector memory case and a double turn in either parity.
+   * - U3
+     - The bracket on T fails a healthy detector offset. With 7 ps steps and a 9 ps offset all
+       four held codes can sit above T.
+     - Serious
+     - L-2 and L+1 must bracket the detector's threshold fitted at that corner from its own rig,
+       and the settled mean must fall from L-2 to L+1.
+     - Loop script test with a 9 ps threshold.
+   * - U4
+     - Disturbed edges are left out of the phase-error mean.
+     - Minor
+     - No change. The figure is already the larger side of the pair, not the dither's mean.
+     - phase_error row.
+   * - U5
+     - The run-time budget still counted 20 cycles, where the holds now take 28.
+     - Minor
+     - The transistor cycles run 66 reference cycles (165 ns).
+     - Loop bench times in the README.
+   * - U6
+     - Sign slips in the detector, the DAC, the bank or the search.
+     - Minor
+     - No fault found. A swapped detector reads short at L-2, a reversed DAC puts L out of
+       range, and a bad bank raises OVER at lock.
+     - The rows above.
