@@ -337,7 +337,8 @@ The entries below were met on the ``agree`` bench once it ran the whole transist
   code is about 8% of a 12-step response. At ss the doubled lag read 8.5% against 7.9% for the
   fitted model, and both model runs reached 15 codes against the transistors' 14: the fitted
   model's line is about 3 ps longer than the transistors' at fine 44, within the fit's 3.9 ps
-  rms, so its crossing moves by a code. The bench prints the reach of each run (the codes from
+  rms, so its crossing moves by a code. At ff the doubled lag read 7.8% against 7.4%, with the
+  same reach of 14 codes in all three runs. The bench prints the reach of each run (the codes from
   the preset to the first reversal) and both figures of the model with its lag doubled, and no
   row reads them. The comparison does not yet tell a doubled lag apart, which stays listed.
 
