@@ -331,6 +331,12 @@ The entries below were met on the ``agree`` bench once it ran the whole transist
   open-loop search found fine code 55 in place of 54, the P8 error at the same code read about
   7 ps higher, and its scatter from one cycle to the next grew from about 2 ps to about 7 ps. The
   agree run keeps the deck's 25 ps cap.
+- **The ff agree run outran its 40 minutes.** The transistor run of 272 reference cycles (680 ns)
+  was stopped by the bench's limit at ff. Run again with more time, the bench took 44 min at ff
+  on a loaded machine, against 19 min at tt and 17 min at ss. The ff run wrote 36496 time points
+  against 32028 at tt, so each step cost about twice the work. About half of every run comes
+  before the host hands the loop over (139 to 142 reference cycles), inside the logic's bias
+  wait. The bench has 60 minutes, and its run time stays listed.
 - **A doubled lag passed the step comparison.** With ``lag_ns`` doubled the model ran one fine
   code further before its first reversal at tt (15 codes from the preset in place of 14) and
   reversed 4 cycles later, yet ``step_error_pct`` read 12.8%, under its 20% limit, because one
