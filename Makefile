@@ -22,15 +22,20 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # LOGIC FOR D_COSIM
-# The loop benches run mandl_logic under a testbench top that holds the host.
+# The whole-loop decks run mandl_logic under a testbench top that holds the host, and the
+# transistor cycles run a host of their own.
 RTL := rtl/mandl_logic.sv rtl/mandl_ctrl.sv rtl/mandl_regs.sv
 COSIM := bench/mandl_logic_cosim.sv
 
-rtl: $(BUILD)/rtl/mandl_logic_cosim.vvp
+rtl: $(BUILD)/rtl/mandl_logic_cosim.vvp $(BUILD)/rtl/lock_cycles_host.vvp
 
 $(BUILD)/rtl/mandl_logic_cosim.vvp: $(COSIM) $(RTL)
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -Wno-sensitivity-entire-vector -s mandl_logic_cosim -o $@ $(COSIM) $(RTL)
+
+$(BUILD)/rtl/lock_cycles_host.vvp: bench/lock_cycles_host.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wall -s lock_cycles_host -o $@ $<
 
 # SIGN-OFF
 check: all test

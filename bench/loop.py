@@ -1,0 +1,368 @@
+#!/usr/bin/env python3
+import bisect
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import model
+import model_fit as fit
+
+ROOT = model.ROOT
+CYCLES_DECK = ROOT / "bench" / "lock_cycles.sp"
+HOST_SOURCES = ("bench/lock_cycles_host.sv",)
+
+HOLD_CYCLES = 4
+HOLD_OFFSETS = (-1, 0, 1, 0, -1)  # fine codes held after the search, against the lock code L
+SETTLED_CYCLES = 2  # the last cycles of each hold, after the bias has followed the code
+PRESET_STEPS = 12
+HOP_STEPS = 24  # DAC steps that a hop of the counter takes back, HOP / 8
+SETTLING_CYCLES = 6000  # 15 us at 400 MHz, well past the lock time that the specification allows
+AFTER_LOCK = 200
+LOW, HIGH = 0.3, 0.7  # flop levels, as fractions of vdd
+BANK = tuple(f"bank{k}" for k in range(1, 9))
+TAPS = ("ref", "p0", "p8", "pd", *BANK, "supply")
+CODES = ("coarse3", "coarse2", "coarse1", "coarse0", "units")
+SETTLING_LINE = re.compile(r"cycle (\d+) error_ps (-?\d+(?:\.\d*)?(?:e[-+]?\d+)?) coarse (\d+) units (\d+) locked ([01])$")
+
+
+class LoopError(Exception):
+    pass
+
+
+@dataclass
+class Cycle:
+    start: float      # reference edge that opens the cycle
+    coarse: int
+    fine: int
+    error: float      # P8 against its nearest P0 edge, so positive when the line is long
+    levels: tuple     # pd and bank1 to bank8 at the next reference edge, in volts
+    supply: float     # mean supply current over the cycle
+
+
+# DECISION AFTER THE OVERRIDE
+def decide(pd, bank):
+    """('long' or 'short', under, over) from the detector and bank1 to bank8 as booleans."""
+    if len(bank) != 8:
+        raise LoopError(f"{len(bank)} bank flops given, not 8")
+    under = not any(bank)
+    over = bank[0] or any(bank[k] and not bank[k + 1] for k in range(6))
+    if under:
+        return "short", under, over
+    if over:
+        return "long", under, over
+    return ("short" if pd else "long"), under, over
+
+
+def logic_level(volts, vdd, what):
+    if volts <= LOW * vdd:
+        return False
+    if volts >= HIGH * vdd:
+        return True
+    raise LoopError(f"{what} sits at {volts:.3f} V, between the logic levels")
+
+
+def cycle_decision(cycle, vdd):
+    levels = [logic_level(volts, vdd, f"{name} after the cycle at {cycle.start * 1e9:.3f} ns")
+              for name, volts in zip(("pd", *BANK), cycle.levels)]
+    return decide(levels[0], levels[1:])
+
+
+# CYCLES FROM THE WAVEFORMS
+def value_at(times, values, moment):
+    index = bisect.bisect_left(times, moment)
+    if index == 0 or index == len(times):
+        raise LoopError(f"no sample around {moment * 1e9:.3f} ns")
+    t0, t1 = times[index - 1], times[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (moment - t0) / (t1 - t0)
+
+
+def mean_over(times, values, start, end):
+    """Trapezoidal mean of a waveform between two moments."""
+    inside = [index for index in range(len(times)) if start < times[index] < end]
+    points = [(start, value_at(times, values, start))]
+    points += [(times[index], values[index]) for index in inside]
+    points += [(end, value_at(times, values, end))]
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (end - start)
+
+
+def code_at(codes, moment, vdd):
+    coarse = sum(8 >> bit for bit in range(4)
+                 if logic_level(value_at(codes["time"], codes[f"coarse{3 - bit}"], moment), vdd, f"coarse{3 - bit}"))
+    units = value_at(codes["time"], codes["units"], moment) / vdd
+    if abs(units - round(units)) > 0.25:
+        raise LoopError(f"the unit lines add up to {units:.2f} at {moment * 1e9:.3f} ns")
+    return coarse, round(units)
+
+
+def read_cycles(taps, codes, vdd):
+    """One Cycle for each reference period, with the code read half a period after its edge."""
+    half = vdd / 2
+    times = taps["time"]
+    reference = fit.crossings(times, taps["ref"], half)
+    p0 = fit.crossings(times, taps["p0"], half)
+    p8 = fit.crossings(times, taps["p8"], half)
+    if len(reference) < 3:
+        raise LoopError(f"{len(reference)} reference edges in the run")
+    period = (reference[-1] - reference[0]) / (len(reference) - 1)
+
+    cycles = []
+    for start, end in zip(reference, reference[1:]):
+        index = bisect.bisect_right(p0, start)
+        if index == len(p0) or p0[index] > end:
+            raise LoopError(f"no P0 edge in the cycle at {start * 1e9:.3f} ns")
+        edge = p0[index]
+        nearest = min(p8, key=lambda time: abs(time - edge), default=None)
+        if nearest is None:
+            raise LoopError("no P8 edge in the run")
+        levels = tuple(value_at(times, taps[name], end) for name in ("pd", *BANK))
+        cycles.append(Cycle(start, *code_at(codes, start + period / 2, vdd), nearest - edge, levels,
+                            mean_over(times, taps["supply"], start, end)))
+    return cycles, period
+
+
+# HOLDS AROUND THE LOCK CODE
+def find_holds(cycles, coarse, lock):
+    """The cycles of the five holds, HOLD_CYCLES each, from the last runs of equal code.
+
+    The first hold can run on from the last search trial and the last one on to the end of the run,
+    so only the three in the middle must be exactly HOLD_CYCLES long.
+    """
+    runs = []
+    for cycle in cycles:
+        if runs and (runs[-1][0].coarse, runs[-1][0].fine) == (cycle.coarse, cycle.fine):
+            runs[-1].append(cycle)
+        else:
+            runs.append([cycle])
+    if len(runs) < len(HOLD_OFFSETS):
+        raise LoopError(f"the run holds {len(runs)} codes, fewer than the {len(HOLD_OFFSETS)} holds")
+
+    holds = []
+    for position, (run, offset) in enumerate(zip(runs[-len(HOLD_OFFSETS):], HOLD_OFFSETS)):
+        code = (run[0].coarse, run[0].fine)
+        if code != (coarse, lock + offset):
+            raise LoopError(f"hold {position + 1} is at {code[0]}/{code[1]}, not {coarse}/{lock + offset}")
+        if len(run) < HOLD_CYCLES or (0 < position < len(HOLD_OFFSETS) - 1 and len(run) != HOLD_CYCLES):
+            raise LoopError(f"hold {position + 1} lasts {len(run)} cycles, not {HOLD_CYCLES}")
+        holds.append(run[-HOLD_CYCLES:] if position == 0 else run[:HOLD_CYCLES])
+    return holds
+
+
+def hold_figures(holds, offsets, period, vdd):
+    """Figures of the transistor cycles. offsets are the codes, against L, whose edges the dither spans."""
+    for hold in holds:
+        for cycle in hold:
+            if abs(cycle.error) > period / 4:
+                raise LoopError(f"the P8 edge nearest P0 in the cycle at {cycle.start * 1e9:.3f} ns is "
+                                f"{cycle.error * 1e12:.0f} ps away, so an edge is missing")
+
+    flags = 0
+    for hold in holds:
+        for cycle in hold:
+            _, under, over = cycle_decision(cycle, vdd)
+            flags += under or over
+
+    settled = {offset: [] for offset in set(HOLD_OFFSETS)}
+    wrong = 0
+    for hold, offset in zip(holds, HOLD_OFFSETS):
+        for cycle in hold[-SETTLED_CYCLES:]:
+            settled[offset].append(cycle)
+            decision = cycle_decision(cycle, vdd)[0]
+            wrong += (offset == -1 and decision != "long") or (offset == 0 and decision != "short")
+    below = sum(cycle.error for cycle in settled[-1]) / len(settled[-1])
+    at = sum(cycle.error for cycle in settled[0]) / len(settled[0])
+
+    # The first two cycles of the first hold follow the last search trial, not a loop step.
+    spanned = [cycle.error for position, (hold, offset) in enumerate(zip(holds, HOLD_OFFSETS)) if offset in offsets
+               for index, cycle in enumerate(hold) if position > 0 or index >= HOLD_CYCLES - SETTLED_CYCLES]
+    quiet = [cycle.supply for hold in holds for cycle in hold[-SETTLED_CYCLES:]]
+    return {
+        "error_below_ps": below * 1e12,
+        "error_at_ps": at * 1e12,
+        "phase_error_ps": max(abs(below), abs(at)) * 1e12,
+        "dither_pp_ps": (max(spanned) - min(spanned)) * 1e12 if spanned else None,
+        "power_mw": vdd * sum(quiet) / len(quiet) * 1e3,
+        "bank_flag_cycles": flags,
+        "wrong_decisions": wrong,
+        "brackets": int(below > 0 > at),
+    }
+
+
+def loop_locked(settling, figures):
+    """1 when the settling run holds lock and the transistor cycles count and correct the right way."""
+    return int(bool(settling.get("settling_locked")) and figures["bank_flag_cycles"] == 0
+               and figures["brackets"] == 1 and figures["wrong_decisions"] == 0)
+
+
+# SETTLING RUN
+def preset_below(coarse, fine, steps):
+    """The code steps below coarse/fine, taking a coarse step down as the counter's hop would."""
+    fine -= steps
+    if fine < 0 and coarse > 0:
+        coarse, fine = coarse - 1, fine + HOP_STEPS
+    if fine < 0:
+        raise LoopError(f"no preset {steps} steps below a lock code at coarse 0")
+    return coarse, fine
+
+
+def read_settling(text):
+    """(error in ps, coarse, units, locked) for each cycle line of the step model."""
+    trace = []
+    for line in text.split("\n"):
+        if not line.startswith("cycle "):
+            continue
+        match = SETTLING_LINE.match(line.strip())
+        if not match:
+            raise LoopError(f"settling line not understood: {line!r}")
+        if int(match[1]) != len(trace):
+            raise LoopError(f"settling line {match[1]} out of order")
+        trace.append((float(match[2]), int(match[3]), int(match[4]), match[5] == "1"))
+    if not trace:
+        raise LoopError("the settling run printed no cycles")
+    return trace
+
+
+def settling_figures(trace, preset, period):
+    """Lock time from the first cycle with the preset on the DAC, and the codes of the 200 cycles after lock."""
+    start = next((index for index, (_, coarse, units, _) in enumerate(trace) if (coarse, units) == preset), None)
+    if start is None:
+        raise LoopError(f"the preset {preset[0]}/{preset[1]} never reached the DAC")
+    trace = trace[start:]
+    lock = next((index for index, cycle in enumerate(trace) if cycle[3]), None)
+    if lock is None:
+        return {"settling_locked": 0}, None
+    if len(trace) <= lock + AFTER_LOCK:
+        raise LoopError(f"the settling run ends {len(trace) - lock - 1} cycles after lock, under {AFTER_LOCK}")
+    window = trace[lock + 1:lock + AFTER_LOCK + 1]
+    codes = sorted({HOP_STEPS * coarse + units for _, coarse, units, _ in window})
+    figures = {"settling_locked": int(all(cycle[3] for cycle in trace[lock:lock + AFTER_LOCK + 1])),
+               "settling_lock_us": lock * period * 1e6, "settling_codes": len(codes)}
+    return figures, codes
+
+
+def code_offsets(codes):
+    """The visited codes as offsets from the lock code, the lowest taken as L-1.
+
+    A loop that dithers steps up from its lowest code and down from its highest, so those read long
+    and short. One code alone is taken as both sides of the lock code.
+    """
+    if not codes:
+        raise LoopError("the settling run visited no code")
+    if len(codes) > 3:
+        raise LoopError(f"the settling run visits {len(codes)} codes after lock, more than three")
+    if codes != list(range(codes[0], codes[0] + len(codes))):
+        raise LoopError(f"the settling run visits codes {codes}, which are not adjacent")
+    return [-1, 0] if len(codes) == 1 else list(range(-1, len(codes) - 1))
+
+
+# TRANSISTOR CYCLES DECK
+def cycles_deck(header, netlist, host):
+    lines = ["mandl loop bench: transistor cycles around the lock code", f'.include "{header}"', f'.include "{netlist}"']
+    models = 0
+    for line in CYCLES_DECK.read_text().split("\n")[1:]:
+        included = re.match(r"(?i)^\.include\s+['\"]?([^'\"\s]+)", line.strip())
+        if included and not Path(included[1]).is_absolute():
+            line = f'.include "{ROOT / included[1]}"'
+        if re.search(r"sim_args\s*=", line):
+            line = re.sub(r'sim_args\s*=\s*\["[^"]*"\]', f'sim_args=["./{host.name}"]', line)
+            models += 1
+        lines.append(line)
+    if models != 1:
+        raise LoopError(f"{CYCLES_DECK} has {models} d_cosim models, not one")
+    return "\n".join(lines)
+
+
+def lock_code(log):
+    found = {}
+    for name in ("lock_coarse", "lock_fine"):
+        values = re.findall(rf"(?m)^{name}\s*=\s*(-?\d+)\s*$", log)
+        if len(values) != 1:
+            raise LoopError(f"the transistor cycles printed {name} {len(values)} times, not once")
+        found[name] = int(values[0])
+    if not 1 <= found["lock_fine"] <= 62:
+        raise LoopError(f"the lock code {found['lock_coarse']}/{found['lock_fine']} leaves no fine step either side")
+    return found["lock_coarse"], found["lock_fine"]
+
+
+# RUN
+def main():
+    cycles_run = None
+    try:
+        where, header, netlist, vdd, seed = model.conditions()
+        corner = os.environ.get("SIGNOFF_CORNER", "no corner")
+
+        # The transistor cycles need nothing from the fit, so they run beside the block measurements.
+        host = model.compile_logic(where, "lock_cycles_host", HOST_SOURCES, "lock_cycles_host.vvp")
+        cycles_run = model.start_ngspice(where, "cycles", cycles_deck(header, netlist, host))
+        constants, fit_figures = model.measure(where, header, netlist, vdd)
+        constants_path = where / "model_constants.txt"
+        fit.write_constants(constants, constants_path, [f"Fitted at {corner} by bench/loop.py"])
+
+        log = model.finish_ngspice(where, cycles_run)
+        cycles_run = None
+        coarse, lock = lock_code(log)
+        taps = fit.read_wrdata(where / "lock_taps.txt", TAPS)
+        codes = fit.read_wrdata(where / "lock_codes.txt", CODES)
+        cycles, period = read_cycles(taps, codes, vdd)
+        holds = find_holds(cycles, coarse, lock)
+
+        preset = preset_below(coarse, lock, PRESET_STEPS)
+        model.model_settling(where, constants_path, seed, *preset, SETTLING_CYCLES)
+        trace = read_settling((where / "step.log").read_text())
+        settling, visited = settling_figures(trace, preset, period)
+        offsets = code_offsets(visited) if visited is not None else None
+        figures = hold_figures(holds, offsets or (), period, vdd)
+    except (LoopError, model.BenchError, fit.FitError, OSError) as error:
+        if cycles_run is not None and cycles_run[1].poll() is None:
+            cycles_run[1].kill()
+            cycles_run[1].wait()
+        print(f"loop bench: {error}", file=sys.stderr)
+        return 1
+
+    locked = loop_locked(settling, figures)
+
+    # CYCLE TABLE
+    for number, cycle in enumerate(cycles):
+        hold = next((index + 1 for index, run in enumerate(holds) if cycle in run), None)
+        try:
+            decision, under, over = cycle_decision(cycle, vdd)
+            read = f"{decision}{' under' if under else ''}{' over' if over else ''}"
+        except LoopError:
+            read = "undecided"
+        print(f"cycle {number} at {cycle.start * 1e9:.3f} ns: code {cycle.coarse}/{cycle.fine}, P8 error "
+              f"{cycle.error * 1e12:.2f} ps, {read}{f', hold {hold}' if hold else ''}")
+
+    transistors = f"transistor cycles at {corner}"
+    settling_run = f"settling run of the model fitted at {corner}"
+    print(f"Lock code L {coarse}/{lock} from the {transistors}, preset {preset[0]}/{preset[1]} for the {settling_run}")
+    if offsets is None:
+        print("The settling run never locked, so it visits no codes after lock and the dither is not given")
+    else:
+        print(f"Settling run visits {len(visited)} codes after lock, taken as offsets {offsets} from L")
+    print(f"From the {settling_run} and the {transistors}:")
+    print(f"locked = {locked}")
+    print(f"From the {transistors}:")
+    for name in ("phase_error_ps", "error_below_ps", "error_at_ps", "power_mw", "bank_flag_cycles",
+                 "wrong_decisions", "brackets"):
+        print(f"{name} = {figures[name]:.6g}")
+    print(f"lock_coarse = {coarse}")
+    print(f"lock_fine = {lock}")
+    if offsets is not None:
+        print(f"From the {transistors} over the codes of the {settling_run}:")
+        print(f"dither_pp_ps = {figures['dither_pp_ps']:.6g}")
+    print(f"From the {settling_run}:")
+    for name, value in settling.items():
+        print(f"{name} = {value:.6g}")
+    if offsets is not None:
+        print(f"settling_span_low = {min(offsets)}")
+        print(f"settling_span_high = {max(offsets)}")
+    print(f"From the block measurements of the fit at {corner}:")
+    for name, value in fit_figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

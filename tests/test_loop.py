@@ -1,0 +1,352 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import loop  # noqa: E402
+
+VDD = 1.8
+PERIOD = 2.5e-9
+LOCK_BANK = [False, False, False, False, True, True, True]  # bank1 to bank7 near lock
+
+
+# DECISION
+def bank(short):
+    return LOCK_BANK + [short]
+
+
+def test_decision_follows_the_detector_near_lock():
+    assert loop.decide(True, bank(True)) == ("short", False, False)
+    assert loop.decide(False, bank(False)) == ("long", False, False)
+
+
+def test_under_overrides_a_long_detector():
+    assert loop.decide(False, [False] * 8) == ("short", True, False)
+
+
+def test_over_overrides_a_short_detector():
+    assert loop.decide(True, [True] + LOCK_BANK[1:] + [True]) == ("long", False, True)
+    pair = [False, False, True, False, False, False, False, False]
+    assert loop.decide(True, pair) == ("long", False, True)
+
+
+def test_a_falling_pair_at_samp7_and_samp8_is_no_over():
+    assert loop.decide(True, [False] * 6 + [True, False]) == ("short", False, False)
+
+
+def test_a_short_bank_fails():
+    with pytest.raises(loop.LoopError, match="7 bank flops"):
+        loop.decide(True, [False] * 7)
+
+
+# HOLDS
+def levels(decision, vdd=VDD):
+    high, low = 0.95 * vdd, 0.05 * vdd
+    pd = decision == "short"
+    return tuple(high if level else low for level in [pd, *bank(pd)])
+
+
+def hold(coarse, fine, errors_ps, decision, start=0.0, supply=1e-3):
+    return [loop.Cycle(start + index * PERIOD, coarse, fine, error * 1e-12, levels(decision), supply)
+            for index, error in enumerate(errors_ps)]
+
+
+def five_holds(below=(9.0, 7.0, 6.0, 6.0), at=(-9.0, -5.0, -4.0, -4.0), above=(-20.0, -15.0, -14.0, -14.0),
+               below_decision="long", at_decision="short"):
+    return [hold(8, 29, below, below_decision), hold(8, 30, at, at_decision),
+            hold(8, 31, above, "short"), hold(8, 30, at, at_decision), hold(8, 29, below, below_decision)]
+
+
+def test_hold_figures_of_a_known_loop():
+    figures = loop.hold_figures(five_holds(), [-1, 0], PERIOD, VDD)
+    assert figures["error_below_ps"] == pytest.approx(6.0)
+    assert figures["error_at_ps"] == pytest.approx(-4.0)
+    assert figures["phase_error_ps"] == pytest.approx(6.0)
+    assert figures["brackets"] == 1
+    assert figures["wrong_decisions"] == 0
+    assert figures["bank_flag_cycles"] == 0
+    assert figures["power_mw"] == pytest.approx(1.8)
+    assert loop.loop_locked({"settling_locked": 1}, figures) == 1
+
+
+def test_phase_error_takes_the_larger_side_in_either_order():
+    low_side = loop.hold_figures(five_holds(below=(9, 9, 3, 3), at=(-9, -9, -8, -8)), [-1, 0], PERIOD, VDD)
+    high_side = loop.hold_figures(five_holds(below=(9, 9, 8, 8), at=(-9, -9, -3, -3)), [-1, 0], PERIOD, VDD)
+    assert low_side["phase_error_ps"] == pytest.approx(8.0)
+    assert high_side["phase_error_ps"] == pytest.approx(8.0)
+
+
+def test_swapped_codes_do_not_bracket_and_unlock():
+    figures = loop.hold_figures(five_holds(below=(-9, -5, -4, -4), at=(9, 7, 6, 6)), [-1, 0], PERIOD, VDD)
+    assert figures["brackets"] == 0
+    assert loop.loop_locked({"settling_locked": 1}, figures) == 0
+
+
+def test_an_inverted_decision_unlocks():
+    figures = loop.hold_figures(five_holds(below_decision="short", at_decision="long"), [-1, 0], PERIOD, VDD)
+    assert figures["wrong_decisions"] == 8
+    assert loop.loop_locked({"settling_locked": 1}, figures) == 0
+
+
+def test_a_settling_run_that_drops_lock_unlocks():
+    figures = loop.hold_figures(five_holds(), [-1, 0], PERIOD, VDD)
+    assert loop.loop_locked({"settling_locked": 0}, figures) == 0
+
+
+def test_a_bank_flag_on_any_hold_cycle_unlocks():
+    holds = five_holds()
+    cycle = holds[2][0]
+    holds[2][0] = loop.Cycle(cycle.start, cycle.coarse, cycle.fine, cycle.error, (0.95 * VDD,) + (0.05 * VDD,) * 8,
+                             cycle.supply)
+    figures = loop.hold_figures(holds, [-1, 0], PERIOD, VDD)
+    assert figures["bank_flag_cycles"] == 1
+    assert loop.loop_locked({"settling_locked": 1}, figures) == 0
+
+
+def test_dither_spans_the_visited_codes_with_their_disturbed_edges():
+    holds = five_holds()
+    # Two codes: L+1 is left out, and the span runs from the first L-1 hold's 9 ps to L's -9 ps.
+    # The first hold's two leading cycles follow the search, so only the last hold's 9 ps counts.
+    assert loop.hold_figures(holds, [-1, 0], PERIOD, VDD)["dither_pp_ps"] == pytest.approx(18.0)
+    assert loop.hold_figures(holds, [-1, 0, 1], PERIOD, VDD)["dither_pp_ps"] == pytest.approx(29.0)
+    first = five_holds(below=(50.0, 40.0, 6.0, 6.0))
+    first[4] = hold(8, 29, (9.0, 7.0, 6.0, 6.0), "long")
+    assert loop.hold_figures(first, [-1, 0], PERIOD, VDD)["dither_pp_ps"] == pytest.approx(18.0)
+
+
+def test_a_missing_edge_in_a_hold_fails():
+    with pytest.raises(loop.LoopError, match="edge is missing"):
+        loop.hold_figures(five_holds(at=(-9, -5, -700, -4)), [-1, 0], PERIOD, VDD)
+
+
+def test_an_undecided_flop_fails():
+    holds = five_holds()
+    cycle = holds[1][3]
+    holds[1][3] = loop.Cycle(cycle.start, 8, 30, cycle.error, (0.5 * VDD,) + cycle.levels[1:], cycle.supply)
+    with pytest.raises(loop.LoopError, match="between the logic levels"):
+        loop.hold_figures(holds, [-1, 0], PERIOD, VDD)
+
+
+def test_holds_are_found_after_the_search():
+    search = hold(8, 32, [0] * 3, "long") + hold(8, 28, [0] * 3, "long") + hold(8, 29, [0] * 3, "long")
+    holds = five_holds()
+    cycles = search + [cycle for run in holds for cycle in run] + hold(8, 29, [0, 0], "long")
+    found = loop.find_holds(cycles, 8, 30)
+    assert [len(run) for run in found] == [4] * 5
+    assert [run[0].fine for run in found] == [29, 30, 31, 30, 29]
+    assert found[0][0] is holds[0][0]
+    assert found[4][0] is holds[4][0]
+
+
+def test_holds_at_the_wrong_code_or_length_fail():
+    holds = five_holds()
+    with pytest.raises(loop.LoopError, match="hold 1 is at 8/29, not 8/30"):
+        loop.find_holds([cycle for run in holds for cycle in run], 8, 31)
+    holds[2] = holds[2] + hold(8, 31, [0], "short")
+    with pytest.raises(loop.LoopError, match="lasts 5 cycles"):
+        loop.find_holds([cycle for run in holds for cycle in run], 8, 30)
+    with pytest.raises(loop.LoopError, match="fewer than"):
+        loop.find_holds(hold(8, 30, [0] * 8, "short"), 8, 30)
+
+
+# CYCLES FROM WAVEFORMS
+def square(edges, delay, high, times, ramp=40e-12):
+    """Pulses of half a period with linear ramps, so the crossings at half height fall exactly on the edges."""
+    def level(time):
+        for edge in edges:
+            rise, fall = edge + delay, edge + delay + PERIOD / 2
+            if rise - ramp / 2 <= time <= fall + ramp / 2:
+                return high * max(0.0, min(1.0, (time - rise) / ramp + 0.5, (fall - time) / ramp + 0.5))
+        return 0.0
+
+    return [level(time) for time in times]
+
+
+def waves(line_ps=(2510.0, 2490.0), pd_short=(False, True), units=30, step=5e-12):
+    """A reference from 2 ns, P0 0.4 ns behind it, and P8 one line delay behind P0, the delay
+    changing from the first to the second value at the middle edge."""
+    count = 6
+    reference = [2e-9 + k * PERIOD for k in range(count)]
+    times = [k * step for k in range(int((reference[-1] + PERIOD) / step))]
+    ref = square(reference, 0.0, VDD, times)
+    p0 = square(reference, 0.4e-9, VDD, times)
+    p8_edges = [edge + 0.4e-9 + (line_ps[0] if k < count // 2 else line_ps[1]) * 1e-12
+                for k, edge in enumerate(reference)]
+    p8 = square(p8_edges, 0.0, VDD, times)
+    taps = {"time": times, "ref": ref, "p0": p0, "p8": p8, "supply": [2e-3] * len(times)}
+    short = [pd_short[0] if time < reference[count // 2] + 1e-9 else pd_short[1] for time in times]
+    for name, index in zip(("pd", *loop.BANK), range(9)):
+        level = short if index in (0, 8) else [LOCK_BANK[index - 1]] * len(times)
+        taps[name] = [0.95 * VDD if value else 0.05 * VDD for value in level]
+    codes = {"time": times, "coarse3": [VDD] * len(times), "coarse2": [0.0] * len(times),
+             "coarse1": [0.0] * len(times), "coarse0": [VDD] * len(times), "units": [units * VDD] * len(times)}
+    return taps, codes
+
+
+def test_cycles_give_p8_error_with_its_sign():
+    taps, codes = waves()
+    cycles, period = loop.read_cycles(taps, codes, VDD)
+    assert period == pytest.approx(PERIOD)
+    assert len(cycles) == 5
+    # P8 at cycle n came down the line from the edge before, so the delay change shows one cycle
+    # later, and the first cycle has no P8 edge of its own.
+    errors = [cycle.error * 1e12 for cycle in cycles]
+    assert errors[0] == pytest.approx(2510.0, abs=0.01)
+    assert errors[1:4] == pytest.approx([10.0] * 3, abs=0.01)
+    assert errors[4] == pytest.approx(-10.0, abs=0.01)
+    assert (cycles[0].coarse, cycles[0].fine) == (9, 30)
+    assert loop.cycle_decision(cycles[0], VDD)[0] == "long"
+    assert loop.cycle_decision(cycles[4], VDD)[0] == "short"
+    assert cycles[2].supply == pytest.approx(2e-3)
+
+
+def test_cycles_without_a_p0_edge_fail():
+    taps, codes = waves()
+    taps["p0"] = [0.0] * len(taps["time"])
+    with pytest.raises(loop.LoopError, match="no P0 edge"):
+        loop.read_cycles(taps, codes, VDD)
+
+
+def test_a_unit_sum_between_codes_fails():
+    taps, codes = waves()
+    codes["units"] = [30.5 * VDD] * len(codes["time"])
+    with pytest.raises(loop.LoopError, match="add up to 30.50"):
+        loop.read_cycles(taps, codes, VDD)
+
+
+def test_a_run_with_too_few_reference_edges_fails():
+    taps, codes = waves()
+    taps["ref"] = [0.0] * len(taps["time"])
+    with pytest.raises(loop.LoopError, match="0 reference edges"):
+        loop.read_cycles(taps, codes, VDD)
+
+
+# SETTLING RUN
+def settling_text(codes, locked, preset=(7, 17)):
+    lines = ["restart written"]
+    lines += [f"cycle {n} error_ps 3.000 coarse 8 units 30 locked 0" for n in range(3)]
+    rows = [preset] * 4 + codes
+    start = len(lines) - 1
+    lines += [f"cycle {start + n} error_ps -1.500 coarse {c} units {u} locked {int(lock)}"
+              for n, ((c, u), lock) in enumerate(zip(rows, [False] * 4 + locked))]
+    return "\n".join(lines)
+
+
+def test_settling_run_lock_time_and_codes():
+    codes = [(7, 30)] * 10 + [(7, 30), (7, 31)] * 150
+    locked = [False] * 10 + [True] * 300
+    trace = loop.read_settling(settling_text(codes, locked))
+    figures, visited = loop.settling_figures(trace, (7, 17), PERIOD)
+    assert figures["settling_locked"] == 1
+    assert figures["settling_lock_us"] == pytest.approx(14 * PERIOD * 1e6)
+    assert visited == [24 * 7 + 30, 24 * 7 + 31]
+    assert loop.code_offsets(visited) == [-1, 0]
+
+
+def test_settling_run_that_drops_lock_or_ends_early():
+    codes = [(7, 30), (7, 31)] * 150
+    dropped = [True] * 100 + [False] + [True] * 199
+    figures, _ = loop.settling_figures(loop.read_settling(settling_text(codes, dropped)), (7, 17), PERIOD)
+    assert figures["settling_locked"] == 0
+    never, visited = loop.settling_figures(loop.read_settling(settling_text(codes, [False] * 300)), (7, 17), PERIOD)
+    assert never == {"settling_locked": 0} and visited is None
+    late = [False] * 200 + [True] * 100
+    with pytest.raises(loop.LoopError, match="under 200"):
+        loop.settling_figures(loop.read_settling(settling_text(codes, late)), (7, 17), PERIOD)
+    with pytest.raises(loop.LoopError, match="never reached"):
+        loop.settling_figures(loop.read_settling(settling_text(codes, late)), (6, 17), PERIOD)
+
+
+def test_settling_codes_cross_a_coarse_step_in_order():
+    codes = [(6, 23), (7, 0)] * 150
+    figures, visited = loop.settling_figures(loop.read_settling(settling_text(codes, [True] * 300)), (7, 17), PERIOD)
+    assert visited == [167, 168]
+
+
+def test_garbled_settling_lines_fail():
+    with pytest.raises(loop.LoopError, match="not understood"):
+        loop.read_settling("cycle 0 error_ps x coarse 8 units 30 locked 0")
+    with pytest.raises(loop.LoopError, match="out of order"):
+        loop.read_settling("cycle 1 error_ps 1.0 coarse 8 units 30 locked 0")
+    with pytest.raises(loop.LoopError, match="no cycles"):
+        loop.read_settling("model_assertions = 0")
+
+
+def test_code_offsets():
+    assert loop.code_offsets([100]) == [-1, 0]
+    assert loop.code_offsets([100, 101]) == [-1, 0]
+    assert loop.code_offsets([99, 100, 101]) == [-1, 0, 1]
+    with pytest.raises(loop.LoopError, match="more than three"):
+        loop.code_offsets([98, 99, 100, 101])
+    with pytest.raises(loop.LoopError, match="not adjacent"):
+        loop.code_offsets([99, 101])
+    with pytest.raises(loop.LoopError, match="no code"):
+        loop.code_offsets([])
+
+
+def test_preset_below_takes_the_hop():
+    assert loop.preset_below(8, 30, 12) == (8, 18)
+    assert loop.preset_below(8, 5, 12) == (7, 17)
+    with pytest.raises(loop.LoopError, match="coarse 0"):
+        loop.preset_below(0, 5, 12)
+
+
+# RUN LOG AND DECK
+def test_lock_code_from_the_log():
+    assert loop.lock_code("trial 9 code 8/29\nlock_coarse = 8\nlock_fine = 30\n") == (8, 30)
+    with pytest.raises(loop.LoopError, match="0 times"):
+        loop.lock_code("lock_coarse = 8\n")
+    with pytest.raises(loop.LoopError, match="2 times"):
+        loop.lock_code("lock_coarse = 8\nlock_fine = 30\nlock_coarse = 8\n")
+    for fine in (0, 63, 64):
+        with pytest.raises(loop.LoopError, match="no fine step"):
+            loop.lock_code(f"lock_coarse = 8\nlock_fine = {fine}\n")
+
+
+def test_cycles_deck_runs_its_own_host_with_absolute_includes():
+    text = loop.cycles_deck(Path("/run/header.spice"), Path("/run/cells.spice"), Path("/run/lock_cycles_host.vvp"))
+    lines = text.split("\n")
+    assert lines[1:3] == ['.include "/run/header.spice"', '.include "/run/cells.spice"']
+    assert f'.include "{ROOT / "bench" / "loop_supply.spice"}"' in lines
+    assert 'sim_args=["./lock_cycles_host.vvp"]' in text
+    assert "$ROOT" not in text
+
+
+# HOST
+@pytest.fixture(scope="module")
+def host_check(tmp_path_factory):
+    binary = tmp_path_factory.mktemp("host") / "check.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "lock_cycles_host_check", "-o", str(binary),
+                    str(ROOT / "bench" / "lock_cycles_host.sv"), str(ROOT / "tests" / "lock_cycles_host_check.sv")],
+                   check=True)
+    return binary
+
+
+@pytest.mark.parametrize("boundary, coarse, fine", [(207, 7, 39), (100, 2, 52), (25, 0, 25)])
+def test_host_finds_the_lowest_short_code_and_holds_around_it(host_check, boundary, coarse, fine):
+    out = subprocess.run(["vvp", "-n", str(host_check), f"+boundary={boundary}"], capture_output=True, text=True,
+                         check=True).stdout
+    assert loop.lock_code(out) == (coarse, fine)
+    codes = [int(value) for value in re.findall(r"^code \d+ (\d+)$", out, re.M)]
+    runs = []
+    for code in codes:
+        if runs and runs[-1][0] == code:
+            runs[-1][1] += 1
+        else:
+            runs.append([code, 1])
+    held = [code - boundary for code, _ in runs[-5:]]
+    assert held == [-1, 0, 1, 0, -1]
+    assert [length for _, length in runs[-4:-1]] == [4, 4, 4]
+
+
+def test_host_stops_on_a_lock_code_at_the_top(host_check):
+    out = subprocess.run(["vvp", "-n", str(host_check), "+boundary=999"], capture_output=True, text=True,
+                         check=True).stdout
+    assert "lock code out of range" in out
+    with pytest.raises(loop.LoopError, match="no fine step"):
+        loop.lock_code(out)
