@@ -121,15 +121,17 @@ module lock_cycles_host #(
 
     // CODE OUT
     // The Icarus shim of d_cosim hangs on a port wider than 32 bits, so the units leave in three.
+    // Every output is set in the always_comb block, because the shim passed on no value that a
+    // continuous assignment held from time 0 and the DAC started at coarse 0.
     logic [63:1] unit;
     int          fine;
 
-    assign coarse = search_coarse;
     assign unit_high = unit[63:43];
     assign unit_middle = unit[42:22];
     assign unit_low = unit[21:1];
 
     always_comb begin
+        coarse = search_coarse;
         fine = (phase == HOLD || (phase == DONE && lock_fine >= 1 && lock_fine <= 62)) ? hold_value : int'(search_fine);
         for (int k = 1; k <= 63; k++) unit[k] = (fine >= k);
     end

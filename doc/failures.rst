@@ -179,10 +179,9 @@ ready at about the same time. The entries below are what the transistor loop tau
   the bond wires, the ff loop stopped at 4 ns with "timestep too small" at the bond-wire node. The
   same deck ran with linear capacitors or with damped bond wires. The decoupling is now kit MIM
   capacitors, which take four times the area.
-- **Latches balanced at mid-rail.** The DC point left every sense-amplifier latch at about 0.86 V
-  and the divider's and retime flops' dynamic nodes at their leakage level, and the ff run with a
-  50 ps step cap stopped at 5 ns as they resolved. The loop decks set each of them to a definite
-  state with ``.ic``.
+- **Latches balanced at mid-rail.** The DC point left every sense-amplifier latch at about 0.86 V,
+  and the ff run with a 50 ps step cap stopped at 5 ns as they resolved. The loop decks set each
+  latch to a definite state with ``.ic``.
 - **trtol had no effect.** ngspice lowers trtol to 1 wherever an XSPICE device is in the circuit
   (the log says so), so ``.option trtol`` and ``itl4`` changed nothing and half the steps were
   under 14 ps with a 25 ps cap. ``set xtrtol=7`` puts the default back, and 78% of the steps then

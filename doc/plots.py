@@ -252,10 +252,10 @@ def draw_lock(errors, steps, lock_time, out, runs):
         flag.set_ylim(-0.1, 1.6)
         flag.set_yticks([0, 1])
         flag.set_ylabel("locked", fontsize=8, color="tab:orange")
-        code_axes.set_title("Closed loop at tt: DAC code, lock flag and P8 error", fontsize=10)
+        code_axes.set_title("Whole transistor loop at tt: DAC code, lock flag and P8 error", fontsize=10)
         code_axes.grid(True, linewidth=0.3)
     else:
-        error_axes.set_title("Closed loop at tt: P8 error against the nearest P0 edge", fontsize=10)
+        error_axes.set_title("Whole transistor loop at tt: P8 error against the nearest P0 edge", fontsize=10)
 
     x, y = zip(*errors)
     error_axes.plot([time * micro for time in x], [error * PICO for error in y], ".", markersize=1.5,
@@ -271,14 +271,14 @@ def draw_lock(errors, steps, lock_time, out, runs):
     error_axes.set_ylabel("P8 error (ps)", fontsize=8)
     error_axes.grid(True, linewidth=0.3)
 
-    lines = [f"{SOURCE}. signoff sim signoff/mandl.toml loop --corner tt:"]
+    lines = [f"{SOURCE}. signoff sim signoff/mandl.toml loop_full --corner tt (make loop-full):"]
     lines += [f"  {run}" for run in runs]
     if steps is None:
         lines.append("This run wrote no loop_codes.txt, so the code panel and lock flag are not drawn.")
     lines.append("Drawn by doc/plots.py.")
     figure.subplots_adjust(left=0.1, right=0.9, top=0.93, bottom=0.12 + 0.03 * len(lines))
     caption(figure, lines)
-    save(figure, out, "Closed loop lock transient at tt, from the schematic loop bench")
+    save(figure, out, "Closed loop lock transient at tt, from the whole transistor loop on the schematic")
     plt.close(figure)
 
 
