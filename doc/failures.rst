@@ -189,6 +189,12 @@ ready at about the same time. The entries below are what the transistor loop tau
   the cap stays at 25 ps.
 - **A port wider than 32 bits hangs the Icarus shim of d_cosim.** The 63 unit lines leave the
   testbench top in three ports of 21.
+- **The transistor cycles searched from coarse 0.** The first run of ``bench/lock_cycles.sp`` at
+  tt read OVER on the first trial at the reset code and ended the search at 8/1, with every hold
+  reading short by 280 ps. The host held its coarse code in a continuous assignment, and the
+  Icarus shim of d_cosim passed on no value for it before the first change, so the DAC sat at
+  coarse 0 through the DC point and the start cycles. The host now sets every output in an
+  ``always_comb`` block, and the same run found 4/56.
 
 Detector and sampling flops
 ---------------------------
