@@ -119,6 +119,13 @@ def test_dither_spans_the_visited_codes_with_their_disturbed_edges():
     assert loop.hold_figures(first, [-1, 0], PERIOD, VDD)["dither_pp_ps"] == pytest.approx(18.0)
 
 
+def test_dither_span_in_either_order():
+    late_below = five_holds(below=(30.0, 7.0, 6.0, 6.0), at=(-9.0, -5.0, -4.0, -4.0))
+    early_at = five_holds(below=(9.0, 7.0, 6.0, 6.0), at=(-30.0, -5.0, -4.0, -4.0))
+    assert loop.hold_figures(late_below, [-1, 0], PERIOD, VDD)["dither_pp_ps"] == pytest.approx(39.0)
+    assert loop.hold_figures(early_at, [-1, 0], PERIOD, VDD)["dither_pp_ps"] == pytest.approx(39.0)
+
+
 def test_a_missing_edge_in_a_hold_fails():
     with pytest.raises(loop.LoopError, match="edge is missing"):
         loop.hold_figures(five_holds(at=(-9, -5, -700, -4)), [-1, 0], PERIOD, VDD)
@@ -315,6 +322,14 @@ def test_cycles_deck_runs_its_own_host_with_absolute_includes():
     assert f'.include "{ROOT / "bench" / "loop_supply.spice"}"' in lines
     assert 'sim_args=["./lock_cycles_host.vvp"]' in text
     assert "$ROOT" not in text
+
+
+def test_cycles_deck_needs_exactly_one_host(tmp_path, monkeypatch):
+    deck = tmp_path / "cycles.sp"
+    monkeypatch.setattr(loop, "CYCLES_DECK", deck)
+    deck.write_text("title\n.include spice/mandl_core.spice\n.end\n")
+    with pytest.raises(loop.LoopError, match="0 d_cosim models"):
+        loop.cycles_deck(Path("h"), Path("n"), Path("host.vvp"))
 
 
 # HOST
