@@ -35,6 +35,7 @@ set numdgt=16
 * whole-loop decks.
 set xtrtol=7
 run
+rusage trantime traniter tranpoints
 let ref = v(ref_in)
 let p0 = v(xcore.p0) - v(vss_die)
 let p8 = v(p8) - v(vss_die)
@@ -48,9 +49,12 @@ let bank6 = v(xcore.s6) - v(vss_die)
 let bank7 = v(xcore.s7) - v(vss_die)
 let bank8 = v(xcore.s8) - v(vss_die)
 let supply = -i(vdd)
+let die = v(vdd_die) - v(vss_die)
+let bias_n = v(xcore.vbn) - v(vss_die)
+let bias_p = v(vdd_die) - v(xcore.vbp)
 set wr_singlescale
 set wr_vecnames
-wrdata lock_taps.txt ref p0 p8 pd bank1 bank2 bank3 bank4 bank5 bank6 bank7 bank8 supply
+wrdata lock_taps.txt ref p0 p8 pd bank1 bank2 bank3 bank4 bank5 bank6 bank7 bank8 supply die bias_n bias_p
 let units = v(unit1) + v(unit2) + v(unit3) + v(unit4) + v(unit5) + v(unit6) + v(unit7) + v(unit8) + v(unit9) + v(unit10) + v(unit11) + v(unit12) + v(unit13) + v(unit14) + v(unit15) + v(unit16) + v(unit17) + v(unit18) + v(unit19) + v(unit20) + v(unit21) + v(unit22) + v(unit23) + v(unit24) + v(unit25) + v(unit26) + v(unit27) + v(unit28) + v(unit29) + v(unit30) + v(unit31) + v(unit32) + v(unit33) + v(unit34) + v(unit35) + v(unit36) + v(unit37) + v(unit38) + v(unit39) + v(unit40) + v(unit41) + v(unit42) + v(unit43) + v(unit44) + v(unit45) + v(unit46) + v(unit47) + v(unit48) + v(unit49) + v(unit50) + v(unit51) + v(unit52) + v(unit53) + v(unit54) + v(unit55) + v(unit56) + v(unit57) + v(unit58) + v(unit59) + v(unit60) + v(unit61) + v(unit62) + v(unit63)
 wrdata lock_codes.txt v(coarse3) v(coarse2) v(coarse1) v(coarse0) units
 quit

@@ -274,6 +274,14 @@ def cycles_deck(header, netlist, host):
     return "\n".join(lines)
 
 
+def analysis_seconds(log):
+    """The transient's own run time, as ngspice's rusage printed it."""
+    values = re.findall(r"(?m)^Transient analysis time\s*=\s*(\S+)\s*$", log)
+    if len(values) != 1:
+        raise LoopError(f"the transistor cycles printed their analysis time {len(values)} times, not once")
+    return float(values[0])
+
+
 def lock_code(log):
     found = {}
     for name in ("lock_coarse", "lock_fine"):
@@ -303,6 +311,7 @@ def main():
         log = model.finish_ngspice(where, cycles_run)
         cycles_run = None
         coarse, lock = lock_code(log)
+        seconds = analysis_seconds(log)
         taps = fit.read_wrdata(where / "lock_taps.txt", TAPS)
         codes = fit.read_wrdata(where / "lock_codes.txt", CODES)
         cycles, period = read_cycles(taps, codes, vdd)
@@ -349,6 +358,7 @@ def main():
         print(f"{name} = {figures[name]:.6g}")
     print(f"lock_coarse = {coarse}")
     print(f"lock_fine = {lock}")
+    print(f"cycles_analysis_s = {seconds:.4g}")
     if offsets is not None:
         print(f"From the {transistors} over the codes of the {settling_run}:")
         print(f"dither_pp_ps = {figures['dither_pp_ps']:.6g}")
