@@ -195,6 +195,17 @@ ready at about the same time. The entries below are what the transistor loop tau
   Icarus shim of d_cosim passed on no value for it before the first change, so the DAC sat at
   coarse 0 through the DC point and the start cycles. The host now sets every output in an
   ``always_comb`` block, and the same run found 4/56.
+- **The loop bench reads locked = 0 at tt, with L-1 inside the detector's decision.** In
+  ``signoff sim signoff/mandl.toml loop --corner tt`` the search read its last trial at 4/55 as
+  long and took L = 4/56. At a fixed code P8-P0 alternates with the cycle's parity, by 1.1 ps
+  peak to peak at tt and about 2 ps at ss and ff, and at 4/55 it swings between -0.9 and +0.2 ps
+  around a detector offset of -0.16 ps (window 0.31 ps, from the model's detector fit). Two of the
+  four settled decisions at L-1 read short, and the settled mean at L-1 is -0.28 ps, so P8-P0 at
+  L-1 and L do not bracket T. ss (7/44) and ff (3/37) lock. The parity pattern comes from the
+  divider. The supply current alternates by about 60 uA (1.95 and 2.01 mA as cycle means), the
+  die supply by 0.4 mV, vbn by 0.05 mV and vdd-vbp by 0.08 mV. No fix has been made. The rule
+  fails whenever a code sits between T and the detector's threshold or inside the parity swing,
+  about one corner in seven with 8 ps steps.
 
 Detector and sampling flops
 ---------------------------
