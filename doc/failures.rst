@@ -203,9 +203,14 @@ ready at about the same time. The entries below are what the transistor loop tau
   four settled decisions at L-1 read short, and the settled mean at L-1 is -0.28 ps, so P8-P0 at
   L-1 and L do not bracket T. ss (7/44) and ff (3/37) lock. The parity pattern comes from the
   divider. The supply current alternates by about 60 uA (1.95 and 2.01 mA as cycle means), the
-  die supply by 0.4 mV, vbn by 0.05 mV and vdd-vbp by 0.08 mV. No fix has been made. The rule
-  fails whenever a code sits between T and the detector's threshold or inside the parity swing,
-  about one corner in seven with 8 ps steps.
+  die supply by 0.4 mV, vbn by 0.05 mV and vdd-vbp by 0.08 mV. Putting the divider and its
+  buffer on a rail of their own behind about 200 Ohm and 20 pF of MIM was tried at tt
+  (``signoff sim signoff/mandl.toml lock_cycles``). The die supply's swing fell to 0.15 mV, but
+  the supply current still alternated by 60 uA (the retime flops switch on every clk_logic edge),
+  and P8-P0 still swung by 0.8 ps. The search then took L = 4/55, which sits at -0.2 ps against
+  the -0.16 ps threshold, and its settled decisions alternated again. The rail was not kept. The
+  rule fails whenever a code sits between T and the detector's threshold or inside the parity
+  swing, about one corner in seven with 8 ps steps, so it stands as a listed miss at tt.
 
 Detector and sampling flops
 ---------------------------
