@@ -315,6 +315,12 @@ def test_lock_code_from_the_log():
             loop.lock_code(f"lock_coarse = 8\nlock_fine = {fine}\n")
 
 
+def test_analysis_time_from_the_log():
+    assert loop.analysis_seconds("x\nTransient analysis time = 312.5\n") == pytest.approx(312.5)
+    with pytest.raises(loop.LoopError, match="0 times"):
+        loop.analysis_seconds("Transient iterations = 5\n")
+
+
 def test_cycles_deck_runs_its_own_host_with_absolute_includes():
     text = loop.cycles_deck(Path("/run/header.spice"), Path("/run/cells.spice"), Path("/run/lock_cycles_host.vvp"))
     lines = text.split("\n")
