@@ -271,7 +271,7 @@ def draw_lock(errors, steps, lock_time, out, runs):
     error_axes.set_ylabel("P8 error (ps)", fontsize=8)
     error_axes.grid(True, linewidth=0.3)
 
-    lines = [f"{SOURCE}. signoff sim signoff/mandl.toml loop_full --corner tt (make loop-full):"]
+    lines = [f"{SOURCE}. signoff sim signoff/mandl.toml loop_full --corner tt:"]
     lines += [f"  {run}" for run in runs]
     if steps is None:
         lines.append("This run wrote no loop_codes.txt, so the code panel and lock flag are not drawn.")
