@@ -6,8 +6,8 @@ mandl transistor cycles at 400 MHz, the lock code searched and held around
 
 .param period=2.5n
 .param step=25p
-* Six start cycles, ten search trials of three cycles and five holds of four, and two to spare
-.param stop={2n + 58*period}
+* Six start cycles, ten search trials of three cycles and seven holds of four, and two to spare
+.param stop={2n + 66*period}
 
 * HOST
 * The host reads the detector and bank flops ahead of their retime flops, so that it sees every

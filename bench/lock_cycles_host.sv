@@ -53,10 +53,14 @@ module lock_cycles_host #(
     logic [5:0] search_fine = 6'd32;
     int         found;
 
+    // L-2, L-1, L, L+1, then back down, so that every step is taken both ways
+    localparam int HOLDS = 7;
+
     function automatic int hold_fine(input int index, input int center);
         case (index)
-            0, 4: return center - 1;
-            2: return center + 1;
+            0, 6: return center - 2;
+            1, 5: return center - 1;
+            3: return center + 1;
             default: return center;
         endcase
     endfunction
@@ -91,7 +95,7 @@ module lock_cycles_host #(
                         $display("lock_coarse = %0d", search_coarse);
                         $display("lock_fine = %0d", found);
                         lock_fine <= found;
-                        if (found < 1 || found > 62) begin
+                        if (found < 2 || found > 62) begin
                             $display("lock code out of range");
                             phase <= DONE;
                         end else begin
@@ -107,7 +111,7 @@ module lock_cycles_host #(
                 if (count != HOLD_CYCLES - 1) count <= count + 1;
                 else begin
                     count <= 0;
-                    if (hold == 4) phase <= DONE;
+                    if (hold == HOLDS - 1) phase <= DONE;
                     else begin
                         hold <= hold + 1;
                         hold_value <= hold_fine(hold + 1, lock_fine);
@@ -132,7 +136,7 @@ module lock_cycles_host #(
 
     always_comb begin
         coarse = search_coarse;
-        fine = (phase == HOLD || (phase == DONE && lock_fine >= 1 && lock_fine <= 62)) ? hold_value : int'(search_fine);
+        fine = (phase == HOLD || (phase == DONE && lock_fine >= 2 && lock_fine <= 62)) ? hold_value : int'(search_fine);
         for (int k = 1; k <= 63; k++) unit[k] = (fine >= k);
     end
 

@@ -14,7 +14,8 @@ CYCLES_DECK = ROOT / "bench" / "lock_cycles.sp"
 HOST_SOURCES = ("bench/lock_cycles_host.sv",)
 
 HOLD_CYCLES = 4
-HOLD_OFFSETS = (-1, 0, 1, 0, -1)  # fine codes held after the search, against the lock code L
+HOLD_OFFSETS = (-2, -1, 0, 1, 0, -1, -2)  # fine codes held after the search, against the lock code L
+OUTWARD = 4  # the first holds, L-2 to L+1, each at its own code
 SETTLED_CYCLES = 2  # the last cycles of each hold, after the bias has followed the code
 PRESET_STEPS = 12
 HOP_STEPS = 24  # DAC steps that a hop of the counter takes back, HOP / 8
@@ -125,10 +126,10 @@ def read_cycles(taps, codes, vdd):
 
 # HOLDS AROUND THE LOCK CODE
 def find_holds(cycles, coarse, lock):
-    """The cycles of the five holds, HOLD_CYCLES each, from the last runs of equal code.
+    """The cycles of the holds, HOLD_CYCLES each, from the last runs of equal code.
 
     The first hold can run on from the last search trial and the last one on to the end of the run,
-    so only the three in the middle must be exactly HOLD_CYCLES long.
+    so only the ones in the middle must be exactly HOLD_CYCLES long.
     """
     runs = []
     for cycle in cycles:
@@ -150,8 +151,14 @@ def find_holds(cycles, coarse, lock):
     return holds
 
 
-def hold_figures(holds, offsets, period, vdd):
-    """Figures of the transistor cycles. offsets are the codes, against L, whose edges the dither spans."""
+def hold_figures(holds, offsets, period, vdd, threshold):
+    """Figures of the transistor cycles.
+
+    offsets are the codes, against L, whose edges the dither spans, and threshold is the P8 error at
+    which the detector flips, from its own rig. The two settled cycles of a hold fall on the two
+    parities of the reference cycle, which the divider's supply current moves apart, and the logic
+    reads one of them, so each parity must turn from long to short exactly once on the way out.
+    """
     for hold in holds:
         for cycle in hold:
             if abs(cycle.error) > period / 4:
@@ -164,29 +171,51 @@ def hold_figures(holds, offsets, period, vdd):
             _, under, over = cycle_decision(cycle, vdd)
             flags += under or over
 
-    settled = {offset: [] for offset in set(HOLD_OFFSETS)}
+    # DECISIONS BY PARITY
+    reads = [[cycle_decision(cycle, vdd)[0] for cycle in hold[-SETTLED_CYCLES:]] for hold in holds]
     wrong = 0
+    pair_codes = set()
+    for slot in range(SETTLED_CYCLES):
+        outward = [reads[position][slot] for position in range(OUTWARD)]
+        turns = outward.count("long")
+        if outward != ["long"] * turns + ["short"] * (OUTWARD - turns) or not 0 < turns < OUTWARD:
+            wrong += 1
+        else:
+            pair_codes |= {HOLD_OFFSETS[turns - 1], HOLD_OFFSETS[turns]}
+        for position in range(OUTWARD, len(holds)):
+            first = HOLD_OFFSETS.index(HOLD_OFFSETS[position])
+            wrong += reads[position][slot] != reads[first][slot]
+
+    settled = {offset: [] for offset in HOLD_OFFSETS}
     for hold, offset in zip(holds, HOLD_OFFSETS):
-        for cycle in hold[-SETTLED_CYCLES:]:
-            settled[offset].append(cycle)
-            decision = cycle_decision(cycle, vdd)[0]
-            wrong += (offset == -1 and decision != "long") or (offset == 0 and decision != "short")
-    below = sum(cycle.error for cycle in settled[-1]) / len(settled[-1])
-    at = sum(cycle.error for cycle in settled[0]) / len(settled[0])
+        settled[offset] += [cycle.error for cycle in hold[-SETTLED_CYCLES:]]
+    mean = {offset: sum(errors) / len(errors) for offset, errors in settled.items()}
+    falling = all(mean[low] > mean[high] for low, high in zip(HOLD_OFFSETS[:OUTWARD], HOLD_OFFSETS[1:OUTWARD]))
+    outer = HOLD_OFFSETS[0], HOLD_OFFSETS[OUTWARD - 1]
+
+    # The pair of each parity's turn bounds the mean error of a loop that dithers there.
+    pair_codes |= {-1, 0}
+    phase_error = max(abs(mean[offset]) for offset in pair_codes)
 
     # The first two cycles of the first hold follow the last search trial, not a loop step.
-    spanned = [cycle.error for position, (hold, offset) in enumerate(zip(holds, HOLD_OFFSETS)) if offset in offsets
+    spanned_codes = set(offsets) | pair_codes if offsets else set()
+    spanned = [cycle.error for position, (hold, offset) in enumerate(zip(holds, HOLD_OFFSETS))
+               if offset in spanned_codes
                for index, cycle in enumerate(hold) if position > 0 or index >= HOLD_CYCLES - SETTLED_CYCLES]
     quiet = [cycle.supply for hold in holds for cycle in hold[-SETTLED_CYCLES:]]
     return {
-        "error_below_ps": below * 1e12,
-        "error_at_ps": at * 1e12,
-        "phase_error_ps": max(abs(below), abs(at)) * 1e12,
+        "error_outer_low_ps": mean[outer[0]] * 1e12,
+        "error_below_ps": mean[-1] * 1e12,
+        "error_at_ps": mean[0] * 1e12,
+        "error_outer_high_ps": mean[outer[1]] * 1e12,
+        "phase_error_ps": phase_error * 1e12,
+        "phase_error_low_offset": min(pair_codes),
+        "phase_error_high_offset": max(pair_codes),
         "dither_pp_ps": (max(spanned) - min(spanned)) * 1e12 if spanned else None,
         "power_mw": vdd * sum(quiet) / len(quiet) * 1e3,
         "bank_flag_cycles": flags,
         "wrong_decisions": wrong,
-        "brackets": int(below > 0 > at),
+        "brackets": int(falling and mean[outer[0]] > threshold > mean[outer[1]]),
     }
 
 
@@ -289,8 +318,8 @@ def lock_code(log):
         if len(values) != 1:
             raise LoopError(f"the transistor cycles printed {name} {len(values)} times, not once")
         found[name] = int(values[0])
-    if not 1 <= found["lock_fine"] <= 62:
-        raise LoopError(f"the lock code {found['lock_coarse']}/{found['lock_fine']} leaves no fine step either side")
+    if not 2 <= found["lock_fine"] <= 62:
+        raise LoopError(f"the lock code {found['lock_coarse']}/{found['lock_fine']} leaves no room for the holds")
     return found["lock_coarse"], found["lock_fine"]
 
 
@@ -322,7 +351,7 @@ def main():
         trace = read_settling((where / "step.log").read_text())
         settling, visited = settling_figures(trace, preset, period)
         offsets = code_offsets(visited) if visited is not None else None
-        figures = hold_figures(holds, offsets or (), period, vdd)
+        figures = hold_figures(holds, offsets or (), period, vdd, constants["pd_offset_ps"] * 1e-12)
     except (LoopError, model.BenchError, fit.FitError, OSError) as error:
         if cycles_run is not None and cycles_run[1].poll() is None:
             cycles_run[1].kill()
@@ -349,11 +378,13 @@ def main():
     if offsets is None:
         print("The settling run never locked, so it visits no codes after lock and the dither is not given")
     else:
-        print(f"Settling run visits {len(visited)} codes after lock, taken as offsets {offsets} from L")
+        print(f"Settling run visits {len(visited)} codes after lock, taken as offsets {offsets} from L, "
+              f"with the turn of each parity's decisions")
     print(f"From the {settling_run} and the {transistors}:")
     print(f"locked = {locked}")
     print(f"From the {transistors}:")
-    for name in ("phase_error_ps", "error_below_ps", "error_at_ps", "power_mw", "bank_flag_cycles",
+    for name in ("phase_error_ps", "phase_error_low_offset", "phase_error_high_offset", "error_outer_low_ps",
+                 "error_below_ps", "error_at_ps", "error_outer_high_ps", "power_mw", "bank_flag_cycles",
                  "wrong_decisions", "brackets"):
         print(f"{name} = {figures[name]:.6g}")
     print(f"lock_coarse = {coarse}")

@@ -52,21 +52,42 @@ def levels(decision, vdd=VDD):
 
 
 def hold(coarse, fine, errors_ps, decision, start=0.0, supply=1e-3):
-    return [loop.Cycle(start + index * PERIOD, coarse, fine, error * 1e-12, levels(decision), supply)
-            for index, error in enumerate(errors_ps)]
+    """One hold. decision is one word for every cycle, or one a cycle."""
+    decisions = [decision] * len(errors_ps) if isinstance(decision, str) else decision
+    return [loop.Cycle(start + index * PERIOD, coarse, fine, error * 1e-12, levels(read), supply)
+            for index, (error, read) in enumerate(zip(errors_ps, decisions))]
 
 
-def five_holds(below=(9.0, 7.0, 6.0, 6.0), at=(-9.0, -5.0, -4.0, -4.0), above=(-20.0, -15.0, -14.0, -14.0),
-               below_decision="long", at_decision="short"):
-    return [hold(8, 29, below, below_decision), hold(8, 30, at, at_decision),
-            hold(8, 31, above, "short"), hold(8, 30, at, at_decision), hold(8, 29, below, below_decision)]
+# Settled cycles are the last two of each hold, one of each reference parity.
+OUTER_LOW = (20.0, 18.0, 16.0, 16.0)
+BELOW = (9.0, 7.0, 6.0, 6.0)
+AT = (-9.0, -5.0, -4.0, -4.0)
+ABOVE = (-20.0, -15.0, -14.0, -14.0)
+
+
+def seven_holds(outer_low=OUTER_LOW, below=BELOW, at=AT, above=ABOVE, reads=None):
+    """Holds at L-2, L-1, L, L+1, L, L-1, L-2 with L = 8/30. reads gives the decision of each
+    offset, one word or one a cycle, and defaults to long below L and short from L up."""
+    errors = {-2: outer_low, -1: below, 0: at, 1: above}
+    reads = {-2: "long", -1: "long", 0: "short", 1: "short", **(reads or {})}
+    return [hold(8, 30 + offset, errors[offset], reads[offset]) for offset in loop.HOLD_OFFSETS]
+
+
+THRESHOLD = -0.5e-12
+
+
+def figures_of(holds, offsets=(-1, 0), threshold=THRESHOLD):
+    return loop.hold_figures(holds, list(offsets), PERIOD, VDD, threshold)
 
 
 def test_hold_figures_of_a_known_loop():
-    figures = loop.hold_figures(five_holds(), [-1, 0], PERIOD, VDD)
+    figures = figures_of(seven_holds())
+    assert figures["error_outer_low_ps"] == pytest.approx(16.0)
     assert figures["error_below_ps"] == pytest.approx(6.0)
     assert figures["error_at_ps"] == pytest.approx(-4.0)
+    assert figures["error_outer_high_ps"] == pytest.approx(-14.0)
     assert figures["phase_error_ps"] == pytest.approx(6.0)
+    assert (figures["phase_error_low_offset"], figures["phase_error_high_offset"]) == (-1, 0)
     assert figures["brackets"] == 1
     assert figures["wrong_decisions"] == 0
     assert figures["bank_flag_cycles"] == 0
@@ -75,86 +96,143 @@ def test_hold_figures_of_a_known_loop():
 
 
 def test_phase_error_takes_the_larger_side_in_either_order():
-    low_side = loop.hold_figures(five_holds(below=(9, 9, 3, 3), at=(-9, -9, -8, -8)), [-1, 0], PERIOD, VDD)
-    high_side = loop.hold_figures(five_holds(below=(9, 9, 8, 8), at=(-9, -9, -3, -3)), [-1, 0], PERIOD, VDD)
+    low_side = figures_of(seven_holds(below=(9, 9, 3, 3), at=(-9, -9, -8, -8)))
+    high_side = figures_of(seven_holds(below=(9, 9, 8, 8), at=(-9, -9, -3, -3)))
     assert low_side["phase_error_ps"] == pytest.approx(8.0)
     assert high_side["phase_error_ps"] == pytest.approx(8.0)
 
 
+def test_a_code_at_the_threshold_with_its_parities_apart_locks_and_widens_the_bound():
+    # One parity turns between L-1 and L, the other between L-2 and L-1, as the tt run did.
+    figures = figures_of(seven_holds(below=(1.0, 0.5, 0.2, -0.8), at=(-9.0, -9.0, -8.4, -8.4),
+                                     reads={-1: ["long", "long", "long", "short"]}))
+    assert figures["wrong_decisions"] == 0
+    assert (figures["phase_error_low_offset"], figures["phase_error_high_offset"]) == (-2, 0)
+    assert figures["phase_error_ps"] == pytest.approx(16.0)
+    assert loop.loop_locked({"settling_locked": 1}, figures) == 1
+
+
+def test_the_bound_follows_either_parity():
+    early = seven_holds(reads={-1: ["long", "long", "short", "long"]})
+    late = seven_holds(reads={-1: ["long", "long", "long", "short"]})
+    for holds in (early, late):
+        figures = figures_of(holds)
+        assert figures["wrong_decisions"] == 0
+        assert figures["phase_error_ps"] == pytest.approx(16.0)
+
+
 def test_swapped_codes_do_not_bracket_and_unlock():
-    figures = loop.hold_figures(five_holds(below=(-9, -5, -4, -4), at=(9, 7, 6, 6)), [-1, 0], PERIOD, VDD)
+    figures = figures_of(seven_holds(outer_low=ABOVE, below=AT, at=BELOW, above=OUTER_LOW))
     assert figures["brackets"] == 0
     assert loop.loop_locked({"settling_locked": 1}, figures) == 0
 
 
+def test_the_bracket_is_on_the_detector_threshold():
+    # A detector offset of +9 ps with all four codes above T still brackets its own threshold.
+    offset = seven_holds(outer_low=(22, 22, 21.5, 21.5), below=(15, 15, 14.5, 14.5), at=(8, 8, 7.5, 7.5),
+                         above=(1, 1, 0.5, 0.5))
+    assert figures_of(offset, threshold=9e-12)["brackets"] == 1
+    assert figures_of(offset, threshold=-0.5e-12)["brackets"] == 0
+
+
 def test_an_inverted_decision_unlocks():
-    figures = loop.hold_figures(five_holds(below_decision="short", at_decision="long"), [-1, 0], PERIOD, VDD)
-    assert figures["wrong_decisions"] == 8
+    inverted = {-2: "short", -1: "short", 0: "long", 1: "long"}
+    figures = figures_of(seven_holds(reads=inverted))
+    assert figures["wrong_decisions"] > 0
+    assert loop.loop_locked({"settling_locked": 1}, figures) == 0
+
+
+def test_a_detector_with_memory_unlocks():
+    # Long on the way out until L+1, so both parities turn only at the last code, and the codes
+    # held again on the way back read short.
+    memory = seven_holds(reads={0: "long"})
+    memory[4] = hold(8, 30, AT, "short")
+    figures = figures_of(memory)
+    assert figures["wrong_decisions"] == 2
+    assert loop.loop_locked({"settling_locked": 1}, figures) == 0
+
+
+def test_decisions_that_turn_twice_unlock_in_either_parity():
+    # One parity reads long, short, long, short from L-2 to L+1, the other turns once.
+    for slot in (2, 3):
+        def read(word, other):
+            return [other, other] + ([word, other] if slot == 2 else [other, word])
+        holds = seven_holds(reads={-1: read("short", "long"), 0: read("long", "short")})
+        figures = figures_of(holds)
+        assert figures["wrong_decisions"] == 1
+        assert loop.loop_locked({"settling_locked": 1}, figures) == 0
+
+
+def test_a_code_that_reads_otherwise_on_the_way_back_unlocks():
+    holds = seven_holds()
+    holds[5] = hold(8, 29, BELOW, "short")
+    figures = figures_of(holds)
+    assert figures["wrong_decisions"] == 2
     assert loop.loop_locked({"settling_locked": 1}, figures) == 0
 
 
 def test_a_settling_run_that_drops_lock_unlocks():
-    figures = loop.hold_figures(five_holds(), [-1, 0], PERIOD, VDD)
+    figures = figures_of(seven_holds())
     assert loop.loop_locked({"settling_locked": 0}, figures) == 0
 
 
 def test_a_bank_flag_on_any_hold_cycle_unlocks():
-    holds = five_holds()
-    cycle = holds[2][0]
-    holds[2][0] = loop.Cycle(cycle.start, cycle.coarse, cycle.fine, cycle.error, (0.95 * VDD,) + (0.05 * VDD,) * 8,
+    holds = seven_holds()
+    cycle = holds[3][0]
+    holds[3][0] = loop.Cycle(cycle.start, cycle.coarse, cycle.fine, cycle.error, (0.95 * VDD,) + (0.05 * VDD,) * 8,
                              cycle.supply)
-    figures = loop.hold_figures(holds, [-1, 0], PERIOD, VDD)
+    figures = figures_of(holds)
     assert figures["bank_flag_cycles"] == 1
     assert loop.loop_locked({"settling_locked": 1}, figures) == 0
 
 
 def test_dither_spans_the_visited_codes_with_their_disturbed_edges():
-    holds = five_holds()
-    # Two codes: L+1 is left out, and the span runs from the first L-1 hold's 9 ps to L's -9 ps.
-    # The first hold's two leading cycles follow the search, so only the last hold's 9 ps counts.
-    assert loop.hold_figures(holds, [-1, 0], PERIOD, VDD)["dither_pp_ps"] == pytest.approx(18.0)
-    assert loop.hold_figures(holds, [-1, 0, 1], PERIOD, VDD)["dither_pp_ps"] == pytest.approx(29.0)
-    first = five_holds(below=(50.0, 40.0, 6.0, 6.0))
-    first[4] = hold(8, 29, (9.0, 7.0, 6.0, 6.0), "long")
-    assert loop.hold_figures(first, [-1, 0], PERIOD, VDD)["dither_pp_ps"] == pytest.approx(18.0)
+    holds = seven_holds()
+    # Two codes: L-2 and L+1 are left out, and the span runs from L-1's 9 ps to L's -9 ps.
+    assert figures_of(holds, [-1, 0])["dither_pp_ps"] == pytest.approx(18.0)
+    assert figures_of(holds, [-1, 0, 1])["dither_pp_ps"] == pytest.approx(29.0)
+    # The first hold's two leading cycles follow the search, so only the last L-2 hold's 20 ps counts.
+    first = seven_holds(outer_low=(50.0, 40.0, 16.0, 16.0), reads={-1: ["long", "long", "long", "short"]})
+    first[6] = hold(8, 28, OUTER_LOW, "long")
+    assert figures_of(first, [-1, 0])["dither_pp_ps"] == pytest.approx(29.0)
 
 
 def test_dither_span_in_either_order():
-    late_below = five_holds(below=(30.0, 7.0, 6.0, 6.0), at=(-9.0, -5.0, -4.0, -4.0))
-    early_at = five_holds(below=(9.0, 7.0, 6.0, 6.0), at=(-30.0, -5.0, -4.0, -4.0))
-    assert loop.hold_figures(late_below, [-1, 0], PERIOD, VDD)["dither_pp_ps"] == pytest.approx(39.0)
-    assert loop.hold_figures(early_at, [-1, 0], PERIOD, VDD)["dither_pp_ps"] == pytest.approx(39.0)
+    late_below = seven_holds(below=(30.0, 7.0, 6.0, 6.0), at=(-9.0, -5.0, -4.0, -4.0))
+    early_at = seven_holds(below=(9.0, 7.0, 6.0, 6.0), at=(-30.0, -5.0, -4.0, -4.0))
+    assert figures_of(late_below)["dither_pp_ps"] == pytest.approx(39.0)
+    assert figures_of(early_at)["dither_pp_ps"] == pytest.approx(39.0)
 
 
 def test_a_missing_edge_in_a_hold_fails():
     with pytest.raises(loop.LoopError, match="edge is missing"):
-        loop.hold_figures(five_holds(at=(-9, -5, -700, -4)), [-1, 0], PERIOD, VDD)
+        figures_of(seven_holds(at=(-9, -5, -700, -4)))
 
 
 def test_an_undecided_flop_fails():
-    holds = five_holds()
-    cycle = holds[1][3]
-    holds[1][3] = loop.Cycle(cycle.start, 8, 30, cycle.error, (0.5 * VDD,) + cycle.levels[1:], cycle.supply)
+    holds = seven_holds()
+    cycle = holds[2][3]
+    holds[2][3] = loop.Cycle(cycle.start, 8, 30, cycle.error, (0.5 * VDD,) + cycle.levels[1:], cycle.supply)
     with pytest.raises(loop.LoopError, match="between the logic levels"):
-        loop.hold_figures(holds, [-1, 0], PERIOD, VDD)
+        figures_of(holds)
 
 
 def test_holds_are_found_after_the_search():
     search = hold(8, 32, [0] * 3, "long") + hold(8, 28, [0] * 3, "long") + hold(8, 29, [0] * 3, "long")
-    holds = five_holds()
-    cycles = search + [cycle for run in holds for cycle in run] + hold(8, 29, [0, 0], "long")
+    holds = seven_holds()
+    cycles = search + [cycle for run in holds for cycle in run] + hold(8, 28, [0, 0], "long")
     found = loop.find_holds(cycles, 8, 30)
-    assert [len(run) for run in found] == [4] * 5
-    assert [run[0].fine for run in found] == [29, 30, 31, 30, 29]
+    assert [len(run) for run in found] == [4] * 7
+    assert [run[0].fine for run in found] == [28, 29, 30, 31, 30, 29, 28]
     assert found[0][0] is holds[0][0]
-    assert found[4][0] is holds[4][0]
+    assert found[6][0] is holds[6][0]
 
 
 def test_holds_at_the_wrong_code_or_length_fail():
-    holds = five_holds()
-    with pytest.raises(loop.LoopError, match="hold 1 is at 8/29, not 8/30"):
+    holds = seven_holds()
+    with pytest.raises(loop.LoopError, match="hold 1 is at 8/28, not 8/29"):
         loop.find_holds([cycle for run in holds for cycle in run], 8, 31)
-    holds[2] = holds[2] + hold(8, 31, [0], "short")
+    holds[3] = holds[3] + hold(8, 31, [0], "short")
     with pytest.raises(loop.LoopError, match="lasts 5 cycles"):
         loop.find_holds([cycle for run in holds for cycle in run], 8, 30)
     with pytest.raises(loop.LoopError, match="fewer than"):
@@ -311,7 +389,7 @@ def test_lock_code_from_the_log():
     with pytest.raises(loop.LoopError, match="2 times"):
         loop.lock_code("lock_coarse = 8\nlock_fine = 30\nlock_coarse = 8\n")
     for fine in (0, 63, 64):
-        with pytest.raises(loop.LoopError, match="no fine step"):
+        with pytest.raises(loop.LoopError, match="no room for the holds"):
             loop.lock_code(f"lock_coarse = 8\nlock_fine = {fine}\n")
 
 
@@ -360,14 +438,14 @@ def test_host_finds_the_lowest_short_code_and_holds_around_it(host_check, bounda
             runs[-1][1] += 1
         else:
             runs.append([code, 1])
-    held = [code - boundary for code, _ in runs[-5:]]
-    assert held == [-1, 0, 1, 0, -1]
-    assert [length for _, length in runs[-4:-1]] == [4, 4, 4]
+    held = [code - boundary for code, _ in runs[-7:]]
+    assert held == [-2, -1, 0, 1, 0, -1, -2]
+    assert [length for _, length in runs[-6:-1]] == [4] * 5
 
 
 def test_host_stops_on_a_lock_code_at_the_top(host_check):
     out = subprocess.run(["vvp", "-n", str(host_check), "+boundary=999"], capture_output=True, text=True,
                          check=True).stdout
     assert "lock code out of range" in out
-    with pytest.raises(loop.LoopError, match="no fine step"):
+    with pytest.raises(loop.LoopError, match="no room for the holds"):
         loop.lock_code(out)
