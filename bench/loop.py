@@ -197,11 +197,15 @@ def hold_figures(holds, offsets, period, vdd, threshold):
     pair_codes |= {-1, 0}
     phase_error = max(abs(mean[offset]) for offset in pair_codes)
 
-    # The first two cycles of the first hold follow the last search trial, not a loop step.
+    # A hold's disturbed cycles count only after a step that the dithering loop takes itself, from
+    # another code of the span. After the search or a code outside the span only its settled ones do.
     spanned_codes = set(offsets) | pair_codes if offsets else set()
-    spanned = [cycle.error for position, (hold, offset) in enumerate(zip(holds, HOLD_OFFSETS))
-               if offset in spanned_codes
-               for index, cycle in enumerate(hold) if position > 0 or index >= HOLD_CYCLES - SETTLED_CYCLES]
+    spanned = []
+    for position, (hold, offset) in enumerate(zip(holds, HOLD_OFFSETS)):
+        if offset not in spanned_codes:
+            continue
+        stepped = position > 0 and HOLD_OFFSETS[position - 1] in spanned_codes
+        spanned += [cycle.error for cycle in (hold if stepped else hold[-SETTLED_CYCLES:])]
     quiet = [cycle.supply for hold in holds for cycle in hold[-SETTLED_CYCLES:]]
     return {
         "error_outer_low_ps": mean[outer[0]] * 1e12,

@@ -209,10 +209,19 @@ ready at about the same time. The entries below are what the transistor loop tau
   the supply current still alternated by 60 uA (the retime flops switch on every clk_logic edge),
   and P8-P0 still swung by 0.8 ps. The search then took L = 4/55, which sits at -0.2 ps against
   the -0.16 ps threshold, and its settled decisions alternated again. The rail was not kept. The
-  rule fails whenever a code sits between T and the detector's threshold or inside the parity
-  swing, about one corner in seven with 8 ps steps, so it stands as a listed miss at tt. The
-  whole transistor loop at tt (``make loop-full``) locks 410 ns after its preset and ends at 4/55,
-  with a mean P8 error of 3.6 ps over 80 cycles (1.1 ps over 200 cycles in ``make loop-check``).
+  rule failed whenever a code sat between T and the detector's threshold or inside the parity
+  swing, while the whole transistor loop at tt (``make loop-full``) locks 410 ns after its preset
+  and ends at 4/55, with a mean P8 error of 3.6 ps over 80 cycles (1.1 ps over 200 cycles in
+  ``make loop-check``). The rule was changed after a fresh review (doc/design_review.rst, U1 to
+  U3). The host now holds L-2, L-1, L, L+1 and back, each parity of the reference cycle must turn
+  from long to short exactly once on the way out and read the same on the way back, the outer
+  codes must bracket the detector's fitted threshold, and the phase-error bound takes every code
+  at which either parity turns. The same tt run then reads locked = 1 with a bound of 8.4 ps
+  over 4/54 to 4/56.
+- **Dither counted a step that the loop never takes.** With L-2 held before L-1, the disturbed
+  first edge at L-1 after L-2 entered the dither span at ff, which read 33.8 ps. A hold's
+  disturbed edges now count only after a step between two codes of the span, and the same ff
+  cycles give 12.5 ps.
 
 Detector and sampling flops
 ---------------------------

@@ -197,6 +197,16 @@ def test_dither_spans_the_visited_codes_with_their_disturbed_edges():
     assert figures_of(first, [-1, 0])["dither_pp_ps"] == pytest.approx(29.0)
 
 
+def test_dither_leaves_out_steps_from_codes_outside_the_span():
+    # L-1 after L-2 and L after L+1 start with large disturbed edges, which a loop dithering
+    # between L-1 and L never makes. The same edges count once L-2 or L+1 is in the span.
+    holds = seven_holds()
+    holds[1] = hold(8, 29, (25.0, 7.0, 6.0, 6.0), "long")
+    holds[4] = hold(8, 30, (-25.0, -5.0, -4.0, -4.0), "short")
+    assert figures_of(holds, [-1, 0])["dither_pp_ps"] == pytest.approx(18.0)
+    assert figures_of(holds, [-1, 0, 1])["dither_pp_ps"] == pytest.approx(34.0)
+
+
 def test_dither_span_in_either_order():
     late_below = seven_holds(below=(30.0, 7.0, 6.0, 6.0), at=(-9.0, -5.0, -4.0, -4.0))
     early_at = seven_holds(below=(9.0, 7.0, 6.0, 6.0), at=(-30.0, -5.0, -4.0, -4.0))
