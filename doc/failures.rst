@@ -216,7 +216,7 @@ ready at about the same time. The entries below are what the transistor loop tau
   U3). The host now holds L-2, L-1, L, L+1 and back, each parity of the reference cycle must turn
   from long to short exactly once on the way out and read the same on the way back, the outer
   codes must bracket the detector's fitted threshold, and the phase-error bound takes every code
-  at which either parity turns. The same tt run then reads locked = 1 with a bound of 8.4 ps
+  at which either parity turns. A tt run with the new holds reads locked = 1 with a bound of 8.4 ps
   over 4/54 to 4/56.
 - **Dither counted a step that the loop never takes.** With L-2 held before L-1, the disturbed
   first edge at L-1 after L-2 entered the dither span at ff, which read 33.8 ps. A hold's
