@@ -179,10 +179,9 @@ ready at about the same time. The entries below are what the transistor loop tau
   the bond wires, the ff loop stopped at 4 ns with "timestep too small" at the bond-wire node. The
   same deck ran with linear capacitors or with damped bond wires. The decoupling is now kit MIM
   capacitors, which take four times the area.
-- **Latches balanced at mid-rail.** The DC point left every sense-amplifier latch at about 0.86 V
-  and the divider's and retime flops' dynamic nodes at their leakage level, and the ff run with a
-  50 ps step cap stopped at 5 ns as they resolved. The loop decks set each of them to a definite
-  state with ``.ic``.
+- **Latches balanced at mid-rail.** The DC point left every sense-amplifier latch at about 0.86 V,
+  and the ff run with a 50 ps step cap stopped at 5 ns as they resolved. The loop decks set each
+  latch to a definite state with ``.ic``.
 - **trtol had no effect.** ngspice lowers trtol to 1 wherever an XSPICE device is in the circuit
   (the log says so), so ``.option trtol`` and ``itl4`` changed nothing and half the steps were
   under 14 ps with a 25 ps cap. ``set xtrtol=7`` puts the default back, and 78% of the steps then
@@ -190,6 +189,39 @@ ready at about the same time. The entries below are what the transistor loop tau
   the cap stays at 25 ps.
 - **A port wider than 32 bits hangs the Icarus shim of d_cosim.** The 63 unit lines leave the
   testbench top in three ports of 21.
+- **The transistor cycles searched from coarse 0.** The first run of ``bench/lock_cycles.sp`` at
+  tt read OVER on the first trial at the reset code and ended the search at 8/1, with every hold
+  reading short by 280 ps. The host held its coarse code in a continuous assignment, and the
+  Icarus shim of d_cosim passed on no value for it before the first change, so the DAC sat at
+  coarse 0 through the DC point and the start cycles. The host now sets every output in an
+  ``always_comb`` block, and the same run found 4/56.
+- **The loop bench reads locked = 0 at tt, with L-1 inside the detector's decision.** In
+  ``signoff sim signoff/mandl.toml loop --corner tt`` the search read its last trial at 4/55 as
+  long and took L = 4/56. At a fixed code P8-P0 alternates with the cycle's parity, by 1.1 ps
+  peak to peak at tt and about 2 ps at ss and ff, and at 4/55 it swings between -0.9 and +0.2 ps
+  around a detector offset of -0.16 ps (window 0.31 ps, from the model's detector fit). Two of the
+  four settled decisions at L-1 read short, and the settled mean at L-1 is -0.28 ps, so P8-P0 at
+  L-1 and L do not bracket T. ss (7/44) and ff (3/37) lock. The parity pattern comes from the
+  divider. The supply current alternates by about 60 uA (1.95 and 2.01 mA as cycle means), the
+  die supply by 0.4 mV, vbn by 0.05 mV and vdd-vbp by 0.08 mV. Putting the divider and its
+  buffer on a rail of their own behind about 200 Ohm and 20 pF of MIM was tried at tt
+  (``signoff sim signoff/mandl.toml lock_cycles``). The die supply's swing fell to 0.15 mV, but
+  the supply current still alternated by 60 uA (the retime flops switch on every clk_logic edge),
+  and P8-P0 still swung by 0.8 ps. The search then took L = 4/55, which sits at -0.2 ps against
+  the -0.16 ps threshold, and its settled decisions alternated again. The rail was not kept. The
+  rule failed whenever a code sat between T and the detector's threshold or inside the parity
+  swing, while the whole transistor loop at tt (``make loop-full``) locks 410 ns after its preset
+  and ends at 4/55, with a mean P8 error of 3.6 ps over 80 cycles (1.1 ps over 200 cycles in
+  ``make loop-check``). The rule was changed after a fresh review (doc/design_review.rst, U1 to
+  U3). The host now holds L-2, L-1, L, L+1 and back, each parity of the reference cycle must turn
+  from long to short exactly once on the way out and read the same on the way back, the outer
+  codes must bracket the detector's fitted threshold, and the phase-error bound takes every code
+  at which either parity turns. A tt run with the new holds reads locked = 1 with a bound of 8.4 ps
+  over 4/54 to 4/56.
+- **Dither counted a step that the loop never takes.** With L-2 held before L-1, the disturbed
+  first edge at L-1 after L-2 entered the dither span at ff, which read 33.8 ps. A hold's
+  disturbed edges now count only after a step between two codes of the span, and the same ff
+  cycles give 12.5 ps.
 
 Detector and sampling flops
 ---------------------------
