@@ -7,7 +7,7 @@ BUILD := build
 CELLS := mandl_inbuf mandl_cell mandl_outbuf mandl_bias mandl_dac mandl_pd mandl_samp mandl_retime mandl_div4 mandl_clkbuf
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl check lock loop-full loop-check coldstart test crossings plots clean fault-coarse-msb
+.PHONY: all netlists rtl check lock cycles loop-full loop-check coldstart test crossings plots clean fault-coarse-msb
 
 all: netlists rtl
 
@@ -54,6 +54,10 @@ loop-full: all
 
 loop-check: all
 	signoff sim signoff/mandl.toml loop_check --corner tt -j 1 --out $(BUILD)/loop_check
+
+# The loop bench's transistor cycles alone, for work on the core
+cycles: all
+	signoff sim signoff/mandl.toml lock_cycles --corner tt -j 1 --out $(BUILD)/cycles
 
 # The transistor loop from reset through the search, outside CI
 coldstart: all
