@@ -294,16 +294,21 @@ Plots
 
 .. figure:: lock_transient.png
 
-   The closed transistor loop at tt from a preset 24 fine steps below lock: DAC code, lock flag
-   and the error of each P8 edge against P0, from the loop bench on the schematic.
+   The whole transistor loop at tt from a preset 4 fine steps below the lock code that the run
+   finds for itself: DAC code, lock flag and the error of each P8 edge against P0, from
+   ``make loop-full`` on the schematic.
 
-Both plots are drawn by ``doc/plots.py`` (``make plots`` after ``make lock``).
+Both plots are drawn by ``doc/plots.py`` (``make plots`` after ``make loop-full``).
 
 Limits of this release
 ----------------------
 
-- No block is drawn yet, so nothing here is from an extracted layout.
-- The real-number model, the phase-spacing mismatch run, the jitter budget, the logic's flow
-  and the strobe multiplexer are not built. They stand in ``signoff/pending``.
-- The closed-loop bench loads its preset through the preset port of mandl_ctrl. The register
-  block is exercised by the logic testbench only.
+- No block is drawn yet, so nothing here is from an extracted layout, and the phase error and
+  dither rows, which the specification holds after extraction, are met on the schematic only.
+- The loop rows come from the two runs that the specification allows in place of the whole
+  transistor loop: the model's settling run and 66 reference cycles of the transistor core
+  around its lock code. The whole transistor loop runs outside CI.
+- The phase-spacing mismatch run, the jitter budget, the logic's flow, the strobe multiplexer
+  and duty-cycle correction are not built. They stand in ``signoff/pending``.
+- The mismatch of the detector's buffer pair misses its own 3 ps share (5.4 ps at three sigma),
+  while detector and buffers together hold their 9 ps.
