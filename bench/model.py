@@ -91,11 +91,17 @@ def start_ngspice(where, name, deck):
         return name, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=where, stdout=handle, stderr=subprocess.STDOUT)
 
 
-def finish_ngspice(where, run):
+def finish_ngspice(where, run, may_fail=()):
+    """The run's log, after its exit. may_fail names measures whose failure is no error of the run."""
     name, process = run
     code = process.wait()
     text = (where / f"{name}.log").read_text(errors="replace")
-    found = ERRORS.search(text)
+    excused = re.compile(r"\b(" + "|".join(map(re.escape, may_fail)) + r")\b") if may_fail else None
+
+    def line_of(match):
+        return text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end()) % (len(text) + 1)]
+
+    found = next((match for match in ERRORS.finditer(text) if not (excused and excused.search(line_of(match)))), None)
     if code != 0 or found:
         raise BenchError(f"ngspice failed in {name}: {found[0].strip() if found else f'exit code {code}'}")
     return text
@@ -404,12 +410,17 @@ def run_model(where, constants_path, seed):
 
 
 # TRANSISTOR LOOP FROM A PRESET
-# The loop bench's own deck and d_cosim wrapper are run with the wrapper's preset further from
-# lock, so that the step is several times the dither.
-LOOP_DECK = ROOT / "bench" / "loop.sp"
+# The whole transistor loop deck runs with its host's preset 12 fine steps below the lock code that
+# the host finds, the same step as the loop bench's settling run. The run stops a fixed count of
+# reference cycles after the start, which leaves room for the bias wait, the handover, the fast-gear
+# approach and AGREE_AFTER_REVERSAL cycles after the first reversal, with some to spare.
+LOOP_DECK = ROOT / "bench" / "loop_full.sp"
 LOOP_SOURCES = ("bench/mandl_logic_cosim.sv", *LOGIC_SOURCES)
-PRESET_STEPS = 24
+PRESET_STEPS = 12
 AGREE_PERIOD_PS = 2500.0
+AGREE_STOP_CYCLES = 272
+AGREE_AFTER_REVERSAL = 48  # cycles the comparison needs from the transistors' first reversal
+LOOP_MAY_FAIL = ("lock_at", "lock_after_preset_ns")  # the run may end before the lock flag rises
 
 
 def compile_logic(where, top, sources, name, parameters=()):
@@ -431,24 +442,38 @@ def inline(path):
     return lines
 
 
-def loop_deck(header, netlist, logic):
+def set_parameters(lines, values):
+    """The deck's lines with each named .param line replaced by the value given."""
+    changed = list(lines)
+    for name, value in values.items():
+        found = [index for index, line in enumerate(changed) if re.match(rf"(?i)^\.param\s+{name}\s*=", line.strip())]
+        if len(found) != 1:
+            raise BenchError(f"{LOOP_DECK} has {len(found)} .param lines for {name}, not one")
+        changed[found[0]] = f".param {name}={value}"
+    return changed
+
+
+def loop_deck(header, netlist, logic, parameters=None):
     lines = inline(LOOP_DECK)[1:]
     models = [index for index, line in enumerate(lines) if re.search(r"sim_args\s*=", line)]
     if len(models) != 1:
         raise BenchError(f"{LOOP_DECK} has {len(models)} d_cosim models, not one")
     lines[models[0]] = re.sub(r'sim_args\s*=\s*\["[^"]*"\]', f'sim_args=["./{logic.name}"]', lines[models[0]])
+    lines = set_parameters(lines, parameters or {})
     return "\n".join(["mandl agree bench: the transistor loop from a preset", f'.include "{header}"',
                       f'.include "{netlist}"', *lines])
 
 
 def start_loop(where, header, netlist):
     logic = compile_logic(where, "mandl_logic_cosim", LOOP_SOURCES, "agree_logic.vvp", [("PRESET_STEPS", PRESET_STEPS)])
-    return start_ngspice(where, "loop", loop_deck(header, netlist, logic))
+    period = AGREE_PERIOD_PS * 1e-12
+    parameters = {"period": f"{period:.6g}", "stop": f"{AGREE_STOP_CYCLES * period:.6g}", "cycles": AGREE_AFTER_REVERSAL}
+    return start_ngspice(where, "loop", loop_deck(header, netlist, logic, parameters))
 
 
 def loop_settling(where, run, vdd):
     """The transistor loop's trace from the first reference edge after the logic drives the DAC."""
-    log = finish_ngspice(where, run)
+    log = finish_ngspice(where, run, LOOP_MAY_FAIL)
     handed = re.findall(r"(?m)^handed_at\s*=\s*(\S+)", log)
     try:
         handed_at = float(handed[-1])
@@ -469,28 +494,69 @@ def loop_settling(where, run, vdd):
     return fit.loop_trace(p0, p8, code_at, handed_at)
 
 
-def model_settling(where, constants_path, seed, coarse, units, cycles):
+def model_settling(where, constants_path, seed, coarse, units, cycles, name="step"):
     binary = compile_logic(where, "mandl_step_top", STEP_SOURCES, "step.vvp")
     done = subprocess.run(["vvp", "-n", str(binary), f"+constants={constants_path}", f"+seed={seed}",
                            f"+period_ps={AGREE_PERIOD_PS}", f"+preset_coarse={coarse}", f"+preset_count={8 * units}",
                            f"+cycles={cycles}"], capture_output=True, text=True, cwd=where)
-    (where / "step.log").write_text(done.stdout + done.stderr)
+    (where / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
-        raise BenchError(f"the step model run failed, see {where / 'step.log'}")
+        raise BenchError(f"the step model run failed, see {where / f'{name}.log'}")
     assertions = fit.model_figures(done.stdout, ("model_assertions",))["model_assertions"]
     return fit.step_trace(done.stdout), assertions
+
+
+def compare(transistor, trace):
+    """Both runs are aligned on their first tracking step, and compared from the transistors' first reversal.
+
+    transistor starts with the preset held on the DAC, and trace is the model's run that holds it somewhere.
+    """
+    _, coarse, units = transistor[0]
+    step, _ = fit.after_first_step(transistor)
+    moved = fit.first_move(transistor)
+    reversal = fit.first_reversal(transistor) - moved
+    if len(transistor) - moved - reversal < AGREE_AFTER_REVERSAL:
+        raise BenchError(f"the transistor run ends {len(transistor) - moved - reversal} cycles after its first "
+                         f"reversal, under {AGREE_AFTER_REVERSAL}")
+    fit.check_settled(transistor)
+
+    model = fit.from_preset(trace, coarse, units)
+    model_step, _ = fit.after_first_step(model)
+    model_moved = fit.first_move(model)
+    model_reversal = fit.first_reversal(model) - model_moved
+    model = model[:model_moved + len(transistor) - moved]
+    reaches = fit.reach(transistor), fit.reach(model)
+    transistor, model = transistor[moved:], model[model_moved:]
+    print(f"preset {coarse}/{units}: a step of {step:.1f} ps on the transistors and {model_step:.1f} ps in the model")
+    print(f"first reversal {reversal} cycles after the first step, from code {fit.code_name(transistor[reversal - 1])}, "
+          f"on the transistors and {model_reversal} cycles, from {fit.code_name(model[model_reversal - 1])}, in the model")
+
+    errors = [error for error, _, _ in transistor[reversal:]]
+    model_errors = [error for error, _, _ in model[reversal:]]
+    return {"step_error_pct": fit.step_error(errors, model_errors, step), "step_initial_ps": step,
+            "step_cycles": len(errors), "reversal_cycle": reversal, "model_reversal_cycle": model_reversal,
+            "reach_units": reaches[0], "model_reach_units": reaches[1], "reach_gap_units": abs(reaches[1] - reaches[0])}
 
 
 def agree(where, constants_path, loop, vdd, seed):
     transistor = loop_settling(where, loop, vdd)
     _, coarse, units = transistor[0]
-    step, transistor_errors = fit.after_first_step(transistor)
+
     # The model prints from the restart write, which comes a bias wait before the preset reaches the DAC.
     trace, assertions = model_settling(where, constants_path, seed, coarse, units, len(transistor) + 400)
-    model_step, model_errors = fit.after_first_step(fit.from_preset(trace, coarse, units))
-    print(f"preset {coarse}/{units}: a step of {step:.1f} ps on the transistors and {model_step:.1f} ps in the model")
-    return {"step_error_pct": fit.step_error(transistor_errors, model_errors, step), "step_initial_ps": step,
-            "step_cycles": len(transistor_errors), "step_model_assertions": assertions}
+    figures = compare(transistor, trace) | {"step_model_assertions": assertions}
+
+    # The same comparison against the model with its lag doubled shows what the comparison resolves.
+    constants = fit.read_constants(constants_path.read_text())
+    constants["lag_ns"] *= 2
+    doubled = where / "model_constants_lag_doubled.txt"
+    fit.write_constants(constants, doubled, ["The fitted constants with lag_ns doubled"])
+    trace, _ = model_settling(where, doubled, seed, coarse, units, len(transistor) + 400, "step_lag_doubled")
+    print("with the model's lag doubled:")
+    slower = compare(transistor, trace)
+    figures |= {"lag_doubled_step_error_pct": slower["step_error_pct"],
+                "lag_doubled_reach_units": slower["model_reach_units"], "lag_doubled_reach_gap_units": slower["reach_gap_units"]}
+    return figures
 
 
 def main(argv):

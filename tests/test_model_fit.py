@@ -347,6 +347,48 @@ def test_first_step_refuses_a_short_or_a_still_preset():
         fit.after_first_step([(200.0, 4, 30)] * 30)
 
 
+def codes(*runs):
+    """A trace of (error, coarse, units) from (coarse, units, cycles) runs, the error left at 0."""
+    return [(0.0, coarse, units) for coarse, units, cycles in runs for _ in range(cycles)]
+
+
+def test_first_reversal_after_an_upward_and_a_downward_approach():
+    up = codes((4, 30, 16), (4, 31, 4), (4, 32, 4), (4, 33, 4), (4, 32, 40))
+    assert fit.first_move(up) == 16
+    assert fit.first_reversal(up) == 28
+    down = codes((4, 33, 16), (4, 32, 4), (4, 31, 4), (4, 32, 40))
+    assert fit.first_reversal(down) == 24
+
+
+def test_a_hop_is_no_reversal():
+    # coarse 4 fine 63 and coarse 5 fine 39 carry the same current
+    trace = codes((4, 62, 16), (4, 63, 4), (5, 40, 4), (5, 41, 4), (5, 40, 40))
+    assert fit.first_reversal(trace) == 28
+
+
+def test_first_reversal_refuses_a_run_that_never_turns():
+    with pytest.raises(fit.FitError, match="never reversed"):
+        fit.first_reversal(codes((4, 30, 16), (4, 31, 4), (4, 32, 40)))
+
+
+def test_settled_dither_and_an_unsettled_tail():
+    fit.check_settled(codes((4, 40, 20), (4, 41, 8), (4, 40, 8), (4, 41, 8)))
+    with pytest.raises(fit.FitError, match="span 3 fine codes"):
+        fit.check_settled(codes((4, 42, 20), (4, 41, 8), (4, 40, 8)))
+    with pytest.raises(fit.FitError, match="under 32"):
+        fit.check_settled(codes((4, 40, 20)))
+
+
+def test_reach_to_the_first_reversal_in_either_direction():
+    up = codes((4, 30, 16), (4, 31, 4), (4, 32, 4), (4, 33, 4), (4, 34, 4), (4, 33, 32), (4, 32, 16))
+    assert fit.reach(up) == 4
+    down = codes((4, 34, 16), (4, 33, 4), (4, 32, 4), (4, 31, 4), (4, 32, 16), (4, 31, 16))
+    assert fit.reach(down) == 3
+    # across a hop, 5/40 is 4/64
+    hop = codes((4, 62, 16), (4, 63, 4), (5, 40, 4), (5, 41, 4), (5, 40, 40))
+    assert fit.reach(hop) == 3
+
+
 def test_step_trace_and_its_faults():
     text = "cycle 0 error_ps 20.5 coarse 4 units 30 locked 0\ncycle 1 error_ps -3.25 coarse 4 units 31 locked 1\n"
     assert fit.step_trace(text + "model_assertions = 0\n") == [(20.5, 4, 30), (-3.25, 4, 31)]
@@ -492,6 +534,17 @@ def test_loop_deck_finds_the_logic_model_in_an_included_bench_file(tmp_path, mon
     assert "bench/rig.spice" not in text
 
 
+def test_loop_deck_sets_its_parameters(tmp_path, monkeypatch):
+    deck = tmp_path / "loop.sp"
+    deck.write_text(LOOP_TEXT.replace(".end", ".param period=2.5n\n.param stop=1.05u\n.param  cycles = 80\n.end"))
+    monkeypatch.setattr(model, "LOOP_DECK", deck)
+    text = model.loop_deck(Path("h"), Path("n"), tmp_path / "x.vvp", {"stop": "7.5e-07", "cycles": 64})
+    assert ".param stop=7.5e-07" in text and ".param cycles=64" in text and ".param period=2.5n" in text
+    assert "1.05u" not in text and "80" not in text
+    with pytest.raises(model.BenchError, match="0 .param lines for window"):
+        model.loop_deck(Path("h"), Path("n"), tmp_path / "x.vvp", {"window": 1})
+
+
 def test_loop_deck_needs_exactly_one_logic_model(tmp_path, monkeypatch):
     deck = tmp_path / "loop.sp"
     monkeypatch.setattr(model, "LOOP_DECK", deck)
@@ -499,3 +552,79 @@ def test_loop_deck_needs_exactly_one_logic_model(tmp_path, monkeypatch):
         deck.write_text(text)
         with pytest.raises(model.BenchError, match="d_cosim models"):
             model.loop_deck(Path("h"), Path("n"), tmp_path / "x.vvp")
+
+
+# NGSPICE LOGS
+class Finished:
+    def __init__(self, code=0):
+        self.code = code
+
+    def wait(self):
+        return self.code
+
+
+LOCK_MISSED = """handed_at           =   3.47813e-07
+Error: measure  lock_at  when(WHEN) : out of interval
+ .meas tran lock_at when v(locked)=    9.000000000000000e-01     rise=1 failed!
+Netlist line no. 180:
+Undefined parameter [lock_at]
+Netlist line no. 180:
+ Expression err: lock_at-handed_at)*1e9}
+"""
+
+
+def test_a_measure_that_may_fail_is_no_error_of_the_run(tmp_path):
+    (tmp_path / "loop.log").write_text(LOCK_MISSED)
+    assert "handed_at" in model.finish_ngspice(tmp_path, ("loop", Finished()), ("lock_at", "lock_after_preset_ns"))
+    with pytest.raises(model.BenchError, match="measure  lock_at"):
+        model.finish_ngspice(tmp_path, ("loop", Finished()))
+
+
+def test_other_errors_still_fail_a_run_with_measures_that_may_fail(tmp_path):
+    for text in (LOCK_MISSED + "Error: measure  handed_at  when(WHEN) : out of interval\n",
+                 LOCK_MISSED + "doAnalyses: TRAN:  Timestep too small\n", LOCK_MISSED.replace("lock_at", "lock_atx")):
+        (tmp_path / "loop.log").write_text(text)
+        with pytest.raises(model.BenchError, match="ngspice failed in loop"):
+            model.finish_ngspice(tmp_path, ("loop", Finished()), ("lock_at",))
+    (tmp_path / "loop.log").write_text("handed_at = 1e-7\n")
+    with pytest.raises(model.BenchError, match="exit code 1"):
+        model.finish_ngspice(tmp_path, ("loop", Finished(1)), ("lock_at",))
+
+
+# AGREE COMPARISON
+def approach(peak, offset=0.0, dithers=2):
+    """A run from preset 4/42 with 100 ps of error, 8 ps a code, up to fine code peak in the fast
+    gear, then back to 55 and a dither between 54 and 55, each entry (error, coarse, units)."""
+    runs = [(42, 16)] + [(code, 4) for code in range(43, peak + 1)]
+    runs += [(code, 32) for code in range(peak - 1, 54, -1)] + [(54, 12), (55, 12)] * dithers
+    return [(100.0 - 8.0 * (code - 42) + offset, 4, code) for code, cycles in runs for _ in range(cycles)]
+
+
+def test_compare_of_a_model_that_matches():
+    model_run = [(0.0, 8, 32)] * 10 + approach(56, dithers=6)
+    figures = model.compare(approach(56), model_run)
+    assert figures["step_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["step_initial_ps"] == pytest.approx(100.0)
+    assert (figures["reversal_cycle"], figures["model_reversal_cycle"]) == (56, 56)
+    assert (figures["reach_units"], figures["model_reach_units"], figures["reach_gap_units"]) == (14, 14, 0)
+
+
+def test_compare_of_an_offset_and_of_a_longer_reach_in_either_order():
+    assert model.compare(approach(56), approach(56, 10.0, 6))["step_error_pct"] == pytest.approx(10.0)
+    longer = model.compare(approach(56), approach(57, dithers=6))
+    shorter = model.compare(approach(57), approach(56, dithers=6))
+    assert (longer["reach_units"], longer["model_reach_units"], longer["reach_gap_units"]) == (14, 15, 1)
+    assert (shorter["reach_units"], shorter["model_reach_units"], shorter["reach_gap_units"]) == (15, 14, 1)
+    # the first block after the reversal holds 57 and 56 against 55, a code and a half of 8 ps on a 100 ps step
+    assert longer["step_error_pct"] == pytest.approx(12.0)
+    assert shorter["step_error_pct"] == pytest.approx(12.0)
+
+
+def test_compare_refuses_a_short_or_unsettled_transistor_run():
+    with pytest.raises(model.BenchError, match="after its first reversal"):
+        model.compare(approach(56)[:16 + 56 + 40], approach(56, dithers=6))
+    unsettled = approach(56)[:16 + 56 + 32] + [(0.0, 4, 58)] * 20
+    with pytest.raises(fit.FitError, match="not settled"):
+        model.compare(unsettled, approach(56, dithers=6))
+    with pytest.raises(fit.FitError, match="never reached the DAC"):
+        model.compare(approach(56), [(0.0, 8, 32)] * 200)
