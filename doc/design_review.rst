@@ -77,8 +77,10 @@ Plan review
      - Serious
      - The model fault is the I0 mirror built three times too wide (code 0 under 5 ns, 200 MHz
        out of range). The coarse MSB of four units is aimed at range_fast_end.
-     - The two circuit [[fault]] entries (pending: they come with the model and the line
-       bench that catch them).
+     - The [[fault]] i0_mirror_wide, which fails lock_time at every corner (the model bench).
+       The coarse MSB of four units is still not caught on the schematic (2088 ps at ss
+       against 2250, ``make fault-coarse-msb``) and stands as a listed miss, with the fault
+       fine_unit_double on the DAC's own row beside it.
    * - R7
      - The limit cycle dwells on two codes, so the static phase error can sit half a fine
        step from the threshold.
@@ -98,7 +100,8 @@ Plan review
      - With Ic = 28 If and HOP = 25 If a band hop lands 24 counts off and could drop lock.
      - Minor
      - Lock is held through a hop, and the fast gear starts at 32.
-     - Model case with a temperature ramp (pending with the model).
+     - Logic testbench hop cases at 200 and 400 MHz around the model. A temperature ramp in
+       the model was not run.
    * - R10
      - At code 0 a 400 MHz pulse dies in the line, and a failed measure keeps its old value,
        so the slow-end figure could be stale.
@@ -113,7 +116,8 @@ Plan review
    * - R12
      - The loop and agreement benches each run a transistor loop at three corners.
      - Minor
-     - The agreement bench runs only the settling from the preset, and CI time is recorded.
+     - The loop rows moved to the two-run form, and the agreement bench runs only the
+       settling from a preset 12 fine steps off. CI time is recorded.
      - CI wall time in the README.
 
 Second review
@@ -138,7 +142,8 @@ Second review
        so only a real reversal starts the restart count.
      - Logic testbench case lock_220 (``tb/``), which locks with the fix. With the settle cycles
        taken out of a copy of the logic the same case searched 13 times and never locked, so
-       the case held for the plan. The model's frequency sweep is pending with the model.
+       the case held for the plan. The model bench locks at 220 MHz and over 200 to 400 MHz
+       in 20 MHz steps at every corner (lock_time_sweep).
    * - S2
      - The bias bench ramped only the supply, so a start-up circuit that needs the ramp would
        pass and still leave the line dead after en is cycled. Nothing bounded the start-up
@@ -148,7 +153,7 @@ Second review
        step at a steady supply with its own rows on the restart ratio and the settling time.
      - ``bias`` bench rows bias_enable_restart and bias_enable_settle at every corner (the
        settling is 207 to 249 ns at the three corners, inside the 320 ns wait at 400 MHz). The
-       model's use of the settling time is pending with the model.
+       model's lock time includes the bias start and rise measured after en at each corner.
 
 Review of the first transistor loop
 -----------------------------------
@@ -413,22 +418,26 @@ and one code below it, with the phase error read there.
    * - T7
      - The agree bench runs the whole transistor loop, which is the run that was too long.
      - Serious
-     - The agree run starts 12 fine steps off and stops a fixed number of reference cycles
-       after the first reversal, before the lock flag rises. It carries no loop row, because
-       the lock flag needs eight reversals after settling, the longest part of the whole loop.
+     - The agree run starts 12 fine steps off and runs 272 reference cycles, which end before
+       the lock flag rises. It carries no loop row, because the lock flag needs eight
+       reversals after settling, the longest part of the whole loop. It still takes 20 minutes
+       at tt and 44 at ff, half of it in the logic's bias wait, and stands in
+       ``signoff/pending``.
      - The agree bench times in the README.
    * - T8
      - The agree step was shorter than the settling step, and in the fast gear the shared
        logic sets the response, so agreement within 20% is nearly automatic.
      - Minor
      - Both start 12 fine steps below lock, and the comparison starts at the first reversal.
-       The comparison is run again against the model with its lag doubled, and printed.
+       The comparison is run again against the model with its lag doubled. It does not tell
+       the doubled lag apart (7.8 to 12.8%), which stands as a listed miss.
      - ``agree`` bench.
    * - T9
      - The decision latency is not measured, and settling plus line use 7.5 ns of the 10 ns
        logic cycle.
      - Minor
-     - The agree bench prints the overshoot of both runs.
+     - The agree bench prints the reach of both runs (the codes from the preset to the first
+       reversal). The latency itself is not fitted, which stands in ``signoff/pending``.
      - ``agree`` bench.
    * - T10
      - Bias start-up is not shown against the wait, which is a count of clk_logic cycles.
