@@ -6,65 +6,151 @@ returns eight phases spaced by T/8, so that each byte lane can pick its quarter-
 eighth-cycle strobe.
 
 The reference runs down a line of eight cells, each of two current-starved inverters, between two
-dummy cells. A 10-bit current DAC (4-bit binary coarse band, 6-bit unit-element fine) sets the
-starving current of every cell at once from a Vgs/R reference on res_xhigh_po. A bang-bang
-sense-amplifier flop compares P8 with P0, and a bank of eight flops samples P1 to P8 for the
-UNDER/OVER false-lock decode. The logic runs on the reference divided by four: after reset and
-after every rise of en it waits 32 cycles for the bias, runs a four-step binary search of the
-coarse band with the fine code at mid-range, and then tracks with a 9-bit fine counter whose top
-six bits drive the fine DAC.
+dummy cells. A 10-bit current DAC (4-bit binary coarse band, 63 unit sources driven by a
+thermometer code) sets the starving current of every cell at once from a Vgs/R reference on
+res_xhigh_po. A bang-bang sense-amplifier flop compares P8 with P0, and a bank of eight flops
+samples P1 to P8 for the UNDER/OVER false-lock decode. Every tap carries the same readers. The
+logic, mandl_logic, runs on the reference divided by four: after reset and after every rise of en
+it waits 32 cycles for the bias, runs a four-step binary search of the coarse band with the fine
+code at mid-range, and then tracks with a 9-bit fine counter whose top six bits drive the unit
+DAC.
 
 ```
 ref_in -> inbuf -+-> D0 -P0- C1 -P1- C2 ... C8 -P8- D9 (dummy load)
                  |   each Pk -> outbuf k -> pk (50 fF)      bias -> dac -> vbn, vbp -> D0..D9
                  |   p0, p8 -> matched clkbufs -> pd (clk p0, data p8) -> retime -+
-                 |   p0 -> clkbuf -> bank (p1..p8) -> retime x8 ------------------+-> mandl_ctrl -> coarse[3:0], fine[5:0] -> dac
+                 |   p0 -> clkbuf -> bank (p1..p8) -> retime x8 ------------------+-> mandl_logic -> coarse[3:0], unit[63:1] -> dac
                  +-> clkbuf -> div4 -> clk_logic ---------------------------------+        ^ hclk register port, en, rst_n
 ```
 
 ## Results
 
-Every figure below comes from the schematics (xschem netlists with junction areas and estimated
-wire loads). Nothing is drawn or extracted yet, so no row of the specification that asks for an
-extracted layout is signed off. The bench that made each figure is named beside it.
+Every figure comes from the schematics (xschem netlists with junction areas and estimated wire
+loads) or from the real-number model fitted to them. Nothing is drawn or extracted yet, so no row
+that the specification holds after extraction is signed off. Unless a line says otherwise, the
+figures are from the fresh-clone CI run of commit f521ee5 (`bash .ci/run`, which runs
+`signoff run signoff/mandl.toml`), and the bench that made each is named beside it.
 
-| Quantity | Limit | tt | ss | ff | Bench |
+| Quantity | Limit | tt | ss | ff | Bench, view |
 |---|---|---|---|---|---|
-| Line delay at the top code | at most 2250 ps | 1448 ps | 1766 ps | 1173 ps | `line` |
-| Line delay at code 0 | at least 5500 ps | 7809 ps | 8883 ps | 7009 ps | `line` |
-| Band overlap, least of 30 | at least 110% | 121.2% | 121.2% | 121.0% | `line` |
-| Fine step around the 400 MHz lock code | 4 to 15 ps | 8.6 to 9.2 ps | 6.0 to 6.4 ps | 12.0 to 13.1 ps | `line` |
-| 400 MHz lock code (coarse/fine) | | 4/54 | 7/39 | 3/37 | `line` |
-| Bias start after a supply ramp | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | `bias` |
-| Bias start after en rises | 0.95 to 1.05 (own row) | 1.000 | 1.000 | 1.000 | `bias` |
-| Bias settling after en rises | at most 300 ns (own row) | 216 ns | 237 ns | 199 ns | `bias` |
-| Closed loop locked and held, 400 MHz | locked | yes | yes | yes | `loop` |
-| Lock from the preset (24 fine steps off) | | 1.04 us | 1.04 us | 1.15 us | `loop` |
-| Static phase error of P8, 400 MHz | at most 20 ps | 2.5 ps | 3.9 ps | 5.9 ps | `loop` |
-| Dither of P8, peak to peak, 400 MHz | at most 30 ps | 11.5 ps | 7.2 ps | 15.0 ps | `loop` |
-| Analog power, 400 MHz | at most 6 mW (tt) | 2.43 mW | 2.30 mW | 2.61 mW | `loop` |
-| Logic testbench | no failure | 0 failures in 43 cases, 0 unknown outputs after reset | | | `logic` |
-| Lock time from reset at 200 MHz | at most 10 us | pending (model) | | | |
+| Line delay at the top code | at most 2250 ps | 1553 ps | 1917 ps | 1258 ps | `line`, schematic |
+| Line delay at code 0 | at least 5500 ps | 7106 ps | 7879 ps | 6373 ps | `line`, schematic |
+| Band overlap, least of 30 | at least 110% | 116.7% | 121.2% | 120.9% | `line`, schematic |
+| Fine step within four codes of the 400 MHz lock code | 4 to 15 ps | 7.5 to 8.6 ps | 4.9 to 5.5 ps | 10.7 to 12.3 ps | `line`, schematic |
+| 400 MHz lock code on a running clock (coarse/fine) | | 4/54 | 7/43 | 3/36 | `line`, schematic |
+| Falling-edge spacing error at 40, 50 and 60% duty | at most 12 ps (own row) | 3.95 ps | 2.68 ps | 4.84 ps | `line`, schematic |
+| Tap duty error at 40, 50 and 60% duty | at most 3% (own row) | 0.56% | 1.59% | 2.11% | `line`, schematic |
+| Fine DAC DNL, worst of 5 mismatch samples | at most 0.5 LSB (own row) | 0.20 LSB | 0.17 LSB | 0.23 LSB | `dac`, schematic |
+| Bias start after a supply ramp | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | `bias`, schematic |
+| Bias start after en rises | 0.95 to 1.05 (own row) | 1.000 | 1.000 | 1.000 | `bias`, schematic |
+| Bias settling after en rises | at most 300 ns (own row) | 225 ns | 255 ns | 210 ns | `bias`, schematic |
+| Closed loop locked, 400 MHz | locked | yes | yes | yes | `loop`, settling run (model) and transistor cycles (schematic) |
+| Static phase error of P8, bound, 400 MHz | at most 20 ps | 8.4 ps | 3.7 ps | 9.2 ps | `loop`, transistor cycles, schematic |
+| Dither of P8, peak to peak, 400 MHz | at most 30 ps | 17.6 ps | 7.2 ps | 12.5 ps | `loop`, transistor cycles over the settling run's codes |
+| Analog power, 400 MHz | at most 6 mW (tt) | 3.57 mW | 3.39 mW | 3.81 mW | `loop`, transistor cycles, schematic |
+| Lock from reset at 200 MHz | at most 10 us | 2.28 us | 2.26 us | 2.50 us | `model`, model fitted to the schematic |
+| Worst lock over 200 to 400 MHz, 20 MHz steps | at most 10 us (own row) | 2.28 us | 2.28 us | 2.50 us | `model` |
+| Relock, 400 to 200 MHz | at most 10 us (stretch) | 1.78 us | 1.76 us | 2.00 us | `model` |
+| Relock, 200 to 400 MHz | at most 10 us (own row) | 1.01 us | 1.06 us | 0.98 us | `model` |
+| Model assertions in the lock and relock cases | 0 (own row) | 0 | 0 | 0 | `model` |
+| Model against transistors on a 12-step settling | at most 20% | 1.6% | 7.9% | 7.4% | `agree`, model and schematic |
+| Detector offset at its pins | within 6 ps (own row) | 0.19 ps | 0.12 ps | 0.11 ps | `pd`, schematic |
+| Detector buffer skew | within 3 ps (own row) | 0.29 ps | 0.30 ps | 0.25 ps | `pd`, schematic |
+| Bank flop 8 sample point | within 287.5 ps (own row) | 72.7 ps | 77.5 ps | 57.1 ps | `pd`, schematic |
+| Bank clock rise | at most 156 ps (own row) | 64.9 ps | 74.2 ps | 57.6 ps | `buffers`, schematic |
+| Retime setup margin | at least 0 (own row) | 421 ps | 403 ps | 436 ps | `retime`, schematic |
+| Misdivided periods at 200, 400 and 500 MHz | 0 (own row) | 0 | 0 | 0 | `div4`, schematic |
+| Detector offset at its pins, 10 mismatch samples, mean and 3 sigma | within 6 ps (own row) | -4.2 to 3.9 ps | | | `pd_match`, schematic |
+| Detector buffer skew, 10 mismatch samples, mean and 3 sigma | within 3 ps (own row) | -5.4 to 5.1 ps, missed | | | `pd_match`, schematic |
+| Detector offset at the taps, 10 mismatch samples, mean and 3 sigma | within 9 ps (own row) | -7.0 to 6.9 ps | | | `pd_match`, schematic |
+| Logic testbench | no failure | 0 failures in 60 cases, 0 unknown outputs after reset, 1 listed miss | | | `logic`, RTL around the model |
 | Phase spacing, mismatch run | at most 25 ps | pending | | | |
 | Random jitter at P8 | at most 6 ps rms | pending | | | |
 
-Every figure in the table is from the CI run `signoff run signoff/mandl.toml` of the commit that
-added the steered DAC, on the schematic. The static phase error, the dither and the power are
-taken over the last 200 reference cycles of a 1.8 us run of the loop bench. The logic testbench
-runs the RTL around a behavioural line with the plan's constants, not curves fitted to the line
-bench. The datasheet (`doc/datasheet.rst`) describes operation, pins and registers, with the
+The loop rows take the two-run form that the specification allows where the whole transistor loop
+would run past 30 minutes a corner. The `loop` bench runs, at each corner:
+
+- the settling run: the model, fitted at that corner from the same block simulations as the
+  `model` bench, runs mandl_logic at 400 MHz from a preset 12 fine steps below the lock code until
+  it locks and for 200 reference cycles after;
+- the transistor cycles: the core with every analog block on transistors behind a bond-wire
+  supply, the bias started at its operating point, and a bench-side host that finds the lock code
+  L as the logic would and then holds L-2, L-1, L, L+1, L, L-1 and L-2 for four reference cycles
+  each (66 cycles, 165 ns).
+
+locked is 1 when the settling run locks and holds lock, the bank reads neither UNDER nor OVER on
+any transistor cycle, each parity of the reference cycle turns from long to short exactly once
+from L-2 to L+1 and reads the same on the way back, and L-2 and L+1 bracket the detector's
+threshold. The phase error is a bound, the largest settled P8 error over the codes at which either
+parity turns. The dither is the span of the transistor P8 errors, disturbed edges included, over
+the codes that the settling run visits after lock. Power is the analog supply over the settled
+transistor cycles.
+
+step_error_pct (model agreement) comes from the `agree` bench, which runs the whole transistor
+loop deck (`bench/loop_full.sp`) at 400 MHz for 272 reference cycles. Its host presets
+mandl_logic 12 fine steps below the lock code that it finds in the run. The model, fitted at the
+same corner by the same script, runs mandl_logic from the same preset. Each run gives the error of
+P8 against one period at every P0 edge. The runs are aligned on their first tracking step and
+compared from the transistors' first reversal on, over at least 48 reference cycles, because the
+fast-gear ramp before that is set by the shared logic alone. The errors are averaged over blocks
+of eight reference cycles (two clk_logic cycles, over which a dither between two codes cancels).
+step_error_pct is the largest gap between the two runs' block averages, in percent of the initial
+step, which is the median P8 error over the 12 cycles before the first tracking step. The bench
+fails rather than print a figure when the code never moves or never reverses, when fewer than 48
+cycles follow the reversal, or when the transistors' last 32 cycles span more than two adjacent
+codes.
+
+Rows not yet built or not met, listed misses and open items stand in `signoff/pending`, which CI
+prints. The datasheet (`doc/datasheet.rst`) describes operation, pins and registers, with the
 tuning curves and the lock transient.
 
-Rows not yet built or not met stand in `signoff/pending`, which CI prints.
+### Whole transistor loop, outside CI
+
+mandl_logic by d_cosim, with a host that finds the lock code during the bias wait and presets the
+logic 4 fine steps below it, over an 80-cycle window (`make loop-full` with the whole-loop deck
+as committed, schematic, on a machine shared with other runs):
+
+| Corner | Locked | Lock after preset | Phase error | Dither | Power | End code | Wall time |
+|---|---|---|---|---|---|---|---|
+| tt | yes | 410 ns | 3.60 ps | 11.19 ps | 3.56 mW | 4/55 | about 28 min |
+| ss | yes | 410 ns | 1.06 ps | 8.04 ps | 3.39 mW | 7/44 | 24.6 min |
+| ff | yes | 410 ns | 4.08 ps | 14.16 ps | 3.81 mW | 3/37 | about 65 min |
+
+`make loop-check` runs the tt case for 200 cycles at half the step cap (12.5 ps): locked, lock
+410 ns after the preset, 1.15 ps of phase error, 10.90 ps of dither and 3.55 mW, in 52.1 min.
+Against it, the 80-cycle window at a 25 ps cap read the phase error 2.5 ps higher and the dither
+0.3 ps higher.
 
 ## Crossings
 
-The line and bias benches were run once on the schematic at the slow-cold (ss, 1.71 V, -40 C)
-and fast-hot (ff, 1.71 V, 105 C) crossings, with the commands that `make crossings` holds and the
-DAC as it was before its units were steered. Every row held. The closest were the top-code delay at slow-cold (1894 ps against
-2250 ps), the fine step at fast-hot (13.5 ps against 15 ps) and the bias settling at slow-cold
-(297 ns against 300 ns). The other blocks and the crossing of passives against transistors have
-not been run there yet.
+Each block's shortest bench ran once on the schematic at the four crossings of
+`bench/crossings.toml` (ss at 1.71 V and -40 C, ff at 1.71 V and 105 C, and each process with the
+passives of the other), with the commands that `make crossings` holds, on commit 82e9e77 for the
+blocks and 030e80d for the line and DAC, whose circuits have not changed since. Every row held.
+
+| Row | Limit | Worst at a crossing | Where |
+|---|---|---|---|
+| range_fast_end | at most 2250 ps | 1983.5 ps | ss_cold |
+| range_slow_end | at least 5500 ps | 5630.8 ps | ss_passives_low |
+| band_overlap | at least 110% | 117.8% | ff_hot_low_supply |
+| fine_step | 4 to 15 ps | 4.68 to 11.92 ps | ss_cold, ff_hot_low_supply |
+| falling_spacing | at most 12 ps | 4.56 ps | ff_passives_high |
+| tap_duty | at most 3% | 1.72% | ff_passives_high |
+| fine_dac_dnl, 5 samples | at most 0.5 LSB | 0.26 LSB | ff_passives_high |
+| bias_startup, bias_enable_restart | 0.95 to 1.05 | 1.000 | every crossing |
+| bias_enable_settle | at most 300 ns | 292 ns | ss_cold |
+| detector_offset | within 6 ps | 0.25 ps | ff_hot_low_supply |
+| detector_buffer_skew | within 3 ps | 0.35 ps | ff_hot_low_supply |
+| bank_sample_point | within 287.5 ps | 99.1 ps | ss_passives_low |
+| bank_clock_edge | at most 156 ps | 76.2 ps | ss_cold |
+| retime_setup_margin | at least 0 | 382 ps | ss_cold |
+| divider_start | 0 | 0 | every crossing |
+
+The loop bench ran at the fast-hot crossing at 1.71 V, where the old preset by supply would have
+picked the ss code, and at slow-cold (`signoff sim bench/crossings.toml loop --corner
+ff_hot_low_supply,ss_cold`, commit 4539374, 433 s). It locked at both, with a phase-error bound of
+9.6 and 3.5 ps, 12.3 and 7.1 ps of dither and 3.41 and 3.33 mW. The bias settling at slow-cold
+(292 ns) is the closest to its limit, inside the 320 ns wait at 400 MHz.
 
 ## Blocks
 
@@ -74,42 +160,58 @@ not been run there yet.
 | mandl_cell | xschem | in out vbn vbp vdd vss |
 | mandl_outbuf | xschem | in out vdd vss |
 | mandl_bias | xschem | en iref vdd vss |
-| mandl_dac | xschem | coarse3..coarse0 fine5..fine0 iref vbn vbp vdd vss |
+| mandl_dac | xschem, generated by `xschem/mandl_dac.py` | coarse3..coarse0 unit63..unit1 iref vbn vbp vdd vss |
 | mandl_pd | xschem | d clk q vdd vss |
 | mandl_samp | xschem | d clk q vdd vss |
 | mandl_retime | xschem | d clk q vdd vss |
 | mandl_div4 | xschem | clk out vdd vss |
 | mandl_clkbuf | xschem | in out vdd vss |
 | mandl_line | SPICE (`spice/mandl_line.spice`) | in p0..p8 vbn vbp vdd vss |
-| mandl_core | SPICE (`spice/mandl_core.spice`) | ref_in p1..p8 coarse3..0 fine5..0 dec samp1..8 clk_logic en vdd vss |
-| mandl_ctrl | SystemVerilog (`rtl/mandl_ctrl.sv`) | clk rst_n en dec samp[8:1] preset port, coarse[3:0] fine[5:0] locked lost out_of_range, register port on hclk |
-| mandl_regs | SystemVerilog (`rtl/mandl_regs.sv`) | register block on hclk with the clk_logic watchdog |
+| mandl_core | SPICE (`spice/mandl_core.spice`) | ref_in p1..p8 coarse3..0 unit63..unit1 dec samp1..8 clk_logic en vdd vss |
+| mandl_logic | SystemVerilog (`rtl/mandl_logic.sv`) | clk rst_n en dec samp[8:1] hclk addr[2:0] wdata[15:0] we, coarse[3:0] unit[63:1] locked lost out_of_range rdata[15:0] |
+| mandl_ctrl, mandl_regs | SystemVerilog, inside mandl_logic | the loop on clk_logic, and the register block on hclk with the watchdog |
+| mandl_analog | SystemVerilog real-number model (`model/mandl_analog.sv`) | ref_in en coarse[3:0] unit[63:1], clk_logic dec samp[8:1] |
 
-The closed-loop bench (`bench/loop.sp`) runs every analog block as transistors and mandl_ctrl
-through ngspice's d_cosim with Icarus Verilog. The loop starts from a preset code 24 fine steps
-below the 400 MHz lock code, loaded through mandl_ctrl's preset port at the end of the bias wait.
-The register block is exercised by the logic testbench (`tb/`) only; the d_cosim view ties its
-controls to their reset values.
+The whole-loop decks run mandl_logic through ngspice's d_cosim with Icarus Verilog under a
+bench-side host (`bench/mandl_logic_cosim.sv`) that writes PRESET and CTRL over hclk, so the
+product has no bench-only port. The logic testbench (`tb/`) closes its loops around the model.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make check` | The test command CI runs: builds the netlists and the logic, runs the pytest suite, runs `signoff run` on `signoff/mandl.toml` and prints `signoff/pending` |
-| `make lock` | Builds, then runs the transistor loop bench at tt and prints its figures |
-| `make crossings` | Line and bias benches at slow-cold and fast-hot-low-supply crossings (outside CI) |
 | `make test` | The pytest suite of the project's own measurement code |
+| `make lock` | The two-run loop bench at tt |
+| `make cycles` | The loop bench's transistor cycles alone at tt |
+| `make loop-full` | The whole transistor loop at tt, ss and ff (outside CI) |
+| `make loop-check` | The whole transistor loop at tt over 200 cycles at a 12.5 ps step cap (outside CI) |
+| `make coldstart` | The whole transistor loop from reset through the search at tt (outside CI) |
+| `make crossings` | Each block's shortest bench at the four crossings (outside CI) |
+| `make fault-coarse-msb` | The coarse-MSB fault on a copy, with the line bench at ss (a listed miss, outside CI) |
+| `make plots` | Redraws the tuning curves and, after `make loop-full`, the lock transient |
 
 `make check` needs `signoff`, the project's sign-off tool, installed on the machine. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`. The other tools are xschem, ngspice 45 with XSPICE and its
 Icarus Verilog bridge, Icarus Verilog, Python 3 with pytest, and the SKY130A kit under
-`$PDK_ROOT`. `.ci/run` installs pytest and checks for the rest.
+`$PDK_ROOT`. `.ci/run` installs pytest, make, patch and rsync where they are missing, and checks
+for the rest. `doc/plots.py` needs matplotlib, which the tests do not import.
 
 ## CI time
 
-On this machine (8 cores) `.ci/run` took 22 min 52 s of wall time from a fresh clone, and 25 min
-16 s on a later commit that changed only the waveform reader and the docs, with the same figures. The loop
-bench took 17.7 min at tt, 15.2 min at ss and 21.8 min at ff, run side by side with the other
-benches, against its 30 minute budget a corner. The line bench takes about 3 to 4 minutes a
-corner.
+On this machine (8 cores) `bash .ci/run` took 75 min (4499 s) of wall time from a fresh clone of
+commit f521ee5, with an unset HOME, and ended SIGNOFF OPEN with exit 0 (every failed item is listed in `signoff/pending`). The spec group took 57 min 19 s and the
+three fault runs, which all caught their fault, 17 min after it. Bench times in that run, side by side with the others:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| `loop` (both runs) | 8.6 min | 9.5 min | 17.6 min |
+| `agree` | 23.9 min | 21.0 min | 47.2 min |
+| `model` | 9.0 min | 8.0 min | 17.1 min |
+| `line` | 9.6 min | 10.1 min | 13.1 min |
+| `logic` (no corner) | 8.2 min | | |
+
+The agree bench at ff sets the length of the run. About half of each agree run is the logic's
+bias wait before the host hands the loop over, and at ff each time step costs about twice the
+work of tt, which stands in `signoff/pending`.
