@@ -4,15 +4,15 @@ mandl datasheet
 mandl is a split-control digital delay-locked loop for the strobe clock of a stacked-memory PHY,
 on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 105 C). It takes a 200 to 400 MHz reference and
 returns eight phases spaced by T/8. The figures of every row, with the run that made each, are
-in the results table of the README. All of them come from the schematics so far.
+in the results table of the README. All of them come from the schematics, or from the model fitted to them, so far.
 
 Operation
 ---------
 
 - After reset, and after every rise of en, the logic holds the code at coarse 8 with the fine
   counter at 256 for 32 cycles of clk_logic (the reference divided by four) while the bias
-  settles. The bias settles in 199 to 237 ns at the three corners (``bias`` bench in the CI run
-  ``signoff run signoff/mandl.toml``, schematic), inside the 320 ns that the wait lasts at
+  settles. The bias settles in 210 to 255 ns at the three corners (``bias`` bench in the
+  fresh-clone CI run of commit f521ee5, schematic), inside the 320 ns that the wait lasts at
   400 MHz.
 - The search then tries each coarse bit from 3 down to 0 for four cycles and keeps it on a
   majority of "long" decisions over four more. After the last bit the logic waits four cycles and
@@ -310,5 +310,6 @@ Limits of this release
   around its lock code. The whole transistor loop runs outside CI.
 - The phase-spacing mismatch run, the jitter budget, the logic's flow, the strobe multiplexer
   and duty-cycle correction are not built. They stand in ``signoff/pending``.
-- The mismatch of the detector's buffer pair misses its own 3 ps share (5.4 ps at three sigma),
-  while detector and buffers together hold their 9 ps.
+- The mismatch of the detector's buffer pair misses its own 3 ps share (5.4 ps at three sigma
+  over ten samples at tt, ``pd_match`` bench in the CI run of commit f521ee5, schematic), while
+  detector and buffers together hold their 9 ps.
