@@ -4,7 +4,8 @@ mandl datasheet
 mandl is a split-control digital delay-locked loop for the strobe clock of a stacked-memory PHY,
 on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 105 C). It takes a 200 to 400 MHz reference and
 returns eight phases spaced by T/8. The figures of every row, with the run that made each, are
-in the results table of the README. All of them come from the schematics, or from the model fitted to them, so far.
+in the results table of the README. All of them come from the schematics, or from the model
+fitted to them, so far.
 
 Operation
 ---------
