@@ -58,34 +58,6 @@ C {lab_pin.sym} 380 150 0 0 {name=l29 lab=vbn}
 C {lab_pin.sym} 420 120 0 0 {name=l30 lab=sn2}
 C {lab_pin.sym} 420 150 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 420 180 0 0 {name=l32 lab=vss}
-T {wire estimate, 5 um between the stages and 5 um to the dummy reader, as on out} 240 -60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 250 0 0 0 {name=Cwmid m=1 value=2f}
-C {lab_pin.sym} 250 -30 0 0 {name=l33 lab=mid}
-C {lab_pin.sym} 250 30 0 0 {name=l34 lab=vss}
-T {wire estimate, 10 um to the next cell and the tap buffer} 640 -60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 650 0 0 0 {name=Cwout m=1 value=2f}
-C {lab_pin.sym} 650 -30 0 0 {name=l35 lab=out}
-C {lab_pin.sym} 650 30 0 0 {name=l36 lab=vss}
-T {wire estimate, 2 um each from starving drain to switch} 140 -260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 150 -200 0 0 {name=Cwsp1 m=1 value=0.4f}
-C {lab_pin.sym} 150 -230 0 0 {name=l37 lab=sp1}
-C {lab_pin.sym} 150 -170 0 0 {name=l38 lab=vss}
-C {devices/capa.sym} 150 200 0 0 {name=Cwsn1 m=1 value=0.4f}
-C {lab_pin.sym} 150 170 0 0 {name=l39 lab=sn1}
-C {lab_pin.sym} 150 230 0 0 {name=l40 lab=vss}
-C {devices/capa.sym} 550 -200 0 0 {name=Cwsp2 m=1 value=0.4f}
-C {lab_pin.sym} 550 -230 0 0 {name=l41 lab=sp2}
-C {lab_pin.sym} 550 -170 0 0 {name=l42 lab=vss}
-C {devices/capa.sym} 550 200 0 0 {name=Cwsn2 m=1 value=0.4f}
-C {lab_pin.sym} 550 170 0 0 {name=l43 lab=sn2}
-C {lab_pin.sym} 550 230 0 0 {name=l44 lab=vss}
-T {wire estimate, 10 um of each bias rail per cell} -240 300 0 0 0.2 0.2 {}
-C {devices/capa.sym} -150 350 0 0 {name=Cwvbn m=1 value=2f}
-C {lab_pin.sym} -150 320 0 0 {name=l45 lab=vbn}
-C {lab_pin.sym} -150 380 0 0 {name=l46 lab=vss}
-C {devices/capa.sym} -50 350 0 0 {name=Cwvbp m=1 value=2f}
-C {lab_pin.sym} -50 320 0 0 {name=l47 lab=vbp}
-C {lab_pin.sym} -50 380 0 0 {name=l48 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MPD L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {dummy tap reader, a copy of the output buffer first stage, so mid carries the load that out does} 40 430 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 450 0 0 {name=l49 lab=mid}
@@ -110,7 +82,3 @@ C {lab_pin.sym} 380 550 0 0 {name=l61 lab=dummy}
 C {lab_pin.sym} 420 520 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 420 550 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 420 580 0 0 {name=l64 lab=vss}
-T {wire estimate inside the dummy reader, as in the output buffer} 640 440 0 0 0.2 0.2 {}
-C {devices/capa.sym} 650 500 0 0 {name=Cwdummy m=1 value=1f}
-C {lab_pin.sym} 650 470 0 0 {name=l65 lab=dummy}
-C {lab_pin.sym} 650 530 0 0 {name=l66 lab=vss}

@@ -32,7 +32,3 @@ C {lab_pin.sym} 280 50 0 0 {name=l13 lab=mid}
 C {lab_pin.sym} 320 20 0 0 {name=l14 lab=out}
 C {lab_pin.sym} 320 50 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 320 80 0 0 {name=l16 lab=vss}
-T {wire estimate, 5 um between the stages} 140 -60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 150 0 0 0 {name=Cwmid m=1 value=1f}
-C {lab_pin.sym} 150 -30 0 0 {name=l17 lab=mid}
-C {lab_pin.sym} 150 30 0 0 {name=l18 lab=vss}
