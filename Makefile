@@ -7,9 +7,9 @@ BUILD := build
 CELLS := mandl_inbuf mandl_cell mandl_outbuf mandl_bias mandl_dac mandl_pd mandl_samp mandl_retime mandl_div4 mandl_clkbuf
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl check lock cycles loop-full loop-check coldstart test crossings plots clean fault-coarse-msb
+.PHONY: all netlists rtl layout check lock cycles loop-full loop-check coldstart test crossings plots clean fault-coarse-msb
 
-all: netlists rtl
+all: netlists rtl layout
 
 # XSCHEM NETLISTS
 netlists: $(NETLISTS)
@@ -36,6 +36,18 @@ $(BUILD)/rtl/mandl_logic_cosim.vvp: $(COSIM) $(RTL)
 $(BUILD)/rtl/lock_cycles_host.vvp: bench/lock_cycles_host.sv
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -s lock_cycles_host -o $@ $<
+
+# LAYOUT
+# The drawn line, from the Magic script alone. A script that stops on an error leaves no GDS.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/gds/mandl_line.gds
+
+$(BUILD)/gds/mandl_line.gds: layout/mandl_line.tcl
+	@mkdir -p $(BUILD)/gds
+	@rm -f $@
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/mandl_line.tcl </dev/null >$(BUILD)/gds/mandl_line.log 2>&1
+	@test -s $@ || { echo "no GDS from layout/mandl_line.tcl, see $(BUILD)/gds/mandl_line.log"; exit 1; }
 
 # SIGN-OFF
 check: all test
