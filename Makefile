@@ -7,7 +7,7 @@ BUILD := build
 CELLS := mandl_inbuf mandl_cell mandl_outbuf mandl_bias mandl_dac mandl_pd mandl_samp mandl_retime mandl_div4 mandl_clkbuf
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl layout check lock cycles loop-full loop-check coldstart test crossings plots clean fault-coarse-msb
+.PHONY: all netlists rtl layout layout-plot check lock cycles loop-full loop-check coldstart test crossings plots clean fault-coarse-msb
 
 all: netlists rtl layout
 
@@ -48,6 +48,12 @@ $(BUILD)/gds/mandl_line.gds: layout/mandl_line.tcl
 	@rm -f $@
 	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/mandl_line.tcl </dev/null >$(BUILD)/gds/mandl_line.log 2>&1
 	@test -s $@ || { echo "no GDS from layout/mandl_line.tcl, see $(BUILD)/gds/mandl_line.log"; exit 1; }
+
+# The committed plot doc/layout.png is written by layout/plot.py from this GDS.
+PYTHON_EXE ?= python3
+
+layout-plot: $(BUILD)/gds/mandl_line.gds
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/plot.py $< --out doc/layout.png
 
 # SIGN-OFF
 check: all test
