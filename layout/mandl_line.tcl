@@ -142,10 +142,6 @@ load mandl_cell
 stage $column_a $track_io $track_mid
 stage $column_b $track_mid $track_io
 
-# bias rails through the starving gate contacts
-rect m1 0 [expr {$starve_y - 3.255}] $pitch [expr {$starve_y - 3.025}]
-rect m1 0 [expr {-$starve_y + 3.025}] $pitch [expr {-$starve_y + 3.255}]
-
 # in, mid and out tracks, and the tap down to the buffer
 rect m3 0 [expr {$track_io - 0.19}] [expr {$column_a - 0.39}] [expr {$track_io + 0.19}]
 rect m3 [expr {$column_a + 0.25}] [expr {$track_mid - 0.19}] [expr {$column_b - 0.39}] [expr {$track_mid + 0.19}]
@@ -227,6 +223,11 @@ for {set i 0} {$i < $cells} {incr i} {
 for {set i 0} {$i < $buffers} {incr i} {
     place mandl_outbuf [expr {$i * $pitch}] $buffer_y
 }
+
+# bias rails along the row through the starving gate contacts
+set row_end [expr {$cells * $pitch}]
+rect m1 0 [expr {$starve_y - 3.255}] $row_end [expr {$starve_y - 3.025}]
+rect m1 0 [expr {-$starve_y + 3.025}] $row_end [expr {-$starve_y + 3.255}]
 
 # rings
 set left -0.3
