@@ -57,7 +57,8 @@ layout-plot: $(BUILD)/gds/mandl_line.gds
 
 # SIGN-OFF
 check: all test
-	signoff run signoff/mandl.toml; status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status
+	status=0; for config in signoff/mandl_line.toml signoff/mandl.toml; do signoff run $$config || status=1; done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 lock: all
 	signoff sim signoff/mandl.toml loop --corner tt -j 1 --out $(BUILD)/lock
