@@ -520,3 +520,90 @@ sign) and given to one more fresh reviewer with the specification, the amended p
      - No fault found. A swapped detector reads short at L-2, a reversed DAC puts L out of
        range, and a bad bank raises OVER at lock.
      - The rows above.
+
+Layout
+------
+
+The line is drawn by ``layout/mandl_line.tcl`` with the kit's Magic device generators: ten
+copies of one cell in a row (D0, C1 to C8, D9) between a row-long n-well ring and a substrate
+ring, vbn and vbp as first-metal rails along the row, and nine copies of one tap buffer in a
+mirrored row below, each under its own cell (``doc/layout.png``, written by ``make
+layout-plot``). DRC in Magic's full rules and the kit's KLayout deck, and the LVS match, are
+judged by ``signoff run signoff/mandl_line.toml``. The capacitances below are Magic's
+extraction (``signoff extract signoff/mandl_line.toml mandl_line``), each the total on one node
+to every other net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Item
+     - Schematic
+     - Extracted layout
+   * - Tap (out of a cell)
+     - 2 fF wire estimate
+     - 5.83 to 5.89 fF over the nine taps, with about 16 um of third metal down to the buffer
+   * - mid of a cell
+     - 2 fF wire estimate
+     - 4.55 to 4.57 fF over the ten cells
+   * - Starved supply nodes (sp1, sp2, sn1, sn2)
+     - 0.4 fF wire estimate each
+     - 2.37 to 2.68 fF, with a second-metal jumper over the bias rail to the switch
+   * - Dummy reader output, buffer mid
+     - 1 fF wire estimate each
+     - 2.70 fF and 2.91 to 2.92 fF
+   * - vbn, vbp
+     - 2 fF per cell (20 fF per rail)
+     - 35.9 fF and 35.5 fF per rail
+   * - Whole block
+     - no wire capacitance once the estimates are removed
+     - 440.6 fF of wiring (mandl_line.wiring_fF), 2678.5 um2 (mandl_line.area_um2)
+   * - Dummy reader load (MPDL) and buffer MP2, W = 4 um
+     - one device with nf = 2
+     - two single-finger devices of W = 2 um, merged by LVS
+
+The wire loads were removed from ``xschem/mandl_cell.sch`` and ``xschem/mandl_outbuf.sch``,
+with every transistor and size kept, since the extracted netlist now carries them. The line
+bench then gives these figures on the extracted line (``signoff sim signoff/mandl.toml line
+--corner C -j 1``, runs in ``build/layout_line`` for tt and ``build/layout_line_ss`` and
+``build/layout_line_ff``), beside the schematic figures of the fresh-clone CI run that the README
+quotes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Quantity (limit)
+     - tt schematic / extracted
+     - ss schematic / extracted
+     - ff schematic / extracted
+   * - Line delay at the top code (at most 2250 ps)
+     - 1553 / 1958.9 ps
+     - 1917 / 2429.8 ps
+     - 1258 / 1583.1 ps
+   * - Line delay at code 0 (at least 5500 ps)
+     - 7106 / 9320.1 ps
+     - 7879 / 10454 ps
+     - 6373 / 8224.5 ps
+   * - Fine step near the 400 MHz lock code (4 to 15 ps)
+     - 7.49 to 8.55 / 4.67 to 5.26 ps
+     - 4.9 to 5.5 / 2.19 to 2.53 ps
+     - 10.7 to 12.3 / 7.40 to 8.02 ps
+   * - 400 MHz lock code, coarse/fine
+     - 4/54 / 9/34
+     - 7/43 / 14/51
+     - 3/36 / 5/54
+   * - Falling-edge spacing error (at most 12 ps)
+     - 3.95 / 4.05 ps
+     - 2.68 / 3.40 ps
+     - 4.84 / 4.20 ps
+   * - Tap duty error (at most 3%)
+     - 0.56 / 0.54%
+     - 1.59 / 2.93%
+     - 2.11 / 1.53%
+
+The extracted line is 26 to 27% slower at the top code and 29 to 33% slower at code 0 than
+the schematic with its estimates. At ss the top code misses its 2250 ps and the fine step near
+the lock code falls to 2.19 ps, because the lock code moves up to coarse 14. Both rows stand in
+``signoff/pending`` until the DAC is re-centred on the extracted line. The taps match one
+another within 0.06 fF, and D0 and D9 give C1 to C8 the same neighbours.

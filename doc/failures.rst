@@ -414,3 +414,21 @@ Fine DAC
   units run near weak inversion at 0.4 uA, so a 2 um unit does not carry twice a 1 um one. The
   planted fault gives the unit mult=2 instead, which doubles it exactly (DNL 0.97 LSB at tt). It
   also shows why every unit and the reference diode share one geometry.
+
+Layout
+------
+
+The line is drawn by ``layout/mandl_line.tcl`` and judged by ``signoff run
+signoff/mandl_line.toml``. Magic's full DRC, the kit's KLayout deck and the LVS match passed at
+the first run. The entries below were met while drawing.
+
+- **Interleaved gate contacts at L = 0.15 um.** The kit's generator puts the gate contacts of a
+  two-finger device with L under 0.26 um alternately above and below the fingers, because contacts
+  on both fingers at that pitch break the local interconnect spacing. The gate of the dummy
+  reader's load (MPDL, W = 4 um) and of the tap buffer's second pfet (MP2, W = 4 um) could then
+  only be reached from both sides of the gap. Each is drawn as two single-finger devices of
+  W = 2 um with their gate contacts on the gap side, which LVS merges as one parallel device.
+- **A rail inside the cell could not be opened for D9 alone.** With vbn and vbp drawn in the cell,
+  every cell carried the same piece of rail, so a slip in it opened all ten cells or none and the
+  planned fault on D9 had nothing to act on. The bias rails are now drawn once along the row in
+  the top cell. The flattened geometry is the same as before (an XOR of every layer is empty).
