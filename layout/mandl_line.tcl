@@ -1,6 +1,3 @@
-# Magic batch script for mandl_line. Run from the project root with the kit's magicrc; it writes
-# build/gds/mandl_line.gds and saves no .mag file.
-
 # HELPERS
 proc um {value} {
     return [format %.3fum $value]
