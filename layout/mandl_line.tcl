@@ -60,7 +60,8 @@ proc ring {kind x1 y1 x2 y2 sides} {
 }
 
 # DEVICES
-# Gate contacts face the gap between the wells, so drains and sources leave the other way.
+# Gate contacts face the gap between the wells, so drains and sources leave the other way. The
+# generator takes w per finger.
 device mandl_dev_pstarve pfet_01v8 {w 6 l 0.42 nf 2 topc 0 botc 1}
 device mandl_dev_pswitch pfet_01v8 {w 2 l 0.15 topc 0 botc 1}
 device mandl_dev_nswitch nfet_01v8 {w 1 l 0.15 topc 1 botc 0}
