@@ -295,6 +295,8 @@ def cycles_deck(header, netlist, host):
     lines = ["mandl loop bench: transistor cycles around the lock code", f'.include "{header}"', f'.include "{netlist}"']
     models = 0
     for line in CYCLES_DECK.read_text().split("\n")[1:]:
+        if model.drawn_line_include(line):
+            continue
         included = re.match(r"(?i)^\.include\s+['\"]?([^'\"\s]+)", line.strip())
         if included and not Path(included[1]).is_absolute():
             line = f'.include "{ROOT / included[1]}"'

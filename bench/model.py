@@ -10,7 +10,7 @@ import model_fit as fit
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "spice" / "mandl_core.spice"
-LINE = ROOT / "spice" / "mandl_line.spice"
+LINE_LEVEL = "mandl_line.spice"  # the drawn line comes from the sign-off netlist, so decks drop this include
 LOGIC_SOURCES = ("rtl/mandl_logic.sv", "rtl/mandl_ctrl.sv", "rtl/mandl_regs.sv")
 MODEL_SOURCES = ("model/mandl_model_top.sv", "model/mandl_analog.sv", *LOGIC_SOURCES)
 STEP_SOURCES = ("model/mandl_step_top.sv", "model/mandl_analog.sv", *LOGIC_SOURCES)
@@ -112,7 +112,7 @@ def ngspice(where, name, deck):
 
 
 def preamble(title, header, netlist):
-    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', f'.include "{LINE}"', f'.include "{CORE}"', ""])
+    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', f'.include "{CORE}"', ""])
 
 
 # RUNNING-CLOCK SWEEP ON THE CORE
@@ -336,7 +336,7 @@ def bias_deck(header, netlist, vdd):
     while t < stop:
         points += [(t, 0), (t + EDGE, vdd), (t + BIAS_PERIOD / 2, vdd), (t + BIAS_PERIOD / 2 + EDGE, 0)]
         t += BIAS_PERIOD
-    lines = ["mandl model bench: bias start after en", f'.include "{header}"', f'.include "{netlist}"', f'.include "{LINE}"', "",
+    lines = ["mandl model bench: bias start after en", f'.include "{header}"', f'.include "{netlist}"', "",
              "vdd vdd 0 {vdd}", f"ven en_src 0 pwl(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + 100e-12:.6g} {{vdd}})",
              "ren en_src en 1k", f"vref ref_src 0 {pwl(points)}", "rref ref_src ref_in 50", "",
              "* BIAS, DAC AT THE RESET CODE AND LINE", "xbias en iref vdd 0 mandl_bias",
@@ -433,10 +433,18 @@ def compile_logic(where, top, sources, name, parameters=()):
     return binary
 
 
+def drawn_line_include(line):
+    """True for a deck's include of the line's SPICE level, which the sign-off netlist replaces."""
+    included = re.match(r"(?i)^\.include\s+['\"]?([^'\"\s]+)", line.strip())
+    return bool(included) and Path(included[1]).name == LINE_LEVEL
+
+
 def inline(path):
     """A deck's lines with the bench files that it includes written out, so that its logic model can be changed."""
     lines = []
     for line in path.read_text().replace("$ROOT", str(ROOT)).split("\n"):
+        if drawn_line_include(line):
+            continue
         included = re.match(r"(?i)^\.include\s+['\"]?(bench/[^'\"\s]+)", line.strip())
         lines += inline(ROOT / included[1]) if included else [line]
     return lines

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 
 import loop  # noqa: E402
+import model  # noqa: E402
 
 VDD = 1.8
 PERIOD = 2.5e-9
@@ -459,3 +460,19 @@ def test_host_stops_on_a_lock_code_at_the_top(host_check):
     assert "lock code out of range" in out
     with pytest.raises(loop.LoopError, match="no room for the holds"):
         loop.lock_code(out)
+
+
+# DECKS
+def test_the_cycles_deck_takes_the_line_from_the_netlist(tmp_path):
+    host = tmp_path / "lock_cycles_host.vvp"
+    deck = loop.cycles_deck(tmp_path / "header.spice", tmp_path / "netlist.spice", host)
+    includes = [line for line in deck.split("\n") if line.lower().startswith(".include")]
+    assert not any("mandl_line.spice" in line for line in includes)
+    assert any(line.endswith('spice/mandl_core.spice"') for line in includes)
+    assert includes[1] == f'.include "{tmp_path / "netlist.spice"}"'
+
+
+def test_the_agree_deck_takes_the_line_from_the_netlist(tmp_path):
+    deck = model.loop_deck(tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path / "logic.vvp")
+    assert "mandl_line.spice" not in deck
+    assert "mandl_core.spice" in deck
