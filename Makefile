@@ -7,7 +7,7 @@ BUILD := build
 CELLS := mandl_inbuf mandl_cell mandl_outbuf mandl_bias mandl_dac mandl_pd mandl_samp mandl_retime mandl_div4 mandl_clkbuf
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl layout layout-plot check lock cycles loop-full loop-check coldstart test crossings plots clean fault-coarse-msb
+.PHONY: all netlists rtl layout layout-plot check lock cycles loop-full loop-check coldstart coldstart-extracted test crossings plots clean fault-coarse-msb
 
 all: netlists rtl layout
 
@@ -81,6 +81,14 @@ cycles: all
 # The transistor loop from reset through the search, outside CI
 coldstart: all
 	signoff sim signoff/mandl.toml coldstart --corner tt -j 1 --out $(BUILD)/coldstart
+
+# The 400 MHz cold start on the extracted line at the slowest cases, ss and then ss at -40 C, from
+# reset through the search, outside CI. The search at ss takes about 2.3 us of the 4 us run.
+COLDSTART_STOP := 4u
+
+coldstart-extracted: all
+	signoff sim signoff/mandl.toml coldstart --corner ss -j 1 --at stop=$(COLDSTART_STOP) --out $(BUILD)/coldstart_ss
+	signoff sim signoff/mandl.toml coldstart --corner ss -j 1 --at stop=$(COLDSTART_STOP) --at temp=-40 --out $(BUILD)/coldstart_ss_cold
 
 test:
 	python3 -m pytest -q tests
