@@ -293,7 +293,7 @@ destroy all
 
 * Phases: 1 two codes three bands apart give the slope of 1/(D - 600 ps) against the DAC current
 * in fine units (coarse weighs 24), 2 the search, which predicts the code from that slope and the
-* known codes of the band closest the period and then checks the lock conditions on either side,
+* known codes of the band closest to the period and then checks the lock conditions on either side,
 * 3 the long run at the lock code. Every run starts from the operating point at its own code, so
 * the bias needs no settling time, and the line has settled by its third edge.
 while phase < 4
@@ -371,8 +371,7 @@ while phase < 4
         let repredict = 0
       end
 
-* Prediction in the band from its two known codes closest the period, or from the global
-* estimate where the band has none
+* Fine code from the band's two known codes closest to the period, else from the estimate
       if repredict
         let closest = -1
         let nextclosest = -1
