@@ -7,9 +7,8 @@ mandl phase spacing at the running-clock 400 MHz lock code of one mismatch sampl
 vdd vdd 0 {vdd}
 
 * REFERENCE
-* The control section sets the pulse: a single edge is the first rise of an 80 ns period, and the
-* running clock has a 2.5 ns period with its duty set by the width.
-vref src 0 pulse(0 {vdd} 200p 60p 60p 40n 80n)
+* A running 400 MHz clock at 50% duty, set again from the supply before each run
+vref src 0 pulse(0 {vdd} 200p 60p 60p 1.19n 2.5n)
 rref src pad 50
 xinbuf pad in vdd 0 mandl_inbuf
 xbufdiv in divclk vdd 0 mandl_clkbuf
@@ -350,9 +349,10 @@ while phase < 4
 
 * SEARCH
 * The lock code is the loop's: its coarse code is the highest whose fine 32 is long, and its fine
-* code the highest that is long in that band, long meaning a delay of at least the period. A
-* short code bounds the fine code from above and a long one from below, so the prediction can
-* only narrow the window, and the last steps are the checks of fine+1 and of the next band.
+* code the highest that is long in that band, long meaning a delay of at least the period. A long
+* code bounds the band's lock fine code from below and a short one from above. Each step takes
+* the prediction where it falls inside those bounds and their middle where it does not, and the
+* last steps are the checks of fine+1 and of the bands either side.
   if phase = 2
     let deciding = 1
     while deciding
@@ -367,58 +367,54 @@ while phase < 4
         let phase = 9
         let deciding = 0
       end
-      if phase = 9
-        let repredict = 0
-      end
 
 * Fine code from the band's two known codes closest to the period, else from the estimate
-      if repredict
-        let closest = -1
-        let nextclosest = -1
-        let f = 0
-        while f < 64
-          let known = clockdelay[64*coarse + f]
-          if known > 0
-            if known < 1e8
-              if closest < 0
+      let closest = -1
+      let nextclosest = -1
+      let f = 0
+      while f < 64
+        let known = clockdelay[64*coarse + f]
+        if known > 0
+          if known < 1e8
+            if closest < 0
+              let closest = f
+            else
+              if abs(known - target) < abs(clockdelay[64*coarse + closest] - target)
+                let nextclosest = closest
                 let closest = f
               else
-                if abs(known - target) < abs(clockdelay[64*coarse + closest] - target)
-                  let nextclosest = closest
-                  let closest = f
+                if nextclosest < 0
+                  let nextclosest = f
                 else
-                  if nextclosest < 0
+                  if abs(known - target) < abs(clockdelay[64*coarse + nextclosest] - target)
                     let nextclosest = f
-                  else
-                    if abs(known - target) < abs(clockdelay[64*coarse + nextclosest] - target)
-                      let nextclosest = f
-                    end
                   end
                 end
               end
             end
           end
-          let f = f + 1
         end
-        let local = slope
-        if nextclosest >= 0
-          let gap = 1/(clockdelay[64*coarse + closest] - fixed) - 1/(clockdelay[64*coarse + nextclosest] - fixed)
-          let local = gap/(closest - nextclosest)
-          if local <= 0
-            let local = slope
+        let f = f + 1
+      end
+      let local = slope
+      if nextclosest >= 0
+        let gap = 1/(clockdelay[64*coarse + closest] - fixed) - 1/(clockdelay[64*coarse + nextclosest] - fixed)
+        let local = gap/(closest - nextclosest)
+        if local <= 0
+          let local = slope
+        end
+      end
+      if closest >= 0
+        let predicted = floor(closest + (1/(target - fixed) - 1/(clockdelay[64*coarse + closest] - fixed))/local)
+      else
+        let predicted = floor(estimate - weight*coarse)
+      end
+      if repredict
+        let fine = floor((atleast + atmost)/2)
+        if predicted >= atleast
+          if predicted <= atmost
+            let fine = predicted
           end
-        end
-        if closest >= 0
-          let predicted = floor(closest + (1/(target - fixed) - 1/(clockdelay[64*coarse + closest] - fixed))/local)
-        else
-          let predicted = floor(estimate - weight*coarse)
-        end
-        let fine = predicted
-        if fine < atleast
-          let fine = atleast
-        end
-        if fine > atmost
-          let fine = atmost
         end
         let repredict = 0
       end
@@ -431,14 +427,20 @@ while phase < 4
           let deciding = 0
         else
           if known < target
-            if fine > 0
-              let atmost = fine - 1
+            let lower = 0
+            if coarse > 0
+              if fine <= 32
+                let lower = 1
+              end
+            end
+            if lower
+              let coarse = coarse - 1
+              let atleast = 0
+              let atmost = 63
               let repredict = 1
             else
-              if coarse > 0
-                let coarse = coarse - 1
-                let atleast = 0
-                let atmost = 63
+              if fine > 0
+                let atmost = fine - 1
                 let repredict = 1
               else
                 echo "error: the line is short of the period at code 0"
@@ -448,17 +450,29 @@ while phase < 4
             end
           else
             let checked = 1
-            if fine < 63
-              let above = clockdelay[code + 1]
-              if above < 0
-                let next = code + 1
-                let deciding = 0
+            let atleast = fine
+            if predicted > fine
+              if atmost > fine
+                let fine = floor((fine + atmost + 1)/2)
+                if predicted <= atmost
+                  let fine = predicted
+                end
                 let checked = 0
-              else
-                if above >= target
-                  let atleast = fine + 1
-                  let repredict = 1
+              end
+            end
+            if checked
+              if fine < 63
+                let above = clockdelay[code + 1]
+                if above < 0
+                  let next = code + 1
+                  let deciding = 0
                   let checked = 0
+                else
+                  if above >= target
+                    let atleast = fine + 1
+                    let repredict = 1
+                    let checked = 0
+                  end
                 end
               end
             end
@@ -609,7 +623,9 @@ while phase < 4
 
 * SEARCH RUN
 * The delay is taken on the third edge and checked against the second, so that a pulse lost in
-* the line shows as a lost edge rather than as a delay one period long.
+* the line shows as a lost edge rather than as a delay one period long. A lost edge means a delay
+* of at least the run's reach, which moves the estimate on by as much, since a band with no
+* delay known would otherwise be searched one code a run.
     if mode = 2
       let seen = 0
       if counts[1] >= settled
@@ -632,6 +648,12 @@ while phase < 4
       else
         let clockdelay[next] = 1e9
         echo "no running-clock edge at code $&next"
+        if slope > 0
+          let bound = weight*floor(next/64) + runfine + (1/(target - fixed) - 1/(reach - fixed))/slope
+          if bound > estimate
+            let estimate = bound
+          end
+        end
       end
       let order[runs] = next
       let runs = runs + 1
