@@ -414,3 +414,61 @@ Fine DAC
   units run near weak inversion at 0.4 uA, so a 2 um unit does not carry twice a 1 um one. The
   planted fault gives the unit mult=2 instead, which doubles it exactly (DNL 0.97 LSB at tt). It
   also shows why every unit and the reference diode share one geometry.
+
+Phase spacing
+-------------
+
+The entries below come from the ``spacing`` bench, which finds each mismatch sample's own
+running-clock lock code and measures the adjacent spacings there, and from copies of its run
+decks.
+
+- **Phase spacing under mismatch (row unmet).** Ten fixed-seed samples at each corner gave a
+  worst adjacent error of 28.91 ps at tt, 26.04 ps at ss and 32.10 ps at ff, against 25 ps
+  (``signoff sim signoff/mandl.toml spacing --corner C --samples 10``, schematic, commit
+  19386d7). Sample 8 is the worst at every corner, and only one sample (two at ff) is over the
+  limit. Over the 80 spacings of a corner the errors have a sigma of 7.9 to 8.8 ps on rising
+  edges and 9.8 to 10.6 ps on falling edges. Rising and falling errors of the same spacing are
+  nearly independent (correlation 0.1), because each edge is set by the other device type in
+  each of the cell's two inverters.
+
+  To find the sources, the long run at the lock code of five tt samples (3, 4, 7, 8 and 10) was
+  repeated with the threshold offset of one group of devices set to zero, by an ngspice
+  ``alter`` of each device's ``delvto`` in copies of the run decks. The kit draws mismatch only
+  as that offset, so each group's part is the change it makes. Three groups share the error
+  about equally:
+
+  ========================================  ==============  ==============
+  Offsets set to zero                       Rising (sigma)  Falling (sigma)
+  ========================================  ==============  ==============
+  Starving devices (MP1, MN1, MP3, MN3)     4.1 ps          6.5 ps
+  Inverter devices (MP2, MN2, MP4, MN4)     5.3 ps          4.5 ps
+  Tap buffers, both stages                  4.3 ps          5.7 ps
+  Dummy tap reader on the mid node          0.2 ps          0.3 ps
+  All four groups                           7.8 ps          10.5 ps
+  ========================================  ==============  ==============
+
+  With all four groups at zero, a spread of 3.5 ps (rising) and 2.6 ps (falling) remains. Most
+  of it is a pattern of up to about 5 ps that repeats in every sample, with P7 to P8 short on
+  both edges and the middle spacings long, so it is not mismatch. The inverter devices are at
+  the kit's least length (0.15 um, 1 and 2 um wide), and the tap buffer's first stage has 0.3
+  and 0.45 um2 of gate.
+
+  Each group's part falls as the square root of its gate area, so four times the area in each
+  group would halve the mismatch, to about 5.2 ps rising and 5.9 ps falling with the remaining
+  pattern. None of these devices has been resized yet, and the row stays in the pending list.
+  Lengths need care there. A trial copy with the starving devices at twice W and twice L (the
+  same W/L) ran the line at 1.50 ns at code 3/48 in sample 1, against 2.88 ns, because the DAC's
+  diodes stayed at 0.42 um and a mirror keeps its ratio only at equal lengths. A longer starving
+  device needs the diodes at the same length.
+- **Spacing moved with the time step.** With steps of up to 25 ps the spacings moved by up to
+  0.7 ps against a 5 ps run, and P8-P0 read about 3 ps long. The long run at the lock code takes
+  10 ps steps (within 0.05 ps of the 5 ps run). The search keeps the line bench's 25 ps, so that
+  both benches decide the lock code alike.
+- **The search walked one code a run.** On the trial copy above, the two starting codes put the
+  predicted lock below code 0, and every code near the bottom of band 0 lost its third edge in
+  the run's 1.3 periods. A lost edge reads as long, so each check of fine+1 moved the search up
+  by one code, and the run stopped at its limit of 12 search runs. A step now takes the
+  prediction only where it falls between the band's known long and short codes and otherwise
+  bisects them, and a lost edge moves the estimate on as a delay of the run's full reach would.
+  The trial copy then stopped after six search runs, on a lock code whose own edge was lost in
+  the line, which the bench reports as an error.
