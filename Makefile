@@ -7,9 +7,9 @@ BUILD := build
 CELLS := mandl_inbuf mandl_cell mandl_outbuf mandl_bias mandl_dac mandl_pd mandl_samp mandl_retime mandl_div4 mandl_clkbuf
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl layout layout-plot check lock cycles loop-full loop-check coldstart coldstart-extracted test crossings plots clean fault-coarse-msb
+.PHONY: all netlists subckts rtl layout layout-plot check lock cycles loop-full loop-check coldstart coldstart-extracted test crossings plots clean fault-coarse-msb
 
-all: netlists rtl layout
+all: netlists subckts rtl layout
 
 # XSCHEM NETLISTS
 netlists: $(NETLISTS)
@@ -20,6 +20,19 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@# xschem 3.4.7 exits 10 after a good batch netlist, so the file itself is checked
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(BUILD)/xschem $< </dev/null; test $$? -le 10
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# SUBCIRCUITS FOR THE EXTRACTED LINE'S BENCHES
+# xschem comments out the top level's .subckt line and its continuations. signoff/mandl_line.toml includes these copies
+# of the undrawn blocks that its spacing bench drives and loads the line with.
+LINE_BENCH_CELLS := mandl_inbuf mandl_clkbuf mandl_div4 mandl_dac mandl_bias mandl_pd mandl_samp
+SUBCKTS := $(LINE_BENCH_CELLS:%=$(BUILD)/subckt/%.spice)
+
+subckts: $(SUBCKTS)
+
+$(BUILD)/subckt/%.spice: $(BUILD)/xschem/%.spice
+	@mkdir -p $(BUILD)/subckt
+	sed -e 's/^\*\*\.subckt /.subckt /' -e '/^\.subckt /,/^[^*]/s/^\*+/+/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # LOGIC FOR D_COSIM
 # The whole-loop decks run mandl_logic under a testbench top that holds the host, and the

@@ -262,8 +262,9 @@ let counts = vector(20)*0
 let rises = vector(40)*0
 let falls = vector(40)*0
 let padperiod = 0
-let firstcode = 64*3 + 48
-let secondcode = 64*6 + 48
+let firstcoarse = 3
+let firstcode = 64*firstcoarse + 48
+let secondcode = firstcode + 64*3
 let phase = 1
 let next = -1
 let mode = 2
@@ -310,6 +311,23 @@ while phase < 4
     if next < 0
       let first = clockdelay[firstcode]
       let second = clockdelay[secondcode]
+
+      * A slow corner can lose the 400 MHz pulse in the line at the lower code, so both codes
+      * move up three bands, at most twice.
+      if first > 1e8
+        if second < 1e8
+          if firstcoarse < 9
+            let firstcoarse = firstcoarse + 3
+            let firstcode = secondcode
+            let secondcode = firstcode + 64*3
+            let next = secondcode
+          end
+        end
+      end
+    end
+    if next < 0
+      let first = clockdelay[firstcode]
+      let second = clockdelay[secondcode]
       let phase = 2
       if first > 1e8
         let phase = 9
@@ -331,7 +349,7 @@ while phase < 4
           echo "error: the line is not shorter at the higher starting code"
           let phase = 9
         else
-          let estimate = 3*weight + 48 + (1/(target - fixed) - 1/(first - fixed))/slope
+          let estimate = firstcoarse*weight + 48 + (1/(target - fixed) - 1/(first - fixed))/slope
           let coarse = floor((estimate - 32)/weight)
           if coarse < 0
             let coarse = 0
@@ -585,12 +603,12 @@ while phase < 4
 
 * RUN LENGTH
 * A search run ends once its third P8 edge has had 1.3 periods to arrive (4.5 ns at the two
-* starting codes), plus 0.8 ns for the input buffer and D0 ahead of P0. The long run ends after
+* starting codes, wherever they have moved), plus 0.8 ns for the input buffer and D0 ahead of P0. The long run ends after
 * the sixth P8 fall. Search runs take steps of up to 25 ps, as the line bench does, so that both
 * decide the lock code alike. The long run takes 10 ps, because at 25 ps the spacings moved by
 * up to 0.7 ps against a 5 ps run, and at 10 ps by 0.05 ps.
     let reach = 1.3*target
-    if runs < 2
+    if phase = 1
       let reach = 4500
     end
     let stop = 0.8e-9 + (settled - 1)*clockperiod + 1e-12*reach
