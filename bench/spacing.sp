@@ -602,10 +602,10 @@ while phase < 4
     end
 
 * RUN LENGTH
-* A search run ends once its third P8 edge has had 1.3 periods to arrive (4.5 ns at the two
-* starting codes, wherever they have moved), plus 0.8 ns for the input buffer and D0 ahead of P0. The long run ends after
-* the sixth P8 fall. Search runs take steps of up to 25 ps, as the line bench does, so that both
-* decide the lock code alike. The long run takes 10 ps, because at 25 ps the spacings moved by
+* A search run ends once its third P8 edge has had 1.3 periods to arrive (4.5 ns at the starting
+* codes, wherever they have moved), plus 0.8 ns for the input buffer and D0 ahead of P0. The long
+* run ends after the sixth P8 fall. Search runs take steps of up to 25 ps, as the line bench does,
+* so that both decide the lock code alike. The long run takes 10 ps, because at 25 ps the spacings moved by
 * up to 0.7 ps against a 5 ps run, and at 10 ps by 0.05 ps.
     let reach = 1.3*target
     if phase = 1
