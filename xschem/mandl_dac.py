@@ -7,8 +7,8 @@ from pathlib import Path
 
 # CURRENT RATIOS
 # Every mirror copies the reference diode, so these counts of unit devices set I0, Ic and If.
-REFERENCE_UNITS = 17  # 0.59 uA a unit at 10 uA of reference, centred on the line gain with the dummy-loaded cell
-I0_UNITS = 60
+REFERENCE_UNITS = 10  # 1 uA a unit at 10 uA of reference, centred on the extracted line's gain
+I0_UNITS = 48  # code 0 over 6 ns at ff on the extracted line
 COARSE_LSB_UNITS = 24  # each fine half reaches about 1.2 coarse steps
 FINE_UNITS = 63
 UNIT_W = 1
@@ -16,10 +16,10 @@ UNIT_L = 1
 
 # COARSE STEERING SWITCHES, W and fingers by bit
 COARSE_SWITCH = {
-    3: (20, 4, "lvt switch, Vsd 0.11 V at 77 uA with Vdsat 0.33 V (ss, 1.71 V), so triode, to vbn"),
-    2: (10, 2, "lvt switch, Vsd 0.10 V at 39 uA with Vdsat 0.34 V (ss, 1.71 V), to vbn"),
-    1: (5, 1, "lvt switch, Vsd 0.10 V at 20 uA with Vdsat 0.36 V (ss, 1.71 V), to vbn"),
-    0: (3, 1, "lvt switch, Vsd 0.09 V at 10 uA with Vdsat 0.36 V (ss, 1.71 V), to vbn"),
+    3: (20, 4, "lvt switch in triode, to vbn; sized for Vsd 0.11 V at the old 0.59 uA unit, 1.7 times that now"),
+    2: (10, 2, "lvt switch, to vbn; sized for Vsd 0.10 V at the old 0.59 uA unit, 1.7 times that now"),
+    1: (5, 1, "lvt switch, to vbn; sized for Vsd 0.10 V at the old 0.59 uA unit, 1.7 times that now"),
+    0: (3, 1, "lvt switch, to vbn; sized for Vsd 0.09 V at the old 0.59 uA unit, 1.7 times that now"),
 }
 
 JUNCTIONS = (
