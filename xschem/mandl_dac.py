@@ -134,16 +134,16 @@ def draw():
 
     # DIODES
     sheet.text("DIODES", 4500, -500, 0.4)
-    sheet.mos("nfet_01v8", "MDN", 4500, -300, 12, 0.42, "vbn", "vbn", "vss", "vss",
-              "vbn diode, twice a starving nfet, so it runs at twice the cell current", nf=2, mult=2)
-    sheet.mos("nfet_01v8", "MMN", 4500, -150, 12, 0.42, "vbp", "vbn", "vss", "vss",
-              "copies three times the diode current into the vbp diode", nf=2, mult=6)
-    sheet.mos("pfet_01v8", "MDP", 4500, 0, 12, 0.42, "vbp", "vbp", "vdd", "vdd",
-              "vbp diode, six starving pfets at three times the current, for a faster vbp after a code step",
+    sheet.mos("nfet_01v8", "MDN", 4500, -300, 6, 0.84, "vbn", "vbn", "vss", "vss",
+              "vbn diode, two starving nfets at the cell's W 6, L 0.84, so it runs at twice the cell current and its L tracks the cell", nf=2, mult=2)
+    sheet.mos("nfet_01v8", "MMN", 4500, -150, 6, 0.84, "vbp", "vbn", "vss", "vss",
+              "copies three times the diode current into the vbp diode, at the diode's size", nf=2, mult=6)
+    sheet.mos("pfet_01v8", "MDP", 4500, 0, 6, 0.84, "vbp", "vbp", "vdd", "vdd",
+              "vbp diode, six starving pfets (W 6, L 0.84) at three times the current, for a faster vbp after a code step",
               nf=2, mult=6)
-    sheet.mos("nfet_01v8", "MDD", 4500, 150, 15, 0.42, "dump", "dump", "vss", "vss",
-              "dump diode, 30 um against 24 um at vbn, so it sits within 2 mV of vbn at the tt lock code "
-              "(272 units dumped, 211 to vbn)", nf=2, mult=2)
+    sheet.mos("nfet_01v8", "MDD", 4500, 150, 7.5, 0.84, "dump", "dump", "vss", "vss",
+              "dump diode, 15 um against 12 um at vbn at the same L, the ratio that held it within 2 mV of vbn "
+              "at the tt lock code at L 0.42", nf=2, mult=2)
 
     # WIRE LOADS
     sheet.text("WIRE LOADS", 5500, -500, 0.4)
