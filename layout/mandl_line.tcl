@@ -62,10 +62,10 @@ proc ring {kind x1 y1 x2 y2 sides} {
 # DEVICES
 # Gate contacts face the gap between the wells, so drains and sources leave the other way. The
 # generator takes w per finger.
-device mandl_dev_pstarve pfet_01v8 {w 6 l 0.42 nf 2 topc 0 botc 1}
+device mandl_dev_pstarve pfet_01v8 {w 3 l 0.84 nf 2 topc 0 botc 1}
 device mandl_dev_pswitch pfet_01v8 {w 2 l 0.15 topc 0 botc 1}
 device mandl_dev_nswitch nfet_01v8 {w 1 l 0.15 topc 1 botc 0}
-device mandl_dev_nstarve nfet_01v8 {w 6 l 0.42 nf 2 topc 1 botc 0}
+device mandl_dev_nstarve nfet_01v8 {w 3 l 0.84 nf 2 topc 1 botc 0}
 device mandl_dev_pread pfet_01v8 {w 1.5 l 0.3 topc 0 botc 1}
 device mandl_dev_nread nfet_01v8 {w 0.6 l 0.5 topc 1 botc 0}
 device mandl_dev_pload pfet_01v8 {w 2 l 0.15 topc 0 botc 1}
@@ -76,8 +76,8 @@ device mandl_dev_nbuf2 nfet_01v8 {w 2 l 0.15 topc 0 botc 1}
 device mandl_dev_pbuf2 pfet_01v8 {w 2 l 0.15 topc 1 botc 0}
 
 # FLOORPLAN
-# Cell rows run in y from the gap between the wells (y = 0): nwell ring sides at 0.9 and 11.3,
-# substrate ring sides at -0.9 and -11.3. The buffer row shares the -11.3 side and is mirrored.
+# Cell rows run in y from the gap between the wells (y = 0): nwell ring sides at 0.9 and 8.3,
+# substrate ring sides at -0.9 and -8.3. The buffer row shares the -8.3 side and is mirrored.
 set pitch 7.8
 set track_io 0.5
 set track_mid -0.5
@@ -86,11 +86,13 @@ set column_reader 3.0
 set column_load 4.4
 set column_load_b 5.5
 set column_b 6.7
-set starve_y 7.6
+set column_starve_a 1.6
+set column_starve_b 6.3
+set starve_y 6.1
 set switch_p_y 2.605
 set switch_n_y -2.085
-set rail_top 11.3
-set buffer_y -15.7
+set rail_top 8.3
+set buffer_y [expr {-$rail_top - 4.4}]
 set buffer_first 7.74
 set buffer_second 9.24
 set buffer_second_b 10.34
@@ -99,28 +101,35 @@ set buffers 9
 
 # CELL
 # One starved inverter: starving pair outside, switches at the gap, gate on first metal and
-# drain on second metal across the gap.
-proc stage {c gate_track out_track} {
+# drain on second metal across the gap. The starving devices sit inside their switch columns,
+# clear of the next cell's diffusion and of the ring at the row's end.
+proc stage {c starve gate_track out_track} {
     global starve_y switch_p_y switch_n_y rail_top
     set s [expr {$c + 0.22}]
-    place mandl_dev_pstarve $c $starve_y
+    place mandl_dev_pstarve $starve $starve_y
     place mandl_dev_pswitch $s $switch_p_y
     place mandl_dev_nswitch $s $switch_n_y
-    place mandl_dev_nstarve $c [expr {-$starve_y}]
+    place mandl_dev_nstarve $starve [expr {-$starve_y}]
 
     # starving sources to the rails
-    foreach x [list [expr {$c - 0.71}] [expr {$c + 0.71}]] {
-        rect m1 [expr {$x - 0.115}] [expr {$starve_y + 3.0}] [expr {$x + 0.115}] $rail_top
-        rect m1 [expr {$x - 0.115}] [expr {-$rail_top}] [expr {$x + 0.115}] [expr {-$starve_y - 3.0}]
+    foreach x [list [expr {$starve - 1.13}] [expr {$starve + 1.13}]] {
+        rect m1 [expr {$x - 0.115}] [expr {$starve_y + 1.5}] [expr {$x + 0.115}] $rail_top
+        rect m1 [expr {$x - 0.115}] [expr {-$rail_top}] [expr {$x + 0.115}] [expr {-$starve_y - 1.5}]
     }
 
-    # starving drains over the bias rails
-    via1 $c [expr {$starve_y - 2.64}]
+    # starving drains over the bias rails, with a jog on second metal to the switch column
+    set p [expr {$starve_y - 1.14}]
+    set n [expr {-$starve_y + 1.165}]
+    set left [expr {min($c, $starve) - 0.18}]
+    set right [expr {max($c, $starve) + 0.18}]
+    via1 $starve $p
     via1 $c [expr {$switch_p_y + 1.0}]
-    rect m2 [expr {$c - 0.15}] [expr {$switch_p_y + 1.0}] [expr {$c + 0.15}] [expr {$starve_y - 2.64}]
-    via1 $c [expr {-$starve_y + 2.665}]
+    rect m2 $left [expr {$p - 0.18}] $right [expr {$p + 0.18}]
+    rect m2 [expr {$c - 0.15}] [expr {$switch_p_y + 1.0}] [expr {$c + 0.15}] $p
+    via1 $starve $n
     via1 $c [expr {$switch_n_y - 0.475}]
-    rect m2 [expr {$c - 0.15}] [expr {-$starve_y + 2.665}] [expr {$c + 0.15}] [expr {$switch_n_y - 0.475}]
+    rect m2 $left [expr {$n - 0.18}] $right [expr {$n + 0.18}]
+    rect m2 [expr {$c - 0.15}] $n [expr {$c + 0.15}] [expr {$switch_n_y - 0.475}]
 
     # gate
     rect m1 [expr {$s - 0.145}] -1.35 [expr {$s + 0.145}] 1.35
@@ -137,8 +146,8 @@ proc stage {c gate_track out_track} {
 }
 
 load mandl_cell
-stage $column_a $track_io $track_mid
-stage $column_b $track_mid $track_io
+stage $column_a $column_starve_a $track_io $track_mid
+stage $column_b $column_starve_b $track_mid $track_io
 
 # in, mid and out tracks, and the tap down to the buffer
 rect m3 0 [expr {$track_io - 0.19}] [expr {$column_a - 0.39}] [expr {$track_io + 0.19}]
@@ -180,7 +189,7 @@ via1 $c -3.56
 rect m2 [expr {$c - 0.15}] [expr {-$rail_top - 0.2}] [expr {$c + 0.15}] -3.56
 
 # BUFFER
-# Mirrored in y: its substrate ring side at 4.4 is the cell row's at -11.3.
+# Mirrored in y: its substrate ring side at 4.4 is the cell row's at -8.3.
 load mandl_outbuf
 set c $buffer_first
 place mandl_dev_nbuf1 $c 1.885
@@ -224,8 +233,8 @@ for {set i 0} {$i < $buffers} {incr i} {
 
 # bias rails along the row through the starving gate contacts
 set row_end [expr {$cells * $pitch}]
-rect m1 0 [expr {$starve_y - 3.255}] $row_end [expr {$starve_y - 3.025}]
-rect m1 0 [expr {-$starve_y + 3.025}] $row_end [expr {-$starve_y + 3.255}]
+rect m1 0 [expr {$starve_y - 1.755}] $row_end [expr {$starve_y - 1.525}]
+rect m1 0 [expr {-$starve_y + 1.525}] $row_end [expr {-$starve_y + 1.755}]
 
 # rings
 set left -0.3
@@ -250,8 +259,8 @@ rect m2 $strap [expr {$buffer_bottom - 0.2}] [expr {$strap + 1.0}] [expr {$rail_
 
 # PORTS
 pin in m3 -2.0 [expr {$track_io - 0.19}] 0 [expr {$track_io + 0.19}]
-pin vbp m1 -2.0 [expr {$starve_y - 3.255}] 0 [expr {$starve_y - 3.025}]
-pin vbn m1 -2.0 [expr {-$starve_y + 3.025}] 0 [expr {-$starve_y + 3.255}]
+pin vbp m1 -2.0 [expr {$starve_y - 1.755}] 0 [expr {$starve_y - 1.525}]
+pin vbn m1 -2.0 [expr {-$starve_y + 1.525}] 0 [expr {-$starve_y + 1.755}]
 pin vdd m2 [expr {$left - 0.2}] [expr {$rail_top - 0.2}] [expr {$left + 1.0}] [expr {$rail_top + 0.2}]
 pin vss m2 [expr {$left - 0.2}] [expr {-$rail_top - 0.2}] [expr {$left + 1.0}] [expr {-$rail_top + 0.2}]
 for {set i 0} {$i < $buffers} {incr i} {
