@@ -197,9 +197,9 @@ viref iref iref_bias 0
 * CURRENT AS THE LINE SEES IT
 * Copies of a cell's starving nfet on vbn and starving pfet on vbp, with their drains held at
 * mid-supply through ammeters.
-xcopyn drain_n vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.84 W=6 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xcopyn drain_n vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.84 W=12 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xcopyp drain_p vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.84 W=6 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xcopyp drain_p vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.84 W=12 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 vmeasn middle drain_n 0
 vmeasp drain_p middle 0

@@ -62,10 +62,11 @@ proc ring {kind x1 y1 x2 y2 sides} {
 # DEVICES
 # Gate contacts face the gap between the wells, so drains and sources leave the other way. The
 # generator takes w per finger.
-device mandl_dev_pstarve pfet_01v8 {w 3 l 0.84 nf 2 topc 0 botc 1}
+set starve_finger 6
+device mandl_dev_pstarve pfet_01v8 [list w $starve_finger l 0.84 nf 2 topc 0 botc 1]
 device mandl_dev_pswitch pfet_01v8 {w 2 l 0.15 topc 0 botc 1}
 device mandl_dev_nswitch nfet_01v8 {w 1 l 0.15 topc 1 botc 0}
-device mandl_dev_nstarve nfet_01v8 {w 3 l 0.84 nf 2 topc 1 botc 0}
+device mandl_dev_nstarve nfet_01v8 [list w $starve_finger l 0.84 nf 2 topc 1 botc 0]
 device mandl_dev_pread pfet_01v8 {w 1.5 l 0.3 topc 0 botc 1}
 device mandl_dev_nread nfet_01v8 {w 0.6 l 0.5 topc 1 botc 0}
 device mandl_dev_pload pfet_01v8 {w 2 l 0.15 topc 0 botc 1}
@@ -76,8 +77,10 @@ device mandl_dev_nbuf2 nfet_01v8 {w 2 l 0.15 topc 0 botc 1}
 device mandl_dev_pbuf2 pfet_01v8 {w 2 l 0.15 topc 1 botc 0}
 
 # FLOORPLAN
-# Cell rows run in y from the gap between the wells (y = 0): nwell ring sides at 0.9 and 8.3,
-# substrate ring sides at -0.9 and -8.3. The buffer row shares the -8.3 side and is mirrored.
+# Cell rows run in y from the gap between the wells (y = 0): nwell ring sides at 0.9 and
+# rail_top, substrate ring sides at -0.9 and -rail_top. The buffer row shares the -rail_top side
+# and is mirrored. The starving devices grow away from the gap, with their gate contacts on the
+# bias rails at 4.345 to 4.575 um either side.
 set pitch 7.8
 set track_io 0.5
 set track_mid -0.5
@@ -88,10 +91,12 @@ set column_load_b 5.5
 set column_b 6.7
 set column_starve_a 1.6
 set column_starve_b 6.3
-set starve_y 6.1
+set bias_low 4.345
+set bias_high 4.575
+set starve_y [expr {$bias_high + 0.025 + $starve_finger / 2.0}]
 set switch_p_y 2.605
 set switch_n_y -2.085
-set rail_top 8.3
+set rail_top [expr {$starve_y + $starve_finger / 2.0 + 0.7}]
 set buffer_y [expr {-$rail_top - 4.4}]
 set buffer_first 7.74
 set buffer_second 9.24
@@ -104,7 +109,7 @@ set buffers 9
 # drain on second metal across the gap. The starving devices sit inside their switch columns,
 # clear of the next cell's diffusion and of the ring at the row's end.
 proc stage {c starve gate_track out_track} {
-    global starve_y switch_p_y switch_n_y rail_top
+    global starve_y starve_finger switch_p_y switch_n_y rail_top
     set s [expr {$c + 0.22}]
     place mandl_dev_pstarve $starve $starve_y
     place mandl_dev_pswitch $s $switch_p_y
@@ -113,13 +118,13 @@ proc stage {c starve gate_track out_track} {
 
     # starving sources to the rails
     foreach x [list [expr {$starve - 1.13}] [expr {$starve + 1.13}]] {
-        rect m1 [expr {$x - 0.115}] [expr {$starve_y + 1.5}] [expr {$x + 0.115}] $rail_top
-        rect m1 [expr {$x - 0.115}] [expr {-$rail_top}] [expr {$x + 0.115}] [expr {-$starve_y - 1.5}]
+        rect m1 [expr {$x - 0.115}] [expr {$starve_y + $starve_finger / 2.0}] [expr {$x + 0.115}] $rail_top
+        rect m1 [expr {$x - 0.115}] [expr {-$rail_top}] [expr {$x + 0.115}] [expr {-$starve_y - $starve_finger / 2.0}]
     }
 
     # starving drains over the bias rails, with a jog on second metal to the switch column
-    set p [expr {$starve_y - 1.14}]
-    set n [expr {-$starve_y + 1.165}]
+    set p [expr {$starve_y - $starve_finger / 2.0 + 0.36}]
+    set n [expr {-$starve_y + $starve_finger / 2.0 - 0.335}]
     set left [expr {min($c, $starve) - 0.18}]
     set right [expr {max($c, $starve) + 0.18}]
     via1 $starve $p
@@ -189,7 +194,7 @@ via1 $c -3.56
 rect m2 [expr {$c - 0.15}] [expr {-$rail_top - 0.2}] [expr {$c + 0.15}] -3.56
 
 # BUFFER
-# Mirrored in y: its substrate ring side at 4.4 is the cell row's at -8.3.
+# Mirrored in y: its substrate ring side at 4.4 is the cell row's at -rail_top.
 load mandl_outbuf
 set c $buffer_first
 place mandl_dev_nbuf1 $c 1.885
@@ -233,8 +238,8 @@ for {set i 0} {$i < $buffers} {incr i} {
 
 # bias rails along the row through the starving gate contacts
 set row_end [expr {$cells * $pitch}]
-rect m1 0 [expr {$starve_y - 1.755}] $row_end [expr {$starve_y - 1.525}]
-rect m1 0 [expr {-$starve_y + 1.525}] $row_end [expr {-$starve_y + 1.755}]
+rect m1 0 $bias_low $row_end $bias_high
+rect m1 0 [expr {-$bias_high}] $row_end [expr {-$bias_low}]
 
 # rings
 set left -0.3
@@ -259,8 +264,8 @@ rect m2 $strap [expr {$buffer_bottom - 0.2}] [expr {$strap + 1.0}] [expr {$rail_
 
 # PORTS
 pin in m3 -2.0 [expr {$track_io - 0.19}] 0 [expr {$track_io + 0.19}]
-pin vbp m1 -2.0 [expr {$starve_y - 1.755}] 0 [expr {$starve_y - 1.525}]
-pin vbn m1 -2.0 [expr {-$starve_y + 1.525}] 0 [expr {-$starve_y + 1.755}]
+pin vbp m1 -2.0 $bias_low 0 $bias_high
+pin vbn m1 -2.0 [expr {-$bias_high}] 0 [expr {-$bias_low}]
 pin vdd m2 [expr {$left - 0.2}] [expr {$rail_top - 0.2}] [expr {$left + 1.0}] [expr {$rail_top + 0.2}]
 pin vss m2 [expr {$left - 0.2}] [expr {-$rail_top - 0.2}] [expr {$left + 1.0}] [expr {-$rail_top + 0.2}]
 for {set i 0} {$i < $buffers} {incr i} {

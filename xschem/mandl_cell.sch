@@ -10,8 +10,8 @@ C {ipin.sym} -300 150 0 0 {name=p3 lab=vbn}
 C {ipin.sym} -300 -150 0 0 {name=p4 lab=vbp}
 C {iopin.sym} -300 -250 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 250 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MP1 L=0.84 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {starving, 5 um2 at 0.84 um, since the current mismatch goes as 1/L at a given area; mirrors the DAC's vbp diode} 40 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MP1 L=0.84 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {starving, L 0.84 um for matching, since the current mismatch goes as 1/L at a given current; W 12 for the overdrive at ss, where W 6 ran out of vbp; mirrors the DAC's vbp diode} 40 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -150 0 0 {name=l1 lab=vbp}
 C {lab_pin.sym} 20 -180 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -150 0 0 {name=l3 lab=vdd}
@@ -28,13 +28,13 @@ C {lab_pin.sym} -20 50 0 0 {name=l9 lab=in}
 C {lab_pin.sym} 20 20 0 0 {name=l10 lab=mid}
 C {lab_pin.sym} 20 50 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 80 0 0 {name=l12 lab=sn1}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MN1 L=0.84 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {starving, 5 um2 at 0.84 um, since the current mismatch goes as 1/L at a given area; mirrors the DAC's vbn diode} 40 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MN1 L=0.84 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {starving, L 0.84 um for matching, since the current mismatch goes as 1/L at a given current; W 12 for the overdrive at ss, where W 6 ran out of vbp; mirrors the DAC's vbn diode} 40 130 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 150 0 0 {name=l13 lab=vbn}
 C {lab_pin.sym} 20 120 0 0 {name=l14 lab=sn1}
 C {lab_pin.sym} 20 150 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 20 180 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -150 0 0 {name=MP3 L=0.84 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -150 0 0 {name=MP3 L=0.84 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as MP1, so rise and fall match} 440 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 -150 0 0 {name=l17 lab=vbp}
 C {lab_pin.sym} 420 -180 0 0 {name=l18 lab=vdd}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 380 50 0 0 {name=l25 lab=mid}
 C {lab_pin.sym} 420 20 0 0 {name=l26 lab=out}
 C {lab_pin.sym} 420 50 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 420 80 0 0 {name=l28 lab=sn2}
-C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=MN3 L=0.84 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=MN3 L=0.84 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as MN1} 440 130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 150 0 0 {name=l29 lab=vbn}
 C {lab_pin.sym} 420 120 0 0 {name=l30 lab=sn2}

@@ -7,8 +7,8 @@ from pathlib import Path
 
 # CURRENT RATIOS
 # Every mirror copies the reference diode, so these counts of unit devices set I0, Ic and If.
-REFERENCE_UNITS = 17  # 0.59 uA a unit at 10 uA of reference, centred on the line gain with the dummy-loaded cell
-I0_UNITS = 60
+REFERENCE_UNITS = 12  # 0.83 uA a unit at 10 uA of reference, centred on the extracted line
+I0_UNITS = 40
 COARSE_LSB_UNITS = 24  # each fine half reaches about 1.2 coarse steps
 FINE_UNITS = 63
 UNIT_W = 1
@@ -134,15 +134,15 @@ def draw():
 
     # DIODES
     sheet.text("DIODES", 4500, -500, 0.4)
-    sheet.mos("nfet_01v8", "MDN", 4500, -300, 6, 0.84, "vbn", "vbn", "vss", "vss",
-              "vbn diode, two starving nfets at the cell's W 6, L 0.84, so it runs at twice the cell current and its L tracks the cell", nf=2, mult=2)
-    sheet.mos("nfet_01v8", "MMN", 4500, -150, 6, 0.84, "vbp", "vbn", "vss", "vss",
+    sheet.mos("nfet_01v8", "MDN", 4500, -300, 12, 0.84, "vbn", "vbn", "vss", "vss",
+              "vbn diode, two starving nfets at the cell's W 12, L 0.84, so it runs at twice the cell current and its L tracks the cell", nf=2, mult=2)
+    sheet.mos("nfet_01v8", "MMN", 4500, -150, 12, 0.84, "vbp", "vbn", "vss", "vss",
               "copies three times the diode current into the vbp diode, at the diode's size", nf=2, mult=6)
-    sheet.mos("pfet_01v8", "MDP", 4500, 0, 6, 0.84, "vbp", "vbp", "vdd", "vdd",
-              "vbp diode, six starving pfets (W 6, L 0.84) at three times the current, for a faster vbp after a code step",
+    sheet.mos("pfet_01v8", "MDP", 4500, 0, 12, 0.84, "vbp", "vbp", "vdd", "vdd",
+              "vbp diode, six starving pfets (W 12, L 0.84) at three times the current, for a faster vbp after a code step",
               nf=2, mult=6)
-    sheet.mos("nfet_01v8", "MDD", 4500, 150, 7.5, 0.84, "dump", "dump", "vss", "vss",
-              "dump diode, 15 um against 12 um at vbn at the same L, the ratio that held it within 2 mV of vbn "
+    sheet.mos("nfet_01v8", "MDD", 4500, 150, 15, 0.84, "dump", "dump", "vss", "vss",
+              "dump diode, 30 um against 24 um at vbn at the same L, the ratio that held it within 2 mV of vbn "
               "at the tt lock code at L 0.42", nf=2, mult=2)
 
     # WIRE LOADS
