@@ -65,7 +65,7 @@ proc ring {kind x1 y1 x2 y2 sides} {
 set starve_finger 6
 device mandl_dev_pstarve pfet_01v8 [list w $starve_finger l 0.84 nf 2 topc 0 botc 1]
 device mandl_dev_pswitch pfet_01v8 {w 2 l 0.15 topc 0 botc 1}
-device mandl_dev_nswitch nfet_01v8 {w 1 l 0.15 topc 1 botc 0}
+device mandl_dev_nswitch nfet_01v8 {w 2 l 0.15 topc 1 botc 0}
 device mandl_dev_nstarve nfet_01v8 [list w $starve_finger l 0.84 nf 2 topc 1 botc 0]
 device mandl_dev_pread pfet_01v8 {w 1.5 l 0.3 topc 0 botc 1}
 device mandl_dev_nread nfet_01v8 {w 0.6 l 0.5 topc 1 botc 0}
@@ -81,38 +81,43 @@ device mandl_dev_pbuf2 pfet_01v8 {w 2 l 0.15 topc 1 botc 0}
 # rail_top, substrate ring sides at -0.9 and -rail_top. The buffer row shares the -rail_top side
 # and is mirrored. The starving devices grow away from the gap, with their gate contacts on the
 # bias rails at 4.345 to 4.575 um either side.
-set pitch 7.8
+set pitch 10.0
 set track_io 0.5
 set track_mid -0.5
 set column_a 1.4
-set column_reader 3.0
-set column_load 4.4
-set column_load_b 5.5
-set column_b 6.7
+set column_reader 4.1
+set column_load 5.5
+set column_load_b 6.6
+set column_b 7.8
 set column_starve_a 1.6
-set column_starve_b 6.3
+set column_starve_b 8.5
+set finger_step 1.1
 set bias_low 4.345
 set bias_high 4.575
 set starve_y [expr {$bias_high + 0.025 + $starve_finger / 2.0}]
 set switch_p_y 2.605
-set switch_n_y -2.085
+set switch_n_y -2.585
 set rail_top [expr {$starve_y + $starve_finger / 2.0 + 0.7}]
 set buffer_y [expr {-$rail_top - 4.4}]
-set buffer_first 7.74
-set buffer_second 9.24
-set buffer_second_b 10.34
+set buffer_first 8.84
+set buffer_second 10.34
+set buffer_second_b 11.44
 set cells 10
 set buffers 9
 
 # CELL
 # One starved inverter: starving pair outside, switches at the gap, gate on first metal and
-# drain on second metal across the gap. The starving devices sit inside their switch columns,
+# drain on second metal across the gap. The pfet switch is two single-finger devices a finger
+# step apart, sources outside and drains facing, since the kit's two-finger device at L 0.15 puts
+# its gate contacts on both sides. The starving devices sit inside their switch columns,
 # clear of the next cell's diffusion and of the ring at the row's end.
 proc stage {c starve gate_track out_track} {
-    global starve_y starve_finger switch_p_y switch_n_y rail_top
+    global starve_y starve_finger switch_p_y switch_n_y rail_top finger_step
     set s [expr {$c + 0.22}]
+    set s2 [expr {$s + $finger_step}]
     place mandl_dev_pstarve $starve $starve_y
     place mandl_dev_pswitch $s $switch_p_y
+    place mandl_dev_pswitch $s2 $switch_p_y
     place mandl_dev_nswitch $s $switch_n_y
     place mandl_dev_nstarve $starve [expr {-$starve_y}]
 
@@ -132,9 +137,16 @@ proc stage {c starve gate_track out_track} {
     rect m2 $left [expr {$p - 0.18}] $right [expr {$p + 0.18}]
     rect m2 [expr {$c - 0.15}] [expr {$switch_p_y + 1.0}] [expr {$c + 0.15}] $p
     via1 $starve $n
-    via1 $c [expr {$switch_n_y - 0.475}]
+    via1 $c [expr {$switch_n_y - 0.975}]
     rect m2 $left [expr {$n - 0.18}] $right [expr {$n + 0.18}]
-    rect m2 [expr {$c - 0.15}] $n [expr {$c + 0.15}] [expr {$switch_n_y - 0.475}]
+    rect m2 [expr {$c - 0.15}] $n [expr {$c + 0.15}] [expr {$switch_n_y - 0.975}]
+
+    # second pfet finger: source on second metal, gate and drain on first metal
+    set outer [expr {$s2 + 0.22}]
+    via1 $outer [expr {$switch_p_y + 1.0}]
+    rect m2 [expr {$c - 0.15}] [expr {$switch_p_y + 0.85}] $outer [expr {$switch_p_y + 1.15}]
+    rect m1 [expr {$s - 0.145}] 1.35 [expr {$s2 + 0.145}] 1.58
+    rect m1 [expr {$s + 0.21}] [expr {$switch_p_y - 0.115}] [expr {$s2 - 0.21}] [expr {$switch_p_y + 0.115}]
 
     # gate
     rect m1 [expr {$s - 0.145}] -1.35 [expr {$s + 0.145}] 1.35
@@ -145,8 +157,8 @@ proc stage {c starve gate_track out_track} {
     # drain
     set d [expr {$c + 0.44}]
     via1 $d [expr {$switch_p_y - 0.64}]
-    via1 $d [expr {$switch_n_y + 0.165}]
-    rect m2 [expr {$d - 0.15}] [expr {$switch_n_y + 0.165}] [expr {$d + 0.15}] [expr {$switch_p_y - 0.64}]
+    via1 $d [expr {$switch_n_y + 0.665}]
+    rect m2 [expr {$d - 0.15}] [expr {$switch_n_y + 0.665}] [expr {$d + 0.15}] [expr {$switch_p_y - 0.64}]
     via2 $d $out_track
 }
 

@@ -16,14 +16,14 @@ C {lab_pin.sym} -20 -150 0 0 {name=l1 lab=vbp}
 C {lab_pin.sym} 20 -180 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -150 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -120 0 0 {name=l4 lab=sp1}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -50 0 0 {name=MP2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {switch, small drop at the top current} 40 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -50 0 0 {name=MP2 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {switch, W 4 to lower the unstarved delay against the tap and mid wiring; drawn as two W 2 fingers} 40 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -50 0 0 {name=l5 lab=in}
 C {lab_pin.sym} 20 -80 0 0 {name=l6 lab=sp1}
 C {lab_pin.sym} 20 -50 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 -20 0 0 {name=l8 lab=mid}
-C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=MN2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switch, small drop at the top current} 40 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=MN2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch, W 2 to lower the unstarved delay against the tap and mid wiring; half the pfet for the mobility} 40 30 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 50 0 0 {name=l9 lab=in}
 C {lab_pin.sym} 20 20 0 0 {name=l10 lab=mid}
 C {lab_pin.sym} 20 50 0 0 {name=l11 lab=vss}
@@ -40,13 +40,13 @@ C {lab_pin.sym} 380 -150 0 0 {name=l17 lab=vbp}
 C {lab_pin.sym} 420 -180 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 420 -150 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 420 -120 0 0 {name=l20 lab=sp2}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -50 0 0 {name=MP4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -50 0 0 {name=MP4 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as MP2} 440 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 -50 0 0 {name=l21 lab=mid}
 C {lab_pin.sym} 420 -80 0 0 {name=l22 lab=sp2}
 C {lab_pin.sym} 420 -50 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 420 -20 0 0 {name=l24 lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} 400 50 0 0 {name=MN4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 50 0 0 {name=MN4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as MN2} 440 30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 50 0 0 {name=l25 lab=mid}
 C {lab_pin.sym} 420 20 0 0 {name=l26 lab=out}
