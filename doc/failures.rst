@@ -122,6 +122,35 @@ Delay line and DAC
   missing window codes. The run length again allows 0.8 ns plus 1.15 times the single-edge delay.
 - **Edge counts never matched.** Crossings counted from a sign vector came out as 0.999999 and
   4.999999, so an exact comparison saw no edge on every run. The counts are rounded first.
+- **Lock point too close to the unstarved delay at ss (recorded attempt).** After the DAC was
+  re-centred on the extracted line (reference 12 units, I0 40, coarse step 24 units) the ss top
+  code, the ss fine step and the ss and ff tap duty were out. We doubled the cell's inverter
+  devices (pfets W 4 um as two W 2 um fingers, nfets W 2 um, all at L 0.15 um). The cell pitch
+  grew from 7.8 to 10 um, and the wiring on each tap and mid node from about 5.9 and 4.6 fF to
+  7.2 and 5.7 fF (PEX of ``signoff/mandl_line.toml``). A fit of D = D0 + K/I over the ss
+  single-edge codes under 4 ns moved D0 from 1716 to 1238 ps, but K doubled, because the next
+  cell's gates and the switches' own drains now carry most of each node's charge. The ff to ss
+  ratio of fine steps fell from about 5.5 to 3.6, so the DAC could be re-centred at a larger
+  unit (reference 8 units, coarse step 20 units). All figures are from ``signoff sim
+  signoff/mandl.toml line`` on the extracted line:
+
+  ==========================  =======================  =======================  =======================
+  Row (ss / tt / ff)          Before                   Reference 12             Reference 8, step 20
+  ==========================  =======================  =======================  =======================
+  range_fast_end (ps)         2254 / 1741 / 1347       2276 / 1812 / 1442       2146 / 1671 / 1295
+  range_slow_end (ps)         9008 / 8024 / 7096       16072 / 14020 / 12307    10352 / 9084 / 7948
+  band_overlap, least (%)     120.0 / 119.9 / 117.5    119.8 / 119.2 / 112.9    125.2 / 137.2 / 133.5
+  fine_step (ps)              2.39-2.66 /              2.68-3.32 /              4.24-4.86 /
+                              7.76-8.71 /              6.24-6.95 /              9.23-10.57 /
+                              13.13-14.73              9.19-10.16               14.13-15.32
+  falling_spacing (ps)        5.36 / 5.70 / 8.28       7.40 / 4.79 / 5.43       7.14 / 5.18 / 7.06
+  tap_duty (%)                3.97 / 1.51 / 3.67       5.32 / 1.88 / 2.25       5.33 / 1.90 / 2.28
+  ==========================  =======================  =======================  =======================
+
+  The top code and the ss fine step are now met, and the ff tap duty with them. Three ff fine
+  steps (15.11 to 15.32 ps) sit just over 15 ps. The unit that would fit both ends, about 1.2 uA,
+  lies between the 1.11 and 1.25 uA that 9 and 8 reference units give at 10 uA. The ss tap duty
+  got worse (5.33% against 3.97%) and is not explained yet.
 
 Closed loop
 -----------

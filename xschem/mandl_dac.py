@@ -7,9 +7,9 @@ from pathlib import Path
 
 # CURRENT RATIOS
 # Every mirror copies the reference diode, so these counts of unit devices set I0, Ic and If.
-REFERENCE_UNITS = 12  # 0.83 uA a unit at 10 uA of reference, centred on the extracted line
+REFERENCE_UNITS = 8  # 1.25 uA a unit at 10 uA of reference, centred on the extracted line
 I0_UNITS = 40
-COARSE_LSB_UNITS = 24  # each fine half reaches about 1.2 coarse steps
+COARSE_LSB_UNITS = 20  # each fine half reaches about 1.4 coarse steps
 FINE_UNITS = 63
 UNIT_W = 1
 UNIT_L = 1
