@@ -122,6 +122,88 @@ Delay line and DAC
   missing window codes. The run length again allows 0.8 ns plus 1.15 times the single-edge delay.
 - **Edge counts never matched.** Crossings counted from a sign vector came out as 0.999999 and
   4.999999, so an exact comparison saw no edge on every run. The counts are rounded first.
+- **Starving devices at W 6, L 0.84 um ran out of overdrive at ss.** The starving devices went
+  from W 12, L 0.42 um to W 6, L 0.84 um (nf 2, the same gate area) for matching, with the DAC's
+  diodes alongside. On the extracted line (line bench, ``build/recentre_line0``, DAC unchanged)
+  the top code gave 2442.8, 3159.7 and 1875.5 ps at tt, ss and ff against 1958.9, 2429.8 and
+  1583.1 ps before. At ss the line never came down to the period (the search ended at coarse 15,
+  fine 63 with 3141 ps on the running clock), and the fine step near the lock fell to 1.31 to
+  1.72 ps at tt and 0.70 to 0.91 ps at ss. The pfets set the limit. At W/L = 7 they need about
+  1.5 V of source-gate voltage for the ss top current, and vbp sat at 0.20 V with MMN in triode.
+  In a DC operating point at ss (1.71 V, 105 C) at the top code, a copy of the starving pfet
+  carried 74 uA at 0.85 V of drop against 117 uA in the nfet copy, where the W 12, L 0.42 pfet
+  carried 113 uA with vbp at 0.49 V. No DAC setting can fix this, because more current only pulls
+  vbp further into MMN's triode region.
+- **W 24 at L 0.84 um restored the drive but broke the running clock.** This was tried on a copy
+  of the extracted netlist with every starving finger widened fourfold and the DAC's diodes to
+  match (reference 9 units, I0 44 units), with no layout drawn. The ss top code fell to 1794 ps,
+  but the line gain fell to about 100 uA.ns, so the lock moved to coarse 0 at every corner. At
+  that current the running-clock delay stood 88.5 ps (tt) and 64.9 ps (ss) from the single-edge
+  delay, beyond the 50 ps that the line bench's search trusts. The starved nodes' larger
+  junctions share charge with the output at every edge and do not recover between edges at the
+  low lock current. A pfet of W 24 with the nfet at W 6 (reference 12 units) reached 2209 ps at
+  ss, but the band reach fell to 21% in the upper bands. There vbn rose past about 0.95 V, and
+  the fine units' nfet switches, with their gates at vdd, no longer passed their current.
+  Neither was kept.
+- **W 12 at L 0.84 um, with the DAC re-centred, still misses at ss.** The starving devices are
+  now W 12, L 0.84 um (nf 2), the DAC's diodes W 12 (dump diode 15), the reference diode 12
+  units (0.83 uA a unit at 10 uA) and I0 40 units. The coarse step stays at 24 units, so HOP is
+  unchanged. On the drawn and extracted line (line bench, ``build/recentre_line``) the top code
+  gives 1741.3, 2254.2 and 1347.4 ps (tt, ss, ff), code 0 8024.4, 9007.7 and 7095.6 ps, the least
+  band reach 119.9, 120.0 and 117.5%, and the fine step near the lock 7.76 to 8.71, 2.39 to 2.66
+  and 13.13 to 14.73 ps (lock codes 4/33, 8/45 and 2/39). Fits of D = D0 + K/I over each
+  single-edge table, with I the DAC's output current at the nominal 10 uA reference, give the
+  following gains.
+
+  ================================  =====================  =====================  =====================
+  Line                              tt                     ss                     ff
+  ================================  =====================  =====================  =====================
+  Schematic, W 12, L 0.42 um        226 uA.ns, 0.64 ns
+  Schematic, W 12, L 0.84 um        99 uA.ns, 0.77 ns
+  Extracted, W 12, L 0.42 um        291 uA.ns, 0.90 ns     317 uA.ns, 1.25 ns     260 uA.ns, 0.61 ns
+  Extracted, W 6, L 0.84 um         290 uA.ns, 1.25 ns     316 uA.ns, 1.81 ns     258 uA.ns, 0.83 ns
+  Extracted, W 12, L 0.84 um        216 uA.ns, 1.05 ns     229 uA.ns, 1.50 ns     196 uA.ns, 0.72 ns
+  ================================  =====================  =====================  =====================
+
+  The fits leave up to 0.2 ns (L 0.42) and 0.5 ns (L 0.84) between table and curve, because D0
+  grows with the current as the starving devices leave saturation. The W 12, L 0.42 um schematic
+  figure is the tt fit of the entry on the line gain above, with the wire estimates that the
+  schematic then carried. The W 12, L 0.84 um schematic has no wire estimates, since the extracted
+  netlist now carries them, and was run at tt only (line bench with the drawn line left out,
+  ``build/recentre_line_schematic``). It gives 1102.6 ps at the top code, 4077.7 ps at code 0 and
+  a lock at coarse 0, so the DAC must be centred on the extracted line and never on this
+  schematic.
+
+  The fine step goes as If (T - D0)^2 / K. Near the ss lock current D0 is about 1.6 to 1.85 ns
+  against about 0.8 ns at ff, and the bias gives 8.61 uA at ss against 11.92 uA at ff. The ff
+  step is therefore about 5.5 times the ss step at any common scale of the DAC (13.9 against
+  2.55 ps in the middle of each window), where the 4 to 15 ps window allows 3.75. The ss fine step therefore stays short (``fine_step``). Because the ss top
+  code and the ff fine step pull that scale in opposite directions, the top code at ss sits 4 ps
+  over its 2250 ps (``range_fast_end``) while the ff step stands at 14.73 ps. The tap duty error
+  also rose to 3.97% at ss and 3.67% at ff against 3% (2.93% and 1.53% before). At ff the high
+  time grows along the line at 60% duty, and at ss it shrinks at 40% duty.
+
+  On the schematic DAC and bias at the new currents, the worst fine DNL in five mismatch samples
+  is 0.20, 0.20 and 0.23 LSB (tt, ss, ff; ``dac`` bench, ``build/recentre_dac``), and the bias
+  settles 245.6, 287.9 and 224.7 ns after en (``bias`` bench, ``build/recentre_bias``), so both
+  rows hold. Two margins were lost with them:
+
+  - vbn and vbp now take 7.6 to 8.4 ns (tt), 8.8 to 9.0 ns (ss) and 6.9 to 7.3 ns (ff) to come
+    within 1% after one fine LSB, and 8.7 to 9.9 ns after a coarse step (``dac`` bench), against
+    4.7 to 6.0 ns before (the entry on vbp settling below). The diodes have twice the gate area
+    and run at a higher overdrive.
+  - vbn sits at 0.91 V at the ss top code against 0.80 V before, from the longer diode and the
+    larger top current, which leaves the fine units' nfet switches less gate drive. In DC operating
+    points at ss, 1.71 V and -40 C, the switch of unit 1 drops 0.08 V at coarse 8, 0.29 V at
+    coarse 10 and 0.74 V at the top code, where the unit no longer carries its current. At 105 C
+    the drop at the top code is 56 mV.
+
+  The loop bench at ss (``build/recentre_loop``) does not lock on transistors. The settling run
+  of the model locks in 0.53 us, but the transistor cycles make one wrong decision, and the mean
+  errors at the held codes two below, one below, at and one above the lock code 8/49 are -0.09,
+  -2.18, -4.57 and -6.80 ps against the detector's threshold of -0.16 ps. With a fine step of
+  about 2.3 ps the code two below sits 0.07 ps from the threshold. The phase error reads 4.57 ps,
+  the dither 6.53 ps and the power 4.02 mW.
 
 Closed loop
 -----------

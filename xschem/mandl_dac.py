@@ -16,10 +16,10 @@ UNIT_L = 1
 
 # COARSE STEERING SWITCHES, W and fingers by bit
 COARSE_SWITCH = {
-    3: (20, 4, "lvt switch, Vsd 0.11 V at 77 uA with Vdsat 0.33 V (ss, 1.71 V), so triode, to vbn"),
-    2: (10, 2, "lvt switch, Vsd 0.10 V at 39 uA with Vdsat 0.34 V (ss, 1.71 V), to vbn"),
-    1: (5, 1, "lvt switch, Vsd 0.10 V at 20 uA with Vdsat 0.36 V (ss, 1.71 V), to vbn"),
-    0: (3, 1, "lvt switch, Vsd 0.09 V at 10 uA with Vdsat 0.36 V (ss, 1.71 V), to vbn"),
+    3: (20, 4, "lvt switch, Vsd 0.10 V at 138 uA (ss, 1.71 V, 105 C, top code), so triode, to vbn"),
+    2: (10, 2, "lvt switch, Vsd 0.10 V at 69 uA (ss, 1.71 V, 105 C, top code), to vbn"),
+    1: (5, 1, "lvt switch, Vsd 0.10 V at 34 uA (ss, 1.71 V, 105 C, top code), to vbn"),
+    0: (3, 1, "lvt switch, Vsd 0.09 V at 17 uA (ss, 1.71 V, 105 C, top code), to vbn"),
 }
 
 JUNCTIONS = (
@@ -126,8 +126,8 @@ def draw():
                   "fine unit, sets the fine step, 1 um2 for 8% mismatch" if first else None)
         sheet.mos("nfet_01v8_lvt", f"MSU{unit}", x, y + 120, 0.42, 0.15, node, f"unit{unit}", "vbn", "vss",
                   "lvt switch to vbn, on with the code high, so the unit needs no inverter; minimum size, "
-                  "because its gate charge kicks vbn at each step, and still 10 mV drop at the top code "
-                  "at ss, 1.71 V, -40 C" if first else None)
+                  "because its gate charge kicks vbn at each step; 56 mV drop at the top code at ss, 1.71 V, "
+                  "105 C" if first else None)
         sheet.mos("pfet_01v8_lvt", f"MDU{unit}", x + 200, y + 120, 0.42, 0.35, "dump", f"unit{unit}", node, "vdd",
                   "dump switch, on with the code low, minimum size for the least charge into vbn"
                   if first else None)
