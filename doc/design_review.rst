@@ -67,8 +67,9 @@ Plan review
      - The phase-spacing budget summed to 27 ps against 25 ps, and 80 spacings a corner must
        all pass, so the spacing sigma must stay under 6.4 ps.
      - Serious
-     - Starving devices of about 5 um2 at L near 0.42 um, output buffer first stage with L of
-       at least 0.3 um and W*L of at least 0.3 um2, no LVT in the line.
+     - Starving devices of about 5 um2 at L near 0.42 um (since moved to W 12, L 0.84 um for
+       matching, see Layout), output buffer first stage with L of at least 0.3 um and W*L of at
+       least 0.3 um2, no LVT in the line.
      - phase_spacing row on the ``spacing`` bench, 10 samples at each corner (pending: the
        mismatch bench is a later part).
    * - R6

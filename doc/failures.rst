@@ -128,8 +128,8 @@ Delay line and DAC
   the top code gave 2442.8, 3159.7 and 1875.5 ps at tt, ss and ff against 1958.9, 2429.8 and
   1583.1 ps before. At ss the line never came down to the period (the search ended at coarse 15,
   fine 63 with 3141 ps on the running clock), and the fine step near the lock fell to 1.31 to
-  1.72 ps at tt and 0.70 to 0.91 ps at ss. The pfets set the limit. At W/L = 7 they need about
-  1.5 V of source-gate voltage for the ss top current, and vbp sat at 0.20 V with MMN in triode.
+  1.72 ps at tt and 0.70 to 0.91 ps at ss. The pfets set the limit. At W/L = 7 even 1.5 V of
+  source-gate voltage (vbp at 0.20 V, with MMN in triode) leaves them short of the ss top current.
   In a DC operating point at ss (1.71 V, 105 C) at the top code, a copy of the starving pfet
   carried 74 uA at 0.85 V of drop against 117 uA in the nfet copy, where the W 12, L 0.42 pfet
   carried 113 uA with vbp at 0.49 V. No DAC setting can fix this, because more current only pulls
@@ -137,14 +137,14 @@ Delay line and DAC
 - **W 24 at L 0.84 um restored the drive but broke the running clock.** This was tried on a copy
   of the extracted netlist with every starving finger widened fourfold and the DAC's diodes to
   match (reference 9 units, I0 44 units), with no layout drawn. The ss top code fell to 1794 ps,
-  but the line gain fell to about 100 uA.ns, so the lock moved to coarse 0 at every corner. At
-  that current the running-clock delay stood 88.5 ps (tt) and 64.9 ps (ss) from the single-edge
-  delay, beyond the 50 ps that the line bench's search trusts. The starved nodes' larger
-  junctions share charge with the output at every edge and do not recover between edges at the
-  low lock current. A pfet of W 24 with the nfet at W 6 (reference 12 units) reached 2209 ps at
-  ss, but the band reach fell to 21% in the upper bands. There vbn rose past about 0.95 V, and
-  the fine units' nfet switches, with their gates at vdd, no longer passed their current.
-  Neither was kept.
+  but the line gain fell to about 100 uA.ns, so at that DAC scale the lock moved to coarse 0 at
+  every corner. At that current the running-clock delay stood 88.5 ps (tt) and 64.9 ps (ss) from
+  the single-edge delay, beyond the 50 ps that the line bench's search trusts. The likely cause,
+  not checked further, is charge shared between the larger starved-node junctions and the output,
+  which does not recover between edges at the low lock current. A pfet of W 24 with the nfet at
+  W 6 (reference 12 units) reached 2209 ps at ss, but the band reach fell to 21% in the upper
+  bands, most likely because vbn rose past about 0.95 V there and the fine units' nfet switches
+  lost their gate drive (not checked in that variant). Neither was kept.
 - **W 12 at L 0.84 um, with the DAC re-centred, still misses at ss.** The starving devices are
   now W 12, L 0.84 um (nf 2), the DAC's diodes W 12 (dump diode 15), the reference diode 12
   units (0.83 uA a unit at 10 uA) and I0 40 units. The coarse step stays at 24 units, so HOP is
@@ -177,9 +177,10 @@ Delay line and DAC
   The fine step goes as If (T - D0)^2 / K. Near the ss lock current D0 is about 1.6 to 1.85 ns
   against about 0.8 ns at ff, and the bias gives 8.61 uA at ss against 11.92 uA at ff. The ff
   step is therefore about 5.5 times the ss step at any common scale of the DAC (13.9 against
-  2.55 ps in the middle of each window), where the 4 to 15 ps window allows 3.75. The ss fine step therefore stays short (``fine_step``). Because the ss top
-  code and the ff fine step pull that scale in opposite directions, the top code at ss sits 4 ps
-  over its 2250 ps (``range_fast_end``) while the ff step stands at 14.73 ps. The tap duty error
+  2.55 ps in the middle of each window), where the 4 to 15 ps window allows 3.75, and the ss
+  step stays short (``fine_step``). The ss top code and the ff fine step pull that scale in
+  opposite directions, so the top code at ss sits 4 ps over its 2250 ps (``range_fast_end``)
+  while the ff step stands at 14.73 ps. The tap duty error
   also rose to 3.97% at ss and 3.67% at ff against 3% (2.93% and 1.53% before). At ff the high
   time grows along the line at 60% duty, and at ss it shrinks at 40% duty.
 
@@ -201,9 +202,9 @@ Delay line and DAC
   The loop bench at ss (``build/recentre_loop``) does not lock on transistors. The settling run
   of the model locks in 0.53 us, but the transistor cycles make one wrong decision, and the mean
   errors at the held codes two below, one below, at and one above the lock code 8/49 are -0.09,
-  -2.18, -4.57 and -6.80 ps against the detector's threshold of -0.16 ps. With a fine step of
-  about 2.3 ps the code two below sits 0.07 ps from the threshold. The phase error reads 4.57 ps,
-  the dither 6.53 ps and the power 4.02 mW.
+  -2.18, -4.57 and -6.80 ps against the detector's threshold of -0.16 ps. The wrong decision was
+  not traced to its hold. With a fine step of about 2.3 ps the code two below sits only 0.07 ps
+  above the threshold. The phase error reads 4.57 ps, the dither 6.53 ps and the power 4.02 mW.
 
 Closed loop
 -----------
