@@ -67,9 +67,9 @@ Plan review
      - The phase-spacing budget summed to 27 ps against 25 ps, and 80 spacings a corner must
        all pass, so the spacing sigma must stay under 6.4 ps.
      - Serious
-     - Starving devices of about 5 um2 at L near 0.42 um (since moved to W 12, L 0.84 um for
-       matching, see Layout), output buffer first stage with L of at least 0.3 um and W*L of at
-       least 0.3 um2, no LVT in the line.
+     - Starving devices of about 5 um2 at L near 0.42 um (L 0.84 um was tried for matching and
+       left, see Layout), output buffer first stage with L of at least 0.3 um and W*L of at least
+       0.3 um2, no LVT in the line.
      - phase_spacing row on the ``spacing`` bench, 10 samples at each corner (pending: the
        mismatch bench is a later part).
    * - R6
@@ -530,11 +530,9 @@ copies of one cell in a row (D0, C1 to C8, D9) between a row-long n-well ring an
 ring, vbn and vbp as first-metal rails along the row, and nine copies of one tap buffer in a
 mirrored row below, each under its own cell (``doc/layout.png``, written by ``make
 layout-plot``). DRC in Magic's full rules and the kit's KLayout deck, and the LVS match, are
-judged by ``signoff run signoff/mandl_line.toml``. The starving devices are W 12, L 0.84 um
-(nf 2, 6 um fingers). Each sits inside its switch column, joined to the switch by a second-metal
-jog, so that its longer fingers stay clear of the next cell's diffusion. The capacitances below
-are Magic's extraction (``signoff extract signoff/mandl_line.toml mandl_line``), each the total
-on one node to every other net.
+judged by ``signoff run signoff/mandl_line.toml``. The capacitances below are Magic's
+extraction (``signoff extract signoff/mandl_line.toml mandl_line``), each the total on one node
+to every other net.
 
 .. list-table::
    :header-rows: 1
@@ -545,22 +543,22 @@ on one node to every other net.
      - Extracted layout
    * - Tap (out of a cell)
      - 2 fF wire estimate
-     - 5.92 to 5.98 fF over the nine taps, with about 16 um of third metal down to the buffer
+     - 5.83 to 5.89 fF over the nine taps, with about 16 um of third metal down to the buffer
    * - mid of a cell
      - 2 fF wire estimate
-     - 4.57 to 4.59 fF over the ten cells
+     - 4.55 to 4.57 fF over the ten cells
    * - Starved supply nodes (sp1, sp2, sn1, sn2)
      - 0.4 fF wire estimate each
-     - 2.18 to 2.63 fF, with a second-metal jumper over the bias rail and a jog to the switch
+     - 2.37 to 2.68 fF, with a second-metal jumper over the bias rail to the switch
    * - Dummy reader output, buffer mid
      - 1 fF wire estimate each
      - 2.70 fF and 2.91 to 2.92 fF
    * - vbn, vbp
      - 2 fF per cell (20 fF per rail)
-     - 53.0 fF and 51.8 fF per rail
+     - 35.9 fF and 35.5 fF per rail
    * - Whole block
      - no wire capacitance once the estimates are removed
-     - 451.9 fF of wiring (mandl_line.wiring_fF), 2678.5 um2 (mandl_line.area_um2)
+     - 440.6 fF of wiring (mandl_line.wiring_fF), 2678.5 um2 (mandl_line.area_um2)
    * - Dummy reader load (MPDL) and buffer MP2, W = 4 um
      - one device with nf = 2
      - two single-finger devices of W = 2 um, merged by LVS
@@ -610,54 +608,13 @@ the schematic with its estimates. At ss the top code misses its 2250 ps and the 
 the lock code falls to 2.19 ps, because the lock code moves up to coarse 14. The taps match one
 another within 0.06 fF, and D0 and D9 give C1 to C8 the same neighbours.
 
-The starving devices then went from W 12, L 0.42 um to L 0.84 um for matching, and the DAC was
-re-centred on the extracted line (reference diode 12 units, I0 40 units, coarse step 24 units).
-W 6 at L 0.84 um, the same gate area, could not bring the ss line down to the period, and W 24
-broke the running clock. Both are described in the design failures (Delay line and DAC). The
-line bench on the drawn W 12, L 0.84 um line (``signoff sim signoff/mandl.toml line --corner
-tt,ss,ff -j 3``, run in ``build/recentre_line``) gives these figures, all extracted:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Quantity (limit)
-     - tt
-     - ss
-     - ff
-   * - Line delay at the top code (at most 2250 ps)
-     - 1741.3 ps
-     - 2254.2 ps, missed
-     - 1347.4 ps
-   * - Line delay at code 0 (at least 5500 ps)
-     - 8024.4 ps
-     - 9007.7 ps
-     - 7095.6 ps
-   * - Band overlap, least of 30 (at least 110%)
-     - 119.9%
-     - 120.0%
-     - 117.5%
-   * - Fine step near the 400 MHz lock code (4 to 15 ps)
-     - 7.76 to 8.71 ps
-     - 2.39 to 2.66 ps, missed
-     - 13.13 to 14.73 ps
-   * - 400 MHz lock code, coarse/fine
-     - 4/33
-     - 8/45
-     - 2/39
-   * - Falling-edge spacing error (at most 12 ps)
-     - 5.70 ps
-     - 5.36 ps
-     - 8.28 ps
-   * - Tap duty error (at most 3%)
-     - 1.51%
-     - 3.97%, missed
-     - 3.67%, missed
-
-The longer devices leave saturation earlier, so D0 grows with the current and most at ss. The
-ss top code and the ff fine step then pull the DAC's scale in opposite directions, and the ss
-fine step cannot reach 4 ps while the ff step stays under 15 ps. With a fine step of about
-2.3 ps the ss transistor cycles of the loop bench make one wrong decision near the detector's
-threshold and do not lock (``build/recentre_loop``). The fine DNL (0.23 LSB at worst) and the
-bias settling (287.9 ns at ss) still hold, but vbn and vbp now take up to 9.9 ns to settle after
-a code step. These misses stand in ``signoff/pending``.
+Three changes followed, each run on the drawn and extracted line. Starving devices of L 0.84 um
+(W 6, then W 12) halve their part of the phase-spacing spread, but at W 6 the ss line could not
+reach the period, and at W 12 the ss fine step fell to 2.4 ps and the ss transistor cycles no
+longer locked (commits 2727d4f to 94013cf). Doubled inverter devices met the ss top code and
+fine step but took the ff fine step to 15.32 ps and the ss tap duty to 5.33% (commits 7a13cab
+and f572835). The line therefore keeps its first cell, and the DAC was re-centred on the
+extracted line instead (reference diode 10 units, so 1 uA a unit, and I0 48 units). The design
+failures (Delay line and DAC) give the figures of each. With the re-centred DAC every row of the
+line holds at tt, ss and ff but the ss fine step (3.63 ps against 4), and the loop bench locks at
+every corner. The phase spacing stays over its 25 ps in one sample of 30 (26.07 ps at ss).

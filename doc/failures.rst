@@ -235,6 +235,41 @@ Delay line and DAC
   lies between the 1.11 and 1.25 uA that 9 and 8 reference units give at 10 uA. The ss tap duty
   got worse (5.33% against 3.97%) and is not explained yet.
 
+- **DAC re-centred on the extracted line, with the first cell kept.** Neither the longer
+  starving devices nor the doubled inverter devices kept every row (the two entries above), so
+  the cell went back to W 12, L 0.42 um starving devices and minimum inverter devices, and the
+  DAC alone moved to the extracted line's gain. A fit of D = D0 + K/I gives 226 uA.ns at tt on
+  the schematic with its wire estimates, and 291, 317 and 260 uA.ns at tt, ss and ff on the
+  extracted line (D0 of 0.90, 1.25 and 0.61 ns). The unit went from 0.59 to 1 uA (reference
+  diode 17 to 10 units at 10 uA), I0 from 60 to 48 units, and the coarse step stays at 24
+  units, so HOP stays 192. The line bench on the extracted line (``signoff sim
+  signoff/mandl.toml line --corner tt,ss,ff``) gives, before and after the move:
+
+  ===========================  ===========================  ===========================
+  Row (tt / ss / ff)           Schematic's DAC              Re-centred DAC
+  ===========================  ===========================  ===========================
+  range_fast_end (ps)          1958.9 / 2429.8 / 1583.1     1643.7 / 2100.5 / 1294.3
+  range_slow_end (ps)          9320.1 / 10454 / 8224.5      6992.9 / 7897.2 / 6091.3
+  band_overlap, least (%)      not recorded                 112.35 / 121.34 / 121.03
+  fine_step (ps)               4.67-5.26 / 2.19-2.53 /      8.03-8.94 / 3.63-4.17 /
+                               7.40-8.02                    12.66-13.48
+  400 MHz lock code            9/34 / 14/51 / 5/54          4/39 / 7/48 / 2/42
+  falling_spacing (ps)         4.05 / 3.40 / 4.20           4.05 / 3.35 / 4.65
+  tap_duty (%)                 0.54 / 2.93 / 1.53           0.56 / 2.93 / 1.58
+  ===========================  ===========================  ===========================
+
+  The ss fine step stays short of 4 ps. The ff step is 3.71 times the ss step, because the ss
+  lock sits nearer the line's unstarved delay and the bias gives 8.60 uA at ss against 11.91 uA
+  at ff (``bias`` bench), and the 4 to 15 ps window allows 3.75. With whole reference units the
+  unit can be 1 or 1.11 uA, and 1.11 uA would put the ff step at about 14.97 ps, so 10 units are
+  kept and the row stands in ``signoff/pending``. With the new DAC the loop bench locks at tt,
+  ss and ff (phase-error bound 4.72, 4.34 and 10.75 ps, dither 9.46, 9.35 and 13.80 ps, power
+  4.41, 4.30 and 4.69 mW), the bias settles in 242.6, 283.9 and 221.7 ns, the worst fine DNL of
+  five samples is 0.21 LSB, and vbn and vbp settle within 2.2 to 2.9 ns of a code step (``dac``
+  bench). At ss, 1.71 V and -40 C the least band overlap is 109.44% and the fine step 3.55 to
+  4.13 ps (``signoff sim bench/crossings.toml line --corner ss_cold``), which stands as an open
+  item. These runs were made on the commit that re-centred the DAC, on the extracted line.
+
 Closed loop
 -----------
 
@@ -585,7 +620,8 @@ decks.
 
   Each group's part falls as the square root of its gate area, so four times the area in each
   group would halve the mismatch, to about 5.2 ps rising and 5.9 ps falling with the remaining
-  pattern. None of these devices has been resized yet, and the row stays in the pending list.
+  pattern. The resizing tried since is under Delay line and DAC, and the row stays in the
+  pending list.
   Lengths need care there. A trial copy with the starving devices at twice W and twice L (the
   same W/L) ran the line at 1.50 ns at code 3/48 in sample 1, against 2.88 ns, because the DAC's
   diodes stayed at 0.42 um and a mirror keeps its ratio only at equal lengths. A longer starving
