@@ -67,8 +67,9 @@ Plan review
      - The phase-spacing budget summed to 27 ps against 25 ps, and 80 spacings a corner must
        all pass, so the spacing sigma must stay under 6.4 ps.
      - Serious
-     - Starving devices of about 5 um2 at L near 0.42 um, output buffer first stage with L of
-       at least 0.3 um and W*L of at least 0.3 um2, no LVT in the line.
+     - Starving devices of about 5 um2 at L near 0.42 um (L 0.84 um was tried for matching and
+       left, see Layout), output buffer first stage with L of at least 0.3 um and W*L of at least
+       0.3 um2, no LVT in the line.
      - phase_spacing row on the ``spacing`` bench, 10 samples at each corner (pending: the
        mismatch bench is a later part).
    * - R6
@@ -604,6 +605,16 @@ quotes:
 
 The extracted line is 26 to 27% slower at the top code and 29 to 33% slower at code 0 than
 the schematic with its estimates. At ss the top code misses its 2250 ps and the fine step near
-the lock code falls to 2.19 ps, because the lock code moves up to coarse 14. Both rows stand in
-``signoff/pending`` until the DAC is re-centred on the extracted line. The taps match one
+the lock code falls to 2.19 ps, because the lock code moves up to coarse 14. The taps match one
 another within 0.06 fF, and D0 and D9 give C1 to C8 the same neighbours.
+
+Three changes followed, each run on the drawn and extracted line. Starving devices of L 0.84 um
+(W 6, then W 12) halve their part of the phase-spacing spread, but at W 6 the ss line could not
+reach the period, and at W 12 the ss fine step fell to 2.4 ps and the ss transistor cycles no
+longer locked (commits 2727d4f to 94013cf). Doubled inverter devices met the ss top code and
+fine step but took the ff fine step to 15.32 ps and the ss tap duty to 5.33% (commits 7a13cab
+and f572835). The line therefore keeps its first cell, and the DAC was re-centred on the
+extracted line instead (reference diode 10 units, so 1 uA a unit, and I0 48 units). The design
+failures (Delay line and DAC) give the figures of each. With the re-centred DAC every row of the
+line holds at tt, ss and ff but the ss fine step (3.63 ps against 4), and the loop bench locks at
+every corner. The phase spacing stays over its 25 ps in one sample of 30 (26.07 ps at ss).
