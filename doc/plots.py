@@ -18,7 +18,8 @@ FINE_UNITS = 63
 LOCK_FLAG = "locked"
 CORNER_STYLES = {"tt": ("tab:blue", "o"), "ss": ("tab:red", "s"), "ff": ("tab:green", "^")}
 FREQUENCIES_MHZ = (400, 200)
-SOURCE = "Schematic (xschem netlists with estimated wire loads, no layout)"
+LINE_SOURCE = "Line extracted from its layout (Magic, capacitance only), other blocks on the schematic"
+LOOP_SOURCE = "Schematic (xschem netlists with estimated wire loads, no layout)"
 SIZE = (6.4, 4.0)  # inches at 100 dpi
 PICO = 1e12
 
@@ -223,12 +224,12 @@ def draw_tuning(tables, limits, out, runs):
     axes.set_title("Line delay from single edges (stars: 400 MHz lock on a running clock)", fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8, loc="upper right")
-    lines = [f"{SOURCE}. signoff sim signoff/mandl.toml line, one run per corner:"]
+    lines = [f"{LINE_SOURCE}.", "signoff sim signoff/mandl.toml line, one run per corner:"]
     lines += [f"  {corner}: {run}" for corner, run in runs.items()]
     lines.append("Drawn by doc/plots.py.")
     figure.subplots_adjust(left=0.09, right=0.84, top=0.93, bottom=0.12 + 0.03 * len(lines))
     caption(figure, lines)
-    save(figure, out, "Line delay against DAC code, from the schematic line bench")
+    save(figure, out, "Line delay against DAC code, from the line bench on the extracted line")
     plt.close(figure)
 
 
@@ -271,7 +272,7 @@ def draw_lock(errors, steps, lock_time, out, runs):
     error_axes.set_ylabel("P8 error (ps)", fontsize=8)
     error_axes.grid(True, linewidth=0.3)
 
-    lines = [f"{SOURCE}. signoff sim signoff/mandl.toml loop_full --corner tt:"]
+    lines = [f"{LOOP_SOURCE}. signoff sim signoff/mandl.toml loop_full --corner tt:"]
     lines += [f"  {run}" for run in runs]
     if steps is None:
         lines.append("This run wrote no loop_codes.txt, so the code panel and lock flag are not drawn.")
