@@ -4,16 +4,17 @@ mandl datasheet
 mandl is a split-control digital delay-locked loop for the strobe clock of a stacked-memory PHY,
 on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 105 C). It takes a 200 to 400 MHz reference and
 returns eight phases spaced by T/8. The figures of every row, with the run that made each, are
-in the results table of the README. All of them come from the schematics, or from the model
-fitted to them, so far.
+in the results table of the README. The delay line with its taps and dummies is drawn and
+extracted, and every figure that holds the line comes from its extracted netlist. The other
+blocks are schematics, and the model is fitted to them and to the extracted line.
 
 Operation
 ---------
 
 - After reset, and after every rise of en, the logic holds the code at coarse 8 with the fine
   counter at 256 for 32 cycles of clk_logic (the reference divided by four) while the bias
-  settles. The bias settles in 210 to 255 ns at the three corners (``bias`` bench in the
-  fresh-clone CI run of commit f521ee5, schematic), inside the 320 ns that the wait lasts at
+  settles. The bias settles in 222 to 284 ns at the three corners (``bias`` bench in the
+  fresh-clone CI run of commit 314467a, schematic), inside the 320 ns that the wait lasts at
   400 MHz.
 - The search then tries each coarse bit from 3 down to 0 for four cycles and keeps it on a
   majority of "long" decisions over four more. After the last bit the logic waits four cycles and
@@ -291,7 +292,7 @@ Plots
 .. figure:: tuning_curves.png
 
    Line delay from P0 to P8 against the DAC code at tt, ss and ff, from the line bench on the
-   schematic.
+   extracted line with the re-centred DAC (commit ae52fea).
 
 .. figure:: lock_transient.png
 
@@ -299,18 +300,30 @@ Plots
    finds for itself: DAC code, lock flag and the error of each P8 edge against P0, from
    ``make loop-full`` on the schematic.
 
-Both plots are drawn by ``doc/plots.py`` (``make plots`` after ``make loop-full``).
+The lock transient is from the schematic, before the line was drawn and the DAC re-centred,
+and has not been run again on the extracted line. Both plots are drawn by ``doc/plots.py``
+(``make plots`` after ``make loop-full``).
+
+.. figure:: layout.png
+
+   The drawn line, mandl_line: ten cells in a row (D0, C1 to C8, D9) between an n-well ring and
+   a substrate ring, vbn and vbp along the row, and the nine tap buffers below their taps. It is
+   2678.5 um2 (mandl_line.area_um2) with 440.6 fF of extracted wiring, and is drawn by
+   ``layout/mandl_line.tcl`` (``make layout``, plot by ``make layout-plot``).
 
 Limits of this release
 ----------------------
 
-- No block is drawn yet, so nothing here is from an extracted layout, and the phase error and
-  dither rows, which the specification holds after extraction, are met on the schematic only.
+- Only the line is drawn. The DAC, bias, detector, bank, buffers and divider are schematics with
+  estimated wire loads.
+- The phase spacing misses its 25 ps in one of 30 mismatch samples (26.07 ps at ss), and the
+  fine step at ss is 3.63 ps against 4 ps, after three recorded attempts each. At ss, 1.71 V and
+  -40 C the band overlap is 109.44% against 110%. These stand in ``signoff/pending``.
 - The loop rows come from the two runs that the specification allows in place of the whole
   transistor loop: the model's settling run and 66 reference cycles of the transistor core
   around its lock code. The whole transistor loop runs outside CI.
-- The phase-spacing mismatch run, the jitter budget, the logic's flow, the strobe multiplexer
-  and duty-cycle correction are not built. They stand in ``signoff/pending``.
+- The jitter budget, the logic's flow, the strobe multiplexer and duty-cycle correction are not
+  built. They stand in ``signoff/pending``.
 - The mismatch of the detector's buffer pair misses its own 3 ps share (5.4 ps at three sigma
   over ten samples at tt, ``pd_match`` bench in the CI run of commit f521ee5, schematic), while
   detector and buffers together hold their 9 ps.
