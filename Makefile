@@ -69,9 +69,11 @@ layout-plot: $(BUILD)/gds/mandl_line.gds
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/plot.py $< --out doc/layout.png
 
 # SIGN-OFF
+# The pending list is printed first, so that the last line is the verdict of signoff/mandl.toml.
 check: all test
+	@echo "--- signoff/pending"; cat signoff/pending
 	status=0; for config in signoff/mandl_line.toml signoff/mandl.toml; do signoff run $$config || status=1; done; \
-	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+	exit $$status
 
 lock: all
 	signoff sim signoff/mandl.toml loop --corner tt -j 1 --out $(BUILD)/lock
@@ -138,5 +140,5 @@ FAULT_COPY := $(BUILD)/fault_coarse_msb
 fault-coarse-msb:
 	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)
 	git ls-files -z | xargs -0 cp --parents -t $(FAULT_COPY)
-	cd $(FAULT_COPY) && patch -p1 < tests/faults/coarse_msb_four_units.patch && $(MAKE) netlists
+	cd $(FAULT_COPY) && patch -p1 < tests/faults/coarse_msb_four_units.patch && $(MAKE) netlists layout
 	cd $(FAULT_COPY) && signoff sim signoff/mandl.toml line --corner ss -j 1 --out build/line_ss

@@ -25,46 +25,65 @@ ref_in -> inbuf -+-> D0 -P0- C1 -P1- C2 ... C8 -P8- D9 (dummy load)
 
 ## Results
 
-Every figure comes from the schematics (xschem netlists with junction areas and estimated wire
-loads) or from the real-number model fitted to them. Nothing is drawn or extracted yet, so no row
-that the specification holds after extraction is signed off. Unless a line says otherwise, the
-figures are from the fresh-clone CI run of commit f521ee5 (`bash .ci/run`, which runs
-`signoff run signoff/mandl.toml`), and the bench that made each is named beside it.
+The delay line with its taps and dummies (mandl_line) is drawn and extracted for capacitance, and
+every bench that holds it simulates the extracted netlist: the `line`, `spacing`, `dac`, `loop`,
+`model` and `agree` benches. The other blocks are schematics (xschem netlists with junction areas
+and estimated wire loads), and the model is fitted at each corner to those blocks and the
+extracted line. Unless a line says otherwise, the figures are from the fresh-clone CI run of
+commit 314467a (`bash .ci/run`, which runs `signoff run` on `signoff/mandl_line.toml` and then on
+`signoff/mandl.toml`), and the bench that made each is named beside it.
 
-| Quantity | Limit | tt | ss | ff | Bench, view |
+### Rows that hold the line
+
+Each cell gives the figure on the extracted line first and, in brackets, the schematic figure
+from the CI run of commit f521ee5. That schematic still carried estimated wire loads in the line
+and the DAC before its re-centring on the extracted line (a reference diode of 17 units and I0 of
+60 units, against 10 and 48 now), so the two differ by the layout and by the DAC together.
+
+| Quantity | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Line delay at the top code | at most 2250 ps | 1553 ps | 1917 ps | 1258 ps | `line`, schematic |
-| Line delay at code 0 | at least 5500 ps | 7106 ps | 7879 ps | 6373 ps | `line`, schematic |
-| Band overlap, least of 30 | at least 110% | 116.7% | 121.2% | 120.9% | `line`, schematic |
-| Fine step within four codes of the 400 MHz lock code | 4 to 15 ps | 7.5 to 8.6 ps | 4.9 to 5.5 ps | 10.7 to 12.3 ps | `line`, schematic |
-| 400 MHz lock code on a running clock (coarse/fine) | | 4/54 | 7/43 | 3/36 | `line`, schematic |
-| Falling-edge spacing error at 40, 50 and 60% duty | at most 12 ps (own row) | 3.95 ps | 2.68 ps | 4.84 ps | `line`, schematic |
-| Tap duty error at 40, 50 and 60% duty | at most 3% (own row) | 0.56% | 1.59% | 2.11% | `line`, schematic |
-| Fine DAC DNL, worst of 5 mismatch samples | at most 0.5 LSB (own row) | 0.20 LSB | 0.17 LSB | 0.23 LSB | `dac`, schematic |
-| Bias start after a supply ramp | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | `bias`, schematic |
-| Bias start after en rises | 0.95 to 1.05 (own row) | 1.000 | 1.000 | 1.000 | `bias`, schematic |
-| Bias settling after en rises | at most 300 ns (own row) | 225 ns | 255 ns | 210 ns | `bias`, schematic |
-| Closed loop locked, 400 MHz | locked | yes | yes | yes | `loop`, settling run (model) and transistor cycles (schematic) |
-| Static phase error of P8, bound, 400 MHz | at most 20 ps | 8.4 ps | 3.7 ps | 9.2 ps | `loop`, transistor cycles, schematic |
-| Dither of P8, peak to peak, 400 MHz | at most 30 ps | 17.6 ps | 7.2 ps | 12.5 ps | `loop`, transistor cycles over the settling run's codes |
-| Analog power, 400 MHz | at most 6 mW (tt) | 3.57 mW | 3.39 mW | 3.81 mW | `loop`, transistor cycles, schematic |
-| Lock from reset at 200 MHz | at most 10 us | 2.28 us | 2.26 us | 2.50 us | `model`, model fitted to the schematic |
-| Worst lock over 200 to 400 MHz, 20 MHz steps | at most 10 us (own row) | 2.28 us | 2.28 us | 2.50 us | `model` |
-| Relock, 400 to 200 MHz | at most 10 us (stretch) | 1.78 us | 1.76 us | 2.00 us | `model` |
-| Relock, 200 to 400 MHz | at most 10 us (own row) | 1.01 us | 1.06 us | 0.98 us | `model` |
-| Model assertions in the lock and relock cases | 0 (own row) | 0 | 0 | 0 | `model` |
-| Model against transistors on a 12-step settling | at most 20% | 1.6% | 7.9% | 7.4% | `agree`, model and schematic |
-| Detector offset at its pins | within 6 ps (own row) | 0.19 ps | 0.12 ps | 0.11 ps | `pd`, schematic |
-| Detector buffer skew | within 3 ps (own row) | 0.29 ps | 0.30 ps | 0.25 ps | `pd`, schematic |
-| Bank flop 8 sample point | within 287.5 ps (own row) | 72.7 ps | 77.5 ps | 57.1 ps | `pd`, schematic |
-| Bank clock rise | at most 156 ps (own row) | 64.9 ps | 74.2 ps | 57.6 ps | `buffers`, schematic |
-| Retime setup margin | at least 0 (own row) | 421 ps | 403 ps | 436 ps | `retime`, schematic |
-| Misdivided periods at 200, 400 and 500 MHz | 0 (own row) | 0 | 0 | 0 | `div4`, schematic |
-| Detector offset at its pins, 10 mismatch samples, mean and 3 sigma | within 6 ps (own row) | -4.2 to 3.9 ps | | | `pd_match`, schematic |
-| Detector buffer skew, 10 mismatch samples, mean and 3 sigma | within 3 ps (own row) | -5.4 to 5.1 ps, missed | | | `pd_match`, schematic |
-| Detector offset at the taps, 10 mismatch samples, mean and 3 sigma | within 9 ps (own row) | -7.0 to 6.9 ps | | | `pd_match`, schematic |
+| Line delay at the top code | at most 2250 ps | 1643.7 (1553) ps | 2100.5 (1917) ps | 1294.3 (1258) ps | `line` |
+| Line delay at code 0 | at least 5500 ps | 6992.9 (7106) ps | 7897.2 (7879) ps | 6091.3 (6373) ps | `line` |
+| Band overlap, least of 30 | at least 110% | 112.4 (116.7)% | 121.3 (121.2)% | 121.0 (120.9)% | `line` |
+| Fine step within four codes of the 400 MHz lock code | 4 to 15 ps | 8.03 to 8.94 (7.5 to 8.6) ps | 3.63 to 4.17 (4.9 to 5.5) ps, missed | 12.66 to 13.48 (10.7 to 12.3) ps | `line` |
+| 400 MHz lock code on a running clock (coarse/fine) | | 4/39 (4/54) | 7/48 (7/43) | 2/42 (3/36) | `line` |
+| Falling-edge spacing error at 40, 50 and 60% duty | at most 12 ps (own row) | 4.05 (3.95) ps | 3.35 (2.68) ps | 4.65 (4.84) ps | `line` |
+| Tap duty error at 40, 50 and 60% duty | at most 3% (own row) | 0.56 (0.56)% | 2.93 (1.59)% | 1.58 (2.11)% | `line` |
+| Phase spacing, worst of 10 mismatch samples | at most 25 ps | 22.93 (28.91) ps | 26.07 (26.04) ps, missed | 23.24 (32.10) ps | `spacing`, in both configurations; the schematic figures are from the bench's own runs on the schematic before the layout |
+| Fine DAC DNL, worst of 5 mismatch samples | at most 0.5 LSB (own row) | 0.19 (0.20) LSB | 0.17 (0.17) LSB | 0.21 (0.23) LSB | `dac` |
+| Closed loop locked, 400 MHz | locked | yes (yes) | yes (yes) | yes (yes) | `loop`, settling run (model) and transistor cycles |
+| Static phase error of P8, bound, 400 MHz | at most 20 ps | 4.72 (8.4) ps | 4.34 (3.7) ps | 10.75 (9.2) ps | `loop`, transistor cycles |
+| Dither of P8, peak to peak, 400 MHz | at most 30 ps | 9.46 (17.6) ps | 9.35 (7.2) ps | 13.80 (12.5) ps | `loop`, transistor cycles over the settling run's codes |
+| Analog power, 400 MHz | at most 6 mW (tt) | 4.41 (3.57) mW | 4.30 (3.39) mW | 4.69 (3.81) mW | `loop`, transistor cycles |
+| Lock from reset at 200 MHz | at most 10 us | 2.38 (2.28) us | 2.16 (2.26) us | 2.62 (2.50) us | `model` |
+| Worst lock over 200 to 400 MHz, 20 MHz steps | at most 10 us (own row) | 2.38 (2.28) us | 2.18 (2.28) us | 2.62 (2.50) us | `model` |
+| Relock, 400 to 200 MHz | at most 10 us (stretch) | 1.88 (1.78) us | 1.66 (1.76) us | 2.12 (2.00) us | `model` |
+| Relock, 200 to 400 MHz | at most 10 us (own row) | 0.86 (1.01) us | 0.99 (1.06) us | 0.89 (0.98) us | `model` |
+| Model assertions in the lock and relock cases | 0 (own row) | 0 (0) | 0 (0) | 0 (0) | `model` |
+| Model against transistors on a 12-step settling | at most 20% | 1.2 (1.6)% | 8.8 (7.9)% | 4.4 (7.4)% | `agree` |
+
+### Rows on blocks that are not drawn
+
+These benches hold no line, so they run on the schematic. The detector, buffer and divider
+benches drive their blocks through copies of the line's cell or tap buffer, which lost their
+estimated wire loads when the line was drawn, so those edges are a little sharper than the
+extracted line's.
+
+| Quantity | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Bias start after a supply ramp | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | `bias` |
+| Bias start after en rises | 0.95 to 1.05 (own row) | 1.000 | 1.000 | 1.000 | `bias` |
+| Bias settling after en rises | at most 300 ns (own row) | 242.6 ns | 283.9 ns | 221.7 ns | `bias` |
+| Detector offset at its pins | within 6 ps (own row) | 0.12 ps | 0.11 ps | 0.10 ps | `pd` |
+| Detector buffer skew | within 3 ps (own row) | 0.26 ps | 0.31 ps | 0.23 ps | `pd` |
+| Bank flop 8 sample point | within 287.5 ps (own row) | 72.2 ps | 77.6 ps | 57.6 ps | `pd` |
+| Bank clock rise | at most 156 ps (own row) | 64.8 ps | 74.1 ps | 57.0 ps | `buffers` |
+| Retime setup margin | at least 0 (own row) | 421 ps | 403 ps | 436 ps | `retime` |
+| Misdivided periods at 200, 400 and 500 MHz | 0 (own row) | 0 | 0 | 0 | `div4` |
+| Detector offset at its pins, 10 mismatch samples, mean and 3 sigma | within 6 ps (own row) | -4.3 to 3.9 ps | | | `pd_match` |
+| Detector buffer skew, 10 mismatch samples, mean and 3 sigma | within 3 ps (own row) | -5.4 to 5.0 ps, missed | | | `pd_match` |
+| Detector offset at the taps, 10 mismatch samples, mean and 3 sigma | within 9 ps (own row) | -6.9 to 6.8 ps | | | `pd_match` |
 | Logic testbench | no failure | 0 failures in 60 cases, 0 unknown outputs after reset, 1 listed miss | | | `logic`, RTL around the model |
-| Phase spacing, mismatch run | at most 25 ps | pending | | | |
 | Random jitter at P8 | at most 6 ps rms | pending | | | |
 
 The loop rows take the two-run form that the specification allows where the whole transistor loop
@@ -102,13 +121,26 @@ codes.
 
 Rows not yet built or not met, listed misses and open items stand in `signoff/pending`, which CI
 prints. The datasheet (`doc/datasheet.rst`) describes operation, pins and registers, with the
-tuning curves and the lock transient.
+tuning curves, the lock transient and the layout.
+
+### The drawn line
+
+`layout/mandl_line.tcl` draws mandl_line in Magic with the kit's device generators (`make
+layout`), and `signoff/mandl_line.toml`, of kind analog, judges it: zero DRC errors in Magic's
+full rules and the kit's KLayout deck, an LVS match by Netgen, and the row
+phase_spacing_extracted on the `spacing` bench, which drives the line with the undrawn blocks as
+schematics. In the CI run of commit 314467a DRC, LVS and extraction passed, the area is 2678.5
+um2 with 440.6 fF of wiring, and the layout fault `d9_vbn_open` (D9 cut from vbn, a patch to a
+copy of the script) was caught by LVS. The extracted line runs about 26% slower at the top code
+than the schematic with its wire estimates, so the DAC was re-centred on the extracted line
+alone (`doc/failures.rst`, Delay line and DAC).
 
 ### Whole transistor loop, outside CI
 
-mandl_logic by d_cosim, with a host that finds the lock code during the bias wait and presets the
-logic 4 fine steps below it, over an 80-cycle window (`make loop-full` with the whole-loop deck
-as committed, schematic, on a machine shared with other runs):
+These runs are on the schematic, before the line was drawn and the DAC re-centred (commit
+f521ee5), and have not been repeated on the extracted line. mandl_logic runs by d_cosim, with a
+host that finds the lock code during the bias wait and presets the logic 4 fine steps below it,
+over an 80-cycle window (`make loop-full`, on a machine shared with other runs):
 
 | Corner | Locked | Lock after preset | Phase error | Dither | Power | End code | Wall time |
 |---|---|---|---|---|---|---|---|
@@ -121,7 +153,26 @@ as committed, schematic, on a machine shared with other runs):
 Against it, the 80-cycle window at a 25 ps cap read the phase error 2.5 ps higher and the dither
 0.3 ps higher.
 
+### Cold start at 400 MHz on the extracted line, outside CI
+
+`make coldstart-extracted` runs the whole transistor loop (mandl_logic by d_cosim, every analog
+block on transistors, the line extracted) from reset at 400 MHz with an idle host, so the logic
+runs its bias wait, the coarse search and tracking on its own, for 4 us. Both slow cases locked
+(commit ae52fea, about 77 min each on a machine shared with the CI run):
+
+| Case | Locked | Lock from reset | End code | Phase error, last 200 cycles | Dither | Power |
+|---|---|---|---|---|---|---|
+| ss, 1.71 V, 105 C | yes | 1.198 us | 7/48 | 1.66 ps | 6.29 ps | 4.29 mW |
+| ss, 1.71 V, -40 C | yes | 1.063 us | 9/35 | -0.45 ps | 6.77 ps | 4.24 mW |
+
 ## Crossings
+
+These crossings ran on the schematic, before the line was drawn. On the extracted line with the
+re-centred DAC only the line bench was repeated, at ss_cold (1.71 V, -40 C): the top code gives
+2136.9 ps, code 0 9208.7 ps, the least band overlap 109.44% against 110% and the fine step 3.55
+to 4.13 ps against 4 ps, with 4.80 ps of falling spacing and 1.40% of duty error (`signoff sim
+bench/crossings.toml line --corner ss_cold` on commit ae52fea). The two misses stand in
+`signoff/pending` as an open item.
 
 Each block's shortest bench ran once on the schematic at the four crossings of
 `bench/crossings.toml` (ss at 1.71 V and -40 C, ff at 1.71 V and 105 C, and each process with the
@@ -166,7 +217,7 @@ ff_hot_low_supply,ss_cold`, commit 4539374, 433 s). It locked at both, with a ph
 | mandl_retime | xschem | d clk q vdd vss |
 | mandl_div4 | xschem | clk out vdd vss |
 | mandl_clkbuf | xschem | in out vdd vss |
-| mandl_line | SPICE (`spice/mandl_line.spice`) | in p0..p8 vbn vbp vdd vss |
+| mandl_line | SPICE (`spice/mandl_line.spice`), drawn by `layout/mandl_line.tcl` | in p0..p8 vbn vbp vdd vss |
 | mandl_core | SPICE (`spice/mandl_core.spice`) | ref_in p1..p8 coarse3..0 unit63..unit1 dec samp1..8 clk_logic en vdd vss |
 | mandl_logic | SystemVerilog (`rtl/mandl_logic.sv`) | clk rst_n en dec samp[8:1] hclk addr[2:0] wdata[15:0] we, coarse[3:0] unit[63:1] locked lost out_of_range rdata[15:0] |
 | mandl_ctrl, mandl_regs | SystemVerilog, inside mandl_logic | the loop on clk_logic, and the register block on hclk with the watchdog |
@@ -180,13 +231,16 @@ product has no bench-only port. The logic testbench (`tb/`) closes its loops aro
 
 | Command | What it does |
 |---|---|
-| `make check` | The test command CI runs: builds the netlists and the logic, runs the pytest suite, runs `signoff run` on `signoff/mandl.toml` and prints `signoff/pending` |
+| `make check` | The test command CI runs: builds the netlists, the logic and the line's GDS, runs the pytest suite, runs `signoff run` on `signoff/mandl_line.toml` and then `signoff/mandl.toml`, and prints `signoff/pending` |
+| `make layout` | Draws the line with `layout/mandl_line.tcl` in Magic into `build/gds/mandl_line.gds` |
+| `make layout-plot` | Redraws `doc/layout.png` from that GDS |
 | `make test` | The pytest suite of the project's own measurement code |
 | `make lock` | The two-run loop bench at tt |
 | `make cycles` | The loop bench's transistor cycles alone at tt |
 | `make loop-full` | The whole transistor loop at tt, ss and ff (outside CI) |
 | `make loop-check` | The whole transistor loop at tt over 200 cycles at a 12.5 ps step cap (outside CI) |
 | `make coldstart` | The whole transistor loop from reset through the search at tt (outside CI) |
+| `make coldstart-extracted` | The 400 MHz cold start on the extracted line at ss, and at ss and -40 C, over 4 us (outside CI) |
 | `make crossings` | Each block's shortest bench at the four crossings (outside CI) |
 | `make fault-coarse-msb` | The coarse-MSB fault on a copy, with the line bench at ss (a listed miss, outside CI) |
 | `make plots` | Redraws the tuning curves and, after `make loop-full`, the lock transient |
@@ -194,23 +248,29 @@ product has no bench-only port. The logic testbench (`tb/`) closes its loops aro
 `make check` needs `signoff`, the project's sign-off tool, installed on the machine. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`. The other tools are xschem, ngspice 45 with XSPICE and its
-Icarus Verilog bridge, Icarus Verilog, Python 3 with pytest, and the SKY130A kit under
-`$PDK_ROOT`. `.ci/run` installs pytest, make, patch and rsync where they are missing, and checks
-for the rest. `doc/plots.py` needs matplotlib, which the tests do not import.
+Icarus Verilog bridge, Icarus Verilog, Magic, Netgen and KLayout (which the sign-off runs for the
+drawn line), Python 3 with pytest, and the SKY130A kit under `$PDK_ROOT`. `.ci/run` installs
+pytest, make, patch and rsync where they are missing, and checks for the rest. `doc/plots.py` needs matplotlib, which the tests do not import.
 
 ## CI time
 
-On this machine (8 cores) `bash .ci/run` took 75 min (4499 s) of wall time from a fresh clone of
-commit f521ee5, with an unset HOME, and ended SIGNOFF OPEN with exit 0 (every failed item is listed in `signoff/pending`). The spec group took 57 min 19 s and the
-three fault runs, which all caught their fault, 17 min after it. Bench times in that run, side by side with the others:
+On this machine (8 cores) `bash .ci/run` took 69 min (4134 s) of wall time from a fresh clone of
+commit 314467a, with an unset HOME, and exited 0. Both configurations ended SIGNOFF OPEN, with
+every failed item listed in `signoff/pending`. `signoff/mandl_line.toml` took about 10 min (DRC,
+LVS, extraction, the layout fault and 30 spacing runs), and in `signoff/mandl.toml` the spec
+group took 47 min and the three fault runs, which all caught their fault, 12 min 24 s. That run
+printed the pending list after the verdicts. A later commit moved it ahead of the sign-off runs,
+so that the verdict of `signoff/mandl.toml` is the last line, and was not run again in full.
+Bench times in that run, from the run folders, side by side with the others:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` (both runs) | 8.6 min | 9.5 min | 17.6 min |
-| `agree` | 23.9 min | 21.0 min | 47.2 min |
-| `model` | 9.0 min | 8.0 min | 17.1 min |
-| `line` | 9.6 min | 10.1 min | 13.1 min |
-| `logic` (no corner) | 8.2 min | | |
+| `loop` (both runs) | 5.3 min | 5.1 min | 10.3 min |
+| `agree` | 17.3 min | 17.2 min | 30.2 min |
+| `model` | 5.6 min | 5.3 min | 9.4 min |
+| `line` | 6.6 min | 7.0 min | 8.0 min |
+| `spacing`, one mismatch sample | 2.6 min | 1.4 min | 3.6 min |
+| `logic` (no corner) | 5.2 min | | |
 
 The agree bench at ff sets the length of the run. About half of each agree run is the logic's
 bias wait before the host hands the loop over, and at ff each time step costs about twice the
