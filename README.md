@@ -31,7 +31,11 @@ every bench that holds it simulates the extracted netlist: the `line`, `spacing`
 and estimated wire loads), and the model is fitted at each corner to those blocks and the
 extracted line. Unless a line says otherwise, the figures are from the fresh-clone CI run of
 commit 314467a (`bash .ci/run`, which runs `signoff run` on `signoff/mandl_line.toml` and then on
-`signoff/mandl.toml`), and the bench that made each is named beside it.
+`signoff/mandl.toml`), and the bench that made each is named beside it. The report of
+`signoff/mandl.toml` marks every row "schematic", since each of its benches also holds undrawn
+blocks. The cells file of each run of the line, spacing, dac, loop, model and agree benches
+begins with the line "mandl_line, extracted by Magic", and `signoff/mandl_line.toml` marks its
+spacing row "layout".
 
 ### Rows that hold the line
 
