@@ -229,22 +229,27 @@ def figures(text):
     return lines
 
 
-def main(argv):
+def report(argv, program, filename, what, make_figures):
+    """Prints the figures of the table named in argv, or of filename in $SIGNOFF_DIR."""
     if len(argv) > 1:
         path = argv[1]
     elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "line_delays.txt")
+        path = os.path.join(os.environ["SIGNOFF_DIR"], filename)
     else:
-        print("line_figures: give the delay table or set SIGNOFF_DIR", file=sys.stderr)
+        print(f"{program}: give the {what} or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
         with open(path) as table:
-            lines = figures(table.read())
+            lines = make_figures(table.read())
     except (OSError, TableError) as error:
-        print(f"line_figures: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0
+
+
+def main(argv):
+    return report(argv, "line_figures", "line_delays.txt", "delay table", figures)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 import math
-import os
 import sys
 from dataclasses import dataclass, field
+
+from line_figures import TableError, number, report, worst
 
 TARGET_PS = 2500.0
 TAPS = 9
@@ -12,10 +13,6 @@ PERIOD_TOLERANCE = 0.01
 AGREEMENT_PS = 10.0  # long-run P8-P0 against the search delay at the same code
 
 
-class TableError(Exception):
-    pass
-
-
 @dataclass
 class Table:
     lock: tuple = None
@@ -23,13 +20,6 @@ class Table:
     period: float = None  # pad period in ps over the long run
     rise: dict = field(default_factory=dict)  # tap -> its rises, each from the pad's rise of the same count
     fall: dict = field(default_factory=dict)  # tap -> its falls, each from the pad's fall of the same count
-
-
-def number(word):
-    value = float(word)
-    if not math.isfinite(value):
-        raise ValueError(word)
-    return value
 
 
 # TABLE
@@ -125,10 +115,6 @@ def errors(values, period):
     return [value - period / 8 for value in values]
 
 
-def worst(values):
-    return max(abs(value) for value in values)
-
-
 # FIGURES
 def figures(text):
     table = read_table(text)
@@ -163,21 +149,7 @@ def figures(text):
 
 
 def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "spacing_edges.txt")
-    else:
-        print("spacing_figures: give the edge table or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        with open(path) as table:
-            lines = figures(table.read())
-    except (OSError, TableError) as error:
-        print(f"spacing_figures: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return report(argv, "spacing_figures", "spacing_edges.txt", "edge table", figures)
 
 
 if __name__ == "__main__":
