@@ -308,7 +308,8 @@ and has not been run again on the extracted line. Both plots are drawn by ``doc/
 
    The drawn line, mandl_line: ten cells in a row (D0, C1 to C8, D9) between an n-well ring and
    a substrate ring, vbn and vbp along the row, and the nine tap buffers below their taps. It is
-   2678.5 um2 (mandl_line.area_um2) with 440.6 fF of extracted wiring, and is drawn by
+   2678.5 um2 (mandl_line.area_um2 in the CI run of commit 314467a) with 440.6 fF of extracted
+   wiring (``signoff extract``), and is drawn by
    ``layout/mandl_line.tcl`` (``make layout``, plot by ``make layout-plot``).
 
 Limits of this release
@@ -316,9 +317,11 @@ Limits of this release
 
 - Only the line is drawn. The DAC, bias, detector, bank, buffers and divider are schematics with
   estimated wire loads.
-- The phase spacing misses its 25 ps in one of 30 mismatch samples (26.07 ps at ss), and the
-  fine step at ss is 3.63 ps against 4 ps, after three recorded attempts each. At ss, 1.71 V and
-  -40 C the band overlap is 109.44% against 110%. These stand in ``signoff/pending``.
+- On the extracted line the phase spacing misses its 25 ps in one of 30 mismatch samples
+  (26.07 ps at ss), and the fine step at ss is 3.63 ps against 4 ps, after three recorded
+  attempts each (``spacing`` and ``line`` benches in the CI run of commit 314467a). At ss,
+  1.71 V and -40 C the band overlap is 109.44% against 110% (``line`` bench at that crossing,
+  commit ae52fea). These stand in ``signoff/pending``.
 - The loop rows come from the two runs that the specification allows in place of the whole
   transistor loop: the model's settling run and 66 reference cycles of the transistor core
   around its lock code. The whole transistor loop runs outside CI.

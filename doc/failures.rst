@@ -579,6 +579,20 @@ the first run. The entries below were met while drawing.
   every cell carried the same piece of rail, so a slip in it opened all ten cells or none and the
   planned fault on D9 had nothing to act on. The bias rails are now drawn once along the row in
   the top cell. The flattened geometry is the same as before (an XOR of every layer is empty).
+- **The loop, model and agree benches still simulated the schematic line.** Their scripts build
+  their own decks and included ``spice/mandl_line.spice`` after the sign-off netlist, so the
+  layout key reached only the deck benches. The scripts now drop that include, and the three
+  benches list mandl_line among their cells, so the line comes from the sign-off netlist. Tests
+  check that the built decks hold no include of the line's SPICE level.
+- **The extracted configuration refused the spacing row.** With the undrawn blocks listed as cells
+  of ``signoff/mandl_line.toml``, its spec check failed the row because those cells have no
+  layout. They now come in through ``[spice] include`` as schematic subcircuits that ``make
+  subckts`` writes from the xschem netlists, and the check notes the kit devices outside the
+  layout.
+- **The spacing search lost the pulse at ss.** On the extracted line at ss the starting code 3/48
+  lost the 400 MHz pulse, and in one sample the next pair of codes then ran with the short reach
+  of a search run (3.25 ns), so a 3.46 ns line read as lost. Both starting codes now move up
+  three bands at a time, at most twice, and keep the 4.5 ns reach of a starting run.
 
 Phase spacing
 -------------
