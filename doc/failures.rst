@@ -591,7 +591,8 @@ the first run. The entries below were met while drawing.
   layout.
 - **The spacing search lost the pulse at ss.** On the extracted line at ss the starting code 3/48
   lost the 400 MHz pulse, and in one sample the next pair of codes then ran with the short reach
-  of a search run (3.25 ns), so a 3.46 ns line read as lost. Both starting codes now move up
+  of a search run (3.25 ns), so the higher code, shorter than the 3.46 ns of the lower one but
+  longer than that reach, read as lost. Both starting codes now move up
   three bands at a time, at most twice, and keep the 4.5 ns reach of a starting run.
 
 Phase spacing
