@@ -264,7 +264,10 @@ every failed item listed in `signoff/pending`. `signoff/mandl_line.toml` took ab
 LVS, extraction, the layout fault and 30 spacing runs), and in `signoff/mandl.toml` the spec
 group took 47 min and the three fault runs, which all caught their fault, 12 min 24 s. That run
 printed the pending list after the verdicts. A later commit moved it ahead of the sign-off runs,
-so that the verdict of `signoff/mandl.toml` is the last line, and was not run again in full.
+so that the verdict of `signoff/mandl.toml` is the last line, and another made the spacing
+figures share the line figures' helpers. A second fresh-clone run of commit 4fcf8b2 printed the
+pending list first and ended `signoff/mandl_line.toml` SIGNOFF OPEN with the same 26.07 ps, but
+its `signoff/mandl.toml` part had not finished when this was written.
 Bench times in that run, from the run folders, side by side with the others:
 
 | Bench | tt | ss | ff |
