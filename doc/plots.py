@@ -18,8 +18,7 @@ FINE_UNITS = 63
 LOCK_FLAG = "locked"
 CORNER_STYLES = {"tt": ("tab:blue", "o"), "ss": ("tab:red", "s"), "ff": ("tab:green", "^")}
 FREQUENCIES_MHZ = (400, 200)
-LINE_SOURCE = "Line extracted from its layout (Magic, capacitance only), other blocks on the schematic"
-LOOP_SOURCE = "Schematic (xschem netlists with estimated wire loads, no layout)"
+SOURCE = "Line extracted from its layout (Magic, capacitance only), other blocks on the schematic"
 SIZE = (6.4, 4.0)  # inches at 100 dpi
 PICO = 1e12
 
@@ -224,7 +223,7 @@ def draw_tuning(tables, limits, out, runs):
     axes.set_title("Line delay from single edges (stars: 400 MHz lock on a running clock)", fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8, loc="upper right")
-    lines = [f"{LINE_SOURCE}.", "signoff sim signoff/mandl.toml line, one run per corner:"]
+    lines = [f"{SOURCE}.", "signoff sim signoff/mandl.toml line, one run per corner:"]
     lines += [f"  {corner}: {run}" for corner, run in runs.items()]
     lines.append("Drawn by doc/plots.py.")
     figure.subplots_adjust(left=0.09, right=0.84, top=0.93, bottom=0.12 + 0.03 * len(lines))
@@ -272,7 +271,7 @@ def draw_lock(errors, steps, lock_time, out, runs):
     error_axes.set_ylabel("P8 error (ps)", fontsize=8)
     error_axes.grid(True, linewidth=0.3)
 
-    lines = [f"{LOOP_SOURCE}. signoff sim signoff/mandl.toml loop_full --corner tt:"]
+    lines = [f"{SOURCE}. signoff sim signoff/mandl.toml loop_full --corner tt:"]
     lines += [f"  {run}" for run in runs]
     if steps is None:
         lines.append("This run wrote no loop_codes.txt, so the code panel and lock flag are not drawn.")
