@@ -7,7 +7,7 @@ BUILD := build
 CELLS := mandl_inbuf mandl_cell mandl_outbuf mandl_bias mandl_dac mandl_pd mandl_samp mandl_retime mandl_div4 mandl_clkbuf
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists subckts rtl layout layout-plot check lock cycles loop-full loop-check coldstart coldstart-extracted test crossings plots clean fault-coarse-msb
+.PHONY: all netlists subckts rtl layout layout-plot flow check lock cycles loop-full loop-check coldstart coldstart-extracted test crossings plots clean fault-coarse-msb
 
 all: netlists subckts rtl layout
 
@@ -67,6 +67,11 @@ PYTHON_EXE ?= python3
 
 layout-plot: $(BUILD)/gds/mandl_line.gds
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/plot.py $< --out doc/layout.png
+
+# LOGIC FLOW
+# mandl_logic through the stock ORFS flow into build/flow, timed at the slow and fast corners.
+flow:
+	bash flow/run
 
 # SIGN-OFF
 # The pending list is printed first, so that the last line is the verdict of signoff/mandl.toml.
