@@ -50,6 +50,14 @@ def route_violations(route_log, drc_report):
     return max(logged, entries)
 
 
+def antenna_violations(route_log):
+    """Nets that the last antenna check after detailed routing reports."""
+    counts = ANTENNA_NETS.findall(read(route_log))
+    if not counts:
+        raise ReportError(f"{route_log} gives no antenna check after detailed routing")
+    return int(counts[-1])
+
+
 # CORNER REPORTS
 def corner_figures(report):
     text = read(report)
@@ -86,7 +94,8 @@ def power_mw(report):
 
 def figures(reports, logs):
     reports, logs = Path(reports), Path(logs)
-    lines = [("route_violations", route_violations(logs / "5_2_route.log", reports / "5_route_drc.rpt"))]
+    lines = [("route_violations", route_violations(logs / "5_2_route.log", reports / "5_route_drc.rpt")),
+             ("antenna_violations", antenna_violations(logs / "5_2_route.log"))]
     for corner in TIMED_CORNERS:
         timing = corner_figures(reports / f"7_{corner}.rpt")
         lines.append((f"setup_slack_{corner}_ns", timing["setup_slack_ns"]))
