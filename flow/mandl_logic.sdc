@@ -6,15 +6,18 @@ create_clock -name hclk -period 10.0 [get_ports hclk]
 set_clock_groups -asynchronous -group [get_clocks clk_logic] -group [get_clocks hclk]
 
 # DERATE
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -late -net_delay 1.05
 
 # RETIMED DETECTOR AND BANK
 # The retime flops launch dec and samp[8:1] on clk_logic at the port, ahead of the logic's own
 # clock tree, so their clock-to-output is the whole input delay and the tree is a hold hazard that
-# the flow must repair. The figures are the retime bench's (bench/retime.sp, mandl_retime
-# schematic loaded by a gate input): 67.6 ps for a rising q at ff and 192.4 ps for a falling q at
-# ss, the fastest and slowest edges it gives.
+# the flow must repair. The figures are from the retime bench (bench/retime.sp on the mandl_retime
+# schematic, q loaded by a gate input), the fastest and the slowest edge it gives: 67.6 ps for a
+# rising q at ff, from its clk_edge and q_edge measures, and 192.4 ps for a falling q at ss, its
+# clk_to_q_ps.
 set retimed [get_ports {dec samp[*]}]
 set_input_delay -clock clk_logic -min 0.067 $retimed
 set_input_delay -clock clk_logic -max 0.193 $retimed
