@@ -653,3 +653,16 @@ decks.
   bisects them, and a lost edge moves the estimate on as a delay of the run's full reach would.
   The trial copy then stopped after six search runs, on a lock code whose own edge was lost in
   the line, which the bench reports as an error.
+
+Logic flow
+----------
+
+The logic goes through the stock ORFS flow by ``flow/run``, timed at the kit's slow and fast
+Liberty corners with a 5% derate.
+
+- **Setup missed by 2 ns at the slow corner.** The flow mapped the counter's adders onto the
+  kit's full-adder cells, each about 0.9 ns at ss, 100 C and 1.60 V, and the path from samp
+  through the decision, the next count and the hop to the unit register took 12.3 ns against
+  the 10 ns period. Repair after placement and after the clock tree only reached -1.9 ns. The
+  flow now leaves the adders to ABC (an empty ADDER_MAP_FILE), and the same path meets the
+  period with about 0.65 ns to spare after routing.
