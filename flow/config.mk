@@ -1,4 +1,3 @@
-# ORFS design configuration of mandl_logic on sky130hd. flow/run passes it as DESIGN_CONFIG.
 FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 

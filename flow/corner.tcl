@@ -1,7 +1,6 @@
-# Times the routed mandl_logic with one corner's Liberty alone. flow/run sets CORNER, LIBERTY, ODB,
-# SPEF, SDC and REPORT in the environment.
+# SETTINGS FROM FLOW/RUN
 foreach name {CORNER LIBERTY ODB SPEF SDC REPORT} {
-    if {![info exists ::env($name)] || ![file exists $::env($name)] && $name ni {CORNER REPORT}} {
+    if {![info exists ::env($name)] || (![file exists $::env($name)] && $name ni {CORNER REPORT})} {
         puts stderr "corner.tcl: $name is not set or names no file"
         exit 1
     }

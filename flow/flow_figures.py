@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Reads the routed logic's reports and prints the flow figures as name = value lines."""
 import argparse
 import math
 import re
@@ -113,7 +112,7 @@ def figures(reports, logs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Prints the routed logic's flow figures as name = value lines.")
     parser.add_argument("--reports", required=True, help="the flow's reports folder")
     parser.add_argument("--logs", required=True, help="the flow's logs folder")
     args = parser.parse_args(argv)

@@ -34,6 +34,7 @@ set_input_delay -clock hclk -min 0.0 $host_inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $host_inputs
 set_output_delay -clock hclk -max 3.0 [get_ports {rdata[*]}]
 set_output_delay -clock hclk -min 0.0 [get_ports {rdata[*]}]
+# wire to the host's bus
 set_load 0.010 [get_ports {rdata[*]}]
 
 # DAC CODES
@@ -60,5 +61,8 @@ set_load 0.010 $status
 
 # ASYNCHRONOUS PINS
 # rst_n and en reach only the clear pins of their synchronisers, which release on a clock edge.
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n en}]
-set_false_path -from [get_ports {rst_n en}]
+# The input delay only marks them as constrained, and the false path then cuts every path from them.
+set async_pins [get_ports {rst_n en}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $async_pins
+set_input_delay -clock clk_logic 0.0 $async_pins
+set_false_path -from $async_pins
