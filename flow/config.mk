@@ -16,8 +16,9 @@ export SDC_FILE = $(FLOW_DIR)/mandl_logic.sdc
 export ADDER_MAP_FILE :=
 
 # CORNERS
-# The stock flow repairs only the corners that it is given. The kit's nearest views outside the
-# specification's 1.71 to 1.89 V and -40 to 105 C are taken, so that both ends are covered.
+# The stock flow repairs only the corners that it is given. The kit has no view at 1.71 V or at
+# 105 C, so the slow view is at 1.60 V and 100 C and the fast view at 1.95 V and -40 C, both beyond
+# the specification's supply range.
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
