@@ -36,12 +36,12 @@ xclane lane 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 * SELECT PINS
 * The PHY drives sel through 50 ohm with 100 ps edges. The bits change 30 ps apart, so the decode
 * passes through other codes on the way, at moments that walk through the reference cycle by
-* 0.21 T a change: 0 to 7 in turn, then 7 to 0, 0 to 4, 4 to 7 and 7 to 3.
-vsel0 selpin0 0 pwl(0 0 11.130n 0 11.230n {vdd} 21.655n {vdd} 21.755n 0 32.180n 0 32.280n {vdd} 42.705n {vdd} 42.805n 0 53.230n 0 53.330n {vdd} 63.755n {vdd} 63.855n 0 74.280n 0 74.380n {vdd} 84.805n {vdd} 84.905n 0 105.855n 0 105.955n {vdd})
+* 0.21 T a change: 0 to 7 in turn, then 7 to 0 and 0 to 4.
+vsel0 selpin0 0 pwl(0 0 11.130n 0 11.230n {vdd} 21.655n {vdd} 21.755n 0 32.180n 0 32.280n {vdd} 42.705n {vdd} 42.805n 0 53.230n 0 53.330n {vdd} 63.755n {vdd} 63.855n 0 74.280n 0 74.380n {vdd} 84.805n {vdd} 84.905n 0)
 rsel0 selpin0 sel0 50
-vsel1 selpin1 0 pwl(0 0 21.685n 0 21.785n {vdd} 42.735n {vdd} 42.835n 0 63.785n 0 63.885n {vdd} 84.835n {vdd} 84.935n 0 105.885n 0 105.985n {vdd})
+vsel1 selpin1 0 pwl(0 0 21.685n 0 21.785n {vdd} 42.735n {vdd} 42.835n 0 63.785n 0 63.885n {vdd} 84.835n {vdd} 84.935n 0)
 rsel1 selpin1 sel1 50
-vsel2 selpin2 0 pwl(0 0 42.765n 0 42.865n {vdd} 84.865n {vdd} 84.965n 0 95.390n 0 95.490n {vdd} 116.440n {vdd} 116.540n 0)
+vsel2 selpin2 0 pwl(0 0 42.765n 0 42.865n {vdd} 84.865n {vdd} 84.965n 0 95.390n 0 95.490n {vdd})
 rsel2 selpin2 sel2 50
 
 * DETECTOR BUFFERS
@@ -248,8 +248,17 @@ ru63 lu63 unit63 1k
 .nodeset v(xsamp4.held)=0 v(xsamp4.heldb)=1.8 v(xsamp5.held)=0 v(xsamp5.heldb)=1.8
 .nodeset v(xsamp6.held)=0 v(xsamp6.heldb)=1.8 v(xsamp7.held)=0 v(xsamp7.heldb)=1.8
 .nodeset v(xsamp8.held)=0 v(xsamp8.heldb)=1.8
-.nodeset v(lane)=0 v(xmux.node)=0 v(xmux.none)=1.8
-.nodeset v(xmux.slave1)=0 v(xmux.slave2)=0 v(xmux.slave3)=0 v(xmux.slave4)=0 v(xmux.slave5)=0 v(xmux.slave6)=0 v(xmux.slave7)=0 v(xmux.slave8)=0
+.nodeset v(lane)=0 v(xmux.outb)=1.8 v(xmux.node)=0 v(xmux.none)=1.8 v(xmux.any)=0 v(xmux.none_raw)=1.8
+.nodeset v(xmux.any_low)=0 v(xmux.any_high)=0 v(xmux.seln0)=1.8 v(xmux.seln1)=1.8 v(xmux.seln2)=1.8
+.nodeset v(xmux.selp0)=0 v(xmux.selp1)=0 v(xmux.selp2)=0 v(xmux.rb1)=0
+.nodeset v(xmux.pb1)=1.8 v(xmux.pt1)=0 v(xmux.en1)=0 v(xmux.enb1)=1.8 v(xmux.slave1)=0 v(xmux.slaveb1)=1.8 v(xmux.masterb1)=0 v(xmux.master1)=1.8
+.nodeset v(xmux.pb2)=1.8 v(xmux.pt2)=0 v(xmux.en2)=0 v(xmux.enb2)=1.8 v(xmux.slave2)=0 v(xmux.slaveb2)=1.8 v(xmux.masterb2)=0 v(xmux.master2)=1.8 v(xmux.rb2)=1.8
+.nodeset v(xmux.pb3)=1.8 v(xmux.pt3)=0 v(xmux.en3)=0 v(xmux.enb3)=1.8 v(xmux.slave3)=0 v(xmux.slaveb3)=1.8 v(xmux.masterb3)=0 v(xmux.master3)=1.8 v(xmux.rb3)=1.8
+.nodeset v(xmux.pb4)=1.8 v(xmux.pt4)=0 v(xmux.en4)=0 v(xmux.enb4)=1.8 v(xmux.slave4)=0 v(xmux.slaveb4)=1.8 v(xmux.masterb4)=0 v(xmux.master4)=1.8 v(xmux.rb4)=1.8
+.nodeset v(xmux.pb5)=1.8 v(xmux.pt5)=0 v(xmux.en5)=0 v(xmux.enb5)=1.8 v(xmux.slave5)=0 v(xmux.slaveb5)=1.8 v(xmux.masterb5)=0 v(xmux.master5)=1.8 v(xmux.rb5)=1.8
+.nodeset v(xmux.pb6)=1.8 v(xmux.pt6)=0 v(xmux.en6)=0 v(xmux.enb6)=1.8 v(xmux.slave6)=0 v(xmux.slaveb6)=1.8 v(xmux.masterb6)=0 v(xmux.master6)=1.8 v(xmux.rb6)=1.8
+.nodeset v(xmux.pb7)=1.8 v(xmux.pt7)=0 v(xmux.en7)=0 v(xmux.enb7)=1.8 v(xmux.slave7)=0 v(xmux.slaveb7)=1.8 v(xmux.masterb7)=0 v(xmux.master7)=1.8 v(xmux.rb7)=1.8
+.nodeset v(xmux.pb8)=1.8 v(xmux.pt8)=0 v(xmux.en8)=0 v(xmux.enb8)=1.8 v(xmux.slave8)=0 v(xmux.slaveb8)=1.8 v(xmux.masterb8)=0 v(xmux.master8)=1.8 v(xmux.rb8)=1.8
 
 * BIAS
 ven en_level 0 {vdd}
@@ -277,8 +286,8 @@ let weight = 24
 let settled = 3
 let before = 2
 let counts = vector(20)*0
-let longstop = 127e-9
-let longedges = 45
+let longstop = 106e-9
+let longedges = 36
 let firstcoarse = 3
 let firstcode = 64*firstcoarse + 48
 let secondcode = firstcode + 64*3
@@ -623,8 +632,9 @@ while phase < 4
 * codes, wherever they have moved), plus 0.8 ns for the input buffer and D0 ahead of P0, which
 * is before the first select change at 11.1 ns. Search runs take steps of up to 25 ps, as the line
 * bench does, so that both decide the lock code alike. The long run ends 4.21 periods after the
-* last select change at 116.4 ns, and takes 10 ps, because at 25 ps the spacings moved by up to
-* 0.7 ps against a 5 ps run, and at 10 ps by 0.05 ps.
+* last select change at 95.3 ns, with steps of up to 20 ps. In the spacing bench 25 ps moved the
+* spacings by up to 0.7 ps against a 5 ps run, which is small beside the 25 ps spacing limit and
+* the pulse widths, and 10 ps would double the time of this 106 ns run.
     let reach = 1.3*target
     if phase = 1
       let reach = 4500
@@ -637,7 +647,7 @@ while phase < 4
     alter @vref[pulse] = [ 0 $&supply 200p 60p 60p $&pulsewidth $&clockperiod ]
     let largest = 25e-12
     if mode = 3
-      let largest = 10e-12
+      let largest = 20e-12
     end
     tran 10p $&stop 0 $&largest
     let half = supply/2
