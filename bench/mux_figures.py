@@ -12,7 +12,9 @@ TAPS = 8
 COLUMNS = ["time", "v(pad)"] + [f"v(p{tap})" for tap in range(TAPS + 1)] + ["v(lane)", "v(sel0)", "v(sel1)",
                                                                             "v(sel2)"]
 SELECT_BITS = 3
-SETTLE_PERIODS = 3.0  # from a select change to the first lane edge that is measured
+SETTLE_PERIODS = 3.0  # from the start of the run to the first lane edge that is measured
+LATENCY_PERIODS = 4.0  # from a select change to the first lane rise from the new tap, at most
+TYPICAL_PERIODS = 1.2  # the end of each segment, where the median delays are taken
 CHANGE_GAP_PS = 1000.0  # select bit crossings closer than this make one change
 RAIL_BAND = 0.1  # share of the supply within which a level counts as reached
 SETTLE_BAND = 0.02  # share of the supply within which a level counts as settled, for the droop
@@ -223,27 +225,24 @@ def figures(search_text, waves_text):
     if values != set(range(TAPS)):
         raise TableError(f"the run selects {sorted(values)}, not every input")
 
-    # Settled lane edges of every segment with the tap it must follow
-    settled = []
     segments = []
     ends = [moment for moment, _ in schedule[1:]] + [times[-1]]
     for (start, value), end in zip(schedule, ends):
-        tap = value + 1
-        window = start + SETTLE_PERIODS * period
-        segments.append((start, window, end, tap))
-        for edge in lane:
-            if window <= edge.time < end:
-                through = through_delay(edge, tap, taps, period)
-                if through is None:
-                    raise TableError(f"no P{tap} edge in the period before the lane edge at {edge.time / 1000:.3f} ns")
-                settled.append((edge, tap, through))
+        segments.append((start, end, value + 1))
 
-    # A lane edge from another tap is off the median delay by at least T/8
+    # Median delay from the selected tap, over the end of each segment. A lane edge from another
+    # tap is off it by at least T/8.
     typical = {}
     for rising in (True, False):
-        delays = [through for edge, _, through in settled if edge.rising == rising]
+        delays = []
+        for start, end, tap in segments:
+            for edge in lane:
+                if edge.rising == rising and max(end - TYPICAL_PERIODS * period, start) <= edge.time < end:
+                    through = through_delay(edge, tap, taps, period)
+                    if through is not None:
+                        delays.append(through)
         if not delays:
-            raise TableError(f"no settled lane {'rise' if rising else 'fall'}")
+            raise TableError(f"no lane {'rise' if rising else 'fall'} at the end of a segment")
         typical[rising] = median(delays)
         if not 0 < typical[rising] < period / 4:
             raise TableError(f"lane {'rise' if rising else 'fall'} {typical[rising]:.1f} ps after its tap")
@@ -252,27 +251,36 @@ def figures(search_text, waves_text):
         through = through_delay(edge, tap, taps, period)
         return through is not None and abs(through - typical[edge.rising]) < AGREEMENT * period
 
+    # Each segment is measured from the first lane rise from its tap, and the first segment no
+    # sooner than the line has settled
+    latency = []
+    windows = []
+    for index, (start, end, tap) in enumerate(segments):
+        first = next((edge for edge in lane if start < edge.time < end and edge.rising and follows(edge, tap)
+                      and edge.time - through_delay(edge, tap, taps, period) > start), None)
+        if first is None or first.time > start + LATENCY_PERIODS * period:
+            raise TableError(f"P{tap} selected at {start / 1000:.3f} ns reaches the lane no sooner than "
+                             f"{LATENCY_PERIODS:g} periods")
+        if index:
+            latency.append(first.time - start)
+            windows.append((first.time, end, tap))
+        else:
+            windows.append((max(first.time, start + SETTLE_PERIODS * period), end, tap))
+
     through_by_tap = {(tap, rising): [] for tap in range(1, TAPS + 1) for rising in (True, False)}
     total = {(tap, rising): [] for tap in range(1, TAPS + 1) for rising in (True, False)}
-    for edge, tap, through in settled:
-        if not follows(edge, tap):
-            raise TableError(f"lane {'rise' if edge.rising else 'fall'} at {edge.time / 1000:.3f} ns does not "
-                             f"follow P{tap}")
-        through_by_tap[(tap, edge.rising)].append(through)
-        total[(tap, edge.rising)].append(from_reference(edge, tap, taps, period, through))
+    for begin, end, tap in windows:
+        for edge in lane:
+            if begin <= edge.time < end:
+                if not follows(edge, tap):
+                    raise TableError(f"lane {'rise' if edge.rising else 'fall'} at {edge.time / 1000:.3f} ns "
+                                     f"does not follow P{tap}")
+                through = through_delay(edge, tap, taps, period)
+                through_by_tap[(tap, edge.rising)].append(through)
+                total[(tap, edge.rising)].append(from_reference(edge, tap, taps, period, through))
     for (tap, rising), delays in total.items():
         if not delays:
             raise TableError(f"no settled lane {'rise' if rising else 'fall'} with P{tap} selected")
-
-    # From each change to the first lane rise from the new tap
-    latency = []
-    for start, window, end, tap in segments[1:]:
-        first = next((edge for edge in lane if start < edge.time < end and edge.rising and follows(edge, tap)
-                      and edge.time - through_delay(edge, tap, taps, period) > start), None)
-        if first is None or first.time > window:
-            raise TableError(f"P{tap} selected at {start / 1000:.3f} ns reaches the lane no sooner than "
-                             f"{SETTLE_PERIODS:g} periods")
-        latency.append(first.time - start)
 
     def mean(values):
         return sum(values) / len(values)

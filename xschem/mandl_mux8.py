@@ -99,9 +99,10 @@ def draw():
         # the mux loads all taps alike.
         inverter(sheet, f"I{tap}", x, y, f"p{tap}", pb, MINIMUM_N, 1.0,
                  "the only device on the tap, about 1.6 fF of gate; P/N 2.4 trips near mid-rail" if first else None)
-        inverter(sheet, f"B{tap}", x + 200, y, pb, pt, 1.5, 3.6,
-                 "drives the mux node through the gate (about 25 fF with the other seven gates and the "
-                 "output stage) with edges near 80 ps" if first else None)
+        inverter(sheet, f"B{tap}", x + 200, y, pb, pt, 1.5, 5.0,
+                 "drives the mux node through the gate (about 30 fF with the other seven gates and the "
+                 "output stage); P/N 3.3 because the rise also passes the gate's weaker half, so rise "
+                 "and fall through the mux stay within about 20 ps of each other from ss to ff" if first else None)
 
         # Decode and interlock. rb is low when sel is this input's value and either no gate is
         # on or this one already is.
@@ -142,9 +143,9 @@ def draw():
         inverter(sheet, f"E{tap}", x + 2400, y, slaveb, f"en{tap}", MINIMUM_N, 0.84,
                  "enable drivers at minimum size, since the gate switches while its input is at rest" if first else None)
         inverter(sheet, f"EB{tap}", x + 2600, y, f"en{tap}", f"enb{tap}", MINIMUM_N, 0.84)
-        gate_pair(sheet, f"T{tap}", x + 2800, y, pt, "node", f"en{tap}", f"enb{tap}", 1.0, 2.0,
-                  "transmission gate, pfet twice the nfet for a like pull-up; each adds about 1.5 fF of "
-                  "junction to the mux node" if first else None)
+        gate_pair(sheet, f"T{tap}", x + 2800, y, pt, "node", f"en{tap}", f"enb{tap}", 1.0, 3.0,
+                  "transmission gate, pfet three times the nfet so that the rise through it is as fast "
+                  "as the fall; each gate adds about 2 fF of junction to the mux node" if first else None)
 
         # Wire loads at this input
         sheet.capacitor(f"Cwpb{tap}", x + 3100, y, "0.5f", pb)
@@ -158,8 +159,9 @@ def draw():
               "hold of the mux node while no gate is on; long and weak, it only has to beat leakage and coupling")
     inverter(sheet, "O1", 3900, -400, "node", "outb", 0.84, 2.0,
              "output first stage, small to keep the mux node light; P/N 2.4 trips near mid-rail")
-    inverter(sheet, "O2", 4100, -400, "outb", "out", 2.0, 4.8,
-             "drives the lane's 50 fF with edges near 60 ps, as a tap buffer does")
+    inverter(sheet, "O2", 4100, -400, "outb", "out", 2.0, 6.4,
+             "drives the lane's 50 fF with edges near 60 ps, as a tap buffer does; P/N 3.2 evens out "
+             "the slower pull-ups of the two heavy stages at the slow corner")
 
     # WIRE LOADS
     sheet.text("WIRE LOADS", 4500, -500, 0.4)
