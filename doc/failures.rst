@@ -653,3 +653,18 @@ decks.
   bisects them, and a lost edge moves the estimate on as a delay of the run's full reach would.
   The trial copy then stopped after six search runs, on a lock code whose own edge was lost in
   the line, which the bench reports as an error.
+
+Strobe select
+-------------
+
+The entries below come from the ``mux`` bench, which runs one lane's mandl_mux8 on the extracted
+line at its running-clock 400 MHz lock code.
+
+- **Rise slower than fall through the mux.** As first sized (pull-ups at 2.4 times the
+  pull-downs in every stage, transmission-gate pfet twice the nfet), a lane rise came 37 ps
+  (tt) and 70 ps (ss) later after its tap than a fall, so the lane's high time fell to 0.89 of
+  T/2 at ss against the 0.9 of the strobe_no_runt row. The two heavy stages (the driver of the
+  mux node through the gate, and the lane driver) both pull up on a lane rise, so a pfet that is
+  weak at the corner slowed every rise twice. Their pfets and the gate's pfet were widened (P/N
+  3.3 and 3.2, gate pfet three times the nfet). A fall now comes 21 ps (tt), 8 ps (ss) and
+  36 ps (ff) later than a rise, and the row reads 0.986, 0.951 and 0.945.
