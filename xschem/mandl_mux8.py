@@ -98,7 +98,7 @@ def draw():
         # Input stage. The same two inverters sit on every tap whether or not it is selected, so
         # the mux loads all taps alike.
         inverter(sheet, f"I{tap}", x, y, f"p{tap}", pb, MINIMUM_N, 1.0,
-                 "the only device on the tap, about 1.6 fF of gate; P/N 2.4 trips near mid-rail" if first else None)
+                 "the only device on the tap, 1.8 fF of gate; P/N 2.4 trips near mid-rail" if first else None)
         inverter(sheet, f"B{tap}", x + 200, y, pb, pt, 1.5, 5.0,
                  "drives the mux node through the gate (about 30 fF with the other seven gates and the "
                  "output stage); P/N 3.3 because the rise also passes the gate's weaker half, so rise "
