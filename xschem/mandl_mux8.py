@@ -107,7 +107,7 @@ def draw():
         # Decode and interlock. rb is low when sel is this input's value and either no gate is
         # on or this one already is.
         sheet.mos("pfet_01v8", f"MPD{tap}_2", x + 600, y, 0.84, LENGTH, f"rb{tap}", literal(value, 2), "vdd", "vdd",
-                  "decode pull-ups, one per select bit, minimum" if first else None)
+                  "decode pull-ups, one per select bit, twice the minimum width" if first else None)
         sheet.mos("pfet_01v8", f"MPD{tap}_1", x + 700, y, 0.84, LENGTH, f"rb{tap}", literal(value, 1), "vdd", "vdd", None)
         sheet.mos("pfet_01v8", f"MPD{tap}_0", x + 800, y, 0.84, LENGTH, f"rb{tap}", literal(value, 0), "vdd", "vdd", None)
         sheet.mos("pfet_01v8", f"MPD{tap}_N", x + 900, y, 0.84, LENGTH, f"rbp{tap}", "none", "vdd", "vdd",
@@ -130,7 +130,7 @@ def draw():
         gate_pair(sheet, f"MG{tap}", x + 1200, y, f"rb{tap}", master, pt, pb, MINIMUM_N, MINIMUM_P,
                   "master pass gate, open while P is high; minimum" if first else None)
         inverter(sheet, f"M{tap}", x + 1400, y, master, masterb, MINIMUM_N, 0.84,
-                 "latch inverters at minimum size" if first else None)
+                 "latch inverters, minimum nfet and a pfet twice as wide" if first else None)
         clocked_inverter(sheet, f"MK{tap}", x + 1600, y, masterb, master, pt, pb,
                          "master keeper, on while P is low" if first else None)
         gate_pair(sheet, f"SG{tap}", x + 1800, y, masterb, slave, pb, pt, MINIMUM_N, MINIMUM_P,
