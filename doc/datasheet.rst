@@ -286,6 +286,37 @@ loop state travels inside it, so STATUS.state and CODE always show a state and a
 loop held together. A watchdog timeout clears lock at once, without a clk_logic edge, sets
 no_clock, and starts a new search when clk_logic returns.
 
+Logic implementation
+--------------------
+
+mandl_logic is synthesised, placed and routed on sky130_fd_sc_hd by the kit's stock OpenROAD flow
+(``flow/run``, ``make flow``). It has 2066 cells and 20,797 um2 of cell area on a 217.6 um square
+die at 40% core utilisation. clk_logic and hclk are each constrained at 100 MHz as asynchronous
+clocks. The routed layout is timed with its extracted parasitics and a 5% derate, one Liberty
+corner at a time (``flow`` bench, run of commit 5968cc3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Slow (ss, 100 C, 1.60 V)
+     - Fast (ff, -40 C, 1.95 V)
+   * - Setup slack
+     - 0.654 ns
+     - 2.867 ns
+   * - Hold slack
+     - 0.315 ns
+     - 0.130 ns
+
+Detailed routing ends with no violation and no antenna violation. The kit has no standard-cell
+view at 1.71 V or 105 C, so both views lie outside the supply range of the analog blocks. The
+longest path runs from the decision through the next counter value to the unit register.
+
+The retime flops launch dec and samp[8:1] ahead of the logic's clock tree. Their 67 ps minimum
+clock-to-output is the minimum input delay of those pins, and the flow adds hold buffers on them.
+The DAC codes reach the switch gates within 5 ns of their clk_logic edge, which leaves the bias
+the rest of the cycle to settle.
+
 Plots
 -----
 
