@@ -286,6 +286,82 @@ loop state travels inside it, so STATUS.state and CODE always show a state and a
 loop held together. A watchdog timeout clears lock at once, without a clk_logic edge, sets
 no_clock, and starts a new search when clk_logic returns.
 
+Strobe select
+-------------
+
+Each byte lane picks its strobe from P1 to P8 with its own mandl_mux8, an 8:1 transmission-gate
+multiplexer with an output driver rated for the lane's 50 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Clock
+     - Description
+   * - p1 .. p8
+     - in
+     - ref_in
+     - The eight phases from the line's tap buffers. Each mux loads every tap by about 1.8 fF,
+       selected or not, which counts within the pin's 50 fF rating (charge over swing at tt in
+       a separate ngspice run of the schematic, which the project does not keep)
+   * - sel[2:0]
+     - in
+     - asynchronous
+     - Strobe select of the lane, driven by the PHY: 0 selects P1 and 7 selects P8. It may
+       change at any time while the clock runs. Each bit loads the PHY by about 1.8 fF, from
+       the same run
+   * - out
+     - out
+     - ref_in
+     - The selected phase, for the lane's 50 fF
+   * - vdd, vss
+     - supply
+     -
+     - 1.8 V supply and ground, shared with the DLL
+
+sel needs no timing relation to the phases, and a change never shortens a lane pulse. Each input
+has an enable flop clocked by its own phase, so a gate opens or closes only just after its phase
+falls, and a new gate opens only once no other gate is on. The old gate closes after the old
+phase's next fall and the new one opens after the new phase's next fall. A weak pull-down holds
+the lane low in between, so a low time is stretched and a high time keeps its full width. The
+new phase reaches the lane within three reference periods plus the mux delay (7.35 ns at most at
+400 MHz, at ss). An enable flop that samples sel while it changes has half a period to settle
+before its phase rises again. That case and the mux's mismatch were not simulated.
+
+The ``mux`` bench drives the extracted line at its running-clock 400 MHz lock code, with the
+tap buffers, readers, bias and DAC as schematics, and moves sel from 0 to 7 in turn and then from
+7 to 0 and 0 to 4, at moments spread over the cycle (run of the circuit of commit 1c97cf9):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Worst adjacent-phase error after the mux, both edges, P8 to the next P1 included
+     - 25 ps (stretch)
+     - 4.51 ps
+     - 14.06 ps
+     - 9.11 ps
+   * - Narrowest lane high or low time over T/2, over every select change
+     - at least 0.9
+     - 0.986
+     - 0.951
+     - 0.945
+   * - Delay from the tap to the lane, rise and fall
+     -
+     - 405, 426 ps
+     - 560, 568 ps
+     - 295, 330 ps
+   * - Time from a sel change to the first lane rise of the new phase, worst of 9
+     -
+     - 7.07 ns
+     - 7.35 ns
+     - 6.88 ns
+
 Logic implementation
 --------------------
 
