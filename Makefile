@@ -7,7 +7,7 @@ BUILD := build
 CELLS := mandl_inbuf mandl_cell mandl_outbuf mandl_bias mandl_dac mandl_pd mandl_samp mandl_retime mandl_div4 mandl_clkbuf
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists subckts rtl layout layout-plot check lock cycles loop-full loop-check coldstart coldstart-extracted test crossings plots clean fault-coarse-msb
+.PHONY: all netlists subckts rtl layout layout-plot check lock cycles loop-full loop-check coldstart coldstart-extracted test crossings plots phase-noise clean fault-coarse-msb
 
 all: netlists subckts rtl layout
 
@@ -128,6 +128,13 @@ plots: all
 	done
 	python3 doc/plots.py tuning $(foreach corner,$(PLOT_CORNERS),--line $(corner)=$(BUILD)/plots/line_$(corner)/spec/line/$(corner)/line_delays.txt) --out doc/tuning_curves.png
 	python3 doc/plots.py lock --taps $(LOOP_RUN)/loop_taps.txt --codes $(LOOP_RUN)/loop_codes.txt --log $(LOOP_RUN)/run.log --vdd 1.8 --out doc/lock_transient.png
+
+# The phase noise by source is drawn from the budget bench at tt.
+BUDGET_RUN := $(BUILD)/plots/budget_tt/spec/budget/tt
+
+phase-noise: all
+	signoff sim signoff/mandl.toml budget --corner tt -j 1 --out $(BUILD)/plots/budget_tt
+	python3 doc/plots.py phase --table $(BUDGET_RUN)/phase_noise.txt --log $(BUDGET_RUN)/command.log --corner tt --out doc/phase_noise.png
 
 clean:
 	rm -rf $(BUILD)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import datetime
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -20,6 +21,10 @@ CORNER_STYLES = {"tt": ("tab:blue", "o"), "ss": ("tab:red", "s"), "ff": ("tab:gr
 FREQUENCIES_MHZ = (400, 200)
 LINE_SOURCE = "Line extracted from its layout (Magic, capacitance only), other blocks on the schematic"
 LOOP_SOURCE = "Schematic (xschem netlists with estimated wire loads, no layout)"
+BUDGET_SOURCE = ("Estimate from simulated sensitivities and device noise, not from a noisy transient: charge kicks on "
+                 "the extracted line, .noise of the schematic blocks")
+SOURCE_STYLES = {"inbuf": "tab:olive", "cell": "tab:blue", "tapbuf": "tab:cyan", "bias": "tab:red", "dac": "tab:orange",
+                 "total": "black"}
 SIZE = (6.4, 4.0)  # inches at 100 dpi
 PICO = 1e12
 
@@ -179,6 +184,35 @@ def read_lock_time(path):
 
 
 # DRAWING
+# PHASE NOISE TABLE
+def read_phase_noise(path):
+    """Offsets in Hz and the phase noise of each source in dBc/Hz, from the budget bench's table."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error.strerror}")
+    rows = [line.split() for line in text.split("\n") if line.strip() and not line.startswith("#")]
+    if not rows or rows[0][0] != "offset_hz" or "total" not in rows[0]:
+        raise PlotError(f"{path}: no offset_hz header with a total column")
+    names = rows[0][1:]
+    offsets, curves = [], {name: [] for name in names}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(names) + 1:
+            raise PlotError(f"{path}: row {number} has {len(row)} fields, not {len(names) + 1}")
+        try:
+            values = [float(field) for field in row]
+        except ValueError:
+            raise PlotError(f"{path}: row {number} holds a field that is no number")
+        if offsets and values[0] <= offsets[-1]:
+            raise PlotError(f"{path}: offsets do not rise at row {number}")
+        offsets.append(values[0])
+        for name, value in zip(names, values[1:]):
+            curves[name].append(value)
+    if len(offsets) < 2:
+        raise PlotError(f"{path}: fewer than two offsets")
+    return offsets, curves
+
+
 def pyplot():
     import matplotlib
     matplotlib.use("Agg")
@@ -283,6 +317,31 @@ def draw_lock(errors, steps, lock_time, out, runs):
     plt.close(figure)
 
 
+def draw_phase_noise(offsets, curves, corner, rms_ps, out, run):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=SIZE)
+    for name, values in curves.items():
+        points = [(offset, value) for offset, value in zip(offsets, values) if value > -400]
+        if points:
+            x, y = zip(*points)
+            axes.semilogx(x, y, color=SOURCE_STYLES.get(name, "0.5"), linewidth=1.8 if name == "total" else 1.0,
+                          label=name)
+    axes.set_xlabel("Offset from 400 MHz (Hz)")
+    axes.set_ylabel("Phase noise of P8 (dBc/Hz)")
+    title = f"Phase noise of P8 by source at {corner}, 100 kHz to 200 MHz"
+    if rms_ps is not None:
+        title += f": {rms_ps:.2f} ps rms"
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8, loc="upper right")
+    lines = [f"{BUDGET_SOURCE}.", f"signoff sim signoff/mandl.toml budget --corner {corner}:", f"  {run}",
+             "Drawn by doc/plots.py."]
+    figure.subplots_adjust(left=0.1, right=0.96, top=0.93, bottom=0.12 + 0.03 * len(lines))
+    caption(figure, lines)
+    save(figure, out, "Phase noise of P8 by source, an estimate from the budget bench")
+    plt.close(figure)
+
+
 # COMMAND LINE
 def tuning(arguments):
     paths = corner_paths(arguments.line)
@@ -307,6 +366,27 @@ def lock(arguments):
     draw_lock(errors, steps, lock_time, arguments.out, runs)
 
 
+def read_rms(path):
+    """rj_rms_ps from a run log, or None when the log has none."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error.strerror}")
+    found = re.findall(r"(?m)^rj_rms_ps = (\S+)$", text)
+    if len(found) > 1:
+        raise PlotError(f"{path}: rj_rms_ps printed {len(found)} times")
+    try:
+        return float(found[0]) if found else None
+    except ValueError:
+        raise PlotError(f"{path}: rj_rms_ps is no number")
+
+
+def phase(arguments):
+    offsets, curves = read_phase_noise(arguments.table)
+    rms_ps = read_rms(arguments.log) if arguments.log else None
+    draw_phase_noise(offsets, curves, arguments.corner, rms_ps, arguments.out, describe(arguments.table))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from the line and loop benches.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -325,6 +405,13 @@ def main(argv=None):
     loop.add_argument("--vdd", type=float, required=True)
     loop.add_argument("--out", required=True)
     loop.set_defaults(run=lock)
+
+    noise = commands.add_parser("phase", help="phase noise of P8 by source")
+    noise.add_argument("--table", required=True, help="phase_noise.txt of the budget bench")
+    noise.add_argument("--log", help="the run's command.log, for rj_rms_ps")
+    noise.add_argument("--corner", required=True)
+    noise.add_argument("--out", required=True)
+    noise.set_defaults(run=phase)
 
     arguments = parser.parse_args(argv)
     try:

@@ -235,3 +235,45 @@ def test_no_plot_from_a_missing_table(tmp_path):
     assert "cannot read" in result.stderr
     assert not out.exists()
 
+
+
+# PHASE NOISE TABLE
+PHASE_TABLE = """# Phase noise of P8 at 400 MHz by source in dBc/Hz at tt
+offset_hz inbuf cell tapbuf bias dac total
+100000 -150.00 -110.50 -149.00 -105.00 -100.00 -98.50
+1e+06 -160.00 -120.50 -159.00 -115.00 -110.00 -108.50
+"""
+
+
+def test_phase_noise_table(tmp_path):
+    path = tmp_path / "phase_noise.txt"
+    path.write_text(PHASE_TABLE)
+    offsets, curves = plots.read_phase_noise(path)
+    assert offsets == [1e5, 1e6]
+    assert curves["dac"] == [-100.0, -110.0]
+    assert curves["cell"] == [-110.5, -120.5]
+    assert list(curves) == ["inbuf", "cell", "tapbuf", "bias", "dac", "total"]
+
+
+@pytest.mark.parametrize("text", [PHASE_TABLE.replace("offset_hz", "offset"), PHASE_TABLE.replace(" -98.50", ""),
+                                  PHASE_TABLE.replace("-160.00", "low"), PHASE_TABLE.replace("1e+06", "1e+04"),
+                                  PHASE_TABLE.split("1e+06")[0]])
+def test_phase_noise_table_garbled(tmp_path, text):
+    path = tmp_path / "phase_noise.txt"
+    path.write_text(text)
+    with pytest.raises(plots.PlotError):
+        plots.read_phase_noise(path)
+
+
+def test_phase_noise_table_missing(tmp_path):
+    with pytest.raises(plots.PlotError):
+        plots.read_phase_noise(tmp_path / "phase_noise.txt")
+
+
+def test_rms_from_the_run_log(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("lock_code = 134\nrj_rms_ps = 2.5\n")
+    assert plots.read_rms(path) == 2.5
+    path.write_text("rj_rms_ps = 2.5\nrj_rms_ps = 2.6\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_rms(path)
