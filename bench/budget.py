@@ -67,13 +67,16 @@ STAGES = {
     "tapbuf_out": ("vtbuf", "tbuf_out", ("xtbuf.xmp2",)),
 }
 RAIL_BLOCKS = {"bias": "xbias.", "dac": "xdac."}
+# The devices whose noise enters at vbp: the mirror that copies vbn to it and its diode. Every other
+# bias and DAC device feeds vbn, and a kick there moves vbp as the mirror does.
+VBP_DEVICES = ("xdac.xmmn", "xdac.xmdp")
 RAILS = (("vbn", "vbn"), ("vbp", "vbp"))
 RAIL_PHASE = 0.2  # kick time on a rail, as a fraction of the period after a reference edge
 
 # NOISE
 NOISE_POINTS = 10  # a decade
 NOISE_START = budget.BAND[0]
-NOISE_STOP = budget.BAND[1]
+NOISE_STOP = 2.6e8  # the first point of the decade grid above the band's end
 
 
 class BudgetError(Exception):
@@ -217,21 +220,23 @@ def find_lock_code(where, header, netlist, vdd, probes):
     """
     delays, runs = {}, {}
 
-    def delay(code):
-        if code not in delays:
-            if len(delays) >= SEARCH_RUNS:
-                raise BudgetError(f"no lock code after {SEARCH_RUNS} search runs")
-            waves = run_transient(where, f"search{len(delays)}", header, netlist, vdd, code, SEARCH_CYCLES,
-                                  probes=probes)
+    def measure(*codes):
+        """Runs the codes side by side, at most two, as the bench's share of the machine allows."""
+        if len(delays) + len(codes) > SEARCH_RUNS:
+            raise BudgetError(f"no lock code after {SEARCH_RUNS} search runs")
+        started = [(code, start_transient(where, f"search{len(delays) + index}", header, netlist, vdd, code,
+                                          SEARCH_CYCLES, probes=probes)) for index, code in enumerate(codes)]
+        for code, run in started:
+            waves = finish_transient(where, run, probes)
             delays[code] = running_delay(waves, vdd)
             runs[code] = waves
             shown = "lost" if delays[code] is None else f"{delays[code] * 1e12:.2f} ps"
             print(f"search: DAC code {code} ({'/'.join(map(str, split_code(code)))}) gives {shown}")
-        return delays[code]
 
     # A lost edge means the line is at least the run's reach long, so it counts as long.
+    measure(*START_CODES)
     for code in START_CODES:
-        if delay(code) is None:
+        if delays[code] is None:
             raise BudgetError(f"the 400 MHz edge is lost in the line at DAC code {code}")
     while True:
         long = [code for code, value in delays.items() if value is None or value >= TARGET]
@@ -256,7 +261,7 @@ def find_lock_code(where, header, netlist, vdd, probes):
             guess = low
         if not 0 <= guess <= TOP_CODE:
             raise BudgetError("the lock code falls outside the DAC")
-        delay(guess)
+        measure(guess)
 
 
 # KICKS
@@ -369,7 +374,10 @@ xtbufcap tbuf_out 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 xtbufbuf tbuf_out tbufbuf vdd 0 mandl_clkbuf
 xtbufsamp tbuf_out 0 tbufsamp vdd 0 mandl_samp
 """
-TRIP_SWEEPS = ((None, 5e-3), (10e-3, 50e-6), (100e-6, 0.5e-6))  # half width and step of each sweep
+# Bisections of the stage input for its switching point. A cell's output follows its input with a
+# gain near 1000 there, so 0.1 uV of input puts it within a fraction of a millivolt of half the supply.
+# The sky130 start-up file sets HSPICE compatibility, under which a dc sweep took 0.1 s a point.
+BISECTIONS = 24
 
 
 def noise_deck(header, netlist, vdd, code):
@@ -389,11 +397,14 @@ def noise_deck(header, netlist, vdd, code):
         lines += [f"noise v({net}) inz{index} {sweep}", "setplot previous", f"write rail_{name}.raw"]
     for index, (node, _) in enumerate(SWITCHING, start=len(RAILS)):
         source, net, _ = STAGES[node.name]
-        lines += [f"dc {source} 0 {vdd:.4g} {TRIP_SWEEPS[0][1]:.6g}",
-                  f"meas dc trip when v({net})={vdd / 2:.6g} cross=1"]
-        for width, step in TRIP_SWEEPS[1:]:
-            lines += [f"let low = trip - {width:.6g}", f"let high = trip + {width:.6g}",
-                      f"dc {source} $&low $&high {step:.6g}", f"meas dc trip when v({net})={vdd / 2:.6g} cross=1"]
+        # The node rises with its stage's input when node.rising, so a level past half the supply on
+        # that side puts the switching point below the input.
+        # Its vectors live in the constants plot, which every op can read and destroy leaves alone.
+        above = ">" if node.rising else "<"
+        lines += ["setplot const", "let low = 0", f"let high = {vdd:.6g}", "let step = 0", f"while step < {BISECTIONS}",
+                  "let trip = (low + high)/2", f"alter {source} dc = $&trip", "op",
+                  f"if v({net}) {above} {vdd / 2:.6g}", "let high = trip", "else", "let low = trip", "end",
+                  "destroy", "let step = step + 1", "end"]
         lines += [f"alter {source} dc = $&trip", f"echo trip {node.name} $&trip",
                   f"noise v({net}) inz{index} {sweep}", "setplot previous",
                   f"write stage_{node.name}.raw", f"alter {source} dc = 0"]
@@ -480,7 +491,7 @@ def stage_noise(where, node):
 
 
 def rail_noise(where):
-    """Each bias and DAC device's density referred to each rail, grouped by block."""
+    """Each bias and DAC device's density referred to the rail that its noise enters, by block and rail."""
     found, frequencies = {}, None
     for name, _ in RAILS:
         path = where / f"rail_{name}.raw"
@@ -491,11 +502,15 @@ def rail_noise(where):
         for device, entry in devices.items():
             path_name = instance(device)
             block = next((block for block, prefix in RAIL_BLOCKS.items() if path_name.startswith(prefix)), None)
-            if block is not None:
-                found.setdefault((block, path_name), {})[name] = entry["total"]
+            entry_rail = "vbp" if path_name in VBP_DEVICES else "vbn"
+            if block is not None and entry_rail == name:
+                found[(block, path_name)] = (name, entry["total"])
     for block in RAIL_BLOCKS:
         if not any(key[0] == block for key in found):
             raise BudgetError(f"no {block} device in the rails' noise")
+    missing = [device for device in VBP_DEVICES if ("dac", device) not in found]
+    if missing:
+        raise BudgetError(f"no noise of {', '.join(missing)} at vbp")
     return frequencies, found
 
 
@@ -513,8 +528,8 @@ def budget_densities(sensitivity, rail_shifts, stage_spectra, rail_spectra):
         blocks[node.block] = [total + value for total, value in zip(blocks[node.block], density)]
     gains = {name: [budget.rail_gain(rail_shifts[name], PERIOD, frequency) for frequency in frequencies]
              for name, _ in RAILS}
-    for (block, _), densities in devices.items():
-        density = budget.rail_density(gains, densities)
+    for (block, _), (rail, density_at_rail) in devices.items():
+        density = budget.rail_density(gains[rail], density_at_rail)
         blocks[block] = [total + value for total, value in zip(blocks[block], density)]
     return frequencies, blocks
 

@@ -8,8 +8,8 @@ edge per charge put on the node at time t. A stage node is charged once for each
     density of G0^2 Sf(f).
 A rail holds a kick for several edges: the shifts s_m of the m-th edge after a kick give
   G(f) = T * |sum over m of (s_m / q) exp(-j 2 pi f m T)|, and a density of G(f)^2 S(f).
-One device that reaches both rails moves both in step, and .noise gives magnitudes only, so its
-two parts add in amplitude, which bounds their sum. Blocks add in power over the band, with
+A kick on vbn also moves vbp through the DAC's mirror, so every device counts at the one rail that
+its noise enters, with its density referred to that rail. Blocks add in power over the band, with
 flicker integrated from 100 kHz, below which the loop tracks, to half the reference frequency.
 """
 import cmath
@@ -96,20 +96,11 @@ def rail_gain(shifts_per_charge, period, frequency):
     return period * abs(total)
 
 
-def rail_density(gains, densities):
-    """Density of the P8 edge from one device, its rails' parts added in amplitude.
-
-    gains maps a rail to |G(f)| at each frequency, densities the device's current density at that rail.
-    """
-    rails = sorted(densities)
-    if not rails or any(rail not in gains for rail in rails):
-        raise BudgetError(f"no gain for rail {next((rail for rail in rails if rail not in gains), None)}")
-    points = len(gains[rails[0]])
-    total = []
-    for index in range(points):
-        amplitude = sum(gains[rail][index] * math.sqrt(densities[rail][index]) for rail in rails)
-        total.append(amplitude * amplitude)
-    return total
+def rail_density(gains, density):
+    """Density of the P8 edge from one device whose noise enters a rail of gain |G(f)| with density S(f)."""
+    if len(gains) != len(density):
+        raise BudgetError(f"{len(gains)} gains for {len(density)} densities")
+    return [gain * gain * value for gain, value in zip(gains, density)]
 
 
 # BUDGET

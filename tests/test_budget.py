@@ -101,15 +101,13 @@ def test_opposite_shifts_on_two_edges_cancel_slowly_and_add_at_half_the_referenc
     assert jb.rail_gain(shifts, PERIOD, 1e5) == pytest.approx(2 * PERIOD * 3e4 * math.sin(math.pi * 1e5 * PERIOD))
 
 
-def test_one_device_on_both_rails_adds_in_amplitude():
-    gains = {"vbn": [1.0, 2.0], "vbp": [1.0, 1.0]}
-    density = jb.rail_density(gains, {"vbn": [1.0, 1.0], "vbp": [4.0, 4.0]})
-    assert density == pytest.approx([9.0, 16.0])
+def test_rail_density_is_gain_squared_times_density():
+    assert jb.rail_density([1.0, 2.0], [3.0, 4.0]) == pytest.approx([3.0, 16.0])
 
 
-def test_a_rail_without_gain_fails():
+def test_rail_density_without_a_gain_for_every_point_fails():
     with pytest.raises(jb.BudgetError):
-        jb.rail_density({"vbn": [1.0]}, {"vbp": [1.0]})
+        jb.rail_density([1.0], [1.0, 2.0])
 
 
 # FIGURES
