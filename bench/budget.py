@@ -265,27 +265,28 @@ def find_lock_code(where, header, netlist, vdd, probes):
 
 
 # KICKS
-def node_timing(waves, vdd, node, rising, reference):
-    """Mid crossing of the node after a reference edge, against that edge, and its 20 to 80% time."""
+def node_timing(waves, vdd, node, rising, after):
+    """The node's first mid crossing after a moment, and its 20 to 80% time around that crossing."""
     times = waves["time"]
-    levels = [fraction * vdd for fraction in (0.2, 0.5, 0.8)]
-    if not rising:
-        levels.reverse()
-    crossings = [[time for time in fit.crossings(times, waves[node], level, rising) if time > reference]
-                 for level in levels]
-    if not all(crossings):
-        raise BudgetError(f"{node} does not switch after the reference edge at {reference * 1e9:.3f} ns")
-    first, middle, last = (edges[0] for edges in crossings)
-    if not first <= middle <= last or last - reference > 1.5 * PERIOD:
-        raise BudgetError(f"{node} has no clean edge after the reference edge at {reference * 1e9:.3f} ns")
-    return middle - reference, last - first
+    low, middle, high = (fraction * vdd for fraction in (0.2, 0.5, 0.8))
+    crossing = next((time for time in fit.crossings(times, waves[node], middle, rising) if time > after), None)
+    if crossing is None:
+        raise BudgetError(f"{node} does not switch after {after * 1e9:.3f} ns")
+    start_level, end_level = (low, high) if rising else (high, low)
+    starts = [time for time in fit.crossings(times, waves[node], start_level, rising) if time <= crossing]
+    ends = [time for time in fit.crossings(times, waves[node], end_level, rising) if time >= crossing]
+    if not starts or not ends or ends[0] - starts[-1] > PERIOD / 2:
+        raise BudgetError(f"{node} has no clean edge at {crossing * 1e9:.3f} ns")
+    return crossing, ends[0] - starts[-1]
 
 
 def kick_plan(waves, vdd):
     """Kicks by net as (time, charge) lists, and what each measures.
 
     Every stage kick has a reference cycle of its own and is read on that cycle's P8 edge. The rail
-    kicks follow, RAIL_CYCLES apart, and are read on every P8 edge that follows them.
+    kicks follow, RAIL_CYCLES apart, and are read on every P8 edge that follows them. The edge that
+    the line carries is more than a period long, so each node's edge is found after the edge of the
+    node before it in SWITCHING, which lists them in the order that the edge passes.
     """
     reference, _, _ = rising_edges(waves, vdd)
     if len(reference) < SETTLE_CYCLES:
@@ -293,14 +294,19 @@ def kick_plan(waves, vdd):
     first = reference[SETTLE_CYCLES - 1]
     kicks, stages, rails = {}, [], []
     cycle = SETTLE_CYCLES
+    edge = first
     for node, offsets in SWITCHING:
-        phase, transition = node_timing(waves, vdd, node.net, node.rising, first)
+        edge, transition = node_timing(waves, vdd, node.net, node.rising, edge)
+        phase = edge - first
         for offset in offsets:
             moment = first + (cycle - SETTLE_CYCLES + 1) * PERIOD + phase + offset * transition
             start = moment - KICK_RISE - KICK_TOP / 2
             kicks.setdefault(node.net, []).append((start, STAGE_CHARGE))
             stages.append((node, offset * transition, cycle))
             cycle += 1
+
+    # The last stage edges reach P8 in the next cycle, so the rails start a cycle later.
+    cycle += 1
     for name, net in RAILS:
         moment = first + (cycle - SETTLE_CYCLES + 1) * PERIOD + RAIL_PHASE * PERIOD
         kicks.setdefault(net, []).append((moment - KICK_RISE - KICK_TOP / 2, RAIL_CHARGE))
