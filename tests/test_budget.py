@@ -245,3 +245,40 @@ def test_a_kick_on_a_missing_edge_fails():
     node = budget.SWITCHING[2][0]
     with pytest.raises(budget.BudgetError):
         budget.kick_shifts(kicked_run(0.0), kicked_run(0.0), 1.8, [(node, 0.0, 40)], [])
+
+
+# KICK PLAN
+# Delays of each node's edge after its reference edge, in the order the edge passes; the buffer
+# and P8 edges arrive after the next reference edge.
+NODE_DELAYS = {"xinbuf.mid": 0.04e-9, "in": 0.1e-9, "xline.xc4_mid": 1.47e-9, "xline.tap4": 1.64e-9,
+               "xline.xb8_mid": 3.1e-9, "p8": 3.27e-9}
+
+
+def timing_run(cycles=6):
+    pad = [(index + 1) * PERIOD for index in range(cycles)]
+    edges = {"pad": pad, "p0": [time + 0.45e-9 for time in pad]}
+    edges |= {net: [time + delay for time in pad] for net, delay in NODE_DELAYS.items()}
+    waves = square_waves(edges, (cycles + 3) * PERIOD)
+    for node, _ in budget.SWITCHING:
+        if not node.rising:
+            waves[node.net] = [1.8 - value for value in waves[node.net]]
+    return waves
+
+
+def test_each_node_is_kicked_on_the_edge_of_its_own_cycle():
+    waves = timing_run()
+    kicks, stages, rails, cycles = budget.kick_plan(waves, 1.8)
+    starts = {node.name: sorted(time for time, _ in kicks[node.net]) for node, _ in budget.SWITCHING}
+    for node, offsets in budget.SWITCHING:
+        middle = starts[node.name][len(offsets) // 2] + budget.KICK_RISE + budget.KICK_TOP / 2
+        cycle = next(cycle for kicked, offset, cycle in stages if kicked == node and offset == 0.0)
+        launch = (cycle + 1) * PERIOD
+        assert middle - launch == pytest.approx(NODE_DELAYS[node.net] + 10e-12, abs=12e-12)
+    assert len(rails) == 2 and cycles > max(cycle for _, _, cycle in stages) + 2 * budget.RAIL_CYCLES
+
+
+def test_a_node_that_never_switches_fails():
+    waves = timing_run()
+    waves["xline.tap4"] = [0.0] * len(waves["time"])
+    with pytest.raises(budget.BudgetError):
+        budget.kick_plan(waves, 1.8)
