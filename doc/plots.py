@@ -21,8 +21,9 @@ CORNER_STYLES = {"tt": ("tab:blue", "o"), "ss": ("tab:red", "s"), "ff": ("tab:gr
 FREQUENCIES_MHZ = (400, 200)
 LINE_SOURCE = "Line extracted from its layout (Magic, capacitance only), other blocks on the schematic"
 LOOP_SOURCE = "Schematic (xschem netlists with estimated wire loads, no layout)"
-BUDGET_SOURCE = ("Estimate from simulated sensitivities and device noise, not from a noisy transient: charge kicks on "
-                 "the extracted line, .noise of the schematic blocks")
+BUDGET_SOURCE = ("Estimate from simulated sensitivities and device noise, not from a noisy transient.\n"
+                 "Charge kicks on the extracted line with the other blocks on the schematic, .noise of the schematic blocks")
+BUDGET_BAND = (1e5, 2e8)
 SOURCE_STYLES = {"inbuf": "tab:olive", "cell": "tab:blue", "tapbuf": "tab:cyan", "bias": "tab:red", "dac": "tab:orange",
                  "total": "black"}
 SIZE = (6.4, 4.0)  # inches at 100 dpi
@@ -326,6 +327,7 @@ def draw_phase_noise(offsets, curves, corner, rms_ps, out, run):
             x, y = zip(*points)
             axes.semilogx(x, y, color=SOURCE_STYLES.get(name, "0.5"), linewidth=1.8 if name == "total" else 1.0,
                           label=name)
+    axes.set_xlim(*BUDGET_BAND)
     axes.set_xlabel("Offset from 400 MHz (Hz)")
     axes.set_ylabel("Phase noise of P8 (dBc/Hz)")
     title = f"Phase noise of P8 by source at {corner}, 100 kHz to 200 MHz"
@@ -333,10 +335,10 @@ def draw_phase_noise(offsets, curves, corner, rms_ps, out, run):
         title += f": {rms_ps:.2f} ps rms"
     axes.set_title(title, fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8, loc="upper right")
+    axes.legend(fontsize=8, loc="lower left")
     lines = [f"{BUDGET_SOURCE}.", f"signoff sim signoff/mandl.toml budget --corner {corner}:", f"  {run}",
              "Drawn by doc/plots.py."]
-    figure.subplots_adjust(left=0.1, right=0.96, top=0.93, bottom=0.12 + 0.03 * len(lines))
+    figure.subplots_adjust(left=0.13, right=0.96, top=0.93, bottom=0.15 + 0.03 * len(lines))
     caption(figure, lines)
     save(figure, out, "Phase noise of P8 by source, an estimate from the budget bench")
     plt.close(figure)
