@@ -282,3 +282,26 @@ def test_a_node_that_never_switches_fails():
     waves["xline.tap4"] = [0.0] * len(waves["time"])
     with pytest.raises(budget.BudgetError):
         budget.kick_plan(waves, 1.8)
+
+
+# OPERATING POINT
+def test_nodesets_follow_the_drawn_line_names(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt mandl_line in p0 vbn vbp vdd vss\nX1 xc4_mid tap3 xc4_sn1 vss nfet\n.ends\n")
+    text = "\n".join(budget.line_nodesets(netlist, 1.8))
+    assert "v(xline.xc4_mid)=1.8" in text and "v(xline.xd0_sn1)=0" in text and "v(in)=0" in text
+    assert "xline.xc4.mid" not in text
+
+
+def test_nodesets_follow_the_schematic_line_names(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt mandl_line in p0 vbn vbp vdd vss\nxc4 tap3 tap4 vbn vbp vdd vss mandl_cell\n.ends\n")
+    text = "\n".join(budget.line_nodesets(netlist, 1.8))
+    assert "v(xline.xc4.mid)=1.8" in text and "v(xline.xb8.mid)=1.8" in text
+
+
+def test_nodesets_without_the_line_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt mandl_cell in out vbn vbp vdd vss\n.ends\n")
+    with pytest.raises(budget.BudgetError):
+        budget.line_nodesets(netlist, 1.8)
