@@ -408,10 +408,12 @@ xtbufcap tbuf_out 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 xtbufbuf tbuf_out tbufbuf vdd 0 mandl_clkbuf
 xtbufsamp tbuf_out 0 tbufsamp vdd 0 mandl_samp
 """
-# Bisections of the stage input for its switching point. A cell's output follows its input with a
-# gain near 1000 there, so 0.1 uV of input puts it within a fraction of a millivolt of half the supply.
-# The sky130 start-up file sets HSPICE compatibility, under which a dc sweep took 0.1 s a point.
-BISECTIONS = 24
+# Bisections of the stage input for its switching point, which lies between 30 and 70% of the
+# supply. A cell's output follows its input with a gain near 1000 there, so the last step of 11 uV
+# puts it within about 11 mV of half the supply. The sky130 start-up file sets HSPICE compatibility,
+# under which a dc sweep took 0.1 s a point, and each op at ff and -40 C takes about 2 s.
+BISECTIONS = 16
+TRIP_RANGE = (0.3, 0.7)
 
 
 def noise_deck(header, netlist, vdd, code):
@@ -435,7 +437,8 @@ def noise_deck(header, netlist, vdd, code):
         # that side puts the switching point below the input.
         # Its vectors live in the constants plot, which every op can read and destroy leaves alone.
         above = ">" if node.rising else "<"
-        lines += ["setplot const", "let low = 0", f"let high = {vdd:.6g}", "let step = 0", f"while step < {BISECTIONS}",
+        lines += ["setplot const", f"let low = {TRIP_RANGE[0] * vdd:.6g}", f"let high = {TRIP_RANGE[1] * vdd:.6g}",
+                  "let step = 0", f"while step < {BISECTIONS}",
                   "let trip = (low + high)/2", f"alter {source} dc = $&trip", "op",
                   f"if v({net}) {above} {vdd / 2:.6g}", "let high = trip", "else", "let low = trip", "end",
                   "destroy", "let step = step + 1", "end"]
