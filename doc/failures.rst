@@ -681,3 +681,23 @@ line at its running-clock 400 MHz lock code.
   weak at the corner slowed every rise twice. Their pfets and the gate's pfet were widened (P/N
   3.3 and 3.2, gate pfet three times the nfet). A fall now comes 21 ps (tt), 8 ps (ss) and
   36 ps (ff) later than a rise, and the row reads 0.986, 0.951 and 0.945.
+
+Random jitter
+-------------
+
+The entries below come from the ``budget`` bench, which kicks the extracted line at its 400 MHz
+lock code and runs ``.noise`` on the blocks at their switching points.
+
+- **Kicks read on the wrong edge.** The first kick plan put every stage's kick at one time in
+  the cycle, so a kick on a late stage could land after the edge that the same reference edge
+  had launched there and move the next P8 edge instead. Each node is now kicked on the edge that
+  the same reference edge launched, and the rail kicks start a cycle after the last stage edge.
+- **Bias and DAC noise counted twice.** Each bias and DAC device was first taken at both rails,
+  with its two parts added in amplitude as a bound. A kick on vbn already moves vbp through the
+  DAC's mirror, so the mirror's share was counted twice. Each device now counts at the one rail
+  its noise enters (vbp for the mirror's pfet and diode, vbn for the rest), with its density
+  referred to that rail.
+- **False operating point at ff.** With ngspice's device bypass on and no nodesets, the ff
+  operating point of the rail run settled with the line input at half the supply, which made the
+  cells' noise that of a biased amplifier. The bench sets nodesets on the line, the readers and
+  the bias, and turns bypass off.
