@@ -688,10 +688,10 @@ Random jitter
 The entries below come from the ``budget`` bench, which kicks the extracted line at its 400 MHz
 lock code and runs ``.noise`` on the blocks at their switching points.
 
-- **Kicks read on the wrong edge.** The first kick plan put every stage's kick at one time in
-  the cycle, so a kick on a late stage could land after the edge that the same reference edge
-  had launched there and move the next P8 edge instead. Each node is now kicked on the edge that
-  the same reference edge launched, and the rail kicks start a cycle after the last stage edge.
+- **Kicks read on the wrong edge.** Each node was first kicked at its first crossing after the
+  reference edge. The line holds more than a period of delay, so on the late stages that crossing
+  belonged to the edge launched a cycle earlier. Each node's edge is now found after the edge of
+  the stage before it, and the rail kicks start a cycle after the last stage edge.
 - **Bias and DAC noise counted twice.** Each bias and DAC device was first taken at both rails,
   with its two parts added in amplitude as a bound. A kick on vbn already moves vbp through the
   DAC's mirror, so the mirror's share was counted twice. Each device now counts at the one rail
