@@ -7,7 +7,7 @@ BUILD := build
 CELLS := mandl_inbuf mandl_cell mandl_outbuf mandl_bias mandl_dac mandl_pd mandl_samp mandl_retime mandl_div4 mandl_clkbuf
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists subckts rtl layout layout-plot check lock cycles loop-full loop-check coldstart coldstart-extracted test crossings plots clean fault-coarse-msb
+.PHONY: all netlists subckts rtl layout layout-plot check lock cycles loop-full loop-check coldstart coldstart-extracted relock relock-down relock-up test crossings plots clean fault-coarse-msb
 
 all: netlists subckts rtl layout
 
@@ -104,6 +104,20 @@ COLDSTART_STOP := 4u
 coldstart-extracted: all
 	signoff sim signoff/mandl.toml coldstart --corner ss -j 1 --at stop=$(COLDSTART_STOP) --out $(BUILD)/coldstart_ss
 	signoff sim signoff/mandl.toml coldstart --corner ss -j 1 --at stop=$(COLDSTART_STOP) --at temp=-40 --out $(BUILD)/coldstart_ss_cold
+
+# RELOCK
+# The whole transistor loop at tt, locked from the host's preset at the first frequency, through a
+# reference step to the second, outside CI. The down run steps after 400 cycles at 400 MHz and runs
+# 2.8 us at 200 MHz, and the up run steps after 360 cycles at 200 MHz and runs 1.4 us at 400 MHz.
+RELOCK_UP := --at first_period=5n --at first_cycles=360 --at period=2.5n --at stop=3.2u
+
+relock: relock-down relock-up
+
+relock-down: all
+	signoff sim signoff/mandl.toml relock --corner tt -j 1 --out $(BUILD)/relock_down
+
+relock-up: all
+	signoff sim signoff/mandl.toml relock --corner tt -j 1 $(RELOCK_UP) --out $(BUILD)/relock_up
 
 test:
 	python3 -m pytest -q tests

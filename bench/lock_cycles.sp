@@ -3,6 +3,7 @@ mandl transistor cycles at 400 MHz, the lock code searched and held around
 .include spice/mandl_line.spice
 .include spice/mandl_core.spice
 .include bench/loop_supply.spice
+.include bench/loop_reference.spice
 
 .param period=2.5n
 .param step=25p

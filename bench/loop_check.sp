@@ -3,6 +3,7 @@ mandl closed loop on transistors at 400 MHz, 200 reference cycles at half the st
 .include spice/mandl_line.spice
 .include spice/mandl_core.spice
 .include bench/loop_supply.spice
+.include bench/loop_reference.spice
 .include bench/loop_rig.spice
 
 * The whole loop with its window stretched to 200 cycles from the same start, and the step cap

@@ -12,10 +12,6 @@ rbondn vss_die vss_wire 0.15
 rsubstrate vss_die paddle 10
 cattach paddle 0 5p
 
-* REFERENCE PIN
-vref ref_src 0 pulse(0 {vdd} 2n 60p 60p {period/2-60p} {period})
-rref ref_src ref_in 50
-
 * ENABLE
 * en is high from the start, so the bias starts at its operating point.
 ven en_src 0 {vdd}
