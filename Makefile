@@ -7,7 +7,7 @@ BUILD := build
 CELLS := mandl_inbuf mandl_cell mandl_outbuf mandl_bias mandl_dac mandl_pd mandl_samp mandl_retime mandl_div4 mandl_clkbuf
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists subckts rtl layout layout-plot check lock cycles loop-full loop-check coldstart coldstart-extracted relock relock-down relock-up test crossings plots clean fault-coarse-msb
+.PHONY: all netlists subckts rtl layout layout-plot check lock cycles loop-full loop-check coldstart coldstart-extracted relock relock-down relock-up loop-frequencies model-frequencies test crossings plots clean fault-coarse-msb
 
 all: netlists subckts rtl layout
 
@@ -118,6 +118,21 @@ relock-down: all
 
 relock-up: all
 	signoff sim signoff/mandl.toml relock --corner tt -j 1 $(RELOCK_UP) --out $(BUILD)/relock_up
+
+# ACROSS 200 TO 400 MHZ
+# The loop bench's two runs at tt at 200, 300 and 400 MHz, and the model's settling at every corner
+# at 200 to 400 MHz in 50 MHz steps, outside CI. The model's table lands in
+# build/model_frequencies/frequencies.md.
+LOOP_PERIODS := 5n,3.33333n,2.5n
+MODEL_RUNS := $(BUILD)/model_frequencies/spec/model_frequencies
+
+loop-frequencies: all
+	signoff sim signoff/mandl.toml loop --corner tt -j 1 --at period=$(LOOP_PERIODS) --out $(BUILD)/loop_frequencies
+
+model-frequencies: all
+	signoff sim signoff/mandl.toml model_frequencies --corner tt,ss,ff -j 1 --out $(BUILD)/model_frequencies
+	python3 bench/frequency_table.py $(foreach corner,tt ss ff,--run $(corner)=$(MODEL_RUNS)/$(corner)/command.log) \
+	  --out $(BUILD)/model_frequencies/frequencies.md
 
 test:
 	python3 -m pytest -q tests

@@ -290,13 +290,41 @@ def code_offsets(codes):
     return [-1, 0] if len(codes) == 1 else list(range(-1, len(codes) - 1))
 
 
+# REFERENCE PERIOD
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+PERIOD_RANGE = (2.4e-9, 5.2e-9)  # 200 to 400 MHz with a little to spare
+
+
+def spice_seconds(text):
+    """A time as a SPICE number (2.5n, 2.5ns, 2.5e-9), in seconds."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)s?\s*", text, re.IGNORECASE)
+    if not match:
+        raise LoopError(f"{text!r} is not a time")
+    return float(match[1]) * SCALES[match[2].lower()]
+
+
+def reference_period():
+    """The reference period in seconds that --at period=... sets through SIGNOFF_PERIOD, or None for the deck's 400 MHz."""
+    text = os.environ.get("SIGNOFF_PERIOD")
+    if text is None:
+        return None
+    period = spice_seconds(text)
+    if not PERIOD_RANGE[0] <= period <= PERIOD_RANGE[1]:
+        raise LoopError(f"a reference period of {period * 1e9:.3f} ns lies outside 200 to 400 MHz")
+    return period
+
+
 # TRANSISTOR CYCLES DECK
-def cycles_deck(header, netlist, host):
+def cycles_deck(header, netlist, host, period=None):
     lines = ["mandl loop bench: transistor cycles around the lock code", f'.include "{header}"', f'.include "{netlist}"']
     models = 0
+    periods = 0
     for line in CYCLES_DECK.read_text().split("\n")[1:]:
         if model.drawn_line_include(line):
             continue
+        if period is not None and re.match(r"(?i)^\.param\s+period\s*=", line.strip()):
+            line = f".param period={period:.6g}"
+            periods += 1
         included = re.match(r"(?i)^\.include\s+['\"]?([^'\"\s]+)", line.strip())
         if included and not Path(included[1]).is_absolute():
             line = f'.include "{ROOT / included[1]}"'
@@ -306,6 +334,8 @@ def cycles_deck(header, netlist, host):
         lines.append(line)
     if models != 1:
         raise LoopError(f"{CYCLES_DECK} has {models} d_cosim models, not one")
+    if period is not None and periods != 1:
+        raise LoopError(f"{CYCLES_DECK} has {periods} .param lines for period, not one")
     return "\n".join(lines)
 
 
@@ -337,8 +367,9 @@ def main():
         corner = os.environ.get("SIGNOFF_CORNER", "no corner")
 
         # The transistor cycles need nothing from the fit, so they run beside the block measurements.
+        period = reference_period()
         host = model.compile_logic(where, "lock_cycles_host", HOST_SOURCES, "lock_cycles_host.vvp")
-        cycles_run = model.start_ngspice(where, "cycles", cycles_deck(header, netlist, host))
+        cycles_run = model.start_ngspice(where, "cycles", cycles_deck(header, netlist, host, period))
         constants, fit_figures = model.measure(where, header, netlist, vdd)
         constants_path = where / "model_constants.txt"
         fit.write_constants(constants, constants_path, [f"Fitted at {corner} by bench/loop.py"])
@@ -353,7 +384,8 @@ def main():
         holds = find_holds(cycles, coarse, lock)
 
         preset = preset_below(coarse, lock, PRESET_STEPS)
-        model.model_settling(where, constants_path, seed, *preset, SETTLING_CYCLES)
+        settling_period_ps = model.AGREE_PERIOD_PS if period is None else period * 1e12
+        model.model_settling(where, constants_path, seed, *preset, SETTLING_CYCLES, period_ps=settling_period_ps)
         trace = read_settling((where / "step.log").read_text())
         settling, visited = settling_figures(trace, preset, period)
         offsets = code_offsets(visited) if visited is not None else None
@@ -380,6 +412,7 @@ def main():
 
     transistors = f"transistor cycles at {corner}"
     settling_run = f"settling run of the model fitted at {corner}"
+    print(f"reference_period_ps = {settling_period_ps:.6g}")
     print(f"Lock code L {coarse}/{lock} from the {transistors}, preset {preset[0]}/{preset[1]} for the {settling_run}")
     if offsets is None:
         print("The settling run never locked, so it visits no codes after lock and the dither is not given")

@@ -502,10 +502,10 @@ def loop_settling(where, run, vdd):
     return fit.loop_trace(p0, p8, code_at, handed_at)
 
 
-def model_settling(where, constants_path, seed, coarse, units, cycles, name="step"):
+def model_settling(where, constants_path, seed, coarse, units, cycles, name="step", period_ps=AGREE_PERIOD_PS):
     binary = compile_logic(where, "mandl_step_top", STEP_SOURCES, "step.vvp")
     done = subprocess.run(["vvp", "-n", str(binary), f"+constants={constants_path}", f"+seed={seed}",
-                           f"+period_ps={AGREE_PERIOD_PS}", f"+preset_coarse={coarse}", f"+preset_count={8 * units}",
+                           f"+period_ps={period_ps}", f"+preset_coarse={coarse}", f"+preset_count={8 * units}",
                            f"+cycles={cycles}"], capture_output=True, text=True, cwd=where)
     (where / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:

@@ -427,6 +427,48 @@ def test_cycles_deck_needs_exactly_one_host(tmp_path, monkeypatch):
         loop.cycles_deck(Path("h"), Path("n"), Path("host.vvp"))
 
 
+# REFERENCE PERIOD
+@pytest.mark.parametrize("text, seconds", [("5n", 5e-9), ("2.5ns", 2.5e-9), ("3.333e-9", 3.333e-9), ("4000p", 4e-9),
+                                           (" 2.5N ", 2.5e-9), ("0.004u", 4e-9)])
+def test_spice_seconds(text, seconds):
+    assert loop.spice_seconds(text) == pytest.approx(seconds, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "five", "5 n", "5x", "n5", "5nn"])
+def test_garbled_times_fail(text):
+    with pytest.raises(loop.LoopError, match="not a time"):
+        loop.spice_seconds(text)
+
+
+def test_reference_period_from_the_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PERIOD", raising=False)
+    assert loop.reference_period() is None
+    monkeypatch.setenv("SIGNOFF_PERIOD", "5n")
+    assert loop.reference_period() == pytest.approx(5e-9)
+    for outside in ("2n", "10n", "5", "-5n"):
+        monkeypatch.setenv("SIGNOFF_PERIOD", outside)
+        with pytest.raises(loop.LoopError, match="outside 200 to 400 MHz"):
+            loop.reference_period()
+
+
+def test_cycles_deck_keeps_its_period_unless_one_is_given():
+    host = Path("/run/lock_cycles_host.vvp")
+    unchanged = loop.cycles_deck(Path("h"), Path("n"), host)
+    assert [line for line in unchanged.split("\n") if line.startswith(".param period")] == [".param period=2.5n"]
+    moved = loop.cycles_deck(Path("h"), Path("n"), host, 3.33333e-9)
+    assert [line for line in moved.split("\n") if line.startswith(".param period")] == [".param period=3.33333e-09"]
+    assert unchanged.replace(".param period=2.5n", ".param period=3.33333e-09") == moved
+
+
+def test_cycles_deck_needs_one_period_line_to_move(tmp_path, monkeypatch):
+    deck = tmp_path / "cycles.sp"
+    monkeypatch.setattr(loop, "CYCLES_DECK", deck)
+    deck.write_text('title\n.model host d_cosim sim_args=["x.vvp"]\n.end\n')
+    loop.cycles_deck(Path("h"), Path("n"), Path("host.vvp"))
+    with pytest.raises(loop.LoopError, match="0 .param lines for period"):
+        loop.cycles_deck(Path("h"), Path("n"), Path("host.vvp"), 5e-9)
+
+
 # HOST
 @pytest.fixture(scope="module")
 def host_check(tmp_path_factory):
