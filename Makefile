@@ -120,14 +120,15 @@ relock-up: all
 	signoff sim signoff/mandl.toml relock --corner tt -j 1 $(RELOCK_UP) --out $(BUILD)/relock_up
 
 # ACROSS 200 TO 400 MHZ
-# The loop bench's two runs at tt at 200, 300 and 400 MHz, and the model's settling at every corner
-# at 200 to 400 MHz in 50 MHz steps, outside CI. The model's table lands in
+# The loop bench's two runs at tt at 200 and 300 MHz and, as CI runs it, at 400 MHz, and the model's
+# settling at every corner at 200 to 400 MHz in 50 MHz steps, outside CI. The model's table lands in
 # build/model_frequencies/frequencies.md.
-LOOP_PERIODS := 5n,3.33333n,2.5n
+LOOP_PERIODS := 5n,3.33333n
 MODEL_RUNS := $(BUILD)/model_frequencies/spec/model_frequencies
 
 loop-frequencies: all
 	signoff sim signoff/mandl.toml loop --corner tt -j 1 --at period=$(LOOP_PERIODS) --out $(BUILD)/loop_frequencies
+	signoff sim signoff/mandl.toml loop --corner tt -j 1 --out $(BUILD)/loop_frequencies_400
 
 model-frequencies: all
 	signoff sim signoff/mandl.toml model_frequencies --corner tt,ss,ff -j 1 --out $(BUILD)/model_frequencies
