@@ -43,6 +43,14 @@ def fine_steps(constants, coarse, fine):
     return step(min(fine, FINE_CODES - 1)), min(steps), max(steps)
 
 
+def preset_code(coarse, fine):
+    """PRESET_STEPS fine steps below the searched code, or above it where coarse 0 has no room below."""
+    try:
+        return loop.preset_below(coarse, fine, PRESET_STEPS)
+    except loop.LoopError:
+        return coarse, fine + PRESET_STEPS
+
+
 # SETTLED LOOP
 def settled_figures(trace, preset):
     """Lock time and the P8 error over the AFTER_LOCK cycles after lock, from the step model's trace.
@@ -80,10 +88,7 @@ def settled_figures(trace, preset):
 def frequency_figures(where, constants, constants_path, seed, mhz):
     period_ns = 1e3 / mhz
     coarse, fine = search_code(constants, period_ns)
-    try:
-        preset = loop.preset_below(coarse, fine, PRESET_STEPS)
-    except loop.LoopError as error:
-        raise FrequencyError(str(error)) from None
+    preset = preset_code(coarse, fine)
     name = f"step_{mhz}mhz"
     _, assertions = model.model_settling(where, constants_path, seed, *preset, SETTLING_CYCLES, name=name,
                                          period_ps=period_ns * 1e3)
@@ -97,6 +102,8 @@ def frequency_figures(where, constants, constants_path, seed, mhz):
     return {
         "search_coarse": coarse,
         "search_fine": fine,
+        "preset_coarse": preset[0],
+        "preset_fine": preset[1],
         "lock_coarse": held_coarse,
         "lock_fine": held_fine,
         "fine_step_ps": at_lock,
@@ -124,12 +131,13 @@ def main():
         print(f"model frequencies: {error}", file=sys.stderr)
         return 1
 
-    print(f"From the model fitted at {corner}, settled from a preset {PRESET_STEPS} fine steps below the searched code:")
+    print(f"From the model fitted at {corner}, settled from a preset {PRESET_STEPS} fine steps from the searched code:")
     for mhz, figures in results.items():
         print(f"{mhz} MHz: lock code {figures['lock_coarse']}/{figures['lock_fine']}, searched "
-              f"{figures['search_coarse']}/{figures['search_fine']}, {figures['visited_codes']} codes after lock")
+              f"{figures['search_coarse']}/{figures['search_fine']}, preset {figures['preset_coarse']}/"
+              f"{figures['preset_fine']}, {figures['visited_codes']} codes after lock")
         for name, value in figures.items():
-            if name not in ("search_coarse", "search_fine"):
+            if name not in ("search_coarse", "search_fine", "preset_coarse", "preset_fine"):
                 print(f"{name}_{mhz}mhz = {value:.6g}")
     return 0
 

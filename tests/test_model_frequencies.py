@@ -46,6 +46,11 @@ def test_fine_step_at_the_band_ends_stays_in_the_band():
     assert largest == pytest.approx(400e3 / (229 * 230), rel=1e-9)
 
 
+@pytest.mark.parametrize("code, preset", [((5, 40), (5, 28)), ((5, 3), (4, 15)), ((0, 11), (0, 23)), ((0, 12), (0, 0))])
+def test_preset_below_or_above_where_coarse_0_has_no_room(code, preset):
+    assert frequencies.preset_code(*code) == preset
+
+
 # SETTLED LOOP
 def settling(preset=(5, 28), before=30, lock=80, after=220, error=3.0, dither=6.0, codes=((5, 40), (5, 41))):
     """Held at the preset, then ramping, then locked while it dithers between codes about error."""
