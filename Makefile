@@ -7,7 +7,8 @@ BUILD := build
 CELLS := mandl_inbuf mandl_cell mandl_outbuf mandl_bias mandl_dac mandl_pd mandl_samp mandl_retime mandl_div4 mandl_clkbuf mandl_mux8
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists subckts rtl layout layout-plot flow check lock cycles loop-full loop-check coldstart coldstart-extracted test crossings plots phase-noise clean fault-coarse-msb
+.PHONY: all netlists subckts rtl layout layout-plot flow check lock cycles loop-full loop-check coldstart coldstart-extracted relock relock-down relock-up \
+  loop-frequencies model-frequencies test crossings plots phase-noise clean fault-coarse-msb
 
 all: netlists subckts rtl layout
 
@@ -109,6 +110,36 @@ COLDSTART_STOP := 4u
 coldstart-extracted: all
 	signoff sim signoff/mandl.toml coldstart --corner ss -j 1 --at stop=$(COLDSTART_STOP) --out $(BUILD)/coldstart_ss
 	signoff sim signoff/mandl.toml coldstart --corner ss -j 1 --at stop=$(COLDSTART_STOP) --at temp=-40 --out $(BUILD)/coldstart_ss_cold
+
+# RELOCK
+# The whole transistor loop at tt, locked from the host's preset at the first frequency, through a
+# reference step to the second, outside CI. The down run steps after 400 cycles at 400 MHz and runs
+# 2.8 us at 200 MHz, and the up run steps after 360 cycles at 200 MHz and runs 1.4 us at 400 MHz.
+RELOCK_UP := --at first_period=5n --at first_cycles=360 --at period=2.5n --at stop=3.2u
+
+relock: relock-down relock-up
+
+relock-down: all
+	signoff sim signoff/mandl.toml relock --corner tt -j 1 --out $(BUILD)/relock_down
+
+relock-up: all
+	signoff sim signoff/mandl.toml relock --corner tt -j 1 $(RELOCK_UP) --out $(BUILD)/relock_up
+
+# ACROSS 200 TO 400 MHZ
+# The loop bench's two runs at tt at 200 and 300 MHz and, as CI runs it, at 400 MHz, and the model's
+# settling at every corner at 200 to 400 MHz in 50 MHz steps, outside CI. The model's table lands in
+# build/model_frequencies/frequencies.md.
+LOOP_PERIODS := 5n,3.33333n
+MODEL_RUNS := $(BUILD)/model_frequencies/spec/model_frequencies
+
+loop-frequencies: all
+	signoff sim signoff/mandl.toml loop --corner tt -j 1 --at period=$(LOOP_PERIODS) --out $(BUILD)/loop_frequencies
+	signoff sim signoff/mandl.toml loop --corner tt -j 1 --out $(BUILD)/loop_frequencies_400
+
+model-frequencies: all
+	signoff sim signoff/mandl.toml model_frequencies --corner tt,ss,ff -j 1 --out $(BUILD)/model_frequencies
+	python3 bench/frequency_table.py $(foreach corner,tt ss ff,--run $(corner)=$(MODEL_RUNS)/$(corner)/command.log) \
+	  --out $(BUILD)/model_frequencies/frequencies.md
 
 test:
 	python3 -m pytest -q tests

@@ -403,21 +403,25 @@ Plots
 
 .. figure:: lock_transient.png
 
-   The whole transistor loop at tt from a preset 4 fine steps below the lock code that the run
-   finds for itself: DAC code, lock flag and the error of each P8 edge against P0, from
-   ``make loop-full`` on the schematic.
+   The whole transistor loop at tt on the extracted line (``make loop-full``, commit f22149d,
+   28.6 min). The host finds the lock code 4/39 during the bias wait and presets the logic 4
+   fine steps below it. The loop locks 410 ns after the preset, with 0.41 ps of phase error and
+   11.28 ps of dither, at 4.41 mW, and ends on 4/40.
 
-The lock transient is from the schematic, before the line was drawn and the DAC re-centred,
-and has not been run again on the extracted line. Both plots are drawn by ``doc/plots.py``
-(``make plots`` after ``make loop-full``).
+.. figure:: phase_noise.png
+
+   Phase noise of P8 by source at tt, an estimate from the ``budget`` bench (commit d5e6cd2),
+   integrated to 2.44 ps rms from 100 kHz to 200 MHz.
 
 .. figure:: layout.png
 
    The drawn line, mandl_line: ten cells in a row (D0, C1 to C8, D9) between an n-well ring and
    a substrate ring, vbn and vbp along the row, and the nine tap buffers below their taps. It is
-   2678.5 um2 (mandl_line.area_um2 in the CI run of commit 314467a) with 440.6 fF of extracted
-   wiring (``signoff extract``), and is drawn by
+   2678.5 um2 with 440.6 fF of extracted wiring (``signoff extract``), and is drawn by
    ``layout/mandl_line.tcl`` (``make layout``, plot by ``make layout-plot``).
+
+The plots are drawn by ``doc/plots.py`` (``make plots`` after ``make loop-full``, and
+``make phase-noise``).
 
 Limits of this release
 ----------------------
