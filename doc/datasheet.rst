@@ -4,7 +4,7 @@ mandl datasheet
 mandl is a split-control digital delay-locked loop for the strobe clock of a stacked-memory PHY,
 on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 105 C). It takes a 200 to 400 MHz reference and
 returns eight phases spaced by T/8. The figures of every row, with the run that made each, are
-in the results table of the README. The delay line with its taps and dummies is drawn and
+in the results table below. The delay line with its taps and dummies is drawn and
 extracted, and every figure that holds the line comes from its extracted netlist. The other
 blocks are schematics, and the model is fitted to them and to the extracted line.
 
@@ -34,6 +34,109 @@ Operation
   new search starts when either is seen in 8 of the last 16 cycles.
 - out_of_range rises after 16 cycles at one end of the code with the decision pushing outward,
   and while it holds a new search starts every 1024 cycles.
+
+Across 200 to 400 MHz
+---------------------
+
+The line's delay goes as the inverse of the starving current, so the delay that one fine unit
+moves at the lock code grows about as the square of the period. Below about 300 MHz the search
+also ends on coarse 0 or 1, where the fine units are a larger share of the current. The loop
+dithers between two adjacent codes at every frequency, so its dither is about one fine step and
+a little more. The specification holds the phase error and the dither at 400 MHz, and below it
+the dither grows with the step to 50 to 100 ps peak to peak at 200 MHz.
+
+The model, fitted at each corner from the block benches on the extracted line, finds the lock
+code by the logic's search and then runs the logic from 12 fine steps off that code for 30 us
+(``make model-frequencies``, commit 0cfa759). The fine step is the delay of one code at the code
+the loop holds. The phase error is the mean P8 error and the dither the span of the P8 error over
+the 200 reference cycles after lock. The model locked at every frequency and corner, within
+1.12 us of the preset, with no model assertion.
+
+.. list-table:: Fine step at the held code (model)
+   :header-rows: 1
+
+   * - Reference
+     - tt
+     - ss
+     - ff
+   * - 200 MHz
+     - 58.13 ps (0/23)
+     - 44.97 ps (0/36)
+     - 74.46 ps (0/12)
+   * - 250 MHz
+     - 32.68 ps (0/46)
+     - 23.44 ps (1/43)
+     - 45.29 ps (0/28)
+   * - 300 MHz
+     - 20.11 ps (1/47)
+     - 12.86 ps (3/33)
+     - 28.47 ps (0/47)
+   * - 350 MHz
+     - 12.69 ps (2/53)
+     - 7.29 ps (4/55)
+     - 19.09 ps (1/43)
+   * - 400 MHz
+     - 8.33 ps (4/39)
+     - 4.12 ps (7/48)
+     - 13.14 ps (2/42)
+
+.. list-table:: Static phase error and dither of P8 (model)
+   :header-rows: 1
+
+   * - Reference
+     - tt
+     - ss
+     - ff
+   * - 200 MHz
+     - -9.68 ps, 72.26 ps pp
+     - 11.03 ps, 55.39 ps pp
+     - 22.35 ps, 96.26 ps pp
+   * - 250 MHz
+     - -12.29 ps, 40.36 ps pp
+     - 8.98 ps, 28.54 ps pp
+     - 17.18 ps, 56.33 ps pp
+   * - 300 MHz
+     - 6.88 ps, 24.63 ps pp
+     - 0.35 ps, 15.45 ps pp
+     - 1.52 ps, 35.24 ps pp
+   * - 350 MHz
+     - -1.96 ps, 15.39 ps pp
+     - 0.69 ps, 8.65 ps pp
+     - 4.44 ps, 23.48 ps pp
+   * - 400 MHz
+     - 0.00 ps, 10.01 ps pp
+     - 1.31 ps, 4.87 ps pp
+     - -2.12 ps, 16.06 ps pp
+
+The ``loop`` bench ran at tt at 200, 300 and 400 MHz (``make loop-frequencies``, commit 0cfa759,
+7 to 8 min each). Its transistor cycles hold the codes around the lock code on the extracted
+line with every other block on transistors. Its phase error is a bound, the largest settled P8
+error at the codes where the detector's decision turns, and so it is about one fine step where
+the model's mean error is smaller.
+
+.. list-table:: Transistor loop at tt (extracted line)
+   :header-rows: 1
+
+   * - Reference
+     - Lock code
+     - Phase error, bound
+     - Dither, peak to peak
+     - Analog power
+   * - 200 MHz
+     - 0/24
+     - 29.84 ps
+     - 58.40 ps
+     - 2.57 mW
+   * - 300 MHz
+     - 1/49
+     - 20.43 ps
+     - 40.49 ps
+     - 3.45 mW
+   * - 400 MHz
+     - 4/40
+     - 4.72 ps
+     - 9.46 ps
+     - 4.41 mW
 
 Pins
 ----
@@ -393,6 +496,344 @@ clock-to-output is the minimum input delay of those pins, and the flow adds hold
 The DAC codes reach the switch gates within 5 ns of their clk_logic edge, which leaves the bias
 the rest of the cycle to settle.
 
+Power
+-----
+
+The analog blocks and the logic are supplied and reported apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Condition
+     - tt
+     - ss
+     - ff
+     - Run and view
+   * - Analog blocks (line, buffers, bias, DAC, detector, bank, divider)
+     - 400 MHz, in lock
+     - 4.41 mW
+     - 4.30 mW
+     - 4.69 mW
+     - ``loop`` bench, transistor cycles, extracted line with the other blocks on the schematic
+   * - Analog blocks
+     - 200 MHz, in lock
+     - 2.57 mW
+     -
+     -
+     - ``make loop-frequencies``, same view
+   * - mandl_logic
+     - clk_logic and hclk at 100 MHz, toggle rate 0.1
+     - 5.72 mW
+     -
+     -
+     - ``flow`` bench, routed layout at the typical Liberty corner
+
+The specification's 6 mW at tt covers the analog supply alone. The logic's figure is the flow's
+vectorless estimate (2.02 mW in flops, 2.39 mW in gates and 1.31 mW in the clock tree). At a
+400 MHz reference clk_logic runs at 100 MHz, but hclk idles between register accesses, so the
+figure is an upper one. The strobe multiplexers were not included, and their power was not
+simulated.
+
+Random jitter
+-------------
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the random
+jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient.
+The ``budget`` bench finds the 400 MHz lock code on the extracted line and then, in one
+transient, puts 24 small charge kicks on the line. Each stage node (the two inverters of the
+input buffer, of a cell and of a tap buffer) is kicked at three to five moments around its own
+edge, and each bias rail (vbn, vbp) once, and the shift of the following P8 edges gives the
+node's impulse sensitivity. ``.noise`` at each stage's switching point and at the rails' bias
+point gives the noise of every device. ``model/jitter_budget.py`` weighs each device's density
+by its sensitivity, counts the cell nine times (D0 to C8), and integrates from 100 kHz, below
+which the loop tracks, to 200 MHz, half the reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss
+     - ff
+   * - Input buffer
+     - 0.05 ps
+     - 0.09 ps
+     - 0.04 ps
+   * - Cells (line)
+     - 0.73 ps
+     - 0.64 ps
+     - 0.86 ps
+   * - Tap buffer
+     - 0.10 ps
+     - 0.19 ps
+     - 0.07 ps
+   * - Bias
+     - 1.63 ps
+     - 1.19 ps
+     - 1.78 ps
+   * - DAC
+     - 1.66 ps
+     - 1.03 ps
+     - 2.02 ps
+   * - Total at P8, rms
+     - 2.44 ps
+     - 1.72 ps
+     - 2.83 ps
+
+The worst corner gives 2.83 ps rms, against 6 ps (and the 4 ps stretch goal). These are from
+``signoff sim signoff/mandl.toml budget --corner tt,ss,ff`` on commit d5e6cd2 (the extracted line
+with the other blocks on the schematic). The bias and the DAC together give 2.32 of the 2.44 ps
+at tt (added in power), because their noise reaches every cell at once through vbn and vbp. The
+reference's own jitter and the loop's dither are not included.
+
+Results
+-------
+
+Unless the last column names another run, each figure is from the fresh-clone CI run of commit
+6249ba8 (``bash .ci/run``). The view says where the figure comes from: "extracted" means the
+line extracted from its layout with the other blocks on the schematic, "schematic" the xschem
+netlists with estimated wire loads, "model" the loop model fitted at that corner to those
+benches, "RTL" the logic in Icarus Verilog, and "routed" the logic's routed layout. Rows marked
+(stretch) gate nothing, and rows marked (own) are the project's own rows beside the
+specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Bench, view
+   * - Line delay at the top code (range_fast_end)
+     - at most 2250 ps
+     - 1643.7 ps
+     - 2100.5 ps
+     - 1294.3 ps
+     - ``line``, extracted
+   * - Line delay at code 0 (range_slow_end)
+     - at least 5500 ps
+     - 6992.9 ps
+     - 7897.2 ps
+     - 6091.3 ps
+     - ``line``, extracted
+   * - Band overlap, least of 30 (band_overlap)
+     - at least 110%
+     - 112.4%
+     - 121.3%
+     - 121.0%
+     - ``line``, extracted
+   * - Fine step within four codes of the 400 MHz lock code (fine_step)
+     - 4 to 15 ps
+     - 8.03 to 8.94 ps
+     - 3.63 to 4.17 ps, not met
+     - 12.66 to 13.48 ps
+     - ``line``, extracted
+   * - Falling-edge spacing error at 40, 50 and 60% duty (falling_spacing, own)
+     - at most 12 ps
+     - 4.05 ps
+     - 3.35 ps
+     - 4.65 ps
+     - ``line``, extracted
+   * - Tap duty error at 40, 50 and 60% duty (tap_duty, own)
+     - at most 3%
+     - 0.56%
+     - 2.93%
+     - 1.58%
+     - ``line``, extracted
+   * - Adjacent-phase error, worst of 10 mismatch samples (phase_spacing, phase_spacing_extracted)
+     - at most 25 ps
+     - 22.93 ps
+     - 26.07 ps, not met
+     - 23.24 ps
+     - ``spacing``, extracted
+   * - Fine DAC DNL, worst of 5 mismatch samples (fine_dac_dnl, own)
+     - at most 0.5 LSB
+     - 0.19 LSB
+     - 0.17 LSB
+     - 0.21 LSB
+     - ``dac``, extracted
+   * - Lock on transistors (lock_on_transistors, lock_on_transistors_typical)
+     - locked
+     - yes
+     - yes
+     - yes
+     - ``loop``, model settling run and transistor cycles, extracted
+   * - Static phase error of P8 at 400 MHz, bound (phase_error)
+     - at most 20 ps
+     - 4.72 ps
+     - 4.34 ps
+     - 10.75 ps
+     - ``loop``, transistor cycles, extracted
+   * - Dither of P8 at 400 MHz, peak to peak (dither)
+     - at most 30 ps
+     - 9.46 ps
+     - 9.35 ps
+     - 13.80 ps
+     - ``loop``, transistor cycles, extracted
+   * - Analog power at 400 MHz (power)
+     - at most 6 mW at tt
+     - 4.41 mW
+     - 4.30 mW
+     - 4.69 mW
+     - ``loop``, transistor cycles, extracted
+   * - Random jitter added at P8 at 400 MHz (random_jitter, random_jitter_stretch)
+     - at most 6 ps rms (4 ps stretch)
+     - 2.44 ps
+     - 1.72 ps
+     - 2.83 ps
+     - ``budget``, estimate from the extracted line's sensitivities and the schematic's device noise
+   * - Lock from reset at 200 MHz (lock_time)
+     - at most 10 us
+     - 2.38 us
+     - 2.16 us
+     - 2.62 us
+     - ``model``, model
+   * - Worst lock from reset over 200 to 400 MHz in 20 MHz steps (lock_time_sweep, own)
+     - at most 10 us
+     - 2.38 us
+     - 2.18 us
+     - 2.62 us
+     - ``model``, model
+   * - Relock, 400 to 200 MHz (relock_time, stretch)
+     - at most 10 us
+     - 1.88 us
+     - 1.66 us
+     - 2.12 us
+     - ``model``, model
+   * - Relock, 200 to 400 MHz (relock_up_time, own)
+     - at most 10 us
+     - 0.86 us
+     - 0.99 us
+     - 0.89 us
+     - ``model``, model
+   * - Model assertions in the lock and relock cases (model_assertions, own)
+     - 0
+     - 0
+     - 0
+     - 0
+     - ``model``, model
+   * - Model against transistors on a 12-step settling (model_agreement)
+     - at most 20%
+     - 1.2%
+     - 8.8%
+     - 4.4%
+     - ``agree``, model and extracted
+   * - Bias start after a supply ramp (bias_startup)
+     - 0.95 to 1.05
+     - 1.000
+     - 1.000
+     - 1.000
+     - ``bias``, schematic
+   * - Bias start after en rises (bias_enable_restart, own)
+     - 0.95 to 1.05
+     - 1.000
+     - 1.000
+     - 1.000
+     - ``bias``, schematic
+   * - Bias settling after en rises (bias_enable_settle, own)
+     - at most 300 ns
+     - 242.6 ns
+     - 283.9 ns
+     - 221.7 ns
+     - ``bias``, schematic
+   * - Detector offset at its pins (detector_offset, own)
+     - within 6 ps
+     - 0.12 ps
+     - 0.11 ps
+     - 0.10 ps
+     - ``pd``, schematic
+   * - Detector buffer skew (detector_buffer_skew, own)
+     - within 3 ps
+     - 0.26 ps
+     - 0.31 ps
+     - 0.23 ps
+     - ``pd``, schematic
+   * - Detector offset at its pins, 10 mismatch samples, mean and 3 sigma (detector_offset_mismatch, own)
+     - within 6 ps
+     - -4.3 to 3.9 ps
+     -
+     -
+     - ``pd_match``, schematic
+   * - Detector buffer skew, 10 mismatch samples, mean and 3 sigma (detector_buffer_skew_mismatch, own)
+     - within 3 ps
+     - -5.4 to 5.0 ps, not met
+     -
+     -
+     - ``pd_match``, schematic
+   * - Detector offset at the taps, 10 mismatch samples, mean and 3 sigma (detector_tap_offset_mismatch, own)
+     - within 9 ps
+     - -6.9 to 6.8 ps
+     -
+     -
+     - ``pd_match``, schematic
+   * - Bank flop 8 sample point (bank_sample_point, own)
+     - within 287.5 ps
+     - 72.2 ps
+     - 77.6 ps
+     - 57.6 ps
+     - ``pd``, schematic
+   * - Bank clock rise (bank_clock_edge, own)
+     - at most 156 ps
+     - 64.8 ps
+     - 74.1 ps
+     - 57.0 ps
+     - ``buffers``, schematic
+   * - Retime setup margin (retime_setup_margin, own)
+     - at least 0
+     - 421 ps
+     - 403 ps
+     - 436 ps
+     - ``retime``, schematic
+   * - Misdivided periods at 200, 400 and 500 MHz (divider_start, own)
+     - 0
+     - 0
+     - 0
+     - 0
+     - ``div4``, schematic
+   * - Logic testbench (logic_bench, logic_cases, logic_reset)
+     - no failure, at least 10 cases, no unknown output after reset
+     - 0 failures in 60 cases, 0 unknowns, 1 listed miss
+     -
+     -
+     - ``logic``, RTL around the model
+   * - Route violations (flow_routing)
+     - 0
+     - 0
+     -
+     -
+     - ``flow``, routed
+   * - Setup and hold slack at the slow corner (flow_setup_slow, flow_hold_slow)
+     - at least 0
+     - 0.654 ns, 0.315 ns
+     -
+     -
+     - ``flow``, routed, ss 100 C 1.60 V
+   * - Setup and hold slack at the fast corner (flow_setup_fast, flow_hold_fast)
+     - at least 0
+     - 2.867 ns, 0.130 ns
+     -
+     -
+     - ``flow``, routed, ff -40 C 1.95 V
+   * - Adjacent-phase error after the strobe mux, both edges (strobe_mux_spacing, stretch)
+     - at most 25 ps
+     - 4.51 ps
+     - 14.06 ps
+     - 9.11 ps
+     - ``mux``, extracted
+   * - Narrowest lane pulse over T/2 across select changes (strobe_no_runt, own)
+     - at least 0.9
+     - 0.986
+     - 0.951
+     - 0.945
+     - ``mux``, extracted
+
+The drawn line has its own checks in ``signoff/mandl_line.toml``: no DRC error in Magic's rules
+and the kit's KLayout deck, an LVS match by Netgen, and 2678.5 um2 with 440.6 fF of extracted
+wiring.
+
 Plots
 -----
 
@@ -426,18 +867,28 @@ The plots are drawn by ``doc/plots.py`` (``make plots`` after ``make loop-full``
 Limits of this release
 ----------------------
 
-- Only the line is drawn. The DAC, bias, detector, bank, buffers and divider are schematics with
-  estimated wire loads.
+- Only the line is drawn. The DAC, bias, detector, bank, buffers, divider and strobe mux are
+  schematics with estimated wire loads. mandl_logic is placed and routed on its own and is not
+  joined to the analog blocks.
 - On the extracted line the phase spacing misses its 25 ps in one of 30 mismatch samples
   (26.07 ps at ss), and the fine step at ss is 3.63 ps against 4 ps, after three recorded
-  attempts each (``spacing`` and ``line`` benches in the CI run of commit 314467a). At ss,
-  1.71 V and -40 C the band overlap is 109.44% against 110% (``line`` bench at that crossing,
-  commit ae52fea). These stand in ``signoff/pending``.
+  attempts each (``spacing`` and ``line`` benches). At ss, 1.71 V and -40 C the band overlap is
+  109.44% against 110% (``line`` bench at that crossing, commit ae52fea). These stand in
+  ``signoff/pending``.
+- The mismatch of the detector's buffer pair misses its own 3 ps share (5.4 ps at three sigma
+  over ten samples at tt, ``pd_match`` bench, schematic) after three recorded attempts, while
+  detector and buffers together hold their 9 ps.
 - The loop rows come from the two runs that the specification allows in place of the whole
   transistor loop: the model's settling run and 66 reference cycles of the transistor core
-  around its lock code. The whole transistor loop runs outside CI.
-- The jitter budget, the logic's flow, the strobe multiplexer and duty-cycle correction are not
-  built. They stand in ``signoff/pending``.
-- The mismatch of the detector's buffer pair misses its own 3 ps share (5.4 ps at three sigma
-  over ten samples at tt, ``pd_match`` bench in the CI run of commit f521ee5, schematic), while
-  detector and buffers together hold their 9 ps.
+  around its lock code. The whole transistor loop (lock transient, cold start and relock) runs
+  outside CI.
+- Below 400 MHz the phase error and dither grow with the fine step, to a 29.84 ps bound and
+  58.40 ps peak to peak at 200 MHz on transistors at tt. The specification sets their limits at
+  400 MHz.
+- The random jitter is an estimate from simulated sensitivities and device noise. No noisy
+  transient was run, since ngspice's devices are silent in a transient.
+- The strobe mux's mismatch, a select that changes while an enable flop samples it, other
+  reference frequencies and the mux's power were not simulated.
+- The kit has no standard-cell timing view at 1.71 V or 105 C, so the logic is timed at 1.60 V
+  and 100 C (slow) and 1.95 V and -40 C (fast).
+- Duty-cycle correction of the reference is a later part of the specification and is not built.
