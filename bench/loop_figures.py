@@ -184,6 +184,22 @@ def positive(text):
     return value
 
 
+def supply(given):
+    """The supply in volts: --vdd when given, else $SIGNOFF_VDD."""
+    vdd = given
+    if vdd is None:
+        text = os.environ.get("SIGNOFF_VDD")
+        if not text:
+            raise MeasureError("no --vdd given and SIGNOFF_VDD is not set")
+        try:
+            vdd = float(text)
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}")
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise MeasureError(f"supply {vdd} V is not a positive voltage")
+    return vdd
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Phase error and dither of P8 from the loop bench's taps.")
     parser.add_argument("--file", help="wrdata file (default $SIGNOFF_DIR/loop_taps.txt)")
@@ -201,17 +217,7 @@ def main(argv=None):
                 raise MeasureError("no --file given and SIGNOFF_DIR is not set")
             path = os.path.join(folder, "loop_taps.txt")
 
-        vdd = arguments.vdd
-        if vdd is None:
-            text = os.environ.get("SIGNOFF_VDD")
-            if not text:
-                raise MeasureError("no --vdd given and SIGNOFF_VDD is not set")
-            try:
-                vdd = float(text)
-            except ValueError:
-                raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}")
-        if not (math.isfinite(vdd) and vdd > 0):
-            raise MeasureError(f"supply {vdd} V is not a positive voltage")
+        vdd = supply(arguments.vdd)
 
         cycles = arguments.cycles
         if cycles is None:

@@ -145,17 +145,7 @@ def main(argv=None):
         folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise MeasureError("no --dir given and SIGNOFF_DIR is not set")
-        vdd = arguments.vdd
-        if vdd is None:
-            text = os.environ.get("SIGNOFF_VDD")
-            if not text:
-                raise MeasureError("no --vdd given and SIGNOFF_VDD is not set")
-            try:
-                vdd = float(text)
-            except ValueError:
-                raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}")
-        if not (math.isfinite(vdd) and vdd > 0):
-            raise MeasureError(f"supply {vdd} V is not a positive voltage")
+        vdd = loop_figures.supply(arguments.vdd)
 
         logged = log_values(os.path.join(folder, "run.log"), ("reference_step_ns", "window_cycles"))
         cycles = logged["window_cycles"]

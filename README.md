@@ -13,7 +13,8 @@ samples P1 to P8 for the UNDER/OVER false-lock decode. Every tap carries the sam
 logic, mandl_logic, runs on the reference divided by four: after reset and after every rise of en
 it waits 32 cycles for the bias, runs a four-step binary search of the coarse band with the fine
 code at mid-range, and then tracks with a 9-bit fine counter whose top six bits drive the unit
-DAC.
+DAC. Each byte lane picks its strobe from P1 to P8 with its own mandl_mux8, an 8:1
+transmission-gate multiplexer whose select may change while the clock runs.
 
 ```
 ref_in -> inbuf -+-> D0 -P0- C1 -P1- C2 ... C8 -P8- D9 (dummy load)
@@ -27,13 +28,13 @@ ref_in -> inbuf -+-> D0 -P0- C1 -P1- C2 ... C8 -P8- D9 (dummy load)
 
 The delay line with its taps and dummies (mandl_line) is drawn and extracted for capacitance, and
 every bench that holds it simulates the extracted netlist: the `line`, `spacing`, `dac`, `loop`,
-`model` and `agree` benches. The other blocks are schematics (xschem netlists with junction areas
+`model`, `agree`, `budget` and `mux` benches. The other blocks are schematics (xschem netlists with junction areas
 and estimated wire loads), and the model is fitted at each corner to those blocks and the
 extracted line. Unless a line says otherwise, the figures are from the fresh-clone CI run of
-commit 314467a (`bash .ci/run`, which runs `signoff run` on `signoff/mandl_line.toml` and then on
+commit 6249ba8 (`bash .ci/run`, which runs `signoff run` on `signoff/mandl_line.toml` and then on
 `signoff/mandl.toml`), and the bench that made each is named beside it. The report of
 `signoff/mandl.toml` marks every row "schematic", since each of its benches also holds undrawn
-blocks. The cells file of each run of the line, spacing, dac, loop, model and agree benches
+blocks. The cells file of each run of the line, spacing, dac, loop, model, agree, budget and mux benches
 begins with the line "mandl_line, extracted by Magic", and `signoff/mandl_line.toml` marks its
 spacing row "layout".
 
@@ -65,6 +66,9 @@ and the DAC before its re-centring on the extracted line (a reference diode of 1
 | Relock, 200 to 400 MHz | at most 10 us (own row) | 0.86 (1.01) us | 0.99 (1.06) us | 0.89 (0.98) us | `model` |
 | Model assertions in the lock and relock cases | 0 (own row) | 0 (0) | 0 (0) | 0 (0) | `model` |
 | Model against transistors on a 12-step settling | at most 20% | 1.2 (1.6)% | 8.8 (7.9)% | 4.4 (7.4)% | `agree` |
+| Random jitter added at P8, 400 MHz | at most 6 ps rms (4 ps stretch) | 2.44 ps | 1.72 ps | 2.83 ps | `budget`, an estimate from the extracted line's kick sensitivities and the schematic's device noise, with no schematic run |
+| Adjacent-phase error after the strobe mux, both edges | at most 25 ps (stretch) | 4.51 ps | 14.06 ps | 9.11 ps | `mux`, with no schematic run |
+| Narrowest lane pulse over T/2 across select changes | at least 0.9 (own row) | 0.986 | 0.951 | 0.945 | `mux`, with no schematic run |
 
 ### Rows on blocks that are not drawn
 
@@ -88,7 +92,6 @@ extracted line's.
 | Detector buffer skew, 10 mismatch samples, mean and 3 sigma | within 3 ps (own row) | -5.4 to 5.0 ps, missed | | | `pd_match` |
 | Detector offset at the taps, 10 mismatch samples, mean and 3 sigma | within 9 ps (own row) | -6.9 to 6.8 ps | | | `pd_match` |
 | Logic testbench | no failure | 0 failures in 60 cases, 0 unknown outputs after reset, 1 listed miss | | | `logic`, RTL around the model |
-| Random jitter at P8 | at most 6 ps rms | pending | | | |
 
 The loop rows take the two-run form that the specification allows where the whole transistor loop
 would run past 30 minutes a corner. The `loop` bench runs, at each corner:
@@ -123,9 +126,30 @@ fails rather than print a figure when the code never moves or never reverses, wh
 cycles follow the reversal, or when the transistors' last 32 cycles span more than two adjacent
 codes.
 
+### The logic's flow
+
+`flow/run` takes mandl_logic through the kit's stock OpenROAD flow on sky130_fd_sc_hd, with the
+project's SDC (`flow/mandl_logic.sdc`: clk_logic and hclk at 100 MHz as asynchronous clocks, the
+retime flops' clock-to-output as the minimum input delay of dec and samp, and a 5% derate), and
+times the routed layout with its parasitics at the kit's slow and fast Liberty corners. The `flow`
+bench runs it once, with no corner.
+
+| Quantity | Limit | Figure | Bench |
+|---|---|---|---|
+| Route and antenna violations | 0 | 0 and 0 | `flow` |
+| Setup slack, slow (ss, 100 C, 1.60 V) | at least 0 | 0.654 ns | `flow` |
+| Hold slack, slow | at least 0 | 0.315 ns | `flow` |
+| Setup slack, fast (ff, -40 C, 1.95 V) | at least 0 | 2.867 ns | `flow` |
+| Hold slack, fast | at least 0 | 0.130 ns | `flow` |
+| Logic power, typical, both clocks at 100 MHz, toggle rate 0.1 | stated apart | 5.72 mW | `flow` |
+
+It has 2066 cells and 20,797 um2 of cell area on a 217.6 um square die. The flow's own `make lvs`
+fails as installed, so nothing here depends on it.
+
 Rows not yet built or not met, listed misses and open items stand in `signoff/pending`, which CI
-prints. The datasheet (`doc/datasheet.rst`) describes operation, pins and registers, with the
-tuning curves, the lock transient and the layout.
+prints. The datasheet (`doc/datasheet.rst`) describes operation, pins and registers, the strobe
+mux, operation across 200 to 400 MHz, power, the random-jitter budget and every result row, with
+the tuning curves, the lock transient, the phase noise by source and the layout.
 
 ### The drawn line
 
@@ -141,10 +165,12 @@ alone (`doc/failures.rst`, Delay line and DAC).
 
 ### Whole transistor loop, outside CI
 
-These runs are on the schematic, before the line was drawn and the DAC re-centred (commit
-f521ee5), and have not been repeated on the extracted line. mandl_logic runs by d_cosim, with a
-host that finds the lock code during the bias wait and presets the logic 4 fine steps below it,
-over an 80-cycle window (`make loop-full`, on a machine shared with other runs):
+mandl_logic runs by d_cosim, with a host that finds the lock code during the bias wait and presets
+the logic 4 fine steps below it, over an 80-cycle window (`make loop-full`). On the extracted line
+at tt (commit f22149d, 28.6 min) the host found 4/39, and the loop locked 410 ns after the preset
+with 0.41 ps of phase error, 11.28 ps of dither and 4.41 mW, ending on 4/40. The lock transient in
+the datasheet is drawn from that run. The earlier runs on the schematic, before the line was drawn
+and the DAC re-centred (commit f521ee5, on a machine shared with other runs), were:
 
 | Corner | Locked | Lock after preset | Phase error | Dither | Power | End code | Wall time |
 |---|---|---|---|---|---|---|---|
@@ -152,10 +178,32 @@ over an 80-cycle window (`make loop-full`, on a machine shared with other runs):
 | ss | yes | 410 ns | 1.06 ps | 8.04 ps | 3.39 mW | 7/44 | 24.6 min |
 | ff | yes | 410 ns | 4.08 ps | 14.16 ps | 3.81 mW | 3/37 | about 65 min |
 
-`make loop-check` runs the tt case for 200 cycles at half the step cap (12.5 ps): locked, lock
-410 ns after the preset, 1.15 ps of phase error, 10.90 ps of dither and 3.55 mW, in 52.1 min.
-Against it, the 80-cycle window at a 25 ps cap read the phase error 2.5 ps higher and the dither
-0.3 ps higher.
+`make loop-check` ran the schematic's tt case for 200 cycles at half the step cap (12.5 ps):
+locked, lock 410 ns after the preset, 1.15 ps of phase error, 10.90 ps of dither and 3.55 mW, in
+52.1 min. Against it, the 80-cycle window at a 25 ps cap read the phase error 2.5 ps higher and
+the dither 0.3 ps higher.
+
+### Relock on transistors, outside CI
+
+@RELOCK@
+
+### Across 200 to 400 MHz, outside CI
+
+`make loop-frequencies` runs the `loop` bench at tt at 200 and 300 MHz and, as CI runs it, at
+400 MHz. On the extracted line (commit 0cfa759, 7 to 8 min each):
+
+| Reference | Lock code | Phase error, bound | Dither | Analog power |
+|---|---|---|---|---|
+| 200 MHz | 0/24 | 29.84 ps | 58.40 ps | 2.57 mW |
+| 300 MHz | 1/49 | 20.43 ps | 40.49 ps | 3.45 mW |
+| 400 MHz | 4/40 | 4.72 ps | 9.46 ps | 4.41 mW |
+
+The fine step grows about as the square of the period, so below 400 MHz the phase error and the
+dither grow with it. The specification sets their limits at 400 MHz. `make model-frequencies` runs
+the model, fitted at each corner, at 200 to 400 MHz in 50 MHz steps (commit 0cfa759, 7 to 13 min a
+corner). It locked everywhere, with a fine step at the held code from 4.12 ps (ss, 400 MHz) to
+74.46 ps (ff, 200 MHz) and dither up to 96.26 ps peak to peak (ff, 200 MHz). The datasheet gives
+its tables.
 
 ### Cold start at 400 MHz on the extracted line, outside CI
 
@@ -222,6 +270,7 @@ ff_hot_low_supply,ss_cold`, commit 4539374, 433 s). It locked at both, with a ph
 | mandl_div4 | xschem | clk out vdd vss |
 | mandl_clkbuf | xschem | in out vdd vss |
 | mandl_line | SPICE (`spice/mandl_line.spice`), drawn by `layout/mandl_line.tcl` | in p0..p8 vbn vbp vdd vss |
+| mandl_mux8 | xschem, generated by `xschem/mandl_mux8.py` | p1..p8 sel2..sel0 out vdd vss |
 | mandl_core | SPICE (`spice/mandl_core.spice`) | ref_in p1..p8 coarse3..0 unit63..unit1 dec samp1..8 clk_logic en vdd vss |
 | mandl_logic | SystemVerilog (`rtl/mandl_logic.sv`) | clk rst_n en dec samp[8:1] hclk addr[2:0] wdata[15:0] we, coarse[3:0] unit[63:1] locked lost out_of_range rdata[15:0] |
 | mandl_ctrl, mandl_regs | SystemVerilog, inside mandl_logic | the loop on clk_logic, and the register block on hclk with the watchdog |
@@ -247,13 +296,19 @@ product has no bench-only port. The logic testbench (`tb/`) closes its loops aro
 | `make coldstart-extracted` | The 400 MHz cold start on the extracted line at ss, and at ss and -40 C, over 4 us (outside CI) |
 | `make crossings` | Each block's shortest bench at the four crossings (outside CI) |
 | `make fault-coarse-msb` | The coarse-MSB fault on a copy, with the line bench at ss (a listed miss, outside CI) |
+| `make flow` | mandl_logic through the stock OpenROAD flow by `flow/run`, as the `flow` bench runs it |
+| `make relock` | `make relock-down` and `make relock-up`: the whole transistor loop at tt through a reference step from 400 to 200 MHz and from 200 to 400 MHz (outside CI) |
+| `make loop-frequencies` | The `loop` bench at tt at 200, 300 and 400 MHz (outside CI) |
+| `make model-frequencies` | The model at every corner at 200 to 400 MHz in 50 MHz steps, with its tables in `build/model_frequencies/frequencies.md` (outside CI) |
 | `make plots` | Redraws the tuning curves and, after `make loop-full`, the lock transient |
+| `make phase-noise` | Runs the `budget` bench at tt and redraws the phase noise by source |
 
 `make check` needs `signoff`, the project's sign-off tool, installed on the machine. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`. The other tools are xschem, ngspice 45 with XSPICE and its
 Icarus Verilog bridge, Icarus Verilog, Magic, Netgen and KLayout (which the sign-off runs for the
-drawn line), Python 3 with pytest, and the SKY130A kit under `$PDK_ROOT`. `.ci/run` installs
+drawn line), OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with
+pytest, and the SKY130A kit under `$PDK_ROOT`. `.ci/run` installs
 pytest, make, patch and rsync where they are missing, and checks for the rest. `doc/plots.py` needs matplotlib, which the tests do not import.
 
 ## CI time
