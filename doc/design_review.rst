@@ -61,8 +61,8 @@ Plan review
        its own row.
      - ``bias`` bench (bias_startup at every corner, and the en step at a steady supply). Logic
        testbench cases for a stopped clk_logic (watchdog), reset in every state and en low then
-       high (``logic`` bench). The 400 MHz cold start on the slowest extracted line needs the
-       layout and is pending.
+       high (``logic`` bench). The 400 MHz cold start on the extracted line locked at ss and at
+       ss, -40 C (``make coldstart-extracted``, commit ae52fea).
    * - R5
      - The phase-spacing budget summed to 27 ps against 25 ps, and 80 spacings a corner must
        all pass, so the spacing sigma must stay under 6.4 ps.
@@ -70,8 +70,8 @@ Plan review
      - Starving devices of about 5 um2 at L near 0.42 um (L 0.84 um was tried for matching and
        left, see Layout), output buffer first stage with L of at least 0.3 um and W*L of at least
        0.3 um2, no LVT in the line.
-     - phase_spacing row on the ``spacing`` bench, 10 samples at each corner (pending: the
-       mismatch bench is a later part).
+     - phase_spacing row on the ``spacing`` bench, 10 samples at each corner. It misses at ss
+       (26.07 ps) after three recorded attempts and stands in ``signoff/pending``.
    * - R6
      - A coarse MSB of four units overlaps codes 4 to 7 instead of opening a gap, and a
        doubled fine unit keeps the step inside 15 ps, so neither fault moved its row.
@@ -113,7 +113,8 @@ Plan review
      - Bias noise reaches every stage at once. A 1:1 diode's flicker alone cost about 1.8 ps.
      - Minor
      - DAC diode pair at 2 to 4 times the cell current with long-L devices.
-     - random_jitter row on the ``budget`` bench (pending).
+     - random_jitter row on the ``budget`` bench: 1.19 to 1.78 ps from the bias and 1.03 to
+       2.02 ps from the DAC, 2.83 ps in all at ff (commit d5e6cd2).
    * - R12
      - The loop and agreement benches each run a transistor loop at three corners.
      - Minor
@@ -450,15 +451,15 @@ and one code below it, with the phase error read there.
      - The power average is skewed by settling and a code switch, and leaves out the logic.
      - Minor
      - Power is averaged over the settled cycles. The logic's power comes from the flow's
-       report, which is not built yet.
-     - power row (``loop`` bench); the flow rows are pending.
+       report and is stated apart in the datasheet.
+     - power row (``loop`` bench), and the ``flow`` bench's power report (5.72 mW).
    * - T12
      - Loose ends: "until settled" undefined, phase error and dither due after extraction, and
        the CI budget read as core-minutes.
      - Minor
      - Settled means locked and 200 reference cycles after. The loop bench reruns with the
        extracted line when it is drawn. The 120 minute CI limit is wall time.
-     - The layout part, pending.
+     - The ``loop`` bench on the extracted line at every corner.
 
 Review of the amended lock rule
 -------------------------------
