@@ -138,6 +138,54 @@ the model's mean error is smaller.
      - 9.46 ps
      - 4.41 mW
 
+Relock
+------
+
+A reference step between 200 and 400 MHz leaves the line at half or twice the new period. The
+bank then reads UNDER or OVER, which drops locked at once, and after 8 such clk_logic cycles the
+logic starts a new search and then tracks, as it does from reset without the bias wait. In the
+transistor runs below the search started 171 ns after the step down and 86 ns after the step up.
+The model gives the relock time from the step to the return of locked at every corner (``model``
+bench, rows relock_time and relock_up_time). The whole transistor loop ran each step once at tt
+on the extracted line, with mandl_logic by d_cosim, after locking from the host's preset at the
+first frequency (``make relock``, commit 0cfa759, 101 min for the step down and 88 min for the step up, on a
+machine shared with a CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - 400 to 200 MHz
+     - 200 to 400 MHz
+   * - Relock time, model at tt, ss, ff
+     - 1.88, 1.66, 2.12 us
+     - 0.86, 0.99, 0.89 us
+   * - Relock time, transistors at tt
+     - 1.871 us
+     - 0.856 us
+   * - Lock flag falls after the step (transistors)
+     - 30.8 ns
+     - 15.8 ns
+   * - P8 within its settled band after the step (transistors)
+     - 1.261 us
+     - 0.548 us
+   * - Phase error at the new frequency, mean of 80 cycles (transistors)
+     - -4.10 ps
+     - -0.01 ps
+   * - Dither at the new frequency, peak to peak over 80 cycles (transistors)
+     - 66.82 ps
+     - 11.28 ps
+   * - Code at the end (transistors)
+     - 0/23
+     - 4/40
+   * - Analog power at the new frequency (transistors)
+     - 2.56 mW
+     - 4.41 mW
+
+The model and the transistor loop agree on the relock time within 1%. The settled band is the
+span of the P8 error over the last 80 cycles, and P8 enters it well before the lock flag returns,
+because the flag waits for 8 reversals at one count a decision.
+
 Pins
 ----
 
