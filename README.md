@@ -185,7 +185,18 @@ the dither 0.3 ps higher.
 
 ### Relock on transistors, outside CI
 
-@RELOCK@
+`make relock` runs the whole transistor loop at tt on the extracted line through a reference step,
+with mandl_logic by d_cosim, after the loop has locked from the host's preset at the first
+frequency (commit 0cfa759, on a machine shared with a CI run). In both runs the bank read UNDER or
+OVER after the step, locked fell, and the logic started a new search and then tracked:
+
+| Step | Relock (model at tt) | Lock falls | Search starts | P8 settled | Phase error | Dither | End code | Power | Wall time |
+|---|---|---|---|---|---|---|---|---|---|
+| 400 to 200 MHz | 1.871 us (1.88 us) | 30.8 ns | 171 ns | 1.261 us | -4.10 ps | 66.82 ps | 0/23 | 2.56 mW | 101 min |
+| 200 to 400 MHz | 0.856 us (0.86 us) | 15.8 ns | 86 ns | 0.548 us | -0.01 ps | 11.28 ps | 4/40 | 4.41 mW | 88 min |
+
+Times are from the step. P8 settled is the first edge from which the P8 error stays within 5 ps
+of its span over the last 80 cycles, and the phase error (mean) and dither are over those cycles.
 
 ### Across 200 to 400 MHz, outside CI
 
