@@ -324,27 +324,30 @@ pytest, make, patch and rsync where they are missing, and checks for the rest. `
 
 ## CI time
 
-On this machine (8 cores) `bash .ci/run` took 69 min (4134 s) of wall time from a fresh clone of
-commit 314467a, with an unset HOME, and exited 0. Both configurations ended SIGNOFF OPEN, with
-every failed item listed in `signoff/pending`. `signoff/mandl_line.toml` took about 10 min (DRC,
-LVS, extraction, the layout fault and 30 spacing runs), and in `signoff/mandl.toml` the spec
-group took 47 min and the three fault runs, which all caught their fault, 12 min 24 s. That run
-printed the pending list after the verdicts. A later commit moved it ahead of the sign-off runs,
-so that the verdict of `signoff/mandl.toml` is the last line, and another made the spacing
-figures share the line figures' helpers. A second fresh-clone run of commit 4fcf8b2 printed the
-pending list first and ended `signoff/mandl_line.toml` SIGNOFF OPEN with the same 26.07 ps, but
-its `signoff/mandl.toml` part had not finished when this was written.
-Bench times in that run, from the run folders, side by side with the others:
+On this machine (8 cores) `bash .ci/run` took 110 min (6627 s) of wall time from a fresh clone of
+commit 6249ba8, with an unset HOME, and exited 0. The machine also ran the model's frequency
+sweep (`make model-frequencies`) for the first 12 minutes and the two relock runs (`make relock`)
+for the first 68 and 81 minutes, so the benches ran slower than on an idle machine. It printed the pending list first. `signoff/mandl_line.toml` ended SIGNOFF OPEN after
+about 20 min (DRC, LVS, extraction, 30 spacing runs in 801 s, and the layout fault), with only
+phase_spacing_extracted open. `signoff/mandl.toml` ended SIGNOFF OPEN: its spec group took 77 min
+(4627 s), with 37 of 40 rows passed and only fine_step, phase_spacing and
+detector_buffer_skew_mismatch open, and its three fault runs took 19 min (1158 s) and each caught
+its fault. Bench times in that run, from the run folders:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` (both runs) | 5.3 min | 5.1 min | 10.3 min |
-| `agree` | 17.3 min | 17.2 min | 30.2 min |
-| `model` | 5.6 min | 5.3 min | 9.4 min |
-| `line` | 6.6 min | 7.0 min | 8.0 min |
-| `spacing`, one mismatch sample | 2.6 min | 1.4 min | 3.6 min |
-| `logic` (no corner) | 5.2 min | | |
+| `agree` | 27.3 min | 24.8 min | 48.7 min |
+| `model` | 10.1 min | 9.8 min | 17.3 min |
+| `loop` (both runs) | 10.3 min | 10.1 min | 16.0 min |
+| `budget` | 7.0 min | 7.0 min | 18.1 min |
+| `line` | 12.3 min | 12.4 min | 14.1 min |
+| `mux` | 10.4 min | 11.0 min | 13.4 min |
+| `pd` | 3.9 min | 3.8 min | 5.1 min |
+| `div4` | 2.4 min | 2.3 min | 2.7 min |
+| `flow` (no corner) | 19.0 min | | |
+| `logic` (no corner) | 7.9 min | | |
 
 The agree bench at ff sets the length of the run. About half of each agree run is the logic's
 bias wait before the host hands the loop over, and at ff each time step costs about twice the
-work of tt, which stands in `signoff/pending`.
+work of tt. An earlier fresh-clone run of commit 314467a on an idle machine, with no budget, mux
+or flow bench, took 69 min (4134 s), with the agree bench at 30.2 min at ff.
