@@ -157,7 +157,7 @@ the tuning curves, the lock transient, the phase noise by source and the layout.
 layout`), and `signoff/mandl_line.toml`, of kind analog, judges it: zero DRC errors in Magic's
 full rules and the kit's KLayout deck, an LVS match by Netgen, and the row
 phase_spacing_extracted on the `spacing` bench, which drives the line with the undrawn blocks as
-schematics. In the CI run of commit 314467a DRC, LVS and extraction passed, the area is 2678.5
+schematics. In the CI run of commit 6249ba8 DRC, LVS and extraction passed, the area is 2678.5
 um2 with 440.6 fF of wiring, and the layout fault `d9_vbn_open` (D9 cut from vbn, a patch to a
 copy of the script) was caught by LVS. The extracted line runs about 26% slower at the top code
 than the schematic with its wire estimates, so the DAC was re-centred on the extracted line
