@@ -13,7 +13,10 @@ CASE = ROOT / "tests" / "cases" / "flow_reports"
 
 @pytest.fixture
 def case(tmp_path):
+    # The router's log is kept as .txt, and takes the name the flow gives it in the copy.
     shutil.copytree(CASE, tmp_path / "case")
+    logs = tmp_path / "case" / "logs"
+    (logs / "5_2_route.txt").rename(logs / "5_2_route.log")
     return tmp_path / "case"
 
 
