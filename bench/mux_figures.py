@@ -4,7 +4,7 @@ import sys
 from dataclasses import dataclass, field
 
 from line_figures import TableError, number, worst
-from spacing_figures import LONG, check_lock
+from spacing_figures import check_lock, read_search_line
 
 TARGET_PS = 2500.0
 PERIOD_TOLERANCE = 0.01
@@ -46,14 +46,7 @@ def read_search(text):
             if kind == "supply" and len(words) == 2:
                 search.supply = number(words[1])
                 continue
-            if kind == "lock" and len(words) == 3:
-                search.lock = (int(words[1]), int(words[2]))
-                continue
-            if kind == "clock" and len(words) == 4:
-                code = (int(words[1]), int(words[2]))
-                if code in search.clock:
-                    raise TableError(f"line {count}: coarse {code[0]} fine {code[1]} was run twice")
-                search.clock[code] = LONG if words[3] == "missing" else number(words[3])
+            if read_search_line(words, count, search):
                 continue
         except ValueError:
             pass

@@ -22,6 +22,29 @@ class Table:
     fall: dict = field(default_factory=dict)  # tap -> its falls, each from the pad's fall of the same count
 
 
+# SEARCH LINES
+def read_search_line(words, count, found):
+    """Takes a lock or clock line of the lock-code search into found.lock or found.clock, and tells
+    whether the line was one."""
+    kind = words[0]
+    if kind == "lock" and len(words) == 3:
+        found.lock = (int(words[1]), int(words[2]))
+        return True
+    if kind == "clock" and len(words) == 4:
+        code = (int(words[1]), int(words[2]))
+        if code in found.clock:
+            raise TableError(f"line {count}: coarse {code[0]} fine {code[1]} was run twice")
+        if words[3] == "missing":
+            found.clock[code] = LONG
+        else:
+            delay = number(words[3])
+            if not 0 < delay < 1e6:
+                raise TableError(f"line {count}: {delay} ps is not a line delay")
+            found.clock[code] = delay
+        return True
+    return False
+
+
 # TABLE
 def read_table(text):
     table = Table()
@@ -31,20 +54,7 @@ def read_table(text):
             continue
         try:
             kind = words[0]
-            if kind == "lock" and len(words) == 3:
-                table.lock = (int(words[1]), int(words[2]))
-                continue
-            if kind == "clock" and len(words) == 4:
-                code = (int(words[1]), int(words[2]))
-                if code in table.clock:
-                    raise TableError(f"line {count}: coarse {code[0]} fine {code[1]} was run twice")
-                if words[3] == "missing":
-                    table.clock[code] = LONG
-                else:
-                    delay = number(words[3])
-                    if not 0 < delay < 1e6:
-                        raise TableError(f"line {count}: {delay} ps is not a line delay")
-                    table.clock[code] = delay
+            if read_search_line(words, count, table):
                 continue
             if kind == "period" and len(words) == 2:
                 table.period = number(words[1])
