@@ -515,7 +515,7 @@ The entries below were met on the ``agree`` bench once it ran the whole transist
   on a loaded machine, against 19 min at tt and 17 min at ss. The ff run wrote 36496 time points
   against 32028 at tt, so each step cost about twice the work. About half of every run comes
   before the host hands the loop over (139 to 142 reference cycles), inside the logic's bias
-  wait. The bench has 60 minutes, and its run time stays listed.
+  wait. The bench has 90 minutes now, and its run time is given in the README's CI section.
 - **A doubled lag passed the step comparison.** With ``lag_ns`` doubled the model ran one fine
   code further before its first reversal at tt (15 codes from the preset in place of 14) and
   reversed 4 cycles later, yet ``step_error_pct`` read 12.8%, under its 20% limit, because one
@@ -526,6 +526,13 @@ The entries below were met on the ``agree`` bench once it ran the whole transist
   same reach of 14 codes in all three runs. The bench prints the reach of each run (the codes from
   the preset to the first reversal) and both figures of the model with its lag doubled, and no
   row reads them. The comparison does not yet tell a doubled lag apart, which stays listed.
+
+The entry below was met by ``make model-frequencies``, which runs the model at 200 to 400 MHz.
+
+- **No room for the preset at 200 MHz.** The search ends on coarse 0 below about 250 MHz (0/12
+  at ff, 200 MHz), so a preset 12 fine steps below the searched code fell off the code range and
+  the run stopped. Where coarse 0 has no room below, the preset now goes 12 steps above the
+  searched code, and the loop settles down onto it.
 
 Fine DAC
 --------
