@@ -708,3 +708,15 @@ lock code and runs ``.noise`` on the blocks at their switching points.
   operating point of the rail run settled with the line input at half the supply, which made the
   cells' noise that of a biased amplifier. The bench sets nodesets on the line, the readers and
   the bias, and turns bypass off.
+
+Sign-off run
+------------
+
+- **Time-outs at ff under the sign-off's own load.** With the budget, mux and flow benches
+  added, ``signoff run`` on the main configuration kept eight benches going at once, and the
+  loop, model, budget and agree benches and the flow each keep two processes busy. The load sat
+  near 12 on 8 cores, and in the fresh-clone run of commit b324e87 the ff runs of the line, model
+  and loop benches passed their 20 minutes (the line bench at ff takes 8.0 min on an idle
+  machine). ``make check`` now runs that configuration four benches at a time. The four ff runs
+  then took 8.4 (line), 9.5 (model), 9.6 (loop) and 8.9 min (budget) side by side (``signoff sim
+  signoff/mandl.toml line model loop budget --corner ff -j 4``), with the same figures as before.

@@ -347,6 +347,14 @@ its fault. Bench times in that run, from the run folders:
 | `flow` (no corner) | 19.0 min | | |
 | `logic` (no corner) | 7.9 min | | |
 
+A second fresh-clone run, of commit b324e87, was stopped after 80 min. `signoff/mandl_line.toml` had
+again ended SIGNOFF OPEN with only phase_spacing_extracted open, but in `signoff/mandl.toml` the
+ff runs of the line, model and loop benches had passed their 20 minutes. That run started eight
+benches at once, several of which keep two processes busy, and the load stayed near 12. `make
+check` now runs `signoff/mandl.toml` four benches at a time (`signoff run -j 4`). Side by side
+at that setting, the four ff runs took 8.4 min (line), 9.5 min (model), 9.6 min (loop) and
+8.9 min (budget), with the same figures. No whole CI run has been made with this setting.
+
 The agree bench at ff sets the length of the run. About half of each agree run is the logic's
 bias wait before the host hands the loop over, and at ff each time step costs about twice the
 work of tt. An earlier fresh-clone run of commit 314467a on an idle machine, with no budget, mux
