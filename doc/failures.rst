@@ -715,8 +715,8 @@ Sign-off run
 - **Time-outs at ff under the sign-off's own load.** With the budget, mux and flow benches
   added, ``signoff run`` on the main configuration kept eight benches going at once, and the
   loop, model, budget and agree benches and the flow each keep two processes busy. The load sat
-  near 12 on 8 cores, and in the fresh-clone run of commit b324e87 the ff runs of the line, model
-  and loop benches passed their 20 minutes (the line bench at ff takes 8.0 min on an idle
-  machine). ``make check`` now runs that configuration four benches at a time. The four ff runs
+  near 12 on 8 cores, and in the fresh-clone run of commit b324e87 the ff run of the line bench was
+  stopped at its 20 minutes (it takes 8.0 min on an idle machine), while the ff runs of the model
+  and loop benches had printed no figure after about 20 minutes. ``make check`` now runs that configuration four benches at a time. The four ff runs
   then took 8.4 (line), 9.5 (model), 9.6 (loop) and 8.9 min (budget) side by side (``signoff sim
   signoff/mandl.toml line model loop budget --corner ff -j 4``), with the same figures as before.

@@ -349,7 +349,8 @@ its fault. Bench times in that run, from the run folders:
 
 A second fresh-clone run, of commit b324e87, was stopped after 80 min. `signoff/mandl_line.toml` had
 again ended SIGNOFF OPEN with only phase_spacing_extracted open, but in `signoff/mandl.toml` the
-ff runs of the line, model and loop benches had passed their 20 minutes. That run started eight
+ff run of the line bench had been stopped at its 20 minutes, and the ff runs of the model and loop
+benches had printed no figure after about 20 minutes. That run started eight
 benches at once, several of which keep two processes busy, and the load stayed near 12. `make
 check` now runs `signoff/mandl.toml` four benches at a time (`signoff run -j 4`). Side by side
 at that setting, the four ff runs took 8.4 min (line), 9.5 min (model), 9.6 min (loop) and
