@@ -78,7 +78,7 @@ flow:
 # The pending list is printed first, so that the last line is the verdict of signoff/mandl.toml.
 # The main configuration runs four benches at a time, because the loop, model, budget and agree
 # benches and the flow each keep two processes busy. Eight at a time loaded the machine to about
-# 12 and pushed the ff runs of the line, model and loop benches past their 20 minutes.
+# 12 and pushed the ff runs of the line, model and loop benches to their 20 minutes.
 check: all test
 	@echo "--- signoff/pending"; cat signoff/pending
 	status=0; signoff run signoff/mandl_line.toml || status=1; signoff run -j 4 signoff/mandl.toml || status=1; \

@@ -295,7 +295,7 @@ product has no bench-only port. The logic testbench (`tb/`) closes its loops aro
 
 | Command | What it does |
 |---|---|
-| `make check` | The test command CI runs: builds the netlists, the logic and the line's GDS, runs the pytest suite, runs `signoff run` on `signoff/mandl_line.toml` and then `signoff/mandl.toml`, and prints `signoff/pending` |
+| `make check` | The test command CI runs: builds the netlists, the logic and the line's GDS, runs the pytest suite, runs `signoff run` on `signoff/mandl_line.toml` and then on `signoff/mandl.toml` four benches at a time, and prints `signoff/pending` |
 | `make layout` | Draws the line with `layout/mandl_line.tcl` in Magic into `build/gds/mandl_line.gds` |
 | `make layout-plot` | Redraws `doc/layout.png` from that GDS |
 | `make test` | The pytest suite of the project's own measurement code |
