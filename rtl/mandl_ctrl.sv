@@ -2,7 +2,9 @@
 
 `timescale 1ns / 1ps
 
-module mandl_ctrl (
+module mandl_ctrl #(
+    parameter int WAIT_CYCLES = 32
+) (
     input  logic        clk,
     input  logic        reset_n,           // rst_n, released through a synchroniser on clk
     input  logic        enable,            // en, cleared at once when en falls
@@ -35,7 +37,6 @@ module mandl_ctrl (
     input  logic        clear_over
 );
 
-    localparam int WAIT_CYCLES = 32;
     localparam int TRIAL_WAIT = 4;
     localparam int TRIAL_VOTES = 4;
     localparam int SETTLE_CYCLES = 4;

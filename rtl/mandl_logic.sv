@@ -3,7 +3,8 @@
 `timescale 1ns / 1ps
 
 module mandl_logic #(
-    parameter int HOP = 192  // 8 Ic/If with the measured Ic = 24 If
+    parameter int HOP = 192,         // 8 Ic/If with the measured Ic = 24 If
+    parameter int WAIT_CYCLES = 32   // bias wait; benches that start the bias at its operating point may shorten it
 ) (
     input  logic        clk,           // clk_logic
     input  logic        rst_n,
@@ -64,7 +65,7 @@ module mandl_logic #(
     logic [1:0]  state_code;
     logic        loop_lost, under_seen, over_seen, watchdog_lost;
 
-    mandl_ctrl ctrl (
+    mandl_ctrl #(.WAIT_CYCLES(WAIT_CYCLES)) ctrl (
         .clk,
         .reset_n,
         .enable,
