@@ -23,12 +23,23 @@ Operation
   8 counts (one DAC step) a cycle until the next reversal, and it starts in that fast gear. The
   counter's top six bits drive the fine DAC. Where the counter would pass an end, coarse moves
   one step and the counter moves back by HOP counts (192, that is 8 Ic/If).
+- A restart with CTRL.preset set loads PRESET, waits four cycles and starts tracking from there.
+  If one of the first four decisions reads UNDER or OVER, the preset is far off and the loop
+  runs the search after all, so a wrong preset locks about as fast as a reset. OVER at coarse
+  15 and UNDER at coarse 0 are left out, since the search would end at the same code.
 - locked rises after 8 reversals at one count a decision with no UNDER or OVER. It falls on
-  UNDER, OVER, a run of 32 equal decisions (whether or not the fast gear is enabled), out of
-  range or a watchdog timeout, and a fall from lock sets the sticky lost flag. Every search
-  start, preset load, restart or en low also clears locked and the reversal count at once. A
-  restart or preset written by the host does not set lost. The locked pin is low while en is
-  low.
+  UNDER, OVER, a run of 16 equal decisions (whether or not the fast gear is enabled), out of
+  range or a watchdog timeout, and a fall from lock sets the sticky lost flag. For the 32
+  decisions after a hop the run may reach 32, because the carry of a hop can leave about two
+  fine LSB to recover. Every search start, preset load, restart or en low also clears locked
+  and the reversal count at once. A restart or preset written by the host does not set lost.
+  The locked pin is low while en is low.
+- CTRL.hold freezes the code and the state, but locked can still fall and set lost. The held
+  code sits on one side of the detector's threshold, so its decisions repeat. A shadow counter
+  sums the first 31 held decisions, and locked falls on UNDER, OVER, or 24 equal decisions in a
+  row that begin against the side of that sum. A drift of about one fine step across the held
+  code gives such a run. A drift further onto the held code's own side gives the decisions of
+  a still line, and only UNDER or OVER shows it. locked does not rise while held.
 - UNDER (no bank sample high) and OVER (samp1 high, or a 1 followed by a 0 in the pairs samp1
   and samp2 to samp6 and samp7) override the detector wherever the line is off by a harmonic. A
   new search starts when either is seen in 8 of the last 16 cycles.
@@ -274,7 +285,7 @@ Addresses 6 and 7 read 0 and ignore writes. Bits not listed read 0.
      - hold
      - read/write
      - 0
-     - Freezes the code, the lock flag and the state where they are
+     - Freezes the code and the state. locked can still fall (see Operation)
    * - 2
      - preset
      - read/write
@@ -435,7 +446,8 @@ while busy is set waits and follows the one in flight. The sticky flags live on 
 write of one to clear them reads back clear at once. CODE is refreshed without a break, and the
 loop state travels inside it, so STATUS.state and CODE always show a state and a code that the
 loop held together. A watchdog timeout clears lock at once, without a clk_logic edge, sets
-no_clock, and starts a new search when clk_logic returns.
+no_clock, and starts a new search when clk_logic returns. The clear ends as soon as clk_logic
+has taken the timeout, so the loop locks again while hclk is stopped.
 
 Strobe select
 -------------

@@ -177,25 +177,32 @@ module mandl_analog (
         return launch_time[index] + p0_lag_ns + (tap + 1) * launch_delay[index] / 8.0;
     endfunction
 
-    // Level of tap k at a time, with the distance past its nearest edge and the level that edge sets
+    // Level of tap k at a time, with the distance past its nearest edge and the level that edge sets.
+    // The arrival is written out here rather than called, because this loop runs nine times a
+    // clk_logic edge and a call costs Icarus more than the sum.
     task automatic tap_level(input int tap, input real when, output bit level, output real nearest_ns, output bit nearest_level);
-        real latest, t;
+        real latest, t, distance, nearest_distance;
         int  index;
         level = 1'b0;
         latest = -1.0e30;
         nearest_ns = 1.0e30;
+        nearest_distance = 1.0e30;
         nearest_level = 1'b0;
+        index = (launches - 1) % HISTORY;
         for (int back = 0; back < HISTORY && back < launches; back++) begin
-            index = (launches - 1 - back) % HISTORY;
-            t = arrival(index, tap);
-            if (magnitude(when - t) < magnitude(nearest_ns)) begin
+            t = launch_time[index] + p0_lag_ns + (tap + 1) * launch_delay[index] / 8.0;
+            distance = when - t;
+            if (distance < 0.0) distance = -distance;
+            if (distance < nearest_distance) begin
                 nearest_ns = when - t;
+                nearest_distance = distance;
                 nearest_level = launch_level[index];
             end
             if (t <= when && t > latest) begin
                 latest = t;
                 level = launch_level[index];
             end
+            index = (index == 0) ? HISTORY - 1 : index - 1;
         end
     endtask
 
@@ -256,10 +263,8 @@ module mandl_analog (
     function automatic real latest_p0(input real latest_time);
         real t;
         latest_p0 = -1.0;
-        for (int back = 0; back < HISTORY && back < launches; back++) begin
-            int index;
-            index = (launches - 1 - back) % HISTORY;
-            t = arrival(index, 0);
+        for (int index = 0; index < HISTORY && index < launches; index++) begin
+            t = launch_time[index] + p0_lag_ns + launch_delay[index] / 8.0;
             if (launch_level[index] && t <= latest_time && t > latest_p0) latest_p0 = t;
         end
     endfunction
@@ -277,10 +282,33 @@ module mandl_analog (
         end
     end
 
+    // LOCKED RUNS
+    // The longest run of equal decisions while locked_flag is set, from the retimed levels that
+    // the logic takes at each clk_logic edge, decoded as the logic decodes them.
+    int longest_locked_run = 0;
+    int locked_decisions = 0;
+    int locked_run = 0;
+    bit run_long = 1'b0;
+
+    always @(posedge clk_logic) begin
+        bit under, over, long_decision;
+        under = ~|samp;
+        over = samp[1] | |(samp[6:1] & ~samp[7:2]);
+        long_decision = over | (!under & !dec);
+        if (locked_flag !== 1'b1) begin
+            locked_run = 0;
+        end else begin
+            locked_decisions++;
+            locked_run = (locked_run > 0 && long_decision == run_long) ? locked_run + 1 : 1;
+            run_long = long_decision;
+            if (locked_run > longest_locked_run) longest_locked_run = locked_run;
+        end
+    end
+
     // PHASE ERROR
     // P8 from one reference edge against P0 from the next, as the loop bench measures it
     real phase_error_ps = 0.0;
-    real fine_step_ps = 0.0;
+    real fine_step_ps = 0.0;  // at the last reference edge while locked_flag is set
 
     always @(posedge ref_in) begin
         int newest, previous;
@@ -290,7 +318,6 @@ module mandl_analog (
         if (launches >= 3 && launch_level[newest] && launch_level[previous]) begin
             phase_error_ps = (arrival(previous, 8) - arrival(newest, 0)) * 1.0e3;
         end
-        fine_step_ps = (line_delay_ns(line_current) - line_delay_ns(line_current + unit_current)) * 1.0e3;
     end
 
     // ASSERTIONS
@@ -298,32 +325,21 @@ module mandl_analog (
     logic [3:0] last_coarse;
     int   last_units;
 
-    function automatic bit thermometer(input logic [63:1] bits);
-        thermometer = 1'b1;
-        for (int k = 2; k <= 63; k++)
-            if (bits[k] === 1'b1 && bits[k - 1] !== 1'b1) thermometer = 1'b0;
-    endfunction
-
+    // With no unknown bit, a thermometer code is one less than a power of two.
     always @(posedge clk_logic) begin
+        int units;
         if (!loaded) fail("no constants loaded");
         if ((^{coarse, unit, en}) === 1'bx) begin
             fail($sformatf("unknown code or en (coarse %b, unit %b, en %b)", coarse, unit, en));
         end else begin
-            if (!thermometer(unit)) fail("unit code is not a thermometer");
-            if (codes_known && coarse == last_coarse &&
-                ((last_units == 63 && units_on(unit) == 0) || (last_units == 0 && units_on(unit) == 63)))
+            units = $countones(unit);
+            if (((unit + 63'd1) & unit) != 63'd0) fail("unit code is not a thermometer");
+            if (codes_known && coarse == last_coarse && ((last_units == 63 && units == 0) || (last_units == 0 && units == 63)))
                 fail("the fine counter wrapped");
             codes_known = 1'b1;
             last_coarse = coarse;
-            last_units = units_on(unit);
+            last_units = units;
         end
-    end
-
-    always @(samp) begin
-        bit under, over;
-        under = ~|samp;
-        over = samp[1] | |(samp[6:1] & ~samp[7:2]);
-        if (under && over) fail("UNDER and OVER together");
     end
 
     // A starved inverter much slower than the pulse it passes can swallow it. The check waits for the
@@ -342,6 +358,7 @@ module mandl_analog (
     always @(posedge ref_in) begin
         #0;
         if (locked_flag === 1'b1) begin
+            fine_step_ps = (line_delay_ns(line_current) - line_delay_ns(line_current + unit_current)) * 1.0e3;
             if (magnitude(phase_error_ps) > 2.0 * fine_step_ps + 10.0)
                 fail($sformatf("P8 error %0.1f ps while locked, fine step %0.1f ps", phase_error_ps, fine_step_ps));
         end

@@ -6,6 +6,8 @@ module mandl_model_top;
 
     localparam real LIMIT_US = 20.0;  // a case that has not locked by then prints this
     localparam real HOST_PERIOD_NS = 20.0;
+    localparam int  STEP_GRACE = 19;  // clk_logic cycles that a run of 16 takes to drop lock after a step
+    localparam int  DWELL = 1024;     // clk_logic cycles held at each lock of the sweep
 
     // PINS
     logic        ref_in = 1'b0;
@@ -44,8 +46,8 @@ module mandl_model_top;
 
     always #(HOST_PERIOD_NS / 2.0) hclk = ~hclk;
 
-    // The locked-error check follows the locked pin, except from a frequency step until the
-    // loop has dropped lock, since no loop can know of the step sooner.
+    // The locked-error check follows the locked pin, except for the cycles after a frequency step
+    // that the lock rule needs to see it.
     bit stepping = 1'b0;
 
     always @(locked or stepping) analog.locked_flag = locked && !stepping;
@@ -93,24 +95,26 @@ module mandl_model_top;
             return;
         end
         repeat (64) @(posedge ref_in);
-        stepping = 1'b1;
         @(negedge ref_in);
+        stepping = 1'b1;
         period_ns = 1.0e3 / to_mhz;
         start = $realtime;
+        fork
+            begin
+                repeat (STEP_GRACE) @(posedge clk_logic);
+                stepping = 1'b0;
+            end
+        join_none
         fallen = 1'b0;
         limit = $rtoi($ceil(LIMIT_US * 1.0e3 / period_ns));
         repeat (limit) begin
             @(posedge ref_in);
-            if (locked !== 1'b1 && !fallen) begin
-                fallen = 1'b1;
-                stepping = 1'b0;
-            end
+            if (locked !== 1'b1) fallen = 1'b1;
             if (fallen && locked === 1'b1) begin
                 relock_us = ($realtime - start) * 1.0e-3;
                 break;
             end
         end
-        stepping = 1'b0;
     endtask
 
     // RUN
@@ -130,6 +134,7 @@ module mandl_model_top;
             sweep_mhz = 200.0 + 20.0 * step;
             lock_from_reset(sweep_mhz, lock_us);
             $display("lock at %0.0f MHz after %0.3f us", sweep_mhz, lock_us);
+            if (lock_us < LIMIT_US) repeat (DWELL) @(posedge clk_logic);
         end
 
         relock(400.0, 200.0, relock_down_us);
@@ -137,6 +142,8 @@ module mandl_model_top;
         relock(200.0, 400.0, relock_up_us);
         $display("relock_up_us = %0.3f", relock_up_us);
 
+        $display("locked_decisions = %0d", analog.locked_decisions);
+        $display("longest_locked_run = %0d", analog.longest_locked_run);
         $display("model_assertions = %0d", analog.assertion_failures);
         $finish;
     end

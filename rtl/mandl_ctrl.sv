@@ -2,7 +2,9 @@
 
 `timescale 1ns / 1ps
 
-module mandl_ctrl (
+module mandl_ctrl #(
+    parameter int WAIT_CYCLES = 32  // bias wait after reset and en, at most 32
+) (
     input  logic        clk,
     input  logic        reset_n,           // rst_n, released through a synchroniser on clk
     input  logic        enable,            // en, cleared at once when en falls
@@ -35,13 +37,18 @@ module mandl_ctrl (
     input  logic        clear_over
 );
 
-    localparam int WAIT_CYCLES = 32;
     localparam int TRIAL_WAIT = 4;
     localparam int TRIAL_VOTES = 4;
     localparam int SETTLE_CYCLES = 4;
     localparam int FAST_AFTER = 32;
     localparam int FAST_STEP = 8;
     localparam int LOCK_REVERSALS = 8;
+    localparam int LOCK_RUN = 16;        // equal decisions that drop lock
+    localparam int HOP_RUN = 32;         // the same for HOP_GRACE decisions after a hop
+    localparam int HOP_GRACE = 32;
+    localparam int HELD_RUN = 24;        // equal decisions against the held side that drop lock
+    localparam int SHADOW_DECISIONS = 31;  // odd, so the sum never ties
+    localparam int PRESET_CHECK = 4;     // decisions after a preset that may send it to the search
     localparam int WINDOW = 16;
     localparam int RESTART_FLAGS = 8;
     localparam int OUTWARD_CYCLES = 16;
@@ -50,6 +57,9 @@ module mandl_ctrl (
     localparam logic [3:0] COARSE_START = 4'd8;
     localparam logic [8:0] COUNT_START = 9'd256;
     localparam logic [8:0] COUNT_TOP = 9'd511;
+
+    if (WAIT_CYCLES < 1 || WAIT_CYCLES > 32)
+        $error("WAIT_CYCLES must lie between 1 and 32");
 
     typedef enum logic [1:0] {
         WAIT,
@@ -92,6 +102,8 @@ module mandl_ctrl (
     logic        out_of_range_next;
     logic        range_high, range_high_next;
     logic [9:0]  retry, retry_next;
+    logic [5:0]  hop_grace, hop_grace_next;      // decisions left at the longer run limit
+    logic [2:0]  preset_check, preset_check_next;
 
     assign state_code = state;
 
@@ -112,6 +124,7 @@ module mandl_ctrl (
     logic        flag_seen;
     logic [3:0]  track_coarse;
     logic [8:0]  track_count;
+    logic        hop_now;
 
     always_comb begin
         reversal = history_valid && (long_decision != last_long);
@@ -144,6 +157,7 @@ module mandl_ctrl (
             end
         end
 
+        hop_now = track_coarse != coarse;
         at_top = (coarse == 4'd15) && (count == COUNT_TOP);
         at_bottom = (coarse == 4'd0) && (count == 9'd0);
         pushing_out = (at_top && long_decision) || (at_bottom && !long_decision);
@@ -157,7 +171,7 @@ module mandl_ctrl (
     // NEXT STATE
     // Hold freezes the loop where it is. A restart or a timeout that arrives
     // meanwhile stays requested until hold is cleared.
-    logic start_search, long_run, wait_over, load_preset;
+    logic start_search, long_run, run_fault, wait_over, load_preset;
 
     always_comb begin
         state_next = state;
@@ -178,8 +192,11 @@ module mandl_ctrl (
         out_of_range_next = out_of_range;
         range_high_next = range_high;
         retry_next = retry;
+        hop_grace_next = hop_grace;
+        preset_check_next = preset_check;
         start_search = 1'b0;
         long_run = 1'b0;
+        run_fault = 1'b0;
         wait_over = 1'b0;
         load_preset = 1'b0;
         restart_taken = 1'b0;
@@ -235,7 +252,15 @@ module mandl_ctrl (
                 fast_next = fast_enable && !reversal && (fast || long_run);
 
                 // lock
-                if (under || over || fast_next || long_run)
+                // The carry of a hop may leave about two fine LSB to recover, so the run
+                // limit is longer for a while after one.
+                if (hop_now)
+                    hop_grace_next = 6'(HOP_GRACE);
+                else if (hop_grace != 6'd0)
+                    hop_grace_next = hop_grace - 6'd1;
+                run_fault = run_length_next >= ((hop_grace != 6'd0) ? 6'(HOP_RUN) : 6'(LOCK_RUN));
+
+                if (under || over || fast_next || run_fault)
                     reversals_next = 4'd0;
                 else if (reversal && !fast && reversals < 4'(LOCK_REVERSALS))
                     reversals_next = reversals + 4'd1;
@@ -251,7 +276,7 @@ module mandl_ctrl (
                     out_of_range_next = 1'b0;
                 end
 
-                if (under || over || fast_next || long_run || out_of_range_next)
+                if (under || over || fast_next || run_fault || out_of_range_next)
                     locked_next = 1'b0;
                 else if (reversals_next == 4'(LOCK_REVERSALS))
                     locked_next = 1'b1;
@@ -262,6 +287,13 @@ module mandl_ctrl (
                     flags_next = flags_shifted;
                     if (ones(flags_next) >= RESTART_FLAGS)
                         start_search = 1'b1;
+                end
+
+                // A preset far from the lock reads UNDER or OVER at once, and the search
+                // gets there sooner than tracking band by band.
+                if (preset_check != 3'd0) begin
+                    preset_check_next = preset_check - 3'd1;
+                    if (flag_seen) start_search = 1'b1;
                 end
             end
 
@@ -299,6 +331,7 @@ module mandl_ctrl (
             timer_next = 5'd0;
             coarse_next = restart_coarse;
             count_next = restart_count;
+            preset_check_next = 3'(PRESET_CHECK);
         end
 
         if (start_search && !load_preset) begin
@@ -308,6 +341,7 @@ module mandl_ctrl (
             votes_next = 3'd0;
             coarse_next = COARSE_START;
             count_next = COUNT_START;
+            preset_check_next = 3'd0;
         end
 
         // Every start from a search or a preset drops lock and its history.
@@ -321,15 +355,68 @@ module mandl_ctrl (
             armed_next = 1'b0;
             flags_next = '0;
             outward_next = 5'd0;
+            hop_grace_next = 6'd0;
         end
     end
+
+    // HOLD
+    // The held code sits on one side of the threshold, so its decisions repeat and
+    // the run limit of tracking can't apply. The shadow counter sums the first
+    // held decisions, one count up for long and one down for short, and so gives
+    // the side the held code sits on. A run that begins against that side shows
+    // that the line has crossed the held code. A line that drifts further onto the
+    // held code's own side gives the same decisions as a still one, and only UNDER
+    // or OVER can show it. The run is longer than in tracking because a held code
+    // inside the detector's noise gives mixed decisions for as long as it is held.
+    logic              held_valid, held_last, held_against;
+    logic [5:0]        held_run, held_count;
+    logic signed [6:0] shadow;
+    logic              held_reversal, held_fall;
+    logic [5:0]        held_run_next;
+    logic              held_against_next;
+
+    always_comb begin
+        held_reversal = !held_valid || (long_decision != held_last);
+        held_run_next = held_reversal ? 6'd1 : (held_run < 6'(HELD_RUN)) ? held_run + 6'd1 : held_run;
+        if (held_reversal)
+            held_against_next = long_decision ? (shadow < 0) : (shadow > 0);
+        else
+            held_against_next = held_against;
+        held_fall = hold && state == TRACK &&
+                    (under || over || (held_against_next && held_run_next == 6'(HELD_RUN)));
+    end
+
+    always_ff @(posedge clk or negedge loop_reset_n)
+        if (!loop_reset_n) begin
+            held_valid <= 1'b0;
+            held_last <= 1'b0;
+            held_against <= 1'b0;
+            held_run <= 6'd0;
+            held_count <= 6'd0;
+            shadow <= 7'sd0;
+        end else if (!hold || state != TRACK) begin
+            held_valid <= 1'b0;
+            held_against <= 1'b0;
+            held_run <= 6'd0;
+            held_count <= 6'd0;
+            shadow <= 7'sd0;
+        end else begin
+            held_valid <= 1'b1;
+            held_last <= long_decision;
+            held_against <= held_against_next;
+            held_run <= held_run_next;
+            if (held_count < 6'(SHADOW_DECISIONS)) begin
+                held_count <= held_count + 6'd1;
+                shadow <= long_decision ? shadow + 7'sd1 : shadow - 7'sd1;
+            end
+        end
 
     // STICKY FLAGS
     // A commanded restart or preset is not a loss of lock. A flag set and cleared
     // in one cycle stays set, so no event is lost to a clear.
     logic lock_fell;
 
-    assign lock_fell = !hold && locked && !locked_next && !restart_taken;
+    assign lock_fell = locked && (hold ? held_fall : (!locked_next && !restart_taken));
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
@@ -351,6 +438,9 @@ module mandl_ctrl (
         end else if (!hold) begin
             locked <= locked_next;
             reversals <= reversals_next;
+        end else if (held_fall) begin
+            locked <= 1'b0;
+            reversals <= 4'd0;
         end
 
     // STATE REGISTERS
@@ -375,6 +465,8 @@ module mandl_ctrl (
             out_of_range <= 1'b0;
             range_high <= 1'b0;
             retry <= 10'd0;
+            hop_grace <= 6'd0;
+            preset_check <= 3'd0;
         end else if (!hold) begin
             state <= state_next;
             timer <= timer_next;
@@ -393,6 +485,8 @@ module mandl_ctrl (
             out_of_range <= out_of_range_next;
             range_high <= range_high_next;
             retry <= retry_next;
+            hop_grace <= hop_grace_next;
+            preset_check <= preset_check_next;
         end
     end
 

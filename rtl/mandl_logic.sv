@@ -3,7 +3,8 @@
 `timescale 1ns / 1ps
 
 module mandl_logic #(
-    parameter int HOP = 192  // 8 Ic/If with the measured Ic = 24 If
+    parameter int HOP = 192,        // 8 Ic/If with the measured Ic = 24 If
+    parameter int WAIT_CYCLES = 32  // bias wait in clk cycles, shorter only in a bench whose bias starts settled
 ) (
     input  logic        clk,           // clk_logic
     input  logic        rst_n,
@@ -28,7 +29,7 @@ module mandl_logic #(
     logic host_reset_meta, host_reset_n;
     logic enable_meta, enable, enable_clear_n;
     logic watchdog_meta, watchdog_n, watchdog_clear;
-    logic timeout;
+    logic timeout_clear;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) {reset_n, reset_meta} <= 2'b00;
@@ -47,8 +48,9 @@ module mandl_logic #(
         else                 {enable, enable_meta} <= {enable_meta, 1'b1};
 
     // A watchdog timeout comes from hclk while clk may be stopped, so it clears the
-    // lock here without a clk edge.
-    assign watchdog_clear = timeout | ~rst_n;
+    // lock here without a clk edge. The clear ends once clk has taken the timeout,
+    // so the lock can return while hclk is stopped.
+    assign watchdog_clear = timeout_clear | ~rst_n;
 
     always_ff @(posedge clk or posedge watchdog_clear)
         if (watchdog_clear) {watchdog_n, watchdog_meta} <= 2'b00;
@@ -64,7 +66,7 @@ module mandl_logic #(
     logic [1:0]  state_code;
     logic        loop_lost, under_seen, over_seen, watchdog_lost;
 
-    mandl_ctrl ctrl (
+    mandl_ctrl #(.WAIT_CYCLES(WAIT_CYCLES)) ctrl (
         .clk,
         .reset_n,
         .enable,
@@ -110,7 +112,7 @@ module mandl_logic #(
         .restart_coarse,
         .restart_count,
         .restart_taken,
-        .timeout,
+        .timeout_clear,
         .timeout_request,
         .timeout_taken,
         .hold,

@@ -21,7 +21,7 @@ module mandl_regs #(
     output logic [3:0]  restart_coarse,
     output logic [8:0]  restart_count,
     input  logic        restart_taken,
-    output logic        timeout,           // on hclk, for the asynchronous lock clear
+    output logic        timeout_clear,     // asynchronous, from a timeout until clk has taken it
     output logic        timeout_request,
     input  logic        timeout_taken,
     output logic        hold,
@@ -206,7 +206,7 @@ module mandl_regs #(
     // The clear is answered a cycle after the flags drop, so STATUS never shows a
     // cleared flag still set once the answer is back.
     logic [1:0] restart_sync, hop_sync, clear_sync, timeout_sync;
-    logic       clear_taken, timeout_ack;
+    logic       clear_taken, timeout, timeout_ack;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -321,6 +321,10 @@ module mandl_regs #(
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) ping_sync <= 2'b00;
         else          ping_sync <= {ping_sync[0], ping};
+
+    // timeout rises only while timeout_ack is low and timeout_ack changes only while
+    // timeout is steady, so the clear never glitches.
+    assign timeout_clear = timeout && !timeout_ack;
 
     assign answered = pong_sync[1] == ping;
     assign expired = !answered && silent_cycles >= watchdog_limit - 16'd1;

@@ -6,6 +6,8 @@ module mandl_logic_tb;
 
     localparam real LOCK_LIMIT_US = 10.0;
     localparam int  SHIPPED_HOP = 192;
+    localparam int  STEP_GRACE = 19;            // clk cycles for a run of 16 to drop lock after a step
+    localparam int  HELD_GRACE = 27;            // the same for a run of 24 while held
 
     // Line speed as a factor on the model's gain. FAST puts code 0 near 5.5 ns and
     // SLOW puts the top code near 2.43 ns, so 150 MHz and 500 MHz fall outside.
@@ -81,11 +83,24 @@ module mandl_logic_tb;
     assign dec = directed ? directed_dec : extra_latency ? held_dec : model_dec;
     assign samp = directed ? directed_samp : extra_latency ? held_samp : model_samp;
 
+    // A second copy with the shortest bias wait, clocked and read only in the search
+    // timing cases.
+    logic [3:0]  short_wait_coarse;
+    logic [63:1] short_wait_unit;
+    bit          short_wait_on = 1'b0;
+
+    mandl_logic #(.HOP(SHIPPED_HOP), .WAIT_CYCLES(1)) short_wait (
+        .clk(clk_logic & short_wait_on), .rst_n, .en, .dec(directed_dec), .samp(directed_samp),
+        .hclk(hclk & short_wait_on), .addr, .wdata, .we,
+        .coarse(short_wait_coarse), .unit(short_wait_unit), .locked(), .lost(), .out_of_range(), .rdata()
+    );
+
     // CLOCKS
     real period_ns = 2.5;
     real duty = 0.5;
     bit  ref_running = 1'b0;
     real host_period_ns = 10.3;                 // under 100 MHz and off any ratio of clk_logic
+    bit  host_running = 1'b1;
 
     always begin
         wait (ref_running);
@@ -95,16 +110,12 @@ module mandl_logic_tb;
         #(period_ns * (1.0 - duty));
     end
 
-    always #(host_period_ns / 2.0) hclk = ~hclk;
+    always begin
+        #(host_period_ns / 2.0);
+        if (host_running) hclk = ~hclk;
+    end
 
-    // The model checks the phase error while this follows the locked pin. From a
-    // step of the reference or the line until lock falls no loop can know of the
-    // step, so set_line pauses the check there.
-    bit stepping = 1'b0;
-
-    always @(locked or stepping or directed) analog.locked_flag = locked && !stepping && !directed;
-
-    always @(negedge locked) stepping = 1'b0;
+    string constants, fast_constants;         // plan and ff fit
 
     // SCOREBOARD
     int    failures = 0;
@@ -118,6 +129,14 @@ module mandl_logic_tb;
     int    presets = 0;
     bit    unknown_check = 1'b0;
 
+    // The model checks the phase error while this follows the locked pin. A step
+    // of the reference or the line under lock pauses the check for the cycles that
+    // the lock rule takes to see it, and no longer.
+    int grace_until = 0;
+
+    always @(locked or directed or cycle or grace_until)
+        analog.locked_flag = locked && !directed && cycle >= grace_until;
+
     // LISTED MISSES
     // A case here still runs and prints its failures, which are counted apart and
     // leave failures alone. One that passes counts as a failure, so that the list
@@ -127,7 +146,12 @@ module mandl_logic_tb;
     // puts the inverter delay at 0.43 ns, over a third of the 0.75 ns high time,
     // where the model asserts that the starved line swallows the pulse. The logic
     // locks from there, but the start is one the line can't hold.
-    string listed_misses [1] = '{"harmonic_2p71_duty_30"};
+    //
+    // hold_drift_deeper_3_steps: the drift moves the line further onto the side that
+    // the held code's decisions already favour, so they only grow more one-sided,
+    // as a still line's can be. No rule on a held code can tell the two apart before
+    // UNDER or OVER, and locked stays high while the error passes the model's limit.
+    string listed_misses [2] = '{"harmonic_2p71_duty_30", "hold_drift_deeper_3_steps"};
     int    misses = 0;
 
     function automatic bit listed(input string name);
@@ -219,7 +243,10 @@ module mandl_logic_tb;
 
     bit ref_on = 1'b0;
     bit ref_valid, ref_last, ref_fast, ref_locked;
-    int ref_run, ref_reversals;
+    int ref_run, ref_reversals, ref_hop_grace;
+    bit ref_held = 1'b0;
+    bit ref_held_valid, ref_held_last, ref_against;
+    int ref_held_run, ref_shadow, ref_held_count;
 
     logic [12:0] loaded_code;                  // coarse and counter after the last preset load
     logic [1:0]  state_before;
@@ -230,7 +257,7 @@ module mandl_logic_tb;
     int          expected_count, expected_coarse;
 
     always @(posedge clk_logic) begin
-        bit under, over, long_decision, reversal, fast_before, long_run;
+        bit under, over, long_decision, reversal, fast_before, long_run, run_fault;
         int step, step_units;
         cycle++;
 
@@ -253,9 +280,42 @@ module mandl_logic_tb;
 
         // tracking reference, an independent model of one step
         reference_step = 1'b0;
+        under = (samp == 8'd0);
+        over = samp[1];
+        for (int k = 1; k <= 6; k++) if (samp[k] && !samp[k + 1]) over = 1'b1;
+        long_decision = over || (!under && !dec);
+        if (!held_before) ref_held = 1'b0;
+
         if (!tracking_before || !dut.watchdog_n || dut.ctrl.restart_taken || dut.ctrl.timeout_taken) begin
             ref_on = 1'b0;
-        end else if (!held_before) begin
+        end else if (held_before) begin
+            // held: a run of 24 that starts against the side of the first 31 held decisions
+            if (ref_on) begin
+                if (!ref_held) begin
+                    ref_held = 1'b1;
+                    ref_held_valid = 1'b0;
+                    ref_shadow = 0;
+                    ref_held_count = 0;
+                end
+                if (!ref_held_valid || long_decision != ref_held_last) begin
+                    ref_held_run = 1;
+                    ref_against = long_decision ? ref_shadow < 0 : ref_shadow > 0;
+                end else if (ref_held_run < 24) begin
+                    ref_held_run++;
+                end
+                ref_held_valid = 1'b1;
+                ref_held_last = long_decision;
+                if (ref_held_count < 31) begin
+                    ref_held_count++;
+                    ref_shadow += long_decision ? 1 : -1;
+                end
+                if (under || over || (ref_against && ref_held_run == 24)) begin
+                    ref_locked = 1'b0;
+                    ref_reversals = 0;
+                end
+                reference_step = 1'b1;
+            end
+        end else begin
             if (!ref_on) begin
                 ref_on = 1'b1;
                 ref_valid = 1'b0;
@@ -263,12 +323,9 @@ module mandl_logic_tb;
                 ref_run = 0;
                 ref_reversals = 0;
                 ref_locked = 1'b0;
+                ref_hop_grace = 0;
             end
 
-            under = (samp == 8'd0);
-            over = samp[1];
-            for (int k = 1; k <= 6; k++) if (samp[k] && !samp[k + 1]) over = 1'b1;
-            long_decision = over || (!under && !dec);
             reversal = ref_valid && (long_decision != ref_last);
             step = (ref_fast && !reversal) ? 8 : 1;
 
@@ -290,13 +347,15 @@ module mandl_logic_tb;
 
             ref_run = (!ref_valid || reversal) ? 1 : (ref_run < 32 ? ref_run + 1 : 32);
             long_run = (ref_run == 32);
+            run_fault = ref_run >= (ref_hop_grace > 0 ? 32 : 16);
+            ref_hop_grace = (expected_coarse != coarse_before) ? 32 : (ref_hop_grace > 0 ? ref_hop_grace - 1 : 0);
             fast_before = ref_fast;
             ref_fast = expected_fast && !reversal && (ref_fast || long_run);
             ref_valid = 1'b1;
             ref_last = long_decision;
-            if (under || over || ref_fast || long_run) ref_reversals = 0;
+            if (under || over || ref_fast || run_fault) ref_reversals = 0;
             else if (reversal && !fast_before && ref_reversals < 8) ref_reversals++;
-            if (under || over || ref_fast || long_run) ref_locked = 1'b0;
+            if (under || over || ref_fast || run_fault) ref_locked = 1'b0;
             else if (ref_reversals == 8) ref_locked = 1'b1;
             reference_step = 1'b1;
         end
@@ -310,6 +369,8 @@ module mandl_logic_tb;
         if (tracking_before && dut.ctrl.state == STATE_TRACK) begin
             if (held_before) begin
                 check(coarse == coarse_before && dut.ctrl.count == count_before, "code moved while held");
+                if (reference_step && locked != ref_locked)
+                    check(0, $sformatf("held step gave locked %b, reference %b", locked, ref_locked));
             end else begin
                 // no counter wrap, and one band at a time
                 if (coarse == coarse_before) begin
@@ -427,7 +488,7 @@ module mandl_logic_tb;
     endtask
 
     task automatic set_line(input real freq_mhz, input real line_speed);
-        if (locked) stepping = 1'b1;
+        if (locked) grace_until = cycle + (dut.ctrl.hold ? HELD_GRACE : STEP_GRACE);
         period_ns = 1000.0 / freq_mhz;
         analog.speed = line_speed;
     endtask
@@ -906,44 +967,69 @@ module mandl_logic_tb;
         end_case($sformatf("relock after %0d cycles with lost set, reset cleared it", taken));
     endtask
 
-    // A step while locked that keeps the decision on one side. Lock must fall within
-    // a run of 32 equal decisions, with the fast gear enabled or not.
-    task automatic frequency_step(input string name, input bit fast_gear);
-        int fall, taken;
+    // A reference step while locked. The loop can see a step that leaves the code
+    // further off the new period than the model's locked-error limit (two fine
+    // steps and 10 ps), since the way back then takes a run of more than 16 counts,
+    // and lock must fall within STEP_GRACE cycles. A smaller step may keep lock.
+    task automatic step_while_locked(input string name, input real freq_mhz, input real line_speed,
+                                     input real step_ps, input bit fast_gear);
+        int  fall, taken;
+        bit  seen;
+        real error_ps, limit_ps, worst_ps;
         logic [15:0] value;
-        real worst_ps;
         begin_case(name);
-        set_line(300.0, TYPICAL);
+        set_line(freq_mhz, line_speed);
         pulse_reset();
         write_reg(CTRL, fast_gear ? CTRL_FAST : 16'd0);
         expected_fast = fast_gear;
         wait_lock(taken);
         cycles(50);
-        set_line(250.0, TYPICAL);
+
+        set_line(1000.0 / (period_ns + step_ps * 1.0e-3), line_speed);
+        error_ps = 1000.0 * lock_error_ns(coarse, unit);
+        limit_ps = 1000.0 * (2.0 * fine_step_ns(coarse, unit) + 0.010);
+        seen = error_ps > limit_ps || -error_ps > limit_ps;
         fall = 0;
         while (locked && fall < 400) begin
             @(posedge clk_logic);
+            #0.1;
             fall++;
         end
-        check(fall <= 32 + 3, $sformatf("lock fell %0d cycles after the step", fall));
-        #1;
-        check(lost, "the lost pin did not rise with the fall of lock");
-        repeat (6) @(posedge hclk);
-        read_reg(STATUS, value);
-        check(value[STATUS_LOST] && !value[STATUS_LOCKED], $sformatf("STATUS reads %h after the fall", value));
+        if (seen) begin
+            check(fall <= STEP_GRACE, $sformatf("lock fell %0d cycles after the step", fall));
+            check(lost, "the lost pin did not rise with the fall of lock");
+            repeat (6) @(posedge hclk);
+            read_reg(STATUS, value);
+            check(value[STATUS_LOST] && !value[STATUS_LOCKED], $sformatf("STATUS reads %h after the fall", value));
+        end
         wait_lock(taken);
         hold_lock(500, worst_ps);
-        end_case($sformatf("lock fell %0d cycles after the step, relock at 250 MHz after %0d more", fall, taken));
+        end_case($sformatf("%.0f ps step, %.1f ps off against a limit of %.1f ps (%s), lock fell after %0d cycles (400: held), relock after %0d",
+                           step_ps, error_ps, limit_ps, seen ? "seen" : "not seen", fall, taken));
+    endtask
+
+    // Steps at 400 MHz on the line fitted at ff, whose fine step there is about 13 ps.
+    task automatic fitted_line_steps();
+        real steps_ps [3] = '{35.0, 48.0, 600.0};
+        analog.load(fast_constants);
+        foreach (steps_ps[i]) begin
+            step_while_locked($sformatf("step_%0.0fps_ff_line_fast_gear", steps_ps[i]), 400.0, TYPICAL, steps_ps[i], 1'b1);
+            step_while_locked($sformatf("step_%0.0fps_ff_line_no_fast_gear", steps_ps[i]), 400.0, TYPICAL, steps_ps[i], 1'b0);
+        end
+        analog.load(constants);
     endtask
 
     // Hops while locked, driven by a slow drift of the line speed across a band end.
     // Both codes must move on one edge by at most one LSB of current, and lock must hold.
-    task automatic hop_while_locked(input string name, input real freq_mhz, input bit upward);
-        int  c, f, taken, drops, first_up, first_down, steps;
+    // A carry error adds units to the coarse MSB of the model's DAC, which the hop
+    // from coarse 7 to 8 then leaves for the loop to recover.
+    task automatic hop_while_locked(input string name, input real freq_mhz, input int c, input bit upward,
+                                    input real carry_error);
+        int  f, taken, drops, first_up, first_down, steps;
         real start_speed, end_speed;
         begin_case(name);
+        analog.coarse_weight[3] += carry_error;
         f = upward ? 58 : 5;
-        c = (freq_mhz > 300.0) ? (upward ? 5 : 7) : (upward ? 0 : 1);
         start_speed = speed_for(freq_mhz, c, f + 0.5);
         set_line(freq_mhz, start_speed);
         preset_reset(c, 8 * f + 4);
@@ -972,8 +1058,9 @@ module mandl_logic_tb;
         else check(hops_down - first_down == 1 && hops_up == first_up,
                    $sformatf("%0d hops up and %0d down", hops_up - first_up, hops_down - first_down));
         check(worst_step_units <= 1, $sformatf("a step moved the DAC current by %0d LSB", worst_step_units));
-        end_case($sformatf("band %0d to %0d at %0.0f MHz, lock held, largest current step %0d LSB",
-                           c, coarse, freq_mhz, worst_step_units));
+        end_case($sformatf("band %0d to %0d at %0.0f MHz with a carry error of %0.0f LSB, lock held, largest current step %0d LSB",
+                           c, coarse, freq_mhz, carry_error, worst_step_units));
+        analog.coarse_weight[3] -= carry_error;
         set_line(freq_mhz, TYPICAL);
     endtask
 
@@ -1134,17 +1221,25 @@ module mandl_logic_tb;
     // is held for the two synchroniser cycles, the 32-cycle wait and the first
     // trial, and the loop sees the new code one edge later.
     task automatic search_timing(input string name, input logic decide_long);
-        int edges;
+        int edges, short_edges;
         logic [3:0] expected;
         begin_case(name);
         set_line(200.0, TYPICAL);
         directed = 1'b1;
+        short_wait_on = 1'b1;
         @(posedge clk_logic);
         #0.1;
         directed_dec = !decide_long;
         directed_samp = BANK_AT_LOCK;
         pulse_reset();
+        short_edges = 0;
+        while (short_wait_coarse == 4'd8 && short_wait_unit == thermometer(32) && short_edges < 100) begin
+            @(posedge clk_logic);
+            short_edges++;
+        end
+        check(short_edges == 2 + 1 + 8 + 1, $sformatf("reset code held for %0d edges with a bias wait of 1", short_edges));
         edges_until_change(edges);
+        edges += short_edges;
         check(edges == 2 + 32 + 8 + 1, $sformatf("reset code held for %0d edges", edges));
         expected = decide_long ? 4'd12 : 4'd4;
         check(coarse == expected && unit == thermometer(32), $sformatf("second trial at %0d/%0d", coarse, units_on(unit)));
@@ -1172,6 +1267,7 @@ module mandl_logic_tb;
             check(edges == 1, "tracking did not start in the fast gear");
         end
         directed = 1'b0;
+        short_wait_on = 1'b0;
         end_case($sformatf("trials of 8 edges, settle of 4, tracking in the fast gear at %0d/%0d", coarse, units_on(unit)));
     endtask
 
@@ -1209,14 +1305,16 @@ module mandl_logic_tb;
         set_line(200.0, TYPICAL);
         directed = 1'b1;
 
-        // OVER throughout, no reversal
+        // OVER throughout, no reversal, once the first decisions after the preset
+        // have passed without a flag
         @(posedge clk_logic);
         #0.1;
         directed_dec = 1'b0;
-        directed_samp = BANK_OVER;
+        directed_samp = BANK_AT_LOCK;
         preset_reset(5, 100);
         await_state(STATE_TRACK);
         first_search = searches;
+        repeat (4) next_inputs(1'b0, BANK_AT_LOCK);
         repeat (40) next_inputs(1'b0, BANK_OVER);
         check(searches == first_search, "restart before any reversal");
         next_inputs(1'b1, BANK_AT_LOCK);
@@ -1451,7 +1549,7 @@ module mandl_logic_tb;
         logic [15:0] value;
         logic [3:0]  held_coarse;
         logic [8:0]  held_count;
-        int taken;
+        int taken, fell;
         begin_case("register_hold");
         lock_at(300.0, TYPICAL);
         write_reg(CTRL, CTRL_FAST | CTRL_HOLD);
@@ -1459,10 +1557,15 @@ module mandl_logic_tb;
         held_coarse = coarse;
         held_count = dut.ctrl.count;
         set_line(250.0, TYPICAL);
-        repeat (200) begin
+        fell = 0;
+        for (int i = 1; i <= 200; i++) begin
             @(posedge clk_logic);
+            #0.1;
             check(coarse == held_coarse && dut.ctrl.count == held_count, "code moved while held");
+            if (!locked && fell == 0) fell = i;
         end
+        check(fell > 0 && fell <= HELD_GRACE, $sformatf("lock fell %0d cycles after the step while held", fell));
+        check(lost || fell == 0, "lock fell while held without lost");
         read_code(value);
         check(value[14:0] == {STATE_TRACK, held_coarse, held_count},
               $sformatf("CODE reads %h, the loop holds %0d/%0d", value, held_coarse, held_count));
@@ -1482,7 +1585,79 @@ module mandl_logic_tb;
         repeat (6) @(posedge hclk);
         read_reg(STATUS, value);
         check(!value[STATUS_LOST] && !lost, "writing 1 did not clear STATUS.lost");
-        end_case($sformatf("code held 200 cycles, snapshot read, relock at 250 MHz after %0d cycles", taken));
+        end_case($sformatf("code held 200 cycles, lock fell after %0d, snapshot read, relock at 250 MHz after %0d cycles",
+                           fell, taken));
+    endtask
+
+    // Waits for hold to reach the loop.
+    task automatic start_hold();
+        int edges;
+        write_reg(CTRL, CTRL_FAST | CTRL_HOLD);
+        edges = 0;
+        while (!dut.ctrl.hold && edges < 10) begin
+            @(posedge clk_logic);
+            edges++;
+        end
+        check(dut.ctrl.hold, "hold did not reach the loop");
+    endtask
+
+    task automatic hold_static();
+        int  drops, shadow;
+        real worst_ps;
+        begin_case("hold_static_10000_cycles");
+        lock_at(400.0, TYPICAL);
+        cycles(20);
+        start_hold();
+        drops = 0;
+        repeat (10000) begin
+            @(posedge clk_logic);
+            #0.1;
+            if (!locked) drops++;
+        end
+        check(drops == 0, $sformatf("lock fell in %0d of 10000 held cycles", drops));
+        check(!lost, "lost set while held on a still line");
+        shadow = dut.ctrl.shadow;
+        write_reg(CTRL, CTRL_FAST);
+        hold_lock(500, worst_ps);
+        end_case($sformatf("locked through 10000 held cycles at %0d/%0d, shadow sum %0d, lock held 500 cycles after",
+                           coarse, units_on(unit), shadow));
+    endtask
+
+    // A drift of three fine steps while held, across the held code or further onto
+    // the side that its decisions favour. The ramp takes 600 cycles.
+    task automatic hold_drift(input string name, input bit across);
+        int  fell, taken;
+        bit  favour_long, faster;
+        real start_speed, end_speed, error_ps;
+        begin_case(name);
+        lock_at(400.0, TYPICAL);
+        cycles(20);
+        start_hold();
+        cycles(64);
+        check(dut.ctrl.shadow != 0, "the held decisions favour no side");
+
+        // A long decision asks for more current, so the line is slow there.
+        favour_long = dut.ctrl.shadow > 0;
+        faster = favour_long == across;
+        start_speed = analog.speed;
+        end_speed = start_speed * (1.0 + (faster ? -3.0 : 3.0) * fine_step_ns(coarse, unit) /
+                                          (analog.line_delay_ns(analog.code_current(coarse, unit)) - analog.line_fixed_ns));
+        fell = 0;
+        for (int i = 1; i <= 700; i++) begin
+            @(posedge clk_logic);
+            if (i <= 600) analog.speed = start_speed + (end_speed - start_speed) * i / 600;
+            #0.1;
+            if (!locked && fell == 0) fell = i;
+        end
+        error_ps = 1000.0 * lock_error_ns(coarse, unit);
+        check(fell > 0, $sformatf("lock held at %.1f ps off the period", error_ps));
+        check(!locked == lost, "lost does not follow the fall of lock");
+
+        write_reg(CTRL, CTRL_FAST);
+        wait_lock(taken);
+        set_line(400.0, TYPICAL);
+        end_case($sformatf("favoured side %s, line made %s, %.1f ps off at the end, lock fell %0d cycles into the drift (0: held), relock after %0d",
+                           favour_long ? "long" : "short", faster ? "faster" : "slower", error_ps, fell, taken));
     endtask
 
     task automatic register_fast_gear();
@@ -1586,6 +1761,106 @@ module mandl_logic_tb;
         end_case("no_clock set, lost left clear, a new search on the return");
     endtask
 
+    // The lock cleared by a timeout returns with hclk stopped, once clk runs again.
+    task automatic watchdog_without_host_clock();
+        logic [15:0] value;
+        int  silent, taken;
+        real worst_ps;
+        begin_case("watchdog_release_without_hclk");
+        lock_at(300.0, TYPICAL);
+        write_reg(WATCHDOG_REG, 16'd16);
+        @(negedge ref_in);
+        ref_running = 1'b0;
+        silent = 0;
+        while (!dut.regs.timeout && silent < 100) begin
+            @(posedge hclk);
+            silent++;
+        end
+        check(dut.regs.timeout, "no timeout with the reference stopped");
+        repeat (2) @(posedge hclk);
+        host_running = 1'b0;
+        #1;
+        check(!locked && lost, "the timeout did not clear locked and set lost");
+
+        #500;
+        ref_running = 1'b1;
+        wait_lock(taken);
+        hold_lock(500, worst_ps);
+        host_running = 1'b1;
+        repeat (8) @(posedge hclk);
+        read_reg(STATUS, value);
+        check(value[STATUS_LOCKED] && value[STATUS_LOST] && !value[STATUS_NO_CLOCK],
+              $sformatf("STATUS reads %h once hclk runs again", value));
+        end_case($sformatf("timeout after %0d hclk cycles, lock back %0d cycles after the reference with hclk stopped",
+                           silent, taken));
+    endtask
+
+    // A preset far from the lock goes to the search on its first decisions, so it
+    // locks within FAR_PRESET_MARGIN cycles of a start from reset at the same line.
+    localparam int FAR_PRESET_MARGIN = 16;
+
+    task automatic far_preset(input string name, input real freq_mhz, input int c, input int count_value);
+        int  taken, first_search, from_reset, from_preset;
+        real worst_ps;
+        begin_case(name);
+
+        // The reset comes first, because the last code at a lower frequency could starve the line.
+        pulse_reset();
+        set_line(freq_mhz, TYPICAL);
+        wait_lock(taken);
+        from_reset = cycle - release_cycle;
+        preset_reset(c, count_value);
+        first_search = searches;
+        wait_lock(taken);
+        from_preset = cycle - release_cycle;
+        check(searches == first_search + 1, $sformatf("%0d searches after the preset", searches - first_search));
+        check(from_preset <= from_reset + FAR_PRESET_MARGIN,
+              $sformatf("lock %0d cycles after release from the preset, %0d from reset", from_preset, from_reset));
+        hold_lock(500, worst_ps);
+        end_case($sformatf("from %0d/%0d lock %0d cycles (%.2f us) after release, %0d (%.2f us) from reset",
+                           c, count_value / 8, from_preset, from_preset * 4.0 * period_ns / 1000.0,
+                           from_reset, from_reset * 4.0 * period_ns / 1000.0));
+    endtask
+
+    // UNDER or OVER on one of the first four decisions after a preset starts the
+    // search, except OVER at coarse 15 and UNDER at coarse 0, where the search
+    // would end at the same code.
+    task automatic preset_flag_rules();
+        int  first_search, edges;
+        int  bands [5] = '{5, 5, 5, 15, 0};
+        int  flag_at [5] = '{1, 4, 5, 1, 1};
+        bit  over_flag [5] = '{1'b1, 1'b0, 1'b0, 1'b1, 1'b0};
+        bit  wanted [5] = '{1'b1, 1'b1, 1'b0, 1'b0, 1'b0};
+        begin_case("preset_flag_rules");
+        set_line(200.0, TYPICAL);
+        directed = 1'b1;
+        foreach (bands[i]) begin
+            @(posedge clk_logic);
+            #0.1;
+            directed_dec = 1'b0;
+            directed_samp = BANK_AT_LOCK;
+            preset_reset(bands[i], 256);
+            edges = 0;
+            while (dut.ctrl.state != STATE_TRACK && edges < 200) begin
+                @(posedge clk_logic);
+                #0.1;
+                edges++;
+            end
+            first_search = searches;
+            for (int d = 1; d <= 6; d++) begin
+                directed_dec = over_flag[i] ? 1'b0 : 1'b1;
+                directed_samp = (d != flag_at[i]) ? BANK_AT_LOCK : over_flag[i] ? BANK_OVER : BANK_UNDER;
+                @(posedge clk_logic);
+                #0.1;
+            end
+            check((searches > first_search) == wanted[i],
+                  $sformatf("%s on decision %0d at coarse %0d %s the search", over_flag[i] ? "OVER" : "UNDER",
+                            flag_at[i], bands[i], wanted[i] ? "did not start" : "started"));
+        end
+        directed = 1'b0;
+        end_case("a flag in the first four decisions searches, one later or at the end it points to does not");
+    endtask
+
     // The state is read during every transition, and each read must match a state
     // and code that the loop held together within the last few cycles.
     localparam int TRAIL = 64;
@@ -1664,10 +1939,10 @@ module mandl_logic_tb;
     endtask
 
     // RUN
-    string constants;
 
     initial begin
         if (!$value$plusargs("constants=%s", constants)) $fatal(1, "give +constants=FILE");
+        if (!$value$plusargs("fast_constants=%s", fast_constants)) $fatal(1, "give +fast_constants=FILE");
         analog.load(constants);
         analog.seed = 20240611;
 
@@ -1697,6 +1972,7 @@ module mandl_logic_tb;
         search_timing("search_timing_short", 1'b0);
         search_votes();
         restart_rules();
+        preset_flag_rules();
 
         lock_from_reset("lock_200", 200.0, TYPICAL, 1'b0);
         lock_from_reset("lock_220", 220.0, TYPICAL, 1'b0);
@@ -1719,18 +1995,22 @@ module mandl_logic_tb;
         harmonic_start("harmonic_2p71_duty_30", 2.71, 0.30);
         harmonic_start("harmonic_2p65_duty_70", 2.65, 0.70);
         harmonic_start("harmonic_2p00_duty_50", 2.00, 0.50);
+        far_preset("far_preset_147p7_from_15_367", 147.7, 15, 367);
+        far_preset("far_preset_400_from_0_63", 400.0, 0, 504);
 
         beyond_range("range_150_fast_line", 150.0, FAST, 1'b0);
         beyond_range("range_500_slow_line", 500.0, SLOW, 1'b1);
         back_in_range();
 
-        hop_while_locked("hop_up_200", 200.0, 1'b1);
-        hop_while_locked("hop_down_200", 200.0, 1'b0);
-        hop_while_locked("hop_up_400", 400.0, 1'b1);
-        hop_while_locked("hop_down_400", 400.0, 1'b0);
+        hop_while_locked("hop_up_200", 200.0, 0, 1'b1, 0.0);
+        hop_while_locked("hop_down_200", 200.0, 1, 1'b0, 0.0);
+        hop_while_locked("hop_up_400", 400.0, 5, 1'b1, 0.0);
+        hop_while_locked("hop_down_400", 400.0, 7, 1'b0, 0.0);
+        hop_while_locked("hop_up_7_to_8_carry_2_lsb", 400.0, 7, 1'b1, 2.0);
 
-        frequency_step("step_300_to_250_fast_gear", 1'b1);
-        frequency_step("step_300_to_250_no_fast_gear", 1'b0);
+        step_while_locked("step_300_to_250_fast_gear", 300.0, TYPICAL, 1.0e6 / 250.0 - 1.0e6 / 300.0, 1'b1);
+        step_while_locked("step_300_to_250_no_fast_gear", 300.0, TYPICAL, 1.0e6 / 250.0 - 1.0e6 / 300.0, 1'b0);
+        fitted_line_steps();
         lock_loss();
 
         reference_stop("reference_stop_back_at_200", 200.0);
@@ -1754,10 +2034,14 @@ module mandl_logic_tb;
         register_restart_held();
         register_preset_held();
         register_hold();
+        hold_static();
+        hold_drift("hold_drift_across_3_steps", 1'b1);
+        hold_drift("hold_drift_deeper_3_steps", 1'b0);
         register_fast_gear();
         register_hop();
         register_watchdog();
         watchdog_before_lock();
+        watchdog_without_host_clock();
         sticky_flags_slow_host();
         state_reads();
 

@@ -32,6 +32,14 @@ module mandl_analog_check;
         #0.5;
     endtask
 
+    // Sets the locked flag for a count of clk_logic edges.
+    task automatic locked_for(input int edges);
+        analog.locked_flag = 1'b1;
+        repeat (edges) @(posedge clk_logic);
+        #0.5;
+        analog.locked_flag = 1'b0;
+    endtask
+
     string constants, check;
     real   delay_ns;
     real   ratios [3] = '{0.5, 1.0, 2.0};
@@ -73,6 +81,35 @@ module mandl_analog_check;
         end else if (check == "locked") begin
             analog.locked_flag = 1'b1;
             settle();
+        end else if (check == "runs" || check == "runs_reversed") begin
+            // long decisions at 2.5 ns and short ones at 3 ns, as in the delay check
+            settle();
+            locked_for(check == "runs" ? 5 : 12);
+            period_ns = 3.0;
+            settle();
+            locked_for(check == "runs" ? 12 : 5);
+            $display("longest_locked_run = %0d", analog.longest_locked_run);
+            $display("locked_decisions = %0d", analog.locked_decisions);
+        end else if (check == "run_gap") begin
+            // two locked stretches of long decisions with an unlocked one between
+            settle();
+            locked_for(6);
+            settle();
+            locked_for(6);
+            $display("longest_locked_run = %0d", analog.longest_locked_run);
+            $display("locked_decisions = %0d", analog.locked_decisions);
+        end else if (check == "run_reversal") begin
+            // one locked stretch, its decisions turning from long to short
+            settle();
+            analog.locked_flag = 1'b1;
+            repeat (7) @(posedge clk_logic);
+            #0.5;
+            period_ns = 3.0;
+            repeat (20) @(posedge clk_logic);
+            #0.5;
+            analog.locked_flag = 1'b0;
+            $display("longest_locked_run = %0d", analog.longest_locked_run);
+            $display("locked_decisions = %0d", analog.locked_decisions);
         end else if (check == "unknown") begin
             settle();
             coarse = 4'bx;
