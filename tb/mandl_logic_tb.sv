@@ -1710,6 +1710,17 @@ module mandl_logic_tb;
         end_case($sformatf("HOP clamped to 9 and 502, last write taken, lock with 200 counts a hop after %0d cycles", taken));
     endtask
 
+    // Stops the reference and counts hclk cycles until the watchdog times out.
+    task automatic stop_until_timeout(input int limit, output int silent);
+        @(negedge ref_in);
+        ref_running = 1'b0;
+        silent = 0;
+        while (!dut.regs.timeout && silent < limit) begin
+            @(posedge hclk);
+            silent++;
+        end
+    endtask
+
     task automatic register_watchdog();
         logic [15:0] value;
         int silent;
@@ -1717,13 +1728,7 @@ module mandl_logic_tb;
         lock_at(300.0, TYPICAL);
         repeat (10) @(posedge hclk);
         check(!dut.regs.timeout, "no_clock set while clk runs");
-        @(negedge ref_in);
-        ref_running = 1'b0;
-        silent = 0;
-        while (!dut.regs.timeout && silent < 200) begin
-            @(posedge hclk);
-            silent++;
-        end
+        stop_until_timeout(200, silent);
         check(dut.regs.timeout && silent >= 60 && silent <= 72, $sformatf("no_clock after %0d hclk cycles", silent));
         #1;
         check(!locked && lost, "the watchdog did not clear locked and set lost");
@@ -1769,13 +1774,7 @@ module mandl_logic_tb;
         begin_case("watchdog_release_without_hclk");
         lock_at(300.0, TYPICAL);
         write_reg(WATCHDOG_REG, 16'd16);
-        @(negedge ref_in);
-        ref_running = 1'b0;
-        silent = 0;
-        while (!dut.regs.timeout && silent < 100) begin
-            @(posedge hclk);
-            silent++;
-        end
+        stop_until_timeout(100, silent);
         check(dut.regs.timeout, "no timeout with the reference stopped");
         repeat (2) @(posedge hclk);
         host_running = 1'b0;
