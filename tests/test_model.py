@@ -79,3 +79,19 @@ def test_missing_constants_file_stops_the_model(checker, tmp_path):
     code, text = run(checker, "delay", tmp_path / "absent.txt")
     assert code != 0
     assert "can't open" in text
+
+
+# LOCKED RUN COUNT
+# Runs of 5 and 12 equal decisions while locked, in both orders; a gap in lock between two runs of
+# 6 that a counter without a reset would join; and a run of 19 broken by one reversal.
+@pytest.mark.parametrize("check, longest, decisions", [
+    ("runs", 12, 17),
+    ("runs_reversed", 12, 17),
+    ("run_gap", 6, 12),
+    ("run_reversal", 19, 27),
+])
+def test_longest_locked_run(checker, check, longest, decisions):
+    code, text = run(checker, check)
+    assert code == 0
+    assert values(text, "longest_locked_run") == [longest]
+    assert values(text, "locked_decisions") == [decisions]
