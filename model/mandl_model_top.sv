@@ -117,6 +117,82 @@ module mandl_model_top;
         end
     endtask
 
+    // HOP CASE
+    // At each end of every band the reference is set where the line locks four fine codes past the
+    // end, and the logic is preset three codes short of it, so tracking crosses the end once. A hop is
+    // a coarse step of one that leaves fine 63 going up or fine 0 going down, which neither the search
+    // (fine 32) nor these presets make. Each hop must move the DAC current by at most one fine LSB.
+    localparam int HOP_WAIT = 256;   // clk_logic cycles from reset for a case to hop
+
+    int         hops_checked = 0;
+    int         hop_failures = 0;
+    real        hop_worst_lsb = 0.0;
+    bit         hop_watch = 1'b0;
+    bit         hop_seen;
+    logic [3:0] seen_coarse;
+    logic [63:1] seen_unit;
+
+    function automatic logic [63:1] fine_bits(input int fine);
+        for (int k = 1; k <= 63; k++) fine_bits[k] = (fine >= k);
+    endfunction
+
+    always @(posedge clk_logic) begin
+        #0.1;
+        if (hop_watch && (^{coarse, unit}) !== 1'bx) begin
+            if ((coarse == seen_coarse + 4'd1 && analog.units_on(seen_unit) == 63) ||
+                (coarse == seen_coarse - 4'd1 && analog.units_on(seen_unit) == 0)) begin
+                real moved;
+                moved = (analog.code_current(coarse, unit) - analog.code_current(seen_coarse, seen_unit)) / analog.unit_current;
+                hops_checked++;
+                hop_seen = 1'b1;
+                if (analog.magnitude(moved) > hop_worst_lsb) hop_worst_lsb = analog.magnitude(moved);
+                if (analog.magnitude(moved) > 1.0 + 1.0e-9) begin
+                    hop_failures++;
+                    $display("HOP ASSERTION from %0d/%0d to %0d/%0d moves the current by %0.2f fine LSB",
+                             seen_coarse, analog.units_on(seen_unit), coarse, analog.units_on(unit), moved);
+                end
+            end
+        end
+        seen_coarse = coarse;
+        seen_unit = unit;
+    end
+
+    task automatic write_register(input logic [2:0] where, input logic [15:0] value);
+        @(negedge hclk);
+        addr = where;
+        wdata = value;
+        we = 1'b1;
+        @(negedge hclk);
+        we = 1'b0;
+        addr = 3'd0;
+    endtask
+
+    task automatic hop_case(input int band, input bit upward);
+        int  target_coarse, target_fine, preset_coarse, preset_fine;
+        target_coarse = upward ? band + 1 : band;
+        target_fine = upward ? 44 : 19;
+        preset_coarse = upward ? band : band + 1;
+        preset_fine = upward ? 60 : 3;
+        power_up(1.0e3 / analog.line_delay_ns(analog.code_current(4'(target_coarse), fine_bits(target_fine))));
+        @(negedge ref_in);
+        rst_n = 1'b1;
+        en = 1'b1;
+        repeat (4) @(posedge hclk);
+        write_register(3'd1, {3'd0, 4'(preset_coarse), 9'(8 * preset_fine + 4)});  // PRESET
+        write_register(3'd0, 16'b1100);                                            // CTRL: preset, fast gear
+        write_register(3'd0, 16'b0001);                                            // restart
+        hop_seen = 1'b0;
+        hop_watch = 1'b1;
+        repeat (HOP_WAIT) begin
+            @(posedge clk_logic);
+            #0.2;
+            if (hop_seen) break;
+        end
+        hop_watch = 1'b0;
+        if (!hop_seen)
+            $display("no hop %s from %0d/%0d", upward ? "up" : "down", preset_coarse, preset_fine);
+    endtask
+
     // RUN
     string constants;
     real   lock_us, relock_down_us, relock_up_us;
@@ -145,6 +221,14 @@ module mandl_model_top;
         $display("locked_decisions = %0d", analog.locked_decisions);
         $display("longest_locked_run = %0d", analog.longest_locked_run);
         $display("model_assertions = %0d", analog.assertion_failures);
+
+        for (int band = 0; band < 15; band++) begin
+            hop_case(band, 1'b1);
+            hop_case(band, 1'b0);
+        end
+        $display("hops_checked = %0d", hops_checked);
+        $display("hop_worst_lsb = %0.3f", hop_worst_lsb);
+        $display("hop_assertions = %0d", hop_failures);
         $finish;
     end
 

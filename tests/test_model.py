@@ -95,3 +95,30 @@ def test_longest_locked_run(checker, check, longest, decisions):
     assert code == 0
     assert values(text, "longest_locked_run") == [longest]
     assert values(text, "locked_decisions") == [decisions]
+
+
+# HOP CASE
+# With the known weights every hop moves the current by exactly one fine LSB. Two LSB more on the
+# coarse MSB make the 7 to 8 hop move three, up and down, while every other hop stays at one.
+@pytest.fixture(scope="module")
+def model_top(tmp_path_factory):
+    binary = tmp_path_factory.mktemp("model_top") / "model.vvp"
+    sources = ["model/mandl_model_top.sv", "model/mandl_analog.sv", "rtl/mandl_logic.sv", "rtl/mandl_ctrl.sv",
+               "rtl/mandl_regs.sv"]
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "mandl_model_top", "-o", str(binary),
+                    *(str(ROOT / source) for source in sources)], check=True)
+    return binary
+
+
+@pytest.mark.parametrize("carry_error, worst, assertions", [(0, 1.0, 0), (2, 3.0, 2)])
+def test_hop_case(model_top, tmp_path, carry_error, worst, assertions):
+    path = tmp_path / "constants.txt"
+    path.write_text(KNOWN.read_text().replace("coarse_weight3 192", f"coarse_weight3 {192 + carry_error}"))
+    done = subprocess.run(["vvp", "-n", str(model_top), f"+constants={path}", "+seed=1"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    assert values(done.stdout, "hops_checked") == [30]
+    assert values(done.stdout, "hop_worst_lsb") == pytest.approx([worst], abs=1e-3)
+    assert values(done.stdout, "hop_assertions") == [assertions]
+    moved = re.findall(r"^HOP ASSERTION from (\d+)/\d+ to (\d+)/\d+", done.stdout, re.M)
+    assert moved == ([("7", "8"), ("8", "7")] if assertions else [])
