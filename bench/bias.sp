@@ -56,7 +56,12 @@ xdac_c vddc 0 0 0
 .option method=gear
 
 .control
+* ngspice drops a nodeset on a missing net with no error, so the run reads them back.
+set nodesets = ( xbias_a.sense xbias_a.gate xbias_a.vbp xbias_a.tap )
 tran 0.5n 5u 0 1n
+foreach node $nodesets
+  let found = v($node)
+end
 let iref_a = i(viref_a)
 let iref_b = i(viref_b)
 let iref_c = i(viref_c)

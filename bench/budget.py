@@ -121,30 +121,12 @@ def code_drivers(vdd, code):
 
 
 # OPERATING POINT
-# With the reference low every node of the line, the tap buffers and the readers sits at a rail,
-# and the bias in its working state. At ff the solver found neither from zero and settled with the
-# line input at half the supply and the bias off, so nodesets give them, as the line and bias
-# benches do. The drawn line's nets are named cell_node and the schematic's cell.node.
-CELLS = ("xd0", *(f"xc{k}" for k in range(1, 9)), "xd9")
-CELL_LEVELS = {"sp1": 1, "mid": 1, "sp2": 1, "sn1": 0, "dummy": 0, "sn2": 0}
-BIAS_NODESET = ".nodeset v(xbias.sense)=0.5 v(xbias.gate)=1.1 v(xbias.vbp)=1.1 v(xbias.tap)=0.6"
-
-
-def line_nodesets(netlist, vdd):
-    text = Path(netlist).read_text()
-    match = re.search(r"(?ims)^\.subckt\s+mandl_line\b(.*?)^\.ends", text)
-    if not match:
-        raise BudgetError(f"{netlist} defines no mandl_line")
-    body = match[1]
-    drawn = re.search(r"\bxc4_mid\b", body) is not None
-    join = "_" if drawn else "."
-    levels = {"pad": 0, "in": 0, "divclk": 0, "clk_logic": 1, "pd_clk": 0, "pd_data": 0, "bank_clk": 0, "dummydata": 0}
-    levels |= {f"p{k}": 0 for k in range(9)} | {f"s{k}": 0 for k in range(9)} | {f"dummy{k}": 0 for k in range(1, 8)}
-    levels |= {f"xline.tap{k}": 0 for k in range(9)} | {f"xline.xb{k}{join}mid": 1 for k in range(9)}
-    levels |= {f"xline.{cell}{join}{node}": level for cell in CELLS for node, level in CELL_LEVELS.items()}
-    names = sorted(levels)
-    return [".nodeset " + " ".join(f"v({name})={levels[name] * vdd:.4g}" for name in names[start:start + 8])
-            for start in range(0, len(names), 8)] + [BIAS_NODESET]
+# The line rig's nodesets, as the line, spacing and mux benches use them, and the noise rig's. Every
+# deck reads its list back after its first analysis, because ngspice drops a nodeset on a missing
+# net with no error.
+LINE_NODESETS = ROOT / "bench" / "line_nodesets.spice"
+NOISE_NODESETS = ROOT / "bench" / "budget_nodesets.spice"
+READ_BACK = ["foreach node $nodesets", "let found = v($node)", "end"]
 
 
 def rig_lines(header, netlist, vdd, code, reference):
@@ -155,7 +137,7 @@ def rig_lines(header, netlist, vdd, code, reference):
              "* LINE", "xline in p0 p1 p2 p3 p4 p5 p6 p7 p8 vbn vbp vdd 0 mandl_line", "", READERS,
              "* BIAS AND DAC", "ven en_level 0 {vdd}", "ren en_level en 1k", "xbias en iref vdd 0 mandl_bias",
              "xdac " + " ".join(model.CODE_NAMES) + " iref vbn vbp vdd 0 mandl_dac", ""]
-    return lines + code_drivers(vdd, code) + ["", "* OPERATING POINT", *line_nodesets(netlist, vdd)]
+    return lines + code_drivers(vdd, code) + ["", f'.include "{LINE_NODESETS}"']
 
 
 def clock(cycles, vdd):
@@ -187,7 +169,7 @@ def transient_deck(header, netlist, vdd, code, cycles, kicks, probes, table, acc
     # the operating point with the line input at half the supply.
     tolerances = " trtol=1000" if accurate else ""
     lines += ["", f".option method=trap reltol=1e-3 klu{tolerances}",
-              f".tran 1p {stop:.6g} 0 20p", "", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              f".tran 1p {stop:.6g} 0 20p", "", ".control", "run", *READ_BACK, "set wr_singlescale", "set wr_vecnames",
               f"wrdata {table} v(pad) v(p0) v(p8) " + " ".join(f"v({node})" for node in probes),
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -421,13 +403,13 @@ def noise_deck(header, netlist, vdd, code):
              f'.include "{netlist}"', "", "* SUPPLY", "vdd vdd 0 {vdd}", "",
              "* BIAS AND DAC", "ven en_level 0 {vdd}", "ren en_level en 1k", "xbias en iref vdd 0 mandl_bias",
              "xdac " + " ".join(model.CODE_NAMES) + " iref vbn vbp vdd 0 mandl_dac", ""]
-    lines += code_drivers(vdd, code) + ["", BIAS_NODESET, "", NOISE_RIG, "* NOISE INPUTS"]
+    lines += code_drivers(vdd, code) + ["", NOISE_RIG, f'.include "{NOISE_NODESETS}"', "", "* NOISE INPUTS"]
     nets = [net for _, net in RAILS] + [STAGES[node.name][1] for node, _ in SWITCHING]
     lines += [f"inz{index} 0 {net} dc 0 ac 1" for index, net in enumerate(nets)]
 
     # KLU gives wrong .noise results, so this deck keeps the default solver.
     sweep = f"dec {NOISE_POINTS} {NOISE_START:.6g} {NOISE_STOP:.6g} 1"
-    lines += ["", ".control", "set filetype=ascii", "op", "print v(vbn) v(vbp) v(iref)"]
+    lines += ["", ".control", "set filetype=ascii", "op", *READ_BACK, "print v(vbn) v(vbp) v(iref)"]
     # Each noise analysis leaves its integrated plot current, after its plot of densities.
     for index, (name, net) in enumerate(RAILS):
         lines += [f"noise v({net}) inz{index} {sweep}", "setplot previous", f"write rail_{name}.raw"]

@@ -56,6 +56,23 @@ Xsamp6 vdd bank_clk s6 vdd 0 mandl_samp
 Xsamp7 vdd bank_clk s7 vdd 0 mandl_samp
 Xsamp8 p8 bank_clk s8 vdd 0 mandl_samp
 
+* OPERATING POINT
+* With the reference and the taps low every buffer and cell sits at a rail and every flop holds its
+* input. From zero the solver fell back to gmin stepping at ff and left the divider and the
+* sense-amplifier latches at mid-rail, so nodesets give those levels, with the divider's dynamic
+* nodes low as in the line rig.
+* ngspice drops a nodeset on a missing net with no error, so the list nodesets holds them all for
+* the read-back after the run.
+.nodeset v(ref_in)=0 v(xinbuf.mid)={vdd} v(ref_buf)=0 v(xbufdiv.mid)={vdd} v(div_clk)=0 v(clk_logic)=0
+.nodeset v(xdiv.state1)=0 v(xdiv.state2)=0 v(xdiv.state1_n)={vdd} v(xdiv.latch1)={vdd} v(xdiv.latch2)=0 v(xdiv.precharge1)={vdd} v(xdiv.precharge2)={vdd}
+.nodeset v(xd0.mid)={vdd} v(xd0.sp1)={vdd} v(xd0.sp2)={vdd} v(xd0.sn1)=0 v(xd0.sn2)=0 v(xd0.dummy)=0 v(d0_out)=0
+.nodeset v(xc1.mid)={vdd} v(xc1.sp1)={vdd} v(xc1.sp2)={vdd} v(xc1.sn1)=0 v(xc1.sn2)=0 v(xc1.dummy)=0 v(c1_out)=0
+.nodeset v(tap0)=0 v(xout0.mid)={vdd} v(p0)=0 v(tap8)=0 v(xout8.mid)={vdd} v(p8)=0
+.nodeset v(xbufclk.mid)={vdd} v(pd_clk)=0 v(xbufdata.mid)={vdd} v(pd_data)=0 v(xbufdummy.mid)={vdd} v(dummy_out)=0 v(xbufbank.mid)={vdd} v(bank_clk)=0
+.nodeset v(xpd.held)=0 v(xpd.heldb)={vdd} v(pd_q)=0
+.nodeset v(xsamp0.held)=0 v(xsamp0.heldb)={vdd} v(xsamp1.held)=0 v(xsamp1.heldb)={vdd} v(xsamp2.held)=0 v(xsamp2.heldb)={vdd} v(xsamp3.held)=0 v(xsamp3.heldb)={vdd} v(xsamp8.held)=0 v(xsamp8.heldb)={vdd} v(s0)=0 v(s1)=0 v(s2)=0 v(s3)=0 v(s8)=0
+.nodeset v(xsamp4.held)={vdd} v(xsamp4.heldb)=0 v(xsamp5.held)={vdd} v(xsamp5.heldb)=0 v(xsamp6.held)={vdd} v(xsamp6.heldb)=0 v(xsamp7.held)={vdd} v(xsamp7.heldb)=0 v(s4)={vdd} v(s5)={vdd} v(s6)={vdd} v(s7)={vdd}
+
 .option method=trap
 .tran 1p {cycle+2*period} 0 10p
 
@@ -96,5 +113,22 @@ Xsamp8 p8 bank_clk s8 vdd 0 mandl_samp
 .meas tran t_p8_rise when v(p8)={half} rise=1 from={taps}
 .meas tran t_pd_data_rise when v(pd_data)={half} rise=1 from={taps}
 .meas tran pair_mismatch_ps param='((t_pd_data_rise-t_p8_rise)-(t_pd_clk_rise-t_p0_rise))*1e12'
+
+.control
+set nodesets = ( ref_in xinbuf.mid ref_buf xbufdiv.mid div_clk clk_logic
++ xdiv.state1 xdiv.state2 xdiv.state1_n xdiv.latch1 xdiv.latch2 xdiv.precharge1 xdiv.precharge2
++ xd0.mid xd0.sp1 xd0.sp2 xd0.sn1 xd0.sn2 xd0.dummy d0_out
++ xc1.mid xc1.sp1 xc1.sp2 xc1.sn1 xc1.sn2 xc1.dummy c1_out
++ tap0 xout0.mid p0 tap8 xout8.mid p8
++ xbufclk.mid pd_clk xbufdata.mid pd_data xbufdummy.mid dummy_out xbufbank.mid bank_clk
++ xpd.held xpd.heldb pd_q
++ xsamp0.held xsamp0.heldb xsamp1.held xsamp1.heldb xsamp2.held xsamp2.heldb xsamp3.held xsamp3.heldb xsamp8.held xsamp8.heldb s0 s1 s2 s3 s8
++ xsamp4.held xsamp4.heldb xsamp5.held xsamp5.heldb xsamp6.held xsamp6.heldb xsamp7.held xsamp7.heldb s4 s5 s6 s7 )
+run
+foreach node $nodesets
+  let found = v($node)
+end
+quit
+.endc
 
 .end

@@ -205,7 +205,28 @@ vmeasn middle drain_n 0
 vmeasp drain_p middle 0
 vmiddle middle 0 {vdd/2}
 
+* OPERATING POINT
+* With the reference low the line and its readers sit at the rails, and the bias in its working
+* state. From zero the solver fell back to gmin stepping on every run at ff, with the divider at
+* mid-rail, so nodesets give those levels, and the divider's dynamic nodes low as in the line rig,
+* by nets that the schematic and the extracted line share. The list nodesets holds them for the
+* read-back after the first operating point.
+.nodeset v(pad)=0 v(in)=0 v(xinbuf.mid)={vdd} v(clk_logic)=0
+.nodeset v(xdiv4.state1)=0 v(xdiv4.state2)=0 v(xdiv4.state1_n)={vdd} v(xdiv4.latch1)={vdd} v(xdiv4.latch2)=0 v(xdiv4.precharge1)={vdd} v(xdiv4.precharge2)={vdd}
+.nodeset v(xline.tap0)=0 v(xline.tap1)=0 v(xline.tap2)=0 v(xline.tap3)=0 v(xline.tap4)=0 v(xline.tap5)=0 v(xline.tap6)=0 v(xline.tap7)=0 v(xline.tap8)=0 v(xline.tail)=0
+.nodeset v(p0)=0 v(p1)=0 v(p2)=0 v(p3)=0 v(p4)=0 v(p5)=0 v(p6)=0 v(p7)=0 v(p8)=0
+.nodeset v(xread0.mid)={vdd} v(xread1.mid)={vdd} v(xread2.mid)={vdd} v(xread3.mid)={vdd} v(xread4.mid)={vdd} v(xread5.mid)={vdd} v(xread6.mid)={vdd} v(xread7.mid)={vdd} v(xread8.mid)={vdd}
+.nodeset v(read0)=0 v(read1)=0 v(read2)=0 v(read3)=0 v(read4)=0 v(read5)=0 v(read6)=0 v(read7)=0 v(read8)=0
+.nodeset v(xbias.sense)=0.5 v(xbias.gate)=1.1 v(xbias.vbp)=1.1 v(xbias.tap)=0.6
+
 .control
+set nodesets = ( pad in xinbuf.mid clk_logic
++ xdiv4.state1 xdiv4.state2 xdiv4.state1_n xdiv4.latch1 xdiv4.latch2 xdiv4.precharge1 xdiv4.precharge2
++ xline.tap0 xline.tap1 xline.tap2 xline.tap3 xline.tap4 xline.tap5 xline.tap6 xline.tap7 xline.tap8 xline.tail
++ p0 p1 p2 p3 p4 p5 p6 p7 p8
++ xread0.mid xread1.mid xread2.mid xread3.mid xread4.mid xread5.mid xread6.mid xread7.mid xread8.mid
++ read0 read1 read2 read3 read4 read5 read6 read7 read8
++ xbias.sense xbias.gate xbias.vbp xbias.tap )
 set noaskquit
 set numdgt=12
 echo "incomplete run" > dac_currents.txt
@@ -221,6 +242,9 @@ echo "bias current $&iref_ua uA"
 if iref_ua < 5
   echo "error: the bias has not started"
   quit 1
+end
+foreach node $nodesets
+  let found = v($node)
 end
 let supply = v(vdd)
 set supply = "$&supply"

@@ -70,6 +70,21 @@ Rfast fast_source fast_in 50
 Xfast fast_in fast_out vdd 0 bench_chain
 Xfast_starts fast_in fast1 fast2 fast3 fast4 vdd 0 bench_starts
 
+* OPERATING POINT
+* With the references low the input buffers, D0, C1 and the clock buffers sit at the rails. The
+* chains' dividers and retime flops start where the solver puts them, because that start is part of
+* what this bench checks.
+.nodeset v(xslow.xinbuf.mid)={vdd} v(xslow.ref_buf)=0 v(xslow.xbufdiv.mid)={vdd} v(xslow.div_clk)=0
+.nodeset v(xslow.xd0.mid)={vdd} v(xslow.xd0.sp1)={vdd} v(xslow.xd0.sp2)={vdd} v(xslow.xd0.sn1)=0 v(xslow.xd0.sn2)=0 v(xslow.xd0.dummy)=0 v(xslow.d0_out)=0
+.nodeset v(xslow.xc1.mid)={vdd} v(xslow.xc1.sp1)={vdd} v(xslow.xc1.sp2)={vdd} v(xslow.xc1.sn1)=0 v(xslow.xc1.sn2)=0 v(xslow.xc1.dummy)=0 v(xslow.c1_out)=0
+.nodeset v(xmid.xinbuf.mid)={vdd} v(xmid.ref_buf)=0 v(xmid.xbufdiv.mid)={vdd} v(xmid.div_clk)=0
+.nodeset v(xmid.xd0.mid)={vdd} v(xmid.xd0.sp1)={vdd} v(xmid.xd0.sp2)={vdd} v(xmid.xd0.sn1)=0 v(xmid.xd0.sn2)=0 v(xmid.xd0.dummy)=0 v(xmid.d0_out)=0
+.nodeset v(xmid.xc1.mid)={vdd} v(xmid.xc1.sp1)={vdd} v(xmid.xc1.sp2)={vdd} v(xmid.xc1.sn1)=0 v(xmid.xc1.sn2)=0 v(xmid.xc1.dummy)=0 v(xmid.c1_out)=0
+.nodeset v(xfast.xinbuf.mid)={vdd} v(xfast.ref_buf)=0 v(xfast.xbufdiv.mid)={vdd} v(xfast.div_clk)=0
+.nodeset v(xfast.xd0.mid)={vdd} v(xfast.xd0.sp1)={vdd} v(xfast.xd0.sp2)={vdd} v(xfast.xd0.sn1)=0 v(xfast.xd0.sn2)=0 v(xfast.xd0.dummy)=0 v(xfast.d0_out)=0
+.nodeset v(xfast.xc1.mid)={vdd} v(xfast.xc1.sp1)={vdd} v(xfast.xc1.sp2)={vdd} v(xfast.xc1.sn1)=0 v(xfast.xc1.sn2)=0 v(xfast.xc1.dummy)=0 v(xfast.c1_out)=0
+.nodeset v(xslow_starts.xinbuf.mid)={vdd} v(xslow_starts.ref_buf)=0 v(xslow_starts.xbufdiv.mid)={vdd} v(xslow_starts.div_clk)=0 v(xmid_starts.xinbuf.mid)={vdd} v(xmid_starts.ref_buf)=0 v(xmid_starts.xbufdiv.mid)={vdd} v(xmid_starts.div_clk)=0 v(xfast_starts.xinbuf.mid)={vdd} v(xfast_starts.ref_buf)=0 v(xfast_starts.xbufdiv.mid)={vdd} v(xfast_starts.div_clk)=0
+
 * START STATES
 * Two ring states with their dynamic nodes set against them, one other ring state, and every node
 * at mid-rail, at each frequency.
@@ -167,5 +182,35 @@ Xfast_starts fast_in fast1 fast2 fast3 fast4 vdd 0 bench_starts
 .meas tran misdivided_400 param='(abs(mid_b-mid_a-4*mid) > mid/10 ? 1 : 0)+(abs(mid_c-mid_b-4*mid) > mid/10 ? 1 : 0)+(abs(mid1_b-mid1_a-4*mid) > mid/10 ? 1 : 0)+(abs(mid1_c-mid1_b-4*mid) > mid/10 ? 1 : 0)+(abs(mid2_b-mid2_a-4*mid) > mid/10 ? 1 : 0)+(abs(mid2_c-mid2_b-4*mid) > mid/10 ? 1 : 0)+(abs(mid3_b-mid3_a-4*mid) > mid/10 ? 1 : 0)+(abs(mid3_c-mid3_b-4*mid) > mid/10 ? 1 : 0)+(abs(mid4_b-mid4_a-4*mid) > mid/10 ? 1 : 0)+(abs(mid4_c-mid4_b-4*mid) > mid/10 ? 1 : 0)'
 .meas tran misdivided_500 param='(abs(fast_b-fast_a-4*fast) > fast/10 ? 1 : 0)+(abs(fast_c-fast_b-4*fast) > fast/10 ? 1 : 0)+(abs(fast1_b-fast1_a-4*fast) > fast/10 ? 1 : 0)+(abs(fast1_c-fast1_b-4*fast) > fast/10 ? 1 : 0)+(abs(fast2_b-fast2_a-4*fast) > fast/10 ? 1 : 0)+(abs(fast2_c-fast2_b-4*fast) > fast/10 ? 1 : 0)+(abs(fast3_b-fast3_a-4*fast) > fast/10 ? 1 : 0)+(abs(fast3_c-fast3_b-4*fast) > fast/10 ? 1 : 0)+(abs(fast4_b-fast4_a-4*fast) > fast/10 ? 1 : 0)+(abs(fast4_c-fast4_b-4*fast) > fast/10 ? 1 : 0)'
 .meas tran misdivided param='misdivided_200+misdivided_400+misdivided_500'
+
+* ngspice drops a nodeset or an initial condition on a missing net with no error, so the list
+* nodesets holds every net set here, for the read-back after the run.
+.control
+set nodesets = ( xslow.xinbuf.mid xslow.ref_buf xslow.xbufdiv.mid xslow.div_clk
++ xslow.xd0.mid xslow.xd0.sp1 xslow.xd0.sp2 xslow.xd0.sn1 xslow.xd0.sn2 xslow.xd0.dummy xslow.d0_out
++ xslow.xc1.mid xslow.xc1.sp1 xslow.xc1.sp2 xslow.xc1.sn1 xslow.xc1.sn2 xslow.xc1.dummy xslow.c1_out
++ xmid.xinbuf.mid xmid.ref_buf xmid.xbufdiv.mid xmid.div_clk
++ xmid.xd0.mid xmid.xd0.sp1 xmid.xd0.sp2 xmid.xd0.sn1 xmid.xd0.sn2 xmid.xd0.dummy xmid.d0_out
++ xmid.xc1.mid xmid.xc1.sp1 xmid.xc1.sp2 xmid.xc1.sn1 xmid.xc1.sn2 xmid.xc1.dummy xmid.c1_out
++ xfast.xinbuf.mid xfast.ref_buf xfast.xbufdiv.mid xfast.div_clk
++ xfast.xd0.mid xfast.xd0.sp1 xfast.xd0.sp2 xfast.xd0.sn1 xfast.xd0.sn2 xfast.xd0.dummy xfast.d0_out
++ xfast.xc1.mid xfast.xc1.sp1 xfast.xc1.sp2 xfast.xc1.sn1 xfast.xc1.sn2 xfast.xc1.dummy xfast.c1_out
++ xslow_starts.xinbuf.mid xslow_starts.ref_buf xslow_starts.xbufdiv.mid xslow_starts.div_clk xmid_starts.xinbuf.mid xmid_starts.ref_buf xmid_starts.xbufdiv.mid xmid_starts.div_clk xfast_starts.xinbuf.mid xfast_starts.ref_buf xfast_starts.xbufdiv.mid xfast_starts.div_clk
++ xslow_starts.xdiv1.state1 xslow_starts.xdiv1.state2 xslow_starts.xdiv1.precharge1 xslow_starts.xdiv1.latch1 xslow_starts.xdiv1.precharge2 xslow_starts.xdiv2.state1
++ xslow_starts.xdiv2.state2 xslow_starts.xdiv2.precharge1 xslow_starts.xdiv2.latch2 xslow_starts.xdiv3.state1 xslow_starts.xdiv3.state2 xslow_starts.xdiv4.state1
++ xslow_starts.xdiv4.state2 xslow_starts.xdiv4.state1_n xslow_starts.xdiv4.precharge1 xslow_starts.xdiv4.precharge2 xslow_starts.xdiv4.latch1 xslow_starts.xdiv4.latch2
++ slow4 xmid_starts.xdiv1.state1 xmid_starts.xdiv1.state2 xmid_starts.xdiv1.precharge1 xmid_starts.xdiv1.latch1 xmid_starts.xdiv1.precharge2
++ xmid_starts.xdiv2.state1 xmid_starts.xdiv2.state2 xmid_starts.xdiv2.precharge1 xmid_starts.xdiv2.latch2 xmid_starts.xdiv3.state1 xmid_starts.xdiv3.state2
++ xmid_starts.xdiv4.state1 xmid_starts.xdiv4.state2 xmid_starts.xdiv4.state1_n xmid_starts.xdiv4.precharge1 xmid_starts.xdiv4.precharge2 xmid_starts.xdiv4.latch1
++ xmid_starts.xdiv4.latch2 mid4 xfast_starts.xdiv1.state1 xfast_starts.xdiv1.state2 xfast_starts.xdiv1.precharge1 xfast_starts.xdiv1.latch1
++ xfast_starts.xdiv1.precharge2 xfast_starts.xdiv2.state1 xfast_starts.xdiv2.state2 xfast_starts.xdiv2.precharge1 xfast_starts.xdiv2.latch2 xfast_starts.xdiv3.state1
++ xfast_starts.xdiv3.state2 xfast_starts.xdiv4.state1 xfast_starts.xdiv4.state2 xfast_starts.xdiv4.state1_n xfast_starts.xdiv4.precharge1 xfast_starts.xdiv4.precharge2
++ xfast_starts.xdiv4.latch1 xfast_starts.xdiv4.latch2 fast4 )
+run
+foreach node $nodesets
+  let found = v($node)
+end
+quit
+.endc
 
 .end

@@ -3,6 +3,7 @@ mandl transistor cycles at 400 MHz, the lock code searched and held around
 .include spice/mandl_line.spice
 .include spice/mandl_core.spice
 .include bench/loop_supply.spice
+.include bench/core_nodesets.spice
 .include bench/loop_reference.spice
 
 .param period=2.5n
@@ -37,6 +38,9 @@ set numdgt=16
 set xtrtol=7
 run
 rusage trantime traniter tranpoints
+foreach node $nodesets
+  let found = v($node)
+end
 let ref = v(ref_in)
 let p0 = v(xcore.p0) - v(vss_die)
 let p8 = v(p8) - v(vss_die)

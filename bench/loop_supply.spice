@@ -49,6 +49,16 @@ xload8 p8 vss_die sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 + v(xcore.xsamp6.heldb)={vdd} v(xcore.xsamp7.held)=0 v(xcore.xsamp7.heldb)={vdd}
 + v(xcore.xsamp8.held)=0 v(xcore.xsamp8.heldb)={vdd}
 
+* ngspice drops a nodeset or an initial condition on a missing net with no error, so the list
+* nodesets begins with those set here, for the decks to read back after their transient.
+.control
+set nodesets = ( xcore.xbias.sense xcore.xbias.gate xcore.xbias.vbp xcore.xbias.tap
++ xcore.xpd.held xcore.xpd.heldb xcore.xsamp0.held xcore.xsamp0.heldb xcore.xsamp1.held xcore.xsamp1.heldb
++ xcore.xsamp2.held xcore.xsamp2.heldb xcore.xsamp3.held xcore.xsamp3.heldb xcore.xsamp4.held xcore.xsamp4.heldb
++ xcore.xsamp5.held xcore.xsamp5.heldb xcore.xsamp6.held xcore.xsamp6.heldb xcore.xsamp7.held xcore.xsamp7.heldb
++ xcore.xsamp8.held xcore.xsamp8.heldb )
+.endc
+
 * CODE DRIVERS
 * The logic's output stage is the bridge behind 1 kOhm, about a standard cell's drive, and draws
 * nothing from vdd, so the supply current is the analog blocks' alone. Each logic or host drives

@@ -33,6 +33,9 @@ alterparam prior_high=1
 alterparam skew=150
 reset
 tran 1p 6.48n 0 10p
+foreach node $nodesets
+  let found = v($node)
+end
 let q_held_high = -1000
 let q_held_low = -1000
 meas tran supply find v(vdd) at=1n

@@ -43,6 +43,9 @@ foreach prior 0 1
     alterparam skew = $middle
     reset
     run
+    foreach node $nodesets
+      let found = v($node)
+    end
     let q_read = -1000
     let p0_edge = -1
     let p8_edge = -1

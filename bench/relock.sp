@@ -3,6 +3,7 @@ mandl closed loop on transistors through a reference step, from a preset found i
 .include spice/mandl_line.spice
 .include spice/mandl_core.spice
 .include bench/loop_supply.spice
+.include bench/core_nodesets.spice
 .include bench/reference_step.spice
 .include bench/loop_rig.spice
 

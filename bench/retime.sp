@@ -47,10 +47,21 @@ Cload q 0 3f
 XPload load_out q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XNload load_out q 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.65
 
+* OPERATING POINT
+* With clk low the drivers sit at the rails and the flop's first stages follow d_from. Its output
+* node is dynamic and was left at mid-rail at ff, so it starts holding d_from at q, as after an
+* earlier edge. ngspice drops a nodeset on a missing net with no error, so the list nodesets holds
+* them for the read-back after the first run.
+.nodeset v(clk_in)=0 v(xclk_driver.mid)={vdd} v(clk)=0 v(clk_pin)=0
+.nodeset v(d_in)={d_from} v(xd_driver.mid)={vdd-d_from} v(d)={d_from} v(d_pin)={d_from}
+.nodeset v(xretime.x)={vdd-d_from} v(xretime.y)={vdd} v(xretime.qb)={vdd-d_from} v(q)={d_from} v(load_out)={vdd-d_from}
+
 .option method=trap
 .tran 1p 13n 0 5p
 
 .control
+set nodesets = ( clk_in xclk_driver.mid clk clk_pin d_in xd_driver.mid d d_pin
++ xretime.x xretime.y xretime.qb q load_out )
 set noaskquit
 
 * NOMINAL CAPTURE AND INPUT CAPACITANCE
@@ -62,6 +73,9 @@ foreach direction 1 0
   alterparam lead = 1000
   reset
   tran 1p 21.9n 0 5p
+  foreach node $nodesets
+    let found = v($node)
+  end
   let q_first = -1000
   let q_held = -1000
   meas tran supply find v(vdd) at=1n

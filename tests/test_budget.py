@@ -285,23 +285,20 @@ def test_a_node_that_never_switches_fails():
 
 
 # OPERATING POINT
-def test_nodesets_follow_the_drawn_line_names(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt mandl_line in p0 vbn vbp vdd vss\nX1 xc4_mid tap3 xc4_sn1 vss nfet\n.ends\n")
-    text = "\n".join(budget.line_nodesets(netlist, 1.8))
-    assert "v(xline.xc4_mid)=1.8" in text and "v(xline.xd0_sn1)=0" in text and "v(in)=0" in text
-    assert "xline.xc4.mid" not in text
+def read_back_follows(lines, analysis):
+    start = lines.index(analysis) + 1
+    return lines[start:start + len(budget.READ_BACK)] == budget.READ_BACK
 
 
-def test_nodesets_follow_the_schematic_line_names(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt mandl_line in p0 vbn vbp vdd vss\nxc4 tap3 tap4 vbn vbp vdd vss mandl_cell\n.ends\n")
-    text = "\n".join(budget.line_nodesets(netlist, 1.8))
-    assert "v(xline.xc4.mid)=1.8" in text and "v(xline.xb8.mid)=1.8" in text
+def test_the_line_rig_takes_the_shared_nodesets_and_reads_them_back_after_its_run():
+    deck = budget.transient_deck("header.spice", "cells.spice", 1.8, 250, 4, {}, [], "waves.txt", False)
+    lines = deck.split("\n")
+    assert f'.include "{budget.LINE_NODESETS}"' in lines and budget.LINE_NODESETS.is_file()
+    assert read_back_follows(lines, "run")
+    assert lines.index(".endc") > lines.index("run")
 
 
-def test_nodesets_without_the_line_fail(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt mandl_cell in out vbn vbp vdd vss\n.ends\n")
-    with pytest.raises(budget.BudgetError):
-        budget.line_nodesets(netlist, 1.8)
+def test_the_noise_rig_reads_its_nodesets_back_after_its_first_operating_point():
+    lines = budget.noise_deck("header.spice", "cells.spice", 1.8, 250).split("\n")
+    assert f'.include "{budget.NOISE_NODESETS}"' in lines and budget.NOISE_NODESETS.is_file()
+    assert read_back_follows(lines, "op")
