@@ -24,9 +24,11 @@ Operation
   counter's top six bits drive the fine DAC. Where the counter would pass an end, coarse moves
   one step and the counter moves back by HOP counts (192, that is 8 Ic/If).
 - A restart with CTRL.preset set loads PRESET, waits four cycles and starts tracking from there.
-  If one of the first four decisions reads UNDER or OVER, the preset is far off and the loop
-  runs the search after all, so a wrong preset locks about as fast as a reset. OVER at coarse
-  15 and UNDER at coarse 0 are left out, since the search would end at the same code.
+  The decision taken in the first of those cycles was sampled on the old code, and the wait
+  keeps it out of tracking. If one of the first four decisions of tracking reads UNDER or OVER,
+  the preset is far off and the loop runs the search after all, so a wrong preset locks about as
+  fast as a reset. OVER at coarse 15 and UNDER at coarse 0 are left out, since the search would
+  end at the same code.
 - locked rises after 8 reversals at one count a decision with no UNDER or OVER. It falls on
   UNDER, OVER, a run of 16 equal decisions (whether or not the fast gear is enabled), out of
   range or a watchdog timeout, and a fall from lock sets the sticky lost flag. For the 32
@@ -34,12 +36,20 @@ Operation
   fine LSB to recover. Every search start, preset load, restart or en low also clears locked
   and the reversal count at once. A restart or preset written by the host does not set lost.
   The locked pin is low while en is low.
-- CTRL.hold freezes the code and the state, but locked can still fall and set lost. The held
-  code sits on one side of the detector's threshold, so its decisions repeat. A shadow counter
-  sums the first 31 held decisions, and locked falls on UNDER, OVER, or 24 equal decisions in a
-  row that begin against the side of that sum. A drift of about one fine step across the held
-  code gives such a run. A drift further onto the held code's own side gives the decisions of
-  a still line, and only UNDER or OVER shows it. locked does not rise while held.
+- CTRL.hold freezes the code and the state, and with them every count of the loop: the run of
+  equal decisions, the fast gear, the decisions left since a hop, the reversal count, the
+  preset check, the 8-of-16 flag window and the out-of-range counts. Each resumes at the
+  release where it stopped. A restart, a preset load or the search after a watchdog timeout
+  waits for the release, with STATUS.busy set.
+- locked can still fall while held, and sets lost when it does. The held code sits on one side
+  of the detector's threshold, so its decisions repeat. The first held decision was sampled on
+  the code before the hold and is left out. A shadow counter, cleared at every hold, sums the
+  next 31, and locked falls on UNDER, OVER, or 24 equal decisions in a row whose first decision
+  goes against the sign of the sum so far. A drift of about one fine step across the held code
+  gives such a run. A drift further onto the held code's own side gives the decisions of a still
+  line, and only UNDER or OVER shows it. The same holds for a step that the first counted
+  decision already sees, since the sum then takes the step's side. A watchdog timeout clears
+  locked at once while held, as it does at any time. locked does not rise while held.
 - UNDER (no bank sample high) and OVER (samp1 high, or a 1 followed by a 0 in the pairs samp1
   and samp2 to samp6 and samp7) override the detector wherever the line is off by a harmonic. A
   new search starts when either is seen in 8 of the last 16 cycles.
@@ -285,7 +295,7 @@ Addresses 6 and 7 read 0 and ignore writes. Bits not listed read 0.
      - hold
      - read/write
      - 0
-     - Freezes the code and the state. locked can still fall (see Operation)
+     - Freezes the code, the state and the loop's counts. locked can still fall (see Operation)
    * - 2
      - preset
      - read/write
@@ -372,7 +382,8 @@ PRESET does not change a restart that is still busy.
      - busy
      - read
      - 0
-     - A restart or a HOP write has not yet been taken by the loop
+     - A restart, a HOP write or the search after a watchdog timeout has not yet been taken by
+       the loop
 
 **CODE (address 3)**
 
@@ -442,11 +453,11 @@ PRESET does not change a restart that is still busy.
 
 Every value that crosses between hclk and clk_logic is held on its own side until the other
 side answers, so a host clock as slow as 25 MHz misses nothing. A restart or HOP write made
-while busy is set waits and follows the one in flight. The sticky flags live on clk_logic and a
+while another of its kind is in flight waits and follows it. The sticky flags live on clk_logic and a
 write of one to clear them reads back clear at once. CODE is refreshed without a break, and the
 loop state travels inside it, so STATUS.state and CODE always show a state and a code that the
 loop held together. A watchdog timeout clears lock at once, without a clk_logic edge, sets
-no_clock, and starts a new search when clk_logic returns. The clear ends as soon as clk_logic
+no_clock, and starts a new search when clk_logic returns, or at the release if CTRL.hold is set. The clear ends as soon as clk_logic
 has taken the timeout, so the loop locks again while hclk is stopped.
 
 Strobe select

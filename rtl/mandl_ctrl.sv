@@ -169,8 +169,11 @@ module mandl_ctrl #(
     assign flags_shifted = {flags[WINDOW-2:0], flag_seen};
 
     // NEXT STATE
-    // Hold freezes the loop where it is. A restart or a timeout that arrives
-    // meanwhile stays requested until hold is cleared.
+    // Hold freezes the loop where it is, with every count it keeps (the run, the
+    // fast gear, the decisions since a hop, the reversals, the preset check, the
+    // flag window and the out-of-range counts), and each resumes at the release. A
+    // restart or a timeout that arrives meanwhile stays requested until hold is
+    // cleared.
     logic start_search, long_run, run_fault, wait_over, load_preset;
 
     always_comb begin
@@ -368,6 +371,11 @@ module mandl_ctrl #(
     // held code's own side gives the same decisions as a still one, and only UNDER
     // or OVER can show it. The run is longer than in tracking because a held code
     // inside the detector's noise gives mixed decisions for as long as it is held.
+    //
+    // The first held decision was sampled on the code before the last tracking
+    // step, which can lie on the other side of the threshold, so it stays out of
+    // the sum and the run. UNDER or OVER on it still drops lock.
+    logic              held_settled;
     logic              held_valid, held_last, held_against;
     logic [5:0]        held_run, held_count;
     logic signed [6:0] shadow;
@@ -383,11 +391,12 @@ module mandl_ctrl #(
         else
             held_against_next = held_against;
         held_fall = hold && state == TRACK &&
-                    (under || over || (held_against_next && held_run_next == 6'(HELD_RUN)));
+                    (under || over || (held_settled && held_against_next && held_run_next == 6'(HELD_RUN)));
     end
 
     always_ff @(posedge clk or negedge loop_reset_n)
         if (!loop_reset_n) begin
+            held_settled <= 1'b0;
             held_valid <= 1'b0;
             held_last <= 1'b0;
             held_against <= 1'b0;
@@ -395,11 +404,14 @@ module mandl_ctrl #(
             held_count <= 6'd0;
             shadow <= 7'sd0;
         end else if (!hold || state != TRACK) begin
+            held_settled <= 1'b0;
             held_valid <= 1'b0;
             held_against <= 1'b0;
             held_run <= 6'd0;
             held_count <= 6'd0;
             shadow <= 7'sd0;
+        end else if (!held_settled) begin
+            held_settled <= 1'b1;
         end else begin
             held_valid <= 1'b1;
             held_last <= long_decision;

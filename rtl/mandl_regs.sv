@@ -370,7 +370,7 @@ module mandl_regs #(
     assign over_status = over_sync[1] && !clear_pending[2];
     assign range_status = range_sync[1];
     assign state_status = code_copy[14:13];
-    assign busy = restart_waiting || !restart_idle || hop_waiting || !hop_idle;
+    assign busy = restart_waiting || !restart_idle || hop_waiting || !hop_idle || timeout;
 
     always_comb begin
         rdata = 16'd0;

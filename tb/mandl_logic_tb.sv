@@ -151,7 +151,18 @@ module mandl_logic_tb;
     // the held code's decisions already favour, so they only grow more one-sided,
     // as a still line's can be. No rule on a held code can tell the two apart before
     // UNDER or OVER, and locked stays high while the error passes the model's limit.
-    string listed_misses [2] = '{"harmonic_2p71_duty_30", "hold_drift_deeper_3_steps"};
+    //
+    // hold_step_at_decision_1: a step that the first counted held decision already
+    // sees gives the shadow sum its own side, so no run begins against the sum and
+    // lock stays high 12 ps off the period. The held decisions are the only record
+    // of the side, and they can't tell such a step from a still line held there.
+    //
+    // hold_stray_first_decision: a run is judged against the sum of the held
+    // decisions before it, so one stray decision at the start of a hold puts the
+    // held code's own run against the sum, and a still line drops lock after 24
+    // decisions.
+    string listed_misses [4] = '{"harmonic_2p71_duty_30", "hold_drift_deeper_3_steps", "hold_step_at_decision_1",
+                                 "hold_stray_first_decision"};
     int    misses = 0;
 
     function automatic bit listed(input string name);
@@ -257,7 +268,7 @@ module mandl_logic_tb;
     int          expected_count, expected_coarse;
 
     always @(posedge clk_logic) begin
-        bit under, over, long_decision, reversal, fast_before, long_run, run_fault;
+        bit under, over, long_decision, reversal, fast_before, long_run, run_fault, held_run_fault;
         int step, step_units;
         cycle++;
 
@@ -289,27 +300,31 @@ module mandl_logic_tb;
         if (!tracking_before || !dut.watchdog_n || dut.ctrl.restart_taken || dut.ctrl.timeout_taken) begin
             ref_on = 1'b0;
         end else if (held_before) begin
-            // held: a run of 24 that starts against the side of the first 31 held decisions
+            // held: the first decision left out, then a run of 24 that starts against
+            // the sum of the held decisions before it, the first 31 at most
             if (ref_on) begin
+                held_run_fault = 1'b0;
                 if (!ref_held) begin
                     ref_held = 1'b1;
                     ref_held_valid = 1'b0;
                     ref_shadow = 0;
                     ref_held_count = 0;
+                end else begin
+                    if (!ref_held_valid || long_decision != ref_held_last) begin
+                        ref_held_run = 1;
+                        ref_against = long_decision ? ref_shadow < 0 : ref_shadow > 0;
+                    end else if (ref_held_run < 24) begin
+                        ref_held_run++;
+                    end
+                    ref_held_valid = 1'b1;
+                    ref_held_last = long_decision;
+                    if (ref_held_count < 31) begin
+                        ref_held_count++;
+                        ref_shadow += long_decision ? 1 : -1;
+                    end
+                    held_run_fault = ref_against && ref_held_run == 24;
                 end
-                if (!ref_held_valid || long_decision != ref_held_last) begin
-                    ref_held_run = 1;
-                    ref_against = long_decision ? ref_shadow < 0 : ref_shadow > 0;
-                end else if (ref_held_run < 24) begin
-                    ref_held_run++;
-                end
-                ref_held_valid = 1'b1;
-                ref_held_last = long_decision;
-                if (ref_held_count < 31) begin
-                    ref_held_count++;
-                    ref_shadow += long_decision ? 1 : -1;
-                end
-                if (under || over || (ref_against && ref_held_run == 24)) begin
+                if (under || over || held_run_fault) begin
                     ref_locked = 1'b0;
                     ref_reversals = 0;
                 end
@@ -366,39 +381,39 @@ module mandl_logic_tb;
         if (dut.reset_n && unit !== thermometer(int'(dut.ctrl.count[8:3])))
             check(0, $sformatf("unit %h does not decode counter %0d", unit, dut.ctrl.count));
 
-        if (tracking_before && dut.ctrl.state == STATE_TRACK) begin
-            if (held_before) begin
-                check(coarse == coarse_before && dut.ctrl.count == count_before, "code moved while held");
-                if (reference_step && locked != ref_locked)
-                    check(0, $sformatf("held step gave locked %b, reference %b", locked, ref_locked));
+        // A held loop stays in tracking, so a search or preset waits for the release.
+        if (tracking_before && held_before) begin
+            check(dut.ctrl.state == STATE_TRACK && coarse == coarse_before && dut.ctrl.count == count_before,
+                  "state or code moved while held");
+            if (reference_step && locked != ref_locked)
+                check(0, $sformatf("held step gave locked %b, reference %b", locked, ref_locked));
+        end else if (tracking_before && dut.ctrl.state == STATE_TRACK) begin
+            // no counter wrap, and one band at a time
+            if (coarse == coarse_before) begin
+                if (int'(dut.ctrl.count) > int'(count_before) + 8 || int'(count_before) > int'(dut.ctrl.count) + 8)
+                    check(0, $sformatf("counter jumped from %0d to %0d", count_before, dut.ctrl.count));
+            end else if (int'(coarse) == int'(coarse_before) + 1) begin
+                hops_up++;
+            end else if (int'(coarse) + 1 == int'(coarse_before)) begin
+                hops_down++;
             end else begin
-                // no counter wrap, and one band at a time
-                if (coarse == coarse_before) begin
-                    if (int'(dut.ctrl.count) > int'(count_before) + 8 || int'(count_before) > int'(dut.ctrl.count) + 8)
-                        check(0, $sformatf("counter jumped from %0d to %0d", count_before, dut.ctrl.count));
-                end else if (int'(coarse) == int'(coarse_before) + 1) begin
-                    hops_up++;
-                end else if (int'(coarse) + 1 == int'(coarse_before)) begin
-                    hops_down++;
-                end else begin
-                    check(0, "coarse moved by more than one band");
-                end
+                check(0, "coarse moved by more than one band");
+            end
 
-                // With the shipped HOP a step moves the DAC current by one LSB at most.
-                step_units = code_units(coarse, unit) - code_units(coarse_before, unit_before);
-                if (step_units < 0) step_units = -step_units;
-                if (step_units > worst_step_units) worst_step_units = step_units;
-                if (expected_hop == SHIPPED_HOP && step_units > 1)
-                    check(0, $sformatf("code %0d/%0d to %0d/%0d moved the DAC current by %0d LSB", coarse_before,
-                                       units_on(unit_before), coarse, units_on(unit), step_units));
+            // With the shipped HOP a step moves the DAC current by one LSB at most.
+            step_units = code_units(coarse, unit) - code_units(coarse_before, unit_before);
+            if (step_units < 0) step_units = -step_units;
+            if (step_units > worst_step_units) worst_step_units = step_units;
+            if (expected_hop == SHIPPED_HOP && step_units > 1)
+                check(0, $sformatf("code %0d/%0d to %0d/%0d moved the DAC current by %0d LSB", coarse_before,
+                                   units_on(unit_before), coarse, units_on(unit), step_units));
 
-                if (reference_step) begin
-                    if (dut.out_of_range) ref_locked = 1'b0;
-                    if (dut.ctrl.count != expected_count || coarse != expected_coarse || locked != ref_locked)
-                        check(0, $sformatf("tracking step gave %0d/%0d locked %b, reference %0d/%0d locked %b",
-                                           coarse, dut.ctrl.count, locked, expected_coarse, expected_count,
-                                           ref_locked));
-                end
+            if (reference_step) begin
+                if (dut.out_of_range) ref_locked = 1'b0;
+                if (dut.ctrl.count != expected_count || coarse != expected_coarse || locked != ref_locked)
+                    check(0, $sformatf("tracking step gave %0d/%0d locked %b, reference %0d/%0d locked %b",
+                                       coarse, dut.ctrl.count, locked, expected_coarse, expected_count,
+                                       ref_locked));
             end
         end
     end
@@ -591,6 +606,14 @@ module mandl_logic_tb;
             edges++;
         end
         check(dut.ctrl.state == state, $sformatf("state %0d never reached", state));
+    endtask
+
+    task automatic edges_until_search(input int first_search, input int limit, output int edges);
+        edges = 0;
+        while (searches == first_search && edges < limit) begin
+            @(posedge clk_logic);
+            edges++;
+        end
     endtask
 
     task automatic await_range();
@@ -1113,11 +1136,7 @@ module mandl_logic_tb;
         return_time = $realtime;
         clock_back = 1'b1;
         ref_running = 1'b1;
-        silent = 0;
-        while (searches == first_search && silent < 20) begin
-            @(posedge clk_logic);
-            silent++;
-        end
+        edges_until_search(first_search, 20, silent);
         check(searches == first_search + 1, "no search after the reference came back");
         repeat (8) @(posedge hclk);
         read_reg(STATUS, value);
@@ -1190,6 +1209,57 @@ module mandl_logic_tb;
         end
         check(locked && !lost, "no relock, or lost set by a preset");
         end_case($sformatf("24 steps off, lock dropped at the load, relock after %0d cycles", rise));
+    endtask
+
+    // A relock by preset after a reference step. The host writes the preset code of
+    // the new frequency and the reference steps as the loop takes the restart, so the
+    // first decision after the load was sampled on the old code. The search must
+    // never run, and the flags of the settle cycles are counted for the note.
+    task automatic preset_relock(input string name, input real from_mhz, input real to_mhz, input real ref_duty);
+        int  taken, first_search, stale_flags, edges;
+        bit  searched;
+        real worst_ps;
+        logic [12:0] target;
+        begin_case(name);
+        duty = ref_duty;
+        lock_at(to_mhz, TYPICAL);
+        cycles(100);
+        target = {coarse, dut.ctrl.count};
+        lock_at(from_mhz, TYPICAL);
+        cycles(100);
+
+        write_reg(PRESET, {3'b000, target});
+        write_reg(CTRL, CTRL_FAST | CTRL_PRESET);
+        first_search = searches;
+        write_reg(CTRL, CTRL_RESTART);
+        edges = 0;
+        while (!dut.ctrl.restart_request && edges < 20) begin
+            @(posedge clk_logic);
+            #0.1;
+            edges++;
+        end
+        check(dut.ctrl.restart_request, "the restart never reached the loop");
+        set_line(to_mhz, TYPICAL);
+        @(posedge clk_logic);
+        #0.1;
+        check(dut.ctrl.state == STATE_SETTLE && !locked, "the preset was not loaded on the next edge");
+
+        stale_flags = 0;
+        searched = 1'b0;
+        edges = 0;
+        while (!locked && edges < 2000) begin
+            @(posedge clk_logic);
+            if (dut.ctrl.state == STATE_SETTLE && (dut.ctrl.under || dut.ctrl.over)) stale_flags++;
+            if (dut.ctrl.state == STATE_SEARCH) searched = 1'b1;
+            edges++;
+        end
+        check(locked, "no lock after the preset");
+        check(!searched && searches == first_search, "the preset fell back to the search");
+        check(!lost, "the preset set lost");
+        hold_lock(500, worst_ps);
+        end_case($sformatf("preset %0d/%0d, %0d flagged decisions in the settle cycles, lock after %0d cycles (%.2f us)",
+                           target[12:9], target[8:0], stale_flags, edges, edges * 4.0 * period_ns / 1000.0));
+        duty = 0.5;
     endtask
 
     // DIRECTED CASES
@@ -1403,6 +1473,152 @@ module mandl_logic_tb;
         directed = 1'b0;
         host_period_ns = 10.3;
         end_case("one-cycle UNDER and OVER held until cleared, read at 25 MHz");
+    endtask
+
+    // Locks on alternating decisions from a preset at 200 MHz.
+    task automatic directed_lock(input int c, input int count_value);
+        set_line(200.0, TYPICAL);
+        @(posedge clk_logic);
+        #0.1;
+        directed_dec = 1'b1;
+        directed_samp = BANK_AT_LOCK;
+        directed = 1'b1;
+        preset_reset(c, count_value);
+        await_state(STATE_TRACK);
+        repeat (20) begin
+            next_inputs(1'b1, BANK_AT_LOCK);
+            next_inputs(1'b0, BANK_AT_LOCK);
+        end
+        check(locked && !lost, "no lock on alternating decisions");
+    endtask
+
+    // Sets or clears hold with one decision on the inputs until the loop follows.
+    task automatic directed_hold(input bit held, input logic dec_value, input logic [8:1] samp_value);
+        int edges;
+        next_inputs(dec_value, samp_value);
+        write_reg(CTRL, held ? (CTRL_FAST | CTRL_HOLD) : CTRL_FAST);
+        edges = 0;
+        while (dut.ctrl.hold != held && edges < 10) begin
+            next_inputs(dec_value, samp_value);
+            edges++;
+        end
+        check(dut.ctrl.hold == held, $sformatf("hold did not %s the loop", held ? "reach" : "leave"));
+    endtask
+
+    // Pairs of decisions with lock and lost checked at every edge.
+    task automatic decisions_kept(input int pairs, input logic first, input logic second, input string what);
+        repeat (pairs) begin
+            next_inputs(first, BANK_AT_LOCK);
+            check(locked && !lost, $sformatf("locked %b lost %b %s", locked, lost, what));
+            next_inputs(second, BANK_AT_LOCK);
+            check(locked && !lost, $sformatf("locked %b lost %b %s", locked, lost, what));
+        end
+    endtask
+
+    // A still line held on one side for 1000 decisions. The first held decision
+    // was sampled on the last tracking code, and here it lies on the other side.
+    // The run count is frozen with the state, so the decisions after the release
+    // continue the run from before the hold and lock stays. The shadow sum starts
+    // again with the next hold.
+    task automatic hold_one_side();
+        int run_after;
+        begin_case("hold_1000_one_side_then_release");
+        directed_lock(5, 256);
+        directed_hold(1'b1, 1'b0, BANK_AT_LOCK);
+        decisions_kept(500, 1'b1, 1'b1, "while held");
+        directed_hold(1'b0, 1'b1, BANK_AT_LOCK);
+        decisions_kept(2, 1'b1, 1'b1, "after the release");
+        run_after = dut.ctrl.run_length;
+        decisions_kept(20, 1'b0, 1'b1, "after the release");
+
+        // A second hold on the other side must find its own side, not the first one's.
+        directed_hold(1'b1, 1'b0, BANK_AT_LOCK);
+        decisions_kept(50, 1'b0, 1'b0, "in the second hold");
+        directed_hold(1'b0, 1'b0, BANK_AT_LOCK);
+        decisions_kept(20, 1'b0, 1'b1, "after the second release");
+        directed = 1'b0;
+        end_case($sformatf("a long decision, 1000 short ones held, a run of %0d after the release, then 100 long ones held, lock and lost unchanged",
+                           run_after));
+    endtask
+
+    // A still line held just inside the detector's window gives the odd decision
+    // on the other side. Here the first counted held decision is such a one, and
+    // the rest lie on the held code's side.
+    task automatic hold_stray_first_decision();
+        int fall;
+        begin_case("hold_stray_first_decision");
+        directed_lock(5, 256);
+        directed_hold(1'b1, 1'b1, BANK_AT_LOCK);
+        next_inputs(1'b0, BANK_AT_LOCK);
+        fall = 0;
+        for (int held = 2; held <= 100; held++) begin
+            next_inputs(1'b1, BANK_AT_LOCK);
+            if (!locked && fall == 0) fall = held;
+        end
+        check(fall == 0 && !lost, $sformatf("lock fell at held decision %0d", fall));
+        directed_hold(1'b0, 1'b1, BANK_AT_LOCK);
+        directed = 1'b0;
+        end_case($sformatf("held decision 2 long, the others short, lock fell at held decision %0d (0: held)", fall));
+    endtask
+
+    // A hop, then hold a few decisions later, then the run of a two-LSB carry after
+    // the release. The count of decisions since the hop is frozen with the state,
+    // so the run keeps the limit of 32.
+    localparam int CARRY_RUN = 20;
+    localparam int HOP_GRACE = 32;              // decisions at the longer run limit after a hop
+
+    task automatic hold_after_hop();
+        int since_hop, run;
+        begin_case("hold_after_hop_then_carry_run");
+        directed_lock(7, 500);
+
+        // up by two counts in four decisions to the band end, then across it
+        while (coarse == 4'd7) begin
+            decisions_kept(1, 1'b0, 1'b0, "before the hop");
+            if (coarse == 4'd7 && dut.ctrl.count < 9'd510) decisions_kept(1, 1'b1, 1'b0, "before the hop");
+        end
+        directed_hold(1'b1, 1'b0, BANK_AT_LOCK);
+        since_hop = HOP_GRACE - dut.ctrl.hop_grace;
+        decisions_kept(100, 1'b0, 1'b0, "while held");
+        directed_hold(1'b0, 1'b0, BANK_AT_LOCK);
+        while (ref_run < CARRY_RUN) decisions_kept(1, 1'b0, 1'b0, "in the run after the release");
+        run = ref_run;
+        decisions_kept(20, 1'b1, 1'b0, "after the run");
+        directed = 1'b0;
+        end_case($sformatf("hop from 7 to 8, hold %0d decisions after it for 200, the run at %0d after the release, lock kept",
+                           since_hop, run));
+    endtask
+
+    // UNDER on 8 of 16 decisions starts a search. Flags before the hold stay in the
+    // window, flags while held do not enter it, and the search comes after the
+    // release on exactly the flag that makes 8.
+    task automatic hold_flag_window();
+        int first_search, pending, fed;
+        logic [15:0] window;
+        begin_case("hold_flag_window_then_release");
+        directed_lock(5, 256);
+        first_search = searches;
+        directed_hold(1'b1, 1'b1, BANK_UNDER);
+        window = dut.ctrl.flags;
+        pending = $countones(window);
+        check(pending > 0 && pending < 8 && searches == first_search && !locked && lost,
+              $sformatf("%0d flags before the hold, %0d searches, locked %b lost %b", pending,
+                        searches - first_search, locked, lost));
+        repeat (64) begin
+            next_inputs(1'b1, BANK_UNDER);
+            check(searches == first_search && dut.ctrl.flags == window, "the flag window moved while held");
+        end
+        directed_hold(1'b0, 1'b0, BANK_AT_LOCK);
+        fed = 0;
+        while (searches == first_search && fed < 8) begin
+            next_inputs(1'b1, BANK_UNDER);
+            fed++;
+            if (searches == first_search) next_inputs(1'b0, BANK_AT_LOCK);
+        end
+        check(searches == first_search + 1 && fed == 8 - pending,
+              $sformatf("search after %0d flags with %0d before the hold", fed, pending));
+        directed = 1'b0;
+        end_case($sformatf("%0d flags before the hold, 64 held, search on flag %0d after the release", pending, fed));
     endtask
 
     // REGISTER CASES
@@ -1658,6 +1874,94 @@ module mandl_logic_tb;
         set_line(400.0, TYPICAL);
         end_case($sformatf("favoured side %s, line made %s, %.1f ps off at the end, lock fell %0d cycles into the drift (0: held), relock after %0d",
                            favour_long ? "long" : "short", faster ? "faster" : "slower", error_ps, fell, taken));
+    endtask
+
+    // A step of the line while held at 3 ps short of the period. The first decision
+    // that sees the step is the held decision step_at, and the step makes the line
+    // 15 ps longer, so every decision after it asks for a longer line.
+    task automatic hold_step(input string name, input int step_at);
+        int  edges, fall, shadow;
+        real current, start_speed;
+        begin_case(name);
+        lock_at(400.0, TYPICAL);
+        cycles(20);
+        write_reg(CTRL, CTRL_FAST | CTRL_HOLD);
+        edges = 0;
+        while (!dut.regs.hold_sync[0] && edges < 10) begin
+            @(posedge clk_logic);
+            #0.1;
+            edges++;
+        end
+
+        // A change of the line after an edge is first seen two decisions later. The
+        // line is set one edge before hold reaches the loop, and set again on the
+        // held code in case that edge moved it.
+        fall = 0;
+        for (int held = 0; held <= 600; held++) begin
+            if (held <= 1) begin
+                current = analog.code_current(coarse, unit);
+                start_speed = (period_ns + analog.pd_offset_ps * 1.0e-3 - 0.003 - analog.line_fixed_ns) * current /
+                              analog.line_gain;
+            end
+            analog.speed = start_speed + ((held + 1 >= step_at) ? 0.015 * current / analog.line_gain : 0.0);
+            @(posedge clk_logic);
+            #0.1;
+            if (held == 0) check(dut.ctrl.hold && locked, "hold did not reach the locked loop");
+            else if (!locked && fall == 0) fall = held;
+        end
+        check(fall >= step_at && fall <= step_at + 23,
+              $sformatf("lock fell at held decision %0d (0: held), step first seen at %0d", fall, step_at));
+        check(lost == (fall > 0), "lost does not follow the fall of lock");
+
+        shadow = dut.ctrl.shadow;
+        write_reg(CTRL, CTRL_FAST);
+        set_line(400.0, TYPICAL);
+        await_lock();
+        end_case($sformatf("held at -3 ps, +15 ps seen from held decision %0d, shadow sum %0d, lock fell at held decision %0d (0: held)",
+                           step_at, shadow, fall));
+    endtask
+
+    // The reference stops while held. The timeout clears locked at once, and its
+    // search waits for the release with busy and no_clock set.
+    task automatic hold_timeout();
+        logic [15:0] value;
+        int  silent, first_search, edges, waited, taken;
+        real worst_ps;
+        begin_case("hold_timeout_search_at_release");
+        lock_at(400.0, TYPICAL);
+        write_reg(WATCHDOG_REG, 16'd16);
+        cycles(20);
+        start_hold();
+        cycles(40);
+        first_search = searches;
+        stop_until_timeout(100, silent);
+        check(dut.regs.timeout, "no timeout with the reference stopped");
+        #1;
+        check(!locked && lost, "the timeout did not clear locked and set lost while held");
+        read_reg(STATUS, value);
+        check(value[STATUS_NO_CLOCK] && value[STATUS_BUSY] && !value[STATUS_LOCKED],
+              $sformatf("STATUS reads %h with the reference stopped while held", value));
+
+        ref_running = 1'b1;
+        repeat (200) begin
+            @(posedge clk_logic);
+            #0.1;
+            check(!locked && lost && searches == first_search, "lock rose, lost fell or a search started while held");
+        end
+        read_reg(STATUS, value);
+        check(value[STATUS_NO_CLOCK] && value[STATUS_BUSY] && !value[STATUS_LOCKED],
+              $sformatf("STATUS reads %h with the timeout's search waiting for the release", value));
+
+        write_reg(CTRL, CTRL_FAST);
+        edges_until_search(first_search, 20, edges);
+        check(searches == first_search + 1, "no search after the release");
+        wait_not_busy(40, waited);
+        read_reg(STATUS, value);
+        check(!value[STATUS_NO_CLOCK], $sformatf("STATUS reads %h after the search started", value));
+        wait_lock(taken);
+        hold_lock(500, worst_ps);
+        end_case($sformatf("timeout after %0d hclk cycles, code held 200 cycles on the returned clock, search %0d cycles after the release, lock after %0d more",
+                           silent, edges, taken));
     endtask
 
     task automatic register_fast_gear();
@@ -2017,6 +2321,10 @@ module mandl_logic_tb;
         reference_stop("reference_stop_back_at_380", 380.0);
         restart_while_locked();
         preset_while_locked();
+        preset_relock("preset_relock_200_to_400_duty_45", 200.0, 400.0, 0.45);
+        preset_relock("preset_relock_200_to_400_duty_55", 200.0, 400.0, 0.55);
+        preset_relock("preset_relock_400_to_200_duty_45", 400.0, 200.0, 0.45);
+        preset_relock("preset_relock_400_to_200_duty_55", 400.0, 200.0, 0.55);
 
         reset_in_state("reset_in_wait", STATE_WAIT, 1'b0, 1'b0);
         reset_in_state("reset_in_search", STATE_SEARCH, 1'b0, 1'b0);
@@ -2036,6 +2344,14 @@ module mandl_logic_tb;
         hold_static();
         hold_drift("hold_drift_across_3_steps", 1'b1);
         hold_drift("hold_drift_deeper_3_steps", 1'b0);
+        hold_step("hold_step_at_decision_40", 40);
+        hold_step("hold_step_at_decision_5", 5);
+        hold_step("hold_step_at_decision_1", 1);
+        hold_one_side();
+        hold_stray_first_decision();
+        hold_after_hop();
+        hold_flag_window();
+        hold_timeout();
         register_fast_gear();
         register_hop();
         register_watchdog();
