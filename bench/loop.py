@@ -257,6 +257,12 @@ def read_settling(text):
     return trace
 
 
+def settling_run(where, constants_path, seed, preset, period_ps, period):
+    """The settling run's figures and the codes it visits after lock. Any model assertion fails it."""
+    model.model_settling(where, constants_path, seed, *preset, SETTLING_CYCLES, period_ps=period_ps)
+    return settling_figures(read_settling((where / "step.log").read_text()), preset, period)
+
+
 def settling_figures(trace, preset, period):
     """Lock time from the first cycle with the preset on the DAC, and the codes of the 200 cycles after lock."""
     start = next((index for index, (_, coarse, units, _) in enumerate(trace) if (coarse, units) == preset), None)
@@ -339,14 +345,6 @@ def cycles_deck(header, netlist, host, period=None):
     return "\n".join(lines)
 
 
-def analysis_seconds(log):
-    """The transient's own run time, as ngspice's rusage printed it."""
-    values = re.findall(r"(?m)^Transient analysis time\s*=\s*(\S+)\s*$", log)
-    if len(values) != 1:
-        raise LoopError(f"the transistor cycles printed their analysis time {len(values)} times, not once")
-    return float(values[0])
-
-
 def lock_code(log):
     found = {}
     for name in ("lock_coarse", "lock_fine"):
@@ -377,7 +375,7 @@ def main():
         log = model.finish_ngspice(where, cycles_run)
         cycles_run = None
         coarse, lock = lock_code(log)
-        seconds = analysis_seconds(log)
+        seconds = model.analysis_seconds(log, "transistor cycles")
         taps = fit.read_wrdata(where / "lock_taps.txt", TAPS)
         codes = fit.read_wrdata(where / "lock_codes.txt", CODES)
         cycles, period = read_cycles(taps, codes, vdd)
@@ -385,9 +383,7 @@ def main():
 
         preset = preset_below(coarse, lock, PRESET_STEPS)
         settling_period_ps = model.AGREE_PERIOD_PS if period is None else period * 1e12
-        model.model_settling(where, constants_path, seed, *preset, SETTLING_CYCLES, period_ps=settling_period_ps)
-        trace = read_settling((where / "step.log").read_text())
-        settling, visited = settling_figures(trace, preset, period)
+        settling, visited = settling_run(where, constants_path, seed, preset, settling_period_ps, period)
         offsets = code_offsets(visited) if visited is not None else None
         figures = hold_figures(holds, offsets or (), period, vdd, constants["pd_offset_ps"] * 1e-12)
     except (LoopError, model.BenchError, fit.FitError, OSError) as error:

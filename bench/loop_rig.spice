@@ -52,6 +52,7 @@ set numdgt=16
 * default of 7 is put back, and the step cap bounds the error (make loop-check).
 set xtrtol=7
 run
+rusage trantime traniter tranpoints
 let ref = v(ref_in)
 let p0 = v(xcore.p0) - v(vss_die)
 let p8 = v(p8) - v(vss_die)

@@ -7,7 +7,10 @@
 
 module mandl_logic_cosim #(
     parameter int HOP = 192,
-    parameter int PRESET_STEPS = 4  // fine steps below the lock code found by the search
+    parameter int WAIT_CYCLES = 32,   // the logic's bias wait
+    parameter int PRESET_STEPS = 4,   // fine steps below the lock code
+    parameter int LOCK_COARSE = -1,   // a lock code given by the bench, or -1 to search for it
+    parameter int LOCK_FINE = 0
 ) (
     input  wire        clk,
     input  wire        rst_n,
@@ -57,7 +60,7 @@ module mandl_logic_cosim #(
     logic [15:0] wdata, rdata;
     logic        we;
 
-    mandl_logic #(.HOP(HOP)) dut (
+    mandl_logic #(.HOP(HOP), .WAIT_CYCLES(WAIT_CYCLES)) dut (
         .clk(clk_in),
         .rst_n(rst_n_in),
         .en(en_in),
@@ -78,7 +81,11 @@ module mandl_logic_cosim #(
     // OPEN-LOOP SEARCH ON CLK
     // The same binary search as the logic's, coarse bits at fine 32 and then
     // the fine bits, read from the real retimed detector and bank. One decision
-    // a trial fits all ten trials inside the logic's bias wait.
+    // a trial fits all ten trials inside the logic's bias wait. A lock code
+    // given by the bench skips the search, and the DAC holds its preset from
+    // the start.
+    localparam bit GIVEN = LOCK_COARSE >= 0;
+
     logic       reset_meta, reset_n;
     logic       long_decision;
     logic [3:0] search_coarse;
@@ -117,9 +124,8 @@ module mandl_logic_cosim #(
             search_fine <= 6'd32;
             trial <= 4'd3;
             wait_cycles <= 2'(TRIAL_CYCLES - 1);
-            found <= 1'b0;
-            preset_coarse <= 4'd8;
-            preset_count <= 9'd256;
+            found <= GIVEN;
+            {preset_coarse, preset_count} <= GIVEN ? preset_below(4'(LOCK_COARSE), 6'(LOCK_FINE)) : {4'd8, 9'd256};
         end else if (find_in && !found) begin
             if (wait_cycles != 0) begin
                 wait_cycles <= wait_cycles - 2'd1;
@@ -145,7 +151,7 @@ module mandl_logic_cosim #(
     end
 
     // The search result goes to the run log as figures of the bench.
-    always @(posedge found) begin
+    always @(posedge found) if (!GIVEN) begin
         $display("search_coarse = %0d", search_coarse);
         $display("search_fine = %0d", search_fine);
     end

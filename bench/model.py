@@ -107,6 +107,14 @@ def finish_ngspice(where, run, may_fail=()):
     return text
 
 
+def analysis_seconds(log, run):
+    """The transient's own run time, as ngspice's rusage printed it."""
+    values = re.findall(r"(?m)^Transient analysis time\s*=\s*(\S+)\s*$", log)
+    if len(values) != 1:
+        raise BenchError(f"{run}: ngspice printed its analysis time {len(values)} times, not once")
+    return float(values[0])
+
+
 def ngspice(where, name, deck):
     return finish_ngspice(where, start_ngspice(where, name, deck))
 
@@ -410,17 +418,25 @@ def run_model(where, constants_path, seed):
 
 
 # TRANSISTOR LOOP FROM A PRESET
-# The whole transistor loop deck runs with its host's preset 12 fine steps below the lock code that
-# the host finds, the same step as the loop bench's settling run. The run stops a fixed count of
-# reference cycles after the start, which leaves room for the bias wait, the handover, the fast-gear
-# approach and AGREE_AFTER_REVERSAL cycles after the first reversal, with some to spare.
+# The whole transistor loop deck runs from a preset 12 fine steps below the 400 MHz lock code that
+# the fitted line and detector offset predict, the same step as the loop bench's settling run. The
+# host writes the preset right after reset, and the DAC holds it from the start. The run stops a fixed
+# count of reference cycles after the start. At tt and ff the logic took the DAC after about 40
+# cycles, held the preset 17 more and first reversed 56 cycles after its first step, so the 48 cycles
+# that the comparison needs after the reversal ended near cycle 162. The stop leaves about six codes
+# of the fast-gear approach to spare.
 LOOP_DECK = ROOT / "bench" / "loop_full.sp"
 LOOP_SOURCES = ("bench/mandl_logic_cosim.sv", *LOGIC_SOURCES)
 PRESET_STEPS = 12
 AGREE_PERIOD_PS = 2500.0
-AGREE_STOP_CYCLES = 272
+AGREE_STOP_CYCLES = 184
 AGREE_AFTER_REVERSAL = 48  # cycles the comparison needs from the transistors' first reversal
 LOOP_MAY_FAIL = ("lock_at", "lock_after_preset_ns")  # the run may end before the lock flag rises
+
+# The deck holds en high from the start, so the bias, the DAC and the line start at the preset's
+# operating point and the bias wait has nothing to wait for. One cycle is the shortest wait that the
+# logic takes, and the restart write reaches the logic later than that anyway.
+AGREE_WAIT_CYCLES = 1
 
 
 def compile_logic(where, top, sources, name, parameters=()):
@@ -472,16 +488,29 @@ def loop_deck(header, netlist, logic, parameters=None):
                       f'.include "{netlist}"', *lines])
 
 
-def start_loop(where, header, netlist):
-    logic = compile_logic(where, "mandl_logic_cosim", LOOP_SOURCES, "agree_logic.vvp", [("PRESET_STEPS", PRESET_STEPS)])
+def fitted_lock_code(constants, period_ps):
+    """The code that the host's search would find on the fitted line, whose P8 error reads long
+    of the detector's offset."""
+    # model_frequencies imports this module, so its search is imported here
+    from model_frequencies import search_code
+
+    return search_code(constants, (period_ps + constants["pd_offset_ps"]) * 1e-3)
+
+
+def start_loop(where, header, netlist, lock):
+    parameters = [("PRESET_STEPS", PRESET_STEPS), ("WAIT_CYCLES", AGREE_WAIT_CYCLES), ("LOCK_COARSE", lock[0]),
+                  ("LOCK_FINE", lock[1])]
+    logic = compile_logic(where, "mandl_logic_cosim", LOOP_SOURCES, "agree_logic.vvp", parameters)
     period = AGREE_PERIOD_PS * 1e-12
-    parameters = {"period": f"{period:.6g}", "stop": f"{AGREE_STOP_CYCLES * period:.6g}", "cycles": AGREE_AFTER_REVERSAL}
-    return start_ngspice(where, "loop", loop_deck(header, netlist, logic, parameters))
+    values = {"period": f"{period:.6g}", "stop": f"{AGREE_STOP_CYCLES * period:.6g}", "cycles": AGREE_AFTER_REVERSAL}
+    return start_ngspice(where, "loop", loop_deck(header, netlist, logic, values))
 
 
 def loop_settling(where, run, vdd):
-    """The transistor loop's trace from the first reference edge after the logic drives the DAC."""
+    """The transistor loop's trace from the first reference edge after the logic drives the DAC, and
+    the transient's run time in seconds."""
     log = finish_ngspice(where, run, LOOP_MAY_FAIL)
+    seconds = analysis_seconds(log, "the transistor loop")
     handed = re.findall(r"(?m)^handed_at\s*=\s*(\S+)", log)
     try:
         handed_at = float(handed[-1])
@@ -499,19 +528,32 @@ def loop_settling(where, run, vdd):
 
     p0 = fit.crossings(taps["time"], taps["p0"], half)
     p8 = fit.crossings(taps["time"], taps["p8"], half)
-    return fit.loop_trace(p0, p8, code_at, handed_at)
+    return fit.loop_trace(p0, p8, code_at, handed_at), seconds
 
 
-def model_settling(where, constants_path, seed, coarse, units, cycles, name="step", period_ps=AGREE_PERIOD_PS):
+def model_settling(where, constants_path, seed, coarse, units, cycles, name="step", period_ps=AGREE_PERIOD_PS,
+                   may_assert=False):
+    """The step model's trace and assertion count. Any assertion fails the run unless may_assert."""
     binary = compile_logic(where, "mandl_step_top", STEP_SOURCES, "step.vvp")
     done = subprocess.run(["vvp", "-n", str(binary), f"+constants={constants_path}", f"+seed={seed}",
                            f"+period_ps={period_ps}", f"+preset_coarse={coarse}", f"+preset_count={8 * units}",
                            f"+cycles={cycles}"], capture_output=True, text=True, cwd=where)
-    (where / f"{name}.log").write_text(done.stdout + done.stderr)
+    log = where / f"{name}.log"
+    log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
-        raise BenchError(f"the step model run failed, see {where / f'{name}.log'}")
-    assertions = fit.model_figures(done.stdout, ("model_assertions",))["model_assertions"]
-    return fit.step_trace(done.stdout), assertions
+        raise BenchError(f"the step model run failed, see {log}")
+    return fit.step_trace(done.stdout), settling_assertions(done.stdout, log, may_assert)
+
+
+def settling_assertions(text, log, may_assert=False):
+    """The assertion count of a step model run, which must match its ASSERTION lines."""
+    count = fit.model_figures(text, ("model_assertions",))["model_assertions"]
+    lines = sum(line.startswith("ASSERTION") for line in text.split("\n"))
+    if count != lines:
+        raise BenchError(f"the step model counts {count:g} assertions and prints {lines}, see {log}")
+    if count and not may_assert:
+        raise BenchError(f"the model asserted in its settling run ({lines} assertions), see {log}")
+    return lines
 
 
 def compare(transistor, trace):
@@ -547,23 +589,26 @@ def compare(transistor, trace):
 
 
 def agree(where, constants_path, loop, vdd, seed):
-    transistor = loop_settling(where, loop, vdd)
+    transistor, seconds = loop_settling(where, loop, vdd)
     _, coarse, units = transistor[0]
 
     # The model prints from the restart write, which comes a bias wait before the preset reaches the DAC.
     trace, assertions = model_settling(where, constants_path, seed, coarse, units, len(transistor) + 400)
-    figures = compare(transistor, trace) | {"step_model_assertions": assertions}
+    figures = compare(transistor, trace) | {"step_model_assertions": assertions, "loop_analysis_s": seconds}
 
     # The same comparison against the model with its lag doubled shows what the comparison resolves.
+    # That model is wrong on purpose, so its assertions are counted and fail nothing.
     constants = fit.read_constants(constants_path.read_text())
     constants["lag_ns"] *= 2
     doubled = where / "model_constants_lag_doubled.txt"
     fit.write_constants(constants, doubled, ["The fitted constants with lag_ns doubled"])
-    trace, _ = model_settling(where, doubled, seed, coarse, units, len(transistor) + 400, "step_lag_doubled")
+    trace, assertions = model_settling(where, doubled, seed, coarse, units, len(transistor) + 400, "step_lag_doubled",
+                                       may_assert=True)
     print("with the model's lag doubled:")
     slower = compare(transistor, trace)
     figures |= {"lag_doubled_step_error_pct": slower["step_error_pct"],
-                "lag_doubled_reach_units": slower["model_reach_units"], "lag_doubled_reach_gap_units": slower["reach_gap_units"]}
+                "lag_doubled_reach_units": slower["model_reach_units"], "lag_doubled_reach_gap_units": slower["reach_gap_units"],
+                "lag_doubled_model_assertions": assertions}
     return figures
 
 
@@ -575,15 +620,15 @@ def main(argv):
     loop = None
     try:
         where, header, netlist, vdd, seed = conditions()
-        # The transistor loop needs nothing from the fit, so it runs beside the block measurements.
-        if mode == "agree":
-            loop = start_loop(where, header, netlist)
         constants, figures = measure(where, header, netlist, vdd)
         path = where / "model_constants.txt"
         fit.write_constants(constants, path, [f"Fitted at {os.environ.get('SIGNOFF_CORNER', 'no corner')} by bench/model.py"])
         if mode == "model":
             figures |= run_model(where, path, seed)
         else:
+            lock = fitted_lock_code(constants, AGREE_PERIOD_PS)
+            loop = start_loop(where, header, netlist, lock)
+            figures |= {"fitted_lock_coarse": lock[0], "fitted_lock_fine": lock[1]}
             figures |= agree(where, path, loop, vdd, seed)
     except (BenchError, fit.FitError) as error:
         if loop is not None and loop[1].poll() is None:

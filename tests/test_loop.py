@@ -405,9 +405,11 @@ def test_lock_code_from_the_log():
 
 
 def test_analysis_time_from_the_log():
-    assert loop.analysis_seconds("x\nTransient analysis time = 312.5\n") == pytest.approx(312.5)
-    with pytest.raises(loop.LoopError, match="0 times"):
-        loop.analysis_seconds("Transient iterations = 5\n")
+    assert model.analysis_seconds("x\nTransient analysis time = 312.5\n", "cycles") == pytest.approx(312.5)
+    with pytest.raises(model.BenchError, match="cycles: ngspice printed its analysis time 0 times"):
+        model.analysis_seconds("Transient iterations = 5\n", "cycles")
+    with pytest.raises(model.BenchError, match="2 times"):
+        model.analysis_seconds("Transient analysis time = 1\nTransient analysis time = 2\n", "cycles")
 
 
 def test_cycles_deck_runs_its_own_host_with_absolute_includes():
@@ -518,3 +520,26 @@ def test_the_agree_deck_takes_the_line_from_the_netlist(tmp_path):
     deck = model.loop_deck(tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path / "logic.vvp")
     assert "mandl_line.spice" not in deck
     assert "mandl_core.spice" in deck
+
+
+# SETTLING RUN ASSERTIONS
+class Ran:
+    def __init__(self, stdout):
+        self.stdout, self.stderr, self.returncode = stdout, "", 0
+
+
+def settle(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(model, "compile_logic", lambda *_: tmp_path / "step.vvp")
+    monkeypatch.setattr(model.subprocess, "run", lambda *_, **__: Ran(text))
+    return loop.settling_run(tmp_path, tmp_path / "constants.txt", 1, (7, 17), 2500.0, PERIOD)
+
+
+def test_a_settling_log_holding_one_assertion_fails(tmp_path, monkeypatch):
+    codes = [(7, 30)] * 10 + [(7, 30), (7, 31)] * 150
+    locked = [False] * 10 + [True] * 300
+    text = settling_text(codes, locked)
+    figures, visited = settle(tmp_path, monkeypatch, text + "\nmodel_assertions = 0\n")
+    assert figures["settling_locked"] == 1 and visited == [198, 199]
+    asserted = text + "\nASSERTION mandl_analog at 512.500 ns: P8 error 31.0 ps while locked, fine step 8.5 ps"
+    with pytest.raises(model.BenchError, match="asserted in its settling run"):
+        settle(tmp_path, monkeypatch, asserted + "\nmodel_assertions = 1\n")

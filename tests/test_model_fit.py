@@ -628,3 +628,52 @@ def test_compare_refuses_a_short_or_unsettled_transistor_run():
         model.compare(unsettled, approach(56, dithers=6))
     with pytest.raises(fit.FitError, match="never reached the DAC"):
         model.compare(approach(56), [(0.0, 8, 32)] * 200)
+
+
+# STEP MODEL ASSERTIONS
+def step_log(assertions, printed=None):
+    lines = [f"cycle {n} error_ps 100.000 coarse 4 units 30 locked 0" for n in range(3)]
+    lines += [f"ASSERTION mandl_analog at {300.0 + n:.3f} ns: P8 error 40.0 ps while locked, fine step 8.5 ps"
+              for n in range(assertions if printed is None else printed)]
+    return "\n".join(lines + [f"model_assertions = {assertions}", ""])
+
+
+class Ran:
+    def __init__(self, stdout, returncode=0):
+        self.stdout, self.stderr, self.returncode = stdout, "", returncode
+
+
+def settle(tmp_path, monkeypatch, text, **options):
+    monkeypatch.setattr(model, "compile_logic", lambda *_: tmp_path / "step.vvp")
+    monkeypatch.setattr(model.subprocess, "run", lambda *_, **__: Ran(text))
+    return model.model_settling(tmp_path, tmp_path / "constants.txt", 1, 4, 30, 3, **options)
+
+
+def test_a_settling_log_with_one_assertion_fails(tmp_path, monkeypatch):
+    trace, assertions = settle(tmp_path, monkeypatch, step_log(0))
+    assert (len(trace), assertions) == (3, 0)
+    with pytest.raises(model.BenchError, match="asserted in its settling run"):
+        settle(tmp_path, monkeypatch, step_log(1))
+    assert "ASSERTION" in (tmp_path / "step.log").read_text()
+
+
+def test_a_run_that_may_assert_counts_its_assertions(tmp_path, monkeypatch):
+    assert settle(tmp_path, monkeypatch, step_log(2), may_assert=True)[1] == 2
+
+
+@pytest.mark.parametrize("text, words", [(step_log(1, printed=0), "counts 1 assertions and prints 0"),
+                                         (step_log(0, printed=1), "counts 0 assertions and prints 1"),
+                                         (step_log(0).replace("model_assertions = 0", ""), "no model_assertions")])
+def test_a_garbled_assertion_count_fails(tmp_path, monkeypatch, text, words):
+    with pytest.raises((model.BenchError, fit.FitError), match=words):
+        settle(tmp_path, monkeypatch, text, may_assert=True)
+
+
+# LOCK CODE OF THE AGREE PRESET
+def test_fitted_lock_code_is_the_last_long_code_past_the_detector_offset():
+    # Coarse 5 at fine 32 is the last long band, and 0.6 + 400 / (170 + f) crosses 2.5 ns at f = 40.5.
+    assert model.fitted_lock_code(KNOWN | {"pd_offset_ps": 0.0}, 2500.0) == (5, 40)
+    # A detector that flips 10 ps late wants a longer line, so a lower code, and an early one a higher code.
+    assert model.fitted_lock_code(KNOWN | {"pd_offset_ps": 10.0}, 2500.0) == (5, 39)
+    assert model.fitted_lock_code(KNOWN | {"pd_offset_ps": -10.0}, 2500.0) == (5, 41)
+    assert model.fitted_lock_code(KNOWN | {"pd_offset_ps": 0.0}, 5000.0)[0] < 5
