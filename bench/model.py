@@ -371,7 +371,8 @@ def measure_bias(where, header, netlist, vdd, line):
 
 
 # FIT AND MODEL
-def measure(where, header, netlist, vdd):
+def measure_line(where, header, netlist, vdd):
+    """Constants and figures of every block but the bias start."""
     ports = subcircuit_ports(CORE, "mandl_core")
     deck, segments = sweep_deck(header, netlist, vdd, ports)
     ngspice(where, "sweep", deck)
@@ -386,17 +387,25 @@ def measure(where, header, netlist, vdd):
     lag = fit.fit_lag(samples, line)
 
     detector = measure_detector(where, header, netlist, vdd)
-    bias = measure_bias(where, header, netlist, vdd, line)
     constants = {"format": 1, **line, "lag_ns": lag, "pd_offset_ps": detector["pd_offset_ps"],
                  "pd_window_ps": detector["pd_window_ps"], "bank_lag_ps": detector["bank_lag_ps"],
                  "flop_ready_ns": detector["flop_ready_ns"], "p0_lag_ns": sweep["p0_lag_ns"],
-                 "clock_lag_ns": sweep["clock_lag_ns"], "retime_ns": sweep["retime_ns"],
-                 "bias_start_ns": bias["bias_start_ns"], "bias_rise_ns": bias["bias_rise_ns"]}
+                 "clock_lag_ns": sweep["clock_lag_ns"], "retime_ns": sweep["retime_ns"]}
     figures = {"delay_fit_rms_ps": rms_ns * 1e3, "delay_fit_worst_ps": worst_ns * 1e3,
-               "bank_window_ps": detector["bank_window_ps"], "bias_settle_ns": bias["bias_settle_ns"]}
+               "bank_window_ps": detector["bank_window_ps"]}
     for coarse, fine, delay in sweep["points"]:
         print(f"code {coarse}/{fine}: {delay * 1e3:.1f} ps on the transistors, {fit.line_delay(line, coarse, fine) * 1e3:.1f} ps fitted")
     return constants, figures
+
+
+def with_bias(where, header, netlist, vdd, constants, figures):
+    bias = measure_bias(where, header, netlist, vdd, constants)
+    return (constants | {"bias_start_ns": bias["bias_start_ns"], "bias_rise_ns": bias["bias_rise_ns"]},
+            figures | {"bias_settle_ns": bias["bias_settle_ns"]})
+
+
+def measure(where, header, netlist, vdd):
+    return with_bias(where, header, netlist, vdd, *measure_line(where, header, netlist, vdd))
 
 
 def run_model(where, constants_path, seed):
@@ -612,6 +621,12 @@ def agree(where, constants_path, loop, vdd, seed):
     return figures
 
 
+def save_constants(where, constants):
+    path = where / "model_constants.txt"
+    fit.write_constants(constants, path, [f"Fitted at {os.environ.get('SIGNOFF_CORNER', 'no corner')} by bench/model.py"])
+    return path
+
+
 def main(argv):
     mode = argv[1] if len(argv) > 1 else ""
     if mode not in ("model", "agree"):
@@ -620,16 +635,17 @@ def main(argv):
     loop = None
     try:
         where, header, netlist, vdd, seed = conditions()
-        constants, figures = measure(where, header, netlist, vdd)
-        path = where / "model_constants.txt"
-        fit.write_constants(constants, path, [f"Fitted at {os.environ.get('SIGNOFF_CORNER', 'no corner')} by bench/model.py"])
         if mode == "model":
-            figures |= run_model(where, path, seed)
+            constants, figures = measure(where, header, netlist, vdd)
+            figures |= run_model(where, save_constants(where, constants), seed)
         else:
+            # The bias start needs nothing of the loop, so it runs beside it.
+            constants, figures = measure_line(where, header, netlist, vdd)
             lock = fitted_lock_code(constants, AGREE_PERIOD_PS)
             loop = start_loop(where, header, netlist, lock)
+            constants, figures = with_bias(where, header, netlist, vdd, constants, figures)
             figures |= {"fitted_lock_coarse": lock[0], "fitted_lock_fine": lock[1]}
-            figures |= agree(where, path, loop, vdd, seed)
+            figures |= agree(where, save_constants(where, constants), loop, vdd, seed)
     except (BenchError, fit.FitError) as error:
         if loop is not None and loop[1].poll() is None:
             loop[1].kill()
