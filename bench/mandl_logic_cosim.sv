@@ -1,4 +1,4 @@
-// Testbench top that runs mandl_logic in ngspice through d_cosim, with a host that finds the preset.
+// Testbench top that runs mandl_logic in ngspice through d_cosim, with a host that finds or is given the preset.
 
 // The shim turns ngspice time into ticks of the precision set here. The retimed
 // inputs follow clk by a short clk-to-q, and a coarse tick could put both into

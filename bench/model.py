@@ -429,11 +429,11 @@ def run_model(where, constants_path, seed):
 # TRANSISTOR LOOP FROM A PRESET
 # The whole transistor loop deck runs from a preset 12 fine steps below the 400 MHz lock code that
 # the fitted line and detector offset predict, the same step as the loop bench's settling run. The
-# host writes the preset right after reset, and the DAC holds it from the start. The run stops a fixed
-# count of reference cycles after the start. At tt and ff the logic took the DAC after about 40
-# cycles, held the preset 17 more and first reversed 56 cycles after its first step, so the 48 cycles
-# that the comparison needs after the reversal ended near cycle 162. The stop leaves about six codes
-# of the fast-gear approach to spare.
+# host writes the preset right after reset, and the DAC holds it until the logic takes over. The run
+# stops a fixed count of reference cycles after the start. At tt and ff the logic took the DAC after
+# about 40 cycles, held the preset 17 more and first reversed 56 cycles after its first step, so the
+# 48 cycles that the comparison needs after the reversal ended near cycle 162. The stop leaves about
+# six codes of the fast-gear approach to spare.
 LOOP_DECK = ROOT / "bench" / "loop_full.sp"
 LOOP_SOURCES = ("bench/mandl_logic_cosim.sv", *LOGIC_SOURCES)
 PRESET_STEPS = 12
@@ -442,9 +442,10 @@ AGREE_STOP_CYCLES = 184
 AGREE_AFTER_REVERSAL = 48  # cycles the comparison needs from the transistors' first reversal
 LOOP_MAY_FAIL = ("lock_at", "lock_after_preset_ns")  # the run may end before the lock flag rises
 
-# The deck holds en high from the start, so the bias, the DAC and the line start at the preset's
-# operating point and the bias wait has nothing to wait for. One cycle is the shortest wait that the
-# logic takes, and the restart write reaches the logic later than that anyway.
+# The deck holds en high from the start, so the bias starts at its working point, and the preset
+# reaches the DAC 0.3 ns into the run. P8 had settled within 0.1 ps of its held error by cycle 40,
+# and the restart write reaches the logic only then, so the bias wait is cut to one cycle, the
+# shortest that the logic takes.
 AGREE_WAIT_CYCLES = 1
 
 
