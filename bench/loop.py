@@ -387,9 +387,7 @@ def main():
         offsets = code_offsets(visited) if visited is not None else None
         figures = hold_figures(holds, offsets or (), period, vdd, constants["pd_offset_ps"] * 1e-12)
     except (LoopError, model.BenchError, fit.FitError, OSError) as error:
-        if cycles_run is not None and cycles_run[1].poll() is None:
-            cycles_run[1].kill()
-            cycles_run[1].wait()
+        model.stop_ngspice(cycles_run)
         print(f"loop bench: {error}", file=sys.stderr)
         return 1
 

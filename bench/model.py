@@ -115,6 +115,13 @@ def analysis_seconds(log, run):
     return float(values[0])
 
 
+def stop_ngspice(run):
+    """Ends a run that an error left behind."""
+    if run is not None and run[1].poll() is None:
+        run[1].kill()
+        run[1].wait()
+
+
 def ngspice(where, name, deck):
     return finish_ngspice(where, start_ngspice(where, name, deck))
 
@@ -371,11 +378,20 @@ def measure_bias(where, header, netlist, vdd, line):
 
 
 # FIT AND MODEL
-def measure_line(where, header, netlist, vdd):
-    """Constants and figures of every block but the bias start."""
+def measure_line(where, header, netlist, vdd, beside=False):
+    """Constants and figures of every block but the bias start. beside runs the detector's
+    bisection beside the code sweep."""
     ports = subcircuit_ports(CORE, "mandl_core")
     deck, segments = sweep_deck(header, netlist, vdd, ports)
-    ngspice(where, "sweep", deck)
+    run = start_ngspice(where, "sweep", deck)
+    try:
+        if beside:
+            detector = measure_detector(where, header, netlist, vdd)
+        finish_ngspice(where, run)
+    finally:
+        stop_ngspice(run)
+    if not beside:
+        detector = measure_detector(where, header, netlist, vdd)
     sweep = read_sweep(where / "sweep.txt", segments, vdd)
     line, rms_ns = fit.fit_line(sweep["points"])
     worst_ns = max(abs(fit.line_delay(line, c, f) - d) for c, f, d in sweep["points"])
@@ -386,7 +402,6 @@ def measure_line(where, header, netlist, vdd):
         samples.append((after, fit.code_current(line, *old), fit.code_current(line, *new), ratio))
     lag = fit.fit_lag(samples, line)
 
-    detector = measure_detector(where, header, netlist, vdd)
     constants = {"format": 1, **line, "lag_ns": lag, "pd_offset_ps": detector["pd_offset_ps"],
                  "pd_window_ps": detector["pd_window_ps"], "bank_lag_ps": detector["bank_lag_ps"],
                  "flop_ready_ns": detector["flop_ready_ns"], "p0_lag_ns": sweep["p0_lag_ns"],
@@ -640,17 +655,16 @@ def main(argv):
             constants, figures = measure(where, header, netlist, vdd)
             figures |= run_model(where, save_constants(where, constants), seed)
         else:
-            # The bias start needs nothing of the loop, so it runs beside it.
-            constants, figures = measure_line(where, header, netlist, vdd)
+            # The detector runs beside the code sweep, and the bias start beside the loop, so that
+            # two simulations run at a time, as in the loop bench.
+            constants, figures = measure_line(where, header, netlist, vdd, beside=True)
             lock = fitted_lock_code(constants, AGREE_PERIOD_PS)
             loop = start_loop(where, header, netlist, lock)
             constants, figures = with_bias(where, header, netlist, vdd, constants, figures)
             figures |= {"fitted_lock_coarse": lock[0], "fitted_lock_fine": lock[1]}
             figures |= agree(where, save_constants(where, constants), loop, vdd, seed)
     except (BenchError, fit.FitError) as error:
-        if loop is not None and loop[1].poll() is None:
-            loop[1].kill()
-            loop[1].wait()
+        stop_ngspice(loop)
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     for name in fit.CONSTANT_NAMES[1:]:

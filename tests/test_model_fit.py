@@ -677,3 +677,31 @@ def test_fitted_lock_code_is_the_last_long_code_past_the_detector_offset():
     assert model.fitted_lock_code(KNOWN | {"pd_offset_ps": 10.0}, 2500.0) == (5, 39)
     assert model.fitted_lock_code(KNOWN | {"pd_offset_ps": -10.0}, 2500.0) == (5, 41)
     assert model.fitted_lock_code(KNOWN | {"pd_offset_ps": 0.0}, 5000.0)[0] < 5
+
+
+# SWEEP BESIDE THE DETECTOR
+class Running:
+    def __init__(self):
+        self.killed = False
+
+    def poll(self):
+        return -9 if self.killed else None
+
+    def kill(self):
+        self.killed = True
+
+    def wait(self):
+        return -9
+
+
+def test_a_failed_detector_stops_the_sweep_beside_it(tmp_path, monkeypatch):
+    sweep = Running()
+    monkeypatch.setattr(model, "start_ngspice", lambda where, name, deck: (name, sweep))
+
+    def broken(*_):
+        raise model.BenchError("the detector run ends before its read time")
+
+    monkeypatch.setattr(model, "measure_detector", broken)
+    with pytest.raises(model.BenchError, match="read time"):
+        model.measure_line(tmp_path, Path("h"), Path("n"), 1.8, beside=True)
+    assert sweep.killed
