@@ -107,6 +107,21 @@ def finish_ngspice(where, run, may_fail=()):
     return text
 
 
+def analysis_seconds(log, run):
+    """The transient's own run time, as ngspice's rusage printed it."""
+    values = re.findall(r"(?m)^Transient analysis time\s*=\s*(\S+)\s*$", log)
+    if len(values) != 1:
+        raise BenchError(f"{run}: ngspice printed its analysis time {len(values)} times, not once")
+    return float(values[0])
+
+
+def stop_ngspice(run):
+    """Ends a run that an error left behind."""
+    if run is not None and run[1].poll() is None:
+        run[1].kill()
+        run[1].wait()
+
+
 def ngspice(where, name, deck):
     return finish_ngspice(where, start_ngspice(where, name, deck))
 
@@ -363,10 +378,20 @@ def measure_bias(where, header, netlist, vdd, line):
 
 
 # FIT AND MODEL
-def measure(where, header, netlist, vdd):
+def measure_line(where, header, netlist, vdd, beside=False):
+    """Constants and figures of every block but the bias start. beside runs the detector's
+    bisection beside the code sweep."""
     ports = subcircuit_ports(CORE, "mandl_core")
     deck, segments = sweep_deck(header, netlist, vdd, ports)
-    ngspice(where, "sweep", deck)
+    run = start_ngspice(where, "sweep", deck)
+    try:
+        if beside:
+            detector = measure_detector(where, header, netlist, vdd)
+        finish_ngspice(where, run)
+    finally:
+        stop_ngspice(run)
+    if not beside:
+        detector = measure_detector(where, header, netlist, vdd)
     sweep = read_sweep(where / "sweep.txt", segments, vdd)
     line, rms_ns = fit.fit_line(sweep["points"])
     worst_ns = max(abs(fit.line_delay(line, c, f) - d) for c, f, d in sweep["points"])
@@ -377,18 +402,25 @@ def measure(where, header, netlist, vdd):
         samples.append((after, fit.code_current(line, *old), fit.code_current(line, *new), ratio))
     lag = fit.fit_lag(samples, line)
 
-    detector = measure_detector(where, header, netlist, vdd)
-    bias = measure_bias(where, header, netlist, vdd, line)
     constants = {"format": 1, **line, "lag_ns": lag, "pd_offset_ps": detector["pd_offset_ps"],
                  "pd_window_ps": detector["pd_window_ps"], "bank_lag_ps": detector["bank_lag_ps"],
                  "flop_ready_ns": detector["flop_ready_ns"], "p0_lag_ns": sweep["p0_lag_ns"],
-                 "clock_lag_ns": sweep["clock_lag_ns"], "retime_ns": sweep["retime_ns"],
-                 "bias_start_ns": bias["bias_start_ns"], "bias_rise_ns": bias["bias_rise_ns"]}
+                 "clock_lag_ns": sweep["clock_lag_ns"], "retime_ns": sweep["retime_ns"]}
     figures = {"delay_fit_rms_ps": rms_ns * 1e3, "delay_fit_worst_ps": worst_ns * 1e3,
-               "bank_window_ps": detector["bank_window_ps"], "bias_settle_ns": bias["bias_settle_ns"]}
+               "bank_window_ps": detector["bank_window_ps"]}
     for coarse, fine, delay in sweep["points"]:
         print(f"code {coarse}/{fine}: {delay * 1e3:.1f} ps on the transistors, {fit.line_delay(line, coarse, fine) * 1e3:.1f} ps fitted")
     return constants, figures
+
+
+def with_bias(where, header, netlist, vdd, constants, figures):
+    bias = measure_bias(where, header, netlist, vdd, constants)
+    return (constants | {"bias_start_ns": bias["bias_start_ns"], "bias_rise_ns": bias["bias_rise_ns"]},
+            figures | {"bias_settle_ns": bias["bias_settle_ns"]})
+
+
+def measure(where, header, netlist, vdd):
+    return with_bias(where, header, netlist, vdd, *measure_line(where, header, netlist, vdd))
 
 
 def run_model(where, constants_path, seed):
@@ -410,17 +442,26 @@ def run_model(where, constants_path, seed):
 
 
 # TRANSISTOR LOOP FROM A PRESET
-# The whole transistor loop deck runs with its host's preset 12 fine steps below the lock code that
-# the host finds, the same step as the loop bench's settling run. The run stops a fixed count of
-# reference cycles after the start, which leaves room for the bias wait, the handover, the fast-gear
-# approach and AGREE_AFTER_REVERSAL cycles after the first reversal, with some to spare.
+# The whole transistor loop deck runs from a preset 12 fine steps below the 400 MHz lock code that
+# the fitted line and detector offset predict, the same step as the loop bench's settling run. The
+# host writes the preset right after reset, and the DAC holds it until the logic takes over. The run
+# stops a fixed count of reference cycles after the start. At tt and ff the logic took the DAC after
+# about 40 cycles, held the preset 17 more and first reversed 56 cycles after its first step, so the
+# 48 cycles that the comparison needs after the reversal ended near cycle 162. The stop leaves about
+# six codes of the fast-gear approach to spare.
 LOOP_DECK = ROOT / "bench" / "loop_full.sp"
 LOOP_SOURCES = ("bench/mandl_logic_cosim.sv", *LOGIC_SOURCES)
 PRESET_STEPS = 12
 AGREE_PERIOD_PS = 2500.0
-AGREE_STOP_CYCLES = 272
+AGREE_STOP_CYCLES = 184
 AGREE_AFTER_REVERSAL = 48  # cycles the comparison needs from the transistors' first reversal
 LOOP_MAY_FAIL = ("lock_at", "lock_after_preset_ns")  # the run may end before the lock flag rises
+
+# The deck holds en high from the start, so the bias starts at its working point, and the preset
+# reaches the DAC 0.3 ns into the run. P8 had settled within 0.1 ps of its held error by cycle 40,
+# and the restart write reaches the logic only then, so the bias wait is cut to one cycle, the
+# shortest that the logic takes.
+AGREE_WAIT_CYCLES = 1
 
 
 def compile_logic(where, top, sources, name, parameters=()):
@@ -472,16 +513,29 @@ def loop_deck(header, netlist, logic, parameters=None):
                       f'.include "{netlist}"', *lines])
 
 
-def start_loop(where, header, netlist):
-    logic = compile_logic(where, "mandl_logic_cosim", LOOP_SOURCES, "agree_logic.vvp", [("PRESET_STEPS", PRESET_STEPS)])
+def fitted_lock_code(constants, period_ps):
+    """The code that the host's search would find on the fitted line, whose P8 error reads long
+    of the detector's offset."""
+    # model_frequencies imports this module, so its search is imported here
+    from model_frequencies import search_code
+
+    return search_code(constants, (period_ps + constants["pd_offset_ps"]) * 1e-3)
+
+
+def start_loop(where, header, netlist, lock):
+    parameters = [("PRESET_STEPS", PRESET_STEPS), ("WAIT_CYCLES", AGREE_WAIT_CYCLES), ("LOCK_COARSE", lock[0]),
+                  ("LOCK_FINE", lock[1])]
+    logic = compile_logic(where, "mandl_logic_cosim", LOOP_SOURCES, "agree_logic.vvp", parameters)
     period = AGREE_PERIOD_PS * 1e-12
-    parameters = {"period": f"{period:.6g}", "stop": f"{AGREE_STOP_CYCLES * period:.6g}", "cycles": AGREE_AFTER_REVERSAL}
-    return start_ngspice(where, "loop", loop_deck(header, netlist, logic, parameters))
+    values = {"period": f"{period:.6g}", "stop": f"{AGREE_STOP_CYCLES * period:.6g}", "cycles": AGREE_AFTER_REVERSAL}
+    return start_ngspice(where, "loop", loop_deck(header, netlist, logic, values))
 
 
 def loop_settling(where, run, vdd):
-    """The transistor loop's trace from the first reference edge after the logic drives the DAC."""
+    """The transistor loop's trace from the first reference edge after the logic drives the DAC, and
+    the transient's run time in seconds."""
     log = finish_ngspice(where, run, LOOP_MAY_FAIL)
+    seconds = analysis_seconds(log, "the transistor loop")
     handed = re.findall(r"(?m)^handed_at\s*=\s*(\S+)", log)
     try:
         handed_at = float(handed[-1])
@@ -499,19 +553,32 @@ def loop_settling(where, run, vdd):
 
     p0 = fit.crossings(taps["time"], taps["p0"], half)
     p8 = fit.crossings(taps["time"], taps["p8"], half)
-    return fit.loop_trace(p0, p8, code_at, handed_at)
+    return fit.loop_trace(p0, p8, code_at, handed_at), seconds
 
 
-def model_settling(where, constants_path, seed, coarse, units, cycles, name="step", period_ps=AGREE_PERIOD_PS):
+def model_settling(where, constants_path, seed, coarse, units, cycles, name="step", period_ps=AGREE_PERIOD_PS,
+                   may_assert=False):
+    """The step model's trace and assertion count. Any assertion fails the run unless may_assert."""
     binary = compile_logic(where, "mandl_step_top", STEP_SOURCES, "step.vvp")
     done = subprocess.run(["vvp", "-n", str(binary), f"+constants={constants_path}", f"+seed={seed}",
                            f"+period_ps={period_ps}", f"+preset_coarse={coarse}", f"+preset_count={8 * units}",
                            f"+cycles={cycles}"], capture_output=True, text=True, cwd=where)
-    (where / f"{name}.log").write_text(done.stdout + done.stderr)
+    log = where / f"{name}.log"
+    log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
-        raise BenchError(f"the step model run failed, see {where / f'{name}.log'}")
-    assertions = fit.model_figures(done.stdout, ("model_assertions",))["model_assertions"]
-    return fit.step_trace(done.stdout), assertions
+        raise BenchError(f"the step model run failed, see {log}")
+    return fit.step_trace(done.stdout), settling_assertions(done.stdout, log, may_assert)
+
+
+def settling_assertions(text, log, may_assert=False):
+    """The assertion count of a step model run, which must match its ASSERTION lines."""
+    count = fit.model_figures(text, ("model_assertions",))["model_assertions"]
+    lines = sum(line.startswith("ASSERTION") for line in text.split("\n"))
+    if count != lines:
+        raise BenchError(f"the step model counts {count:g} assertions and prints {lines}, see {log}")
+    if count and not may_assert:
+        raise BenchError(f"the model asserted in its settling run ({lines} assertions), see {log}")
+    return lines
 
 
 def compare(transistor, trace):
@@ -547,24 +614,33 @@ def compare(transistor, trace):
 
 
 def agree(where, constants_path, loop, vdd, seed):
-    transistor = loop_settling(where, loop, vdd)
+    transistor, seconds = loop_settling(where, loop, vdd)
     _, coarse, units = transistor[0]
 
     # The model prints from the restart write, which comes a bias wait before the preset reaches the DAC.
     trace, assertions = model_settling(where, constants_path, seed, coarse, units, len(transistor) + 400)
-    figures = compare(transistor, trace) | {"step_model_assertions": assertions}
+    figures = compare(transistor, trace) | {"step_model_assertions": assertions, "loop_analysis_s": seconds}
 
     # The same comparison against the model with its lag doubled shows what the comparison resolves.
+    # That model is wrong on purpose, so its assertions are counted and fail nothing.
     constants = fit.read_constants(constants_path.read_text())
     constants["lag_ns"] *= 2
     doubled = where / "model_constants_lag_doubled.txt"
     fit.write_constants(constants, doubled, ["The fitted constants with lag_ns doubled"])
-    trace, _ = model_settling(where, doubled, seed, coarse, units, len(transistor) + 400, "step_lag_doubled")
+    trace, assertions = model_settling(where, doubled, seed, coarse, units, len(transistor) + 400, "step_lag_doubled",
+                                       may_assert=True)
     print("with the model's lag doubled:")
     slower = compare(transistor, trace)
     figures |= {"lag_doubled_step_error_pct": slower["step_error_pct"],
-                "lag_doubled_reach_units": slower["model_reach_units"], "lag_doubled_reach_gap_units": slower["reach_gap_units"]}
+                "lag_doubled_reach_units": slower["model_reach_units"], "lag_doubled_reach_gap_units": slower["reach_gap_units"],
+                "lag_doubled_model_assertions": assertions}
     return figures
+
+
+def save_constants(where, constants):
+    path = where / "model_constants.txt"
+    fit.write_constants(constants, path, [f"Fitted at {os.environ.get('SIGNOFF_CORNER', 'no corner')} by bench/model.py"])
+    return path
 
 
 def main(argv):
@@ -575,20 +651,20 @@ def main(argv):
     loop = None
     try:
         where, header, netlist, vdd, seed = conditions()
-        # The transistor loop needs nothing from the fit, so it runs beside the block measurements.
-        if mode == "agree":
-            loop = start_loop(where, header, netlist)
-        constants, figures = measure(where, header, netlist, vdd)
-        path = where / "model_constants.txt"
-        fit.write_constants(constants, path, [f"Fitted at {os.environ.get('SIGNOFF_CORNER', 'no corner')} by bench/model.py"])
         if mode == "model":
-            figures |= run_model(where, path, seed)
+            constants, figures = measure(where, header, netlist, vdd)
+            figures |= run_model(where, save_constants(where, constants), seed)
         else:
-            figures |= agree(where, path, loop, vdd, seed)
+            # The detector runs beside the code sweep, and the bias start beside the loop, so that
+            # two simulations run at a time, as in the loop bench.
+            constants, figures = measure_line(where, header, netlist, vdd, beside=True)
+            lock = fitted_lock_code(constants, AGREE_PERIOD_PS)
+            loop = start_loop(where, header, netlist, lock)
+            constants, figures = with_bias(where, header, netlist, vdd, constants, figures)
+            figures |= {"fitted_lock_coarse": lock[0], "fitted_lock_fine": lock[1]}
+            figures |= agree(where, save_constants(where, constants), loop, vdd, seed)
     except (BenchError, fit.FitError) as error:
-        if loop is not None and loop[1].poll() is None:
-            loop[1].kill()
-            loop[1].wait()
+        stop_ngspice(loop)
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     for name in fit.CONSTANT_NAMES[1:]:
