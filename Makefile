@@ -75,13 +75,20 @@ flow:
 	bash flow/run
 
 # SIGN-OFF
-# The pending list is printed first, so that the last line is the verdict of signoff/mandl.toml.
-# The main configuration runs four benches at a time, because the loop, model, budget and agree
-# benches and the flow each keep two processes busy. Eight at a time loaded the machine to about
-# 12 and pushed the ff runs of the line, model and loop benches to their 20 minutes.
+# The pending list is printed first. The two configurations run side by side on the eight cores,
+# the drawn line's on two and the main one on six, and the main one's log follows the line's, so
+# that the last line is the verdict of signoff/mandl.toml.
+LINE_JOBS := 2
+MAIN_JOBS := 6
+
 check: all test
 	@echo "--- signoff/pending"; cat signoff/pending
-	status=0; signoff run signoff/mandl_line.toml || status=1; signoff run -j 4 signoff/mandl.toml || status=1; \
+	@mkdir -p $(BUILD)
+	status=0; \
+	signoff run -j $(MAIN_JOBS) signoff/mandl.toml > $(BUILD)/signoff_mandl.log 2>&1 & main=$$!; \
+	signoff run -j $(LINE_JOBS) signoff/mandl_line.toml || status=1; \
+	tail --pid=$$main -n +1 -f $(BUILD)/signoff_mandl.log; \
+	wait $$main || status=1; \
 	exit $$status
 
 lock: all

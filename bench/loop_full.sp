@@ -3,6 +3,7 @@ mandl closed loop on transistors at 400 MHz, from a preset found in the run
 .include spice/mandl_line.spice
 .include spice/mandl_core.spice
 .include bench/loop_supply.spice
+.include bench/core_nodesets.spice
 .include bench/loop_reference.spice
 .include bench/loop_rig.spice
 

@@ -52,6 +52,9 @@ set numdgt=16
 * default of 7 is put back, and the step cap bounds the error (make loop-check).
 set xtrtol=7
 run
+foreach node $nodesets
+  let found = v($node)
+end
 rusage trantime traniter tranpoints
 let ref = v(ref_in)
 let p0 = v(xcore.p0) - v(vss_die)

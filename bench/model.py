@@ -14,7 +14,9 @@ LINE_LEVEL = "mandl_line.spice"  # the drawn line comes from the sign-off netlis
 LOGIC_SOURCES = ("rtl/mandl_logic.sv", "rtl/mandl_ctrl.sv", "rtl/mandl_regs.sv")
 MODEL_SOURCES = ("model/mandl_model_top.sv", "model/mandl_analog.sv", *LOGIC_SOURCES)
 STEP_SOURCES = ("model/mandl_step_top.sv", "model/mandl_analog.sv", *LOGIC_SOURCES)
-FIGURES = ("lock_time_us", "relock_us", "relock_up_us", "model_assertions")
+FIGURES = ("lock_time_us", "relock_us", "relock_up_us", "model_assertions", "longest_locked_run", "locked_decisions",
+           "hop_worst_lsb", "hop_assertions")
+HOP_CASES = 30  # both ends of the 15 band ends
 SWEEP_MHZ = [200.0 + 20.0 * step for step in range(11)]
 SEED = 1
 EDGE = 60e-12  # reference and code edges
@@ -126,6 +128,12 @@ def ngspice(where, name, deck):
     return finish_ngspice(where, start_ngspice(where, name, deck))
 
 
+# ngspice drops a nodeset on a missing net with no error, so every deck that sets them reads back the
+# nets of its list nodesets after its run, and a missing one voids the run.
+CORE_NODESETS = ROOT / "bench" / "core_nodesets.spice"
+READ_BACK = ("foreach node $nodesets", "  let found = v($node)", "end")
+
+
 def preamble(title, header, netlist):
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', f'.include "{CORE}"', ""])
 
@@ -173,8 +181,12 @@ def sweep_deck(header, netlist, vdd, ports):
     lines += ["* CORE AND PRODUCT LOADS",
               "xcore " + " ".join(port if port not in ("vss",) else "0" for port in ports) + " mandl_core"]
     lines += [f"xload{k} p{k} 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1" for k in range(1, 9)]
+    lines += ["", "* OPERATING POINT",
+              ".nodeset v(xcore.xbias.sense)=0.5 v(xcore.xbias.gate)=1.1 v(xcore.xbias.vbp)=1.1 v(xcore.xbias.tap)=0.6",
+              ".control", "set nodesets = ( xcore.xbias.sense xcore.xbias.gate xcore.xbias.vbp xcore.xbias.tap )", ".endc",
+              f'.include "{CORE_NODESETS}"']
     lines += ["", ".option method=trap klu reltol=2e-3", f".tran 25p {stop:.6g} 0 25p", "",
-              ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              ".control", "run", *READ_BACK, "set wr_singlescale", "set wr_vecnames",
               "wrdata sweep.txt v(ref_in) v(xcore.p0) " + " ".join(f"v(p{k})" for k in range(1, 9))
               + " v(clk_logic) v(dec) " + " ".join(f"v(samp{k})" for k in range(1, 9)),
               "quit", ".endc", ".end", ""]
@@ -275,7 +287,7 @@ def detector_deck(header, netlist, skews):
                       f'.include "{netlist}"', f'.include "{DETECTOR_RIG}"', "", "vdd vdd 0 {vdd}",
                       f"vclock clk_source 0 {pwl(clock)}", f"vdata d_source 0 {pwl(data)}", "",
                       ".option method=trap", f".tran 2p {stop:.6g} 0 10p", "",
-                      ".control", "run", "set wr_singlescale", "set wr_vecnames",
+                      ".control", "run", *READ_BACK, "set wr_singlescale", "set wr_vecnames",
                       "wrdata detector.txt v(p0) v(p8) v(pd_q) v(bank_q)", "quit", ".endc", ".end", ""])
 
 
@@ -431,9 +443,12 @@ def run_model(where, constants_path, seed):
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
         raise BenchError(f"the model run failed, see {where / 'model.log'}")
     for line in done.stdout.split("\n"):
-        if line.startswith(("lock at", "ASSERTION", "no lock")):
+        if line.startswith(("lock at", "ASSERTION", "no lock", "HOP ASSERTION", "no hop")):
             print(line)
     figures = fit.model_figures(done.stdout, FIGURES)
+    hops = fit.model_figures(done.stdout, ("hops_checked",))["hops_checked"]
+    if hops != HOP_CASES:
+        raise BenchError(f"the model's hop case checked {hops:g} hops, not {HOP_CASES}")
     sweep = fit.lock_sweep(done.stdout)
     if sorted(sweep) != SWEEP_MHZ:
         raise BenchError(f"the model's sweep ran {sorted(sweep)} MHz, not 200 to 400 MHz in 20 MHz steps")

@@ -12,10 +12,6 @@ READ_BACK = ["foreach node $nodesets", "let found = v($node)", "end"]
 SET_LINE = re.compile(r"^\.(nodeset|ic)\s", re.IGNORECASE)
 LIST_START = re.compile(r"^set\s+nodesets\s*=\s*\(")
 
-# These decks run through bench/loop_rig.spice, which reads no nodesets back after its run.
-LOOP_RIG_DECKS = ("loop_full.sp", "loop_check.sp", "coldstart.sp", "relock.sp")
-
-
 def joined_lines(path):
     """The file's lines with SPICE continuation lines joined to the line they continue."""
     lines = []
@@ -107,13 +103,7 @@ def test_every_net_set_is_listed_for_the_read_back(path):
     assert sorted(set_here) == sorted(listed)
 
 
-def deck_cases():
-    miss = pytest.mark.xfail(strict=True, reason="listed miss: bench/loop_rig.spice runs this deck and reads no nodesets back")
-    return [pytest.param(deck, id=deck.name, marks=[miss] if deck.name in LOOP_RIG_DECKS else [])
-            for deck in decks_with_nodesets()]
-
-
-@pytest.mark.parametrize("deck", deck_cases())
+@pytest.mark.parametrize("deck", decks_with_nodesets(), ids=lambda deck: deck.name)
 def test_every_deck_with_nodesets_reads_them_back(deck):
     assert any(reads_back(path) for path in [deck, *bench_includes(deck)])
 
