@@ -257,7 +257,7 @@ def read_settling(text):
     return trace
 
 
-def settling_run(where, constants_path, seed, preset, period_ps, period):
+def run_settling(where, constants_path, seed, preset, period_ps, period):
     """The settling run's figures and the codes it visits after lock. Any model assertion fails it."""
     model.model_settling(where, constants_path, seed, *preset, SETTLING_CYCLES, period_ps=period_ps)
     return settling_figures(read_settling((where / "step.log").read_text()), preset, period)
@@ -383,7 +383,7 @@ def main():
 
         preset = preset_below(coarse, lock, PRESET_STEPS)
         settling_period_ps = model.AGREE_PERIOD_PS if period is None else period * 1e12
-        settling, visited = settling_run(where, constants_path, seed, preset, settling_period_ps, period)
+        settling, visited = run_settling(where, constants_path, seed, preset, settling_period_ps, period)
         offsets = code_offsets(visited) if visited is not None else None
         figures = hold_figures(holds, offsets or (), period, vdd, constants["pd_offset_ps"] * 1e-12)
     except (LoopError, model.BenchError, fit.FitError, OSError) as error:

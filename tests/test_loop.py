@@ -531,7 +531,7 @@ class Ran:
 def settle(tmp_path, monkeypatch, text):
     monkeypatch.setattr(model, "compile_logic", lambda *_: tmp_path / "step.vvp")
     monkeypatch.setattr(model.subprocess, "run", lambda *_, **__: Ran(text))
-    return loop.settling_run(tmp_path, tmp_path / "constants.txt", 1, (7, 17), 2500.0, PERIOD)
+    return loop.run_settling(tmp_path, tmp_path / "constants.txt", 1, (7, 17), 2500.0, PERIOD)
 
 
 def test_a_settling_log_holding_one_assertion_fails(tmp_path, monkeypatch):
@@ -543,3 +543,39 @@ def test_a_settling_log_holding_one_assertion_fails(tmp_path, monkeypatch):
     asserted = text + "\nASSERTION mandl_analog at 512.500 ns: P8 error 31.0 ps while locked, fine step 8.5 ps"
     with pytest.raises(model.BenchError, match="asserted in its settling run"):
         settle(tmp_path, monkeypatch, asserted + "\nmodel_assertions = 1\n")
+
+
+def bench_run(tmp_path, monkeypatch, step_text):
+    """The loop bench's main on canned transistor cycles (the seven holds around 8/30) and a canned
+    settling log, with no simulator."""
+    class Done:
+        def wait(self):
+            return 0
+
+        def poll(self):
+            return 0
+
+    constants = loop.fit.read_constants((ROOT / "tests" / "cases" / "model_constants_known.txt").read_text())
+    monkeypatch.delenv("SIGNOFF_PERIOD", raising=False)
+    monkeypatch.setattr(model, "conditions", lambda: (tmp_path, Path("h"), Path("n"), VDD, 1))
+    monkeypatch.setattr(model, "compile_logic", lambda *_: tmp_path / "x.vvp")
+    monkeypatch.setattr(model, "start_ngspice", lambda where, name, deck: (name, Done()))
+    monkeypatch.setattr(model, "measure", lambda *_: (constants, {}))
+    monkeypatch.setattr(model, "finish_ngspice", lambda *_: "lock_coarse = 8\nlock_fine = 30\nTransient analysis time = 60\n")
+    monkeypatch.setattr(loop.fit, "read_wrdata", lambda *_: {})
+    holds = seven_holds()
+    monkeypatch.setattr(loop, "read_cycles", lambda *_: ([cycle for hold in holds for cycle in hold], PERIOD))
+    monkeypatch.setattr(model.subprocess, "run", lambda *_, **__: Ran(step_text))
+    return loop.main()
+
+
+def test_the_loop_bench_fails_on_one_assertion_of_its_settling_run(tmp_path, monkeypatch, capsys):
+    codes = [(8, 30)] * 10 + [(8, 30), (8, 31)] * 150
+    text = settling_text(codes, [False] * 10 + [True] * 300, preset=(8, 18))
+    assert bench_run(tmp_path, monkeypatch, text + "\nmodel_assertions = 0\n") == 0
+    assert "settling_locked = 1" in capsys.readouterr().out
+    asserted = text + "\nASSERTION mandl_analog at 512.500 ns: P8 error 31.0 ps while locked, fine step 8.5 ps"
+    assert bench_run(tmp_path, monkeypatch, asserted + "\nmodel_assertions = 1\n") == 1
+    printed = capsys.readouterr()
+    assert "asserted in its settling run" in printed.err
+    assert "locked =" not in printed.out
