@@ -424,7 +424,8 @@ and one code below it, with the phase error read there.
        the lock flag rises. It carries no loop row, because the lock flag needs eight
        reversals after settling, the longest part of the whole loop. It still takes 20 minutes
        at tt and 44 at ff, half of it in the logic's bias wait, and stands in
-       ``signoff/pending``.
+       ``signoff/pending``. Since H9 the run starts from the fit's lock code with a one-cycle
+       bias wait and lasts 184 cycles.
      - The agree bench times in the README.
    * - T8
      - The agree step was shorter than the settling step, and in the fast gear the shared
@@ -619,3 +620,265 @@ extracted line instead (reference diode 10 units, so 1 uA a unit, and I0 48 unit
 failures (Delay line and DAC) give the figures of each. With the re-centred DAC every row of the
 line holds at tt, ss and ff but the ss fine step (3.63 ps against 4), and the loop bench locks at
 every corner. The phase spacing stays over its 25 ps in one sample of 30 (26.07 ps at ss).
+
+Review of the built specification
+---------------------------------
+
+The built design was read as netlists, layout script, logic, model and benches, and its CI was run
+again from a fresh clone. The findings H1 to H14 follow, with the later review of the revised plan
+(J1 to J5). H1 to H5, J1 and J3 change circuits or add the duty corrector, so they are built in
+later parts, and this table says so. The others are built here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - In the sign-off's model set res_xhigh_po reads the same at -40, 27 and 105 C, so the
+       bias reference is simulated with no temperature coefficient.
+     - Serious
+     - Built in a later part: a reference on a resistor whose coefficient the models carry, or
+       an own bias bench on the kit's other model set with a pending row.
+     - Not yet run. The later part adds a bias figure at both temperature ends.
+   * - H2
+     - No unit current meets the fine step at every corner (3.63 ps at ss, 13.48 ps at ff on the
+       extracted line, a ratio of 3.71 where 4 to 15 ps allows 3.75).
+     - Serious
+     - Built in a later part: a pull-up switch that never limits the top-code current at ss,
+       and a fine reference that rises with the coarse code.
+     - ``fine_step`` stays in ``signoff/pending`` with its three recorded attempts.
+   * - H3
+     - Phase spacing 26.07 ps at ss sample 8 against 25 ps. Starving devices, inverter devices
+       and tap buffers share the spread about equally.
+     - Serious
+     - Built in a later part: about twice the gate area in each group, and the line redrawn.
+     - ``phase_spacing_extracted`` stays in ``signoff/pending``.
+   * - H4
+     - With fine at 63 the unit switches drop up to 0.71 V at coarse 15 at ss, 1.71 V and
+       -40 C, so a unit gives 0.329 uA there against 0.430 uA at coarse 7.
+     - Serious
+     - Built in a later part: unit switches that keep their drive at that crossing.
+     - The ``crossing_ss_cold_line`` open item.
+   * - H5
+     - detector_buffer_skew_mismatch is 5.36 ps at three sigma against 3 ps, and the first-stage
+       nfet of the clock buffer holds 96% of its variance.
+     - Serious
+     - Built in a later part: that nfet about 8/0.15 with a stronger tap buffer second stage.
+     - ``detector_buffer_skew_mismatch`` stays in ``signoff/pending``.
+   * - H6
+     - The benches set nodes such as ``xline.xc1.sp1``, but the extracted netlist names them
+       ``xline.xc1_sp1``, so ngspice dropped those nodesets with no error.
+     - Serious
+     - Nodesets only on nets that the schematic and the extracted netlist share (taps, tap
+       outputs and the undrawn blocks), with the divider's dynamic nodes low and each latch in one
+       state. Each file lists its nets in the ngspice variable ``nodesets``, and every deck reads
+       them back after its first analysis, so a missing net is an ngspice error that voids the run.
+       The dac, pd, pd_match, retime, buffers and spacing decks no longer fall back to gmin stepping
+       at ff (the dac deck at ff went from 173 to 78 s for two samples).
+     - ``tests/test_nodesets.py``: a case deck whose nodeset names ``xline.xc1.sp1`` against a
+       netlist that has ``xc1_sp1`` must fail, one whose nets all exist must pass, and every bench
+       file's nodesets must match its list and be read back.
+   * - H7
+     - Locked at 400 MHz with hold set and the reference moved to 380 MHz, the locked pin stayed
+       high for 200 of 200 cycles at 136 ps of error. The hold case hid it behind a step mask.
+     - Serious
+     - Hold freezes the codes and the state but not the flags. While held, lock falls and lost
+       rises on UNDER, OVER, or a run of 24 equal decisions that begins against the side that
+       the first 31 held decisions favoured (see J2 and K3).
+     - Logic bench ``register_hold`` with no step mask (lock fell 25 cycles after a 300 to 250 MHz
+       step, lost set, no model assertion) and ``hold_drift_across_3_steps``.
+   * - H8
+     - Lock fell only after 32 equal decisions, so a 48 ps step kept locked high at 54 ps of
+       error and a 600 ps step kept it for 132 reference cycles.
+     - Serious
+     - Lock falls on a run of 16 equal decisions whatever the fast gear, which still starts at 32.
+       In true lock the model's longest run was 3, 4 and 3 at tt, ss and ff over 11,296 locked
+       decisions each, on the constants fitted in the CI run of commit fb78185.
+     - Logic bench steps of 35, 48 and 600 ps on the ff fit at 400 MHz, with and without the fast
+       gear and with no step mask: every step the loop can see dropped lock within 17 cycles
+       against 19. The model bench prints ``longest_locked_run`` at every corner.
+   * - H9
+     - The landing run took 96 of its 120 minutes, and the same commit took 41 min and 167
+       core-minutes on an idle machine.
+     - Serious
+     - The circuit faults rerun project rows of the typical corner (fine_dac_dnl_typical and
+       lock_time_typical). The spacing bench runs only in the drawn line's configuration. The
+       agree bench presets from the lock code that its own fit predicts, with a one-cycle bias
+       wait, and stops after 184 reference cycles instead of 272 (about 26% less CPU at tt and
+       ff). Nodesets hold every deck's operating point (H6). Both configurations run side by side.
+       Newton at ff and -40 C was traced to the eight dummy clock buffers of mandl_core, whose
+       outputs drive no load (20 fF on them took the short core run from 9.25 to 5.02 iterations a
+       point). Loading them is a circuit change, so it goes with the readers' redesign of H3
+       and H5.
+     - The README's CI section, from a fresh-clone run with its core-minutes.
+   * - H10
+     - After a watchdog timeout with hclk stopped, the loop tracked for 3000 clk_logic cycles
+       at 8.4 ps of error with locked low.
+     - Minor
+     - The asynchronous lock clear ends once clk_logic has taken the timeout, so it no longer
+       waits for hclk.
+     - Logic bench ``watchdog_release_without_hclk``: lock returned 80 clk_logic cycles after the
+       reference came back, with hclk stopped.
+   * - H11
+     - The model's UNDER-and-OVER check could never fire, and the loop bench dropped the settling
+       run's assertion count.
+     - Minor
+     - The check is removed. The loop and agree benches fail, printing no figure, on any
+       assertion of their model runs.
+     - Tests of the loop bench's ``main`` and of the agree bench's step run on settling logs
+       with one assertion, a count that disagrees with the assertion lines, or no count. The
+       agree bench's run of the model with its lag doubled is wrong on purpose, so its count is
+       printed (``lag_doubled_model_assertions``) and fails nothing.
+   * - H12
+     - Hops were checked only on the logic bench's ideal coarse weights.
+     - Minor
+     - The model bench runs a hop case at both ends of every band on the constants fitted at
+       its corner, and checks that each hop moves the DAC current by at most one fine LSB.
+     - The hop case, with a known-answer test (``tests/test_model.py``). On the fits of the
+       fb78185 run the hops moved the current by up to 1.36, 4.15 and 1.30 fine LSB at tt, ss
+       and ff, so the case stands as the listed miss ``model_hop_fitted`` until the hop tables
+       of the later part.
+   * - H13
+     - ``bench/mux.sp`` repeated about 650 lines of the lock-code search of ``bench/spacing.sp``.
+     - Minor
+     - One search in ``bench/lock_search.spice`` and one rig in ``bench/line_rig.spice``, which the
+       line, spacing and mux decks include.
+     - The spacing bench (tt samples 1 and 2, ff samples 1 to 5) and the mux bench (tt and ff)
+       gave the same lock codes and figures as the CI run of commit fb78185.
+   * - H14
+     - At 147.7 MHz from preset 15/367 the model locked after 13.1 us at tt, tracking band by
+       band.
+     - Minor
+     - A preset that reads UNDER or OVER on one of its first four decisions falls back to the
+       search, except OVER at coarse 15 and UNDER at coarse 0, where the search would end at the
+       same code (see K6).
+     - Logic bench ``far_preset_147p7_from_15_367`` (3.66 us after release against 3.52 us from
+       reset), ``far_preset_400_from_0_63`` and ``preset_flag_rules``.
+   * - J2
+     - The planned hold rule, a shadow counter that drops lock when it moves two DAC steps from
+       the held count, walks one count a cycle on a still line, since every held decision is the
+       same. Built in a scratch copy it held locked low in 9,985 of 10,000 held cycles.
+     - Serious
+     - The side rule of H7 instead. A drift that moves the line further onto the side the held
+       code already favours gives the same decisions as a still line, so it is seen only at UNDER
+       or OVER.
+     - Logic bench ``hold_static_10000_cycles`` (locked throughout), ``hold_drift_across_3_steps``
+       (lock fell 220 cycles into a 600-cycle drift), and the listed miss
+       ``hold_drift_deeper_3_steps``.
+   * - J4
+     - A hop whose carry leaves two fine LSB to recover drops lock under a run of 16.
+     - Serious
+     - After a hop the equal-run limit is 32 for the next 32 decisions.
+     - Logic bench ``hop_up_7_to_8_carry_2_lsb``, with 2 LSB on the model's coarse MSB: lock held
+       through the hop. With a limit of 16 after the hop (scratch copy) lock fell 18 cycles
+       into the drift.
+   * - J5
+     - The loop and agree benches each run the transistor loop at three corners, and one run of
+       up to 20 minutes a corner alone fills the 20-minute target.
+     - Serious
+     - The locked rows read the loop figures from a bench named ``loop`` and the agreement from a
+       bench named ``agree``, and the sign-off's benches share no results, so one run cannot feed
+       both. One closed run from the agree preset would need about 336 reference cycles at tt and
+       ff and 372 at ss to lock and hold an 80-cycle window, against 184 for the agree run, and it
+       would add a second whole transistor run a corner. The agree run is cut instead (H9), and
+       the loop rows keep the two-run form (see K1).
+     - The agree bench times and the core-minutes of the fresh-clone CI run in the README.
+
+Review of the changed hold rule and benches
+-------------------------------------------
+
+The hold rule of J2 was replaced while it was built, the far-preset rule took exceptions at the
+band ends, and the agree bench moved to a preset from the fit. The specification and the changed
+plan went to one fresh reviewer, who worked cycle models of the logic and the budgets in Python
+and ran no circuit. Its findings follow, with what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The loop rows keep the two-run form, which the specification allows only where the whole
+       loop takes over 30 minutes a corner. A closed loop from the fitted preset through lock and
+       200 cycles is about 424 reference cycles.
+     - Serious
+     - No change. One closed run from the agree preset through lock and an 80-cycle window is
+       about 336 cycles at tt and ff (372 at ss), and it would come beside the agree run, since
+       the rows read two benches (J5). At the ff rate of the CI run of commit fb78185 (about 3.1 s a
+       cycle) that is about 20 minutes a corner on an idle machine, and about 2.3 times as long on
+       the landing machine, over the specification's 30 minutes. The whole loop stays the make
+       target ``loop-full``, with its results recorded.
+     - ``make loop-full``, and the bench times of the CI run in the README.
+   * - K2
+     - The transistors start 12 + d codes from their own lock code, where d is the error of the
+       fit's predicted code, while the model starts exactly 12 from its own. The reviewer's cycle
+       model puts each code of d at about 6% of the step, so d = 3 would read 17 to 25%.
+     - Serious
+     - No change yet. In the CI run the fit predicted the search's code at tt and ff and one
+       code low at ss (7/47 against 7/48), where agree read 8.13% against 8.77% from the search's
+       preset. The bench prints the fitted lock code beside the transistors' step and the model's.
+       Starting the model at the transistors' own offset from lock is left open
+       (``agree_preset_offset``).
+     - The agree bench at tt, ss and ff, and the open item in ``signoff/pending``.
+   * - K3
+     - The side rule adopts a disturbance that arrives before its shadow sum has a sign, so a
+       step at the first held decisions is never seen.
+     - Minor
+     - The run's side is taken from the sign of the held decisions before it. A step first seen
+       at held decision 5 or 40 drops lock, at decisions 28 and 63. Only a step seen from the
+       first counted decision is taken for the side.
+     - Logic bench ``hold_step_at_decision_40`` and ``_5`` pass, and ``hold_step_at_decision_1``
+       stands as a listed miss.
+   * - K4
+     - The quoted still-lock figures are low: at an even mix a run of 16 drops a still lock in
+       14.1% of 10,000-decision holds and a run of 24 in 0.030%, and a mix of 0.67 long gives
+       0.49%. The model's detector decides at random inside its window and cannot make such a
+       mix.
+     - Minor
+     - No change here. The figures are corrected in this table. A graded detector in the model
+       and a longer sum (63 decisions, run of 32) belong with the model's detector fit.
+     - Not covered. ``hold_stray_first_decision`` is the listed miss of the case that the
+       bench can show.
+   * - K5
+     - The plan did not say which counts a hold freezes, so a still hold of 1,000 decisions, a
+       hold just after a hop, or a timeout while held could each drop lock or search at release.
+     - Minor
+     - Hold freezes the run count, the fast gear, the count since a hop, the reversal count, the
+       preset check, the 8-of-16 window and the out-of-range counts with the state, and each
+       resumes at release. The shadow sum restarts with each hold, and a restart, preset or
+       timeout search waits for the release with busy set. The first held decision, sampled on
+       the code before the hold, is left out.
+     - Logic bench ``hold_1000_one_side_then_release``, ``hold_after_hop_then_carry_run``,
+       ``hold_flag_window_then_release`` and ``hold_timeout_search_at_release``, with code, state
+       and locked checked on every held edge.
+   * - K6
+     - The first decision after a preset load was sampled on the old code, so a correct preset
+       after a frequency step could read OVER and fall back to the search.
+     - Minor
+     - No change. The four settle cycles after a preset load keep that decision out of the
+       preset check. With the settle removed in a scratch copy both 200 to 400 MHz relocks fell
+       back to the search.
+     - Logic bench ``preset_relock_200_to_400_duty_45`` and ``_55`` and the two 400 to 200 MHz
+       cases: the stale UNDER or OVER came in three of four and none entered the search.
+   * - K7
+     - The logic drives the reset code 8/256 through reset and the bias wait, so the agree run
+       would not start at the preset.
+     - Minor
+     - No change. The bench's host drives the DAC at the preset from the start until the logic
+       shows it, so the operating point and the first cycles are at the preset, and its CTRL
+       write sets the fast gear.
+     - ``tests/test_logic_cosim.py`` on the host, and the agree bench's log of the handover.
+   * - K8
+     - The plan's CI row gives 120 minutes as its limit, where the specification aims at 30.
+     - Minor
+     - The README gives the specification's aim of 30 minutes beside the measured run.
+     - The README's CI section.

@@ -459,6 +459,26 @@ Logic
   testbench as a listed miss, counted apart from its failures. The decode sweep still covers
   that band of the decode.
 
+- **The step mask hid a stuck lock flag.** The pause of the model's locked-error check after a
+  step lasted until lock fell, so a lock that never fell was never checked. With hold set and the
+  reference moved from 400 to 380 MHz the pin stayed at 1 at 136 ps of error, and a 48 ps step
+  kept it at 1 at 54 ps. The pause now lasts exactly 19 clk_logic cycles (27 while held), lock
+  falls on a run of 16 equal decisions, and hold no longer freezes the flags.
+- **A held shadow counter dropped a still lock.** The first hold rule let a shadow counter follow
+  the held decisions and dropped lock when it moved two DAC steps from the held count. A held
+  code sits on one side of the threshold, so every decision is the same and the counter walks a
+  count a cycle: locked was low in 9,985 of 10,000 held cycles on a still line. While held, a
+  shadow sum of the held decisions now gives the side the held code sits on, and lock falls on a
+  run of 24 that begins against it, or on UNDER or OVER.
+- **The first held decision is stale.** It was sampled on the code from before the last tracking
+  step, and when it fell on the far side of the threshold it gave the shadow sum the wrong sign,
+  so ``hold_static_10000_cycles`` dropped lock at held decision 24 once the new cases moved the
+  seeded decisions. The first held decision is left out of the sum and the run, and UNDER or OVER
+  on it still drops lock. In 120 seeded still holds of 300 cycles on the model, 34 dropped lock
+  before and 2 after (``hold_stray_first_decision``, a listed miss).
+- **A timeout while held read as not busy.** A timeout's search waits for the release of hold,
+  and STATUS.busy was clear meanwhile. busy now covers a waiting timeout search.
+
 Model
 -----
 
@@ -533,6 +553,14 @@ The entry below was met by ``make model-frequencies``, which runs the model at 2
   at ff, 200 MHz), so a preset 12 fine steps below the searched code fell off the code range and
   the run stopped. Where coarse 0 has no room below, the preset now goes 12 steps above the
   searched code, and the loop settles down onto it.
+
+- **Hops on the fitted constants move more than one fine LSB.** The logic hops by one HOP of
+  192 counts at every band end, while the fitted coarse weights differ from 24 units a step by up
+  to a quarter of a unit at tt and more at ss (from coarse 11 to 12,
+  coarse_weight2 less coarse_weight1 and coarse_weight0 reads 27.15 units against 24). The model bench's hop case,
+  with a check of one fine LSB a hop, moved the current by up to 1.36, 4.15 and 1.30 LSB at tt, ss
+  and ff on the fits of the CI run of commit fb78185. It stays as the listed miss
+  ``model_hop_fitted`` until the hop tables of the fine law.
 
 Fine DAC
 --------
