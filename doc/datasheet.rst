@@ -540,10 +540,10 @@ Logic implementation
 --------------------
 
 mandl_logic is synthesised, placed and routed on sky130_fd_sc_hd by the kit's stock OpenROAD flow
-(``flow/run``, ``make flow``). It has 2066 cells and 20,797 um2 of cell area on a 217.6 um square
-die at 40% core utilisation. clk_logic and hclk are each constrained at 100 MHz as asynchronous
+(``flow/run``, ``make flow``). It has 2287 cells and 22,896 um2 of cell area at 40% core
+utilisation. clk_logic and hclk are each constrained at 100 MHz as asynchronous
 clocks. The routed layout is timed with its extracted parasitics and a 5% derate, one Liberty
-corner at a time (``flow`` bench, run of commit 5968cc3):
+corner at a time (``flow`` bench, CI run of commit 97ec6e9):
 
 .. list-table::
    :header-rows: 1
@@ -552,11 +552,11 @@ corner at a time (``flow`` bench, run of commit 5968cc3):
      - Slow (ss, 100 C, 1.60 V)
      - Fast (ff, -40 C, 1.95 V)
    * - Setup slack
-     - 0.654 ns
-     - 2.867 ns
+     - 0.549 ns
+     - 2.927 ns
    * - Hold slack
-     - 0.315 ns
-     - 0.130 ns
+     - 0.262 ns
+     - 0.126 ns
 
 Detailed routing ends with no violation and no antenna violation. The kit has no standard-cell
 view at 1.71 V or 105 C, so both views lie outside the supply range of the analog blocks. The
@@ -595,7 +595,7 @@ The analog blocks and the logic are supplied and reported apart.
      - ``make loop-frequencies``, same view
    * - mandl_logic
      - clk_logic and hclk at 100 MHz, toggle rate 0.1
-     - 5.72 mW
+     - 6.25 mW
      -
      -
      - ``flow`` bench, routed layout at the typical Liberty corner
@@ -866,7 +866,7 @@ specification's.
      - ``div4``, schematic
    * - Logic testbench (logic_bench, logic_cases, logic_reset)
      - no failure, at least 10 cases, no unknown output after reset
-     - 0 failures in 60 cases, 0 unknowns, 1 listed miss
+     - 0 failures in 86 cases, 0 unknowns, 4 listed misses (CI run of commit 97ec6e9)
      -
      -
      - ``logic``, RTL around the model
@@ -878,13 +878,13 @@ specification's.
      - ``flow``, routed
    * - Setup and hold slack at the slow corner (flow_setup_slow, flow_hold_slow)
      - at least 0
-     - 0.654 ns, 0.315 ns
+     - 0.549 ns, 0.262 ns
      -
      -
      - ``flow``, routed, ss 100 C 1.60 V
    * - Setup and hold slack at the fast corner (flow_setup_fast, flow_hold_fast)
      - at least 0
-     - 2.867 ns, 0.130 ns
+     - 2.927 ns, 0.126 ns
      -
      -
      - ``flow``, routed, ff -40 C 1.95 V

@@ -54,7 +54,7 @@ and the DAC before its re-centring on the extracted line (a reference diode of 1
 | 400 MHz lock code on a running clock (coarse/fine) | | 4/39 (4/54) | 7/48 (7/43) | 2/42 (3/36) | `line` |
 | Falling-edge spacing error at 40, 50 and 60% duty | at most 12 ps (own row) | 4.05 (3.95) ps | 3.35 (2.68) ps | 4.65 (4.84) ps | `line` |
 | Tap duty error at 40, 50 and 60% duty | at most 3% (own row) | 0.56 (0.56)% | 2.93 (1.59)% | 1.58 (2.11)% | `line` |
-| Phase spacing, worst of 10 mismatch samples | at most 25 ps | 22.93 (28.91) ps | 26.07 (26.04) ps, missed | 23.24 (32.10) ps | `spacing`, in both configurations; the schematic figures are from the bench's own runs on the schematic before the layout |
+| Phase spacing, worst of 10 mismatch samples | at most 25 ps | 22.93 (28.91) ps | 26.07 (26.04) ps, missed | 23.24 (32.10) ps | `spacing`, in `signoff/mandl_line.toml` alone; the schematic figures are from the bench's own runs on the schematic before the layout |
 | Fine DAC DNL, worst of 5 mismatch samples | at most 0.5 LSB (own row) | 0.19 (0.20) LSB | 0.17 (0.17) LSB | 0.21 (0.23) LSB | `dac` |
 | Closed loop locked, 400 MHz | locked | yes (yes) | yes (yes) | yes (yes) | `loop`, settling run (model) and transistor cycles |
 | Static phase error of P8, bound, 400 MHz | at most 20 ps | 4.72 (8.4) ps | 4.34 (3.7) ps | 10.75 (9.2) ps | `loop`, transistor cycles |
@@ -91,7 +91,7 @@ extracted line's.
 | Detector offset at its pins, 10 mismatch samples, mean and 3 sigma | within 6 ps (own row) | -4.3 to 3.9 ps | | | `pd_match` |
 | Detector buffer skew, 10 mismatch samples, mean and 3 sigma | within 3 ps (own row) | -5.4 to 5.0 ps, missed | | | `pd_match` |
 | Detector offset at the taps, 10 mismatch samples, mean and 3 sigma | within 9 ps (own row) | -6.9 to 6.8 ps | | | `pd_match` |
-| Logic testbench | no failure | 0 failures in 60 cases, 0 unknown outputs after reset, 1 listed miss | | | `logic`, RTL around the model |
+| Logic testbench | no failure | 0 failures in 86 cases, 0 unknown outputs after reset, 4 listed misses (CI run of commit 97ec6e9) | | | `logic`, RTL around the model |
 
 The loop rows take the two-run form that the specification allows where the whole transistor loop
 would run past 30 minutes a corner. The `loop` bench runs, at each corner:
@@ -112,10 +112,13 @@ parity turns. The dither is the span of the transistor P8 errors, disturbed edge
 the codes that the settling run visits after lock. Power is the analog supply over the settled
 transistor cycles.
 
-step_error_pct (model agreement) comes from the `agree` bench, which runs the whole transistor
-loop deck (`bench/loop_full.sp`) at 400 MHz for 272 reference cycles. Its host presets
-mandl_logic 12 fine steps below the lock code that it finds in the run. The model, fitted at the
-same corner by the same script, runs mandl_logic from the same preset. Each run gives the error of
+step_error_pct (model agreement) comes from the `agree` bench. It first fits the model at the
+corner from the same block simulations as the `model` bench and takes the 400 MHz lock code that
+the fitted line and detector offset predict. It then runs the whole transistor loop deck
+(`bench/loop_full.sp`) at 400 MHz for 184 reference cycles. Its host presets mandl_logic 12 fine
+steps below that code right after reset and drives the DAC at the preset until the logic takes
+over, and the logic is built with a one-cycle bias wait, since the deck starts the bias at its
+working point. The model runs mandl_logic from the same preset. Each run gives the error of
 P8 against one period at every P0 edge. The runs are aligned on their first tracking step and
 compared from the transistors' first reversal on, over at least 48 reference cycles, because the
 fast-gear ramp before that is set by the shared logic alone. The errors are averaged over blocks
@@ -124,7 +127,7 @@ step_error_pct is the largest gap between the two runs' block averages, in perce
 step, which is the median P8 error over the 12 cycles before the first tracking step. The bench
 fails rather than print a figure when the code never moves or never reverses, when fewer than 48
 cycles follow the reversal, or when the transistors' last 32 cycles span more than two adjacent
-codes.
+codes. The loop and agree benches also fail on any assertion of their model runs.
 
 ### The logic's flow
 
@@ -132,18 +135,18 @@ codes.
 project's SDC (`flow/mandl_logic.sdc`: clk_logic and hclk at 100 MHz as asynchronous clocks, the
 retime flops' clock-to-output as the minimum input delay of dec and samp, and a 5% derate), and
 times the routed layout with its parasitics at the kit's slow and fast Liberty corners. The `flow`
-bench runs it once, with no corner.
+bench runs it once, with no corner. The figures are from the CI run of commit 97ec6e9.
 
 | Quantity | Limit | Figure | Bench |
 |---|---|---|---|
 | Route and antenna violations | 0 | 0 and 0 | `flow` |
-| Setup slack, slow (ss, 100 C, 1.60 V) | at least 0 | 0.654 ns | `flow` |
-| Hold slack, slow | at least 0 | 0.315 ns | `flow` |
-| Setup slack, fast (ff, -40 C, 1.95 V) | at least 0 | 2.867 ns | `flow` |
-| Hold slack, fast | at least 0 | 0.130 ns | `flow` |
-| Logic power, typical, both clocks at 100 MHz, toggle rate 0.1 | stated apart | 5.72 mW | `flow` |
+| Setup slack, slow (ss, 100 C, 1.60 V) | at least 0 | 0.549 ns | `flow` |
+| Hold slack, slow | at least 0 | 0.262 ns | `flow` |
+| Setup slack, fast (ff, -40 C, 1.95 V) | at least 0 | 2.927 ns | `flow` |
+| Hold slack, fast | at least 0 | 0.126 ns | `flow` |
+| Logic power, typical, both clocks at 100 MHz, toggle rate 0.1 | stated apart | 6.25 mW | `flow` |
 
-It has 2066 cells and 20,797 um2 of cell area on a 217.6 um square die. The flow's own `make lvs`
+It has 2287 cells and 22,896 um2 of cell area at 40% core utilisation. The flow's own `make lvs`
 fails as installed, so nothing here depends on it.
 
 Rows not yet built or not met, listed misses and open items stand in `signoff/pending`, which CI
@@ -295,7 +298,7 @@ product has no bench-only port. The logic testbench (`tb/`) closes its loops aro
 
 | Command | What it does |
 |---|---|
-| `make check` | The test command CI runs: builds the netlists, the logic and the line's GDS, runs the pytest suite, runs `signoff run` on `signoff/mandl_line.toml` and then on `signoff/mandl.toml` four benches at a time, and prints `signoff/pending` |
+| `make check` | The test command CI runs: builds the netlists, the logic and the line's GDS, runs the pytest suite, prints `signoff/pending`, and runs `signoff run` on `signoff/mandl_line.toml` (two cores) and `signoff/mandl.toml` (six cores) side by side, the main configuration's log last |
 | `make layout` | Draws the line with `layout/mandl_line.tcl` in Magic into `build/gds/mandl_line.gds` |
 | `make layout-plot` | Redraws `doc/layout.png` from that GDS |
 | `make test` | The pytest suite of the project's own measurement code |
@@ -324,39 +327,65 @@ pytest, make, patch and rsync where they are missing, and checks for the rest. `
 
 ## CI time
 
-On this machine (8 cores) `bash .ci/run` took 110 min (6627 s) of wall time from a fresh clone of
-commit 6249ba8, with an unset HOME, and exited 0. The machine also ran the model's frequency
-sweep (`make model-frequencies`) for the first 12 minutes and the two relock runs (`make relock`)
-for the first 68 and 81 minutes, so the benches ran slower than on an idle machine. It printed the pending list first. `signoff/mandl_line.toml` ended SIGNOFF OPEN after
-about 20 min (DRC, LVS, extraction, 30 spacing runs in 801 s, and the layout fault), with only
-phase_spacing_extracted open. `signoff/mandl.toml` ended SIGNOFF OPEN: its spec group took 77 min
-(4627 s), with 37 of 40 rows passed and only fine_step, phase_spacing and
-detector_buffer_skew_mismatch open, and its three fault runs took 19 min (1158 s) and each caught
-its fault. Bench times in that run, from the run folders:
+The specification aims CI at 30 minutes, and CI has 120 minutes on the landing machine, which ran
+earlier commits about 2.3 times slower than this machine idle. We aim at 20 minutes and 100
+core-minutes on an idle 8-core machine here.
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| `agree` | 27.3 min | 24.8 min | 48.7 min |
-| `model` | 10.1 min | 9.8 min | 17.3 min |
-| `loop` (both runs) | 10.3 min | 10.1 min | 16.0 min |
-| `budget` | 7.0 min | 7.0 min | 18.1 min |
-| `line` | 12.3 min | 12.4 min | 14.1 min |
-| `mux` | 10.4 min | 11.0 min | 13.4 min |
-| `pd` | 3.9 min | 3.8 min | 5.1 min |
-| `div4` | 2.4 min | 2.3 min | 2.7 min |
-| `flow` (no corner) | 19.0 min | | |
-| `logic` (no corner) | 7.9 min | | |
+A fresh clone of commit 97ec6e9 (`env -u HOME CI=true bash .ci/run` under `/usr/bin/time`) exited
+0 with SIGNOFF OPEN as its last line, in 40.9 min of wall time and 14,584 s of CPU time (243
+core-minutes). The same machine ran a fresh clone of commit fb78185 in 46.0 min and 183
+core-minutes, beside three simulation jobs of other work. The machine's own speed moved between
+the two runs: decks that are the same in both ran 2.3 to 2.4 times slower in the 97ec6e9 run (the
+30 spacing runs 52.7 against 22.0 run-minutes, the bias bench 2.5 against 1.1), and the fb78185
+bias bench at tt alone on the idle machine afterwards took 31 s, against 24 s inside the fb78185
+run. Scaled by that ratio, the 97ec6e9 run would take about 18 min and 106 core-minutes, which is
+an estimate and not a measurement. The target is therefore not shown met, and it stands in
+`signoff/pending` as an open item.
 
-A second fresh-clone run, of commit b324e87, was stopped after 80 min. `signoff/mandl_line.toml` had
-again ended SIGNOFF OPEN with only phase_spacing_extracted open, but in `signoff/mandl.toml` the
-ff run of the line bench had been stopped at its 20 minutes, and the ff runs of the model and loop
-benches had printed no figure after about 20 minutes. That run started eight
-benches at once, several of which keep two processes busy, and the load stayed near 12. `make
-check` now runs `signoff/mandl.toml` four benches at a time (`signoff run -j 4`). Side by side
-at that setting, the four ff runs took 8.4 min (line), 9.5 min (model), 9.6 min (loop) and
-8.9 min (budget), with the same figures. No whole CI run has been made with this setting.
+What each run does, which the machine's speed does not move:
 
-The agree bench at ff sets the length of the run. About half of each agree run is the logic's
-bias wait before the host hands the loop over, and at ff each time step costs about twice the
-work of tt. An earlier fresh-clone run of commit 314467a on an idle machine, with no budget, mux
-or flow bench, took 69 min (4134 s), with the agree bench at 30.2 min at ff.
+- `signoff/mandl.toml` no longer runs the spacing bench (30 runs), since its phase spacing row is
+  judged in `signoff/mandl_line.toml` alone.
+- The circuit faults rerun rows of the typical corner (fine_dac_dnl_typical, 5 dac runs, and
+  lock_time_typical, one model run) instead of three corners. The faults took 225 s against 794 s,
+  on the slower machine.
+- The agree bench starts from the fit's lock code with a one-cycle bias wait and runs 184
+  reference cycles instead of 272, with 32% fewer transistor time points and about 26% less CPU
+  at tt and ff in runs side by side.
+- Nodesets on shared nets end the gmin stepping of the dac, pd, pd_match, retime, buffers and
+  spacing decks at ff (two dac samples at ff took 78 s against 173 s).
+- Both configurations run side by side, on two and six cores.
+
+The longest bench is agree at ff (24.7 min in the 97ec6e9 run). The sign-off starts benches in the
+order of their rows, so it started 12 minutes into the run. At ff and -40 C every transistor time
+point of mandl_core takes about twice the Newton iterations of tt, because the eight dummy clock
+buffers of the core drive no load (design review, H9). Loading them is a circuit change and goes
+with the readers' redesign.
+
+Run-minutes of each bench, from the run folders (a bench's first file to its last):
+
+| Bench | fb78185 tt / ss / ff | 97ec6e9 tt / ss / ff |
+|---|---|---|
+| `agree` | 6.0 / 5.7 / 14.2 | 12.5 / 12.0 / 24.7 |
+| `loop` | 2.2 / 2.1 / 3.4 | 6.7 / 6.7 / 11.0 |
+| `model` | 2.1 / 2.1 / 3.5 | 4.8 / 4.5 / 9.4 |
+| `line` | 2.5 / 2.7 / 2.9 | 4.8 / 4.9 / 5.8 |
+| `mux` | 2.2 / 2.3 / 3.5 | 4.4 / 4.6 / 5.9 |
+| `budget` | 1.4 / 1.5 / 4.1 | 4.5 / 4.3 / 6.9 |
+| `dac`, 5 samples a corner | 11.0 in all | 10.4 in all |
+| `pd_match`, 10 samples at tt | 4.2 | 6.2 |
+| `spacing`, in `signoff/mandl.toml` | 21.5 in all | not run |
+| `spacing`, in `signoff/mandl_line.toml` | 22.0 in all | 52.7 in all |
+| `flow` (no corner) | 4.9 | 8.7 |
+| `logic` (no corner) | 2.0 | 3.6 |
+| faults of `signoff/mandl.toml`, wall | 794 s | 225 s |
+
+Against the fb78185 run, every row figure of the 97ec6e9 run is the same but these:
+
+| Row | Corner | fb78185 | 97ec6e9 | Why |
+|---|---|---|---|---|
+| model_agreement | ss | 8.77% | 8.13% | the fit predicts 7/47 where the search found 7/48, so a 13-code step |
+| relock_up_time | ss | 0.99 us | 1.07 us | lock falls on a run of 16, and hold and preset rules changed |
+| lock_time_sweep | ss | 2.184 us | 2.170 us | the same |
+| falling_spacing | ss | 3.35 ps | 3.36 ps | the line rig moved to one include |
+| flow rows | | see the flow's table | | the logic changed |
