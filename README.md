@@ -65,6 +65,8 @@ and the DAC before its re-centring on the extracted line (a reference diode of 1
 | Relock, 400 to 200 MHz | at most 10 us (stretch) | 1.88 (1.78) us | 1.66 (1.76) us | 2.12 (2.00) us | `model` |
 | Relock, 200 to 400 MHz | at most 10 us (own row) | 0.86 (1.01) us | 0.99 (1.06) us | 0.89 (0.98) us | `model` |
 | Model assertions in the lock and relock cases | 0 (own row) | 0 (0) | 0 (0) | 0 (0) | `model` |
+| Longest run of equal decisions while locked, 11,296 locked decisions (CI run of commit 97ec6e9) | under 16, where lock falls | 3 | 4 | 3 | `model` |
+| Largest DAC current step of a hop, both ends of every band on the fitted constants (CI run of commit 97ec6e9) | one fine LSB (listed miss) | 1.36 LSB | 4.15 LSB | 1.30 LSB | `model` |
 | Model against transistors on a 12-step settling | at most 20% | 1.2 (1.6)% | 8.8 (7.9)% | 4.4 (7.4)% | `agree` |
 | Random jitter added at P8, 400 MHz | at most 6 ps rms (4 ps stretch) | 2.44 ps | 1.72 ps | 2.83 ps | `budget`, an estimate from the extracted line's kick sensitivities and the schematic's device noise, with no schematic run |
 | Adjacent-phase error after the strobe mux, both edges | at most 25 ps (stretch) | 4.51 ps | 14.06 ps | 9.11 ps | `mux`, with no schematic run |
