@@ -344,6 +344,9 @@ run. Scaled by that ratio, the 97ec6e9 run would take about 18 min and 106 core-
 an estimate and not a measurement. The target is therefore not shown met, and it stands in
 `signoff/pending` as an open item.
 
+A second fresh clone, of commit 5931ea7 (documents and pending rows only after 97ec6e9), exited 0
+with SIGNOFF OPEN in 41.3 min and 250 core-minutes on the same slow machine.
+
 What each run does, which the machine's speed does not move:
 
 - `signoff/mandl.toml` no longer runs the spacing bench (30 runs), since its phase spacing row is
