@@ -748,3 +748,11 @@ Sign-off run
   and loop benches had printed no figure after about 20 minutes. ``make check`` now runs that configuration four benches at a time. The four ff runs
   then took 8.4 (line), 9.5 (model), 9.6 (loop) and 8.9 min (budget) side by side (``signoff sim
   signoff/mandl.toml line model loop budget --corner ff -j 4``), with the same figures as before.
+- **Nodesets dropped with no error.** The decks that the command benches write, and names that
+  match no net, lost their nodesets with only a warning, and the dac, pd, retime and buffers decks
+  fell back to gmin stepping at ff. Every deck now lists its nodeset nets and reads them back after
+  its first analysis, so a missing net is an ngspice error that voids the run.
+- **The loop bench stopped on a name it shadowed.** A helper added to ``bench/loop.py`` took the
+  name of a text label inside ``main``, and the tests called the helper alone, so the loop bench
+  failed at every corner in a fresh-clone run (``UnboundLocalError``). The helper was renamed, and
+  a test now runs the bench's ``main`` on canned cycles.
