@@ -11,6 +11,21 @@ REFERENCE_UNITS = 10  # 1 uA a unit at 10 uA of reference, centred on the extrac
 I0_UNITS = 48  # code 0 over 6 ns at ff on the extracted line
 COARSE_LSB_UNITS = 24  # each fine half reaches about 1.2 coarse steps
 FINE_UNITS = 63
+
+# FINE LAW
+# The fine LSB steps up where the slow corners lock, so the fine step at lock stays inside its
+# window from ff (coarse 2) to ss at -40 C (coarse 9). The low level keeps 31 fine steps over 1.1
+# coarse steps. The hop tables of the logic and the model's If(c) are computed from this function.
+FINE_LAW_CODE = 6
+FINE_REFERENCE_UNITS = 8
+FINE_LOW_UNITS = 7
+FINE_HIGH_UNITS = 12
+
+
+def fine_unit_current(coarse):
+    """Current of one fine unit at a coarse code, in reference units."""
+    units = FINE_HIGH_UNITS if coarse >= FINE_LAW_CODE else FINE_LOW_UNITS
+    return units / FINE_REFERENCE_UNITS
 UNIT_W = 1
 UNIT_L = 1
 
