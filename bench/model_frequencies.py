@@ -118,6 +118,23 @@ def frequency_figures(where, constants, constants_path, seed, mhz):
     }
 
 
+# WORST ACROSS THE RANGE
+def worst_over_range(results):
+    """The largest dither over the frequencies of results, a dict of frequency_figures by MHz."""
+    if not results:
+        raise FrequencyError("no frequency was run")
+    asserted = [mhz for mhz, figures in results.items() if figures["assertions"]]
+    if asserted:
+        raise FrequencyError(f"the model asserted at {', '.join(map(str, asserted))} MHz")
+    worst = max(results, key=lambda mhz: results[mhz]["dither_pp_ps"])
+    return {"dither_worst_pp_ps": results[worst]["dither_pp_ps"], "dither_worst_mhz": worst}
+
+
+def across_range(where, constants, constants_path, seed):
+    return worst_over_range({mhz: frequency_figures(where, constants, constants_path, seed, mhz)
+                             for mhz in FREQUENCIES_MHZ})
+
+
 # RUN
 def main():
     try:

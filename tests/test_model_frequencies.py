@@ -143,3 +143,22 @@ def test_table_refuses_a_run_with_assertions(tmp_path):
     path.write_text(path.read_text().replace("assertions_350mhz = 0", "assertions_350mhz = 2"))
     with pytest.raises(frequency_table.TableError, match="2 model assertions fired at 350 MHz"):
         frequency_table.read_figures(path)
+
+
+def range_results(dithers, assertions=0):
+    return {mhz: {"dither_pp_ps": dither, "assertions": assertions} for mhz, dither in dithers}
+
+
+@pytest.mark.parametrize("dithers", [((200, 58.4), (300, 40.5), (400, 9.5)),
+                                     ((400, 9.5), (300, 40.5), (200, 58.4))])
+def test_worst_dither_over_the_range_in_either_order(dithers):
+    worst = frequencies.worst_over_range(range_results(dithers))
+    assert worst == {"dither_worst_pp_ps": 58.4, "dither_worst_mhz": 200}
+
+
+def test_worst_dither_refuses_no_run_or_an_assertion():
+    with pytest.raises(frequencies.FrequencyError):
+        frequencies.worst_over_range({})
+    with pytest.raises(frequencies.FrequencyError, match="300"):
+        frequencies.worst_over_range({200: {"dither_pp_ps": 5.0, "assertions": 0},
+                                      300: {"dither_pp_ps": 4.0, "assertions": 1}})
