@@ -8,9 +8,10 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Metal pads are 0.03 um wider than the cut in y only, so that vias fit on strips 0.48 um apart.
 proc via1 {x y} {
-    rect m1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
-    rect m2 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
@@ -36,11 +37,23 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Each device is its own subcell, centred on its origin, with no ring of its own.
-proc device {name type params} {
+# Each device is its own subcell, centred on its origin, with no ring of its own. At L = 0.15 um
+# the generator would put the gate contacts of alternate fingers on opposite sides, so those
+# devices get all their contacts on one side (pad_y, the contact row) and one poly bar across
+# them, since single pads 0.15 um apart break the poly spacing.
+proc device {name type params {pad_y ""}} {
     load $name
     set defaults [sky130::sky130_fd_pr__${type}_defaults]
+    if {$pad_y ne ""} {
+        dict set params min_allc 0
+    }
     sky130::sky130_fd_pr__${type}_draw [dict merge $defaults {guard 0} $params]
+    if {$pad_y ne ""} {
+        set half [expr {([dict get $params nf] - 1) * 0.24}]
+        rect poly [expr {-$half - 0.165}] [expr {$pad_y - 0.165}] [expr {$half + 0.165}] [expr {$pad_y + 0.165}]
+        rect li [expr {-$half - 0.165}] [expr {$pad_y - 0.085}] [expr {$half + 0.165}] [expr {$pad_y + 0.085}]
+        rect m1 [expr {-$half - 0.145}] [expr {$pad_y - 0.115}] [expr {$half + 0.145}] [expr {$pad_y + 0.115}]
+    }
 }
 
 # Guard ring on its centre line, contacted to first metal on the named sides
@@ -60,158 +73,199 @@ proc ring {kind x1 y1 x2 y2 sides} {
 }
 
 # DEVICES
-# Gate contacts face the gap between the wells, so drains and sources leave the other way. The
-# generator takes w per finger.
-device mandl_dev_pstarve pfet_01v8 {w 6 l 0.42 nf 2 topc 0 botc 1}
-device mandl_dev_pswitch pfet_01v8 {w 2 l 0.15 topc 0 botc 1}
-device mandl_dev_nswitch nfet_01v8 {w 1 l 0.15 topc 1 botc 0}
-device mandl_dev_nstarve nfet_01v8 {w 6 l 0.42 nf 2 topc 1 botc 0}
-device mandl_dev_pread pfet_01v8 {w 1.5 l 0.3 topc 0 botc 1}
-device mandl_dev_nread nfet_01v8 {w 0.6 l 0.5 topc 1 botc 0}
-device mandl_dev_pload pfet_01v8 {w 2 l 0.15 topc 0 botc 1}
-device mandl_dev_nload nfet_01v8 {w 2 l 0.15 topc 1 botc 0}
-device mandl_dev_nbuf1 nfet_01v8 {w 0.6 l 0.5 topc 0 botc 1}
-device mandl_dev_pbuf1 pfet_01v8 {w 1.5 l 0.3 topc 1 botc 0}
-device mandl_dev_nbuf2 nfet_01v8 {w 2 l 0.15 topc 0 botc 1}
-device mandl_dev_pbuf2 pfet_01v8 {w 2 l 0.15 topc 1 botc 0}
+# Gate contacts face the gap between the wells, except on the starving devices, whose contacts
+# face the switches so that vbn and vbp run along the row through them. The generator takes w
+# per finger.
+device mandl_dev_pstarve pfet_01v8 {w 4.25 l 0.6 nf 4 topc 0 botc 1}
+device mandl_dev_nstarve nfet_01v8 {w 4.25 l 0.6 nf 4 topc 1 botc 0}
+device mandl_dev_pswitch pfet_01v8 {w 2 l 0.15 nf 2 topc 0 botc 1} -1.14
+device mandl_dev_nswitch nfet_01v8 {w 1 l 0.15 nf 2 topc 1 botc 0} 0.62
+device mandl_dev_pread pfet_01v8 {w 1.5 l 0.3 nf 2 topc 0 botc 1}
+device mandl_dev_nread nfet_01v8 {w 0.6 l 0.5 nf 2 topc 1 botc 0}
+device mandl_dev_pload pfet_01v8 {w 2 l 0.15 nf 3 topc 0 botc 1} -1.14
+device mandl_dev_nload nfet_01v8 {w 1.5 l 0.15 nf 2 topc 1 botc 0} 0.87
+device mandl_dev_nbuf1 nfet_01v8 {w 0.6 l 0.5 nf 2 topc 0 botc 1}
+device mandl_dev_pbuf1 pfet_01v8 {w 1.5 l 0.3 nf 2 topc 1 botc 0}
+device mandl_dev_nbuf2 nfet_01v8 {w 1.5 l 0.15 nf 2 topc 0 botc 1} -0.87
+device mandl_dev_pbuf2 pfet_01v8 {w 2 l 0.15 nf 3 topc 1 botc 0} 1.14
 
 # FLOORPLAN
-# Cell rows run in y from the gap between the wells (y = 0): nwell ring sides at 0.9 and 11.3,
-# substrate ring sides at -0.9 and -11.3. The buffer row shares the -11.3 side and is mirrored.
-set pitch 7.8
-set track_io 0.5
-set track_mid -0.5
-set column_a 1.4
-set column_reader 3.0
-set column_load 4.4
-set column_load_b 5.5
-set column_b 6.7
-set starve_y 7.6
-set switch_p_y 2.605
-set switch_n_y -2.085
-set rail_top 11.3
-set buffer_y -15.7
-set buffer_first 7.74
-set buffer_second 9.24
-set buffer_second_b 10.34
+# The pitch is eight starving fingers (0.89 um each), so the starving devices of the whole row
+# form one diffusion in each well, with every source strip shared with the neighbour. The cell
+# row runs in y from the gap between the wells (y = 0), with the ring sides at the gap and at
+# rail_top and rail_mid. The buffer row shares the rail_mid side and is mirrored.
+set pitch 7.12
+set finger 0.89
 set cells 10
 set buffers 9
+set track_io 0.5
+set track_mid -0.5
+set switch_a 0.71
+set switch_b 6.225
+set reader_p 2.425
+set reader_n 2.54
+set load_x 4.38
+set starve_a 1.78
+set starve_b 5.34
+set starve_p_y 6.375
+set starve_n_y -5.81
+set clearance 0.4
+set rail_top [expr {8.68 + $clearance}]
+set rail_mid [expr {-8.09 - $clearance}]
+set drain_join 5.2
+set buffer_top [expr {3.06 + $clearance}]
+set buffer_y [expr {$rail_mid - $buffer_top}]
+set buffer_rail [expr {-3.605 - $clearance}]
+set tap_x [expr {$switch_b + 0.19}]
 
 # CELL
-# One starved inverter: starving pair outside, switches at the gap, gate on first metal and
-# drain on second metal across the gap.
-proc stage {c gate_track out_track} {
-    global starve_y switch_p_y switch_n_y rail_top
-    set s [expr {$c + 0.22}]
-    place mandl_dev_pstarve $c $starve_y
-    place mandl_dev_pswitch $s $switch_p_y
-    place mandl_dev_nswitch $s $switch_n_y
-    place mandl_dev_nstarve $c [expr {-$starve_y}]
+# One starved inverter: starving device outside, switch at the gap, gate on first metal and
+# drain on second metal across the gap. The starving drains join over the device and come down
+# at join_x to the switch's two outer strips.
+proc stage {starve switch join_x gate_track out_track} {
+    global starve_p_y starve_n_y rail_top rail_mid finger drain_join
+    place mandl_dev_pstarve $starve $starve_p_y
+    place mandl_dev_pswitch $switch 2.425
+    place mandl_dev_nswitch $switch -1.905
+    place mandl_dev_nstarve $starve $starve_n_y
 
     # starving sources to the rails
-    foreach x [list [expr {$c - 0.71}] [expr {$c + 0.71}]] {
-        rect m1 [expr {$x - 0.115}] [expr {$starve_y + 3.0}] [expr {$x + 0.115}] $rail_top
-        rect m1 [expr {$x - 0.115}] [expr {-$rail_top}] [expr {$x + 0.115}] [expr {-$starve_y - 3.0}]
+    foreach x [list [expr {$starve - 2 * $finger}] $starve [expr {$starve + 2 * $finger}]] {
+        rect m1 [expr {$x - 0.115}] [expr {$starve_p_y + 2.305}] [expr {$x + 0.115}] $rail_top
+        rect m1 [expr {$x - 0.115}] $rail_mid [expr {$x + 0.115}] [expr {$starve_n_y - 2.28}]
     }
 
-    # starving drains over the bias rails
-    via1 $c [expr {$starve_y - 2.64}]
-    via1 $c [expr {$switch_p_y + 1.0}]
-    rect m2 [expr {$c - 0.15}] [expr {$switch_p_y + 1.0}] [expr {$c + 0.15}] [expr {$starve_y - 2.64}]
-    via1 $c [expr {-$starve_y + 2.665}]
-    via1 $c [expr {$switch_n_y - 0.475}]
-    rect m2 [expr {$c - 0.15}] [expr {-$starve_y + 2.665}] [expr {$c + 0.15}] [expr {$switch_n_y - 0.475}]
+    # starving drains to the switch sources
+    set drains [list [expr {$starve - $finger}] [expr {$starve + $finger}]]
+    set left [expr {min([lindex $drains 0], $join_x)}]
+    set right [expr {max([lindex $drains 1], $join_x)}]
+    foreach sign {1 -1} switch_y {3.425 -2.38} {
+        set y [expr {$sign * $drain_join}]
+        foreach x $drains {
+            via1 $x $y
+        }
+        rect m2 $left [expr {$y - 0.16}] $right [expr {$y + 0.16}]
+        foreach x [list [expr {$switch - 0.48}] [expr {$switch + 0.48}]] {
+            via1 $x $switch_y
+        }
+        rect m2 [expr {$switch - 0.48}] [expr {$switch_y - 0.16}] [expr {$switch + 0.48}] [expr {$switch_y + 0.16}]
+        rect m2 [expr {$join_x - 0.15}] [expr {min($y, $switch_y)}] [expr {$join_x + 0.15}] [expr {max($y, $switch_y)}]
+    }
 
     # gate
-    rect m1 [expr {$s - 0.145}] -1.35 [expr {$s + 0.145}] 1.35
-    set g [expr {$c - 0.58}]
-    rect m1 [expr {$g - 0.19}] [expr {$gate_track - 0.115}] [expr {$s + 0.145}] [expr {$gate_track + 0.115}]
+    set g [expr {$switch - 0.6}]
+    rect m1 [expr {$g - 0.13}] 1.17 [expr {$switch + 0.385}] 1.40
+    rect m1 [expr {$g - 0.13}] -1.40 [expr {$switch + 0.385}] -1.17
+    rect m1 [expr {$g - 0.13}] -1.40 [expr {$g + 0.13}] 1.40
     stack $g $gate_track
 
     # drain
-    set d [expr {$c + 0.44}]
-    via1 $d [expr {$switch_p_y - 0.64}]
-    via1 $d [expr {$switch_n_y + 0.165}]
-    rect m2 [expr {$d - 0.15}] [expr {$switch_n_y + 0.165}] [expr {$d + 0.15}] [expr {$switch_p_y - 0.64}]
-    via2 $d $out_track
+    via1 $switch 1.785
+    via1 $switch -1.74
+    rect m2 [expr {$switch - 0.15}] -1.74 [expr {$switch + 0.15}] 1.785
+    via2 $switch $out_track
 }
 
 load mandl_cell
-stage $column_a $track_io $track_mid
-stage $column_b $track_mid $track_io
+stage $starve_a $switch_a [expr {$starve_a - $finger}] $track_io $track_mid
+stage $starve_b $switch_b [expr {$switch_b + 0.48}] $track_mid $track_io
 
 # in, mid and out tracks, and the tap down to the buffer
-rect m3 0 [expr {$track_io - 0.19}] [expr {$column_a - 0.39}] [expr {$track_io + 0.19}]
-rect m3 [expr {$column_a + 0.25}] [expr {$track_mid - 0.19}] [expr {$column_b - 0.39}] [expr {$track_mid + 0.19}]
-rect m3 [expr {$column_b + 0.25}] [expr {$track_io - 0.19}] $pitch [expr {$track_io + 0.19}]
-rect m3 [expr {$column_b + 0.25}] [expr {-$rail_top - 0.2}] [expr {$column_b + 0.63}] [expr {$track_io + 0.19}]
+rect m3 0 [expr {$track_io - 0.19}] [expr {$switch_a - 0.41}] [expr {$track_io + 0.19}]
+rect m3 [expr {$switch_a - 0.19}] [expr {$track_mid - 0.19}] [expr {$switch_b - 0.41}] [expr {$track_mid + 0.19}]
+rect m3 [expr {$switch_b - 0.19}] [expr {$track_io - 0.19}] $pitch [expr {$track_io + 0.19}]
+rect m3 [expr {$tap_x - 0.19}] [expr {$rail_mid - 0.2}] [expr {$tap_x + 0.19}] [expr {$track_io + 0.19}]
 
 # Dummy reader, first stage
-set c $column_reader
-place mandl_dev_pread $c 2.355
-place mandl_dev_nread $c -1.885
-rect m1 [expr {$c - 0.145}] -1.35 [expr {$c + 0.145}] 1.35
-rect m1 [expr {$c - 0.79}] [expr {$track_mid - 0.115}] [expr {$c + 0.145}] [expr {$track_mid + 0.115}]
-stack [expr {$c - 0.6}] $track_mid
-via1 [expr {$c - 0.295}] 3.105
-rect m2 [expr {$c - 0.445}] 3.105 [expr {$c - 0.145}] [expr {$rail_top + 0.2}]
-via1 [expr {$c - 0.395}] -2.16
-rect m2 [expr {$c - 0.545}] [expr {-$rail_top - 0.2}] [expr {$c - 0.245}] -2.16
-via1 [expr {$c + 0.295}] 1.965
-via1 [expr {$c + 0.395}] -1.92
-rect m2 [expr {$c + 0.115}] -2.10 [expr {$c + 0.575}] 2.145
-via1 [expr {$c + 0.6}] 0
-rect m1 [expr {$c + 0.42}] -0.115 [expr {$column_load + 0.145}] 0.115
+place mandl_dev_pread $reader_p 2.175
+place mandl_dev_nread $reader_n -1.705
+set g [expr {$reader_p - 0.475}]
+rect m1 [expr {$g - 0.13}] 1.17 [expr {$reader_p + 0.44}] 1.40
+rect m1 [expr {$g - 0.13}] -1.40 [expr {$reader_n + 0.625}] -1.17
+rect m1 [expr {$g - 0.13}] -1.40 [expr {$g + 0.13}] 1.40
+stack $g $track_mid
+via1 $reader_p 1.785
+via1 $reader_n -1.74
+rect m2 [expr {$reader_p - 0.065}] -1.74 [expr {$reader_p + 0.18}] 1.785
+via1 [expr {$reader_p + 0.055}] 0
+rect m1 [expr {$reader_p - 0.125}] -0.115 [expr {$load_x - 0.165}] 0.115
 
 # Dummy reader, load with drains and sources tied
-set c $column_load
-place mandl_dev_pload $c $switch_p_y
-place mandl_dev_pload $column_load_b $switch_p_y
-place mandl_dev_nload $c -2.585
-rect m1 [expr {$c - 0.145}] -1.35 [expr {$c + 0.145}] 1.35
-rect m1 [expr {$c - 0.145}] 1.35 [expr {$column_load_b + 0.145}] 1.58
-foreach x [list $c $column_load_b] {
-    rect m1 [expr {$x - 0.335}] 3.425 [expr {$x + 0.335}] 3.785
-    via1 $x 3.605
-    rect m2 [expr {$x - 0.15}] 3.605 [expr {$x + 0.15}] [expr {$rail_top + 0.2}]
+place mandl_dev_pload $load_x 2.425
+place mandl_dev_nload $load_x -2.155
+set g [expr {$load_x - 0.28}]
+rect m1 [expr {$load_x - 0.625}] 1.17 [expr {$load_x + 0.625}] 1.40
+rect m1 [expr {$g - 0.13}] -1.40 [expr {$load_x + 0.385}] -1.17
+rect m1 [expr {$g - 0.13}] -1.40 [expr {$g + 0.13}] 1.40
+
+# Reader and load supplies, from the starving source strips beside them
+set left_strip [expr {$starve_a}]
+set right_strip [expr {$starve_a + 2 * $finger}]
+foreach sign {1 -1} reader_x [list $reader_p $reader_n] reader_y {2.925 -1.98} source_y {4.61 -4.02} \
+    load_y {3.425 -2.88} load_fingers {3 2} {
+    set outer [expr {$sign > 0 ? 0.63 : 0.79}]
+    set reader_left [expr {$reader_x - $outer}]
+    set reader_right [expr {$reader_x + $outer}]
+    via1 $reader_left $reader_y
+    via1 $left_strip $source_y
+    rect m2 [expr {$left_strip - 0.15}] [expr {min($reader_y, $source_y)}] [expr {$left_strip + 0.15}] [expr {max($reader_y, $source_y)}]
+    via1 $reader_right $reader_y
+    via1 $right_strip $source_y
+    rect m2 $reader_right [expr {$reader_y - 0.16}] $right_strip [expr {$reader_y + 0.16}]
+    rect m2 [expr {$right_strip - 0.15}] [expr {min($reader_y, $source_y)}] [expr {$right_strip + 0.15}] [expr {max($reader_y, $source_y)}]
+    set first [expr {$load_x - $load_fingers * 0.24}]
+    for {set i 0} {$i <= $load_fingers} {incr i} {
+        via1 [expr {$first + $i * 0.48}] $load_y
+    }
+    rect m2 $right_strip [expr {$load_y - 0.16}] [expr {$first + $load_fingers * 0.48}] [expr {$load_y + 0.16}]
 }
-rect m1 [expr {$c - 0.335}] -3.74 [expr {$c + 0.335}] -3.38
-via1 $c -3.56
-rect m2 [expr {$c - 0.15}] [expr {-$rail_top - 0.2}] [expr {$c + 0.15}] -3.56
 
 # BUFFER
-# Mirrored in y: its substrate ring side at 4.4 is the cell row's at -11.3.
+# Mirrored in y: its substrate ring side at buffer_top is the cell row's at rail_mid. The first stage and
+# its wiring repeat the dummy reader's, and the tap lands on the first stage's gate.
 load mandl_outbuf
-set c $buffer_first
-place mandl_dev_nbuf1 $c 1.885
-place mandl_dev_pbuf1 $c -2.355
-rect m1 [expr {$c - 0.145}] -1.35 [expr {$c + 0.145}] 1.35
-rect m1 [expr {$c - 0.79}] [expr {$track_io - 0.115}] [expr {$c + 0.145}] [expr {$track_io + 0.115}]
-stack [expr {$c - 0.6}] $track_io
-rect m3 [expr {$c - 0.79}] $track_io [expr {$c - 0.41}] 4.4
-rect m1 [expr {$c - 0.51}] 2.34 [expr {$c - 0.28}] 4.4
-rect m1 [expr {$c - 0.41}] -4.4 [expr {$c - 0.18}] -3.285
-via1 [expr {$c + 0.395}] 1.92
-via1 [expr {$c + 0.295}] -1.965
-rect m2 [expr {$c + 0.115}] -2.145 [expr {$c + 0.575}] 2.10
-via1 [expr {$c + 0.6}] 0
-rect m1 [expr {$c + 0.42}] -0.115 [expr {$buffer_second + 0.145}] 0.115
+set first_p [expr {$tap_x + 0.475}]
+set first_n [expr {$first_p + 0.115}]
+set second [expr {$first_p + 1.955}]
+place mandl_dev_nbuf1 $first_n 1.705
+place mandl_dev_pbuf1 $first_p -2.175
+rect m1 [expr {$tap_x - 0.13}] 1.17 [expr {$first_n + 0.625}] 1.40
+rect m1 [expr {$tap_x - 0.13}] -1.40 [expr {$first_p + 0.44}] -1.17
+rect m1 [expr {$tap_x - 0.13}] -1.40 [expr {$tap_x + 0.13}] 1.40
+stack $tap_x 1.0
+rect m3 [expr {$tap_x - 0.19}] 1.0 [expr {$tap_x + 0.19}] [expr {$buffer_top + 0.2}]
+foreach x [list [expr {$first_p - 0.63}] [expr {$first_p + 0.63}]] {
+    rect m1 [expr {$x - 0.115}] $buffer_rail [expr {$x + 0.115}] -3.105
+}
+foreach x [list [expr {$first_n - 0.79}] [expr {$first_n + 0.79}]] {
+    rect m1 [expr {$x - 0.115}] 2.16 [expr {$x + 0.115}] $buffer_top
+}
+via1 $first_p -1.785
+via1 $first_n 1.74
+rect m2 [expr {$first_p - 0.065}] -1.785 [expr {$first_p + 0.18}] 1.74
+via1 [expr {$first_p + 0.055}] 0
+rect m1 [expr {$first_p - 0.125}] -0.115 [expr {$second - 0.165}] 0.115
 
-set c $buffer_second
-place mandl_dev_nbuf2 $c 2.585
-place mandl_dev_pbuf2 $c -2.605
-place mandl_dev_pbuf2 $buffer_second_b -2.605
-rect m1 [expr {$c - 0.145}] -1.35 [expr {$c + 0.145}] 1.35
-rect m1 [expr {$c - 0.145}] -1.58 [expr {$buffer_second_b + 0.145}] -1.35
-rect m1 [expr {$c - 0.335}] 3.74 [expr {$c - 0.105}] 4.4
-rect m1 [expr {$c - 0.335}] -4.4 [expr {$c - 0.105}] -3.785
-rect m1 [expr {$buffer_second_b + 0.105}] -4.4 [expr {$buffer_second_b + 0.335}] -3.785
-rect m1 [expr {$c + 0.105}] -2.145 [expr {$buffer_second_b - 0.105}] -1.785
-via1 [expr {$c + 0.22}] 1.92
-via1 [expr {$c + 0.5}] -1.965
-rect m2 [expr {$c + 0.04}] -2.145 [expr {$c + 0.68}] 2.10
-via2 [expr {$c + 0.36}] $track_mid
-rect m3 [expr {$c + 0.17}] -5.4 [expr {$c + 0.55}] $track_mid
+place mandl_dev_nbuf2 $second 2.155
+place mandl_dev_pbuf2 $second -2.425
+set g [expr {$second - 0.28}]
+rect m1 [expr {$g - 0.13}] 1.17 [expr {$second + 0.385}] 1.40
+rect m1 [expr {$second - 0.625}] -1.40 [expr {$second + 0.625}] -1.17
+rect m1 [expr {$g - 0.13}] -1.40 [expr {$g + 0.13}] 1.40
+foreach x [list [expr {$second - 0.72}] [expr {$second + 0.24}]] {
+    rect m1 [expr {$x - 0.115}] $buffer_rail [expr {$x + 0.115}] -3.605
+}
+foreach x [list [expr {$second - 0.48}] [expr {$second + 0.48}]] {
+    rect m1 [expr {$x - 0.115}] 3.06 [expr {$x + 0.115}] $buffer_top
+}
+via1 [expr {$second - 0.24}] -1.785
+via1 [expr {$second + 0.72}] -1.785
+rect m2 [expr {$second - 0.24}] -1.945 [expr {$second + 0.72}] -1.625
+via1 $second 1.74
+rect m2 [expr {$second - 0.15}] -1.785 [expr {$second + 0.15}] 1.74
+set out_x [expr {$second + 0.3}]
+via2 $out_x -1.785
+rect m3 [expr {$out_x - 0.19}] [expr {$buffer_rail - 0.2}] [expr {$out_x + 0.19}] -1.785
 
 # LINE
 load mandl_line
@@ -222,41 +276,40 @@ for {set i 0} {$i < $buffers} {incr i} {
     place mandl_outbuf [expr {$i * $pitch}] $buffer_y
 }
 
-# bias rails along the row through the starving gate contacts
 set row_end [expr {$cells * $pitch}]
-rect m1 0 [expr {$starve_y - 3.255}] $row_end [expr {$starve_y - 3.025}]
-rect m1 0 [expr {-$starve_y + 3.025}] $row_end [expr {-$starve_y + 3.255}]
-
-# rings
-set left -0.3
-set right [expr {$cells * $pitch + 0.3}]
-set buffer_bottom [expr {$buffer_y - 4.4}]
+set left [expr {-0.145 - $clearance}]
+set right [expr {$row_end + 0.145 + $clearance}]
+set buffer_bottom [expr {$buffer_y + $buffer_rail}]
 ring n $left 0.9 $right $rail_top gt
-ring p $left [expr {-$rail_top}] $right -0.9 gb
-ring p $left [expr {$buffer_y + 0.9}] $right [expr {-$rail_top}] gt
+ring p $left $rail_mid $right -0.87 gb
+ring p $left [expr {$buffer_y + 0.87}] $right $rail_mid gt
 ring n $left $buffer_bottom $right [expr {$buffer_y - 0.9}] gb
 
-# supply rails on the contacted ring sides
-set strap [expr {$right + 0.7}]
-foreach y [list $rail_top [expr {-$rail_top}] $buffer_bottom] {
-    rect m1 [expr {$left - 0.2}] [expr {$y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
-    rect m2 [expr {$left - 0.2}] [expr {$y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
+# bias rails along the row through the starving gate contacts
+set edge [expr {$left - 0.2}]
+rect m1 $edge [expr {$starve_p_y - 2.38}] $row_end [expr {$starve_p_y - 2.15}]
+rect m1 $edge [expr {$starve_n_y + 2.13}] $row_end [expr {$starve_n_y + 2.36}]
+
+# supply rails on the contacted ring sides, and a strap joining the two vdd rails past D9's tap
+foreach y [list $rail_top $rail_mid $buffer_bottom] {
+    rect m1 $edge [expr {$y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
+    rect m2 $edge [expr {$y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
     rect via1 $left [expr {$y - 0.13}] $right [expr {$y + 0.13}]
 }
-foreach y [list $rail_top $buffer_bottom] {
-    rect m2 $right [expr {$y - 0.2}] [expr {$strap + 1.0}] [expr {$y + 0.2}]
-}
-rect m2 $strap [expr {$buffer_bottom - 0.2}] [expr {$strap + 1.0}] [expr {$rail_top + 0.2}]
+set strap [expr {max($right - 0.3, $row_end + 0.49)}]
+via2 $strap $rail_top
+via2 $strap $buffer_bottom
+rect m3 [expr {$strap - 0.19}] $buffer_bottom [expr {$strap + 0.19}] $rail_top
 
 # PORTS
-pin in m3 -2.0 [expr {$track_io - 0.19}] 0 [expr {$track_io + 0.19}]
-pin vbp m1 -2.0 [expr {$starve_y - 3.255}] 0 [expr {$starve_y - 3.025}]
-pin vbn m1 -2.0 [expr {-$starve_y + 3.025}] 0 [expr {-$starve_y + 3.255}]
-pin vdd m2 [expr {$left - 0.2}] [expr {$rail_top - 0.2}] [expr {$left + 1.0}] [expr {$rail_top + 0.2}]
-pin vss m2 [expr {$left - 0.2}] [expr {-$rail_top - 0.2}] [expr {$left + 1.0}] [expr {-$rail_top + 0.2}]
+pin in m3 $edge [expr {$track_io - 0.19}] 0 [expr {$track_io + 0.19}]
+pin vbp m1 $edge [expr {$starve_p_y - 2.38}] $left [expr {$starve_p_y - 2.15}]
+pin vbn m1 $edge [expr {$starve_n_y + 2.13}] $left [expr {$starve_n_y + 2.36}]
+pin vdd m2 $edge [expr {$rail_top - 0.2}] [expr {$left + 1.0}] [expr {$rail_top + 0.2}]
+pin vss m2 $edge [expr {$rail_mid - 0.2}] [expr {$left + 1.0}] [expr {$rail_mid + 0.2}]
 for {set i 0} {$i < $buffers} {incr i} {
-    set x [expr {$i * $pitch + $buffer_second}]
-    pin p$i m3 [expr {$x + 0.17}] [expr {$buffer_y - 5.4}] [expr {$x + 0.55}] [expr {$buffer_y - 5.0}]
+    set x [expr {$i * $pitch + $out_x}]
+    pin p$i m3 [expr {$x - 0.19}] [expr {$buffer_bottom - 0.2}] [expr {$x + 0.19}] [expr {$buffer_bottom + 0.2}]
 }
 
 file mkdir build/gds
