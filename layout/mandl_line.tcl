@@ -9,7 +9,11 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # Metal pads are 0.03 um wider than the cut in y only, so that vias fit on strips 0.48 um apart.
-proc via1 {x y} {
+# With li set, the via also lands on a strip that carries local interconnect alone.
+proc via1 {x y {li 0}} {
+    if {$li} {
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
@@ -75,29 +79,32 @@ proc ring {kind x1 y1 x2 y2 sides} {
 # DEVICES
 # Gate contacts face the gap between the wells, except on the starving devices, whose contacts
 # face the switches so that vbn and vbp run along the row through them. The generator takes w
-# per finger.
-device mandl_dev_pstarve pfet_01v8 {w 4.25 l 0.6 nf 4 topc 0 botc 1}
-device mandl_dev_nstarve nfet_01v8 {w 4.25 l 0.6 nf 4 topc 1 botc 0}
-device mandl_dev_pswitch pfet_01v8 {w 2 l 0.15 nf 2 topc 0 botc 1} -1.14
-device mandl_dev_nswitch nfet_01v8 {w 1 l 0.15 nf 2 topc 1 botc 0} 0.62
-device mandl_dev_pread pfet_01v8 {w 1.5 l 0.3 nf 2 topc 0 botc 1}
-device mandl_dev_nread nfet_01v8 {w 0.6 l 0.5 nf 2 topc 1 botc 0}
+# per finger. Only strips that run to a supply keep their first metal (the generator's even
+# strips, viadrn), so that the switching nodes couple less to their neighbours.
+device mandl_dev_pstarve pfet_01v8 {w 4.25 l 0.6 nf 4 topc 0 botc 1 viasrc 0}
+device mandl_dev_nstarve nfet_01v8 {w 4.25 l 0.6 nf 4 topc 1 botc 0 viasrc 0}
+device mandl_dev_pswitch pfet_01v8 {w 2 l 0.15 nf 2 topc 0 botc 1 viasrc 0 viadrn 0} -1.14
+device mandl_dev_nswitch nfet_01v8 {w 1 l 0.15 nf 2 topc 1 botc 0 viasrc 0 viadrn 0} 0.62
+device mandl_dev_pread pfet_01v8 {w 1.5 l 0.3 nf 2 topc 0 botc 1 viasrc 0}
+device mandl_dev_nread nfet_01v8 {w 0.6 l 0.5 nf 2 topc 1 botc 0 viasrc 0}
 device mandl_dev_pload pfet_01v8 {w 2 l 0.15 nf 3 topc 0 botc 1} -1.14
 device mandl_dev_nload nfet_01v8 {w 1.5 l 0.15 nf 2 topc 1 botc 0} 0.87
-device mandl_dev_nbuf1 nfet_01v8 {w 0.6 l 0.5 nf 2 topc 0 botc 1}
-device mandl_dev_pbuf1 pfet_01v8 {w 1.5 l 0.3 nf 2 topc 1 botc 0}
-device mandl_dev_nbuf2 nfet_01v8 {w 1.5 l 0.15 nf 2 topc 0 botc 1} -0.87
-device mandl_dev_pbuf2 pfet_01v8 {w 2 l 0.15 nf 3 topc 1 botc 0} 1.14
+device mandl_dev_nbuf1 nfet_01v8 {w 0.6 l 0.5 nf 2 topc 0 botc 1 viasrc 0}
+device mandl_dev_pbuf1 pfet_01v8 {w 1.5 l 0.3 nf 2 topc 1 botc 0 viasrc 0}
+device mandl_dev_nbuf2 nfet_01v8 {w 1.5 l 0.15 nf 2 topc 0 botc 1 viasrc 0} -0.87
+device mandl_dev_pbuf2 pfet_01v8 {w 2 l 0.15 nf 3 topc 1 botc 0 viasrc 0} 1.14
 
 # FLOORPLAN
 # The pitch is eight starving fingers (0.89 um each), so the starving devices of the whole row
 # form one diffusion in each well, with every source strip shared with the neighbour. The cell
-# row runs in y from the gap between the wells (y = 0), with the ring sides at the gap and at
-# rail_top and rail_mid. The buffer row shares the rail_mid side and is mirrored.
+# row runs in y from the gap between the wells (y = 0). Its gate contact rows lie at +contact
+# (pfets) and -contact (nfets), with the ring sides beside them and the in, mid and out tracks
+# between. The buffer row shares the rail_mid ring side and is mirrored.
 set pitch 7.12
 set finger 0.89
 set cells 10
 set buffers 9
+set contact 0.685
 set track_io 0.5
 set track_mid -0.5
 set switch_a 0.71
@@ -107,26 +114,30 @@ set reader_n 2.54
 set load_x 4.38
 set starve_a 1.78
 set starve_b 5.34
-set starve_p_y 6.375
-set starve_n_y -5.81
+set starve_p_y [expr {$contact + 5.09}]
+set starve_n_y [expr {-$contact - 4.525}]
 set clearance 0.4
-set rail_top [expr {8.68 + $clearance}]
-set rail_mid [expr {-8.09 - $clearance}]
-set drain_join 5.2
-set buffer_top [expr {3.06 + $clearance}]
+set rail_top [expr {$starve_p_y + 2.305 + $clearance}]
+set rail_mid [expr {$starve_n_y - 2.28 - $clearance}]
+set buffer_top [expr {$contact + 1.775 + $clearance}]
 set buffer_y [expr {$rail_mid - $buffer_top}]
-set buffer_rail [expr {-3.605 - $clearance}]
+set buffer_rail [expr {-$contact - 2.32 - $clearance}]
 set tap_x [expr {$switch_b + 0.19}]
+
+# Gate contact bar across a device's pads on first metal
+proc bar {y x1 x2} {
+    rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+}
 
 # CELL
 # One starved inverter: starving device outside, switch at the gap, gate on first metal and
 # drain on second metal across the gap. The starving drains join over the device and come down
 # at join_x to the switch's two outer strips.
 proc stage {starve switch join_x gate_track out_track} {
-    global starve_p_y starve_n_y rail_top rail_mid finger drain_join
+    global contact starve_p_y starve_n_y rail_top rail_mid finger
     place mandl_dev_pstarve $starve $starve_p_y
-    place mandl_dev_pswitch $switch 2.425
-    place mandl_dev_nswitch $switch -1.905
+    place mandl_dev_pswitch $switch [expr {$contact + 1.14}]
+    place mandl_dev_nswitch $switch [expr {-$contact - 0.62}]
     place mandl_dev_nstarve $starve $starve_n_y
 
     # starving sources to the rails
@@ -139,30 +150,32 @@ proc stage {starve switch join_x gate_track out_track} {
     set drains [list [expr {$starve - $finger}] [expr {$starve + $finger}]]
     set left [expr {min([lindex $drains 0], $join_x)}]
     set right [expr {max([lindex $drains 1], $join_x)}]
-    foreach sign {1 -1} switch_y {3.425 -2.38} {
-        set y [expr {$sign * $drain_join}]
+    foreach join_y [list [expr {$contact + 3.915}] [expr {-$contact - 3.915}]] \
+        switch_y [list [expr {$contact + 2.14}] [expr {-$contact - 1.095}]] {
         foreach x $drains {
-            via1 $x $y
+            via1 $x $join_y 1
         }
-        rect m2 $left [expr {$y - 0.16}] $right [expr {$y + 0.16}]
+        rect m2 $left [expr {$join_y - 0.16}] $right [expr {$join_y + 0.16}]
         foreach x [list [expr {$switch - 0.48}] [expr {$switch + 0.48}]] {
-            via1 $x $switch_y
+            via1 $x $switch_y 1
         }
         rect m2 [expr {$switch - 0.48}] [expr {$switch_y - 0.16}] [expr {$switch + 0.48}] [expr {$switch_y + 0.16}]
-        rect m2 [expr {$join_x - 0.15}] [expr {min($y, $switch_y)}] [expr {$join_x + 0.15}] [expr {max($y, $switch_y)}]
+        rect m2 [expr {$join_x - 0.15}] [expr {min($join_y, $switch_y)}] [expr {$join_x + 0.15}] [expr {max($join_y, $switch_y)}]
     }
 
     # gate
     set g [expr {$switch - 0.6}]
-    rect m1 [expr {$g - 0.13}] 1.17 [expr {$switch + 0.385}] 1.40
-    rect m1 [expr {$g - 0.13}] -1.40 [expr {$switch + 0.385}] -1.17
-    rect m1 [expr {$g - 0.13}] -1.40 [expr {$g + 0.13}] 1.40
+    bar $contact [expr {$g - 0.13}] [expr {$switch + 0.385}]
+    bar -$contact [expr {$g - 0.13}] [expr {$switch + 0.385}]
+    rect m1 [expr {$g - 0.13}] [expr {-$contact - 0.115}] [expr {$g + 0.13}] [expr {$contact + 0.115}]
     stack $g $gate_track
 
     # drain
-    via1 $switch 1.785
-    via1 $switch -1.74
-    rect m2 [expr {$switch - 0.15}] -1.74 [expr {$switch + 0.15}] 1.785
+    set top [expr {$contact + 0.5}]
+    set bottom [expr {-$contact - 0.455}]
+    via1 $switch $top 1
+    via1 $switch $bottom 1
+    rect m2 [expr {$switch - 0.15}] $bottom [expr {$switch + 0.15}] $top
     via2 $switch $out_track
 }
 
@@ -177,33 +190,36 @@ rect m3 [expr {$switch_b - 0.19}] [expr {$track_io - 0.19}] $pitch [expr {$track
 rect m3 [expr {$tap_x - 0.19}] [expr {$rail_mid - 0.2}] [expr {$tap_x + 0.19}] [expr {$track_io + 0.19}]
 
 # Dummy reader, first stage
-place mandl_dev_pread $reader_p 2.175
-place mandl_dev_nread $reader_n -1.705
+place mandl_dev_pread $reader_p [expr {$contact + 0.89}]
+place mandl_dev_nread $reader_n [expr {-$contact - 0.42}]
 set g [expr {$reader_p - 0.475}]
-rect m1 [expr {$g - 0.13}] 1.17 [expr {$reader_p + 0.44}] 1.40
-rect m1 [expr {$g - 0.13}] -1.40 [expr {$reader_n + 0.625}] -1.17
-rect m1 [expr {$g - 0.13}] -1.40 [expr {$g + 0.13}] 1.40
+bar $contact [expr {$g - 0.13}] [expr {$reader_p + 0.44}]
+bar -$contact [expr {$g - 0.13}] [expr {$reader_n + 0.625}]
+rect m1 [expr {$g - 0.13}] [expr {-$contact - 0.115}] [expr {$g + 0.13}] [expr {$contact + 0.115}]
 stack $g $track_mid
-via1 $reader_p 1.785
-via1 $reader_n -1.74
-rect m2 [expr {$reader_p - 0.065}] -1.74 [expr {$reader_p + 0.18}] 1.785
+set top [expr {$contact + 0.5}]
+set bottom [expr {-$contact - 0.455}]
+via1 $reader_p $top 1
+via1 $reader_n $bottom 1
+rect m2 [expr {$reader_p - 0.065}] $bottom [expr {$reader_p + 0.18}] $top
 via1 [expr {$reader_p + 0.055}] 0
 rect m1 [expr {$reader_p - 0.125}] -0.115 [expr {$load_x - 0.165}] 0.115
 
 # Dummy reader, load with drains and sources tied
-place mandl_dev_pload $load_x 2.425
-place mandl_dev_nload $load_x -2.155
+place mandl_dev_pload $load_x [expr {$contact + 1.14}]
+place mandl_dev_nload $load_x [expr {-$contact - 0.87}]
 set g [expr {$load_x - 0.28}]
-rect m1 [expr {$load_x - 0.625}] 1.17 [expr {$load_x + 0.625}] 1.40
-rect m1 [expr {$g - 0.13}] -1.40 [expr {$load_x + 0.385}] -1.17
-rect m1 [expr {$g - 0.13}] -1.40 [expr {$g + 0.13}] 1.40
+bar $contact [expr {$load_x - 0.625}] [expr {$load_x + 0.625}]
+bar -$contact [expr {$g - 0.13}] [expr {$load_x + 0.385}]
+rect m1 [expr {$g - 0.13}] [expr {-$contact - 0.115}] [expr {$g + 0.13}] [expr {$contact + 0.115}]
 
 # Reader and load supplies, from the starving source strips beside them
 set left_strip [expr {$starve_a}]
 set right_strip [expr {$starve_a + 2 * $finger}]
-foreach sign {1 -1} reader_x [list $reader_p $reader_n] reader_y {2.925 -1.98} source_y {4.61 -4.02} \
-    load_y {3.425 -2.88} load_fingers {3 2} {
-    set outer [expr {$sign > 0 ? 0.63 : 0.79}]
+foreach reader_x [list $reader_p $reader_n] outer {0.63 0.79} load_fingers {3 2} \
+    reader_y [list [expr {$contact + 1.64}] [expr {-$contact - 0.695}]] \
+    source_y [list [expr {$contact + 3.325}] [expr {-$contact - 2.735}]] \
+    load_y [list [expr {$contact + 2.14}] [expr {-$contact - 1.595}]] {
     set reader_left [expr {$reader_x - $outer}]
     set reader_right [expr {$reader_x + $outer}]
     via1 $reader_left $reader_y
@@ -221,51 +237,55 @@ foreach sign {1 -1} reader_x [list $reader_p $reader_n] reader_y {2.925 -1.98} s
 }
 
 # BUFFER
-# Mirrored in y: its substrate ring side at buffer_top is the cell row's at rail_mid. The first stage and
-# its wiring repeat the dummy reader's, and the tap lands on the first stage's gate.
+# Mirrored in y, so that its substrate ring side at buffer_top is the cell row's at rail_mid. The
+# first stage and its wiring repeat the dummy reader's, and the tap lands on the first stage's
+# gate.
 load mandl_outbuf
 set first_p [expr {$tap_x + 0.475}]
 set first_n [expr {$first_p + 0.115}]
 set second [expr {$first_p + 1.955}]
-place mandl_dev_nbuf1 $first_n 1.705
-place mandl_dev_pbuf1 $first_p -2.175
-rect m1 [expr {$tap_x - 0.13}] 1.17 [expr {$first_n + 0.625}] 1.40
-rect m1 [expr {$tap_x - 0.13}] -1.40 [expr {$first_p + 0.44}] -1.17
-rect m1 [expr {$tap_x - 0.13}] -1.40 [expr {$tap_x + 0.13}] 1.40
-stack $tap_x 1.0
-rect m3 [expr {$tap_x - 0.19}] 1.0 [expr {$tap_x + 0.19}] [expr {$buffer_top + 0.2}]
+place mandl_dev_nbuf1 $first_n [expr {$contact + 0.42}]
+place mandl_dev_pbuf1 $first_p [expr {-$contact - 0.89}]
+bar $contact [expr {$tap_x - 0.13}] [expr {$first_n + 0.625}]
+bar -$contact [expr {$tap_x - 0.13}] [expr {$first_p + 0.44}]
+rect m1 [expr {$tap_x - 0.13}] [expr {-$contact - 0.115}] [expr {$tap_x + 0.13}] [expr {$contact + 0.115}]
+set landing [expr {$contact - 0.285}]
+stack $tap_x $landing
+rect m3 [expr {$tap_x - 0.19}] $landing [expr {$tap_x + 0.19}] [expr {$buffer_top + 0.2}]
 foreach x [list [expr {$first_p - 0.63}] [expr {$first_p + 0.63}]] {
-    rect m1 [expr {$x - 0.115}] $buffer_rail [expr {$x + 0.115}] -3.105
+    rect m1 [expr {$x - 0.115}] $buffer_rail [expr {$x + 0.115}] [expr {-$contact - 1.82}]
 }
 foreach x [list [expr {$first_n - 0.79}] [expr {$first_n + 0.79}]] {
-    rect m1 [expr {$x - 0.115}] 2.16 [expr {$x + 0.115}] $buffer_top
+    rect m1 [expr {$x - 0.115}] [expr {$contact + 0.875}] [expr {$x + 0.115}] $buffer_top
 }
-via1 $first_p -1.785
-via1 $first_n 1.74
-rect m2 [expr {$first_p - 0.065}] -1.785 [expr {$first_p + 0.18}] 1.74
+set top [expr {$contact + 0.455}]
+set bottom [expr {-$contact - 0.5}]
+via1 $first_p $bottom 1
+via1 $first_n $top 1
+rect m2 [expr {$first_p - 0.065}] $bottom [expr {$first_p + 0.18}] $top
 via1 [expr {$first_p + 0.055}] 0
 rect m1 [expr {$first_p - 0.125}] -0.115 [expr {$second - 0.165}] 0.115
 
-place mandl_dev_nbuf2 $second 2.155
-place mandl_dev_pbuf2 $second -2.425
+place mandl_dev_nbuf2 $second [expr {$contact + 0.87}]
+place mandl_dev_pbuf2 $second [expr {-$contact - 1.14}]
 set g [expr {$second - 0.28}]
-rect m1 [expr {$g - 0.13}] 1.17 [expr {$second + 0.385}] 1.40
-rect m1 [expr {$second - 0.625}] -1.40 [expr {$second + 0.625}] -1.17
-rect m1 [expr {$g - 0.13}] -1.40 [expr {$g + 0.13}] 1.40
+bar $contact [expr {$g - 0.13}] [expr {$second + 0.385}]
+bar -$contact [expr {$second - 0.625}] [expr {$second + 0.625}]
+rect m1 [expr {$g - 0.13}] [expr {-$contact - 0.115}] [expr {$g + 0.13}] [expr {$contact + 0.115}]
 foreach x [list [expr {$second - 0.72}] [expr {$second + 0.24}]] {
-    rect m1 [expr {$x - 0.115}] $buffer_rail [expr {$x + 0.115}] -3.605
+    rect m1 [expr {$x - 0.115}] $buffer_rail [expr {$x + 0.115}] [expr {-$contact - 2.32}]
 }
 foreach x [list [expr {$second - 0.48}] [expr {$second + 0.48}]] {
-    rect m1 [expr {$x - 0.115}] 3.06 [expr {$x + 0.115}] $buffer_top
+    rect m1 [expr {$x - 0.115}] [expr {$contact + 1.775}] [expr {$x + 0.115}] $buffer_top
 }
-via1 [expr {$second - 0.24}] -1.785
-via1 [expr {$second + 0.72}] -1.785
-rect m2 [expr {$second - 0.24}] -1.945 [expr {$second + 0.72}] -1.625
-via1 $second 1.74
-rect m2 [expr {$second - 0.15}] -1.785 [expr {$second + 0.15}] 1.74
+via1 [expr {$second - 0.24}] $bottom 1
+via1 [expr {$second + 0.72}] $bottom 1
+rect m2 [expr {$second - 0.24}] [expr {$bottom - 0.16}] [expr {$second + 0.72}] [expr {$bottom + 0.16}]
+via1 $second $top 1
+rect m2 [expr {$second - 0.15}] $bottom [expr {$second + 0.15}] $top
 set out_x [expr {$second + 0.3}]
-via2 $out_x -1.785
-rect m3 [expr {$out_x - 0.19}] [expr {$buffer_rail - 0.2}] [expr {$out_x + 0.19}] -1.785
+via2 $out_x $bottom
+rect m3 [expr {$out_x - 0.19}] [expr {$buffer_rail - 0.2}] [expr {$out_x + 0.19}] $bottom
 
 # LINE
 load mandl_line
@@ -276,15 +296,15 @@ for {set i 0} {$i < $buffers} {incr i} {
     place mandl_outbuf [expr {$i * $pitch}] $buffer_y
 }
 
+# rings
 set row_end [expr {$cells * $pitch}]
 set left [expr {-0.145 - $clearance}]
 set right [expr {$row_end + 0.145 + $clearance}]
 set buffer_bottom [expr {$buffer_y + $buffer_rail}]
-ring n $left 0.9 $right $rail_top gt
-ring p $left $rail_mid $right -0.87 gb
-ring p $left [expr {$buffer_y + 0.87}] $right $rail_mid gt
-ring n $left $buffer_bottom $right [expr {$buffer_y - 0.9}] gb
-
+ring n $left [expr {$contact - 0.385}] $right $rail_top gt
+ring p $left $rail_mid $right [expr {-$contact + 0.415}] gb
+ring p $left [expr {$buffer_y + $contact - 0.415}] $right $rail_mid gt
+ring n $left $buffer_bottom $right [expr {$buffer_y - $contact + 0.385}] gb
 # bias rails along the row through the starving gate contacts
 set edge [expr {$left - 0.2}]
 rect m1 $edge [expr {$starve_p_y - 2.38}] $row_end [expr {$starve_p_y - 2.15}]
