@@ -19,6 +19,16 @@ proc via1 {x y {li 0}} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+proc hwire {layer y x1 x2 half} {
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 half} {
+    set bottom [expr {min($y1, $y2)}]
+    set top [expr {max($y1, $y2)}]
+    rect $layer [expr {$x - $half}] $bottom [expr {$x + $half}] $top
+}
+
 proc via2 {x y} {
     rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
     rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
@@ -54,9 +64,9 @@ proc device {name type params {pad_y ""}} {
     sky130::sky130_fd_pr__${type}_draw [dict merge $defaults {guard 0} $params]
     if {$pad_y ne ""} {
         set half [expr {([dict get $params nf] - 1) * 0.24}]
-        rect poly [expr {-$half - 0.165}] [expr {$pad_y - 0.165}] [expr {$half + 0.165}] [expr {$pad_y + 0.165}]
-        rect li [expr {-$half - 0.165}] [expr {$pad_y - 0.085}] [expr {$half + 0.165}] [expr {$pad_y + 0.085}]
-        rect m1 [expr {-$half - 0.145}] [expr {$pad_y - 0.115}] [expr {$half + 0.145}] [expr {$pad_y + 0.115}]
+        hwire poly $pad_y [expr {-$half - 0.165}] [expr {$half + 0.165}] 0.165
+        hwire li $pad_y [expr {-$half - 0.165}] [expr {$half + 0.165}] 0.085
+        hwire m1 $pad_y [expr {-$half - 0.145}] [expr {$half + 0.145}] 0.115
     }
 }
 
@@ -79,8 +89,8 @@ proc ring {kind x1 y1 x2 y2 sides} {
 # DEVICES
 # Gate contacts face the gap between the wells, except on the starving devices, whose contacts
 # face the switches so that vbn and vbp run along the row through them. The generator takes w
-# per finger. Only strips that run to a supply keep their first metal (the generator's even
-# strips, viadrn), so that the switching nodes couple less to their neighbours.
+# per finger. First metal stays only on the strips that run to a supply, so that the switching
+# nodes couple less to their neighbours. The other strips carry local interconnect alone.
 device mandl_dev_pstarve pfet_01v8 {w 4.25 l 0.6 nf 4 topc 0 botc 1 viasrc 0}
 device mandl_dev_nstarve nfet_01v8 {w 4.25 l 0.6 nf 4 topc 1 botc 0 viasrc 0}
 device mandl_dev_pswitch pfet_01v8 {w 2 l 0.15 nf 2 topc 0 botc 1 viasrc 0 viadrn 0} -1.14
@@ -124,9 +134,14 @@ set buffer_y [expr {$rail_mid - $buffer_top}]
 set buffer_rail [expr {-$contact - 2.32 - $clearance}]
 set tap_x [expr {$switch_b + 0.19}]
 
-# Gate contact bar across a device's pads on first metal
+# Gate contact bar across a device's pads, and a riser joining the pfet's and nfet's bars
 proc bar {y x1 x2} {
-    rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+    hwire m1 $y $x1 $x2 0.115
+}
+
+proc riser {x} {
+    global contact
+    vwire m1 $x [expr {-$contact - 0.115}] [expr {$contact + 0.115}] 0.13
 }
 
 # CELL
@@ -155,19 +170,19 @@ proc stage {starve switch join_x gate_track out_track} {
         foreach x $drains {
             via1 $x $join_y 1
         }
-        rect m2 $left [expr {$join_y - 0.16}] $right [expr {$join_y + 0.16}]
+        hwire m2 $join_y $left $right 0.16
         foreach x [list [expr {$switch - 0.48}] [expr {$switch + 0.48}]] {
             via1 $x $switch_y 1
         }
-        rect m2 [expr {$switch - 0.48}] [expr {$switch_y - 0.16}] [expr {$switch + 0.48}] [expr {$switch_y + 0.16}]
-        rect m2 [expr {$join_x - 0.15}] [expr {min($join_y, $switch_y)}] [expr {$join_x + 0.15}] [expr {max($join_y, $switch_y)}]
+        hwire m2 $switch_y [expr {$switch - 0.48}] [expr {$switch + 0.48}] 0.16
+        vwire m2 $join_x $join_y $switch_y 0.15
     }
 
     # gate
     set g [expr {$switch - 0.6}]
     bar $contact [expr {$g - 0.13}] [expr {$switch + 0.385}]
     bar -$contact [expr {$g - 0.13}] [expr {$switch + 0.385}]
-    rect m1 [expr {$g - 0.13}] [expr {-$contact - 0.115}] [expr {$g + 0.13}] [expr {$contact + 0.115}]
+    riser $g
     stack $g $gate_track
 
     # drain
@@ -175,7 +190,7 @@ proc stage {starve switch join_x gate_track out_track} {
     set bottom [expr {-$contact - 0.455}]
     via1 $switch $top 1
     via1 $switch $bottom 1
-    rect m2 [expr {$switch - 0.15}] $bottom [expr {$switch + 0.15}] $top
+    vwire m2 $switch $bottom $top 0.15
     via2 $switch $out_track
 }
 
@@ -184,10 +199,10 @@ stage $starve_a $switch_a [expr {$starve_a - $finger}] $track_io $track_mid
 stage $starve_b $switch_b [expr {$switch_b + 0.48}] $track_mid $track_io
 
 # in, mid and out tracks, and the tap down to the buffer
-rect m3 0 [expr {$track_io - 0.19}] [expr {$switch_a - 0.41}] [expr {$track_io + 0.19}]
-rect m3 [expr {$switch_a - 0.19}] [expr {$track_mid - 0.19}] [expr {$switch_b - 0.41}] [expr {$track_mid + 0.19}]
-rect m3 [expr {$switch_b - 0.19}] [expr {$track_io - 0.19}] $pitch [expr {$track_io + 0.19}]
-rect m3 [expr {$tap_x - 0.19}] [expr {$rail_mid - 0.2}] [expr {$tap_x + 0.19}] [expr {$track_io + 0.19}]
+hwire m3 $track_io 0 [expr {$switch_a - 0.41}] 0.19
+hwire m3 $track_mid [expr {$switch_a - 0.19}] [expr {$switch_b - 0.41}] 0.19
+hwire m3 $track_io [expr {$switch_b - 0.19}] $pitch 0.19
+vwire m3 $tap_x [expr {$rail_mid - 0.2}] [expr {$track_io + 0.19}] 0.19
 
 # Dummy reader, first stage
 place mandl_dev_pread $reader_p [expr {$contact + 0.89}]
@@ -195,7 +210,7 @@ place mandl_dev_nread $reader_n [expr {-$contact - 0.42}]
 set g [expr {$reader_p - 0.475}]
 bar $contact [expr {$g - 0.13}] [expr {$reader_p + 0.44}]
 bar -$contact [expr {$g - 0.13}] [expr {$reader_n + 0.625}]
-rect m1 [expr {$g - 0.13}] [expr {-$contact - 0.115}] [expr {$g + 0.13}] [expr {$contact + 0.115}]
+riser $g
 stack $g $track_mid
 set top [expr {$contact + 0.5}]
 set bottom [expr {-$contact - 0.455}]
@@ -203,7 +218,7 @@ via1 $reader_p $top 1
 via1 $reader_n $bottom 1
 rect m2 [expr {$reader_p - 0.065}] $bottom [expr {$reader_p + 0.18}] $top
 via1 [expr {$reader_p + 0.055}] 0
-rect m1 [expr {$reader_p - 0.125}] -0.115 [expr {$load_x - 0.165}] 0.115
+hwire m1 0 [expr {$reader_p - 0.125}] [expr {$load_x - 0.165}] 0.115
 
 # Dummy reader, load with drains and sources tied
 place mandl_dev_pload $load_x [expr {$contact + 1.14}]
@@ -211,7 +226,7 @@ place mandl_dev_nload $load_x [expr {-$contact - 0.87}]
 set g [expr {$load_x - 0.28}]
 bar $contact [expr {$load_x - 0.625}] [expr {$load_x + 0.625}]
 bar -$contact [expr {$g - 0.13}] [expr {$load_x + 0.385}]
-rect m1 [expr {$g - 0.13}] [expr {-$contact - 0.115}] [expr {$g + 0.13}] [expr {$contact + 0.115}]
+riser $g
 
 # Reader and load supplies, from the starving source strips beside them
 set left_strip [expr {$starve_a}]
@@ -224,16 +239,16 @@ foreach reader_x [list $reader_p $reader_n] outer {0.63 0.79} load_fingers {3 2}
     set reader_right [expr {$reader_x + $outer}]
     via1 $reader_left $reader_y
     via1 $left_strip $source_y
-    rect m2 [expr {$left_strip - 0.15}] [expr {min($reader_y, $source_y)}] [expr {$left_strip + 0.15}] [expr {max($reader_y, $source_y)}]
+    vwire m2 $left_strip $reader_y $source_y 0.15
     via1 $reader_right $reader_y
     via1 $right_strip $source_y
-    rect m2 $reader_right [expr {$reader_y - 0.16}] $right_strip [expr {$reader_y + 0.16}]
-    rect m2 [expr {$right_strip - 0.15}] [expr {min($reader_y, $source_y)}] [expr {$right_strip + 0.15}] [expr {max($reader_y, $source_y)}]
+    hwire m2 $reader_y $reader_right $right_strip 0.16
+    vwire m2 $right_strip $reader_y $source_y 0.15
     set first [expr {$load_x - $load_fingers * 0.24}]
     for {set i 0} {$i <= $load_fingers} {incr i} {
         via1 [expr {$first + $i * 0.48}] $load_y
     }
-    rect m2 $right_strip [expr {$load_y - 0.16}] [expr {$first + $load_fingers * 0.48}] [expr {$load_y + 0.16}]
+    hwire m2 $load_y $right_strip [expr {$first + $load_fingers * 0.48}] 0.16
 }
 
 # BUFFER
@@ -248,10 +263,10 @@ place mandl_dev_nbuf1 $first_n [expr {$contact + 0.42}]
 place mandl_dev_pbuf1 $first_p [expr {-$contact - 0.89}]
 bar $contact [expr {$tap_x - 0.13}] [expr {$first_n + 0.625}]
 bar -$contact [expr {$tap_x - 0.13}] [expr {$first_p + 0.44}]
-rect m1 [expr {$tap_x - 0.13}] [expr {-$contact - 0.115}] [expr {$tap_x + 0.13}] [expr {$contact + 0.115}]
+riser $tap_x
 set landing [expr {$contact - 0.285}]
 stack $tap_x $landing
-rect m3 [expr {$tap_x - 0.19}] $landing [expr {$tap_x + 0.19}] [expr {$buffer_top + 0.2}]
+vwire m3 $tap_x $landing [expr {$buffer_top + 0.2}] 0.19
 foreach x [list [expr {$first_p - 0.63}] [expr {$first_p + 0.63}]] {
     rect m1 [expr {$x - 0.115}] $buffer_rail [expr {$x + 0.115}] [expr {-$contact - 1.82}]
 }
@@ -264,14 +279,14 @@ via1 $first_p $bottom 1
 via1 $first_n $top 1
 rect m2 [expr {$first_p - 0.065}] $bottom [expr {$first_p + 0.18}] $top
 via1 [expr {$first_p + 0.055}] 0
-rect m1 [expr {$first_p - 0.125}] -0.115 [expr {$second - 0.165}] 0.115
+hwire m1 0 [expr {$first_p - 0.125}] [expr {$second - 0.165}] 0.115
 
 place mandl_dev_nbuf2 $second [expr {$contact + 0.87}]
 place mandl_dev_pbuf2 $second [expr {-$contact - 1.14}]
 set g [expr {$second - 0.28}]
 bar $contact [expr {$g - 0.13}] [expr {$second + 0.385}]
 bar -$contact [expr {$second - 0.625}] [expr {$second + 0.625}]
-rect m1 [expr {$g - 0.13}] [expr {-$contact - 0.115}] [expr {$g + 0.13}] [expr {$contact + 0.115}]
+riser $g
 foreach x [list [expr {$second - 0.72}] [expr {$second + 0.24}]] {
     rect m1 [expr {$x - 0.115}] $buffer_rail [expr {$x + 0.115}] [expr {-$contact - 2.32}]
 }
@@ -280,12 +295,12 @@ foreach x [list [expr {$second - 0.48}] [expr {$second + 0.48}]] {
 }
 via1 [expr {$second - 0.24}] $bottom 1
 via1 [expr {$second + 0.72}] $bottom 1
-rect m2 [expr {$second - 0.24}] [expr {$bottom - 0.16}] [expr {$second + 0.72}] [expr {$bottom + 0.16}]
+hwire m2 $bottom [expr {$second - 0.24}] [expr {$second + 0.72}] 0.16
 via1 $second $top 1
-rect m2 [expr {$second - 0.15}] $bottom [expr {$second + 0.15}] $top
+vwire m2 $second $bottom $top 0.15
 set out_x [expr {$second + 0.3}]
 via2 $out_x $bottom
-rect m3 [expr {$out_x - 0.19}] [expr {$buffer_rail - 0.2}] [expr {$out_x + 0.19}] $bottom
+vwire m3 $out_x [expr {$buffer_rail - 0.2}] $bottom 0.19
 
 # LINE
 load mandl_line
@@ -319,7 +334,7 @@ foreach y [list $rail_top $rail_mid $buffer_bottom] {
 set strap [expr {max($right - 0.3, $row_end + 0.49)}]
 via2 $strap $rail_top
 via2 $strap $buffer_bottom
-rect m3 [expr {$strap - 0.19}] $buffer_bottom [expr {$strap + 0.19}] $rail_top
+vwire m3 $strap $buffer_bottom $rail_top 0.19
 
 # PORTS
 pin in m3 $edge [expr {$track_io - 0.19}] 0 [expr {$track_io + 0.19}]
@@ -329,7 +344,8 @@ pin vdd m2 $edge [expr {$rail_top - 0.2}] [expr {$left + 1.0}] [expr {$rail_top 
 pin vss m2 $edge [expr {$rail_mid - 0.2}] [expr {$left + 1.0}] [expr {$rail_mid + 0.2}]
 for {set i 0} {$i < $buffers} {incr i} {
     set x [expr {$i * $pitch + $out_x}]
-    pin p$i m3 [expr {$x - 0.19}] [expr {$buffer_bottom - 0.2}] [expr {$x + 0.19}] [expr {$buffer_bottom + 0.2}]
+    pin p$i m3 [expr {$x - 0.19}] [expr {$buffer_bottom - 0.2}] [expr {$x + 0.19}] \
+        [expr {$buffer_bottom + 0.2}]
 }
 
 file mkdir build/gds
