@@ -29,6 +29,13 @@ proc vwire {layer x y1 y2 half} {
     rect $layer [expr {$x - $half}] $bottom [expr {$x + $half}] $top
 }
 
+# Supply strips carried on first metal to a rail
+proc strips {xs y1 y2} {
+    foreach x $xs {
+        vwire m1 $x $y1 $y2 0.115
+    }
+}
+
 proc via2 {x y} {
     rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
     rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
@@ -120,7 +127,7 @@ set track_mid -0.5
 set switch_a 0.71
 set switch_b 6.225
 set reader_p 2.425
-set reader_n 2.54
+set reader_n [expr {$reader_p + 0.115}]
 set load_x 4.38
 set starve_a 1.78
 set starve_b 5.34
@@ -156,10 +163,9 @@ proc stage {starve switch join_x gate_track out_track} {
     place mandl_dev_nstarve $starve $starve_n_y
 
     # starving sources to the rails
-    foreach x [list [expr {$starve - 2 * $finger}] $starve [expr {$starve + 2 * $finger}]] {
-        rect m1 [expr {$x - 0.115}] [expr {$starve_p_y + 2.305}] [expr {$x + 0.115}] $rail_top
-        rect m1 [expr {$x - 0.115}] $rail_mid [expr {$x + 0.115}] [expr {$starve_n_y - 2.28}]
-    }
+    set sources [list [expr {$starve - 2 * $finger}] $starve [expr {$starve + 2 * $finger}]]
+    strips $sources [expr {$starve_p_y + 2.305}] $rail_top
+    strips $sources $rail_mid [expr {$starve_n_y - 2.28}]
 
     # starving drains to the switch sources
     set drains [list [expr {$starve - $finger}] [expr {$starve + $finger}]]
@@ -194,6 +200,39 @@ proc stage {starve switch join_x gate_track out_track} {
     via2 $switch $out_track
 }
 
+# First stage of a reader, the dummy one (flip 1) or a tap buffer's (flip -1, nfet above the
+# gap): the pfet at x and the nfet beside it, their output across the gap to the next stage's
+# riser at next_x. Returns the x of its own riser.
+proc reader {p_device n_device x flip next_x} {
+    global contact
+    set n_x [expr {$x + 0.115}]
+    place $p_device $x [expr {$flip * ($contact + 0.89)}]
+    place $n_device $n_x [expr {-$flip * ($contact + 0.42)}]
+    set g [expr {$x - 0.475}]
+    bar [expr {$flip * $contact}] [expr {$g - 0.13}] [expr {$x + 0.44}]
+    bar [expr {-$flip * $contact}] [expr {$g - 0.13}] [expr {$n_x + 0.625}]
+    riser $g
+    set p_y [expr {$flip * ($contact + 0.5)}]
+    set n_y [expr {-$flip * ($contact + 0.455)}]
+    via1 $x $p_y 1
+    via1 $n_x $n_y 1
+    vwire m2 [expr {$x + 0.0575}] $p_y $n_y 0.1225
+    via1 [expr {$x + 0.055}] 0
+    hwire m1 0 [expr {$x - 0.125}] [expr {$next_x + 0.115}] 0.115
+    return $g
+}
+
+# Second stage of a reader, the dummy reader's load or a tap buffer's output stage
+proc second_stage {p_device n_device x flip} {
+    global contact
+    place $p_device $x [expr {$flip * ($contact + 1.14)}]
+    place $n_device $x [expr {-$flip * ($contact + 0.87)}]
+    set g [expr {$x - 0.28}]
+    bar [expr {$flip * $contact}] [expr {$x - 0.625}] [expr {$x + 0.625}]
+    bar [expr {-$flip * $contact}] [expr {$g - 0.13}] [expr {$x + 0.385}]
+    riser $g
+}
+
 load mandl_cell
 stage $starve_a $switch_a [expr {$starve_a - $finger}] $track_io $track_mid
 stage $starve_b $switch_b [expr {$switch_b + 0.48}] $track_mid $track_io
@@ -204,29 +243,9 @@ hwire m3 $track_mid [expr {$switch_a - 0.19}] [expr {$switch_b - 0.41}] 0.19
 hwire m3 $track_io [expr {$switch_b - 0.19}] $pitch 0.19
 vwire m3 $tap_x [expr {$rail_mid - 0.2}] [expr {$track_io + 0.19}] 0.19
 
-# Dummy reader, first stage
-place mandl_dev_pread $reader_p [expr {$contact + 0.89}]
-place mandl_dev_nread $reader_n [expr {-$contact - 0.42}]
-set g [expr {$reader_p - 0.475}]
-bar $contact [expr {$g - 0.13}] [expr {$reader_p + 0.44}]
-bar -$contact [expr {$g - 0.13}] [expr {$reader_n + 0.625}]
-riser $g
-stack $g $track_mid
-set top [expr {$contact + 0.5}]
-set bottom [expr {-$contact - 0.455}]
-via1 $reader_p $top 1
-via1 $reader_n $bottom 1
-rect m2 [expr {$reader_p - 0.065}] $bottom [expr {$reader_p + 0.18}] $top
-via1 [expr {$reader_p + 0.055}] 0
-hwire m1 0 [expr {$reader_p - 0.125}] [expr {$load_x - 0.165}] 0.115
-
-# Dummy reader, load with drains and sources tied
-place mandl_dev_pload $load_x [expr {$contact + 1.14}]
-place mandl_dev_nload $load_x [expr {-$contact - 0.87}]
-set g [expr {$load_x - 0.28}]
-bar $contact [expr {$load_x - 0.625}] [expr {$load_x + 0.625}]
-bar -$contact [expr {$g - 0.13}] [expr {$load_x + 0.385}]
-riser $g
+# Dummy reader, and its load with drains and sources tied
+stack [reader mandl_dev_pread mandl_dev_nread $reader_p 1 [expr {$load_x - 0.28}]] $track_mid
+second_stage mandl_dev_pload mandl_dev_nload $load_x 1
 
 # Reader and load supplies, from the starving source strips beside them
 set left_strip [expr {$starve_a}]
@@ -259,40 +278,22 @@ load mandl_outbuf
 set first_p [expr {$tap_x + 0.475}]
 set first_n [expr {$first_p + 0.115}]
 set second [expr {$first_p + 1.955}]
-place mandl_dev_nbuf1 $first_n [expr {$contact + 0.42}]
-place mandl_dev_pbuf1 $first_p [expr {-$contact - 0.89}]
-bar $contact [expr {$tap_x - 0.13}] [expr {$first_n + 0.625}]
-bar -$contact [expr {$tap_x - 0.13}] [expr {$first_p + 0.44}]
-riser $tap_x
+reader mandl_dev_pbuf1 mandl_dev_nbuf1 $first_p -1 [expr {$second - 0.28}]
 set landing [expr {$contact - 0.285}]
 stack $tap_x $landing
 vwire m3 $tap_x $landing [expr {$buffer_top + 0.2}] 0.19
-foreach x [list [expr {$first_p - 0.63}] [expr {$first_p + 0.63}]] {
-    rect m1 [expr {$x - 0.115}] $buffer_rail [expr {$x + 0.115}] [expr {-$contact - 1.82}]
-}
-foreach x [list [expr {$first_n - 0.79}] [expr {$first_n + 0.79}]] {
-    rect m1 [expr {$x - 0.115}] [expr {$contact + 0.875}] [expr {$x + 0.115}] $buffer_top
-}
+set p_sources [list [expr {$first_p - 0.63}] [expr {$first_p + 0.63}]]
+set n_sources [list [expr {$first_n - 0.79}] [expr {$first_n + 0.79}]]
+strips $p_sources $buffer_rail [expr {-$contact - 1.82}]
+strips $n_sources [expr {$contact + 0.875}] $buffer_top
+
+second_stage mandl_dev_pbuf2 mandl_dev_nbuf2 $second -1
+set p_sources [list [expr {$second - 0.72}] [expr {$second + 0.24}]]
+set n_sources [list [expr {$second - 0.48}] [expr {$second + 0.48}]]
+strips $p_sources $buffer_rail [expr {-$contact - 2.32}]
+strips $n_sources [expr {$contact + 1.775}] $buffer_top
 set top [expr {$contact + 0.455}]
 set bottom [expr {-$contact - 0.5}]
-via1 $first_p $bottom 1
-via1 $first_n $top 1
-rect m2 [expr {$first_p - 0.065}] $bottom [expr {$first_p + 0.18}] $top
-via1 [expr {$first_p + 0.055}] 0
-hwire m1 0 [expr {$first_p - 0.125}] [expr {$second - 0.165}] 0.115
-
-place mandl_dev_nbuf2 $second [expr {$contact + 0.87}]
-place mandl_dev_pbuf2 $second [expr {-$contact - 1.14}]
-set g [expr {$second - 0.28}]
-bar $contact [expr {$g - 0.13}] [expr {$second + 0.385}]
-bar -$contact [expr {$second - 0.625}] [expr {$second + 0.625}]
-riser $g
-foreach x [list [expr {$second - 0.72}] [expr {$second + 0.24}]] {
-    rect m1 [expr {$x - 0.115}] $buffer_rail [expr {$x + 0.115}] [expr {-$contact - 2.32}]
-}
-foreach x [list [expr {$second - 0.48}] [expr {$second + 0.48}]] {
-    rect m1 [expr {$x - 0.115}] [expr {$contact + 1.775}] [expr {$x + 0.115}] $buffer_top
-}
 via1 [expr {$second - 0.24}] $bottom 1
 via1 [expr {$second + 0.72}] $bottom 1
 hwire m2 $bottom [expr {$second - 0.24}] [expr {$second + 0.72}] 0.16

@@ -9,7 +9,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("--out", required=True)
-    parser.add_argument("--width", type=int, default=1800)
+    parser.add_argument("--width", type=int, default=1400)
     args = parser.parse_args()
 
     if not os.path.isfile(args.gds):
