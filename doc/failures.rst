@@ -608,8 +608,11 @@ the first run. The entries below were met while drawing.
   two-finger device with L under 0.26 um alternately above and below the fingers, because contacts
   on both fingers at that pitch break the local interconnect spacing. The gate of the dummy
   reader's load (MPDL, W = 4 um) and of the tap buffer's second pfet (MP2, W = 4 um) could then
-  only be reached from both sides of the gap. Each is drawn as two single-finger devices of
+  only be reached from both sides of the gap. Each was drawn as two single-finger devices of
   W = 2 um with their gate contacts on the gap side, which LVS merges as one parallel device.
+  After the doubled sizes every device at L = 0.15 um has two or three fingers, so the redraw
+  sets the generator's ``min_allc`` to 0, which puts all contacts on the gap side, and paints one
+  poly and local interconnect bar across the pads, which alone sit 0.15 um apart.
 - **A rail inside the cell could not be opened for D9 alone.** With vbn and vbp drawn in the cell,
   every cell carried the same piece of rail, so a slip in it opened all ten cells or none and the
   planned fault on D9 had nothing to act on. The bias rails are now drawn once along the row in
@@ -629,6 +632,29 @@ the first run. The entries below were met while drawing.
   of a search run (3.25 ns), so the higher code, shorter than the 3.46 ns of the lower one but
   longer than that reach, read as lost. Both starting codes now move up
   three bands at a time, at most twice, and keep the 4.5 ns reach of a starting run.
+
+The line was redrawn for the doubled matching sizes (Design review, Review of the built
+specification, H3), with the starving devices of the whole row on one diffusion in each well.
+The entries below were met on that redraw, each in ``signoff run signoff/mandl_line.toml --only
+drc,lvs,pex``.
+
+- **500.7 fF of wiring on the first redraw.** The generator covers every source and drain strip
+  with first metal, and on the four-finger starving devices and the two-finger switches the
+  strips of the switching nodes ran beside supply strips (2.2 fF from each starving drain node to
+  vdd, 0.7 fF from a tap to the switch's own starving drain). First metal now stays only on strips
+  that run to a supply, the others keep local interconnect alone and their vias land through
+  their own contacts, which gave 425.4 fF.
+- **Gate contacts too near the substrate ring at the gap.** Magic's full rules reported
+  licon.9 + psdm.5a (0.235 um from a poly contact to P-diffusion) between the nfet contact row and
+  the ring's tap. The ring was first moved 0.03 um the wrong way, which added licon.14. It now
+  sits 0.415 um from the contact row's centre.
+- **Slivers between vias and wires.** Via pads 0.32 um tall on second-metal wires 0.30 um wide,
+  and the tap's landing pad 0.01 um below the buffer's gate bar, left notches under the metal
+  spacing (met1.2, met2.2). Horizontal wires through vias are as tall as the pads, and the gate
+  risers as wide.
+- **Ring clearance and gap height.** A ring centre 0.35 um from the outer diffusion failed
+  difftap.3, and 0.4 um passes. Gate contact rows moved 0.65 um towards the gap failed nwell.1 and
+  diff/tap.10 at the gap rings, and 0.6 um passes, so the rows sit 0.685 um from the gap centre.
 
 Phase spacing
 -------------
