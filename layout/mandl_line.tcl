@@ -321,6 +321,7 @@ ring n $left [expr {$contact - 0.385}] $right $rail_top gt
 ring p $left $rail_mid $right [expr {-$contact + 0.415}] gb
 ring p $left [expr {$buffer_y + $contact - 0.415}] $right $rail_mid gt
 ring n $left $buffer_bottom $right [expr {$buffer_y - $contact + 0.385}] gb
+
 # bias rails along the row through the starving gate contacts
 set edge [expr {$left - 0.2}]
 rect m1 $edge [expr {$starve_p_y - 2.38}] $row_end [expr {$starve_p_y - 2.15}]
