@@ -643,7 +643,8 @@ drc,lvs,pex``.
   strips of the switching nodes ran beside supply strips (2.2 fF from each starving drain node to
   vdd, 0.7 fF from a tap to the switch's own starving drain). First metal now stays only on strips
   that run to a supply, the others keep local interconnect alone and their vias land through
-  their own contacts, which gave 425.4 fF.
+  their own contacts. With the rings and contact rows of the next entries already moved in, this
+  took the wiring from 491.1 fF to 425.4 fF.
 - **Gate contacts too near the substrate ring at the gap.** Magic's full rules reported
   licon.9 + psdm.5a (0.235 um from a poly contact to P-diffusion) between the nfet contact row and
   the ring's tap. The ring was first moved 0.03 um the wrong way, which added licon.14. It now
