@@ -8,10 +8,32 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
-    rect m2 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+# Metal pads are 0.03 um wider than the cut in y only, so that vias fit on strips 0.48 um apart.
+# With li set, the via also lands on a strip that carries local interconnect alone.
+proc via1 {x y {li 0}} {
+    if {$li} {
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc hwire {layer y x1 x2 half} {
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 half} {
+    set bottom [expr {min($y1, $y2)}]
+    set top [expr {max($y1, $y2)}]
+    rect $layer [expr {$x - $half}] $bottom [expr {$x + $half}] $top
+}
+
+# Supply strips carried on first metal to a rail
+proc strips {xs y1 y2} {
+    foreach x $xs {
+        vwire m1 $x $y1 $y2 0.115
+    }
 }
 
 proc via2 {x y} {
@@ -36,11 +58,23 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Each device is its own subcell, centred on its origin, with no ring of its own.
-proc device {name type params} {
+# Each device is its own subcell, centred on its origin, with no ring of its own. At L = 0.15 um
+# the generator would put the gate contacts of alternate fingers on opposite sides, so those
+# devices get all their contacts on one side (pad_y, the contact row) and one poly bar across
+# them, since single pads 0.15 um apart break the poly spacing.
+proc device {name type params {pad_y ""}} {
     load $name
     set defaults [sky130::sky130_fd_pr__${type}_defaults]
+    if {$pad_y ne ""} {
+        dict set params min_allc 0
+    }
     sky130::sky130_fd_pr__${type}_draw [dict merge $defaults {guard 0} $params]
+    if {$pad_y ne ""} {
+        set half [expr {([dict get $params nf] - 1) * 0.24}]
+        hwire poly $pad_y [expr {-$half - 0.165}] [expr {$half + 0.165}] 0.165
+        hwire li $pad_y [expr {-$half - 0.165}] [expr {$half + 0.165}] 0.085
+        hwire m1 $pad_y [expr {-$half - 0.145}] [expr {$half + 0.145}] 0.115
+    }
 }
 
 # Guard ring on its centre line, contacted to first metal on the named sides
@@ -60,158 +94,214 @@ proc ring {kind x1 y1 x2 y2 sides} {
 }
 
 # DEVICES
-# Gate contacts face the gap between the wells, so drains and sources leave the other way. The
-# generator takes w per finger.
-device mandl_dev_pstarve pfet_01v8 {w 6 l 0.42 nf 2 topc 0 botc 1}
-device mandl_dev_pswitch pfet_01v8 {w 2 l 0.15 topc 0 botc 1}
-device mandl_dev_nswitch nfet_01v8 {w 1 l 0.15 topc 1 botc 0}
-device mandl_dev_nstarve nfet_01v8 {w 6 l 0.42 nf 2 topc 1 botc 0}
-device mandl_dev_pread pfet_01v8 {w 1.5 l 0.3 topc 0 botc 1}
-device mandl_dev_nread nfet_01v8 {w 0.6 l 0.5 topc 1 botc 0}
-device mandl_dev_pload pfet_01v8 {w 2 l 0.15 topc 0 botc 1}
-device mandl_dev_nload nfet_01v8 {w 2 l 0.15 topc 1 botc 0}
-device mandl_dev_nbuf1 nfet_01v8 {w 0.6 l 0.5 topc 0 botc 1}
-device mandl_dev_pbuf1 pfet_01v8 {w 1.5 l 0.3 topc 1 botc 0}
-device mandl_dev_nbuf2 nfet_01v8 {w 2 l 0.15 topc 0 botc 1}
-device mandl_dev_pbuf2 pfet_01v8 {w 2 l 0.15 topc 1 botc 0}
+# Gate contacts face the gap between the wells, except on the starving devices, whose contacts
+# face the switches so that vbn and vbp run along the row through them. The generator takes w
+# per finger. First metal stays only on the strips that run to a supply, so that the switching
+# nodes couple less to their neighbours. The other strips carry local interconnect alone.
+device mandl_dev_pstarve pfet_01v8 {w 4.25 l 0.6 nf 4 topc 0 botc 1 viasrc 0}
+device mandl_dev_nstarve nfet_01v8 {w 4.25 l 0.6 nf 4 topc 1 botc 0 viasrc 0}
+device mandl_dev_pswitch pfet_01v8 {w 2 l 0.15 nf 2 topc 0 botc 1 viasrc 0 viadrn 0} -1.14
+device mandl_dev_nswitch nfet_01v8 {w 1 l 0.15 nf 2 topc 1 botc 0 viasrc 0 viadrn 0} 0.62
+device mandl_dev_pread pfet_01v8 {w 1.5 l 0.3 nf 2 topc 0 botc 1 viasrc 0}
+device mandl_dev_nread nfet_01v8 {w 0.6 l 0.5 nf 2 topc 1 botc 0 viasrc 0}
+device mandl_dev_pload pfet_01v8 {w 2 l 0.15 nf 3 topc 0 botc 1} -1.14
+device mandl_dev_nload nfet_01v8 {w 1.5 l 0.15 nf 2 topc 1 botc 0} 0.87
+device mandl_dev_nbuf1 nfet_01v8 {w 0.6 l 0.5 nf 2 topc 0 botc 1 viasrc 0}
+device mandl_dev_pbuf1 pfet_01v8 {w 1.5 l 0.3 nf 2 topc 1 botc 0 viasrc 0}
+device mandl_dev_nbuf2 nfet_01v8 {w 1.5 l 0.15 nf 2 topc 0 botc 1 viasrc 0} -0.87
+device mandl_dev_pbuf2 pfet_01v8 {w 2 l 0.15 nf 3 topc 1 botc 0 viasrc 0} 1.14
 
 # FLOORPLAN
-# Cell rows run in y from the gap between the wells (y = 0): nwell ring sides at 0.9 and 11.3,
-# substrate ring sides at -0.9 and -11.3. The buffer row shares the -11.3 side and is mirrored.
-set pitch 7.8
-set track_io 0.5
-set track_mid -0.5
-set column_a 1.4
-set column_reader 3.0
-set column_load 4.4
-set column_load_b 5.5
-set column_b 6.7
-set starve_y 7.6
-set switch_p_y 2.605
-set switch_n_y -2.085
-set rail_top 11.3
-set buffer_y -15.7
-set buffer_first 7.74
-set buffer_second 9.24
-set buffer_second_b 10.34
+# The pitch is eight starving fingers (0.89 um each), so the starving devices of the whole row
+# form one diffusion in each well, with every source strip shared with the neighbour. The cell
+# row runs in y from the gap between the wells (y = 0). Its gate contact rows lie at +contact
+# (pfets) and -contact (nfets), with the ring sides beside them and the in, mid and out tracks
+# between. The buffer row shares the rail_mid ring side and is mirrored.
+set pitch 7.12
+set finger 0.89
 set cells 10
 set buffers 9
+set contact 0.685
+set track_io 0.5
+set track_mid -0.5
+set switch_a 0.71
+set switch_b 6.225
+set reader_p 2.425
+set reader_n [expr {$reader_p + 0.115}]
+set load_x 4.38
+set starve_a 1.78
+set starve_b 5.34
+set starve_p_y [expr {$contact + 5.09}]
+set starve_n_y [expr {-$contact - 4.525}]
+set clearance 0.4
+set rail_top [expr {$starve_p_y + 2.305 + $clearance}]
+set rail_mid [expr {$starve_n_y - 2.28 - $clearance}]
+set buffer_top [expr {$contact + 1.775 + $clearance}]
+set buffer_y [expr {$rail_mid - $buffer_top}]
+set buffer_rail [expr {-$contact - 2.32 - $clearance}]
+set tap_x [expr {$switch_b + 0.19}]
+
+# Gate contact bar across a device's pads, and a riser joining the pfet's and nfet's bars
+proc bar {y x1 x2} {
+    hwire m1 $y $x1 $x2 0.115
+}
+
+proc riser {x} {
+    global contact
+    vwire m1 $x [expr {-$contact - 0.115}] [expr {$contact + 0.115}] 0.13
+}
 
 # CELL
-# One starved inverter: starving pair outside, switches at the gap, gate on first metal and
-# drain on second metal across the gap.
-proc stage {c gate_track out_track} {
-    global starve_y switch_p_y switch_n_y rail_top
-    set s [expr {$c + 0.22}]
-    place mandl_dev_pstarve $c $starve_y
-    place mandl_dev_pswitch $s $switch_p_y
-    place mandl_dev_nswitch $s $switch_n_y
-    place mandl_dev_nstarve $c [expr {-$starve_y}]
+# One starved inverter: starving device outside, switch at the gap, gate on first metal and
+# drain on second metal across the gap. The starving drains join over the device and come down
+# at join_x to the switch's two outer strips.
+proc stage {starve switch join_x gate_track out_track} {
+    global contact starve_p_y starve_n_y rail_top rail_mid finger
+    place mandl_dev_pstarve $starve $starve_p_y
+    place mandl_dev_pswitch $switch [expr {$contact + 1.14}]
+    place mandl_dev_nswitch $switch [expr {-$contact - 0.62}]
+    place mandl_dev_nstarve $starve $starve_n_y
 
     # starving sources to the rails
-    foreach x [list [expr {$c - 0.71}] [expr {$c + 0.71}]] {
-        rect m1 [expr {$x - 0.115}] [expr {$starve_y + 3.0}] [expr {$x + 0.115}] $rail_top
-        rect m1 [expr {$x - 0.115}] [expr {-$rail_top}] [expr {$x + 0.115}] [expr {-$starve_y - 3.0}]
+    set sources [list [expr {$starve - 2 * $finger}] $starve [expr {$starve + 2 * $finger}]]
+    strips $sources [expr {$starve_p_y + 2.305}] $rail_top
+    strips $sources $rail_mid [expr {$starve_n_y - 2.28}]
+
+    # starving drains to the switch sources
+    set drains [list [expr {$starve - $finger}] [expr {$starve + $finger}]]
+    set left [expr {min([lindex $drains 0], $join_x)}]
+    set right [expr {max([lindex $drains 1], $join_x)}]
+    foreach join_y [list [expr {$contact + 3.915}] [expr {-$contact - 3.915}]] \
+        switch_y [list [expr {$contact + 2.14}] [expr {-$contact - 1.095}]] {
+        foreach x $drains {
+            via1 $x $join_y 1
+        }
+        hwire m2 $join_y $left $right 0.16
+        foreach x [list [expr {$switch - 0.48}] [expr {$switch + 0.48}]] {
+            via1 $x $switch_y 1
+        }
+        hwire m2 $switch_y [expr {$switch - 0.48}] [expr {$switch + 0.48}] 0.16
+        vwire m2 $join_x $join_y $switch_y 0.15
     }
 
-    # starving drains over the bias rails
-    via1 $c [expr {$starve_y - 2.64}]
-    via1 $c [expr {$switch_p_y + 1.0}]
-    rect m2 [expr {$c - 0.15}] [expr {$switch_p_y + 1.0}] [expr {$c + 0.15}] [expr {$starve_y - 2.64}]
-    via1 $c [expr {-$starve_y + 2.665}]
-    via1 $c [expr {$switch_n_y - 0.475}]
-    rect m2 [expr {$c - 0.15}] [expr {-$starve_y + 2.665}] [expr {$c + 0.15}] [expr {$switch_n_y - 0.475}]
-
     # gate
-    rect m1 [expr {$s - 0.145}] -1.35 [expr {$s + 0.145}] 1.35
-    set g [expr {$c - 0.58}]
-    rect m1 [expr {$g - 0.19}] [expr {$gate_track - 0.115}] [expr {$s + 0.145}] [expr {$gate_track + 0.115}]
+    set g [expr {$switch - 0.6}]
+    bar $contact [expr {$g - 0.13}] [expr {$switch + 0.385}]
+    bar -$contact [expr {$g - 0.13}] [expr {$switch + 0.385}]
+    riser $g
     stack $g $gate_track
 
     # drain
-    set d [expr {$c + 0.44}]
-    via1 $d [expr {$switch_p_y - 0.64}]
-    via1 $d [expr {$switch_n_y + 0.165}]
-    rect m2 [expr {$d - 0.15}] [expr {$switch_n_y + 0.165}] [expr {$d + 0.15}] [expr {$switch_p_y - 0.64}]
-    via2 $d $out_track
+    set top [expr {$contact + 0.5}]
+    set bottom [expr {-$contact - 0.455}]
+    via1 $switch $top 1
+    via1 $switch $bottom 1
+    vwire m2 $switch $bottom $top 0.15
+    via2 $switch $out_track
+}
+
+# First stage of a reader, the dummy one (flip 1) or a tap buffer's (flip -1, nfet above the
+# gap): the pfet at x and the nfet beside it, their output across the gap to the next stage's
+# riser at next_x. Returns the x of its own riser.
+proc reader {p_device n_device x flip next_x} {
+    global contact
+    set n_x [expr {$x + 0.115}]
+    place $p_device $x [expr {$flip * ($contact + 0.89)}]
+    place $n_device $n_x [expr {-$flip * ($contact + 0.42)}]
+    set g [expr {$x - 0.475}]
+    bar [expr {$flip * $contact}] [expr {$g - 0.13}] [expr {$x + 0.44}]
+    bar [expr {-$flip * $contact}] [expr {$g - 0.13}] [expr {$n_x + 0.625}]
+    riser $g
+    set p_y [expr {$flip * ($contact + 0.5)}]
+    set n_y [expr {-$flip * ($contact + 0.455)}]
+    via1 $x $p_y 1
+    via1 $n_x $n_y 1
+    vwire m2 [expr {$x + 0.0575}] $p_y $n_y 0.1225
+    via1 [expr {$x + 0.055}] 0
+    hwire m1 0 [expr {$x - 0.125}] [expr {$next_x + 0.115}] 0.115
+    return $g
+}
+
+# Second stage of a reader, the dummy reader's load or a tap buffer's output stage
+proc second_stage {p_device n_device x flip} {
+    global contact
+    place $p_device $x [expr {$flip * ($contact + 1.14)}]
+    place $n_device $x [expr {-$flip * ($contact + 0.87)}]
+    set g [expr {$x - 0.28}]
+    bar [expr {$flip * $contact}] [expr {$x - 0.625}] [expr {$x + 0.625}]
+    bar [expr {-$flip * $contact}] [expr {$g - 0.13}] [expr {$x + 0.385}]
+    riser $g
 }
 
 load mandl_cell
-stage $column_a $track_io $track_mid
-stage $column_b $track_mid $track_io
+stage $starve_a $switch_a [expr {$starve_a - $finger}] $track_io $track_mid
+stage $starve_b $switch_b [expr {$switch_b + 0.48}] $track_mid $track_io
 
 # in, mid and out tracks, and the tap down to the buffer
-rect m3 0 [expr {$track_io - 0.19}] [expr {$column_a - 0.39}] [expr {$track_io + 0.19}]
-rect m3 [expr {$column_a + 0.25}] [expr {$track_mid - 0.19}] [expr {$column_b - 0.39}] [expr {$track_mid + 0.19}]
-rect m3 [expr {$column_b + 0.25}] [expr {$track_io - 0.19}] $pitch [expr {$track_io + 0.19}]
-rect m3 [expr {$column_b + 0.25}] [expr {-$rail_top - 0.2}] [expr {$column_b + 0.63}] [expr {$track_io + 0.19}]
+hwire m3 $track_io 0 [expr {$switch_a - 0.41}] 0.19
+hwire m3 $track_mid [expr {$switch_a - 0.19}] [expr {$switch_b - 0.41}] 0.19
+hwire m3 $track_io [expr {$switch_b - 0.19}] $pitch 0.19
+vwire m3 $tap_x [expr {$rail_mid - 0.2}] [expr {$track_io + 0.19}] 0.19
 
-# Dummy reader, first stage
-set c $column_reader
-place mandl_dev_pread $c 2.355
-place mandl_dev_nread $c -1.885
-rect m1 [expr {$c - 0.145}] -1.35 [expr {$c + 0.145}] 1.35
-rect m1 [expr {$c - 0.79}] [expr {$track_mid - 0.115}] [expr {$c + 0.145}] [expr {$track_mid + 0.115}]
-stack [expr {$c - 0.6}] $track_mid
-via1 [expr {$c - 0.295}] 3.105
-rect m2 [expr {$c - 0.445}] 3.105 [expr {$c - 0.145}] [expr {$rail_top + 0.2}]
-via1 [expr {$c - 0.395}] -2.16
-rect m2 [expr {$c - 0.545}] [expr {-$rail_top - 0.2}] [expr {$c - 0.245}] -2.16
-via1 [expr {$c + 0.295}] 1.965
-via1 [expr {$c + 0.395}] -1.92
-rect m2 [expr {$c + 0.115}] -2.10 [expr {$c + 0.575}] 2.145
-via1 [expr {$c + 0.6}] 0
-rect m1 [expr {$c + 0.42}] -0.115 [expr {$column_load + 0.145}] 0.115
+# Dummy reader, and its load with drains and sources tied
+stack [reader mandl_dev_pread mandl_dev_nread $reader_p 1 [expr {$load_x - 0.28}]] $track_mid
+second_stage mandl_dev_pload mandl_dev_nload $load_x 1
 
-# Dummy reader, load with drains and sources tied
-set c $column_load
-place mandl_dev_pload $c $switch_p_y
-place mandl_dev_pload $column_load_b $switch_p_y
-place mandl_dev_nload $c -2.585
-rect m1 [expr {$c - 0.145}] -1.35 [expr {$c + 0.145}] 1.35
-rect m1 [expr {$c - 0.145}] 1.35 [expr {$column_load_b + 0.145}] 1.58
-foreach x [list $c $column_load_b] {
-    rect m1 [expr {$x - 0.335}] 3.425 [expr {$x + 0.335}] 3.785
-    via1 $x 3.605
-    rect m2 [expr {$x - 0.15}] 3.605 [expr {$x + 0.15}] [expr {$rail_top + 0.2}]
+# Reader and load supplies, from the starving source strips beside them
+set left_strip [expr {$starve_a}]
+set right_strip [expr {$starve_a + 2 * $finger}]
+foreach reader_x [list $reader_p $reader_n] outer {0.63 0.79} load_fingers {3 2} \
+    reader_y [list [expr {$contact + 1.64}] [expr {-$contact - 0.695}]] \
+    source_y [list [expr {$contact + 3.325}] [expr {-$contact - 2.735}]] \
+    load_y [list [expr {$contact + 2.14}] [expr {-$contact - 1.595}]] {
+    set reader_left [expr {$reader_x - $outer}]
+    set reader_right [expr {$reader_x + $outer}]
+    via1 $reader_left $reader_y
+    via1 $left_strip $source_y
+    vwire m2 $left_strip $reader_y $source_y 0.15
+    via1 $reader_right $reader_y
+    via1 $right_strip $source_y
+    hwire m2 $reader_y $reader_right $right_strip 0.16
+    vwire m2 $right_strip $reader_y $source_y 0.15
+    set first [expr {$load_x - $load_fingers * 0.24}]
+    for {set i 0} {$i <= $load_fingers} {incr i} {
+        via1 [expr {$first + $i * 0.48}] $load_y
+    }
+    hwire m2 $load_y $right_strip [expr {$first + $load_fingers * 0.48}] 0.16
 }
-rect m1 [expr {$c - 0.335}] -3.74 [expr {$c + 0.335}] -3.38
-via1 $c -3.56
-rect m2 [expr {$c - 0.15}] [expr {-$rail_top - 0.2}] [expr {$c + 0.15}] -3.56
 
 # BUFFER
-# Mirrored in y: its substrate ring side at 4.4 is the cell row's at -11.3.
+# Mirrored in y, so that its substrate ring side at buffer_top is the cell row's at rail_mid. The
+# first stage and its wiring repeat the dummy reader's, and the tap lands on the first stage's
+# gate.
 load mandl_outbuf
-set c $buffer_first
-place mandl_dev_nbuf1 $c 1.885
-place mandl_dev_pbuf1 $c -2.355
-rect m1 [expr {$c - 0.145}] -1.35 [expr {$c + 0.145}] 1.35
-rect m1 [expr {$c - 0.79}] [expr {$track_io - 0.115}] [expr {$c + 0.145}] [expr {$track_io + 0.115}]
-stack [expr {$c - 0.6}] $track_io
-rect m3 [expr {$c - 0.79}] $track_io [expr {$c - 0.41}] 4.4
-rect m1 [expr {$c - 0.51}] 2.34 [expr {$c - 0.28}] 4.4
-rect m1 [expr {$c - 0.41}] -4.4 [expr {$c - 0.18}] -3.285
-via1 [expr {$c + 0.395}] 1.92
-via1 [expr {$c + 0.295}] -1.965
-rect m2 [expr {$c + 0.115}] -2.145 [expr {$c + 0.575}] 2.10
-via1 [expr {$c + 0.6}] 0
-rect m1 [expr {$c + 0.42}] -0.115 [expr {$buffer_second + 0.145}] 0.115
+set first_p [expr {$tap_x + 0.475}]
+set first_n [expr {$first_p + 0.115}]
+set second [expr {$first_p + 1.955}]
+reader mandl_dev_pbuf1 mandl_dev_nbuf1 $first_p -1 [expr {$second - 0.28}]
+set landing [expr {$contact - 0.285}]
+stack $tap_x $landing
+vwire m3 $tap_x $landing [expr {$buffer_top + 0.2}] 0.19
+set p_sources [list [expr {$first_p - 0.63}] [expr {$first_p + 0.63}]]
+set n_sources [list [expr {$first_n - 0.79}] [expr {$first_n + 0.79}]]
+strips $p_sources $buffer_rail [expr {-$contact - 1.82}]
+strips $n_sources [expr {$contact + 0.875}] $buffer_top
 
-set c $buffer_second
-place mandl_dev_nbuf2 $c 2.585
-place mandl_dev_pbuf2 $c -2.605
-place mandl_dev_pbuf2 $buffer_second_b -2.605
-rect m1 [expr {$c - 0.145}] -1.35 [expr {$c + 0.145}] 1.35
-rect m1 [expr {$c - 0.145}] -1.58 [expr {$buffer_second_b + 0.145}] -1.35
-rect m1 [expr {$c - 0.335}] 3.74 [expr {$c - 0.105}] 4.4
-rect m1 [expr {$c - 0.335}] -4.4 [expr {$c - 0.105}] -3.785
-rect m1 [expr {$buffer_second_b + 0.105}] -4.4 [expr {$buffer_second_b + 0.335}] -3.785
-rect m1 [expr {$c + 0.105}] -2.145 [expr {$buffer_second_b - 0.105}] -1.785
-via1 [expr {$c + 0.22}] 1.92
-via1 [expr {$c + 0.5}] -1.965
-rect m2 [expr {$c + 0.04}] -2.145 [expr {$c + 0.68}] 2.10
-via2 [expr {$c + 0.36}] $track_mid
-rect m3 [expr {$c + 0.17}] -5.4 [expr {$c + 0.55}] $track_mid
+second_stage mandl_dev_pbuf2 mandl_dev_nbuf2 $second -1
+set p_sources [list [expr {$second - 0.72}] [expr {$second + 0.24}]]
+set n_sources [list [expr {$second - 0.48}] [expr {$second + 0.48}]]
+strips $p_sources $buffer_rail [expr {-$contact - 2.32}]
+strips $n_sources [expr {$contact + 1.775}] $buffer_top
+set top [expr {$contact + 0.455}]
+set bottom [expr {-$contact - 0.5}]
+via1 [expr {$second - 0.24}] $bottom 1
+via1 [expr {$second + 0.72}] $bottom 1
+hwire m2 $bottom [expr {$second - 0.24}] [expr {$second + 0.72}] 0.16
+via1 $second $top 1
+vwire m2 $second $bottom $top 0.15
+set out_x [expr {$second + 0.3}]
+via2 $out_x $bottom
+vwire m3 $out_x [expr {$buffer_rail - 0.2}] $bottom 0.19
 
 # LINE
 load mandl_line
@@ -222,41 +312,42 @@ for {set i 0} {$i < $buffers} {incr i} {
     place mandl_outbuf [expr {$i * $pitch}] $buffer_y
 }
 
-# bias rails along the row through the starving gate contacts
-set row_end [expr {$cells * $pitch}]
-rect m1 0 [expr {$starve_y - 3.255}] $row_end [expr {$starve_y - 3.025}]
-rect m1 0 [expr {-$starve_y + 3.025}] $row_end [expr {-$starve_y + 3.255}]
-
 # rings
-set left -0.3
-set right [expr {$cells * $pitch + 0.3}]
-set buffer_bottom [expr {$buffer_y - 4.4}]
-ring n $left 0.9 $right $rail_top gt
-ring p $left [expr {-$rail_top}] $right -0.9 gb
-ring p $left [expr {$buffer_y + 0.9}] $right [expr {-$rail_top}] gt
-ring n $left $buffer_bottom $right [expr {$buffer_y - 0.9}] gb
+set row_end [expr {$cells * $pitch}]
+set left [expr {-0.145 - $clearance}]
+set right [expr {$row_end + 0.145 + $clearance}]
+set buffer_bottom [expr {$buffer_y + $buffer_rail}]
+ring n $left [expr {$contact - 0.385}] $right $rail_top gt
+ring p $left $rail_mid $right [expr {-$contact + 0.415}] gb
+ring p $left [expr {$buffer_y + $contact - 0.415}] $right $rail_mid gt
+ring n $left $buffer_bottom $right [expr {$buffer_y - $contact + 0.385}] gb
 
-# supply rails on the contacted ring sides
-set strap [expr {$right + 0.7}]
-foreach y [list $rail_top [expr {-$rail_top}] $buffer_bottom] {
-    rect m1 [expr {$left - 0.2}] [expr {$y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
-    rect m2 [expr {$left - 0.2}] [expr {$y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
+# bias rails along the row through the starving gate contacts
+set edge [expr {$left - 0.2}]
+rect m1 $edge [expr {$starve_p_y - 2.38}] $row_end [expr {$starve_p_y - 2.15}]
+rect m1 $edge [expr {$starve_n_y + 2.13}] $row_end [expr {$starve_n_y + 2.36}]
+
+# supply rails on the contacted ring sides, and a strap joining the two vdd rails past D9's tap
+foreach y [list $rail_top $rail_mid $buffer_bottom] {
+    rect m1 $edge [expr {$y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
+    rect m2 $edge [expr {$y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
     rect via1 $left [expr {$y - 0.13}] $right [expr {$y + 0.13}]
 }
-foreach y [list $rail_top $buffer_bottom] {
-    rect m2 $right [expr {$y - 0.2}] [expr {$strap + 1.0}] [expr {$y + 0.2}]
-}
-rect m2 $strap [expr {$buffer_bottom - 0.2}] [expr {$strap + 1.0}] [expr {$rail_top + 0.2}]
+set strap [expr {max($right - 0.3, $row_end + 0.49)}]
+via2 $strap $rail_top
+via2 $strap $buffer_bottom
+vwire m3 $strap $buffer_bottom $rail_top 0.19
 
 # PORTS
-pin in m3 -2.0 [expr {$track_io - 0.19}] 0 [expr {$track_io + 0.19}]
-pin vbp m1 -2.0 [expr {$starve_y - 3.255}] 0 [expr {$starve_y - 3.025}]
-pin vbn m1 -2.0 [expr {-$starve_y + 3.025}] 0 [expr {-$starve_y + 3.255}]
-pin vdd m2 [expr {$left - 0.2}] [expr {$rail_top - 0.2}] [expr {$left + 1.0}] [expr {$rail_top + 0.2}]
-pin vss m2 [expr {$left - 0.2}] [expr {-$rail_top - 0.2}] [expr {$left + 1.0}] [expr {-$rail_top + 0.2}]
+pin in m3 $edge [expr {$track_io - 0.19}] 0 [expr {$track_io + 0.19}]
+pin vbp m1 $edge [expr {$starve_p_y - 2.38}] $left [expr {$starve_p_y - 2.15}]
+pin vbn m1 $edge [expr {$starve_n_y + 2.13}] $left [expr {$starve_n_y + 2.36}]
+pin vdd m2 $edge [expr {$rail_top - 0.2}] [expr {$left + 1.0}] [expr {$rail_top + 0.2}]
+pin vss m2 $edge [expr {$rail_mid - 0.2}] [expr {$left + 1.0}] [expr {$rail_mid + 0.2}]
 for {set i 0} {$i < $buffers} {incr i} {
-    set x [expr {$i * $pitch + $buffer_second}]
-    pin p$i m3 [expr {$x + 0.17}] [expr {$buffer_y - 5.4}] [expr {$x + 0.55}] [expr {$buffer_y - 5.0}]
+    set x [expr {$i * $pitch + $out_x}]
+    pin p$i m3 [expr {$x - 0.19}] [expr {$buffer_bottom - 0.2}] [expr {$x + 0.19}] \
+        [expr {$buffer_bottom + 0.2}]
 }
 
 file mkdir build/gds
