@@ -31,7 +31,7 @@ module mandl_ctrl #(
     output logic        timeout_taken,
     input  logic        hold,
     input  logic        fast_enable,
-    input  logic [8:0]  hop,
+    input  logic signed [8:0] hop_trim,  // counts added to every hop-table entry
     input  logic        clear_lost,        // one-cycle pulses
     input  logic        clear_under,
     input  logic        clear_over
@@ -57,6 +57,8 @@ module mandl_ctrl #(
     localparam logic [3:0] COARSE_START = 4'd8;
     localparam logic [8:0] COUNT_START = 9'd256;
     localparam logic [8:0] COUNT_TOP = 9'd511;
+
+    `include "mandl_hop_table.svh"
 
     if (WAIT_CYCLES < 1 || WAIT_CYCLES > 32)
         $error("WAIT_CYCLES must lie between 1 and 32");
@@ -111,6 +113,15 @@ module mandl_ctrl #(
         for (int k = 1; k <= 63; k++) thermometer[k] = (value[8:3] >= 6'(k));
     endfunction
 
+    // The trim may push an entry past either end, where it saturates so the counter never wraps.
+    function automatic logic [8:0] trimmed(input logic [8:0] entry, input logic signed [8:0] trim);
+        logic signed [10:0] sum;
+        sum = $signed({2'b00, entry}) + 11'(trim);
+        if (sum < 0) return 9'd0;
+        if (sum > $signed({2'b00, COUNT_TOP})) return COUNT_TOP;
+        return 9'(sum);
+    endfunction
+
     function automatic int ones(input logic [WINDOW-1:0] bits);
         ones = 0;
         for (int i = 0; i < WINDOW; i++) ones += bits[i];
@@ -125,6 +136,14 @@ module mandl_ctrl #(
     logic [3:0]  track_coarse;
     logic [8:0]  track_count;
     logic        hop_now;
+    logic [8:0]  hop_up_count, hop_down_count;
+
+    // HOP TARGETS
+    // Looked up from coarse alone, so the table and the trim stay off the decision path.
+    always_comb begin
+        hop_up_count = trimmed(hop_up_entry(coarse), hop_trim);
+        hop_down_count = trimmed(hop_down_entry(coarse), hop_trim);
+    end
 
     always_comb begin
         reversal = history_valid && (long_decision != last_long);
@@ -137,7 +156,7 @@ module mandl_ctrl #(
             if (count_up > 10'(COUNT_TOP)) begin
                 if (coarse != 4'd15) begin
                     track_coarse = coarse + 4'd1;
-                    track_count = 9'(count_up - 10'(hop));
+                    track_count = hop_up_count;
                 end else begin
                     track_count = COUNT_TOP;
                 end
@@ -148,7 +167,7 @@ module mandl_ctrl #(
             if (count < 9'(step)) begin
                 if (coarse != 4'd0) begin
                     track_coarse = coarse - 4'd1;
-                    track_count = 9'(10'(count) + 10'(hop) - 10'(step));
+                    track_count = hop_down_count;
                 end else begin
                     track_count = 9'd0;
                 end

@@ -3,7 +3,6 @@
 `timescale 1ns / 1ps
 
 module mandl_logic #(
-    parameter int HOP = 192,        // 8 Ic/If with the measured Ic = 24 If
     parameter int WAIT_CYCLES = 32  // bias wait in clk cycles, shorter only in a bench whose bias starts settled
 ) (
     input  logic        clk,           // clk_logic
@@ -59,7 +58,8 @@ module mandl_logic #(
     // LOOP
     logic        restart_request, restart_preset, restart_taken;
     logic [3:0]  restart_coarse;
-    logic [8:0]  restart_count, hop, count;
+    logic [8:0]  restart_count, count;
+    logic signed [8:0] hop_trim;
     logic        timeout_request, timeout_taken;
     logic        hold, fast_enable;
     logic        clear_lost, clear_under, clear_over;
@@ -91,14 +91,14 @@ module mandl_logic #(
         .timeout_taken,
         .hold,
         .fast_enable,
-        .hop,
+        .hop_trim,
         .clear_lost,
         .clear_under,
         .clear_over
     );
 
     // REGISTERS
-    mandl_regs #(.HOP(HOP)) regs (
+    mandl_regs regs (
         .hclk,
         .host_reset_n,
         .clk,
@@ -117,7 +117,7 @@ module mandl_logic #(
         .timeout_taken,
         .hold,
         .fast_enable,
-        .hop,
+        .hop_trim,
         .clear_lost,
         .clear_under,
         .clear_over,

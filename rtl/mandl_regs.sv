@@ -3,7 +3,6 @@
 `timescale 1ns / 1ps
 
 module mandl_regs #(
-    parameter int HOP,
     parameter int WATCHDOG = 64  // hclk cycles without an answer from clk before no_clock
 ) (
     input  logic        hclk,
@@ -26,7 +25,7 @@ module mandl_regs #(
     input  logic        timeout_taken,
     output logic        hold,
     output logic        fast_enable,
-    output logic [8:0]  hop,
+    output logic signed [8:0] hop_trim,
     output logic        clear_lost,
     output logic        clear_under,
     output logic        clear_over,
@@ -51,15 +50,11 @@ module mandl_regs #(
     localparam logic [2:0] HOP_REG = 3'd4;
     localparam logic [2:0] WATCHDOG_REG = 3'd5;
 
-    localparam int HOP_MIN = 9;
-    localparam int HOP_MAX = 502;
+    localparam int HOP_MIN = -256;
+    localparam int HOP_MAX = 255;
     localparam int WATCHDOG_MIN = 16;
 
     localparam logic [14:0] RESET_SNAPSHOT = {2'd0, 4'd8, 9'd256};  // WAIT at the reset code
-
-    // A hop moves the counter back by HOP and may not wrap it.
-    if (HOP < HOP_MIN || HOP > HOP_MAX)
-        $error("HOP must lie between 9 and 502 counts");
 
     // Every request below is a level or a toggle held in hclk until clk answers,
     // with its data held beside it. A request written while one is in flight waits
@@ -79,7 +74,8 @@ module mandl_regs #(
     logic        hold_bit, preset_bit, fast_bit;
     logic [3:0]  preset_coarse;
     logic [8:0]  preset_count;
-    logic [8:0]  hop_reg;
+    logic signed [8:0] hop_reg;
+    logic signed [15:0] hop_read;  // sign-extended for the register read
     logic [15:0] watchdog_limit;
 
     always_ff @(posedge hclk or negedge host_reset_n) begin
@@ -89,19 +85,21 @@ module mandl_regs #(
             fast_bit <= 1'b1;
             preset_coarse <= 4'd8;
             preset_count <= 9'd256;
-            hop_reg <= 9'(HOP);
+            hop_reg <= 9'sd0;
             watchdog_limit <= 16'(WATCHDOG);
         end else begin
             if (write_ctrl) {fast_bit, preset_bit, hold_bit} <= wdata[3:1];
             if (write_preset) {preset_coarse, preset_count} <= wdata[12:0];
             if (write_hop) begin
-                if (wdata < 16'(HOP_MIN))      hop_reg <= 9'(HOP_MIN);
-                else if (wdata > 16'(HOP_MAX)) hop_reg <= 9'(HOP_MAX);
-                else                           hop_reg <= wdata[8:0];
+                if ($signed(wdata) < HOP_MIN)      hop_reg <= 9'(HOP_MIN);
+                else if ($signed(wdata) > HOP_MAX) hop_reg <= 9'(HOP_MAX);
+                else                               hop_reg <= $signed(wdata[8:0]);
             end
             if (write_watchdog) watchdog_limit <= (wdata < 16'(WATCHDOG_MIN)) ? 16'(WATCHDOG_MIN) : wdata;
         end
     end
+
+    assign hop_read = hop_reg;
 
     // RESTART REQUEST
     logic        restart_toggle, restart_waiting, restart_idle;
@@ -141,7 +139,7 @@ module mandl_regs #(
 
     // HOP REQUEST
     logic       hop_toggle, hop_waiting, hop_idle;
-    logic [8:0] hop_held;
+    logic signed [8:0] hop_held;
     logic [1:0] hop_ack_sync;
     logic       hop_ack;
 
@@ -151,7 +149,7 @@ module mandl_regs #(
         if (!host_reset_n) begin
             hop_toggle <= 1'b0;
             hop_waiting <= 1'b0;
-            hop_held <= 9'(HOP);
+            hop_held <= 9'sd0;
         end else begin
             if (hop_waiting && hop_idle) begin
                 hop_toggle <= !hop_toggle;
@@ -216,7 +214,7 @@ module mandl_regs #(
             timeout_sync <= 2'b00;
             restart_ack <= 1'b0;
             hop_ack <= 1'b0;
-            hop <= 9'(HOP);
+            hop_trim <= 9'sd0;
             clear_taken <= 1'b0;
             clear_ack <= 1'b0;
             timeout_ack <= 1'b0;
@@ -227,7 +225,7 @@ module mandl_regs #(
             timeout_sync <= {timeout_sync[0], timeout};
             if (restart_taken) restart_ack <= restart_sync[1];
             if (hop_sync[1] != hop_ack) begin
-                hop <= hop_held;
+                hop_trim <= hop_held;
                 hop_ack <= hop_sync[1];
             end
             clear_taken <= clear_sync[1];
@@ -380,7 +378,7 @@ module mandl_regs #(
             STATUS: rdata[8:0] = {busy, state_status, timeout, over_status, under_status, range_status,
                                   lost_status, locked_status};
             CODE: rdata = {code_ready, code_copy};
-            HOP_REG: rdata[8:0] = hop_reg;
+            HOP_REG: rdata = hop_read;
             WATCHDOG_REG: rdata = watchdog_limit;
             default: ;
         endcase

@@ -1,0 +1,98 @@
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "rtl"))
+
+import mandl_hop_table as hop_table  # noqa: E402
+
+
+def law(coarse_units=24, law_code=6, reference=8, low=7, high=12, function=None):
+    def fine_unit_current(coarse):
+        return (high if coarse >= law_code else low) / reference
+
+    return SimpleNamespace(COARSE_LSB_UNITS=coarse_units, FINE_LAW_CODE=law_code, FINE_REFERENCE_UNITS=reference,
+                           FINE_LOW_UNITS=low, FINE_HIGH_UNITS=high, fine_unit_current=function or fine_unit_current)
+
+
+# COMMITTED TABLE
+def test_the_committed_table_is_what_the_script_writes():
+    assert (ROOT / "rtl" / "mandl_hop_table.svh").read_text() == hop_table.render(hop_table.load_law())
+
+
+def test_every_hop_of_the_dac_law_moves_one_fine_lsb_at_most():
+    found = hop_table.hops(hop_table.load_law())
+    assert len(found) == 30
+    assert all(abs(moved) <= lsb + 1e-9 for *_, moved, lsb in found)
+
+
+# KNOWN LAWS
+def test_one_fine_level_lands_one_count_short_of_the_old_hop():
+    # 24 units a band and 1 a fine code: 4/63 carries 159 units, as 5/39 does, and 5/0 carries 120, as 4/24.
+    up, down = hop_table.tables(law(low=8, high=8))
+    assert up[:15] == [8 * 39 + 7] * 15
+    assert down[1:] == [8 * 24] * 15
+    assert up[15] == 511 and down[0] == 0
+
+
+def test_two_level_law_lands_each_band_on_its_own_level():
+    up, down = hop_table.tables(law())
+    # below coarse 6: 63 * 7/8 = 55.125 over 24 is fine 36 at 7/8 (31.5), 0.375 above
+    assert up[:5] == [8 * 36 + 7] * 5
+    # 5 to 6: 55.125 - 24 = 31.125 is fine 21 at 12/8 (31.5)
+    assert up[5] == 8 * 21 + 7
+    # from 6 up: 94.5 - 24 = 70.5 is fine 47 at 12/8 exactly
+    assert up[6:15] == [8 * 47 + 7] * 9
+    # 6 to 5: 24 at 7/8 is fine 27 (23.625); from 7 down: 24 at 12/8 is fine 16
+    assert down[1:7] == [8 * 27] * 6
+    assert down[7:] == [8 * 16] * 9
+
+
+def test_a_tie_goes_the_way_of_the_hop():
+    # 24.5 units a band at 1 a code puts the current before every hop half-way between two codes.
+    up, down = hop_table.tables(law(coarse_units=24.5, low=8, high=8))
+    assert up[0] == 8 * 39 + 7
+    assert down[1] == 8 * 24
+
+
+def test_a_hop_over_one_lsb_is_refused():
+    # 24 units a band against 3/8 a code: 63 codes reach 23.6 units, short of a band
+    with pytest.raises(hop_table.LawError, match="end of its band|fine LSB"):
+        hop_table.tables(law(low=3, high=3))
+
+
+def test_a_law_that_is_not_two_levels_is_refused():
+    with pytest.raises(hop_table.LawError, match="not the two-level law"):
+        hop_table.tables(law(function=lambda coarse: 1.0 + coarse / 64))
+
+
+# SCRIPT
+def test_the_script_writes_the_table(tmp_path):
+    out = tmp_path / "table.svh"
+    subprocess.run([sys.executable, str(ROOT / "rtl" / "mandl_hop_table.py"), "--out", str(out)], check=True)
+    assert out.read_text() == (ROOT / "rtl" / "mandl_hop_table.svh").read_text()
+
+
+@pytest.mark.parametrize("text, words", [
+    ("COARSE_LSB_UNITS = 24\n", "defines no FINE_LAW_CODE"),
+    ("this is not python(\n", "cannot read"),
+])
+def test_the_script_refuses_a_garbled_law(tmp_path, text, words):
+    script = tmp_path / "dac.py"
+    script.write_text(text)
+    done = subprocess.run([sys.executable, str(ROOT / "rtl" / "mandl_hop_table.py"), "--law", str(script),
+                           "--out", str(tmp_path / "table.svh")], capture_output=True, text=True)
+    assert done.returncode == 1
+    assert words in done.stderr
+    assert not (tmp_path / "table.svh").exists()
+
+
+def test_the_script_refuses_a_missing_law(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "rtl" / "mandl_hop_table.py"), "--law", str(tmp_path / "absent.py"),
+                           "--out", str(tmp_path / "table.svh")], capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "cannot read" in done.stderr
