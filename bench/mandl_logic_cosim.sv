@@ -6,7 +6,6 @@
 `timescale 1ns / 1ps
 
 module mandl_logic_cosim #(
-    parameter int HOP = 192,
     parameter int WAIT_CYCLES = 32,   // the logic's bias wait
     parameter int PRESET_STEPS = 4,   // fine steps below the lock code
     parameter int LOCK_COARSE = -1,   // a lock code given by the bench, or -1 to search for it
@@ -60,7 +59,7 @@ module mandl_logic_cosim #(
     logic [15:0] wdata, rdata;
     logic        we;
 
-    mandl_logic #(.HOP(HOP), .WAIT_CYCLES(WAIT_CYCLES)) dut (
+    mandl_logic #(.WAIT_CYCLES(WAIT_CYCLES)) dut (
         .clk(clk_in),
         .rst_n(rst_n_in),
         .en(en_in),
@@ -105,14 +104,16 @@ module mandl_logic_cosim #(
         else           {reset_n, reset_meta} <= {reset_meta, 1'b1};
 
     // The preset sits on a DAC step boundary, a band lower where the fine code
-    // runs out.
+    // runs out, counted on from the code that a downward hop lands on.
+    `include "mandl_hop_table.svh"
+
     function automatic logic [12:0] preset_below(input logic [3:0] band, input logic [5:0] fine);
         int steps, below;
         steps = int'(fine) - PRESET_STEPS;
         below = band;
         if (steps < 0 && below > 0) begin
             below -= 1;
-            steps += HOP / 8;
+            steps += int'(hop_down_entry(band) >> 3);
         end
         if (steps < 0) steps = 0;
         return {4'(below), 9'(8 * steps)};

@@ -414,7 +414,7 @@ def measure_line(where, header, netlist, vdd, beside=False):
         samples.append((after, fit.code_current(line, *old), fit.code_current(line, *new), ratio))
     lag = fit.fit_lag(samples, line)
 
-    constants = {"format": 1, **line, "lag_ns": lag, "pd_offset_ps": detector["pd_offset_ps"],
+    constants = {"format": fit.FORMAT, **line, "lag_ns": lag, "pd_offset_ps": detector["pd_offset_ps"],
                  "pd_window_ps": detector["pd_window_ps"], "bank_lag_ps": detector["bank_lag_ps"],
                  "flop_ready_ns": detector["flop_ready_ns"], "p0_lag_ns": sweep["p0_lag_ns"],
                  "clock_lag_ns": sweep["clock_lag_ns"], "retime_ns": sweep["retime_ns"]}
@@ -481,7 +481,8 @@ AGREE_WAIT_CYCLES = 1
 
 def compile_logic(where, top, sources, name, parameters=()):
     binary = where / name
-    command = ["iverilog", "-g2012", "-Wall", "-Wno-sensitivity-entire-vector", "-s", top, "-o", str(binary),
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-sensitivity-entire-vector", "-I", str(ROOT / "rtl"), "-s", top,
+               "-o", str(binary),
                *(f"-P{top}.{key}={value}" for key, value in parameters), *(str(ROOT / source) for source in sources)]
     compiled = subprocess.run(command, capture_output=True, text=True)
     if compiled.returncode != 0:

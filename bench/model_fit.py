@@ -1,12 +1,19 @@
 import math
 import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "rtl"))
+
+import mandl_hop_table as hop_table  # noqa: E402
 
 NANO = 1e9
 TAPS = 9  # P0 to P8
+FORMAT = 2
 CONSTANT_NAMES = ("format", "line_fixed_ns", "line_gain", "base_current", "coarse_weight3", "coarse_weight2",
-                  "coarse_weight1", "coarse_weight0", "unit_current", "lag_ns", "pd_offset_ps", "pd_window_ps",
-                  "bank_lag_ps", "p0_lag_ns", "clock_lag_ns", "flop_ready_ns", "retime_ns", "bias_start_ns",
-                  "bias_rise_ns")
+                  "coarse_weight1", "coarse_weight0", "fine_weight_low", "fine_weight_high", "fine_law_code", "lag_ns",
+                  "pd_offset_ps", "pd_window_ps", "bank_lag_ps", "p0_lag_ns", "clock_lag_ns", "flop_ready_ns",
+                  "retime_ns", "bias_start_ns", "bias_rise_ns")
 
 
 class FitError(Exception):
@@ -86,8 +93,12 @@ def follow_edges(tap_edges, launches):
 
 
 # LINE FIT
+def fine_weight(constants, coarse):
+    return constants["fine_weight_high" if coarse >= constants["fine_law_code"] else "fine_weight_low"]
+
+
 def code_current(constants, coarse, fine):
-    current = constants["base_current"] + constants["unit_current"] * fine
+    current = constants["base_current"] + fine_weight(constants, coarse) * fine
     for bit in range(4):
         if coarse >> bit & 1:
             current += constants[f"coarse_weight{bit}"]
@@ -117,27 +128,30 @@ def solve(matrix, vector):
     return result
 
 
-def _fit_at(points, fixed_ns):
+def _fit_at(points, fixed_ns, law):
     """Currents and gain for a given D0. 1/(D - D0) is linear in them, and is weighted so that the
     residual it minimises is that of the delay."""
-    size = 6
+    size = 7
+    law_code, low = law
     normal = [[0.0] * size for _ in range(size)]
     right = [0.0] * size
     for coarse, fine, delay in points:
         if delay <= fixed_ns:
             return None
         inverse = 1.0 / (delay - fixed_ns)
-        row = [1.0] + [float(coarse >> bit & 1) for bit in range(4)] + [float(fine)]
+        high = coarse >= law_code
+        row = [1.0] + [float(coarse >> bit & 1) for bit in range(4)] + [0.0 if high else fine, fine if high else 0.0]
         weight = 1.0 / inverse ** 4
         for i in range(size):
             right[i] += weight * row[i] * inverse
             for j in range(size):
                 normal[i][j] += weight * row[i] * row[j]
     terms = solve(normal, right)
-    if terms[5] <= 0:
+    if terms[5] <= 0 or terms[6] <= 0:
         return None
-    gain = 1.0 / terms[5]
-    constants = {"line_fixed_ns": fixed_ns, "line_gain": gain, "base_current": terms[0] * gain, "unit_current": 1.0}
+    gain = low / terms[5]
+    constants = {"line_fixed_ns": fixed_ns, "line_gain": gain, "base_current": terms[0] * gain, "fine_weight_low": low,
+                 "fine_weight_high": terms[6] * gain, "fine_law_code": law_code}
     constants |= {f"coarse_weight{bit}": terms[1 + bit] * gain for bit in range(4)}
     if constants["base_current"] <= 0:
         return None
@@ -162,22 +176,39 @@ def golden(function, low, high, steps=80):
     return (a + b) / 2
 
 
-def fit_line(points):
-    """D(c, f) = D0 + K / (I0 + sum of w_i c_i + f) in ns, currents in fine units, from (coarse, fine, delay) points."""
+def dac_law():
+    """The fine law's coarse code and its low level in reference units, from the DAC script."""
+    try:
+        law = hop_table.load_law()
+    except hop_table.LawError as error:
+        raise FitError(str(error)) from None
+    return law.FINE_LAW_CODE, hop_table.fine_lsb(law, 0)
+
+
+def fit_line(points, law=None):
+    """D(c, f) = D0 + K / (I0 + sum of w_i c_i + If(c) f) in ns from (coarse, fine, delay) points.
+
+    If(c) is fine_weight_low below the law's code and fine_weight_high from it up. law gives that code and
+    the low level, which the fit holds, so the currents come out in the DAC's reference units.
+    """
+    law = law or dac_law()
     codes = {(coarse, fine) for coarse, fine, _ in points}
-    if len(codes) < 8:
-        raise FitError(f"{len(codes)} codes cannot fit seven constants with a check")
+    if len(codes) < 9:
+        raise FitError(f"{len(codes)} codes cannot fit eight constants with a check")
+    for side, name in ((False, "below"), (True, "from")):
+        if len({fine for coarse, fine in codes if (coarse >= law[0]) == side}) < 2:
+            raise FitError(f"the codes {name} coarse {law[0]} hold one fine code, so its fine weight is not set")
     for coarse, fine, delay in points:
         if not (0 <= coarse <= 15 and 0 <= fine <= 63) or not 0 < delay < 1e3:
             raise FitError(f"point coarse {coarse} fine {fine} delay {delay} is out of range")
     shortest = min(delay for _, _, delay in points)
 
     def error(fixed_ns):
-        fitted = _fit_at(points, fixed_ns)
+        fitted = _fit_at(points, fixed_ns, law)
         return fitted[0] if fitted else 1e30
 
     fixed_ns = golden(error, 0.0, 0.999 * shortest)
-    fitted = _fit_at(points, fixed_ns)
+    fitted = _fit_at(points, fixed_ns, law)
     if fitted is None:
         raise FitError("no delay curve of the form D0 + K/I fits the points")
     rms_ns, constants = fitted
@@ -312,7 +343,7 @@ def write_constants(constants, path, comments=()):
     if missing:
         raise FitError(f"no value for {', '.join(missing)}")
     lines = [f"# {comment}" for comment in comments]
-    lines += [f"{name} {constants[name]:.9g}" for name in CONSTANT_NAMES]
+    lines += [f"{name} {(FORMAT if name == 'format' else constants[name]):.9g}" for name in CONSTANT_NAMES]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -334,6 +365,8 @@ def read_constants(text):
     missing = [name for name in CONSTANT_NAMES if name not in constants]
     if missing:
         raise FitError(f"constants give no {', '.join(missing)}")
+    if constants["format"] != FORMAT:
+        raise FitError(f"constants are of format {constants['format']:g}, not {FORMAT}")
     return constants
 
 
@@ -441,8 +474,9 @@ def after_first_step(trace):
     return held[len(held) // 2], [error for error, _, _ in trace[moved:]]
 
 
-# A coarse step carries UNITS_PER_COARSE fine units (Ic = 24 If, HOP = 192 counts), so a hop keeps the level.
-UNITS_PER_COARSE = 24
+# Codes in order: 64 levels a band, so every code has a level of its own and a hop moves the level
+# the hop's way, whatever the hop table makes of the current.
+UNITS_PER_COARSE = 64
 SETTLED_CYCLES = 32  # at the end of a run, within two adjacent codes
 
 
@@ -470,18 +504,25 @@ def first_reversal(trace):
 
 
 def check_settled(trace):
-    """Fails unless the last SETTLED_CYCLES of a trace dither between two adjacent codes at most."""
+    """Fails unless the last SETTLED_CYCLES of a trace dither between two adjacent codes of one band at most."""
     if len(trace) < SETTLED_CYCLES:
         raise FitError(f"the trace holds {len(trace)} cycles, under {SETTLED_CYCLES}")
-    levels = {level(entry) for entry in trace[-SETTLED_CYCLES:]}
-    if max(levels) - min(levels) > 1:
-        raise FitError(f"the code had not settled: its last {SETTLED_CYCLES} cycles span {max(levels) - min(levels) + 1} fine codes")
+    tail = trace[-SETTLED_CYCLES:]
+    bands = sorted({coarse for _, coarse, _ in tail})
+    if len(bands) > 1:
+        raise FitError(f"the code had not settled: its last {SETTLED_CYCLES} cycles visit coarse {bands[0]} to {bands[-1]}")
+    units = {entry[2] for entry in tail}
+    if max(units) - min(units) > 1:
+        raise FitError(f"the code had not settled: its last {SETTLED_CYCLES} cycles span {max(units) - min(units) + 1} fine codes")
 
 
 def reach(trace):
-    """Fine codes from the preset to the code that the first reversal turns back from. The trace
-    starts at the preset, and an overshoot past lock shows as a longer reach."""
-    return abs(level(trace[first_reversal(trace) - 1]) - level(trace[0]))
+    """Fine codes from the preset to the code that the first reversal turns back from, a hop counting as
+    one. The trace starts at the preset, and an overshoot past lock shows as a longer reach."""
+    moves = 0
+    for before, after in zip(trace[:first_reversal(trace) - 1], trace[1:first_reversal(trace)]):
+        moves += abs(after[2] - before[2]) if after[1] == before[1] else abs(after[1] - before[1])
+    return moves
 
 
 def step_error(transistor, model, step):

@@ -13,12 +13,15 @@ module mandl_analog (
 );
 
     // FITTED CONSTANTS
-    // Currents are counted in fine units, so the fit holds unit_current at 1.
+    // Currents are counted in reference units of the DAC, and the fit holds fine_weight_low at
+    // the fine law's low level.
     real line_fixed_ns;        // D0, the part of the P0 to P8 delay that does not scale with current
     real line_gain;            // K in ns times units of current
     real base_current;         // I0
     real coarse_weight [3:0];  // w3 to w0
-    real unit_current;         // u
+    real fine_weight_low;      // If below fine_law_code
+    real fine_weight_high;     // If from fine_law_code up
+    int  fine_law_code;
     real lag_ns;               // tau of the line current after a code step
     real pd_offset_ps;         // p8 edge less p0 edge at which the detector flips
     real pd_window_ps;         // band around the flip where the decision is random
@@ -40,7 +43,7 @@ module mandl_analog (
 
     // PARAMETER FILE
     // Lines are "name value", with # comments. Every constant must be given exactly once.
-    localparam int CONSTANTS = 19;
+    localparam int CONSTANTS = 21;
     string names [CONSTANTS];
     real   values [CONSTANTS];
     bit    given [CONSTANTS];
@@ -49,11 +52,11 @@ module mandl_analog (
     task automatic name_constants;
         names[0] = "format";          names[1] = "line_fixed_ns";   names[2] = "line_gain";
         names[3] = "base_current";    names[4] = "coarse_weight3";  names[5] = "coarse_weight2";
-        names[6] = "coarse_weight1";  names[7] = "coarse_weight0";  names[8] = "unit_current";
-        names[9] = "lag_ns";          names[10] = "pd_offset_ps";   names[11] = "pd_window_ps";
-        names[12] = "bank_lag_ps";    names[13] = "p0_lag_ns";      names[14] = "clock_lag_ns";
-        names[15] = "flop_ready_ns";  names[16] = "retime_ns";      names[17] = "bias_start_ns";
-        names[18] = "bias_rise_ns";
+        names[6] = "coarse_weight1";  names[7] = "coarse_weight0";  names[8] = "fine_weight_low";
+        names[9] = "fine_weight_high"; names[10] = "fine_law_code"; names[11] = "lag_ns";
+        names[12] = "pd_offset_ps";   names[13] = "pd_window_ps";   names[14] = "bank_lag_ps";
+        names[15] = "p0_lag_ns";      names[16] = "clock_lag_ns";   names[17] = "flop_ready_ns";
+        names[18] = "retime_ns";      names[19] = "bias_start_ns";  names[20] = "bias_rise_ns";
     endtask
 
     task load(input string path);
@@ -80,7 +83,7 @@ module mandl_analog (
         $fclose(file);
         for (int i = 0; i < CONSTANTS; i++)
             if (!given[i]) $fatal(1, "mandl_analog: %s gives no %s", path, names[i]);
-        if (values[0] != 1.0) $fatal(1, "mandl_analog: %s is of format %g, not 1", path, values[0]);
+        if (values[0] != 2.0) $fatal(1, "mandl_analog: %s is of format %g, not 2", path, values[0]);
 
         line_fixed_ns = values[1];
         line_gain = values[2];
@@ -89,19 +92,24 @@ module mandl_analog (
         coarse_weight[2] = values[5];
         coarse_weight[1] = values[6];
         coarse_weight[0] = values[7];
-        unit_current = values[8];
-        lag_ns = values[9];
-        pd_offset_ps = values[10];
-        pd_window_ps = values[11];
-        bank_lag_ps = values[12];
-        p0_lag_ns = values[13];
-        clock_lag_ns = values[14];
-        flop_ready_ns = values[15];
-        retime_ns = values[16];
-        bias_start_ns = values[17];
-        bias_rise_ns = values[18];
+        fine_weight_low = values[8];
+        fine_weight_high = values[9];
+        fine_law_code = $rtoi(values[10]);
+        lag_ns = values[11];
+        pd_offset_ps = values[12];
+        pd_window_ps = values[13];
+        bank_lag_ps = values[14];
+        p0_lag_ns = values[15];
+        clock_lag_ns = values[16];
+        flop_ready_ns = values[17];
+        retime_ns = values[18];
+        bias_start_ns = values[19];
+        bias_rise_ns = values[20];
 
-        if (line_gain <= 0.0 || base_current <= 0.0 || unit_current <= 0.0 || lag_ns <= 0.0 || pd_window_ps < 0.0 ||
+        if (values[10] != fine_law_code || fine_law_code < 1 || fine_law_code > 15)
+            $fatal(1, "mandl_analog: %s gives fine_law_code %g, not a coarse code from 1 to 15", path, values[10]);
+        if (line_gain <= 0.0 || base_current <= 0.0 || fine_weight_low <= 0.0 || fine_weight_high <= 0.0 ||
+            lag_ns <= 0.0 || pd_window_ps < 0.0 ||
             p0_lag_ns < 0.0 || clock_lag_ns < 0.0 || flop_ready_ns < 0.0 || retime_ns < 0.0 ||
             bias_start_ns < 0.0 || bias_rise_ns <= 0.0)
             $fatal(1, "mandl_analog: %s holds a constant out of its range", path);
@@ -119,8 +127,13 @@ module mandl_analog (
         for (int k = 1; k <= 63; k++) units_on += (bits[k] === 1'b1);
     endfunction
 
+    function automatic real fine_weight(input logic [3:0] c);
+        if ((^c) === 1'bx) return fine_weight_low;
+        return (c >= 4'(fine_law_code)) ? fine_weight_high : fine_weight_low;
+    endfunction
+
     function automatic real code_current(input logic [3:0] c, input logic [63:1] bits);
-        code_current = base_current + unit_current * units_on(bits);
+        code_current = base_current + fine_weight(c) * units_on(bits);
         for (int i = 0; i < 4; i++)
             if (c[i] === 1'b1) code_current += coarse_weight[i];
     endfunction
@@ -358,7 +371,7 @@ module mandl_analog (
     always @(posedge ref_in) begin
         #0;
         if (locked_flag === 1'b1) begin
-            fine_step_ps = (line_delay_ns(line_current) - line_delay_ns(line_current + unit_current)) * 1.0e3;
+            fine_step_ps = (line_delay_ns(line_current) - line_delay_ns(line_current + fine_weight(coarse))) * 1.0e3;
             if (magnitude(phase_error_ps) > 2.0 * fine_step_ps + 10.0)
                 fail($sformatf("P8 error %0.1f ps while locked, fine step %0.1f ps", phase_error_ps, fine_step_ps));
         end

@@ -118,10 +118,11 @@ module mandl_model_top;
     endtask
 
     // HOP CASE
-    // At each end of every band the reference is set where the line locks four fine codes past the
-    // end, and the logic is preset three codes short of it, so tracking crosses the end once. A hop is
-    // a coarse step of one that leaves fine 63 going up or fine 0 going down, which neither the search
-    // (fine 32) nor these presets make. Each hop must move the DAC current by at most one fine LSB.
+    // At each end of every band the reference is set where the line locks four fine LSB of the next
+    // band past the end, and the logic is preset three codes short of it, so tracking crosses the end
+    // once. A hop is a coarse step of one that leaves fine 63 going up or fine 0 going down, which
+    // neither the search (fine 32) nor these presets make. Each hop must move the DAC current by at
+    // most one fine LSB, the smaller of the two bands' on the fitted constants.
     localparam int HOP_WAIT = 256;   // clk_logic cycles from reset for a case to hop
 
     int         hops_checked = 0;
@@ -141,8 +142,10 @@ module mandl_model_top;
         if (hop_watch && (^{coarse, unit}) !== 1'bx) begin
             if ((coarse == seen_coarse + 4'd1 && analog.units_on(seen_unit) == 63) ||
                 (coarse == seen_coarse - 4'd1 && analog.units_on(seen_unit) == 0)) begin
-                real moved;
-                moved = (analog.code_current(coarse, unit) - analog.code_current(seen_coarse, seen_unit)) / analog.unit_current;
+                real moved, lsb;
+                lsb = analog.fine_weight(coarse) < analog.fine_weight(seen_coarse) ? analog.fine_weight(coarse)
+                                                                                  : analog.fine_weight(seen_coarse);
+                moved = (analog.code_current(coarse, unit) - analog.code_current(seen_coarse, seen_unit)) / lsb;
                 hops_checked++;
                 hop_seen = 1'b1;
                 if (analog.magnitude(moved) > hop_worst_lsb) hop_worst_lsb = analog.magnitude(moved);
@@ -168,12 +171,13 @@ module mandl_model_top;
     endtask
 
     task automatic hop_case(input int band, input bit upward);
-        int  target_coarse, target_fine, preset_coarse, preset_fine;
-        target_coarse = upward ? band + 1 : band;
-        target_fine = upward ? 44 : 19;
+        int  preset_coarse, preset_fine;
+        real target;
         preset_coarse = upward ? band : band + 1;
         preset_fine = upward ? 60 : 3;
-        power_up(1.0e3 / analog.line_delay_ns(analog.code_current(4'(target_coarse), fine_bits(target_fine))));
+        target = upward ? analog.code_current(4'(band), fine_bits(63)) + 4.0 * analog.fine_weight(4'(band + 1))
+                        : analog.code_current(4'(band + 1), fine_bits(0)) - 4.0 * analog.fine_weight(4'(band));
+        power_up(1.0e3 / analog.line_delay_ns(target));
         @(negedge ref_in);
         rst_n = 1'b1;
         en = 1'b1;

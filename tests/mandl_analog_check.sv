@@ -74,7 +74,8 @@ module mandl_analog_check;
             settle();
             set_code(8, 32);
             #(analog.lag_ns);
-            $display("share = %0.4f", (analog.current_now($realtime) - 24.0 * 4 - 32.0 - 50.0) / (24.0 * 4));
+            // 4/32 carries 178 units, and 8/32 carries 306 with its fine units at 2
+            $display("share = %0.4f", (analog.current_now($realtime) - 178.0) / 128.0);
         end else if (check == "starved") begin
             set_code(0, 0);
             settle();

@@ -1,10 +1,18 @@
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "rtl"))
+
+import mandl_hop_table as hop_table  # noqa: E402
+
+# The check's level counts 24 a band, and a preset below a band's start lands on the downward hop's
+# code of the band below.
+DOWN_LANDING = hop_table.tables(hop_table.load_law())[1][5] // 8
 SOURCES = ["tests/mandl_logic_cosim_check.sv", "bench/mandl_logic_cosim.sv", "rtl/mandl_logic.sv", "rtl/mandl_ctrl.sv",
            "rtl/mandl_regs.sv"]
 BOUNDARY = 135  # 5/15 and up read short, so the search finds 4/38
@@ -12,7 +20,8 @@ BOUNDARY = 135  # 5/15 and up read short, so the search finds 4/38
 
 def run(tmp_path, cycles=60, **parameters):
     binary = tmp_path / "check.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-sensitivity-entire-vector", "-s", "mandl_logic_cosim_check",
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-sensitivity-entire-vector", "-I", str(ROOT / "rtl"),
+                    "-s", "mandl_logic_cosim_check",
                     *(f"-Pmandl_logic_cosim_check.{name}={value}" for name, value in parameters.items()),
                     "-o", str(binary), *(str(ROOT / source) for source in SOURCES)], check=True)
     out = subprocess.run(["vvp", "-n", str(binary), f"+boundary={BOUNDARY}", f"+cycles={cycles}"],
@@ -29,7 +38,7 @@ def handover(rows):
     return handed, moved
 
 
-@pytest.mark.parametrize("coarse, fine, preset", [(4, 39, 4 * 24 + 27), (5, 3, 4 * 24 + 15)])
+@pytest.mark.parametrize("coarse, fine, preset", [(4, 39, 4 * 24 + 27), (5, 3, 4 * 24 + DOWN_LANDING - 9)])
 def test_a_given_lock_code_puts_its_preset_on_the_dac_from_the_start(tmp_path, coarse, fine, preset):
     rows, out = run(tmp_path, WAIT_CYCLES=1, LOCK_COARSE=coarse, LOCK_FINE=fine)
     handed, moved = handover(rows)

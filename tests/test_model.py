@@ -1,5 +1,6 @@
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -63,7 +64,9 @@ def test_assertions_fire(checker, check):
     (lambda text: text.replace("lag_ns 2.0\n", ""), "gives no lag_ns"),
     (lambda text: text + "lag_ns 3\n", "twice"),
     (lambda text: text + "speed 2\n", "unknown constant"),
-    (lambda text: text.replace("format 1", "format 2"), "format"),
+    (lambda text: text.replace("format 2", "format 1"), "format"),
+    (lambda text: text.replace("fine_law_code 6", "fine_law_code 6.5"), "fine_law_code"),
+    (lambda text: text.replace("fine_weight_high 2", "fine_weight_high 0"), "out of its range"),
     (lambda text: text.replace("line_gain 400", "line_gain -400"), "out of its range"),
     (lambda text: text.replace("lag_ns 2.0", "lag_ns"), "not understood"),
 ])
@@ -98,27 +101,67 @@ def test_longest_locked_run(checker, check, longest, decisions):
 
 
 # HOP CASE
-# With the known weights every hop moves the current by exactly one fine LSB. Two LSB more on the
-# coarse MSB make the 7 to 8 hop move three, up and down, while every other hop stays at one.
+# The model's DAC is set to the fine law's weights, and every hop lands on the hop table's entry, so the
+# worst hop is the generator's. Two low-level LSB more on the coarse MSB make the 7 to 8 hop move
+# further, up and down, and a high level 10% over the law throws out every hop in the high bands.
+sys.path.insert(0, str(ROOT / "rtl"))
+
+import mandl_hop_table as hop_table  # noqa: E402
+
+LAW = hop_table.load_law()
+
+
 @pytest.fixture(scope="module")
 def model_top(tmp_path_factory):
     binary = tmp_path_factory.mktemp("model_top") / "model.vvp"
     sources = ["model/mandl_model_top.sv", "model/mandl_analog.sv", "rtl/mandl_logic.sv", "rtl/mandl_ctrl.sv",
                "rtl/mandl_regs.sv"]
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "mandl_model_top", "-o", str(binary),
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "rtl"), "-s", "mandl_model_top", "-o", str(binary),
                     *(str(ROOT / source) for source in sources)], check=True)
     return binary
 
 
-@pytest.mark.parametrize("carry_error, worst, assertions", [(0, 1.0, 0), (2, 3.0, 2)])
-def test_hop_case(model_top, tmp_path, carry_error, worst, assertions):
+def law_constants(carry_error=0.0, high_factor=1.0):
+    weights = {f"coarse_weight{bit}": LAW.COARSE_LSB_UNITS << bit for bit in range(4)}
+    weights["coarse_weight3"] += carry_error * hop_table.fine_lsb(LAW, 0)
+    weights |= {"fine_weight_low": hop_table.fine_lsb(LAW, 0),
+                "fine_weight_high": hop_table.fine_lsb(LAW, 15) * high_factor, "fine_law_code": LAW.FINE_LAW_CODE}
+    return weights
+
+
+def expected_hops(weights):
+    """Each hop's move in fine LSB of the smaller band, from the table's landing codes."""
+    def current(coarse, fine):
+        level = weights["fine_weight_high" if coarse >= weights["fine_law_code"] else "fine_weight_low"]
+        return sum(weights[f"coarse_weight{bit}"] for bit in range(4) if coarse >> bit & 1) + level * fine
+
+    def lsb(coarse):
+        return weights["fine_weight_high" if coarse >= weights["fine_law_code"] else "fine_weight_low"]
+
+    return {(start, end): abs(current(end, after) - current(start, before)) / min(lsb(start), lsb(end))
+            for start, end, before, after, _, _ in hop_table.hops(LAW)}
+
+
+@pytest.mark.parametrize("carry_error, high_factor", [(0.0, 1.0), (2.0, 1.0), (0.0, 1.1)])
+def test_hop_case(model_top, tmp_path, carry_error, high_factor):
+    weights = law_constants(carry_error, high_factor)
+    lines = [line for line in KNOWN.read_text().split("\n")
+             if not line.startswith(("coarse_weight", "fine_weight", "fine_law_code"))]
     path = tmp_path / "constants.txt"
-    path.write_text(KNOWN.read_text().replace("coarse_weight3 192", f"coarse_weight3 {192 + carry_error}"))
+    path.write_text("\n".join(lines + [f"{name} {value}" for name, value in weights.items()]) + "\n")
     done = subprocess.run(["vvp", "-n", str(model_top), f"+constants={path}", "+seed=1"],
                           capture_output=True, text=True)
     assert done.returncode == 0
+    expected = expected_hops(weights)
+    over = sorted(hop for hop, moved in expected.items() if moved > 1.0 + 1e-9)
     assert values(done.stdout, "hops_checked") == [30]
-    assert values(done.stdout, "hop_worst_lsb") == pytest.approx([worst], abs=1e-3)
-    assert values(done.stdout, "hop_assertions") == [assertions]
+    assert values(done.stdout, "hop_worst_lsb") == pytest.approx([max(expected.values())], abs=1e-3)
+    assert values(done.stdout, "hop_assertions") == [len(over)]
     moved = re.findall(r"^HOP ASSERTION from (\d+)/\d+ to (\d+)/\d+", done.stdout, re.M)
-    assert moved == ([("7", "8"), ("8", "7")] if assertions else [])
+    assert sorted((int(start), int(end)) for start, end in moved) == over
+    if carry_error:
+        assert over == [(7, 8), (8, 7)]
+    elif high_factor != 1.0:
+        assert {hop for hop in expected if min(hop) >= LAW.FINE_LAW_CODE} <= set(over)
+    else:
+        assert over == []

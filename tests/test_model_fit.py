@@ -11,9 +11,11 @@ sys.path.insert(0, str(ROOT / "bench"))
 import model_fit as fit  # noqa: E402
 
 # KNOWN LINE
-# D = 0.6 ns + 400 ns.unit / (50 + 24 c0 + 48 c1 + 96 c2 + 192 c3 + f)
-KNOWN = {"line_fixed_ns": 0.6, "line_gain": 400.0, "base_current": 50.0, "unit_current": 1.0,
-         "coarse_weight0": 24.0, "coarse_weight1": 48.0, "coarse_weight2": 96.0, "coarse_weight3": 192.0}
+# D = 0.6 ns + 400 ns.unit / (50 + 24 c0 + 48 c1 + 96 c2 + 192 c3 + If(c) f), If 1 below coarse 6 and 2 from it
+KNOWN = {"line_fixed_ns": 0.6, "line_gain": 400.0, "base_current": 50.0, "fine_weight_low": 1.0,
+         "fine_weight_high": 2.0, "fine_law_code": 6, "coarse_weight0": 24.0, "coarse_weight1": 48.0,
+         "coarse_weight2": 96.0, "coarse_weight3": 192.0}
+LAW = (6, 1.0)  # the known line's law code and low level
 CODES = [(8, 63), (8, 32), (8, 0), (6, 32), (4, 63), (4, 32), (2, 32), (0, 63), (1, 32), (0, 32), (0, 0)]
 
 
@@ -85,15 +87,43 @@ def test_clean_delays_drop_a_pulse_that_died():
 
 # LINE FIT
 def test_fit_recovers_a_known_line():
-    constants, rms = fit.fit_line(known_points())
+    constants, rms = fit.fit_line(known_points(), LAW)
     assert rms < 1e-6
     for name, value in KNOWN.items():
         assert constants[name] == pytest.approx(value, rel=1e-3), name
 
 
+def test_fit_counts_currents_in_the_laws_low_level():
+    constants, _ = fit.fit_line(known_points(), (6, 0.5))
+    assert constants["fine_weight_low"] == 0.5
+    assert constants["fine_weight_high"] == pytest.approx(1.0, rel=1e-3)
+    assert constants["base_current"] == pytest.approx(25.0, rel=1e-3)
+    assert constants["line_gain"] == pytest.approx(200.0, rel=1e-3)
+
+
+def test_fit_splits_the_fine_weights_at_the_law_code():
+    # The same line read with the split at coarse 7 puts coarse 6 below it, where no fit can hold both weights.
+    _, rms = fit.fit_line(known_points(), (7, 1.0))
+    assert rms > 1e-3
+    swapped = dict(KNOWN, fine_weight_low=2.0, fine_weight_high=1.0)
+    constants, _ = fit.fit_line(known_points(swapped), (6, 2.0))
+    assert constants["fine_weight_high"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_fit_needs_fine_codes_on_both_sides_of_the_law_code():
+    points = [point for point in known_points() if point[0] < 6 or point[1] == 32] + [(9, 32, 1.5)]
+    with pytest.raises(fit.FitError, match="from coarse 6 hold one fine code"):
+        fit.fit_line(points, LAW)
+
+
+def test_fit_takes_the_law_from_the_dac_script():
+    law = fit.hop_table.load_law()
+    assert fit.dac_law() == (law.FINE_LAW_CODE, law.FINE_LOW_UNITS / law.FINE_REFERENCE_UNITS)
+
+
 def test_fit_tells_each_coarse_bit_apart():
     other = dict(KNOWN, coarse_weight1=24.0, coarse_weight0=48.0)
-    constants, _ = fit.fit_line(known_points(other))
+    constants, _ = fit.fit_line(known_points(other), LAW)
     assert constants["coarse_weight0"] == pytest.approx(48.0, rel=1e-3)
     assert constants["coarse_weight1"] == pytest.approx(24.0, rel=1e-3)
 
@@ -102,24 +132,24 @@ def test_fit_reports_its_residual():
     points = known_points()
     coarse, fine, delay = points[3]
     points[3] = (coarse, fine, delay + 0.010)
-    _, rms = fit.fit_line(points)
+    _, rms = fit.fit_line(points, LAW)
     assert 0.001 < rms < 0.005
 
 
 def test_fit_needs_enough_codes():
     with pytest.raises(fit.FitError, match="codes"):
-        fit.fit_line(known_points()[:7])
+        fit.fit_line(known_points()[:8], LAW)
 
 
 def test_fit_refuses_a_coarse_bit_that_lengthens_the_line():
     with pytest.raises(fit.FitError, match="coarse bit 2"):
-        fit.fit_line(known_points(dict(KNOWN, coarse_weight2=-20.0)))
+        fit.fit_line(known_points(dict(KNOWN, coarse_weight2=-20.0)), LAW)
 
 
 @pytest.mark.parametrize("point", [(16, 0, 3.0), (0, 64, 3.0), (0, 0, -1.0)])
 def test_fit_refuses_points_out_of_range(point):
     with pytest.raises(fit.FitError, match="out of range"):
-        fit.fit_line(known_points() + [point])
+        fit.fit_line(known_points() + [point], LAW)
 
 
 def test_lag_recovers_a_known_time_constant():
@@ -202,7 +232,7 @@ def test_bands_cover_both_flips_in_either_order():
 
 # PARAMETER FILE
 def full_constants():
-    return {name: float(index) for index, name in enumerate(fit.CONSTANT_NAMES)} | {"format": 1.0}
+    return {name: float(index) for index, name in enumerate(fit.CONSTANT_NAMES)} | {"format": 2.0}
 
 
 def test_constants_round_trip(tmp_path):
@@ -214,10 +244,11 @@ def test_constants_round_trip(tmp_path):
 
 
 @pytest.mark.parametrize("change, words", [
-    (lambda text: text.replace("lag_ns 9\n", ""), "no lag_ns"),
+    (lambda text: text.replace("lag_ns 11\n", ""), "no lag_ns"),
     (lambda text: text + "lag_ns 3\n", "twice"),
-    (lambda text: text.replace("lag_ns 9", "lag_ns nine"), "no number"),
+    (lambda text: text.replace("lag_ns 11", "lag_ns nine"), "no number"),
     (lambda text: text + "speed 2\n", "not understood"),
+    (lambda text: text.replace("format 2", "format 1"), "format 1, not 2"),
 ])
 def test_constants_refuse_garbled_files(tmp_path, change, words):
     path = tmp_path / "c.txt"
