@@ -22,7 +22,16 @@ Operation
 - Tracking moves the 9-bit fine counter one count a decision. After 32 equal decisions it moves
   8 counts (one DAC step) a cycle until the next reversal, and it starts in that fast gear. The
   counter's top six bits drive the fine DAC. Where the counter would pass an end, coarse moves
-  one step and the counter moves back by HOP counts (192, that is 8 Ic/If).
+  one step and the counter takes the entry of a hop table for that code and direction, plus the
+  signed trim in HOP (reset 0).
+- The two hop tables, upward and downward with 16 entries each, are written by
+  ``rtl/mandl_hop_table.py`` from the DAC's fine law (xschem/mandl_dac.py), in which a fine LSB
+  is worth less below the law's coarse code than from it up. Each entry puts the current after
+  the hop as near as a fine code allows to the current before it, so a hop moves the DAC current
+  by at most half a fine LSB of the new band, and never more than one fine LSB of either band. An
+  upward hop leaves the counter one count short of its next fine code, and a downward hop on the
+  first count of its code, so the next decision the same way moves the DAC. A trim that would
+  carry an entry past 0 or 511 stops there, so the counter never wraps.
 - A restart with CTRL.preset set loads PRESET, waits four cycles and starts tracking from there.
   The decision taken in the first of those cycles was sampled on the old code, and the wait
   keeps it out of tracking. If one of the first four decisions of tracking reads UNDER or OVER,
@@ -427,12 +436,12 @@ PRESET does not change a restart that is still busy.
      - Access
      - Reset
      - Description
-   * - 8:0
-     - hop
+   * - 15:0
+     - trim
      - read/write
-     - 192
-     - Counts the counter moves back when coarse steps. A write is clamped to 9 .. 502 and
-       sets busy until the loop has taken it
+     - 0
+     - Signed counts added to every hop-table entry, two's complement. A write is clamped to
+       -256 .. 255, reads back sign-extended, and sets busy until the loop has taken it
 
 **WATCHDOG (address 5)**
 
@@ -540,10 +549,10 @@ Logic implementation
 --------------------
 
 mandl_logic is synthesised, placed and routed on sky130_fd_sc_hd by the kit's stock OpenROAD flow
-(``flow/run``, ``make flow``). It has 2287 cells and 22,896 um2 of cell area at 40% core
+(``flow/run``, ``make flow``). It has 2148 cells and 21,965 um2 of cell area at 40% core
 utilisation. clk_logic and hclk are each constrained at 100 MHz as asynchronous
 clocks. The routed layout is timed with its extracted parasitics and a 5% derate, one Liberty
-corner at a time (``flow`` bench, CI run of commit 97ec6e9):
+corner at a time (``make flow`` on the RTL of commit c8a90ae, outside CI):
 
 .. list-table::
    :header-rows: 1
@@ -552,15 +561,17 @@ corner at a time (``flow`` bench, CI run of commit 97ec6e9):
      - Slow (ss, 100 C, 1.60 V)
      - Fast (ff, -40 C, 1.95 V)
    * - Setup slack
-     - 0.549 ns
-     - 2.927 ns
+     - 0.601 ns
+     - 2.854 ns
    * - Hold slack
-     - 0.262 ns
-     - 0.126 ns
+     - 0.312 ns
+     - 0.140 ns
 
 Detailed routing ends with no violation and no antenna violation. The kit has no standard-cell
-view at 1.71 V or 105 C, so both views lie outside the supply range of the analog blocks. The
-longest path runs from the decision through the next counter value to the unit register.
+view at 1.71 V or 105 C, so both views lie outside the supply range of the analog blocks. At the
+slow corner the least setup slack is on the register read from addr to rdata on hclk, and on
+clk_logic the least (0.721 ns) is on a path from coarse to the count of decisions since a hop.
+The hop tables are looked up from coarse alone, off the path of the decision.
 
 The retime flops launch dec and samp[8:1] ahead of the logic's clock tree. Their 67 ps minimum
 clock-to-output is the minimum input delay of those pins, and the flow adds hold buffers on them.
@@ -595,13 +606,13 @@ The analog blocks and the logic are supplied and reported apart.
      - ``make loop-frequencies``, same view
    * - mandl_logic
      - clk_logic and hclk at 100 MHz, toggle rate 0.1
-     - 6.25 mW
+     - 5.61 mW
      -
      -
-     - ``flow`` bench, routed layout at the typical Liberty corner
+     - ``make flow`` on the RTL of commit c8a90ae, outside CI, routed layout at the typical Liberty corner
 
 The specification's 6 mW at tt covers the analog supply alone. The logic's figure is the flow's
-vectorless estimate (2.02 mW in flops, 2.39 mW in gates and 1.31 mW in the clock tree). At a
+vectorless estimate (2.16 mW in flops, 1.90 mW in gates and 1.55 mW in the clock tree). At a
 400 MHz reference clk_logic runs at 100 MHz, but hclk idles between register accesses, so the
 figure is an upper one. The strobe multiplexers were not included, and their power was not
 simulated.
@@ -866,7 +877,7 @@ specification's.
      - ``div4``, schematic
    * - Logic testbench (logic_bench, logic_cases, logic_reset)
      - no failure, at least 10 cases, no unknown output after reset
-     - 0 failures in 86 cases, 0 unknowns, 4 listed misses (CI run of commit 97ec6e9)
+     - 0 failures in 87 cases, 0 unknowns, 5 listed misses (``bash tb/run`` on commit 8ce8c39, outside CI)
      -
      -
      - ``logic``, RTL around the model

@@ -478,6 +478,21 @@ Logic
   before and 2 after (``hold_stray_first_decision``, a listed miss).
 - **A timeout while held read as not busy.** A timeout's search waits for the release of hold,
   and STATUS.busy was clear meanwhile. busy now covers a waiting timeout search.
+- **Hop tables as array parameters.** The first hop tables were unpacked localparam arrays in the
+  generated include, which Icarus 13 refuses ("unpacked array parameters are not supported yet").
+  The generator now writes each table as a function with a case statement on coarse, which Icarus
+  and the flow's slang front end both take.
+- **Preset offsets counted in fine codes.** With the fine law in the testbench's DAC, the preset
+  cases 24 fine codes from the 400 MHz lock code landed 36 reference units off, because the lock
+  sits in a band of 12/8 units a code, and the first decisions read OVER and sent the loop to the
+  search. The offset is now counted in reference units, the fine step of a DAC with no law, so the
+  cases start as far off in current as before.
+- **A held step at the hold's start (listed miss).** In ``register_hold`` the reference steps
+  four cycles after the hold is written, so the third counted held decision is the first to see
+  it. At the 300 MHz lock code of the fine law (3/44 against 3/38 before) the two decisions before
+  it summed to 0, the run of short decisions was not against the sum, and lock stayed high 660 ps
+  off the period (``bash tb/run`` on the branch's working tree). This is the limit of
+  ``hold_step_at_decision_1``, and the case now stands beside it as a listed miss.
 
 Model
 -----
@@ -561,6 +576,22 @@ The entry below was met by ``make model-frequencies``, which runs the model at 2
   with a check of one fine LSB a hop, moved the current by up to 1.36, 4.15 and 1.30 LSB at tt, ss
   and ff on the fits of the CI run of commit fb78185. It stays as the listed miss
   ``model_hop_fitted`` until the hop tables of the fine law.
+- **Hop tables of a law that the DAC does not yet have.** The logic now takes its hop tables from
+  the fine law, and the model fits one fine weight below the law's coarse code and one from it up.
+  On the DAC circuit of this release, whose fine units all carry one reference unit, the fit at tt
+  reads the high weight at 0.92 of the low one against the law's 12/7, and the hops moved the
+  current by up to 21.3 fine LSB, all 30 over one LSB (``signoff sim signoff/mandl.toml model
+  --corner tt``, commit 8ce8c39). The first run of that case stopped the bench: the reference was
+  set four codes past the table's landing code, which on such a fit lay inside the band below, so
+  the 5 to 6 hop never came. The reference is now set four fine LSB past the band's end on the
+  fitted constants, and every case hops.
+- **The fit is coarser than a fine LSB.** A scratch run on the law's DAC as it stood, not yet
+  committed, with the tables regenerated for its 22 units a coarse step, fitted the high weight at
+  2.01 times the low one against 1.71, and coarse steps of 22.5, 23.1, 24.1 and 24.5 units by bit
+  against 22, with a delay residual of 6.0 ps rms and 11.9 ps at worst. The hops then moved up to
+  8.4 fine LSB (22 of 30 over one LSB). A hop that moves half an LSB at most on the law needs the
+  fitted weights within about half a percent, which a D0 + K/I curve through eleven codes does not
+  give, so ``model_hop_fitted`` stays a listed miss.
 
 Fine DAC
 --------
