@@ -491,7 +491,7 @@ Logic
   four cycles after the hold is written, so the third counted held decision is the first to see
   it. At the 300 MHz lock code of the fine law (3/44 against 3/38 before) the two decisions before
   it summed to 0, the run of short decisions was not against the sum, and lock stayed high 660 ps
-  off the period (``bash tb/run`` on the branch's working tree). This is the limit of
+  off the period (``bash tb/run``, commit 8ce8c39). This is the limit of
   ``hold_step_at_decision_1``, and the case now stands beside it as a listed miss.
 
 Model
@@ -585,13 +585,6 @@ The entry below was met by ``make model-frequencies``, which runs the model at 2
   set four codes past the table's landing code, which on such a fit lay inside the band below, so
   the 5 to 6 hop never came. The reference is now set four fine LSB past the band's end on the
   fitted constants, and every case hops.
-- **The fit is coarser than a fine LSB.** A scratch run on the law's DAC as it stood, not yet
-  committed, with the tables regenerated for its 22 units a coarse step, fitted the high weight at
-  2.01 times the low one against 1.71, and coarse steps of 22.5, 23.1, 24.1 and 24.5 units by bit
-  against 22, with a delay residual of 6.0 ps rms and 11.9 ps at worst. The hops then moved up to
-  8.4 fine LSB (22 of 30 over one LSB). A hop that moves half an LSB at most on the law needs the
-  fitted weights within about half a percent, which a D0 + K/I curve through eleven codes does not
-  give, so ``model_hop_fitted`` stays a listed miss.
 
 Fine DAC
 --------
