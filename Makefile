@@ -39,13 +39,14 @@ $(BUILD)/subckt/%.spice: $(BUILD)/xschem/%.spice
 # The whole-loop decks run mandl_logic under a testbench top that holds the host, and the
 # transistor cycles run a host of their own.
 RTL := rtl/mandl_logic.sv rtl/mandl_ctrl.sv rtl/mandl_regs.sv
+RTL_INCLUDES := rtl/mandl_hop_table.svh
 COSIM := bench/mandl_logic_cosim.sv
 
 rtl: $(BUILD)/rtl/mandl_logic_cosim.vvp $(BUILD)/rtl/lock_cycles_host.vvp
 
-$(BUILD)/rtl/mandl_logic_cosim.vvp: $(COSIM) $(RTL)
+$(BUILD)/rtl/mandl_logic_cosim.vvp: $(COSIM) $(RTL) $(RTL_INCLUDES)
 	@mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -Wall -Wno-sensitivity-entire-vector -s mandl_logic_cosim -o $@ $(COSIM) $(RTL)
+	iverilog -g2012 -Wall -Wno-sensitivity-entire-vector -I rtl -s mandl_logic_cosim -o $@ $(COSIM) $(RTL)
 
 $(BUILD)/rtl/lock_cycles_host.vvp: bench/lock_cycles_host.sv
 	@mkdir -p $(BUILD)/rtl
