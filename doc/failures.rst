@@ -58,12 +58,17 @@ Buffers and divider
   2 / 2 um             about 6 fF   2.87 ps      -9.2 to 8.0 ps       -13.9 to 13.6 ps
   4 / 4 um             about 11 fF  1.70 ps      -5.2 to 4.9 ps       -6.8 to 6.6 ps
   6 / 6 um             about 16 fF  1.34 ps      -4.0 to 4.0 ps       -6.3 to 5.8 ps
+  4 / 8 um             17 fF        0.90 ps      -2.6 to 2.8 ps       -5.5 to 4.9 ps
   ===================  ===========  ===========  ===================  ======================
 
   The last column is the whole detector offset at the taps (the detector was doubled between
-  the first and second rows). We kept 4 / 4. Meeting 3 ps would need a first stage near
-  12 / 12 (about 30 fF on every tap), while detector and buffers together already hold their
-  combined 9 ps at 4 / 4.
+  the first and second rows). We first kept 4 / 4, since meeting 3 ps with equal devices would
+  need a first stage near 12 / 12 (about 30 fF on every tap). A 10 mV offset on each device in
+  turn then showed that the first-stage nfet alone carries nearly all of the skew variance, so
+  only that device was doubled, to 8/0.15 in two fingers, and the tap buffer's second stage went
+  from 4 / 2 to 6 / 3 um to drive the wider input. That last row meets the 3 ps share at tt. Its
+  input is measured (charge over swing on a 0 to 1.8 V step at tt). The same samples at ss give
+  -3.4 to 3.6 ps, which the row does not judge.
 - **Bank clock fall read across the window start.** At ss the bank clock was still falling when
   the buffers bench started reading, so the falling edge came out at -2403 ps. Tap figures are read
   from 0.4 ns into the cycle, where the bank clock is low at every corner.
@@ -269,6 +274,29 @@ Delay line and DAC
   bench). At ss, 1.71 V and -40 C the least band overlap is 109.44% and the fine step 3.55 to
   4.13 ps (``signoff sim bench/crossings.toml line --corner ss_cold``), which stands as an open
   item. These runs were made on the commit that re-centred the DAC, on the extracted line.
+- **Pull-up switch at the ss top code.** With the matching sizes (starving devices 17/0.6, pull-up
+  switch 4/0.15 in two fingers) the switch still trims the top-code current at ss. An operating
+  point of the cell's pull-up half, with mid held at half supply and vbp from a 17/0.6 diode
+  carrying the current that the DAC gives a 12/0.42 starving pfet, gives at the ss top code
+  (15/63):
+
+  ==================  ================  =====================  ==============  ==============
+  ss condition        Switch drop       Starving Vsd / Vdsat   Current         With 8/0.15
+  ==================  ================  =====================  ==============  ==============
+  1.8 V, 27 C         0.50 V            0.40 / 0.39 V          165 uA          172 uA
+  1.71 V, -40 C       0.56 V            0.29 / 0.33 V          142 uA          152 uA
+  1.71 V, 105 C       0.46 V            0.40 / 0.43 V          160 uA          169 uA
+  ==================  ================  =====================  ==============  ==============
+
+  At the ss 400 MHz lock code of the extracted line (7/48) the starving device keeps 0.20, 0.12
+  and 0.17 V over its Vdsat, so the fine step there is the starving device's. A 6/0.15 switch in
+  three fingers leaves 0.36 / 0.33 V cold and 0.49 / 0.43 V hot, but its gate loads every line
+  node. On the schematic line (no wire estimates, ``signoff sim`` of the ``line`` bench at ss with
+  the line's layout left out) it took the top-code delay from 1682 to 1893 ps and the code-0
+  delay from 9939 to 13122 ps, and moved the 400 MHz lock code from 5/49 to 8/47. The lost 6%
+  of current costs less than that, so the switch stays at 4/0.15. The operating points are
+  scratch decks on the schematic cell with the DAC schematic of commit ce17c02 (``signoff sim``
+  at corner ss with ``--at temp`` and ``--at vdd``).
 
 Closed loop
 -----------
@@ -369,6 +397,14 @@ ready at about the same time. The entries below are what the transistor loop tau
   first edge at L-1 after L-2 entered the dither span at ff, which read 33.8 ps. A hold's
   disturbed edges now count only after a step between two codes of the span, and the same ff
   cycles give 12.5 ps.
+- **Bare dummy clock buffer outputs did not cause the ff Newton count.** The seven tap dummies
+  and the detector's data dummy drove nothing. A 20 ns scratch run of the core at a fixed code
+  (2/40, 400 MHz reference, schematic line with the matching sizes, ``signoff sim`` at ff, that
+  is 1.89 V and -40 C) took 46,120 Newton iterations over 1,648 time points (28.0 a point, 250
+  rejected) with them bare and 39,782 over 1,546 (25.7 a point, 225 rejected) with each loaded by
+  17 fF, a clock buffer input. The same deck takes 5.3 a point at tt. The loads stay, since the
+  real buffers carry them, but most of the ff count comes from elsewhere. A 2 fF load on the
+  dummy bank flop's bare output changed nothing (26.2 a point).
 
 Detector and sampling flops
 ---------------------------

@@ -31,8 +31,7 @@ xline ref_buf p0 p1 p2 p3 p4 p5 p6 p7 p8 vbn vbp vdd vss mandl_line
 * Every tap from P0 to P8 carries one 50 fF MIM load, one clkbuf input and one samp input, so no
 * tap is heavier than another. P1 to P8 get their 50 fF outside the core, as the product loads.
 * Each dummy clkbuf drives 17 fF, the input of a clkbuf as on pd_clk and pd_data, so its edges
-* and supply current are those of the real ones. Left bare, these nodes held the solver near ten
-* Newton iterations a time point at ff.
+* and supply current are those of the real ones.
 xcp0 p0 vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 xbufclk p0 pd_clk vdd vss mandl_clkbuf
 xsamp0 p0 bank_clk s0 vdd vss mandl_samp

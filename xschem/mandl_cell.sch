@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 -180 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -150 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -120 0 0 {name=l4 lab=sp1}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -50 0 0 {name=MP2 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {switch, 0.6 um2 for matching. Operating point with mid at half supply and vbp from a 17/0.6 diode at the DAC's current: at the ss top code (15/63) it drops 0.50 V and leaves MP1 0.40 V against a Vdsat of 0.39 V at 1.8 V 27 C, but drops 0.56 V and leaves 0.29 V against 0.33 V at 1.71 V -40 C, where it costs 6% of the top current. At the ss lock code (7/48) MP1 keeps 0.20 and 0.12 V over Vdsat} 40 -70 0 0 0.2 0.2 {}
+T {switch, 0.6 um2 for matching. Operating point with mid at half supply and vbp from a 17/0.6 diode at the DAC's current: at the ss top code (15/63) it drops 0.50 V and leaves MP1 0.40 V against a Vdsat of 0.39 V at 1.8 V 27 C, but drops 0.56 V and leaves 0.29 V against 0.33 V at 1.71 V -40 C, where it costs 6% of the top current. At the ss lock code (7/48) MP1 keeps 0.20 and 0.12 V over Vdsat. A 6/0.15 switch lifts that limit, but its gate took the schematic line's ss top-code delay from 1682 to 1893 ps} 40 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -50 0 0 {name=l5 lab=in}
 C {lab_pin.sym} 20 -80 0 0 {name=l6 lab=sp1}
 C {lab_pin.sym} 20 -50 0 0 {name=l7 lab=vdd}
