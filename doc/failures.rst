@@ -404,7 +404,10 @@ ready at about the same time. The entries below are what the transistor loop tau
   rejected) with them bare and 39,782 over 1,546 (25.7 a point, 225 rejected) with each loaded by
   17 fF, a clock buffer input. The same deck takes 5.3 a point at tt. The loads stay, since the
   real buffers carry them, but most of the ff count comes from elsewhere. A 2 fF load on the
-  dummy bank flop's bare output changed nothing (26.2 a point).
+  dummy bank flop's bare output changed nothing (26.2 a point), and without the divider it took
+  30.9. Without the nine retime flops the deck takes 5.3 a point, and with the detector and bank
+  flops taken out and the retime inputs held low, 5.6, so the ff count comes from the retime
+  flops while their inputs move.
 
 Detector and sampling flops
 ---------------------------
