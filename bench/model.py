@@ -653,6 +653,15 @@ def agree(where, constants_path, loop, vdd, seed):
     return figures
 
 
+def dither_across_range(where, constants, constants_path, seed):
+    # model_frequencies imports this module, so it is imported here
+    import model_frequencies as frequencies
+    try:
+        return frequencies.across_range(where, constants, constants_path, seed)
+    except frequencies.FrequencyError as error:
+        raise BenchError(f"across the range: {error}") from None
+
+
 def save_constants(where, constants):
     path = where / "model_constants.txt"
     fit.write_constants(constants, path, [f"Fitted at {os.environ.get('SIGNOFF_CORNER', 'no corner')} by bench/model.py"])
@@ -669,7 +678,9 @@ def main(argv):
         where, header, netlist, vdd, seed = conditions()
         if mode == "model":
             constants, figures = measure(where, header, netlist, vdd)
-            figures |= run_model(where, save_constants(where, constants), seed)
+            constants_path = save_constants(where, constants)
+            figures |= run_model(where, constants_path, seed)
+            figures |= dither_across_range(where, constants, constants_path, seed)
         else:
             # The detector runs beside the code sweep, and the bias start beside the loop, so that
             # two simulations run at a time, as in the loop bench.
