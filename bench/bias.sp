@@ -73,6 +73,21 @@ let vbp_c = v(vbpc)
 set wr_singlescale
 set wr_vecnames
 wrdata bias_waves.txt iref_a iref_b iref_c supply_a supply_c en_c vbn_c vbp_c
+
+* COLD AND HOT
+* Operating points of copy a at both ends of the temperature range, at the corner's process and
+* supply. Copies b and c are off here, as their supply and en start at 0 V.
+set cold_temp = -40
+set hot_temp = 105
+echo temp iref_a > bias_temperature.txt
+option temp=$cold_temp
+op
+let iref_cold = i(viref_a)
+echo $cold_temp $&iref_cold >> bias_temperature.txt
+option temp=$hot_temp
+op
+let iref_hot = i(viref_a)
+echo $hot_temp $&iref_hot >> bias_temperature.txt
 .endc
 
 .end

@@ -9,18 +9,24 @@ SETTLE_BAND = 0.01
 LEAST_CURRENT = 1e-9   # below this the copy counts as not running
 LEAST_AFTER_EDGE = 1e-6
 OFF_LEAD = 100e-9       # off current is read this long before the en edge, clear of its coupling
+COLD_TEMP = -40
+HOT_TEMP = 105
 
 
 class MeasureError(Exception):
     pass
 
 
-def read_waves(path):
+def read_fields(path):
     try:
         with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
+            return [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}")
+
+
+def read_waves(path):
+    lines = read_fields(path)
     if not lines:
         raise MeasureError(f"{path} is empty")
 
@@ -49,6 +55,34 @@ def read_waves(path):
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError(f"{path} has time going backwards")
     return waves
+
+
+def read_temperatures(path):
+    lines = read_fields(path)
+    if not lines or lines[0] != ["temp", "iref_a"]:
+        raise MeasureError(f"{path} does not begin with the header 'temp iref_a'")
+
+    currents = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        try:
+            temp, current = (float(field) for field in fields)
+        except ValueError:
+            raise MeasureError(f"{path} line {number} is not a temperature and a current")
+        if current != current or temp in currents:
+            raise MeasureError(f"{path} line {number} holds nan or a repeated temperature")
+        currents[temp] = current
+    if sorted(currents) != [COLD_TEMP, HOT_TEMP]:
+        raise MeasureError(f"{path} holds the temperatures {sorted(currents)}, "
+                           f"not {COLD_TEMP} and {HOT_TEMP}")
+    return currents
+
+
+def temperature_figures(currents):
+    cold, hot = currents[COLD_TEMP], currents[HOT_TEMP]
+    if min(cold, hot) < LEAST_CURRENT:
+        raise MeasureError(f"copy a carries {cold:.3e} A at {COLD_TEMP} C and {hot:.3e} A at "
+                           f"{HOT_TEMP} C, so it is not running at both")
+    return {"iref_cold_ua": cold * 1e6, "iref_hot_ua": hot * 1e6, "iref_hot_cold_ratio": hot / cold}
 
 
 def final_value(time, values):
@@ -132,6 +166,7 @@ def main(arguments):
         return 1
     try:
         figures, failure = measure(read_waves(os.path.join(folder, "bias_waves.txt")), vdd)
+        figures.update(temperature_figures(read_temperatures(os.path.join(folder, "bias_temperature.txt"))))
     except MeasureError as error:
         print(f"error: {error}")
         return 1

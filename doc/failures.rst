@@ -14,8 +14,24 @@ Bias reference
   about 0.67 V, which does not fit in the stack. The core uses LVT devices.
 - **Core oscillation.** About 2.5 pF of output-mirror gate sat on the resistor node. The output
   now comes from a separate mirror branch, and the Vgs device was made smaller.
-- **Current fell with temperature** by about 0.9e-3/K with the Vgs device at W/L of 10. Its
-  W/L of 1.25 now matches the fall of Vgs to the resistor's coefficient.
+- **Current fell with temperature** by about 0.9e-3/K with the Vgs device at W/L of 10. A W/L
+  of 1.25 was then meant to match the fall of Vgs to the coefficient of res_xhigh_po, which the
+  simulation did not carry (next entry).
+- **Resistor coefficient not simulated.** In the sign-off's model set res_xhigh_po keeps one
+  resistance at every temperature, because its body resistance is an expression of the voltage
+  across it and ngspice drops the model's tc1 and tc2 there. The reference read flat over
+  temperature in simulation while the kit intends about -1.4e-3/K or more. The resistor is now
+  res_high_po, whose body coefficient (about +0.5e-3/K) the models carry, and the ``bias`` bench
+  reports iref at -40 and 105 C with a row on their ratio.
+- **Temperature-flat reference out of headroom.** With res_high_po, a Vgs device of W 2, L 4 um
+  rises with temperature as fast as the resistor, so iref moved 1% from -40 to 105 C. Its Vgs of
+  0.83 V and the follower above it left the gate node 0.16 V under a 1.71 V supply, and iref
+  moved 11% from 1.71 to 1.89 V. A four times wider follower gave the headroom back, but the
+  spread over the corners and crossings grew to +-22%. The crossings put the low resistor corner
+  at 105 C and the high one at -40 C, and only a current that falls with temperature pulls those
+  two towards the middle. The Vgs device is now W 2, L 1 um, where iref falls about 12% from -40
+  to 105 C and the spread is +-17%. These figures are from operating points of the schematic
+  with its DAC load, run by hand and not kept.
 - **No model bin.** An nfet_01v8_lvt with 3 um fingers at L = 4 um stopped ngspice with a
   non-positive Pclm. The device is drawn with one finger.
 - **Ringing read as slow settling.** Trapezoidal integration rang step to step after the en

@@ -113,9 +113,68 @@ def test_garbled_line(tmp_path):
         bias_measure.read_waves(path)
 
 
+def write_temperatures(path, rows=((-40, "1.2E-05"), (105, "9.0E-06")), header="temp iref_a"):
+    path.write_text(header + "\n" + "".join(f"{temp} {current}\n" for temp, current in rows))
+    return path
+
+
+def temperatures(path):
+    return bias_measure.temperature_figures(bias_measure.read_temperatures(path))
+
+
+def test_temperature_known_answer(tmp_path):
+    figures = temperatures(write_temperatures(tmp_path / "t.txt"))
+    assert figures["iref_cold_ua"] == pytest.approx(12.0, rel=1e-9)
+    assert figures["iref_hot_ua"] == pytest.approx(9.0, rel=1e-9)
+    assert figures["iref_hot_cold_ratio"] == pytest.approx(0.75, rel=1e-9)
+
+
+def test_temperature_rows_in_either_order(tmp_path):
+    rows = ((105, "1.2E-05"), (-40, "9.0E-06"))
+    figures = temperatures(write_temperatures(tmp_path / "t.txt", rows))
+    assert figures["iref_cold_ua"] == pytest.approx(9.0, rel=1e-9)
+    assert figures["iref_hot_cold_ratio"] == pytest.approx(4 / 3, rel=1e-9)
+
+
+@pytest.mark.parametrize("rows", [
+    ((-40, "1.2E-05"),),
+    ((-40, "1.2E-05"), (105, "9.0E-06"), (105, "9.0E-06")),
+    ((-40, "1.2E-05"), (27, "9.0E-06")),
+    ((-40, "1.2E-05"), (105, "9.0X-06")),
+    ((-40, "1.2E-05"), (105, "nan")),
+    ((-40, "1.2E-05"), ("105 9.0E-06", "1")),
+])
+def test_temperature_file_garbled(tmp_path, rows):
+    with pytest.raises(bias_measure.MeasureError):
+        temperatures(write_temperatures(tmp_path / "t.txt", rows))
+
+
+def test_temperature_file_without_header(tmp_path):
+    with pytest.raises(bias_measure.MeasureError):
+        temperatures(write_temperatures(tmp_path / "t.txt", header="temp iref"))
+
+
+def test_temperature_file_missing(tmp_path):
+    with pytest.raises(bias_measure.MeasureError):
+        bias_measure.read_temperatures(tmp_path / "absent.txt")
+
+
+def test_reference_off_at_one_end(tmp_path):
+    rows = ((-40, "1.2E-05"), (105, "2.0E-13"))
+    with pytest.raises(bias_measure.MeasureError):
+        temperatures(write_temperatures(tmp_path / "t.txt", rows))
+
+
 def test_main_fails_without_vdd(tmp_path, monkeypatch):
     write_waves(tmp_path / "bias_waves.txt")
+    write_temperatures(tmp_path / "bias_temperature.txt")
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert bias_measure.main(["bias_measure.py", str(tmp_path)]) == 1
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert bias_measure.main(["bias_measure.py", str(tmp_path)]) == 0
+
+
+def test_main_fails_without_temperature_file(tmp_path, monkeypatch):
+    write_waves(tmp_path / "bias_waves.txt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert bias_measure.main(["bias_measure.py", str(tmp_path)]) == 1

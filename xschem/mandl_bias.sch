@@ -31,14 +31,14 @@ C {lab_pin.sym} -20 -100 0 0 {name=l9 lab=gate}
 C {lab_pin.sym} 20 -130 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} 20 -100 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -70 0 0 {name=l12 lab=sense}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -100 0 0 {name=M4 L=4 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {sets Vgs across R1, W/L 1.25 puts the fall of Vgs with temperature level with that of R1, kept small so the sense node stays fast and the loop needs no compensation} 340 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -100 0 0 {name=M4 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {sets Vgs across R1. At W/L 2 its Vgs rises with temperature less than R1 does, so iref falls about 12% from -40 to 105 C, which gives the least spread over corners and crossings. The small gate keeps the sense node fast} 340 -120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -100 0 0 {name=l13 lab=sense}
 C {lab_pin.sym} 320 -130 0 0 {name=l14 lab=gate}
 C {lab_pin.sym} 320 -100 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 320 -70 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 100 0 0 {name=R1 L=9.6 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {Vgs/R for 10 uA, tc1 about -2.5e-3/K offsets the fall of Vgs} 40 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 100 0 0 {name=R1 L=68.7 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {Vgs/R for 10 uA at tt. high_po because the simulated models carry its coefficient (about +0.5e-3/K) and drop that of xhigh_po} 40 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 70 0 0 {name=l17 lab=sense}
 C {lab_pin.sym} 0 130 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} -20 100 0 0 {name=l19 lab=vss}
