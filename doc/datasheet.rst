@@ -567,6 +567,100 @@ clock-to-output is the minimum input delay of those pins, and the flow adds hold
 The DAC codes reach the switch gates within 5 ns of their clk_logic edge, which leaves the bias
 the rest of the cycle to settle.
 
+Bias reference
+--------------
+
+mandl_bias is a self-biased Vgs/R reference. An LVT nfet (W 2, L 1 um) holds its Vgs across a
+res_high_po resistor of 0.35 by 68.7 um, and an LVT pfet mirror returns the resistor current to
+it. A third pfet copy feeds the output diode, which mirrors iref into the DAC. While en is low
+every branch is cut. After en rises a start-up pair kicks the core and is then switched off by
+it, so start-up leaves no standing current.
+
+The resistor is res_high_po because the simulated models carry its temperature coefficient
+(about +0.5e-3/K in its body). They drop that of res_xhigh_po, whose body resistance is an
+expression of the voltage across it. At this current density the Vgs rises with temperature a
+little less than the resistor does, so iref falls about 12% from -40 to 105 C. Most of the
+spread comes from the resistor corners, about 15% of sheet resistance either way. We chose the
+fall with temperature because the crossings put the low resistor at 105 C and the high one at
+-40 C, and a falling current moves both towards the middle. A temperature-flat reference (a Vgs
+device of W 2, L 4 um) spread further and ran out of headroom at 1.71 V.
+
+iref is highest with the low resistor at slow process and lowest with the high resistor, and
+within a corner it is highest at -40 C. Over the three corners and four crossings it lies
+between 8.52 and 11.94 uA, that is -14.9% to +19.2% about the 10.01 uA at tt. The table is from
+``signoff sim signoff/mandl.toml bias --corner tt``, ``ss`` and ``ff`` and ``signoff sim
+bench/crossings.toml bias`` at each crossing, on commit ba26ce0 (schematic). The bias bench
+takes the cold and hot figures from operating points of the same deck at the corner's process,
+resistors and supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature, resistors
+     - iref
+     - At -40 C
+     - At 105 C
+     - 105 C over -40 C
+     - Settling after en
+   * - tt
+     - tt, 1.8 V, 25 C, nominal
+     - 10.01 uA
+     - 10.52 uA
+     - 9.28 uA
+     - 0.881
+     - 246.8 ns
+   * - ss
+     - ss, 1.71 V, 105 C, high
+     - 8.52 uA
+     - 9.60 uA
+     - 8.52 uA
+     - 0.887
+     - 289.9 ns
+   * - ff
+     - ff, 1.89 V, -40 C, low
+     - 11.86 uA
+     - 11.86 uA
+     - 10.44 uA
+     - 0.880
+     - 225.5 ns
+   * - ss_cold
+     - ss, 1.71 V, -40 C, high
+     - 9.60 uA
+     - 9.60 uA
+     - 8.52 uA
+     - 0.887
+     - 290.7 ns
+   * - ff_hot_low_supply
+     - ff, 1.71 V, 105 C, low
+     - 10.24 uA
+     - 11.56 uA
+     - 10.24 uA
+     - 0.885
+     - 238.2 ns
+   * - ss_passives_low
+     - ss, 1.71 V, 105 C, low
+     - 11.94 uA
+     - 13.23 uA
+     - 11.94 uA
+     - 0.903
+     - 239.9 ns
+   * - ff_passives_high
+     - ff, 1.89 V, -40 C, high
+     - 8.63 uA
+     - 8.63 uA
+     - 7.47 uA
+     - 0.865
+     - 279.4 ns
+
+The row bias_hot_cold_ratio (own) holds the ratio of the hot to the cold current between 0.84
+and 0.92. A resistor that the simulation reads with no temperature coefficient gives 0.94 to
+0.98 at the same corners, so the row fails if the coefficient is lost (a scratch run of the same
+bench on commit ba26ce0 with the body coefficient of res_high_po set to zero, not kept).
+
+The settling after en is set by the DAC rails. iref itself is within 1% about 90 ns after the
+edge at ss, and vbn and vbp take until 290 ns.
+
 Power
 -----
 
@@ -797,19 +891,25 @@ specification's.
      - 1.000
      - 1.000
      - 1.000
-     - ``bias``, schematic
+     - ``bias``, schematic, ``signoff sim`` on commit ba26ce0
    * - Bias start after en rises (bias_enable_restart, own)
      - 0.95 to 1.05
      - 1.000
      - 1.000
      - 1.000
-     - ``bias``, schematic
+     - ``bias``, schematic, ``signoff sim`` on commit ba26ce0
    * - Bias settling after en rises (bias_enable_settle, own)
      - at most 300 ns
-     - 242.6 ns
-     - 283.9 ns
-     - 221.7 ns
-     - ``bias``, schematic
+     - 246.8 ns
+     - 289.9 ns
+     - 225.5 ns
+     - ``bias``, schematic, ``signoff sim`` on commit ba26ce0
+   * - Bias current at 105 C over -40 C (bias_hot_cold_ratio, own)
+     - 0.84 to 0.92
+     - 0.881
+     - 0.887
+     - 0.880
+     - ``bias``, schematic, ``signoff sim`` on commit ba26ce0
    * - Detector offset at its pins (detector_offset, own)
      - within 6 ps
      - 0.12 ps
