@@ -23,10 +23,9 @@ PERIOD = 2.5e-9
 EDGE = 60e-12
 TARGET = PERIOD
 FIXED = 600e-12  # delay that the starving current does not move, for the search's prediction
-UNITS_PER_COARSE = 24
-FINE_CODES = 64
-TOP_CODE = UNITS_PER_COARSE * 15 + 63
-START_CODES = (160, 200)
+LAW = fit.hop_table.load_law()
+TOP_CODE = fit.hop_table.step_count(LAW) - 1
+START_CODES = tuple(fit.hop_table.step_index(LAW, *code) for code in ((5, 40), (7, 32)))
 SEARCH_RUNS = 10
 SEARCH_CYCLES = 5
 
@@ -84,12 +83,11 @@ class BudgetError(Exception):
 
 
 def split_code(code):
-    """Coarse and fine code for a DAC code in units, with the fine code kept off its ends."""
-    coarse = min(15, max(0, (code - 24) // UNITS_PER_COARSE))
-    fine = code - UNITS_PER_COARSE * coarse
-    if not 0 <= fine < FINE_CODES:
-        raise BudgetError(f"DAC code {code} has no coarse and fine code")
-    return coarse, fine
+    """Coarse and fine code of a DAC code, counted in the steps of the counter."""
+    try:
+        return fit.hop_table.step_code(LAW, code)
+    except fit.hop_table.LawError as error:
+        raise BudgetError(str(error)) from None
 
 
 # LINE RIG
@@ -106,8 +104,10 @@ xcp8 p8 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 xpd pd_data pd_clk pd_q vdd 0 mandl_pd
 xbufbank pd_clk bank_clk vdd 0 mandl_clkbuf
 xdummydata pd_data dummydata vdd 0 mandl_clkbuf
+cdummydata dummydata 0 17f
 """ + "".join(f"xcp{k} p{k} 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1\n"
               f"xdummy{k} p{k} dummy{k} vdd 0 mandl_clkbuf\n"
+              f"cdummy{k} dummy{k} 0 17f\n"
               f"xsamp{k} p{k} bank_clk s{k} vdd 0 mandl_samp\n" for k in range(1, 8))
 
 

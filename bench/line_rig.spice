@@ -24,6 +24,7 @@ xbufdata p8 pd_data vdd 0 mandl_clkbuf
 xpd pd_data pd_clk pd_q vdd 0 mandl_pd
 xbufbank pd_clk bank_clk vdd 0 mandl_clkbuf
 xdummydata pd_data dummydata vdd 0 mandl_clkbuf
+cdummydata dummydata 0 17f
 
 * SAMPLING BANK
 xsamp0 p0 bank_clk s0 vdd 0 mandl_samp
@@ -37,13 +38,21 @@ xsamp7 p7 bank_clk s7 vdd 0 mandl_samp
 xsamp8 p8 bank_clk s8 vdd 0 mandl_samp
 
 * DUMMY CLOCK BUFFERS
+* Each drives a clkbuf input's 17 fF, as in the core.
 xdummy1 p1 dummy1 vdd 0 mandl_clkbuf
+cdummy1 dummy1 0 17f
 xdummy2 p2 dummy2 vdd 0 mandl_clkbuf
+cdummy2 dummy2 0 17f
 xdummy3 p3 dummy3 vdd 0 mandl_clkbuf
+cdummy3 dummy3 0 17f
 xdummy4 p4 dummy4 vdd 0 mandl_clkbuf
+cdummy4 dummy4 0 17f
 xdummy5 p5 dummy5 vdd 0 mandl_clkbuf
+cdummy5 dummy5 0 17f
 xdummy6 p6 dummy6 vdd 0 mandl_clkbuf
+cdummy6 dummy6 0 17f
 xdummy7 p7 dummy7 vdd 0 mandl_clkbuf
+cdummy7 dummy7 0 17f
 
 * DAC AND CODE LEVELS
 * The fine code reaches the DAC as a thermometer, unit k high for fine codes of k and above. The

@@ -18,7 +18,7 @@ HOLD_OFFSETS = (-2, -1, 0, 1, 0, -1, -2)  # fine codes held after the search, ag
 OUTWARD = 4  # the first holds, L-2 to L+1, each at its own code
 SETTLED_CYCLES = 2  # the last cycles of each hold, after the bias has followed the code
 PRESET_STEPS = 12
-HOP_STEPS = 24  # DAC steps that a hop of the counter takes back, HOP / 8
+LAW = fit.hop_table.load_law()
 SETTLING_CYCLES = 6000  # 15 us at 400 MHz, well past the lock time that the specification allows
 AFTER_LOCK = 200
 LOW, HIGH = 0.3, 0.7  # flop levels, as fractions of vdd
@@ -231,12 +231,15 @@ def loop_locked(settling, figures):
 
 # SETTLING RUN
 def preset_below(coarse, fine, steps):
-    """The code steps below coarse/fine, taking a coarse step down as the counter's hop would."""
-    fine -= steps
-    if fine < 0 and coarse > 0:
-        coarse, fine = coarse - 1, fine + HOP_STEPS
-    if fine < 0:
-        raise LoopError(f"no preset {steps} steps below a lock code at coarse 0")
+    """The code steps below coarse/fine, taking a coarse step down where the counter's hop would."""
+    _, down = fit.hop_table.tables(LAW)
+    for _ in range(steps):
+        if fine > 0:
+            fine -= 1
+        elif coarse > 0:
+            coarse, fine = coarse - 1, down[coarse] // fit.hop_table.COUNTS_PER_CODE
+        else:
+            raise LoopError(f"no preset {steps} steps below a lock code at coarse 0")
     return coarse, fine
 
 
@@ -275,7 +278,7 @@ def settling_figures(trace, preset, period):
     if len(trace) <= lock + AFTER_LOCK:
         raise LoopError(f"the settling run ends {len(trace) - lock - 1} cycles after lock, under {AFTER_LOCK}")
     window = trace[lock + 1:lock + AFTER_LOCK + 1]
-    codes = sorted({HOP_STEPS * coarse + units for _, coarse, units, _ in window})
+    codes = sorted({fit.hop_table.step_index(LAW, coarse, units) for _, coarse, units, _ in window})
     figures = {"settling_locked": int(all(cycle[3] for cycle in trace[lock:lock + AFTER_LOCK + 1])),
                "settling_lock_us": lock * period * 1e6, "settling_codes": len(codes)}
     return figures, codes

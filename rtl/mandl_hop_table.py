@@ -95,6 +95,35 @@ def tables(law):
     return up, down
 
 
+# CODES IN STEP ORDER
+# Benches that search or count codes walk them as the counter steps up: every fine code of band 0,
+# then each band from the fine code that an upward hop lands on. A code under its band's landing
+# takes the index below that landing, so a dither across a hop still reads as adjacent codes.
+def band_starts(law):
+    up, _ = tables(law)
+    return [0] + [entry // COUNTS_PER_CODE for entry in up[:BANDS - 1]]
+
+
+def step_count(law):
+    return sum(FINE_TOP + 1 - start for start in band_starts(law))
+
+
+def step_index(law, coarse, fine):
+    if not (0 <= coarse < BANDS and 0 <= fine <= FINE_TOP):
+        raise LawError(f"no DAC code {coarse}/{fine}")
+    starts = band_starts(law)
+    return sum(FINE_TOP + 1 - start for start in starts[:coarse]) + fine - starts[coarse]
+
+
+def step_code(law, index):
+    for coarse, start in enumerate(band_starts(law)):
+        width = FINE_TOP + 1 - start
+        if 0 <= index < width:
+            return coarse, start + index
+        index -= width
+    raise LawError("a DAC step index outside the DAC")
+
+
 def render(law):
     up, down = tables(law)
 

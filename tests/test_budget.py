@@ -141,12 +141,17 @@ def test_a_missing_block_fails():
 
 
 # CODES
-def test_code_splits_as_the_coarse_band_allows():
-    assert budget.split_code(135) == (4, 39)
-    assert budget.split_code(216) == (8, 24)
+def test_code_counts_the_steps_of_the_counter():
+    starts = budget.fit.hop_table.band_starts(budget.LAW)
     assert budget.split_code(10) == (0, 10)
+    assert budget.split_code(63) == (0, 63)
+    assert budget.split_code(64) == (1, starts[1])
+    assert budget.split_code(64 + 63 - starts[1]) == (1, 63)
+    assert budget.split_code(budget.TOP_CODE) == (15, 63)
     with pytest.raises(budget.BudgetError):
-        budget.split_code(15 * 24 + 64)
+        budget.split_code(budget.TOP_CODE + 1)
+    with pytest.raises(budget.BudgetError):
+        budget.split_code(-1)
 
 
 # NOISE FILES

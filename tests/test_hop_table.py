@@ -96,3 +96,25 @@ def test_the_script_refuses_a_missing_law(tmp_path):
                            "--out", str(tmp_path / "table.svh")], capture_output=True, text=True)
     assert done.returncode == 1
     assert "cannot read" in done.stderr
+
+
+# CODES IN STEP ORDER
+def test_step_index_walks_the_counter_up_through_every_hop():
+    law = hop_table.load_law()
+    up, _ = hop_table.tables(law)
+    indices = [hop_table.step_index(law, *hop_table.step_code(law, index)) for index in range(hop_table.step_count(law))]
+    assert indices == list(range(hop_table.step_count(law)))
+    for coarse in range(15):
+        landing = (coarse + 1, up[coarse] // 8)
+        assert hop_table.step_index(law, *landing) == hop_table.step_index(law, coarse, 63) + 1
+    assert hop_table.step_code(law, 0) == (0, 0)
+    assert hop_table.step_code(law, hop_table.step_count(law) - 1) == (15, 63)
+
+
+def test_step_index_refuses_a_code_outside_the_dac():
+    law = hop_table.load_law()
+    for code in ((16, 0), (0, 64), (-1, 3)):
+        with pytest.raises(hop_table.LawError):
+            hop_table.step_index(law, *code)
+    with pytest.raises(hop_table.LawError):
+        hop_table.step_code(law, hop_table.step_count(law))

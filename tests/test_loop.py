@@ -333,6 +333,10 @@ def settling_text(codes, locked, preset=(7, 17)):
     return "\n".join(lines)
 
 
+def step(coarse, fine):
+    return loop.fit.hop_table.step_index(loop.LAW, coarse, fine)
+
+
 def test_settling_run_lock_time_and_codes():
     codes = [(7, 30)] * 10 + [(7, 30), (7, 31)] * 150
     locked = [False] * 10 + [True] * 300
@@ -340,7 +344,7 @@ def test_settling_run_lock_time_and_codes():
     figures, visited = loop.settling_figures(trace, (7, 17), PERIOD)
     assert figures["settling_locked"] == 1
     assert figures["settling_lock_us"] == pytest.approx(14 * PERIOD * 1e6)
-    assert visited == [24 * 7 + 30, 24 * 7 + 31]
+    assert visited == [step(7, 30), step(7, 31)]
     assert loop.code_offsets(visited) == [-1, 0]
 
 
@@ -359,9 +363,10 @@ def test_settling_run_that_drops_lock_or_ends_early():
 
 
 def test_settling_codes_cross_a_coarse_step_in_order():
-    codes = [(6, 23), (7, 0)] * 150
+    landing = loop.fit.hop_table.band_starts(loop.LAW)[7]
+    codes = [(6, 63), (7, landing)] * 150
     figures, visited = loop.settling_figures(loop.read_settling(settling_text(codes, [True] * 300)), (7, 17), PERIOD)
-    assert visited == [167, 168]
+    assert visited == [step(6, 63), step(6, 63) + 1]
 
 
 def test_garbled_settling_lines_fail():
@@ -387,7 +392,8 @@ def test_code_offsets():
 
 def test_preset_below_takes_the_hop():
     assert loop.preset_below(8, 30, 12) == (8, 18)
-    assert loop.preset_below(8, 5, 12) == (7, 17)
+    _, down = loop.fit.hop_table.tables(loop.LAW)
+    assert loop.preset_below(8, 5, 12) == (7, down[8] // 8 - 6)
     with pytest.raises(loop.LoopError, match="coarse 0"):
         loop.preset_below(0, 5, 12)
 
@@ -539,7 +545,7 @@ def test_a_settling_log_holding_one_assertion_fails(tmp_path, monkeypatch):
     locked = [False] * 10 + [True] * 300
     text = settling_text(codes, locked)
     figures, visited = settle(tmp_path, monkeypatch, text + "\nmodel_assertions = 0\n")
-    assert figures["settling_locked"] == 1 and visited == [198, 199]
+    assert figures["settling_locked"] == 1 and visited == [step(7, 30), step(7, 31)]
     asserted = text + "\nASSERTION mandl_analog at 512.500 ns: P8 error 31.0 ps while locked, fine step 8.5 ps"
     with pytest.raises(model.BenchError, match="asserted in its settling run"):
         settle(tmp_path, monkeypatch, asserted + "\nmodel_assertions = 1\n")

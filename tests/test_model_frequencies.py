@@ -46,7 +46,11 @@ def test_fine_step_at_the_band_ends_stays_in_the_band():
     assert largest == pytest.approx(400e3 / (229 * 230), rel=1e-9)
 
 
-@pytest.mark.parametrize("code, preset", [((5, 40), (5, 28)), ((5, 3), (4, 15)), ((0, 11), (0, 23)), ((0, 12), (0, 0))])
+DOWN_LANDING_5 = frequencies.fit.hop_table.tables(frequencies.loop.LAW)[1][5] // 8
+
+
+@pytest.mark.parametrize("code, preset", [((5, 40), (5, 28)), ((5, 3), (4, DOWN_LANDING_5 - 8)), ((0, 11), (0, 23)),
+                                          ((0, 12), (0, 0))])
 def test_preset_below_or_above_where_coarse_0_has_no_room(code, preset):
     assert frequencies.preset_code(*code) == preset
 
