@@ -13,6 +13,7 @@ Xcp8 p8 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 Xbufclk p0 pd_clk vdd 0 mandl_clkbuf
 Xbufdata p8 pd_data vdd 0 mandl_clkbuf
 Xbufdummy pd_data dummy_out vdd 0 mandl_clkbuf
+Cdummy dummy_out 0 17f
 
 * DEVICE UNDER TEST
 Vclk_meter pd_clk clk_pin 0
