@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import bisect
+import math
 import os
 import re
 import subprocess
@@ -31,6 +32,8 @@ CODE_EDGE = 80e-12
 SWEEP = ((8, 63, 2.5, 5), (8, 32, 2.5, 5), (8, 0, 2.5, 5), (6, 32, 2.5, 5), (4, 63, 2.5, 5), (4, 32, 2.5, 5),
          (2, 32, 5.0, 4), (0, 63, 5.0, 4), (1, 32, 5.0, 4), (0, 32, 5.0, 4), (0, 0, 10.0, 2))
 TAIL_NS = 12.0  # after the last code, for its slow edges to reach P8
+# The vbn diode carries the DAC's whole output current, so the sweep records its drain current.
+DAC_CURRENT = "@m.xcore.xdac.xmdn.msky130_fd_pr__nfet_01v8[id]"
 SETTLE_NS = 7.0  # a code's edges count from this long after its step, if they reach P8 before the next
 LAG_WINDOW_NS = 8.0
 
@@ -186,9 +189,9 @@ def sweep_deck(header, netlist, vdd, ports):
               ".control", "set nodesets = ( xcore.xbias.sense xcore.xbias.gate xcore.xbias.vbp xcore.xbias.tap )", ".endc",
               f'.include "{CORE_NODESETS}"']
     lines += ["", ".option method=trap klu reltol=2e-3", f".tran 25p {stop:.6g} 0 25p", "",
-              ".control", "run", *READ_BACK, "set wr_singlescale", "set wr_vecnames",
+              ".control", f"save all {DAC_CURRENT}", "run", *READ_BACK, "set wr_singlescale", "set wr_vecnames",
               "wrdata sweep.txt v(ref_in) v(xcore.p0) " + " ".join(f"v(p{k})" for k in range(1, 9))
-              + " v(clk_logic) v(dec) " + " ".join(f"v(samp{k})" for k in range(1, 9)),
+              + " v(clk_logic) v(dec) " + " ".join(f"v(samp{k})" for k in range(1, 9)) + f" {DAC_CURRENT}",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines), segments
 
@@ -204,18 +207,43 @@ def latest_before(times, moment):
     return earlier[-1] if earlier else None
 
 
+def value_at(time, values, moment):
+    index = min(max(1, bisect.bisect_left(time, moment)), len(time) - 1)
+    fraction = (moment - time[index - 1]) / (time[index] - time[index - 1])
+    return values[index - 1] + fraction * (values[index] - values[index - 1])
+
+
+def mean_over(time, values, start, end):
+    """Time average of a sampled waveform from start to end, by the trapezoid rule."""
+    inside = [(t, value) for t, value in zip(time, values) if start < t < end]
+    if not inside:
+        raise BenchError(f"no sample between {start:.4g} and {end:.4g} s")
+    if not all(math.isfinite(value) for _, value in inside):
+        raise BenchError(f"a sample between {start:.4g} and {end:.4g} s is not a number")
+    edges = [(start, value_at(time, values, start)), *inside, (end, value_at(time, values, end))]
+    area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(edges, edges[1:]))
+    return area / (end - start)
+
+
 def read_sweep(path, segments, vdd):
-    """Settled delays at each code, the fixed lags, and cell delays after each code step."""
+    """Settled delays and DAC currents at each code, the fixed lags, and cell delays after each code step.
+
+    The current is averaged over the whole periods that end a code's segment from SETTLE_NS on.
+    """
     taps = ["xcore.p0"] + [f"p{k}" for k in range(1, 9)]
     flags = ["dec"] + [f"samp{k}" for k in range(1, 9)]
-    table = fit.read_wrdata(path, ["ref_in", *taps, "clk_logic", *flags])
+    table = fit.read_wrdata(path, ["ref_in", *taps, "clk_logic", *flags, DAC_CURRENT])
     time, half = table["time"], vdd / 2
     launches = fit.crossings(time, table["ref_in"], half)
     edges = fit.follow_edges([fit.crossings(time, table[tap], half) for tap in taps], launches)
     stop = time[-1]
 
-    points, p0_lags, measured = [], [], {}
-    for index, (start, end, coarse, fine, _) in enumerate(segments):
+    points, currents, p0_lags, measured = [], [], [], {}
+    for index, (start, end, coarse, fine, period) in enumerate(segments):
+        periods = int((end - start - SETTLE_NS * 1e-9) / period + 1e-6)
+        if periods < 1 or end > stop:
+            raise BenchError(f"the sweep holds no settled period at coarse {coarse} fine {fine}")
+        currents.append((coarse, fine, mean_over(time, table[DAC_CURRENT], end - periods * period, end)))
         last = end if index < len(segments) - 1 else stop
         good = [(launch, taps_at) for launch, taps_at in zip(launches, edges)
                 if launch >= start + SETTLE_NS * 1e-9 and taps_at[-1] <= last]
@@ -253,7 +281,7 @@ def read_sweep(path, segments, vdd):
     if not retimes:
         raise BenchError("dec and samp never changed after a clk_logic edge in the code sweep")
 
-    return {"points": points, "steps": steps, "p0_lag_ns": median(p0_lags) * fit.NANO,
+    return {"points": points, "currents": currents, "steps": steps, "p0_lag_ns": median(p0_lags) * fit.NANO,
             "clock_lag_ns": median(clock_lags) * fit.NANO, "retime_ns": median(retimes) * fit.NANO}
 
 
@@ -405,7 +433,8 @@ def measure_line(where, header, netlist, vdd, beside=False):
     if not beside:
         detector = measure_detector(where, header, netlist, vdd)
     sweep = read_sweep(where / "sweep.txt", segments, vdd)
-    line, rms_ns = fit.fit_line(sweep["points"])
+    weights, unit, dac_base, dac_worst = fit.fit_dac(sweep["currents"])
+    line, rms_ns = fit.fit_line(sweep["points"], weights)
     worst_ns = max(abs(fit.line_delay(line, c, f) - d) for c, f, d in sweep["points"])
 
     samples = []
@@ -419,9 +448,11 @@ def measure_line(where, header, netlist, vdd, beside=False):
                  "flop_ready_ns": detector["flop_ready_ns"], "p0_lag_ns": sweep["p0_lag_ns"],
                  "clock_lag_ns": sweep["clock_lag_ns"], "retime_ns": sweep["retime_ns"]}
     figures = {"delay_fit_rms_ps": rms_ns * 1e3, "delay_fit_worst_ps": worst_ns * 1e3,
-               "bank_window_ps": detector["bank_window_ps"]}
-    for coarse, fine, delay in sweep["points"]:
-        print(f"code {coarse}/{fine}: {delay * 1e3:.1f} ps on the transistors, {fit.line_delay(line, coarse, fine) * 1e3:.1f} ps fitted")
+               "bank_window_ps": detector["bank_window_ps"], "dac_unit_ua": unit * 1e6, "dac_base_units": dac_base,
+               "dac_fit_worst_lsb": dac_worst}
+    for (coarse, fine, delay), (_, _, amperes) in zip(sweep["points"], sweep["currents"]):
+        print(f"code {coarse}/{fine}: {delay * 1e3:.1f} ps on the transistors, {fit.line_delay(line, coarse, fine) * 1e3:.1f} ps "
+              f"fitted, DAC {amperes * 1e6:.3f} uA")
     return constants, figures
 
 

@@ -92,7 +92,7 @@ def follow_edges(tap_edges, launches):
     return followed
 
 
-# LINE FIT
+# LINE AND DAC
 def fine_weight(constants, coarse):
     return constants["fine_weight_high" if coarse >= constants["fine_law_code"] else "fine_weight_low"]
 
@@ -128,33 +128,95 @@ def solve(matrix, vector):
     return result
 
 
-def _fit_at(points, fixed_ns, law):
-    """Currents and gain for a given D0. 1/(D - D0) is linear in them, and is weighted so that the
-    residual it minimises is that of the delay."""
+def coarse_current(weights, coarse, fine):
+    """Current of a code above the line's base current, in the model's unit."""
+    return code_current(dict(weights, base_current=0.0), coarse, fine)
+
+
+# DAC CURRENTS
+def dac_law():
+    """The fine law's coarse code and its low level in reference units, from the DAC script."""
+    try:
+        law = hop_table.load_law()
+    except hop_table.LawError as error:
+        raise FitError(str(error)) from None
+    return law.FINE_LAW_CODE, hop_table.fine_lsb(law, 0)
+
+
+def check_codes(codes, unknowns):
+    if len(codes) < unknowns + 1:
+        raise FitError(f"{len(codes)} codes cannot fit {unknowns} constants with a check")
+    for coarse, fine in codes:
+        if not (0 <= coarse <= 15 and 0 <= fine <= 63):
+            raise FitError(f"no DAC code coarse {coarse} fine {fine}")
+
+
+def fit_dac(currents, law=None):
+    """Coarse weights and fine levels from the DAC's output current at each code.
+
+    currents holds (coarse, fine, current in A). I = Ib + sum of w_i c_i + If(c) f is fitted by least
+    squares, with If(c) split at the law's code. The model counts current in units of the DAC's low
+    fine level over the law's low level, so fine_weight_low is the law's and the rest are measured.
+    Returns the weights, one unit in A, the code-0 current in units and the worst residual in low
+    fine LSB.
+    """
+    law_code, low = law or dac_law()
+    codes = {(coarse, fine) for coarse, fine, _ in currents}
+    check_codes(codes, 7)
+    for side, name in ((False, "below"), (True, "from")):
+        if len({fine for coarse, fine in codes if (coarse >= law_code) == side}) < 2:
+            raise FitError(f"the codes {name} coarse {law_code} hold one fine code, so its fine level is not set")
+    for coarse, fine, amperes in currents:
+        if not math.isfinite(amperes) or amperes <= 0:
+            raise FitError(f"the DAC current at coarse {coarse} fine {fine} is {amperes:g} A")
+
+    def row(coarse, fine):
+        high = coarse >= law_code
+        return [1.0] + [float(coarse >> bit & 1) for bit in range(4)] + [0.0 if high else fine, fine if high else 0.0]
+
     size = 7
-    law_code, low = law
     normal = [[0.0] * size for _ in range(size)]
     right = [0.0] * size
+    for coarse, fine, amperes in currents:
+        terms = row(coarse, fine)
+        for i in range(size):
+            right[i] += terms[i] * amperes
+            for j in range(size):
+                normal[i][j] += terms[i] * terms[j]
+    terms = solve(normal, right)
+    if terms[5] <= 0 or terms[6] <= 0:
+        raise FitError(f"a fine unit adds {terms[5]:.3g} A below coarse {law_code} and {terms[6]:.3g} A from it up")
+    unit = terms[5] / low
+    weights = {f"coarse_weight{bit}": terms[1 + bit] / unit for bit in range(4)}
+    weights |= {"fine_weight_low": low, "fine_weight_high": terms[6] / unit, "fine_law_code": law_code}
+    for bit in range(4):
+        if weights[f"coarse_weight{bit}"] <= 0:
+            raise FitError(f"coarse bit {bit} adds no current to the DAC")
+    base = terms[0] / unit
+    worst = max(abs(base + coarse_current(weights, coarse, fine) - amperes / unit) for coarse, fine, amperes in currents)
+    return weights, unit, base, worst / low
+
+
+# LINE FIT
+def _fit_at(points, fixed_ns, weights):
+    """Gain and base current for a given D0 with the DAC's weights held. 1/(D - D0) is linear in the
+    code's current, and is weighted so that the residual it minimises is that of the delay."""
+    sums = [[0.0, 0.0], [0.0, 0.0]]
+    right = [0.0, 0.0]
     for coarse, fine, delay in points:
         if delay <= fixed_ns:
             return None
         inverse = 1.0 / (delay - fixed_ns)
-        high = coarse >= law_code
-        row = [1.0] + [float(coarse >> bit & 1) for bit in range(4)] + [0.0 if high else fine, fine if high else 0.0]
+        terms = (1.0, coarse_current(weights, coarse, fine))
         weight = 1.0 / inverse ** 4
-        for i in range(size):
-            right[i] += weight * row[i] * inverse
-            for j in range(size):
-                normal[i][j] += weight * row[i] * row[j]
-    terms = solve(normal, right)
-    if terms[5] <= 0 or terms[6] <= 0:
+        for i in range(2):
+            right[i] += weight * terms[i] * inverse
+            for j in range(2):
+                sums[i][j] += weight * terms[i] * terms[j]
+    offset, slope = solve(sums, right)
+    if slope <= 0 or offset <= 0:
         return None
-    gain = low / terms[5]
-    constants = {"line_fixed_ns": fixed_ns, "line_gain": gain, "base_current": terms[0] * gain, "fine_weight_low": low,
-                 "fine_weight_high": terms[6] * gain, "fine_law_code": law_code}
-    constants |= {f"coarse_weight{bit}": terms[1 + bit] * gain for bit in range(4)}
-    if constants["base_current"] <= 0:
-        return None
+    constants = dict(weights, line_fixed_ns=fixed_ns, line_gain=1.0 / slope, base_current=offset / slope)
     error = math.sqrt(sum((line_delay(constants, c, f) - d) ** 2 for c, f, d in points) / len(points))
     return error, constants
 
@@ -176,45 +238,27 @@ def golden(function, low, high, steps=80):
     return (a + b) / 2
 
 
-def dac_law():
-    """The fine law's coarse code and its low level in reference units, from the DAC script."""
-    try:
-        law = hop_table.load_law()
-    except hop_table.LawError as error:
-        raise FitError(str(error)) from None
-    return law.FINE_LAW_CODE, hop_table.fine_lsb(law, 0)
-
-
-def fit_line(points, law=None):
+def fit_line(points, weights):
     """D(c, f) = D0 + K / (I0 + sum of w_i c_i + If(c) f) in ns from (coarse, fine, delay) points.
 
-    If(c) is fine_weight_low below the law's code and fine_weight_high from it up. law gives that code and
-    the low level, which the fit holds, so the currents come out in the DAC's reference units.
+    weights holds the coarse weights, both fine levels and the law's code, from fit_dac. D0, K and I0
+    are fitted, so I0 is the part of the line's current that no code moves.
     """
-    law = law or dac_law()
-    codes = {(coarse, fine) for coarse, fine, _ in points}
-    if len(codes) < 9:
-        raise FitError(f"{len(codes)} codes cannot fit eight constants with a check")
-    for side, name in ((False, "below"), (True, "from")):
-        if len({fine for coarse, fine in codes if (coarse >= law[0]) == side}) < 2:
-            raise FitError(f"the codes {name} coarse {law[0]} hold one fine code, so its fine weight is not set")
+    check_codes({(coarse, fine) for coarse, fine, _ in points}, 3)
     for coarse, fine, delay in points:
-        if not (0 <= coarse <= 15 and 0 <= fine <= 63) or not 0 < delay < 1e3:
+        if not 0 < delay < 1e3:
             raise FitError(f"point coarse {coarse} fine {fine} delay {delay} is out of range")
     shortest = min(delay for _, _, delay in points)
 
     def error(fixed_ns):
-        fitted = _fit_at(points, fixed_ns, law)
+        fitted = _fit_at(points, fixed_ns, weights)
         return fitted[0] if fitted else 1e30
 
     fixed_ns = golden(error, 0.0, 0.999 * shortest)
-    fitted = _fit_at(points, fixed_ns, law)
+    fitted = _fit_at(points, fixed_ns, weights)
     if fitted is None:
         raise FitError("no delay curve of the form D0 + K/I fits the points")
     rms_ns, constants = fitted
-    for bit in range(4):
-        if constants[f"coarse_weight{bit}"] <= 0:
-            raise FitError(f"coarse bit {bit} does not shorten the line")
     return constants, rms_ns
 
 

@@ -13,8 +13,9 @@ module mandl_analog (
 );
 
     // FITTED CONSTANTS
-    // Currents are counted in reference units of the DAC, and the fit holds fine_weight_low at
-    // the fine law's low level.
+    // The coarse weights and both fine levels are fitted to the DAC's own output current, and D0, K
+    // and I0 to the line's delays with those weights held. A unit of current is the DAC's low fine
+    // LSB over the fine law's low level, so fine_weight_low is the law's.
     real line_fixed_ns;        // D0, the part of the P0 to P8 delay that does not scale with current
     real line_gain;            // K in ns times units of current
     real base_current;         // I0

@@ -165,3 +165,42 @@ def test_hop_case(model_top, tmp_path, carry_error, high_factor):
         assert {hop for hop in expected if min(hop) >= LAW.FINE_LAW_CODE} <= set(over)
     else:
         assert over == []
+
+
+# HOP CASE ON THE DAC FIT
+# The weights come from DAC currents in amperes through the fit that the model bench runs: a DAC
+# that follows the law hops within one fine LSB, and one whose fine units carry one reference unit
+# at every coarse code, as before the law, fails the hops that the table sets for the law.
+sys.path.insert(0, str(ROOT / "bench"))
+
+import model_fit as fit  # noqa: E402
+
+CURRENT_CODES = [(8, 63), (8, 32), (8, 0), (6, 32), (4, 63), (4, 32), (2, 32), (0, 63), (1, 32), (0, 32), (0, 0)]
+
+
+def dac_currents(fine_low, fine_high, unit_amperes=1.2e-6, base=48.0):
+    def units(coarse, fine):
+        return (base + LAW.COARSE_LSB_UNITS * coarse
+                + (fine_high if coarse >= LAW.FINE_LAW_CODE else fine_low) * fine)
+
+    return [(coarse, fine, units(coarse, fine) * unit_amperes) for coarse, fine in CURRENT_CODES]
+
+
+@pytest.mark.parametrize("levels, failing", [((None, None), False), ((1.0, 1.0), True)])
+def test_hop_case_on_fitted_dac_currents(model_top, tmp_path, levels, failing):
+    low = levels[0] or hop_table.fine_lsb(LAW, 0)
+    high = levels[1] or hop_table.fine_lsb(LAW, 15)
+    weights, _, _, _ = fit.fit_dac(dac_currents(low, high))
+    lines = [line for line in KNOWN.read_text().split("\n")
+             if not line.startswith(("coarse_weight", "fine_weight", "fine_law_code"))]
+    path = tmp_path / "constants.txt"
+    path.write_text("\n".join(lines + [f"{name} {value!r}" for name, value in weights.items()]) + "\n")
+    done = subprocess.run(["vvp", "-n", str(model_top), f"+constants={path}", "+seed=1"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    expected = expected_hops(weights)
+    assert values(done.stdout, "hops_checked") == [30]
+    assert values(done.stdout, "hop_worst_lsb") == pytest.approx([max(expected.values())], abs=1e-3)
+    assert (values(done.stdout, "hop_assertions")[0] > 0) == failing
+    if not failing:
+        assert max(expected.values()) <= 1.0

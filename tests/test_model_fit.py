@@ -85,71 +85,121 @@ def test_clean_delays_drop_a_pulse_that_died():
     assert fit.clean_delays(launches, edges) == [(0.0, 8.0), (10.0, 8.0), (20.0, 8.0)]
 
 
-# LINE FIT
-def test_fit_recovers_a_known_line():
-    constants, rms = fit.fit_line(known_points(), LAW)
-    assert rms < 1e-6
-    for name, value in KNOWN.items():
-        assert constants[name] == pytest.approx(value, rel=1e-3), name
+# DAC FIT
+# The known DAC gives 0.5 uA a unit, so its currents are KNOWN's in units of 0.5 uA.
+UNIT_A = 0.5e-6
+WEIGHTS = {name: KNOWN[name] for name in ("coarse_weight0", "coarse_weight1", "coarse_weight2", "coarse_weight3",
+                                          "fine_weight_low", "fine_weight_high", "fine_law_code")}
 
 
-def test_fit_counts_currents_in_the_laws_low_level():
-    constants, _ = fit.fit_line(known_points(), (6, 0.5))
-    assert constants["fine_weight_low"] == 0.5
-    assert constants["fine_weight_high"] == pytest.approx(1.0, rel=1e-3)
-    assert constants["base_current"] == pytest.approx(25.0, rel=1e-3)
-    assert constants["line_gain"] == pytest.approx(200.0, rel=1e-3)
+def known_currents(constants=KNOWN, unit=UNIT_A):
+    return [(c, f, fit.code_current(constants, c, f) * unit) for c, f in CODES]
 
 
-def test_fit_splits_the_fine_weights_at_the_law_code():
-    # The same line read with the split at coarse 7 puts coarse 6 below it, where no fit can hold both weights.
-    _, rms = fit.fit_line(known_points(), (7, 1.0))
-    assert rms > 1e-3
-    swapped = dict(KNOWN, fine_weight_low=2.0, fine_weight_high=1.0)
-    constants, _ = fit.fit_line(known_points(swapped), (6, 2.0))
-    assert constants["fine_weight_high"] == pytest.approx(1.0, rel=1e-3)
+def test_dac_fit_gives_back_its_weights():
+    weights, unit, base, worst = fit.fit_dac(known_currents(), LAW)
+    assert unit == pytest.approx(UNIT_A, rel=1e-9)
+    assert base == pytest.approx(50.0, rel=1e-9)
+    assert worst < 1e-9
+    for name, value in WEIGHTS.items():
+        assert weights[name] == pytest.approx(value, rel=1e-9), name
 
 
-def test_fit_needs_fine_codes_on_both_sides_of_the_law_code():
-    points = [point for point in known_points() if point[0] < 6 or point[1] == 32] + [(9, 32, 1.5)]
+def test_dac_fit_counts_in_the_laws_low_level():
+    weights, unit, base, _ = fit.fit_dac(known_currents(), (6, 0.5))
+    assert unit == pytest.approx(2 * UNIT_A, rel=1e-9)
+    assert weights["fine_weight_low"] == 0.5
+    assert weights["fine_weight_high"] == pytest.approx(1.0, rel=1e-9)
+    assert weights["coarse_weight3"] == pytest.approx(96.0, rel=1e-9)
+    assert base == pytest.approx(25.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [{"coarse_weight3": 384.0}, {"coarse_weight1": 24.0, "coarse_weight0": 48.0},
+                                    {"fine_weight_high": 1.0}, {"fine_weight_high": 4.0},
+                                    {"coarse_weight2": 192.0, "coarse_weight3": 96.0}])
+def test_dac_fit_tells_each_weight_apart(change):
+    weights, _, _, _ = fit.fit_dac(known_currents(KNOWN | change), LAW)
+    for name, value in (WEIGHTS | change).items():
+        assert weights[name] == pytest.approx(value, rel=1e-9), name
+
+
+def test_dac_fit_splits_the_fine_levels_at_the_law_code():
+    # Read with the split at coarse 7, coarse 6 falls under the low level, which leaves a residual of
+    # the level's difference over 32 codes.
+    _, _, _, worst = fit.fit_dac(known_currents(), (7, 1.0))
+    assert worst > 5.0
+    swapped = KNOWN | {"fine_weight_low": 2.0, "fine_weight_high": 1.0}
+    weights, unit, _, _ = fit.fit_dac(known_currents(swapped), (6, 2.0))
+    assert unit == pytest.approx(UNIT_A, rel=1e-9)
+    assert weights["fine_weight_high"] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_dac_fit_reports_a_current_off_its_law():
+    # Two units on coarse 6 alone, of which the least squares leaves about a quarter at that code
+    currents = known_currents()
+    coarse, fine, amperes = currents[3]
+    currents[3] = (coarse, fine, amperes + 2 * UNIT_A)
+    _, _, _, worst = fit.fit_dac(currents, LAW)
+    assert 0.25 < worst < 2.0
+
+
+def test_dac_fit_needs_fine_codes_on_both_sides_of_the_law_code():
+    currents = [point for point in known_currents() if point[0] < 6 or point[1] == 32] + [(9, 32, 1e-4), (10, 32, 1.1e-4)]
     with pytest.raises(fit.FitError, match="from coarse 6 hold one fine code"):
-        fit.fit_line(points, LAW)
+        fit.fit_dac(currents, LAW)
 
 
-def test_fit_takes_the_law_from_the_dac_script():
+def test_dac_fit_takes_the_law_from_the_dac_script():
     law = fit.hop_table.load_law()
     assert fit.dac_law() == (law.FINE_LAW_CODE, law.FINE_LOW_UNITS / law.FINE_REFERENCE_UNITS)
 
 
-def test_fit_tells_each_coarse_bit_apart():
-    other = dict(KNOWN, coarse_weight1=24.0, coarse_weight0=48.0)
-    constants, _ = fit.fit_line(known_points(other), LAW)
-    assert constants["coarse_weight0"] == pytest.approx(48.0, rel=1e-3)
-    assert constants["coarse_weight1"] == pytest.approx(24.0, rel=1e-3)
+@pytest.mark.parametrize("currents, words", [
+    (known_currents()[:7], "codes"),
+    (known_currents() + [(16, 0, 1e-4)], "no DAC code"),
+    ([(c, f, 0.0 if (c, f) == (4, 32) else i) for c, f, i in known_currents()], "coarse 4 fine 32 is 0 A"),
+    ([(c, f, math.nan if (c, f) == (0, 0) else i) for c, f, i in known_currents()], "coarse 0 fine 0 is nan A"),
+    ([(c, f, i * (0.1 if c & 4 else 1.0)) for c, f, i in known_currents()], "coarse bit 2 adds no current"),
+    ([(c, f, 1e-5) for c, f, _ in known_currents()], "a fine unit adds"),
+])
+def test_dac_fit_refuses_a_missing_or_garbled_current(currents, words):
+    with pytest.raises(fit.FitError, match=words):
+        fit.fit_dac(currents, LAW)
+
+
+# LINE FIT
+def test_fit_recovers_a_known_line():
+    constants, rms = fit.fit_line(known_points(), WEIGHTS)
+    assert rms < 1e-6
+    for name, value in KNOWN.items():
+        assert constants[name] == pytest.approx(value, rel=1e-4), name
+
+
+def test_fit_holds_the_dacs_weights():
+    # A DAC whose MSB is read at twice its weight no longer fits the delays.
+    constants, rms = fit.fit_line(known_points(), WEIGHTS | {"coarse_weight3": 384.0})
+    assert constants["coarse_weight3"] == 384.0
+    assert rms > 0.05
 
 
 def test_fit_reports_its_residual():
     points = known_points()
     coarse, fine, delay = points[3]
     points[3] = (coarse, fine, delay + 0.010)
-    _, rms = fit.fit_line(points, LAW)
+    _, rms = fit.fit_line(points, WEIGHTS)
     assert 0.001 < rms < 0.005
 
 
 def test_fit_needs_enough_codes():
     with pytest.raises(fit.FitError, match="codes"):
-        fit.fit_line(known_points()[:8], LAW)
+        fit.fit_line(known_points()[:3], WEIGHTS)
 
 
-def test_fit_refuses_a_coarse_bit_that_lengthens_the_line():
-    with pytest.raises(fit.FitError, match="coarse bit 2"):
-        fit.fit_line(known_points(dict(KNOWN, coarse_weight2=-20.0)), LAW)
-
-
-@pytest.mark.parametrize("point", [(16, 0, 3.0), (0, 64, 3.0), (0, 0, -1.0)])
-def test_fit_refuses_points_out_of_range(point):
-    with pytest.raises(fit.FitError, match="out of range"):
-        fit.fit_line(known_points() + [point], LAW)
+@pytest.mark.parametrize("point, words", [((16, 0, 3.0), "no DAC code"), ((0, 64, 3.0), "no DAC code"),
+                                          ((0, 0, -1.0), "out of range")])
+def test_fit_refuses_points_out_of_range(point, words):
+    with pytest.raises(fit.FitError, match=words):
+        fit.fit_line(known_points() + [point], WEIGHTS)
 
 
 def test_lag_recovers_a_known_time_constant():
@@ -466,18 +516,40 @@ class Waves:
             level = level + (new * self.vdd - level) * fraction if fraction < 1.0 else new * self.vdd
         return level
 
-    def write(self, path, names, stop):
-        times = {0.0, stop}
+    def write(self, path, names, stop, extra=None, extra_times=()):
+        """extra gives a column's header and its value at a time."""
+        times = {0.0, stop, *extra_times}
         for name in names:
             for start, _ in self.edges.get(name, []):
                 times |= {start, start + RAMP}
-        rows = [" time " + " ".join(f"v({name})" for name in names)]
+        heading, level = extra or (None, None)
+        rows = [" time " + " ".join(f"v({name})" for name in names) + (f" {heading}" if extra else "")]
         for moment in sorted(t for t in times if t <= stop):
-            rows.append(f" {moment:.12e} " + " ".join(f"{self.value(name, moment):.6e}" for name in names))
+            rows.append(f" {moment:.12e} " + " ".join(f"{self.value(name, moment):.6e}" for name in names)
+                        + (f" {level(moment):.9e}" if extra else ""))
         path.write_text("\n".join(rows) + "\n")
 
 
-def synthetic_sweep(path, segments, stop, vdd=1.8, p0_lag=0.3e-9, clock_lag=0.4e-9, retime=0.1e-9):
+def synthetic_current(segments):
+    """The known DAC's current at each code, with a ripple of 20% in each period that only whole periods cancel,
+    and a kick at each code step."""
+    def level(moment):
+        for start, end, coarse, fine, period in reversed(segments):
+            if moment >= start:
+                mean = fit.code_current(KNOWN, coarse, fine) * UNIT_A
+                kick = 2.0 if moment - start < 1e-9 else 1.0
+                return mean * kick * (1.1 if (moment - start) % period < period / 2 else 0.9)
+        return 0.0
+
+    times = []
+    for start, end, _, _, period in segments:
+        times += [start + k * period / 2 + shift for k in range(int(round((end - start) / period * 2)) + 1)
+                  for shift in (-1e-15, 1e-15)]
+        times += [start + 1e-9 - 1e-15, start + 1e-9 + 1e-15]
+    return (model.DAC_CURRENT, level), times
+
+
+def synthetic_sweep(path, segments, stop, vdd=1.8, p0_lag=0.3e-9, clock_lag=0.4e-9, retime=0.1e-9, current=True):
     waves = Waves(vdd)
     index = 0
     for start, end, coarse, fine, period in segments:
@@ -499,7 +571,8 @@ def synthetic_sweep(path, segments, stop, vdd=1.8, p0_lag=0.3e-9, clock_lag=0.4e
     for count, clock in enumerate(clocks):
         waves.edge("samp1", clock + retime, count % 2)
     names = ["ref_in", "xcore.p0"] + [f"p{k}" for k in range(1, 9)] + ["clk_logic", "dec"] + [f"samp{k}" for k in range(1, 9)]
-    waves.write(path, names, stop)
+    extra, times = synthetic_current(segments) if current else (None, ())
+    waves.write(path, names, stop, extra, times)
 
 
 def test_sweep_reader_finds_the_known_line(tmp_path):
@@ -512,6 +585,32 @@ def test_sweep_reader_finds_the_known_line(tmp_path):
     assert found["p0_lag_ns"] == pytest.approx(0.3, abs=1e-4)
     assert found["clock_lag_ns"] == pytest.approx(0.4, abs=1e-4)
     assert found["retime_ns"] == pytest.approx(0.1, abs=1e-4)
+    assert [point[:2] for point in found["currents"]] == [segment[2:4] for segment in segments]
+    for coarse, fine, amperes in found["currents"]:
+        assert amperes == pytest.approx(fit.code_current(KNOWN, coarse, fine) * UNIT_A, rel=1e-6), (coarse, fine)
+    weights, unit, _, _ = fit.fit_dac(found["currents"], LAW)
+    assert unit == pytest.approx(UNIT_A, rel=1e-6)
+    for name, value in WEIGHTS.items():
+        assert weights[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_sweep_reader_fails_without_the_dac_current(tmp_path):
+    segments, stop = model.sweep_plan()
+    synthetic_sweep(tmp_path / "sweep.txt", segments, stop, current=False)
+    with pytest.raises(fit.FitError, match=r"0 columns for @m\.xcore\.xdac"):
+        model.read_sweep(tmp_path / "sweep.txt", segments, 1.8)
+
+
+@pytest.mark.parametrize("garbled, error", [("x", fit.FitError), ("nan", model.BenchError)])
+def test_sweep_reader_fails_on_a_garbled_dac_current(tmp_path, garbled, error):
+    segments, stop = model.sweep_plan()
+    synthetic_sweep(tmp_path / "sweep.txt", segments, stop)
+    lines = (tmp_path / "sweep.txt").read_text().split("\n")
+    middle = len(lines) // 2
+    lines[middle] = " ".join(lines[middle].split()[:-1] + [garbled])
+    (tmp_path / "sweep.txt").write_text("\n".join(lines))
+    with pytest.raises(error):
+        model.read_sweep(tmp_path / "sweep.txt", segments, 1.8)
 
 
 def test_sweep_reader_fails_on_a_missing_edge(tmp_path):
