@@ -142,13 +142,13 @@ def expected_hops(weights):
             for start, end, before, after, _, _ in hop_table.hops(LAW)}
 
 
-@pytest.mark.parametrize("carry_error, high_factor", [(0.0, 1.0), (2.0, 1.0), (0.0, 1.1)])
-def test_hop_case(model_top, tmp_path, carry_error, high_factor):
-    weights = law_constants(carry_error, high_factor)
+def hop_run(model_top, tmp_path, weights):
+    """The model's hop case on the weights given, checked against the table's landing codes; the log and
+    the hops over one fine LSB."""
     lines = [line for line in KNOWN.read_text().split("\n")
              if not line.startswith(("coarse_weight", "fine_weight", "fine_law_code"))]
     path = tmp_path / "constants.txt"
-    path.write_text("\n".join(lines + [f"{name} {value}" for name, value in weights.items()]) + "\n")
+    path.write_text("\n".join(lines + [f"{name} {value!r}" for name, value in weights.items()]) + "\n")
     done = subprocess.run(["vvp", "-n", str(model_top), f"+constants={path}", "+seed=1"],
                           capture_output=True, text=True)
     assert done.returncode == 0
@@ -159,6 +159,12 @@ def test_hop_case(model_top, tmp_path, carry_error, high_factor):
     assert values(done.stdout, "hop_assertions") == [len(over)]
     moved = re.findall(r"^HOP ASSERTION from (\d+)/\d+ to (\d+)/\d+", done.stdout, re.M)
     assert sorted((int(start), int(end)) for start, end in moved) == over
+    return expected, over
+
+
+@pytest.mark.parametrize("carry_error, high_factor", [(0.0, 1.0), (2.0, 1.0), (0.0, 1.1)])
+def test_hop_case(model_top, tmp_path, carry_error, high_factor):
+    expected, over = hop_run(model_top, tmp_path, law_constants(carry_error, high_factor))
     if carry_error:
         assert over == [(7, 8), (8, 7)]
     elif high_factor != 1.0:
@@ -191,16 +197,5 @@ def test_hop_case_on_fitted_dac_currents(model_top, tmp_path, levels, failing):
     low = levels[0] or hop_table.fine_lsb(LAW, 0)
     high = levels[1] or hop_table.fine_lsb(LAW, 15)
     weights, _, _, _ = fit.fit_dac(dac_currents(low, high))
-    lines = [line for line in KNOWN.read_text().split("\n")
-             if not line.startswith(("coarse_weight", "fine_weight", "fine_law_code"))]
-    path = tmp_path / "constants.txt"
-    path.write_text("\n".join(lines + [f"{name} {value!r}" for name, value in weights.items()]) + "\n")
-    done = subprocess.run(["vvp", "-n", str(model_top), f"+constants={path}", "+seed=1"],
-                          capture_output=True, text=True)
-    assert done.returncode == 0
-    expected = expected_hops(weights)
-    assert values(done.stdout, "hops_checked") == [30]
-    assert values(done.stdout, "hop_worst_lsb") == pytest.approx([max(expected.values())], abs=1e-3)
-    assert (values(done.stdout, "hop_assertions")[0] > 0) == failing
-    if not failing:
-        assert max(expected.values()) <= 1.0
+    _, over = hop_run(model_top, tmp_path, weights)
+    assert bool(over) == failing
