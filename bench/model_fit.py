@@ -303,12 +303,16 @@ def clean_delays(launches, edges):
 
 
 def settled_value(values):
-    """Where a sequence that settles exponentially is heading, from three averages across its last 40%."""
+    """Where a sequence that settles exponentially is heading, from three averages across its last 40%.
+
+    A tail that moves by less than 0.1%, or by less than half the scatter of its last fifth, has settled.
+    """
     count = len(values)
     span = max(1, count // 5)
     width = max(1, span // 4)
     first, middle, last = (sum(values[end - width:end]) / width for end in (count - 2 * span, count - span, count))
-    if abs(last - middle) <= 1e-3 * abs(last):
+    tail = values[count - span:]
+    if abs(last - middle) <= max(1e-3 * abs(last), (max(tail) - min(tail)) / 2):
         return last
     ratio = (last - middle) / (middle - first) if middle != first else 0.0
     if not 0.0 < ratio < 0.9:

@@ -248,6 +248,15 @@ def test_settled_value_of_a_known_tail():
         fit.settled_value([2.0 + 0.001 * n for n in range(100)])
 
 
+def test_settled_value_of_a_settled_tail_with_scatter():
+    # 6 ps of scatter on 2 ns, the time step's noise on the bias run at ff, around a still delay
+    scatter = [0.006, -0.004, 0.002, -0.006, 0.001, -0.002, 0.005]
+    values = [2.0 + scatter[n % 7] for n in range(75)]
+    assert fit.settled_value(values) == pytest.approx(2.0, abs=0.006)
+    with pytest.raises(fit.FitError, match="does not settle"):
+        fit.settled_value([value + 0.002 * n for n, value in enumerate(values)])
+
+
 def test_bias_start_refuses_an_unsettled_or_short_run():
     with pytest.raises(fit.FitError, match="within 2%"):
         fit.bias_start(bias_delays(150e-9, 80e-9, end=300e-9), 20e-9, 0.6e-9)
