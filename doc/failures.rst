@@ -640,6 +640,31 @@ The entry below was met by ``make model-frequencies``, which runs the model at 2
   set four codes past the table's landing code, which on such a fit lay inside the band below, so
   the 5 to 6 hop never came. The reference is now set four fine LSB past the band's end on the
   fitted constants, and every case hops.
+- **Free DAC weights took up the delay curve's error.** Fitted from the delays alone, the coarse
+  weights and the high fine level bent to absorb where the line departs from D0 + K/I. On the DAC
+  of commit cf32ea4, whose fine units carry one reference unit at every code, the fit at ss read
+  coarse bit 3 at 212.4 units against the 167.2 that the DAC's own current gives, and the high
+  fine level at 1.44 against 0.87. At tt the hop case failed by up to 17.8 fine LSB (28 of 30
+  hops). The code sweep now records the vbn diode's drain current, averaged over the whole periods
+  that end each code, and the coarse weights and both fine levels are fitted to it, with the unit
+  set so that the low fine level is the law's. D0, K and I0 are fitted to the delays with those
+  weights held. The DAC follows its two-level form within 0.09, 0.17 and 0.09 low fine LSB at tt,
+  ss and ff. The delay fit now shows the curve's own error: its rms went from 2.31 to 10.47 ps at
+  tt (worst 4.13 to 19.74 ps), 36.7 to 78.7 ps at ss (71.1 to 189.2 ps) and 2.63 to 8.92 ps at ff
+  (4.77 to 19.70 ps), on the same sweeps (``signoff sim signoff/mandl.toml model``, commits d6b27eb
+  at tt and ss and 8f868dc at ff, schematic blocks around the extracted line). On that DAC the hop
+  case reads what the DAC does against the law's tables: about 3 LSB in the low bands, 8 in the
+  high bands and 18.1 at the 5 to 6 hop, 30 of 30 over one LSB at every corner. On the DAC with the
+  law in circuit (a scratch merge of the DAC's commit 3da7b6c at tt, with the hop tables written
+  from its law) the held fit reads 7.53 ps rms (12.49 ps worst) against 4.15 ps free, and 29 of 30
+  hops stay within one LSB. The 5 to 6 hop moves 1.56 LSB, mostly because the measured high level
+  is 1.70 units against the law's 1.75. The miss stays listed.
+- **The ff bias run read a settled delay as unsettled.** At ff the line delay after en scatters by
+  about 6 ps around 2024 ps once settled, from the time step. The three averages of the tail
+  moved by 3.2 ps against a tolerance of 0.1% (2 ps) and did not fall in order, so no exponential
+  tail could be drawn through them and the bench stopped. A tail that moves by less than half the
+  scatter of its last fifth now counts as settled (start 153.4 ns, rise 19.1 ns, within 1% at
+  231 ns at ff on commit 8f868dc).
 
 Fine DAC
 --------
