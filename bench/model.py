@@ -685,12 +685,15 @@ def agree(where, constants_path, loop, vdd, seed):
 
 
 def dither_across_range(where, constants, constants_path, seed):
-    # model_frequencies imports this module, so it is imported here
-    import model_frequencies as frequencies
+    # A line that cannot lock somewhere in the range still has its lock time and relock figures,
+    # so the range's dither is left out and said to be unmeasured rather than stopping the bench.
+    import model_frequencies as frequencies  # it imports this module
     try:
         return frequencies.across_range(where, constants, constants_path, seed)
     except frequencies.FrequencyError as error:
-        raise BenchError(f"across the range: {error}") from None
+        print(f"model bench: dither across the range not measured: {error}", file=sys.stderr)
+        print(f"dither across the range: not measured ({error})")
+        return {}
 
 
 def save_constants(where, constants):

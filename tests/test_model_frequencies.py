@@ -166,3 +166,17 @@ def test_worst_dither_refuses_no_run_or_an_assertion():
     with pytest.raises(frequencies.FrequencyError, match="300"):
         frequencies.worst_over_range({200: {"dither_pp_ps": 5.0, "assertions": 0},
                                       300: {"dither_pp_ps": 4.0, "assertions": 1}})
+
+
+def test_a_range_without_lock_leaves_the_model_bench_its_other_figures(monkeypatch, capsys):
+    import model
+
+    def no_lock(*arguments):
+        raise frequencies.FrequencyError("no lock in 5883 cycles after the preset")
+
+    monkeypatch.setattr(frequencies, "across_range", no_lock)
+    assert model.dither_across_range(None, KNOWN, None, 1) == {}
+    printed = capsys.readouterr()
+    assert "not measured (no lock in 5883 cycles" in printed.out
+    assert "dither_worst_pp_ps" not in printed.out
+    assert "not measured" in printed.err
