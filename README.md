@@ -8,7 +8,7 @@ eighth-cycle strobe.
 The reference runs down a line of eight cells, each of two current-starved inverters, between two
 dummy cells. A 10-bit current DAC (4-bit binary coarse band, 63 unit sources driven by a
 thermometer code) sets the starving current of every cell at once from a Vgs/R reference on
-res_xhigh_po. A bang-bang sense-amplifier flop compares P8 with P0, and a bank of eight flops
+res_high_po. A bang-bang sense-amplifier flop compares P8 with P0, and a bank of eight flops
 samples P1 to P8 for the UNDER/OVER false-lock decode. Every tap carries the same readers. The
 logic, mandl_logic, runs on the reference divided by four: after reset and after every rise of en
 it waits 32 cycles for the bias, runs a four-step binary search of the coarse band with the fine
@@ -162,11 +162,13 @@ the tuning curves, the lock transient, the phase noise by source and the layout.
 layout`), and `signoff/mandl_line.toml`, of kind analog, judges it: zero DRC errors in Magic's
 full rules and the kit's KLayout deck, an LVS match by Netgen, and the row
 phase_spacing_extracted on the `spacing` bench, which drives the line with the undrawn blocks as
-schematics. In the CI run of commit 6249ba8 DRC, LVS and extraction passed, the area is 2678.5
-um2 with 440.6 fF of wiring, and the layout fault `d9_vbn_open` (D9 cut from vbn, a patch to a
-copy of the script) was caught by LVS. The extracted line runs about 26% slower at the top code
-than the schematic with its wire estimates, so the DAC was re-centred on the extracted line
-alone (`doc/failures.rst`, Delay line and DAC).
+schematics. The line was redrawn at the doubled matching sizes, with the starving devices of the
+whole row on one diffusion in each well. In `signoff run signoff/mandl_line.toml --only
+drc,lvs,pex` on commit 33114aa DRC, LVS and extraction passed, the area is 1686.9 um2 (72.82 by
+23.165 um) with 425.4 fF of wiring, and the layout fault `d9_vbn_open` (D9 cut from vbn, a patch
+to a copy of the script) was caught by LVS. The extracted line runs 1.25 to 1.31 times slower at
+the top code than its schematic, so the DAC is centred on the extracted line alone
+(`doc/failures.rst`, Delay line and DAC).
 
 ### Whole transistor loop, outside CI
 
