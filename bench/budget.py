@@ -227,6 +227,7 @@ def find_lock_code(where, header, netlist, vdd, probes):
 
     Two codes give the slope of 1/(D - FIXED) against the code, and each run then predicts the
     crossing from the closest long and short codes known, until a long code has a short one above.
+    A prediction that lands on a code already run halves the codes still open instead.
     """
     delays, runs = {}, {}
 
@@ -259,7 +260,12 @@ def find_lock_code(where, header, netlist, vdd, probes):
                 raise BudgetError(f"the edge is lost at the lock code {lock}")
             return lock, delays[lock], runs[lock], len(delays)
         measured = [(code, value) for code, value in delays.items() if value is not None]
-        (code_a, delay_a), (code_b, delay_b) = sorted(measured, key=lambda item: abs(item[1] - TARGET))[:2]
+        bracket = [code for code in (max(long, default=None), min(short, default=None))
+                   if code is not None and delays[code] is not None]
+        if len(bracket) == 2:
+            (code_a, delay_a), (code_b, delay_b) = [(code, delays[code]) for code in bracket]
+        else:
+            (code_a, delay_a), (code_b, delay_b) = sorted(measured, key=lambda item: abs(item[1] - TARGET))[:2]
         slope = (1 / (delay_b - FIXED) - 1 / (delay_a - FIXED)) / (code_b - code_a)
         if slope <= 0:
             raise BudgetError("the line is not shorter at a higher DAC code")
@@ -267,8 +273,9 @@ def find_lock_code(where, header, netlist, vdd, probes):
         low = max(long) + 1 if long else 0
         high = min(short) - 1 if short else TOP_CODE
         guess = min(max(guess, low - 1 if long else 0), high)
-        if guess in delays:
-            guess = low
+        # The prediction is the last long code, so the code above it settles the search.
+        open_codes = [code for code in (guess, guess + 1) if low <= code <= high and code not in delays]
+        guess = open_codes[0] if open_codes else (low + high) // 2 if long and short else low
         if not 0 <= guess <= TOP_CODE:
             raise BudgetError("the lock code falls outside the DAC")
         measure(guess)

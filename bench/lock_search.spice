@@ -479,7 +479,10 @@ while index < runs
   if known > 1e8
     echo "clock $&coarse $&fine missing" >> $searchtable
   else
-    echo "clock $&coarse $&fine $&known" >> $searchtable
+    * echo keeps six digits, so a delay within 0.005 ps of the period would print as the period
+    * itself. The offset from the period carries the sign that the search decided on.
+    let offset = known - target
+    echo "clock $&coarse $&fine $&known $&offset" >> $searchtable
   end
   let index = index + 1
 end

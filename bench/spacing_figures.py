@@ -30,17 +30,24 @@ def read_search_line(words, count, found):
     if kind == "lock" and len(words) == 3:
         found.lock = (int(words[1]), int(words[2]))
         return True
-    if kind == "clock" and len(words) == 4:
+    if kind == "clock" and len(words) in (4, 5):
         code = (int(words[1]), int(words[2]))
         if code in found.clock:
             raise TableError(f"line {count}: coarse {code[0]} fine {code[1]} was run twice")
-        if words[3] == "missing":
+        if words[3] == "missing" and len(words) == 4:
             found.clock[code] = LONG
-        else:
-            delay = number(words[3])
-            if not 0 < delay < 1e6:
-                raise TableError(f"line {count}: {delay} ps is not a line delay")
+        elif len(words) == 5:
+            # The delay is kept as the period plus the printed offset, which holds the digits near
+            # the period that the rounded delay loses.
+            shown, offset = number(words[3]), number(words[4])
+            delay = TARGET_PS + offset
+            if not 0 < shown < 1e6:
+                raise TableError(f"line {count}: {shown} ps is not a line delay")
+            if abs(delay - shown) > max(0.01, 1e-5 * shown):
+                raise TableError(f"line {count}: offset {offset} ps from the period does not give {shown} ps")
             found.clock[code] = delay
+        else:
+            raise TableError(f"line {count}: a clock delay needs its offset from the period")
         return True
     return False
 

@@ -307,3 +307,54 @@ def test_the_noise_rig_reads_its_nodesets_back_after_its_first_operating_point()
     lines = budget.noise_deck("header.spice", "cells.spice", 1.8, 250).split("\n")
     assert f'.include "{budget.NOISE_NODESETS}"' in lines and budget.NOISE_NODESETS.is_file()
     assert read_back_follows(lines, "op")
+
+
+# LOCK CODE SEARCH
+def line_of(points):
+    """A P0 to P8 delay for every DAC code, straight between the given (code, ps) points."""
+    points = sorted(points)
+
+    def delay(code):
+        for (code_a, delay_a), (code_b, delay_b) in zip(points, points[1:]):
+            if code_a <= code <= code_b:
+                return (delay_a + (delay_b - delay_a) * (code - code_a) / (code_b - code_a)) * 1e-12
+        raise AssertionError(f"code {code} is off the test line")
+    return delay
+
+
+def search(monkeypatch, delay):
+    runs = []
+    monkeypatch.setattr(budget, "start_transient", lambda *args, **kwargs: args[5])
+    monkeypatch.setattr(budget, "finish_transient", lambda where, code, probes=(): runs.append(code) or code)
+    monkeypatch.setattr(budget, "running_delay", lambda code, vdd: delay(code))
+    code, found, _, searched = budget.find_lock_code("here", "", "", 1.8, ())
+    return code, found, runs
+
+
+# The ff line of a CI run, where the two codes nearest the period were both short and the search
+# walked up one code a run until it ran out of runs.
+FF_LINE = [(0, 9000.0), (164, 2593.46), (170, 2530.72), (175, 2482.01), (180, 2473.32), (232, 2204.12),
+           (budget.TOP_CODE, 1400.0)]
+
+
+def test_the_search_brackets_the_period_on_a_line_that_flattens_past_the_lock(monkeypatch):
+    delay = line_of(FF_LINE)
+    code, found, runs = search(monkeypatch, delay)
+    assert delay(code) >= budget.TARGET > delay(code + 1)
+    assert code == 173 and found == delay(173)
+    assert len(runs) <= budget.SEARCH_RUNS
+
+
+@pytest.mark.parametrize("lock", [40, 300])
+def test_the_search_finds_the_last_long_code_from_either_side(monkeypatch, lock):
+    # 1/(D - 600 ps) straight in the code, crossing the period just above the lock code
+    slope = (1 / 1.9e-9 - 1 / 8e-9) / (lock + 0.5)
+    delay = lambda code: 600e-12 + 1 / (1 / 8e-9 + slope * code)  # noqa: E731
+    code, _, runs = search(monkeypatch, delay)
+    assert code == lock
+    assert len(runs) <= 4
+
+
+def test_a_line_that_never_reaches_the_period_fails(monkeypatch):
+    with pytest.raises(budget.BudgetError):
+        search(monkeypatch, lambda code: 3e-9 - code * 1e-15)

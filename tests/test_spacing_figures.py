@@ -36,10 +36,16 @@ def edge_lines(rise_gap=None, fall_gap=None, cycle_error=None):
     return lines
 
 
+def clock_line(code, delay):
+    if delay == "missing":
+        return f"clock {code[0]} {code[1]} missing"
+    return f"clock {code[0]} {code[1]} {delay} {float(delay) - 2500.0:.6g}"
+
+
 def table(lock=LOCK, search=None, period=PERIOD, edges=None):
     search = SEARCH if search is None else search
     lines = [f"lock {lock[0]} {lock[1]}"]
-    lines += [f"clock {code[0]} {code[1]} {delay}" for code, delay in search.items()]
+    lines += [clock_line(code, delay) for code, delay in search.items()]
     lines.append(f"period {period}")
     lines += edge_lines() if edges is None else edges
     return "\n".join(lines) + "\n"
@@ -201,7 +207,10 @@ def test_missing_line_fails(dropped):
 
 
 @pytest.mark.parametrize("old, new", [("rise 3 ", "rise 3 nan "), ("period 2500.0", "period 25OO"),
-                                      ("clock 4 52 2499.08", "clock 4 52"), ("rise 9", "rise 9"),
+                                      ("clock 4 52 2499.08", "clock 4 52"),
+                                      ("clock 4 52 2499.08 -0.92", "clock 4 52 2499.08"),
+                                      ("clock 4 52 2499.08 -0.92", "clock 4 52 2499.08 +0.92"),
+                                      ("clock 4 52 2499.08 -0.92", "clock 4 52 2499.08 -O.92"), ("rise 9", "rise 9"),
                                       ("lock 4 51", "lock 4 51 0")])
 def test_garbled_line_fails(old, new):
     text = table().replace(old, new, 1)
@@ -239,3 +248,19 @@ def test_main_fails_without_a_table(tmp_path, monkeypatch):
     assert spacing_figures.main(["spacing_figures.py"]) == 1
     monkeypatch.delenv("SIGNOFF_DIR")
     assert spacing_figures.main(["spacing_figures.py"]) == 2
+
+
+def test_a_delay_that_prints_as_the_period_is_decided_by_its_offset():
+    # An ss sample of a CI run: 12/33 was 0.004 ps short, and echo printed it as 2500.
+    search = spacing_figures.Table()
+    lines = ["lock 12 32", "clock 12 32 2503.38 3.38", "clock 12 33 2500 -0.00388", "clock 13 32 2429.54 -70.46"]
+    for count, line in enumerate(lines, 1):
+        assert spacing_figures.read_search_line(line.split(), count, search)
+    spacing_figures.check_lock(search.clock, search.lock)
+    assert search.clock[(12, 33)] < 2500.0
+
+    long_above = spacing_figures.Table()
+    for count, line in enumerate(lines[:2] + ["clock 12 33 2500 0.00388"] + lines[3:], 1):
+        spacing_figures.read_search_line(line.split(), count, long_above)
+    with pytest.raises(spacing_figures.TableError, match="not the last long code"):
+        spacing_figures.check_lock(long_above.clock, long_above.lock)
