@@ -547,7 +547,10 @@ Logic
   it. At the 300 MHz lock code of the fine law (3/44 against 3/38 before) the two decisions before
   it summed to 0, the run of short decisions was not against the sum, and lock stayed high 660 ps
   off the period (``bash tb/run``, commit 8ce8c39). This is the limit of
-  ``hold_step_at_decision_1``, and the case now stands beside it as a listed miss.
+  ``hold_step_at_decision_1``, and the case stood beside it as a listed miss. With the law moved
+  to coarse 8 up and one reference unit a fine code below it, the 300 MHz lock code is 3/38
+  again, lock falls 25 cycles after the step, and the case left the listed misses (``signoff sim
+  signoff/mandl.toml logic --corner tt``).
 
 Model
 -----

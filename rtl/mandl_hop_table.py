@@ -27,8 +27,8 @@ def load_law(path=DAC_SCRIPT):
         spec.loader.exec_module(law)
     except (OSError, SyntaxError) as error:
         raise LawError(f"cannot read the fine law from {path}: {error}") from None
-    for name in ("COARSE_LSB_UNITS", "FINE_LAW_CODE", "FINE_REFERENCE_UNITS", "FINE_LOW_UNITS", "FINE_HIGH_UNITS",
-                 "fine_unit_current"):
+    for name in ("COARSE_LSB_UNITS", "COARSE_MSB_UNITS", "FINE_LAW_CODE", "FINE_REFERENCE_UNITS", "FINE_LOW_UNITS",
+                 "FINE_HIGH_UNITS", "fine_unit_current", "coarse_current"):
         if not hasattr(law, name):
             raise LawError(f"{path} defines no {name}")
     return law
@@ -40,12 +40,16 @@ def fine_lsb(law, coarse):
 
 def current(law, coarse, fine):
     """DAC current above I0 in reference units."""
-    return law.COARSE_LSB_UNITS * coarse + fine_lsb(law, coarse) * fine
+    return law.coarse_current(coarse) + fine_lsb(law, coarse) * fine
 
 
 def check_two_levels(law):
-    # The model and the testbench carry the law as two levels split at FINE_LAW_CODE.
+    # The model and the testbench carry the law as two levels split at FINE_LAW_CODE, and the coarse
+    # band as three binary bits of COARSE_LSB_UNITS and an MSB of COARSE_MSB_UNITS.
     for coarse in range(BANDS):
+        binary = law.COARSE_LSB_UNITS * (coarse % 8) + law.COARSE_MSB_UNITS * (coarse // 8)
+        if abs(law.coarse_current(coarse) - binary) > 1e-12:
+            raise LawError(f"coarse_current({coarse}) is not the band of its constants")
         units = law.FINE_HIGH_UNITS if coarse >= law.FINE_LAW_CODE else law.FINE_LOW_UNITS
         if abs(fine_lsb(law, coarse) - units / law.FINE_REFERENCE_UNITS) > 1e-12:
             raise LawError(f"fine_unit_current({coarse}) is not the two-level law of its constants")
@@ -139,8 +143,10 @@ def render(law):
         "",
         "    // FINE LAW",
         "    // A fine unit carries FINE_LOW_UNITS / FINE_REFERENCE_UNITS of a reference unit below coarse",
-        "    // FINE_LAW_CODE and FINE_HIGH_UNITS / FINE_REFERENCE_UNITS from it up.",
+        "    // FINE_LAW_CODE and FINE_HIGH_UNITS / FINE_REFERENCE_UNITS from it up. Coarse bits 0 to 2 carry",
+        "    // COARSE_LSB_UNITS times their weight and bit 3 carries COARSE_MSB_UNITS.",
         f"    localparam int COARSE_LSB_UNITS = {law.COARSE_LSB_UNITS};",
+        f"    localparam int COARSE_MSB_UNITS = {law.COARSE_MSB_UNITS};",
         f"    localparam int FINE_LAW_CODE = {law.FINE_LAW_CODE};",
         f"    localparam int FINE_REFERENCE_UNITS = {law.FINE_REFERENCE_UNITS};",
         f"    localparam int FINE_LOW_UNITS = {law.FINE_LOW_UNITS};",

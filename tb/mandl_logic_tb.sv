@@ -163,14 +163,8 @@ module mandl_logic_tb;
     // decisions before it, so one stray decision at the start of a hold puts the
     // held code's own run against the sum, and a still line drops lock after 24
     // decisions.
-    //
-    // register_hold: the reference steps four cycles after the hold write, so the
-    // step reaches the third counted held decision, and at the 300 MHz lock code of
-    // the fine law the two decisions before it leave the shadow sum at 0. The run
-    // of short decisions is then not against the sum, as in hold_step_at_decision_1,
-    // and lock stays high 660 ps off the period until the release.
-    string listed_misses [5] = '{"harmonic_2p71_duty_30", "hold_drift_deeper_3_steps", "hold_step_at_decision_1",
-                                 "hold_stray_first_decision", "register_hold"};
+    string listed_misses [4] = '{"harmonic_2p71_duty_30", "hold_drift_deeper_3_steps", "hold_step_at_decision_1",
+                                 "hold_stray_first_decision"};
     int    misses = 0;
 
     function automatic bit listed(input string name);
@@ -242,12 +236,17 @@ module mandl_logic_tb;
         return real'(c >= FINE_LAW_CODE ? FINE_HIGH_UNITS : FINE_LOW_UNITS) / FINE_REFERENCE_UNITS;
     endfunction
 
+    function automatic real law_coarse(input int c);
+        return COARSE_LSB_UNITS * (c % 8) + COARSE_MSB_UNITS * (c / 8);
+    endfunction
+
     function automatic real law_current(input int c, input real f);
-        return COARSE_LSB_UNITS * c + law_lsb(c) * f;
+        return law_coarse(c) + law_lsb(c) * f;
     endfunction
 
     task automatic follow_law();
-        for (int i = 0; i < 4; i++) analog.coarse_weight[i] = COARSE_LSB_UNITS * (1 << i);
+        for (int i = 0; i < 3; i++) analog.coarse_weight[i] = COARSE_LSB_UNITS * (1 << i);
+        analog.coarse_weight[3] = COARSE_MSB_UNITS;
         analog.fine_weight_low = law_lsb(0);
         analog.fine_weight_high = law_lsb(15);
         analog.fine_law_code = FINE_LAW_CODE;
@@ -275,7 +274,7 @@ module mandl_logic_tb;
     // The code of a band nearest to a current, the fine code clamped to the band.
     function automatic int fine_at(input int c, input real level);
         int f;
-        f = int'((level - COARSE_LSB_UNITS * c) / law_lsb(c));
+        f = int'((level - law_coarse(c)) / law_lsb(c));
         return f < 0 ? 0 : f > 63 ? 63 : f;
     endfunction
 
@@ -929,9 +928,8 @@ module mandl_logic_tb;
         set_line(400.0, TYPICAL);
         duty = ref_duty;
         current = analog.speed * analog.line_gain / (ratio * period_ns - analog.line_fixed_ns);
-        c = int'($floor((current - analog.base_current) / COARSE_LSB_UNITS));
-        if (c < 0) c = 0;
-        if (c > 15) c = 15;
+        c = 0;
+        while (c < 15 && law_coarse(c + 1) <= current - analog.base_current) c++;
         f = fine_at(c, current - analog.base_current);
         preset_reset(c, 8 * f + 4);
         first_search = searches;

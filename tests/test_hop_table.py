@@ -11,12 +11,18 @@ sys.path.insert(0, str(ROOT / "rtl"))
 import mandl_hop_table as hop_table  # noqa: E402
 
 
-def law(coarse_units=24, law_code=6, reference=8, low=7, high=12, function=None):
+def law(coarse_units=24, law_code=6, reference=8, low=7, high=12, function=None, msb_units=None, band=None):
+    msb_units = 8 * coarse_units if msb_units is None else msb_units
+
     def fine_unit_current(coarse):
         return (high if coarse >= law_code else low) / reference
 
-    return SimpleNamespace(COARSE_LSB_UNITS=coarse_units, FINE_LAW_CODE=law_code, FINE_REFERENCE_UNITS=reference,
-                           FINE_LOW_UNITS=low, FINE_HIGH_UNITS=high, fine_unit_current=function or fine_unit_current)
+    def coarse_current(coarse):
+        return coarse_units * (coarse % 8) + msb_units * (coarse // 8)
+
+    return SimpleNamespace(COARSE_LSB_UNITS=coarse_units, COARSE_MSB_UNITS=msb_units, FINE_LAW_CODE=law_code,
+                           FINE_REFERENCE_UNITS=reference, FINE_LOW_UNITS=low, FINE_HIGH_UNITS=high,
+                           fine_unit_current=function or fine_unit_current, coarse_current=band or coarse_current)
 
 
 # COMMITTED TABLE
@@ -52,6 +58,28 @@ def test_two_level_law_lands_each_band_on_its_own_level():
     assert down[7:] == [8 * 16] * 9
 
 
+def test_a_lighter_msb_keeps_the_hops_across_the_law_code_inside_their_bands():
+    # Coarse 8 up at 14/8 a code with an MSB of 169 units: 7/63 carries 231 units, which is 8/35.4
+    # (230.25 at 8/35), and 8/0 carries 169, which is 7/1.
+    up, down = hop_table.tables(law(law_code=8, low=8, high=14, msb_units=169))
+    assert up[7] == 8 * 35 + 7
+    assert down[8] == 8 * 1
+    # From 8 up: 63 * 14/8 = 110.25 less 24 is 86.25, fine 49 (85.75); from 9 down: 24 is fine 14 (24.5)
+    assert up[8:15] == [8 * 49 + 7] * 7
+    assert down[9:] == [8 * 14] * 7
+
+
+def test_a_full_msb_under_the_law_lands_a_downward_hop_on_the_band_end():
+    # 192 units with 24 units more at fine 32 above the law code: 8/0 carries what 7/0 does.
+    with pytest.raises(hop_table.LawError, match="end of its band"):
+        hop_table.tables(law(law_code=8, low=8, high=14, msb_units=168))
+
+
+def test_a_band_that_is_not_binary_is_refused():
+    with pytest.raises(hop_table.LawError, match="not the band of its constants"):
+        hop_table.tables(law(band=lambda coarse: 24 * coarse + (3 if coarse == 5 else 0)))
+
+
 def test_a_tie_goes_the_way_of_the_hop():
     # 24.5 units a band at 1 a code puts the current before every hop half-way between two codes.
     up, down = hop_table.tables(law(coarse_units=24.5, low=8, high=8))
@@ -78,7 +106,8 @@ def test_the_script_writes_the_table(tmp_path):
 
 
 @pytest.mark.parametrize("text, words", [
-    ("COARSE_LSB_UNITS = 24\n", "defines no FINE_LAW_CODE"),
+    ("COARSE_LSB_UNITS = 24\n", "defines no COARSE_MSB_UNITS"),
+    ("COARSE_LSB_UNITS = 24\nCOARSE_MSB_UNITS = 169\n", "defines no FINE_LAW_CODE"),
     ("this is not python(\n", "cannot read"),
 ])
 def test_the_script_refuses_a_garbled_law(tmp_path, text, words):

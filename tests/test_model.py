@@ -122,7 +122,7 @@ def model_top(tmp_path_factory):
 
 
 def law_constants(carry_error=0.0, high_factor=1.0):
-    weights = {f"coarse_weight{bit}": LAW.COARSE_LSB_UNITS << bit for bit in range(4)}
+    weights = {f"coarse_weight{bit}": LAW.coarse_current(1 << bit) for bit in range(4)}
     weights["coarse_weight3"] += carry_error * hop_table.fine_lsb(LAW, 0)
     weights |= {"fine_weight_low": hop_table.fine_lsb(LAW, 0),
                 "fine_weight_high": hop_table.fine_lsb(LAW, 15) * high_factor, "fine_law_code": LAW.FINE_LAW_CODE}
@@ -186,7 +186,7 @@ CURRENT_CODES = [(8, 63), (8, 32), (8, 0), (6, 32), (4, 63), (4, 32), (2, 32), (
 
 def dac_currents(fine_low, fine_high, unit_amperes=1.2e-6, base=48.0):
     def units(coarse, fine):
-        return (base + LAW.COARSE_LSB_UNITS * coarse
+        return (base + LAW.coarse_current(coarse)
                 + (fine_high if coarse >= LAW.FINE_LAW_CODE else fine_low) * fine)
 
     return [(coarse, fine, units(coarse, fine) * unit_amperes) for coarse, fine in CURRENT_CODES]

@@ -13,21 +13,36 @@ COARSE_LSB_UNITS = 24  # each fine half reaches about 1.2 coarse steps
 FINE_UNITS = 63
 
 # FINE LAW
-# The fine LSB steps up where the slow corners lock, so the fine step at lock stays inside its
-# window from ff (coarse 2) to ss at -40 C (coarse 9). The low level keeps 31 fine steps over 1.1
-# coarse steps. The hop tables of the logic and the model's If(c) are computed from this function.
-FINE_LAW_CODE = 6
+# The fine LSB steps up where only the slow corners lock. On the extracted line the 400 MHz lock
+# is at coarse 5 (ff), 7 (tt) and 11 (ss), and one reference unit a fine code gave 9.0 to 10.4,
+# 6.4 to 6.9 and 3.2 to 3.6 ps. The high level from coarse 8 lifts ss into the 5 to 12 ps window
+# and leaves ff and tt where they are. The coarse MSB gives up the 32 fine codes' worth of the
+# higher LSB less one unit, so fine 32 of coarse 8 stays about one coarse step above coarse 7,
+# where the search decides, and a hop down from coarse 8 still lands inside coarse 7. The hop
+# tables of the logic and the model's If(c) are computed from these functions.
+FINE_LAW_CODE = 8  # the law follows coarse3
 FINE_REFERENCE_UNITS = 8
-FINE_LOW_UNITS = 7
-FINE_HIGH_UNITS = 12
+FINE_LOW_UNITS = 8
+FINE_HIGH_UNITS = 14
+FINE_MID_CODE = 32
+COARSE_MSB_UNITS = 8 * COARSE_LSB_UNITS - FINE_MID_CODE * (FINE_HIGH_UNITS - FINE_LOW_UNITS) // FINE_REFERENCE_UNITS + 1
 
 
 def fine_unit_current(coarse):
     """Current of one fine unit at a coarse code, in reference units."""
     units = FINE_HIGH_UNITS if coarse >= FINE_LAW_CODE else FINE_LOW_UNITS
     return units / FINE_REFERENCE_UNITS
+
+
+def coarse_current(coarse):
+    """Current of the coarse band above I0, in reference units."""
+    return COARSE_LSB_UNITS * (coarse % 8) + COARSE_MSB_UNITS * (coarse // 8)
+
+
 UNIT_W = 1
 UNIT_L = 1
+NFET_UNIT_W = 1
+NFET_UNIT_L = 2
 
 # COARSE STEERING SWITCHES, W and fingers by bit
 COARSE_SWITCH = {
@@ -109,12 +124,14 @@ def draw():
     sheet.text("COARSE BAND", 400, -500, 0.4)
     for column, bit in enumerate((3, 2, 1, 0)):
         x = 400 + 500 * column
-        units = COARSE_LSB_UNITS << bit
+        units = COARSE_MSB_UNITS if bit == 3 else COARSE_LSB_UNITS << bit
         width, fingers, reason = COARSE_SWITCH[bit]
         node = f"nc{bit}"
         steps = 1 << bit
-        sheet.mos("pfet_01v8", f"MC{bit}", x, -300, UNIT_W, UNIT_L, node, "iref", "vdd", "vdd",
-                  f"{steps} coarse step{'s' if steps > 1 else ''}, never switched off", mult=units)
+        reason = f"{steps} coarse step{'s' if steps > 1 else ''}, never switched off"
+        if bit == 3:
+            reason = f"{units} units, eight coarse steps less what the high fine level adds at fine 32, plus one"
+        sheet.mos("pfet_01v8", f"MC{bit}", x, -300, UNIT_W, UNIT_L, node, "iref", "vdd", "vdd", reason, mult=units)
         sheet.mos("pfet_01v8_lvt", f"MSC{bit}", x, -150, width, 0.35, "vbn", f"coarse{bit}_n", node, "vdd",
                   reason, nf=fingers)
         sheet.mos("pfet_01v8_lvt", f"MDC{bit}", x + 200, -150, width, 0.35, "dump", f"coarse{bit}", node, "vdd",
@@ -123,6 +140,24 @@ def draw():
                   "inverse for the vbn switch, minimum size")
         sheet.mos("nfet_01v8", f"MINC{bit}", x, 100, 0.42, 0.15, f"coarse{bit}_n", f"coarse{bit}", "vss", "vss",
                   "inverter pull-down, minimum size")
+
+    # FINE REFERENCE
+    # The fine units mirror their own diode, whose current is the low level below coarse 8 and the
+    # high level from it up. Mirror errors here scale every fine unit alike.
+    sheet.text("FINE REFERENCE", -400, -900, 0.4)
+    sheet.mos("pfet_01v8", "MFC", -400, -800, UNIT_W, UNIT_L, "nfr", "iref", "vdd", "vdd",
+              f"copies {FINE_REFERENCE_UNITS} reference units into the nfet diode", mult=FINE_REFERENCE_UNITS)
+    sheet.mos("nfet_01v8", "MNFR", 0, -800, NFET_UNIT_W, NFET_UNIT_L, "nfr", "nfr", "vss", "vss",
+              "nfet diode, L 2 for a low Vds error on the copies", mult=FINE_REFERENCE_UNITS)
+    sheet.mos("nfet_01v8", "MNFL", 400, -800, NFET_UNIT_W, NFET_UNIT_L, "fref", "nfr", "vss", "vss",
+              "low level, always on", mult=FINE_LOW_UNITS)
+    sheet.mos("nfet_01v8", "MNFH", 800, -800, NFET_UNIT_W, NFET_UNIT_L, "nfh", "nfr", "vss", "vss",
+              "added from coarse 8 up", mult=FINE_HIGH_UNITS - FINE_LOW_UNITS)
+    sheet.mos("nfet_01v8_lvt", "MSFH", 1200, -800, 2, 0.15, "fref", "coarse3", "nfh", "vss",
+              "lvt switch, on with coarse3, under 5 mV at the high level")
+    sheet.mos("pfet_01v8", "MFD", 1600, -800, UNIT_W, UNIT_L, "fref", "fref", "vdd", "vdd",
+              f"fine diode, {FINE_REFERENCE_UNITS} units, so a fine unit carries its current over "
+              f"{FINE_REFERENCE_UNITS}", mult=FINE_REFERENCE_UNITS)
 
     # FINE UNITS
     # Eight units to a row. Each unit is its own instance, because the kit draws mismatch once for
@@ -137,7 +172,7 @@ def draw():
         y = 500 + 300 * row
         node = f"nu{unit}"
         first = unit == 1
-        sheet.mos("pfet_01v8", f"MU{unit}", x, y, UNIT_W, UNIT_L, node, "iref", "vdd", "vdd",
+        sheet.mos("pfet_01v8", f"MU{unit}", x, y, UNIT_W, UNIT_L, node, "fref", "vdd", "vdd",
                   "fine unit, sets the fine step, 1 um2 for 8% mismatch" if first else None)
         sheet.mos("nfet_01v8_lvt", f"MSU{unit}", x, y + 120, 0.42, 0.15, node, f"unit{unit}", "vbn", "vss",
                   "lvt switch to vbn, on with the code high, so the unit needs no inverter; minimum size, "
@@ -162,13 +197,14 @@ def draw():
 
     # WIRE LOADS
     sheet.text("WIRE LOADS", 5500, -500, 0.4)
-    sheet.text("iref, vbn and dump run 20 um from the bias and diodes and along the eight rows of the unit "
+    sheet.text("iref, fref, vbn and dump run 20 um from the bias and diodes and along the eight rows of the unit "
                "array (about 200 um); 2 um at each switch pair", 5500, -450)
     for index, (name, net, value) in enumerate((("Cwiref", "iref", "30f"), ("Cwvbn", "vbn", "30f"),
-                                                ("Cwvbp", "vbp", "4f"), ("Cwdump", "dump", "30f"))):
+                                                ("Cwvbp", "vbp", "4f"), ("Cwdump", "dump", "30f"),
+                                                ("Cwfref", "fref", "30f"))):
         sheet.capacitor(name, 5500 + 100 * index, -300, value, net)
     for bit in (3, 2, 1, 0):
-        sheet.capacitor(f"Cwnc{bit}", 5900 + 100 * (3 - bit), -300, "0.4f", f"nc{bit}")
+        sheet.capacitor(f"Cwnc{bit}", 6100 + 100 * (3 - bit), -300, "0.4f", f"nc{bit}")
     for unit in range(1, FINE_UNITS + 1):
         row, column = divmod(unit - 1, 8)
         sheet.capacitor(f"Cwnu{unit}", 5500 + 100 * column, -100 + 100 * row, "0.4f", f"nu{unit}")
