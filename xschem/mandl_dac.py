@@ -174,10 +174,14 @@ def draw():
         first = unit == 1
         sheet.mos("pfet_01v8", f"MU{unit}", x, y, UNIT_W, UNIT_L, node, "fref", "vdd", "vdd",
                   "fine unit, sets the fine step, 1 um2 for 8% mismatch" if first else None)
-        sheet.mos("nfet_01v8_lvt", f"MSU{unit}", x, y + 120, 0.42, 0.15, node, f"unit{unit}", "vbn", "vss",
-                  "lvt switch to vbn, on with the code high, so the unit needs no inverter; minimum size, "
-                  "because its gate charge kicks vbn at each step, and still 10 mV drop at the top code "
-                  "at ss, 1.71 V, -40 C" if first else None)
+        sheet.mos("pfet_01v8_lvt", f"MSU{unit}", x, y + 120, 0.42, 0.35, "vbn", f"unit{unit}_n", node, "vdd",
+                  "switch to vbn, the dump switch's twin. Its source is the unit's drain, which rises "
+                  "until the switch passes the unit's current, where an nfet with its source on vbn "
+                  "ran out of gate drive at ss, 1.71 V, -40 C" if first else None)
+        sheet.mos("pfet_01v8", f"MIPU{unit}", x, y + 220, 0.42, 0.15, f"unit{unit}_n", f"unit{unit}", "vdd", "vdd",
+                  "inverter for the vbn switch, minimum size" if first else None)
+        sheet.mos("nfet_01v8", f"MINU{unit}", x + 200, y + 220, 0.42, 0.15, f"unit{unit}_n", f"unit{unit}", "vss",
+                  "vss", None)
         sheet.mos("pfet_01v8_lvt", f"MDU{unit}", x + 200, y + 120, 0.42, 0.35, "dump", f"unit{unit}", node, "vdd",
                   "dump switch, on with the code low, minimum size for the least charge into vbn"
                   if first else None)
