@@ -25,8 +25,10 @@ Operation
   one step and the counter takes the entry of a hop table for that code and direction, plus the
   signed trim in HOP (reset 0).
 - The two hop tables, upward and downward with 16 entries each, are written by
-  ``rtl/mandl_hop_table.py`` from the DAC's fine law (xschem/mandl_dac.py), in which a fine LSB
-  is worth less below the law's coarse code than from it up. Each entry puts the current after
+  ``rtl/mandl_hop_table.py`` from the DAC's fine law (xschem/mandl_dac.py). A fine LSB is one
+  reference unit below coarse 8 and 1.75 units from coarse 8 up, where only the slow corners
+  lock, and the coarse MSB carries 169 units where the three lower bits carry 24, 48 and 96, so
+  fine 32 of each band stays about one coarse step above the band below. Each entry puts the current after
   the hop as near as a fine code allows to the current before it, so a hop moves the DAC current
   by at most half a fine LSB of the new band, and never more than one fine LSB of either band. An
   upward hop leaves the counter one count short of its next fine code, and a downward hop on the
@@ -1013,8 +1015,9 @@ specification's.
      - ``mux``, extracted
 
 The drawn line has its own checks in ``signoff/mandl_line.toml``: no DRC error in Magic's rules
-and the kit's KLayout deck, an LVS match by Netgen, and 2678.5 um2 with 440.6 fF of extracted
-wiring.
+and the kit's KLayout deck, an LVS match by Netgen, and 1686.9 um2 (72.82 by 23.165 um) with
+425.4 fF of extracted wiring (``signoff run signoff/mandl_line.toml --only drc,lvs,pex`` on commit
+33114aa).
 
 Plots
 -----
@@ -1040,7 +1043,7 @@ Plots
 
    The drawn line, mandl_line: ten cells in a row (D0, C1 to C8, D9) between an n-well ring and
    a substrate ring, vbn and vbp along the row, and the nine tap buffers below their taps. It is
-   2678.5 um2 with 440.6 fF of extracted wiring (``signoff extract``), and is drawn by
+   1686.9 um2 with 425.4 fF of extracted wiring (``signoff extract``, commit 33114aa), and is drawn by
    ``layout/mandl_line.tcl`` (``make layout``, plot by ``make layout-plot``).
 
 The plots are drawn by ``doc/plots.py`` (``make plots`` after ``make loop-full``, and

@@ -533,8 +533,8 @@ ring, vbn and vbp as first-metal rails along the row, and nine copies of one tap
 mirrored row below, each under its own cell (``doc/layout.png``, written by ``make
 layout-plot``). DRC in Magic's full rules and the kit's KLayout deck, and the LVS match, are
 judged by ``signoff run signoff/mandl_line.toml``. The capacitances below are Magic's
-extraction (``signoff extract signoff/mandl_line.toml mandl_line``), each the total on one node
-to every other net.
+extraction of the redrawn line (``signoff extract signoff/mandl_line.toml mandl_line`` on commit
+33114aa), each the total on one node to every other net.
 
 .. list-table::
    :header-rows: 1
@@ -545,25 +545,22 @@ to every other net.
      - Extracted layout
    * - Tap (out of a cell)
      - 2 fF wire estimate
-     - 5.83 to 5.89 fF over the nine taps, with about 16 um of third metal down to the buffer
+     - 5.83 to 5.86 fF over the nine taps, with about 10.9 um of third metal down to the buffer
    * - mid of a cell
      - 2 fF wire estimate
-     - 4.55 to 4.57 fF over the ten cells
+     - 4.88 to 4.92 fF over the ten cells
    * - Starved supply nodes (sp1, sp2, sn1, sn2)
      - 0.4 fF wire estimate each
-     - 2.37 to 2.68 fF, with a second-metal jumper over the bias rail to the switch
+     - 2.41 to 2.78 fF
    * - Dummy reader output, buffer mid
      - 1 fF wire estimate each
-     - 2.70 fF and 2.91 to 2.92 fF
+     - 2.80 to 2.81 fF and 2.85 fF
    * - vbn, vbp
      - 2 fF per cell (20 fF per rail)
-     - 35.9 fF and 35.5 fF per rail
+     - 59.87 fF and 57.70 fF per rail
    * - Whole block
      - no wire capacitance once the estimates are removed
-     - 440.6 fF of wiring (mandl_line.wiring_fF), 2678.5 um2 (mandl_line.area_um2)
-   * - Dummy reader load (MPDL) and buffer MP2, W = 4 um
-     - one device with nf = 2
-     - two single-finger devices of W = 2 um, merged by LVS
+     - 425.4 fF of wiring (mandl_line.wiring_fF), 1686.9 um2 (mandl_line.area_um2)
 
 The wire loads were removed from ``xschem/mandl_cell.sch`` and ``xschem/mandl_outbuf.sch``,
 with every transistor and size kept, since the extracted netlist now carries them. The line
@@ -626,8 +623,8 @@ Review of the built specification
 
 The built design was read as netlists, layout script, logic, model and benches, and its CI was run
 again from a fresh clone. The findings H1 to H14 follow, with the later review of the revised plan
-(J1 to J5). H1 to H5, J1 and J3 change circuits or add the duty corrector, so they are built in
-later parts, and this table says so. The others are built here.
+(J1 to J5). J1 and J3 belong to the duty corrector, which is not built yet, and this table
+says so.
 
 .. list-table::
    :header-rows: 1
@@ -642,34 +639,47 @@ later parts, and this table says so. The others are built here.
      - In the sign-off's model set res_xhigh_po reads the same at -40, 27 and 105 C, so the
        bias reference is simulated with no temperature coefficient.
      - Serious
-     - Built in a later part: a reference on a resistor whose coefficient the models carry, or
-       an own bias bench on the kit's other model set with a pending row.
-     - Not yet run. The later part adds a bias figure at both temperature ends.
+     - The reference resistor is res_high_po, whose coefficient these models carry, and the bias
+       bench gives the reference current at -40 and 105 C at each corner.
+     - Row ``bias_hot_cold_ratio`` (0.84 to 0.92, a flat resistor gives 0.94 to 0.98), worst
+       0.887 in the fresh-clone CI run of commit e281efd (schematic).
    * - H2
      - No unit current meets the fine step at every corner (3.63 ps at ss, 13.48 ps at ff on the
        extracted line, a ratio of 3.71 where 4 to 15 ps allows 3.75).
      - Serious
-     - Built in a later part: a pull-up switch that never limits the top-code current at ss,
-       and a fine reference that rises with the coarse code.
-     - ``fine_step`` stays in ``signoff/pending`` with its three recorded attempts.
+     - The cell's pull-up switch leaves the top code to the starving device (commit ce17c02).
+       The fine law is in circuit: the fine units mirror their own diode, fed with eight reference
+       units below coarse 8 and fourteen from it up (switched by coarse3), and the coarse MSB
+       carries 169 units so that fine 32 of coarse 8 stays about one coarse step above coarse 7.
+       The hop tables are computed from the same law.
+     - Row ``fine_step`` on the extracted line: 8.95 to 10.13 ps at ff, 6.32 to 6.96 at tt and
+       5.79 to 6.34 at ss, least band reach 120.3% (``signoff sim signoff/mandl.toml line
+       --corner C -j 1`` on commit 14035bd). The model bench's hop case reads the fitted DAC
+       against the tables (listed miss ``model_hop_fitted``).
    * - H3
      - Phase spacing 26.07 ps at ss sample 8 against 25 ps. Starving devices, inverter devices
        and tap buffers share the spread about equally.
      - Serious
-     - Built in a later part: about twice the gate area in each group, and the line redrawn.
-     - ``phase_spacing_extracted`` stays in ``signoff/pending``.
+     - About twice the gate area in each group, and the line redrawn.
+     - Row ``phase_spacing_extracted``: worst of ten samples 16.35 ps at tt, 16.62 at ss (nine
+       samples, the tenth stopped in its lock check, since fixed) and 18.76 at ff in the
+       fresh-clone CI run of commit e281efd (extracted line).
    * - H4
      - With fine at 63 the unit switches drop up to 0.71 V at coarse 15 at ss, 1.71 V and
        -40 C, so a unit gives 0.329 uA there against 0.430 uA at coarse 7.
      - Serious
-     - Built in a later part: unit switches that keep their drive at that crossing.
-     - The ``crossing_ss_cold_line`` open item.
+     - The switch to vbn is an lvt pfet behind a minimum inverter, the twin of the dump switch.
+       Its source is the unit's drain, which rises until the switch passes the unit's current.
+     - Line bench at ss, 1.71 V, -40 C (``signoff sim bench/crossings.toml line --corner
+       ss_cold -j 1``): least band reach 104.83% and fine step 3.63 ps with the nfet switch
+       (commit f7c51a3), 118.73% and 6.25 to 7.30 ps with the pfet switch (commit 14035bd).
    * - H5
      - detector_buffer_skew_mismatch is 5.36 ps at three sigma against 3 ps, and the first-stage
        nfet of the clock buffer holds 96% of its variance.
      - Serious
-     - Built in a later part: that nfet about 8/0.15 with a stronger tap buffer second stage.
-     - ``detector_buffer_skew_mismatch`` stays in ``signoff/pending``.
+     - That nfet about 8/0.15 with a stronger tap buffer second stage.
+     - Row ``detector_buffer_skew_mismatch``: 2.79 ps in the fresh-clone CI run of commit
+       e281efd (schematic buffers).
    * - H6
      - The benches set nodes such as ``xline.xc1.sp1``, but the extracted netlist names them
        ``xline.xc1_sp1``, so ngspice dropped those nodesets with no error.

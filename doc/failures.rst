@@ -703,6 +703,24 @@ Fine DAC
   units run near weak inversion at 0.4 uA, so a 2 um unit does not carry twice a 1 um one. The
   planted fault gives the unit mult=2 instead, which doubles it exactly (DNL 0.97 LSB at tt). It
   also shows why every unit and the reference diode share one geometry.
+- **The fine law's jump opened a gap at fine 32.** The first law in circuit gave the fine units
+  one reference unit below coarse 9 and 1.75 from coarse 9 up, on a binary coarse band. The line
+  bench reached the targets on the fine step (5.75 to 6.35 ps at ss) but the least band reach
+  fell to 69.1% at ss and 68.7% at tt, at the 8 to 9 step. Fine 32 of the upper band carries
+  32 times 0.75 units more than the law's own coarse step, so the step that the search decides on
+  was twice as long as the half band below it (working-tree runs on commit 813e9fc with the law
+  changed, not kept). The coarse MSB now gives that current back, and the law follows coarse3, so
+  no decode is needed.
+- **A full MSB offset put a hop on the band's end.** With the MSB at 168 units, fine 0 of
+  coarse 8 carried what fine 0 of coarse 7 does, and ``rtl/mandl_hop_table.py`` refused the
+  downward hop, which would land on the end of its band. The MSB carries 169 units, so the hop
+  lands on fine 1 and the step at fine 32 is 25 units against 31 in the half band.
+- **The unit switch ran out of gate drive at ss, 1.71 V and -40 C.** The lvt nfet switch to vbn
+  had its source on vbn, which sits near 0.9 V at the high codes, so with 1.75 units a unit it
+  limited the units' current. At that crossing the least band reach was 104.83% and the fine step
+  3.63 to 4.41 ps at the lock code 11 (``signoff sim bench/crossings.toml line --corner ss_cold``,
+  commit f7c51a3). The switch is now an lvt pfet behind a minimum inverter, whose source is the
+  unit's drain, and the same run gives 118.73% and 6.25 to 7.30 ps (commit 14035bd).
 
 Layout
 ------
@@ -822,6 +840,11 @@ decks.
   bisects them, and a lost edge moves the estimate on as a delay of the run's full reach would.
   The trial copy then stopped after six search runs, on a lock code whose own edge was lost in
   the line, which the bench reports as an error.
+- **A lock check read a short code as long.** At ss sample 7 of the fresh-clone CI run of commit
+  e281efd the search found 12/32, with 12/33 at 0.004 ps under the period. ngspice's echo keeps
+  six digits and wrote 2500, so the figures read 12/33 as long and stopped. Each clock line now
+  also carries the delay's offset from the period, which keeps the digits near it, and the
+  figures take the delay from that offset.
 
 Logic flow
 ----------
@@ -870,6 +893,13 @@ lock code and runs ``.noise`` on the blocks at their switching points.
   operating point of the rail run settled with the line input at half the supply, which made the
   cells' noise that of a biased amplifier. The bench sets nodesets on the line, the readers and
   the bias, and turns bypass off.
+- **The lock-code search ran out of runs at ff.** In the fresh-clone CI run of commit e281efd the
+  two codes nearest the period were both short (4/63 and 5/40, 2482 and 2473 ps), so the slope
+  through them was nearly flat, and after a long code at 4/52 each guess landed on a code already
+  run and walked up one code a run, until the ten runs were spent. The search now predicts from
+  the closest long and short codes once both are known, tries the code above a prediction that
+  was already run, and otherwise halves the open codes. At ff it found 4/61 in six runs (2.86 ps
+  of random jitter, ``signoff sim signoff/mandl.toml budget --corner ff -j 2`` on commit 813e9fc).
 
 Sign-off run
 ------------
