@@ -7,6 +7,9 @@
 * at ff. The nodesets name only nets that the schematic and the extracted line share. ngspice drops
 * a nodeset on a missing net with no error, so the list nodesets holds them all for the decks to
 * read back after their first operating point.
+* The bias nodesets are within 40 mV of its working point at tt, ss and ff. With the older values
+* (sense at 0.5 V, gate and vbp at 1.1 V) the solver fell back to gmin stepping at ff for most
+* codes, at over a second an operating point, and left the reader latches balanced at mid-rail.
 .nodeset v(pad)=0 v(in)=0 v(xinbuf.mid)={vdd} v(divclk)=0 v(xbufdiv.mid)={vdd} v(clk_logic)=0
 .nodeset v(xdiv4.state1)=0 v(xdiv4.state2)=0 v(xdiv4.state1_n)={vdd} v(xdiv4.latch1)={vdd} v(xdiv4.latch2)=0
 .nodeset v(xdiv4.precharge1)={vdd} v(xdiv4.precharge2)={vdd}
@@ -18,7 +21,7 @@
 .nodeset v(s0)=0 v(s1)=0 v(s2)=0 v(s3)=0 v(s4)=0 v(s5)=0 v(s6)=0 v(s7)=0 v(s8)=0 v(pd_q)=0
 .nodeset v(xpd.held)=0 v(xpd.heldb)={vdd} v(xsamp0.held)=0 v(xsamp1.held)=0 v(xsamp2.held)=0 v(xsamp3.held)=0 v(xsamp0.heldb)={vdd} v(xsamp1.heldb)={vdd} v(xsamp2.heldb)={vdd} v(xsamp3.heldb)={vdd}
 .nodeset v(xsamp4.held)=0 v(xsamp5.held)=0 v(xsamp6.held)=0 v(xsamp7.held)=0 v(xsamp8.held)=0 v(xsamp4.heldb)={vdd} v(xsamp5.heldb)={vdd} v(xsamp6.heldb)={vdd} v(xsamp7.heldb)={vdd} v(xsamp8.heldb)={vdd}
-.nodeset v(xbias.sense)=0.5 v(xbias.gate)=1.1 v(xbias.vbp)=1.1 v(xbias.tap)=0.6
+.nodeset v(xbias.sense)=0.66 v(xbias.gate)=1.3 v(xbias.vbp)=1.15 v(xbias.tap)=0.55
 
 .control
 set nodesets = ( pad in xinbuf.mid divclk xbufdiv.mid clk_logic
