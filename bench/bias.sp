@@ -28,7 +28,7 @@ xdac_a vdda 0 0 0
 + vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
 + vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
 + loada vbna vbpa vdda 0 mandl_dac
-.nodeset v(xbias_a.sense)=0.5 v(xbias_a.gate)=1.1 v(xbias_a.vbp)=1.1 v(xbias_a.tap)=0.6
+.nodeset v(xbias_a.sense)=0.66 v(xbias_a.gate)=1.3 v(xbias_a.vbp)=1.15 v(xbias_a.tap)=0.55
 
 * COPY B, SUPPLY RAMP FROM 0 V
 * en is tied to the ramped supply, so it rises with it.

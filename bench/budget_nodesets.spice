@@ -5,7 +5,7 @@
 * state of each latch. The bisections start from them too, and fall back near a switching point.
 * ngspice drops a nodeset on a missing net with no error, so the list nodesets holds them all for
 * the deck to read back after its first operating point.
-.nodeset v(xbias.sense)=0.5 v(xbias.gate)=1.1 v(xbias.vbp)=1.1 v(xbias.tap)=0.6
+.nodeset v(xbias.sense)=0.66 v(xbias.gate)=1.3 v(xbias.vbp)=1.15 v(xbias.tap)=0.55
 .nodeset v(tinbuf_in)=0 v(xtinbuf.mid)={vdd} v(tinbuf_out)=0 v(xtindiv.mid)={vdd} v(tindiv)=0
 .nodeset v(xtinload.mid)={vdd} v(xtinload.sp1)={vdd} v(xtinload.sp2)={vdd} v(xtinload.sn1)=0 v(xtinload.sn2)=0 v(xtinload.dummy)=0 v(tinload)=0
 .nodeset v(tcell_in)=0 v(xtcell.mid)={vdd} v(xtcell.sp1)={vdd} v(xtcell.sp2)={vdd} v(xtcell.sn1)=0 v(xtcell.sn2)=0 v(xtcell.dummy)=0 v(tcell_out)=0

@@ -217,7 +217,7 @@ vmiddle middle 0 {vdd/2}
 .nodeset v(p0)=0 v(p1)=0 v(p2)=0 v(p3)=0 v(p4)=0 v(p5)=0 v(p6)=0 v(p7)=0 v(p8)=0
 .nodeset v(xread0.mid)={vdd} v(xread1.mid)={vdd} v(xread2.mid)={vdd} v(xread3.mid)={vdd} v(xread4.mid)={vdd} v(xread5.mid)={vdd} v(xread6.mid)={vdd} v(xread7.mid)={vdd} v(xread8.mid)={vdd}
 .nodeset v(read0)=0 v(read1)=0 v(read2)=0 v(read3)=0 v(read4)=0 v(read5)=0 v(read6)=0 v(read7)=0 v(read8)=0
-.nodeset v(xbias.sense)=0.5 v(xbias.gate)=1.1 v(xbias.vbp)=1.1 v(xbias.tap)=0.6
+.nodeset v(xbias.sense)=0.66 v(xbias.gate)=1.3 v(xbias.vbp)=1.15 v(xbias.tap)=0.55
 
 .control
 set nodesets = ( pad in xinbuf.mid clk_logic

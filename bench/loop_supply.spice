@@ -36,7 +36,7 @@ xload7 p7 vss_die sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 xload8 p8 vss_die sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 
 * The bias starts from its working state and the DAC from the reset code, as the logic holds it.
-.nodeset v(xcore.xbias.sense)=0.5 v(xcore.xbias.gate)=1.1 v(xcore.xbias.vbp)=1.1 v(xcore.xbias.tap)=0.6
+.nodeset v(xcore.xbias.sense)=0.66 v(xcore.xbias.gate)=1.3 v(xcore.xbias.vbp)=1.15 v(xcore.xbias.tap)=0.55
 
 * LATCH STATES
 * The DC point leaves every sense-amplifier latch balanced at mid-rail, and the ff run stopped on

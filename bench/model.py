@@ -185,7 +185,7 @@ def sweep_deck(header, netlist, vdd, ports):
               "xcore " + " ".join(port if port not in ("vss",) else "0" for port in ports) + " mandl_core"]
     lines += [f"xload{k} p{k} 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1" for k in range(1, 9)]
     lines += ["", "* OPERATING POINT",
-              ".nodeset v(xcore.xbias.sense)=0.5 v(xcore.xbias.gate)=1.1 v(xcore.xbias.vbp)=1.1 v(xcore.xbias.tap)=0.6",
+              ".nodeset v(xcore.xbias.sense)=0.66 v(xcore.xbias.gate)=1.3 v(xcore.xbias.vbp)=1.15 v(xcore.xbias.tap)=0.55",
               ".control", "set nodesets = ( xcore.xbias.sense xcore.xbias.gate xcore.xbias.vbp xcore.xbias.tap )", ".endc",
               f'.include "{CORE_NODESETS}"']
     lines += ["", ".option method=trap klu reltol=2e-3", f".tran 25p {stop:.6g} 0 25p", "",

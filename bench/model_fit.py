@@ -303,13 +303,14 @@ def clean_delays(launches, edges):
 
 
 def settled_value(values):
-    """Where a sequence that settles exponentially is heading, from three averages across its last 40%.
+    """Where a sequence that settles exponentially is heading, from the averages of its last three fifths.
 
     A tail that moves by less than 0.1%, or by less than half the scatter of its last fifth, has settled.
+    Whole fifths are averaged because single edges at ff scatter by up to 12 ps from the time step.
     """
     count = len(values)
     span = max(1, count // 5)
-    width = max(1, span // 4)
+    width = span
     first, middle, last = (sum(values[end - width:end]) / width for end in (count - 2 * span, count - span, count))
     tail = values[count - span:]
     if abs(last - middle) <= max(1e-3 * abs(last), (max(tail) - min(tail)) / 2):

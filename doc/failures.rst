@@ -662,6 +662,12 @@ The entry below was met by ``make model-frequencies``, which runs the model at 2
   from its law) the held fit reads 7.53 ps rms (12.49 ps worst) against 4.15 ps free, and 29 of 30
   hops stay within one LSB. The 5 to 6 hop moves 1.56 LSB, mostly because the measured high level
   is 1.70 units against the law's 1.75. The miss stays listed.
+- **Late dips in a settled bias run.** With the fine law in circuit the bias run at ff ended on
+  three edges 3 to 12 ps short of the settled 2022 ps, while vbn, vbp, iref and fref stood still
+  to 10 uV from 300 ns on. The tail test averaged three edges at each point, the last average
+  moved by more than half the tail's scatter, and the bench stopped (``signoff sim
+  signoff/mandl.toml model --corner ff`` and ``make model-frequencies`` on commit c15a02f). The
+  three averages are now over whole fifths of the run.
 - **The ff bias run read a settled delay as unsettled.** At ff the line delay after en scatters by
   about 6 ps around 2024 ps once settled, from the time step. The three averages of the tail
   moved by 3.2 ps against a tolerance of 0.1% (2 ps) and did not fall in order, so no exponential
@@ -903,6 +909,16 @@ lock code and runs ``.noise`` on the blocks at their switching points.
 
 Sign-off run
 ------------
+
+- **Bias nodesets far from the working point.** The line bench ran about twice as long at ff as
+  at tt, because 72 of its 80 operating points fell back to gmin stepping, which also left the
+  reader latches balanced at mid-rail. The bias nodesets still held sense at 0.5 V and gate and
+  vbp at 1.1 V, 0.17 to 0.24 V from the working point of the res_high_po reference, and from
+  there Newton failed at ff for most codes. They now sit at 0.66, 1.3, 1.15 and 0.55 V, within
+  40 mV of the working point at tt, ss and ff, in every deck that sets them, and every operating
+  point of the line bench converges directly. The ff line bench went from 466 s to 307 s with the
+  same figures (``signoff sim signoff/mandl.toml line --corner ff -j 1`` on commits f7c51a3 and
+  06d0f72, the machine shared).
 
 - **Time-outs at ff under the sign-off's own load.** With the budget, mux and flow benches
   added, ``signoff run`` on the main configuration kept eight benches going at once, and the

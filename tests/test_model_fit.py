@@ -257,6 +257,21 @@ def test_settled_value_of_a_settled_tail_with_scatter():
         fit.settled_value([value + 0.002 * n for n, value in enumerate(values)])
 
 
+# The last 40 clean delays in ps of the model bench's bias run at ff on commit c15a02f, where vbn,
+# vbp, iref and fref were still to 10 uV from 300 ns on and the last edges dipped by up to 12 ps.
+FF_TAIL_PS = [2023.6, 2023.8, 2023.4, 2019.6, 2020.3, 2021.2, 2022.8, 2023.1, 2023.0, 2022.9, 2022.9, 2022.9,
+              2022.9, 2022.9, 2023.0, 2022.9, 2023.0, 2022.0, 2022.6, 2022.2, 2022.4, 2022.2, 2022.2, 2022.2,
+              2022.2, 2022.2, 2022.1, 2022.2, 2022.1, 2022.2, 2022.3, 2022.0, 2022.1, 2022.0, 2019.3, 2022.3,
+              2020.4, 2009.8, 2016.8, 2019.6]
+
+
+def test_settled_value_of_a_still_tail_with_late_dips():
+    values = [value * 1e-3 for value in FF_TAIL_PS]
+    assert fit.settled_value(values) == pytest.approx(2.0206, abs=0.002)
+    with pytest.raises(fit.FitError, match="does not settle"):
+        fit.settled_value([value + 0.005 * n for n, value in enumerate(values)])
+
+
 def test_bias_start_refuses_an_unsettled_or_short_run():
     with pytest.raises(fit.FitError, match="within 2%"):
         fit.bias_start(bias_delays(150e-9, 80e-9, end=300e-9), 20e-9, 0.6e-9)
