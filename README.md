@@ -174,10 +174,13 @@ the top code than its schematic, so the DAC is centred on the extracted line alo
 
 mandl_logic runs by d_cosim, with a host that finds the lock code during the bias wait and presets
 the logic 4 fine steps below it, over an 80-cycle window (`make loop-full`). On the extracted line
-at tt (commit f22149d, 28.6 min) the host found 4/39, and the loop locked 410 ns after the preset
-with 0.41 ps of phase error, 11.28 ps of dither and 4.41 mW, ending on 4/40. The lock transient in
-the datasheet is drawn from that run. The earlier runs on the schematic, before the line was drawn
-and the DAC re-centred (commit f521ee5, on a machine shared with other runs), were:
+with the fine law in circuit, at tt (`make loop-full LOOP_CORNERS=tt` on commit 14035bd, on a
+machine shared with other runs) the host found 7/48, and the loop locked 410 ns after the preset
+with 1.07 ps of phase error, 8.7 ps of dither and 5.50 mW, ending on 7/49. Before the fine law
+(commit f22149d) the same run found 4/39 and gave 0.41 ps, 11.28 ps and 4.41 mW. The lock
+transient in the datasheet is drawn from the commit f22149d run. The earlier runs on the
+schematic, before the line was drawn and the DAC re-centred (commit f521ee5, on a machine shared
+with other runs), were:
 
 | Corner | Locked | Lock after preset | Phase error | Dither | Power | End code | Wall time |
 |---|---|---|---|---|---|---|---|
@@ -237,17 +240,30 @@ runs its bias wait, the coarse search and tracking on its own, for 4 us. Both sl
 
 ## Crossings
 
-These crossings ran on the schematic, before the line was drawn. On the extracted line with the
-re-centred DAC only the line bench was repeated, at ss_cold (1.71 V, -40 C): the top code gives
-2136.9 ps, code 0 9208.7 ps, the least band overlap 109.44% against 110% and the fine step 3.55
-to 4.13 ps against 4 ps, with 4.80 ps of falling spacing and 1.40% of duty error (`signoff sim
-bench/crossings.toml line --corner ss_cold` on commit ae52fea). The two misses stand in
-`signoff/pending` as an open item.
+On the extracted line with the fine law in circuit the line bench ran at the four crossings
+(`signoff sim bench/crossings.toml line --corner C -j 1` on commit 14035bd), and the dac bench
+at ss_cold. Every row held:
 
-Each block's shortest bench ran once on the schematic at the four crossings of
+| Row | Limit | ss_cold | ff_hot_low_supply | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| range_fast_end | at most 2250 ps | 2124.9 ps | 1672.8 ps | 1981.6 ps | 1648.4 ps |
+| range_slow_end | at least 5500 ps | 11569.6 ps | 14007.5 ps | 9537.4 ps | 14576.3 ps |
+| band_overlap | at least 110% | 118.73% | 120.81% | 120.57% | 120.49% |
+| fine_step | 4 to 15 ps | 6.25 to 7.30 ps | 7.26 to 7.87 ps | 4.57 to 5.27 ps | 11.34 to 13.63 ps |
+| 400 MHz lock code (coarse/fine) | | 11/32 | 7/33 | 7/45 | 8/37 |
+| falling_spacing | at most 12 ps | 4.60 ps | 7.00 ps | 5.00 ps | 5.21 ps |
+| tap_duty | at most 3% | 1.51% | 1.69% | 2.45% | 0.50% |
+| fine_dac_dnl, 5 samples | at most 0.5 LSB | 0.19 LSB | | | |
+
+The fine step misses its design window of 5 to 12 ps at two crossings, though not its limit:
+ss_passives_low locks at coarse 7 on the low level and ff_passives_high at coarse 8 on the high
+one. The other blocks' benches and the loop bench were not repeated on this DAC.
+
+Before the line was drawn, each block's shortest bench ran once on the schematic at the four crossings of
 `bench/crossings.toml` (ss at 1.71 V and -40 C, ff at 1.71 V and 105 C, and each process with the
 passives of the other), with the commands that `make crossings` holds, on commit 82e9e77 for the
-blocks and 030e80d for the line and DAC, whose circuits have not changed since. Every row held.
+blocks and 030e80d for the line and DAC. The blocks other than the line and DAC have not changed
+since. Every row held.
 
 | Row | Limit | Worst at a crossing | Where |
 |---|---|---|---|
