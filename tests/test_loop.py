@@ -393,7 +393,10 @@ def test_code_offsets():
 def test_preset_below_takes_the_hop():
     assert loop.preset_below(8, 30, 12) == (8, 18)
     _, down = loop.fit.hop_table.tables(loop.LAW)
-    assert loop.preset_below(8, 5, 12) == (7, down[8] // 8 - 6)
+    assert loop.preset_below(10, 5, 12) == (9, down[10] // 8 - 6)
+    # From coarse 8 the hop lands on fine 1 of coarse 7, so the steps run on through a second hop.
+    assert down[8] // 8 == 1
+    assert loop.preset_below(8, 5, 12) == (6, down[7] // 8 - 4)
     with pytest.raises(loop.LoopError, match="coarse 0"):
         loop.preset_below(0, 5, 12)
 
