@@ -13,8 +13,8 @@ Operation
 
 - After reset, and after every rise of en, the logic holds the code at coarse 8 with the fine
   counter at 256 for 32 cycles of clk_logic (the reference divided by four) while the bias
-  settles. The bias settles in 222 to 284 ns at the three corners (``bias`` bench in the
-  fresh-clone CI run of commit 6249ba8, schematic), inside the 320 ns that the wait lasts at
+  settles. The bias settles in 199 to 258 ns at the three corners (``bias`` bench in the
+  fresh-clone CI run of commit 775f571, schematic), inside the 320 ns that the wait lasts at
   400 MHz.
 - The search then tries each coarse bit from 3 down to 0 for four cycles and keeps it on a
   majority of "long" decisions over four more. After the last bit the logic waits four cycles and
@@ -769,7 +769,7 @@ Results
 -------
 
 Unless the last column names another run, each figure is from the fresh-clone CI run of commit
-6249ba8 (``bash .ci/run``). The view says where the figure comes from: "extracted" means the
+775f571 (``bash .ci/run``). The view says where the figure comes from: "extracted" means the
 line extracted from its layout with the other blocks on the schematic, "schematic" the xschem
 netlists with estimated wire loads, "model" the loop model fitted at that corner to those
 benches, "RTL" the logic in Icarus Verilog, and "routed" the logic's routed layout. Rows marked
@@ -787,51 +787,51 @@ specification's.
      - Bench, view
    * - Line delay at the top code (range_fast_end)
      - at most 2250 ps
-     - 1643.7 ps
-     - 2100.5 ps
-     - 1294.3 ps
+     - 1735.3 ps
+     - 2192.4 ps
+     - 1375.7 ps
      - ``line``, extracted
    * - Line delay at code 0 (range_slow_end)
      - at least 5500 ps
-     - 6992.9 ps
-     - 7897.2 ps
-     - 6091.3 ps
+     - 11646.6 ps
+     - 13690.9 ps
+     - 10213.9 ps
      - ``line``, extracted
    * - Band overlap, least of 30 (band_overlap)
      - at least 110%
-     - 112.4%
-     - 121.3%
-     - 121.0%
+     - 120.67%
+     - 120.98%
+     - 120.27%
      - ``line``, extracted
    * - Fine step within four codes of the 400 MHz lock code (fine_step)
      - 4 to 15 ps
-     - 8.03 to 8.94 ps
-     - 3.63 to 4.17 ps, not met
-     - 12.66 to 13.48 ps
+     - 6.32 to 6.96 ps
+     - 5.79 to 6.34 ps
+     - 8.95 to 10.13 ps
      - ``line``, extracted
    * - Falling-edge spacing error at 40, 50 and 60% duty (falling_spacing, own)
      - at most 12 ps
-     - 4.05 ps
-     - 3.35 ps
-     - 4.65 ps
+     - 4.80 ps
+     - 4.63 ps
+     - 5.03 ps
      - ``line``, extracted
    * - Tap duty error at 40, 50 and 60% duty (tap_duty, own)
      - at most 3%
-     - 0.56%
-     - 2.93%
-     - 1.58%
+     - 1.19%
+     - 2.60%
+     - 0.62%
      - ``line``, extracted
    * - Adjacent-phase error, worst of 10 mismatch samples (phase_spacing, phase_spacing_extracted)
      - at most 25 ps
-     - 22.93 ps
-     - 26.07 ps, not met
-     - 23.24 ps
+     - 16.66 ps
+     - 17.44 ps
+     - 19.45 ps
      - ``spacing``, extracted
    * - Fine DAC DNL, worst of 5 mismatch samples (fine_dac_dnl, own)
      - at most 0.5 LSB
-     - 0.19 LSB
-     - 0.17 LSB
-     - 0.21 LSB
+     - 0.20 LSB
+     - 0.14 LSB
+     - 0.23 LSB
      - ``dac``, extracted
    * - Lock on transistors (lock_on_transistors, lock_on_transistors_typical)
      - locked
@@ -841,51 +841,51 @@ specification's.
      - ``loop``, model settling run and transistor cycles, extracted
    * - Static phase error of P8 at 400 MHz, bound (phase_error)
      - at most 20 ps
-     - 4.72 ps
-     - 4.34 ps
-     - 10.75 ps
+     - 4.26 ps
+     - 3.36 ps
+     - 5.66 ps
      - ``loop``, transistor cycles, extracted
    * - Dither of P8 at 400 MHz, peak to peak (dither)
      - at most 30 ps
-     - 9.46 ps
-     - 9.35 ps
-     - 13.80 ps
+     - 7.81 ps
+     - 7.73 ps
+     - 11.42 ps
      - ``loop``, transistor cycles, extracted
    * - Analog power at 400 MHz (power)
      - at most 6 mW at tt
-     - 4.41 mW
-     - 4.30 mW
-     - 4.69 mW
+     - 5.50 mW
+     - 5.38 mW
+     - 5.87 mW
      - ``loop``, transistor cycles, extracted
    * - Random jitter added at P8 at 400 MHz (random_jitter, random_jitter_stretch)
      - at most 6 ps rms (4 ps stretch)
-     - 2.44 ps
-     - 1.72 ps
-     - 2.83 ps
+     - 2.74 ps
+     - 2.19 ps
+     - 3.31 ps
      - ``budget``, estimate from the extracted line's sensitivities and the schematic's device noise
    * - Lock from reset at 200 MHz (lock_time)
      - at most 10 us
-     - 2.38 us
-     - 2.16 us
-     - 2.62 us
+     - 2.238 us
+     - 2.158 us
+     - 2.377 us
      - ``model``, model
    * - Worst lock from reset over 200 to 400 MHz in 20 MHz steps (lock_time_sweep, own)
      - at most 10 us
-     - 2.38 us
-     - 2.18 us
-     - 2.62 us
+     - 2.261 us
+     - 2.243 us
+     - 2.382 us
      - ``model``, model
    * - Relock, 400 to 200 MHz (relock_time, stretch)
      - at most 10 us
-     - 1.88 us
-     - 1.66 us
-     - 2.12 us
+     - 1.736 us
+     - 1.656 us
+     - 1.876 us
      - ``model``, model
    * - Relock, 200 to 400 MHz (relock_up_time, own)
      - at most 10 us
-     - 0.86 us
-     - 0.99 us
-     - 0.89 us
+     - 0.93 us
+     - 0.88 us
+     - 0.84 us
      - ``model``, model
    * - Model assertions in the lock and relock cases (model_assertions, own)
      - 0
@@ -895,75 +895,75 @@ specification's.
      - ``model``, model
    * - Model against transistors on a 12-step settling (model_agreement)
      - at most 20%
-     - 1.2%
-     - 8.8%
-     - 4.4%
+     - 4.90%
+     - 10.77%
+     - 1.86%
      - ``agree``, model and extracted
    * - Bias start after a supply ramp (bias_startup)
      - 0.95 to 1.05
      - 1.000
      - 1.000
      - 1.000
-     - ``bias``, schematic, ``signoff sim`` on commit ba26ce0
+     - ``bias``, schematic
    * - Bias start after en rises (bias_enable_restart, own)
      - 0.95 to 1.05
      - 1.000
      - 1.000
      - 1.000
-     - ``bias``, schematic, ``signoff sim`` on commit ba26ce0
+     - ``bias``, schematic
    * - Bias settling after en rises (bias_enable_settle, own)
      - at most 300 ns
-     - 246.8 ns
-     - 289.9 ns
-     - 225.5 ns
-     - ``bias``, schematic, ``signoff sim`` on commit ba26ce0
+     - 218.8 ns
+     - 257.9 ns
+     - 199.5 ns
+     - ``bias``, schematic
    * - Bias current at 105 C over -40 C (bias_hot_cold_ratio, own)
      - 0.84 to 0.92
      - 0.881
      - 0.887
      - 0.880
-     - ``bias``, schematic, ``signoff sim`` on commit ba26ce0
+     - ``bias``, schematic
    * - Detector offset at its pins (detector_offset, own)
      - within 6 ps
+     - 0.14 ps
+     - 0.14 ps
      - 0.12 ps
-     - 0.11 ps
-     - 0.10 ps
      - ``pd``, schematic
    * - Detector buffer skew (detector_buffer_skew, own)
      - within 3 ps
-     - 0.26 ps
-     - 0.31 ps
-     - 0.23 ps
+     - 0.24 ps
+     - 0.28 ps
+     - 0.21 ps
      - ``pd``, schematic
    * - Detector offset at its pins, 10 mismatch samples, mean and 3 sigma (detector_offset_mismatch, own)
      - within 6 ps
-     - -4.3 to 3.9 ps
+     - -4.76 to 4.24 ps
      -
      -
      - ``pd_match``, schematic
    * - Detector buffer skew, 10 mismatch samples, mean and 3 sigma (detector_buffer_skew_mismatch, own)
      - within 3 ps
-     - -5.4 to 5.0 ps, not met
+     - -2.61 to 2.79 ps
      -
      -
      - ``pd_match``, schematic
    * - Detector offset at the taps, 10 mismatch samples, mean and 3 sigma (detector_tap_offset_mismatch, own)
      - within 9 ps
-     - -6.9 to 6.8 ps
+     - -5.60 to 4.92 ps
      -
      -
      - ``pd_match``, schematic
    * - Bank flop 8 sample point (bank_sample_point, own)
      - within 287.5 ps
-     - 72.2 ps
-     - 77.6 ps
-     - 57.6 ps
+     - 65.4 ps
+     - 73.2 ps
+     - 51.3 ps
      - ``pd``, schematic
    * - Bank clock rise (bank_clock_edge, own)
      - at most 156 ps
-     - 64.8 ps
-     - 74.1 ps
-     - 57.0 ps
+     - 63.5 ps
+     - 72.2 ps
+     - 56.3 ps
      - ``buffers``, schematic
    * - Retime setup margin (retime_setup_margin, own)
      - at least 0
@@ -979,39 +979,39 @@ specification's.
      - ``div4``, schematic
    * - Logic testbench (logic_bench, logic_cases, logic_reset)
      - no failure, at least 10 cases, no unknown output after reset
-     - 0 failures in 87 cases, 0 unknowns, 5 listed misses (``bash tb/run`` on commit 8ce8c39, outside CI)
+     - 0 failures in 87 cases, 0 unknowns, 4 listed misses
      -
      -
      - ``logic``, RTL around the model
    * - Route violations (flow_routing)
      - 0
-     - 0
+     - 0 and 0
      -
      -
      - ``flow``, routed
    * - Setup and hold slack at the slow corner (flow_setup_slow, flow_hold_slow)
      - at least 0
-     - 0.549 ns, 0.262 ns
+     - 0.778 and 0.304 ns
      -
      -
      - ``flow``, routed, ss 100 C 1.60 V
    * - Setup and hold slack at the fast corner (flow_setup_fast, flow_hold_fast)
      - at least 0
-     - 2.927 ns, 0.126 ns
+     - 2.911 and 0.147 ns
      -
      -
      - ``flow``, routed, ff -40 C 1.95 V
    * - Adjacent-phase error after the strobe mux, both edges (strobe_mux_spacing, stretch)
      - at most 25 ps
-     - 4.51 ps
-     - 14.06 ps
-     - 9.11 ps
+     - 12.11 ps
+     - 15.25 ps
+     - 6.71 ps
      - ``mux``, extracted
    * - Narrowest lane pulse over T/2 across select changes (strobe_no_runt, own)
      - at least 0.9
-     - 0.986
-     - 0.951
-     - 0.945
+     - 0.988
+     - 0.967
+     - 0.960
      - ``mux``, extracted
 
 The drawn line has its own checks in ``signoff/mandl_line.toml``: no DRC error in Magic's rules
@@ -1055,14 +1055,13 @@ Limits of this release
 - Only the line is drawn. The DAC, bias, detector, bank, buffers, divider and strobe mux are
   schematics with estimated wire loads. mandl_logic is placed and routed on its own and is not
   joined to the analog blocks.
-- On the extracted line the phase spacing misses its 25 ps in one of 30 mismatch samples
-  (26.07 ps at ss), and the fine step at ss is 3.63 ps against 4 ps, after three recorded
-  attempts each (``spacing`` and ``line`` benches). At ss, 1.71 V and -40 C the band overlap is
-  109.44% against 110% (``line`` bench at that crossing, commit ae52fea). These stand in
-  ``signoff/pending``.
-- The mismatch of the detector's buffer pair misses its own 3 ps share (5.4 ps at three sigma
-  over ten samples at tt, ``pd_match`` bench, schematic) after three recorded attempts, while
-  detector and buffers together hold their 9 ps.
+- The fine step at the 400 MHz lock code meets its 4 to 15 ps at every corner and crossing on the
+  extracted line, but leaves the 5 to 12 ps that the DAC was centred for at two crossings
+  (4.57 ps at ss_passives_low, 13.63 ps at ff_passives_high, ``line`` bench at those crossings,
+  commit 14035bd).
+- The model's hop case moves the fitted DAC current by more than one fine LSB at the hop between
+  coarse 7 and 8 (up to 3.32 LSB at ss), because the hop tables follow the nominal fine law.
+  This is a listed miss in ``signoff/pending``.
 - The loop rows come from the two runs that the specification allows in place of the whole
   transistor loop: the model's settling run and 66 reference cycles of the transistor core
   around its lock code. The whole transistor loop (lock transient, cold start and relock) runs

@@ -31,7 +31,7 @@ every bench that holds it simulates the extracted netlist: the `line`, `spacing`
 `model`, `agree`, `budget` and `mux` benches. The other blocks are schematics (xschem netlists with junction areas
 and estimated wire loads), and the model is fitted at each corner to those blocks and the
 extracted line. Unless a line says otherwise, the figures are from the fresh-clone CI run of
-commit 6249ba8 (`bash .ci/run`, which runs `signoff run` on `signoff/mandl_line.toml` and then on
+commit 775f571 (`bash .ci/run`, which runs `signoff run` on `signoff/mandl_line.toml` and then on
 `signoff/mandl.toml`), and the bench that made each is named beside it. The report of
 `signoff/mandl.toml` marks every row "schematic", since each of its benches also holds undrawn
 blocks. The cells file of each run of the line, spacing, dac, loop, model, agree, budget and mux benches
@@ -40,37 +40,36 @@ spacing row "layout".
 
 ### Rows that hold the line
 
-Each cell gives the figure on the extracted line first and, in brackets, the schematic figure
-from the CI run of commit f521ee5. That schematic still carried estimated wire loads in the line
-and the DAC before its re-centring on the extracted line (a reference diode of 17 units and I0 of
-60 units, against 10 and 48 now), so the two differ by the layout and by the DAC together.
+Each cell gives the figure on the extracted line with the other blocks on the schematic, from the
+fresh-clone CI run of commit 775f571.
 
 | Quantity | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Line delay at the top code | at most 2250 ps | 1643.7 (1553) ps | 2100.5 (1917) ps | 1294.3 (1258) ps | `line` |
-| Line delay at code 0 | at least 5500 ps | 6992.9 (7106) ps | 7897.2 (7879) ps | 6091.3 (6373) ps | `line` |
-| Band overlap, least of 30 | at least 110% | 112.4 (116.7)% | 121.3 (121.2)% | 121.0 (120.9)% | `line` |
-| Fine step within four codes of the 400 MHz lock code | 4 to 15 ps | 8.03 to 8.94 (7.5 to 8.6) ps | 3.63 to 4.17 (4.9 to 5.5) ps, missed | 12.66 to 13.48 (10.7 to 12.3) ps | `line` |
-| 400 MHz lock code on a running clock (coarse/fine) | | 4/39 (4/54) | 7/48 (7/43) | 2/42 (3/36) | `line` |
-| Falling-edge spacing error at 40, 50 and 60% duty | at most 12 ps (own row) | 4.05 (3.95) ps | 3.35 (2.68) ps | 4.65 (4.84) ps | `line` |
-| Tap duty error at 40, 50 and 60% duty | at most 3% (own row) | 0.56 (0.56)% | 2.93 (1.59)% | 1.58 (2.11)% | `line` |
-| Phase spacing, worst of 10 mismatch samples | at most 25 ps | 22.93 (28.91) ps | 26.07 (26.04) ps, missed | 23.24 (32.10) ps | `spacing`, in `signoff/mandl_line.toml` alone; the schematic figures are from the bench's own runs on the schematic before the layout |
-| Fine DAC DNL, worst of 5 mismatch samples | at most 0.5 LSB (own row) | 0.19 (0.20) LSB | 0.17 (0.17) LSB | 0.21 (0.23) LSB | `dac` |
-| Closed loop locked, 400 MHz | locked | yes (yes) | yes (yes) | yes (yes) | `loop`, settling run (model) and transistor cycles |
-| Static phase error of P8, bound, 400 MHz | at most 20 ps | 4.72 (8.4) ps | 4.34 (3.7) ps | 10.75 (9.2) ps | `loop`, transistor cycles |
-| Dither of P8, peak to peak, 400 MHz | at most 30 ps | 9.46 (17.6) ps | 9.35 (7.2) ps | 13.80 (12.5) ps | `loop`, transistor cycles over the settling run's codes |
-| Analog power, 400 MHz | at most 6 mW (tt) | 4.41 (3.57) mW | 4.30 (3.39) mW | 4.69 (3.81) mW | `loop`, transistor cycles |
-| Lock from reset at 200 MHz | at most 10 us | 2.38 (2.28) us | 2.16 (2.26) us | 2.62 (2.50) us | `model` |
-| Worst lock over 200 to 400 MHz, 20 MHz steps | at most 10 us (own row) | 2.38 (2.28) us | 2.18 (2.28) us | 2.62 (2.50) us | `model` |
-| Relock, 400 to 200 MHz | at most 10 us (stretch) | 1.88 (1.78) us | 1.66 (1.76) us | 2.12 (2.00) us | `model` |
-| Relock, 200 to 400 MHz | at most 10 us (own row) | 0.86 (1.01) us | 0.99 (1.06) us | 0.89 (0.98) us | `model` |
-| Model assertions in the lock and relock cases | 0 (own row) | 0 (0) | 0 (0) | 0 (0) | `model` |
-| Longest run of equal decisions while locked, 11,296 locked decisions (CI run of commit 97ec6e9) | under 16, where lock falls | 3 | 4 | 3 | `model` |
-| Largest DAC current step of a hop, both ends of every band on the fitted constants (CI run of commit 97ec6e9) | one fine LSB (listed miss) | 1.36 LSB | 4.15 LSB | 1.30 LSB | `model` |
-| Model against transistors on a 12-step settling | at most 20% | 1.2 (1.6)% | 8.8 (7.9)% | 4.4 (7.4)% | `agree` |
-| Random jitter added at P8, 400 MHz | at most 6 ps rms (4 ps stretch) | 2.44 ps | 1.72 ps | 2.83 ps | `budget`, an estimate from the extracted line's kick sensitivities and the schematic's device noise, with no schematic run |
-| Adjacent-phase error after the strobe mux, both edges | at most 25 ps (stretch) | 4.51 ps | 14.06 ps | 9.11 ps | `mux`, with no schematic run |
-| Narrowest lane pulse over T/2 across select changes | at least 0.9 (own row) | 0.986 | 0.951 | 0.945 | `mux`, with no schematic run |
+| Line delay at the top code | at most 2250 ps | 1735.3 ps | 2192.4 ps | 1375.7 ps | `line` |
+| Line delay at code 0 | at least 5500 ps | 11646.6 ps | 13690.9 ps | 10213.9 ps | `line` |
+| Band overlap, least of 30 | at least 110% | 120.7% | 121.0% | 120.3% | `line` |
+| Fine step within four codes of the 400 MHz lock code | 4 to 15 ps | 6.32 to 6.96 ps | 5.79 to 6.34 ps | 8.95 to 10.13 ps | `line` |
+| 400 MHz lock code on a running clock (coarse/fine) |  | 7/48 | 11/43 | 5/37 | `line` |
+| Falling-edge spacing error at 40, 50 and 60% duty | at most 12 ps (own row) | 4.80 ps | 4.63 ps | 5.03 ps | `line` |
+| Tap duty error at 40, 50 and 60% duty | at most 3% (own row) | 1.19% | 2.60% | 0.62% | `line` |
+| Phase spacing, worst of 10 mismatch samples | at most 25 ps | 16.66 ps | 17.44 ps | 19.45 ps | `spacing`, in `signoff/mandl_line.toml` alone |
+| Fine DAC DNL, worst of 5 mismatch samples | at most 0.5 LSB (own row) | 0.20 LSB | 0.14 LSB | 0.23 LSB | `dac` |
+| Closed loop locked, 400 MHz | locked | yes | yes | yes | `loop`, settling run (model) and transistor cycles |
+| Static phase error of P8, bound, 400 MHz | at most 20 ps | 4.26 ps | 3.36 ps | 5.66 ps | `loop`, transistor cycles |
+| Dither of P8, peak to peak, 400 MHz | at most 30 ps | 7.81 ps | 7.73 ps | 11.42 ps | `loop`, transistor cycles over the settling run's codes |
+| Analog power, 400 MHz | at most 6 mW (tt) | 5.50 mW | 5.38 mW | 5.87 mW | `loop`, transistor cycles |
+| Lock from reset at 200 MHz | at most 10 us | 2.24 us | 2.16 us | 2.38 us | `model` |
+| Worst lock over 200 to 400 MHz, 20 MHz steps | at most 10 us (own row) | 2.26 us | 2.24 us | 2.38 us | `model` |
+| Relock, 400 to 200 MHz | at most 10 us (stretch) | 1.74 us | 1.66 us | 1.88 us | `model` |
+| Relock, 200 to 400 MHz | at most 10 us (own row) | 0.93 us | 0.88 us | 0.84 us | `model` |
+| Model assertions in the lock and relock cases | 0 (own row) | 0 | 0 | 0 | `model` |
+| Longest run of equal decisions while locked | under 16, where lock falls | 7 | 3 | 3 | `model` |
+| Largest DAC current step of a hop, both ends of every band on the fitted constants | one fine LSB (listed miss) | 2.34 LSB | 3.32 LSB | 1.78 LSB | `model` |
+| Worst dither over 200 to 400 MHz | at most 30 ps (stretch) | 49.79 ps | 38.58 ps | 63.92 ps | `model` |
+| Model against transistors on a 12-step settling | at most 20% | 4.9% | 10.8% | 1.9% | `agree` |
+| Random jitter added at P8, 400 MHz | at most 6 ps rms (4 ps stretch) | 2.74 ps | 2.19 ps | 3.31 ps | `budget`, an estimate from the extracted line's kick sensitivities and the schematic's device noise |
+| Adjacent-phase error after the strobe mux, both edges | at most 25 ps (stretch) | 12.11 ps | 15.25 ps | 6.71 ps | `mux` |
+| Narrowest lane pulse over T/2 across select changes | at least 0.9 (own row) | 0.988 | 0.967 | 0.960 | `mux` |
 
 ### Rows on blocks that are not drawn
 
@@ -83,17 +82,18 @@ extracted line's.
 |---|---|---|---|---|---|
 | Bias start after a supply ramp | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | `bias` |
 | Bias start after en rises | 0.95 to 1.05 (own row) | 1.000 | 1.000 | 1.000 | `bias` |
-| Bias settling after en rises | at most 300 ns (own row) | 242.6 ns | 283.9 ns | 221.7 ns | `bias` |
-| Detector offset at its pins | within 6 ps (own row) | 0.12 ps | 0.11 ps | 0.10 ps | `pd` |
-| Detector buffer skew | within 3 ps (own row) | 0.26 ps | 0.31 ps | 0.23 ps | `pd` |
-| Bank flop 8 sample point | within 287.5 ps (own row) | 72.2 ps | 77.6 ps | 57.6 ps | `pd` |
-| Bank clock rise | at most 156 ps (own row) | 64.8 ps | 74.1 ps | 57.0 ps | `buffers` |
+| Bias settling after en rises | at most 300 ns (own row) | 218.8 ns | 257.9 ns | 199.5 ns | `bias` |
+| Bias current at 105 C over -40 C | 0.84 to 0.92 (own row) | 0.881 | 0.887 | 0.880 | `bias` |
+| Detector offset at its pins | within 6 ps (own row) | 0.14 ps | 0.14 ps | 0.12 ps | `pd` |
+| Detector buffer skew | within 3 ps (own row) | 0.24 ps | 0.28 ps | 0.21 ps | `pd` |
+| Bank flop 8 sample point | within 287.5 ps (own row) | 65.4 ps | 73.2 ps | 51.3 ps | `pd` |
+| Bank clock rise | at most 156 ps (own row) | 63.5 ps | 72.2 ps | 56.3 ps | `buffers` |
 | Retime setup margin | at least 0 (own row) | 421 ps | 403 ps | 436 ps | `retime` |
 | Misdivided periods at 200, 400 and 500 MHz | 0 (own row) | 0 | 0 | 0 | `div4` |
-| Detector offset at its pins, 10 mismatch samples, mean and 3 sigma | within 6 ps (own row) | -4.3 to 3.9 ps | | | `pd_match` |
-| Detector buffer skew, 10 mismatch samples, mean and 3 sigma | within 3 ps (own row) | -5.4 to 5.0 ps, missed | | | `pd_match` |
-| Detector offset at the taps, 10 mismatch samples, mean and 3 sigma | within 9 ps (own row) | -6.9 to 6.8 ps | | | `pd_match` |
-| Logic testbench | no failure | 0 failures in 86 cases, 0 unknown outputs after reset, 4 listed misses (CI run of commit 97ec6e9) | | | `logic`, RTL around the model |
+| Detector offset at its pins, 10 mismatch samples, mean and 3 sigma | within 6 ps (own row) | -4.8 to 4.2 ps | | | `pd_match` |
+| Detector buffer skew, 10 mismatch samples, mean and 3 sigma | within 3 ps (own row) | -2.6 to 2.8 ps | | | `pd_match` |
+| Detector offset at the taps, 10 mismatch samples, mean and 3 sigma | within 9 ps (own row) | -5.6 to 4.9 ps | | | `pd_match` |
+| Logic testbench | no failure | 0 failures in 87 cases, 0 unknown outputs after reset, 4 listed misses | | | `logic`, RTL around the model |
 
 The loop rows take the two-run form that the specification allows where the whole transistor loop
 would run past 30 minutes a corner. The `loop` bench runs, at each corner:
@@ -137,18 +137,18 @@ codes. The loop and agree benches also fail on any assertion of their model runs
 project's SDC (`flow/mandl_logic.sdc`: clk_logic and hclk at 100 MHz as asynchronous clocks, the
 retime flops' clock-to-output as the minimum input delay of dec and samp, and a 5% derate), and
 times the routed layout with its parasitics at the kit's slow and fast Liberty corners. The `flow`
-bench runs it once, with no corner. The figures are from the CI run of commit 97ec6e9.
+bench runs it once, with no corner. The figures are from the CI run of commit 775f571.
 
 | Quantity | Limit | Figure | Bench |
 |---|---|---|---|
 | Route and antenna violations | 0 | 0 and 0 | `flow` |
-| Setup slack, slow (ss, 100 C, 1.60 V) | at least 0 | 0.549 ns | `flow` |
-| Hold slack, slow | at least 0 | 0.262 ns | `flow` |
-| Setup slack, fast (ff, -40 C, 1.95 V) | at least 0 | 2.927 ns | `flow` |
-| Hold slack, fast | at least 0 | 0.126 ns | `flow` |
-| Logic power, typical, both clocks at 100 MHz, toggle rate 0.1 | stated apart | 6.25 mW | `flow` |
+| Setup slack, slow (ss, 100 C, 1.60 V) | at least 0 | 0.778 ns | `flow` |
+| Hold slack, slow | at least 0 | 0.304 ns | `flow` |
+| Setup slack, fast (ff, -40 C, 1.95 V) | at least 0 | 2.911 ns | `flow` |
+| Hold slack, fast | at least 0 | 0.147 ns | `flow` |
+| Logic power, typical, both clocks at 100 MHz, toggle rate 0.1 | stated apart | 5.55 mW | `flow` |
 
-It has 2287 cells and 22,896 um2 of cell area at 40% core utilisation. The flow's own `make lvs`
+It has 2177 cells at 40% core utilisation (CI run of commit 775f571). The flow's own `make lvs`
 fails as installed, so nothing here depends on it.
 
 Rows not yet built or not met, listed misses and open items stand in `signoff/pending`, which CI
@@ -351,64 +351,36 @@ The specification aims CI at 30 minutes, and CI has 120 minutes on the landing m
 earlier commits about 2.3 times slower than this machine idle. We aim at 20 minutes and 100
 core-minutes on an idle 8-core machine here.
 
-A fresh clone of commit 97ec6e9 (`env -u HOME CI=true bash .ci/run` under `/usr/bin/time`) exited
-0 with SIGNOFF OPEN as its last line, in 40.9 min of wall time and 14,584 s of CPU time (243
-core-minutes). The same machine ran a fresh clone of commit fb78185 in 46.0 min and 183
-core-minutes, beside three simulation jobs of other work. The machine's own speed moved between
-the two runs: decks that are the same in both ran 2.3 to 2.4 times slower in the 97ec6e9 run (the
-30 spacing runs 52.7 against 22.0 run-minutes, the bias bench 2.5 against 1.1), and the fb78185
-bias bench at tt alone on the idle machine afterwards took 31 s, against 24 s inside the fb78185
-run. Scaled by that ratio, the 97ec6e9 run would take about 18 min and 106 core-minutes, which is
-an estimate and not a measurement. The target is therefore not shown met, and it stands in
-`signoff/pending` as an open item.
+A fresh clone of commit 775f571 (`env -u HOME CI=true bash .ci/run` under `/usr/bin/time`, with
+no other work on the machine) exited 0 with SIGNOFF OPEN as its last line, and SIGNOFF PASS for
+`signoff/mandl_line.toml`, in 33.5 min of wall time and 13,656 s of CPU time (228 core-minutes).
+A fresh clone of commit e281efd on the same idle machine earlier the same day took 30.1 min and
+208 core-minutes and failed on the budget bench's lock search at ff, which is fixed. Both are over
+the aim, so the CI time stands in `signoff/pending` as an open item. `make check` runs the main
+configuration on six cores and the drawn line's on two, side by side. The two take about the same
+wall time, since each is bound by its own CPU time and not by one long bench.
 
-A second fresh clone, of commit 5931ea7 (documents and pending rows only after 97ec6e9), exited 0
-with SIGNOFF OPEN in 41.3 min and 250 core-minutes on the same slow machine.
+Run-minutes of each bench in the commit 775f571 run, from the run folders (a bench's first file to
+its last):
 
-What each run does, which the machine's speed does not move:
+| Bench | tt / ss / ff |
+|---|---|
+| `agree` | 10.9 / 9.8 / 12.5 |
+| `line` | 5.9 / 5.8 / 10.6 |
+| `loop` | 7.0 / 6.4 / 8.6 |
+| `model` | 5.2 / 5.1 / 6.7 |
+| `budget` | 5.0 / 4.7 / 5.0 |
+| `mux` | 4.2 / 5.0 / 4.0 |
+| `dac`, 5 samples a corner | 4.6 / 4.9 / 4.9 |
+| `pd_match`, 10 samples at tt | 5.0 |
+| `spacing`, 10 samples a corner, in `signoff/mandl_line.toml` | 17.1 / 22.7 / 13.5 |
+| `flow` (no corner) | 6.5 |
+| `logic` (no corner) | 2.5 |
+| faults of `signoff/mandl.toml`, wall | 277 s |
 
-- `signoff/mandl.toml` no longer runs the spacing bench (30 runs), since its phase spacing row is
-  judged in `signoff/mandl_line.toml` alone.
-- The circuit faults rerun rows of the typical corner (fine_dac_dnl_typical, 5 dac runs, and
-  lock_time_typical, one model run) instead of three corners. The faults took 225 s against 794 s,
-  on the slower machine.
-- The agree bench starts from the fit's lock code with a one-cycle bias wait and runs 184
-  reference cycles instead of 272, with 32% fewer transistor time points and about 26% less CPU
-  at tt and ff in runs side by side.
-- Nodesets on shared nets end the gmin stepping of the dac, pd, pd_match, retime, buffers and
-  spacing decks at ff (two dac samples at ff took 78 s against 173 s).
-- Both configurations run side by side, on two and six cores.
-
-The longest bench is agree at ff (24.7 min in the 97ec6e9 run). The sign-off starts benches in the
-order of their rows, so it started 12 minutes into the run. At ff and -40 C every transistor time
-point of mandl_core takes about twice the Newton iterations of tt, because the eight dummy clock
-buffers of the core drive no load (design review, H9). Loading them is a circuit change and goes
-with the readers' redesign.
-
-Run-minutes of each bench, from the run folders (a bench's first file to its last):
-
-| Bench | fb78185 tt / ss / ff | 97ec6e9 tt / ss / ff |
-|---|---|---|
-| `agree` | 6.0 / 5.7 / 14.2 | 12.5 / 12.0 / 24.7 |
-| `loop` | 2.2 / 2.1 / 3.4 | 6.7 / 6.7 / 11.0 |
-| `model` | 2.1 / 2.1 / 3.5 | 4.8 / 4.5 / 9.4 |
-| `line` | 2.5 / 2.7 / 2.9 | 4.8 / 4.9 / 5.8 |
-| `mux` | 2.2 / 2.3 / 3.5 | 4.4 / 4.6 / 5.9 |
-| `budget` | 1.4 / 1.5 / 4.1 | 4.5 / 4.3 / 6.9 |
-| `dac`, 5 samples a corner | 11.0 in all | 10.4 in all |
-| `pd_match`, 10 samples at tt | 4.2 | 6.2 |
-| `spacing`, in `signoff/mandl.toml` | 21.5 in all | not run |
-| `spacing`, in `signoff/mandl_line.toml` | 22.0 in all | 52.7 in all |
-| `flow` (no corner) | 4.9 | 8.7 |
-| `logic` (no corner) | 2.0 | 3.6 |
-| faults of `signoff/mandl.toml`, wall | 794 s | 225 s |
-
-Against the fb78185 run, every row figure of the 97ec6e9 run is the same but these:
-
-| Row | Corner | fb78185 | 97ec6e9 | Why |
-|---|---|---|---|---|
-| model_agreement | ss | 8.77% | 8.13% | the fit predicts 7/47 where the search found 7/48, so a 13-code step |
-| relock_up_time | ss | 0.99 us | 1.07 us | lock falls on a run of 16, and hold and preset rules changed |
-| lock_time_sweep | ss | 2.184 us | 2.170 us | the same |
-| falling_spacing | ss | 3.35 ps | 3.36 ps | the line rig moved to one include |
-| flow rows | | see the flow's table | | the logic changed |
+The spacing bench is the largest single share (53 run-minutes), because every mismatch sample
+searches its own lock code on a running clock. The bias nodesets now sit at the bias's working
+point in every deck, which ended the gmin stepping of the line bench's operating points at ff.
+Against the e281efd run the row figures moved where the circuit did (the fine law and the unit
+switches of the DAC) and these besides: bias_enable_settle went from 289.9 to 257.9 ns at ss with
+the bias nodesets of the bias bench, and the budget bench's lock search now finds the ff code.
