@@ -4,7 +4,8 @@
 * divider and the retime flops at mid-rail, so nodesets give those levels, with clk_logic low and
 * each retime flop holding a low q. The divider starts with its dynamic nodes low, from which the
 * solver converged in every deck and sample tried, where a start with them high still fell back at
-* ff. The nodesets name only nets that the schematic and the extracted line share. ngspice drops a
+* ff. Those nodes hold only by leakage while the divider's clock is low, so the operating point
+* may leave them away from the nodeset. The nodesets name only nets that the schematic and the extracted line share. ngspice drops a
 * nodeset on a missing net with no error, so they join the list nodesets, which the deck begins
 * ahead of this file, for the read-back after the transient.
 .nodeset v(ref_in)=0 v(xcore.xinbuf.mid)={vdd} v(xcore.ref_buf)=0 v(xcore.xbufdiv.mid)={vdd} v(xcore.div_clk)=0 v(clk_logic)=0

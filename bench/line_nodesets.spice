@@ -4,7 +4,8 @@
 * -40 C, which left the divider and the flop latches at mid-rail, so nodesets give those levels and
 * one state of each flop's output latch. The divider starts with its dynamic nodes low, from which
 * the solver converged in every deck and sample tried, where a start with them high still fell back
-* at ff. The nodesets name only nets that the schematic and the extracted line share. ngspice drops
+* at ff. Note that with divclk low those nodes hold only by leakage, so the operating point leaves
+* them where leakage puts them (0.85 V at ff, 1.53 V at tt and 1.71 V at ss in the line bench). The nodesets name only nets that the schematic and the extracted line share. ngspice drops
 * a nodeset on a missing net with no error, so the list nodesets holds them all for the decks to
 * read back after their first operating point.
 * The bias nodesets are within 40 mV of its working point at tt, ss and ff. With the older values
