@@ -774,7 +774,8 @@ line extracted from its layout with the other blocks on the schematic, "schemati
 netlists with estimated wire loads, "model" the loop model fitted at that corner to those
 benches, "RTL" the logic in Icarus Verilog, and "routed" the logic's routed layout. Rows marked
 (stretch) gate nothing, and rows marked (own) are the project's own rows beside the
-specification's.
+specification's. Runs outside CI that name a commit before f7c51a3 were made with the DAC before
+its fine law, and have not been repeated since.
 
 .. list-table::
    :header-rows: 1

@@ -673,6 +673,8 @@ says so.
      - Line bench at ss, 1.71 V, -40 C (``signoff sim bench/crossings.toml line --corner
        ss_cold -j 1``): least band reach 104.83% and fine step 3.63 ps with the nfet switch
        (commit f7c51a3), 118.73% and 6.25 to 7.30 ps with the pfet switch (commit 14035bd).
+       The dac bench at that crossing gives 0.19 LSB of DNL at its lock coarse code 11. The
+       switch's own drop and the DNL at coarse 15 there were not measured.
    * - H5
      - detector_buffer_skew_mismatch is 5.36 ps at three sigma against 3 ps, and the first-stage
        nfet of the clock buffer holds 96% of its variance.

@@ -154,7 +154,7 @@ def draw():
     sheet.mos("nfet_01v8", "MNFH", 800, -800, NFET_UNIT_W, NFET_UNIT_L, "nfh", "nfr", "vss", "vss",
               "added from coarse 8 up", mult=FINE_HIGH_UNITS - FINE_LOW_UNITS)
     sheet.mos("nfet_01v8_lvt", "MSFH", 1200, -800, 2, 0.15, "fref", "coarse3", "nfh", "vss",
-              "lvt switch, on with coarse3, under 5 mV at the high level")
+              "lvt switch, on with coarse3, wide so its drop is small beside the legs' own")
     sheet.mos("pfet_01v8", "MFD", 1600, -800, UNIT_W, UNIT_L, "fref", "fref", "vdd", "vdd",
               f"fine diode, {FINE_REFERENCE_UNITS} units, so a fine unit carries its current over "
               f"{FINE_REFERENCE_UNITS}", mult=FINE_REFERENCE_UNITS)

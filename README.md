@@ -36,7 +36,8 @@ commit 775f571 (`bash .ci/run`, which runs `signoff run` on `signoff/mandl_line.
 `signoff/mandl.toml` marks every row "schematic", since each of its benches also holds undrawn
 blocks. The cells file of each run of the line, spacing, dac, loop, model, agree, budget and mux benches
 begins with the line "mandl_line, extracted by Magic", and `signoff/mandl_line.toml` marks its
-spacing row "layout".
+spacing row "layout". Runs outside CI that name a commit before f7c51a3 were made with the DAC
+before its fine law, and have not been repeated since unless a section says so.
 
 ### Rows that hold the line
 
