@@ -59,18 +59,24 @@ module mandl_logic_cosim #(
     logic [15:0] wdata, rdata;
     logic        we;
 
+    // The core of these decks has no duty corrector, so duty is left open and high is held low.
+    // The counter then only runs up towards 63 once the loop locks, which nothing in the deck reads,
+    // and the host's CTRL write below clears CTRL.duty and stops it.
     mandl_logic #(.WAIT_CYCLES(WAIT_CYCLES)) dut (
         .clk(clk_in),
         .rst_n(rst_n_in),
         .en(en_in),
         .dec(dec_in),
         .samp(samp_in),
+        .high(1'b0),
         .hclk(hclk_in),
         .addr,
         .wdata,
         .we,
         .coarse(logic_coarse),
         .unit(logic_unit),
+        .duty(),
+        .duty_locked(),
         .locked,
         .lost,
         .out_of_range,
@@ -213,7 +219,7 @@ module mandl_logic_cosim #(
             end
             WRITE_CTRL: begin
                 addr = CTRL;
-                wdata = 16'b1100;  // preset, fast gear
+                wdata = 16'b01100;  // preset, fast gear, duty corrector off
                 we = 1'b1;
             end
             WRITE_RESTART: begin

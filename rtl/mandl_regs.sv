@@ -29,6 +29,8 @@ module mandl_regs #(
     output logic        clear_lost,
     output logic        clear_under,
     output logic        clear_over,
+    output logic        clear_duty_range,
+    output logic        duty_enable,
 
     // from the loop, on clk
     input  logic [3:0]  coarse,
@@ -39,6 +41,9 @@ module mandl_regs #(
     input  logic        out_of_range,
     input  logic        under_seen,
     input  logic        over_seen,
+    input  logic [5:0]  duty,
+    input  logic        duty_locked,
+    input  logic        duty_range,
 
     output logic        watchdog_lost      // on hclk
 );
@@ -49,12 +54,13 @@ module mandl_regs #(
     localparam logic [2:0] CODE = 3'd3;
     localparam logic [2:0] HOP_REG = 3'd4;
     localparam logic [2:0] WATCHDOG_REG = 3'd5;
+    localparam logic [2:0] DUTY_REG = 3'd6;
 
     localparam int HOP_MIN = -256;
     localparam int HOP_MAX = 255;
     localparam int WATCHDOG_MIN = 16;
 
-    localparam logic [14:0] RESET_SNAPSHOT = {2'd0, 4'd8, 9'd256};  // WAIT at the reset code
+    localparam logic [20:0] RESET_SNAPSHOT = {6'd32, 2'd0, 4'd8, 9'd256};  // mid duty code, WAIT at the reset code
 
     // Every request below is a level or a toggle held in hclk until clk answers,
     // with its data held beside it. A request written while one is in flight waits
@@ -71,7 +77,7 @@ module mandl_regs #(
     assign write_hop = we && addr == HOP_REG;
     assign write_watchdog = we && addr == WATCHDOG_REG;
 
-    logic        hold_bit, preset_bit, fast_bit;
+    logic        hold_bit, preset_bit, fast_bit, duty_bit;
     logic [3:0]  preset_coarse;
     logic [8:0]  preset_count;
     logic signed [8:0] hop_reg;
@@ -83,12 +89,13 @@ module mandl_regs #(
             hold_bit <= 1'b0;
             preset_bit <= 1'b0;
             fast_bit <= 1'b1;
+            duty_bit <= 1'b1;
             preset_coarse <= 4'd8;
             preset_count <= 9'd256;
             hop_reg <= 9'sd0;
             watchdog_limit <= 16'(WATCHDOG);
         end else begin
-            if (write_ctrl) {fast_bit, preset_bit, hold_bit} <= wdata[3:1];
+            if (write_ctrl) {duty_bit, fast_bit, preset_bit, hold_bit} <= wdata[4:1];
             if (write_preset) {preset_coarse, preset_count} <= wdata[12:0];
             if (write_hop) begin
                 if ($signed(wdata) < HOP_MIN)      hop_reg <= 9'(HOP_MIN);
@@ -160,22 +167,22 @@ module mandl_regs #(
     end
 
     // STICKY CLEAR REQUEST
-    // Bits as in STATUS: lost, under, over.
-    logic [2:0] clear_written, clear_waiting, clear_held;
+    // Bits as in STATUS: lost, under, over, duty_range.
+    logic [3:0] clear_written, clear_waiting, clear_held;
     logic       clear_toggle, clear_idle;
     logic [1:0] clear_ack_sync;
     logic       clear_ack;
 
-    assign clear_written = write_status ? {wdata[4], wdata[3], wdata[1]} : 3'b000;
+    assign clear_written = write_status ? {wdata[10], wdata[4], wdata[3], wdata[1]} : 4'b0000;
     assign clear_idle = clear_toggle == clear_ack_sync[1];
 
     always_ff @(posedge hclk or negedge host_reset_n) begin
         if (!host_reset_n) begin
             clear_toggle <= 1'b0;
-            clear_waiting <= 3'b000;
-            clear_held <= 3'b000;
+            clear_waiting <= 4'b0000;
+            clear_held <= 4'b0000;
         end else begin
-            if (clear_idle && clear_waiting != 3'b000) begin
+            if (clear_idle && clear_waiting != 4'b0000) begin
                 clear_toggle <= !clear_toggle;
                 clear_held <= clear_waiting;
                 clear_waiting <= clear_written;
@@ -186,19 +193,22 @@ module mandl_regs #(
     end
 
     // LEVELS TO THE LOOP
-    logic [1:0] hold_sync, fast_sync;
+    logic [1:0] hold_sync, fast_sync, duty_sync;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             hold_sync <= 2'b00;
             fast_sync <= 2'b11;
+            duty_sync <= 2'b11;
         end else begin
             hold_sync <= {hold_sync[0], hold_bit};
             fast_sync <= {fast_sync[0], fast_bit};
+            duty_sync <= {duty_sync[0], duty_bit};
         end
 
     assign hold = hold_sync[1];
     assign fast_enable = fast_sync[1];
+    assign duty_enable = duty_sync[1];
 
     // LOOP SIDE OF THE REQUESTS
     // The clear is answered a cycle after the flags drop, so STATUS never shows a
@@ -237,14 +247,14 @@ module mandl_regs #(
 
     assign restart_request = restart_sync[1] != restart_ack;
     assign timeout_request = timeout_sync[1] && !timeout_ack;
-    assign {clear_over, clear_under, clear_lost} = (clear_sync[1] != clear_taken) ? clear_held : 3'b000;
+    assign {clear_duty_range, clear_over, clear_under, clear_lost} = (clear_sync[1] != clear_taken) ? clear_held : 4'b0000;
 
     // CODE SNAPSHOT
-    // The snapshot runs without a break, so STATUS.state stays current. The state
-    // crosses inside it, beside the code of the same clk edge.
+    // The snapshot runs without a break, so STATUS.state and DUTY stay current. The state
+    // and the duty code cross inside it, beside the code of the same clk edge.
     logic        snapshot_toggle, snapshot_taken;
     logic [1:0]  snapshot_sync, snapshot_ack_sync;
-    logic [14:0] snapshot, code_copy;
+    logic [20:0] snapshot, code_copy;
     logic        code_ready, snapshot_fresh;
 
     always_ff @(posedge clk or negedge reset_n)
@@ -255,7 +265,7 @@ module mandl_regs #(
         end else begin
             snapshot_sync <= {snapshot_sync[0], snapshot_toggle};
             if (snapshot_sync[1] != snapshot_taken) begin
-                snapshot <= {state_code, coarse, count};
+                snapshot <= {duty, state_code, coarse, count};
                 snapshot_taken <= snapshot_sync[1];
             end
         end
@@ -284,6 +294,7 @@ module mandl_regs #(
 
     // LOOP TO HOST
     logic [1:0] locked_sync, lost_sync, range_sync, under_sync, over_sync;
+    logic [1:0] duty_locked_sync, duty_range_sync;
 
     always_ff @(posedge hclk or negedge host_reset_n) begin
         if (!host_reset_n) begin
@@ -292,6 +303,8 @@ module mandl_regs #(
             range_sync <= 2'b00;
             under_sync <= 2'b00;
             over_sync <= 2'b00;
+            duty_locked_sync <= 2'b00;
+            duty_range_sync <= 2'b00;
             restart_ack_sync <= 2'b00;
             hop_ack_sync <= 2'b00;
             clear_ack_sync <= 2'b00;
@@ -301,6 +314,8 @@ module mandl_regs #(
             range_sync <= {range_sync[0], out_of_range};
             under_sync <= {under_sync[0], under_seen};
             over_sync <= {over_sync[0], over_seen};
+            duty_locked_sync <= {duty_locked_sync[0], duty_locked};
+            duty_range_sync <= {duty_range_sync[0], duty_range};
             restart_ack_sync <= {restart_ack_sync[0], restart_ack};
             hop_ack_sync <= {hop_ack_sync[0], hop_ack};
             clear_ack_sync <= {clear_ack_sync[0], clear_ack};
@@ -357,29 +372,37 @@ module mandl_regs #(
 
     // READ
     // A sticky flag reads clear from the write that clears it on.
-    logic [2:0] clear_pending;
+    logic [3:0] clear_pending;
     logic       locked_status, lost_status, range_status, under_status, over_status, busy;
+    logic       duty_locked_status, duty_range_status;
     logic [1:0] state_status;
+    logic [14:0] code_status;
+    logic [5:0] duty_status;
 
-    assign clear_pending = clear_waiting | (clear_idle ? 3'b000 : clear_held);
+    assign clear_pending = clear_waiting | (clear_idle ? 4'b0000 : clear_held);
     assign locked_status = locked_sync[1] && !timeout;
     assign lost_status = (lost_sync[1] && !clear_pending[0]) || watchdog_lost;
     assign under_status = under_sync[1] && !clear_pending[1];
     assign over_status = over_sync[1] && !clear_pending[2];
     assign range_status = range_sync[1];
+    assign duty_locked_status = duty_locked_sync[1] && !timeout;
+    assign duty_range_status = duty_range_sync[1] && !clear_pending[3];
     assign state_status = code_copy[14:13];
+    assign code_status = code_copy[14:0];
+    assign duty_status = code_copy[20:15];
     assign busy = restart_waiting || !restart_idle || hop_waiting || !hop_idle || timeout;
 
     always_comb begin
         rdata = 16'd0;
         case (addr)
-            CTRL: rdata[3:1] = {fast_bit, preset_bit, hold_bit};
+            CTRL: rdata[4:1] = {duty_bit, fast_bit, preset_bit, hold_bit};
             PRESET: rdata[12:0] = {preset_coarse, preset_count};
-            STATUS: rdata[8:0] = {busy, state_status, timeout, over_status, under_status, range_status,
-                                  lost_status, locked_status};
-            CODE: rdata = {code_ready, code_copy};
+            STATUS: rdata[10:0] = {duty_range_status, duty_locked_status, busy, state_status, timeout, over_status,
+                                   under_status, range_status, lost_status, locked_status};
+            CODE: rdata = {code_ready, code_status};
             HOP_REG: rdata = hop_read;
             WATCHDOG_REG: rdata = watchdog_limit;
+            DUTY_REG: rdata[5:0] = duty_status;
             default: ;
         endcase
     end
