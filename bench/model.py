@@ -446,7 +446,7 @@ def measure_line(where, header, netlist, vdd, beside=False):
     constants = {"format": fit.FORMAT, **line, "lag_ns": lag, "pd_offset_ps": detector["pd_offset_ps"],
                  "pd_window_ps": detector["pd_window_ps"], "bank_lag_ps": detector["bank_lag_ps"],
                  "flop_ready_ns": detector["flop_ready_ns"], "p0_lag_ns": sweep["p0_lag_ns"],
-                 "clock_lag_ns": sweep["clock_lag_ns"], "retime_ns": sweep["retime_ns"]}
+                 "clock_lag_ns": sweep["clock_lag_ns"], "retime_ns": sweep["retime_ns"], **fit.DUTY_PLAN}
     figures = {"delay_fit_rms_ps": rms_ns * 1e3, "delay_fit_worst_ps": worst_ns * 1e3,
                "bank_window_ps": detector["bank_window_ps"], "dac_unit_ua": unit * 1e6, "dac_base_units": dac_base,
                "dac_fit_worst_lsb": dac_worst}

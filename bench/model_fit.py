@@ -9,11 +9,16 @@ import mandl_hop_table as hop_table  # noqa: E402
 
 NANO = 1e9
 TAPS = 9  # P0 to P8
-FORMAT = 2
+FORMAT = 3
 CONSTANT_NAMES = ("format", "line_fixed_ns", "line_gain", "base_current", "coarse_weight3", "coarse_weight2",
                   "coarse_weight1", "coarse_weight0", "fine_weight_low", "fine_weight_high", "fine_law_code", "lag_ns",
                   "pd_offset_ps", "pd_window_ps", "bank_lag_ps", "p0_lag_ns", "clock_lag_ns", "flop_ready_ns",
-                  "retime_ns", "bias_start_ns", "bias_rise_ns")
+                  "retime_ns", "bias_start_ns", "bias_rise_ns", "dcc_step_share", "dcc_offset_ps", "dcc_window_ps")
+
+# The duty corrector is not fitted yet, so every constants file that the benches write carries these
+# plan values: 9 ps a code at the 400 MHz lock (a share of the stage delay D/16 of 156.25 ps), the
+# duty flop flipping at T/2, and a 5 ps window.
+DUTY_PLAN = {"dcc_step_share": 9.0 / 156.25, "dcc_offset_ps": 0.0, "dcc_window_ps": 5.0}
 
 
 class FitError(Exception):

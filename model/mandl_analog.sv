@@ -1,4 +1,4 @@
-// Real-number model of the mandl analog blocks around the logic: input buffer, divider, bias, DAC, line, detector, bank and retiming.
+// Real-number model of the mandl analog blocks around the logic: input buffer, duty corrector, divider, bias, DAC, line, detector, bank, duty flop and retiming.
 
 `timescale 1ns / 1fs
 
@@ -7,9 +7,11 @@ module mandl_analog (
     input  wire        en,
     input  wire [3:0]  coarse,
     input  wire [63:1] unit,
+    input  wire [5:0]  duty,
     output logic       clk_logic,
     output logic       dec,
-    output logic [8:1] samp
+    output logic [8:1] samp,
+    output logic       high
 );
 
     // FITTED CONSTANTS
@@ -33,18 +35,24 @@ module mandl_analog (
     real retime_ns;            // clk_logic edge to dec and samp
     real bias_start_ns;        // en rise to the start of the bias current
     real bias_rise_ns;         // time constant of the bias current after its start
+    real dcc_step_share;       // duty step a code over the line's stage delay D/16
+    real dcc_offset_ps;        // P8 fall less P4 rise at which the duty flop flips
+    real dcc_window_ps;        // band around that flip where the duty flop decides at random
 
     real speed = 1.0;          // factor on line_gain
     int  seed = 1;
+    int  duty_seed = 2;        // the duty flop's own draws, so that the detector's sequence stays as it was
 
     logic locked_flag = 1'b0;  // the locked pin, driven by a testbench that wants the locked-error check
+    logic duty_locked_flag = 1'b0;  // the same for duty_locked and the duty-error check
     int   assertion_failures = 0;
 
     localparam real DEAD_NS = 1.0e6;
 
     // PARAMETER FILE
     // Lines are "name value", with # comments. Every constant must be given exactly once.
-    localparam int CONSTANTS = 21;
+    localparam int CONSTANTS = 24;
+    localparam real FORMAT = 3.0;
     string names [CONSTANTS];
     real   values [CONSTANTS];
     bit    given [CONSTANTS];
@@ -58,6 +66,7 @@ module mandl_analog (
         names[12] = "pd_offset_ps";   names[13] = "pd_window_ps";   names[14] = "bank_lag_ps";
         names[15] = "p0_lag_ns";      names[16] = "clock_lag_ns";   names[17] = "flop_ready_ns";
         names[18] = "retime_ns";      names[19] = "bias_start_ns";  names[20] = "bias_rise_ns";
+        names[21] = "dcc_step_share"; names[22] = "dcc_offset_ps";  names[23] = "dcc_window_ps";
     endtask
 
     task load(input string path);
@@ -84,7 +93,7 @@ module mandl_analog (
         $fclose(file);
         for (int i = 0; i < CONSTANTS; i++)
             if (!given[i]) $fatal(1, "mandl_analog: %s gives no %s", path, names[i]);
-        if (values[0] != 2.0) $fatal(1, "mandl_analog: %s is of format %g, not 2", path, values[0]);
+        if (values[0] != FORMAT) $fatal(1, "mandl_analog: %s is of format %g, not %g", path, values[0], FORMAT);
 
         line_fixed_ns = values[1];
         line_gain = values[2];
@@ -106,13 +115,16 @@ module mandl_analog (
         retime_ns = values[18];
         bias_start_ns = values[19];
         bias_rise_ns = values[20];
+        dcc_step_share = values[21];
+        dcc_offset_ps = values[22];
+        dcc_window_ps = values[23];
 
         if (values[10] != fine_law_code || fine_law_code < 1 || fine_law_code > 15)
             $fatal(1, "mandl_analog: %s gives fine_law_code %g, not a coarse code from 1 to 15", path, values[10]);
         if (line_gain <= 0.0 || base_current <= 0.0 || fine_weight_low <= 0.0 || fine_weight_high <= 0.0 ||
             lag_ns <= 0.0 || pd_window_ps < 0.0 ||
             p0_lag_ns < 0.0 || clock_lag_ns < 0.0 || flop_ready_ns < 0.0 || retime_ns < 0.0 ||
-            bias_start_ns < 0.0 || bias_rise_ns <= 0.0)
+            bias_start_ns < 0.0 || bias_rise_ns <= 0.0 || dcc_step_share <= 0.0 || dcc_window_ps < 0.0)
             $fatal(1, "mandl_analog: %s holds a constant out of its range", path);
         loaded = 1'b1;
     endtask
@@ -222,16 +234,34 @@ module mandl_analog (
 
     // A flop takes the level, except within half the window of an edge, where its chance of
     // taking the level after that edge runs linearly from 0 to 1 across the window.
-    task automatic sample(input int tap, input real when, output bit level);
+    task automatic sample(input int tap, input real when, input real window_ps, inout int draws, output bit level);
         real nearest_ns, window_ns, chance;
         bit  nearest_level;
         tap_level(tap, when, level, nearest_ns, nearest_level);
-        window_ns = pd_window_ps * 1.0e-3;
+        window_ns = window_ps * 1.0e-3;
         if (2.0 * magnitude(nearest_ns) < window_ns) begin
             chance = 0.5 + nearest_ns / window_ns;
-            level = ((($unsigned($random(seed)) % 1000000) + 0.5) < chance * 1.0e6) ? nearest_level : !nearest_level;
+            level = ((($unsigned($random(draws)) % 1000000) + 0.5) < chance * 1.0e6) ? nearest_level : !nearest_level;
         end
     endtask
+
+    // DUTY CORRECTOR
+    // The corrector moves the falling edge into the line against the rising edge by a step a code
+    // from the middle code. Its adjusting current comes from the line's own bias, so the step is a
+    // fixed share of the line's stage delay at the current of the moment.
+    localparam int DUTY_MIDDLE = 32;
+
+    function automatic real duty_step_ns(input real current);
+        real delay;
+        delay = line_delay_ns(current);
+        if (delay >= DEAD_NS) return 0.0;
+        return dcc_step_share * delay / 16.0;
+    endfunction
+
+    function automatic real duty_shift_ns(input real current);
+        if ((^duty) === 1'bx) return 0.0;
+        return (int'(duty) - DUTY_MIDDLE) * duty_step_ns(current);
+    endfunction
 
     // REFERENCE
     real last_rise = -1.0, last_fall = -1.0, high_ns = 0.0, period_ns = 0.0;
@@ -242,7 +272,7 @@ module mandl_analog (
             int index;
             index = launches % HISTORY;
             line_current = current_now($realtime) * bias_share($realtime);
-            launch_time[index] = $realtime;
+            launch_time[index] = ref_in ? $realtime : $realtime + duty_shift_ns(line_current);
             launch_delay[index] = line_delay_ns(line_current);
             launch_level[index] = ref_in;
             launches++;
@@ -274,12 +304,12 @@ module mandl_analog (
         samp = '0;
     end
 
-    function automatic real latest_p0(input real latest_time);
+    function automatic real latest_rise(input int tap, input real latest_time);
         real t;
-        latest_p0 = -1.0;
+        latest_rise = -1.0;
         for (int index = 0; index < HISTORY && index < launches; index++) begin
-            t = launch_time[index] + p0_lag_ns + launch_delay[index] / 8.0;
-            if (launch_level[index] && t <= latest_time && t > latest_p0) latest_p0 = t;
+            t = launch_time[index] + p0_lag_ns + (tap + 1) * launch_delay[index] / 8.0;
+            if (launch_level[index] && t <= latest_time && t > latest_rise) latest_rise = t;
         end
     endfunction
 
@@ -287,12 +317,25 @@ module mandl_analog (
         real p0_edge;
         bit  decision;
         bit  bank [8:1];
-        p0_edge = latest_p0($realtime - flop_ready_ns);
+        p0_edge = latest_rise(0, $realtime - flop_ready_ns);
         if (p0_edge >= 0.0) begin
-            sample(8, p0_edge + pd_offset_ps * 1.0e-3, decision);
-            for (int k = 1; k <= 8; k++) sample(k, p0_edge + bank_lag_ps * 1.0e-3, bank[k]);
+            sample(8, p0_edge + pd_offset_ps * 1.0e-3, pd_window_ps, seed, decision);
+            for (int k = 1; k <= 8; k++) sample(k, p0_edge + bank_lag_ps * 1.0e-3, pd_window_ps, seed, bank[k]);
             dec <= #(retime_ns) decision;
             for (int k = 1; k <= 8; k++) samp[k] <= #(retime_ns) bank[k];
+        end
+    end
+
+    // The duty flop takes P8 at the P4 edge, and its retime flop takes it like the others.
+    initial high = 1'b0;
+
+    always @(posedge clk_logic) begin
+        real p4_edge;
+        bit  taken;
+        p4_edge = latest_rise(4, $realtime - flop_ready_ns);
+        if (p4_edge >= 0.0) begin
+            sample(8, p4_edge + dcc_offset_ps * 1.0e-3, dcc_window_ps, duty_seed, taken);
+            high <= #(retime_ns) taken;
         end
     end
 
@@ -319,10 +362,13 @@ module mandl_analog (
         end
     end
 
-    // PHASE ERROR
-    // P8 from one reference edge against P0 from the next, as the loop bench measures it
+    // PHASE AND DUTY ERROR
+    // P8 from one reference edge against P0 from the next, as the loop bench measures it, and the
+    // high time of P8 from the last whole pulse against half the period
     real phase_error_ps = 0.0;
     real fine_step_ps = 0.0;  // at the last reference edge while locked_flag is set
+    real duty_error_ps = 0.0;
+    real duty_step_ps = 0.0;  // at the last reference edge while duty_locked_flag is set
 
     always @(posedge ref_in) begin
         int newest, previous;
@@ -334,6 +380,26 @@ module mandl_analog (
         end
     end
 
+    // Called at a rising reference edge, after its launch. A DAC code that moves between the two
+    // edges of a pulse moves its fall at P8 by up to a fine step, more than the duty limit at 200 MHz.
+    // That is the loop's own dither, not the corrector's error, so the part that the change of line
+    // delay adds between the two edges is taken out.
+    function automatic real last_duty_error_ps();
+        int newest, fall, previous;
+        newest = (launches - 1) % HISTORY;
+        fall = (launches - 2) % HISTORY;
+        previous = (launches - 3) % HISTORY;
+        if (launches < 3 || !launch_level[newest] || launch_level[fall] || !launch_level[previous] || period_ns <= 0.0)
+            return duty_error_ps;
+        return (arrival(fall, 8) - arrival(previous, 8) - 9.0 * (launch_delay[fall] - launch_delay[previous]) / 8.0
+                - period_ns / 2.0) * 1.0e3;
+    endfunction
+
+    always @(posedge ref_in) begin
+        #0;
+        duty_error_ps = last_duty_error_ps();
+    end
+
     // ASSERTIONS
     bit   codes_known = 1'b0;
     logic [3:0] last_coarse;
@@ -343,8 +409,8 @@ module mandl_analog (
     always @(posedge clk_logic) begin
         int units;
         if (!loaded) fail("no constants loaded");
-        if ((^{coarse, unit, en}) === 1'bx) begin
-            fail($sformatf("unknown code or en (coarse %b, unit %b, en %b)", coarse, unit, en));
+        if ((^{coarse, unit, duty, en}) === 1'bx) begin
+            fail($sformatf("unknown code or en (coarse %b, unit %b, duty %b, en %b)", coarse, unit, duty, en));
         end else begin
             units = $countones(unit);
             if (((unit + 63'd1) & unit) != 63'd0) fail("unit code is not a thermometer");
@@ -375,6 +441,17 @@ module mandl_analog (
             fine_step_ps = (line_delay_ns(line_current) - line_delay_ns(line_current + fine_weight(coarse))) * 1.0e3;
             if (magnitude(phase_error_ps) > 2.0 * fine_step_ps + 10.0)
                 fail($sformatf("P8 error %0.1f ps while locked, fine step %0.1f ps", phase_error_ps, fine_step_ps));
+        end
+    end
+
+    always @(posedge ref_in) begin
+        #0;
+        if (duty_locked_flag === 1'b1) begin
+            real error_ps;
+            error_ps = last_duty_error_ps();
+            duty_step_ps = duty_step_ns(line_current) * 1.0e3;
+            if (magnitude(error_ps) > 2.0 * duty_step_ps + 10.0)
+                fail($sformatf("P8 duty error %0.1f ps while duty_locked, duty step %0.1f ps", error_ps, duty_step_ps));
         end
     end
 

@@ -17,31 +17,32 @@ module mandl_model_top;
     logic [2:0]  addr = 3'd0;
     logic [15:0] wdata = 16'd0;
     logic        we = 1'b0;
-    logic        clk_logic, dec;
+    logic        clk_logic, dec, high;
     logic [8:1]  samp;
     logic [3:0]  coarse;
     logic [63:1] unit;
-    logic        locked, lost, out_of_range;
+    logic [5:0]  duty;
+    logic        locked, lost, out_of_range, duty_locked;
     logic [15:0] rdata;
 
     mandl_logic logic_top (
-        .clk(clk_logic), .rst_n, .en, .dec, .samp, .hclk, .addr, .wdata, .we,
-        .coarse, .unit, .locked, .lost, .out_of_range, .rdata
+        .clk(clk_logic), .rst_n, .en, .dec, .samp, .high, .hclk, .addr, .wdata, .we,
+        .coarse, .unit, .duty, .duty_locked, .locked, .lost, .out_of_range, .rdata
     );
 
-    mandl_analog analog (.ref_in, .en, .coarse, .unit, .clk_logic, .dec, .samp);
+    mandl_analog analog (.ref_in, .en, .coarse, .unit, .duty, .clk_logic, .dec, .samp, .high);
 
     // REFERENCE AND HOST CLOCK
     real period_ns = 5.0;
-    real duty = 0.5;
+    real duty_cycle = 0.5;
     bit  running = 1'b0;
 
     always begin
         wait (running);
         ref_in = 1'b1;
-        #(period_ns * duty);
+        #(period_ns * duty_cycle);
         ref_in = 1'b0;
-        #(period_ns * (1.0 - duty));
+        #(period_ns * (1.0 - duty_cycle));
     end
 
     always #(HOST_PERIOD_NS / 2.0) hclk = ~hclk;
@@ -51,6 +52,7 @@ module mandl_model_top;
     bit stepping = 1'b0;
 
     always @(locked or stepping) analog.locked_flag = locked && !stepping;
+    always @(duty_locked or stepping) analog.duty_locked_flag = duty_locked && !stepping;
 
     // CASES
     task automatic power_up(input real frequency_mhz);
@@ -183,7 +185,7 @@ module mandl_model_top;
         en = 1'b1;
         repeat (4) @(posedge hclk);
         write_register(3'd1, {3'd0, 4'(preset_coarse), 9'(8 * preset_fine + 4)});  // PRESET
-        write_register(3'd0, 16'b1100);                                            // CTRL: preset, fast gear
+        write_register(3'd0, 16'b11100);                                           // CTRL: preset, fast gear, duty
         write_register(3'd0, 16'b0001);                                            // restart
         hop_seen = 1'b0;
         hop_watch = 1'b1;
@@ -205,6 +207,7 @@ module mandl_model_top;
     initial begin
         if (!$value$plusargs("constants=%s", constants)) $fatal(1, "give +constants=FILE");
         void'($value$plusargs("seed=%d", analog.seed));
+        void'($value$plusargs("duty=%f", duty_cycle));
         analog.load(constants);
 
         lock_from_reset(200.0, lock_us);

@@ -18,32 +18,35 @@ module mandl_step_top;
     logic [2:0]  addr = 3'd0;
     logic [15:0] wdata = 16'd0;
     logic        we = 1'b0;
-    logic        clk_logic, dec;
+    logic        clk_logic, dec, high;
     logic [8:1]  samp;
     logic [3:0]  coarse;
     logic [63:1] unit;
-    logic        locked, lost, out_of_range;
+    logic [5:0]  duty;
+    logic        locked, lost, out_of_range, duty_locked;
     logic [15:0] rdata;
 
     mandl_logic logic_top (
-        .clk(clk_logic), .rst_n, .en, .dec, .samp, .hclk, .addr, .wdata, .we,
-        .coarse, .unit, .locked, .lost, .out_of_range, .rdata
+        .clk(clk_logic), .rst_n, .en, .dec, .samp, .high, .hclk, .addr, .wdata, .we,
+        .coarse, .unit, .duty, .duty_locked, .locked, .lost, .out_of_range, .rdata
     );
 
-    mandl_analog analog (.ref_in, .en, .coarse, .unit, .clk_logic, .dec, .samp);
+    mandl_analog analog (.ref_in, .en, .coarse, .unit, .duty, .clk_logic, .dec, .samp, .high);
 
     always @(locked) analog.locked_flag = locked;
+    always @(duty_locked) analog.duty_locked_flag = duty_locked;
 
     // REFERENCE AND HOST CLOCK
     real period_ns = 2.5;
+    real duty_cycle = 0.5;
     bit  running = 1'b0;
 
     always begin
         wait (running);
         ref_in = 1'b1;
-        #(period_ns / 2.0);
+        #(period_ns * duty_cycle);
         ref_in = 1'b0;
-        #(period_ns / 2.0);
+        #(period_ns * (1.0 - duty_cycle));
     end
 
     always #(HOST_PERIOD_NS / 2.0) hclk = ~hclk;
@@ -60,7 +63,9 @@ module mandl_step_top;
 
     // RUN
     // The restart with preset is written during the bias wait, so the logic takes it when the wait
-    // ends. Cycles are printed from the write on, and the reader finds the preset in them.
+    // ends. Cycles are printed from the write on, and the reader finds the preset in them. The CTRL
+    // write clears CTRL.duty, since the transistor loop that this run is compared with has no duty
+    // corrector.
     string constants;
     int    preset_coarse, preset_count, cycles;
 
@@ -71,6 +76,7 @@ module mandl_step_top;
         if (!$value$plusargs("preset_count=%d", preset_count)) $fatal(1, "give +preset_count=N");
         if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "give +cycles=N");
         void'($value$plusargs("seed=%d", analog.seed));
+        void'($value$plusargs("duty=%f", duty_cycle));
         period_ns = period_ns * 1.0e-3;
         analog.load(constants);
 

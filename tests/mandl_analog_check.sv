@@ -8,7 +8,8 @@ module mandl_analog_check;
     logic        en = 1'b0;
     logic [3:0]  coarse = 4'd0;
     logic [63:1] unit = '0;
-    logic        clk_logic, dec;
+    logic [5:0]  duty = 6'd32;
+    logic        clk_logic, dec, high;
     logic [8:1]  samp;
 
     mandl_analog analog (.*);
@@ -111,6 +112,30 @@ module mandl_analog_check;
             analog.locked_flag = 1'b0;
             $display("longest_locked_run = %0d", analog.longest_locked_run);
             $display("locked_decisions = %0d", analog.locked_decisions);
+        end else if (check == "duty" || check == "duty_reversed") begin
+            // the period on the line's delay, so the duty flop flips at T/2, and one code either side
+            delay_ns = analog.line_delay_ns(analog.code_current(coarse, unit));
+            period_ns = delay_ns;
+            for (int i = 0; i < 2; i++) begin
+                duty = ((i == 0) == (check == "duty")) ? 6'd33 : 6'd31;
+                settle();
+                $display("duty_error_ps = %0.3f", analog.duty_error_ps);
+                $display("high = %0d", high);
+            end
+        end else if (check == "duty_locked") begin
+            // eight codes over the middle, about 89 ps against a limit of about 32 ps
+            period_ns = analog.line_delay_ns(analog.code_current(coarse, unit));
+            duty = 6'd40;
+            settle();
+            analog.duty_locked_flag = 1'b1;
+            settle();
+        end else if (check == "duty_locked_near") begin
+            // one code over the middle stays inside the limit
+            period_ns = analog.line_delay_ns(analog.code_current(coarse, unit));
+            duty = 6'd33;
+            settle();
+            analog.duty_locked_flag = 1'b1;
+            settle();
         end else if (check == "unknown") begin
             settle();
             coarse = 4'bx;

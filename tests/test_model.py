@@ -52,11 +52,31 @@ def test_code_step_lag(checker):
     assert values(text, "share") == pytest.approx([1 - 0.3679], abs=1e-3)
 
 
-@pytest.mark.parametrize("check", ["unknown", "starved", "locked"])
+@pytest.mark.parametrize("check", ["unknown", "starved", "locked", "duty_locked"])
 def test_assertions_fire(checker, check):
     code, text = run(checker, check)
     assert code == 0
     assert values(text, "assertions")[0] > 0
+
+
+# DUTY CORRECTOR
+# At coarse 4, fine 32 with the period on the line's delay, a code moves P8's fall by
+# 0.0625 * 2.8472 / 16 = 11.122 ps, and the duty flop reads P8 high at the P4 edge only when the
+# high time is over T/2.
+@pytest.mark.parametrize("check, first, second", [("duty", 33, 31), ("duty_reversed", 31, 33)])
+def test_duty_code_moves_the_fall_and_the_duty_flop_follows(checker, check, first, second):
+    code, text = run(checker, check)
+    assert code == 0
+    step = 0.0625 * 2847.191 / 16
+    assert values(text, "duty_error_ps") == pytest.approx([(first - 32) * step, (second - 32) * step], abs=0.01)
+    assert values(text, "high") == [int(first > 32), int(second > 32)]
+    assert values(text, "assertions") == [0]
+
+
+def test_duty_inside_the_limit_asserts_nothing(checker):
+    code, text = run(checker, "duty_locked_near")
+    assert code == 0
+    assert values(text, "assertions") == [0]
 
 
 # PARAMETER FILE
@@ -64,7 +84,9 @@ def test_assertions_fire(checker, check):
     (lambda text: text.replace("lag_ns 2.0\n", ""), "gives no lag_ns"),
     (lambda text: text + "lag_ns 3\n", "twice"),
     (lambda text: text + "speed 2\n", "unknown constant"),
-    (lambda text: text.replace("format 2", "format 1"), "format"),
+    (lambda text: text.replace("format 3", "format 2"), "format"),
+    (lambda text: text.replace("dcc_window_ps 0\n", ""), "gives no dcc_window_ps"),
+    (lambda text: text.replace("dcc_step_share 0.0625", "dcc_step_share 0"), "out of its range"),
     (lambda text: text.replace("fine_law_code 6", "fine_law_code 6.5"), "fine_law_code"),
     (lambda text: text.replace("fine_weight_high 2", "fine_weight_high 0"), "out of its range"),
     (lambda text: text.replace("line_gain 400", "line_gain -400"), "out of its range"),

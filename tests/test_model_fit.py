@@ -306,7 +306,7 @@ def test_bands_cover_both_flips_in_either_order():
 
 # PARAMETER FILE
 def full_constants():
-    return {name: float(index) for index, name in enumerate(fit.CONSTANT_NAMES)} | {"format": 2.0}
+    return {name: float(index) for index, name in enumerate(fit.CONSTANT_NAMES)} | {"format": 3.0}
 
 
 def test_constants_round_trip(tmp_path):
@@ -322,7 +322,8 @@ def test_constants_round_trip(tmp_path):
     (lambda text: text + "lag_ns 3\n", "twice"),
     (lambda text: text.replace("lag_ns 11", "lag_ns nine"), "no number"),
     (lambda text: text + "speed 2\n", "not understood"),
-    (lambda text: text.replace("format 2", "format 1"), "format 1, not 2"),
+    (lambda text: text.replace("format 3", "format 2"), "format 2, not 3"),
+    (lambda text: text.replace("dcc_window_ps 23\n", ""), "no dcc_window_ps"),
 ])
 def test_constants_refuse_garbled_files(tmp_path, change, words):
     path = tmp_path / "c.txt"
