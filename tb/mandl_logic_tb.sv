@@ -7,6 +7,7 @@ module mandl_logic_tb;
     localparam real LOCK_LIMIT_US = 10.0;
     localparam int  STEP_GRACE = 19;            // clk cycles for a run of 16 to drop lock after a step
     localparam int  HELD_GRACE = 27;            // the same for a run of 24 while held
+    localparam int  DUTY_GRACE = 8 * 6 + 2;     // clk cycles for a run of 8 duty steps to drop duty_locked
 
     // Line speed as a factor on the model's gain. FAST puts code 0 near 5.5 ns and
     // SLOW puts the top code near 2.43 ns, so 150 MHz and 500 MHz fall outside.
@@ -26,11 +27,13 @@ module mandl_logic_tb;
     localparam logic [2:0] CODE = 3'd3;
     localparam logic [2:0] HOP_REG = 3'd4;
     localparam logic [2:0] WATCHDOG_REG = 3'd5;
+    localparam logic [2:0] DUTY_REG = 3'd6;
 
     localparam logic [15:0] CTRL_RESTART = 16'h0001;
     localparam logic [15:0] CTRL_HOLD = 16'h0002;
     localparam logic [15:0] CTRL_PRESET = 16'h0004;
     localparam logic [15:0] CTRL_FAST = 16'h0008;
+    localparam logic [15:0] CTRL_DUTY = 16'h0010;
 
     localparam int STATUS_LOCKED = 0;
     localparam int STATUS_LOST = 1;
@@ -39,6 +42,8 @@ module mandl_logic_tb;
     localparam int STATUS_OVER = 4;
     localparam int STATUS_NO_CLOCK = 5;
     localparam int STATUS_BUSY = 8;
+    localparam int STATUS_DUTY_LOCKED = 9;
+    localparam int STATUS_DUTY_RANGE = 10;
 
     // FINE LAW AND HOP TABLES
     `include "mandl_hop_table.svh"
@@ -51,39 +56,47 @@ module mandl_logic_tb;
     logic [2:0]  addr = STATUS;
     logic [15:0] wdata = 16'd0;
     logic        we = 1'b0;
-    logic        clk_logic, model_dec;
+    logic        clk_logic, model_dec, model_high;
     logic [8:1]  model_samp;
-    logic        dec;
+    logic        dec, high;
     logic [8:1]  samp;
     logic [3:0]  coarse;
     logic [63:1] unit;
-    logic        locked, lost, out_of_range;
+    logic [5:0]  duty_code;
+    logic        locked, lost, out_of_range, duty_locked;
     logic [15:0] rdata;
 
     mandl_logic dut (
-        .clk(clk_logic), .rst_n, .en, .dec, .samp, .hclk, .addr, .wdata, .we,
-        .coarse, .unit, .locked, .lost, .out_of_range, .rdata
+        .clk(clk_logic), .rst_n, .en, .dec, .samp, .high, .hclk, .addr, .wdata, .we,
+        .coarse, .unit, .duty(duty_code), .duty_locked, .locked, .lost, .out_of_range, .rdata
     );
 
-    mandl_analog analog (.ref_in, .en, .coarse, .unit, .clk_logic, .dec(model_dec), .samp(model_samp));
+    mandl_analog analog (.ref_in, .en, .coarse, .unit, .duty(duty_code), .clk_logic, .dec(model_dec), .samp(model_samp),
+                         .high(model_high));
 
     // DETECTOR PATH
     // A directed case drives the retimed inputs itself. The latency-two cases add
-    // one more retime stage behind the model's own.
+    // one more retime stage behind the model's own. The directed duty cases drive
+    // high alone, with the loop on the model.
     bit         directed = 1'b0;
+    bit         directed_duty = 1'b0;
     bit         extra_latency = 1'b0;
     logic       directed_dec = 1'b0;
     logic [8:1] directed_samp = '0;
+    logic       directed_high = 1'b0;
     logic       held_dec = 1'b0;
     logic [8:1] held_samp = '0;
+    logic       held_high = 1'b0;
 
     always @(posedge clk_logic) begin
         held_dec <= #0.15 model_dec;
         held_samp <= #0.15 model_samp;
+        held_high <= #0.15 model_high;
     end
 
     assign dec = directed ? directed_dec : extra_latency ? held_dec : model_dec;
     assign samp = directed ? directed_samp : extra_latency ? held_samp : model_samp;
+    assign high = (directed || directed_duty) ? directed_high : extra_latency ? held_high : model_high;
 
     // A second copy with the shortest bias wait, clocked and read only in the search
     // timing cases.
@@ -92,9 +105,10 @@ module mandl_logic_tb;
     bit          short_wait_on = 1'b0;
 
     mandl_logic #(.WAIT_CYCLES(1)) short_wait (
-        .clk(clk_logic & short_wait_on), .rst_n, .en, .dec(directed_dec), .samp(directed_samp),
+        .clk(clk_logic & short_wait_on), .rst_n, .en, .dec(directed_dec), .samp(directed_samp), .high(directed_high),
         .hclk(hclk & short_wait_on), .addr, .wdata, .we,
-        .coarse(short_wait_coarse), .unit(short_wait_unit), .locked(), .lost(), .out_of_range(), .rdata()
+        .coarse(short_wait_coarse), .unit(short_wait_unit), .duty(), .duty_locked(), .locked(), .lost(),
+        .out_of_range(), .rdata()
     );
 
     // CLOCKS
@@ -138,6 +152,13 @@ module mandl_logic_tb;
 
     always @(locked or directed or cycle or grace_until)
         analog.locked_flag = locked && !directed && cycle >= grace_until;
+
+    // The same for the duty error, which a change of the reference's duty or
+    // frequency pauses for the cycles that a run of 8 duty steps takes.
+    int duty_grace_until = 0;
+
+    always @(duty_locked or directed or directed_duty or cycle or duty_grace_until)
+        analog.duty_locked_flag = duty_locked && !directed && !directed_duty && cycle >= duty_grace_until;
 
     // LISTED MISSES
     // A case here still runs and prints its failures, which are counted apart and
@@ -470,12 +491,95 @@ module mandl_logic_tb;
         end
     end
 
+    // DUTY COUNTER REFERENCE
+    // An independent model of the duty counter, one step a clk edge from what the
+    // logic saw before the edge: samples in windows of four after two dropped ones
+    // behind every step, and duty_locked from reversals and runs of the decisions.
+    bit ref_duty_on = 1'b0;                     // set once a reset has been seen
+    int ref_duty = 32;
+    int ref_duty_drop, ref_duty_samples, ref_duty_highs;
+    bit ref_duty_valid, ref_duty_last_down, ref_duty_locked;
+    int ref_duty_run, ref_duty_reversals;
+    int duty_steps = 0;                         // code steps seen, for the cases
+    int duty_blocked = 0;                       // decisions past an end of the code
+
+    task automatic clear_duty_history();
+        ref_duty_valid = 1'b0;
+        ref_duty_last_down = 1'b0;
+        ref_duty_locked = 1'b0;
+        ref_duty_run = 0;
+        ref_duty_reversals = 0;
+    endtask
+
+    always @(posedge clk_logic) begin
+        bit running, sample, down, up, blocked, reversal;
+        running = dut.duty_enable === 1'b1 && dut.locked === 1'b1;
+        sample = (high === 1'b1);
+        blocked = 1'b0;
+
+        if (dut.reset_n !== 1'b1 || dut.enable !== 1'b1) begin
+            ref_duty_on = 1'b1;
+            ref_duty = 32;
+            ref_duty_drop = 0;
+            ref_duty_samples = 0;
+            ref_duty_highs = 0;
+            clear_duty_history();
+        end else if (!running) begin
+            ref_duty_drop = 0;
+            ref_duty_samples = 0;
+            ref_duty_highs = 0;
+            clear_duty_history();
+        end else if (ref_duty_drop > 0) begin
+            ref_duty_drop--;
+        end else begin
+            ref_duty_samples++;
+            ref_duty_highs += sample;
+            if (ref_duty_samples == 4) begin
+                down = ref_duty_highs >= 3;
+                up = ref_duty_highs <= 1;
+                ref_duty_samples = 0;
+                ref_duty_highs = 0;
+                if (down || up) begin
+                    blocked = down ? ref_duty == 0 : ref_duty == 63;
+                    if (blocked) begin
+                        duty_blocked++;
+                    end else begin
+                        ref_duty += down ? -1 : 1;
+                        ref_duty_drop = 2;
+                        duty_steps++;
+                    end
+                    reversal = ref_duty_valid && down != ref_duty_last_down;
+                    ref_duty_run = (!ref_duty_valid || reversal) ? 1 : (ref_duty_run < 8 ? ref_duty_run + 1 : 8);
+                    if (reversal && ref_duty_reversals < 8) ref_duty_reversals++;
+                    ref_duty_valid = 1'b1;
+                    ref_duty_last_down = down;
+                    if (ref_duty_run == 8) begin
+                        ref_duty_locked = 1'b0;
+                        ref_duty_reversals = 0;
+                    end else if (ref_duty_reversals == 8) begin
+                        ref_duty_locked = 1'b1;
+                    end
+                end
+            end
+        end
+        if (dut.watchdog_n !== 1'b1) clear_duty_history();
+
+        #0.05;
+        if (ref_duty_on) begin
+            if (duty_code !== 6'(ref_duty) || duty_locked !== ref_duty_locked)
+                check(0, $sformatf("duty step gave code %0d duty_locked %b, reference %0d duty_locked %b",
+                                   duty_code, duty_locked, ref_duty, ref_duty_locked));
+            if (blocked && dut.duty_range !== 1'b1)
+                check(0, "a decision past the end of the duty code did not set duty_range");
+        end
+    end
+
     // The codes are registered on clk and cleared by reset or en, and nothing else moves them.
     realtime last_clk_edge = 0;
 
     always @(posedge clk_logic) last_clk_edge = $realtime;
 
-    always @(coarse or unit)
+    always @(coarse or unit or duty_code)
         if (rst_n === 1'b1 && en === 1'b1 && dut.enable === 1'b1 && $realtime - last_clk_edge > 1.0)
             check(0, "code changed away from a clk edge");
 
@@ -488,15 +592,15 @@ module mandl_logic_tb;
 
     // Icarus 13 reports $isunknown true for some known concatenations, so the reduction is used.
     function automatic bit outputs_unknown();
-        return (^{coarse, unit, locked, lost, out_of_range, rdata}) === 1'bx;
+        return (^{coarse, unit, duty_code, duty_locked, locked, lost, out_of_range, rdata}) === 1'bx;
     endfunction
 
     // Output bits are checked on both edges of each clock and just after every reset edge.
     task automatic count_unknowns();
         if (unknown_check && outputs_unknown()) begin
             reset_unknowns++;
-            $display("FAIL %s: unknown output coarse %b unit %h locked %b lost %b range %b rdata %h at %0t",
-                     case_name, coarse, unit, locked, lost, out_of_range, rdata, $time);
+            $display("FAIL %s: unknown output coarse %b unit %h duty %b duty_locked %b locked %b lost %b range %b rdata %h at %0t",
+                     case_name, coarse, unit, duty_code, duty_locked, locked, lost, out_of_range, rdata, $time);
         end
     endtask
 
@@ -556,6 +660,7 @@ module mandl_logic_tb;
 
     task automatic set_line(input real freq_mhz, input real line_speed);
         if (locked) grace_until = cycle + (dut.ctrl.hold ? HELD_GRACE : STEP_GRACE);
+        if (duty_locked) duty_grace_until = cycle + DUTY_GRACE;
         period_ns = 1000.0 / freq_mhz;
         analog.speed = line_speed;
     endtask
@@ -570,6 +675,7 @@ module mandl_logic_tb;
         #0.5;
         check(coarse == 4'd8 && unit == thermometer(32) && !locked && !lost && !out_of_range,
               "reset code not applied asynchronously");
+        check(duty_code == 6'd32 && !duty_locked, "duty code not at 32 in reset");
         cycles(3);
         #(period_ns);
         rst_n = 1'b1;
@@ -959,6 +1065,7 @@ module mandl_logic_tb;
         #0.5;
         check(coarse == 4'd8 && unit == thermometer(32) && !locked && !lost && !out_of_range,
               "reset code not applied asynchronously");
+        check(duty_code == 6'd32 && !duty_locked, "duty code not at 32 in reset");
         cycles(2);
         #(period_ns);
         rst_n = 1'b1;
@@ -1680,7 +1787,9 @@ module mandl_logic_tb;
         set_line(300.0, TYPICAL);
         pulse_reset();
         read_reg(CTRL, value);
-        check(value == CTRL_FAST, $sformatf("CTRL reads %h", value));
+        check(value == (CTRL_FAST | CTRL_DUTY), $sformatf("CTRL reads %h", value));
+        read_reg(DUTY_REG, value);
+        check(value == 16'd32, $sformatf("DUTY reads %0d", value));
         read_reg(PRESET, value);
         check(value == {3'b000, 4'd8, 9'd256}, $sformatf("PRESET reads %h", value));
         read_reg(HOP_REG, value);
@@ -2362,6 +2471,417 @@ module mandl_logic_tb;
         end_case($sformatf("%0d coherent reads of CODE, every change of state read in STATUS", reads));
     endtask
 
+    // DUTY CASES
+    // The loop runs on the model with the duty corrector closed around it. A
+    // settled corrector dithers by a step or two about the code where P8's high
+    // time meets the duty flop's flip point.
+    localparam int DUTY_SETTLE_LIMIT = 1200;    // clk cycles, 63 steps of six cycles and the reversals
+    localparam int DUTY_WATCH = 2000;
+
+    // Worst P8 duty error over the reference edges of a watch
+    bit  duty_watching = 1'b0;
+    real duty_worst_ps = 0.0;
+
+    always @(posedge ref_in) begin
+        #0.01;
+        if (duty_watching && analog.magnitude(analog.duty_error_ps) > duty_worst_ps)
+            duty_worst_ps = analog.magnitude(analog.duty_error_ps);
+    end
+
+    task automatic set_duty(input real ref_duty);
+        if (duty_locked) duty_grace_until = cycle + DUTY_GRACE;
+        @(negedge ref_in);
+        duty = ref_duty;
+    endtask
+
+    task automatic duty_settle(input int limit, output int taken);
+        taken = 0;
+        while (!duty_locked && taken < limit) begin
+            @(posedge clk_logic);
+            taken++;
+        end
+        check(duty_locked, $sformatf("duty_locked not set within %0d cycles", limit));
+    endtask
+
+    // Code spread, drops of duty_locked and of lock, and the worst duty error over n cycles
+    task automatic duty_watch(input int n, output int spread, output int drops, output real worst_ps);
+        int lowest, highest, lock_drops;
+        lowest = 63;
+        highest = 0;
+        drops = 0;
+        lock_drops = 0;
+        duty_worst_ps = 0.0;
+        duty_watching = 1'b1;
+        repeat (n) begin
+            @(negedge clk_logic);
+            if (int'(duty_code) < lowest) lowest = duty_code;
+            if (int'(duty_code) > highest) highest = duty_code;
+            if (!duty_locked) drops++;
+            if (!locked) lock_drops++;
+        end
+        duty_watching = 1'b0;
+        spread = highest - lowest;
+        worst_ps = duty_worst_ps;
+        check(lock_drops == 0, $sformatf("lock fell in %0d of %0d cycles", lock_drops, n));
+    endtask
+
+    task automatic duty_lock_at(input real freq_mhz, input real ref_duty, output int taken);
+        set_line(freq_mhz, TYPICAL);
+        duty = ref_duty;
+        pulse_reset();
+        await_lock();
+        duty_settle(DUTY_SETTLE_LIMIT, taken);
+    endtask
+
+    task automatic read_status_bit(input int bit_index, output bit value);
+        logic [15:0] status;
+        repeat (6) @(posedge hclk);
+        read_reg(STATUS, status);
+        value = status[bit_index];
+    endtask
+
+    // 2000 locked cycles at a duty: code spread at most 3 steps, duty_locked held,
+    // and P8's duty error under 1% of the period.
+    task automatic duty_hold(input string name, input real freq_mhz, input real ref_duty);
+        int  taken, spread, drops;
+        real worst_ps;
+        bit  status_locked, status_range;
+        begin_case(name);
+        duty_lock_at(freq_mhz, ref_duty, taken);
+        duty_watch(DUTY_WATCH, spread, drops, worst_ps);
+        check(spread <= 3, $sformatf("duty code spread %0d steps", spread));
+        check(drops == 0, $sformatf("duty_locked fell in %0d of %0d cycles", drops, DUTY_WATCH));
+        check(worst_ps < 0.01 * period_ns * 1.0e3, $sformatf("P8 duty error %.1f ps, over 1%%", worst_ps));
+        read_status_bit(STATUS_DUTY_LOCKED, status_locked);
+        read_status_bit(STATUS_DUTY_RANGE, status_range);
+        check(status_locked && !status_range, $sformatf("STATUS.duty_locked %b, duty_range %b", status_locked, status_range));
+        end_case($sformatf("duty_locked %0d cycles after lock at code %0d, spread %0d, worst P8 duty error %.1f ps",
+                           taken, duty_code, spread, worst_ps));
+    endtask
+
+    // A duty the corrector can't reach runs the code to its end, where it stays, with
+    // duty_range set and duty_locked low. A clear of duty_range while the decisions
+    // still push outward sees it set again.
+    task automatic duty_saturate(input string name, input real ref_duty, input int end_code);
+        int  taken, spread, drops, blocked_before;
+        real worst_ps;
+        bit  status_range;
+        begin_case(name);
+        set_line(400.0, TYPICAL);
+        duty = ref_duty;
+        pulse_reset();
+        await_lock();
+        taken = 0;
+        while (duty_code != 6'(end_code) && taken < DUTY_SETTLE_LIMIT) begin
+            @(posedge clk_logic);
+            taken++;
+        end
+        check(duty_code == 6'(end_code), $sformatf("duty code %0d, never reached %0d", duty_code, end_code));
+        blocked_before = duty_blocked;
+        duty_watch(300, spread, drops, worst_ps);
+        check(spread == 0 && duty_code == 6'(end_code), $sformatf("code left the end, spread %0d", spread));
+        check(drops == 300, "duty_locked set at an end of the code");
+        check(duty_blocked > blocked_before, "no decision past the end");
+        read_status_bit(STATUS_DUTY_RANGE, status_range);
+        check(status_range, "STATUS.duty_range not set");
+        write_reg(STATUS, 16'(1 << STATUS_DUTY_RANGE));
+        cycles(40);
+        read_status_bit(STATUS_DUTY_RANGE, status_range);
+        check(status_range, "STATUS.duty_range not set again while the decisions push outward");
+        end_case($sformatf("code at %0d after %0d cycles, duty_range set and set again after a clear", end_code, taken));
+    endtask
+
+    // From an end of the code to a reachable duty, then a clear of duty_range that holds.
+    task automatic duty_from_end(input string name, input real ref_duty);
+        int  start, taken, spread, drops;
+        real worst_ps;
+        bit  status_range;
+        begin_case(name);
+        start = duty_code;
+        set_duty(ref_duty);
+        duty_settle(DUTY_SETTLE_LIMIT, taken);
+        duty_watch(500, spread, drops, worst_ps);
+        check(spread <= 3 && drops == 0, $sformatf("spread %0d, duty_locked fell in %0d cycles", spread, drops));
+        check(worst_ps < 0.01 * period_ns * 1.0e3, $sformatf("P8 duty error %.1f ps, over 1%%", worst_ps));
+        write_reg(STATUS, 16'(1 << STATUS_DUTY_RANGE));
+        cycles(40);
+        read_status_bit(STATUS_DUTY_RANGE, status_range);
+        check(!status_range, "STATUS.duty_range still set after a clear");
+        end_case($sformatf("from code %0d to %0d, duty_locked after %0d cycles, worst P8 duty error %.1f ps",
+                           start, duty_code, taken, worst_ps));
+    endtask
+
+    // A duty step of the reference while duty_locked: duty_locked falls on the run of
+    // steps and comes back at the new duty.
+    task automatic duty_step(input string name, input real from_duty, input real to_duty);
+        int  taken, fall, spread, drops, start;
+        real worst_ps;
+        begin_case(name);
+        duty_lock_at(400.0, from_duty, taken);
+        cycles(100);
+        start = duty_code;
+        set_duty(to_duty);
+        fall = 0;
+        while (duty_locked && fall < 400) begin
+            @(posedge clk_logic);
+            fall++;
+        end
+        check(fall <= DUTY_GRACE, $sformatf("duty_locked fell %0d cycles after the step", fall));
+        duty_settle(DUTY_SETTLE_LIMIT, taken);
+        duty_watch(500, spread, drops, worst_ps);
+        check(spread <= 3 && drops == 0, $sformatf("spread %0d, duty_locked fell in %0d cycles", spread, drops));
+        check(worst_ps < 0.01 * period_ns * 1.0e3, $sformatf("P8 duty error %.1f ps, over 1%%", worst_ps));
+        end_case($sformatf("code %0d to %0d, duty_locked fell after %0d cycles and returned after %0d",
+                           start, duty_code, fall, taken));
+    endtask
+
+    // A reference step drops lock. The duty code holds until the loop locks again,
+    // and the corrector goes on from there.
+    task automatic duty_lock_loss(input string name, input real from_mhz, input real to_mhz, input real ref_duty);
+        int  taken, spread, drops, held, moved_unlocked, first_move;
+        real worst_ps;
+        begin_case(name);
+        duty_lock_at(from_mhz, ref_duty, taken);
+        cycles(100);
+        set_line(to_mhz, TYPICAL);
+        await_unlock();
+        held = duty_code;
+        moved_unlocked = 0;
+        while (!locked && moved_unlocked < WAIT_LIMIT) begin
+            @(negedge clk_logic);
+            if (duty_code != 6'(held)) moved_unlocked++;
+            if (!locked) check(!duty_locked, "duty_locked set while the loop is not locked");
+        end
+        check(locked, "no relock after the step");
+        check(moved_unlocked == 0, $sformatf("duty code moved in %0d cycles without lock", moved_unlocked));
+        check(duty_code == 6'(held), "duty code changed at the relock");
+        first_move = 0;
+        while (duty_code == 6'(held) && first_move < 200) begin
+            @(negedge clk_logic);
+            first_move++;
+        end
+        check(duty_code == 6'(held) || duty_code == 6'(held + 1) || duty_code == 6'(held - 1),
+              $sformatf("first duty move after the relock from %0d to %0d", held, duty_code));
+        duty_settle(DUTY_SETTLE_LIMIT, taken);
+        duty_watch(500, spread, drops, worst_ps);
+        check(spread <= 3 && drops == 0, $sformatf("spread %0d, duty_locked fell in %0d cycles", spread, drops));
+        check(worst_ps < 0.01 * period_ns * 1.0e3, $sformatf("P8 duty error %.1f ps, over 1%%", worst_ps));
+        end_case($sformatf("code held at %0d without lock, %0d at %0.0f MHz, duty_locked %0d cycles after the first move",
+                           held, duty_code, to_mhz, taken));
+    endtask
+
+    // en low returns the code to 32 at once, and it stays there until the loop locks again.
+    task automatic duty_enable_low();
+        int  taken, settled;
+        bit  moved;
+        begin_case("duty_en_low_code_to_32");
+        duty_lock_at(400.0, 0.40, settled);
+        check(duty_code > 6'd40, $sformatf("duty code %0d at 40%% duty", duty_code));
+        @(posedge clk_logic);
+        #(period_ns);
+        en = 1'b0;
+        #0.5;
+        check(duty_code == 6'd32 && !duty_locked, "en low did not put the duty code at 32 at once");
+        moved = 1'b0;
+        repeat (50) begin
+            @(posedge clk_logic);
+            if (duty_code != 6'd32 || duty_locked) moved = 1'b1;
+        end
+        #(period_ns);
+        en = 1'b1;
+        while (!locked && !moved) begin
+            @(negedge clk_logic);
+            if (duty_code != 6'd32) moved = 1'b1;
+        end
+        check(!moved, "duty code moved away from 32 while en was low or before the lock");
+        duty_settle(DUTY_SETTLE_LIMIT, taken);
+        end_case($sformatf("code 32 from en low to the lock, duty_locked again %0d cycles after it", taken));
+    endtask
+
+    // CTRL.duty low freezes the code, and DUTY reads it; set again, the corrector goes on.
+    task automatic duty_disable();
+        int  taken, frozen, moved;
+        logic [15:0] value;
+        bit  status_locked;
+        begin_case("duty_ctrl_off_freezes_code");
+        duty_lock_at(400.0, 0.40, taken);
+        write_reg(CTRL, CTRL_FAST);
+        cycles(4);
+        frozen = duty_code;
+        set_duty(0.60);
+        moved = 0;
+        repeat (300) begin
+            @(negedge clk_logic);
+            if (duty_code != 6'(frozen) || duty_locked) moved++;
+        end
+        check(moved == 0, $sformatf("code moved or duty_locked set in %0d cycles with CTRL.duty clear", moved));
+        read_reg(DUTY_REG, value);
+        check(value == 16'(frozen), $sformatf("DUTY reads %0d, code %0d", value, frozen));
+        read_reg(CTRL, value);
+        check(value == CTRL_FAST, $sformatf("CTRL reads %h", value));
+        read_status_bit(STATUS_DUTY_LOCKED, status_locked);
+        check(!status_locked, "STATUS.duty_locked set with CTRL.duty clear");
+        write_reg(CTRL, CTRL_FAST | CTRL_DUTY);
+        duty_settle(DUTY_SETTLE_LIMIT, taken);
+        check(duty_code < 6'd20, $sformatf("duty code %0d at 60%% duty", duty_code));
+        cycles(8);
+        read_reg(DUTY_REG, value);
+        check(int'(value) <= int'(duty_code) + 1 && int'(value) + 1 >= int'(duty_code),
+              $sformatf("DUTY reads %0d, code %0d", value, duty_code));
+        end_case($sformatf("code held at %0d for 300 cycles, then %0d at 60%% duty after %0d cycles", frozen, duty_code, taken));
+    endtask
+
+    // Hops of the loop's code across a band end while the corrector runs at 40% duty.
+    task automatic duty_during_hop(input string name, input int c, input bit upward);
+        int  f, taken, spread, drops, first_up, first_down;
+        real start_speed, end_speed, worst_ps;
+        begin_case(name);
+        f = upward ? 58 : 5;
+        start_speed = speed_for(400.0, c, f + 0.5);
+        set_line(400.0, start_speed);
+        duty = 0.40;
+        preset_reset(c, 8 * f + 4);
+        write_reg(CTRL, CTRL_FAST | CTRL_DUTY);
+        await_lock();
+        duty_settle(DUTY_SETTLE_LIMIT, taken);
+        cycles(50);
+        first_up = hops_up;
+        first_down = hops_down;
+        end_speed = start_speed * (1.0 + (upward ? 8.0 : -8.0) * analog.fine_weight(coarse) /
+                                          analog.code_current(coarse, unit));
+        duty_worst_ps = 0.0;
+        duty_watching = 1'b1;
+        fork
+            for (int i = 1; i <= DUTY_WATCH; i++) begin
+                @(posedge clk_logic);
+                analog.speed = start_speed + (end_speed - start_speed) * i / DUTY_WATCH;
+            end
+            duty_watch(DUTY_WATCH, spread, drops, worst_ps);
+        join
+        check(hops_up + hops_down - first_up - first_down == 1,
+              $sformatf("%0d hops up and %0d down", hops_up - first_up, hops_down - first_down));
+        check(spread <= 3 && drops == 0, $sformatf("spread %0d, duty_locked fell in %0d cycles", spread, drops));
+        check(worst_ps < 0.01 * period_ns * 1.0e3, $sformatf("P8 duty error %.1f ps, over 1%%", worst_ps));
+        end_case($sformatf("band %0d to %0d, duty code spread %0d, worst P8 duty error %.1f ps", c, coarse, spread, worst_ps));
+        set_line(400.0, TYPICAL);
+    endtask
+
+    // DIRECTED DUTY CASES
+    // high is driven per clk edge with the loop locked on the model. Reads are
+    // counted from a step: two dropped, then windows of four.
+    task automatic duty_reads(input int n, input logic [15:0] pattern);
+        for (int i = 0; i < n; i++) begin
+            #0.15;
+            directed_high = pattern[i];
+            @(posedge clk_logic);
+        end
+        #0.1;
+    endtask
+
+    // Drives high until the code steps, so the next read is the first after a step.
+    task automatic duty_align(input logic value);
+        int  edges;
+        logic [5:0] start_code;
+        @(posedge clk_logic);
+        start_code = duty_code;
+        edges = 0;
+        while (duty_code == start_code && edges < 50) begin
+            duty_reads(1, {15'd0, value});
+            edges++;
+        end
+        check(duty_code != start_code, "no duty step to align on");
+    endtask
+
+    // CTRL.duty off and on again clears the corrector's history before high is driven.
+    task automatic duty_directed_start();
+        set_line(400.0, TYPICAL);
+        duty = 0.5;
+        pulse_reset();
+        await_lock();
+        directed_duty = 1'b1;
+        directed_high = 1'b0;
+        write_reg(CTRL, CTRL_FAST);
+        cycles(4);
+        check(!duty_locked, "duty_locked set with CTRL.duty clear");
+        write_reg(CTRL, CTRL_FAST | CTRL_DUTY);
+    endtask
+
+    // The dropped reads never vote, a window decides on three of four, a 2-2 tie
+    // leaves the code, and the window starts again after it.
+    task automatic duty_votes();
+        int  code, wrong;
+        begin_case("duty_votes_and_dropped_samples");
+        duty_directed_start();
+        duty_align(1'b1);
+        wrong = 0;
+
+        // dropped reads low, votes 3 of 4 high: down on the sixth read, not before
+        repeat (6) begin
+            code = duty_code;
+            duty_reads(5, 16'b01100);
+            if (duty_code != 6'(code)) wrong++;
+            duty_reads(1, 16'b1);
+            if (duty_code != 6'(code - 1)) wrong++;
+        end
+        check(wrong == 0, $sformatf("%0d reads off the rule with dropped reads low and votes high", wrong));
+
+        // dropped reads high, votes 1 of 4 high: up every six reads
+        wrong = 0;
+        repeat (6) begin
+            code = duty_code;
+            duty_reads(6, 16'b100011);
+            if (duty_code != 6'(code + 1)) wrong++;
+        end
+        check(wrong == 0, $sformatf("%0d steps off the rule with dropped reads high and votes low", wrong));
+
+        // ties after the dropped reads, then windows of four ties: no step
+        code = duty_code;
+        duty_reads(6, 16'b010111);
+        repeat (5) duty_reads(4, 16'b0110);
+        check(duty_code == 6'(code), $sformatf("a tie moved the code from %0d to %0d", code, duty_code));
+
+        // the window after a tie starts at once: four highs step down on the fourth read
+        duty_reads(3, 16'b111);
+        check(duty_code == 6'(code), "the code moved before the fourth read of a window");
+        duty_reads(1, 16'b1);
+        check(duty_code == 6'(code - 1), "four highs after a tie did not step down on the fourth read");
+        directed_duty = 1'b0;
+        end_case("two reads dropped after each step, three of four decide, ties leave the code");
+    endtask
+
+    // duty_locked rises on the eighth reversal and falls on the eighth equal step.
+    task automatic duty_lock_rules();
+        bit  status_locked;
+        begin_case("duty_locked_reversals_and_runs");
+        duty_directed_start();
+        duty_align(1'b1);
+
+        // alternate up and down after the aligning step down, so the first up is reversal 1
+        for (int i = 0; i < 8; i++) begin
+            check(!duty_locked, $sformatf("duty_locked set after %0d reversals", i));
+            duty_reads(6, (i % 2 == 0) ? 16'b000000 : 16'b111100);
+        end
+        check(duty_locked, "duty_locked not set on the eighth reversal");
+
+        // The eighth reversal was a step down, so six more downs make a run of 7 and keep
+        // duty_locked, and the next one makes the run of 8 that drops it.
+        for (int i = 0; i < 6; i++) begin
+            duty_reads(6, 16'b111100);
+            check(duty_locked, $sformatf("duty_locked fell on a run of %0d", i + 2));
+        end
+
+        // Alternate reads make every window a tie while STATUS is read.
+        fork
+            read_status_bit(STATUS_DUTY_LOCKED, status_locked);
+            for (int i = 0; i < 16; i++) duty_reads(1, {15'd0, i[0]});
+        join
+        check(status_locked && duty_locked, "STATUS.duty_locked not set, or duty_locked fell on ties");
+        duty_align(1'b1);
+        check(!duty_locked, "duty_locked held on a run of 8");
+        directed_duty = 1'b0;
+        end_case("set on the eighth reversal, held on a run of 7 equal steps, dropped on a run of 8");
+    endtask
+
     // RUN
 
     initial begin
@@ -2374,6 +2894,7 @@ module mandl_logic_tb;
         directed = 1'b1;
         directed_dec = 1'bx;
         directed_samp = 'x;
+        directed_high = 1'bx;
         #1;
         rst_n = 1'b0;
         en = 1'b1;
@@ -2382,9 +2903,11 @@ module mandl_logic_tb;
         begin_case("power_up_reset");
         check(!outputs_unknown(), "unknown output in reset without a clock");
         check(coarse == 4'd8 && unit == thermometer(32), "reset code is not coarse 8, counter 256");
+        check(duty_code == 6'd32 && !duty_locked, "reset duty code is not 32, or duty_locked is set");
         ref_running = 1'b1;
         cycles(4);
         directed = 1'b0;
+        directed_high = 1'b0;
         #(period_ns);
         rst_n = 1'b1;
         cycles(100);
@@ -2481,6 +3004,24 @@ module mandl_logic_tb;
         watchdog_without_host_clock();
         sticky_flags_slow_host();
         state_reads();
+
+        duty_votes();
+        duty_lock_rules();
+        duty_hold("duty_400_duty_40_2000_cycles", 400.0, 0.40);
+        duty_hold("duty_400_duty_60_2000_cycles", 400.0, 0.60);
+        duty_hold("duty_200_duty_45_2000_cycles", 200.0, 0.45);
+        duty_hold("duty_200_duty_55_2000_cycles", 200.0, 0.55);
+        duty_saturate("duty_saturate_at_63_duty_25", 0.25, 63);
+        duty_from_end("duty_settle_from_63_to_duty_60", 0.60);
+        duty_saturate("duty_saturate_at_0_duty_75", 0.75, 0);
+        duty_from_end("duty_settle_from_0_to_duty_40", 0.40);
+        duty_step("duty_step_45_to_55_while_duty_locked", 0.45, 0.55);
+        duty_step("duty_step_55_to_45_while_duty_locked", 0.55, 0.45);
+        duty_lock_loss("duty_lock_loss_400_to_300_code_held", 400.0, 300.0, 0.40);
+        duty_enable_low();
+        duty_disable();
+        duty_during_hop("duty_during_hop_up_400", 5, 1'b1);
+        duty_during_hop("duty_during_hop_down_400", 7, 1'b0);
 
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);
