@@ -270,6 +270,11 @@ Pins
      - out
      - clk_logic
      - The code is held at one end with the decision pushing outward
+   * - duty_locked
+     - out
+     - clk_logic
+     - Duty corrector settled. Low while the loop is not locked or CTRL.duty is clear, and
+       cleared at once by rst_n, by en low and by a watchdog timeout
    * - vdd, vss
      - supply
      -
@@ -282,7 +287,7 @@ Registers
 ---------
 
 Registers sit on hclk and are reached through addr. Every read is free of side effects.
-Addresses 6 and 7 read 0 and ignore writes. Bits not listed read 0.
+Address 7 reads 0 and ignores writes, and DUTY ignores writes. Bits not listed read 0.
 
 **CTRL (address 0)**
 
@@ -317,6 +322,11 @@ Addresses 6 and 7 read 0 and ignore writes. Bits not listed read 0.
      - read/write
      - 1
      - Fast gear enable
+   * - 4
+     - duty
+     - read/write
+     - 1
+     - Duty corrector enable. While it is clear the duty code holds and duty_locked is low
 
 **PRESET (address 1)**
 
@@ -395,6 +405,16 @@ PRESET does not change a restart that is still busy.
      - 0
      - A restart, a HOP write or the search after a watchdog timeout has not yet been taken by
        the loop
+   * - 9
+     - duty_locked
+     - read
+     - 0
+     - As the pin, read 0 while no_clock is set
+   * - 10
+     - duty_range
+     - write 1 to clear
+     - 0
+     - The duty corrector was asked to step past code 0 or 63
 
 **CODE (address 3)**
 
@@ -462,12 +482,29 @@ PRESET does not change a restart that is still busy.
      - hclk cycles without an answer from clk_logic before no_clock is set. A write below 16
        is taken as 16
 
+**DUTY (address 6)**
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Description
+   * - 5:0
+     - code
+     - read
+     - 32
+     - Duty corrector code from the running CODE snapshot. A higher code holds the falling
+       edge into the line later and so lengthens the high time
+
 Every value that crosses between hclk and clk_logic is held on its own side until the other
 side answers, so a host clock as slow as 25 MHz misses nothing. A restart or HOP write made
 while another of its kind is in flight waits and follows it. The sticky flags live on clk_logic and a
 write of one to clear them reads back clear at once. CODE is refreshed without a break, and the
-loop state travels inside it, so STATUS.state and CODE always show a state and a code that the
-loop held together. A watchdog timeout clears lock at once, without a clk_logic edge, sets
+loop state and the duty code travel inside it, so STATUS.state, CODE and DUTY always show values
+that the loop held together. A watchdog timeout clears lock at once, without a clk_logic edge, sets
 no_clock, and starts a new search when clk_logic returns, or at the release if CTRL.hold is set. The clear ends as soon as clk_logic
 has taken the timeout, so the loop locks again while hclk is stopped.
 

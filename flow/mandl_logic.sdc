@@ -11,14 +11,14 @@ set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -cell_delay 1.05
 set_timing_derate -late -net_delay 1.05
 
-# RETIMED DETECTOR AND BANK
-# The retime flops launch dec and samp[8:1] on clk_logic at the port, ahead of the logic's own
+# RETIMED DETECTOR, BANK AND DUTY FLOP
+# The retime flops launch dec, samp[8:1] and high on clk_logic at the port, ahead of the logic's own
 # clock tree, so their clock-to-output is the whole input delay and the tree is a hold hazard that
 # the flow must repair. The figures are from the retime bench (bench/retime.sp on the mandl_retime
 # schematic, q loaded by a gate input), the fastest and the slowest edge it gives: 67.6 ps for a
 # rising q at ff, from its clk_edge and q_edge measures, and 192.4 ps for a falling q at ss, its
 # clk_to_q_ps.
-set retimed [get_ports {dec samp[*]}]
+set retimed [get_ports {dec samp[*] high}]
 set_input_delay -clock clk_logic -min 0.067 $retimed
 set_input_delay -clock clk_logic -max 0.193 $retimed
 # output inverter of 0.84/0.42 um, weaker than an inv_1
@@ -51,10 +51,18 @@ set_load 0.045 [get_ports {coarse[2]}]
 set_load 0.027 [get_ports {coarse[1]}]
 set_load 0.020 [get_ports {coarse[0]}]
 
+# DUTY CODE
+# duty changes asynchronously to the line like the DAC codes, so it gets their budget. The gates of
+# mandl_dcc are not sized yet, so each bit is given the load of a unit switch gate and its wire.
+set duty_code [get_ports {duty[*]}]
+set_output_delay -clock clk_logic -max 5.0 $duty_code
+set_output_delay -clock clk_logic -min 0.0 $duty_code
+set_load 0.010 $duty_code
+
 # STATUS
-# locked, lost and out_of_range are levels that the host takes through its own synchronisers,
-# so they only get a budget for the wire to the host.
-set status [get_ports {locked lost out_of_range}]
+# locked, lost, out_of_range and duty_locked are levels that the host takes through its own
+# synchronisers, so they only get a budget for the wire to the host.
+set status [get_ports {locked lost out_of_range duty_locked}]
 set_output_delay -clock clk_logic -max 3.0 $status
 set_output_delay -clock clk_logic -min 0.0 $status
 set_load 0.010 $status
