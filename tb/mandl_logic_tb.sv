@@ -7,7 +7,7 @@ module mandl_logic_tb;
     localparam real LOCK_LIMIT_US = 10.0;
     localparam int  STEP_GRACE = 19;            // clk cycles for a run of 16 to drop lock after a step
     localparam int  HELD_GRACE = 27;            // the same for a run of 24 while held
-    localparam int  DUTY_GRACE = 8 * 6 + 2;     // clk cycles for a run of 8 duty steps to drop duty_locked
+    localparam int  DUTY_GRACE = 8 + 8 * 6;     // a stale window, then a run of 8 duty steps that drops duty_locked
 
     // Line speed as a factor on the model's gain. FAST puts code 0 near 5.5 ns and
     // SLOW puts the top code near 2.43 ns, so 150 MHz and 500 MHz fall outside.
@@ -184,8 +184,15 @@ module mandl_logic_tb;
     // decisions before it, so one stray decision at the start of a hold puts the
     // held code's own run against the sum, and a still line drops lock after 24
     // decisions.
-    string listed_misses [4] = '{"harmonic_2p71_duty_30", "hold_drift_deeper_3_steps", "hold_step_at_decision_1",
-                                 "hold_stray_first_decision"};
+    //
+    // duty_saturate_at_63_duty_25: the 25% duty reference at 400 MHz, a 625 ps high
+    // time, reaches the line while it still holds the 200 MHz lock code of the case
+    // before, whose inverter delay of 312 ps is over a third of it, and the model
+    // asserts twice that the starved line swallows the pulse before the reset. The
+    // corrector then runs to 63 and sets duty_range as it should.
+    // duty_saturate_at_63_duty_38 saturates without the assertions.
+    string listed_misses [5] = '{"harmonic_2p71_duty_30", "hold_drift_deeper_3_steps", "hold_step_at_decision_1",
+                                 "hold_stray_first_decision", "duty_saturate_at_63_duty_25"};
     int    misses = 0;
 
     function automatic bit listed(input string name);
@@ -2482,11 +2489,12 @@ module mandl_logic_tb;
     bit  duty_watching = 1'b0;
     real duty_worst_ps = 0.0;
 
-    always @(posedge ref_in) begin
-        #0.01;
-        if (duty_watching && analog.magnitude(analog.duty_error_ps) > duty_worst_ps)
-            duty_worst_ps = analog.magnitude(analog.duty_error_ps);
-    end
+    always @(posedge ref_in)
+        if (duty_watching) begin
+            #0.01;
+            if (analog.magnitude(analog.duty_error_ps) > duty_worst_ps)
+                duty_worst_ps = analog.magnitude(analog.duty_error_ps);
+        end
 
     task automatic set_duty(input real ref_duty);
         if (duty_locked) duty_grace_until = cycle + DUTY_GRACE;
@@ -3012,6 +3020,7 @@ module mandl_logic_tb;
         duty_hold("duty_200_duty_45_2000_cycles", 200.0, 0.45);
         duty_hold("duty_200_duty_55_2000_cycles", 200.0, 0.55);
         duty_saturate("duty_saturate_at_63_duty_25", 0.25, 63);
+        duty_saturate("duty_saturate_at_63_duty_38", 0.38, 63);
         duty_from_end("duty_settle_from_63_to_duty_60", 0.60);
         duty_saturate("duty_saturate_at_0_duty_75", 0.75, 0);
         duty_from_end("duty_settle_from_0_to_duty_40", 0.40);
