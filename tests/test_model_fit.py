@@ -860,3 +860,16 @@ def test_a_failed_detector_stops_the_sweep_beside_it(tmp_path, monkeypatch):
     with pytest.raises(model.BenchError, match="read time"):
         model.measure_line(tmp_path, Path("h"), Path("n"), 1.8, beside=True)
     assert sweep.killed
+
+
+# DUTY CORRECTOR PLAN VALUES
+def test_duty_plan_is_9_ps_a_code_at_the_400_mhz_stage_delay():
+    assert fit.DUTY_PLAN["dcc_step_share"] * 2500.0 / 16 == pytest.approx(9.0)
+    assert fit.DUTY_PLAN["dcc_window_ps"] == 5.0
+
+
+def test_plan_constants_file_carries_the_duty_plan():
+    text = (ROOT / "tests" / "cases" / "analog_constants_plan.txt").read_text()
+    constants = fit.read_constants(text)
+    for name, value in fit.DUTY_PLAN.items():
+        assert constants[name] == pytest.approx(value)
