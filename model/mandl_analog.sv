@@ -41,7 +41,7 @@ module mandl_analog (
 
     real speed = 1.0;          // factor on line_gain
     int  seed = 1;
-    int  duty_seed = 2;        // the duty flop's own draws, so that the detector's sequence stays as it was
+    int  duty_seed = 2;        // the duty flop draws apart, so the detector's draws do not depend on it
 
     logic locked_flag = 1'b0;  // the locked pin, driven by a testbench that wants the locked-error check
     logic duty_locked_flag = 1'b0;  // the same for duty_locked and the duty-error check
