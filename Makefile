@@ -161,8 +161,12 @@ test:
 CROSSING_BENCHES := buffers pd retime div4 bias line dac
 CROSSING_CORNERS := ss_cold,ff_hot_low_supply,ss_passives_low,ff_passives_high
 
+# The loop bench runs at the two crossings furthest apart in speed, slow-cold and fast-hot
+CROSSING_LOOP_CORNERS := ss_cold,ff_hot_low_supply
+
 crossings: all
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out $(BUILD)/crossings
+	signoff sim bench/crossings.toml loop --corner $(CROSSING_LOOP_CORNERS) -j 2 --out $(BUILD)/crossings_loop
 
 # DATASHEET PLOTS
 # The lock transient is drawn from the tt run of the whole loop, so `make loop-full` must have run first.
