@@ -306,14 +306,14 @@ def draw_lock(errors, steps, lock_time, out, runs):
     error_axes.set_ylabel("P8 error (ps)", fontsize=8)
     error_axes.grid(True, linewidth=0.3)
 
-    lines = [f"{SOURCE}. signoff sim signoff/mandl.toml loop_full --corner tt:"]
+    lines = [f"{SOURCE}.", "signoff sim signoff/mandl.toml loop_full --corner tt:"]
     lines += [f"  {run}" for run in runs]
     if steps is None:
         lines.append("This run wrote no loop_codes.txt, so the code panel and lock flag are not drawn.")
     lines.append("Drawn by doc/plots.py.")
     figure.subplots_adjust(left=0.1, right=0.9, top=0.93, bottom=0.12 + 0.03 * len(lines))
     caption(figure, lines)
-    save(figure, out, "Closed loop lock transient at tt, from the whole transistor loop on the schematic")
+    save(figure, out, "Closed loop lock transient at tt, from the whole transistor loop with the extracted line")
     plt.close(figure)
 
 
