@@ -161,7 +161,7 @@ test:
 CROSSING_BENCHES := buffers pd retime div4 bias line dac
 CROSSING_CORNERS := ss_cold,ff_hot_low_supply,ss_passives_low,ff_passives_high
 
-# The loop bench runs at the two crossings furthest apart in speed, slow-cold and fast-hot
+# The loop bench at the slow-cold and fast-hot crossings
 CROSSING_LOOP_CORNERS := ss_cold,ff_hot_low_supply
 
 crossings: all

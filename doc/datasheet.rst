@@ -71,18 +71,20 @@ Across 200 to 400 MHz
 ---------------------
 
 The line's delay goes as the inverse of the starving current, so the delay that one fine unit
-moves at the lock code grows about as the square of the period. Below about 300 MHz the search
-also ends on coarse 0 or 1, where the fine units are a larger share of the current. The loop
-dithers between two adjacent codes at every frequency, so its dither is about one fine step and
-a little more. The specification holds the phase error and the dither at 400 MHz, and below it
-the dither grows with the step to 50 to 100 ps peak to peak at 200 MHz.
+moves at the lock code grows about as the square of the period. At 200 MHz the search also ends
+on coarse 0 to 2, where a fine unit is a larger share of the current. The loop dithers
+between two adjacent codes at every frequency, so its dither is about one fine step and a little
+more. The specification holds the phase error and the dither at 400 MHz, and below it the dither
+grows with the step to 39 to 64 ps peak to peak at 200 MHz.
 
-The model, fitted at each corner from the block benches on the extracted line, finds the lock
-code by the logic's search and then runs the logic from 12 fine steps off that code for 30 us
-(``make model-frequencies``, commit 0cfa759). The fine step is the delay of one code at the code
-the loop holds. The phase error is the mean P8 error and the dither the span of the P8 error over
-the 200 reference cycles after lock. The model locked at every frequency and corner, within
-1.12 us of the preset, with no model assertion.
+The model, fitted at each corner from the block benches on the extracted line with the other
+blocks as schematics, finds the lock code by the logic's search and then runs the logic from 12
+fine steps off that code for 30 us (``make model-frequencies`` on commit b14ca16, with the fine
+law in the DAC, 12.1 min for the three corners). The fine step is the delay of one code at the
+code the loop holds. The phase error is the mean P8 error and the dither the span of the P8 error
+over the 200 reference cycles after lock. The model locked at every frequency and corner, within
+1.00 us of the preset, with no model assertion. Its worst dither over the range is 63.92 ps, at
+ff and 200 MHz.
 
 .. list-table:: Fine step at the held code (model)
    :header-rows: 1
@@ -92,25 +94,25 @@ the 200 reference cycles after lock. The model locked at every frequency and cor
      - ss
      - ff
    * - 200 MHz
-     - 58.13 ps (0/23)
-     - 44.97 ps (0/36)
-     - 74.46 ps (0/12)
+     - 40.29 ps (1/40)
+     - 31.34 ps (2/36)
+     - 51.34 ps (0/47)
    * - 250 MHz
-     - 32.68 ps (0/46)
-     - 23.44 ps (1/43)
-     - 45.29 ps (0/28)
+     - 23.51 ps (2/48)
+     - 17.13 ps (3/55)
+     - 30.93 ps (1/48)
    * - 300 MHz
-     - 20.11 ps (1/47)
-     - 12.86 ps (3/33)
-     - 28.47 ps (0/47)
+     - 14.77 ps (4/36)
+     - 10.07 ps (6/33)
+     - 20.04 ps (2/51)
    * - 350 MHz
-     - 12.69 ps (2/53)
-     - 7.29 ps (4/55)
-     - 19.09 ps (1/43)
+     - 9.83 ps (5/51)
+     - 10.57 ps (8/41)
+     - 13.88 ps (3/55)
    * - 400 MHz
-     - 8.33 ps (4/39)
-     - 4.12 ps (7/48)
-     - 13.14 ps (2/42)
+     - 6.77 ps (7/46)
+     - 6.62 ps (11/41)
+     - 9.98 ps (5/37)
 
 .. list-table:: Static phase error and dither of P8 (model)
    :header-rows: 1
@@ -120,31 +122,32 @@ the 200 reference cycles after lock. The model locked at every frequency and cor
      - ss
      - ff
    * - 200 MHz
-     - -9.68 ps, 72.26 ps pp
-     - 11.03 ps, 55.39 ps pp
-     - 22.35 ps, 96.26 ps pp
+     - -4.23 ps, 49.79 ps pp
+     - -6.03 ps, 38.58 ps pp
+     - 5.20 ps, 63.92 ps pp
    * - 250 MHz
-     - -12.29 ps, 40.36 ps pp
-     - 8.98 ps, 28.54 ps pp
-     - 17.18 ps, 56.33 ps pp
+     - -4.11 ps, 28.76 ps pp
+     - -4.36 ps, 20.83 ps pp
+     - 3.37 ps, 38.32 ps pp
    * - 300 MHz
-     - 6.88 ps, 24.63 ps pp
-     - 0.35 ps, 15.45 ps pp
-     - 1.52 ps, 35.24 ps pp
+     - -5.59 ps, 17.87 ps pp
+     - 2.40 ps, 12.09 ps pp
+     - -8.36 ps, 24.65 ps pp
    * - 350 MHz
-     - -1.96 ps, 15.39 ps pp
-     - 0.69 ps, 8.65 ps pp
-     - 4.44 ps, 23.48 ps pp
+     - -3.09 ps, 11.76 ps pp
+     - -3.47 ps, 12.52 ps pp
+     - -1.41 ps, 16.94 ps pp
    * - 400 MHz
-     - 0.00 ps, 10.01 ps pp
-     - 1.31 ps, 4.87 ps pp
-     - -2.12 ps, 16.06 ps pp
+     - -2.04 ps, 8.01 ps pp
+     - 2.12 ps, 7.75 ps pp
+     - 2.05 ps, 12.08 ps pp
 
-The ``loop`` bench ran at tt at 200, 300 and 400 MHz (``make loop-frequencies``, commit 0cfa759,
-7 to 8 min each). Its transistor cycles hold the codes around the lock code on the extracted
-line with every other block on transistors. Its phase error is a bound, the largest settled P8
-error at the codes where the detector's decision turns, and so it is about one fine step where
-the model's mean error is smaller.
+The ``loop`` bench ran at tt at 200 and 300 MHz (``make loop-frequencies``, commit b14ca16) and
+at 400 MHz (its second command, commit 97a0f28), 7 to 9 min each. Its transistor cycles hold the
+codes around the lock code on the extracted line with every other block on transistors from its
+schematic. Its phase error is a bound, the largest settled P8 error at the codes where the
+detector's decision turns, and so it is about one fine step where the model's mean error is
+smaller.
 
 .. list-table:: Transistor loop at tt (extracted line)
    :header-rows: 1
@@ -155,20 +158,20 @@ the model's mean error is smaller.
      - Dither, peak to peak
      - Analog power
    * - 200 MHz
-     - 0/24
-     - 29.84 ps
-     - 58.40 ps
-     - 2.57 mW
+     - 1/41
+     - 26.06 ps
+     - 41.64 ps
+     - 3.12 mW
    * - 300 MHz
-     - 1/49
-     - 20.43 ps
-     - 40.49 ps
-     - 3.45 mW
+     - 3/61
+     - 7.49 ps
+     - 15.13 ps
+     - 4.27 mW
    * - 400 MHz
-     - 4/40
-     - 4.72 ps
-     - 9.46 ps
-     - 4.41 mW
+     - 7/49
+     - 4.26 ps
+     - 7.81 ps
+     - 5.50 mW
 
 Relock
 ------
@@ -601,10 +604,12 @@ device of W 2, L 4 um) spread further and ran out of headroom at 1.71 V.
 iref is highest with the low resistor at slow process and lowest with the high resistor, and
 within a corner it is highest at -40 C. Over the three corners and four crossings it lies
 between 8.52 and 11.94 uA, that is -14.9% to +19.2% about the 10.01 uA at tt. The table is from
-``signoff sim signoff/mandl.toml bias --corner tt``, ``ss`` and ``ff`` and ``signoff sim
-bench/crossings.toml bias`` at each crossing, on commit ba26ce0 (schematic). The bias bench
-takes the cold and hot figures from operating points of the same deck at the corner's process,
-resistors and supply.
+``signoff sim signoff/mandl.toml bias --corner tt,ss,ff -j 1`` and the bias bench in ``make
+crossings`` at the four crossings, both on commit b14ca16 with the fine law in the DAC
+(schematic). The bias bench takes the cold and hot figures from operating points of the same
+deck at the corner's process, resistors and supply. The currents are the same as in the runs
+before the fine law (commit ba26ce0), and the settling after en is 26 to 34 ns shorter with the
+new DAC, whose rails set it.
 
 .. list-table::
    :header-rows: 1
@@ -622,57 +627,58 @@ resistors and supply.
      - 10.52 uA
      - 9.28 uA
      - 0.881
-     - 246.8 ns
+     - 218.8 ns
    * - ss
      - ss, 1.71 V, 105 C, high
      - 8.52 uA
      - 9.60 uA
      - 8.52 uA
      - 0.887
-     - 289.9 ns
+     - 257.9 ns
    * - ff
      - ff, 1.89 V, -40 C, low
      - 11.86 uA
      - 11.86 uA
      - 10.44 uA
      - 0.880
-     - 225.5 ns
+     - 199.5 ns
    * - ss_cold
      - ss, 1.71 V, -40 C, high
      - 9.60 uA
      - 9.60 uA
      - 8.52 uA
      - 0.887
-     - 290.7 ns
+     - 256.7 ns
    * - ff_hot_low_supply
      - ff, 1.71 V, 105 C, low
      - 10.24 uA
      - 11.56 uA
      - 10.24 uA
      - 0.885
-     - 238.2 ns
+     - 212.2 ns
    * - ss_passives_low
      - ss, 1.71 V, 105 C, low
      - 11.94 uA
      - 13.23 uA
      - 11.94 uA
      - 0.903
-     - 239.9 ns
+     - 212.9 ns
    * - ff_passives_high
      - ff, 1.89 V, -40 C, high
      - 8.63 uA
      - 8.63 uA
      - 7.47 uA
      - 0.865
-     - 279.4 ns
+     - 247.4 ns
 
 The row bias_hot_cold_ratio (own) holds the ratio of the hot to the cold current between 0.84
 and 0.92. A resistor that the simulation reads with no temperature coefficient gives 0.94 to
 0.98 at the same corners, so the row fails if the coefficient is lost (a scratch run of the same
 bench on commit ba26ce0 with the body coefficient of res_high_po set to zero, not kept).
 
-The settling after en is set by the DAC rails. iref itself is within 1% about 90 ns after the
-edge at ss, and vbn and vbp take until 290 ns.
+The settling after en is set by the DAC rails. At ss iref itself is within 1% 94 ns after the
+edge, and vbn and vbp take until 233 and 258 ns (each wave of the ss run above read alone with
+the settling function of ``bench/bias_measure.py``).
 
 Power
 -----
@@ -1026,14 +1032,16 @@ Plots
 .. figure:: tuning_curves.png
 
    Line delay from P0 to P8 against the DAC code at tt, ss and ff, from the line bench on the
-   extracted line with the re-centred DAC (commit ae52fea).
+   extracted line with the other blocks as schematics and the fine law in the DAC (``make
+   plots``, commit effecb6).
 
 .. figure:: lock_transient.png
 
-   The whole transistor loop at tt on the extracted line (``make loop-full``, commit f22149d,
-   28.6 min). The host finds the lock code 4/39 during the bias wait and presets the logic 4
-   fine steps below it. The loop locks 410 ns after the preset, with 0.41 ps of phase error and
-   11.28 ps of dither, at 4.41 mW, and ends on 4/40.
+   The whole transistor loop at tt on the extracted line with the other blocks as schematics and
+   the fine law in the DAC (``make loop-full LOOP_CORNERS=tt``, commit 14035bd, about 13 min).
+   The host finds the lock code 7/48 during the bias wait and presets the logic 4 fine steps
+   below it. The loop locks 410 ns after the preset, with 1.07 ps of phase error and 8.70 ps of
+   dither, at 5.50 mW, and ends on 7/49.
 
 .. figure:: phase_noise.png
 

@@ -175,13 +175,13 @@ the top code than its schematic, so the DAC is centred on the extracted line alo
 
 mandl_logic runs by d_cosim, with a host that finds the lock code during the bias wait and presets
 the logic 4 fine steps below it, over an 80-cycle window (`make loop-full`). On the extracted line
-with the fine law in circuit, at tt (`make loop-full LOOP_CORNERS=tt` on commit 14035bd, on a
-machine shared with other runs) the host found 7/48, and the loop locked 410 ns after the preset
-with 1.07 ps of phase error, 8.7 ps of dither and 5.50 mW, ending on 7/49. Before the fine law
-(commit f22149d) the same run found 4/39 and gave 0.41 ps, 11.28 ps and 4.41 mW. The lock
-transient in the datasheet is drawn from the commit f22149d run. The earlier runs on the
-schematic, before the line was drawn and the DAC re-centred (commit f521ee5, on a machine shared
-with other runs), were:
+with the other blocks as schematics and the fine law in circuit, at tt (`make loop-full
+LOOP_CORNERS=tt` on commit 14035bd, on a machine shared with other runs) the host found 7/48, and
+the loop locked 410 ns after the preset with 1.07 ps of phase error, 8.7 ps of dither and 5.50 mW,
+ending on 7/49. Before the fine law (commit f22149d) the same run found 4/39 and gave 0.41 ps, 11.28
+ps and 4.41 mW. The lock transient in the datasheet is now drawn from the commit 14035bd run, by
+`make plots` on commit effecb6. The earlier runs on the schematic, before the line was drawn and the
+DAC re-centred (commit f521ee5, on a machine shared with other runs), were:
 
 | Corner | Locked | Lock after preset | Phase error | Dither | Power | End code | Wall time |
 |---|---|---|---|---|---|---|---|
@@ -212,20 +212,27 @@ of its span over the last 80 cycles, and the phase error (mean) and dither are o
 ### Across 200 to 400 MHz, outside CI
 
 `make loop-frequencies` runs the `loop` bench at tt at 200 and 300 MHz and, as CI runs it, at
-400 MHz. On the extracted line (commit 0cfa759, 7 to 8 min each):
+400 MHz, on the extracted line with the other blocks on transistors from their schematics. With
+the fine law in circuit, the 200 and 300 MHz runs were made by `make loop-frequencies` on commit
+b14ca16 (14.1 min for the two), and the 400 MHz run by its second command, `signoff sim
+signoff/mandl.toml loop --corner tt -j 1 --out build/loop_frequencies_400`, on commit 97a0f28
+(9.3 min). The target stopped after its first command, which exits non-zero because the phase
+error and the dither at 200 MHz miss their 400 MHz limits.
 
 | Reference | Lock code | Phase error, bound | Dither | Analog power |
 |---|---|---|---|---|
-| 200 MHz | 0/24 | 29.84 ps | 58.40 ps | 2.57 mW |
-| 300 MHz | 1/49 | 20.43 ps | 40.49 ps | 3.45 mW |
-| 400 MHz | 4/40 | 4.72 ps | 9.46 ps | 4.41 mW |
+| 200 MHz | 1/41 | 26.06 ps | 41.64 ps | 3.12 mW |
+| 300 MHz | 3/61 | 7.49 ps | 15.13 ps | 4.27 mW |
+| 400 MHz | 7/49 | 4.26 ps | 7.81 ps | 5.50 mW |
 
 The fine step grows about as the square of the period, so below 400 MHz the phase error and the
-dither grow with it. The specification sets their limits at 400 MHz. `make model-frequencies` runs
-the model, fitted at each corner, at 200 to 400 MHz in 50 MHz steps (commit 0cfa759, 7 to 13 min a
-corner). It locked everywhere, with a fine step at the held code from 4.12 ps (ss, 400 MHz) to
-74.46 ps (ff, 200 MHz) and dither up to 96.26 ps peak to peak (ff, 200 MHz). The datasheet gives
-its tables.
+dither grow with it. The specification sets their limits at 400 MHz. `make model-frequencies`
+runs the model, fitted at each corner to the extracted line and the other blocks' schematics, at
+200 to 400 MHz in 50 MHz steps (commit b14ca16, 12.1 min for the three corners). It locked
+everywhere, with a fine step at the held code from 6.62 ps (ss, 400 MHz) to 51.34 ps (ff,
+200 MHz) and dither up to 63.92 ps peak to peak (ff, 200 MHz). The datasheet gives its tables.
+Before the fine law (commit 0cfa759) the same runs gave 58.40 ps of dither at 200 MHz on
+transistors and up to 96.26 ps in the model.
 
 ### Cold start at 400 MHz on the extracted line, outside CI
 
@@ -241,54 +248,46 @@ runs its bias wait, the coarse search and tracking on its own, for 4 us. Both sl
 
 ## Crossings
 
-On the extracted line with the fine law in circuit the line bench ran at the four crossings
-(`signoff sim bench/crossings.toml line --corner C -j 1` on commit 14035bd), and the dac bench
-at ss_cold. Every row held:
+`make crossings` runs each block's shortest bench at the four crossings of `bench/crossings.toml`
+(ss at 1.71 V and -40 C, ff at 1.71 V and 105 C, and each process with the passives of the
+other), and then the `loop` bench at slow-cold and fast-hot. The line, dac and loop benches hold
+the extracted line with the other blocks as schematics, and the rest run on the schematic. With
+the fine law in circuit, the block benches ran by the target's first command on commit b14ca16
+(30.9 min on two cores) and the loop bench by its second command on commit 97a0f28 (9.2 min on
+two cores). Every row held:
 
-| Row | Limit | ss_cold | ff_hot_low_supply | ss_passives_low | ff_passives_high |
-|---|---|---|---|---|---|
-| range_fast_end | at most 2250 ps | 2124.9 ps | 1672.8 ps | 1981.6 ps | 1648.4 ps |
-| range_slow_end | at least 5500 ps | 11569.6 ps | 14007.5 ps | 9537.4 ps | 14576.3 ps |
-| band_overlap | at least 110% | 118.73% | 120.81% | 120.57% | 120.49% |
-| fine_step | 4 to 15 ps | 6.25 to 7.30 ps | 7.26 to 7.87 ps | 4.57 to 5.27 ps | 11.34 to 13.63 ps |
-| 400 MHz lock code (coarse/fine) | | 11/32 | 7/33 | 7/45 | 8/37 |
-| falling_spacing | at most 12 ps | 4.60 ps | 7.00 ps | 5.00 ps | 5.21 ps |
-| tap_duty | at most 3% | 1.51% | 1.69% | 2.45% | 0.50% |
-| fine_dac_dnl, 5 samples | at most 0.5 LSB | 0.19 LSB | | | |
+| Row | Limit | ss_cold | ff_hot_low_supply | ss_passives_low | ff_passives_high | Bench |
+|---|---|---|---|---|---|---|
+| range_fast_end | at most 2250 ps | 2124.9 ps | 1672.8 ps | 1981.6 ps | 1648.4 ps | `line` |
+| range_slow_end | at least 5500 ps | 11569.6 ps | 14007.5 ps | 9537.4 ps | 14576.3 ps | `line` |
+| band_overlap | at least 110% | 118.74% | 120.81% | 120.57% | 120.49% | `line` |
+| fine_step | 4 to 15 ps | 6.32 to 7.33 ps | 7.26 to 7.87 ps | 4.57 to 5.27 ps | 11.34 to 13.63 ps | `line` |
+| 400 MHz lock code (coarse/fine) | | 11/32 | 7/33 | 7/45 | 8/37 | `line` |
+| falling_spacing | at most 12 ps | 4.59 ps | 7.00 ps | 5.00 ps | 5.21 ps | `line` |
+| tap_duty | at most 3% | 1.50% | 1.69% | 2.45% | 0.50% | `line` |
+| fine_dac_dnl, worst of 5 samples | at most 0.5 LSB | 0.19 LSB | 0.17 LSB | 0.15 LSB | 0.20 LSB | `dac` |
+| bias_startup, bias_enable_restart | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | `bias` |
+| bias_enable_settle | at most 300 ns | 256.7 ns | 212.2 ns | 212.9 ns | 247.4 ns | `bias` |
+| bias_hot_cold_ratio | 0.84 to 0.92 | 0.887 | 0.885 | 0.903 | 0.865 | `bias` |
+| detector_offset | within 6 ps | 0.07 ps | 0.17 ps | 0.12 ps | 0.20 ps | `pd` |
+| detector_buffer_skew | within 3 ps | 0.25 ps | 0.28 ps | 0.26 ps | 0.26 ps | `pd` |
+| bank_sample_point | within 287.5 ps | 78.0 ps | 66.4 ps | 87.8 ps | 41.5 ps | `pd` |
+| bank_clock_edge | at most 156 ps | 74.9 ps | 64.7 ps | 72.1 ps | 55.7 ps | `buffers` |
+| retime_setup_margin | at least 0 | 382 ps | 434 ps | 403 ps | 436 ps | `retime` |
+| divider_start | 0 | 0 | 0 | 0 | 0 | `div4` |
+| lock_on_transistors, lock code | locked | yes, 11/33 | yes, 7/34 | | | `loop` |
+| phase_error, bound | at most 20 ps | 7.17 ps | 4.16 ps | | | `loop` |
+| dither | at most 30 ps | 15.28 ps | 8.78 ps | | | `loop` |
+| power | at most 6 mW (at tt) | 5.31 mW | 5.19 mW | | | `loop` |
 
 The fine step misses its design window of 5 to 12 ps at two crossings, though not its limit:
-ss_passives_low locks at coarse 7 on the low level and ff_passives_high at coarse 8 on the high
-one. The other blocks' benches and the loop bench were not repeated on this DAC.
-
-Before the line was drawn, each block's shortest bench ran once on the schematic at the four crossings of
-`bench/crossings.toml` (ss at 1.71 V and -40 C, ff at 1.71 V and 105 C, and each process with the
-passives of the other), with the commands that `make crossings` holds, on commit 82e9e77 for the
-blocks and 030e80d for the line and DAC. The blocks other than the line and DAC have not changed
-since. Every row held.
-
-| Row | Limit | Worst at a crossing | Where |
-|---|---|---|---|
-| range_fast_end | at most 2250 ps | 1983.5 ps | ss_cold |
-| range_slow_end | at least 5500 ps | 5630.8 ps | ss_passives_low |
-| band_overlap | at least 110% | 117.8% | ff_hot_low_supply |
-| fine_step | 4 to 15 ps | 4.68 to 11.92 ps | ss_cold, ff_hot_low_supply |
-| falling_spacing | at most 12 ps | 4.56 ps | ff_passives_high |
-| tap_duty | at most 3% | 1.72% | ff_passives_high |
-| fine_dac_dnl, 5 samples | at most 0.5 LSB | 0.26 LSB | ff_passives_high |
-| bias_startup, bias_enable_restart | 0.95 to 1.05 | 1.000 | every crossing |
-| bias_enable_settle | at most 300 ns | 292 ns | ss_cold |
-| detector_offset | within 6 ps | 0.25 ps | ff_hot_low_supply |
-| detector_buffer_skew | within 3 ps | 0.35 ps | ff_hot_low_supply |
-| bank_sample_point | within 287.5 ps | 99.1 ps | ss_passives_low |
-| bank_clock_edge | at most 156 ps | 76.2 ps | ss_cold |
-| retime_setup_margin | at least 0 | 382 ps | ss_cold |
-| divider_start | 0 | 0 | every crossing |
-
-The loop bench ran at the fast-hot crossing at 1.71 V, where the old preset by supply would have
-picked the ss code, and at slow-cold (`signoff sim bench/crossings.toml loop --corner
-ff_hot_low_supply,ss_cold`, commit 4539374, 433 s). It locked at both, with a phase-error bound of
-9.6 and 3.5 ps, 12.3 and 7.1 ps of dither and 3.41 and 3.33 mW. The bias settling at slow-cold
-(292 ns) is the closest to its limit, inside the 320 ns wait at 400 MHz.
+ss_passives_low locks at coarse 7 on the low level and ff_passives_high at coarse 8 on the high one.
+The figures closest to their limits are range_fast_end at ss_cold (2124.9 ps, 6% under 2250 ps) and
+the fine step at ff_passives_high (13.63 ps, 9% under 15 ps). The bias settling at ss_cold (256.7
+ns) is inside the 320 ns wait at 400 MHz. Before the line was drawn and the fine law added (commit
+4539374, on the schematic), the loop bench at fast-hot and slow-cold gave 9.6 and 3.5 ps of phase
+error, 12.3 and 7.1 ps of dither and 3.41 and 3.33 mW. The datasheet gives the bias bench's
+reference current at each corner and crossing, at -40 and 105 C.
 
 ## Blocks
 
