@@ -143,9 +143,13 @@ relock-up: all
 LOOP_PERIODS := 5n,3.33333n
 MODEL_RUNS := $(BUILD)/model_frequencies/spec/model_frequencies
 
+# The 200 and 300 MHz runs miss the 400 MHz limits of the phase error and dither rows, so the
+# 400 MHz run goes ahead of the exit status.
 loop-frequencies: all
-	signoff sim signoff/mandl.toml loop --corner tt -j 1 --at period=$(LOOP_PERIODS) --out $(BUILD)/loop_frequencies
-	signoff sim signoff/mandl.toml loop --corner tt -j 1 --out $(BUILD)/loop_frequencies_400
+	status=0; \
+	signoff sim signoff/mandl.toml loop --corner tt -j 1 --at period=$(LOOP_PERIODS) --out $(BUILD)/loop_frequencies || status=1; \
+	signoff sim signoff/mandl.toml loop --corner tt -j 1 --out $(BUILD)/loop_frequencies_400 || status=1; \
+	exit $$status
 
 model-frequencies: all
 	signoff sim signoff/mandl.toml model_frequencies --corner tt,ss,ff -j 1 --out $(BUILD)/model_frequencies
@@ -174,6 +178,7 @@ PLOT_CORNERS := tt ss ff
 LOOP_RUN := $(BUILD)/loop_full/spec/loop_full/tt
 
 plots: all
+	python3 -c 'import matplotlib' || { echo "make plots needs matplotlib"; exit 1; }
 	for corner in $(PLOT_CORNERS); do \
 	  signoff sim signoff/mandl.toml line --corner $$corner --out $(BUILD)/plots/line_$$corner || exit 1; \
 	done

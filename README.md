@@ -328,7 +328,7 @@ product has no bench-only port. The logic testbench (`tb/`) closes its loops aro
 | `make loop-check` | The whole transistor loop at tt over 200 cycles at a 12.5 ps step cap (outside CI) |
 | `make coldstart` | The whole transistor loop from reset through the search at tt (outside CI) |
 | `make coldstart-extracted` | The 400 MHz cold start on the extracted line at ss, and at ss and -40 C, over 4 us (outside CI) |
-| `make crossings` | Each block's shortest bench at the four crossings (outside CI) |
+| `make crossings` | Each block's shortest bench at the four crossings, and the `loop` bench at slow-cold and fast-hot (outside CI) |
 | `make fault-coarse-msb` | The coarse-MSB fault on a copy, with the line bench at ss (a listed miss, outside CI) |
 | `make flow` | mandl_logic through the stock OpenROAD flow by `flow/run`, as the `flow` bench runs it |
 | `make relock` | `make relock-down` and `make relock-up`: the whole transistor loop at tt through a reference step from 400 to 200 MHz and from 200 to 400 MHz (outside CI) |
