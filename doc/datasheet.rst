@@ -818,7 +818,9 @@ netlists with estimated wire loads, "model" the loop model fitted at that corner
 benches, "RTL" the logic in Icarus Verilog, and "routed" the logic's routed layout. Rows marked
 (stretch) gate nothing, and rows marked (own) are the project's own rows beside the
 specification's. Runs outside CI that name a commit before f7c51a3 were made with the DAC before
-its fine law, and have not been repeated since.
+its fine law. The crossings, the loop bench at 200 and 300 MHz, the model across 200 to 400 MHz
+and the plots were repeated on commits b14ca16 to effecb6 with the fine law, and the relock and
+cold-start runs have not been repeated.
 
 .. list-table::
    :header-rows: 1
