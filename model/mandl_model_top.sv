@@ -199,10 +199,69 @@ module mandl_model_top;
             $display("no hop %s from %0d/%0d", upward ? "up" : "down", preset_coarse, preset_fine);
     endtask
 
+    // DUTY CASES
+    // Each case locks from reset with CTRL.duty set, as it is from reset, and times the first rise of
+    // duty_locked from the rise of locked. The code counts as settled only if duty_locked then holds
+    // for DUTY_HOLD clk_logic cycles and the model asserts nothing from reset to the end of the hold.
+    // The corrector's constants are the plan's until the dcc block is built and fitted.
+    localparam int DUTY_LIMIT = 1024;  // clk_logic cycles after lock for duty_locked to rise
+    localparam int DUTY_HOLD = 256;    // clk_logic cycles that it must then hold, about 40 duty decisions
+
+    real locked_at = 0.0;
+    real duty_locked_at = 0.0;
+
+    always @(posedge locked) locked_at = $realtime;
+    always @(posedge duty_locked) duty_locked_at = $realtime;
+
+    task automatic duty_case(input real frequency_mhz, input real share, output real settle_us);
+        string name;
+        real   lock_us;
+        int    assertions, waited;
+        name = $sformatf("duty at %0.0f MHz and %0.0f%%", frequency_mhz, 100.0 * share);
+        settle_us = -1.0;
+        assertions = analog.assertion_failures;
+        duty_cycle = share;
+        lock_from_reset(frequency_mhz, lock_us);
+        if (lock_us >= LIMIT_US) begin
+            $display("%s: not settled, no lock within %0.0f us", name, LIMIT_US);
+            return;
+        end
+
+        waited = 0;
+        while (duty_locked !== 1'b1 && waited < DUTY_LIMIT) begin
+            @(posedge clk_logic);
+            #0.2;
+            waited++;
+        end
+        if (duty_locked !== 1'b1) begin
+            $display("%s: not settled, duty_locked low %0d clk_logic cycles after lock, code %0d", name, DUTY_LIMIT, duty);
+            return;
+        end
+
+        for (int held = 0; held < DUTY_HOLD; held++) begin
+            @(posedge clk_logic);
+            #0.2;
+            if (duty_locked !== 1'b1) begin
+                $display("%s: not settled, duty_locked fell %0d clk_logic cycles after it rose", name, held + 1);
+                return;
+            end
+        end
+        if (analog.assertion_failures != assertions) begin
+            $display("%s: not settled, %0d model assertions in the case", name, analog.assertion_failures - assertions);
+            return;
+        end
+        settle_us = (duty_locked_at - locked_at) * 1.0e-3;
+        $display("%s: settled %0.3f us after lock, code %0d", name, settle_us, duty);
+    endtask
+
     // RUN
     string constants;
     real   lock_us, relock_down_us, relock_up_us;
     real   sweep_mhz;
+    real   duty_mhz [4] = '{400.0, 400.0, 200.0, 200.0};
+    real   duty_share [4] = '{0.40, 0.60, 0.45, 0.55};
+    real   settle_us, duty_worst_us;
+    bit    duty_settled;
 
     initial begin
         if (!$value$plusargs("constants=%s", constants)) $fatal(1, "give +constants=FILE");
@@ -236,6 +295,16 @@ module mandl_model_top;
         $display("hops_checked = %0d", hops_checked);
         $display("hop_worst_lsb = %0.3f", hop_worst_lsb);
         $display("hop_assertions = %0d", hop_failures);
+
+        duty_settled = 1'b1;
+        duty_worst_us = 0.0;
+        for (int index = 0; index < 4; index++) begin
+            duty_case(duty_mhz[index], duty_share[index], settle_us);
+            if (settle_us < 0.0) duty_settled = 1'b0;
+            else if (settle_us > duty_worst_us) duty_worst_us = settle_us;
+        end
+        if (duty_settled) $display("duty_settle_us = %0.3f", duty_worst_us);
+        else              $display("duty_settle_us not given, as a case did not settle");
         $finish;
     end
 
