@@ -462,6 +462,56 @@ def lock_sweep(text):
     return found
 
 
+# DUTY SETTLING
+# The four cases of the duty settling row, each as (MHz, percent), and their lines in the model's output
+DUTY_CASES = ((400, 40), (400, 60), (200, 45), (200, 55))
+DUTY_LINE = re.compile(r"^duty at (\d+) MHz and (\d+)%: (?:settled ([0-9]+\.[0-9]+) us after lock, code (\d+)|"
+                       r"not settled, (.+))$")
+DUTY_WORST = re.compile(r"^duty_settle_us(?: = ([0-9]+\.[0-9]+)| not given, as a case did not settle)$")
+
+
+def duty_cases(text):
+    """{(MHz, percent): (settling time in us, code), or None with the reason} for the four duty cases."""
+    found = {}
+    for line in text.split("\n"):
+        if not line.startswith("duty at "):
+            continue
+        match = DUTY_LINE.match(line.strip())
+        if not match:
+            raise FitError(f"duty case line not understood: {line!r}")
+        case = (int(match[1]), int(match[2]))
+        if case not in DUTY_CASES:
+            raise FitError(f"the model ran a duty case at {case[0]} MHz and {case[1]}%, not one of the row's")
+        if case in found:
+            raise FitError(f"the model gave the duty case at {case[0]} MHz and {case[1]}% twice")
+        found[case] = (float(match[3]), int(match[4])) if match[3] else (None, match[5])
+    missing = [f"{mhz} MHz and {percent}%" for mhz, percent in DUTY_CASES if (mhz, percent) not in found]
+    if missing:
+        raise FitError(f"the model printed no duty case at {', '.join(missing)}")
+    return {case: found[case] for case in DUTY_CASES}
+
+
+def duty_settle(text):
+    """The worst settling time of the four duty cases in us, or None when a case did not settle.
+
+    The model's own duty_settle_us line must agree: the worst when every case settled, and its
+    "not given" line otherwise.
+    """
+    cases = duty_cases(text)
+    times = [value for value, _ in cases.values()]
+    worst = None if None in times else max(times)
+    lines = [line.strip() for line in text.split("\n") if line.startswith("duty_settle_us")]
+    if len(lines) != 1:
+        raise FitError(f"the model printed {len(lines)} duty_settle_us lines, not one")
+    match = DUTY_WORST.match(lines[0])
+    if not match:
+        raise FitError(f"duty_settle_us line not understood: {lines[0]!r}")
+    given = float(match[1]) if match[1] else None
+    if given != worst:
+        raise FitError(f"the model's duty_settle_us ({lines[0]!r}) is not the worst of its cases ({worst})")
+    return worst
+
+
 # STEP RESPONSE
 STEP_LINE = re.compile(r"^cycle (\d+) error_ps (-?[0-9.]+) coarse (\d+) units (\d+) locked ([01])$")
 HELD_CYCLES = 12    # reference cycles before the first tracking step that give the initial step

@@ -381,6 +381,62 @@ def test_lock_sweep_refuses_garbled_or_empty_lines():
         fit.lock_sweep("relock_us = 1\n")
 
 
+# DUTY SETTLING
+DUTY_TEXT = """hop_assertions = 0
+duty at 400 MHz and 40%: settled 2.220 us after lock, code 60
+duty at 400 MHz and 60%: settled 2.140 us after lock, code 4
+duty at 200 MHz and 45%: settled 2.800 us after lock, code 47
+duty at 200 MHz and 55%: settled 2.680 us after lock, code 18
+duty_settle_us = 2.800
+"""
+
+
+def test_duty_cases_and_worst():
+    assert fit.duty_cases(DUTY_TEXT) == {(400, 40): (2.22, 60), (400, 60): (2.14, 4), (200, 45): (2.8, 47),
+                                         (200, 55): (2.68, 18)}
+    assert fit.duty_settle(DUTY_TEXT) == 2.8
+
+
+# The slowest case first and last, with the model's worst line to match
+@pytest.mark.parametrize("first, last", [(4.1, 1.3), (1.3, 4.1)])
+def test_duty_worst_in_either_order(first, last):
+    text = (f"duty at 400 MHz and 40%: settled {first:.3f} us after lock, code 58\n"
+            "duty at 400 MHz and 60%: settled 2.000 us after lock, code 6\n"
+            "duty at 200 MHz and 45%: settled 2.500 us after lock, code 45\n"
+            f"duty at 200 MHz and 55%: settled {last:.3f} us after lock, code 19\n"
+            "duty_settle_us = 4.100\n")
+    assert fit.duty_settle(text) == 4.1
+
+
+def test_duty_case_that_did_not_settle_gives_no_figure():
+    text = DUTY_TEXT.replace("settled 2.140 us after lock, code 4",
+                             "not settled, duty_locked low 1024 clk_logic cycles after lock, code 0")
+    text = text.replace("duty_settle_us = 2.800", "duty_settle_us not given, as a case did not settle")
+    assert fit.duty_cases(text)[(400, 60)] == (None, "duty_locked low 1024 clk_logic cycles after lock, code 0")
+    assert fit.duty_settle(text) is None
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace("duty at 200 MHz and 55%: settled 2.680 us after lock, code 18\n", ""),
+     "no duty case at 200 MHz and 55%"),
+    (lambda text: text.replace("settled 2.140 us", "settled soon"), "not understood"),
+    (lambda text: text.replace("400 MHz and 60%", "400 MHz and 50%"), "not one of the row's"),
+    (lambda text: text + "duty at 400 MHz and 40%: settled 1.000 us after lock, code 60\n", "twice"),
+    (lambda text: text.replace("duty_settle_us = 2.800\n", ""), "0 duty_settle_us lines"),
+    (lambda text: text.replace("duty_settle_us = 2.800", "duty_settle_us = fast"), "not understood"),
+    (lambda text: text.replace("duty_settle_us = 2.800", "duty_settle_us = 2.680"), "not the worst"),
+    (lambda text: text.replace("duty_settle_us = 2.800", "duty_settle_us not given, as a case did not settle"),
+     "not the worst"),
+    (lambda text: text.replace("settled 2.140 us after lock, code 4", "not settled, no lock within 20 us"),
+     "not the worst"),
+    (lambda text: text.replace("settled 2.140 us after lock, code 4", "not settled, no lock within 20 us")
+     .replace("duty_settle_us = 2.800", "duty_settle_us = 0.000"), "not the worst"),
+])
+def test_duty_settle_refuses_missing_garbled_or_inconsistent_lines(change, words):
+    with pytest.raises(fit.FitError, match=words):
+        fit.duty_settle(change(DUTY_TEXT))
+
+
 # STEP RESPONSE
 def settling(step, rate, cycles, final=2.0):
     """An error that falls by rate a cycle from the step to a final level."""
