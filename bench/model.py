@@ -474,7 +474,7 @@ def run_model(where, constants_path, seed):
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
         raise BenchError(f"the model run failed, see {where / 'model.log'}")
     for line in done.stdout.split("\n"):
-        if line.startswith(("lock at", "ASSERTION", "no lock", "HOP ASSERTION", "no hop")):
+        if line.startswith(("lock at", "ASSERTION", "no lock", "HOP ASSERTION", "no hop", "duty at")):
             print(line)
     figures = fit.model_figures(done.stdout, FIGURES)
     hops = fit.model_figures(done.stdout, ("hops_checked",))["hops_checked"]
@@ -484,6 +484,17 @@ def run_model(where, constants_path, seed):
     if sorted(sweep) != SWEEP_MHZ:
         raise BenchError(f"the model's sweep ran {sorted(sweep)} MHz, not 200 to 400 MHz in 20 MHz steps")
     figures["lock_time_worst_us"] = max(sweep.values())
+
+    # The duty corrector's constants are the plan's until the dcc block is built and fitted.
+    print("duty cases on the plan's corrector constants, not fitted from a dcc block, which is not built yet")
+    settle = fit.duty_settle(done.stdout)
+    if settle is None:
+        reasons = "; ".join(f"{mhz} MHz and {percent}%: {reason}"
+                            for (mhz, percent), (value, reason) in fit.duty_cases(done.stdout).items() if value is None)
+        print(f"model bench: duty settling not measured, a case did not settle ({reasons})", file=sys.stderr)
+        print(f"duty settling: not measured, a case did not settle ({reasons})")
+    else:
+        figures["duty_settle_us"] = settle
     return figures
 
 

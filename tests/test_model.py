@@ -221,3 +221,44 @@ def test_hop_case_on_fitted_dac_currents(model_top, tmp_path, levels, failing):
     weights, _, _, _ = fit.fit_dac(dac_currents(low, high))
     _, over = hop_run(model_top, tmp_path, weights)
     assert bool(over) == failing
+
+
+# DUTY CASES
+# On the known line the 400 MHz lock has D = 2.5 ns, so a code moves the fall by 0.0625 * 2500 / 16 =
+# 9.77 ps and the 250 ps of 40 or 60% duty take 26 steps. After 8 reversals more, the 34th decision
+# raises duty_locked: 4 clk_logic cycles for the first window and 6 (two dropped samples and four
+# fresh ones) for each after, 202 cycles of 10 ns. At 200 MHz the step doubles, so 13 steps and 8
+# reversals take at least 124 cycles of 20 ns, and the loop's own dither can add a window or two. At a
+# share of 0.045 the 400 MHz cases need 36 codes and stop at an end, while the 200 MHz cases need 18.
+import model  # noqa: E402
+
+
+def known_with(tmp_path, **changes):
+    text = KNOWN.read_text()
+    for name, value in changes.items():
+        text = re.sub(rf"(?m)^{name} .*$", f"{name} {value}", text)
+    path = tmp_path / "constants.txt"
+    path.write_text(text)
+    return path
+
+
+def test_duty_cases_settle_on_the_known_line(tmp_path):
+    figures = model.run_model(tmp_path, KNOWN, 1)
+    cases = fit.duty_cases((tmp_path / "model.log").read_text())
+    for percent, codes in ((40, {57, 58}), (60, {6, 7})):
+        assert cases[(400, percent)][0] == pytest.approx(2.02, abs=1e-6)
+        assert cases[(400, percent)][1] in codes
+    for percent, codes in ((45, {44, 45}), (55, {19, 20})):
+        assert 2.48 - 1e-6 <= cases[(200, percent)][0] <= 2.72
+        assert cases[(200, percent)][1] in codes
+    assert figures["duty_settle_us"] == max(value for value, _ in cases.values())
+
+
+def test_duty_cases_that_stop_at_an_end_give_no_figure(tmp_path):
+    figures = model.run_model(tmp_path, known_with(tmp_path, dcc_step_share=0.045), 1)
+    assert "duty_settle_us" not in figures
+    cases = fit.duty_cases((tmp_path / "model.log").read_text())
+    assert cases[(400, 40)] == (None, "duty_locked low 1024 clk_logic cycles after lock, code 63")
+    assert cases[(400, 60)] == (None, "duty_locked low 1024 clk_logic cycles after lock, code 0")
+    assert cases[(200, 45)][1] in {49, 50}
+    assert cases[(200, 55)][1] in {14, 15}
