@@ -132,6 +132,17 @@ def errors(values, period):
     return [value - period / 8 for value in values]
 
 
+# HALF PERIOD
+def half_period_error(edges, period):
+    """P4 rise less P0 rise less T/2 in each cycle, in ps, and the one of largest size with its sign.
+    The rising edges are the long run's edges three to six."""
+    first, middle = edges.get(0), edges.get(4)
+    if first is None or middle is None:
+        raise TableError(f"no rise edges of tap {0 if first is None else 4}")
+    values = [late - early - period / 2 for early, late in zip(first, middle)]
+    return max(values, key=abs)
+
+
 # FIGURES
 def figures(text):
     table = read_table(text)
@@ -145,6 +156,7 @@ def figures(text):
 
     rising = errors(spacings(table.rise, table.period, "rise"), table.period)
     falling = errors(spacings(table.fall, table.period, "fall"), table.period)
+    half = half_period_error(table.rise, table.period)
     span = sum(table.rise[8][cycle] - table.rise[0][cycle] for cycle in range(CYCLES)) / CYCLES
     searched = table.clock[table.lock]
     if abs(span - searched) > AGREEMENT_PS:
@@ -155,6 +167,7 @@ def figures(text):
     lines = [f"adjacent_error_ps = {max(worst(rising), worst(falling)):.2f}",
              f"rising_error_ps = {worst(rising):.2f}",
              f"falling_error_ps = {worst(falling):.2f}",
+             f"half_period_error_ps = {half:.2f}",
              f"lock_code = {64 * coarse + fine}",
              f"lock_coarse = {coarse}",
              f"lock_fine = {fine}",

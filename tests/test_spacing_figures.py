@@ -124,6 +124,47 @@ def test_worst_of_several_spacings_either_order(errors):
     assert values["rising_error_ps"] == [pytest.approx(11.0, abs=0.01)]
 
 
+# HALF PERIOD
+def test_half_period_error_is_p4_less_p0_less_half_the_period():
+    assert figures()["half_period_error_ps"] == [0.0]
+    values = figures(edges=edge_lines(rise_gap={3: 7.0, 4: -7.0}))
+    assert values["half_period_error_ps"] == [7.0]
+    assert figures(edges=edge_lines(rise_gap={3: -4.5, 4: 4.5}))["half_period_error_ps"] == [-4.5]
+
+
+def test_half_period_error_reads_rising_edges_only():
+    assert figures(edges=edge_lines(fall_gap={3: 9.0, 4: -9.0}))["half_period_error_ps"] == [0.0]
+
+
+def test_half_period_error_is_held_to_the_measured_period():
+    assert figures(period=2510.0)["half_period_error_ps"] == [pytest.approx(-5.0, abs=1e-9)]
+
+
+@pytest.mark.parametrize("shifts, expected", [({0: 3.0, 2: -5.0}, -5.0), ({0: -5.0, 2: 3.0}, -5.0),
+                                              ({1: 5.0, 3: -3.0}, 5.0), ({1: -3.0, 3: 5.0}, 5.0)])
+def test_half_period_error_takes_the_largest_cycle_with_its_sign(shifts, expected):
+    values = figures(edges=edge_lines(cycle_error={(4, cycle): shift for cycle, shift in shifts.items()}))
+    assert values["half_period_error_ps"] == [expected]
+
+
+def test_half_period_error_of_swapped_p0_and_p4_has_the_opposite_sign():
+    rises = {tap: [700.0 + SPACING * tap + (6.0 if tap == 4 else 0.0)] * 4 for tap in range(9)}
+    assert spacing_figures.half_period_error(rises, PERIOD) == pytest.approx(6.0, abs=1e-9)
+    swapped = dict(rises)
+    swapped[0], swapped[4] = rises[4], rises[0]
+    assert spacing_figures.half_period_error(swapped, PERIOD) == pytest.approx(-PERIOD - 6.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("tap", [0, 4])
+def test_half_period_error_without_its_tap_fails(tap):
+    rises = {other: [700.0 + SPACING * other] * 4 for other in range(9) if other != tap}
+    with pytest.raises(spacing_figures.TableError, match=f"tap {tap}"):
+        spacing_figures.half_period_error(rises, PERIOD)
+    text = "".join(line + "\n" for line in table().splitlines() if not line.startswith(f"rise {tap} "))
+    with pytest.raises(spacing_figures.TableError, match=f"tap {tap}"):
+        spacing_figures.figures(text)
+
+
 # LOCK CODE
 def test_lock_code_figures():
     values = figures()
@@ -240,7 +281,9 @@ def test_main_reads_the_run_folder(tmp_path, monkeypatch, capsys):
     (tmp_path / "spacing_edges.txt").write_text(table(edges=edge_lines(rise_gap={2: 6.0, 3: -6.0})))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert spacing_figures.main(["spacing_figures.py"]) == 0
-    assert "adjacent_error_ps = 6.00" in capsys.readouterr().out
+    output = capsys.readouterr().out
+    assert "adjacent_error_ps = 6.00" in output
+    assert "half_period_error_ps = 0.00" in output
 
 
 def test_main_fails_without_a_table(tmp_path, monkeypatch):
