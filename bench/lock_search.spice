@@ -20,9 +20,10 @@ let weight = 24
 let settled = 3
 let before = 2
 let counts = vector(20)*0
-let firstcoarse = 3
-let firstcode = 64*firstcoarse + 48
-let secondcode = firstcode + 64*3
+let base = 50
+let firstcoarse = 8
+let firstcode = 64*firstcoarse + 32
+let best = -1
 let phase = 1
 let next = -1
 let mode = 2
@@ -54,11 +55,14 @@ foreach node $nodesets
 end
 destroy all
 
-* Phases: 1 two codes three bands apart give the slope of 1/(D - 600 ps) against the DAC current
-* in fine units (coarse weighs 24), 2 the search, which predicts the code from that slope and the
-* known codes of the band closest to the period and then checks the lock conditions on either side,
-* 3 the long run at the lock code. Every run starts from the operating point at its own code, so
-* the bias needs no settling time, and the line has settled by its third edge.
+* Phases: 1 one code in the middle of the range, 2 the search, which predicts the code and then
+* checks the lock conditions on either side, 3 the long run at the lock code. Every run starts from
+* the operating point at its own code, so the bias needs no settling time, and the line has settled
+* by its third edge.
+* The prediction takes 1/(D - 600 ps) as proportional to the DAC current in fine units (coarse
+* weighs 24) counted from 50 units below code 0. That puts the first prediction from coarse 8 fine
+* 32 within a few codes of the lock at tt and ff, and about a band low at ss. Two known codes of one
+* band give that band its own slope.
 while phase < 4
 
 * NEXT CODE
@@ -67,63 +71,39 @@ while phase < 4
     if clockdelay[firstcode] < 0
       let next = firstcode
     else
-      if clockdelay[secondcode] < 0
-        let next = secondcode
-      end
-    end
-    if next < 0
-      let first = clockdelay[firstcode]
-      let second = clockdelay[secondcode]
 
-      * A slow corner can lose the 400 MHz pulse in the line at the lower code, so both codes
-      * move up three bands, at most twice.
-      if first > 1e8
-        if second < 1e8
-          if firstcoarse < 9
-            let firstcoarse = firstcoarse + 3
-            let firstcode = secondcode
-            let secondcode = firstcode + 64*3
-            let next = secondcode
-          end
+      * A slow corner can lose the 400 MHz pulse in the line, so the code moves up three bands,
+      * at most twice.
+      if clockdelay[firstcode] > 1e8
+        if firstcoarse < 14
+          let firstcoarse = firstcoarse + 3
+          let firstcode = 64*firstcoarse + 32
+          let next = firstcode
         end
       end
     end
     if next < 0
       let first = clockdelay[firstcode]
-      let second = clockdelay[secondcode]
       let phase = 2
       if first > 1e8
-        let phase = 9
-      end
-      if second > 1e8
         let phase = 9
       end
       if first <= fixed
         let phase = 9
       end
-      if second <= fixed
-        let phase = 9
-      end
       if phase = 9
-        echo "error: no usable delay at the two starting codes ($&first and $&second ps)"
+        echo "error: no usable delay at the starting code ($&first ps)"
       else
-        let slope = (1/(second - fixed) - 1/(first - fixed))/(3*weight)
-        if slope <= 0
-          echo "error: the line is not shorter at the higher starting code"
-          let phase = 9
-        else
-          let estimate = firstcoarse*weight + 48 + (1/(target - fixed) - 1/(first - fixed))/slope
-          let coarse = floor((estimate - 32)/weight)
-          if coarse < 0
-            let coarse = 0
-          end
-          if coarse > 15
-            let coarse = 15
-          end
-          let atleast = 0
-          let atmost = 63
-          let repredict = 1
+        let coarse = floor((estimate - 32)/weight)
+        if coarse < 0
+          let coarse = 0
         end
+        if coarse > 15
+          let coarse = 15
+        end
+        let atleast = 0
+        let atmost = 63
+        let repredict = 1
       end
     end
   end
@@ -132,8 +112,10 @@ while phase < 4
 * The lock code is the loop's: its coarse code is the highest whose fine 32 is long, and its fine
 * code the highest that is long in that band, long meaning a delay of at least the period. A long
 * code bounds the band's lock fine code from below and a short one from above. Each step takes
-* the prediction where it falls inside those bounds and their middle where it does not, and the
-* last steps are the checks of fine+1 and of the bands either side.
+* the prediction where it falls inside those bounds and their middle where it does not. A long
+* code is checked first against fine 32 of the band above, since that run decides the band and is
+* one of the lock conditions, and the last steps are the checks of fine+1 and, below fine 32, of
+* fine 32 of its own band.
   if phase = 2
     let deciding = 1
     while deciding
@@ -149,7 +131,8 @@ while phase < 4
         let deciding = 0
       end
 
-* Fine code from the band's two known codes closest to the period, else from the estimate
+* Fine code from the band's two known codes closest to the period, from its one known code and the
+* model's slope there, else from the estimate
       let closest = -1
       let nextclosest = -1
       let f = 0
@@ -178,11 +161,13 @@ while phase < 4
         let f = f + 1
       end
       let local = slope
+      if closest >= 0
+        let local = 1/((clockdelay[64*coarse + closest] - fixed)*(weight*coarse + closest + base))
+      end
       if nextclosest >= 0
         let gap = 1/(clockdelay[64*coarse + closest] - fixed) - 1/(clockdelay[64*coarse + nextclosest] - fixed)
-        let local = gap/(closest - nextclosest)
-        if local <= 0
-          let local = slope
+        if gap/(closest - nextclosest) > 0
+          let local = gap/(closest - nextclosest)
         end
       end
       if closest >= 0
@@ -200,7 +185,31 @@ while phase < 4
         let repredict = 0
       end
 
+* A band with no known code is entered from fine 32 of the band above, which decides the band and
+* is one of the lock conditions.
+      let entered = 1
       if deciding
+        if closest < 0
+          if coarse < 15
+            let band = clockdelay[64*(coarse + 1) + 32]
+            if band < 0
+              let next = 64*(coarse + 1) + 32
+              let deciding = 0
+            else
+              if band >= target
+                let coarse = coarse + 1
+                let atleast = 0
+                let atmost = 63
+                let repredict = 1
+                let entered = 0
+              end
+            end
+          end
+        end
+      end
+
+      let proceed = deciding*entered
+      if proceed
         let code = 64*coarse + fine
         let known = clockdelay[code]
         if known < 0
@@ -232,13 +241,39 @@ while phase < 4
           else
             let checked = 1
             let atleast = fine
-            if predicted > fine
-              if atmost > fine
-                let fine = floor((fine + atmost + 1)/2)
-                if predicted <= atmost
-                  let fine = predicted
-                end
+
+            if coarse < 15
+              let band = clockdelay[64*(coarse + 1) + 32]
+              if band < 0
+                let next = 64*(coarse + 1) + 32
+                let deciding = 0
                 let checked = 0
+              else
+                if band >= target
+                  let coarse = coarse + 1
+                  let atleast = 0
+                  let atmost = 63
+                  let repredict = 1
+                  let checked = 0
+                end
+              end
+            else
+              if fine = 63
+                echo "error: the line is long of the period at the top code"
+                let phase = 9
+                let deciding = 0
+                let checked = 0
+              end
+            end
+            if checked
+              if predicted > fine
+                if atmost > fine
+                  let fine = floor((fine + atmost + 1)/2)
+                  if predicted <= atmost
+                    let fine = predicted
+                  end
+                  let checked = 0
+                end
               end
             end
             if checked
@@ -254,31 +289,6 @@ while phase < 4
                     let repredict = 1
                     let checked = 0
                   end
-                end
-              end
-            end
-            if checked
-              if coarse < 15
-                let band = clockdelay[64*(coarse + 1) + 32]
-                if band < 0
-                  let next = 64*(coarse + 1) + 32
-                  let deciding = 0
-                  let checked = 0
-                else
-                  if band >= target
-                    let coarse = coarse + 1
-                    let atleast = 0
-                    let atmost = 63
-                    let repredict = 1
-                    let checked = 0
-                  end
-                end
-              else
-                if fine = 63
-                  echo "error: the line is long of the period at the top code"
-                  let phase = 9
-                  let deciding = 0
-                  let checked = 0
                 end
               end
             end
@@ -366,7 +376,7 @@ while phase < 4
 
 * RUN LENGTH
 * A search run ends once its third P8 edge has had 1.3 periods to arrive (4.5 ns at the starting
-* codes, wherever they have moved), plus 0.8 ns for the input buffer and D0 ahead of P0. Search
+* code, wherever it has moved), plus 0.8 ns for the input buffer and D0 ahead of P0. Search
 * runs take steps of up to 25 ps, as the line bench does, so that both decide the lock code alike.
 * The long run ends after the P8 fall numbered last, and no earlier than longstop.
     let reach = 1.3*target
@@ -425,8 +435,20 @@ while phase < 4
       end
       if seen
         let clockdelay[next] = clocklast*1e12
-        if slope > 0
-          let estimate = weight*floor(next/64) + runfine + (1/(target - fixed) - 1/(clockdelay[next] - fixed))/slope
+        let closer = 0
+        if clockdelay[next] > fixed
+          let closer = 1
+        end
+        if best >= 0
+          if abs(clockdelay[best] - target) <= abs(clockdelay[next] - target)
+            let closer = 0
+          end
+        end
+        if closer
+          let best = next
+          let units = weight*floor(next/64) + runfine
+          let slope = 1/((clockdelay[next] - fixed)*(units + base))
+          let estimate = units + (1/(target - fixed) - 1/(clockdelay[next] - fixed))/slope
         end
       else
         let clockdelay[next] = 1e9

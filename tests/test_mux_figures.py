@@ -14,8 +14,8 @@ PERIOD = 2500.0
 EDGE = 40.0  # ps, 0 to 100%
 STEP = 10.0
 START = 200.0  # first pad rise
-SEARCH = ("supply 1.8\nlock 4 51\nclock 3 48 2753.91 253.91\nclock 6 48 2193.13 -306.87\nclock 4 51 2507.43 7.43\n"
-          "clock 4 52 2499.08 -0.92\nclock 5 32 2462.46 -37.54\n")
+SEARCH = ("supply 1.8\nlock 4 51\nclock 8 32 1987.79 -512.21\nclock 5 32 2462.46 -37.54\nclock 4 51 2507.43 7.43\n"
+          "clock 4 52 2499.08 -0.92\n")
 SEQUENCE = [0, 1, 2, 3, 4, 5, 6, 7, 0, 4]
 FIRST_CHANGE = 11130.0
 SEGMENT = 4.21 * PERIOD

@@ -11,7 +11,7 @@ import spacing_figures  # noqa: E402
 PERIOD = 2500.0
 SPACING = PERIOD / 8
 LOCK = (4, 51)
-SEARCH = {(3, 48): "2753.91", (6, 48): "2193.13", (4, 51): "2507.43", (4, 52): "2499.08", (5, 32): "2462.46"}
+SEARCH = {(8, 32): "1987.79", (5, 32): "2462.46", (4, 51): "2507.43", (4, 52): "2499.08"}
 
 
 # KNOWN EDGES
@@ -170,7 +170,7 @@ def test_lock_code_figures():
     values = figures()
     assert values["lock_code"] == [64 * 4 + 51]
     assert (values["lock_coarse"], values["lock_fine"]) == ([4], [51])
-    assert values["search_runs"] == [5]
+    assert values["search_runs"] == [4]
 
 
 def test_lock_code_not_last_long_fails():
