@@ -186,7 +186,7 @@ while phase < 4
       end
 
 * A band with no known code is entered from fine 32 of the band above, which decides the band and
-* is one of the lock conditions.
+* is one of the lock conditions. Its fine code is predicted again after that run.
       let entered = 1
       if deciding
         if closest < 0
@@ -195,6 +195,7 @@ while phase < 4
             if band < 0
               let next = 64*(coarse + 1) + 32
               let deciding = 0
+              let repredict = 1
             else
               if band >= target
                 let coarse = coarse + 1
