@@ -18,21 +18,23 @@ set noaskquit
 echo "incomplete run" > spacing_edges.txt
 
 * LONG RUN
-* The long run ends after the sixth P8 fall. It takes steps of up to 10 ps, because at 25 ps the
-* spacings moved by up to 0.7 ps against a 5 ps run, and at 10 ps by 0.05 ps.
+* The long run ends after the fifth P8 fall. It takes steps of up to 10 ps, because at 25 ps the
+* spacings moved by up to 0.7 ps against a 5 ps run, and at 10 ps by 0.05 ps. Edges three to five
+* give every spacing within 0.032 ps of edges three to six in the 30 samples of the CI run of
+* commit 775f571, so the sixth cycle is not run.
 set searchtable = spacing_edges.txt
-let last = 6
+let last = 5
 let longstop = 0
 let longstep = 10e-12
-let rises = vector(40)*0
-let falls = vector(40)*0
+let rises = vector(30)*0
+let falls = vector(30)*0
 .endc
 
 .include bench/lock_search.spice
 
 .control
 * EDGE TABLE
-* Edges three to six of every tap are taken from the pad's edges of the same count.
+* Edges three to five of every tap are taken from the pad's edges of the same count.
 meas tran padfirst when v(pad)=$&half rise=$&settled
 meas tran padlast when v(pad)=$&half rise=$&last
 let padperiod = (padlast - padfirst)*1e12/(last - settled)
@@ -56,13 +58,11 @@ while tap < 9
   let first = rises[tap]
   let second = rises[tap + 10]
   let third = rises[tap + 20]
-  let fourth = rises[tap + 30]
-  echo "rise $&tap $&first $&second $&third $&fourth" >> spacing_edges.txt
+  echo "rise $&tap $&first $&second $&third" >> spacing_edges.txt
   let first = falls[tap]
   let second = falls[tap + 10]
   let third = falls[tap + 20]
-  let fourth = falls[tap + 30]
-  echo "fall $&tap $&first $&second $&third $&fourth" >> spacing_edges.txt
+  echo "fall $&tap $&first $&second $&third" >> spacing_edges.txt
   let tap = tap + 1
 end
 echo "search runs: $&runs"

@@ -7,7 +7,7 @@ from line_figures import TableError, number, report, worst
 
 TARGET_PS = 2500.0
 TAPS = 9
-CYCLES = 4  # edges three to six of the long run
+CYCLES = 3  # edges three to five of the long run
 LONG = math.inf  # a search code whose third edge never came
 PERIOD_TOLERANCE = 0.01
 AGREEMENT_PS = 10.0  # long-run P8-P0 against the search delay at the same code
@@ -135,7 +135,7 @@ def errors(values, period):
 # HALF PERIOD
 def half_period_error(edges, period):
     """P4 rise less P0 rise less T/2 in each cycle, in ps, and the one of largest size with its sign.
-    The rising edges are the long run's edges three to six."""
+    The rising edges are the long run's edges three to five."""
     first, middle = edges.get(0), edges.get(4)
     if first is None or middle is None:
         raise TableError(f"no rise edges of tap {0 if first is None else 4}")

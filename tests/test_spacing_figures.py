@@ -27,7 +27,7 @@ def edge_lines(rise_gap=None, fall_gap=None, cycle_error=None):
         rise_offset = sum(rise_gap.get(gap, 0.0) for gap in range(tap))
         fall_offset = sum(fall_gap.get(gap, 0.0) for gap in range(tap))
         rises, falls = [], []
-        for cycle in range(4):
+        for cycle in range(spacing_figures.CYCLES):
             shift = cycle_error.get((tap, cycle), 0.0)
             rises.append(700.0 + SPACING * tap + rise_offset + shift)
             falls.append(720.0 + SPACING * tap + fall_offset + shift)
@@ -89,8 +89,8 @@ def test_spacing_is_held_to_the_measured_period():
 
 
 def test_spacing_is_averaged_over_the_cycles():
-    # P5 is 8 ps late in one cycle of four: 2 ps on its spacings, not 8 and not the last cycle's 0
-    values = figures(edges=edge_lines(cycle_error={(5, 1): 8.0}))
+    # P5 is 6 ps late in one cycle of three: 2 ps on its spacings, not 6 and not the last cycle's 0
+    values = figures(edges=edge_lines(cycle_error={(5, 1): 6.0}))
     assert values["rising_spacing_error_ps"][4:6] == pytest.approx([2.0, -2.0], abs=0.01)
     assert values["falling_spacing_error_ps"][4:6] == pytest.approx([2.0, -2.0], abs=0.01)
     assert values["adjacent_error_ps"] == [pytest.approx(2.0, abs=0.01)]
@@ -141,14 +141,14 @@ def test_half_period_error_is_held_to_the_measured_period():
 
 
 @pytest.mark.parametrize("shifts, expected", [({0: 3.0, 2: -5.0}, -5.0), ({0: -5.0, 2: 3.0}, -5.0),
-                                              ({1: 5.0, 3: -3.0}, 5.0), ({1: -3.0, 3: 5.0}, 5.0)])
+                                              ({1: 5.0, 2: -3.0}, 5.0), ({1: -3.0, 2: 5.0}, 5.0)])
 def test_half_period_error_takes_the_largest_cycle_with_its_sign(shifts, expected):
     values = figures(edges=edge_lines(cycle_error={(4, cycle): shift for cycle, shift in shifts.items()}))
     assert values["half_period_error_ps"] == [expected]
 
 
 def test_half_period_error_of_swapped_p0_and_p4_has_the_opposite_sign():
-    rises = {tap: [700.0 + SPACING * tap + (6.0 if tap == 4 else 0.0)] * 4 for tap in range(9)}
+    rises = {tap: [700.0 + SPACING * tap + (6.0 if tap == 4 else 0.0)] * 3 for tap in range(9)}
     assert spacing_figures.half_period_error(rises, PERIOD) == pytest.approx(6.0, abs=1e-9)
     swapped = dict(rises)
     swapped[0], swapped[4] = rises[4], rises[0]
@@ -157,7 +157,7 @@ def test_half_period_error_of_swapped_p0_and_p4_has_the_opposite_sign():
 
 @pytest.mark.parametrize("tap", [0, 4])
 def test_half_period_error_without_its_tap_fails(tap):
-    rises = {other: [700.0 + SPACING * other] * 4 for other in range(9) if other != tap}
+    rises = {other: [700.0 + SPACING * other] * 3 for other in range(9) if other != tap}
     with pytest.raises(spacing_figures.TableError, match=f"tap {tap}"):
         spacing_figures.half_period_error(rises, PERIOD)
     text = "".join(line + "\n" for line in table().splitlines() if not line.startswith(f"rise {tap} "))
@@ -256,7 +256,7 @@ def test_missing_line_fails(dropped):
 def test_garbled_line_fails(old, new):
     text = table().replace(old, new, 1)
     if old == "rise 9":
-        text += "rise 9 1 2 3 4\n"
+        text += "rise 9 1 2 3\n"
     with pytest.raises(spacing_figures.TableError):
         spacing_figures.figures(text)
 
