@@ -133,6 +133,8 @@ def errors(values, period):
 
 
 # HALF PERIOD
+# The row bounds the size of the error, so the figure is printed as a magnitude, and its sign
+# (P4 late when positive) beside it.
 def half_period_error(edges, period):
     """P4 rise less P0 rise less T/2 in each cycle, in ps, and the one of largest size with its sign.
     The rising edges are the long run's edges three to five."""
@@ -167,7 +169,8 @@ def figures(text):
     lines = [f"adjacent_error_ps = {max(worst(rising), worst(falling)):.2f}",
              f"rising_error_ps = {worst(rising):.2f}",
              f"falling_error_ps = {worst(falling):.2f}",
-             f"half_period_error_ps = {half:.2f}",
+             f"half_period_error_ps = {abs(half):.2f}",
+             f"half_period_signed_ps = {half:.2f}",
              f"lock_code = {64 * coarse + fine}",
              f"lock_coarse = {coarse}",
              f"lock_fine = {fine}",

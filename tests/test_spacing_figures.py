@@ -129,7 +129,10 @@ def test_half_period_error_is_p4_less_p0_less_half_the_period():
     assert figures()["half_period_error_ps"] == [0.0]
     values = figures(edges=edge_lines(rise_gap={3: 7.0, 4: -7.0}))
     assert values["half_period_error_ps"] == [7.0]
-    assert figures(edges=edge_lines(rise_gap={3: -4.5, 4: 4.5}))["half_period_error_ps"] == [-4.5]
+    assert values["half_period_signed_ps"] == [7.0]
+    early = figures(edges=edge_lines(rise_gap={3: -4.5, 4: 4.5}))
+    assert early["half_period_error_ps"] == [4.5]
+    assert early["half_period_signed_ps"] == [-4.5]
 
 
 def test_half_period_error_reads_rising_edges_only():
@@ -137,14 +140,17 @@ def test_half_period_error_reads_rising_edges_only():
 
 
 def test_half_period_error_is_held_to_the_measured_period():
-    assert figures(period=2510.0)["half_period_error_ps"] == [pytest.approx(-5.0, abs=1e-9)]
+    values = figures(period=2510.0)
+    assert values["half_period_error_ps"] == [pytest.approx(5.0, abs=1e-9)]
+    assert values["half_period_signed_ps"] == [pytest.approx(-5.0, abs=1e-9)]
 
 
 @pytest.mark.parametrize("shifts, expected", [({0: 3.0, 2: -5.0}, -5.0), ({0: -5.0, 2: 3.0}, -5.0),
                                               ({1: 5.0, 2: -3.0}, 5.0), ({1: -3.0, 2: 5.0}, 5.0)])
 def test_half_period_error_takes_the_largest_cycle_with_its_sign(shifts, expected):
     values = figures(edges=edge_lines(cycle_error={(4, cycle): shift for cycle, shift in shifts.items()}))
-    assert values["half_period_error_ps"] == [expected]
+    assert values["half_period_signed_ps"] == [expected]
+    assert values["half_period_error_ps"] == [abs(expected)]
 
 
 def test_half_period_error_of_swapped_p0_and_p4_has_the_opposite_sign():
