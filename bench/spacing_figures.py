@@ -7,7 +7,7 @@ from line_figures import TableError, number, report, worst
 
 TARGET_PS = 2500.0
 TAPS = 9
-CYCLES = 4  # edges three to six of the long run
+CYCLES = 3  # edges three to five of the long run
 LONG = math.inf  # a search code whose third edge never came
 PERIOD_TOLERANCE = 0.01
 AGREEMENT_PS = 10.0  # long-run P8-P0 against the search delay at the same code
@@ -132,6 +132,19 @@ def errors(values, period):
     return [value - period / 8 for value in values]
 
 
+# HALF PERIOD
+# The row bounds the size of the error, so the figure is printed as a magnitude, and its sign
+# (P4 late when positive) beside it.
+def half_period_error(edges, period):
+    """P4 rise less P0 rise less T/2 in each cycle, in ps, and the one of largest size with its sign.
+    The rising edges are the long run's edges three to five."""
+    first, middle = edges.get(0), edges.get(4)
+    if first is None or middle is None:
+        raise TableError(f"no rise edges of tap {0 if first is None else 4}")
+    values = [late - early - period / 2 for early, late in zip(first, middle)]
+    return max(values, key=abs)
+
+
 # FIGURES
 def figures(text):
     table = read_table(text)
@@ -145,6 +158,7 @@ def figures(text):
 
     rising = errors(spacings(table.rise, table.period, "rise"), table.period)
     falling = errors(spacings(table.fall, table.period, "fall"), table.period)
+    half = half_period_error(table.rise, table.period)
     span = sum(table.rise[8][cycle] - table.rise[0][cycle] for cycle in range(CYCLES)) / CYCLES
     searched = table.clock[table.lock]
     if abs(span - searched) > AGREEMENT_PS:
@@ -155,6 +169,8 @@ def figures(text):
     lines = [f"adjacent_error_ps = {max(worst(rising), worst(falling)):.2f}",
              f"rising_error_ps = {worst(rising):.2f}",
              f"falling_error_ps = {worst(falling):.2f}",
+             f"half_period_error_ps = {abs(half):.2f}",
+             f"half_period_signed_ps = {half:.2f}",
              f"lock_code = {64 * coarse + fine}",
              f"lock_coarse = {coarse}",
              f"lock_fine = {fine}",

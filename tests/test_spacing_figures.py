@@ -11,7 +11,7 @@ import spacing_figures  # noqa: E402
 PERIOD = 2500.0
 SPACING = PERIOD / 8
 LOCK = (4, 51)
-SEARCH = {(3, 48): "2753.91", (6, 48): "2193.13", (4, 51): "2507.43", (4, 52): "2499.08", (5, 32): "2462.46"}
+SEARCH = {(8, 32): "1987.79", (5, 32): "2462.46", (4, 51): "2507.43", (4, 52): "2499.08"}
 
 
 # KNOWN EDGES
@@ -27,7 +27,7 @@ def edge_lines(rise_gap=None, fall_gap=None, cycle_error=None):
         rise_offset = sum(rise_gap.get(gap, 0.0) for gap in range(tap))
         fall_offset = sum(fall_gap.get(gap, 0.0) for gap in range(tap))
         rises, falls = [], []
-        for cycle in range(4):
+        for cycle in range(spacing_figures.CYCLES):
             shift = cycle_error.get((tap, cycle), 0.0)
             rises.append(700.0 + SPACING * tap + rise_offset + shift)
             falls.append(720.0 + SPACING * tap + fall_offset + shift)
@@ -89,8 +89,8 @@ def test_spacing_is_held_to_the_measured_period():
 
 
 def test_spacing_is_averaged_over_the_cycles():
-    # P5 is 8 ps late in one cycle of four: 2 ps on its spacings, not 8 and not the last cycle's 0
-    values = figures(edges=edge_lines(cycle_error={(5, 1): 8.0}))
+    # P5 is 6 ps late in one cycle of three: 2 ps on its spacings, not 6 and not the last cycle's 0
+    values = figures(edges=edge_lines(cycle_error={(5, 1): 6.0}))
     assert values["rising_spacing_error_ps"][4:6] == pytest.approx([2.0, -2.0], abs=0.01)
     assert values["falling_spacing_error_ps"][4:6] == pytest.approx([2.0, -2.0], abs=0.01)
     assert values["adjacent_error_ps"] == [pytest.approx(2.0, abs=0.01)]
@@ -124,12 +124,59 @@ def test_worst_of_several_spacings_either_order(errors):
     assert values["rising_error_ps"] == [pytest.approx(11.0, abs=0.01)]
 
 
+# HALF PERIOD
+def test_half_period_error_is_p4_less_p0_less_half_the_period():
+    assert figures()["half_period_error_ps"] == [0.0]
+    values = figures(edges=edge_lines(rise_gap={3: 7.0, 4: -7.0}))
+    assert values["half_period_error_ps"] == [7.0]
+    assert values["half_period_signed_ps"] == [7.0]
+    early = figures(edges=edge_lines(rise_gap={3: -4.5, 4: 4.5}))
+    assert early["half_period_error_ps"] == [4.5]
+    assert early["half_period_signed_ps"] == [-4.5]
+
+
+def test_half_period_error_reads_rising_edges_only():
+    assert figures(edges=edge_lines(fall_gap={3: 9.0, 4: -9.0}))["half_period_error_ps"] == [0.0]
+
+
+def test_half_period_error_is_held_to_the_measured_period():
+    values = figures(period=2510.0)
+    assert values["half_period_error_ps"] == [pytest.approx(5.0, abs=1e-9)]
+    assert values["half_period_signed_ps"] == [pytest.approx(-5.0, abs=1e-9)]
+
+
+@pytest.mark.parametrize("shifts, expected", [({0: 3.0, 2: -5.0}, -5.0), ({0: -5.0, 2: 3.0}, -5.0),
+                                              ({1: 5.0, 2: -3.0}, 5.0), ({1: -3.0, 2: 5.0}, 5.0)])
+def test_half_period_error_takes_the_largest_cycle_with_its_sign(shifts, expected):
+    values = figures(edges=edge_lines(cycle_error={(4, cycle): shift for cycle, shift in shifts.items()}))
+    assert values["half_period_signed_ps"] == [expected]
+    assert values["half_period_error_ps"] == [abs(expected)]
+
+
+def test_half_period_error_of_swapped_p0_and_p4_has_the_opposite_sign():
+    rises = {tap: [700.0 + SPACING * tap + (6.0 if tap == 4 else 0.0)] * 3 for tap in range(9)}
+    assert spacing_figures.half_period_error(rises, PERIOD) == pytest.approx(6.0, abs=1e-9)
+    swapped = dict(rises)
+    swapped[0], swapped[4] = rises[4], rises[0]
+    assert spacing_figures.half_period_error(swapped, PERIOD) == pytest.approx(-PERIOD - 6.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("tap", [0, 4])
+def test_half_period_error_without_its_tap_fails(tap):
+    rises = {other: [700.0 + SPACING * other] * 3 for other in range(9) if other != tap}
+    with pytest.raises(spacing_figures.TableError, match=f"tap {tap}"):
+        spacing_figures.half_period_error(rises, PERIOD)
+    text = "".join(line + "\n" for line in table().splitlines() if not line.startswith(f"rise {tap} "))
+    with pytest.raises(spacing_figures.TableError, match=f"tap {tap}"):
+        spacing_figures.figures(text)
+
+
 # LOCK CODE
 def test_lock_code_figures():
     values = figures()
     assert values["lock_code"] == [64 * 4 + 51]
     assert (values["lock_coarse"], values["lock_fine"]) == ([4], [51])
-    assert values["search_runs"] == [5]
+    assert values["search_runs"] == [4]
 
 
 def test_lock_code_not_last_long_fails():
@@ -215,7 +262,7 @@ def test_missing_line_fails(dropped):
 def test_garbled_line_fails(old, new):
     text = table().replace(old, new, 1)
     if old == "rise 9":
-        text += "rise 9 1 2 3 4\n"
+        text += "rise 9 1 2 3\n"
     with pytest.raises(spacing_figures.TableError):
         spacing_figures.figures(text)
 
@@ -240,7 +287,9 @@ def test_main_reads_the_run_folder(tmp_path, monkeypatch, capsys):
     (tmp_path / "spacing_edges.txt").write_text(table(edges=edge_lines(rise_gap={2: 6.0, 3: -6.0})))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert spacing_figures.main(["spacing_figures.py"]) == 0
-    assert "adjacent_error_ps = 6.00" in capsys.readouterr().out
+    output = capsys.readouterr().out
+    assert "adjacent_error_ps = 6.00" in output
+    assert "half_period_error_ps = 0.00" in output
 
 
 def test_main_fails_without_a_table(tmp_path, monkeypatch):
