@@ -762,7 +762,8 @@ the first run. The entries below were met while drawing.
   lost the 400 MHz pulse, and in one sample the next pair of codes then ran with the short reach
   of a search run (3.25 ns), so the higher code, shorter than the 3.46 ns of the lower one but
   longer than that reach, read as lost. Both starting codes now move up
-  three bands at a time, at most twice, and keep the 4.5 ns reach of a starting run.
+  three bands at a time, at most twice, and keep the 4.5 ns reach of a starting run. The search
+  now starts from the one code 8/32, which moves up in the same way.
 
 The line was redrawn for the doubled matching sizes (Design review, Review of the built
 specification, H3), with the starving devices of the whole row on one diffusion in each well.
@@ -936,3 +937,50 @@ Sign-off run
   name of a text label inside ``main``, and the tests called the helper alone, so the loop bench
   failed at every corner in a fresh-clone run (``UnboundLocalError``). The helper was renamed, and
   a test now runs the bench's ``main`` on canned cycles.
+- **The spacing bench's search took 5 to 12 runs a sample.** The 30 mismatch samples took 53
+  run-minutes in the fresh-clone CI run of commit 775f571, because each one searched its own lock
+  code from two starting codes three bands apart (at ss the first of them lost the pulse) and then
+  checked the band edges one run at a time. The search now starts from 8/32, predicts a band's
+  fine code from the slope of the model at its one known code, runs fine 32 of the band above
+  first and predicts again after entering a band from above. It took 135 search runs against 210
+  with every lock code of the 30 samples and of the mux bench's three corners unchanged, and the
+  long run ends after the fifth P8 fall, which moved no spacing by more than 0.04 ps. These did
+  not help and were left out: ``.option bypass=1`` (the search delay at 7/44 moved by 7.2 ps with
+  no gain in speed), saving only the pad and taps (no gain), a long run of two cycles (spacings
+  moved by up to 0.09 ps), the delay on the second P8 edge (about 10 ps shorter than the third,
+  so lock codes would move), and the long run's 10 ps steps as the lock check (its delay reads
+  1.2 to 3.3 ps below the search's 25 ps steps, and lock margins go down to 0.03 ps).
+
+Runs outside CI
+---------------
+
+- **loop-frequencies stopped after 200 and 300 MHz.** ``signoff sim`` exits non-zero when a row
+  misses, and at 200 MHz the phase error and dither miss their 400 MHz limits as expected, so make
+  never reached the 400 MHz run. The target now runs both commands and exits with the first
+  failure.
+- **make plots failed after its line runs.** matplotlib was missing from the machine, and the
+  target found out only after 19 minutes of line runs. It now checks for matplotlib first.
+
+Duty-cycle corrector
+--------------------
+
+- **The duty error check read the loop's own dither at 200 MHz.** The first assertion on the P8
+  duty error while duty_locked fired in the model at 200 MHz, because a DAC step between the two
+  edges of one P8 pulse moved that pulse's fall by up to 55.7 ps against a 46 ps limit. That is
+  the DLL's dither and not the corrector's error, so the check now leaves out the delay change
+  between a pulse's two edges.
+- **The duty flop shared the detector's random draws.** With one random sequence for both, the
+  duty flop's draws moved the detector's, and the model bench's longest locked run went from 7 to
+  11 decisions with no change to the loop. The duty flop now draws from a seed of its own.
+- **A saturation case started on a line too slow for its reference.** The logic testbench case
+  that drives 25% duty at 400 MHz begins on the 200 MHz lock code left by the case before, whose
+  312 ps stage delay is over a third of the 625 ps high time, so the model asserts that the line
+  swallows the pulse before the reset takes effect. The corrector then reaches 63 and sets
+  duty_range as it should. The case stays in as a listed miss, and a 38% case beside it checks
+  the same saturation with no assertion.
+- **40% duty at 200 MHz on the ff fit, outside the specified range.** With the constants fitted
+  at ff, 40% duty at 200 MHz gives 816 assertions of the P8 duty error (about -51 ps against
+  45.8 ps). The loop dithers 77 ps at that lock code, which moves P4 by 48 ps, so the duty flop
+  follows the dither and the corrector settles at codes 57 and 58. The specification asks for
+  45 to 55% at 200 MHz, where the same fit gives no assertion. The cause is the large fine step
+  at 200 MHz that the dither_over_range row also misses.
