@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
 
-CELLS := mandl_inbuf mandl_cell mandl_outbuf mandl_bias mandl_dac mandl_pd mandl_samp mandl_retime mandl_div4 mandl_clkbuf mandl_mux8
+CELLS := mandl_inbuf mandl_cell mandl_outbuf mandl_bias mandl_dac mandl_pd mandl_samp mandl_retime mandl_div4 mandl_clkbuf mandl_mux8 mandl_dcc
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists subckts rtl layout layout-plot flow check lock cycles loop-full loop-check coldstart coldstart-extracted relock relock-down relock-up \
