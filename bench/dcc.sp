@@ -242,7 +242,7 @@ viref iref iref_bias 0
 * OPERATING POINT
 * The nodesets of bench/line_nodesets.spice, less those of P4's dummy clkbuf and the dummy behind
 * pd_data, whose places the duty flop's clkbufs take, and with the corrector, the duty flop and its
-* retime flop at their levels for a low reference and code 32. Without the corrector's unit gates
+* retime flop at their levels for a low reference, code 32 and the rise bank tied at 29. Without the corrector's unit gates
 * and inner nodes, or without the duty flop's buffers, the operating point fell back to source
 * stepping at ff, about 20 s a run. The list nodesets names them all for the read-back.
 .nodeset v(pad)=0 v(ref_buf)=0 v(in)=0 v(xinbuf.mid)={vdd} v(divclk)=0 v(xbufdiv.mid)={vdd} v(clk_logic)=0
@@ -263,7 +263,7 @@ viref iref iref_bias 0
 .nodeset v(xdcc.sr)=0 v(xdcc.sf)=0 v(xdcc.psr)={vdd} v(xdcc.nsr)=0 v(xdcc.psf)={vdd} v(xdcc.nsf)=0
 .nodeset v(xrethigh.x)={vdd} v(xrethigh.y)={vdd} v(xrethigh.qb)={vdd} v(high_retimed)=0
 .nodeset v(xdcc.gf5)=0 v(xdcc.gf4)={vdd} v(xdcc.gf3)={vdd} v(xdcc.gf2)={vdd} v(xdcc.gf1)={vdd} v(xdcc.gf0)={vdd}
-.nodeset v(xdcc.gr5)=0 v(xdcc.gr4)={vdd} v(xdcc.gr3)={vdd} v(xdcc.gr2)={vdd} v(xdcc.gr1)={vdd} v(xdcc.gr0)={vdd}
+.nodeset v(xdcc.gr5)={vdd} v(xdcc.gr4)=0 v(xdcc.gr3)=0 v(xdcc.gr2)=0 v(xdcc.gr1)={vdd} v(xdcc.gr0)=0
 .nodeset v(xdutyflop.duty_mid)=0 v(xdutyflop.duty_clk)=0 v(xdutyflop.duty_data)=0 v(xdutyflop.xbufduty.mid)={vdd}
 .nodeset v(xdutyflop.xbufdutyclk.mid)={vdd} v(xdutyflop.xbufdutydata.mid)={vdd} v(xdutyflop.xduty.setb)={vdd} v(xdutyflop.xduty.resetb)={vdd}
 .nodeset v(xdutyflop.xduty.held)=0 v(xdutyflop.xduty.heldb)={vdd} v(duty_high)=0
