@@ -242,9 +242,10 @@ viref iref iref_bias 0
 * OPERATING POINT
 * The nodesets of bench/line_nodesets.spice, less those of P4's dummy clkbuf and the dummy behind
 * pd_data, whose places the duty flop's clkbufs take, and with the corrector, the duty flop and its
-* retime flop at their levels for a low reference, code 32 and the rise bank tied at 29. Without the corrector's unit gates
-* and inner nodes, or without the duty flop's buffers, the operating point fell back to source
-* stepping at ff, about 20 s a run. The list nodesets names them all for the read-back.
+* retime flop at their levels for a low reference, code 32 and the rise bank tied at 29. Without
+* the corrector's unit gates and inner nodes, or without the duty flop's buffers, the operating
+* point fell back to source stepping at ff, about 20 s a run. The list nodesets names them all for
+* the read-back.
 .nodeset v(pad)=0 v(ref_buf)=0 v(in)=0 v(xinbuf.mid)={vdd} v(divclk)=0 v(xbufdiv.mid)={vdd} v(clk_logic)=0
 .nodeset v(xdiv4.state1)=0 v(xdiv4.state2)=0 v(xdiv4.state1_n)={vdd} v(xdiv4.latch1)={vdd} v(xdiv4.latch2)=0
 .nodeset v(xdiv4.precharge1)={vdd} v(xdiv4.precharge2)={vdd}
