@@ -8,7 +8,7 @@ CELLS := mandl_inbuf mandl_cell mandl_outbuf mandl_bias mandl_dac mandl_pd mandl
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists subckts rtl layout layout-plot flow check lock cycles loop-full loop-check coldstart coldstart-extracted relock relock-down relock-up \
-  loop-frequencies model-frequencies test crossings plots phase-noise clean fault-coarse-msb
+  loop-frequencies model-frequencies test crossings dcc plots phase-noise clean fault-coarse-msb
 
 all: netlists subckts rtl layout
 
@@ -163,6 +163,13 @@ CROSSING_CORNERS := ss_cold,ff_hot_low_supply,ss_passives_low,ff_passives_high
 
 crossings: all
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out $(BUILD)/crossings
+
+# DUTY CORRECTOR
+# The dcc bench at tt, ss and ff, outside CI. The table of rows lands in build/dcc/spec/table.md.
+DCC_CORNERS := tt,ss,ff
+
+dcc: all
+	signoff sim bench/dcc.toml dcc --corner $(DCC_CORNERS) -j 3 --out $(BUILD)/dcc
 
 # DATASHEET PLOTS
 # The lock transient is drawn from the tt run of the whole loop, so `make loop-full` must have run first.
