@@ -4,11 +4,11 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
 
-CELLS := mandl_inbuf mandl_cell mandl_outbuf mandl_bias mandl_dac mandl_pd mandl_samp mandl_retime mandl_div4 mandl_clkbuf mandl_mux8
+CELLS := mandl_inbuf mandl_cell mandl_outbuf mandl_bias mandl_dac mandl_pd mandl_samp mandl_retime mandl_div4 mandl_clkbuf mandl_mux8 mandl_dcc
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists subckts rtl layout layout-plot flow check lock cycles loop-full loop-check coldstart coldstart-extracted relock relock-down relock-up \
-  loop-frequencies model-frequencies test crossings plots phase-noise clean fault-coarse-msb
+  loop-frequencies model-frequencies test crossings dcc plots phase-noise clean fault-coarse-msb
 
 all: netlists subckts rtl layout
 
@@ -171,6 +171,13 @@ CROSSING_LOOP_CORNERS := ss_cold,ff_hot_low_supply
 crossings: all
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out $(BUILD)/crossings
 	signoff sim bench/crossings.toml loop --corner $(CROSSING_LOOP_CORNERS) -j 2 --out $(BUILD)/crossings_loop
+
+# DUTY CORRECTOR
+# The dcc bench at tt, ss and ff, outside CI. The table of rows lands in build/dcc/spec/table.md.
+DCC_CORNERS := tt,ss,ff
+
+dcc: all
+	signoff sim bench/dcc.toml dcc --corner $(DCC_CORNERS) -j 3 --out $(BUILD)/dcc
 
 # DATASHEET PLOTS
 # The lock transient is drawn from the tt run of the whole loop, so `make loop-full` must have run first.
