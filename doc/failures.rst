@@ -984,3 +984,40 @@ Duty-cycle corrector
   follows the dither and the corrector settles at codes 57 and 58. The specification asks for
   45 to 55% at 200 MHz, where the same fit gives no assertion. The cause is the large fine step
   at 200 MHz that the dither_over_range row also misses.
+- **Many-finger unit devices stopped the simulation.** The kit's combined models pick a bin by
+  total width, and a device such as W=6.72 with 16 fingers got a negative Pclm or u0, on which
+  ngspice stops. Every corrector device has one finger.
+- **Units behind transmission gates gave steps that were not monotonic.** The first corrector put
+  NMOS units behind transmission gates into a NAND latch, and the steps at tt ran 12.9, 4.9, 14.9
+  and -6.3 ps, because each gate's own channel, about one unit, switched with its bit and the
+  gates were not binary-sized. The units are now PMOS gates in inversion, switched by their own
+  gate drivers with no series switch.
+- **Wide single devices short of the sum of their units.** With one device a bit, the carry from
+  code 31 to 32 gave 0.85 to 2.4 ps against about 8 ps, and at L=1.0 the ss step from 47 to 48
+  was negative. A 2 um recharge device also left the node short of vdd at high codes. Every unit
+  is now its own instance and the recharge device is 8 um, and the carry at ss is 8.58 ps.
+- **The step spread with the corner.** With the discharge path a plain copy of the line cell the
+  step at ss was 0.62 of the step at ff. A discharge path at exactly twice the line cell's switch
+  and starving device raised that to about 0.8, and line-copy readers and weaker reader switches
+  did not move it further. The step follows the line's current but not its fixed delay, so the
+  gain still spreads about 1.29 times where 31 steps between 8.06 and 10 ps allow 1.24, and the
+  ff step is 10.67 ps. A 7-bit code or a term that follows the fixed delay is still to be tried.
+- **Rising and falling delays apart at the middle code.** With the rise bank tied at code 32 the
+  falling edge came 23 ps early at tt and 33 ps at ss. The rise bank is tied at code 29.
+- **The lock search lost P8 near the lock code.** The shared lock search allows 0.8 ns from the pad
+  to P0, and the corrector adds about 0.75 ns at tt and 0.9 ns at ss ahead of D0, so search runs
+  ended before their P8 edges. The dcc deck carries a copy of the search with 2.2 ns allowed.
+- **Source stepping at ff.** The corrector's operating points fell back to source stepping at ff
+  (about 20 s a run). Nodesets now cover the unit gates, the corrector's inner nodes, the duty
+  flop's clock buffer nodes and its retime flop.
+- **Edges still settling in the first cycles.** The rising edge moved 10 ps from the second cycle
+  to the third and the falling edge at code 63 moved 7 ps, while vbn and vbp settled. The bench
+  measures on the fourth and fifth cycles and checks each move against the cycle before it.
+- **The duty flop settles P8 near 48% duty.** P8's falling edge reaches the flop through two clock
+  buffers and P4's rising edge through two, and the buffer is faster on a rising edge, so the flop
+  flips at a P8 duty of about 48% and P1 to P8 settle about 2% low at every reference duty (2.23%
+  at tt against 1%). Both paths must carry the same edge direction, through an inverting stage on
+  one of them or a buffer with matched rise and fall delays. Not yet fixed.
+- **40% duty at ss beyond the range.** At code 32 the input buffer, the corrector and the line lose
+  about 3.3% of high time at ss, so the 40% case ran to code 63 with a 4.1% error. The range
+  reaches 250 ps each way but does not cover the chain's own loss at ss.
