@@ -11,6 +11,10 @@ mandl fine DAC, output current over the 63 fine codes at the 400 MHz lock coarse
 * Code steps for the settling run: one fine LSB up at step_fine, one coarse step up at
 * step_coarse. Both are off (at 1 s) while the code is searched and swept.
 .param step_fine=1 step_coarse=1
+
+* A coarse code of 0 to 15 in coarse_at replaces the search, for crossing runs at a chosen code.
+.param coarse_at=-1
+.csparam fixed_coarse={coarse_at}
 .param coarse_now={floor(code/64)} coarse_next={coarse_now < 15 ? coarse_now + 1 : coarse_now - 1}
 .param n3={floor(coarse_next/8)} n2={floor(coarse_next/4)-2*floor(coarse_next/8)}
 .param n1={floor(coarse_next/2)-2*floor(coarse_next/4)} n0={coarse_next-2*floor(coarse_next/2)}
@@ -234,6 +238,7 @@ echo "incomplete run" > dac_settle.txt
 let trial_delay = vector(4)*0
 let current_n = vector(64)*0
 let current_p = vector(64)*0
+let switch_figures = vector(3)*0
 
 * BIAS STARTED
 op
@@ -256,38 +261,48 @@ destroy all
 * The search of the logic, on single edges at fine 32: a coarse bit is kept where the line is
 * still long. On a running clock the line is about 40 ps longer than from a single edge, which
 * moves the lock by a few fine codes but not the coarse band.
-let lock_coarse = 0
-let bit = 8
-let trial = 0
-while bit >= 1
-  let code = 64*(lock_coarse + bit) + 32
-  alterparam code = $&code
-  reset
-  stop when v(p8) > $stop_level
-  tran 10p 12n
-  delete all
-  let half = v(vdd)[0]/2
-  if vecmax(v(p8)) < half
-    echo "error: no edge at p8 with coarse code $&code"
+let lock_coarse = fixed_coarse
+if lock_coarse >= 0
+  if lock_coarse > 15 or lock_coarse ne floor(lock_coarse)
+    echo "error: coarse_at $&lock_coarse is not a coarse code"
     quit 1
   end
-  meas tran linedelay trig v(p0) val=$&half rise=1 targ v(p8) val=$&half rise=1
-  let trial_delay[trial] = linedelay*1e12
-  destroy all
-  if trial_delay[trial] >= 2500
-    let lock_coarse = lock_coarse + bit
+  echo "coarse code $&lock_coarse set, not searched"
+  echo "lock $&lock_coarse" > dac_currents.txt
+else
+  let lock_coarse = 0
+  let bit = 8
+  let trial = 0
+  while bit >= 1
+    let code = 64*(lock_coarse + bit) + 32
+    alterparam code = $&code
+    reset
+    stop when v(p8) > $stop_level
+    tran 10p 12n
+    delete all
+    let half = v(vdd)[0]/2
+    if vecmax(v(p8)) < half
+      echo "error: no edge at p8 with coarse code $&code"
+      quit 1
+    end
+    meas tran linedelay trig v(p0) val=$&half rise=1 targ v(p8) val=$&half rise=1
+    let trial_delay[trial] = linedelay*1e12
+    destroy all
+    if trial_delay[trial] >= 2500
+      let lock_coarse = lock_coarse + bit
+    end
+    let bit = bit/2
+    let trial = trial + 1
   end
-  let bit = bit/2
-  let trial = trial + 1
-end
-echo "lock $&lock_coarse" > dac_currents.txt
-let trial = 0
-let bit = 8
-while bit >= 1
-  let delay = trial_delay[trial]
-  echo "trial $&bit $&delay" >> dac_currents.txt
-  let bit = bit/2
-  let trial = trial + 1
+  echo "lock $&lock_coarse" > dac_currents.txt
+  let trial = 0
+  let bit = 8
+  while bit >= 1
+    let delay = trial_delay[trial]
+    echo "trial $&bit $&delay" >> dac_currents.txt
+    let bit = bit/2
+    let trial = trial + 1
+  end
 end
 
 * SETTLING
@@ -325,6 +340,11 @@ while unit <= 63
   op
   let current_n[unit] = i(vmeasn)
   let current_p[unit] = i(vmeasp)
+  if unit eq 63
+    let switch_figures[0] = v(xdac.nu63) - v(vbn)
+    let switch_figures[1] = 1e6*@m.xdac.xmu63.msky130_fd_pr__pfet_01v8[id]
+    let switch_figures[2] = 1e6*@m.xdac.xmsu63.msky130_fd_pr__pfet_01v8_lvt[id]
+  end
   destroy all
   let unit = unit + 1
 end
@@ -334,5 +354,18 @@ while unit <= 63
   let ip = current_p[unit]
   echo "code $&unit $&in $&ip" >> dac_currents.txt
   let unit = unit + 1
+end
+
+* SWITCH AT FINE 63
+* The drop across unit 63's switch to vbn with every unit on, and the current of the unit and of
+* that switch. They are printed only at a set coarse code, so that the searched runs give the
+* same figures as before.
+if fixed_coarse >= 0
+  let drop = switch_figures[0]
+  let unit_current = switch_figures[1]
+  let switch_current = switch_figures[2]
+  echo "switch_drop_v = $&drop"
+  echo "unit_current_ua = $&unit_current"
+  echo "switch_current_ua = $&switch_current"
 end
 .endc
