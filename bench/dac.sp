@@ -358,8 +358,8 @@ end
 
 * SWITCH AT FINE 63
 * The drop across unit 63's switch to vbn with every unit on, and the current of the unit and of
-* that switch. They are printed only at a set coarse code, so that the searched runs give the
-* same figures as before.
+* that switch. They are printed only at a set coarse code, to keep them out of the searched
+* runs' figures.
 if fixed_coarse >= 0
   let drop = switch_figures[0]
   let unit_current = switch_figures[1]
