@@ -177,7 +177,9 @@ def draw():
         sheet.mos("pfet_01v8_lvt", f"MSU{unit}", x, y + 120, 0.42, 0.35, "vbn", f"unit{unit}_n", node, "vdd",
                   "switch to vbn, the dump switch's twin. Its source is the unit's drain, which rises "
                   "until the switch passes the unit's current, where an nfet with its source on vbn "
-                  "ran out of gate drive at ss, 1.71 V, -40 C" if first else None)
+                  "ran out of gate drive at ss, 1.71 V, -40 C. There at coarse 15, fine 63 this switch drops "
+                  "80 to 92 mV and a unit gives 1.74 to 1.75 times its coarse 7 current, as the law sets "
+                  "(schematic, dac bench at ss_cold with coarse_at 15 and 7)" if first else None)
         sheet.mos("pfet_01v8", f"MIPU{unit}", x, y + 220, 0.42, 0.15, f"unit{unit}_n", f"unit{unit}", "vdd", "vdd",
                   "inverter for the vbn switch, minimum size" if first else None)
         sheet.mos("nfet_01v8", f"MINU{unit}", x + 200, y + 220, 0.42, 0.15, f"unit{unit}_n", f"unit{unit}", "vss",
