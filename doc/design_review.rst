@@ -673,8 +673,12 @@ says so.
      - Line bench at ss, 1.71 V, -40 C (``signoff sim bench/crossings.toml line --corner
        ss_cold -j 1``): least band reach 104.83% and fine step 3.63 ps with the nfet switch
        (commit f7c51a3), 118.73% and 6.25 to 7.30 ps with the pfet switch (commit 14035bd).
-       The dac bench at that crossing gives 0.19 LSB of DNL at its lock coarse code 11. The
-       switch's own drop and the DNL at coarse 15 there were not measured.
+       The dac bench at that crossing (schematic DAC, 5 samples, commit 5c407e3) gives at most
+       0.19 LSB of DNL at the coarse codes that it searches (9 to 11) and 0.27 LSB at coarse 15
+       (``signoff sim bench/crossings.toml dac --corner ss_cold -j 1 --at coarse_at=15``). There
+       at fine 63 the switch drops 80 to 92 mV, and a unit gives 1.74 to 1.75 times its coarse 7
+       current, as the law sets. The INL at coarse 15 there is 1.36 to 2.19 LSB, from the pfet
+       copy's bow at mid-scale, and no row bounds it.
    * - H5
      - detector_buffer_skew_mismatch is 5.36 ps at three sigma against 3 ps, and the first-stage
        nfet of the clock buffer holds 96% of its variance.
