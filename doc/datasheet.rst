@@ -66,6 +66,15 @@ Operation
   new search starts when either is seen in 8 of the last 16 cycles.
 - out_of_range rises after 16 cycles at one end of the code with the decision pushing outward,
   and while it holds a new search starts every 1024 cycles.
+- The duty corrector's counter runs while locked and CTRL.duty is set (on after reset). Four
+  fresh samples of high (P8 still high at the P4 edge) make one decision: three or four high step
+  the 6-bit duty code down, three or four low step it up, and a two-two tie leaves it. The two
+  samples after a step are dropped, since the first was taken before the step and the second
+  across the falling edge that the step disturbs. The code saturates at 0 and 63 and then sets
+  STATUS.duty_range. duty_locked rises after 8 reversals and falls on a run of 8 equal steps.
+  The code holds when lock falls and returns to 32 on reset or en low. In this release the
+  corrector (mandl_dcc) and the duty flop are designed but not wired into the core, so the taps
+  carry the reference's own duty and the counter is exercised around the model alone.
 
 Across 200 to 400 MHz
 ---------------------
@@ -812,15 +821,16 @@ Results
 -------
 
 Unless the last column names another run, each figure is from the fresh-clone CI run of commit
-775f571 (``bash .ci/run``). The view says where the figure comes from: "extracted" means the
-line extracted from its layout with the other blocks on the schematic, "schematic" the xschem
-netlists with estimated wire loads, "model" the loop model fitted at that corner to those
-benches, "RTL" the logic in Icarus Verilog, and "routed" the logic's routed layout. Rows marked
-(stretch) gate nothing, and rows marked (own) are the project's own rows beside the
-specification's. Runs outside CI that name a commit before f7c51a3 were made with the DAC before
-its fine law. The crossings, the loop bench at 200 and 300 MHz, the model across 200 to 400 MHz
-and the plots were repeated on commits b14ca16 to effecb6 with the fine law, and the relock and
-cold-start runs have not been repeated.
+65e90f9 (``bash .ci/run``). The four duty corrector rows come from the ``dcc`` bench outside CI
+(``make dcc``), since the bench is not in CI yet, and stand in ``signoff/pending``. The view says
+where the figure comes from: "extracted" means the line extracted from its layout with the other
+blocks on the schematic, "schematic" the xschem netlists with estimated wire loads, "model" the
+loop model fitted at that corner to those benches, "RTL" the logic in Icarus Verilog, and "routed"
+the logic's routed layout. Rows marked (stretch) gate nothing, and rows marked (own) are the
+project's own rows beside the specification's. Runs outside CI that name a commit before f7c51a3
+were made with the DAC before its fine law. The crossings, the loop bench at 200 and 300 MHz, the
+model across 200 to 400 MHz and the plots were repeated on commits b14ca16 to effecb6 with the fine
+law, and the relock and cold-start runs have not been repeated.
 
 .. list-table::
    :header-rows: 1
@@ -870,9 +880,15 @@ cold-start runs have not been repeated.
    * - Adjacent-phase error, worst of 10 mismatch samples (phase_spacing, phase_spacing_extracted)
      - at most 25 ps
      - 16.66 ps
-     - 17.44 ps
+     - 17.43 ps
      - 19.45 ps
      - ``spacing``, extracted
+   * - P4 against half a period after P0, worst of 10 mismatch samples (half_period_tap_error)
+     - within 20 ps
+     - 9.45 ps
+     -
+     -
+     - ``spacing``, extracted, typical corner
    * - Fine DAC DNL, worst of 5 mismatch samples (fine_dac_dnl, own)
      - at most 0.5 LSB
      - 0.20 LSB
@@ -939,6 +955,30 @@ cold-start runs have not been repeated.
      - 0
      - 0
      - ``model``, model
+   * - Longest run of equal decisions while locked, where lock falls at 16 (figure of the model bench)
+     - under 16
+     - 7
+     - 3
+     - 3
+     - ``model``, model
+   * - Largest DAC current step of a hop on the fitted constants (model_hop, listed miss)
+     - one fine LSB
+     - 2.34 LSB
+     - 3.32 LSB
+     - 1.78 LSB
+     - ``model``, model
+   * - Worst dither over 200 to 400 MHz (dither_over_range, stretch)
+     - at most 30 ps
+     - 49.79 ps
+     - 38.58 ps
+     - 63.92 ps
+     - ``model``, model
+   * - Duty code settled after lock, 40 and 60% at 400 MHz, 45 and 55% at 200 MHz (duty_settle)
+     - at most 5 us
+     - 2.80 us
+     - 2.80 us
+     - 2.80 us
+     - ``model``, model on the plan's corrector constants
    * - Model against transistors on a 12-step settling (model_agreement)
      - at most 20%
      - 4.90%
@@ -1025,7 +1065,7 @@ cold-start runs have not been repeated.
      - ``div4``, schematic
    * - Logic testbench (logic_bench, logic_cases, logic_reset)
      - no failure, at least 10 cases, no unknown output after reset
-     - 0 failures in 87 cases, 0 unknowns, 4 listed misses
+     - 0 failures in 105 cases, 0 unknowns, 5 listed misses
      -
      -
      - ``logic``, RTL around the model
@@ -1037,13 +1077,13 @@ cold-start runs have not been repeated.
      - ``flow``, routed
    * - Setup and hold slack at the slow corner (flow_setup_slow, flow_hold_slow)
      - at least 0
-     - 0.778 and 0.304 ns
+     - 0.534 and 0.306 ns
      -
      -
      - ``flow``, routed, ss 100 C 1.60 V
    * - Setup and hold slack at the fast corner (flow_setup_fast, flow_hold_fast)
      - at least 0
-     - 2.911 and 0.147 ns
+     - 2.865 and 0.137 ns
      -
      -
      - ``flow``, routed, ff -40 C 1.95 V
@@ -1059,6 +1099,31 @@ cold-start runs have not been repeated.
      - 0.967
      - 0.960
      - ``mux``, extracted
+
+   * - Least move of the falling edge each way from the middle duty code (duty_correction_range)
+     - at least 250 ps
+     - 300.02 ps
+     - 251.72 ps (e92022a)
+     - 329.9 ps
+     - ``dcc``, extracted, outside CI on commit b9bda7b (pending)
+   * - Largest falling-edge move for one duty step (duty_correction_step)
+     - at most 10 ps
+     - 9.73 ps
+     - 8.18 ps (e92022a)
+     - 10.67 ps
+     - ``dcc``, extracted, outside CI on commit b9bda7b (pending)
+   * - Largest rising-edge move for one duty step (duty_rise_shift)
+     - at most 2 ps
+     - 0.13 ps
+     -
+     - 0.16 ps
+     - ``dcc``, extracted, outside CI on commit b9bda7b (pending)
+   * - Duty error at P1 to P8 at the settled duty code, 40 to 60% reference duty (duty_corrected_error)
+     - at most 1%
+     - 2.23%
+     -
+     -
+     - ``dcc``, extracted, outside CI on commit b9bda7b (pending)
 
 The drawn line has its own checks in ``signoff/mandl_line.toml``: no DRC error in Magic's rules
 and the kit's KLayout deck, an LVS match by Netgen, and 1686.9 um2 (72.82 by 23.165 um) with

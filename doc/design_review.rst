@@ -623,8 +623,8 @@ Review of the built specification
 
 The built design was read as netlists, layout script, logic, model and benches, and its CI was run
 again from a fresh clone. The findings H1 to H14 follow, with the later review of the revised plan
-(J1 to J5). J1 and J3 belong to the duty corrector, which is not built yet, and this table
-says so.
+(J1 to J5). J1 and J3 belong to the duty corrector, whose counter, model and leaf are built
+while the leaf is not yet wired into the core.
 
 .. list-table::
    :header-rows: 1
@@ -775,6 +775,25 @@ says so.
        same code (see K6).
      - Logic bench ``far_preset_147p7_from_15_367`` (3.66 us after release against 3.52 us from
        reset), ``far_preset_400_from_0_63`` and ``preset_flag_rules``.
+   * - J1
+     - A sliding window of three of four samples makes the duty loop oscillate by about 2.5 steps
+       and lets duty_locked chatter.
+     - Serious
+     - Four fresh samples a decision, the window cleared after every step, and the two samples
+       after a step dropped.
+     - Logic bench ``duty_400_duty_40_2000_cycles`` and ``duty_400_duty_60_2000_cycles`` (code
+       spread 2 over 2000 locked cycles, duty_locked held) and the model bench's duty settling
+       (2.80 us at every corner on the plan's corrector constants), CI run of commit 65e90f9.
+   * - J3
+     - A 6-bit corrector holds 250 ps each way in steps of at most 10 ps only if its gain spreads
+       at most 1.24 over corners.
+     - Serious
+     - The corrector discharges its nodes through a scaled copy of the line cell's path on the
+       line's own vbn, so its step follows the line's current at lock.
+     - ``make dcc`` outside CI on commit b9bda7b (extracted line): steps 9.25 to 9.73 ps at tt and
+       10.34 to 10.67 ps at ff, and 7.48 to 8.18 ps at ss on the design before it, a spread of
+       about 1.29, because the step does not follow the line's fixed delay. Open, with the 7-bit
+       code still to be tried; the crossings were not run.
    * - J2
      - The planned hold rule, a shadow counter that drops lock when it moves two DAC steps from
        the held count, walks one count a cycle on a still line, since every held decision is the

@@ -31,7 +31,7 @@ every bench that holds it simulates the extracted netlist: the `line`, `spacing`
 `model`, `agree`, `budget` and `mux` benches. The other blocks are schematics (xschem netlists with junction areas
 and estimated wire loads), and the model is fitted at each corner to those blocks and the
 extracted line. Unless a line says otherwise, the figures are from the fresh-clone CI run of
-commit 775f571 (`bash .ci/run`, which runs `signoff run` on `signoff/mandl_line.toml` and then on
+commit 65e90f9 (`bash .ci/run`, which runs `signoff run` on `signoff/mandl_line.toml` and then on
 `signoff/mandl.toml`), and the bench that made each is named beside it. The report of
 `signoff/mandl.toml` marks every row "schematic", since each of its benches also holds undrawn
 blocks. The cells file of each run of the line, spacing, dac, loop, model, agree, budget and mux benches
@@ -42,7 +42,7 @@ before its fine law, and have not been repeated since unless a section says so.
 ### Rows that hold the line
 
 Each cell gives the figure on the extracted line with the other blocks on the schematic, from the
-fresh-clone CI run of commit 775f571.
+fresh-clone CI run of commit 65e90f9.
 
 | Quantity | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -53,7 +53,8 @@ fresh-clone CI run of commit 775f571.
 | 400 MHz lock code on a running clock (coarse/fine) |  | 7/48 | 11/43 | 5/37 | `line` |
 | Falling-edge spacing error at 40, 50 and 60% duty | at most 12 ps (own row) | 4.80 ps | 4.63 ps | 5.03 ps | `line` |
 | Tap duty error at 40, 50 and 60% duty | at most 3% (own row) | 1.19% | 2.60% | 0.62% | `line` |
-| Phase spacing, worst of 10 mismatch samples | at most 25 ps | 16.66 ps | 17.44 ps | 19.45 ps | `spacing`, in `signoff/mandl_line.toml` alone |
+| Phase spacing, worst of 10 mismatch samples | at most 25 ps | 16.66 ps | 17.43 ps | 19.45 ps | `spacing`, in `signoff/mandl_line.toml` |
+| P4 against half a period after P0, worst of 10 mismatch samples | within 20 ps | 9.45 ps |  |  | `spacing`, in `signoff/mandl.toml`, typical corner |
 | Fine DAC DNL, worst of 5 mismatch samples | at most 0.5 LSB (own row) | 0.20 LSB | 0.14 LSB | 0.23 LSB | `dac` |
 | Closed loop locked, 400 MHz | locked | yes | yes | yes | `loop`, settling run (model) and transistor cycles |
 | Static phase error of P8, bound, 400 MHz | at most 20 ps | 4.26 ps | 3.36 ps | 5.66 ps | `loop`, transistor cycles |
@@ -67,6 +68,7 @@ fresh-clone CI run of commit 775f571.
 | Longest run of equal decisions while locked | under 16, where lock falls | 7 | 3 | 3 | `model` |
 | Largest DAC current step of a hop, both ends of every band on the fitted constants | one fine LSB (listed miss) | 2.34 LSB | 3.32 LSB | 1.78 LSB | `model` |
 | Worst dither over 200 to 400 MHz | at most 30 ps (stretch) | 49.79 ps | 38.58 ps | 63.92 ps | `model` |
+| Duty code settled after lock, 40 and 60% at 400 MHz, 45 and 55% at 200 MHz | at most 5 us | 2.80 us | 2.80 us | 2.80 us | `model`, on the plan's corrector constants |
 | Model against transistors on a 12-step settling | at most 20% | 4.9% | 10.8% | 1.9% | `agree` |
 | Random jitter added at P8, 400 MHz | at most 6 ps rms (4 ps stretch) | 2.74 ps | 2.19 ps | 3.31 ps | `budget`, an estimate from the extracted line's kick sensitivities and the schematic's device noise |
 | Adjacent-phase error after the strobe mux, both edges | at most 25 ps (stretch) | 12.11 ps | 15.25 ps | 6.71 ps | `mux` |
@@ -94,7 +96,7 @@ extracted line's.
 | Detector offset at its pins, 10 mismatch samples, mean and 3 sigma | within 6 ps (own row) | -4.8 to 4.2 ps | | | `pd_match` |
 | Detector buffer skew, 10 mismatch samples, mean and 3 sigma | within 3 ps (own row) | -2.6 to 2.8 ps | | | `pd_match` |
 | Detector offset at the taps, 10 mismatch samples, mean and 3 sigma | within 9 ps (own row) | -5.6 to 4.9 ps | | | `pd_match` |
-| Logic testbench | no failure | 0 failures in 87 cases, 0 unknown outputs after reset, 4 listed misses | | | `logic`, RTL around the model |
+| Logic testbench | no failure | 0 failures in 105 cases, 0 unknown outputs after reset, 5 listed misses | | | `logic`, RTL around the model |
 
 The loop rows take the two-run form that the specification allows where the whole transistor loop
 would run past 30 minutes a corner. The `loop` bench runs, at each corner:
@@ -136,20 +138,20 @@ codes. The loop and agree benches also fail on any assertion of their model runs
 
 `flow/run` takes mandl_logic through the kit's stock OpenROAD flow on sky130_fd_sc_hd, with the
 project's SDC (`flow/mandl_logic.sdc`: clk_logic and hclk at 100 MHz as asynchronous clocks, the
-retime flops' clock-to-output as the minimum input delay of dec and samp, and a 5% derate), and
+retime flops' clock-to-output as the minimum input delay of dec, samp and high, and a 5% derate), and
 times the routed layout with its parasitics at the kit's slow and fast Liberty corners. The `flow`
-bench runs it once, with no corner. The figures are from the CI run of commit 775f571.
+bench runs it once, with no corner. The figures are from the CI run of commit 65e90f9.
 
 | Quantity | Limit | Figure | Bench |
 |---|---|---|---|
 | Route and antenna violations | 0 | 0 and 0 | `flow` |
-| Setup slack, slow (ss, 100 C, 1.60 V) | at least 0 | 0.778 ns | `flow` |
-| Hold slack, slow | at least 0 | 0.304 ns | `flow` |
-| Setup slack, fast (ff, -40 C, 1.95 V) | at least 0 | 2.911 ns | `flow` |
-| Hold slack, fast | at least 0 | 0.147 ns | `flow` |
-| Logic power, typical, both clocks at 100 MHz, toggle rate 0.1 | stated apart | 5.55 mW | `flow` |
+| Setup slack, slow (ss, 100 C, 1.60 V) | at least 0 | 0.534 ns | `flow` |
+| Hold slack, slow | at least 0 | 0.306 ns | `flow` |
+| Setup slack, fast (ff, -40 C, 1.95 V) | at least 0 | 2.865 ns | `flow` |
+| Hold slack, fast | at least 0 | 0.137 ns | `flow` |
+| Logic power, typical, both clocks at 100 MHz, toggle rate 0.1 | stated apart | 6.13 mW | `flow` |
 
-It has 2177 cells at 40% core utilisation (CI run of commit 775f571). The flow's own `make lvs`
+It has 2330 cells at 40% core utilisation (CI run of commit 65e90f9), with the duty corrector's counter. The flow's own `make lvs`
 fails as installed, so nothing here depends on it.
 
 Rows not yet built or not met, listed misses and open items stand in `signoff/pending`, which CI
@@ -234,6 +236,38 @@ everywhere, with a fine step at the held code from 6.62 ps (ss, 400 MHz) to 51.3
 Before the fine law (commit 0cfa759) the same runs gave 58.40 ps of dither at 200 MHz on
 transistors and up to 96.26 ps in the model.
 
+### Duty-cycle corrector, outside CI
+
+The corrector, mandl_dcc, sits between the input buffer and D0. Two discharge stages on the
+line's own vbn time the output's rising and falling edges, each a scaled copy of the line cell's
+discharge path, and a NOR latch joins them. The falling stage's node carries 63 PMOS gate units
+switched in binary groups by the 6-bit code, so a code step moves the falling edge by C·V/I with I
+following the line's current. The duty flop (`spice/mandl_dutyflop.spice`) samples P8, through
+the detector's data buffer and one more clkbuf, at P4 through two clkbufs, as the bank's clock
+reaches it from P0. The logic's duty counter is built and tested around the model (logic
+testbench and `model` bench above, on the plan's corrector constants), but the corrector and the
+duty flop are not yet wired into mandl_core, so the loop benches and the taps carry the
+reference's own duty.
+
+`make dcc` runs the `dcc` bench of `bench/dcc.toml`: the input buffer, the corrector and the
+extracted line at its running-clock 400 MHz lock code, the duty code swept, then a host in the deck
+that bisects the code on the duty flop's decisions at 40, 50 and 60% reference duty. A corner takes
+about 20 min, so the bench is not in CI yet and the four duty rows stand in `signoff/pending`. On
+commit b9bda7b (`signoff sim signoff/mandl.toml dcc --corner C -j 1`, on a machine shared with other
+runs; the same deck that `bench/dcc.toml` now holds):
+
+| Quantity | Limit | tt | ff |
+|---|---|---|---|
+| Least move of the falling edge each way from code 32 | at least 250 ps | 300.02 ps | 329.9 ps |
+| Falling-edge step, least to largest | at most 10 ps | 9.25 to 9.73 ps | 10.34 to 10.67 ps |
+| Rising-edge move a step | at most 2 ps | 0.13 ps | 0.16 ps |
+| Duty error at P1 to P8 at the settled code, 40, 50 and 60% | at most 1% | 2.23, 2.05, 2.00% | not run |
+
+At ss the design before it (commit e92022a, rise bank at code 32) gave a least move of 251.72 ps and
+steps of 7.48 to 8.18 ps. The step misses at ff because the corrector follows the line's current
+but not its fixed delay, and the duty error misses because the duty flop flips near 48% duty: P8's
+falling edge and P4's rising edge take different times through the same clock buffers.
+
 ### Cold start at 400 MHz on the extracted line, outside CI
 
 `make coldstart-extracted` runs the whole transistor loop (mandl_logic by d_cosim, every analog
@@ -305,8 +339,10 @@ reference current at each corner and crossing, at -40 and 105 C.
 | mandl_clkbuf | xschem | in out vdd vss |
 | mandl_line | SPICE (`spice/mandl_line.spice`), drawn by `layout/mandl_line.tcl` | in p0..p8 vbn vbp vdd vss |
 | mandl_mux8 | xschem, generated by `xschem/mandl_mux8.py` | p1..p8 sel2..sel0 out vdd vss |
+| mandl_dcc | xschem, generated by `xschem/mandl_dcc.py` | in out duty5..duty0 vbn vbp vdd vss |
+| mandl_dutyflop | SPICE (`spice/mandl_dutyflop.spice`) | p0..p8 pd_data high vdd vss |
 | mandl_core | SPICE (`spice/mandl_core.spice`) | ref_in p1..p8 coarse3..0 unit63..unit1 dec samp1..8 clk_logic en vdd vss |
-| mandl_logic | SystemVerilog (`rtl/mandl_logic.sv`) | clk rst_n en dec samp[8:1] hclk addr[2:0] wdata[15:0] we, coarse[3:0] unit[63:1] locked lost out_of_range rdata[15:0] |
+| mandl_logic | SystemVerilog (`rtl/mandl_logic.sv`) | clk rst_n en dec samp[8:1] high hclk addr[2:0] wdata[15:0] we, coarse[3:0] unit[63:1] duty[5:0] duty_locked locked lost out_of_range rdata[15:0] |
 | mandl_ctrl, mandl_regs | SystemVerilog, inside mandl_logic | the loop on clk_logic, and the register block on hclk with the watchdog |
 | mandl_analog | SystemVerilog real-number model (`model/mandl_analog.sv`) | ref_in en coarse[3:0] unit[63:1], clk_logic dec samp[8:1] |
 
@@ -329,6 +365,7 @@ product has no bench-only port. The logic testbench (`tb/`) closes its loops aro
 | `make coldstart` | The whole transistor loop from reset through the search at tt (outside CI) |
 | `make coldstart-extracted` | The 400 MHz cold start on the extracted line at ss, and at ss and -40 C, over 4 us (outside CI) |
 | `make crossings` | Each block's shortest bench at the four crossings, and the `loop` bench at slow-cold and fast-hot (outside CI) |
+| `make dcc` | The `dcc` bench of the duty corrector at tt, ss and ff, from `bench/dcc.toml` (outside CI) |
 | `make fault-coarse-msb` | The coarse-MSB fault on a copy, with the line bench at ss (a listed miss, outside CI) |
 | `make flow` | mandl_logic through the stock OpenROAD flow by `flow/run`, as the `flow` bench runs it |
 | `make relock` | `make relock-down` and `make relock-up`: the whole transistor loop at tt through a reference step from 400 to 200 MHz and from 200 to 400 MHz (outside CI) |
