@@ -14,7 +14,7 @@ Operation
 - After reset, and after every rise of en, the logic holds the code at coarse 8 with the fine
   counter at 256 for 32 cycles of clk_logic (the reference divided by four) while the bias
   settles. The bias settles in 199 to 258 ns at the three corners (``bias`` bench in the
-  fresh-clone CI run of commit 775f571, schematic), inside the 320 ns that the wait lasts at
+  fresh-clone CI run of commit 65e90f9, schematic), inside the 320 ns that the wait lasts at
   400 MHz.
 - The search then tries each coarse bit from 3 down to 0 for four cycles and keeps it on a
   majority of "long" decisions over four more. After the last bit the logic waits four cycles and

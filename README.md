@@ -388,36 +388,50 @@ The specification aims CI at 30 minutes, and CI has 120 minutes on the landing m
 earlier commits about 2.3 times slower than this machine idle. We aim at 20 minutes and 100
 core-minutes on an idle 8-core machine here.
 
-A fresh clone of commit 775f571 (`env -u HOME CI=true bash .ci/run` under `/usr/bin/time`, with
+A fresh clone of commit 65e90f9 (`env -u HOME CI=true bash .ci/run` under `/usr/bin/time`, with
 no other work on the machine) exited 0 with SIGNOFF OPEN as its last line, and SIGNOFF PASS for
-`signoff/mandl_line.toml`, in 33.5 min of wall time and 13,656 s of CPU time (228 core-minutes).
-A fresh clone of commit e281efd on the same idle machine earlier the same day took 30.1 min and
-208 core-minutes and failed on the budget bench's lock search at ff, which is fixed. Both are over
-the aim, so the CI time stands in `signoff/pending` as an open item. `make check` runs the main
-configuration on six cores and the drawn line's on two, side by side. The two take about the same
-wall time, since each is bound by its own CPU time and not by one long bench.
+`signoff/mandl_line.toml`, in 31.0 min of wall time and 11,572 s of CPU time (193 core-minutes).
+The run of commit 775f571 on the same idle machine took 33.5 min and 228 core-minutes. Both are
+over the aim, so the CI time stands in `signoff/pending` as an open item. `make check` runs the
+main configuration on six cores and the drawn line's on two, side by side. The main
+configuration's checks took 25.0 min and the drawn line's 16.6 min, so the two cores of the drawn
+line sit idle for the last third of the run.
 
-Run-minutes of each bench in the commit 775f571 run, from the run folders (a bench's first file to
-its last):
+Run-minutes of each bench in the commit 65e90f9 run, from the run folders (a bench's first file to
+its last), with the commit 775f571 run beside them:
 
-| Bench | tt / ss / ff |
-|---|---|
-| `agree` | 10.9 / 9.8 / 12.5 |
-| `line` | 5.9 / 5.8 / 10.6 |
-| `loop` | 7.0 / 6.4 / 8.6 |
-| `model` | 5.2 / 5.1 / 6.7 |
-| `budget` | 5.0 / 4.7 / 5.0 |
-| `mux` | 4.2 / 5.0 / 4.0 |
-| `dac`, 5 samples a corner | 4.6 / 4.9 / 4.9 |
-| `pd_match`, 10 samples at tt | 5.0 |
-| `spacing`, 10 samples a corner, in `signoff/mandl_line.toml` | 17.1 / 22.7 / 13.5 |
-| `flow` (no corner) | 6.5 |
-| `logic` (no corner) | 2.5 |
-| faults of `signoff/mandl.toml`, wall | 277 s |
+| Bench | tt / ss / ff | 775f571 |
+|---|---|---|
+| `agree` | 8.7 / 8.2 / 10.6 | 10.9 / 9.8 / 12.5 |
+| `line` | 4.6 / 4.2 / 8.6 | 5.9 / 5.8 / 10.6 |
+| `loop` | 5.5 / 5.5 / 6.6 | 7.0 / 6.4 / 8.6 |
+| `model` | 4.1 / 4.1 / 5.6 | 5.2 / 5.1 / 6.7 |
+| `budget` | 4.2 / 3.5 / 3.6 | 5.0 / 4.7 / 5.0 |
+| `mux` | 3.1 / 3.0 / 3.8 | 4.2 / 5.0 / 4.0 |
+| `dac`, 5 samples a corner | 4.8 / 5.0 / 5.1 | 4.6 / 4.9 / 4.9 |
+| `pd_match`, 10 samples at tt | 5.8 | 5.0 |
+| `spacing`, 10 samples a corner, in `signoff/mandl_line.toml` | 8.4 / 13.8 / 10.7 | 17.1 / 22.7 / 13.5 |
+| `spacing`, 10 samples at tt, in `signoff/mandl.toml` | 8.5 | not run |
+| `flow` (no corner) | 6.3 | 6.5 |
+| `logic` (no corner) | 3.0 | 2.5 |
+| faults of `signoff/mandl.toml`, wall | 241 s | 277 s |
 
-The spacing bench is the largest single share (53 run-minutes), because every mismatch sample
-searches its own lock code on a running clock. The bias nodesets now sit at the bias's working
-point in every deck, which ended the gmin stepping of the line bench's operating points at ff.
-Against the e281efd run the row figures moved where the circuit did (the fine law and the unit
-switches of the DAC) and these besides: bias_enable_settle went from 289.9 to 257.9 ns at ss with
-the bias nodesets of the bias bench, and the budget bench's lock search now finds the ff code.
+The spacing bench's lock search now starts from one code (8/32), predicts each band's fine code
+from the slope of the model at its known code and checks the band above first, and its long run
+ends after the fifth P8 fall. It made 135 search runs over the 30 samples against 210, with every
+lock code unchanged and no spacing moved by more than 0.04 ps, and the mux bench, which shares the
+search, found the same codes with byte-identical figures. The half-period row reads the spacing
+bench at tt in `signoff/mandl.toml`, which adds its 8.5 run-minutes there. The other benches did
+not change, and their shorter times here are within the spread of an idle machine from run to
+run. Every row figure of the transistor benches and the model is the same in the two runs, except
+the worst phase spacing at ss (17.44 to 17.43 ps). The logic bench and the flow moved with the duty
+corrector's counter (105 cases, and 0.534 ns of setup slack at the slow corner against 0.778).
+
+The loop, model and agree benches each fit the model at their corner from the same block
+simulations (a code sweep of the core, the detector's bisection and the bias start, about 5
+minutes a corner), so the fit runs three times a corner, about 45 of the 193 core-minutes. The
+sign-off's benches share no results, and each bench's figures are named for its own bench in the
+locked limits, so one fit cannot serve all three within the sign-off as it stands. Without the
+two repeated fits the run would still take about 160 core-minutes, so the aim of 100 is out of
+reach with the benches that the rows need, and the spacing bench is already at three search runs a
+sample where a sample starts near its lock code.
