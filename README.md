@@ -74,6 +74,14 @@ fresh-clone CI run of commit 65e90f9.
 | Adjacent-phase error after the strobe mux, both edges | at most 25 ps (stretch) | 12.11 ps | 15.25 ps | 6.71 ps | `mux` |
 | Narrowest lane pulse over T/2 across select changes | at least 0.9 (own row) | 0.988 | 0.967 | 0.960 | `mux` |
 
+The re-design of the line and DAC aimed inside the limits: a fine step of 5 to 12 ps, a band
+overlap of at least 112%, the top code at most 2100 ps, code 0 at least 5800 ps, phase spacing at
+most 21 ps and power at tt at most 5.5 mW. In the run above every target holds at tt, ss and ff but
+the top code at ss, 2192.4 ps against 2100 ps (the limit of 2250 ps holds), and 2124.9 ps at
+ss_cold. The designs recorded in `doc/failures.rst` gave 2254, 2276, 2100.5 and now 2192.4 ps at
+ss. The doubled matching area of the starving devices came after the 2100.5 ps design, and no
+later attempt aimed at the ss top code, so that target stays missed with 2192.4 ps.
+
 ### Rows on blocks that are not drawn
 
 These benches hold no line, so they run on the schematic. The detector, buffer and divider
