@@ -1,8 +1,9 @@
 * LOCK-CODE SEARCH
 * The running-clock 400 MHz lock code of the line rig, searched as the loop would lock, and then
 * the long run at that code. The deck sets last (the edges that every tap and the pad must make
-* in the long run), longstop (its least length), longstep (its step cap) and searchtable (the
-* file for the lock and clock lines) ahead of this block, and reads the long run's plot after it.
+* in the long run), longstop (its least length), longstep (its step cap), front (the time from the
+* reference edge to P0) and searchtable (the file for the lock and clock lines) ahead of this
+* block, and reads the long run's plot after it.
 .control
 
 * STATE
@@ -377,16 +378,16 @@ while phase < 4
 
 * RUN LENGTH
 * A search run ends once its third P8 edge has had 1.3 periods to arrive (4.5 ns at the starting
-* code, wherever it has moved), plus 0.8 ns for the input buffer and D0 ahead of P0. Search
+* code, wherever it has moved), plus front for the blocks ahead of P0. Search
 * runs take steps of up to 25 ps, as the line bench does, so that both decide the lock code alike.
 * The long run ends after the P8 fall numbered last, and no earlier than longstop.
     let reach = 1.3*target
     if phase = 1
       let reach = 4500
     end
-    let stop = 0.8e-9 + (settled - 1)*clockperiod + 1e-12*reach
+    let stop = front + (settled - 1)*clockperiod + 1e-12*reach
     if mode = 3
-      let stop = 0.8e-9 + (last - 0.5)*clockperiod + 1.15e-12*lockdelay
+      let stop = front + (last - 0.5)*clockperiod + 1.15e-12*lockdelay
       if stop < longstop
         let stop = longstop
       end

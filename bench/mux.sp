@@ -62,6 +62,7 @@ echo "incomplete run" > mux_waves.txt
 * is small beside the 25 ps spacing limit and the pulse widths, and 10 ps would double the time
 * of this 106 ns run. The search runs end before the first select change at 11.1 ns.
 set searchtable = mux_search.txt
+let front = 0.8e-9
 let last = 36
 let longstop = 106e-9
 let longstep = 20e-12

@@ -23,6 +23,7 @@ echo "incomplete run" > spacing_edges.txt
 * give every spacing within 0.032 ps of edges three to six in the 30 samples of the CI run of
 * commit 775f571, so the sixth cycle is not run.
 set searchtable = spacing_edges.txt
+let front = 0.8e-9
 let last = 5
 let longstop = 0
 let longstep = 10e-12

@@ -1006,7 +1006,8 @@ Duty-cycle corrector
   falling edge came 23 ps early at tt and 33 ps at ss. The rise bank is tied at code 29.
 - **The lock search lost P8 near the lock code.** The shared lock search allows 0.8 ns from the pad
   to P0, and the corrector adds about 0.75 ns at tt and 0.9 ns at ss ahead of D0, so search runs
-  ended before their P8 edges. The dcc deck carries a copy of the search with 2.2 ns allowed.
+  ended before their P8 edges. The search now takes that time (front) from its deck, 0.8 ns in
+  the spacing and mux decks and 2.2 ns in the dcc deck, which includes the same search.
 - **Source stepping at ff.** The corrector's operating points fell back to source stepping at ff
   (about 20 s a run). Nodesets now cover the unit gates, the corrector's inner nodes, the duty
   flop's clock buffer nodes and its retime flop.
