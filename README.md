@@ -271,10 +271,13 @@ runs; the same deck that `bench/dcc.toml` now holds):
 | Rising-edge move a step | at most 2 ps | 0.13 ps | 0.16 ps |
 | Duty error at P1 to P8 at the settled code, 40, 50 and 60% | at most 1% | 2.23, 2.05, 2.00% | not run |
 
-At ss the design before it (commit e92022a, rise bank at code 32) gave a least move of 251.72 ps and
-steps of 7.48 to 8.18 ps. The step misses at ff because the corrector follows the line's current
-but not its fixed delay, and the duty error misses because the duty flop flips near 48% duty: P8's
-falling edge and P4's rising edge take different times through the same clock buffers.
+The tt column was run again on commit 09db513, where the dcc deck includes the shared lock search
+(`signoff sim bench/dcc.toml dcc --corner tt -j 1`, 21 min), with the same lock code 7/48 and the
+same figures. At ss the design before it (commit e92022a, rise bank at code 32) gave a least move
+of 251.72 ps and steps of 7.48 to 8.18 ps. The step misses at ff because the corrector follows the
+line's current but not its fixed delay, and the duty error misses because the duty flop flips near
+48% duty: P8's falling edge and P4's rising edge take different times through the same clock
+buffers.
 
 ### Cold start at 400 MHz on the extracted line, outside CI
 
