@@ -399,14 +399,17 @@ The specification aims CI at 30 minutes, and CI has 120 minutes on the landing m
 earlier commits about 2.3 times slower than this machine idle. We aim at 20 minutes and 100
 core-minutes on an idle 8-core machine here.
 
-A fresh clone of commit 65e90f9 (`env -u HOME CI=true bash .ci/run` under `/usr/bin/time`, with
-no other work on the machine) exited 0 with SIGNOFF OPEN as its last line, and SIGNOFF PASS for
-`signoff/mandl_line.toml`, in 31.0 min of wall time and 11,572 s of CPU time (193 core-minutes).
-The run of commit 775f571 on the same idle machine took 33.5 min and 228 core-minutes. Both are
-over the aim, so the CI time stands in `signoff/pending` as an open item. `make check` runs the
-main configuration on six cores and the drawn line's on two, side by side. The main
-configuration's checks took 25.0 min and the drawn line's 16.6 min, so the two cores of the drawn
-line sit idle for the last third of the run.
+A fresh clone of commit 65e90f9 (`env -u HOME CI=true bash .ci/run` under `/usr/bin/time`, with no
+other work on the machine) exited 0 with SIGNOFF OPEN as its last line, and SIGNOFF PASS for
+`signoff/mandl_line.toml`, in 31.0 min of wall time and 11,572 s of CPU time (193 core-minutes). A
+fresh clone of commit 09db513, where the spacing, mux and dcc decks take the time ahead of P0 into
+the shared lock search, also exited 0 with SIGNOFF OPEN (SIGNOFF PASS for the drawn line), with the
+spacing and mux figures byte for byte those of the 65e90f9 run, in 31.8 min beside a dcc bench run,
+so its time is not an idle figure. The run of commit 775f571 on the same idle machine took 33.5 min
+and 228 core-minutes. Both are over the aim, so the CI time stands in `signoff/pending` as an open
+item. `make check` runs the main configuration on six cores and the drawn line's on two, side by
+side. The main configuration's checks took 25.0 min and the drawn line's 16.6 min, so the two cores
+of the drawn line sit idle for the last third of the run.
 
 Run-minutes of each bench in the commit 65e90f9 run, from the run folders (a bench's first file to
 its last), with the commit 775f571 run beside them:
