@@ -622,7 +622,7 @@ Review of the built specification
 ---------------------------------
 
 The built design was read as netlists, layout script, logic, model and benches, and its CI was run
-again from a fresh clone. The findings H1 to H14 follow, with the later review of the revised plan
+again from a fresh clone. The findings H1 to H15 follow, with the later review of the revised plan
 (J1 to J5). J1 and J3 belong to the duty corrector, whose counter, model and leaf are built
 while the leaf is not yet wired into the core.
 
@@ -775,6 +775,12 @@ while the leaf is not yet wired into the core.
        same code (see K6).
      - Logic bench ``far_preset_147p7_from_15_367`` (3.66 us after release against 3.52 us from
        reset), ``far_preset_400_from_0_63`` and ``preset_flag_rules``.
+   * - H15
+     - mandl_core held eight ideal 17 fF capacitors on the dummy clkbuf outputs.
+     - Minor
+     - Each is a 17 fF MIM plate.
+     - ``tests/test_spice_levels.py``, which fails on any element of ``spice/`` that is neither a
+       kit device nor a subcircuit instance.
    * - J1
      - A sliding window of three of four samples makes the duty loop oscillate by about 2.5 steps
        and lets duty_locked chatter.

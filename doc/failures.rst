@@ -424,6 +424,15 @@ ready at about the same time. The entries below are what the transistor loop tau
   30.9. Without the nine retime flops the deck takes 5.3 a point, and with the detector and bank
   flops taken out and the retime inputs held low, 5.6, so the ff count comes from the retime
   flops while their inputs move.
+- **Ideal capacitors in the core netlist.** The 17 fF loads of the entry above went into
+  ``spice/mandl_core.spice`` as eight ideal capacitors (``cdummy1`` to ``cdummy7`` and
+  ``cdummydata``), which a chip built from the netlist would not have. Every bench simulated the
+  core as written and no test read its elements. Each load is now a MIM plate of 2.77 by 2.77 um,
+  17.05 fF at the nominal plate (20.3 fF with the high plate of ss, 14.2 fF with the low plate of
+  ff), near the 16 fF input of a clock buffer. ``tests/test_spice_levels.py`` fails on any element
+  of a level in ``spice/`` that is neither a kit device nor a subcircuit instance; on the core with
+  the ideal capacitors it named the eight. The transistor cycles at tt (``make cycles``) found the
+  same lock code, 7/49.
 
 Detector and sampling flops
 ---------------------------

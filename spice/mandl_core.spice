@@ -30,33 +30,34 @@ xline ref_buf p0 p1 p2 p3 p4 p5 p6 p7 p8 vbn vbp vdd vss mandl_line
 * TAP READERS
 * Every tap from P0 to P8 carries one 50 fF MIM load, one clkbuf input and one samp input, so no
 * tap is heavier than another. P1 to P8 get their 50 fF outside the core, as the product loads.
-* Each dummy clkbuf drives 17 fF, the input of a clkbuf as on pd_clk and pd_data, so its edges
-* and supply current are those of the real ones.
+* Each dummy clkbuf drives a MIM plate of 2.77 by 2.77 um, 17 fF at the nominal plate (14 fF at
+* ff, 20 fF at ss), about the 16 fF input of the clkbuf on pd_clk and pd_data, so its edges and
+* supply current are those of the real ones.
 xcp0 p0 vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 xbufclk p0 pd_clk vdd vss mandl_clkbuf
 xsamp0 p0 bank_clk s0 vdd vss mandl_samp
 xbufdata p8 pd_data vdd vss mandl_clkbuf
 xsamp8 p8 bank_clk s8 vdd vss mandl_samp
 xdummy1 p1 dummy1 vdd vss mandl_clkbuf
-cdummy1 dummy1 vss 17f
+xcdummy1 dummy1 vss sky130_fd_pr__cap_mim_m3_1 W=2.77 L=2.77 MF=1
 xsamp1 p1 bank_clk s1 vdd vss mandl_samp
 xdummy2 p2 dummy2 vdd vss mandl_clkbuf
-cdummy2 dummy2 vss 17f
+xcdummy2 dummy2 vss sky130_fd_pr__cap_mim_m3_1 W=2.77 L=2.77 MF=1
 xsamp2 p2 bank_clk s2 vdd vss mandl_samp
 xdummy3 p3 dummy3 vdd vss mandl_clkbuf
-cdummy3 dummy3 vss 17f
+xcdummy3 dummy3 vss sky130_fd_pr__cap_mim_m3_1 W=2.77 L=2.77 MF=1
 xsamp3 p3 bank_clk s3 vdd vss mandl_samp
 xdummy4 p4 dummy4 vdd vss mandl_clkbuf
-cdummy4 dummy4 vss 17f
+xcdummy4 dummy4 vss sky130_fd_pr__cap_mim_m3_1 W=2.77 L=2.77 MF=1
 xsamp4 p4 bank_clk s4 vdd vss mandl_samp
 xdummy5 p5 dummy5 vdd vss mandl_clkbuf
-cdummy5 dummy5 vss 17f
+xcdummy5 dummy5 vss sky130_fd_pr__cap_mim_m3_1 W=2.77 L=2.77 MF=1
 xsamp5 p5 bank_clk s5 vdd vss mandl_samp
 xdummy6 p6 dummy6 vdd vss mandl_clkbuf
-cdummy6 dummy6 vss 17f
+xcdummy6 dummy6 vss sky130_fd_pr__cap_mim_m3_1 W=2.77 L=2.77 MF=1
 xsamp6 p6 bank_clk s6 vdd vss mandl_samp
 xdummy7 p7 dummy7 vdd vss mandl_clkbuf
-cdummy7 dummy7 vss 17f
+xcdummy7 dummy7 vss sky130_fd_pr__cap_mim_m3_1 W=2.77 L=2.77 MF=1
 xsamp7 p7 bank_clk s7 vdd vss mandl_samp
 
 * DETECTOR
@@ -65,7 +66,7 @@ xsamp7 p7 bank_clk s7 vdd vss mandl_samp
 xpd pd_data pd_clk pd_q vdd vss mandl_pd
 xbufbank pd_clk bank_clk vdd vss mandl_clkbuf
 xdummydata pd_data dummy_data vdd vss mandl_clkbuf
-cdummydata dummy_data vss 17f
+xcdummydata dummy_data vss sky130_fd_pr__cap_mim_m3_1 W=2.77 L=2.77 MF=1
 xretdec pd_q clk_logic dec vdd vss mandl_retime
 
 * SAMPLE RETIMING
