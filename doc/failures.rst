@@ -431,8 +431,14 @@ ready at about the same time. The entries below are what the transistor loop tau
   17.05 fF at the nominal plate (20.3 fF with the high plate of ss, 14.2 fF with the low plate of
   ff), near the 16 fF input of a clock buffer. ``tests/test_spice_levels.py`` fails on any element
   of a level in ``spice/`` that is neither a kit device nor a subcircuit instance; on the core with
-  the ideal capacitors it named the eight. The transistor cycles at tt (``make cycles``) found the
-  same lock code, 7/49.
+  the ideal capacitors it named the eight. In the fresh-clone CI run of commit ac084cb every row
+  held. Against the run of commit 65e90f9 the ``loop`` bench moved at ss (phase error 3.36 to 3.35
+  ps, dither 7.73 to 7.72 ps, power 5.38 to 5.41 mW) and at ff (5.66 to 5.42 ps, 11.42 to 11.37 ps,
+  5.87 to 5.84 mW), the ``agree`` error at ff from 1.86 to 2.14% and the model's longest locked run
+  at tt from 7 to 6. The benches that do not hold the core gave the same figures. The ``agree``
+  bench on commit fdcb463, before the change, gave the listed miss ``agree_lag_doubled`` as 3.95,
+  4.13 and 2.25% at tt, ss and ff, against 3.95, 4.12 and 2.52% after it, so no listed miss moved
+  by a tenth the wrong way.
 
 Detector and sampling flops
 ---------------------------
