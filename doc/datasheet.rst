@@ -14,7 +14,7 @@ Operation
 - After reset, and after every rise of en, the logic holds the code at coarse 8 with the fine
   counter at 256 for 32 cycles of clk_logic (the reference divided by four) while the bias
   settles. The bias settles in 199 to 258 ns at the three corners (``bias`` bench in the
-  fresh-clone CI run of commit 65e90f9, schematic), inside the 320 ns that the wait lasts at
+  fresh-clone CI run of commit ac084cb, schematic), inside the 320 ns that the wait lasts at
   400 MHz.
 - The search then tries each coarse bit from 3 down to 0 for four cycles and keeps it on a
   majority of "long" decisions over four more. After the last bit the logic waits four cycles and
@@ -85,6 +85,9 @@ on coarse 0 to 2, where a fine unit is a larger share of the current. The loop d
 between two adjacent codes at every frequency, so its dither is about one fine step and a little
 more. The specification holds the phase error and the dither at 400 MHz, and below it the dither
 grows with the step to 39 to 64 ps peak to peak at 200 MHz.
+
+At code 0 the line does not carry a 200 MHz clock at any corner, because the high pulse narrows
+in each cell until P8 stops toggling. At ss it also stops at coarse 1 fine 0 and coarse 0 fine 16.
 
 The model, fitted at each corner from the block benches on the extracted line with the other
 blocks as schematics, finds the lock code by the logic's search and then runs the logic from 12
@@ -201,9 +204,9 @@ machine shared with a CI run).
    * - Quantity
      - 400 to 200 MHz
      - 200 to 400 MHz
-   * - Relock time, model at tt, ss, ff
-     - 1.88, 1.66, 2.12 us
-     - 0.86, 0.99, 0.89 us
+   * - Relock time, model at tt, ss, ff (fresh-clone CI run of commit ac084cb)
+     - 1.74, 1.66, 1.88 us
+     - 0.93, 0.88, 0.84 us
    * - Relock time, transistors at tt
      - 1.871 us
      - 0.856 us
@@ -226,7 +229,9 @@ machine shared with a CI run).
      - 2.56 mW
      - 4.41 mW
 
-The model and the transistor loop agree on the relock time within 1%. The settled band is the
+The transistor runs are of the design before the fine law was put into the DAC (commit 0cfa759),
+on which the model at tt gave 1.88 and 0.86 us, within 1% of them. They have not been repeated
+with the fine law. The settled band is the
 span of the P8 error over the last 80 cycles, and P8 enters it well before the lock flag returns,
 because the flag waits for 8 reversals at one count a decision.
 
@@ -247,7 +252,9 @@ Pins
    * - p1 .. p8
      - out
      - ref_in
-     - Phases, each through an inverter-pair buffer rated for 50 fF
+     - Phases, each through an inverter-pair buffer. Each pin must carry 50 fF, as P0 does
+       inside the core. A lighter load moves p1 to p8 early against P0, and the interval from p8
+       to the next p1 then misses the specification's 25 ps.
    * - en
      - in
      - asynchronous
@@ -537,8 +544,8 @@ multiplexer with an output driver rated for the lane's 50 fF.
      - in
      - ref_in
      - The eight phases from the line's tap buffers. Each mux loads every tap by about 1.8 fF,
-       selected or not, which counts within the pin's 50 fF rating (charge over swing at tt in
-       a separate ngspice run of the schematic, which the project does not keep)
+       selected or not, which counts toward the 50 fF that each pin must carry (charge over
+       swing at tt in a separate ngspice run of the schematic, which the project does not keep)
    * - sel[2:0]
      - in
      - asynchronous
@@ -600,10 +607,10 @@ Logic implementation
 --------------------
 
 mandl_logic is synthesised, placed and routed on sky130_fd_sc_hd by the kit's stock OpenROAD flow
-(``flow/run``, ``make flow``). It has 2148 cells and 21,965 um2 of cell area at 40% core
+(``flow/run``, ``make flow``). It has 2330 cells and 23,961 um2 of cell area at 40% core
 utilisation. clk_logic and hclk are each constrained at 100 MHz as asynchronous
 clocks. The routed layout is timed with its extracted parasitics and a 5% derate, one Liberty
-corner at a time (``make flow`` on the RTL of commit c8a90ae, outside CI):
+corner at a time (``flow`` bench in the fresh-clone CI run of commit ac084cb):
 
 .. list-table::
    :header-rows: 1
@@ -612,16 +619,16 @@ corner at a time (``make flow`` on the RTL of commit c8a90ae, outside CI):
      - Slow (ss, 100 C, 1.60 V)
      - Fast (ff, -40 C, 1.95 V)
    * - Setup slack
-     - 0.601 ns
-     - 2.854 ns
+     - 0.534 ns
+     - 2.865 ns
    * - Hold slack
-     - 0.312 ns
-     - 0.140 ns
+     - 0.306 ns
+     - 0.137 ns
 
 Detailed routing ends with no violation and no antenna violation. The kit has no standard-cell
 view at 1.71 V or 105 C, so both views lie outside the supply range of the analog blocks. At the
 slow corner the least setup slack is on the register read from addr to rdata on hclk, and on
-clk_logic the least (0.721 ns) is on a path from coarse to the count of decisions since a hop.
+clk_logic the least (0.830 ns) is on a path from coarse to a unit line of the DAC code.
 The hop tables are looked up from coarse alone, off the path of the decision.
 
 The retime flops launch dec and samp[8:1] ahead of the logic's clock tree. Their 67 ps minimum
@@ -742,25 +749,27 @@ The analog blocks and the logic are supplied and reported apart.
      - Run and view
    * - Analog blocks (line, buffers, bias, DAC, detector, bank, divider)
      - 400 MHz, in lock
-     - 4.41 mW
-     - 4.30 mW
-     - 4.69 mW
-     - ``loop`` bench, transistor cycles, extracted line with the other blocks on the schematic
+     - 5.51 mW
+     - 5.41 mW
+     - 5.84 mW
+     - ``loop`` bench, transistor cycles, in the fresh-clone CI run of commit ac084cb, extracted
+       line with the other blocks on the schematic
    * - Analog blocks
      - 200 MHz, in lock
-     - 2.57 mW
+     - 3.12 mW
      -
      -
-     - ``make loop-frequencies``, same view
+     - ``make loop-frequencies`` on commit b14ca16, outside CI, same view
    * - mandl_logic
      - clk_logic and hclk at 100 MHz, toggle rate 0.1
-     - 5.61 mW
+     - 6.13 mW
      -
      -
-     - ``make flow`` on the RTL of commit c8a90ae, outside CI, routed layout at the typical Liberty corner
+     - ``flow`` bench in the fresh-clone CI run of commit ac084cb, routed layout at the typical
+       Liberty corner
 
 The specification's 6 mW at tt covers the analog supply alone. The logic's figure is the flow's
-vectorless estimate (2.16 mW in flops, 1.90 mW in gates and 1.55 mW in the clock tree). At a
+vectorless estimate (2.42 mW in flops, 1.98 mW in gates and 1.73 mW in the clock tree). At a
 400 MHz reference clk_logic runs at 100 MHz, but hclk idles between register accesses, so the
 figure is an upper one. The strobe multiplexers were not included, and their power was not
 simulated.
@@ -787,41 +796,41 @@ which the loop tracks, to 200 MHz, half the reference.
      - ss
      - ff
    * - Input buffer
-     - 0.05 ps
+     - 0.06 ps
      - 0.09 ps
      - 0.04 ps
    * - Cells (line)
-     - 0.73 ps
-     - 0.64 ps
-     - 0.86 ps
+     - 0.65 ps
+     - 0.60 ps
+     - 0.75 ps
    * - Tap buffer
-     - 0.10 ps
-     - 0.19 ps
-     - 0.07 ps
+     - 0.08 ps
+     - 0.13 ps
+     - 0.06 ps
    * - Bias
-     - 1.63 ps
-     - 1.19 ps
-     - 1.78 ps
+     - 1.95 ps
+     - 1.53 ps
+     - 2.08 ps
    * - DAC
-     - 1.66 ps
-     - 1.03 ps
-     - 2.02 ps
+     - 1.81 ps
+     - 1.44 ps
+     - 2.47 ps
    * - Total at P8, rms
-     - 2.44 ps
-     - 1.72 ps
-     - 2.83 ps
+     - 2.74 ps
+     - 2.19 ps
+     - 3.31 ps
 
-The worst corner gives 2.83 ps rms, against 6 ps (and the 4 ps stretch goal). These are from
-``signoff sim signoff/mandl.toml budget --corner tt,ss,ff`` on commit d5e6cd2 (the extracted line
-with the other blocks on the schematic). The bias and the DAC together give 2.32 of the 2.44 ps
-at tt (added in power), because their noise reaches every cell at once through vbn and vbp. The
+The worst corner gives 3.31 ps rms, against 6 ps (and the 4 ps stretch goal). These are from the
+``budget`` bench in the fresh-clone CI run of commit ac084cb (the extracted line with the other
+blocks on the schematic). The bias and the DAC together give 2.66 of the 2.74 ps at tt (added in
+power), because their noise reaches every cell at once through vbn and vbp. The
 reference's own jitter and the loop's dither are not included.
 
 Results
 -------
 
 Unless the last column names another run, each figure is from the fresh-clone CI run of commit
-65e90f9 (``bash .ci/run``). The four duty corrector rows come from the ``dcc`` bench outside CI
+ac084cb (``bash .ci/run``). The four duty corrector rows come from the ``dcc`` bench outside CI
 (``make dcc``), since the bench is not in CI yet, and stand in ``signoff/pending``. The view says
 where the figure comes from: "extracted" means the line extracted from its layout with the other
 blocks on the schematic, "schematic" the xschem netlists with estimated wire loads, "model" the
@@ -847,7 +856,7 @@ law, and the relock and cold-start runs have not been repeated.
      - 2192.4 ps
      - 1375.7 ps
      - ``line``, extracted
-   * - Line delay at code 0 (range_slow_end)
+   * - Line delay of a single edge at code 0 (range_slow_end)
      - at least 5500 ps
      - 11646.6 ps
      - 13690.9 ps
@@ -904,20 +913,20 @@ law, and the relock and cold-start runs have not been repeated.
    * - Static phase error of P8 at 400 MHz, bound (phase_error)
      - at most 20 ps
      - 4.26 ps
-     - 3.36 ps
-     - 5.66 ps
+     - 3.35 ps
+     - 5.42 ps
      - ``loop``, transistor cycles, extracted
    * - Dither of P8 at 400 MHz, peak to peak (dither)
      - at most 30 ps
      - 7.81 ps
-     - 7.73 ps
-     - 11.42 ps
+     - 7.72 ps
+     - 11.37 ps
      - ``loop``, transistor cycles, extracted
    * - Analog power at 400 MHz (power)
      - at most 6 mW at tt
-     - 5.50 mW
-     - 5.38 mW
-     - 5.87 mW
+     - 5.51 mW
+     - 5.41 mW
+     - 5.84 mW
      - ``loop``, transistor cycles, extracted
    * - Random jitter added at P8 at 400 MHz (random_jitter, random_jitter_stretch)
      - at most 6 ps rms (4 ps stretch)
@@ -957,7 +966,7 @@ law, and the relock and cold-start runs have not been repeated.
      - ``model``, model
    * - Longest run of equal decisions while locked, where lock falls at 16 (figure of the model bench)
      - under 16
-     - 7
+     - 6
      - 3
      - 3
      - ``model``, model
@@ -981,9 +990,9 @@ law, and the relock and cold-start runs have not been repeated.
      - ``model``, model on the plan's corrector constants
    * - Model against transistors on a 12-step settling (model_agreement)
      - at most 20%
-     - 4.90%
-     - 10.77%
-     - 1.86%
+     - 4.89%
+     - 10.76%
+     - 2.14%
      - ``agree``, model and extracted
    * - Bias start after a supply ramp (bias_startup)
      - 0.95 to 1.05
@@ -1149,8 +1158,9 @@ Plots
 
 .. figure:: phase_noise.png
 
-   Phase noise of P8 by source at tt, an estimate from the ``budget`` bench (commit d5e6cd2),
-   integrated to 2.44 ps rms from 100 kHz to 200 MHz.
+   Phase noise of P8 by source at tt, an estimate from the ``budget`` bench (``make phase-noise``
+   on commit ac084cb, whose table is byte for byte that of the fresh-clone CI run of the same
+   commit), integrated to 2.74 ps rms from 100 kHz to 200 MHz.
 
 .. figure:: layout.png
 
@@ -1179,8 +1189,9 @@ Limits of this release
   transistor loop: the model's settling run and 66 reference cycles of the transistor core
   around its lock code. The whole transistor loop (lock transient, cold start and relock) runs
   outside CI.
-- Below 400 MHz the phase error and dither grow with the fine step, to a 29.84 ps bound and
-  58.40 ps peak to peak at 200 MHz on transistors at tt. The specification sets their limits at
+- Below 400 MHz the phase error and dither grow with the fine step, to a 26.06 ps bound and
+  41.64 ps peak to peak at 200 MHz on transistors at tt (``make loop-frequencies``, commit
+  b14ca16). The specification sets their limits at
   400 MHz.
 - The random jitter is an estimate from simulated sensitivities and device noise. No noisy
   transient was run, since ngspice's devices are silent in a transient.
@@ -1188,4 +1199,5 @@ Limits of this release
   reference frequencies and the mux's power were not simulated.
 - The kit has no standard-cell timing view at 1.71 V or 105 C, so the logic is timed at 1.60 V
   and 100 C (slow) and 1.95 V and -40 C (fast).
-- Duty-cycle correction of the reference is a later part of the specification and is not built.
+- The duty-cycle corrector (mandl_dcc) and its duty flop are designed but not wired into the core,
+  so the taps carry the reference's own duty. Its rows stand in ``signoff/pending``.

@@ -622,7 +622,7 @@ Review of the built specification
 ---------------------------------
 
 The built design was read as netlists, layout script, logic, model and benches, and its CI was run
-again from a fresh clone. The findings H1 to H15 follow, with the later review of the revised plan
+again from a fresh clone. The findings H1 to H16 follow, with the later review of the revised plan
 (J1 to J5). J1 and J3 belong to the duty corrector, whose counter, model and leaf are built
 while the leaf is not yet wired into the core.
 
@@ -781,6 +781,12 @@ while the leaf is not yet wired into the core.
      - Each is a 17 fF MIM plate.
      - ``tests/test_spice_levels.py``, which fails on any element of ``spice/`` that is neither a
        kit device nor a subcircuit instance.
+   * - H16
+     - The datasheet gave code 0 as a working delay, p1 to p8 as rated for 50 fF, and power and
+       jitter of earlier designs.
+     - Minor
+     - Single-edge delay named, 50 fF required on each pin, current figures.
+     - The datasheet and the README.
    * - J1
      - A sliding window of three of four samples makes the duty loop oscillate by about 2.5 steps
        and lets duty_locked chatter.

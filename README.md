@@ -31,7 +31,7 @@ every bench that holds it simulates the extracted netlist: the `line`, `spacing`
 `model`, `agree`, `budget` and `mux` benches. The other blocks are schematics (xschem netlists with junction areas
 and estimated wire loads), and the model is fitted at each corner to those blocks and the
 extracted line. Unless a line says otherwise, the figures are from the fresh-clone CI run of
-commit 65e90f9 (`bash .ci/run`, which runs `signoff run` on `signoff/mandl_line.toml` and then on
+commit ac084cb (`bash .ci/run`, which runs `signoff run` on `signoff/mandl_line.toml` and then on
 `signoff/mandl.toml`), and the bench that made each is named beside it. The report of
 `signoff/mandl.toml` marks every row "schematic", since each of its benches also holds undrawn
 blocks. The cells file of each run of the line, spacing, dac, loop, model, agree, budget and mux benches
@@ -42,12 +42,12 @@ before its fine law, and have not been repeated since unless a section says so.
 ### Rows that hold the line
 
 Each cell gives the figure on the extracted line with the other blocks on the schematic, from the
-fresh-clone CI run of commit 65e90f9.
+fresh-clone CI run of commit ac084cb.
 
 | Quantity | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | Line delay at the top code | at most 2250 ps | 1735.3 ps | 2192.4 ps | 1375.7 ps | `line` |
-| Line delay at code 0 | at least 5500 ps | 11646.6 ps | 13690.9 ps | 10213.9 ps | `line` |
+| Line delay of a single edge at code 0 | at least 5500 ps | 11646.6 ps | 13690.9 ps | 10213.9 ps | `line` |
 | Band overlap, least of 30 | at least 110% | 120.7% | 121.0% | 120.3% | `line` |
 | Fine step within four codes of the 400 MHz lock code | 4 to 15 ps | 6.32 to 6.96 ps | 5.79 to 6.34 ps | 8.95 to 10.13 ps | `line` |
 | 400 MHz lock code on a running clock (coarse/fine) |  | 7/48 | 11/43 | 5/37 | `line` |
@@ -57,19 +57,19 @@ fresh-clone CI run of commit 65e90f9.
 | P4 against half a period after P0, worst of 10 mismatch samples | within 20 ps | 9.45 ps |  |  | `spacing`, in `signoff/mandl.toml`, typical corner |
 | Fine DAC DNL, worst of 5 mismatch samples | at most 0.5 LSB (own row) | 0.20 LSB | 0.14 LSB | 0.23 LSB | `dac` |
 | Closed loop locked, 400 MHz | locked | yes | yes | yes | `loop`, settling run (model) and transistor cycles |
-| Static phase error of P8, bound, 400 MHz | at most 20 ps | 4.26 ps | 3.36 ps | 5.66 ps | `loop`, transistor cycles |
-| Dither of P8, peak to peak, 400 MHz | at most 30 ps | 7.81 ps | 7.73 ps | 11.42 ps | `loop`, transistor cycles over the settling run's codes |
-| Analog power, 400 MHz | at most 6 mW (tt) | 5.50 mW | 5.38 mW | 5.87 mW | `loop`, transistor cycles |
+| Static phase error of P8, bound, 400 MHz | at most 20 ps | 4.26 ps | 3.35 ps | 5.42 ps | `loop`, transistor cycles |
+| Dither of P8, peak to peak, 400 MHz | at most 30 ps | 7.81 ps | 7.72 ps | 11.37 ps | `loop`, transistor cycles over the settling run's codes |
+| Analog power, 400 MHz | at most 6 mW (tt) | 5.51 mW | 5.41 mW | 5.84 mW | `loop`, transistor cycles |
 | Lock from reset at 200 MHz | at most 10 us | 2.24 us | 2.16 us | 2.38 us | `model` |
 | Worst lock over 200 to 400 MHz, 20 MHz steps | at most 10 us (own row) | 2.26 us | 2.24 us | 2.38 us | `model` |
 | Relock, 400 to 200 MHz | at most 10 us (stretch) | 1.74 us | 1.66 us | 1.88 us | `model` |
 | Relock, 200 to 400 MHz | at most 10 us (own row) | 0.93 us | 0.88 us | 0.84 us | `model` |
 | Model assertions in the lock and relock cases | 0 (own row) | 0 | 0 | 0 | `model` |
-| Longest run of equal decisions while locked | under 16, where lock falls | 7 | 3 | 3 | `model` |
+| Longest run of equal decisions while locked | under 16, where lock falls | 6 | 3 | 3 | `model` |
 | Largest DAC current step of a hop, both ends of every band on the fitted constants | one fine LSB (listed miss) | 2.34 LSB | 3.32 LSB | 1.78 LSB | `model` |
 | Worst dither over 200 to 400 MHz | at most 30 ps (stretch) | 49.79 ps | 38.58 ps | 63.92 ps | `model` |
 | Duty code settled after lock, 40 and 60% at 400 MHz, 45 and 55% at 200 MHz | at most 5 us | 2.80 us | 2.80 us | 2.80 us | `model`, on the plan's corrector constants |
-| Model against transistors on a 12-step settling | at most 20% | 4.9% | 10.8% | 1.9% | `agree` |
+| Model against transistors on a 12-step settling | at most 20% | 4.9% | 10.8% | 2.1% | `agree` |
 | Random jitter added at P8, 400 MHz | at most 6 ps rms (4 ps stretch) | 2.74 ps | 2.19 ps | 3.31 ps | `budget`, an estimate from the extracted line's kick sensitivities and the schematic's device noise |
 | Adjacent-phase error after the strobe mux, both edges | at most 25 ps (stretch) | 12.11 ps | 15.25 ps | 6.71 ps | `mux` |
 | Narrowest lane pulse over T/2 across select changes | at least 0.9 (own row) | 0.988 | 0.967 | 0.960 | `mux` |
@@ -77,7 +77,9 @@ fresh-clone CI run of commit 65e90f9.
 The re-design of the line and DAC aimed inside the limits: a fine step of 5 to 12 ps, a band
 overlap of at least 112%, the top code at most 2100 ps, code 0 at least 5800 ps, phase spacing at
 most 21 ps and power at tt at most 5.5 mW. In the run above every target holds at tt, ss and ff but
-the top code at ss, 2192.4 ps against 2100 ps (the limit of 2250 ps holds), and 2124.9 ps at
+two. The power at tt is 5.505 mW against 5.5 mW (the limit of 6 mW holds), as it was before the
+dummy clkbufs drove MIM plates (5.505 mW in the `loop` bench at tt on commit fdcb463, outside CI).
+The top code at ss is 2192.4 ps against 2100 ps (the limit of 2250 ps holds), and 2124.9 ps at
 ss_cold. The designs recorded in `doc/failures.rst` gave 2254, 2276, 2100.5 and now 2192.4 ps at
 ss. The doubled matching area of the starving devices came after the 2100.5 ps design, and no
 later attempt aimed at the ss top code, so that target stays missed with 2192.4 ps.
@@ -148,7 +150,7 @@ codes. The loop and agree benches also fail on any assertion of their model runs
 project's SDC (`flow/mandl_logic.sdc`: clk_logic and hclk at 100 MHz as asynchronous clocks, the
 retime flops' clock-to-output as the minimum input delay of dec, samp and high, and a 5% derate), and
 times the routed layout with its parasitics at the kit's slow and fast Liberty corners. The `flow`
-bench runs it once, with no corner. The figures are from the CI run of commit 65e90f9.
+bench runs it once, with no corner. The figures are from the CI run of commit ac084cb.
 
 | Quantity | Limit | Figure | Bench |
 |---|---|---|---|
@@ -159,7 +161,7 @@ bench runs it once, with no corner. The figures are from the CI run of commit 65
 | Hold slack, fast | at least 0 | 0.137 ns | `flow` |
 | Logic power, typical, both clocks at 100 MHz, toggle rate 0.1 | stated apart | 6.13 mW | `flow` |
 
-It has 2330 cells at 40% core utilisation (CI run of commit 65e90f9), with the duty corrector's counter. The flow's own `make lvs`
+It has 2330 cells at 40% core utilisation (CI run of commit ac084cb), with the duty corrector's counter. The flow's own `make lvs`
 fails as installed, so nothing here depends on it.
 
 Rows not yet built or not met, listed misses and open items stand in `signoff/pending`, which CI
@@ -304,7 +306,7 @@ two cores). Every row held:
 | Row | Limit | ss_cold | ff_hot_low_supply | ss_passives_low | ff_passives_high | Bench |
 |---|---|---|---|---|---|---|
 | range_fast_end | at most 2250 ps | 2124.9 ps | 1672.8 ps | 1981.6 ps | 1648.4 ps | `line` |
-| range_slow_end | at least 5500 ps | 11569.6 ps | 14007.5 ps | 9537.4 ps | 14576.3 ps | `line` |
+| range_slow_end, delay of a single edge at code 0 | at least 5500 ps | 11569.6 ps | 14007.5 ps | 9537.4 ps | 14576.3 ps | `line` |
 | band_overlap | at least 110% | 118.74% | 120.81% | 120.57% | 120.49% | `line` |
 | fine_step | 4 to 15 ps | 6.32 to 7.33 ps | 7.26 to 7.87 ps | 4.57 to 5.27 ps | 11.34 to 13.63 ps | `line` |
 | 400 MHz lock code (coarse/fine) | | 11/32 | 7/33 | 7/45 | 8/37 | `line` |
@@ -399,17 +401,19 @@ The specification aims CI at 30 minutes, and CI has 120 minutes on the landing m
 earlier commits about 2.3 times slower than this machine idle. We aim at 20 minutes and 100
 core-minutes on an idle 8-core machine here.
 
-A fresh clone of commit 65e90f9 (`env -u HOME CI=true bash .ci/run` under `/usr/bin/time`, with no
+A fresh clone of commit ac084cb (`env -u HOME CI=true bash .ci/run` under `/usr/bin/time`, with no
 other work on the machine) exited 0 with SIGNOFF OPEN as its last line, and SIGNOFF PASS for
-`signoff/mandl_line.toml`, in 31.0 min of wall time and 11,572 s of CPU time (193 core-minutes). A
-fresh clone of commit 09db513, where the spacing, mux and dcc decks take the time ahead of P0 into
+`signoff/mandl_line.toml`, in 30.3 min of wall time and 11,409 s of CPU time (190 core-minutes).
+Its main configuration took 24.1 min for the rows and 4.3 min for the faults, and the drawn line's
+rows took 16.9 min. A fresh clone of commit 65e90f9, run the same way, took 31.0 min and 11,572 s
+of CPU time (193 core-minutes). A fresh clone of commit 09db513, where the spacing, mux and dcc decks take the time ahead of P0 into
 the shared lock search, also exited 0 with SIGNOFF OPEN (SIGNOFF PASS for the drawn line), with the
 spacing and mux figures byte for byte those of the 65e90f9 run, in 31.8 min beside a dcc bench run,
 so its time is not an idle figure. The run of commit 775f571 on the same idle machine took 33.5 min
-and 228 core-minutes. Both are over the aim, so the CI time stands in `signoff/pending` as an open
+and 228 core-minutes. Each is over the aim, so the CI time stands in `signoff/pending` as an open
 item. `make check` runs the main configuration on six cores and the drawn line's on two, side by
-side. The main configuration's checks took 25.0 min and the drawn line's 16.6 min, so the two cores
-of the drawn line sit idle for the last third of the run.
+side. In the 65e90f9 run the main configuration's checks took 25.0 min and the drawn line's 16.6
+min, so the two cores of the drawn line sit idle for the last third of the run.
 
 Run-minutes of each bench in the commit 65e90f9 run, from the run folders (a bench's first file to
 its last), with the commit 775f571 run beside them:
