@@ -1191,7 +1191,7 @@ Limits of this release
   outside CI.
 - Below 400 MHz the phase error and dither grow with the fine step, to a 26.06 ps bound and
   41.64 ps peak to peak at 200 MHz on transistors at tt (``make loop-frequencies``, commit
-  b14ca16). The specification sets their limits at
+  b14ca16, extracted line with the other blocks on the schematic). The specification sets their limits at
   400 MHz.
 - The random jitter is an estimate from simulated sensitivities and device noise. No noisy
   transient was run, since ngspice's devices are silent in a transient.

@@ -78,7 +78,8 @@ The re-design of the line and DAC aimed inside the limits: a fine step of 5 to 1
 overlap of at least 112%, the top code at most 2100 ps, code 0 at least 5800 ps, phase spacing at
 most 21 ps and power at tt at most 5.5 mW. In the run above every target holds at tt, ss and ff but
 two. The power at tt is 5.505 mW against 5.5 mW (the limit of 6 mW holds), as it was before the
-dummy clkbufs drove MIM plates (5.505 mW in the `loop` bench at tt on commit fdcb463, outside CI).
+dummy clkbufs drove MIM plates (5.505 mW in the `loop` bench at tt on commit fdcb463, outside CI,
+on the extracted line with the other blocks on the schematic).
 The top code at ss is 2192.4 ps against 2100 ps (the limit of 2250 ps holds), and 2124.9 ps at
 ss_cold. The designs recorded in `doc/failures.rst` gave 2254, 2276, 2100.5 and now 2192.4 ps at
 ss. The doubled matching area of the starving devices came after the 2100.5 ps design, and no
